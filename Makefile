@@ -1,0 +1,44 @@
+PYTHON ?= python3
+CORNER ?= tt
+export PYTHONPATH := $(CURDIR)/model
+
+.PHONY: all rtl loop test pytest box divider ring slice signoff clean
+
+all: rtl
+
+rtl: build/rtl/cpll_cosim.so
+
+build/rtl/cpll_cosim.so: $(wildcard rtl/*.sv)
+	$(PYTHON) -m cpll.build_rtl build/rtl
+
+loop: rtl
+	CPLL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --plot doc/plots/lock_transient_$(CORNER).png
+
+test: rtl pytest box signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+box:
+	CPLL_CORNER=tt $(PYTHON) benches/box.py
+
+divider:
+	CPLL_CORNER=$(CORNER) $(PYTHON) benches/divider.py
+
+ring:
+	CPLL_CORNER=$(CORNER) $(PYTHON) benches/ring.py
+
+slice: rtl
+	$(PYTHON) benches/slice.py tt ss ff
+
+signoff: rtl
+	signoff run signoff/cpll.toml
+
+clean:
+	rm -rf build
+
+# passives against transistors: ss hot with R and C low, ff cold with R and C high
+.PHONY: ring-crossings
+ring-crossings:
+	CPLL_CORNER=ss CPLL_RFACTOR=0.8 CPLL_CFACTOR=0.8 $(PYTHON) benches/ring.py --tuning-only
+	CPLL_CORNER=ff CPLL_RFACTOR=1.2 CPLL_CFACTOR=1.2 $(PYTHON) benches/ring.py --tuning-only

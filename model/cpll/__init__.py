@@ -1,0 +1,1 @@
+"""cumulative-charge-pll: loop model, measurements and bench support."""

@@ -1,0 +1,77 @@
+import numpy as np
+
+from . import measure
+
+
+def _values(name, x, min_len=1):
+    try:
+        x = np.asarray(x, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a numeric series") from None
+    if x.ndim != 1 or x.size < min_len:
+        raise ValueError(f"{name} needs at least {min_len} values in one dimension")
+    if not np.all(np.isfinite(x)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return x
+
+
+def _positive(name, x):
+    try:
+        x = float(x)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number") from None
+    if not np.isfinite(x) or x <= 0:
+        raise ValueError(f"{name} must be positive and finite")
+    return x
+
+
+def cycle_charges(t, i, bounds):
+    """Charge of i in each window between consecutive bounds, in coulombs."""
+    bounds = _values("bounds", bounds, 2)
+    if np.any(np.diff(bounds) <= 0):
+        raise ValueError("bounds are not strictly increasing")
+    return np.array([measure.charge(t, i, a, b) for a, b in zip(bounds[:-1], bounds[1:])])
+
+
+def spread(charges, unit):
+    """Largest minus smallest charge, in units of one unit's box."""
+    charges = _values("charges", charges, 2)
+    return float((charges.max() - charges.min()) / _positive("unit", unit))
+
+
+def unit_current(q_late, q_early, shift, units=32):
+    """Unit sink current from two boxes whose Div1 lag differs by shift seconds.
+
+    A later Div1 shortens every sink pulse by shift, so the net charge rises by units * Iu * shift.
+    """
+    shift = _positive("shift", shift)
+    units = _positive("units", units)
+    difference = float(_values("q_late", [q_late])[0] - _values("q_early", [q_early])[0])
+    current = difference / (units * shift)
+    if current <= 0:
+        raise ValueError("the later box does not carry more charge, so the edges or signs are swapped")
+    return current
+
+
+def low_pulses(t, v, level):
+    """Start times and widths of the low pulses of v (a fall followed by the next rise)."""
+    falls = measure.crossings(t, v, level, "fall")
+    rises = measure.crossings(t, v, level, "rise")
+    starts, widths = [], []
+    for fall in falls:
+        later = rises[rises > fall]
+        if later.size:
+            starts.append(fall)
+            widths.append(later[0] - fall)
+    if not widths:
+        raise ValueError("no complete low pulse")
+    return np.array(starts), np.array(widths)
+
+
+def worst(figures):
+    """Name and value of the largest figure of a mapping."""
+    if not figures:
+        raise ValueError("no figures")
+    values = {name: float(_values(name, [value])[0]) for name, value in figures.items()}
+    name = max(values, key=values.get)
+    return name, values[name]

@@ -1,0 +1,121 @@
+"""Deck text for the logic co-simulated through d_cosim, with its bridges and kit buffers."""
+import json
+from pathlib import Path
+
+from .corners import ROOT
+
+BUILD = ROOT / "build" / "rtl"
+LIBRARY = BUILD / "cpll_cosim.so"
+CELLS = ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
+
+# bit names of each vector, most significant first
+VECTORS = {
+    "div_in": ["div1", "rstb", *[f"n_int{i}" for i in range(4, -1, -1)],
+               *[f"frac{i}" for i in range(19, -1, -1)], "dsm_en", "dwa_en", "swap_en"],
+    "config_in": ["band2", "band1", "band0", "trim3", "trim2", "trim1", "trim0", "preset", "hold"],
+    "sel_out": [f"sel{i}" for i in range(31, -1, -1)],
+    "code_out": [*[f"ratio{i}" for i in range(4, -1, -1)], "swap", "band2", "band1", "band0",
+                 "trim3", "trim2", "trim1", "trim0", "preset", "hold"],
+}
+WIDTHS = {"n_int": 5, "frac": 20, "band": 3, "trim": 4}
+DEFAULTS = {"dsm_en": 1, "dwa_en": 1, "swap_en": 1, "band": 0, "trim": 0, "preset": 0, "hold": 0}
+REQUIRED = ("div1", "rstb", "n_int", "frac")
+
+
+class CosimError(ValueError):
+    pass
+
+
+def port_order(library=LIBRARY):
+    """Input and output bit names in the order that the built library takes and gives them."""
+    path = Path(library).with_name(Path(library).stem + ".ports.json")
+    if not Path(library).exists() or not path.exists():
+        raise CosimError(f"{library} or {path} is missing; build it with python -m cpll.build_rtl")
+    ports = json.loads(path.read_text())
+    order = {}
+    for side in ("inputs", "outputs"):
+        bits = []
+        for name, msb, lsb in ports[side]:
+            if name not in VECTORS or len(VECTORS[name]) != msb - lsb + 1:
+                raise CosimError(f"port {name}[{msb}:{lsb}] does not match the wrapper")
+            bits += VECTORS[name]
+        order[side] = bits
+    return order["inputs"], order["outputs"]
+
+
+def input_bits(inputs):
+    """Every input bit as 0, 1 or the name of an analog net."""
+    missing = [name for name in REQUIRED if name not in inputs]
+    if missing:
+        raise CosimError(f"inputs {missing} are not given")
+    bits = {}
+    for name, value in {**DEFAULTS, **inputs}.items():
+        width = WIDTHS.get(name, 1)
+        if isinstance(value, str):
+            if width != 1:
+                raise CosimError(f"{name} is a bus: give an integer")
+            bits[name] = value
+            continue
+        value = int(value)
+        if not 0 <= value < 1 << width:
+            raise CosimError(f"{name} = {value} does not fit {width} bits")
+        if width == 1:
+            bits[name] = value
+        else:
+            bits.update({f"{name}{i}": (value >> i) & 1 for i in range(width)})
+    known = set(VECTORS["div_in"] + VECTORS["config_in"])
+    unknown = set(bits) - known
+    if unknown:
+        raise CosimError(f"unknown inputs {sorted(unknown)}")
+    return bits
+
+
+def logic_instance(inputs, nets=None, library=LIBRARY, name="logic", vdd="vdd", vss="vss",
+                   delay=50e-12, bridge=10e-12, edge=10e-12):
+    """The d_cosim instance of the div-domain logic with its bridges and output buffers.
+
+    inputs maps n_int, frac, band and trim to integers, and div1, rstb, dsm_en, dwa_en, swap_en,
+    preset and hold to 0, 1 or an analog net. nets maps output bits (sel31, ratio4, swap, band2 ...)
+    to analog nets, by default nets of the same name. delay is the logic's own output delay, and
+    the transient's step limit must stay below it. bridge is the adc_bridge delay and edge the
+    dac_bridge rise and fall. The deck must include spice.stdcells(CELLS, folder, schematic=True).
+    """
+    library = Path(library).resolve()
+    in_order, out_order = port_order(library)
+    bits = input_bits(inputs)
+    nets = {bit: bit for bit in out_order} | dict(nets or {})
+    unknown = set(nets) - set(out_order)
+    if unknown:
+        raise CosimError(f"unknown outputs {sorted(unknown)}")
+
+    analog = sorted({value for value in bits.values() if isinstance(value, str)})
+    digital = {net: f"{name}_d_{net}" for net in analog}
+    constant = {0: f"{name}_zero", 1: f"{name}_one"}
+    in_nodes = [digital[bits[bit]] if isinstance(bits[bit], str) else constant[bits[bit]]
+                for bit in in_order]
+    out_nodes = [f"{name}_q_{bit}" for bit in out_order]
+    driven = [f"{name}_v_{bit}" for bit in out_order]
+
+    lines = [
+        f"* {name}: div-domain logic in d_cosim",
+        f".model {name}_adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={bridge:g} "
+        f"fall_delay={bridge:g})",
+        f".model {name}_dac dac_bridge(out_low={{vdd}} out_high=0 out_undef={{vdd/2}} input_load=1e-15 "
+        f"t_rise={edge:g} t_fall={edge:g})",
+        f".model {name}_pullup d_pullup(load=1e-15)",
+        f".model {name}_pulldown d_pulldown(load=1e-15)",
+        f'.model {name}_cosim d_cosim(simulation="{library}" delay={delay:g})',
+        f"a{name}_one {constant[1]} {name}_pullup",
+        f"a{name}_zero {constant[0]} {name}_pulldown",
+    ]
+    if analog:
+        lines.append(f"a{name}_adc [{' '.join(analog)}] [{' '.join(digital[n] for n in analog)}] {name}_adc")
+    lines.append(f"a{name} [{' '.join(in_nodes)}] [{' '.join(out_nodes)}] {name}_cosim")
+    lines.append(f"a{name}_dac [{' '.join(out_nodes)}] [{' '.join(driven)}] {name}_dac")
+
+    # each output reaches its block through a kit inverter, so the block sees a real edge. the
+    # bridge drives the inverted level, since an inverter costs a third of a buffer's devices
+    # in the closed-loop run
+    for bit, node in zip(out_order, driven):
+        lines.append(f"x{name}_{bit} {vss} {vdd} {node} {nets[bit]} INVx1_ASAP7_75t_R")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,87 @@
+import numpy as np
+
+from . import measure
+
+
+def _rows(name, x):
+    try:
+        x = np.asarray(x, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not numeric") from None
+    if x.ndim != 2 or x.shape[0] < 1 or x.shape[1] < 2:
+        raise ValueError(f"{name} needs a row of at least two values for each seed")
+    if not np.all(np.isfinite(x)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return x
+
+
+def stage_errors_ps(phase_edges, period):
+    """Mean t(k+1) - t(k) - T/8 in ps for each of the eight adjacent phase pairs (ph7 to ph0 last)."""
+    if phase_edges is None or len(phase_edges) != 8:
+        raise ValueError("stage errors need the edges of exactly 8 phases")
+    lists = [measure._increasing(f"ph{k}", edges, 2) for k, edges in enumerate(phase_edges)]
+    period = measure._number("period", period)
+    if period <= 0:
+        raise ValueError("period must be positive")
+    start = max(edges[0] for edges in lists)
+    stop = min(edges[-1] for edges in lists)
+
+    errors = []
+    for k in range(8):
+        earlier, later = lists[k], lists[(k + 1) % 8]
+        times = later[(later > start) & (later <= stop)]
+        if times.size == 0:
+            raise ValueError(f"no edges of ph{(k + 1) % 8} in the common window")
+        before = earlier[np.searchsorted(earlier, times, side="left") - 1]
+        errors.append(np.mean(times - before) - period / 8)
+    return np.array(errors) * 1e12
+
+
+def delays_ps(in_edges, out_edges):
+    """Mean delay in ps from each input edge to the first output edge after it."""
+    inputs = measure._increasing("in_edges", in_edges, 1)
+    outputs = measure._increasing("out_edges", out_edges, 1)
+    index = np.searchsorted(outputs, inputs, side="right")
+    keep = index < outputs.size
+    if not np.any(keep):
+        raise ValueError("no output edge follows an input edge")
+    return float(np.mean(outputs[index[keep]] - inputs[keep]) * 1e12)
+
+
+def sigma_within_seeds(values):
+    """Standard deviation of per-seed rows after each row's own mean is removed (rows are seeds)."""
+    rows = _rows("values", values)
+    spread = rows - rows.mean(axis=1, keepdims=True)
+    return float(np.sqrt(np.sum(spread ** 2) / (rows.size - rows.shape[0])))
+
+
+def vci_for_frequency(vci, freq, target):
+    """vci at which a band's rising tuning curve reaches target, linearly interpolated, or None."""
+    vci = measure._increasing("vci", vci, 2)
+    freq = measure._series("freq", freq, 2)
+    if freq.size != vci.size:
+        raise ValueError(f"vci has {vci.size} points and freq has {freq.size}")
+    if np.any(np.diff(freq) <= 0):
+        raise ValueError("the tuning curve does not rise with vci")
+    target = measure._number("target", target)
+    if not freq[0] <= target <= freq[-1]:
+        return None
+    return float(np.interp(target, freq, vci))
+
+
+def drift_pct(f_cold, f_hot, f_nominal):
+    """Band frequency change from cold to hot at a fixed vci, in percent of the nominal frequency."""
+    cold = measure._series("f_cold", f_cold)
+    hot = measure._series("f_hot", f_hot)
+    nominal = measure._series("f_nominal", f_nominal)
+    if not cold.size == hot.size == nominal.size:
+        raise ValueError("cold, hot and nominal frequencies differ in length")
+    if np.any(nominal <= 0):
+        raise ValueError("nominal frequencies must be positive")
+    return (hot - cold) / nominal * 100
+
+
+def worst_abs(values):
+    """The entry of largest magnitude, with its sign."""
+    values = measure._series("values", values)
+    return float(values[np.argmax(np.abs(values))])

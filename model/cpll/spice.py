@@ -1,0 +1,159 @@
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import corners
+
+ROOT = corners.ROOT
+CIRCUITS = ROOT / "circuits"
+STDCELLS = "asap7/netlist/asap7sc7p5t_28_R.sp"
+ERRORS = re.compile(r"(^\s*error\b|timestep too small|simulation interrupted|"
+                    r"no such vector|could not find|can't find model|is not a valid \w+ instance line|"
+                    r"unknown (subckt|model|parameter)|aborted|fatal)",
+                    re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Result:
+    log: str
+    cpu_s: float
+    points: int
+    data: dict
+
+
+def osdi_path():
+    return corners.pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+
+
+def header():
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        return Path(path).read_text()
+    return corners.header_text(corners.current())
+
+
+def cells(names):
+    """Subcircuits of the named blocks: signoff's netlist when it runs us, else circuits/."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        text = Path(path).read_text()
+        for name in names:
+            if not re.search(rf"^\.subckt\s+{re.escape(name)}\b", text, re.MULTILINE | re.IGNORECASE):
+                raise SimulationError(f"cell {name} is not in {path}")
+        return text
+    return "\n".join((CIRCUITS / f"{name}.sp").read_text() for name in names)
+
+
+def stdcells(names, folder, schematic=False):
+    """A run-time copy of the named kit cells, so that a deck parses a few cells, not the library.
+
+    schematic=True takes each cell's transistors from the kit's CDL netlist, with the port order
+    of the extracted netlist, because the extracted parasitic networks cost many Newton iterations
+    a time point when a cell's output drives a switching load."""
+    source = (corners.pdk_root() / STDCELLS).read_text()
+    out = {}
+    if schematic:
+        cdl = (corners.pdk_root() / STDCELLS).with_suffix(".cdl").read_text()
+        for name in names:
+            head = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*$", source, re.MULTILINE | re.IGNORECASE)
+            body = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?\n(.*?)^\.ends", cdl,
+                             re.MULTILINE | re.DOTALL | re.IGNORECASE)
+            if not head or not body:
+                raise SimulationError(f"kit cell {name} not found")
+            text = re.sub(r"^M(\S+)", r"N\1", body.group(1), flags=re.MULTILINE)
+            text = re.sub(r"^(N\S+.*?)\sw=\S+", r"\1", text, flags=re.MULTILINE | re.IGNORECASE)
+            out[name] = f"{head.group(0).strip()}\n{text}.ends"
+        path = Path(folder) / "stdcells.sp"
+        path.write_text("\n\n".join(out.values()) + "\n")
+        return path
+
+    # the kit's extracted cells call their own parasitic subcircuits (PM_...) and name transistors
+    # M..., which ngspice does not bind to the OSDI model, so take the callees too and rename to N...
+    def gather(name):
+        match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", source,
+                          re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not match:
+            raise SimulationError(f"kit cell {name} not found")
+        text = match.group(0)
+        for callee in re.findall(r"^x\S+(?:.*\n\+)*.*?(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE):
+            if callee not in out:
+                gather(callee)
+        text = re.sub(r"^M(\S+)", r"N\1", text, flags=re.MULTILINE)
+        text = re.sub(r"^(N\S+.*?)\sW=\S+", r"\1", text, flags=re.MULTILINE)
+        out[name] = text
+
+    for name in names:
+        if name not in out:
+            gather(name)
+    path = Path(folder) / "stdcells.sp"
+    path.write_text("\n\n".join(out.values()) + "\n")
+    return path
+
+
+def workdir(name):
+    base = os.environ.get("SIGNOFF_DIR")
+    folder = Path(base) / name if base else ROOT / "build" / "runs" / corners.current().name / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def deck(title, body, control, includes=()):
+    lines = [title, header().rstrip(), f".include {CIRCUITS / 'process.inc'}"]
+    lines += [f".include {path}" for path in includes]
+    lines += [body.rstrip(), ".control", f"pre_osdi {osdi_path()}", "set num_threads=1",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    lines += [control.rstrip(), "rusage time", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_wrdata(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = np.loadtxt(handle, ndmin=2)
+    if rows.size == 0 or rows.shape[1] != len(names):
+        raise SimulationError(f"{path}: no data, or a garbled table")
+    return {name: rows[:, i] for i, name in enumerate(names)}
+
+
+def run(name, text, folder, outputs=(), tstop=None):
+    """Run one ngspice deck; fail on any error, or where a transient stopped short of tstop."""
+    folder = Path(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(text)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    start = time.process_time()
+    with open(log_path, "w") as log:
+        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, env=dict(os.environ, SPICE_ASCIIRAWFILE="0"))
+    log = log_path.read_text(errors="replace")
+    if proc.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {proc.returncode}, see {log_path}")
+    bad = ERRORS.search(log)
+    if bad:
+        raise SimulationError(f"{name}: '{bad.group(0).strip()}' in {log_path}")
+    data = {}
+    for output in outputs:
+        path = folder / output
+        if not path.exists():
+            raise SimulationError(f"{name}: {output} was not written, see {log_path}")
+        data[output] = read_wrdata(path)
+    if tstop is not None:
+        for output, table in data.items():
+            last = table["time"][-1] if "time" in table else None
+            if last is None or last < tstop * (1 - 1e-6):
+                raise SimulationError(f"{name}: {output} ends at {last} s, short of {tstop} s")
+    cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    cpu_s = float(cpu[-1]) if cpu else time.process_time() - start
+    points = max((len(next(iter(t.values()))) for t in data.values()), default=0)
+    return Result(log, cpu_s, points, data)

@@ -1,0 +1,76 @@
+`timescale 1ns / 1ps
+
+module cosim_tb;
+
+  logic        div1;
+  logic        rstb;
+  logic [4:0]  n_int;
+  logic [19:0] frac;
+  logic        dsm_en, dwa_en, swap_en;
+  logic [2:0]  band;
+  logic [3:0]  trim;
+  logic        preset, hold;
+  logic [31:0] sel_out;
+  logic [14:0] code_out;
+
+  cpll_cosim dut (
+    .div_in({div1, rstb, n_int, frac, dsm_en, dwa_en, swap_en}),
+    .config_in({band, trim, preset, hold}),
+    .sel_out,
+    .code_out
+  );
+
+  int stimulus, response, fields, unknowns, lines;
+  bit done;
+  /* verilator lint_off UNUSEDSIGNAL */
+  int v_rstb, v_n_int, v_frac, v_dsm, v_dwa, v_swap, v_band, v_trim, v_preset, v_hold;
+  /* verilator lint_on UNUSEDSIGNAL */
+  string stimulus_path, response_path;
+
+  // one stimulus line is one divider edge: outputs are read while div1 is low, then div1 pulses
+  initial begin
+    if (!$value$plusargs("stimulus=%s", stimulus_path) || !$value$plusargs("response=%s", response_path))
+      $fatal(1, "give +stimulus= and +response=");
+    stimulus = $fopen(stimulus_path, "r");
+    response = $fopen(response_path, "w");
+    if (stimulus == 0 || response == 0)
+      $fatal(1, "cannot open the stimulus or response file");
+    unknowns = 0;
+    lines = 0;
+    div1 = 1'b0;
+    rstb = 1'b0;
+
+    // release 5.046 of Verilator loses the counts when a loop with delays is left by break, so a flag ends it
+    done = 1'b0;
+    while (!done) begin
+      fields = $fscanf(stimulus, "%d %d %d %d %d %d %d %d %d %d\n", v_rstb, v_n_int, v_frac, v_dsm,
+                       v_dwa, v_swap, v_band, v_trim, v_preset, v_hold);
+      if (fields != 10) begin
+        done = 1'b1;
+      end else begin
+        rstb = 1'(v_rstb);
+        n_int = 5'(v_n_int);
+        frac = 20'(v_frac);
+        {dsm_en, dwa_en, swap_en} = {1'(v_dsm), 1'(v_dwa), 1'(v_swap)};
+        {band, trim, preset, hold} = {3'(v_band), 4'(v_trim), 1'(v_preset), 1'(v_hold)};
+
+        #1;
+        // Icarus 13 gives $isunknown of a concatenation as 1, so the reduction is used instead
+        if ((^{sel_out, code_out}) === 1'bx)
+          unknowns++;
+        $fdisplay(response, "%h %h", sel_out, code_out);
+        lines++;
+
+        #1 div1 = 1'b1;
+        #2 div1 = 1'b0;
+        #1;
+      end
+    end
+
+    $fclose(stimulus);
+    $fclose(response);
+    $display("lines %0d unknowns %0d", lines, unknowns);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,90 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+from cpll import build_rtl, cosim, logic_ref
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import cosim_check  # noqa: E402
+
+INPUTS = dict(div1="div1", rstb="rstb", n_int=14, frac=logic_ref.fraction_code(0.3))
+
+
+@pytest.fixture(scope="module")
+def library():
+    sources = max(path.stat().st_mtime for path in (ROOT / "rtl").glob("*.sv"))
+    if not cosim.LIBRARY.exists() or cosim.LIBRARY.stat().st_mtime < sources:
+        build_rtl.build(cosim.BUILD)
+    return cosim.LIBRARY
+
+
+@pytest.fixture(autouse=True)
+def typical(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("CPLL_CORNER", "tt")
+
+
+def test_port_order(library):
+    inputs, outputs = cosim.port_order(library)
+    assert inputs[:9] == ["band2", "band1", "band0", "trim3", "trim2", "trim1", "trim0", "preset", "hold"]
+    assert inputs[9:16] == ["div1", "rstb", "n_int4", "n_int3", "n_int2", "n_int1", "n_int0"]
+    assert inputs[16] == "frac19" and inputs[35] == "frac0" and inputs[36:] == ["dsm_en", "dwa_en", "swap_en"]
+    assert outputs[:6] == ["ratio4", "ratio3", "ratio2", "ratio1", "ratio0", "swap"]
+    assert outputs[15] == "sel31" and outputs[-1] == "sel0" and len(outputs) == 47
+
+
+def test_instance_sets_every_delay(library):
+    text = cosim.logic_instance(INPUTS, vdd="vdl", vss="0")
+    models = {line.split()[1]: line for line in text.splitlines() if line.startswith(".model")}
+    assert "rise_delay=1e-11" in models["logic_adc"] and "fall_delay=1e-11" in models["logic_adc"]
+    assert "t_rise=1e-11" in models["logic_dac"] and "t_fall=1e-11" in models["logic_dac"]
+    assert "delay=5e-11" in models["logic_cosim"] and str(library.resolve()) in models["logic_cosim"]
+    buffers = [line for line in text.splitlines() if line.startswith("x")]
+    assert len(buffers) == 47
+    assert "xlogic_sel31 0 vdl logic_v_sel31 sel31 INVx1_ASAP7_75t_R" in buffers
+
+
+def test_instance_bit_order(library):
+    text = cosim.logic_instance({**INPUTS, "n_int": 0b10110, "band": 0b100, "trim": 0b0011, "preset": 1})
+    line = next(line for line in text.splitlines() if line.startswith("alogic "))
+    nodes = line.split("[")[1].split("]")[0].split()
+    assert nodes[:9] == ["logic_one", "logic_zero", "logic_zero", "logic_zero", "logic_zero", "logic_one",
+                         "logic_one", "logic_one", "logic_zero"]
+    assert nodes[9:16] == ["logic_d_div1", "logic_d_rstb", "logic_one", "logic_zero", "logic_one",
+                           "logic_one", "logic_zero"]
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"frac": None}, "not given"), ({"n_int": 32}, "does not fit"), ({"trim": -1}, "does not fit"),
+    ({"n_int": "net"}, "bus"), ({"spare": 1}, "unknown")])
+def test_instance_rejects_bad_inputs(library, change, message):
+    inputs = {**INPUTS, **change}
+    inputs = {key: value for key, value in inputs.items() if value is not None}
+    with pytest.raises(cosim.CosimError, match=message):
+        cosim.logic_instance(inputs)
+
+
+def test_instance_rejects_unknown_output(library):
+    with pytest.raises(cosim.CosimError, match="unknown outputs"):
+        cosim.logic_instance(INPUTS, nets={"sel32": "x"})
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(cosim.CosimError):
+        cosim.logic_instance(INPUTS, library=tmp_path / "absent.so")
+
+
+def test_cosimulation_matches_reference(library, tmp_path):
+    words, reset, mismatches = cosim_check.check(0.0013, 30, tmp_path)
+    assert len(words) >= 29
+    assert mismatches == []
+    assert any(word["sel"] == 0xFFFFFFFF for word in words)
+    assert len({word["ratio"] for word in words}) == 2
+
+    # the same read-back against a wrong fraction must disagree
+    wrong = logic_ref.Settings(14, logic_ref.fraction_code(0.0627))
+    assert cosim_check.compare(wrong, words, reset)

@@ -1,0 +1,116 @@
+import numpy as np
+import pytest
+
+from cpll import ring_measure
+
+PERIOD = 200e-12
+
+
+def phases(shifts_ps=None, cycles=6):
+    """Rising edges of eight phases spaced by PERIOD/8, each moved by its own shift."""
+    shifts = np.zeros(8) if shifts_ps is None else np.asarray(shifts_ps) * 1e-12
+    base = np.arange(cycles) * PERIOD
+    return [base + k * PERIOD / 8 + shifts[k] for k in range(8)]
+
+
+def test_stage_errors_even_ring_is_zero():
+    assert np.allclose(ring_measure.stage_errors_ps(phases(), PERIOD), 0, atol=1e-9)
+
+
+def test_stage_errors_follow_one_late_phase():
+    errors = ring_measure.stage_errors_ps(phases([0, 0, 0, 2.0, 0, 0, 0, 0]), PERIOD)
+    expected = [0, 0, 2.0, -2.0, 0, 0, 0, 0]
+    assert np.allclose(errors, expected, atol=1e-9)
+
+
+def test_stage_errors_wrap_from_ph7_to_ph0():
+    errors = ring_measure.stage_errors_ps(phases([0, 0, 0, 0, 0, 0, 0, 1.5]), PERIOD)
+    assert errors[6] == pytest.approx(1.5)
+    assert errors[7] == pytest.approx(-1.5)
+
+
+def test_stage_errors_need_eight_phases():
+    with pytest.raises(ValueError):
+        ring_measure.stage_errors_ps(phases()[:7], PERIOD)
+    with pytest.raises(ValueError):
+        ring_measure.stage_errors_ps(phases(), -PERIOD)
+
+
+def test_delays_take_the_next_output_edge():
+    inputs = np.arange(5) * PERIOD
+    outputs = inputs + 12e-12
+    assert ring_measure.delays_ps(inputs, outputs) == pytest.approx(12.0)
+    # an output edge before the first input is not the answer
+    assert ring_measure.delays_ps(inputs, np.concatenate(([-50e-12], outputs))) == pytest.approx(12.0)
+
+
+def test_delays_fail_without_a_following_edge():
+    with pytest.raises(ValueError):
+        ring_measure.delays_ps([1e-9, 2e-9], [0.5e-9])
+    with pytest.raises(ValueError):
+        ring_measure.delays_ps([1e-9, np.nan], [2e-9])
+
+
+def test_sigma_within_seeds_removes_each_seed_mean():
+    rows = [[10 + 1, 10 - 1], [-3 + 1, -3 - 1]]
+    # deviations +-1 with one degree of freedom used per row
+    assert ring_measure.sigma_within_seeds(rows) == pytest.approx(np.sqrt(4 / 2))
+    assert ring_measure.sigma_within_seeds([[0, 0, 0], [0, 0, 0]]) == 0
+
+
+def test_sigma_within_seeds_scales_with_the_spread():
+    rng = np.random.default_rng(3)
+    rows = rng.normal(0, 0.5, size=(400, 8))
+    assert ring_measure.sigma_within_seeds(rows) == pytest.approx(0.5, rel=0.05)
+    assert ring_measure.sigma_within_seeds(2 * rows) == pytest.approx(1.0, rel=0.05)
+
+
+def test_sigma_within_seeds_rejects_bad_input():
+    with pytest.raises(ValueError):
+        ring_measure.sigma_within_seeds([1.0, 2.0])
+    with pytest.raises(ValueError):
+        ring_measure.sigma_within_seeds([[1.0, np.nan]])
+    with pytest.raises(ValueError):
+        ring_measure.sigma_within_seeds("garbled")
+
+
+def test_vci_for_frequency_interpolates():
+    vci = [0.15, 0.25, 0.35]
+    freq = [3.0e9, 3.5e9, 4.5e9]
+    assert ring_measure.vci_for_frequency(vci, freq, 3.25e9) == pytest.approx(0.20)
+    assert ring_measure.vci_for_frequency(vci, freq, 4.0e9) == pytest.approx(0.30)
+
+
+def test_vci_for_frequency_outside_the_band_is_none():
+    vci = [0.15, 0.25, 0.35]
+    freq = [3.0e9, 3.5e9, 4.5e9]
+    assert ring_measure.vci_for_frequency(vci, freq, 2.9e9) is None
+    assert ring_measure.vci_for_frequency(vci, freq, 4.6e9) is None
+
+
+def test_vci_for_frequency_rejects_a_falling_curve():
+    with pytest.raises(ValueError):
+        ring_measure.vci_for_frequency([0.15, 0.25, 0.35], [4.5e9, 3.5e9, 3.0e9], 4e9)
+    with pytest.raises(ValueError):
+        ring_measure.vci_for_frequency([0.15, 0.25], [3e9, 3.5e9, 4e9], 3.2e9)
+
+
+def test_drift_sign_and_scale():
+    drift = ring_measure.drift_pct([2.0e9, 4.0e9], [2.2e9, 3.6e9], [2.1e9, 4.0e9])
+    assert np.allclose(drift, [0.2 / 2.1 * 100, -10.0])
+
+
+def test_drift_rejects_mismatched_lengths():
+    with pytest.raises(ValueError):
+        ring_measure.drift_pct([2e9], [2e9, 3e9], [2e9, 3e9])
+    with pytest.raises(ValueError):
+        ring_measure.drift_pct([2e9], [2e9], [0.0])
+
+
+def test_worst_abs_keeps_the_sign_in_either_order():
+    assert ring_measure.worst_abs([1.0, -3.0, 2.0]) == -3.0
+    assert ring_measure.worst_abs([2.0, -3.0, 1.0][::-1]) == -3.0
+    assert ring_measure.worst_abs([-1.0, 4.0]) == 4.0
+    assert ring_measure.worst_abs([4.0, -1.0]) == 4.0
+    with pytest.raises(ValueError):
+        ring_measure.worst_abs([])

@@ -1,0 +1,99 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cpll import measure, spice
+from cpll.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+TSTOP = 400e-12
+WRITE = "wrdata inverter.txt v(in) v(out)"
+
+
+@pytest.fixture(autouse=True)
+def typical(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("CPLL_CORNER", "tt")
+
+
+def simulate(folder, case="spice_inverter.cir", control=f"tran 0.2p 400p 0 0.2p\n{WRITE}", tstop=TSTOP):
+    body = (CASES / case).read_text()
+    text = spice.deck(f"* {case}", body, control)
+    return spice.run("case", text, folder, ["inverter.txt"], tstop=tstop)
+
+
+# wrdata tables
+
+def test_read_wrdata_known_table():
+    table = spice.read_wrdata(CASES / "wrdata_table.txt")
+    assert list(table) == ["time", "v(out)", "i(vdd)"]
+    assert np.allclose(table["time"], [0, 1e-12, 2e-12], rtol=0, atol=1e-24)
+    assert np.allclose(table["v(out)"], [0.7, 0.35, 1e-3])
+    assert np.allclose(table["i(vdd)"], [-1e-6, -25e-6, -1e-6])
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("case", ["wrdata_empty.txt", "wrdata_header_only.txt", "wrdata_extra_column.txt"])
+def test_read_wrdata_empty_or_mislabelled(case):
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(CASES / case)
+
+
+@pytest.mark.parametrize("case", ["wrdata_ragged.txt", "wrdata_garbled.txt"])
+def test_read_wrdata_garbled_rows(case):
+    with pytest.raises((SimulationError, ValueError)):
+        spice.read_wrdata(CASES / case)
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        spice.read_wrdata(tmp_path / "absent.txt")
+
+
+# ngspice runs
+
+def test_inverter_runs_and_switches(tmp_path):
+    result = simulate(tmp_path)
+    table = result.data["inverter.txt"]
+    assert list(table) == ["time", "v(in)", "v(out)"]
+    assert result.points == table["time"].size > 1000
+    assert table["time"][-1] == pytest.approx(TSTOP)
+    assert table["v(out)"][0] > 0.65
+
+    # input edges cross at 25 ps and 125 ps, the output follows inverted
+    t = table["time"]
+    falls = measure.crossings(t, table["v(out)"], 0.35, "fall")
+    rises = measure.crossings(t, table["v(out)"], 0.35, "rise")
+    assert np.all((falls[:2] - [25e-12, 225e-12] > 0) & (falls[:2] - [25e-12, 225e-12] < 20e-12))
+    assert np.all((rises[:2] - [125e-12, 325e-12] > 0) & (rises[:2] - [125e-12, 325e-12] < 20e-12))
+
+
+@pytest.mark.parametrize("case", ["spice_unclosed_brace.cir", "spice_dropped_line.cir", "spice_bad_value.cir"])
+def test_syntax_error_fails(tmp_path, case):
+    with pytest.raises(SimulationError):
+        simulate(tmp_path, case)
+
+
+def test_transient_interrupted_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        simulate(tmp_path, control=f"stop when time > 150p\ntran 0.2p 400p 0 0.2p\n{WRITE}")
+
+
+def test_transient_short_of_tstop_fails(tmp_path):
+    control = f"tran 0.2p 150p 0 0.2p\n{WRITE}"
+    with pytest.raises(SimulationError, match="short of"):
+        simulate(tmp_path, control=control)
+    assert simulate(tmp_path, control=control, tstop=150e-12).points > 0
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(SimulationError, match="not written"):
+        simulate(tmp_path, control="tran 0.2p 400p 0 0.2p\nwrdata other.txt v(out)")
+
+
+def test_stale_output_is_not_read(tmp_path):
+    (tmp_path / "inverter.txt").write_text((CASES / "wrdata_table.txt").read_text())
+    with pytest.raises(SimulationError, match="not written"):
+        simulate(tmp_path, control="tran 0.2p 400p 0 0.2p")
