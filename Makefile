@@ -2,11 +2,17 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all rtl loop test pytest box divider ring slice signoff clean
+.PHONY: all setup rtl loop test pytest box divider ring slice signoff clean
 
 all: rtl
 
-rtl: build/rtl/cpll_cosim.so
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+rtl: setup build/rtl/cpll_cosim.so
 
 build/rtl/cpll_cosim.so: $(wildcard rtl/*.sv)
 	$(PYTHON) -m cpll.build_rtl build/rtl
@@ -14,18 +20,20 @@ build/rtl/cpll_cosim.so: $(wildcard rtl/*.sv)
 loop: rtl
 	CPLL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --plot doc/plots/lock_transient_$(CORNER).png
 
-test: rtl pytest box signoff
+# the sign-off run is the long pole, so the tests and the box bench run beside it
+test: rtl
+	$(MAKE) -j3 --output-sync=recurse pytest box signoff
 
-pytest:
+pytest: rtl
 	$(PYTHON) -m pytest -q
 
-box:
+box: setup
 	CPLL_CORNER=tt $(PYTHON) benches/box.py
 
-divider:
+divider: setup
 	CPLL_CORNER=$(CORNER) $(PYTHON) benches/divider.py
 
-ring:
+ring: setup
 	CPLL_CORNER=$(CORNER) $(PYTHON) benches/ring.py
 
 slice: rtl

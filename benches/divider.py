@@ -74,11 +74,14 @@ def deck(folder, ghz, ratios, times, tstop):
                   f"xr{bit} 0 vdd rin{bit} ratio{bit} BUFx2_ASAP7_75t_R"]
 
     # the retiming flops of pfd_dac stand behind divout
+    # divload carries 1 fF because an unloaded 12-fin output settles in far less than a picosecond.
+    # A 5 ps trapezoidal step across its edge can throw the Newton iterate to a NaN, and ngspice
+    # then fails every shorter step too ("timestep too small").
     lines += ["xdut ckd ratio4 ratio3 ratio2 ratio1 ratio0 rstb divout vdiv 0 divider",
               "xload 0 vdd divout divload INVx2_ASAP7_75t_R",
               "Cdivout divout 0 {cwire*cfactor}",
               "Cckd ckd 0 {cwire*cfactor}",
-              "Cdivload divload 0 {cwire*cfactor}",
+              "Cdivload divload 0 {1f*cfactor}",
               ".options method=trap rshunt=1e9"]
     control = f"tran {STEP.format(tstop=tstop)}\nwrdata divider.txt v(ckd) v(divout) i(vdiv)\n"
     return spice.deck("* divider bench", "\n".join(lines), control)

@@ -25,6 +25,18 @@ def lock_point(frequency):
     spec.loader.exec_module(ring)
     table, cpu = ring.tuning()
     band, vci = ring.pick_band(table, frequency)
+
+    # the window's five points leave a few mV of interpolation error, a frequency step the
+    # integral path takes long to remove, so the curve is taken again close around the estimate
+    for span in (0.01, 0.002):
+        points = [vci - span, vci + span]
+        runs, more = ring.simulate(f"lock_point_{span:g}", points, band)
+        cpu += more
+        freq = [ring.output_frequency(run["table"]) for run in runs]
+        vci = float(np.interp(frequency, freq, points, left=np.nan, right=np.nan)) \
+            if freq[1] > freq[0] else np.nan
+        if not np.isfinite(vci):
+            vci = points[0] + (frequency - freq[0]) * (points[1] - points[0]) / (freq[1] - freq[0])
     return band, vci, cpu
 
 
@@ -65,7 +77,7 @@ def deck_body(folder, band, vci, vdd, behavioural=()):
     lines.append(f"xpll {ports} cpll")
     lines.append(cosim.logic_instance(
         dict(div1="div1", rstb="rstb", n_int=design.LOOP_N, frac=design.LOOP_FRAC, dsm_en=1, dwa_en=1,
-             swap_en=1, band=band, trim=design.TRIM_NOMINAL, preset=0, hold=0),
+             swap_en=1, band=band, trim=design.LOOP_TRIM, preset=0, hold=0),
         vdd="vdl", vss="0"))
     text = "\n".join(lines) + "\n"
     text += f".ic v(xpll.ni)={vci:.5f}\n"
@@ -83,6 +95,9 @@ def control(tstop, step):
 
 
 def figures(table, tstop, vdd, window):
+    # ngspice repeats a time point at a breakpoint
+    keep = np.concatenate([[True], np.diff(table["time"]) > 0])
+    table = {name: values[keep] for name, values in table.items()}
     t = table["time"]
     period = 1 / (design.LOOP_NF * design.FREF)
     edges = measure.crossings(t, table["v(clk0)"], vdd / 2, "rise")
@@ -138,6 +153,25 @@ def plot(path, table, result, corner):
     fig.savefig(path, dpi=80)
 
 
+def timed_slice(corner, vdd):
+    """At ss and ff the whole run would take about an hour, so a slice is timed and the row fails."""
+    band = design.SLICE_BAND
+    vci = sum(design.vci_window(corner)) / 2
+    folder = spice.workdir("loop_slice")
+    body = deck_body(folder, band, vci, vdd)
+    text = spice.deck(f"closed loop slice N.f = {design.LOOP_NF}", body,
+                      control(design.SLICE_TSTOP, design.LOOP_STEP))
+    result = spice.run("loop_slice", text, folder, outputs=["loop.txt"], tstop=design.SLICE_TSTOP)
+    minutes = result.cpu_s * design.LOOP_TSTOP / design.SLICE_TSTOP / 60
+    print(f"slice_cpu_s = {result.cpu_s:.1f}")
+    print(f"slice_time_steps = {result.points}")
+    print(f"loop_minutes_estimate = {minutes:.1f}")
+    print(f"the whole closed loop at {corner.name} is not run: a {design.SLICE_TSTOP * 1e9:.0f} ns slice "
+          f"extrapolates to {minutes:.0f} CPU minutes, and the settling run that stands in for it is "
+          f"not built yet", file=sys.stderr)
+    return 3
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tstop", type=float, default=design.LOOP_TSTOP)
@@ -151,6 +185,9 @@ def main():
 
     corner = corners.current()
     vdd = corner.vdd
+    whole = corner.name in design.LOOP_WHOLE_CORNERS or args.band is not None
+    if not whole:
+        return timed_slice(corner, vdd)
     if args.band is None or args.vci is None:
         band, vci, tune_cpu = lock_point(design.LOOP_NF * design.FREF)
         print(f"tune_cpu_s = {tune_cpu:.1f}")

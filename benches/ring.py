@@ -52,7 +52,7 @@ def environment():
 CORNER, VDD, TEMP, OVERRIDES = environment()
 
 
-def netlist(folder, vci, band, temp=None, mismatch=False, tune=0.0):
+def netlist(folder, vci, band, temp=None, mismatch=False, tune=0.0, retry=False):
     stdcells = spice.stdcells(["BUFx2_ASAP7_75t_R"], folder)
     lines = [spice.cells(["ring", "outbuf", "bias"]), f".include {stdcells}", *OVERRIDES]
     if temp is not None:
@@ -89,11 +89,10 @@ def netlist(folder, vci, band, temp=None, mismatch=False, tune=0.0):
         for tap in TAPS:
             lines.append(f"xo{tap}{k} ph{k} {tap}{k} vddo 0 outbuf")
 
-    # self-biased buffer inputs start from mid-supply, since the operating point search can
-    # otherwise wander off through their high-value bias resistors
-    half = VDD / 2
-    lines.append(".nodeset " + " ".join(f"v(xo{tap}{k}.a)={half} v(xo{tap}{k}.mid)={half}"
-                                        for k in range(8) for tap in TAPS))
+    # second attempt: the ring phases start near their common level
+    if retry:
+        lines.append(".nodeset " + " ".join(f"v(ph{k})={0.65 * VDD:.3f}" for k in range(8))
+                     + f" v(xring.vsr)={0.3 * VDD:.3f}")
     return "\n".join(lines)
 
 
@@ -105,14 +104,14 @@ def probes(kind):
     return f"{ring} {outs} v(xring.vsr) i(vddr) i(vddo) i(vddb)"
 
 
-def control(points, kind, step):
+def control(points, kind, step, retry=False):
     """One transient after an operating point for each (vci, vdd) point, each table in its own file.
 
     kind "op" stops at the operating points.
     """
     # the kit cells' extracted nets hold milliohm resistors whose currents never settle to the
     # default 1 pA tolerance, so the absolute current tolerance is raised to 1 nA
-    lines = ["option method=trap abstol=1e-9"]
+    lines = ["option method=trap abstol=1e-9" + (" pivrel=1e-2" if retry else "")]
     for index, (vci, vdd) in enumerate(points):
         lines += [f"alter vvci dc={vci}"]
         for source in ("vddr", "vddo", "vddb", "vddl"):
@@ -147,11 +146,24 @@ def operating_points(log):
 
 
 def simulate(name, vci_points, band, kind="tune", temp=None, seed=None, vdd=None, tune=0.0):
+    """One deck of operating points and transients. A failed operating point is tried once more
+    with a starting guess for the ring and a stricter pivot choice."""
+    try:
+        return simulate_once(name, vci_points, band, kind, temp, seed, vdd, tune)
+    except spice.SimulationError:
+        log = spice.workdir(name) / f"{name}.log"
+        if "operating point could not" not in log.read_text(errors="replace"):
+            raise
+        print(f"{name}: operating point failed, tried again with a starting guess", file=sys.stderr)
+        return simulate_once(name, vci_points, band, kind, temp, seed, vdd, tune, retry=True)
+
+
+def simulate_once(name, vci_points, band, kind, temp, seed, vdd, tune, retry=False):
     folder = spice.workdir(name)
     step = STEP_TUNE if kind == "tune" else STEP_SPACING
     points = [(vci, vdd or VDD) for vci in vci_points]
-    body = netlist(folder, vci_points[0], band, temp, mismatch=seed is not None, tune=tune)
-    text = spice.deck(f"ring bench {name}", body, control(points, kind, step))
+    body = netlist(folder, vci_points[0], band, temp, mismatch=seed is not None, tune=tune, retry=retry)
+    text = spice.deck(f"ring bench {name}", body, control(points, kind, step, retry))
     if seed is not None:
         text = seeded(text, seed)
     outputs = [] if kind == "op" else [f"run{i}.txt" for i in range(len(points))]

@@ -13,7 +13,7 @@ NPt2 t2 irep vdd vdd pmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ binary leg
 NNs2 t2 trim2 dp vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ switch
 NPt3 t3 irep vdd vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ binary leg
 NNs3 t3 trim3 dp vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ switch
-NNdp dp dp vss vss nmos_lvt nfin=2 m=22 delvtrand={dvt(44)} $ 22 proportional unit sinks
+NNdp dp dp vss vss nmos_lvt nfin=2 m=20 delvtrand={dvt(40)} $ 20 proportional unit sinks, beta 0.30 at trim 8
 
 * integral sink bias, 6 units into 20 integral unit sinks
 NPi di irep vdd vdd pmos_lvt nfin=2 m=6 delvtrand={dvt(12)} $ fixed ratio to isum
@@ -35,14 +35,14 @@ NPui gui gui vdd vdd pmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ quarter of the up 
 Rui gui vupi {5k*rfactor}
 Cui vupi vss {2p*cfactor}
 
-* up sources, switch next to vdd for full gate drive
-NPswp yp upb vdd vdd pmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ small drop at 32 units
-NPsrp np vupp yp vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ 32 proportional units
-NPswi yi upb vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ small drop at 32 units
-NPsri ni vupi yi vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ 32 integral units
+* up sources, switch on the drain side so that it does not take the source's gate drive
+NPsrp yp vupp vdd vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ 32 proportional units
+NPswp np upb yp vdd pmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ small drop at 32 units
+NPsri yi vupi vdd vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ 32 integral units
+NPswi ni upb yi vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ small drop at 32 units
 
 * integral capacitor and preset
-Ci ni vss {2.5p*cfactor}
+Ci ni vss {2.8p*cfactor}
 NNpre ni preset vpre vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ vpre sits low, an nmos passes it
 
 * window thresholds from a divider, 0.15 and 0.40 at 0.7 v

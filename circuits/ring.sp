@@ -39,7 +39,7 @@ Nl7p ph7 ph3 vdd vdd pmos_slvt nfin=4 m=4 l=63n delvtrand={dvt(16)}
 
 * summing node, ring tail and replica
 Ndiode np np vss vss nmos_lvt nfin=4 m=16 l=42n delvtrand={dvt(64)} $ keeps vnp low for the pump sources
-Ntail vsr np vss vss nmos_lvt nfin=4 m=48 l=42n delvtrand={dvt(192)} $ ring current 3 x isum
+Ntail vsr np vss vss nmos_lvt nfin=4 m=128 l=42n delvtrand={dvt(512)} $ ring current 8 x isum
 Nrep irep np vss vss nmos_lvt nfin=4 m=4 l=42n delvtrand={dvt(16)} $ replica isum/4
 Cp np vss {1.2p*cfactor}
 

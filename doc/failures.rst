@@ -2,3 +2,103 @@ Design failures
 ===============
 
 Each entry names the block, the run that showed the failure, its cause and the fix.
+
+Divider testbench and closed loop at a 5 ps step
+------------------------------------------------
+
+The divider testbench and the closed-loop deck stopped with "Timestep too small" whenever the maximum step was 5 ps
+or 10 ps. At tt the testbench stopped at 3.81 ns (4.5 GHz) and 2.79 ns (6.2 GHz), both times on the step across the
+rising edge of divout, and named node ckd. The closed-loop deck at tt stopped at 12.78 ns with the cause unrecorded.
+
+The failure is a NaN, not a slow node. With ``set ngdebug`` ngspice reports "non-convergence, node ckd is nan", and
+ckd is only the first free node of the matrix. A Newton iterate far outside the rails drives BSIM-CMG into
+floating-point overflow (with gate tunnelling on, a one-fin pair with its gate at 1 kV draws about 1e19 A). ngspice
+evaluates OSDI devices at the last iterate, so every shorter retry starts from the NaN and the step is cut down to
+6.25e-24 s. For this reason itl4=100, trtol, reltol, chgtol and KLU all stopped at the same time point, gear and
+xmu=0.3 at an earlier divout edge, and circuit changes only moved the failure.
+
+The iterate leaves the rails at a node with almost no capacitance behind a strong driver, whose time constant is
+well under the step. In the testbench this is divload, the output of the 12-fin load inverter on divout, which had
+only its 0.15 fF wire. At tt and 5 ps, replacing the load inverter by a 1 fF capacitor lets the 4.5 GHz run finish,
+and so does 1 fF on divload at 4.5 and 6.2 GHz. Moving the bare wire one inverter further (divload driving a second
+INVx2) moves the failure to that inverter's edge. In the closed loop the node is div1, the pfd_dac output to the
+logic clock, which carries no capacitor in cpll or in the loop deck.
+
+divload now carries 1 fF. With it the testbench passes at a 5 ps step at tt (4.5 and 6.2 GHz) and at ss (4.5 GHz)
+with no miscount. It still stops at ff (4.5 GHz) at 14.42 ns, on a rising edge of ckd. At that point the precharged
+y node of cell 0 is at 0.809 V and the pull-up stack nodes of cell 1 at 0.81 V, 75 mV above the 0.735 V supply,
+while q0 falls. 1 fF on every y node lets that run finish but stops the divider from counting at tt. With weak pmos
+keepers on the y nodes the ff run stops at 0.19 ns, during reset. The testbench step therefore stays at 2 ps.
+
+In a copy of the closed-loop deck at 5 ps, 1 fF on div1 moves the stop from 12.78 ns to 18.91 ns, where it falls
+inside pfd_dac (b2, dn1e and boxb switch in the failing step). Both div1 and the pfd_dac nodes are open.
+
+Kit standard cells in the decks
+-------------------------------
+
+The first run-time copies of the kit's standard cells did not simulate, because the extracted netlists name their transistors M, which ngspice does not bind to the OSDI model, and call parasitic subcircuits that were not copied. With the parasitic networks included, a divider run needed 28 Newton iterations a time point (169 s for 2 ns against 5 s with ideal sources), and a co-simulated deck crept forward in steps near 1e-17 s. Decks now take each cell's transistors from the kit's CDL netlist, with the port order of the extracted netlist (``spice.stdcells(..., schematic=True)``).
+
+Operating point of the closed loop
+----------------------------------
+
+The first closed-loop deck found no operating point. Every node went to NaN through gmin and source stepping, because the dynamic nodes of the TSPC flops in the divider and pfd_dac have no DC path in one clock phase. ``rshunt=1e9`` gives them one. Starting the transient with ``uic`` instead ran into a step collapse at the first change of a co-simulated output, so the deck keeps the operating point and presets only vci.
+
+Co-simulated reset
+------------------
+
+Verilator starts every register at 0, and a reset that is low from time 0 has no falling edge, so the div-domain registers took their reset values only at the first falling edge of div1. The closed-loop deck now starts rstb high and pulls it low after 50 ps, so that the asynchronous reset acts at once.
+
+Ring, first exploration decks
+-----------------------------
+
+With 21 nm slvt stages the ring ran at 20 GHz unstarved. The stages were moved to 63 nm slvt devices of 32 and 16 fins, which also lowers flicker noise.
+
+Output buffer at low ring current
+---------------------------------
+
+At ff in band 0 at the bottom of the vci window the ring's low level rose to 0.33 to 0.45 V and the output buffers stopped toggling. The first buffer stage's switching point was raised with a weak rvt 42 nm pull-down and an slvt pull-up. The same failure remains at the ff cold crossing with R and C at +20%, which is listed as open.
+
+AC-coupled output buffer
+------------------------
+
+A self-biased AC-coupled buffer was tried to remove the ring's level shift. With 1 MΩ bias resistors the operating point failed, and with 100 kΩ and 40 fF it loaded the ring enough to give a 16 ps spacing error and 4.4 ps buffer sigma. The two-inverter buffer was kept.
+
+Transconductor degeneration
+---------------------------
+
+Degeneration resistors in the vci transconductor quadrupled the Newton iterations of the tuning runs. They were removed and a 12-fin pair in moderate inversion spreads the span over the window.
+
+Transconductor reference over temperature
+-----------------------------------------
+
+As a plain current through a resistor, the transconductor's reference rose from 0.27 V to 0.37 V over 0 to 105 °C in a DC temperature sweep. A diode in series with 3.5 kΩ now holds it between 0.28 V and 0.29 V.
+
+Fine tuning span at ss
+----------------------
+
+At 0.665 V the transconductor's tail source ran out of headroom and the fine span collapsed. The summing node was lowered with a 64-fin diode, and the tail and the pair were widened.
+
+Ring bench tuning search
+------------------------
+
+The search for the 4.5 GHz point overshot and stopped the ring under mismatch (seed 26). It was replaced by a DC pre-solve followed by bracketed steps. Two seeds (3 and 20) also failed to find an operating point, and the bench now retries once with a starting guess for the ring nodes and a stricter pivot.
+
+Ring at the ss hot crossing
+---------------------------
+
+At ss, 105 °C with R and C at -20% the bias current is higher, band 0 starts at 3.05 GHz and the upper bands crowd against the ring's saturation, leaving 2.2% overlap. This is open. The likely fix is a faster, less starved ring with a flatter bias temperature coefficient.
+
+Divider input stage charge sharing
+----------------------------------
+
+In an early divider run at tt, 4.5 GHz and ratio 15, the divider counted 8. The clocked PMOS sat at the vdd end of the input-stage pull-up, and when e0 fell just after the clock edge the precharged stack node shared charge onto x (0 V to 0.37 V), so q0 toggled. The clocked PMOS now sits next to x in every input stage.
+
+Divider end-of-cycle coupling
+-----------------------------
+
+In the divider testbench at tt with a 2 ps step there were 35 miscounts (ratio 11 counted 18). e2 rises on the same edge that drops q2, and its gate sat next to x in the e·p pull-down, so with p2 = 0 the coupling lifted the floating x to 0.29 V and q2 rose without a clock edge. e now sits below p in every such stack, and the evaluate transistor is rvt with two fins for more threshold margin.
+
+Verilator, Icarus and vlnggen
+-----------------------------
+
+Icarus 13 returns 1 from ``$isunknown`` on any concatenation, so the reset test compares the reduction XOR with ``1'bx`` instead. Verilator 5.046 lost counter updates when a loop with delays was left by ``break``, so the testbench loop ends on a flag. vlnggen names its output ``.so`` for SystemVerilog sources and exits 0 when Verilator or g++ fails, so the build renames the library and checks that it exists. Its shim shifts 32-bit integers, so a port wider than 32 bits is broken and the wrapper has two vectors each way. Yosys with read_slang turns an incomplete ``always_comb`` into a combinational loop rather than a latch cell, so the latch test also runs ``check -assert``.
