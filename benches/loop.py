@@ -114,7 +114,8 @@ def figures(table, tstop, vdd, window):
     ref = measure.crossings(t, table["v(ref)"], vdd / 2, "rise")
     ref = ref[ref > design.LOOP_RELEASE + 2 / design.FREF]
     div0 = measure.crossings(t, table["v(xpll.xpfd.div0)"], vdd / 2, "rise")
-    counts = measure.edges_per_cycle(ref, div0)
+    # windows centred on the reference edges, since Div0 may lead or lag the reference in acquisition
+    counts = measure.edges_per_cycle(ref - 0.5 / design.FREF, div0)
     div1 = measure.crossings(t, table["v(div1)"], vdd / 2, "rise")
     lag = phase_lag(ref, div1)
     final = np.mean(lag[ref[: lag.size] >= tstop - design.TAIL])

@@ -19,7 +19,7 @@ Faults in the plan
      - high
      - With the PFD reset after Div1 the up pulse carries the quantization error and the sinks its cancellation, so an up-to-sink ratio error of 2% leaks the first-order sawtooth at about -34 dBc (N = 14, fraction 0.0013).
      - The reset gate takes the up state through the delay W, so the box closes on the reference and the same 32 sinks carry both the error and its cancellation. The up-to-sink ratio then only moves the static phase.
-     - Box bench (``make box``): net charge per cycle on ni and np over k = 0 to 32 at three vci points. The model test with the up current 5% high waits for the model bench.
+     - Box bench (``make box``): net charge per cycle on ni and np over k = 0 to 32 at three vci points. It gives a spread of 0.68 unit boxes against the 0.01 target, because a unit started at Div0 starts about 6 ps late, and the bottom point finds no operating point. Both are listed misses (pending: box_flatness). The model test with the up current 5% high waits for the model bench.
    * - 2
      - high
      - beta = 0.35 with the half-period loop delay gives a -3 dB bandwidth of 24.5 MHz, and beta and fz move with Isum inside a band, taking bands 0 and 1 to 26 to 28 MHz.
@@ -39,7 +39,7 @@ Faults in the plan
      - high at the crossings
      - Band legs from the beta multiplier follow R and temperature while the transconductor span does not, so band 0 can start above 2.5 GHz and holes open between bands.
      - Band legs and the transconductor's tail from one bias, tuning at tt planned as 1.5 to 6.2 GHz with 25% overlap.
-     - Ring bench at every corner. The passive-against-transistor crossings run outside CI (pending: crossings).
+     - Ring bench at every corner. ``make ring-crossings`` runs the passive-against-transistor crossings outside CI, and both fail today (pending: crossings).
    * - 6
      - medium
      - Clocking the div domain on Div0's fall lets a swap hand the Div0 role to a flop that is still high, so Div0 rises twice and the new sinks run for about 4 ns.
@@ -79,7 +79,7 @@ Cases raised after the plan
    * - A2
      - The proportional pump stays on during band search and pulls the ring to the count under test.
      - pfd_dac has a hold input that keeps both pumps off while the retimers and div1 run.
-     - Box bench checks that hold gives no charge. The search itself waits for the band search (pending: logic_bench).
+     - Box bench checks that hold gives no charge. It leaves a steady 60 nA today, a listed miss (pending: box_flatness). The search itself waits for the band search (pending: logic_bench).
    * - A3
      - The logic cannot see vci at a rail, so no_band and the band step cannot be decided.
      - loop_filter has two window comparators on ni giving vlow and vhigh to the logic.
@@ -87,4 +87,4 @@ Cases raised after the plan
    * - A4
      - A band chosen at one temperature has no vci reserve for the drift to the other temperature extreme.
      - The band with the most vci reserve is chosen, and overlap is sized from the drift at fixed band.
-     - Ring bench prints band_drift_pct at tt. The lock at each temperature extreme waits for the band search and the model (pending: logic_bench).
+     - Ring bench prints band_drift_pct at tt (17.7% worst, band 0), and the loop bench picks the band whose locked vci lies nearest the middle of the window. The lock at each temperature extreme waits for the band search and the model (pending: band_reserve).

@@ -102,3 +102,53 @@ Verilator, Icarus and vlnggen
 -----------------------------
 
 Icarus 13 returns 1 from ``$isunknown`` on any concatenation, so the reset test compares the reduction XOR with ``1'bx`` instead. Verilator 5.046 lost counter updates when a loop with delays was left by ``break``, so the testbench loop ends on a flag. vlnggen names its output ``.so`` for SystemVerilog sources and exits 0 when Verilator or g++ fails, so the build renames the library and checks that it exists. Its shim shifts 32-bit integers, so a port wider than 32 bits is broken and the wrapper has two vectors each way. Yosys with read_slang turns an incomplete ``always_comb`` into a combinational loop rather than a latch cell, so the latch test also runs ``check -assert``.
+
+pfd_dac device names
+--------------------
+
+The first box bench stopped with "device already exists", because the unit devices and the logic devices shared names (NNr1). The unit devices now have their own prefix.
+
+pfd_dac retimer operating point
+-------------------------------
+
+The TSPC retimer output floats while the clock is low, and with the swap multiplexers attached the operating point failed. A full keeper latch made the operating point land on the latch's metastable point, after which the transient failed. Each retimer now has a weak PMOS half keeper on its inverted output.
+
+Box bench operating point
+-------------------------
+
+Bias-node ``.ic`` lines and extra kit cells for the static settings each made the box bench's operating point fail, so rstb, trim and preset are tied to the rails and a ``.nodeset`` holds the up-source drains at vdd. At the bottom of the vci window (0.15 V) the operating point still fails with "trouble with node irep", even with a second set of hints. This is open and is a listed miss of the box bench.
+
+Box bench step at the Div0 start
+--------------------------------
+
+The box bench stopped with "timestep too small" when the Div0 start fired, with 20 ps and 5 ps step limits and with gear as well as trap. The bench runs at a 2 ps limit, which makes one vci point take about 21 minutes of CPU. The cause is very likely the NaN from a Newton iterate outside the rails described above.
+
+Up sources at 55% of the sinks
+------------------------------
+
+In a DC run of loop_filter the up sources gave 55% of the sink current, because the switch between vdd and the source device took about 57 mV of the source's gate drive. The switch moved to the drain side, which gives an up-to-sink ratio of 1.05 on np and 1.14 on ni.
+
+Box flatness
+------------
+
+The box bench at tt gives a spread of 0.68 unit boxes on ni and on np, against a target of 0.01. The charge rises about 0.022 unit boxes per unit started at Div0, so a unit started at Div0 (pulled up from its sel rail through the kit cell) starts about 6 ps later than the one-period spacing allows, against a unit started at Div1 (pulled up from vdd through a matched PMOS). hold=1 also leaves a steady 60 nA on both pumps, about 2 nA a unit sink, whose source was not found. Both are open and listed.
+
+Closed loop at ss
+-----------------
+
+The 20 ns slice of the closed loop at ss found no operating point ("Transient op failed, timestep too small"), although the same deck converges at tt and ff. This is open and listed with the loop at the other corners.
+
+Closed-loop settling and the vci preset
+---------------------------------------
+
+The first closed loop at tt (200 ns, 2 ps step, trim 8) started with a 600 ps phase error and a vci preset 4.5 mV below the locked value, taken from a five-point tuning table. The TIE overshot by 100 ps at 90 ns and was still drifting by several hundred ppm over the last 80 ns, so the run did not settle. A fit of the TIE to a two-state loop gave a proportional correction of 0.185 a reference cycle and an integral gain of 0.024, a slow mode near 45 ns. The loop bench now refines the preset with two closer tuning runs, starts about 150 ps from lock, runs the proportional trim at its top (the low bands have a gamma near 0.58) and runs 290 ns.
+
+Closed-loop settling, second attempt
+------------------------------------
+
+In the CI run at tt (290 ns, 2 ps step, trim 15, refined preset) the loop started 450 ps from lock instead of the 150 ps aimed at, because the static lag of this design is 141 ps rather than the 440 ps of the first attempt. The TIE undershot by 69 ps at 100 ns and was within 10 ps of its final value from 212 ns, but it still drifted by 177 ppm over the last 80 ns. Raising the proportional trim without raising the integral gain moved the slow mode from about 45 ns to about 65 ns. The next attempt must start nearer lock (release about 0.33 ns earlier) and raise the integral gain with the trim, so that the slow mode falls to about 30 ns.
+
+Power figure scale
+------------------
+
+signoff took the loop's 0.94 mW for a figure printed in the wrong unit, because it lies far below the 32 mW limit. The figure is right, so the loop bench lists power_mw under ``as_printed``.

@@ -3,24 +3,12 @@ import numpy as np
 from . import measure
 
 
-def _values(name, x, min_len=1):
-    try:
-        x = np.asarray(x, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a numeric series") from None
-    if x.ndim != 1 or x.size < min_len:
-        raise ValueError(f"{name} needs at least {min_len} values in one dimension")
-    if not np.all(np.isfinite(x)):
-        raise ValueError(f"{name} holds NaN or infinite values")
-    return x
+_values = measure._series
 
 
 def _positive(name, x):
-    try:
-        x = float(x)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a number") from None
-    if not np.isfinite(x) or x <= 0:
+    x = measure._number(name, x)
+    if x <= 0:
         raise ValueError(f"{name} must be positive and finite")
     return x
 

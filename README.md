@@ -32,7 +32,41 @@ This is a pre-layout design on predictive models. Circuits are hand-written SPIC
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from transistor-level (schematic) simulation in ngspice, with the logic co-simulated where the loop runs. The model bench is not built yet, so no figure here comes from the model, and no random jitter figure is given. Open rows and parts are listed in signoff/pending.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Lowest frequency of band 0 (GHz) | 2.04 | 2.38 | 2.04 | at most 2.5 | ring bench |
+| Highest frequency of band 7 (GHz) | 6.48 | 5.15 | 7.31 | at least 4.5 | ring bench |
+| Least band overlap (%) | 38.1 | 23.2 | 43.1 | at least 10 | ring bench |
+| Phase spacing error at 4.5 GHz, worst of 30 seeds (ps) | 2.28 | 2.23 | 2.38 | at most 3 | ring bench |
+| Stage delay sigma (ps) | 0.61 | 0.48 | 0.70 | budget 0.6 | ring bench |
+| Output buffer chain sigma (ps) | 0.35 | 0.39 | 0.35 | budget 0.25 | ring bench |
+| Supply sensitivity at 4.5 GHz (GHz/V) | 0.53 | 3.23 | -0.39 | budget 2 | ring bench |
+| Divider miscounts, pairs 10/11 to 17/18 alternating | 0 of 63 | 0 of 52 | 0 of 63 | 0 | divider bench |
+| Ring, buffer and bias power (mW) | 0.44, 0.61, 0.02 | 0.45, 0.57, 0.02 | 0.54, 0.75, 0.03 | budget 1.5, 2.0, 0.1 | ring bench |
+| Band drift at fixed vci, 0 to 105 °C, worst band (%) | 17.7 | | | reported | ring bench |
+| Box spread on ni and np (unit boxes) | 0.68 | not run | not run | target 0.01 | box bench, middle and top vci points |
+| Closed-loop settling from a 450 ps start (ns) | 1e6, not settled | slice only | slice only | at most 300 | loop bench |
+| Power over the last 80 ns (mW) | 0.94 | | | at most 32 | loop bench |
+| Rising Div0 edges per reference cycle | 1 to 1 | | | exactly 1 | loop bench |
+
+The ring and divider figures are from the ring and divider benches in the CI run of this commit (`signoff run signoff/cpll.toml`); the divider runs with a 2 ps step. The box figures are from two of the three vci points: the bottom point finds no operating point. The loop figures are from the loop bench at tt in the CI run of this commit (`signoff run signoff/cpll.toml`), started from band 0 at vci 0.3113 V with trim 15. The TIE of clk0 starts 450 ps from its final value, undershoots by 69 ps at 100 ns and is within 10 ps of its final value from 212 ns, but it still drifts by 177 ppm over the last 80 ns, against the 10 ppm that the settling figure allows, so settle_ns is 1e6 and lock_typical stays open. vci ends at 0.311 V, inside its 0.15 to 0.40 V window. The Div0 count was taken again from the same run's waveforms with windows centred on the reference edges (the run's own printout, with windows starting at the reference edges, gave 0 to 2 during acquisition). The lock transient is in doc/plots/lock_transient_tt.png.
+
+Simulation time, single-threaded ngspice, on an 8-core machine shared with the other benches:
+
+| Run | CPU time | Time steps |
+|---|---|---|
+| Closed loop at tt, 290 ns, 2 ps maximum step | 60.3 min | 146438 |
+| 20 ns slice at ss | no operating point | |
+| 20 ns slice at ff (10.8 min), extrapolated to 290 ns | 156 min | 10237 |
+| Ring bench at tt, 2 workers | 36.6 min | |
+| Divider bench at tt, 2 ps step | 14.6 min | |
+| Box bench, two vci points | 59.5 min | |
+| Ring tuning inside the loop bench at tt | 14.8 min | |
+| Whole CI run (wall) | 73 min | |
+
+The slices were timed while the other benches of the CI run shared the machine, so their CPU times are high. The whole closed loop runs at tt only. At ss and ff the loop bench times a 20 ns slice and fails, because the whole run would take one to two hours of CPU at each corner, and the behavioural settling run that would stand in for it is not built yet. The whole CI run took 73 minutes, over the 60 minutes aimed at, most of it the closed loop at tt.
 
 ## Tools
 
