@@ -152,3 +152,8 @@ Power figure scale
 ------------------
 
 signoff took the loop's 0.94 mW for a figure printed in the wrong unit, because it lies far below the 32 mW limit. The figure is right, so the loop bench lists power_mw under ``as_printed``.
+
+Behavioural ring in the loop deck
+---------------------------------
+
+The behavioural ring's phase integrator had no DC path apart from a 1e15 ohm resistor, and its phase outputs depend steeply on that node, so the operating point of the loop deck with the behavioural ring was singular and went to NaN. The phase node now has 1e9 ohm to ground, a ``.ic`` of zero and a frequency source that starts at the first time step, and the diode law is an exponential with a clamped argument. With these and the fixes above, 20 ns of the loop with the behavioural ring run at tt.
