@@ -157,3 +157,8 @@ Behavioural ring in the loop deck
 ---------------------------------
 
 The behavioural ring's phase integrator had no DC path apart from a 1e15 ohm resistor, and its phase outputs depend steeply on that node, so the operating point of the loop deck with the behavioural ring was singular and went to NaN. The phase node now has 1e9 ohm to ground, a ``.ic`` of zero and a frequency source that starts at the first time step, and the diode law is an exponential with a clamped argument. With these and the fixes above, 20 ns of the loop with the behavioural ring run at tt.
+
+Closed-loop settling, third attempt
+-----------------------------------
+
+A standalone run at tt with Ci at 2.0 pF, the release 0.28 ns earlier (a 270 ps start) and 240 ns also gave settle_ns = 1e6. The change was not kept, and the committed deck is the one of the second attempt.
