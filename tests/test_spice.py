@@ -97,3 +97,16 @@ def test_stale_output_is_not_read(tmp_path):
     (tmp_path / "inverter.txt").write_text((CASES / "wrdata_table.txt").read_text())
     with pytest.raises(SimulationError, match="not written"):
         simulate(tmp_path, control="tran 0.2p 400p 0 0.2p")
+
+
+def test_set_params_replaces_only_the_named_knob():
+    text = ".param band=0 vci=0.3\n.param ratio=14\nvvci vci 0 {vci}\n"
+    out = spice.set_params(text, {"vci": 0.2751, "ratio": 17})
+    assert ".param band=0 vci=0.2751\n" in out
+    assert ".param ratio=17\n" in out
+    assert "vvci vci 0 {vci}" in out
+
+
+def test_set_params_fails_on_a_missing_knob():
+    with pytest.raises(spice.SimulationError):
+        spice.set_params(".param band=0\n", {"seed": 3})

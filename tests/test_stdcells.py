@@ -38,3 +38,16 @@ def test_unknown_cell_fails(tmp_path):
     for schematic in (False, True):
         with pytest.raises(spice.SimulationError):
             spice.stdcells(["NOCELLx1_ASAP7_75t_R"], tmp_path, schematic=schematic)
+
+
+def test_schematic_cells_carry_wire_load_on_inner_nets_only(tmp_path):
+    text = spice.stdcells(CELLS, tmp_path, schematic=True).read_text()
+    buffer = re.search(r"^\.subckt BUFx2_ASAP7_75t_R .*?^\.ends", text, re.MULTILINE | re.DOTALL).group(0)
+    inverter = re.search(r"^\.subckt INVx2_ASAP7_75t_R .*?^\.ends", text, re.MULTILINE | re.DOTALL).group(0)
+    assert re.findall(r"^Cw_(\S+) (\S+) (\S+) \{cwire\*cfactor\}$", buffer, re.MULTILINE) == [("AN", "AN", "VSS")]
+    assert not re.search(r"^C", inverter, re.MULTILINE)
+
+
+def test_inner_wire_load_needs_a_ground_port():
+    with pytest.raises(spice.SimulationError):
+        spice.inner_wire_load(".subckt x A Y VDD", "N1 Y A VDD VDD pmos_rvt nfin=2\n")

@@ -71,6 +71,7 @@ def stdcells(names, folder, schematic=False):
                 raise SimulationError(f"kit cell {name} not found")
             text = re.sub(r"^M(\S+)", r"N\1", body.group(1), flags=re.MULTILINE)
             text = re.sub(r"^(N\S+.*?)\sw=\S+", r"\1", text, flags=re.MULTILINE | re.IGNORECASE)
+            text += inner_wire_load(head.group(0), text)
             out[name] = f"{head.group(0).strip()}\n{text}.ends"
         path = Path(folder) / "stdcells.sp"
         path.write_text("\n\n".join(out.values()) + "\n")
@@ -99,6 +100,24 @@ def stdcells(names, folder, schematic=False):
     return path
 
 
+def inner_wire_load(head, body):
+    """Wire load on the nets inside a kit cell, as on every local net of the blocks.
+
+    The ports' nets get theirs in the deck that uses the cell."""
+    ports = {port.upper() for port in head.split()[2:]}
+    ground = next((port for port in head.split()[2:] if port.upper() in ("VSS", "GND")), None)
+    if ground is None:
+        raise SimulationError(f"no ground port in '{head.strip()}'")
+    nets = []
+    for line in body.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Nn":
+            for net in words[1:5]:
+                if net.upper() not in ports and net not in nets:
+                    nets.append(net)
+    return "".join(f"Cw_{net} {net} {ground} {{cwire*cfactor}}\n" for net in nets)
+
+
 def workdir(name):
     base = os.environ.get("SIGNOFF_DIR")
     folder = Path(base) / name if base else ROOT / "build" / "runs" / corners.current().name / name
@@ -113,6 +132,34 @@ def deck(title, body, control, includes=()):
               "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     lines += [control.rstrip(), "rusage time", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+BENCHES = ROOT / "benches"
+
+
+def set_params(text, params):
+    """The deck text with the values of its .param knobs replaced; a knob the deck lacks is an error."""
+    for key, value in params.items():
+        pattern = re.compile(rf"^(\.param\s+(?:.*\s)?{re.escape(key)}\s*=\s*)(\S+)", re.MULTILINE | re.IGNORECASE)
+        if not pattern.search(text):
+            raise SimulationError(f"the deck has no .param {key}")
+        text = pattern.sub(lambda match: f"{match.group(1)}{value:.9g}" if isinstance(value, float)
+                           else f"{match.group(1)}{value}", text, count=1)
+    return text
+
+
+def bench_deck(name, cell_names, control, params=None, includes=(), extra=""):
+    """benches/NAME.sp after the header and the cells, with its knobs set and the control lines added.
+
+    The deck's first line is its title. includes go in after the cells (kit cells, logic), extra after
+    the deck's own lines."""
+    path = BENCHES / f"{name}.sp"
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].strip():
+        raise SimulationError(f"{path} has no title line")
+    body = set_params("\n".join(lines[1:]), params or {})
+    body = "\n".join([cells(cell_names), *[f".include {p}" for p in includes], body, extra])
+    return deck(lines[0], body, control)
 
 
 def read_wrdata(path):
