@@ -1,4 +1,5 @@
 PYTHON ?= python3
+SHELL := /bin/bash
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/model
 
@@ -17,8 +18,9 @@ rtl: setup build/rtl/cpll_cosim.so
 build/rtl/cpll_cosim.so: $(wildcard rtl/*.sv)
 	$(PYTHON) -m cpll.build_rtl build/rtl
 
+# the whole transistor loop; at ss and ff it takes one to two and a half CPU hours
 loop: rtl
-	CPLL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --plot doc/plots/lock_transient_$(CORNER).png
+	CPLL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --whole --plot doc/plots/lock_transient_$(CORNER).png
 
 # the sign-off run is the long pole, so the tests and the box bench run beside it
 test: rtl
@@ -28,7 +30,7 @@ pytest: rtl
 	$(PYTHON) -m pytest -q
 
 box: setup
-	CPLL_CORNER=tt $(PYTHON) benches/box.py
+	CPLL_CORNER=tt $(PYTHON) benches/box.py 2>&1 | tee build/box.log; test $${PIPESTATUS[0]} -eq 0
 
 divider: setup
 	CPLL_CORNER=$(CORNER) $(PYTHON) benches/divider.py

@@ -16,7 +16,7 @@ BAND = 3
 def run(corner):
     env = dict(os.environ, CPLL_CORNER=corner)
     command = [sys.executable, str(Path(__file__).with_name("loop.py")), "--tstop", f"{SLICE:g}",
-               "--band", str(BAND), "--vci", f"{sum(design.vci_window()) / 2:.3f}", "--timing-only"]
+               "--whole", "--band", str(BAND), "--vci", f"{sum(design.vci_window()) / 2:.3f}", "--timing-only"]
     proc = subprocess.run(command, env=env, capture_output=True, text=True)
     if proc.returncode != 0:
         raise RuntimeError(f"slice at {corner} failed:\n{proc.stdout}\n{proc.stderr}")

@@ -46,9 +46,11 @@ Nq1g uq1 p1 vq1 vdd pmos_lvt nfin=1 delvtrand={dvt(1)} $ half rate
 Nq1h yq1 q0 vdd vdd pmos_lvt nfin=1 delvtrand={dvt(1)} $ half rate
 Nq1i yq1 xq1 sq1 vss nmos_rvt nfin=2 delvtrand={dvt(2)} $ high threshold against x glitch
 Nq1j sq1 q0 vss vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ half rate
+* tq1 holds q1's high level less a threshold until yq1 precharges. Nq1m has one fin, because two fins
+* empty that bare node within one 5 ps step, and the Newton iterate then lands far below ground (NaN).
 Nq1k q1 yq1 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ drives cell 2 clock
 Nq1l q1 q0 tq1 vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ drives cell 2 clock
-Nq1m tq1 yq1 vss vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ drives cell 2 clock
+Nq1m tq1 yq1 vss vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ slows the discharge of tq1
 Nq1n q1 rst vss vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ holds only
 Nq1o qb1 q1 vss vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ one gate load
 Nq1p qb1 q1 vdd vdd pmos_lvt nfin=1 delvtrand={dvt(1)} $ one gate load

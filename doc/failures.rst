@@ -162,3 +162,22 @@ Closed-loop settling, third attempt
 -----------------------------------
 
 A standalone run at tt with Ci at 2.0 pF, the release 0.28 ns earlier (a 270 ps start) and 240 ns also gave settle_ns = 1e6. The change was not kept, and the committed deck is the one of the second attempt.
+
+Closed loop operating point at ss
+---------------------------------
+
+The loop deck's operating point failed at ss with ``rshunt=1e9``: gmin stepping stalled near 5 nS, source stepping failed, and a ``.nodeset`` of every node from a converged solution did not help. At the operating point the ring sits at its metastable level (every phase near 0.49 V at ss), so the divider and the retiming flops see clock inputs at mid-level, and the TSPC nodes behind them have almost no DC conductance at 105 °C. With 10 nS from every node (``rshunt=1e8``) the starting point is found at tt, ss and ff. The leak on ni is about 3 nA, which the integral path offsets with about 1 ps of static phase. The test tests/test_loop_start.py finds the loop deck's starting point at the three corners.
+
+Transient cost of the co-simulated loop
+---------------------------------------
+
+A 3 ns slice of the loop deck at tt took 62.9 s at a 2 ps step and 54.9 s at 4 ps, although the 4 ps run had half the time points, because 243 of its 1167 time points were rejected. ngspice cuts the truncation-error tolerance trtol from 7 to 1 whenever XSPICE devices are present, and the co-simulated logic's bridges are such devices. With ``option xtrtol=7`` the same 4 ps slice took 43.5 s with no rejected point. The logic's bridges time only the div-domain updates, which land well away from the box, so the loop deck uses xtrtol=7. KLU in place of the default sparse solver gave no gain, because the BSIM-CMG evaluations dominate (about 12 ms per Newton iteration of the whole deck under the load of the other benches).
+
+Divider at a 5 ps step
+----------------------
+
+With the real tap and wire loads, the divider testbench at ff, 4.5 GHz and a 5 ps step stopped at 0.76 ns with "timestep too small" (the earlier deck stopped at 14.42 ns). The node voltages outside the rails just before the stop are bootstrapping and charge injection on dynamic nodes, and they are the same at a 0.5 ps step, so they are not the cause. The escaping Newton iterate is at tq1, between Nq1l and Nq1m in cell 1's output pull-down. tq1 holds 0.6 V while q0 is high and yq1 low, and when yq1 precharges the 2-fin Nq1m empties its 0.2 fF within one step. A clamp to vss at tq1 that conducts only 0.8 V below ground let the run finish with unchanged time points, and no other clamp did. Nq1m now has one fin, so q1 falls in 11.8 ps instead of 8.0 ps at ff. Moving the clocked device to the bottom of the stack also passed but drooped the high level of q1 by 75 mV, so it was not kept. The 4.5 GHz runs now pass at a 5 ps step at tt, ss and ff.
+
+The 7.5 GHz run at ff still stops at 4.5 and 5 ps, on the first falling ckd edge after reset, where the tap's 5 ps edge falls inside one step while tq0 and xq0 switch. Clamps do not help, and one fin on Nq0n only moves the stop. The divider testbench therefore runs at 4 ps, where every run at every corner passes.
+
+The testbench drives ckd through the real outbuf tap, so the divider bench's cells in signoff/cpll.toml include outbuf.

@@ -112,3 +112,40 @@ def test_missing_or_garbled_edges_fail(clock, rises):
 def test_garbled_schedule_fails(times, codes):
     with pytest.raises(ValueError):
         divider_measure.ratios_in_force([1.0, 2.0, 3.0], times, codes)
+
+
+# period change against a reference run
+
+def test_period_change_known_answer():
+    reference = edge_train([10, 11, 12, 13])[1]
+    rises = reference.copy()
+    rises[2:] += 3e-12
+    expected = 3e-12 / (11 * PERIOD)
+    assert divider_measure.period_change(rises, reference) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("changes", [(2e-12, 0, -5e-12, 0), (-5e-12, 0, 2e-12, 0)])
+def test_period_change_picks_the_largest_either_sign(changes):
+    reference = edge_train([12, 12, 12, 12])[1]
+    rises = reference + np.concatenate([[0], np.cumsum(changes)])
+    assert divider_measure.period_change(rises, reference) == pytest.approx(5e-12 / (12 * PERIOD), rel=1e-9)
+
+
+def test_period_change_is_relative_to_the_reference():
+    reference = np.array([0.0, 10.0, 20.0])
+    rises = np.array([0.0, 12.0, 22.0])
+    assert divider_measure.period_change(rises, reference) == pytest.approx(0.2)
+    assert divider_measure.period_change(reference, rises) == pytest.approx(2 / 12)
+
+
+@pytest.mark.parametrize("rises, reference", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 1.0], [0.0, 1.0, 2.0]),
+    ([0.0], [0.0]),
+    (None, [0.0, 1.0]),
+    ([0.0, np.nan], [0.0, 1.0]),
+    ([1.0, 0.0], [0.0, 1.0]),
+])
+def test_period_change_fails_on_missing_or_garbled_edges(rises, reference):
+    with pytest.raises(ValueError):
+        divider_measure.period_change(rises, reference)

@@ -110,3 +110,12 @@ def test_set_params_replaces_only_the_named_knob():
 def test_set_params_fails_on_a_missing_knob():
     with pytest.raises(spice.SimulationError):
         spice.set_params(".param band=0\n", {"seed": 3})
+
+
+def test_reached_reads_the_last_progress_value(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(" Reference value :  1.00000e-09 Reference value :  2.51250e-08\r\n")
+    assert spice.reached(log) == pytest.approx(25.125e-9)
+    log.write_text("no transient yet\n")
+    assert spice.reached(log) is None
+    assert spice.reached(tmp_path / "missing.log") is None

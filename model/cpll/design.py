@@ -17,15 +17,17 @@ LOOP_FRAC = round(0.3 * 2**20)
 # gamma of the low bands at tt is near 0.58, below the 0.7 that the nominal trim assumes
 LOOP_TRIM = 15
 LOOP_FIRST_REF = 2e-9
-LOOP_RELEASE = 1.0e-9
-LOOP_TSTOP = 290e-9
-LOOP_STEP = 2e-12
+LOOP_RELEASE = 0.67e-9
+LOOP_TSTOP = 240e-9
+LOOP_STEP = 4e-12
 TAIL = 80e-9
 
-# corners where the loop bench runs the whole transistor deck; elsewhere it times a slice
+# 10 nS from every node: the operating point at ss fails with 1 nS
+LOOP_RSHUNT = 1e8
+
+# corners where the loop bench runs the whole transistor deck; elsewhere it finds the operating point
 LOOP_WHOLE_CORNERS = ("tt",)
-SLICE_TSTOP = 20e-9
-SLICE_BAND = 1
+LOOP_OP_BAND = 1
 
 
 def vci_window(corner=None):

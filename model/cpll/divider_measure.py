@@ -56,3 +56,16 @@ def check(clock_rises, divout_rises, change_times, codes, period, after=1.0, bef
     wrong = (counts != expected) | near
     return dict(cycles=int(counts.size), miscounts=int(np.sum(wrong)), counts=counts,
                 expected=expected, outside_window=int(np.sum(near)))
+
+
+def period_change(rises, reference_rises):
+    """Largest change of one divide period against the same cycle of a reference run, as a fraction.
+
+    Both runs must hold the same divout edges, so a run that lost or gained a cycle fails."""
+    rises = measure._increasing("rises", rises, 2)
+    reference = measure._increasing("reference_rises", reference_rises, 2)
+    if rises.size != reference.size:
+        raise ValueError(f"{rises.size} divout edges against {reference.size} in the reference run")
+    periods = np.diff(rises)
+    reference_periods = np.diff(reference)
+    return float(np.max(np.abs(periods - reference_periods) / reference_periods))

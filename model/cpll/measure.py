@@ -234,3 +234,47 @@ def edges_per_cycle(rise_times_a, rise_times_b):
         b = _increasing("rise_times_b", b)
     counts = np.searchsorted(b, a, side="left")
     return np.diff(counts)
+
+
+def within_cycle_pp_ps(edges, tie, ref_edges):
+    """Largest peak-to-peak TIE, in ps, among the output edges of one reference cycle.
+
+    Only whole reference cycles between the first and last reference edge count, and each must
+    hold at least two output edges."""
+    edges = _increasing("edges", edges, 2)
+    error = _series("tie", tie, 2)
+    if error.size != edges.size:
+        raise ValueError(f"{edges.size} edges but {error.size} TIE values")
+    ref = _increasing("ref_edges", ref_edges, 2)
+    worst = None
+    for start, stop in zip(ref[:-1], ref[1:]):
+        inside = error[(edges >= start) & (edges < stop)]
+        if inside.size < 2:
+            raise ValueError(f"the reference cycle at {start:.4g} s holds fewer than two output edges")
+        spread = inside.max() - inside.min()
+        worst = spread if worst is None else max(worst, spread)
+    return worst * 1e12
+
+
+def tone_dbc(edges, tie, f_tone, f_carrier):
+    """Phase-modulation sideband, in dBc, of a tone at f_tone in the TIE of a carrier at f_carrier.
+
+    The TIE is taken at the carrier's edges and should span a whole number of tone periods. Its
+    mean and slope are removed first. A tone of a ps peak gives 20 log10(pi f_carrier a)."""
+    edges = _increasing("edges", edges, 8)
+    error = _series("tie", tie, 8)
+    if error.size != edges.size:
+        raise ValueError(f"{edges.size} edges but {error.size} TIE values")
+    f_tone, f_carrier = _number("f_tone", f_tone), _number("f_carrier", f_carrier)
+    if f_tone <= 0 or f_carrier <= 0:
+        raise ValueError("frequencies must be positive")
+    span = edges[-1] - edges[0]
+    if span * f_tone < 1:
+        raise ValueError("the edges span less than one period of the tone")
+    error = error - np.polyval(np.polyfit(edges, error, 1), edges)
+
+    # edge-spaced samples, weighted by the time each one stands for
+    weight = np.gradient(edges)
+    phasor = np.sum(weight * error * np.exp(-2j * np.pi * f_tone * edges)) / np.sum(weight)
+    amplitude = 2 * abs(phasor)
+    return 20 * np.log10(max(np.pi * f_carrier * amplitude, 1e-300))

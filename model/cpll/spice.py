@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -171,8 +172,25 @@ def read_wrdata(path):
     return {name: rows[:, i] for i, name in enumerate(names)}
 
 
-def run(name, text, folder, outputs=(), tstop=None):
-    """Run one ngspice deck; fail on any error, or where a transient stopped short of tstop."""
+PROGRESS = re.compile(r"Reference value\s*:\s*([0-9.eE+-]+)")
+
+
+def reached(log_path):
+    """Simulated time that a running transient has reached, from its log, or None."""
+    try:
+        with open(log_path, "rb") as handle:
+            handle.seek(0, os.SEEK_END)
+            handle.seek(max(0, handle.tell() - 4096))
+            found = PROGRESS.findall(handle.read().decode(errors="replace"))
+    except OSError:
+        return None
+    return float(found[-1]) if found else None
+
+
+def run(name, text, folder, outputs=(), tstop=None, progress=None):
+    """Run one ngspice deck; fail on any error, or where a transient stopped short of tstop.
+
+    progress, in seconds, prints the simulated time reached so far to stderr at that interval."""
     folder = Path(folder)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
@@ -181,8 +199,17 @@ def run(name, text, folder, outputs=(), tstop=None):
         (folder / output).unlink(missing_ok=True)
     start = time.process_time()
     with open(log_path, "w") as log:
-        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, env=dict(os.environ, SPICE_ASCIIRAWFILE="0"))
+        proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, SPICE_ASCIIRAWFILE="0"))
+        while True:
+            try:
+                proc.wait(timeout=progress)
+                break
+            except subprocess.TimeoutExpired:
+                now = reached(log_path)
+                if now is not None:
+                    goal = f" of {tstop * 1e9:.0f} ns" if tstop else ""
+                    print(f"{name}: {now * 1e9:.1f} ns{goal} simulated", file=sys.stderr, flush=True)
     log = log_path.read_text(errors="replace")
     if proc.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {proc.returncode}, see {log_path}")
