@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import argparse
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,165 +12,90 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from cpll import box_measure, corners, measure, spice  # noqa: E402
 
 UNITS = 32
-TVCO = 1 / 3.575e9
-PERIODS = 12
-DIVOUT_HIGH = 4
-EDGE = 20e-12
-SOURCE_OHMS = 100
+FVCO = 3.575e9
+TVCO = 1 / FVCO
+PERIODS = 8
+KSTEP = 8
 START = 1e-9
-NP_VOLTS = 0.33
-IREP_GATE = 0.31
-TRIM = 8
-RATIO_SHIFT = 300e-12
+RATIO_LEAD = 300e-12
+UP_SETTLE = 150e-12
+UP_GUARD = 30e-12
+STEP = 8e-12
+RETRY_STEP = 4e-12
 VCI = {"bottom": 0.15, "middle": 0.275, "top": 0.40}
-# op hints, tried in turn where the op does not converge (node, volts at a given vdd)
-UP_DRAINS = [("x2.yp", lambda vdd: vdd), ("x2.yi", lambda vdd: vdd)]
-BIAS = [("irep", lambda vdd: vdd - 0.27), ("vbi", lambda vdd: 0.23), ("vbp", lambda vdd: 0.27)]
-OP_HINTS = [UP_DRAINS, UP_DRAINS + BIAS]
+# the bottom point stopped on a nan at 8 ps at tt, so it starts at the retry step
+FIRST_STEP = {"bottom": 4e-12}
+WORKERS = 2
+SPREAD_TARGET = 0.01
+HOLD_LIMIT = 0.01
+CELLS = ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
 PROBES = "i(vni) i(vnp) v(upb) v(div1) v(x1.div0) v(ref)"
+MISSES = Path(__file__).resolve().parents[1] / "tests" / "cases" / "box_misses.txt"
 
 
-def schedule():
-    """Cycles of one run: warm-up, the ratio cycle, k = 0 to 32, then hold."""
-    cycles = [dict(k=0, shift=0.0, hold=0, role="warm")]
-    cycles.append(dict(k=0, shift=RATIO_SHIFT, hold=0, role="ratio"))
-    cycles += [dict(k=k, shift=0.0, hold=0, role="box") for k in range(UNITS + 1)]
-    cycles.append(dict(k=UNITS // 2, shift=0.0, hold=1, role="hold"))
-    pointer = 0
-    for n, cycle in enumerate(cycles):
-        cycle["swap"] = n % 2
-        cycle["units"] = [(pointer + j) % UNITS for j in range(cycle["k"])]
-        pointer = (pointer + cycle["k"]) % UNITS
+def schedule(kstep):
+    """Roles and k of the cycles in benches/box.sp: ratio, settle, unit, k = 0 to 32 by kstep, hold."""
+    cycles = [dict(role="ratio", k=-3 * kstep), dict(role="settle", k=-2 * kstep), dict(role="unit", k=-kstep)]
+    cycles += [dict(role="box", k=k) for k in range(0, UNITS + 1, kstep)]
+    cycles.append(dict(role="hold", k=UNITS + kstep))
     return cycles
+
+
+def ratio_shift(kstep):
+    """Shift of ref in the ratio cycle, so that ref leads Div1 by RATIO_LEAD whatever its k."""
+    return RATIO_LEAD - schedule(kstep)[0]["k"] * TVCO / UNITS
 
 
 def cycle_start(n):
     return START + n * PERIODS * TVCO
 
 
-def pwl(levels, vdd):
-    """Digital levels that change at each cycle's update slot, after Div1 has fallen."""
-    if len(set(levels)) == 1:
-        return f"dc {levels[0] * vdd:.4f}"
-    points = [(0.0, levels[0])]
-    for n in range(1, len(levels)):
-        if levels[n] != levels[n - 1]:
-            t = cycle_start(n) - 1.5 * TVCO
-            points += [(t, levels[n - 1]), (t + EDGE, levels[n])]
-    return " ".join(f"{t:.6e} {level * vdd:.4f}" for t, level in points)
-
-
-def ref_pwl(cycles, vdd):
-    points = [(0.0, 0.0)]
-    for n, cycle in enumerate(cycles):
-        # Div1 follows the ckr edge 6 periods into the cycle, and lags ref by k/32 of a period
-        rise = cycle_start(n) + 6 * TVCO - cycle["k"] * TVCO / UNITS - cycle["shift"]
-        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (rise + 2e-9, vdd), (rise + 2e-9 + EDGE, 0.0)]
-    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-
-
-def trim_ports():
-    return " ".join("vdd" if TRIM >> bit & 1 else "0" for bit in (3, 2, 1, 0))
-
-
-def deck(vci, cycles, folder, hints):
-    vdd = corners.current().vdd
-    stdcells = spice.stdcells(["BUFx2_ASAP7_75t_R"], folder)
+def simulate(name, vci, step, kstep):
+    if UNITS % kstep:
+        raise ValueError(f"kstep {kstep} does not divide {UNITS}")
+    cycles = schedule(kstep)
     tstop = cycle_start(len(cycles))
-    sel_ports = " ".join(f"sel{j}" for j in range(UNITS - 1, -1, -1))
-    lines = [spice.cells(["pfd_dac", "loop_filter"]), f".include {stdcells}", "",
-             "Vdd vdd 0 {vdd}",
-             f"Vni ni 0 {vci}",
-             f"Vnp np 0 {NP_VOLTS}",
-             f"Vird ird 0 {IREP_GATE}",
-             "Nirep irep ird 0 0 nmos_lvt nfin=2 m=8",
-             "Vpre vpre 0 0.2",
-             "Cni ni 0 {cwire*cfactor}",
-             "Cnp np 0 {cwire*cfactor}",
-             "Cvbi vbi 0 {cwire*cfactor}",
-             "Cvbp vbp 0 {cwire*cfactor}",
-             "Cupb upb 0 {cwire*cfactor}",
-             ""]
-
-    # clocks behind a source resistance
-    high = TVCO / 2 - EDGE
-    lines += [f"Vckr cks 0 pulse(0 {{vdd}} {START - EDGE / 2:.6e} {EDGE} {EDGE} {high:.6e} {TVCO:.6e})",
-              f"Rckr cks ckr {SOURCE_OHMS}",
-              f"Vdiv dvs 0 pulse(0 {{vdd}} {START + 4.5 * TVCO - EDGE / 2:.6e} {EDGE} {EDGE} "
-              f"{DIVOUT_HIGH * TVCO - EDGE:.6e} {PERIODS * TVCO:.6e})",
-              f"Rdiv dvs divout {SOURCE_OHMS}",
-              f"Vref rfs 0 pwl({ref_pwl(cycles, vdd)})",
-              f"Rref rfs ref {SOURCE_OHMS}",
-              ""]
-
-    # logic outputs through kit buffers
-    # static settings (rstb, trim, preset) are tied to the rails: two more kit cells stop the op converging
-    buffers = {"swap": [c["swap"] for c in cycles], "hold": [c["hold"] for c in cycles]}
-    for j in range(UNITS):
-        buffers[f"sel{j}"] = [int(j in c["units"]) for c in cycles]
-    for name, levels in buffers.items():
-        source = pwl(levels, vdd)
-        lines += [f"V{name} {name}_in 0 " + (source if source.startswith("dc") else f"pwl({source})"),
-                  f"xb{name} 0 vdd {name}_in {name} BUFx2_ASAP7_75t_R"]
-    trim = trim_ports()
-    lines += ["",
-              f"x1 ref divout ckr {sel_ports} swap hold vdd upb ni np vbi vbp div1 vdd 0 pfd_dac",
-              f"x2 upb ni np {trim} 0 vpre irep vbi vbp vlow vhigh vdd 0 loop_filter",
-              # abstol at 1e-9 because the kit cells' parasitic network does not converge to the default
-              ".options method=trap abstol=1e-9",
-              # the op converges only from a hint: the up sources' drain nodes sit at vdd with no current
-              ".nodeset " + " ".join(f"v({node})={volts(vdd):.3f}" for node, volts in hints)]
-    # a 2 ps step limit: larger steps lose convergence where the unit pull-ups switch
-    control = f"tran 1p {tstop:.6e} 0 2p\nwrdata box.txt {PROBES}\n"
-    return spice.deck("* box bench", "\n".join(lines), control), tstop
-
-
-def simulate(item):
-    name, vci = item
-    cycles = schedule()
     folder = spice.workdir(f"box_{name}")
-    for attempt, hints in enumerate(OP_HINTS):
-        text, tstop = deck(vci, cycles, folder, hints)
-        try:
-            result = spice.run("box", text, folder, ["box.txt"], tstop=tstop)
-        except spice.SimulationError as error:
-            if "initial timepoint" not in result_log(folder) or attempt == len(OP_HINTS) - 1:
-                raise error
-            continue
-        return name, cycles, result
-
-
-def result_log(folder):
-    return (folder / "box.log").read_text(errors="replace")
+    cells = spice.stdcells(CELLS, folder, schematic=True)
+    params = dict(vci=vci, fvco=FVCO, periods=PERIODS, kstep=kstep, start=START, shift=ratio_shift(kstep))
+    control = f"tran 1p {tstop:.9e} 0 {step:.3e}\nwrdata box.txt {PROBES}\n"
+    text = spice.bench_deck("box", ["pfd_dac", "loop_filter"], control, params, includes=[cells])
+    return cycles, spice.run("box", text, folder, ["box.txt"], tstop=tstop)
 
 
 def analyse(cycles, result):
-    data = result.data["box.txt"]
+    table = result.data["box.txt"]
+    # ngspice repeats a time point at a breakpoint
+    keep = np.concatenate([[True], np.diff(table["time"]) > 0])
+    data = {key: values[keep] for key, values in table.items()}
     t = data["time"]
     vdd = corners.current().vdd
-    bounds = [cycle_start(n) for n in range(len(cycles) + 1)]
-    out = {"cpu_s": result.cpu_s}
+    bounds = [cycle_start(n) for n in range(len(cycles))] + [t[-1]]
     roles = np.array([c["role"] for c in cycles])
     box = np.flatnonzero(roles == "box")
     ratio = int(np.flatnonzero(roles == "ratio")[0])
-    hold = int(np.flatnonzero(roles == "hold")[-1])
+    unit_cycle = int(np.flatnonzero(roles == "unit")[0])
+    hold = int(np.flatnonzero(roles == "hold")[0])
 
+    # ref rises after Div1 in the unit cycle, so every sink runs kstep/32 of a period longer than at k = 0
+    step = (cycles[box[0]]["k"] - cycles[unit_cycle]["k"]) * TVCO / UNITS
+    ref_rise = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    up_start = ref_rise[(ref_rise > bounds[ratio]) & (ref_rise < bounds[ratio + 1])][0]
+    out = {"cpu_s": result.cpu_s, "k": np.array([cycles[n]["k"] for n in box])}
     for pump, vector in (("ni", "i(vni)"), ("np", "i(vnp)")):
         charges = box_measure.cycle_charges(t, data[vector], bounds)
-        unit = box_measure.unit_current(charges[ratio], charges[box[0]], RATIO_SHIFT, UNITS)
+        unit = box_measure.unit_current(charges[box[0]], charges[unit_cycle], step, UNITS)
         box_charge = unit * TVCO
 
-        # up current alone, before Div1 in the shifted cycle
-        ref_rise = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
-        start = ref_rise[(ref_rise > bounds[ratio]) & (ref_rise < bounds[ratio + 1])][0]
-        window = (t > start + 150e-12) & (t < start + RATIO_SHIFT - 20e-12)
-        up = np.mean(data[vector][window])
+        # up current alone, after the up switch settles and before Div1
+        window = RATIO_LEAD - UP_SETTLE - UP_GUARD
+        up = measure.charge(t, data[vector], up_start + UP_SETTLE, up_start + UP_SETTLE + window) / window
 
         out[pump] = dict(unit=unit, charges=charges[box] / box_charge,
                          spread=box_measure.spread(charges[box], box_charge),
                          hold=charges[hold] / box_charge, ratio=up / (UNITS * unit))
 
-    # up pulse width in the k cycles
+    # up pulse width in the box cycles
     starts, widths = box_measure.low_pulses(t, data["v(upb)"], vdd / 2)
     in_box = (starts >= bounds[box[0]]) & (starts < bounds[box[-1] + 1])
     if np.count_nonzero(in_box) != box.size:
@@ -181,39 +108,70 @@ def analyse(cycles, result):
     return out
 
 
-MISSES = Path(__file__).resolve().parents[1] / "tests" / "cases" / "box_misses.txt"
-SPREAD_TARGET = 0.01
-
-
 def listed_misses():
     """Known misses: each stays printed, and only a failure not on the list fails the bench."""
     lines = MISSES.read_text().splitlines()
     return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
 
 
-def run_point(item):
-    try:
-        return simulate(item)
-    except spice.SimulationError as error:
-        return item[0], None, error
+def spent_s(name):
+    """Analysis time of a run that stopped, from its log."""
+    log = spice.workdir(f"box_{name}") / "box.log"
+    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", log.read_text(errors="replace")) if log.exists() else []
+    return float(found[-1]) if found else 0.0
+
+
+def run_point(item, step, kstep):
+    """One vci point. A run that stops on a NaN is run once more at the smaller retry step."""
+    name, vci = item
+    spent = 0.0
+    step = min(step, FIRST_STEP.get(name, step))
+    limits = [step, RETRY_STEP] if step > RETRY_STEP else [step]
+    for retry, limit in enumerate(limits):
+        try:
+            cycles, result = simulate(name, vci, limit, kstep)
+            return name, cycles, result, spent + result.cpu_s, retry, limit
+        except spice.SimulationError as error:
+            spent += spent_s(name)
+            if retry == len(limits) - 1 or "timestep too small" not in str(error).lower():
+                return name, None, error, spent, retry, limit
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--step", type=float, default=STEP, help="maximum time step in seconds")
+    parser.add_argument("--kstep", type=int, default=KSTEP, help="step of k between box cycles")
+    parser.add_argument("--points", nargs="+", choices=list(VCI), default=list(VCI))
+    args = parser.parse_args()
+
     known = listed_misses()
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        runs = list(pool.map(run_point, VCI.items()))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = list(pool.map(lambda point: run_point((point, VCI[point]), args.step, args.kstep), args.points))
 
     failed = {}
     results = {}
-    for name, cycles, result in runs:
+    cpu_s = 0.0
+    retries = 0
+    steps = {}
+    for name, cycles, result, spent, retry, limit in runs:
+        cpu_s += spent
+        steps[name] = limit
+        retries += retry
+        if retry:
+            print(f"{name}: stopped on a NaN, run again at a {RETRY_STEP * 1e12:.0f} ps maximum step")
         if cycles is None:
             failed[f"{name}:simulation"] = f"{name}: {result}"
-        else:
+            continue
+        try:
             results[name] = analyse(cycles, result)
+        except (ValueError, spice.SimulationError) as error:
+            failed[f"{name}:measure"] = f"{name}: {error}"
 
-    print("vci point   vci (V)   unit ni (uA)  unit np (uA)  spread ni  spread np  up/sink ni  up/sink np")
+    print(f"k = 0 to {UNITS} in steps of {args.kstep}")
+    print("vci point   vci (V)  step (ps)  unit ni (uA)  unit np (uA)  spread ni  spread np  up/sink ni  up/sink np")
     for name, r in results.items():
-        print(f"{name:<10}  {VCI[name]:7.3f}   {r['ni']['unit'] * 1e6:11.4f}  {r['np']['unit'] * 1e6:11.4f}"
+        print(f"{name:<10}  {VCI[name]:7.3f}  {steps[name] * 1e12:9.1f}"
+              f"   {r['ni']['unit'] * 1e6:11.4f}  {r['np']['unit'] * 1e6:11.4f}"
               f"  {r['ni']['spread']:9.4f}  {r['np']['spread']:9.4f}  {r['ni']['ratio']:10.4f}  {r['np']['ratio']:10.4f}")
         if np.any(r["div0_edges"] != 1):
             failed[f"{name}:div0_edges"] = f"{name}: Div0 edges per cycle {r['div0_edges'].tolist()}"
@@ -232,13 +190,13 @@ def main():
         for pump in ("ni", "np"):
             _, value = box_measure.worst({name: abs(r[pump]["hold"]) for name, r in results.items()})
             print(f"hold_charge_{pump} = {value:.5f}")
-            if value > 0.01:
+            if value > HOLD_LIMIT:
                 failed[f"hold:{pump}"] = f"hold=1 leaves {value:.4f} unit boxes on {pump}"
-        print(f"cpu_s = {sum(r['cpu_s'] for r in results.values()):.1f}")
-
         for name, r in results.items():
             print(f"charge per k on ni, {name}: " + " ".join(f"{q:.3f}" for q in r["ni"]["charges"]))
             print(f"charge per k on np, {name}: " + " ".join(f"{q:.3f}" for q in r["np"]["charges"]))
+    print(f"box_retries = {retries}")
+    print(f"box_cpu_s = {cpu_s:.1f}")
 
     new = 0
     for key, message in failed.items():

@@ -4,6 +4,8 @@
 NPd irep irep vdd vdd pmos_lvt nfin=2 m=24 delvtrand={dvt(48)} $ 24 units, one unit is irep/24
 
 * proportional sink bias, (12 + trim) units into the diode, 20 at trim 8
+* at trim 15 in band 0 at tt the loop removes kp = 0.17 of a phase error per reference cycle (fit to the
+* closed-loop run), so fc = 7.0 MHz with the 2 ns loop delay and the summing node's pole near 66 MHz
 NPtb dp irep vdd vdd pmos_lvt nfin=2 m=12 delvtrand={dvt(24)} $ fixed 0.6 of nominal
 NPt0 t0 irep vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ trim lsb, 0.05 of nominal
 NNs0 t0 trim0 dp vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ switch below the leg, bit active high
@@ -16,6 +18,8 @@ NNs3 t3 trim3 dp vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ switch
 NNdp dp dp vss vss nmos_lvt nfin=2 m=20 delvtrand={dvt(40)} $ 20 proportional unit sinks, beta 0.30 at trim 8
 
 * integral sink bias, 6 units into 20 integral unit sinks
+* with Ci below, ki = 0.009 per cycle, so fz = ki fref / (2 pi kp) = 2.1 MHz, fc / fz = 3.3 and the phase
+* margin is 62 degrees (cpll.linear.margins). 2.8 pF gave fz = fc / 5 and a 65 ns slow mode
 NPi di irep vdd vdd pmos_lvt nfin=2 m=6 delvtrand={dvt(12)} $ fixed ratio to isum
 NNdi di di vss vss nmos_lvt nfin=2 m=20 delvtrand={dvt(40)} $ 20 integral unit sinks
 
@@ -42,7 +46,7 @@ NPsri yi vupi vdd vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ 32 integral unit
 NPswi ni upb yi vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ small drop at 32 units
 
 * integral capacitor and preset
-Ci ni vss {2.8p*cfactor}
+Ci ni vss {1.8p*cfactor}
 NNpre ni preset vpre vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ vpre sits low, an nmos passes it
 
 * window thresholds from a divider, 0.15 and 0.40 at 0.7 v

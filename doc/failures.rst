@@ -181,3 +181,14 @@ With the real tap and wire loads, the divider testbench at ff, 4.5 GHz and a 5 p
 The 7.5 GHz run at ff still stops at 4.5 and 5 ps, on the first falling ckd edge after reset, where the tap's 5 ps edge falls inside one step while tq0 and xq0 switch. Clamps do not help, and one fin on Nq0n only moves the stop. The divider testbench therefore runs at 4 ps, where every run at every corner passes.
 
 The testbench drives ckd through the real outbuf tap, so the divider bench's cells in signoff/cpll.toml include outbuf.
+
+Closed-loop settling, new loop design
+-------------------------------------
+
+The integral zero was moved up toward fc/4 and the run started nearer lock. Three attempts were run at tt from band 0 at vci 0.3113 V, trim 15, each a standalone loop bench run. A two-state model of the loop (per reference cycle the proportional path removes kp of the phase error and the integral path adds ki of it to the held frequency) was fitted to the mean TIE of clk0 in each reference cycle.
+
+1. Ci 1.8 pF, release at 0.67 ns, 290 ns at a 2 ps step. The TIE started 278 ps from lock, undershot by 52 ps at 86 ns and came back with a 45 ns time constant, so it drifted 52 ppm over the last 80 ns and left 10 ps for the last time at 282 ns. The fit gives kp = 0.17 and ki = 0.009 (fc / fz = 3.3, a phase margin of 62 degrees), and the same model predicts the 52 ppm drift. The TIE of each reference cycle also swings from 12.6 ps above its mean just after the reference edge to 6 ps below it, 22 ps peak to peak. This attempt is the committed design.
+2. Ci 1.5 pF, 17 proportional unit sinks in place of 20 (beta up 1.18 times), the proportional up source 8% stronger, 240 ns at 2 ps. The fit gives kp = 0.23 and ki = 0.016, but the locked vci came out 2.6 mV below the preset, and the frequency step that this left (about 10 ps a cycle) drove a 60 ps undershoot and a 101 ppm drift. The swing within a cycle grew to 35 ps, so the stronger proportional up source went the wrong way.
+3. Ci 1.0 pF, 13 proportional unit sinks, both up sources 19% stronger (static phase from 147 ps to 85 ps), Cp 0.8 pF, release at 0.45 ns, 250 ns at 4 ps. The swing within a cycle grew to 50 ps and the start moved to 555 ps, so settle_ns stayed at 1e6.
+
+The swing within a cycle follows kp and falls with Cp, and it does not follow the static phase. The summing node rises through every box, because the proportional path's up charge exceeds its sinks' while the integral path's box also carries the charge that the integral node loses between boxes. lock_typical stays open with these three attempts. The model says that kp = 0.23 with ki = 0.016 settles to 4 ppm in 290 ns when the vci preset is within about 0.3 mV of the locked vci, so the next design needs a preset taken from the closed loop's own locked vci and a proportional path whose net charge per box is zero, which the charge-balance work on the pumps addresses.

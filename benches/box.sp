@@ -1,0 +1,173 @@
+* box bench
+.param vci=0.275 vnp=0.33 virep=0.31
+.param fvco=3.575e9 periods=8 kstep=8 start=1n shift=510p edge=20p rsource=100
+.param tvco={1/fvco} cycle={periods*tvco} slot={start-1.5*tvco}
+
+* cycle n starts at start + n*cycle, and divout rises half a vco period later, so that the
+* retimed div0 and div1 follow one and two periods after the start. in cycle n, k = (n - 3)*kstep:
+* ref leads div1 by k*tvco/32 and units 0 to k - 1 are selected. cycle 0 also has ref early by
+* shift (up current alone), cycle 1 takes up its different tail, cycles 2 and 3 (k = -kstep and 0)
+* give the unit current, k runs to 32, and the last cycle holds
+
+Vdd vdd 0 {vdd}
+
+* pump nodes held at their operating voltages, the ring's replica sink on irep
+Vni ni 0 {vci}
+Vnp np 0 {vnp}
+Vird ird 0 {virep}
+Nirep irep ird 0 0 nmos_lvt nfin=2 m=8
+Vpre vpre 0 0.2
+
+* retiming clock and divider output, divout high for four periods
+Vckr cks 0 pulse(0 {vdd} {start-edge/2} {edge} {edge} {tvco/2-edge} {tvco})
+Rckr cks ckr {rsource*rfactor}
+Vdiv dvs 0 pulse(0 {vdd} {start+0.5*tvco-edge/2} {edge} {edge} {4*tvco-edge} {cycle})
+Rdiv dvs divout {rsource*rfactor}
+
+* ref: a train whose edge comes kstep*tvco/32 earlier each cycle, and in series a pulse that
+* raises it shift earlier in cycle 0, falling exactly where the train rises
+Vref rfs rsh pulse(0 {vdd} {start+2*tvco+3*kstep*tvco/32-edge/2} {edge} {edge} {4*tvco-edge}
++ {cycle-kstep*tvco/32})
+Vshift rsh 0 pulse(0 {vdd} {start+2*tvco+3*kstep*tvco/32-shift-edge/2} {edge} {edge} {shift-edge} 1)
+Rref rfs ref {rsource*rfactor}
+
+* logic outputs through kit inverters, whose sources give the inverted level. they change at
+* the update slot, 1.5 periods before a cycle starts and after div1 has fallen
+Vrstb rstb_in 0 0
+xrstb 0 vdd rstb_in rstb INVx1_ASAP7_75t_R
+Vswap swap_in 0 pulse({vdd} 0 {slot+cycle} {edge} {edge} {cycle-edge} {2*cycle})
+xswap 0 vdd swap_in swap INVx1_ASAP7_75t_R
+Vhold hold_in 0 pwl(0 {vdd} {slot+(4+32/kstep)*cycle} {vdd} {slot+(4+32/kstep)*cycle+edge} 0)
+xhold 0 vdd hold_in hold INVx1_ASAP7_75t_R
+Vsel0 sel0_in 0 pwl(0 {vdd} {slot+(3+ceil(1/kstep))*cycle} {vdd} {slot+(3+ceil(1/kstep))*cycle+edge} 0)
+xsel0 0 vdd sel0_in sel0 INVx1_ASAP7_75t_R
+Vsel1 sel1_in 0 pwl(0 {vdd} {slot+(3+ceil(2/kstep))*cycle} {vdd} {slot+(3+ceil(2/kstep))*cycle+edge} 0)
+xsel1 0 vdd sel1_in sel1 INVx1_ASAP7_75t_R
+Vsel2 sel2_in 0 pwl(0 {vdd} {slot+(3+ceil(3/kstep))*cycle} {vdd} {slot+(3+ceil(3/kstep))*cycle+edge} 0)
+xsel2 0 vdd sel2_in sel2 INVx1_ASAP7_75t_R
+Vsel3 sel3_in 0 pwl(0 {vdd} {slot+(3+ceil(4/kstep))*cycle} {vdd} {slot+(3+ceil(4/kstep))*cycle+edge} 0)
+xsel3 0 vdd sel3_in sel3 INVx1_ASAP7_75t_R
+Vsel4 sel4_in 0 pwl(0 {vdd} {slot+(3+ceil(5/kstep))*cycle} {vdd} {slot+(3+ceil(5/kstep))*cycle+edge} 0)
+xsel4 0 vdd sel4_in sel4 INVx1_ASAP7_75t_R
+Vsel5 sel5_in 0 pwl(0 {vdd} {slot+(3+ceil(6/kstep))*cycle} {vdd} {slot+(3+ceil(6/kstep))*cycle+edge} 0)
+xsel5 0 vdd sel5_in sel5 INVx1_ASAP7_75t_R
+Vsel6 sel6_in 0 pwl(0 {vdd} {slot+(3+ceil(7/kstep))*cycle} {vdd} {slot+(3+ceil(7/kstep))*cycle+edge} 0)
+xsel6 0 vdd sel6_in sel6 INVx1_ASAP7_75t_R
+Vsel7 sel7_in 0 pwl(0 {vdd} {slot+(3+ceil(8/kstep))*cycle} {vdd} {slot+(3+ceil(8/kstep))*cycle+edge} 0)
+xsel7 0 vdd sel7_in sel7 INVx1_ASAP7_75t_R
+Vsel8 sel8_in 0 pwl(0 {vdd} {slot+(3+ceil(9/kstep))*cycle} {vdd} {slot+(3+ceil(9/kstep))*cycle+edge} 0)
+xsel8 0 vdd sel8_in sel8 INVx1_ASAP7_75t_R
+Vsel9 sel9_in 0 pwl(0 {vdd} {slot+(3+ceil(10/kstep))*cycle} {vdd} {slot+(3+ceil(10/kstep))*cycle+edge} 0)
+xsel9 0 vdd sel9_in sel9 INVx1_ASAP7_75t_R
+Vsel10 sel10_in 0 pwl(0 {vdd} {slot+(3+ceil(11/kstep))*cycle} {vdd} {slot+(3+ceil(11/kstep))*cycle+edge} 0)
+xsel10 0 vdd sel10_in sel10 INVx1_ASAP7_75t_R
+Vsel11 sel11_in 0 pwl(0 {vdd} {slot+(3+ceil(12/kstep))*cycle} {vdd} {slot+(3+ceil(12/kstep))*cycle+edge} 0)
+xsel11 0 vdd sel11_in sel11 INVx1_ASAP7_75t_R
+Vsel12 sel12_in 0 pwl(0 {vdd} {slot+(3+ceil(13/kstep))*cycle} {vdd} {slot+(3+ceil(13/kstep))*cycle+edge} 0)
+xsel12 0 vdd sel12_in sel12 INVx1_ASAP7_75t_R
+Vsel13 sel13_in 0 pwl(0 {vdd} {slot+(3+ceil(14/kstep))*cycle} {vdd} {slot+(3+ceil(14/kstep))*cycle+edge} 0)
+xsel13 0 vdd sel13_in sel13 INVx1_ASAP7_75t_R
+Vsel14 sel14_in 0 pwl(0 {vdd} {slot+(3+ceil(15/kstep))*cycle} {vdd} {slot+(3+ceil(15/kstep))*cycle+edge} 0)
+xsel14 0 vdd sel14_in sel14 INVx1_ASAP7_75t_R
+Vsel15 sel15_in 0 pwl(0 {vdd} {slot+(3+ceil(16/kstep))*cycle} {vdd} {slot+(3+ceil(16/kstep))*cycle+edge} 0)
+xsel15 0 vdd sel15_in sel15 INVx1_ASAP7_75t_R
+Vsel16 sel16_in 0 pwl(0 {vdd} {slot+(3+ceil(17/kstep))*cycle} {vdd} {slot+(3+ceil(17/kstep))*cycle+edge} 0)
+xsel16 0 vdd sel16_in sel16 INVx1_ASAP7_75t_R
+Vsel17 sel17_in 0 pwl(0 {vdd} {slot+(3+ceil(18/kstep))*cycle} {vdd} {slot+(3+ceil(18/kstep))*cycle+edge} 0)
+xsel17 0 vdd sel17_in sel17 INVx1_ASAP7_75t_R
+Vsel18 sel18_in 0 pwl(0 {vdd} {slot+(3+ceil(19/kstep))*cycle} {vdd} {slot+(3+ceil(19/kstep))*cycle+edge} 0)
+xsel18 0 vdd sel18_in sel18 INVx1_ASAP7_75t_R
+Vsel19 sel19_in 0 pwl(0 {vdd} {slot+(3+ceil(20/kstep))*cycle} {vdd} {slot+(3+ceil(20/kstep))*cycle+edge} 0)
+xsel19 0 vdd sel19_in sel19 INVx1_ASAP7_75t_R
+Vsel20 sel20_in 0 pwl(0 {vdd} {slot+(3+ceil(21/kstep))*cycle} {vdd} {slot+(3+ceil(21/kstep))*cycle+edge} 0)
+xsel20 0 vdd sel20_in sel20 INVx1_ASAP7_75t_R
+Vsel21 sel21_in 0 pwl(0 {vdd} {slot+(3+ceil(22/kstep))*cycle} {vdd} {slot+(3+ceil(22/kstep))*cycle+edge} 0)
+xsel21 0 vdd sel21_in sel21 INVx1_ASAP7_75t_R
+Vsel22 sel22_in 0 pwl(0 {vdd} {slot+(3+ceil(23/kstep))*cycle} {vdd} {slot+(3+ceil(23/kstep))*cycle+edge} 0)
+xsel22 0 vdd sel22_in sel22 INVx1_ASAP7_75t_R
+Vsel23 sel23_in 0 pwl(0 {vdd} {slot+(3+ceil(24/kstep))*cycle} {vdd} {slot+(3+ceil(24/kstep))*cycle+edge} 0)
+xsel23 0 vdd sel23_in sel23 INVx1_ASAP7_75t_R
+Vsel24 sel24_in 0 pwl(0 {vdd} {slot+(3+ceil(25/kstep))*cycle} {vdd} {slot+(3+ceil(25/kstep))*cycle+edge} 0)
+xsel24 0 vdd sel24_in sel24 INVx1_ASAP7_75t_R
+Vsel25 sel25_in 0 pwl(0 {vdd} {slot+(3+ceil(26/kstep))*cycle} {vdd} {slot+(3+ceil(26/kstep))*cycle+edge} 0)
+xsel25 0 vdd sel25_in sel25 INVx1_ASAP7_75t_R
+Vsel26 sel26_in 0 pwl(0 {vdd} {slot+(3+ceil(27/kstep))*cycle} {vdd} {slot+(3+ceil(27/kstep))*cycle+edge} 0)
+xsel26 0 vdd sel26_in sel26 INVx1_ASAP7_75t_R
+Vsel27 sel27_in 0 pwl(0 {vdd} {slot+(3+ceil(28/kstep))*cycle} {vdd} {slot+(3+ceil(28/kstep))*cycle+edge} 0)
+xsel27 0 vdd sel27_in sel27 INVx1_ASAP7_75t_R
+Vsel28 sel28_in 0 pwl(0 {vdd} {slot+(3+ceil(29/kstep))*cycle} {vdd} {slot+(3+ceil(29/kstep))*cycle+edge} 0)
+xsel28 0 vdd sel28_in sel28 INVx1_ASAP7_75t_R
+Vsel29 sel29_in 0 pwl(0 {vdd} {slot+(3+ceil(30/kstep))*cycle} {vdd} {slot+(3+ceil(30/kstep))*cycle+edge} 0)
+xsel29 0 vdd sel29_in sel29 INVx1_ASAP7_75t_R
+Vsel30 sel30_in 0 pwl(0 {vdd} {slot+(3+ceil(31/kstep))*cycle} {vdd} {slot+(3+ceil(31/kstep))*cycle+edge} 0)
+xsel30 0 vdd sel30_in sel30 INVx1_ASAP7_75t_R
+Vsel31 sel31_in 0 pwl(0 {vdd} {slot+(3+ceil(32/kstep))*cycle} {vdd} {slot+(3+ceil(32/kstep))*cycle+edge} 0)
+xsel31 0 vdd sel31_in sel31 INVx1_ASAP7_75t_R
+
+* blocks, trim 8 and preset off
+x1 ref divout ckr sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 swap hold rstb upb ni np vbi vbp div1 vdd 0 pfd_dac
+x2 upb ni np vdd 0 0 0 0 vpre irep vbi vbp vlow vhigh vdd 0 loop_filter
+
+* div1 clocks the logic: a kit buffer stands in for the root of its clock tree, whose load is lumped
+xdiv1 0 vdd div1 div1_out BUFx2_ASAP7_75t_R
+Ctree div1_out 0 {2f*cfactor}
+
+* wire load
+Cni ni 0 {cwire*cfactor}
+Cnp np 0 {cwire*cfactor}
+Cvbi vbi 0 {cwire*cfactor}
+Cvbp vbp 0 {cwire*cfactor}
+Cupb upb 0 {cwire*cfactor}
+Cirep irep 0 {cwire*cfactor}
+Cvpre vpre 0 {cwire*cfactor}
+Cvlow vlow 0 {cwire*cfactor}
+Cvhigh vhigh 0 {cwire*cfactor}
+Cref ref 0 {cwire*cfactor}
+Cdivout divout 0 {cwire*cfactor}
+Cckr ckr 0 {cwire*cfactor}
+Cdiv1 div1 0 {cwire*cfactor}
+Crstb rstb 0 {cwire*cfactor}
+Cswap swap 0 {cwire*cfactor}
+Chold hold 0 {cwire*cfactor}
+Csel0 sel0 0 {cwire*cfactor}
+Csel1 sel1 0 {cwire*cfactor}
+Csel2 sel2 0 {cwire*cfactor}
+Csel3 sel3 0 {cwire*cfactor}
+Csel4 sel4 0 {cwire*cfactor}
+Csel5 sel5 0 {cwire*cfactor}
+Csel6 sel6 0 {cwire*cfactor}
+Csel7 sel7 0 {cwire*cfactor}
+Csel8 sel8 0 {cwire*cfactor}
+Csel9 sel9 0 {cwire*cfactor}
+Csel10 sel10 0 {cwire*cfactor}
+Csel11 sel11 0 {cwire*cfactor}
+Csel12 sel12 0 {cwire*cfactor}
+Csel13 sel13 0 {cwire*cfactor}
+Csel14 sel14 0 {cwire*cfactor}
+Csel15 sel15 0 {cwire*cfactor}
+Csel16 sel16 0 {cwire*cfactor}
+Csel17 sel17 0 {cwire*cfactor}
+Csel18 sel18 0 {cwire*cfactor}
+Csel19 sel19 0 {cwire*cfactor}
+Csel20 sel20 0 {cwire*cfactor}
+Csel21 sel21 0 {cwire*cfactor}
+Csel22 sel22 0 {cwire*cfactor}
+Csel23 sel23 0 {cwire*cfactor}
+Csel24 sel24 0 {cwire*cfactor}
+Csel25 sel25 0 {cwire*cfactor}
+Csel26 sel26 0 {cwire*cfactor}
+Csel27 sel27 0 {cwire*cfactor}
+Csel28 sel28 0 {cwire*cfactor}
+Csel29 sel29 0 {cwire*cfactor}
+Csel30 sel30 0 {cwire*cfactor}
+Csel31 sel31 0 {cwire*cfactor}
+
+.options method=trap chgtol=1e-17
+* the devices' charges are near 1e-17 C, far under the default chgtol of 1e-14 C, which lets the
+* step run across a whole chain of logic edges. there the newton iterate can leave the rails and
+* end the run on a nan, and the edge timing is off by a few hundredths of a unit box
+
+* the up sources' drains sit at vdd with no current, and the op finds them only from a hint
+.nodeset v(x2.yp)={vdd} v(x2.yi)={vdd}
+* bias nodes near their operating point, so that the first newton steps of the op stay finite
+.nodeset v(irep)={vdd-0.27} v(vbi)=0.23 v(vbp)=0.27

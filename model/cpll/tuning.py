@@ -1,0 +1,309 @@
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import corners, design, measure, ring_measure, spice
+
+CELLS = ["ring", "outbuf", "bias"]
+KIT_CELLS = ["BUFx2_ASAP7_75t_R"]
+BANDS = range(8)
+VCI_MID = (design.VCI_LOW + design.VCI_HIGH) / 2
+DIODE_M = 16
+TAIL_M = 128
+RESTORE_STEPS = 2
+WORKERS = 2
+
+STEP = 4e-12
+# two periods of the slowest point, band 0 at 2 GHz, after the settling time
+TSTOP = 1.5e-9
+SETTLE = 0.5e-9
+STOPPED_PERIODS = 1.5
+
+# np settles with a time constant near 2 ns in band 0 once the ring starts, which moves the
+# frequency by about 0.3% after the short window, so the lock point is taken later and longer
+LOCK_TSTOP = 9e-9
+LOCK_SETTLE = 5e-9
+LOCK_SPAN = 0.006
+LOCK_BRACKET = 0.013
+LOCK_RUNS = 6
+LOCK_NUDGE = 0.001
+LOCK_REACH = 0.05
+# candidate bands whose rough crossings lie this close in distance from mid-window are both refined
+LOCK_TIE = 0.02
+
+FREQUENCY_PROBES = "v(out0)"
+
+
+class Unreached(ValueError):
+    """A tuning curve that does not reach the target frequency."""
+
+
+def environment():
+    """The corner with the crossing overrides applied, and the deck lines that apply them."""
+    corner = corners.current()
+    vdd, temp = corner.vdd, corner.temp
+    lines = []
+    for key, name in (("CPLL_RFACTOR", "rfactor"), ("CPLL_CFACTOR", "cfactor")):
+        if os.environ.get(key):
+            lines.append(f".param {name}={float(os.environ[key])}")
+    if os.environ.get("CPLL_TEMP"):
+        temp = float(os.environ["CPLL_TEMP"])
+        lines.append(f".temp {temp}")
+    if os.environ.get("CPLL_VDD"):
+        vdd = float(os.environ["CPLL_VDD"])
+    return corner, vdd, temp, lines
+
+
+CORNER, VDD, TEMP, OVERRIDES = environment()
+
+
+def point(band, vci, supply=None, tune=0.0):
+    return dict(band=int(band), vci=float(vci), supply=float(supply or VDD), tune=float(tune))
+
+
+# deck and control lines
+
+def control(points, probes, step, tstop, restore=None, pivrel=False):
+    """A transient for each point, each table in its own file, and the point's operating point in
+    the log. tstop None stops at the operating points.
+
+    restore is a ring tail current: the tuning current is set from operating points first, so that
+    the tail comes back to it, for runs under mismatch.
+    """
+    lines = ["option method=trap" + (" pivrel=1e-2" if pivrel else "")]
+    isum = f"@n.xring.ndiode[ids] * {DIODE_M}"
+    tail = f"@n.xring.ntail[ids] * {TAIL_M}"
+    for index, knobs in enumerate(points):
+        # reset starts the analysis time again, so each session's share is printed before it
+        if index:
+            lines += [f"alterparam {key}={value:.9g}" for key, value in knobs.items()]
+            lines += ["rusage time", "reset"]
+
+        # a vector lives in the plot of the last analysis, so the tuning current is kept in a variable
+        lines += [f"let tune = {knobs['tune']:.9g}", "set tunevalue = $&tune"]
+
+        # the bias and the tail mirror move the ring current by tens of percent under mismatch, and
+        # the mirror ratio follows the current, so the tail's shortfall is taken back in two steps
+        for _ in range(RESTORE_STEPS if restore is not None else 0):
+            lines += ["op", f"let tune = $tunevalue + ({restore:.9g} - {tail}) * {isum} / ({tail})",
+                      "alter itune dc = $&tune", "set tunevalue = $&tune"]
+
+        # the transient's own operating point gives the figures, which saves a separate one
+        if tstop is None:
+            lines += ["op", f"let isum = {isum}", f"let tail = {tail}", "let vnp = v(np)"]
+        else:
+            lines += [f"save {probes} v(np) @n.xring.ndiode[ids] @n.xring.ntail[ids]",
+                      f"tran {step:.4g} {tstop:.6g}", f"wrdata run{index}.txt {probes}",
+                      f"let isum = @n.xring.ndiode[ids][0] * {DIODE_M}",
+                      f"let tail = @n.xring.ntail[ids][0] * {TAIL_M}", "let vnp = v(np)[0]"]
+        lines += [f"echo point {index} isum $&isum tail $&tail vnp $&vnp tune $tunevalue", "destroy all"]
+    return "\n".join(lines)
+
+
+def seeded(text, seed):
+    """The deck with its seed option set, since ngspice keeps the first one it reads."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        if line.lower().startswith(".option seed="):
+            lines[i] = f".option seed={seed}"
+            return "\n".join(lines) + "\n"
+    return "\n".join([lines[0], f".option seed={seed}", *lines[1:]]) + "\n"
+
+
+def operating_points(log):
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 10 and words[0] == "point" and words[2:9:2] == ["isum", "tail", "vnp", "tune"]:
+            found[int(words[1])] = dict(isum=float(words[3]), tail=float(words[5]), vnp=float(words[7]),
+                                        tune=float(words[9]))
+    return found
+
+
+def run(name, points, probes=FREQUENCY_PROBES, step=STEP, tstop=TSTOP, temp=None, seed=None, restore=None):
+    """One ngspice session over the points. A failed operating point is tried once more with a
+    starting guess for the ring and a stricter pivot choice."""
+    try:
+        return run_once(name, points, probes, step, tstop, temp, seed, restore)
+    except spice.SimulationError:
+        log = spice.workdir(name) / f"{name}.log"
+        text = log.read_text(errors="replace") if log.exists() else ""
+        if "could not" not in text and "stepping failed" not in text:
+            raise
+        print(f"{name}: operating point failed, tried again with a starting guess", file=sys.stderr)
+        return run_once(name, points, probes, step, tstop, temp, seed, restore, retry=True)
+
+
+def run_once(name, points, probes, step, tstop, temp, seed, restore, retry=False):
+    folder = spice.workdir(name)
+    cells = spice.stdcells(KIT_CELLS, folder, schematic=True)
+    extra = list(OVERRIDES)
+    if temp is not None:
+        extra.append(f".temp {temp}")
+    if retry:
+        extra.append(".nodeset " + " ".join(f"v(ph{k})={0.65 * VDD:.3f}" for k in range(8))
+                     + f" v(xring.vsr)={0.3 * VDD:.3f}")
+    text = spice.bench_deck("ring", CELLS, control(points, probes, step, tstop, restore, retry),
+                            dict(points[0], mismatch=int(seed is not None)), includes=[cells],
+                            extra="\n".join(extra))
+    if seed is not None:
+        text = seeded(text, seed)
+    outputs = [] if tstop is None else [f"run{i}.txt" for i in range(len(points))]
+    result = spice.run(name, text, folder, outputs=outputs, tstop=tstop)
+    found = operating_points(result.log)
+    if sorted(found) != list(range(len(points))):
+        raise spice.SimulationError(f"{name}: operating point lines missing from the log")
+    runs = [dict(knobs, **found[i], table=result.data.get(f"run{i}.txt")) for i, knobs in enumerate(points)]
+    shares = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", result.log)
+    if len(shares) != len(points):
+        raise spice.SimulationError(f"{name}: {len(shares)} analysis times for {len(points)} points")
+    return runs, sum(float(share) for share in shares)
+
+
+def run_all(jobs):
+    """(name, points, options) jobs on the workers; the runs of every job and the summed CPU."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda job: run(job[0], job[1], **job[2]), jobs))
+    return [runs for runs, _ in results], sum(cpu for _, cpu in results)
+
+
+# measurements
+
+def settled(table, settle=SETTLE):
+    keep = table["time"] >= settle
+    return {name: values[keep] for name, values in table.items()}
+
+
+def output_frequency(table, vdd=VDD, settle=SETTLE, node="v(out0)"):
+    """Mean frequency of node's rising edges after settle; a ring that stops toggling is an error."""
+    data = settled(table, settle)
+    edges = measure.crossings(data["time"], data[node], vdd / 2, "rise")
+    if edges.size < 2:
+        raise spice.SimulationError(f"{node} does not toggle")
+    f = measure.frequency(edges)
+    if (data["time"][-1] - edges[-1]) * f > STOPPED_PERIODS:
+        raise spice.SimulationError(f"{node} stops toggling before the end of the run")
+    return f
+
+
+def crossing(vci, freq, target):
+    """vci at which a rising tuning curve reaches target, linearly interpolated."""
+    vci = np.asarray(vci, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vci.shape != freq.shape:
+        raise ValueError(f"vci has {vci.size} points and freq has {freq.size}")
+    order = np.argsort(vci)
+    found = ring_measure.vci_for_frequency(vci[order], freq[order], target)
+    if found is None:
+        raise Unreached(f"the curve from {freq.min() / 1e9:.4g} to {freq.max() / 1e9:.4g} GHz "
+                         f"does not reach {target / 1e9:.4g} GHz")
+    return found
+
+
+def choose_band(curves, target):
+    """(band, vci) of the band whose tuning curve reaches target nearest mid-window.
+
+    curves maps each band to its (vci, freq) points; a band that does not reach target is passed
+    over, and a curve that does not rise is an error."""
+    best = None
+    for band, (vci, freq) in curves.items():
+        try:
+            found = crossing(vci, freq, target)
+        except Unreached:
+            continue
+        if best is None or abs(found - VCI_MID) < abs(best[1] - VCI_MID):
+            best = (band, found)
+    if best is None:
+        raise ValueError(f"no band reaches {target / 1e9:.4g} GHz")
+    return best
+
+
+# lock point
+
+def rough_curves(frequency):
+    """Mid-window frequency of every band, then the window end toward frequency in the two
+    bands that bracket it, as the band search would find them."""
+    jobs = [(f"lock_mid{half}", [point(band, VCI_MID) for band in BANDS[half::2]], {}) for half in (0, 1)]
+    results, cpu = run_all(jobs)
+    middle = {r["band"]: output_frequency(r["table"]) for runs in results for r in runs}
+
+    below = [band for band in BANDS if middle[band] < frequency]
+    candidates = [band for band in ((max(below), max(below) + 1) if below else (0,)) if band in BANDS]
+    ends = {band: design.VCI_HIGH if middle[band] < frequency else design.VCI_LOW for band in candidates}
+    results, used = run_all([(f"lock_end_b{band}", [point(band, vci)], {}) for band, vci in ends.items()])
+    cpu += used
+    curves = {}
+    for runs in results:
+        band = runs[0]["band"]
+        curves[band] = ([VCI_MID, ends[band]], [middle[band], output_frequency(runs[0]["table"])])
+    return curves, cpu
+
+
+def refine(measured, frequency):
+    """From settled (vci: f) points, (vci, True) once two of them within LOCK_BRACKET bracket
+    frequency, else (vci, False) for the next run."""
+    vci = np.array(sorted(measured), dtype=float)
+    freq = np.array([measured[v] for v in sorted(measured)], dtype=float)
+    if vci.size < 2 or np.any(np.diff(freq) <= 0):
+        raise ValueError("the settled tuning curve does not rise")
+    above = np.flatnonzero(freq >= frequency)
+    if above.size and above[0] > 0:
+        pair = np.array([above[0] - 1, above[0]])
+        if vci[pair[1]] - vci[pair[0]] <= LOCK_BRACKET:
+            return crossing(vci[pair], freq[pair], frequency), True
+    else:
+        pair = np.sort(np.argsort(np.abs(freq - frequency))[:2])
+
+    # the next run goes a little past the estimate, away from the nearest point, so that it closes
+    # a tight bracket with that point
+    slope = (freq[pair[1]] - freq[pair[0]]) / (vci[pair[1]] - vci[pair[0]])
+    guess = vci[pair[0]] + (frequency - freq[pair[0]]) / slope
+    nearest = vci[np.argmin(np.abs(vci - guess))]
+    guess += LOCK_NUDGE * np.sign(guess - nearest)
+    if not design.VCI_LOW - LOCK_REACH <= guess <= design.VCI_HIGH + LOCK_REACH:
+        raise Unreached(f"the curve reaches {frequency / 1e9:.4g} GHz only at {guess:.3f} V")
+    return float(guess), False
+
+
+def fine_crossing(band, estimate, frequency):
+    """vci in band where the settled output runs at frequency, from runs that bracket it closely."""
+    jobs = [(f"lock_b{band}_{i}", [point(band, vci)], dict(tstop=LOCK_TSTOP))
+            for i, vci in enumerate((estimate - LOCK_SPAN, estimate + LOCK_SPAN))]
+    results, cpu = run_all(jobs)
+    measured = {runs[0]["vci"]: output_frequency(runs[0]["table"], settle=LOCK_SETTLE) for runs in results}
+    for attempt in range(LOCK_RUNS):
+        vci, done = refine(measured, frequency)
+        if done:
+            return vci, cpu
+        runs, used = run(f"lock_b{band}_{attempt + 2}", [point(band, vci)], tstop=LOCK_TSTOP)
+        cpu += used
+        measured[vci] = output_frequency(runs[0]["table"], settle=LOCK_SETTLE)
+    raise spice.SimulationError(f"band {band}: no bracket of {frequency / 1e9:.4g} GHz in {LOCK_RUNS} more runs")
+
+
+def lock_point(frequency):
+    """(band, vci, cpu_s) at the current corner: the band whose tuning curve reaches frequency
+    nearest mid-window, and the vci at which the buffered output settles at frequency."""
+    curves, cpu = rough_curves(frequency)
+    ranked = []
+    for band, (vci, freq) in curves.items():
+        try:
+            estimate = crossing(vci, freq, frequency)
+        except Unreached:
+            continue
+        ranked.append((abs(estimate - VCI_MID), band, estimate))
+    if not ranked:
+        raise ValueError(f"no band reaches {frequency / 1e9:.4g} GHz at {CORNER.name}")
+    ranked.sort()
+    if len(ranked) > 1 and ranked[1][0] - ranked[0][0] > LOCK_TIE:
+        ranked = ranked[:1]
+
+    fine = {}
+    for _, band, estimate in ranked:
+        fine[band], used = fine_crossing(band, estimate, frequency)
+        cpu += used
+    band = min(fine, key=lambda b: abs(fine[b] - VCI_MID))
+    return band, fine[band], cpu

@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from cpll import tuning
+
+VCI = [0.15, 0.25, 0.35]
+
+
+def test_crossing_interpolates_between_points():
+    assert tuning.crossing(VCI, [3.0e9, 3.5e9, 4.5e9], 3.25e9) == pytest.approx(0.20)
+    assert tuning.crossing(VCI, [3.0e9, 3.5e9, 4.5e9], 4.0e9) == pytest.approx(0.30)
+    assert tuning.crossing(VCI, [3.0e9, 3.5e9, 4.5e9], 3.0e9) == pytest.approx(0.15)
+
+
+def test_crossing_takes_the_points_in_either_order():
+    assert tuning.crossing(VCI[::-1], [4.5e9, 3.5e9, 3.0e9], 3.25e9) == pytest.approx(0.20)
+
+
+def test_crossing_outside_the_curve_raises():
+    with pytest.raises(ValueError):
+        tuning.crossing(VCI, [3.0e9, 3.5e9, 4.5e9], 2.9e9)
+    with pytest.raises(ValueError):
+        tuning.crossing(VCI, [3.0e9, 3.5e9, 4.5e9], 4.6e9)
+
+
+def test_crossing_rejects_a_falling_or_flat_curve():
+    with pytest.raises(ValueError):
+        tuning.crossing(VCI, [4.5e9, 3.5e9, 3.0e9], 4.0e9)
+    with pytest.raises(ValueError):
+        tuning.crossing(VCI, [3.0e9, 3.5e9, 3.5e9], 3.2e9)
+    with pytest.raises(ValueError):
+        tuning.crossing(VCI, [3.0e9, 3.5e9], 3.2e9)
+    with pytest.raises(ValueError):
+        tuning.crossing(VCI, [3.0e9, np.nan, 4.0e9], 3.2e9)
+
+
+def test_choose_band_takes_the_crossing_nearest_mid_window():
+    # band 0 reaches 3.5 GHz at 0.30 V, band 1 at 0.20 V: 0.025 V and 0.075 V from 0.275 V
+    low = (VCI, [3.0e9, 3.25e9, 3.75e9])
+    high = (VCI, [3.3e9, 3.7e9, 4.1e9])
+    assert tuning.choose_band({0: low, 1: high}, 3.5e9) == (0, pytest.approx(0.30))
+    assert tuning.choose_band({1: high, 0: low}, 3.5e9) == (0, pytest.approx(0.30))
+
+    # the other way round once the upper band sits nearer the middle
+    assert tuning.choose_band({0: low, 1: high}, 3.65e9) == (1, pytest.approx(0.2375))
+    assert tuning.choose_band({1: high, 0: low}, 3.65e9) == (1, pytest.approx(0.2375))
+
+
+def test_choose_band_skips_a_band_that_does_not_reach():
+    low = (VCI, [2.0e9, 2.5e9, 3.0e9])
+    high = (VCI, [3.3e9, 3.7e9, 4.1e9])
+    assert tuning.choose_band({0: low, 1: high}, 3.5e9) == (1, pytest.approx(0.20))
+
+
+def test_choose_band_raises_where_no_band_reaches():
+    with pytest.raises(ValueError):
+        tuning.choose_band({0: (VCI, [2.0e9, 2.5e9, 3.0e9]), 1: (VCI, [3.1e9, 3.2e9, 3.3e9])}, 3.5e9)
+    with pytest.raises(ValueError):
+        tuning.choose_band({}, 3.5e9)
+
+
+def test_choose_band_rejects_a_falling_curve():
+    with pytest.raises(ValueError):
+        tuning.choose_band({0: (VCI, [3.0e9, 3.25e9, 3.75e9]), 1: (VCI, [4.1e9, 3.7e9, 3.3e9])}, 3.5e9)
+
+
+def settle_at(curve, frequency, start):
+    """Run refine against a known curve as lock_point would, and count the extra runs."""
+    measured = {v: curve(v) for v in start}
+    for runs in range(tuning.LOCK_RUNS + 1):
+        vci, done = tuning.refine(measured, frequency)
+        if done:
+            return vci, runs
+        measured[vci] = curve(vci)
+    raise AssertionError("refine did not settle")
+
+
+def test_refine_brackets_and_interpolates_from_either_side():
+    # 10 GHz/V with a mild bend; 3.575 GHz is reached at 0.3075 V exactly on the line part
+    def curve(v):
+        return 3.5e9 + 10e9 * (v - 0.3) + 2e9 * max(v - 0.32, 0) ** 2
+
+    vci, runs = settle_at(curve, 3.575e9, [0.304, 0.316])
+    assert vci == pytest.approx(0.3075, abs=1e-5) and runs == 0
+    vci, runs = settle_at(curve, 3.575e9, [0.318, 0.330])
+    assert vci == pytest.approx(0.3075, abs=1e-4) and runs == 1
+    vci, runs = settle_at(curve, 3.575e9, [0.280, 0.292])
+    assert vci == pytest.approx(0.3075, abs=1e-4) and runs <= 2
+
+
+def test_refine_rejects_a_falling_curve():
+    with pytest.raises(ValueError):
+        tuning.refine({0.30: 3.6e9, 0.31: 3.5e9}, 3.55e9)
+    with pytest.raises(ValueError):
+        tuning.refine({0.30: 3.6e9}, 3.55e9)
+
+
+def test_refine_raises_where_the_target_lies_far_outside_the_window():
+    with pytest.raises(tuning.Unreached):
+        tuning.refine({0.30: 3.0e9, 0.31: 3.01e9}, 3.575e9)
+
+
+def clock(frequency, stop_at=None, tstop=1.5e-9, vdd=0.7):
+    t = np.arange(0, tstop, 4e-12)
+    v = vdd / 2 * (1 + np.sin(2 * np.pi * frequency * t))
+    if stop_at is not None:
+        v[t > stop_at] = 0
+    return {"time": t, "v(out0)": v}
+
+
+def test_output_frequency_known_answer():
+    for frequency in (2.03e9, 3.575e9, 6.4e9):
+        found = tuning.output_frequency(clock(frequency), vdd=0.7, settle=0.5e-9)
+        assert found == pytest.approx(frequency, rel=1e-3)
+
+
+def test_output_frequency_fails_on_a_ring_that_stops():
+    with pytest.raises(tuning.spice.SimulationError):
+        tuning.output_frequency(clock(4e9, stop_at=0.9e-9), vdd=0.7, settle=0.5e-9)
+    with pytest.raises(tuning.spice.SimulationError):
+        tuning.output_frequency(clock(4e9, stop_at=0.6e-9), vdd=0.7, settle=0.5e-9)
