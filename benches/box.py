@@ -20,11 +20,9 @@ START = 1e-9
 RATIO_LEAD = 300e-12
 UP_SETTLE = 150e-12
 UP_GUARD = 30e-12
-STEP = 8e-12
-RETRY_STEP = 4e-12
+STEP = 4e-12
+RETRY_CHGTOL = 3e-18
 VCI = {"bottom": 0.15, "middle": 0.275, "top": 0.40}
-# the bottom point stopped on a nan at 8 ps at tt, so it starts at the retry step
-FIRST_STEP = {"bottom": 4e-12}
 WORKERS = 2
 SPREAD_TARGET = 0.01
 HOLD_LIMIT = 0.01
@@ -50,7 +48,7 @@ def cycle_start(n):
     return START + n * PERIODS * TVCO
 
 
-def simulate(name, vci, step, kstep):
+def simulate(name, vci, step, kstep, retry=False):
     if UNITS % kstep:
         raise ValueError(f"kstep {kstep} does not divide {UNITS}")
     cycles = schedule(kstep)
@@ -58,7 +56,8 @@ def simulate(name, vci, step, kstep):
     folder = spice.workdir(f"box_{name}")
     cells = spice.stdcells(CELLS, folder, schematic=True)
     params = dict(vci=vci, fvco=FVCO, periods=PERIODS, kstep=kstep, start=START, shift=ratio_shift(kstep))
-    control = f"tran 1p {tstop:.9e} 0 {step:.3e}\nwrdata box.txt {PROBES}\n"
+    control = f"option chgtol={RETRY_CHGTOL}\n" if retry else ""
+    control += f"tran 1p {tstop:.9e} 0 {step:.3e}\nwrdata box.txt {PROBES}\n"
     text = spice.bench_deck("box", ["pfd_dac", "loop_filter"], control, params, includes=[cells])
     return cycles, spice.run("box", text, folder, ["box.txt"], tstop=tstop)
 
@@ -122,19 +121,17 @@ def spent_s(name):
 
 
 def run_point(item, step, kstep):
-    """One vci point. A run that stops on a NaN is run once more at the smaller retry step."""
+    """One vci point. A run that stops on a NaN is run once more with a tighter charge tolerance."""
     name, vci = item
     spent = 0.0
-    step = min(step, FIRST_STEP.get(name, step))
-    limits = [step, RETRY_STEP] if step > RETRY_STEP else [step]
-    for retry, limit in enumerate(limits):
+    for retry in (False, True):
         try:
-            cycles, result = simulate(name, vci, limit, kstep)
-            return name, cycles, result, spent + result.cpu_s, retry, limit
+            cycles, result = simulate(name, vci, step, kstep, retry)
+            return name, cycles, result, spent + result.cpu_s, retry
         except spice.SimulationError as error:
             spent += spent_s(name)
-            if retry == len(limits) - 1 or "timestep too small" not in str(error).lower():
-                return name, None, error, spent, retry, limit
+            if retry or "timestep too small" not in str(error).lower():
+                return name, None, error, spent, retry
 
 
 def main():
@@ -152,13 +149,11 @@ def main():
     results = {}
     cpu_s = 0.0
     retries = 0
-    steps = {}
-    for name, cycles, result, spent, retry, limit in runs:
+    for name, cycles, result, spent, retry in runs:
         cpu_s += spent
-        steps[name] = limit
         retries += retry
         if retry:
-            print(f"{name}: stopped on a NaN, run again at a {RETRY_STEP * 1e12:.0f} ps maximum step")
+            print(f"{name}: stopped on a NaN, run again with chgtol={RETRY_CHGTOL}")
         if cycles is None:
             failed[f"{name}:simulation"] = f"{name}: {result}"
             continue
@@ -167,11 +162,10 @@ def main():
         except (ValueError, spice.SimulationError) as error:
             failed[f"{name}:measure"] = f"{name}: {error}"
 
-    print(f"k = 0 to {UNITS} in steps of {args.kstep}")
-    print("vci point   vci (V)  step (ps)  unit ni (uA)  unit np (uA)  spread ni  spread np  up/sink ni  up/sink np")
+    print(f"maximum step {args.step * 1e12:.1f} ps, k = 0 to {UNITS} in steps of {args.kstep}")
+    print("vci point   vci (V)   unit ni (uA)  unit np (uA)  spread ni  spread np  up/sink ni  up/sink np")
     for name, r in results.items():
-        print(f"{name:<10}  {VCI[name]:7.3f}  {steps[name] * 1e12:9.1f}"
-              f"   {r['ni']['unit'] * 1e6:11.4f}  {r['np']['unit'] * 1e6:11.4f}"
+        print(f"{name:<10}  {VCI[name]:7.3f}   {r['ni']['unit'] * 1e6:11.4f}  {r['np']['unit'] * 1e6:11.4f}"
               f"  {r['ni']['spread']:9.4f}  {r['np']['spread']:9.4f}  {r['ni']['ratio']:10.4f}  {r['np']['ratio']:10.4f}")
         if np.any(r["div0_edges"] != 1):
             failed[f"{name}:div0_edges"] = f"{name}: Div0 edges per cycle {r['div0_edges'].tolist()}"

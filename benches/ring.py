@@ -18,18 +18,21 @@ SEEDS = range(1, 31)
 CHECK_SEEDS = range(1, 4)
 F_SPACING = 4.5e9
 F_LOCK = design.LOOP_NF * design.FREF
-# a seed that lands this close to 4.5 GHz keeps its setting: its spacing error moves by the same share
+# a seed that lands this close to 4.5 GHz keeps its setting, since its spacing error moves by the same share
 SPACING_TOLERANCE = 0.015
 TUNE_STEPS = 6
 DRIFT_TEMPS = (0, 105)
 SUPPLY_STEP = 0.0175
+# the supply slope is a 0.1% frequency difference, so its runs settle longer and average over more periods
+NOMINAL_SETTLE = 1.0e-9
+NOMINAL_TSTOP = 3.0e-9
 SPACING_SETTLE = 0.3e-9
 SPACING_TSTOP = 1.2e-9
 # the slowest drift point, band 0 cold near 3 GHz, still gives two periods after the settling time
 DRIFT_TSTOP = 1.2e-9
 # at 4 ps the edges scatter by 0.2 to 0.3 ps from cycle to cycle, which the edge-by-edge spacing
 # error picks up (up to 0.28 ps off the 1 ps figure on seeds 1 to 3 at tt), while 2 ps stays within
-# 0.05 ps at tt and errs high, never low, by up to 0.12 ps on the worst seed at ff
+# 0.05 ps of it at tt and within 0.12 ps on the worst seed at ff
 STEP_SPACING = 2e-12
 STEP_FINE = 2e-12
 SPACING_CHECK_STEPS = (tuning.STEP, 2e-12, 1e-12)
@@ -55,12 +58,12 @@ def tuning_table(step=tuning.STEP, tag=""):
 def nominal(band, vci):
     """Power at the 4.5 GHz setting, then the same setting with the supply stepped down and up."""
     points = [point(band, vci, supply) for supply in (VDD, VDD - SUPPLY_STEP, VDD + SUPPLY_STEP)]
-    runs, cpu = tuning.run("nominal", points, probes=POWER_PROBES)
-    data = tuning.settled(runs[0]["table"])
+    runs, cpu = tuning.run("nominal", points, probes=POWER_PROBES, tstop=NOMINAL_TSTOP)
+    data = tuning.settled(runs[0]["table"], NOMINAL_SETTLE)
     t = data["time"]
     mw = {name: measure.average_power_mw(t, -data[source], VDD, t[0], t[-1])
           for name, source in (("ring", "i(vddr)"), ("buffers", "i(vddo)"), ("bias", "i(vddb)"))}
-    low, high = (tuning.output_frequency(r["table"], vdd=r["supply"]) for r in runs[1:])
+    low, high = (tuning.output_frequency(r["table"], vdd=r["supply"], settle=NOMINAL_SETTLE) for r in runs[1:])
     return mw, (high - low) / (2 * SUPPLY_STEP), runs[0]["tail"], cpu
 
 

@@ -29,7 +29,7 @@ Xband2 0 vddl band2_in band2 BUFx2_ASAP7_75t_R
 * control voltage from a source through the loop filter's capacitor
 Vvci vci_src 0 {vci}
 Rvci vci_src vci {100*rfactor}
-Cvci vci 0 {2.8p*cfactor}
+Cvci vci 0 {1.8p*cfactor}
 
 * bias and ring
 Xbias en ibr vpre vddb 0 bias

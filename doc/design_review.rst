@@ -88,3 +88,73 @@ Cases raised after the plan
      - A band chosen at one temperature has no vci reserve for the drift to the other temperature extreme.
      - The band with the most vci reserve is chosen, and overlap is sized from the drift at fixed band.
      - Ring bench prints band_drift_pct at tt (17.7% worst, band 0), and the loop bench picks the band whose locked vci lies nearest the middle of the window. The lock at each temperature extreme waits for the band search and the model (pending: band_reserve).
+
+Second round, after the first loop
+----------------------------------
+
+The first loop's netlists, benches and results were read as at a design review, and the plan's changed parts went to a fresh reviewer. The faults are numbered after those of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 10
+     - high
+     - The transistor loop at tt starts 450 ps from lock and its integral path's 65 ns slow mode (fz near fc/5) leaves a 177 ppm drift over the last 80 ns of a 290 ns run.
+     - Ci from 2.8 pF to 1.8 pF, so that fz = fc/3.3 with a 62 degree phase margin by the calculation beside Ci in loop_filter.sp, and the reset released 0.33 ns earlier.
+     - Loop bench at tt (row lock_typical). Three attempts are recorded in doc/failures.rst, and the row stays open (pending) with its best figure.
+   * - 11
+     - high
+     - The ring drifts 17.7% at fixed vci from 0 to 105 °C, so a band picked at one temperature rails vci at the other.
+     - A CTAT share in the bias, to be built with the next ring.
+     - Not built (pending: band_reserve).
+   * - 12
+     - high
+     - The ring current follows the bias resistor, so band 0 starts at 3.05 GHz at ss, hot, with R at -20%.
+     - A ring current that does not follow the resistor alone, or a coarse bias trim, with the next ring.
+     - ``make ring-crossings``, failing today (pending: crossings).
+   * - 13
+     - high
+     - The benches spent about 290 CPU-minutes and every transient was held to 2 ps by a NaN at 5 ps.
+     - Wire load on every net, the kit cells' inner nets included, the divider's tq1 pull-down at one fin, the loop deck's XSPICE truncation tolerance kept at 7, a staircase ring bench, a shorter divider bench, and the box bench cut.
+     - .ci/run prints every bench's CPU minutes and the whole run's. The divider bench runs at 4 ps at every corner, and the loop deck ran 250 ns at 4 ps at tt. The loop at tt is still over its 40 minutes (pending: loop_cpu).
+   * - 14
+     - medium
+     - A three-step binary band search does not end on the bracketing pair, and the preset voltage sits below the window.
+     - Final counts on the bracketing pair and a preset from the comparators' divider, with the control logic.
+     - Not built (pending: logic_bench).
+   * - 15
+     - medium
+     - The loop deck found no operating point at ss, and "started in lock" was not defined for the cycles run.
+     - 10 nS from every node gives the TSPC flops' dynamic nodes a DC path at 105 °C.
+     - tests/test_loop_start.py finds the loop deck's starting point at tt, ss and ff. The loop bench prints it at ss and ff. The cycles run is not built (pending).
+   * - 16
+     - medium
+     - Bands 5 to 7 bunch where the ring saturates and band 0 has a Kvco near 8.8 GHz/V.
+     - Every band used over the corners, with the next ring.
+     - Not built.
+   * - 17
+     - medium
+     - The box bench's net charge varies by 0.68 unit boxes over k, and a unit started at Div0 starts 6 ps late because its start switch takes its source from the sel line.
+     - Each unit makes a local copy of sel, so that the Div0 and Div1 starts draw from matched sources.
+     - Box bench (``make box``), with its misses in tests/cases/box_misses.txt.
+   * - 18
+     - low
+     - pfd_dac.sp was written by a script.
+     - One hand-written unit subcircuit, placed 32 times, with the reason for each size.
+     - circuits/pfd_dac.sp.
+   * - 19
+     - high
+     - The proportional trim is at its top at tt in band 0, and at ss the upper bands saturate so that 4.5 GHz needs 2.3 times the nominal beta.
+     - The trim re-centred on the measured gamma, with the next ring and the model.
+     - Not built (pending: bw_low, bw_high, phase_margin).
+   * - 20
+     - high
+     - In lock the TIE repeats a 14.6 ps sawtooth every reference cycle, because the proportional path's up and sink charges do not cancel on np.
+     - The pumps' charge balance, with the next pump work. The attempts of fault 10 show that the swing grows with kp and that a stronger proportional up source makes it worse.
+     - The loop bench prints tie_pp_ps and ref_spur_dbc from the last 80 ns.

@@ -192,3 +192,43 @@ The integral zero was moved up toward fc/4 and the run started nearer lock. Thre
 3. Ci 1.0 pF, 13 proportional unit sinks, both up sources 19% stronger (static phase from 147 ps to 85 ps), Cp 0.8 pF, release at 0.45 ns, 250 ns at 4 ps. The swing within a cycle grew to 50 ps and the start moved to 555 ps, so settle_ns stayed at 1e6.
 
 The swing within a cycle follows kp and falls with Cp, and it does not follow the static phase. The summing node rises through every box, because the proportional path's up charge exceeds its sinks' while the integral path's box also carries the charge that the integral node loses between boxes. lock_typical stays open with these three attempts. The model says that kp = 0.23 with ki = 0.016 settles to 4 ppm in 290 ns when the vci preset is within about 0.3 mV of the locked vci, so the next design needs a preset taken from the closed loop's own locked vci and a proportional path whose net charge per box is zero, which the charge-balance work on the pumps addresses.
+
+Ring bench, vci staircase
+-------------------------
+
+A vci staircase in one transient per band was tried to cut the ring bench's time. np settles with a time constant of about 2 ns in band 0 (Cp on the diode), so after 6 ns a 62.5 mV stair still read a period of 399.6 ps against 396.4 ps from an operating point. Each tuning point is instead an operating point and a short transient, swept by parameter in one ngspice session per band.
+
+Ring bench, CPU accounting and seeds
+------------------------------------
+
+ngspice's ``reset`` restarts its analysis-time counter, so a session's last figure covered only its last point. The bench now prints the time before each reset and sums the shares. Bringing isum back to nominal under mismatch still left seeds up to 11.7% off frequency, because the tail mirror mismatches too, and 20 of 30 seeds had to be tuned again. The tail current is now restored in two steps. Devices with mismatch placed ahead of the ring in the deck shifted every seed's draws (the worst spacing read 2.83 ps instead of 2.28 ps), so the loop loads are placed last. A vector made with ``let`` is lost at the next operating point because the current plot changes, so the tuning value is kept in a ``set`` variable.
+
+Ring bench at a 4 ps step
+-------------------------
+
+At a 4 ps step the tuning frequencies read low against 2 ps, by up to 0.19% in bands 0 to 2 at every corner but by 0.24 to 0.30% in bands 3 to 7 at tt and 0.27 to 0.41% at ff, where the ring runs above 5.5 GHz. trtol, chgtol and gear did not close the gap at an acceptable cost. spacing_error_ps at 4 ps was up to 0.23 ps off the 1 ps figure (2 ps is within 0.025 ps), so the spacing transients run at 2 ps.
+
+Late Div0 start of a selected unit
+----------------------------------
+
+In the box bench at tt a unit started at Div0 started 5.5 ps late. Div1 followed Div0 by 276.1 ps against a VCO period of 279.7 ps, because the flop in the Div0 role also drives the input of the flop in the Div1 role, and the start-state cells added 2.5 ps. The sel line as the source of the Div0 start switch accounted for only 0.1 ps. A dummy flop input is now switched onto each flop's output while it holds the Div1 role, and each unit makes a local copy of sel so that both starts pull up through matched stacks. The spread fell from 0.74 to 0.06 to 0.09 unit boxes at tt. The unit grew from 8 to 13 devices.
+
+Box bench, hold residue and the first box
+-----------------------------------------
+
+The charge that hold leaves is not a steady leak. It is the tail of the last box, as the sinks' source nodes recharge through the sinks (from -110 nA to -35 nA over the cycle). This is open and listed. The ratio cycle's earlier reset leaves a different tail and W history, which raised k = 0 by 0.3 to 0.6 unit boxes. A settle cycle now follows it, and the unit current is taken from the cycles at k = -kstep and k = 0.
+
+pfd_dac W delay
+---------------
+
+W depends on the time since the last reset, through the 0.9 ns RC of the delay node: 626 ps with 2.24 ns box-bench cycles against 703 ps with 3.36 ns cycles. In the loop's 4 ns cycles W is near its full value. This is open.
+
+pfd_dac at a step above 4 ps
+----------------------------
+
+The box bench stopped with "timestep too small" at 5 to 20 ps steps. No accepted point leaves the rails by more than about 0.1 V, and neither 1 fF on any group of pfd_dac nets, diode clamps, gmin, KLU, gear nor itl4 removed a given stop. Every device charge (about 1e-17 C) lies below ngspice's default chgtol of 1e-14 C, so the truncation-error control lets one step run across a whole chain of logic edges, such as the Div0 start (q0, a2, a3, boxb) or the W delay into the reset. Newton fails there, an iterate turns NaN, and the OSDI devices are evaluated again at that iterate until the step collapses. With chgtol=1e-17 and a 4 ps step the box bench runs clean at tt, ss and ff, and a run that still stops is repeated once with chgtol=3e-18 (counted in box_retries). At 8 ps it still stops at tt and ff. The loop and divider decks do not use this option yet.
+
+Box bench, bottom vci point
+---------------------------
+
+The bottom point finds its operating point now, with the schematic kit cells and nodesets on irep, vbi and vbp. Taking out the kit buffer on div1 made it fail again, so it stays fragile.
