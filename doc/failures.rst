@@ -232,3 +232,8 @@ Box bench, bottom vci point
 ---------------------------
 
 The bottom point finds its operating point now, with the schematic kit cells and nodesets on irep, vbi and vbp. Taking out the kit buffer on div1 made it fail again, so it stays fragile.
+
+Closed loop in CI, vci preset
+-----------------------------
+
+In the .ci/run of the committed design the loop bench took its preset from the ring's tuning in the package (0.3141 V) and started 160 ps from lock, but vci settled at 0.3097 V, 4.4 mV lower, and settle_ns was 1e6. The first attempt, preset at 0.3113 V, had locked at 0.3110 V. The tuning deck holds np at its rest current, while in the loop the proportional path leaves a net charge on np in every box that the integral path offsets with a lower vci. A preset error of 1 mV is about 9 MHz, a frequency step of about 2.5 ps a reference cycle that the integral path removes only with its slow mode, so the preset must come from the closed loop's own locked vci or the net charge must be removed.

@@ -48,15 +48,33 @@ Every figure below comes from transistor-level (schematic) simulation in ngspice
 | Divider miscounts, pairs 10/11 to 17/18 alternating | 0 of 35 | 0 of 29 | 0 of 35 | 0 | divider bench |
 | Box spread on ni and np over k = 0 to 32 (unit boxes) | 0.088, 0.058 | not run | not run | target 0.01 | box bench, worst of three vci points |
 | Charge left by hold on ni and np (unit boxes) | 0.81, 0.29 | not run | not run | 0 | box bench |
-LOOPROWS
+| Closed-loop settling (ns) | 1e6, not settled | starting point only | starting point only | at most 300 | loop bench |
+| Power over the last 80 ns (mW) | 0.94 | | | at most 32 | loop bench |
+| Rising Div0 edges per reference cycle | 1 to 1 | | | exactly 1 | loop bench |
 
-The ring, divider and loop figures are from `signoff run signoff/cpll.toml` in the .ci/run of commit COMMIT on a clean clone, and the box figures from `make box` in the same run. The ring bench's 30 seeds run at the nominal 4.5 GHz setting, and a seed whose frequency lands more than 1.5% away is tuned again (2, 1 and 7 seeds at tt, ss and ff). The box bench's spread fell from 0.68 to 0.09 unit boxes when each unit cell took a local copy of sel, so that the Div0 and Div1 starts draw from matched sources.
+The ring, divider and loop figures are from `signoff run signoff/cpll.toml` in the .ci/run of commit ebe26fb on a clean clone, and the box figures from `make box` in the same run. The ring bench's 30 seeds run at the nominal 4.5 GHz setting, and a seed whose frequency lands more than 1.5% away is tuned again (2, 1 and 7 seeds at tt, ss and ff). The box bench's spread fell from 0.68 to 0.09 unit boxes when each unit cell took a local copy of sel, so that the Div0 and Div1 starts draw from matched sources.
 
-LOOPTEXT
+The loop bench runs the whole transistor deck at tt only. It takes the band and vci of 3.575 GHz from the ring's tuning in the package (band 0, 0.3141 V at tt), presets vci there and releases the reset at 0.67 ns, and runs 250 ns at a 4 ps maximum step. At ss and ff it finds the deck's starting point and prints it. In the .ci/run of commit ebe26fb the run started 160 ps from lock (static lag 218 ps), vci ended at 0.3097 V, 4.4 mV below its preset, and settle_ns was 1e6. Over the last 80 ns the TIE of clk0 swung 24.7 ps peak to peak within each reference cycle and its tone at the reference frequency read -18.8 dBc (loop bench figures tie_pp_ps and ref_spur_dbc). The vci that the ring's tuning gives lies about 3 to 4 mV above the closed loop's locked vci, because the proportional path leaves a net charge on np in every box, and the frequency step that this preset error leaves is what the integral path is slowest to remove.
+
+The loop design was changed to move the integral zero up, and three attempts are recorded in doc/failures.rst, each a standalone run of the loop bench at tt from band 0 at vci 0.3113 V with trim 15. The committed design is the first: Ci at 1.8 pF gives fz = fc/3.3 and a 62 degree phase margin by the calculation beside Ci in circuits/loop_filter.sp, with kp = 0.17 and ki = 0.009 fitted to its run. In its 290 ns run at a 2 ps step the TIE of clk0 started 278 ps from lock, undershot by 52 ps at 86 ns and returned with a 45 ns time constant, so it still drifted 52 ppm over the last 80 ns and left 10 ps of its final value for the last time at 282 ns, and the TIE swung 22 ps peak to peak within each reference cycle. Power was 0.93 mW and vci ended at 0.311 V. lock_typical stays open in signoff/pending with this figure.
 
 ### Maximum step and run time
 
-TIMES
+Every bench prints its own CPU seconds (BENCH_cpu_s, the sum of ngspice's analysis time over its runs), and .ci/run prints them as a table. The figures below are from the .ci/run of commit ebe26fb on a clean clone on this 8-core machine, while three other simulations of 2 ps and 4 ps checks shared it, so every figure is higher than a bench run alone (the ring bench took 5.6 to 7.5 CPU minutes a corner and the divider bench 2.2 to 3.1 when run alone).
+
+| Bench | Maximum step at tt, ss and ff | CPU minutes tt | ss | ff |
+|---|---|---|---|---|
+| ring | 4 ps for tuning, 2 ps for the 30 spacing seeds | 24.2 | 18.9 | 24.3 |
+| divider | 4 ps | 11.5 | 9.9 | 11.3 |
+| loop | 4 ps at tt (250 ns, 63745 time points); the starting point only at ss and ff | 60.0 | under 0.5 | under 0.5 |
+| box (make box, tt only) | 4 ps, a run that stops on a NaN repeated with a tighter chgtol | 29.3 | | |
+| all benches | | 189.4 | | |
+
+The loop's 60.0 minutes are 5.2 for the tuning in the package and 54.8 for the transient. pytest took 8.7 minutes of wall time, most of it the loop deck's starting point at three corners and the logic builds. .ci/run also prints the user and system time that its shell's `times` reports for every process it waited for, 108.2 CPU minutes in this run, which is less than the bench table's sum, so it does not count every bench process that signoff starts (the cause was not investigated). The bench table is the figure held to the 200 CPU-minute limit. The whole .ci/run took 62 minutes of wall time, over the 45 minutes aimed at, and the loop at tt is over its 40 CPU minutes (pending: loop_cpu).
+
+A 4 ps step saves little in the loop deck. A 3 ns slice took 62.9 s at 2 ps and 43.5 s at 4 ps, and over a whole run the 4 ps step needs about four Newton iterations a time point against three, so 250 ns at 4 ps (60 minutes) costs about what 290 ns at 2 ps did (81 minutes, attempt 1). The whole transistor loop at ss and ff (`make loop CORNER=ss`, `CORNER=ff`) was not run on this design, because each takes one to two and a half CPU hours.
+
+The benches changed after commit ebe26fb in two ways that its CI run does not show: the ring bench's supply-sensitivity runs settle longer (supply_ghz_per_v 0.595, 3.419 and -0.377 GHz/V at tt, ss and ff in standalone runs, against 0.544, 3.378 and -0.378 in the table above), and the ring deck's vci node carries the 1.8 pF of Ci.
 
 ## Tools
 
@@ -68,8 +86,8 @@ Both commands install the Python packages and build the logic first.
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make test` | pytest, the box bench, then `signoff run signoff/cpll.toml` whole | TESTWALL |
-| `make loop` | the whole transistor loop at tt with the logic co-simulated, N.f = 14.3, DWA and swapping on: prints settle_ns, power_mw, tie_pp_ps, ref_spur_dbc and its CPU time, reports the simulated time reached every two minutes, and writes doc/plots/lock_transient_tt.png | LOOPWALL |
+| `make test` | pytest, the box bench, then `signoff run signoff/cpll.toml` whole | 62 min |
+| `make loop` | the whole transistor loop at tt with the logic co-simulated, N.f = 14.3, DWA and swapping on: prints settle_ns, power_mw, tie_pp_ps, ref_spur_dbc and its CPU time, reports the simulated time reached every two minutes on stderr (under signoff, ngspice's log held no progress lines in the CI run, so nothing is reported there), and writes doc/plots/lock_transient_tt.png | about 60 min |
 
 `make loop CORNER=ss` (or ff) runs the whole transistor loop at that corner, which takes one to two and a half CPU hours. Other targets: `make ring`, `make divider` and `make box` run one bench (`CORNER=ss` picks a corner), `make slice` times 20 ns of the closed loop at tt, ss and ff, and `make ring-crossings` runs the ring's tuning with the passives against the transistors.
 
