@@ -185,7 +185,7 @@ The testbench drives ckd through the real outbuf tap, so the divider bench's cel
 Closed-loop settling, new loop design
 -------------------------------------
 
-The integral zero was moved up toward fc/4 and the run started nearer lock. Three attempts were run at tt from band 0 at vci 0.3113 V, trim 15, each a standalone loop bench run. A two-state model of the loop (per reference cycle the proportional path removes kp of the phase error and the integral path adds ki of it to the held frequency) was fitted to the mean TIE of clk0 in each reference cycle.
+The integral zero was moved up toward fc/4 and the run started nearer lock. Three attempts were run at tt from band 0 at vci 0.3113 V (0.3110 V in the third), trim 15, each a standalone loop bench run. A two-state model of the loop (per reference cycle the proportional path removes kp of the phase error and the integral path adds ki of it to the held frequency) was fitted to the mean TIE of clk0 in each reference cycle.
 
 1. Ci 1.8 pF, release at 0.67 ns, 290 ns at a 2 ps step. The TIE started 278 ps from lock, undershot by 52 ps at 86 ns and came back with a 45 ns time constant, so it drifted 52 ppm over the last 80 ns and left 10 ps for the last time at 282 ns. The fit gives kp = 0.17 and ki = 0.009 (fc / fz = 3.3, a phase margin of 62 degrees), and the same model predicts the 52 ppm drift. The TIE of each reference cycle also swings from 12.6 ps above its mean just after the reference edge to 6 ps below it, 22 ps peak to peak. This attempt is the committed design.
 2. Ci 1.5 pF, 17 proportional unit sinks in place of 20 (beta up 1.18 times), the proportional up source 8% stronger, 240 ns at 2 ps. The fit gives kp = 0.23 and ki = 0.016, but the locked vci came out 2.6 mV below the preset, and the frequency step that this left (about 10 ps a cycle) drove a 60 ps undershoot and a 101 ppm drift. The swing within a cycle grew to 35 ps, so the stronger proportional up source went the wrong way.

@@ -56,7 +56,7 @@ The ring, divider and loop figures are from `signoff run signoff/cpll.toml` in t
 
 The loop bench runs the whole transistor deck at tt only. It takes the band and vci of 3.575 GHz from the ring's tuning in the package (band 0, 0.3141 V at tt), presets vci there and releases the reset at 0.67 ns, and runs 250 ns at a 4 ps maximum step. At ss and ff it finds the deck's starting point and prints it. In the .ci/run of commit ebe26fb the run started 160 ps from lock (static lag 218 ps), vci ended at 0.3097 V, 4.4 mV below its preset, and settle_ns was 1e6. Over the last 80 ns the TIE of clk0 swung 24.7 ps peak to peak within each reference cycle and its tone at the reference frequency read -18.8 dBc (loop bench figures tie_pp_ps and ref_spur_dbc). The vci that the ring's tuning gives lies about 3 to 4 mV above the closed loop's locked vci, because the proportional path leaves a net charge on np in every box, and the frequency step that this preset error leaves is what the integral path is slowest to remove.
 
-The loop design was changed to move the integral zero up, and three attempts are recorded in doc/failures.rst, each a standalone run of the loop bench at tt from band 0 at vci 0.3113 V with trim 15. The committed design is the first: Ci at 1.8 pF gives fz = fc/3.3 and a 62 degree phase margin by the calculation beside Ci in circuits/loop_filter.sp, with kp = 0.17 and ki = 0.009 fitted to its run. In its 290 ns run at a 2 ps step the TIE of clk0 started 278 ps from lock, undershot by 52 ps at 86 ns and returned with a 45 ns time constant, so it still drifted 52 ppm over the last 80 ns and left 10 ps of its final value for the last time at 282 ns, and the TIE swung 22 ps peak to peak within each reference cycle. Power was 0.93 mW and vci ended at 0.311 V. lock_typical stays open in signoff/pending with this figure.
+The loop design was changed to move the integral zero up, and three attempts are recorded in doc/failures.rst, each a standalone run of the loop bench at tt from band 0 at vci 0.3113 V (0.3110 V in the third) with trim 15. The committed design is the first: Ci at 1.8 pF gives fz = fc/3.3 and a 62 degree phase margin by the calculation beside Ci in circuits/loop_filter.sp, with kp = 0.17 and ki = 0.009 fitted to its run. In its 290 ns run at a 2 ps step the TIE of clk0 started 278 ps from lock, undershot by 52 ps at 86 ns and returned with a 45 ns time constant, so it still drifted 52 ppm over the last 80 ns and left 10 ps of its final value for the last time at 282 ns, and the TIE swung 22 ps peak to peak within each reference cycle. Power was 0.93 mW and vci ended at 0.311 V. lock_typical stays open in signoff/pending with this figure.
 
 ### Maximum step and run time
 
