@@ -22,15 +22,16 @@ build/rtl/cpll_cosim.so: $(wildcard rtl/*.sv)
 loop: rtl
 	CPLL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --whole --plot doc/plots/lock_transient_$(CORNER).png
 
-# the sign-off run is the long pole, so the tests and the box bench run beside it
+# the sign-off run is the long pole, so the tests run beside it
 test: rtl
-	$(MAKE) -j3 --output-sync=recurse pytest box signoff
+	$(MAKE) -j2 --output-sync=recurse pytest signoff
 
 pytest: rtl
 	$(PYTHON) -m pytest -q
 
+# the model bench measures the box at the lock point, so the whole box sweep runs outside CI
 box: setup
-	CPLL_CORNER=tt $(PYTHON) benches/box.py 2>&1 | tee build/box.log; test $${PIPESTATUS[0]} -eq 0
+	CPLL_CORNER=$(CORNER) $(PYTHON) benches/box.py
 
 divider: setup
 	CPLL_CORNER=$(CORNER) $(PYTHON) benches/divider.py
@@ -49,6 +50,24 @@ clean:
 
 # passives against transistors: ss hot with R and C low, ff cold with R and C high
 .PHONY: ring-crossings
-ring-crossings:
-	CPLL_CORNER=ss CPLL_RFACTOR=0.8 CPLL_CFACTOR=0.8 $(PYTHON) benches/ring.py --tuning-only
-	CPLL_CORNER=ff CPLL_RFACTOR=1.2 CPLL_CFACTOR=1.2 $(PYTHON) benches/ring.py --tuning-only
+ring-crossings: setup
+	CPLL_CROSSING=1 CPLL_CORNER=ss $(PYTHON) benches/ring.py --crossing
+	CPLL_CROSSING=1 CPLL_CORNER=ff $(PYTHON) benches/ring.py --crossing
+
+# the control logic around its behavioural plant, and the ring's tuning table that the plant reads
+.PHONY: logic tuning-table
+logic: setup
+	$(PYTHON) benches/logic.py
+
+tuning-table: setup
+	$(PYTHON) -m cpll.tuning_table
+
+# the loop model with its block measurements at one corner
+.PHONY: model
+model: setup
+	CPLL_CORNER=$(CORNER) $(PYTHON) benches/model.py
+
+# the ring's temperature case at tt, which CI leaves out for its CPU time
+.PHONY: ring-temperature
+ring-temperature: setup
+	CPLL_CORNER=tt $(PYTHON) benches/ring.py --temperature

@@ -1,5 +1,5 @@
 * box bench
-.param vci=0.275 vnp=0.33 virep=0.31
+.param vci=0.314 vnp=0.268 trim=15
 .param fvco=3.575e9 periods=8 kstep=8 start=1n shift=510p edge=20p rsource=100
 .param tvco={1/fvco} cycle={periods*tvco} slot={start-1.5*tvco}
 
@@ -9,13 +9,14 @@
 * shift (up current alone), cycle 1 takes up its different tail, cycles 2 and 3 (k = -kstep and 0)
 * give the unit current, k runs to 32, and the last cycle holds
 
+* the kit cells have their own supply, so that i(vdd) is the blocks' alone
 Vdd vdd 0 {vdd}
+Vdl vdl 0 {vdd}
 
-* pump nodes held at their operating voltages, the ring's replica sink on irep
+* pump nodes held at their operating voltages, and a copy of the ring's replica on np sets irep
 Vni ni 0 {vci}
 Vnp np 0 {vnp}
-Vird ird 0 {virep}
-Nirep irep ird 0 0 nmos_lvt nfin=2 m=8
+Nirep irep np 0 0 nmos_lvt nfin=4 m=4 l=42n
 Vpre vpre 0 0.2
 
 * retiming clock and divider output, divout high for four periods
@@ -34,82 +35,88 @@ Rref rfs ref {rsource*rfactor}
 * logic outputs through kit inverters, whose sources give the inverted level. they change at
 * the update slot, 1.5 periods before a cycle starts and after div1 has fallen
 Vrstb rstb_in 0 0
-xrstb 0 vdd rstb_in rstb INVx1_ASAP7_75t_R
+xrstb 0 vdl rstb_in rstb INVx1_ASAP7_75t_R
 Vswap swap_in 0 pulse({vdd} 0 {slot+cycle} {edge} {edge} {cycle-edge} {2*cycle})
-xswap 0 vdd swap_in swap INVx1_ASAP7_75t_R
+xswap 0 vdl swap_in swap INVx1_ASAP7_75t_R
 Vhold hold_in 0 pwl(0 {vdd} {slot+(4+32/kstep)*cycle} {vdd} {slot+(4+32/kstep)*cycle+edge} 0)
-xhold 0 vdd hold_in hold INVx1_ASAP7_75t_R
+xhold 0 vdl hold_in hold INVx1_ASAP7_75t_R
 Vsel0 sel0_in 0 pwl(0 {vdd} {slot+(3+ceil(1/kstep))*cycle} {vdd} {slot+(3+ceil(1/kstep))*cycle+edge} 0)
-xsel0 0 vdd sel0_in sel0 INVx1_ASAP7_75t_R
+xsel0 0 vdl sel0_in sel0 INVx1_ASAP7_75t_R
 Vsel1 sel1_in 0 pwl(0 {vdd} {slot+(3+ceil(2/kstep))*cycle} {vdd} {slot+(3+ceil(2/kstep))*cycle+edge} 0)
-xsel1 0 vdd sel1_in sel1 INVx1_ASAP7_75t_R
+xsel1 0 vdl sel1_in sel1 INVx1_ASAP7_75t_R
 Vsel2 sel2_in 0 pwl(0 {vdd} {slot+(3+ceil(3/kstep))*cycle} {vdd} {slot+(3+ceil(3/kstep))*cycle+edge} 0)
-xsel2 0 vdd sel2_in sel2 INVx1_ASAP7_75t_R
+xsel2 0 vdl sel2_in sel2 INVx1_ASAP7_75t_R
 Vsel3 sel3_in 0 pwl(0 {vdd} {slot+(3+ceil(4/kstep))*cycle} {vdd} {slot+(3+ceil(4/kstep))*cycle+edge} 0)
-xsel3 0 vdd sel3_in sel3 INVx1_ASAP7_75t_R
+xsel3 0 vdl sel3_in sel3 INVx1_ASAP7_75t_R
 Vsel4 sel4_in 0 pwl(0 {vdd} {slot+(3+ceil(5/kstep))*cycle} {vdd} {slot+(3+ceil(5/kstep))*cycle+edge} 0)
-xsel4 0 vdd sel4_in sel4 INVx1_ASAP7_75t_R
+xsel4 0 vdl sel4_in sel4 INVx1_ASAP7_75t_R
 Vsel5 sel5_in 0 pwl(0 {vdd} {slot+(3+ceil(6/kstep))*cycle} {vdd} {slot+(3+ceil(6/kstep))*cycle+edge} 0)
-xsel5 0 vdd sel5_in sel5 INVx1_ASAP7_75t_R
+xsel5 0 vdl sel5_in sel5 INVx1_ASAP7_75t_R
 Vsel6 sel6_in 0 pwl(0 {vdd} {slot+(3+ceil(7/kstep))*cycle} {vdd} {slot+(3+ceil(7/kstep))*cycle+edge} 0)
-xsel6 0 vdd sel6_in sel6 INVx1_ASAP7_75t_R
+xsel6 0 vdl sel6_in sel6 INVx1_ASAP7_75t_R
 Vsel7 sel7_in 0 pwl(0 {vdd} {slot+(3+ceil(8/kstep))*cycle} {vdd} {slot+(3+ceil(8/kstep))*cycle+edge} 0)
-xsel7 0 vdd sel7_in sel7 INVx1_ASAP7_75t_R
+xsel7 0 vdl sel7_in sel7 INVx1_ASAP7_75t_R
 Vsel8 sel8_in 0 pwl(0 {vdd} {slot+(3+ceil(9/kstep))*cycle} {vdd} {slot+(3+ceil(9/kstep))*cycle+edge} 0)
-xsel8 0 vdd sel8_in sel8 INVx1_ASAP7_75t_R
+xsel8 0 vdl sel8_in sel8 INVx1_ASAP7_75t_R
 Vsel9 sel9_in 0 pwl(0 {vdd} {slot+(3+ceil(10/kstep))*cycle} {vdd} {slot+(3+ceil(10/kstep))*cycle+edge} 0)
-xsel9 0 vdd sel9_in sel9 INVx1_ASAP7_75t_R
+xsel9 0 vdl sel9_in sel9 INVx1_ASAP7_75t_R
 Vsel10 sel10_in 0 pwl(0 {vdd} {slot+(3+ceil(11/kstep))*cycle} {vdd} {slot+(3+ceil(11/kstep))*cycle+edge} 0)
-xsel10 0 vdd sel10_in sel10 INVx1_ASAP7_75t_R
+xsel10 0 vdl sel10_in sel10 INVx1_ASAP7_75t_R
 Vsel11 sel11_in 0 pwl(0 {vdd} {slot+(3+ceil(12/kstep))*cycle} {vdd} {slot+(3+ceil(12/kstep))*cycle+edge} 0)
-xsel11 0 vdd sel11_in sel11 INVx1_ASAP7_75t_R
+xsel11 0 vdl sel11_in sel11 INVx1_ASAP7_75t_R
 Vsel12 sel12_in 0 pwl(0 {vdd} {slot+(3+ceil(13/kstep))*cycle} {vdd} {slot+(3+ceil(13/kstep))*cycle+edge} 0)
-xsel12 0 vdd sel12_in sel12 INVx1_ASAP7_75t_R
+xsel12 0 vdl sel12_in sel12 INVx1_ASAP7_75t_R
 Vsel13 sel13_in 0 pwl(0 {vdd} {slot+(3+ceil(14/kstep))*cycle} {vdd} {slot+(3+ceil(14/kstep))*cycle+edge} 0)
-xsel13 0 vdd sel13_in sel13 INVx1_ASAP7_75t_R
+xsel13 0 vdl sel13_in sel13 INVx1_ASAP7_75t_R
 Vsel14 sel14_in 0 pwl(0 {vdd} {slot+(3+ceil(15/kstep))*cycle} {vdd} {slot+(3+ceil(15/kstep))*cycle+edge} 0)
-xsel14 0 vdd sel14_in sel14 INVx1_ASAP7_75t_R
+xsel14 0 vdl sel14_in sel14 INVx1_ASAP7_75t_R
 Vsel15 sel15_in 0 pwl(0 {vdd} {slot+(3+ceil(16/kstep))*cycle} {vdd} {slot+(3+ceil(16/kstep))*cycle+edge} 0)
-xsel15 0 vdd sel15_in sel15 INVx1_ASAP7_75t_R
+xsel15 0 vdl sel15_in sel15 INVx1_ASAP7_75t_R
 Vsel16 sel16_in 0 pwl(0 {vdd} {slot+(3+ceil(17/kstep))*cycle} {vdd} {slot+(3+ceil(17/kstep))*cycle+edge} 0)
-xsel16 0 vdd sel16_in sel16 INVx1_ASAP7_75t_R
+xsel16 0 vdl sel16_in sel16 INVx1_ASAP7_75t_R
 Vsel17 sel17_in 0 pwl(0 {vdd} {slot+(3+ceil(18/kstep))*cycle} {vdd} {slot+(3+ceil(18/kstep))*cycle+edge} 0)
-xsel17 0 vdd sel17_in sel17 INVx1_ASAP7_75t_R
+xsel17 0 vdl sel17_in sel17 INVx1_ASAP7_75t_R
 Vsel18 sel18_in 0 pwl(0 {vdd} {slot+(3+ceil(19/kstep))*cycle} {vdd} {slot+(3+ceil(19/kstep))*cycle+edge} 0)
-xsel18 0 vdd sel18_in sel18 INVx1_ASAP7_75t_R
+xsel18 0 vdl sel18_in sel18 INVx1_ASAP7_75t_R
 Vsel19 sel19_in 0 pwl(0 {vdd} {slot+(3+ceil(20/kstep))*cycle} {vdd} {slot+(3+ceil(20/kstep))*cycle+edge} 0)
-xsel19 0 vdd sel19_in sel19 INVx1_ASAP7_75t_R
+xsel19 0 vdl sel19_in sel19 INVx1_ASAP7_75t_R
 Vsel20 sel20_in 0 pwl(0 {vdd} {slot+(3+ceil(21/kstep))*cycle} {vdd} {slot+(3+ceil(21/kstep))*cycle+edge} 0)
-xsel20 0 vdd sel20_in sel20 INVx1_ASAP7_75t_R
+xsel20 0 vdl sel20_in sel20 INVx1_ASAP7_75t_R
 Vsel21 sel21_in 0 pwl(0 {vdd} {slot+(3+ceil(22/kstep))*cycle} {vdd} {slot+(3+ceil(22/kstep))*cycle+edge} 0)
-xsel21 0 vdd sel21_in sel21 INVx1_ASAP7_75t_R
+xsel21 0 vdl sel21_in sel21 INVx1_ASAP7_75t_R
 Vsel22 sel22_in 0 pwl(0 {vdd} {slot+(3+ceil(23/kstep))*cycle} {vdd} {slot+(3+ceil(23/kstep))*cycle+edge} 0)
-xsel22 0 vdd sel22_in sel22 INVx1_ASAP7_75t_R
+xsel22 0 vdl sel22_in sel22 INVx1_ASAP7_75t_R
 Vsel23 sel23_in 0 pwl(0 {vdd} {slot+(3+ceil(24/kstep))*cycle} {vdd} {slot+(3+ceil(24/kstep))*cycle+edge} 0)
-xsel23 0 vdd sel23_in sel23 INVx1_ASAP7_75t_R
+xsel23 0 vdl sel23_in sel23 INVx1_ASAP7_75t_R
 Vsel24 sel24_in 0 pwl(0 {vdd} {slot+(3+ceil(25/kstep))*cycle} {vdd} {slot+(3+ceil(25/kstep))*cycle+edge} 0)
-xsel24 0 vdd sel24_in sel24 INVx1_ASAP7_75t_R
+xsel24 0 vdl sel24_in sel24 INVx1_ASAP7_75t_R
 Vsel25 sel25_in 0 pwl(0 {vdd} {slot+(3+ceil(26/kstep))*cycle} {vdd} {slot+(3+ceil(26/kstep))*cycle+edge} 0)
-xsel25 0 vdd sel25_in sel25 INVx1_ASAP7_75t_R
+xsel25 0 vdl sel25_in sel25 INVx1_ASAP7_75t_R
 Vsel26 sel26_in 0 pwl(0 {vdd} {slot+(3+ceil(27/kstep))*cycle} {vdd} {slot+(3+ceil(27/kstep))*cycle+edge} 0)
-xsel26 0 vdd sel26_in sel26 INVx1_ASAP7_75t_R
+xsel26 0 vdl sel26_in sel26 INVx1_ASAP7_75t_R
 Vsel27 sel27_in 0 pwl(0 {vdd} {slot+(3+ceil(28/kstep))*cycle} {vdd} {slot+(3+ceil(28/kstep))*cycle+edge} 0)
-xsel27 0 vdd sel27_in sel27 INVx1_ASAP7_75t_R
+xsel27 0 vdl sel27_in sel27 INVx1_ASAP7_75t_R
 Vsel28 sel28_in 0 pwl(0 {vdd} {slot+(3+ceil(29/kstep))*cycle} {vdd} {slot+(3+ceil(29/kstep))*cycle+edge} 0)
-xsel28 0 vdd sel28_in sel28 INVx1_ASAP7_75t_R
+xsel28 0 vdl sel28_in sel28 INVx1_ASAP7_75t_R
 Vsel29 sel29_in 0 pwl(0 {vdd} {slot+(3+ceil(30/kstep))*cycle} {vdd} {slot+(3+ceil(30/kstep))*cycle+edge} 0)
-xsel29 0 vdd sel29_in sel29 INVx1_ASAP7_75t_R
+xsel29 0 vdl sel29_in sel29 INVx1_ASAP7_75t_R
 Vsel30 sel30_in 0 pwl(0 {vdd} {slot+(3+ceil(31/kstep))*cycle} {vdd} {slot+(3+ceil(31/kstep))*cycle+edge} 0)
-xsel30 0 vdd sel30_in sel30 INVx1_ASAP7_75t_R
+xsel30 0 vdl sel30_in sel30 INVx1_ASAP7_75t_R
 Vsel31 sel31_in 0 pwl(0 {vdd} {slot+(3+ceil(32/kstep))*cycle} {vdd} {slot+(3+ceil(32/kstep))*cycle+edge} 0)
-xsel31 0 vdd sel31_in sel31 INVx1_ASAP7_75t_R
+xsel31 0 vdl sel31_in sel31 INVx1_ASAP7_75t_R
 
-* blocks, trim 8 and preset off
+* trim code on static rails
+Vtrim3 trim3 0 {vdd*floor(trim/8)}
+Vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+Vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+Vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
+
+* blocks, preset off
 x1 ref divout ckr sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 swap hold rstb upb ni np vbi vbp div1 vdd 0 pfd_dac
-x2 upb ni np vdd 0 0 0 0 vpre irep vbi vbp vlow vhigh vdd 0 loop_filter
+x2 upb ni np trim3 trim2 trim1 trim0 0 vpre irep vbi vbp vlow vhigh vdd 0 loop_filter
 
 * div1 clocks the logic: a kit buffer stands in for the root of its clock tree, whose load is lumped
-xdiv1 0 vdd div1 div1_out BUFx2_ASAP7_75t_R
+xdiv1 0 vdl div1 div1_out BUFx2_ASAP7_75t_R
 Ctree div1_out 0 {2f*cfactor}
 
 * wire load
@@ -128,6 +135,10 @@ Cckr ckr 0 {cwire*cfactor}
 Cdiv1 div1 0 {cwire*cfactor}
 Crstb rstb 0 {cwire*cfactor}
 Cswap swap 0 {cwire*cfactor}
+Ctrim3 trim3 0 {cwire*cfactor}
+Ctrim2 trim2 0 {cwire*cfactor}
+Ctrim1 trim1 0 {cwire*cfactor}
+Ctrim0 trim0 0 {cwire*cfactor}
 Chold hold 0 {cwire*cfactor}
 Csel0 sel0 0 {cwire*cfactor}
 Csel1 sel1 0 {cwire*cfactor}
@@ -171,3 +182,4 @@ Csel31 sel31 0 {cwire*cfactor}
 .nodeset v(x2.yp)={vdd} v(x2.yi)={vdd}
 * bias nodes near their operating point, so that the first newton steps of the op stay finite
 .nodeset v(irep)={vdd-0.27} v(vbi)=0.23 v(vbp)=0.27
+.nodeset v(x2.gup)={vdd-0.25} v(x2.gui)={vdd-0.25} v(x2.rp)={vnp} v(x2.ri)={vci}

@@ -26,12 +26,19 @@ def bench_cpu_s(text, bench):
 
 
 def signoff_runs(folder):
-    """(bench, corner, seconds) for every command log that signoff left under folder/spec."""
-    logs = sorted(Path(folder).glob("spec/*/*/command.log"))
+    """(bench, corner, seconds) for every command log that signoff left under folder, the fault runs'
+    copies included; a bench of a nested run is named by its folder, as in faults/NAME/model."""
+    folder = Path(folder)
+    logs = sorted(folder.rglob("spec/*/*/command.log"))
     if not logs:
         raise TableError(f"no bench logs under {folder}/spec")
-    return [(log.parent.parent.name, log.parent.name, bench_cpu_s(log.read_text(errors="replace"),
-                                                                  log.parent.parent.name)) for log in logs]
+    rows = []
+    for log in logs:
+        bench, corner = log.parent.parent.name, log.parent.name
+        run = log.parent.parent.parent.parent.relative_to(folder)
+        label = bench if run == Path(".") else f"{run.as_posix()}/{bench}"
+        rows.append((label, corner, bench_cpu_s(log.read_text(errors="replace"), bench)))
+    return rows
 
 
 def table(rows):

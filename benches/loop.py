@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from cpll import corners, cosim, design, measure, spice  # noqa: E402
+from cpll import corners, cosim, design, logic_ref, measure, spice  # noqa: E402
 
 BLOCKS = ["ring", "outbuf", "bias", "pfd_dac", "loop_filter", "divider"]
 PROBES = ["v(clk0)", "v(ref)", "v(xpll.ni)", "v(xpll.np)", "v(div1)", "v(xpll.xpfd.div0)",
@@ -22,7 +22,7 @@ def logic_include(folder, band):
     path = Path(folder) / "logic.inc"
     path.write_text(cosim.logic_instance(
         dict(div1="div1", rstb="rstb", n_int=design.LOOP_N, frac=design.LOOP_FRAC, dsm_en=1, dwa_en=1,
-             swap_en=1, band=band, trim=design.LOOP_TRIM, preset=0, hold=0),
+             swap_en=1, band=band, trim=logic_ref.logic_trims()[band], preset=0, hold=0),
         vdd="vdl", vss="0"))
     return path
 

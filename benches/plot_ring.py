@@ -25,7 +25,7 @@ def main(corner="tt"):
     axes.set_xlim(low - 0.01, high + 0.01)
     axes.set_xlabel("vci (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Ring tuning at {corner}, {record['vdd']} V, {record['temp']:g} °C", fontsize=9)
+    axes.set_title(f"Ring tuning at {corner}, {record['vdd']} V, {record['temp']:g} °C (schematic, ring bench)", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, ncol=2, loc="upper left")
     figure.tight_layout()

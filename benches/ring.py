@@ -11,25 +11,22 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from cpll import design, measure, ring_measure, spice, tuning  # noqa: E402
-from cpll.tuning import BANDS, CORNER, OVERRIDES, TEMP, VDD, point  # noqa: E402
+from cpll.tuning import (BANDS, CORNER, NOMINAL_SETTLE, NOMINAL_TSTOP, OVERRIDES, SUPPLY_STEP, TEMP,  # noqa: E402
+                         VCI_POINTS, VDD, curves, point, tuning_table)
 
-VCI_POINTS = np.linspace(design.VCI_LOW, design.VCI_HIGH, 5)
 SEEDS = range(1, 31)
 CHECK_SEEDS = range(1, 4)
 F_SPACING = 4.5e9
 F_LOCK = design.LOOP_NF * design.FREF
 # a seed that lands this close to 4.5 GHz keeps its setting, since its spacing error moves by the same share
-SPACING_TOLERANCE = 0.015
+# (0.06 ps at 2.4 ps)
+SPACING_TOLERANCE = 0.025
 TUNE_STEPS = 6
-DRIFT_TEMPS = (0, 105)
-SUPPLY_STEP = 0.0175
-# the supply slope is a 0.1% frequency difference, so its runs settle longer and average over more periods
-NOMINAL_SETTLE = 1.0e-9
-NOMINAL_TSTOP = 3.0e-9
+TEMPERATURES = (0, 105)
+TEMPERATURE_TARGETS = np.arange(25, 46) * 1e8
+TEMPERATURE_POINTS = (design.VCI_LOW, tuning.VCI_MID, design.VCI_HIGH)
 SPACING_SETTLE = 0.3e-9
-SPACING_TSTOP = 1.2e-9
-# the slowest drift point, band 0 cold near 3 GHz, still gives two periods after the settling time
-DRIFT_TSTOP = 1.2e-9
+SPACING_TSTOP = 1.0e-9
 # at 4 ps the edges scatter by 0.2 to 0.3 ps from cycle to cycle, which the edge-by-edge spacing
 # error picks up (up to 0.28 ps off the 1 ps figure on seeds 1 to 3 at tt), while 2 ps stays within
 # 0.05 ps of it at tt and within 0.12 ps on the worst seed at ff
@@ -38,21 +35,6 @@ STEP_FINE = 2e-12
 SPACING_CHECK_STEPS = (tuning.STEP, 2e-12, 1e-12)
 POWER_PROBES = "v(out0) i(vddr) i(vddo) i(vddb)"
 PHASE_PROBES = " ".join([*(f"v(ph{k})" for k in range(8)), *(f"v(out{k})" for k in range(8)), "v(xring.vsr)"])
-
-
-def curves(table):
-    return {band: ([r["vci"] for r in rows], [r["f"] for r in rows]) for band, rows in table.items()}
-
-
-def tuning_table(step=tuning.STEP, tag=""):
-    """Frequency at the buffered output over the vci window, one session a band."""
-    jobs = [(f"tune{tag}_b{band}", [point(band, vci) for vci in VCI_POINTS], dict(step=step)) for band in BANDS]
-    results, cpu = tuning.run_all(jobs)
-    table = {}
-    for runs in results:
-        table[runs[0]["band"]] = [dict(vci=r["vci"], f=tuning.output_frequency(r["table"]), isum=r["isum"],
-                                       vnp=r["vnp"]) for r in runs]
-    return table, cpu
 
 
 def nominal(band, vci):
@@ -123,12 +105,38 @@ def spacing(band, vci, tail, gamma, seeds=SEEDS, step=STEP_SPACING, tag=""):
     return [figures for figures, _ in results], sum(cpu for _, cpu in results)
 
 
-def drift(temps):
-    """Every band at mid-window, one session a temperature."""
-    jobs = [(f"drift_t{temp}", [point(band, tuning.VCI_MID) for band in BANDS], dict(temp=temp, tstop=DRIFT_TSTOP))
-            for temp in temps]
-    results, cpu = tuning.run_all(jobs)
-    return [[tuning.output_frequency(r["table"]) for r in runs] for runs in results], cpu
+def temperature_tables(table):
+    """Every band at the window ends and mid-window at 0 and 105 C, one session a band and temperature.
+    The corner's own table serves for a temperature that it already has."""
+    index = [list(VCI_POINTS).index(v) for v in TEMPERATURE_POINTS]
+    tables, cpu, jobs, temps = {}, 0.0, [], []
+    for temp in TEMPERATURES:
+        if temp == TEMP and not OVERRIDES:
+            tables[temp] = {band: [table[band][i]["f"] for i in index] for band in BANDS}
+            continue
+        for band in BANDS:
+            jobs.append((f"temp{temp}_b{band}", [point(band, v) for v in TEMPERATURE_POINTS], dict(temp=temp)))
+            temps.append(temp)
+    if jobs:
+        results, cpu = tuning.run_all(jobs)
+        for temp, runs in zip(temps, results):
+            tables.setdefault(temp, {})[runs[0]["band"]] = [tuning.output_frequency(r["table"]) for r in runs]
+    return tables, cpu
+
+
+def print_temperature(table, tables):
+    cold, hot = (tables[temp] for temp in TEMPERATURES)
+    misses = ring_measure.temperature_misses(cold, hot, TEMPERATURE_TARGETS)
+    for target, band, picked in misses:
+        print(f"temperature miss: {target / 1e9:.1f} GHz in band {band}, picked at "
+              f"{TEMPERATURES[0] if picked == 'first' else TEMPERATURES[1]} C")
+    print(f"temperature_misses = {len({target for target, *_ in misses})}")
+    middle = list(VCI_POINTS).index(tuning.VCI_MID)
+    drifts = ring_measure.drift_pct([cold[b][1] for b in BANDS], [hot[b][1] for b in BANDS],
+                                    [table[b][middle]["f"] for b in BANDS])
+    for band in BANDS:
+        print(f"band_drift_pct_b{band} = {drifts[band]:.2f}")
+    print(f"band_drift_pct = {ring_measure.worst_abs(drifts):.2f}")
 
 
 def write_tuning(table, lock):
@@ -156,14 +164,20 @@ def print_tuning(table):
     print(f"f_low_ghz = {min(fmin) / 1e9:.4f}")
     print(f"f_high_ghz = {max(fmax) / 1e9:.4f}")
     print(f"overlap_pct = {measure.overlap_pct(fmin, fmax):.2f}")
+    spans = ring_measure.span_pct(fmin, fmax)
 
+    # gamma and Kvco/f over the middle half of the window
     lock = {}
     for band in BANDS:
         rows = table[band]
         gamma = measure.log_slope([rows[1]["isum"], rows[3]["isum"]], [rows[1]["f"], rows[3]["f"]])
+        kvco = ring_measure.kvco_per_f([rows[1]["vci"], rows[3]["vci"]], [rows[1]["f"], rows[3]["f"]])
         print(f"fmin_ghz_b{band} = {rows[0]['f'] / 1e9:.4f}")
         print(f"fmax_ghz_b{band} = {rows[-1]['f'] / 1e9:.4f}")
+        print(f"span_pct_b{band} = {spans[band]:.1f}")
+        print(f"kvco_per_f_b{band} = {kvco:.3f}")
         print(f"gamma_b{band} = {gamma:.3f}")
+        print(f"trim_ratio_b{band} = {tuning.TRIM_GAMMA / gamma:.3f}")
         print(f"isum_ua_b{band} = {rows[2]['isum'] * 1e6:.2f}")
         found = ring_measure.vci_for_frequency(VCI_POINTS, [r["f"] for r in rows], F_LOCK)
         if found is not None:
@@ -171,6 +185,7 @@ def print_tuning(table):
             print(f"vci_lock_b{band} = {found:.4f}")
     lock_band, _ = tuning.choose_band(curves(table), F_LOCK)
     every = [r for rows in table.values() for r in rows]
+    print(f"lock_band = {lock_band}")
     print(f"vnp_v = {table[lock_band][2]['vnp']:.4f}")
     print(f"vnp_min_v = {min(r['vnp'] for r in every):.4f}")
     print(f"vnp_max_v = {max(r['vnp'] for r in every):.4f}")
@@ -206,7 +221,32 @@ def spacing_check(band, vci, tail, gamma):
     print(f"spacing_check_cpu_s = {cpu:.1f}")
 
 
+def crossing():
+    """The tuning at the window ends, at this corner's passive-against-transistor crossing."""
+    if not OVERRIDES:
+        print(f"{CORNER.name} has no crossing")
+        print("ring_crossing_cpu_s = 0")
+        return
+    jobs = [(f"crossing_b{band}", [point(band, v) for v in (design.VCI_LOW, design.VCI_HIGH)], {}) for band in BANDS]
+    results, cpu = tuning.run_all(jobs)
+    ends = {runs[0]["band"]: [tuning.output_frequency(r["table"]) for r in runs] for runs in results}
+    fmin = [ends[b][0] for b in BANDS]
+    fmax = [ends[b][1] for b in BANDS]
+    for line in OVERRIDES:
+        print(f"crossing: {line}")
+    for band in BANDS:
+        print(f"fmin_ghz_b{band} = {fmin[band] / 1e9:.4f}")
+        print(f"fmax_ghz_b{band} = {fmax[band] / 1e9:.4f}")
+    print(f"f_low_ghz = {min(fmin) / 1e9:.4f}")
+    print(f"f_high_ghz = {max(fmax) / 1e9:.4f}")
+    print(f"overlap_pct = {measure.overlap_pct(fmin, fmax):.2f}")
+    print(f"ring_crossing_cpu_s = {cpu:.1f}")
+
+
 def main(args):
+    if args.crossing:
+        crossing()
+        return
     cpu = 0.0
     table, used = tuning_table()
     cpu += used
@@ -217,6 +257,14 @@ def main(args):
     if args.tuning_only:
         print(f"ring_cpu_s = {cpu:.1f}")
         return
+
+    # band held over temperature, where the corner already sits at one end of the range, since at tt
+    # the two extra tables would take the bench over its CPU share
+    if TEMP in TEMPERATURES or args.temperature:
+        tables, used = temperature_tables(table)
+        cpu += used
+        print_temperature(table, tables)
+        print(f"temperature_cpu_s = {used:.1f}")
 
     # power and supply sensitivity at the 4.5 GHz setting
     band, vci = tuning.choose_band(curves(table), F_SPACING)
@@ -243,21 +291,14 @@ def main(args):
     print(f"spacing_offset_pct = {ring_measure.worst_abs([fig['offset'] for fig in figures]) * 100:.2f}")
     print(f"spacing_retuned_seeds = {sum(fig['retunes'] > 0 for fig in figures)}")
 
-    # band drift over temperature, typical corner only
-    if CORNER.name == "tt" and not OVERRIDES:
-        (cold, hot), used = drift(DRIFT_TEMPS)
-        cpu += used
-        drifts = ring_measure.drift_pct(cold, hot, [table[b][2]["f"] for b in BANDS])
-        for band in BANDS:
-            print(f"band_drift_pct_b{band} = {drifts[band]:.2f}")
-        print(f"band_drift_pct = {ring_measure.worst_abs(drifts):.2f}")
-
     print(f"ring_cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--tuning-only", action="store_true")
+    parser.add_argument("--crossing", action="store_true", help="tuning at the corner's passive crossing")
+    parser.add_argument("--temperature", action="store_true", help="the temperature case at any corner")
     parser.add_argument("--step-check", action="store_true", help="tuning table again at 2 ps")
     parser.add_argument("--spacing-check", action="store_true", help="three seeds at 4, 2 and 1 ps")
     try:

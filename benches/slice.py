@@ -21,7 +21,7 @@ def run(corner):
     if proc.returncode != 0:
         raise RuntimeError(f"slice at {corner} failed:\n{proc.stdout}\n{proc.stderr}")
     found = dict(re.findall(r"^(\w+) = ([-0-9.eE+]+)$", proc.stdout, re.MULTILINE))
-    return float(found["cpu_s"]), int(float(found["time_steps"]))
+    return float(found["transient_cpu_s"]), int(float(found["time_steps"]))
 
 
 def main():

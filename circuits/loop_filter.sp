@@ -1,52 +1,93 @@
 .subckt loop_filter upb ni np trim3 trim2 trim1 trim0 preset vpre irep vbi vbp vlow vhigh vdd vss
 
+* trim: fixed leg and lsb in one-fin legs of the replica mirror, so the middle code sits at gamma 0.58
+* and the codes span 1.9 to 1 in proportional current (gamma 0.84 to 0.44 at tt)
+.param fixed=30 lsb=2
+
 * replica diode, irep carries isum/4 from the ring
 NPd irep irep vdd vdd pmos_lvt nfin=2 m=24 delvtrand={dvt(48)} $ 24 units, one unit is irep/24
 
-* proportional sink bias, (12 + trim) units into the diode, 20 at trim 8
-* at trim 15 in band 0 at tt the loop removes kp = 0.17 of a phase error per reference cycle (fit to the
-* closed-loop run), so fc = 7.0 MHz with the 2 ns loop delay and the summing node's pole near 66 MHz
-NPtb dp irep vdd vdd pmos_lvt nfin=2 m=12 delvtrand={dvt(24)} $ fixed 0.6 of nominal
-NPt0 t0 irep vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ trim lsb, 0.05 of nominal
+* proportional sink bias, (fixed + trim lsb) / 2 units
+* kp = 0.17 was fit to a closed-loop run with 0.746 uA a proportional unit, and trim 9 gives 0.744 uA at
+* vnp 0.268, so kp = 0.169 in band 0 at tt and fc = 7.0 MHz with the 2 ns loop delay and the summing
+* node's pole near 66 MHz
+NPtb dp irep vdd vdd pmos_lvt nfin=1 m={fixed} delvtrand={dvt(fixed)} $ 15 units
+NPt0 t0 irep vdd vdd pmos_lvt nfin=1 m={lsb} delvtrand={dvt(lsb)} $ trim lsb, one unit
 NNs0 t0 trim0 dp vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ switch below the leg, bit active high
-NPt1 t1 irep vdd vdd pmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ binary leg
-NNs1 t1 trim1 dp vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ switch
-NPt2 t2 irep vdd vdd pmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ binary leg
-NNs2 t2 trim2 dp vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ switch
-NPt3 t3 irep vdd vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ binary leg
-NNs3 t3 trim3 dp vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ switch
-NNdp dp dp vss vss nmos_lvt nfin=2 m=20 delvtrand={dvt(40)} $ 20 proportional unit sinks, beta 0.30 at trim 8
+NPt1 t1 irep vdd vdd pmos_lvt nfin=1 m={2*lsb} delvtrand={dvt(2*lsb)}
+NNs1 t1 trim1 dp vss nmos_lvt nfin=2 delvtrand={dvt(2)}
+NPt2 t2 irep vdd vdd pmos_lvt nfin=1 m={4*lsb} delvtrand={dvt(4*lsb)}
+NNs2 t2 trim2 dp vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)}
+NPt3 t3 irep vdd vdd pmos_lvt nfin=1 m={8*lsb} delvtrand={dvt(8*lsb)}
+NNs3 t3 trim3 dp vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)}
+NNdp dp dp vss vss nmos_lvt nfin=2 m=80 l=42n delvtrand={dvt(160)} $ 20 proportional unit sinks of 8 fins
 
-* integral sink bias, 6 units into 20 integral unit sinks
-* with Ci below, ki = 0.009 per cycle, so fz = ki fref / (2 pi kp) = 2.1 MHz, fc / fz = 3.3 and the phase
-* margin is 62 degrees (cpll.linear.margins). 2.8 pF gave fz = fc / 5 and a 65 ns slow mode
+* integral sink bias, 6 units into 20 integral unit sinks, a quarter of the proportional middle
+* ki = 0.009 was fit with 0.202 uA a unit on 1.8 pF, so 0.188 uA on Ci below gives ki = 0.0089 per cycle,
+* fz = ki fref / (2 pi kp) = 2.1 MHz, fc / fz = 3.3 and a phase margin of 62 degrees (cpll.linear.margins).
+* 2.8 pF gave fz = fc / 5 and a 65 ns slow mode
 NPi di irep vdd vdd pmos_lvt nfin=2 m=6 delvtrand={dvt(12)} $ fixed ratio to isum
-NNdi di di vss vss nmos_lvt nfin=2 m=20 delvtrand={dvt(40)} $ 20 integral unit sinks
+NNdi di di vss vss nmos_lvt nfin=2 m=20 l=42n delvtrand={dvt(40)} $ 20 integral unit sinks
 
-* low-pass filters, so that pump pulses on np do not move the bias within a cycle
+* low-pass filters, so that pump pulses do not move the bias within a cycle
 Rfp dp vbp {1.5k*rfactor}
 Cfp vbp vss {10p*cfactor}
-Rfi di vbi {1.5k*rfactor}
-Cfi vbi vss {10p*cfactor}
+Rfi di vbi {6k*rfactor}
+Cfi vbi vss {2.5p*cfactor}
 
-* up source bias, mirrored back from the sink bias so that trim scales both
-NNup gup vbp vss vss nmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ 8 proportional units
-NPup gup gup vdd vdd pmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ quarter of the up source
+* up source bias: a replica of 4 units of source and sink, both switched on, is held at the voltage of
+* np by a pair that sets the source gate, so the up current equals the sink current at the node's own
+* voltage over the whole vci window. the pair sees np through a 10 ns filter, to keep the box off gup
+NPrsp ryp gup vdd vdd pmos_lvt nfin=2 m=4 l=42n delvtrand={dvt(8)} $ 4 units of npsrp
+NPrwp rp vss ryp vdd pmos_lvt nfin=1 delvtrand={dvt(1)} $ 4 units of npswp
+NNrkp rp vbp rxp vss nmos_lvt nfin=2 m=16 l=42n delvtrand={dvt(32)} $ 4 proportional unit sinks
+NNrsp rxp vdd vss vss nmos_lvt nfin=1 m=16 delvtrand={dvt(16)} $ their switches
+Cholp rp vss {0.2p*cfactor}
+Rfilp np snp {100k*rfactor}
+Cfilp snp vss {0.1p*cfactor}
+NNtp tbp vbp vss vss nmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)} $ tail of 2 units, follows the trim
+NPtdp tbp tbp vdd vdd pmos_lvt nfin=2 m=4 l=42n delvtrand={dvt(8)}
+NPtlp tlp tbp vdd vdd pmos_lvt nfin=2 m=4 l=42n delvtrand={dvt(8)}
+NPpap dap snp tlp vdd pmos_slvt nfin=2 m=4 l=42n delvtrand={dvt(8)} $ slvt keeps the tail in saturation at the top of vci
+NPpbp dbp rp tlp vdd pmos_slvt nfin=2 m=4 l=42n delvtrand={dvt(8)}
+NNlap dap dap vss vss nmos_lvt nfin=2 m=4 l=42n delvtrand={dvt(8)} $ same load on both sides
+NNlbp dbp dbp vss vss nmos_lvt nfin=2 m=4 l=42n delvtrand={dvt(8)} $ one unit at balance
+NNup gup dbp vss vss nmos_lvt nfin=2 m=32 l=42n delvtrand={dvt(64)} $ 8 units
+NPup gup gup vdd vdd pmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)} $ quarter of the up source
 Rup gup vupp {5k*rfactor}
 Cup vupp vss {2p*cfactor}
-NNui gui vbi vss vss nmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ 8 integral units
-NPui gui gui vdd vdd pmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ quarter of the up source
-Rui gui vupi {5k*rfactor}
-Cui vupi vss {2p*cfactor}
+
+* integral up source bias, a quarter of the proportional one at the same current density, with the same
+* replica, and r and c scaled by 4 and 1/4
+NPrsi ryi gui vdd vdd pmos_lvt nfin=2 m=4 l=42n delvtrand={dvt(8)} $ 16 units of npsri
+NPrwi ri vss ryi vdd pmos_lvt nfin=1 delvtrand={dvt(1)} $ 16 units of npswi
+NNrki ri vbi rxi vss nmos_lvt nfin=2 m=16 l=42n delvtrand={dvt(32)} $ 16 integral unit sinks
+NNrsi rxi vdd vss vss nmos_lvt nfin=1 m=16 delvtrand={dvt(16)} $ their switches
+Choli ri vss {0.2p*cfactor}
+Rfili ni sni {100k*rfactor}
+Cfili sni vss {0.1p*cfactor}
+NNti tbi vbi vss vss nmos_lvt nfin=2 m=2 l=42n delvtrand={dvt(4)}
+NPtdi tbi tbi vdd vdd pmos_lvt nfin=2 l=42n delvtrand={dvt(2)}
+NPtli tli tbi vdd vdd pmos_lvt nfin=2 l=42n delvtrand={dvt(2)}
+NPpai dai sni tli vdd pmos_slvt nfin=2 l=42n delvtrand={dvt(2)}
+NPpbi dbi ri tli vdd pmos_slvt nfin=2 l=42n delvtrand={dvt(2)}
+NNlai dai dai vss vss nmos_lvt nfin=2 l=42n delvtrand={dvt(2)}
+NNlbi dbi dbi vss vss nmos_lvt nfin=2 l=42n delvtrand={dvt(2)}
+NNui gui dbi vss vss nmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)} $ 8 units
+NPui gui gui vdd vdd pmos_lvt nfin=2 m=2 l=42n delvtrand={dvt(4)} $ quarter of the up source
+Rui gui vupi {20k*rfactor}
+Cui vupi vss {0.5p*cfactor}
 
 * up sources, switch on the drain side so that it does not take the source's gate drive
-NPsrp yp vupp vdd vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ 32 proportional units
-NPswp np upb yp vdd pmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ small drop at 32 units
-NPsri yi vupi vdd vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ 32 integral units
+* the proportional pump is four integral pumps at the same current density, so the charge that the
+* switches and the source nodes store scales with the pump current in both paths
+NPsrp yp vupp vdd vdd pmos_lvt nfin=2 m=32 l=42n delvtrand={dvt(64)} $ 32 proportional units
+NPswp np upb yp vdd pmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ four integral switches
+NPsri yi vupi vdd vdd pmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)} $ 32 integral units
 NPswi ni upb yi vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ small drop at 32 units
 
 * integral capacitor and preset
-Ci ni vss {1.8p*cfactor}
+Ci ni vss {1.7p*cfactor}
 NNpre ni preset vpre vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ vpre sits low, an nmos passes it
 
 * window thresholds from a divider, 0.15 and 0.40 at 0.7 v
@@ -66,13 +107,13 @@ NPlo vlow lg vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ output inverter
 NNlo vlow lg vss vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ output inverter
 
 * vhigh: nmos pair, vci near the top rail
-NNht th vbi vss vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ four integral units tail
+NNht th vbi vss vss nmos_lvt nfin=2 m=4 l=42n delvtrand={dvt(8)} $ four integral units tail
 NNh1 h1 ni th vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ pair, offset
 NNh2 h2 rhi th vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ pair, offset
 NPh1 h1 h1 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ mirror load
 NPh2 h2 h1 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ mirror load
 NPhc hg h2 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ gain stage
-NNhc hg vbi vss vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ four integral units load
+NNhc hg vbi vss vss nmos_lvt nfin=2 m=4 l=42n delvtrand={dvt(8)} $ four integral units load
 NPho vhigh hg vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ output inverter
 NNho vhigh hg vss vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ output inverter
 
@@ -87,7 +128,7 @@ Cgup gup vss {cwire*cfactor}
 Cvupp vupp vss {cwire*cfactor}
 Cgui gui vss {cwire*cfactor}
 Cvupi vupi vss {cwire*cfactor}
-Cyp yp vss {cwire*cfactor}
+Cyp yp vss {4*cwire*cfactor} $ four integral source arrays
 Cyi yi vss {cwire*cfactor}
 Crhi rhi vss {cwire*cfactor}
 Crlo rlo vss {cwire*cfactor}
@@ -99,4 +140,20 @@ Cth th vss {cwire*cfactor}
 Ch1 h1 vss {cwire*cfactor}
 Ch2 h2 vss {cwire*cfactor}
 Chg hg vss {cwire*cfactor}
+Cryp ryp vss {cwire*cfactor}
+Crxp rxp vss {cwire*cfactor}
+Ctbp tbp vss {cwire*cfactor}
+Ctlp tlp vss {cwire*cfactor}
+Cdap dap vss {cwire*cfactor}
+Cdbp dbp vss {cwire*cfactor}
+Cryi ryi vss {cwire*cfactor}
+Crxi rxi vss {cwire*cfactor}
+Ctbi tbi vss {cwire*cfactor}
+Ctli tli vss {cwire*cfactor}
+Cdai dai vss {cwire*cfactor}
+Cdbi dbi vss {cwire*cfactor}
+Crp rp vss {cwire*cfactor}
+Csnp snp vss {cwire*cfactor}
+Cri ri vss {cwire*cfactor}
+Csni sni vss {cwire*cfactor}
 .ends loop_filter

@@ -14,10 +14,12 @@ Nub pulse dn1b mb vdd pmos_lvt nfin=1 delvtrand={dvt(1)} $ as nua
 Nuo pulse dn0b vss vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ one fin, the reset has the whole box to pull down
 
 * sinks, switched in the source so that the switch has full gate drive
-Nmi ni vbi xi vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ one of 32 integral units, two fins to match the bias mirror unit
+* the proportional sink is four integral sinks at the same current density, so that the charge stored
+* on xp and injected by its switch scales with the pump current as on xi
+Nmi ni vbi xi vss nmos_lvt nfin=2 l=42n delvtrand={dvt(2)} $ one of 32 integral units, 42 nm for less pull from the node voltage
 Nsi xi pulse vss vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ one fin keeps the start charge small, drop well under the sink's headroom
-Nmp np vbp xp vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ one of 32 proportional units, as nmi
-Nsp xp pulse vss vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ as nsi
+Nmp np vbp xp vss nmos_lvt nfin=2 m=4 l=42n delvtrand={dvt(8)} $ one of 32 proportional units, four nmi
+Nsp xp pulse vss vss nmos_lvt nfin=1 m=4 delvtrand={dvt(4)} $ four nsi
 
 * wire load
 Cselb selb vss {cwire*cfactor}
@@ -25,7 +27,7 @@ Cma ma vss {cwire*cfactor}
 Cmb mb vss {cwire*cfactor}
 Cpulse pulse vss {cwire*cfactor}
 Cxi xi vss {cwire*cfactor}
-Cxp xp vss {cwire*cfactor}
+Cxp xp vss {4*cwire*cfactor} $ four integral sinks
 .ends pfd_dac_unit
 
 .subckt pfd_dac ref divout ckr sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 swap hold rstb upb ni np vbi vbp div1 vdd vss
@@ -137,22 +139,22 @@ NNc1q q1 ub1 vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 * div0 start driver
 NPa2 a2 q0 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 NNa2 a2 q0 vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
-NPa3 a3 a2 vdd vdd pmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ predriver of the boxb gate
-NNa3 a3 a2 vss vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ predriver of the boxb gate
-NPna1 boxb a3 vdd vdd pmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ boxb drives 32 unit gates
-NPna2 boxb dn1e vdd vdd pmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ boxb drives 32 unit gates
-NNna1 boxb dn1e na vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ boxb drives 32 unit gates
-NNna2 na a3 vss vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ boxb drives 32 unit gates
+NPa3 a3 a2 vdd vdd pmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ predriver of the boxb gate
+NNa3 a3 a2 vss vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ predriver of the boxb gate
+NPna1 boxb a3 vdd vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ boxb drives 32 unit gates
+NPna2 boxb dn1e vdd vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ boxb drives 32 unit gates
+NNna1 boxb dn1e na vss nmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ boxb drives 32 unit gates
+NNna2 na a3 vss vss nmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ boxb drives 32 unit gates
 
 * div1 start driver, the same gate and load as the div0 one, with one input tied high
 NPb2 b2 q1 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 NNb2 b2 q1 vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
-NPb3 b3 b2 vdd vdd pmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ as npa3
-NNb3 b3 b2 vss vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ as nna3
-NPnb1 dn1b b3 vdd vdd pmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ as npna1
-NPnb2 dn1b vdd vdd vdd pmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ as npna2
-NNnb1 dn1b vdd nb vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ as nnna1
-NNnb2 nb b3 vss vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ as nnna2
+NPb3 b3 b2 vdd vdd pmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ as npa3
+NNb3 b3 b2 vss vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ as nna3
+NPnb1 dn1b b3 vdd vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ as npna1
+NPnb2 dn1b vdd vdd vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ as npna2
+NNnb1 dn1b vdd nb vss nmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ as nnna1
+NNnb2 nb b3 vss vss nmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ as nnna2
 
 * stop line and the div1 end of the box
 NPn0 dn0b q0 vdd vdd pmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ drives 32 unit pull-downs

@@ -237,3 +237,98 @@ Closed loop in CI, vci preset
 -----------------------------
 
 In the .ci/run of the committed design the loop bench took its preset from the ring's tuning in the package (0.3141 V) and started 160 ps from lock, but vci settled at 0.3097 V, 4.4 mV lower, and settle_ns was 1e6. The first attempt, preset at 0.3113 V, had locked at 0.3110 V. The tuning deck holds np at its rest current, while in the loop the proportional path leaves a net charge on np in every box that the integral path offsets with a lower vci. A preset error of 1 mV is about 9 MHz, a frequency step of about 2.5 ps a reference cycle that the integral path removes only with its slow mode, so the preset must come from the closed loop's own locked vci or the net charge must be removed.
+
+Band search, result 6 on the first ring's tuning
+------------------------------------------------
+
+In ``signoff sim signoff/cpll.toml logic --corner tt`` (behavioural plant, tuning table generated at tt) the case result6 failed: at 6.188 GHz the binary search ended on band 7 instead of 6, and the logic then locked in band 6. The search's decisions were those of the reference for the counts it made. Bands 6 and 7 of the first ring lie 1.6% apart at mid-window, in the ring's saturation, while a 32-cycle count resolves 3.1%, so no target decides the trial of band 7 with certainty. The fix is in the ring's band plan, which spreads every band in use. The case stays in and is run again on the regenerated table.
+
+Ring bias over temperature, diode and resistor reference
+--------------------------------------------------------
+
+In exploratory tuning runs at tt, 0 and 105 °C (three vci points a band), the first bias with a triode share in its core still let band 0 rise 10% at fixed vci while band 7 fell 1%. The transconductor's reference, a diode in series with 3.5 kΩ fed from ibr, fell 28 mV from 0 to 105 °C once ibr was no longer proportional to absolute temperature, so more of the tail steered into np when hot. The reference is now a resistor divider at the same share of vdd as the window comparators' thresholds, and band 0 moved 5.5% in the next run.
+
+Ring transconductor, tail switched alone
+----------------------------------------
+
+With one pair whose tail was switched with the band code, the span over the vci window fell from 34% of f in band 0 to 12.5% in band 7 at tt. The larger tail put the pair into stronger inversion, so the window steered only 0.2 to 0.52 of it into np. The transconductor now has one segment for the floor and one for each band leg, each with its own pair at the same current density, and the span holds within 50 to 61% of f over the bands at tt.
+
+Ring low level at ff, 105 °C
+----------------------------
+
+With slvt pull-downs in the stages, band 0 at the bottom of the vci window at ff and 105 °C left the ring's low level at 0.445 V and the buffer's mid node swung only to 0.29 V, so out0 stopped toggling. lvt pull-downs need more gate drive for the same tail current, which lowers vsr, and the low level fell to 0.41 V with mid swinging to 0.64 V.
+
+Output buffer chain sigma
+-------------------------
+
+The ring bench at tt gave sigma_buffer_ps = 0.39 against the 0.25 budget. Ten seeds at the 4.5 GHz setting gave 0.368 ps with the buffers as they are and 0.374 ps with the second inverter halved, so the first inverter dominates. Doubling the first inverter (24 to 48 fins each) slowed the ring to 0.63 of its frequency, because the 24 buffer and tap inputs are most of each ring node's load, and band 0 stopped toggling at the bottom of the window at tt. With the ring tail at 16 times isum to restore the frequency, band 7 topped out at 5.36 GHz instead of 5.90 GHz at tt, so the ss corner would lose its top margin. The buffers were kept and the budget stays unmet.
+
+Band overlap near 25%
+---------------------
+
+With the new bias the tuning at tt, ss, ff and both crossings spans 1.9 to 6.9 GHz, so eight bands need only about a 3:1 range. Overlap near 25% over that range leaves each band a span of about 18% of f, and a target midway between two band middles then keeps about 2% of f to the window edge, below the band drift at fixed vci of up to 5.1% (band 7 at ss). The bands were left at overlaps of 67% and more, which keep every band in use over the corners and a reserve near 10% of f, and the temperature case of the ring bench holds at tt, ss and ff.
+
+Ring bench at ff, seed 8
+------------------------
+
+In the ring bench at ff (standalone, CPLL_CORNER=ff) seed 8 found no operating point once the tuning current was raised to bring the tail back to nominal, with the starting guess as well, and the bench stopped. The bias of that seed delivered about a quarter of its nominal current. A DC run of the bias alone over the 30 seeds at ff spread ibr by 62% (standard deviation over the mean), and the first bias by 57%, because the core and the output mirror were 4-fin devices in weak inversion. Of the new bias, the core alone gave 55%, the output mirror 42% and the triode's gate path 35%. Every later operating point of the session turned NaN, and neither gmin, source stepping, rshunt, KLU, pivoting nor iteration limits helped. Quadrupling only the core's nmos pair moved the start-up inverter's threshold and changed the nominal current. Every bias device now has four times its fins, with Rb at a quarter and the ring's ibr diode four times larger, which keeps every node voltage and the ring's currents as they were and cuts the spread to 36%, and the bench passes at ff. The bias draws 0.09 mW at ff. When an operating point still fails twice, the bench now walks the tuning current up in steps and starts the transient from the last operating point that converged.
+
+Supply sensitivity at ff
+------------------------
+
+The ring bench gives supply_ghz_per_v = -0.85 at tt, 1.80 at ss and -2.62 at ff. The pair reference follows vdd, which takes about 4 GHz/V off at 4.5 GHz, against the bias current's rise with vdd (about 1.9 per volt) and the ring's own slowing with a larger swing at ff. A weaker share of vdd in the reference would lift ff and push ss over 2 GHz/V, so the spread between the corners has to come down first. This is open.
+
+Box bench away from the loop's operating point
+----------------------------------------------
+
+The box bench held np at 0.33 V and took irep from a minimum-length replica whose gate sat at 0.31 V, so irep came out near 54 uA against the 11 uA (isum/4) of the closed loop at 3.575 GHz in band 0, and the units ran at about five times the loop's current. Charges that do not scale with the current, such as those stored by the switches and the sinks' source nodes, weighed five times too little. The bench now places a copy of the ring's replica on np, holds ni and np at the voltages of lock (0.314 V and 0.268 V at the lock point) and takes the loop's trim. There the committed pumps left 1.97 fC a box on np at the lag where ni's charge is zero, which through the 205 uA/V that vci adds to the summing node is the 4 mV offset of the locked vci in the loop bench.
+
+Pump charge balance with matched units alone
+--------------------------------------------
+
+Box bench at tt, lock point, trim at the middle of the new range. The proportional unit was made four integral units at the same current density (sinks, switches, up source and up switch, and the wire loads of their nodes). This cut the charge left on np at lock from 1.97 fC to 0.85 fC, and hold left equal charges on both nodes in unit boxes (2.74 and 2.75), so the stored charges scaled. 42 nm sinks, up sources and mirrors gave 0.43 fC. In a DC run at 84 nm the up-to-sink ratios still differed by 1.9% at lock (1.090 on np at 0.268 V against 1.070 on ni at 0.314 V), while at equal node voltages they agreed within 0.01%. Each path's ratio follows its node voltage, mostly through the sinks' drain-induced barrier lowering, and ni sits 46 mV above np, so matched devices cannot balance np alone. Each pump's up source bias now holds a replica of source and sink at its own node's voltage. The DC ratios became 1.0045 and 1.0052 at lock and stay within 0.3% of each other over the vci window, and the box bench leaves 0.015 fC on np at lock.
+
+Pump replica loop input
+-----------------------
+
+In a DC deck with the pair of the replica loop on ni itself, a 20 mV step of ni moved the integral up current by up to 7% for about 30 ns, because the step reaches the source gate through the pair before the replica node follows. The pair now sees each node through a 10 ns filter, so that the box's own swing of np and ni stays off the source gates. A move of vci still shifts the ratio for some tens of ns, which matters only while vci moves.
+
+Box flatness, bias filters and start drivers
+--------------------------------------------
+
+At the bottom of the vci window (box bench, tt, trim 9) the charge rose by 0.14 unit boxes from k = 0 to 32 (a spread of 0.138 on ni), about 1.2 ps of lateness for each unit started at Div0, against 0.036 at the lock point. Four times the filter capacitance on vbp and vbi (40 pF and 10 pF) raised the spread to 0.162, so the sinks' kick on their bias is not the cause, and the filters were kept. The boxb and dn1b drivers at twice their size (m=8, predrivers m=4) gave 0.067 on ni and 0.076 on np, with the charge now falling slightly with k, and 1.5 times (m=6) gave 0.081 and 0.068. The drivers are at twice their size. The spread stays near 0.06 unit boxes at lock and is listed.
+
+Closed loop with the balanced pumps
+-----------------------------------
+
+A standalone loop bench run at tt from band 0 at vci 0.3141 V (the ring's tuning at 3.575 GHz), trim 9 and a 4 ps step, with the pumps above, stopped with "timestep too small" at 214.09 ns (cause unrecorded, 2192 s of analysis). Over its last 20 ns vci sat at 0.3116 V, 2.5 mV below the tuning's vci (4.4 mV in the CI run of the earlier pumps), and the TIE of clk0 swung 33 ps peak to peak within each reference cycle (24.7 ps before), with the same shape: fast during the box and a straight slow ramp between boxes. The box bench's net charge does not predict the loop, for two reasons found with series sources on the ni and np pins of pfd_dac in 14 ns runs of the loop deck at tt. First, the deck's rshunt (10 nS from every node) draws a few nA from each of the 64 floating source nodes of the unit sinks between boxes. Between two boxes pfd_dac drew 0.74 fC from ni and 1.58 fC from np with rshunt at 1e8, and 0.35 fC and 1.25 fC with rshunt at 1e9, so about 0.37 fC a box comes from the shunts, the same on both nodes and not four times as much on np. The integral path returns its share with a later Div1, which on np is a net charge of about 1.2 fC a box, near 1.5 mV of vci. Second, the sinks' source nodes recharge through the sinks after every box, 1.25 fC from np in 1/t over the cycle and a quarter of that from ni. The two paths stay in balance, but np loses that charge between boxes and gets it back inside the box, so the ring runs slow between boxes and fast in the box. By gamma Q / isum this is about 16 ps of the swing within a cycle (an estimate, 0.58 x 1.25 fC / 45.6 uA). Both go away if the source node of an idle sink is held at a set voltage from a source other than the pump node, or if the sinks steer their current instead of switching it off. An earlier 100 ns run of the same design without the doubled start drivers gave the same shape (29.6 ps within a cycle, vci still falling at 100 ns).
+
+Box bench operating point at ff
+-------------------------------
+
+At ff the bottom point found no operating point ("trouble with node irep"). Nodesets on the new bias nodes (gup and gui near vdd - 0.25 V, the replica nodes at the pump voltages) let it converge. The tt bottom point, run again with them, moved by at most 0.003 unit boxes, and ss was not run again.
+
+Pump balance away from the middle trim codes
+--------------------------------------------
+
+The balance of the matched units holds only where the proportional units run at four times the integral units' current density. In the box bench at tt at the lock point, np kept -0.072 fC a box at trim 8, 0.015 fC at trim 9 and 0.54 fC at trim 15, about 0.09 fC a code, because the charges that the switches and source nodes store do not follow the trim. Trim 15 is therefore over the 0.25 fC limit of the box bench. A trim that scales the proportional units' size, not their bias, would remove this.
+
+Ring bench CPU time
+-------------------
+
+With the temperature case at every corner the ring bench took 558 CPU seconds at tt (standalone, two workers, the temperature tables at 0 and 105 °C 195 s of it) and 533 s at ff, over the 480 s share. Shortening the spacing transients from 1.0 ns to 0.8 ns stopped the bench at ss with "no edges of ph4 in the common window", because 0.5 ns after the settling time holds only two periods at 4.5 GHz. The transients stay at 1.0 ns, a seed within 2.5% of 4.5 GHz keeps its setting (it was 1.5%), and the temperature case runs in the bench only at ss and ff, which sit at the ends of the range and need one extra table each. At tt it runs with ``benches/ring.py --temperature``. The bench then took 398 s at tt and 417 s at ss, but 585 s at ff, where 12 of the 30 seeds land more than 2.5% below 4.5 GHz and are tuned again. This is open.
+
+Loop gain for lock in 250 ns
+----------------------------
+
+The three attempts of the loop design were judged against a discrete model of the loop, e[n+1] = (1 - kp) e[n] + f[n] and f[n+1] = f[n] - ki e[n], with one step per 4 ns reference cycle and an exact vci preset. With kp = 0.17 and ki = 0.009 (the fit to attempt 1) a 150 ps start still drifts 63 ppm over the last 80 ns of a 250 ns run, so that loop cannot meet the 10 ppm of settle_ns in the run however good its preset. The integral path takes a charge in proportion to the start error and bleeds it off through the slow mode. kp = 0.30 with ki = 0.025 (fc near 12 MHz and fz near fc/3.6, as the plan has it) drifts 3.2 ppm at 250 ns and 33 ppm at 200 ns. The loop's gain therefore comes from the trim table that the model centres on 20 MHz, and the run stays 250 ns long.
+
+Loop deck above a 4 ps step
+---------------------------
+
+In a 6 ns slice of the loop deck at tt (band 0, vci 0.3141 V) a 5 ps maximum step stopped with "Timestep too small" at 2.72 ns and a 6 ps step at 2.04 ns, so the loop deck stays at 4 ps. At 4 ps the slice needed 4.1 Newton iterations a time point, and vntol = 1e-5, reltol = 2e-3 and bypass = 1 each changed that by less than 3%. Device evaluation takes 88% of the analysis time (rusage all).
+
+Trim table from the model
+-------------------------
+
+With the logic's first trim table (band 0 at 15, the rest at 8) the model bench gave bw_max_mhz of 37.8, 33.9 and 41.0 MHz at tt, ss and ff on the new ring and pumps, all in band 0 at N.f = 10.3. The table is now 0x87766543 (bands 0 to 7 at 3, 4, 5, 6, 6, 7, 7, 8), between the codes that centre each band on 20 MHz at the three corners. With it bw_max_mhz is 21.3, 21.4 and 23.9 MHz and the least phase margin 56.6, 61.5 and 50.9 degrees, but bw_min_mhz is 15.4 MHz at ss, in band 5 at N.f = 17.9. Band 5 is centred by code 10 at ss and code 4 at ff, and one step of the trim moves the bandwidth about 5%, so no single code holds it between 16 and 24 MHz at both corners. The pump bias does not hold beta over the corners as the plan assumes, and that stays open (bw_low).

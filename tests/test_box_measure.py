@@ -81,3 +81,12 @@ def test_missing_pulses_and_figures_fail():
         box_measure.worst({})
     with pytest.raises(ValueError):
         box_measure.worst({"top": float("nan")})
+
+
+def test_locked_charge_takes_ni_off_np():
+    assert box_measure.locked_charge([6.0, 5.5], [9.0, 8.0]) == pytest.approx([-3.0, -2.5])
+    assert box_measure.locked_charge([9.0, 8.0], [6.0, 5.5]) == pytest.approx([3.0, 2.5])
+    with pytest.raises(ValueError):
+        box_measure.locked_charge([1.0, 2.0], [1.0])
+    with pytest.raises(ValueError):
+        box_measure.locked_charge([1.0, np.nan], [1.0, 2.0])

@@ -26,6 +26,21 @@ def test_known_table(tmp_path):
     assert "| loop | tt | 30.0 |" in text
 
 
+def test_fault_runs_are_counted_under_their_folder(tmp_path):
+    write_log(tmp_path, "model", "tt", "model_cpu_s = 600\n")
+    write_log(tmp_path / "faults" / "mirror", "model", "ss", "model_cpu_s = 300\n")
+    rows = cpu_table.signoff_runs(tmp_path)
+    assert sorted(rows) == [("faults/mirror/model", "ss", 300.0), ("model", "tt", 600.0)]
+    assert cpu_table.table(rows)[1] == pytest.approx(15.0)
+
+
+def test_a_fault_run_without_its_cpu_line_fails(tmp_path):
+    write_log(tmp_path, "model", "tt", "model_cpu_s = 600\n")
+    write_log(tmp_path / "faults" / "mirror", "model", "ss", "bw_min_mhz = 11\n")
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.signoff_runs(tmp_path)
+
+
 def test_a_bench_without_its_cpu_line_fails(tmp_path):
     write_log(tmp_path, "divider", "ff", "divider_miscounts = 0\ntune_cpu_s = 5\n")
     with pytest.raises(cpu_table.TableError):

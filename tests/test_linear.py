@@ -32,3 +32,47 @@ def test_bad_gains_fail():
         linear.margins(0.0, 0.01, 2e-9, 60e6)
     with pytest.raises(ValueError):
         linear.margins(0.3, -0.01, 2e-9, 60e6)
+
+
+from cpll import params  # noqa: E402
+
+
+def measured_loop(**changes):
+    units = np.full(32, 0.6e-6)
+    values = dict(ratio=14.0, kicco=0.6 * 3.5e9 / 45e-6, kvco=8.7e9, tau=1e-9, ci=1.8e-12, up_i=32 * 0.18e-6,
+                  up_p=32 * 0.6e-6, units_i=np.full(32, 0.18e-6), units_p=units, width=600e-12)
+    values.update(changes)
+    return params.Loop(**values)
+
+
+def test_transfer_function_matches_the_margin_form():
+    loop = measured_loop()
+    kp, ki, fp = linear.gains(loop)
+    f = np.array([1e6, 12e6, 80e6])
+    assert np.allclose(linear.loop_gain(loop, f), linear.open_loop(f, kp, ki, loop.delay, fp), rtol=1e-9)
+    assert kp == pytest.approx(loop.kicco * 32 * 0.6e-6 / (14 * FREF))
+    assert fp == pytest.approx(1 / (2 * np.pi * 1e-9))
+
+
+def test_first_order_loop_is_3_db_down_at_its_crossover():
+    # no integral path, no delay and a far pole: H = wc / (s + wc)
+    loop = measured_loop(kvco=1e-3, tau=1e-15, delay=0.0)
+    kp, _, _ = linear.gains(loop)
+    assert linear.bandwidth(loop) == pytest.approx(kp * FREF / (2 * np.pi), rel=1e-4)
+
+
+def test_delay_raises_the_peak_and_the_bandwidth_and_lowers_the_margin():
+    plain = measured_loop(delay=0.0)
+    late = measured_loop()
+    assert linear.bandwidth(late) > linear.bandwidth(plain)
+    assert linear.phase_margin(late)["pm"] < linear.phase_margin(plain)["pm"]
+    assert late.delay == pytest.approx(2e-9)
+
+
+def test_loop_with_a_bad_part_fails():
+    with pytest.raises(ValueError):
+        measured_loop(units_p=np.full(31, 0.6e-6))
+    with pytest.raises(ValueError):
+        measured_loop(ci=-1e-12)
+    with pytest.raises(ValueError):
+        measured_loop(units_i=np.full(32, np.nan))

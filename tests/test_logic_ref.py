@@ -151,3 +151,64 @@ def test_integer_mode_and_reset():
 def test_fraction_out_of_range(fraction):
     with pytest.raises(ValueError):
         fraction_code(fraction)
+
+
+# band search
+
+def counts_of(frequencies, integer, fraction):
+    """measure() for a ring whose divided frequency in each band is frequencies[band] in reference periods."""
+    def measure(band, window):
+        return int(window * frequencies[band] / integer)
+    return measure
+
+
+def test_count_error_sign_and_scale():
+    # 14.3 / 14 * 32 = 32.686, so 32 edges are below the target and 33 are not
+    code = fraction_code(0.3)
+    assert logic_ref.count_error(32, 32, 14, code) < 0
+    assert logic_ref.count_error(33, 32, 14, code) > 0
+    assert logic_ref.count_error(32, 32, 14, 0) == 0
+    # a 64-cycle window doubles the target
+    assert logic_ref.count_error(65, 64, 14, code) < 0 < logic_ref.count_error(66, 64, 14, code)
+    assert logic_ref.count_error(66, 64, 14, code) == 2 * 14 * 2**20 - 64 * code
+
+
+def test_band_search_brackets_and_keeps_the_nearer():
+    # divided frequency per band, in reference periods, at N = 14: target 14.3
+    ring = [10.0, 11.5, 13.0, 14.0, 14.6, 16.0, 17.5, 19.0]
+    band, result, trials = logic_ref.band_search(counts_of(ring, 14, fraction_code(0.3)), 14, fraction_code(0.3))
+    assert [(b, w) for b, w, _ in trials] == [(4, 32), (2, 32), (3, 32), (3, 64), (4, 64)]
+    assert result == 3
+    assert band == 4
+    # with band 4 farther than band 3, band 3 is kept
+    ring[4] = 15.2
+    band, result, _ = logic_ref.band_search(counts_of(ring, 14, fraction_code(0.3)), 14, fraction_code(0.3))
+    assert (band, result) == (3, 3)
+
+
+def test_band_search_at_both_ends():
+    # every band above the target: band 0 is never counted short, and the pair is 0 and 1
+    band, result, trials = logic_ref.band_search(lambda b, w: w * 2, 14, 0)
+    assert result == 0 and band == 0
+    assert [(b, w) for b, w, _ in trials][-2:] == [(0, 64), (1, 64)]
+    # every band below: the pair is 6 and 7
+    band, result, trials = logic_ref.band_search(lambda b, w: w // 2 + b, 14, 0)
+    assert result == 7 and band == 7
+    assert [(b, w) for b, w, _ in trials][-2:] == [(6, 64), (7, 64)]
+
+
+def test_band_search_reaches_every_result():
+    for target in range(8):
+        ring = [13.0 + 0.5 * (b - target) - 0.25 for b in range(8)]
+        _, result, _ = logic_ref.band_search(counts_of(ring, 13, 0), 13, 0)
+        assert result == target
+
+
+def test_band_search_tie_keeps_the_lower_band():
+    band, result, _ = logic_ref.band_search(lambda b, w: {2: w - 1, 3: w + 1}.get(b, w * 2 if b > 3 else 0), 14, 0)
+    assert (band, result) == (2, 2)
+
+
+def test_trim_of_takes_band_0_from_the_lowest_nibble():
+    table = 0x3C5A9E71
+    assert [logic_ref.trim_of(table, b) for b in range(8)] == [1, 7, 0xE, 9, 0xA, 5, 0xC, 3]

@@ -114,3 +114,89 @@ def test_worst_abs_keeps_the_sign_in_either_order():
     assert ring_measure.worst_abs([4.0, -1.0]) == 4.0
     with pytest.raises(ValueError):
         ring_measure.worst_abs([])
+
+
+def test_span_pct_known_answer():
+    assert np.allclose(ring_measure.span_pct([2.0e9, 4.0e9], [3.0e9, 5.0e9]), [50.0, 25.0])
+
+
+def test_span_pct_rejects_bad_input():
+    with pytest.raises(ValueError):
+        ring_measure.span_pct([2.0e9], [3.0e9, 4.0e9])
+    with pytest.raises(ValueError):
+        ring_measure.span_pct([0.0], [3.0e9])
+    with pytest.raises(ValueError):
+        ring_measure.span_pct([np.nan], [3.0e9])
+
+
+def test_kvco_per_f_known_answer_and_sign():
+    # e-fold over 0.25 V is 4 per volt
+    assert ring_measure.kvco_per_f([0.15, 0.40], [2e9, 2e9 * np.e]) == pytest.approx(4.0)
+    assert ring_measure.kvco_per_f([0.15, 0.40], [2e9 * np.e, 2e9]) == pytest.approx(-4.0)
+    assert ring_measure.kvco_per_f([0.2, 0.3], [3e9, 3.3e9]) == pytest.approx(np.log(1.1) / 0.1)
+
+
+def test_kvco_per_f_rejects_bad_input():
+    with pytest.raises(ValueError):
+        ring_measure.kvco_per_f([0.40, 0.15], [2e9, 3e9])
+    with pytest.raises(ValueError):
+        ring_measure.kvco_per_f([0.15, 0.40], [2e9])
+    with pytest.raises(ValueError):
+        ring_measure.kvco_per_f([0.15, 0.40], [0.0, 3e9])
+
+
+def test_nearest_band_takes_the_nearer_middle_in_any_order():
+    middles = {0: 2.5e9, 1: 3.0e9, 2: 3.6e9}
+    assert ring_measure.nearest_band(middles, 2.7e9) == 0
+    assert ring_measure.nearest_band(middles, 2.8e9) == 1
+    assert ring_measure.nearest_band(dict(reversed(list(middles.items()))), 2.8e9) == 1
+    assert ring_measure.nearest_band(middles, 5e9) == 2
+    # a tie goes to the lower band whatever the order
+    assert ring_measure.nearest_band({1: 3.0e9, 0: 2.0e9}, 2.5e9) == 0
+
+
+def test_nearest_band_rejects_bad_input():
+    with pytest.raises(ValueError):
+        ring_measure.nearest_band({}, 3e9)
+    with pytest.raises(ValueError):
+        ring_measure.nearest_band({0: np.nan}, 3e9)
+
+
+def bands(shift=1.0):
+    """Two bands 2.0-3.0 and 2.6-3.6 GHz (overlap 40%), every frequency times shift."""
+    return {0: [2.0e9 * shift, 2.5e9 * shift, 3.0e9 * shift], 1: [2.6e9 * shift, 3.1e9 * shift, 3.6e9 * shift]}
+
+
+def test_temperature_misses_none_without_drift():
+    assert ring_measure.temperature_misses(bands(), bands(), np.arange(21, 35) * 1e8) == []
+
+
+def test_temperature_misses_catch_a_drift_in_either_direction():
+    # 2.78 GHz is picked in band 0 (middle 2.5 GHz) at the first temperature, where 10% up leaves
+    # band 0 at 2.2 to 3.3 GHz: held. 3.0 GHz picked in band 1 at 3.1 GHz: held. 2.1 GHz in band 0
+    # falls below 2.2 GHz: a miss picked at the first temperature
+    misses = ring_measure.temperature_misses(bands(), bands(1.1), [2.1e9, 2.78e9, 3.0e9])
+    assert misses == [(2.1e9, 0, "first")]
+
+    # the same drift the other way: 3.5 GHz picked in band 1 (middle 3.41 GHz) at the hot table
+    # lies above band 1 at the cold one (3.6 GHz): held; 3.65 GHz is not
+    misses = ring_measure.temperature_misses(bands(), bands(1.1), [3.5e9, 3.65e9])
+    assert (3.65e9, 1, "second") in misses
+    assert all(target != 3.5e9 for target, *_ in misses)
+
+    # swapping the tables swaps the direction of each miss
+    swapped = ring_measure.temperature_misses(bands(1.1), bands(), [2.1e9])
+    assert swapped == [(2.1e9, 0, "second")]
+
+
+def test_temperature_misses_reject_bad_tables():
+    with pytest.raises(ValueError):
+        ring_measure.temperature_misses({}, bands(), [3e9])
+    with pytest.raises(ValueError):
+        ring_measure.temperature_misses(bands(), {0: [2e9, 2.5e9, 3e9]}, [3e9])
+    with pytest.raises(ValueError):
+        ring_measure.temperature_misses({0: [2e9, 3e9]}, {0: [2e9, 3e9]}, [2.5e9])
+    with pytest.raises(ValueError):
+        ring_measure.temperature_misses({0: [3e9, 2.5e9, 2e9]}, {0: [2e9, 2.5e9, 3e9]}, [2.5e9])
+    with pytest.raises(ValueError):
+        ring_measure.temperature_misses(bands(), bands(), [np.nan])

@@ -1,6 +1,7 @@
 import random
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -8,9 +9,16 @@ import pytest
 from cpll.logic_ref import DivDomain, Settings, fraction_code
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic as logic_bench  # noqa: E402
+
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH = ROOT / "tests" / "rtl" / "cosim_tb.sv"
-MODULES = ["delta_sigma", "requantizer", "dwa_pointer", "swap_lfsr", "div_domain", "cpll_cosim"]
+MODULES = ["delta_sigma", "requantizer", "dwa_pointer", "swap_lfsr", "div_domain", "cpll_cosim",
+           "synchronizer", "reset_synchronizer", "edge_counter", "edge_position", "window_counter", "band_search",
+           "lock_detector", "startup_sequencer", "control_registers", "cpll_ctrl"]
+FAULT = ROOT / "signoff" / "faults" / "logic_comparators_crossed.patch"
 FRACTIONS = [0.0013, 0.0627, 0.25 + 2**-20, 0.3, 0.5 - 2**-20, 0.5, 0.99]
 
 
@@ -158,6 +166,74 @@ def test_synthesis_without_latches(tmp_path, top):
     assert cells, "no flip-flops in the netlist"
 
 
-def test_lint(tmp_path):
-    run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "cpll_cosim", *map(str, RTL)],
+@pytest.mark.parametrize("top", ["cpll_cosim", "cpll_ctrl"])
+def test_lint(tmp_path, top):
+    run([tool("verilator"), "--lint-only", "-Wall", "--top-module", top, *map(str, RTL)],
         tmp_path, "verilator lint")
+
+
+# control logic
+
+def copy_rtl(folder, edit=None):
+    """The RTL in folder, with edit(name, text) applied to each file."""
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for path in RTL:
+        text = path.read_text()
+        if edit is not None:
+            text = edit(path.name, text)
+        (folder / path.name).write_text(text)
+        paths.append(folder / path.name)
+    return paths
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    assert logic_bench.reset_unknowns(tmp_path) == 0
+
+
+def test_reset_test_catches_a_register_without_reset(tmp_path):
+    # the lock flag loses its reset: one output bit and its status bit stay x
+    def edit(name, text):
+        return text.replace("      lock <= 1'b0;\n      loss <= 1'b0;", "      loss <= 1'b0;", 1) \
+            if name == "lock_detector.sv" else text
+    sources = copy_rtl(tmp_path / "rtl", edit)
+    assert "lock <= 1'b0;\n      loss" not in (tmp_path / "rtl" / "lock_detector.sv").read_text()
+    assert logic_bench.reset_unknowns(tmp_path / "run", sources) == 2
+
+
+def test_reset_test_without_its_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "FIGURE", logic_bench.re.compile(r"^absent = (\d+)$", logic_bench.re.M))
+    with pytest.raises(logic_bench.BenchError, match="reset_unknowns"):
+        logic_bench.reset_unknowns(tmp_path)
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(logic_bench.BenchError, match="iverilog"):
+        logic_bench.reset_unknowns(tmp_path)
+
+
+SHORT_CASES = ["stuck_band0", "requantizer"]
+
+
+def test_bench_cases_pass(tmp_path):
+    results = logic_bench.cases(tmp_path, only=SHORT_CASES)
+    assert [case["name"] for case in results] == ["stuck_band0", "requantizer"]
+    assert [case["problems"] for case in results] == [[], []]
+    assert "selections of all 32 units" in results[1]["detail"]
+
+
+def test_bench_catches_crossed_comparators(tmp_path):
+    lines = FAULT.read_text().splitlines()
+    assert "deliberate test bug" in lines[0].lower()
+    sources = copy_rtl(tmp_path / "copy" / "rtl")
+    run(["patch", "-p1", "-i", str(FAULT)], tmp_path / "copy", "patch")
+    results = logic_bench.cases(tmp_path / "run", sources=sources, only=SHORT_CASES)
+    assert results[0]["problems"] and not results[1]["problems"]
+
+
+def test_bench_with_a_garbled_table_fails(tmp_path):
+    table = tmp_path / "table.csv"
+    table.write_text("# generated\nband,vci_v,f_hz\n0,0.15,2e9\n")
+    with pytest.raises(logic_bench.BenchError, match="no results"):
+        logic_bench.cases(tmp_path, table=table, only=SHORT_CASES)

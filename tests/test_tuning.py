@@ -119,3 +119,44 @@ def test_output_frequency_fails_on_a_ring_that_stops():
         tuning.output_frequency(clock(4e9, stop_at=0.9e-9), vdd=0.7, settle=0.5e-9)
     with pytest.raises(tuning.spice.SimulationError):
         tuning.output_frequency(clock(4e9, stop_at=0.6e-9), vdd=0.7, settle=0.5e-9)
+
+
+def test_crossing_sets_the_passives_of_its_corner(monkeypatch):
+    monkeypatch.delenv("CPLL_RFACTOR", raising=False)
+    monkeypatch.delenv("CPLL_CFACTOR", raising=False)
+    monkeypatch.delenv("CPLL_TEMP", raising=False)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("CPLL_CROSSING", "1")
+    expected = {"ss": [".param rfactor=0.8", ".param cfactor=0.8"],
+                "ff": [".param rfactor=1.2", ".param cfactor=1.2"], "tt": []}
+    for name, lines in expected.items():
+        monkeypatch.setenv("CPLL_CORNER", name)
+        corner, _, _, found = tuning.environment()
+        assert corner.name == name and found == lines
+
+    # an explicit factor wins over the crossing's
+    monkeypatch.setenv("CPLL_CORNER", "ss")
+    monkeypatch.setenv("CPLL_RFACTOR", "1.0")
+    assert tuning.environment()[3] == [".param rfactor=1.0", ".param cfactor=0.8"]
+
+
+def state_block(step, tune, values):
+    return f"state {step} tune {tune}\n" + "".join(f"{node} = {value}\n" for node, value in values) + "state end\n"
+
+
+def test_operating_state_keeps_the_last_finite_block():
+    log = ("noise before\n" + state_block(0, "1.0E-05", [("np", "2.500e-01"), ("xring.vsr", "3.0e-01")])
+           + state_block(1, "2.0E-05", [("np", "2.700e-01"), ("xring.vsr", "2.8e-01"), ("tune", "2.0e-05")])
+           + state_block(2, "3.0E-05", [("np", "nan"), ("xring.vsr", "-nan")]))
+    state, tune = tuning.operating_state(log)
+    assert tune == pytest.approx(2.0e-05)
+    assert state == {"np": pytest.approx(0.27), "xring.vsr": pytest.approx(0.28)}
+
+
+def test_operating_state_fails_without_a_finite_block():
+    with pytest.raises(tuning.spice.SimulationError):
+        tuning.operating_state(state_block(0, "1.0E-05", [("np", "nan")]))
+    with pytest.raises(tuning.spice.SimulationError):
+        tuning.operating_state("state 0 tune 1e-5\nstate end\n")
+    with pytest.raises(tuning.spice.SimulationError):
+        tuning.operating_state("")

@@ -41,6 +41,19 @@ def unit_current(q_late, q_early, shift, units=32):
     return current
 
 
+def locked_charge(np_boxes, ni_boxes):
+    """Net charge on np where ni's is zero, both in their own unit boxes, per box.
+
+    A Div1 edge later by dt adds 32 dt / Tvco unit boxes to each node, so the lag at which ni's
+    charge is zero takes ni's charge off np's.
+    """
+    np_boxes = _values("np_boxes", np_boxes)
+    ni_boxes = _values("ni_boxes", ni_boxes)
+    if np_boxes.shape != ni_boxes.shape:
+        raise ValueError(f"{np_boxes.size} boxes on np against {ni_boxes.size} on ni")
+    return np_boxes - ni_boxes
+
+
 def low_pulses(t, v, level):
     """Start times and widths of the low pulses of v (a fall followed by the next rise)."""
     falls = measure.crossings(t, v, level, "fall")

@@ -14,8 +14,6 @@ TRIM_NOMINAL = 8
 LOOP_NF = 14.3
 LOOP_N = 14
 LOOP_FRAC = round(0.3 * 2**20)
-# gamma of the low bands at tt is near 0.58, below the 0.7 that the nominal trim assumes
-LOOP_TRIM = 15
 LOOP_FIRST_REF = 2e-9
 LOOP_RELEASE = 0.67e-9
 LOOP_TSTOP = 250e-9

@@ -1,9 +1,11 @@
-"""Cycle model of the div-domain logic, register for register.
+"""Cycle model of the div-domain logic, register for register, and the band search's decisions.
 
 One update() is one falling edge of div1. The outputs read before the m-th update are the ones
 that the divider and the charge box use at divider edge m.
 """
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -177,3 +179,63 @@ def sequence(settings, cycles):
         swap[m] = logic.swap
         logic.update()
     return {"ratio": ratio, "units": units, "sel": sel, "swap": swap}
+
+
+# ref domain
+
+SHORT_WINDOW = 32
+LONG_WINDOW = 64
+BAND_BITS = 3
+
+
+def count_error(count, window, integer, fraction):
+    """count - window * N.f / N, scaled by N * 2^20: negative when the count is below the target."""
+    return count * integer * (1 << FRACTION_BITS) - window * ((integer << FRACTION_BITS) + fraction)
+
+
+def band_search(measure, integer, fraction):
+    """The band that the search keeps, the binary search's result r, and the trials as
+    (band, window, count).
+
+    measure(band, window) is the divider's edge count over window reference cycles in that band. The
+    binary search keeps a band whose count is below the target, ending on r, the highest such band,
+    then the long counts on r and r + 1 (6 and 7 when r is 7) keep the one nearer the target, r on a tie.
+    """
+    trials = []
+
+    def counted(band, window):
+        count = measure(band, window)
+        trials.append((band, window, count))
+        return count
+
+    result = 0
+    for bit in reversed(range(BAND_BITS)):
+        band = result | (1 << bit)
+        if count_error(counted(band, SHORT_WINDOW), SHORT_WINDOW, integer, fraction) < 0:
+            result = band
+    pair = min(result, (1 << BAND_BITS) - 2)
+    lower, upper = (abs(count_error(counted(band, LONG_WINDOW), LONG_WINDOW, integer, fraction))
+                    for band in (pair, pair + 1))
+    return (pair if lower <= upper else pair + 1), result, trials
+
+
+def trim_of(table, band):
+    """The 4-bit trim of band from the packed 32-bit table, band 0 in the lowest nibble."""
+    return (table >> (4 * band)) & 0xF
+
+
+RTL_TOP = Path(__file__).resolve().parents[2] / "rtl" / "cpll_ctrl.sv"
+
+
+def reset_trims(text):
+    """Trim code of each band from the reset value of the logic's trim table, band 0 in the lowest nibble."""
+    found = re.search(r"TRIM_DEFAULT\s*=\s*32'h([0-9A-Fa-f_]{8,9})\b", text)
+    if not found:
+        raise ValueError("no 32-bit TRIM_DEFAULT in the logic")
+    word = int(found.group(1).replace("_", ""), 16)
+    return [trim_of(word, band) for band in range(8)]
+
+
+def logic_trims():
+    """The trim table that the logic applies after reset, read from its top."""
+    return reset_trims(RTL_TOP.read_text())

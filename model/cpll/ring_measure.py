@@ -85,3 +85,63 @@ def worst_abs(values):
     """The entry of largest magnitude, with its sign."""
     values = measure._series("values", values)
     return float(values[np.argmax(np.abs(values))])
+
+
+def span_pct(f_low, f_high):
+    """Tuning span of each band over the vci window, in percent of its lowest frequency."""
+    low = measure._series("f_low", f_low)
+    high = measure._series("f_high", f_high)
+    if low.size != high.size:
+        raise ValueError("f_low and f_high differ in length")
+    if np.any(low <= 0):
+        raise ValueError("frequencies must be positive")
+    return (high / low - 1) * 100
+
+
+def kvco_per_f(vci, freq):
+    """d ln f / d vci in 1/V between the first and last of the given points."""
+    vci = measure._increasing("vci", vci, 2)
+    freq = measure._series("freq", freq, 2)
+    if freq.size != vci.size:
+        raise ValueError(f"vci has {vci.size} points and freq has {freq.size}")
+    if np.any(freq <= 0):
+        raise ValueError("frequencies must be positive")
+    return float(np.log(freq[-1] / freq[0]) / (vci[-1] - vci[0]))
+
+
+def nearest_band(middles, target):
+    """The band whose mid-window frequency lies nearest target, the lower one on a tie."""
+    if not middles:
+        raise ValueError("no bands")
+    target = measure._number("target", target)
+    for band, f in middles.items():
+        measure._number(f"band {band}", f)
+    return min(sorted(middles), key=lambda band: abs(middles[band] - target))
+
+
+def temperature_misses(first, second, targets):
+    """Targets whose band, picked by mid-window frequency at one temperature, no longer holds the
+    target inside the vci window at the other, in either direction.
+
+    first and second map each band to its (f at the window bottom, at mid-window, at the top).
+    Returns (target, band, picked at) for every miss, "first" or "second"."""
+    ends = {}
+    for name, table in (("first", first), ("second", second)):
+        if not table:
+            raise ValueError(f"the {name} table is empty")
+        for band, row in table.items():
+            row = measure._series(f"band {band}", row, 3)
+            if row.size != 3 or not row[0] < row[1] < row[2]:
+                raise ValueError(f"band {band}: three rising frequencies needed, got {row}")
+        ends[name] = {band: (float(row[0]), float(row[1]), float(row[2])) for band, row in table.items()}
+    if set(first) != set(second):
+        raise ValueError("the two tables hold different bands")
+
+    misses = []
+    for target in measure._series("targets", targets):
+        for picked, other in (("first", "second"), ("second", "first")):
+            band = nearest_band({b: row[1] for b, row in ends[picked].items()}, target)
+            low, _, high = ends[other][band]
+            if not low <= target <= high:
+                misses.append((float(target), band, picked))
+    return misses

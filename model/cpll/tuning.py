@@ -14,6 +14,7 @@ VCI_MID = (design.VCI_LOW + design.VCI_HIGH) / 2
 DIODE_M = 16
 TAIL_M = 128
 RESTORE_STEPS = 2
+CREEP_STEPS = 4
 WORKERS = 2
 
 STEP = 4e-12
@@ -35,6 +36,13 @@ LOCK_REACH = 0.05
 LOCK_TIE = 0.02
 
 FREQUENCY_PROBES = "v(out0)"
+LOCAL_VECTORS = ("tune", "isum", "tail", "vnp")
+
+# passives against transistors: ss hot with R and C low, ff cold with R and C high
+CROSSINGS = {"ss": 0.8, "ff": 1.2}
+
+# the proportional pump's nominal trim assumes this gamma
+TRIM_GAMMA = 0.7
 
 
 class Unreached(ValueError):
@@ -46,9 +54,13 @@ def environment():
     corner = corners.current()
     vdd, temp = corner.vdd, corner.temp
     lines = []
+    factors = {}
+    if os.environ.get("CPLL_CROSSING") and corner.name in CROSSINGS:
+        factors = {"rfactor": CROSSINGS[corner.name], "cfactor": CROSSINGS[corner.name]}
     for key, name in (("CPLL_RFACTOR", "rfactor"), ("CPLL_CFACTOR", "cfactor")):
         if os.environ.get(key):
-            lines.append(f".param {name}={float(os.environ[key])}")
+            factors[name] = float(os.environ[key])
+    lines += [f".param {name}={value}" for name, value in factors.items()]
     if os.environ.get("CPLL_TEMP"):
         temp = float(os.environ["CPLL_TEMP"])
         lines.append(f".temp {temp}")
@@ -66,7 +78,7 @@ def point(band, vci, supply=None, tune=0.0):
 
 # deck and control lines
 
-def control(points, probes, step, tstop, restore=None, pivrel=False):
+def control(points, probes, step, tstop, restore=None, pivrel=False, uic=False):
     """A transient for each point, each table in its own file, and the point's operating point in
     the log. tstop None stops at the operating points.
 
@@ -96,7 +108,7 @@ def control(points, probes, step, tstop, restore=None, pivrel=False):
             lines += ["op", f"let isum = {isum}", f"let tail = {tail}", "let vnp = v(np)"]
         else:
             lines += [f"save {probes} v(np) @n.xring.ndiode[ids] @n.xring.ntail[ids]",
-                      f"tran {step:.4g} {tstop:.6g}", f"wrdata run{index}.txt {probes}",
+                      f"tran {step:.4g} {tstop:.6g}" + (" uic" if uic else ""), f"wrdata run{index}.txt {probes}",
                       f"let isum = @n.xring.ndiode[ids][0] * {DIODE_M}",
                       f"let tail = @n.xring.ntail[ids][0] * {TAIL_M}", "let vnp = v(np)[0]"]
         lines += [f"echo point {index} isum $&isum tail $&tail vnp $&vnp tune $tunevalue", "destroy all"]
@@ -125,32 +137,103 @@ def operating_points(log):
 
 def run(name, points, probes=FREQUENCY_PROBES, step=STEP, tstop=TSTOP, temp=None, seed=None, restore=None):
     """One ngspice session over the points. A failed operating point is tried once more with a
-    starting guess for the ring and a stricter pivot choice."""
+    starting guess for the ring and a stricter pivot choice, and a single transient point then starts
+    from the last operating point that converged."""
     try:
         return run_once(name, points, probes, step, tstop, temp, seed, restore)
     except spice.SimulationError:
-        log = spice.workdir(name) / f"{name}.log"
-        text = log.read_text(errors="replace") if log.exists() else ""
-        if "could not" not in text and "stepping failed" not in text:
+        if not operating_point_failed(name):
             raise
-        print(f"{name}: operating point failed, tried again with a starting guess", file=sys.stderr)
+    print(f"{name}: operating point failed, tried again with a starting guess", file=sys.stderr)
+    try:
         return run_once(name, points, probes, step, tstop, temp, seed, restore, retry=True)
+    except spice.SimulationError:
+        if len(points) != 1 or tstop is None or not operating_point_failed(name):
+            raise
+    print(f"{name}: operating point failed again, the transient starts from the last one found", file=sys.stderr)
+    state, tune, cpu = last_operating_point(name, points[0], temp, seed, restore)
+    runs, used = run_once(name, [dict(points[0], tune=tune)], probes, step, tstop, temp, seed, None, state=state)
+    return runs, cpu + used
 
 
-def run_once(name, points, probes, step, tstop, temp, seed, restore, retry=False):
+def operating_point_failed(name):
+    log = spice.workdir(name) / f"{name}.log"
+    text = log.read_text(errors="replace") if log.exists() else ""
+    return "could not" in text or "stepping failed" in text
+
+
+# the kit's devices turn NaN on a Newton iterate far outside the rails, and every later operating
+# point of the session starts from it, so each one is printed whole and the last finite one is kept
+def last_operating_point(name, knobs, temp, seed, restore):
+    """Node voltages and tuning current of the last operating point that converged, taking back
+    the tail current as run_once does."""
+    isum = f"@n.xring.ndiode[ids] * {DIODE_M}"
+    tail = f"@n.xring.ntail[ids] * {TAIL_M}"
+    lines = ["option method=trap"]
+
+    # the tuning current is walked up from zero, so that each operating point starts from the last
+    for step, tune in enumerate(np.linspace(0, knobs["tune"], CREEP_STEPS + 1)[1:] if knobs["tune"] else [0.0]):
+        lines += [f"let tune = {tune:.9g}", "set tunevalue = $&tune", "alter itune dc = $&tune",
+                  "op", f"echo state {step} tune $tunevalue", "print all", "echo state end"]
+    for step in range(RESTORE_STEPS if restore is not None else 0):
+        lines += [f"let tune = $tunevalue + ({restore:.9g} - {tail}) * {isum} / ({tail})",
+                  "alter itune dc = $&tune", "set tunevalue = $&tune",
+                  "op", f"echo state {CREEP_STEPS + step} tune $tunevalue", "print all", "echo state end"]
+    text, folder = deck_text(f"{name}_op", [knobs], "\n".join(lines), temp, seed)
+    try:
+        spice.run(f"{name}_op", text, folder)
+    except spice.SimulationError:
+        pass
+    path = folder / f"{name}_op.log"
+    if not path.exists():
+        raise spice.SimulationError(f"{name}_op: no log")
+    log = path.read_text(errors="replace")
+    state, tune = operating_state(log)
+    cpu = sum(float(share) for share in re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log))
+    return state, tune, cpu
+
+
+def operating_state(log):
+    """({node: volts}, tuning current) of the last state block in the log whose voltages are all finite."""
+    found = None
+    for match in re.finditer(r"^state \d+ tune (\S+)\n(.*?)^state end", log, re.MULTILINE | re.DOTALL):
+        values = {node: value for node, value in re.findall(r"^([\w.]+) = (\S+)$", match.group(2), re.MULTILINE)
+                  if node not in LOCAL_VECTORS}
+        try:
+            state = {node: float(value) for node, value in values.items()}
+            tune = float(match.group(1))
+        except ValueError:
+            continue
+        if state and all(np.isfinite(v) for v in state.values()):
+            found = (state, tune)
+    if found is None:
+        raise spice.SimulationError("no operating point converged")
+    return found
+
+
+def deck_text(name, points, control_text, temp, seed, extra_lines=()):
     folder = spice.workdir(name)
     cells = spice.stdcells(KIT_CELLS, folder, schematic=True)
     extra = list(OVERRIDES)
     if temp is not None:
         extra.append(f".temp {temp}")
+    extra += extra_lines
+    text = spice.bench_deck("ring", CELLS, control_text, dict(points[0], mismatch=int(seed is not None)),
+                            includes=[cells], extra="\n".join(extra))
+    if seed is not None:
+        text = seeded(text, seed)
+    return text, folder
+
+
+def run_once(name, points, probes, step, tstop, temp, seed, restore, retry=False, state=None):
+    extra = []
     if retry:
         extra.append(".nodeset " + " ".join(f"v(ph{k})={0.65 * VDD:.3f}" for k in range(8))
                      + f" v(xring.vsr)={0.3 * VDD:.3f}")
-    text = spice.bench_deck("ring", CELLS, control(points, probes, step, tstop, restore, retry),
-                            dict(points[0], mismatch=int(seed is not None)), includes=[cells],
-                            extra="\n".join(extra))
-    if seed is not None:
-        text = seeded(text, seed)
+    if state:
+        extra += [f".ic v({node})={value:.9g}" for node, value in state.items()]
+    text, folder = deck_text(name, points, control(points, probes, step, tstop, restore, retry, uic=bool(state)),
+                             temp, seed, extra)
     outputs = [] if tstop is None else [f"run{i}.txt" for i in range(len(points))]
     result = spice.run(name, text, folder, outputs=outputs, tstop=tstop)
     found = operating_points(result.log)
@@ -307,3 +390,27 @@ def lock_point(frequency):
         cpu += used
     band = min(fine, key=lambda b: abs(fine[b] - VCI_MID))
     return band, fine[band], cpu
+
+
+# tuning over the window, shared by the ring and model benches
+
+VCI_POINTS = np.linspace(design.VCI_LOW, design.VCI_HIGH, 5)
+SUPPLY_STEP = 0.0175
+# the supply slope is a 0.1% frequency difference, so its runs settle longer and average over more periods
+NOMINAL_SETTLE = 1.0e-9
+NOMINAL_TSTOP = 3.0e-9
+
+
+def curves(table):
+    return {band: ([r["vci"] for r in rows], [r["f"] for r in rows]) for band, rows in table.items()}
+
+
+def tuning_table(step=STEP, tag=""):
+    """Frequency at the buffered output over the vci window, one session a band."""
+    jobs = [(f"tune{tag}_b{band}", [point(band, vci) for vci in VCI_POINTS], dict(step=step)) for band in BANDS]
+    results, cpu = run_all(jobs)
+    table = {}
+    for runs in results:
+        table[runs[0]["band"]] = [dict(vci=r["vci"], f=output_frequency(r["table"]), isum=r["isum"],
+                                       vnp=r["vnp"]) for r in runs]
+    return table, cpu

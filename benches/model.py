@@ -1,0 +1,502 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from cpll import box_deck, box_measure, design, edge, linear, lock, logic_run, measure, params, spice, spur, supply, tuning  # noqa: E402
+from cpll import logic_ref  # noqa: E402
+from cpll.logic_ref import fraction_code  # noqa: E402
+
+RATIOS = (10.3, 12.5, 14.3, 16.7, 17.9)
+SPUR_N = 14
+SPUR_FRACTIONS = (0.0013, 0.0627, 0.25 + 2**-20, 0.3, 0.5 - 2**-20)
+JITTER_FRACTION = 0.3
+SEEDS = range(1, 31)
+SKEW = 5e-12
+BW_CENTRE = 20e6
+SUPPLY_OUTPUTS = (2.5e9, 4.5e9)
+BOX_POINT = "lock"
+BOX_KSTEP = 16
+TEMP_STEP = 10.0
+LOCK_CYCLES = 1000
+LOCK_START_ERRORS = (-1.5e-9, -0.5e-9, 0.5e-9, 1.5e-9)
+SEQUENCE_MARGIN = 64
+UNITS = 32
+VCI_MID = tuning.VCI_MID
+KIT_CELLS = ["INVx1_ASAP7_75t_R"]
+
+
+# blocks
+
+def netlist_text():
+    return spice.cells(["ring", "loop_filter"])
+
+
+def units_control(points):
+    """An operating point for each (vci, vnp, trim) point, with every sink, both up sources and irep."""
+    names = [f"ni{j}" for j in range(UNITS)] + [f"np{j}" for j in range(UNITS)] + ["upi", "upp", "irep"]
+    lines = []
+    for index, knobs in enumerate(points):
+        if index:
+            lines += [f"alterparam {key}={value:.9g}" for key, value in knobs.items()]
+            lines += ["reset"]
+        lines.append("op")
+        for name in names:
+            lines += [f"let q = i(v{name})", f"echo current {index} {name} $&q"]
+        lines.append("destroy all")
+    return "\n".join(lines)
+
+
+def read_currents(log, count):
+    """Per point: the unit sinks of both pumps (A, positive), both up sources and irep."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "current":
+            found.setdefault(int(words[1]), {})[words[2]] = float(words[3])
+    points = []
+    for index in range(count):
+        values = found.get(index, {})
+        if len(values) != 2 * UNITS + 3:
+            raise spice.SimulationError(f"point {index}: {len(values)} currents in the log, not {2 * UNITS + 3}")
+        sinks_i = -np.array([values[f"ni{j}"] for j in range(UNITS)])
+        sinks_p = -np.array([values[f"np{j}"] for j in range(UNITS)])
+        up_i, up_p, irep = values["upi"], values["upp"], values["irep"]
+        if np.any(sinks_i <= 0) or np.any(sinks_p <= 0) or up_i <= 0 or up_p <= 0 or irep <= 0:
+            raise spice.SimulationError(f"point {index}: a sink, up source or irep has the wrong sign")
+        points.append(dict(units_i=sinks_i, units_p=sinks_p, up_i=up_i, up_p=up_p, irep=irep))
+    return points
+
+
+def units_session(name, points, seed=None):
+    folder = spice.workdir(name)
+    cells = spice.stdcells(KIT_CELLS, folder, schematic=True)
+    knobs = dict(points[0], mismatch=int(seed is not None))
+    text = spice.bench_deck("model_units", ["pfd_dac", "loop_filter"], units_control(points), knobs,
+                            includes=[cells])
+    if seed is not None:
+        text = tuning.seeded(text, seed)
+    result = spice.run(name, text, folder)
+    shares = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", result.log)
+    return read_currents(result.log, len(points)), sum(float(s) for s in shares)
+
+
+def pump_currents(box_knobs, vnp_points, vnp_lock):
+    """Nominal sinks and up sources at the box point, over vnp at trim 8 and over trim at vnp_lock, then
+    every seed at vnp_lock and trim 8."""
+    nominal = [box_knobs]
+    nominal += [dict(vci=VCI_MID, vnp=float(v), trim=design.TRIM_NOMINAL) for v in vnp_points]
+    nominal += [dict(vci=VCI_MID, vnp=vnp_lock, trim=trim) for trim in range(16)]
+    jobs = [("units_nominal", nominal, None)]
+    jobs += [(f"units_s{seed}", [dict(vci=VCI_MID, vnp=vnp_lock, trim=design.TRIM_NOMINAL)], seed) for seed in SEEDS]
+    with ThreadPoolExecutor(tuning.WORKERS) as pool:
+        results = list(pool.map(lambda job: units_session(*job), jobs))
+    cpu = sum(used for _, used in results)
+    first = results[0][0]
+    return dict(box=first[0], vnp=first[1:1 + len(vnp_points)], trim=first[1 + len(vnp_points):],
+                seeds=[points[0] for points, _ in results[1:]], vnp_points=np.asarray(vnp_points)), cpu
+
+
+def box_figures(trim):
+    """W, the retimers' skew, the per-code charge and the per-cycle charge on np from one box run."""
+    name, cycles, result, cpu, retried = box_deck.run_point(BOX_POINT, box_deck.STEP, BOX_KSTEP, trim)
+    if cycles is None:
+        raise spice.SimulationError(f"box run: {result}")
+    out = box_deck.analyse(cycles, result)
+    if np.any(out["div0_edges"] != 1):
+        raise spice.SimulationError(f"box run: Div0 edges per cycle {out['div0_edges'].tolist()}")
+
+    table = result.data["box.txt"]
+    keep = np.concatenate([[True], np.diff(table["time"]) > 0])
+    clocks = [box_deck.cycle_start(n) + box_deck.TVCO for n in range(len(cycles))]
+    skew = retimer_skew(table["time"][keep], table["v(x1.div0)"][keep], tuning.VDD / 2, clocks)
+
+    locked = float(np.mean(box_measure.locked_charge(out["np"]["charges"], out["ni"]["charges"])))
+    return dict(w=out["w"], skew=skew, k=out["k"], unit_i=out["ni"]["unit"], unit_p=out["np"]["unit"],
+                ratio_i=out["ni"]["ratio"], ratio_p=out["np"]["ratio"], charges_i=out["ni"]["charges"],
+                charges_p=out["np"]["charges"], locked_np=locked, retried=retried), cpu
+
+
+def retimer_skew(t, div0, level, clocks):
+    """Div0 delay after its retiming clock edge with swap = 1 less that with swap = 0.
+
+    clocks holds the clock edge of each cycle, and swap is 1 in the odd cycles of the box bench."""
+    edges = measure.crossings(t, div0, level, "rise")
+    clocks = measure._increasing("clocks", clocks, 2)
+    if edges.size != clocks.size:
+        raise ValueError(f"{edges.size} Div0 edges in {clocks.size} cycles")
+    delays = edges - clocks
+    if np.any(delays <= 0) or np.any(delays >= np.diff(clocks).min()):
+        raise ValueError("a Div0 edge does not follow its own clock edge")
+    swapped = np.arange(edges.size) % 2 == 1
+    return float(delays[swapped].mean() - delays[~swapped].mean())
+
+
+def ring_figures(table):
+    """Supply slope at 2.5 and 4.5 GHz and temperature slope at the loop's own frequency."""
+    curves = tuning.curves(table)
+    jobs = []
+    for f in SUPPLY_OUTPUTS:
+        band, vci = tuning.choose_band(curves, f)
+        jobs.append((f"supply_{f / 1e9:g}", [tuning.point(band, vci, tuning.VDD - tuning.SUPPLY_STEP),
+                                             tuning.point(band, vci, tuning.VDD + tuning.SUPPLY_STEP)],
+                     dict(tstop=tuning.NOMINAL_TSTOP)))
+    f_loop = design.LOOP_NF * design.FREF
+    band, vci = tuning.choose_band(curves, f_loop)
+    for temp in (tuning.TEMP, tuning.TEMP + TEMP_STEP):
+        jobs.append((f"temp_{temp:g}", [tuning.point(band, vci)], dict(temp=temp, tstop=tuning.NOMINAL_TSTOP)))
+    results, cpu = tuning.run_all(jobs)
+    slopes = {}
+    for f, runs in zip(SUPPLY_OUTPUTS, results[:2]):
+        low, high = (tuning.output_frequency(r["table"], vdd=r["supply"], settle=tuning.NOMINAL_SETTLE) for r in runs)
+        slopes[f] = (high - low) / (2 * tuning.SUPPLY_STEP)
+    cold, warm = (tuning.output_frequency(runs[0]["table"], settle=tuning.NOMINAL_SETTLE) for runs in results[2:])
+    return slopes, (warm - cold) / TEMP_STEP, cpu
+
+
+# model parameters
+
+class Plant:
+    """The measured blocks at this corner, from which a Loop is built for any band, ratio, trim and seed."""
+
+    def __init__(self, table, pumps, boxed, text, trims, supply_slopes, temp_slope):
+        self.table = table
+        self.pumps = pumps
+        self.boxed = boxed
+        self.trims = trims
+        self.supply_slopes = supply_slopes
+        self.temp_slope = temp_slope
+        self.cp = params.netlist_capacitor(text, "ring", "Cp", corner_cfactor())
+        self.ci = params.netlist_capacitor(text, "loop_filter", "Ci", corner_cfactor())
+        box_dc = pumps["box"]
+        # the box's effective unit (charge per lag) against the operating point's, per pump
+        self.transient_i = boxed["unit_i"] / box_dc["units_i"].mean()
+        self.transient_p = boxed["unit_p"] / box_dc["units_p"].mean()
+        nominal = pumps["trim"][design.TRIM_NOMINAL]
+        self.dc_ratio_i = nominal["up_i"] / nominal["units_i"].sum()
+        self.dc_ratio_p = nominal["up_p"] / nominal["units_p"].sum()
+        # np's per-cycle charge where ni nets none, as a difference of up-to-sink ratios
+        self.ratio_step = boxed["locked_np"] * box_deck.TVCO / (UNITS * boxed["w"])
+        k = np.arange(UNITS + 1)
+        self.charge_i = np.interp(k, boxed["k"], boxed["charges_i"] - boxed["charges_i"].mean()) \
+            * boxed["unit_i"] * box_deck.TVCO
+        self.charge_p = np.interp(k, boxed["k"], boxed["charges_p"] - boxed["charges_p"].mean()) \
+            * boxed["unit_p"] * box_deck.TVCO
+
+    def point(self, band, target):
+        rows = self.table[band]
+        return params.band_point(band, [r["vci"] for r in rows], [r["f"] for r in rows],
+                                 [r["isum"] for r in rows], [r["vnp"] for r in rows], target)
+
+    def search_band(self, target):
+        """The band that the search keeps: the one reaching target nearest mid-window."""
+        band, _ = tuning.choose_band(tuning.curves(self.table), target)
+        return self.point(band, target)
+
+    def loop(self, point, ratio, trim=None, seed=None, skew=0.0, supply_k=0.0):
+        trim = self.trims[point.band] if trim is None else trim
+        pumps = self.pumps
+        vnp_points = pumps["vnp_points"]
+        vnp = np.interp(point.vci, *zip(*[(r["vci"], r["vnp"]) for r in self.table[point.band]]))
+
+        # sink per unit of isum over vnp at the nominal trim, then the trim's share at the loop's vnp
+        per_isum_i = np.interp(vnp, vnp_points, [p["units_i"].mean() / isum_at(self.table, p_vnp)
+                                                 for p, p_vnp in zip(pumps["vnp"], vnp_points)])
+        per_isum_p = np.interp(vnp, vnp_points, [p["units_p"].mean() / isum_at(self.table, p_vnp)
+                                                 for p, p_vnp in zip(pumps["vnp"], vnp_points)])
+        nominal = pumps["trim"][design.TRIM_NOMINAL]
+        share_i = pumps["trim"][trim]["units_i"].mean() / nominal["units_i"].mean()
+        share_p = pumps["trim"][trim]["units_p"].mean() / nominal["units_p"].mean()
+        unit_i = per_isum_i * point.isum * share_i * self.transient_i
+        unit_p = per_isum_p * point.isum * share_p * self.transient_p
+
+        # mismatch as each seed's departure from the nominal units and up-to-sink ratios
+        if seed is None:
+            shape_i = shape_p = np.ones(UNITS)
+            offset_i = offset_p = 0.0
+        else:
+            measured = pumps["seeds"][seed - SEEDS.start]
+            shape_i = measured["units_i"] / nominal["units_i"].mean()
+            shape_p = measured["units_p"] / nominal["units_p"].mean()
+            offset_i = measured["up_i"] / measured["units_i"].sum() - self.dc_ratio_i
+            offset_p = measured["up_p"] / measured["units_p"].sum() - self.dc_ratio_p
+        units_i = unit_i * shape_i
+        units_p = unit_p * shape_p
+        ratio_i = self.boxed["ratio_i"] + offset_i
+        ratio_p = self.boxed["ratio_i"] + self.ratio_step + offset_p
+        return params.Loop(ratio=ratio, kicco=point.kicco, kvco=point.kvco, tau=self.cp / point.gm_diode,
+                           ci=self.ci, up_i=ratio_i * units_i.sum(), up_p=ratio_p * units_p.sum(),
+                           units_i=units_i, units_p=units_p, width=self.boxed["w"], skew=skew,
+                           charge_i=self.charge_i, charge_p=self.charge_p, supply_k=supply_k,
+                           temp_k=self.temp_slope, fref=design.FREF)
+
+
+def isum_at(table, vnp):
+    """isum of the summing node's diode at vnp, from every row of the tuning table."""
+    rows = sorted((r["vnp"], r["isum"]) for rows in table.values() for r in rows)
+    return float(np.interp(vnp, [v for v, _ in rows], [i for _, i in rows]))
+
+
+def corner_cfactor():
+    """cfactor of this run, with the crossing override where one is set."""
+    for line in tuning.OVERRIDES:
+        if line.startswith(".param cfactor="):
+            return float(line.split("=", 1)[1])
+    return tuning.CORNER.cfactor
+
+
+# model runs
+
+def sequences(settings, cycles):
+    folder = spice.workdir("logic")
+    found = logic_run.run(settings, cycles, folder)
+    return {setting: dict(ratio=s["ratio"], sel=s["sel"], swap=s["swap"]) for setting, s in zip(settings, found)}
+
+
+def split_ratio(ratio):
+    integer = int(np.floor(ratio))
+    return integer, fraction_code(ratio - integer)
+
+
+def bandwidth_rows(plant):
+    rows = []
+    for ratio in RATIOS:
+        reached = False
+        for band in sorted(plant.table):
+            point = plant.point(band, ratio * design.FREF)
+            if point is None:
+                continue
+            reached = True
+            loop = plant.loop(point, ratio)
+            rows.append(dict(ratio=ratio, band=band, trim=plant.trims[band], vci=point.vci, gamma=point.gamma,
+                             bw=linear.bandwidth(loop), pm=linear.phase_margin(loop)["pm"],
+                             kp=linear.gains(loop)[0]))
+        if not reached:
+            raise ValueError(f"no band reaches N.f = {ratio}")
+    return rows
+
+
+def measure_blocks():
+    """The plant at this corner and the CPU seconds of its simulations."""
+    cpu = 0.0
+
+    # ring: tuning table, supply and temperature slopes
+    table, used = tuning.tuning_table()
+    cpu += used
+    supply_slopes, temp_slope, used = ring_figures(table)
+    cpu += used
+
+    # pumps: box run, then the operating points of nominal and seeded units
+    trims = logic_ref.logic_trims()
+    box_trim = trims[tuning.choose_band(tuning.curves(table), box_deck.FVCO)[0]]
+    boxed, used = box_figures(box_trim)
+    cpu += used
+    lock_point = tuning.choose_band(tuning.curves(table), design.LOOP_NF * design.FREF)
+    vnp_lock = float(np.interp(lock_point[1], *zip(*[(r["vci"], r["vnp"]) for r in table[lock_point[0]]])))
+    every_vnp = [r["vnp"] for rows in table.values() for r in rows]
+    vnp_points = np.linspace(min(every_vnp), max(every_vnp), 5)
+    box_knobs = dict(vci=box_deck.POINTS[BOX_POINT][0], vnp=box_deck.POINTS[BOX_POINT][1], trim=box_trim)
+    pumps, used = pump_currents(box_knobs, vnp_points, vnp_lock)
+    cpu += used
+    return Plant(table, pumps, boxed, netlist_text(), trims, supply_slopes, temp_slope), cpu
+
+
+def centring_trims(plant, rows):
+    """For each band in use, the trim code whose bandwidths over the band's ratios lie nearest 20 MHz."""
+    found = []
+    for band in sorted({r["band"] for r in rows}):
+        points = [(plant.point(band, r["ratio"] * design.FREF), r["ratio"]) for r in rows if r["band"] == band]
+        best = None
+        for trim in range(16):
+            loops = [plant.loop(point, ratio, trim=trim) for point, ratio in points]
+            widths = [linear.bandwidth(loop) for loop in loops]
+            worst = max(abs(np.log(w / BW_CENTRE)) for w in widths)
+            if best is None or worst < best[0]:
+                best = (worst, trim, (min(widths), max(widths),
+                                      min(linear.phase_margin(loop)["pm"] for loop in loops)))
+        found.append((band, best[1], best[2]))
+    return found
+
+
+def main(args):
+    start = time.process_time()
+    plant, cpu = measure_blocks()
+    run_model(plant)
+    own = time.process_time() - start
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model_spice_cpu_s = {cpu:.1f}")
+    print(f"model_cpu_s = {own + children.ru_utime + children.ru_stime:.1f}")
+
+
+def run_model(plant):
+    table = plant.table
+    supply_slopes = plant.supply_slopes
+    print_parameters(plant, table)
+
+    # logic sequences, once a setting
+    spur_cycles = spur.SETTLE_CYCLES + spur.RECORD_CYCLES
+    spur_settings = []
+    for fraction in SPUR_FRACTIONS:
+        code = fraction_code(fraction)
+        spur_settings += [logic_run.Setting(SPUR_N, code), logic_run.Setting(SPUR_N, code, dwa=False),
+                          logic_run.Setting(SPUR_N, code, swap=False)]
+    short_settings = [logic_run.Setting(*split_ratio(ratio)) for ratio in RATIOS]
+    short_settings += [logic_run.Setting(int(round(f / design.FREF)), 0) for f in SUPPLY_OUTPUTS]
+    logic_start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sequence = sequences(spur_settings, spur_cycles + SEQUENCE_MARGIN)
+    supply_cycles = int(np.ceil((supply.SETTLE + 3 / supply.FREQUENCIES[0]) * design.FREF)) + SEQUENCE_MARGIN
+    # a run that starts fast counts more divider cycles than reference cycles, and a setting already
+    # run for the spurs is replayed from that longer run
+    missing = [setting for setting in short_settings if setting not in sequence]
+    sequence.update(sequences(missing, 2 * max(LOCK_CYCLES, supply_cycles)))
+    logic_end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"logic sequences: {len(sequence)} settings under cocotb "
+          f"({logic_run.simulator()}), {logic_end.ru_utime - logic_start.ru_utime:.1f} CPU s")
+
+    # linear part
+    rows = bandwidth_rows(plant)
+    for r in rows:
+        print(f"model, linear: N.f {r['ratio']:5.1f} band {r['band']} trim {r['trim']:2d} vci {r['vci']:.3f} V "
+              f"gamma {r['gamma']:.3f} kp {r['kp']:.3f} bandwidth {r['bw'] / 1e6:6.2f} MHz margin {r['pm']:5.1f} deg")
+    low = min(rows, key=lambda r: r["bw"])
+    high = max(rows, key=lambda r: r["bw"])
+    margin = min(rows, key=lambda r: r["pm"])
+    say("linear part, least -3 dB bandwidth", low)
+    print(f"bw_min_mhz = {low['bw'] / 1e6:.3f}")
+    say("linear part, greatest -3 dB bandwidth", high)
+    print(f"bw_max_mhz = {high['bw'] / 1e6:.3f}")
+    say("linear part, least phase margin", margin)
+    print(f"pm_min_deg = {margin['pm']:.2f}")
+    for band, trim, spread in centring_trims(plant, rows):
+        print(f"model, linear: band {band} at trim {trim} would give {spread[0] / 1e6:.2f} to {spread[1] / 1e6:.2f} MHz "
+              f"and at least {spread[2]:.1f} deg (the logic applies {plant.trims[band]})")
+
+    # both parts on a small reference modulation, integer ratio in the loop's own band
+    point = plant.search_band(SPUR_N * design.FREF)
+    loop = plant.loop(point, float(SPUR_N))
+    expected = linear.bandwidth(loop)
+    measured = edge.bandwidth(loop, edge.constant_sequence(SPUR_N, 40000), expected)
+    print(f"model, both parts at N = {SPUR_N} in band {point.band}: linear {expected / 1e6:.3f} MHz, "
+          f"edge by edge {measured / 1e6:.3f} MHz")
+    print(f"bw_agreement_pct = {(expected / measured - 1) * 100:.2f}")
+
+    # spurs over the fractions and seeds
+    figures = {"on": [], "dwa_off": [], "swap_off": []}
+    fractional = {case: [] for case in figures}
+    jitter = []
+    for index, fraction in enumerate(SPUR_FRACTIONS):
+        code = fraction_code(fraction)
+        ratio = params.ratio_of(SPUR_N, code)
+        point = plant.search_band(ratio * design.FREF)
+        for case, setting in zip(figures, spur_settings[3 * index:3 * index + 3]):
+            for seed in SEEDS:
+                loop = plant.loop(point, ratio, seed=seed, skew=SKEW)
+                result = edge.run(loop, sequence[setting], spur_cycles, samples=spur.SAMPLES)
+                keep = slice(spur.SETTLE_CYCLES * spur.SAMPLES, None)
+                label = f"fraction {fraction:.7f} seed {seed}"
+                dbc, where = spur.largest_tone(result["t"][keep], result["phase"][keep], loop.fout)
+                figures[case].append((dbc, where, label))
+                dbc, where = spur.largest_tone(result["t"][keep], result["phase"][keep], loop.fout, skip=design.FREF)
+                fractional[case].append((dbc, where, label))
+                if case == "on" and fraction == JITTER_FRACTION:
+                    jitter.append(spur.band_rms(result["t"][keep], result["phase"][keep], loop.fout))
+    worst = {case: spur.worst(found) for case, found in figures.items()}
+    apart = {case: spur.worst(found) for case, found in fractional.items()}
+    for case in figures:
+        for what, (dbc, where, label) in (("largest tone", worst[case]), ("largest tone off the reference "
+                                                                           "harmonics", apart[case])):
+            print(f"model, edge by edge: {what} with {case.replace('_', ' ')}: {dbc:.2f} dBc at "
+                  f"{where / 1e6:.4f} MHz, {label}")
+    print("model figures, edge by edge: the same with the reference spur and its harmonics left out")
+    print(f"spur_fractional_dbc = {apart['on'][0]:.2f}")
+    print(f"dwa_gain_fractional_db = {apart['dwa_off'][0] - apart['on'][0]:.2f}")
+    print(f"swap_gain_fractional_db = {apart['swap_off'][0] - apart['on'][0]:.2f}")
+    print("model figure, edge by edge: largest tone beyond 100 kHz, DWA and swapping on, 30 seeds, 5 ps skew")
+    print(f"spur_dbc = {worst['on'][0]:.2f}")
+    print("model figure, edge by edge: fall of the largest tone when DWA is turned on")
+    print(f"dwa_gain_db = {worst['dwa_off'][0] - worst['on'][0]:.2f}")
+    print("model figure, edge by edge: fall of the largest tone when swapping is turned on")
+    print(f"swap_gain_db = {worst['swap_off'][0] - worst['on'][0]:.2f}")
+    print(f"model figure, edge by edge: deterministic TIE, 100 kHz to 125 MHz, N.f = {SPUR_N + JITTER_FRACTION}, "
+          "worst of 30 seeds (quantization, mismatch and skew, no device noise)")
+    print(f"jitter_deterministic_ps = {max(jitter) * 1e12:.3f}")
+
+    # supply ripple
+    supplies = []
+    for f in SUPPLY_OUTPUTS:
+        point = plant.search_band(f)
+        loop = plant.loop(point, f / design.FREF, supply_k=supply_slopes[f])
+        pp, where = supply.worst_tie_pp(loop, sequence[logic_run.Setting(int(round(f / design.FREF)), 0)])
+        supplies.append((pp, where, f))
+        print(f"model, edge by edge: {f / 1e9:g} GHz, band {point.band}, {supply_slopes[f] / 1e9:.3f} GHz/V: "
+              f"{pp * 1e12:.2f} ps peak to peak at {where / 1e6:.2f} MHz")
+    pp, where, f = max(supplies)
+    print(f"model figure, edge by edge: 2 mV supply sine, worst of 30 frequencies, at {f / 1e9:g} GHz")
+    print(f"supply_pp_ps = {pp * 1e12:.2f}")
+
+    # lock from reset
+    settles = []
+    for ratio, setting in zip(RATIOS, short_settings):
+        target = ratio * design.FREF
+        point = plant.search_band(target)
+        loop = plant.loop(point, ratio)
+        rows_band = table[point.band]
+        f_mid = np.interp(VCI_MID, [r["vci"] for r in rows_band], [r["f"] for r in rows_band])
+        settle = lock.settle_from_release(loop, sequence[setting], LOCK_CYCLES, LOCK_START_ERRORS,
+                                          (f_mid - target) / point.kvco)
+        settles.append((settle, ratio, point.band))
+        print(f"model, edge by edge: N.f {ratio} band {point.band}, preset {(f_mid / target - 1) * 100:+.2f}% "
+              f"from the target: settles {settle * 1e9:.1f} ns after release")
+    settle, ratio, band = max(settles)
+    total = lock.lock_time(settle, design.FREF)
+    print(f"model figure: bias start {lock.BIAS_START * 1e6:.2f} us, band search {lock.search_cycles()} reference "
+          f"cycles (three steps of 32 counted cycles and the pair's two counts of 64, each after 8 cycles "
+          f"from its band switch, and the switch to the kept band, from the architecture's Logic section), "
+          f"then the edge-by-edge settling to 20 ps, worst at N.f = {ratio}")
+    print(f"lock_us = {min(total * 1e6, 1e6):.4f}")
+
+
+def say(what, row):
+    print(f"model figure, {what}: N.f {row['ratio']} in band {row['band']} at trim {row['trim']}")
+
+
+def print_parameters(plant, table):
+    print(f"model parameters at {tuning.CORNER.name} (block simulations of this run):")
+    print(f"  Cp {plant.cp * 1e12:.3f} pF, Ci {plant.ci * 1e12:.3f} pF, trim table {plant.trims}")
+    boxed = plant.boxed
+    print(f"  box: W {boxed['w'] * 1e12:.1f} ps, unit ni {boxed['unit_i'] * 1e6:.4f} uA, unit np "
+          f"{boxed['unit_p'] * 1e6:.4f} uA, up/sink ni {boxed['ratio_i']:.4f}, np {boxed['ratio_p']:.4f}, "
+          f"np charge where ni nets none {boxed['locked_np']:.4f} unit boxes")
+    print("  box charge per k on ni: " + " ".join(f"{q:.4f}" for q in boxed["charges_i"]))
+    print("  box charge per k on np: " + " ".join(f"{q:.4f}" for q in boxed["charges_p"]))
+    seeds_i = np.array([s["units_i"] / s["units_i"].mean() for s in plant.pumps["seeds"]])
+    seeds_p = np.array([s["units_p"] / s["units_p"].mean() for s in plant.pumps["seeds"]])
+    print(f"  unit sink sigma over 30 seeds: ni {seeds_i.std() * 100:.2f}%, np {seeds_p.std() * 100:.2f}%")
+    for pump in ("i", "p"):
+        ratios = [s[f"up_{pump}"] / s[f"units_{pump}"].sum() for s in plant.pumps["seeds"]]
+        print(f"  operating-point up-to-sink ratio on n{pump} over 30 seeds: {min(ratios):.3f} to {max(ratios):.3f}")
+    print(f"  transient over operating-point unit: ni {plant.transient_i:.4f}, np {plant.transient_p:.4f}")
+    for f, slope in plant.supply_slopes.items():
+        print(f"  supply slope at {f / 1e9:g} GHz: {slope / 1e9:.4f} GHz/V")
+    print(f"  temperature slope at {design.LOOP_NF * design.FREF / 1e9:.3f} GHz: {plant.temp_slope / 1e6:.3f} MHz/K")
+    print(f"w_ps = {boxed['w'] * 1e12:.1f}")
+    print(f"skew_ps = {boxed['skew'] * 1e12:.3f}")
+    print(f"np_charge_boxes = {boxed['locked_np']:.4f}")
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    try:
+        main(parser.parse_args())
+    except (spice.SimulationError, ValueError, logic_run.LogicError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,121 @@
+import re
+
+import numpy as np
+
+from cpll import box_measure, corners, measure, spice
+
+UNITS = 32
+FVCO = 3.575e9
+TVCO = 1 / FVCO
+PERIODS = 8
+KSTEP = 8
+START = 1e-9
+RATIO_LEAD = 300e-12
+UP_SETTLE = 150e-12
+UP_GUARD = 30e-12
+STEP = 4e-12
+RETRY_CHGTOL = 3e-18
+# (vci, vnp) in band 2 from the ring's tuning at tt, with lock at N.f = 14.3 as the loop bench runs it
+BAND = 2
+POINTS = {"bottom": (0.15, 0.246), "lock": (0.2775, 0.259), "top": (0.40, 0.270)}
+CELLS = ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
+PROBES = "i(vni) i(vnp) i(vdd) v(upb) v(div1) v(x1.div0) v(ref)"
+
+
+def schedule(kstep):
+    """Roles and k of the cycles in benches/box.sp: ratio, settle, unit, k = 0 to 32 by kstep, hold."""
+    cycles = [dict(role="ratio", k=-3 * kstep), dict(role="settle", k=-2 * kstep), dict(role="unit", k=-kstep)]
+    cycles += [dict(role="box", k=k) for k in range(0, UNITS + 1, kstep)]
+    cycles.append(dict(role="hold", k=UNITS + kstep))
+    return cycles
+
+
+def ratio_shift(kstep):
+    """Shift of ref in the ratio cycle, so that ref leads Div1 by RATIO_LEAD whatever its k."""
+    return RATIO_LEAD - schedule(kstep)[0]["k"] * TVCO / UNITS
+
+
+def cycle_start(n):
+    return START + n * PERIODS * TVCO
+
+
+def simulate(name, point, step, kstep, trim, retry=False):
+    if UNITS % kstep:
+        raise ValueError(f"kstep {kstep} does not divide {UNITS}")
+    cycles = schedule(kstep)
+    tstop = cycle_start(len(cycles))
+    folder = spice.workdir(f"box_{name}")
+    cells = spice.stdcells(CELLS, folder, schematic=True)
+    vci, vnp = point
+    params = dict(vci=vci, vnp=vnp, trim=trim, fvco=FVCO, periods=PERIODS, kstep=kstep, start=START,
+                  shift=ratio_shift(kstep))
+    control = f"option chgtol={RETRY_CHGTOL}\n" if retry else ""
+    control += f"tran 1p {tstop:.9e} 0 {step:.3e}\nwrdata box.txt {PROBES}\n"
+    text = spice.bench_deck("box", ["pfd_dac", "loop_filter"], control, params, includes=[cells])
+    return cycles, spice.run("box", text, folder, ["box.txt"], tstop=tstop)
+
+
+def analyse(cycles, result):
+    table = result.data["box.txt"]
+    # ngspice repeats a time point at a breakpoint
+    keep = np.concatenate([[True], np.diff(table["time"]) > 0])
+    data = {key: values[keep] for key, values in table.items()}
+    t = data["time"]
+    vdd = corners.current().vdd
+    bounds = [cycle_start(n) for n in range(len(cycles))] + [t[-1]]
+    roles = np.array([c["role"] for c in cycles])
+    box = np.flatnonzero(roles == "box")
+    ratio = int(np.flatnonzero(roles == "ratio")[0])
+    unit_cycle = int(np.flatnonzero(roles == "unit")[0])
+    hold = int(np.flatnonzero(roles == "hold")[0])
+
+    # ref rises after Div1 in the unit cycle, so every sink runs kstep/32 of a period longer than at k = 0
+    step = (cycles[box[0]]["k"] - cycles[unit_cycle]["k"]) * TVCO / UNITS
+    ref_rise = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    up_start = ref_rise[(ref_rise > bounds[ratio]) & (ref_rise < bounds[ratio + 1])][0]
+    out = {"cpu_s": result.cpu_s, "k": np.array([cycles[n]["k"] for n in box])}
+    for pump, vector in (("ni", "i(vni)"), ("np", "i(vnp)")):
+        charges = box_measure.cycle_charges(t, data[vector], bounds)
+        unit = box_measure.unit_current(charges[box[0]], charges[unit_cycle], step, UNITS)
+        box_charge = unit * TVCO
+
+        # up current alone, after the up switch settles and before Div1
+        window = RATIO_LEAD - UP_SETTLE - UP_GUARD
+        up = measure.charge(t, data[vector], up_start + UP_SETTLE, up_start + UP_SETTLE + window) / window
+
+        out[pump] = dict(unit=unit, charges=charges[box] / box_charge,
+                         spread=box_measure.spread(charges[box], box_charge),
+                         hold=charges[hold] / box_charge, ratio=up / (UNITS * unit))
+
+    # up pulse width in the box cycles
+    starts, widths = box_measure.low_pulses(t, data["v(upb)"], vdd / 2)
+    in_box = (starts >= bounds[box[0]]) & (starts < bounds[box[-1] + 1])
+    if np.count_nonzero(in_box) != box.size:
+        raise spice.SimulationError(f"{np.count_nonzero(in_box)} up pulses in {box.size} box cycles")
+    out["w"] = float(np.mean(widths[in_box]))
+    out["power"] = measure.average_power_mw(t, -data["i(vdd)"], vdd, bounds[box[0]], bounds[box[-1] + 1])
+
+    # exactly one Div0 edge per cycle, hold included
+    div0 = measure.crossings(t, data["v(x1.div0)"], vdd / 2, "rise")
+    out["div0_edges"] = np.histogram(div0, bins=bounds)[0]
+    return out
+
+
+def spent_s(name):
+    """Analysis time of a run that stopped, from its log."""
+    log = spice.workdir(f"box_{name}") / "box.log"
+    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", log.read_text(errors="replace")) if log.exists() else []
+    return float(found[-1]) if found else 0.0
+
+
+def run_point(name, step, kstep, trim):
+    """One vci point. A run that stops on a NaN is run once more with a tighter charge tolerance."""
+    spent = 0.0
+    for retry in (False, True):
+        try:
+            cycles, result = simulate(name, POINTS[name], step, kstep, trim, retry)
+            return name, cycles, result, spent + result.cpu_s, retry
+        except spice.SimulationError as error:
+            spent += spent_s(name)
+            if retry or "timestep too small" not in str(error).lower():
+                return name, None, error, spent, retry

@@ -1,0 +1,70 @@
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+  logic        ref_clock, rstb, div1, vlow, vhigh, reg_write;
+  logic [1:0]  reg_address;
+  logic [31:0] reg_write_data;
+  logic [31:0] reg_read_data;
+  logic        bias_en, hold, preset, swap, lock, loss_of_lock, no_band, search_done;
+  logic [2:0]  band;
+  logic [3:0]  trim;
+  logic [4:0]  ratio;
+  logic [31:0] sel;
+
+  cpll_ctrl dut (.*);
+
+  localparam int BITS = 32 * 4 + 1 + 1 + 1 + 3 + 4 + 5 + 32 + 1 + 1 + 1 + 1 + 1;
+
+  logic [BITS-1:0] unknown;
+  int              checks;
+
+  // every output, with the register read port at each address
+  task automatic look;
+    logic [BITS-1:0] word;
+    for (int a = 0; a < 4; a++) begin
+      reg_address = 2'(a);
+      #0.1;
+      word[32*a +: 32] = reg_read_data;
+    end
+    word[BITS-1:128] = {bias_en, hold, preset, band, trim, ratio, sel, swap, lock, loss_of_lock, no_band,
+                        search_done};
+    for (int i = 0; i < BITS; i++)
+      if (word[i] === 1'bx || word[i] === 1'bz)
+        unknown[i] = 1'b1;
+    checks++;
+  endtask
+
+  initial begin
+    unknown = '0;
+    checks = 0;
+    {ref_clock, div1, vlow, vhigh, reg_write} = '0;
+    reg_write_data = '0;
+    reg_address = '0;
+    rstb = 1'b1;
+    #5 rstb = 1'b0;
+    #1 look();
+
+    // clocks run while reset is held, then after it is released
+    repeat (4) begin
+      #2 ref_clock = 1'b1;
+      div1 = 1'b1;
+      #2 ref_clock = 1'b0;
+      div1 = 1'b0;
+      look();
+    end
+    rstb = 1'b1;
+    repeat (20) begin
+      #2 ref_clock = 1'b1;
+      div1 = 1'b1;
+      #2 ref_clock = 1'b0;
+      div1 = 1'b0;
+      look();
+    end
+
+    $display("checks = %0d", checks);
+    $display("reset_unknowns = %0d", $countones(unknown));
+    $finish;
+  end
+
+endmodule

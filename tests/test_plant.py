@@ -1,0 +1,116 @@
+import math
+
+import pytest
+
+from cpll import design, plant
+from cpll.plant import Plant, Tuning
+
+VCI = [0.15, 0.275, 0.40]
+
+
+def simple():
+    return Tuning(VCI, {b: [1e9 * (b + 1), 1e9 * (b + 1.5), 1e9 * (b + 2)] for b in range(8)})
+
+
+def test_committed_table_reads_and_rises():
+    tuning = plant.read_table()
+    assert tuning.vci[0] == pytest.approx(design.VCI_LOW) and tuning.vci[-1] == pytest.approx(design.VCI_HIGH)
+    for band in range(8):
+        low, high = tuning.edges(band)
+        assert 1e9 < low < tuning.middle(band) < high < 10e9
+
+
+def test_frequency_interpolates_and_extends_the_end_pieces():
+    tuning = simple()
+    assert tuning.frequency(2, 0.2125) == pytest.approx(3.25e9)
+    assert tuning.frequency(2, 0.40) == pytest.approx(4.0e9)
+    # 50 mV beyond each end, on the 4 GHz/V slope of the end piece
+    assert tuning.frequency(2, 0.10) == pytest.approx(2.8e9)
+    assert tuning.frequency(2, 0.45) == pytest.approx(4.2e9)
+    assert tuning.vci_for(2, 3.25e9) == pytest.approx(0.2125)
+    assert tuning.vci_for(2, 4.2e9) == pytest.approx(0.45)
+    assert tuning.edges(0) == (pytest.approx(1e9), pytest.approx(2e9))
+    assert tuning.middle(0) == pytest.approx(1.5e9)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("band,vci_v,f_hz\n0,0.15,1e9\n", "generated"),
+    ("# generated\nband,vci,f\n", "header"),
+    ("# generated\nband,vci_v,f_hz\n0,0.15\n", "line 2"),
+    ("# generated\nband,vci_v,f_hz\n0,0.15,abc\n", "line 2"),
+    ("# generated\nband,vci_v,f_hz\n0,0.15,1e9,2\n", "line 2"),
+    ("# generated\nband,vci_v,f_hz\n" + "".join(f"{b},0.15,1e9\n{b},0.25,2e9\n" for b in range(7)), "bands"),
+    ("# generated\nband,vci_v,f_hz\n" + "".join(f"{b},0.15,2e9\n{b},0.25,1e9\n" for b in range(8)), "rise"),
+    ("# generated\nband,vci_v,f_hz\n" + "".join(f"{b},0.15,1e9\n{b},{0.25 + b / 100},2e9\n" for b in range(8)),
+     "same vci"),
+])
+def test_garbled_table_fails(tmp_path, text, match):
+    path = tmp_path / "table.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=match):
+        plant.read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        plant.read_table(tmp_path / "absent.csv")
+
+
+def test_preset_pulls_vci_to_mid_window():
+    loop = Plant(simple())
+    loop.reset(vci=0.40)
+    loop.settle(plant.PRESET_TAU, band=0, hold=1, preset=1)
+    assert loop.vci == pytest.approx(plant.VCI_MID + (0.40 - plant.VCI_MID) / math.e)
+
+
+def test_hold_keeps_vci_and_release_settles_toward_the_lock_point():
+    loop = Plant(simple(), fref=1e8)
+    loop.reset(vci=0.15)
+    loop.divider_edge(25)
+    loop.settle(1e-6, band=1, hold=1, preset=0)
+    assert loop.vci == 0.15
+    # 2.5 GHz in band 1 lies at 0.275 V
+    loop.settle(loop.tau, band=1, hold=0, preset=0)
+    assert loop.vci == pytest.approx(0.275 - 0.125 / math.e)
+    loop.settle(50 * loop.tau, band=1, hold=0, preset=0)
+    assert loop.vci == pytest.approx(0.275)
+    assert loop.comparators() == (0, 0)
+
+
+def test_unreachable_target_rails_and_sets_the_comparator():
+    loop = Plant(simple(), fref=1e8)
+    loop.divider_edge(45)
+    loop.settle(50 * loop.tau, band=1, hold=0, preset=0)
+    assert loop.vci == pytest.approx(plant.RAIL_HIGH)
+    assert loop.comparators() == (0, 1)
+    loop.divider_edge(5)
+    for _ in range(200):
+        loop.divider_edge(5)
+    loop.settle(50 * loop.tau, band=1, hold=0, preset=0)
+    assert loop.vci == pytest.approx(plant.RAIL_LOW)
+    assert loop.comparators() == (1, 0)
+
+
+def test_scale_and_stuck_band():
+    loop = Plant(simple())
+    loop.reset(vci=0.275)
+    assert loop.frequency(3) == pytest.approx(4.5e9)
+    loop.scale = 1.1
+    assert loop.frequency(3) == pytest.approx(4.95e9)
+    loop.stuck_band = 0
+    assert loop.frequency(3) == pytest.approx(1.65e9)
+
+
+def test_divider_counts_the_loaded_ratio():
+    loop = Plant(simple())
+    assert loop.time_to_edge(1e9) is None
+    loop.divider_edge(10)
+    assert loop.time_to_edge(2e9) == pytest.approx(5e-9)
+    loop.count(2e9, 3e-9)
+    assert loop.time_to_edge(2e9) == pytest.approx(2e-9)
+    loop.count(2e9, 2.5e-9)
+    # the half period past the edge is carried into the next count of 12
+    loop.divider_edge(12)
+    assert loop.time_to_edge(2e9) == pytest.approx(5.5e-9)
+    with pytest.raises(ValueError):
+        loop.divider_edge(0)

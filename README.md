@@ -22,37 +22,51 @@ This is a pre-layout design on predictive models. Circuits are hand-written SPIC
 | Block | File | Contents |
 |---|---|---|
 | pfd_dac | circuits/pfd_dac.sp | tri-state PFD whose reset waits for the up state through the delay W, two TSPC retiming flops with swap multiplexers (Div0, Div1), 32 placements of one unit cell (pfd_dac_unit) with two sinks each |
-| loop_filter | circuits/loop_filter.sp | up sources of both pumps, Ci, preset switch, pump bias from the summing-node replica with the 4-bit proportional trim, vci window comparators |
-| ring | circuits/ring.sp | four pseudo-differential stages on a current-summing node, 3-bit band legs, vci transconductor, replica output |
+| loop_filter | circuits/loop_filter.sp | up sources of both pumps, each biased by a replica of source and sink held at its own pump node's voltage, the proportional pump built of four integral pumps, Ci, preset switch, 4-bit proportional trim from 0.48 to 0.92 uA a unit, vci window comparators |
+| ring | circuits/ring.sp | four pseudo-differential stages on a current-summing node, 3-bit band legs, a vci transconductor in four segments switched with the band code, replica output |
 | divider | circuits/divider.sp | TSPC 2/3-cell multi-modulus chain with range extension, ratios 10 to 18 |
-| bias | circuits/bias.sp | beta multiplier with start-up |
+| bias | circuits/bias.sp | beta multiplier whose resistance is half a triode nmos, so that the ring current holds over temperature and follows the resistor by about a quarter, with start-up |
 | outbuf | circuits/outbuf.sp | inverter chain for one phase with its load, also used for the divider and retiming taps |
 | cpll | circuits/cpll.sp | top cell, instances only |
-| logic | rtl/ | first-order modulator, requantizer, DWA pointer, swap LFSR, co-simulation wrapper (doc/logic.rst) |
+| logic | rtl/ | cpll_ctrl: register block, start-up sequencer, band search, lock detector and trim table (reference domain), first-order modulator, requantizer, DWA pointer and swap LFSR (div domain), and the co-simulation wrapper (doc/logic.rst) |
+| model | model/cpll/ | the loop model, linear and edge by edge, with its parameters measured from the blocks at each corner (doc/model.rst) |
 
 ## Results
 
-Every figure below comes from transistor-level (schematic) simulation in ngspice, with the logic co-simulated where the loop runs. The model bench is not built yet, so no figure here comes from the model, and no random jitter figure is given. Open rows and parts are listed in signoff/pending.
+Figures marked schematic come from transistor-level simulation in ngspice, with the logic co-simulated where the loop runs. Figures marked model come from the model bench (benches/model.py), which measures the blocks at the corner and runs the loop model (doc/model.rst). No random jitter figure is given yet. Open rows and parts are listed in signoff/pending.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 (GHz) | 2.03 | 2.36 | 2.04 | at most 2.5 | ring bench |
-| Highest frequency of band 7 (GHz) | 6.42 | 5.09 | 7.25 | at least 4.5 | ring bench |
-| Least band overlap (%) | 38.2 | 23.3 | 43.0 | at least 10 | ring bench |
-| Phase spacing error at 4.5 GHz, worst of 30 seeds (ps) | 2.29 | 2.22 | 2.34 | at most 3 | ring bench |
-| Stage delay sigma (ps) | 0.61 | 0.48 | 0.70 | budget 0.6 | ring bench |
-| Output buffer chain sigma (ps) | 0.35 | 0.39 | 0.35 | budget 0.25 | ring bench |
-| Supply sensitivity at 4.5 GHz (GHz/V) | 0.54 | 3.38 | -0.38 | budget 2 | ring bench |
-| Ring, buffer and bias power (mW) | 0.45, 0.63, 0.02 | 0.45, 0.58, 0.02 | 0.54, 0.78, 0.03 | budget 1.5, 2.0, 0.1 | ring bench |
-| Band drift at fixed vci, 0 to 105 °C, worst band (%) | 17.5 | | | reported | ring bench |
-| Divider miscounts, pairs 10/11 to 17/18 alternating | 0 of 35 | 0 of 29 | 0 of 35 | 0 | divider bench |
-| Box spread on ni and np over k = 0 to 32 (unit boxes) | 0.088, 0.058 | not run | not run | target 0.01 | box bench, worst of three vci points |
-| Charge left by hold on ni and np (unit boxes) | 0.81, 0.29 | not run | not run | 0 | box bench |
-| Closed-loop settling (ns) | 1e6, not settled | starting point only | starting point only | at most 300 | loop bench |
-| Power over the last 80 ns (mW) | 0.94 | | | at most 32 | loop bench |
-| Rising Div0 edges per reference cycle | 1 to 1 | | | exactly 1 | loop bench |
+| Lowest frequency of band 0 (GHz) | 2.08 | 1.92 | 2.27 | at most 2.5 | ring bench, schematic |
+| Highest frequency of band 7 (GHz) | 6.22 | 5.18 | 6.88 | at least 4.5 | ring bench, schematic |
+| Least band overlap (%) | 71.7 | 67.2 | 72.8 | at least 10 | ring bench, schematic |
+| Phase spacing error at 4.5 GHz, worst of 30 seeds (ps) | 2.10 | 2.05 | 2.38 | at most 3 | ring bench, schematic |
+| Stage delay sigma (ps) | 0.84 | 0.65 | 0.99 | budget 0.6 | ring bench, schematic |
+| Output buffer chain sigma (ps) | 0.39 | 0.42 | 0.41 | budget 0.25 | ring bench, schematic |
+| Supply sensitivity at 4.5 GHz (GHz/V) | -0.85 | 1.79 | -2.62 | budget 2 | ring bench, schematic |
+| Ring, buffer and bias power (mW) | 0.36, 0.64, 0.06 | 0.33, 0.59, 0.05 | 0.43, 0.84, 0.09 | budget 1.5, 2.0, 0.1 | ring bench, schematic |
+| Targets that leave the vci window after a move between 0 and 105 °C | 0 | 0 | 0 | 0 (project row) | ring bench, schematic |
+| Band drift at fixed vci, 0 to 105 °C, worst band (%) | -3.7 | -5.1 | +3.8 | reported | ring bench, schematic |
+| Crossing: f_low, f_high (GHz), overlap (%) | | 2.02, 5.33, 66.6 (R and C -20%) | 2.04, 6.37, 73.5 (R and C +20%) | 2.5, 4.5, 10 (project rows) | ring_crossing bench, schematic |
+| Divider miscounts, pairs 10/11 to 17/18 alternating | 0 of 35 | 0 of 29 | 0 of 35 | 0 | divider bench, schematic |
+| Least closed-loop bandwidth after trim (MHz) | 17.2 | 15.4 | 18.9 | at least 16 | model bench, model |
+| Greatest closed-loop bandwidth after trim (MHz) | 21.3 | 21.4 | 23.9 | at most 24 | model bench, model |
+| Least phase margin (deg) | 56.6 | 61.5 | 50.9 | at least 50 | model bench, model |
+| Largest spur, DWA and swapping on (dBc) | +2.9 | -12.5 | +8.1 | at most -35 | model bench, model |
+| Fall of the largest spur with DWA, with swapping (dB) | 0.6, 0.6 | 0.0, 0.0 | 0.7, 0.3 | at least 10 each | model bench, model |
+| Supply-induced jitter for 2 mV ripple (ps pp) | 10.3 | 23.4 | 30.1 | at most 80 | model bench, model |
+| Lock from reset (us) | 1.37 | 1.56 | 1.29 | at most 2 | model bench, model |
+| Deterministic jitter, 100 kHz to 125 MHz, no device noise (ps) | 4.6 | 1.9 | 8.2 | reported | model bench, model |
+| Linear against edge-by-edge bandwidth (%) | 14.0 | 15.8 | 9.7 | 5 aimed at | model bench, model |
+| Logic bench failed cases | 0 of 55 | | | 0 | logic bench, behavioural plant, no corner |
+| Outputs unknown after reset | 0 | | | 0 | logic bench, Icarus |
+| Box spread on ni and np over k = 0 to 32 (unit boxes) | 0.067, 0.076 | 0.108, 0.099 | 0.168, 0.179 | target 0.01 | box bench, schematic, worst of three vci points |
+| Net charge on np where ni's is zero, lock point (fC a box) | 0.015 | 0.023 | 0.010 | 0.25 | box bench, schematic |
+| Closed-loop settling (ns) | see below | starting point only | starting point only | at most 300 | loop bench, schematic |
 
-The ring, divider and loop figures are from `signoff run signoff/cpll.toml` in the .ci/run of commit ebe26fb on a clean clone, and the box figures from `make box` in the same run. The ring bench's 30 seeds run at the nominal 4.5 GHz setting, and a seed whose frequency lands more than 1.5% away is tuned again (2, 1 and 7 seeds at tt, ss and ff). The box bench's spread fell from 0.68 to 0.09 unit boxes when each unit cell took a local copy of sel, so that the Div0 and Div1 starts draw from matched sources.
+The ring figures come from standalone runs of benches/ring.py at each corner on the final ring, the crossing figures from `benches/ring.py --crossing`, and the model figures from `signoff sim signoff/cpll.toml model --corner tt,ss,ff` on the committed design with the trim table 0x87766543. The box figures come from standalone runs of benches/box.py on the final pumps, with the trim of the band that the points lie in. The divider figures are from the .ci/run of commit ebe26fb, since the divider has not changed. The logic bench's plant reads the ring's tuning at tt from model/cpll/tuning_tt.csv, which `make tuning-table` writes from the final ring.
+
+The ring bench's 30 seeds run at the nominal 4.5 GHz setting, and a seed whose frequency lands more than 2.5% away is tuned again.
 
 The loop bench runs the whole transistor deck at tt only. It takes the band and vci of 3.575 GHz from the ring's tuning in the package (band 0, 0.3141 V at tt), presets vci there and releases the reset at 0.67 ns, and runs 250 ns at a 4 ps maximum step. At ss and ff it finds the deck's starting point and prints it. In the .ci/run of commit ebe26fb the run started 160 ps from lock (static lag 218 ps), vci ended at 0.3097 V, 4.4 mV below its preset, and settle_ns was 1e6. Over the last 80 ns the TIE of clk0 swung 24.7 ps peak to peak within each reference cycle and its tone at the reference frequency read -18.8 dBc (loop bench figures tie_pp_ps and ref_spur_dbc). The vci that the ring's tuning gives lies about 3 to 4 mV above the closed loop's locked vci, because the proportional path leaves a net charge on np in every box, and the frequency step that this preset error leaves is what the integral path is slowest to remove.
 
