@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import re
 import sys
 import time
 from pathlib import Path
@@ -60,6 +61,14 @@ def operating_point(band, vci):
     if missing:
         raise spice.SimulationError(f"loop_op: {missing} not printed")
     return found, result.cpu_s
+
+
+def spent_s(log):
+    """Analysis time of a run that stopped, from its log."""
+    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", Path(log).read_text(errors="replace"))
+    if not found:
+        raise spice.SimulationError(f"{log}: no analysis time")
+    return float(found[-1])
 
 
 def control(tstop, step):
@@ -175,7 +184,12 @@ def main():
     folder = spice.workdir("loop")
     text = deck(folder, band, vci, control(args.tstop, args.step))
     wall = time.time()
-    result = spice.run("loop", text, folder, outputs=["loop.txt"], tstop=args.tstop, progress=120)
+    try:
+        result = spice.run("loop", text, folder, outputs=["loop.txt"], tstop=args.tstop, progress=120)
+    except spice.SimulationError:
+        # a run that stops still spent its time, and the CPU table counts it
+        print(f"loop_cpu_s = {cpu + spent_s(folder / 'loop.log'):.1f}")
+        raise
     cpu += result.cpu_s
     print(f"transient_cpu_s = {result.cpu_s:.1f}")
     print(f"loop_cpu_s = {cpu:.1f}")

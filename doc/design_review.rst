@@ -19,27 +19,27 @@ Faults in the plan
      - high
      - With the PFD reset after Div1 the up pulse carries the quantization error and the sinks its cancellation, so an up-to-sink ratio error of 2% leaks the first-order sawtooth at about -34 dBc (N = 14, fraction 0.0013).
      - The reset gate takes the up state through the delay W, so the box closes on the reference and the same 32 sinks carry both the error and its cancellation. The up-to-sink ratio then only moves the static phase.
-     - Box bench (``make box``): net charge per cycle on ni and np over k = 0 to 32 at three vci points. It gives a spread of 0.68 unit boxes against the 0.01 target, because a unit started at Div0 starts about 6 ps late, and the bottom point finds no operating point. Both are listed misses (pending: box_flatness). The model test with the up current 5% high waits for the model bench.
+     - Box bench (``make box``) at the loop's operating point: spread 0.067 and 0.076 unit boxes on ni and np at tt against the 0.01 target (pending: box_flatness). Model bench: spur_dbc with the up current and every unit sink of both pumps from 30 seeds, and tests/test_model_edge.py with the up current 5% high at fraction 0.0013, a listed miss at -38.6 dBc (pending: model_up_current, spur).
    * - 2
      - high
      - beta = 0.35 with the half-period loop delay gives a -3 dB bandwidth of 24.5 MHz, and beta and fz move with Isum inside a band, taking bands 0 and 1 to 26 to 28 MHz.
      - beta near 0.30, both pumps biased from the replica of the summing-node current, transconductor tail and band legs from one bias, per-band trim of gamma.
-     - Ring bench prints gamma per band. The bandwidth and margin rows wait for the model bench.
+     - Model bench: bw_min_mhz, bw_max_mhz and pm_min_deg over every band that can reach each ratio at its locked vci, with the logic's trim, and the code that would centre each band (bw_low open at ss). tests/test_model_edge.py compares the linear and edge-by-edge -3 dB points, 14% apart at tt (pending: model_parts_agreement).
    * - 3
      - high
      - A first-order requantizer of 32 times the lag needs 32 units in 1.5 to 3% of cycles. A 5-bit code that wraps gives -20 dBc, and saturating at 31 costs 23 dB.
      - The 5-bit code and the requantizer's carry select 0 to 32 units, and DWA advances by their sum.
-     - tests/test_logic_ref.py and tests/test_rtl.py: 32 units are selected at fraction 0.0013, and the RTL equals the reference every cycle.
+     - tests/test_logic_ref.py and tests/test_rtl.py: 32 units are selected at fraction 0.0013, and the RTL equals the reference every cycle. Logic bench case requantizer: 962 updates equal to the Python requantizer, 22 selections of all 32 units.
    * - 4
      - high
      - A 32-cycle count resolves about 3% of f, coarser than a 10% overlap, so the search can keep a band whose lower edge is above the target and no flag rises.
      - vci preset near the bottom of its window, comparison with the fractional target, a final 128-cycle count, no_band from the end bands, one band step when vci ends at a rail.
-     - Waits for the band search and the logic bench (pending: logic_bench).
+     - Logic bench: targets 1% inside and outside every band edge of the measured tt tuning, every result of the binary search, above band 7 and below band 0 (no_band), 0 of 55 cases failed.
    * - 5
      - high at the crossings
      - Band legs from the beta multiplier follow R and temperature while the transconductor span does not, so band 0 can start above 2.5 GHz and holes open between bands.
      - Band legs and the transconductor's tail from one bias, tuning at tt planned as 1.5 to 6.2 GHz with 25% overlap.
-     - Ring bench at every corner. ``make ring-crossings`` runs the passive-against-transistor crossings outside CI, and both fail today (pending: crossings).
+     - Ring bench at tt, ss and ff, and the ring_crossing bench at both passive-against-transistor crossings (rows crossing_f_low, crossing_f_high and crossing_overlap).
    * - 6
      - medium
      - Clocking the div domain on Div0's fall lets a swap hand the Div0 role to a flop that is still high, so Div0 rises twice and the new sinks run for about 4 ns.
@@ -79,15 +79,15 @@ Cases raised after the plan
    * - A2
      - The proportional pump stays on during band search and pulls the ring to the count under test.
      - pfd_dac has a hold input that keeps both pumps off while the retimers and div1 run.
-     - Box bench checks that hold gives no charge. It leaves a steady 60 nA today, a listed miss (pending: box_flatness). The search itself waits for the band search (pending: logic_bench).
+     - Box bench: hold leaves about -2.9 unit boxes at lock, a listed miss (pending: box_flatness). Logic bench: the sequencer holds both pumps through the search.
    * - A3
      - The logic cannot see vci at a rail, so no_band and the band step cannot be decided.
      - loop_filter has two window comparators on ni giving vlow and vhigh to the logic.
-     - The comparators are in loop_filter. Their use waits for the band search (pending: logic_bench).
+     - Logic bench cases rail_high, rail_low and no_band, which read vlow and vhigh through the synchronisers.
    * - A4
      - A band chosen at one temperature has no vci reserve for the drift to the other temperature extreme.
      - The band with the most vci reserve is chosen, and overlap is sized from the drift at fixed band.
-     - Ring bench prints band_drift_pct at tt (17.7% worst, band 0), and the loop bench picks the band whose locked vci lies nearest the middle of the window. The lock at each temperature extreme waits for the band search and the model (pending: band_reserve).
+     - Ring bench temperature case (row ring_temperature). Logic bench: a 5.1% ring move after lock keeps lock at 2.5, 3.575 and 4.5 GHz. The lock at each temperature extreme in the model is not built (pending: band_reserve).
 
 Second round, after the first loop
 ----------------------------------
@@ -111,13 +111,13 @@ The first loop's netlists, benches and results were read as at a design review, 
    * - 11
      - high
      - The ring drifts 17.7% at fixed vci from 0 to 105 °C, so a band picked at one temperature rails vci at the other.
-     - A CTAT share in the bias, to be built with the next ring.
-     - Not built (pending: band_reserve).
+     - Half the bias resistance is a triode nmos whose resistance rises when hot, so the ring current holds its frequency within about 5% from 0 to 105 °C at fixed vci.
+     - Ring bench temperature case: for targets every 100 MHz from 2.5 to 4.5 GHz the band picked at 0 °C holds the target in the window at 105 °C and the reverse (row ring_temperature, 0 misses). Logic bench: a 5.1% ring move after lock keeps lock.
    * - 12
      - high
      - The ring current follows the bias resistor, so band 0 starts at 3.05 GHz at ss, hot, with R at -20%.
-     - A ring current that does not follow the resistor alone, or a coarse bias trim, with the next ring.
-     - ``make ring-crossings``, failing today (pending: crossings).
+     - The same triode share makes the ring current follow the resistor by about a quarter of 1/R.
+     - ring_crossing bench at both crossings (rows crossing_f_low, crossing_f_high, crossing_overlap): 2.02 to 5.33 GHz with 66.6% overlap at ss hot with R and C -20%, 2.04 to 6.37 GHz with 73.5% at ff cold with R and C +20%.
    * - 13
      - high
      - The benches spent about 290 CPU-minutes and every transient was held to 2 ps by a NaN at 5 ps.
@@ -127,7 +127,7 @@ The first loop's netlists, benches and results were read as at a design review, 
      - medium
      - A three-step binary band search does not end on the bracketing pair, and the preset voltage sits below the window.
      - Final counts on the bracketing pair and a preset from the comparators' divider, with the control logic.
-     - Not built (pending: logic_bench).
+     - Logic bench: every result of the binary search on the measured tt tuning, targets 1% inside and outside each band edge, 0 of 55 cases failed. Model lock_us at N.f = 10.3 (1.37 us at tt).
    * - 15
      - medium
      - The loop deck found no operating point at ss, and "started in lock" was not defined for the cycles run.
@@ -136,13 +136,13 @@ The first loop's netlists, benches and results were read as at a design review, 
    * - 16
      - medium
      - Bands 5 to 7 bunch where the ring saturates and band 0 has a Kvco near 8.8 GHz/V.
-     - Every band used over the corners, with the next ring.
-     - Not built.
+     - The vci transconductor is four segments switched with the band code, so Kvco/f holds across bands, and the tuning spans about 3:1 at every corner, so every band is used.
+     - Ring bench prints span, Kvco/f and gamma per band at every corner. Every band is used over tt, ss and ff, and Kvco/f lies within 2.0 to 2.4 per volt over the bands at tt.
    * - 17
      - medium
      - The box bench's net charge varies by 0.68 unit boxes over k, and a unit started at Div0 starts 6 ps late because its start switch takes its source from the sel line.
      - Each unit makes a local copy of sel, so that the Div0 and Div1 starts draw from matched sources.
-     - Box bench (``make box``), with its misses in tests/cases/box_misses.txt.
+     - Box bench at the loop's operating point with its misses in tests/cases/box_misses.txt. Model bench with the measured per-code charge.
    * - 18
      - low
      - pfd_dac.sp was written by a script.
@@ -151,10 +151,10 @@ The first loop's netlists, benches and results were read as at a design review, 
    * - 19
      - high
      - The proportional trim is at its top at tt in band 0, and at ss the upper bands saturate so that 4.5 GHz needs 2.3 times the nominal beta.
-     - The trim re-centred on the measured gamma, with the next ring and the model.
-     - Not built (pending: bw_low, bw_high, phase_margin).
+     - The trim spans 0.48 to 0.92 uA a unit (1.9 times), and the logic's table takes each band's code from the model's centring codes over tt, ss and ff.
+     - Ring bench prints gamma per band at every corner (0.56 to 0.69). Model bench bw_min_mhz and bw_max_mhz over every band and ratio with the logic's trim table, set from the model's centring codes (bw_low open at ss, doc/failures.rst, Trim table from the model).
    * - 20
      - high
      - In lock the TIE repeats a 14.6 ps sawtooth every reference cycle, because the proportional path's up and sink charges do not cancel on np.
-     - The pumps' charge balance, with the next pump work. The attempts of fault 10 show that the swing grows with kp and that a stronger proportional up source makes it worse.
-     - The loop bench prints tie_pp_ps and ref_spur_dbc from the last 80 ns.
+     - The proportional pump is four integral pumps at the same current density, and each up source is biased by a replica of source and sink held at its own pump node's voltage. What is left comes from the sinks' source nodes between boxes (pending: pump_tail).
+     - Box bench: np keeps 0.015 fC a box at lock where ni keeps none. The loop bench prints tie_pp_ps and ref_spur_dbc from the last 80 ns, and the model's spur row takes the measured per-cycle charge on np.

@@ -194,10 +194,8 @@ and the frequency error that the tuning table gives there, through the locked po
 Results
 -------
 
-The figures below are model figures from ``signoff sim signoff/cpll.toml model --corner tt`` (and ss,
-ff), each run measuring the schematic blocks of the working tree at that corner, with the logic's trim
-table at its reset value (band 0 at 15, the others at 8). The blocks were being changed between the
-runs, so the three corners do not come from one state of the design.
+The figures below are model figures from ``signoff sim signoff/cpll.toml model --corner tt,ss,ff``, run
+on the committed blocks with the logic's trim table 0x87766543 (bands 0 to 7 at 3, 4, 5, 6, 6, 7, 7, 8).
 
 .. list-table::
    :header-rows: 1
@@ -208,64 +206,63 @@ runs, so the three corners do not come from one state of the design.
      - ff
      - Limit
    * - bw_min_mhz
-     - 19.05
-     - 16.19
-     - 21.61
+     - 17.25
+     - 15.42
+     - 18.87
      - at least 16
    * - bw_max_mhz
-     - 37.77
-     - 33.99
-     - 40.98
+     - 21.27
+     - 21.39
+     - 23.88
      - at most 24
    * - pm_min_deg
-     - 57.51
-     - 57.60
-     - 52.89
+     - 56.59
+     - 61.50
+     - 50.92
      - at least 50
    * - spur_dbc
-     - +2.66
-     - -11.64
-     - +8.04
+     - +2.87
+     - -12.53
+     - +8.11
      - at most -35
    * - dwa_gain_db
-     - 0.63
+     - 0.61
      - -0.01
      - 0.65
      - at least 10
    * - swap_gain_db
-     - 0.57
+     - 0.56
      - 0.00
      - 0.34
      - at least 10
    * - supply_pp_ps
-     - 9.80
-     - 23.41
-     - 27.49
+     - 10.25
+     - 23.40
+     - 30.10
      - at most 80
    * - lock_us
-     - 1.506
-     - 1.758
-     - 1.426
+     - 1.370
+     - 1.558
+     - 1.294
      - at most 2
    * - spur_fractional_dbc
-     - +2.66
-     - -38.26
-     - +8.04
+     - +2.87
+     - -39.63
+     - +8.11
      -
    * - jitter_deterministic_ps
-     - 4.87
-     - 2.01
-     - 8.94
+     - 4.63
+     - 1.86
+     - 8.24
      -
    * - bw_agreement_pct
-     - 16.9
-     - 17.9
-     - 12.4
+     - 14.0
+     - 15.8
+     - 9.7
      -
 
-The greatest bandwidth is band 0 at N.f = 10.3 at every corner, where the trim table's 15 is too high
-for the present ring. The spur figures are set by the pumps' up-to-sink ratios under mismatch: where a
-seed's integral ratio puts the static lag plus one VCO period beyond W, the box no longer cancels the
-quantization error (tt and ff, whose W is 619 and 453 ps). Elsewhere np's reference spur from its
-different ratio dominates (ss). With the reference harmonics left out at ss, DWA lowers the largest
-tone by 24.2 dB and swapping by 4.4 dB.
+The least bandwidth is band 5 at N.f = 17.9 at ss, which its trim code cannot centre at ss and ff at
+once. The spur figures are set by the pumps' up-to-sink ratios under mismatch: where a seed's integral
+ratio puts the static lag plus one VCO period beyond W, the box no longer cancels the quantization error
+(tt and ff). Elsewhere np's reference spur dominates (ss). With the reference harmonics left out at ss,
+DWA lowers the largest tone by 25.6 dB and swapping by 7.4 dB.

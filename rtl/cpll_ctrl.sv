@@ -1,5 +1,5 @@
 module cpll_ctrl #(
-  // band 0 in the lowest nibble, at 15 for its gamma near 0.58 at tt
+  // band 0 in the lowest nibble, each code centring its band on 20 mhz over tt, ss and ff in the model
   parameter logic [31:0] TRIM_DEFAULT = 32'h8776_6543,
   parameter int          BIAS_CYCLES = 12,
   parameter int          SWITCH_CYCLES = 8,

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from cpll import corners, design
+from cpll import corners, design, spice
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "loop.py"
 
@@ -29,3 +29,18 @@ def test_loop_deck_finds_its_starting_point(loop, corner, monkeypatch):
     assert 0.05 < found["v(xpll.irep)"] < vdd - 0.05
     assert found["v(rstb)"] == pytest.approx(vdd, abs=0.01)
     assert abs(found["v(ref)"]) < 0.01
+
+
+def test_a_stopped_run_reports_its_analysis_time(loop, tmp_path):
+    log = tmp_path / "loop.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small\nTotal analysis time (seconds) = 1557.25\n")
+    assert loop.spent_s(log) == pytest.approx(1557.25)
+
+
+def test_a_stopped_run_without_its_time_fails(loop, tmp_path):
+    log = tmp_path / "loop.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small\n")
+    with pytest.raises(spice.SimulationError):
+        loop.spent_s(log)
+    with pytest.raises(OSError):
+        loop.spent_s(tmp_path / "missing.log")
