@@ -332,3 +332,8 @@ Trim table from the model
 -------------------------
 
 With the logic's first trim table (band 0 at 15, the rest at 8) the model bench gave bw_max_mhz of 37.8, 33.9 and 41.0 MHz at tt, ss and ff on the new ring and pumps, all in band 0 at N.f = 10.3. The table is now 0x87766543 (bands 0 to 7 at 3, 4, 5, 6, 6, 7, 7, 8), between the codes that centre each band on 20 MHz at the three corners. With it bw_max_mhz is 21.3, 21.4 and 23.9 MHz and the least phase margin 56.6, 61.5 and 50.9 degrees, but bw_min_mhz is 15.4 MHz at ss, in band 5 at N.f = 17.9. Band 5 is centred by code 10 at ss and code 4 at ff, and one step of the trim moves the bandwidth about 5%, so no single code holds it between 16 and 24 MHz at both corners. The pump bias does not hold beta over the corners as the plan assumes, and that stays open (bw_low).
+
+Closed loop stops at 102 ns with the balanced pumps
+---------------------------------------------------
+
+In the .ci/run of commit 078786c the whole transistor loop at tt (band 2, vci 0.2787 V, trim 5, 4 ps) stopped on "Timestep too small" at 102.2 ns with the cause unrecorded, after 1557 CPU seconds, and the pumps' own 250 ns run of the same design had stopped at 214 ns. The box bench's cure for the same NaN, chgtol = 1e-17, was tried on a copy of the loop deck. It advanced about a third as fast as the default, so a 250 ns run would take about three CPU hours. It was stopped at 9 ns, and the step control of the loop deck stays open (power, lock_typical).
