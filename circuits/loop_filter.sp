@@ -8,9 +8,9 @@
 NPd irep irep vdd vdd pmos_lvt nfin=2 m=24 delvtrand={dvt(48)} $ 24 units, one unit is irep/24
 
 * proportional sink bias, (fixed + trim lsb) / 2 units
-* kp = 0.17 was fit to a closed-loop run with 0.746 uA a proportional unit, and trim 9 gives 0.744 uA at
-* vnp 0.268, so kp = 0.169 in band 0 at tt and fc = 7.0 MHz with the 2 ns loop delay and the summing
-* node's pole near 66 MHz
+* in band 2 at tt, where 3.575 ghz locks, the logic's trim 5 gives kp = 0.30 a reference cycle, so the
+* closed loop is 19.8 mhz wide with a 61 degree phase margin, the 2 ns loop delay and the summing node's
+* pole included (model bench, linear part)
 NPtb dp irep vdd vdd pmos_lvt nfin=1 m={fixed} delvtrand={dvt(fixed)} $ 15 units
 NPt0 t0 irep vdd vdd pmos_lvt nfin=1 m={lsb} delvtrand={dvt(lsb)} $ trim lsb, one unit
 NNs0 t0 trim0 dp vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ switch below the leg, bit active high
@@ -23,9 +23,9 @@ NNs3 t3 trim3 dp vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)}
 NNdp dp dp vss vss nmos_lvt nfin=2 m=80 l=42n delvtrand={dvt(160)} $ 20 proportional unit sinks of 8 fins
 
 * integral sink bias, 6 units into 20 integral unit sinks, a quarter of the proportional middle
-* ki = 0.009 was fit with 0.202 uA a unit on 1.8 pF, so 0.188 uA on Ci below gives ki = 0.0089 per cycle,
-* fz = ki fref / (2 pi kp) = 2.1 MHz, fc / fz = 3.3 and a phase margin of 62 degrees (cpll.linear.margins).
-* 2.8 pF gave fz = fc / 5 and a 65 ns slow mode
+* 0.188 ua a unit on Ci below gave ki = 0.009 a cycle in band 0 of the first ring. the model bench takes
+* ki from the measured transconductor of each band, and its least margin over every band and ratio is
+* 56.6, 61.5 and 50.9 degrees at tt, ss and ff. 2.8 pF gave fz = fc / 5 and a 65 ns slow mode
 NPi di irep vdd vdd pmos_lvt nfin=2 m=6 delvtrand={dvt(12)} $ fixed ratio to isum
 NNdi di di vss vss nmos_lvt nfin=2 m=20 l=42n delvtrand={dvt(40)} $ 20 integral unit sinks
 
