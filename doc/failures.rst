@@ -336,4 +336,4 @@ With the logic's first trim table (band 0 at 15, the rest at 8) the model bench 
 Closed loop stops at 102 ns with the balanced pumps
 ---------------------------------------------------
 
-In the .ci/run of commit 078786c the whole transistor loop at tt (band 2, vci 0.2787 V, trim 5, 4 ps) stopped on "Timestep too small" at 102.2 ns with the cause unrecorded, after 1557 CPU seconds, and the pumps' own 250 ns run of the same design had stopped at 214 ns. The box bench's cure for the same NaN, chgtol = 1e-17, was tried on a copy of the loop deck. It advanced about a third as fast as the default, so a 250 ns run would take about three CPU hours. It was stopped at 9 ns, and the step control of the loop deck stays open (power, lock_typical).
+In the .ci/run of commit 078786c the whole transistor loop at tt (band 2, vci 0.2787 V, trim 5, 4 ps) stopped on "Timestep too small" at 102.2 ns with the cause unrecorded, after 1557 CPU seconds, and the pumps' own 250 ns run of the same design had stopped at 214 ns. The box bench's cure for the same NaN, chgtol = 1e-17, was tried on a copy of the loop deck. It advanced about a third as fast as the default, so a 250 ns run would take about three CPU hours. It was stopped at 9 ns, and the step control of the loop deck stays open (power, lock_typical). A copy of the deck of fd268bc run with ``set ngdebug`` stopped at the same 102.208 ns. Its only NaN node warnings name div1 (the pfd_dac output that clocks the logic), during the operating point's gmin stepping. ngspice prints at most ten such warnings, so the node that turned NaN at the stop is not recorded.
