@@ -15,7 +15,7 @@ from cpll import corners, cosim, design, logic_ref, measure, spice  # noqa: E402
 BLOCKS = ["ring", "outbuf", "bias", "pfd_dac", "loop_filter", "divider"]
 PROBES = ["v(clk0)", "v(ref)", "v(xpll.ni)", "v(xpll.np)", "v(div1)", "v(xpll.xpfd.div0)",
           "v(xpll.upb)", "v(band2)", "v(band1)", "v(band0)", "i(vdd)"]
-FIGURES = ("settle_ns", "power_mw", "vci_final_v", "div0_per_cycle_min", "div0_per_cycle_max",
+FIGURES = ("settle_ns", "tail_drift_ppm", "power_mw", "vci_final_v", "div0_per_cycle_min", "div0_per_cycle_max",
            "initial_error_ps", "static_lag_ps", "tie_pp_ps", "ref_spur_dbc")
 
 
@@ -101,6 +101,7 @@ def figures(table, tstop, vdd, window):
     vci_final = float(np.mean(table["v(xpll.ni)"][t >= tstop - design.TAIL]))
     settle = measure.settle_ns(edges, errors, t[-1], tstop, vci_final, window, tstop - band_since,
                                period=period)
+    drift = measure.tail_drift_ppm(edges, errors, t[-1], design.TAIL)
 
     power = measure.average_power_mw(t, -table["i(vdd)"], vdd, tstop - design.TAIL, tstop)
     ref = measure.crossings(t, table["v(ref)"], vdd / 2, "rise")
@@ -118,7 +119,7 @@ def figures(table, tstop, vdd, window):
     tail_ref = ref[ref >= tstop - design.TAIL]
     tie_pp = measure.within_cycle_pp_ps(edges[in_tail], errors[in_tail], tail_ref)
     spur = measure.tone_dbc(edges[in_tail], errors[in_tail], design.FREF, 1 / period)
-    return dict(settle_ns=settle, power_mw=power, vci_final_v=vci_final,
+    return dict(settle_ns=settle, tail_drift_ppm=drift, power_mw=power, vci_final_v=vci_final,
                 div0_per_cycle_min=int(counts.min()), div0_per_cycle_max=int(counts.max()),
                 initial_error_ps=(lag[0] - final) * 1e12, static_lag_ps=final * 1e12,
                 tie_pp_ps=tie_pp, ref_spur_dbc=spur, edges=edges, tie=errors)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import re
 import resource
 import sys
@@ -7,7 +8,12 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
+# one BLAS thread, set before numpy loads: the idle threads of a threaded BLAS spin, and on the long
+# vectors of the spur records they cost a hundred times the work in the bench's CPU time
+for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[name] = "1"
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -41,25 +47,40 @@ def netlist_text():
     return spice.cells(["ring", "loop_filter"])
 
 
-def units_control(points):
-    """An operating point for each (vci, vnp, trim) point, with every sink, both up sources and irep."""
+def units_control(points, state=None):
+    """An operating point for each (vci, vnp, trim) point, with every sink, both up sources and irep.
+    The node voltages of point state are printed whole.
+
+    Points after the first are set by alter without a reset, since a reset restarts the analysis time
+    and the one figure at the end would then count the last point alone."""
     names = [f"ni{j}" for j in range(UNITS)] + [f"np{j}" for j in range(UNITS)] + ["upi", "upp", "irep"]
     lines = []
     for index, knobs in enumerate(points):
+        if set(knobs) != {"vci", "vnp", "trim"}:
+            raise ValueError(f"a units point needs vci, vnp and trim, not {sorted(knobs)}")
         if index:
-            lines += [f"alterparam {key}={value:.9g}" for key, value in knobs.items()]
-            lines += ["reset"]
+            lines += [f"alter vci dc={knobs['vci']:.9g}", f"alter vnp dc={knobs['vnp']:.9g}"]
+            lines += [f"alter etrim{bit} gain={1 - (int(knobs['trim']) >> bit & 1)}" for bit in range(4)]
         lines.append("op")
+        if index == state:
+            lines += ["echo state begin", "print all", "echo state end"]
         for name in names:
             lines += [f"let q = i(v{name})", f"echo current {index} {name} $&q"]
         lines.append("destroy all")
     return "\n".join(lines)
 
 
+def stdout_only(log):
+    """The log without ngspice's notes and warnings, which come through unbuffered stderr and can land
+    inside a line of the buffered output, as 'cur' + note + 'rent 14 ni0 ...'. A singular-matrix
+    warning ends in a blank line of its own."""
+    return re.sub(r"(?:Note|Warning): [^\n]*\n\n?", "", log)
+
+
 def read_currents(log, count):
     """Per point: the unit sinks of both pumps (A, positive), both up sources and irep."""
     found = {}
-    for line in log.splitlines():
+    for line in stdout_only(log).splitlines():
         words = line.split()
         if len(words) == 4 and words[0] == "current":
             found.setdefault(int(words[1]), {})[words[2]] = float(words[3])
@@ -77,38 +98,74 @@ def read_currents(log, count):
     return points
 
 
-def units_session(name, points, seed=None):
+def read_state(log):
+    """Node voltages that units_control printed whole; a garbled or missing block is an error."""
+    match = re.search(r"^state begin\n(.*?)^state end$", stdout_only(log), re.MULTILINE | re.DOTALL)
+    if not match:
+        raise spice.SimulationError("no operating point state in the log")
+    state = {}
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 3 or words[1] != "=":
+            raise spice.SimulationError(f"unread line in the operating point state: '{line.strip()}'")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise spice.SimulationError(f"unread value in the operating point state: '{line.strip()}'") from None
+        if not np.isfinite(value):
+            raise spice.SimulationError(f"{words[0]} is {words[2]} in the operating point state")
+        if "#" not in words[0]:
+            state[words[0]] = value
+    if not state:
+        raise spice.SimulationError("an empty operating point state in the log")
+    return state
+
+
+def nodeset_lines(state, per_line=16):
+    nodes = sorted(state)
+    return [".nodeset " + " ".join(f"v({node})={state[node]:.9g}" for node in nodes[i:i + per_line])
+            for i in range(0, len(nodes), per_line)]
+
+
+def units_session(name, points, seed=None, state=None, start=None):
     folder = spice.workdir(name)
     cells = spice.stdcells(KIT_CELLS, folder, schematic=True)
     knobs = dict(points[0], mismatch=int(seed is not None))
-    text = spice.bench_deck("model_units", ["pfd_dac", "loop_filter"], units_control(points), knobs,
-                            includes=[cells])
+    text = spice.bench_deck("model_units", ["pfd_dac", "loop_filter"], units_control(points, state), knobs,
+                            includes=[cells], extra="\n".join(nodeset_lines(start) if start else []))
     if seed is not None:
         text = tuning.seeded(text, seed)
     result = spice.run(name, text, folder)
     shares = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", result.log)
-    return read_currents(result.log, len(points)), sum(float(s) for s in shares)
+    return read_currents(result.log, len(points)), sum(float(s) for s in shares), result.log
 
 
-def pump_currents(box_knobs, vnp_points, vnp_lock):
+def pump_currents(box_knobs, vnp_points, vnp_lock, workers=tuning.WORKERS):
     """Nominal sinks and up sources at the box point, over vnp at trim 8 and over trim at vnp_lock, then
     every seed at vnp_lock and trim 8."""
+    seed_point = dict(vci=VCI_MID, vnp=vnp_lock, trim=design.TRIM_NOMINAL)
     nominal = [box_knobs]
     nominal += [dict(vci=VCI_MID, vnp=float(v), trim=design.TRIM_NOMINAL) for v in vnp_points]
     nominal += [dict(vci=VCI_MID, vnp=vnp_lock, trim=trim) for trim in range(16)]
-    jobs = [("units_nominal", nominal, None)]
-    jobs += [(f"units_s{seed}", [dict(vci=VCI_MID, vnp=vnp_lock, trim=design.TRIM_NOMINAL)], seed) for seed in SEEDS]
-    with ThreadPoolExecutor(tuning.WORKERS) as pool:
-        results = list(pool.map(lambda job: units_session(*job), jobs))
-    cpu = sum(used for _, used in results)
+
+    # every other operating point starts from the nominal one at the seeds' point, which spares it the
+    # gmin stepping that took about 3 s a point at tt; one that does not converge from there still steps
+    _, cpu, log = units_session("units_start", [seed_point], state=0)
+    start = read_state(log)
+    jobs = [("units_nominal", nominal, None)] + [(f"units_s{seed}", [seed_point], seed) for seed in SEEDS]
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(lambda job: units_session(*job, start=start), jobs))
+    cpu += sum(used for _, used, _ in results)
     first = results[0][0]
     return dict(box=first[0], vnp=first[1:1 + len(vnp_points)], trim=first[1 + len(vnp_points):],
-                seeds=[points[0] for points, _ in results[1:]], vnp_points=np.asarray(vnp_points)), cpu
+                seeds=[points[0] for points, _, _ in results[1:]], vnp_points=np.asarray(vnp_points)), cpu
 
 
 def box_figures(trim):
     """W, the retimers' skew, the per-code charge and the per-cycle charge on np from one box run."""
-    name, cycles, result, cpu, retried = box_deck.run_point(BOX_POINT, box_deck.STEP, BOX_KSTEP, trim)
+    name, cycles, result, cpu, retried = box_deck.run_point(BOX_POINT, box_deck.STEP, BOX_KSTEP, trim, hold=False)
     if cycles is None:
         raise spice.SimulationError(f"box run: {result}")
     out = box_deck.analyse(cycles, result)
@@ -144,17 +201,20 @@ def retimer_skew(t, div0, level, clocks):
 def ring_figures(table):
     """Supply slope at 2.5 and 4.5 GHz and temperature slope at the loop's own frequency."""
     curves = tuning.curves(table)
+    states, cpu = tuning.band_states()
     jobs = []
     for f in SUPPLY_OUTPUTS:
         band, vci = tuning.choose_band(curves, f)
         jobs.append((f"supply_{f / 1e9:g}", [tuning.point(band, vci, tuning.VDD - tuning.SUPPLY_STEP),
                                              tuning.point(band, vci, tuning.VDD + tuning.SUPPLY_STEP)],
-                     dict(tstop=tuning.NOMINAL_TSTOP)))
+                     dict(tstop=tuning.NOMINAL_TSTOP, nodeset=states[band])))
     f_loop = design.LOOP_NF * design.FREF
     band, vci = tuning.choose_band(curves, f_loop)
     for temp in (tuning.TEMP, tuning.TEMP + TEMP_STEP):
-        jobs.append((f"temp_{temp:g}", [tuning.point(band, vci)], dict(temp=temp, tstop=tuning.NOMINAL_TSTOP)))
-    results, cpu = tuning.run_all(jobs)
+        jobs.append((f"temp_{temp:g}", [tuning.point(band, vci)],
+                     dict(temp=temp, tstop=tuning.NOMINAL_TSTOP, nodeset=states[band])))
+    results, used = tuning.run_all(jobs)
+    cpu += used
     slopes = {}
     for f, runs in zip(SUPPLY_OUTPUTS, results[:2]):
         low, high = (tuning.output_frequency(r["table"], vdd=r["supply"], settle=tuning.NOMINAL_SETTLE) for r in runs)
@@ -256,9 +316,10 @@ def corner_cfactor():
 
 # model runs
 
-def sequences(settings, cycles):
-    folder = spice.workdir("logic")
-    found = logic_run.run(settings, cycles, folder)
+def sequences(requests):
+    """{setting: sequence} from one cocotb run over the (setting, cycles) requests."""
+    settings, cycles = zip(*requests)
+    found = logic_run.run(settings, cycles, spice.workdir("logic"))
     return {setting: dict(ratio=s["ratio"], sel=s["sel"], swap=s["swap"]) for setting, s in zip(settings, found)}
 
 
@@ -295,18 +356,20 @@ def measure_blocks():
     supply_slopes, temp_slope, used = ring_figures(table)
     cpu += used
 
-    # pumps: box run, then the operating points of nominal and seeded units
+    # pumps: box run beside the operating points of nominal and seeded units
     trims = logic_ref.logic_trims()
     box_trim = trims[tuning.choose_band(tuning.curves(table), box_deck.FVCO)[0]]
-    boxed, used = box_figures(box_trim)
-    cpu += used
     lock_point = tuning.choose_band(tuning.curves(table), design.LOOP_NF * design.FREF)
     vnp_lock = float(np.interp(lock_point[1], *zip(*[(r["vci"], r["vnp"]) for r in table[lock_point[0]]])))
     every_vnp = [r["vnp"] for rows in table.values() for r in rows]
     vnp_points = np.linspace(min(every_vnp), max(every_vnp), 5)
     box_knobs = dict(vci=box_deck.POINTS[BOX_POINT][0], vnp=box_deck.POINTS[BOX_POINT][1], trim=box_trim)
-    pumps, used = pump_currents(box_knobs, vnp_points, vnp_lock)
-    cpu += used
+    with ThreadPoolExecutor(1) as pool:
+        boxing = pool.submit(box_figures, box_trim)
+        pumps, used = pump_currents(box_knobs, vnp_points, vnp_lock, workers=tuning.WORKERS - 1)
+        cpu += used
+        boxed, used = boxing.result()
+        cpu += used
     return Plant(table, pumps, boxed, netlist_text(), trims, supply_slopes, temp_slope), cpu
 
 
@@ -352,12 +415,13 @@ def run_model(plant):
     short_settings = [logic_run.Setting(*split_ratio(ratio)) for ratio in RATIOS]
     short_settings += [logic_run.Setting(int(round(f / design.FREF)), 0) for f in SUPPLY_OUTPUTS]
     logic_start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    sequence = sequences(spur_settings, spur_cycles + SEQUENCE_MARGIN)
     supply_cycles = int(np.ceil((supply.SETTLE + 3 / supply.FREQUENCIES[0]) * design.FREF)) + SEQUENCE_MARGIN
     # a run that starts fast counts more divider cycles than reference cycles, and a setting already
     # run for the spurs is replayed from that longer run
-    missing = [setting for setting in short_settings if setting not in sequence]
-    sequence.update(sequences(missing, 2 * max(LOCK_CYCLES, supply_cycles)))
+    requests = [(setting, spur_cycles + SEQUENCE_MARGIN) for setting in spur_settings]
+    requests += [(setting, 2 * max(LOCK_CYCLES, supply_cycles)) for setting in dict.fromkeys(short_settings)
+                 if setting not in spur_settings]
+    sequence = sequences(requests)
     logic_end = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"logic sequences: {len(sequence)} settings under cocotb "
           f"({logic_run.simulator()}), {logic_end.ru_utime - logic_start.ru_utime:.1f} CPU s")
@@ -403,10 +467,9 @@ def run_model(plant):
                 result = edge.run(loop, sequence[setting], spur_cycles, samples=spur.SAMPLES)
                 keep = slice(spur.SETTLE_CYCLES * spur.SAMPLES, None)
                 label = f"fraction {fraction:.7f} seed {seed}"
-                dbc, where = spur.largest_tone(result["t"][keep], result["phase"][keep], loop.fout)
-                figures[case].append((dbc, where, label))
-                dbc, where = spur.largest_tone(result["t"][keep], result["phase"][keep], loop.fout, skip=design.FREF)
-                fractional[case].append((dbc, where, label))
+                found = spur.sidebands(result["t"][keep], result["phase"][keep], loop.fout)
+                figures[case].append((*spur.loudest(*found), label))
+                fractional[case].append((*spur.loudest(*found, skip=design.FREF), label))
                 if case == "on" and fraction == JITTER_FRACTION:
                     jitter.append(spur.band_rms(result["t"][keep], result["phase"][keep], loop.fout))
     worst = {case: spur.worst(found) for case, found in figures.items()}

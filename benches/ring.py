@@ -37,10 +37,10 @@ POWER_PROBES = "v(out0) i(vddr) i(vddo) i(vddb)"
 PHASE_PROBES = " ".join([*(f"v(ph{k})" for k in range(8)), *(f"v(out{k})" for k in range(8)), "v(xring.vsr)"])
 
 
-def nominal(band, vci):
+def nominal(band, vci, state):
     """Power at the 4.5 GHz setting, then the same setting with the supply stepped down and up."""
     points = [point(band, vci, supply) for supply in (VDD, VDD - SUPPLY_STEP, VDD + SUPPLY_STEP)]
-    runs, cpu = tuning.run("nominal", points, probes=POWER_PROBES, tstop=NOMINAL_TSTOP)
+    runs, cpu = tuning.run("nominal", points, probes=POWER_PROBES, tstop=NOMINAL_TSTOP, nodeset=state)
     data = tuning.settled(runs[0]["table"], NOMINAL_SETTLE)
     t = data["time"]
     mw = {name: measure.average_power_mw(t, -data[source], VDD, t[0], t[-1])
@@ -49,7 +49,7 @@ def nominal(band, vci):
     return mw, (high - low) / (2 * SUPPLY_STEP), runs[0]["tail"], cpu
 
 
-def spacing_seed(seed, band, vci, tail, gamma, step=STEP_SPACING, tag=""):
+def spacing_seed(seed, band, vci, tail, gamma, state, step=STEP_SPACING, tag=""):
     """Phase figures of one seed at the 4.5 GHz setting, with the tuning current that brings the
     ring's tail current back to its nominal value.
 
@@ -57,7 +57,7 @@ def spacing_seed(seed, band, vci, tail, gamma, step=STEP_SPACING, tag=""):
     (F_SPACING / f) ** (1 / gamma), inside the bracket found so far."""
     name = f"spacing{tag}_s{seed}"
     runs, cpu = tuning.run(name, [point(band, vci)], probes=PHASE_PROBES, step=step, tstop=SPACING_TSTOP,
-                            seed=seed, restore=tail)
+                            seed=seed, restore=tail, nodeset=state)
     landing = None
     low, high = -np.inf, np.inf
 
@@ -82,7 +82,7 @@ def spacing_seed(seed, band, vci, tail, gamma, step=STEP_SPACING, tag=""):
         if not low < guess < high:
             guess = 0.5 * (low + high)
         runs, used = tuning.run(name, [point(band, vci, tune=guess)], probes=PHASE_PROBES, step=step,
-                                tstop=SPACING_TSTOP, seed=seed)
+                                tstop=SPACING_TSTOP, seed=seed, nodeset=state)
         cpu += used
     raise spice.SimulationError(f"seed {seed}: ring not tuned to {F_SPACING / 1e9} GHz in {TUNE_STEPS} runs")
 
@@ -99,28 +99,41 @@ def phase_figures(table, f):
                 buffers=[ring_measure.delays_ps(ring[k], outs[k]) for k in range(8)])
 
 
-def spacing(band, vci, tail, gamma, seeds=SEEDS, step=STEP_SPACING, tag=""):
+def spacing(band, vci, tail, gamma, state, seeds=SEEDS, step=STEP_SPACING, tag=""):
     with ThreadPoolExecutor(tuning.WORKERS) as pool:
-        results = list(pool.map(lambda seed: spacing_seed(seed, band, vci, tail, gamma, step, tag), seeds))
+        results = list(pool.map(lambda seed: spacing_seed(seed, band, vci, tail, gamma, state, step, tag), seeds))
     return [figures for figures, _ in results], sum(cpu for _, cpu in results)
 
 
-def temperature_tables(table):
-    """Every band at the window ends and mid-window at 0 and 105 C, one session a band and temperature.
-    The corner's own table serves for a temperature that it already has."""
+def temperature_tables(table, states):
+    """Every band at mid-window at 0 and 105 C, and at the window ends where the other temperature
+    picks it, one session a band and temperature. The corner's own table serves for a temperature
+    that it already has."""
     index = [list(VCI_POINTS).index(v) for v in TEMPERATURE_POINTS]
-    tables, cpu, jobs, temps = {}, 0.0, [], []
-    for temp in TEMPERATURES:
-        if temp == TEMP and not OVERRIDES:
-            tables[temp] = {band: [table[band][i]["f"] for i in index] for band in BANDS}
-            continue
-        for band in BANDS:
-            jobs.append((f"temp{temp}_b{band}", [point(band, v) for v in TEMPERATURE_POINTS], dict(temp=temp)))
-            temps.append(temp)
-    if jobs:
-        results, cpu = tuning.run_all(jobs)
-        for temp, runs in zip(temps, results):
-            tables.setdefault(temp, {})[runs[0]["band"]] = [tuning.output_frequency(r["table"]) for r in runs]
+    tables = {temp: {band: [table[band][i]["f"] for i in index] for band in BANDS}
+              for temp in TEMPERATURES if temp == TEMP and not OVERRIDES}
+    others = [temp for temp in TEMPERATURES if temp not in tables]
+
+    # middles first, since they decide the bands whose window ends the other temperature needs
+    jobs = [(f"temp{temp}_mid_b{band}", [point(band, TEMPERATURE_POINTS[1])], dict(temp=temp, nodeset=states[band]))
+            for temp in others for band in BANDS]
+    results, cpu = tuning.run_all(jobs)
+    for job, runs in zip(jobs, results):
+        middle = tuning.output_frequency(runs[0]["table"])
+        tables.setdefault(job[2]["temp"], {})[runs[0]["band"]] = [None, middle, None]
+
+    jobs = []
+    for temp in others:
+        other = TEMPERATURES[1 - TEMPERATURES.index(temp)]
+        picked = ring_measure.picked_bands({band: row[1] for band, row in tables[other].items()},
+                                           TEMPERATURE_TARGETS)
+        jobs += [(f"temp{temp}_b{band}", [point(band, TEMPERATURE_POINTS[0]), point(band, TEMPERATURE_POINTS[-1])],
+                  dict(temp=temp, nodeset=states[band])) for band in picked]
+    results, used = tuning.run_all(jobs)
+    cpu += used
+    for job, runs in zip(jobs, results):
+        row = tables[job[2]["temp"]][runs[0]["band"]]
+        row[0], row[2] = (tuning.output_frequency(r["table"]) for r in runs)
     return tables, cpu
 
 
@@ -204,12 +217,12 @@ def step_check(table):
     print(f"tuning_fine_cpu_s = {cpu:.1f}")
 
 
-def spacing_check(band, vci, tail, gamma):
+def spacing_check(band, vci, tail, gamma, state):
     """spacing_error_ps of a few seeds at 4, 2 and 1 ps, against the 1 ps figure."""
     found = {}
     cpu = 0.0
     for step in SPACING_CHECK_STEPS:
-        found[step], used = spacing(band, vci, tail, gamma, CHECK_SEEDS, step, tag=f"_{step * 1e12:g}ps")
+        found[step], used = spacing(band, vci, tail, gamma, state, CHECK_SEEDS, step, tag=f"_{step * 1e12:g}ps")
         cpu += used
     reference = found[SPACING_CHECK_STEPS[-1]]
     for step, figures in found.items():
@@ -227,8 +240,11 @@ def crossing():
         print(f"{CORNER.name} has no crossing")
         print("ring_crossing_cpu_s = 0")
         return
-    jobs = [(f"crossing_b{band}", [point(band, v) for v in (design.VCI_LOW, design.VCI_HIGH)], {}) for band in BANDS]
-    results, cpu = tuning.run_all(jobs)
+    states, cpu = tuning.band_states()
+    jobs = [(f"crossing_b{band}", [point(band, v) for v in (design.VCI_LOW, design.VCI_HIGH)],
+             dict(nodeset=states[band])) for band in BANDS]
+    results, used = tuning.run_all(jobs)
+    cpu += used
     ends = {runs[0]["band"]: [tuning.output_frequency(r["table"]) for r in runs] for runs in results}
     fmin = [ends[b][0] for b in BANDS]
     fmax = [ends[b][1] for b in BANDS]
@@ -258,17 +274,19 @@ def main(args):
         print(f"ring_cpu_s = {cpu:.1f}")
         return
 
+    states, _ = tuning.band_states()
+
     # band held over temperature, where the corner already sits at one end of the range, since at tt
     # the two extra tables would take the bench over its CPU share
     if TEMP in TEMPERATURES or args.temperature:
-        tables, used = temperature_tables(table)
+        tables, used = temperature_tables(table, states)
         cpu += used
         print_temperature(table, tables)
         print(f"temperature_cpu_s = {used:.1f}")
 
     # power and supply sensitivity at the 4.5 GHz setting
     band, vci = tuning.choose_band(curves(table), F_SPACING)
-    mw, slope, tail, used = nominal(band, vci)
+    mw, slope, tail, used = nominal(band, vci, states[band])
     cpu += used
     print(f"spacing_band = {band}")
     print(f"ring_power_mw = {mw['ring']:.4f}")
@@ -279,10 +297,15 @@ def main(args):
     # phase spacing under mismatch
     rows = table[band]
     gamma = measure.log_slope([r["isum"] for r in rows], [r["f"] for r in rows])
+
+    # every seed's tail is restored on the balanced operating point, which gmin stepping from the
+    # junction guess misses for some seeds, so the seeds start from the band's state or not at all
+    if states[band] is None:
+        raise spice.SimulationError(f"band {band}: no balanced operating point to start the seeds from")
     if args.spacing_check:
-        spacing_check(band, vci, tail, gamma)
+        spacing_check(band, vci, tail, gamma, states[band])
         return
-    figures, used = spacing(band, vci, tail, gamma)
+    figures, used = spacing(band, vci, tail, gamma, states[band])
     cpu += used
     print(f"spacing_error_ps = {max(fig['spacing'] for fig in figures):.3f}")
     print(f"sigma_stage_ps = {ring_measure.sigma_within_seeds([fig['stages'] for fig in figures]):.3f}")

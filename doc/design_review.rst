@@ -107,7 +107,7 @@ The first loop's netlists, benches and results were read as at a design review, 
      - high
      - The transistor loop at tt starts 450 ps from lock and its integral path's 65 ns slow mode (fz near fc/5) leaves a 177 ppm drift over the last 80 ns of a 290 ns run.
      - Ci from 2.8 pF to 1.8 pF, so that fz = fc/3.3 with a 62 degree phase margin by the calculation beside Ci in loop_filter.sp, and the reset released 0.33 ns earlier.
-     - Loop bench at tt (row lock_typical). Three attempts are recorded in doc/failures.rst, and the row stays open (pending) with its best figure.
+     - Loop bench at tt (row lock_typical). Three attempts of that design are recorded in doc/failures.rst. The present loop runs 250 ns at tt and does not settle either (84 ppm over the last 80 ns, doc/failures.rst, Lock at typical with the balanced pumps), so the row stays open (pending) with its best figure.
    * - 11
      - high
      - The ring drifts 17.7% at fixed vci from 0 to 105 °C, so a band picked at one temperature rails vci at the other.
@@ -122,7 +122,7 @@ The first loop's netlists, benches and results were read as at a design review, 
      - high
      - The benches spent about 290 CPU-minutes and every transient was held to 2 ps by a NaN at 5 ps.
      - Wire load on every net, the kit cells' inner nets included, the divider's tq1 pull-down at one fin, the loop deck's XSPICE truncation tolerance kept at 7, a staircase ring bench, a shorter divider bench, and the box bench cut.
-     - .ci/run prints every bench's CPU minutes and the whole run's. The divider bench runs at 4 ps at every corner, and the loop deck ran 250 ns at 4 ps at tt. The loop at tt is still over its 40 minutes (pending: loop_cpu).
+     - .ci/run prints every bench's CPU minutes and the whole run's. The divider bench runs at 4 ps at every corner. The loop deck runs 250 ns at 3 ps at tt, because above that a NaN ends the run (doc/failures.rst, Loop deck steps and the NaN that ends a run), and it is still over its 40 minutes (pending: loop_cpu). The ring bench starts every operating point from its band's balanced state, and the model bench counts the analysis time of every operating point and runs numpy on one thread.
    * - 14
      - medium
      - A three-step binary band search does not end on the bracketing pair, and the preset voltage sits below the window.
@@ -157,4 +157,4 @@ The first loop's netlists, benches and results were read as at a design review, 
      - high
      - In lock the TIE repeats a 14.6 ps sawtooth every reference cycle, because the proportional path's up and sink charges do not cancel on np.
      - The proportional pump is four integral pumps at the same current density, and each up source is biased by a replica of source and sink held at its own pump node's voltage. What is left comes from the sinks' source nodes between boxes (pending: pump_tail).
-     - Box bench: np keeps 0.015 fC a box at lock where ni keeps none. The loop bench prints tie_pp_ps and ref_spur_dbc from the last 80 ns, and the model's spur row takes the measured per-cycle charge on np.
+     - Box bench: np keeps 0.015 fC a box at lock where ni keeps none. The loop bench prints tie_pp_ps and ref_spur_dbc from the last 80 ns (32 ps and -16 dBc in 250 ns runs of the loop deck at tt, pending: pump_tail), and the model's spur row takes the measured per-cycle charge on np.

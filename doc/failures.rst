@@ -337,3 +337,33 @@ Closed loop stops at 102 ns with the balanced pumps
 ---------------------------------------------------
 
 In the .ci/run of commit 078786c the whole transistor loop at tt (band 2, vci 0.2787 V, trim 5, 4 ps) stopped on "Timestep too small" at 102.2 ns with the cause unrecorded, after 1557 CPU seconds, and the pumps' own 250 ns run of the same design had stopped at 214 ns. The box bench's cure for the same NaN, chgtol = 1e-17, was tried on a copy of the loop deck. It advanced about a third as fast as the default, so a 250 ns run would take about three CPU hours. It was stopped at 9 ns, and the step control of the loop deck stays open (power, lock_typical). A copy of the deck of fd268bc run with ``set ngdebug`` stopped at the same 102.208 ns. Its only NaN node warnings name div1 (the pfd_dac output that clocks the logic), during the operating point's gmin stepping. ngspice prints at most ten such warnings, so the node that turned NaN at the stop is not recorded.
+
+Ring bench seeds restored on a latched operating point
+------------------------------------------------------
+
+In the ring bench at ff (``signoff sim signoff/cpll.toml ring --corner ff``, 627 CPU seconds beside the loop simulations) 12 of the 30 spacing seeds landed 2.5 to 4.9% below 4.5 GHz and were tuned again. Their operating points were not the balanced one. From the kit's junction guess, gmin stepping settled seed 8 with ph0 and ph4 near 0.71 V, ph1 and ph5 near 0.46 V and vsr at 0.41 V, where the balanced point of the same seed has every phase between 0.51 and 0.53 V and vsr at 0.26 V. The bench read the tail current there and restored it to the nominal value, so the seed ran short of current when it oscillated. Each of those operating points also cost about 800 Newton iterations (1.5 CPU seconds), three for every seed.
+
+Every operating point of the bench now starts from its band's balanced point at mid-window through ``.nodeset`` (``tuning.band_states``), and the seeds are not run without it. Every seed then lands within 0.95% of 4.5 GHz at tt, ss and ff, none is tuned again (8, 6 and 12 were before), and an operating point takes four to six iterations. The spacing error moved from 2.382 to 2.378 ps at ff and stayed at 2.104 and 2.046 ps at tt and ss, and the stage sigma moved by at most 0.002 ps. The bench took 300, 314 and 375 CPU seconds at tt, ss and ff, each run beside five loop simulations.
+
+Model bench CPU time
+--------------------
+
+The model bench (``signoff sim signoff/cpll.toml model --corner tt``) took 663.8 CPU seconds at tt beside five loop simulations, while its ngspice runs reported 498.2 s. Two costs did not show in model_spice_cpu_s. The nominal pump session ran 22 operating points with a reset between them but printed its analysis time only once, at the end, so it reported about 2 s of the roughly 70 s that their gmin stepping took. The bench's own process also ran numpy on OpenBLAS's default thread pool, whose idle threads spin, and a straight-line fit over a 131072-point spur record cost about a hundred times its work in CPU time.
+
+The bench now sets one BLAS thread before numpy loads. The pump points are set by alter without a reset, so the session counts all of its time, and they and the 30 seeds start from a nominal solution through ``.nodeset``. A seed then converges in about 0.1 s instead of 2 to 4 s, and 4 of the 30 still fall back to gmin stepping. A change of trim code moves the trim legs too far for the nodeset, so 16 of the 22 nominal points still step (59 s at tt).
+
+The first run at ff after this change stopped with "point 8: 66 currents in the log, not 67". ngspice writes its notes and warnings to unbuffered stderr and the results to buffered stdout, both into the one log, so a "Note: Starting dynamic gmin stepping" and a singular-matrix warning had landed inside a current's line. The bench now takes the notes and warnings out of the log before it reads the currents and the state.
+
+Loop deck steps and the NaN that ends a run
+-------------------------------------------
+
+The whole transistor loop at tt stopped on "Timestep too small" with "cause unrecorded" in every run at a 4 ps step or above. Copies of the loop deck (band 2, vci 0.2787 V, trim 5) were run to 250 ns with one change each. At 4 ps the runs stopped at 102.2 ns (unchanged), 50.2 ns (logic bridges fixed, below), 27.1 ns (the MOS-capacitor dummies in pfd_dac rewired as inverters), 26.6 ns (gear integration), 22.7 ns (xmu = 0.4), 18.2 ns (chgtol = 3e-16) and 14.6 ns (rshunt 1e9, "trouble with node ratio0"). At 5 ps they stopped within 2 to 6 ns, and at 6 ps within 0.4 ns. A cshunt of 0.1 fF on every node (``.options cshunt``, which reaches the devices' internal nodes) carried a 6 ps run to 36 ns, while 0.1 fF more on every explicit wire load did not (2.4 ns). At 3 ps two runs reached 250 ns, one of them with the logic bridges fixed. A 6 ps run saved with every node showed no node outside the rails at the last accepted point, and the fastest nodes moved 0.4 V in that step.
+
+The cause is in how ngspice treats a NaN. NIconvTest returns on a NaN without naming a node, which gives "cause unrecorded". ngspice then retries with a smaller step, but the OSDI devices evaluate at the last Newton iterate (CKTrhsOld) and have no predictor, so every retry starts from the NaN and the step falls to delmin. Some Newton iterate at a fast edge lands where the BSIM-CMG model overflows, and the chance of that grows steeply with the step. A DC sweep of each device type from -6 to 6 V and a transient over ±5 V gave no NaN, so it takes a larger excursion than these. The loop deck now runs at 3 ps. The two 3 ps runs took 4491 and 4300 CPU seconds beside other simulations, about 17 CPU seconds a simulated ns, against about 15 at 4 ps in CI.
+
+The logic's dac_bridge drove the inverted level (out_low at vdd, out_high at 0) so that a kit inverter could restore it. dac_bridge ramps only from out_low up to out_high, so with the levels swapped each output stepped in zero time. The bridge now drives the true level from a digital inverter of 1 ps, taken out of the logic's 50 ps delay. This alone did not stop the NaN at 4 ps.
+
+Lock at typical with the balanced pumps
+---------------------------------------
+
+These are the first whole 250 ns runs of the present loop (balanced pumps, trim table 0x87766543, band 2 at trim 5, vci preset 0.2787 V from the ring's tuning, 3 ps step). They ran on copies of the loop deck at tt, one with the logic bridges before their fix, and gave the same figures. Neither settled (settle_ns 1e6), because the TIE still drifted 84 ppm over the last 80 ns against 10. Each run started 297 ps from lock, and the proportional path brought the phase in within about 60 ns. The integral path had taken charge during that time, so the TIE overshot to about -50 ps at 70 ns. It then crept back with a time constant of about 45 ns: 493 ppm from 100 to 150 ns, 164 ppm from 150 to 200 ns and 51 ppm from 200 to 250 ns. vci settled 2.3 mV below the preset (0.2764 V), because the ring runs slow between boxes (pump_tail), so the integral path also had that step to make. At that decay the drift falls under 10 ppm only in a run of about 350 ns. The loop drew 0.95 mW. Within each reference cycle the TIE swung 32 ps peak to peak, and the reference spur of the tail was -16 dBc. Lock in 250 ns needs the slow mode shortened: a higher integral zero (which the 50.9 degrees of margin at ff in the model leaves little room for), a start nearer 100 ps, and a preset at the vci that the loop settles to.

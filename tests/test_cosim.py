@@ -42,10 +42,25 @@ def test_instance_sets_every_delay(library):
     models = {line.split()[1]: line for line in text.splitlines() if line.startswith(".model")}
     assert "rise_delay=1e-11" in models["logic_adc"] and "fall_delay=1e-11" in models["logic_adc"]
     assert "t_rise=1e-11" in models["logic_dac"] and "t_fall=1e-11" in models["logic_dac"]
-    assert "delay=5e-11" in models["logic_cosim"] and str(library.resolve()) in models["logic_cosim"]
+    assert "rise_delay=1e-12" in models["logic_inv"] and "fall_delay=1e-12" in models["logic_inv"]
+    assert "delay=4.9e-11" in models["logic_cosim"] and str(library.resolve()) in models["logic_cosim"]
     buffers = [line for line in text.splitlines() if line.startswith("x")]
     assert len(buffers) == 47
     assert "xlogic_sel31 0 vdl logic_v_sel31 sel31 INVx1_ASAP7_75t_R" in buffers
+
+
+def test_bridge_ramps_and_keeps_polarity(library):
+    # the bridge ramps only where out_high is above out_low, so each bit is inverted before it and
+    # the kit inverter after it puts the level back
+    text = cosim.logic_instance(INPUTS, vdd="vdl", vss="0")
+    models = {line.split()[1]: line for line in text.splitlines() if line.startswith(".model")}
+    assert "out_low=0 out_high={vdd}" in models["logic_dac"]
+    inverters = [line.split() for line in text.splitlines() if line.startswith("alogic_inv_")]
+    assert len(inverters) == 47
+    assert ["alogic_inv_sel31", "logic_q_sel31", "logic_n_sel31", "logic_inv"] in inverters
+    bridge = next(line for line in text.splitlines() if line.startswith("alogic_dac "))
+    driving, driven = [part.split("]")[0].split() for part in bridge.split("[")[1:]]
+    assert driving[driven.index("logic_v_sel31")] == "logic_n_sel31"
 
 
 def test_instance_bit_order(library):

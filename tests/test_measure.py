@@ -135,6 +135,27 @@ def test_settle_of_tie_ramp_is_unlocked(ppm):
     assert settle(edges, tie, t_end) == LOCKED
 
 
+@pytest.mark.parametrize("ppm", [50, -50])
+def test_tail_drift_of_slow_and_fast_clock(ppm):
+    # a slow clock lags more with every edge, so its TIE rises
+    edges, tie, t_end = locked_run(lambda t: 0 * t, ratio=1 + ppm * 1e-6)
+    assert measure.tail_drift_ppm(edges, tie, t_end) == pytest.approx(ppm, rel=0.02)
+
+
+def test_tail_drift_reads_the_tail_only():
+    edges, tie, t_end = locked_run(lambda t: 200e-12 - np.minimum(t, 300e-9) * 1e-3)
+    assert abs(measure.tail_drift_ppm(edges, tie, t_end)) < 0.1
+    assert measure.tail_drift_ppm(edges, tie, t_end, tail=200e-9) < -100
+
+
+@pytest.mark.parametrize("change", [dict(tail=0), dict(t_end=-1.0), dict(tie=[0.0])])
+def test_tail_drift_rejects_bad_input(change):
+    edges, tie, t_end = locked_run(lambda t: 0 * t)
+    arguments = dict(edges=edges, tie=tie, t_end=t_end) | change
+    with pytest.raises(ValueError):
+        measure.tail_drift_ppm(**arguments)
+
+
 def test_settle_accepts_small_drift():
     edges, tie, t_end = locked_run(decay, ratio=1 + 5e-6)
     assert settle(edges, tie, t_end) < 100

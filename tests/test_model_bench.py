@@ -61,8 +61,11 @@ def test_missing_or_reversed_currents_fail():
 def test_units_control_has_an_operating_point_per_point():
     text = model.units_control([dict(vci=0.3, vnp=0.27, trim=8), dict(vci=0.3, vnp=0.27, trim=9)])
     assert text.count("\nop\n") + text.startswith("op\n") == 2
-    assert "alterparam trim=9" in text
+    assert "alter etrim0 gain=0" in text and "alter etrim3 gain=0" in text
+    assert "alter etrim1 gain=1" in text and "reset" not in text
     assert text.count("echo current 1 ") == 67
+    with pytest.raises(ValueError):
+        model.units_control([dict(vci=0.3, vnp=0.27)])
 
 
 def test_isum_follows_the_diode_rows():
@@ -135,3 +138,52 @@ def test_plant_applies_the_band_trim_and_the_seed():
     seeded = plant.loop(point, 16.0, seed=3)
     assert seeded.units_p[0] / seeded.units_p[1] == pytest.approx(1.5)
     assert seeded.up_i / seeded.sink_i == pytest.approx(1.1)
+
+
+def state_log(lines):
+    return "\n".join(["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", "state begin", *lines, "state end",
+                      "Total analysis time (seconds) = 0.1"])
+
+
+def test_state_keeps_node_voltages_and_drops_branches():
+    log = state_log(["irep = 4.921663e-01", "x2.yp = 7.000000e-01", "", "vni0#branch = -1.5e-07"])
+    assert model.read_state(log) == {"irep": pytest.approx(0.4921663), "x2.yp": pytest.approx(0.7)}
+
+
+@pytest.mark.parametrize("lines", [["irep = 0.49", "x2.yp 0.7"], ["irep = nan"], ["irep = 0.4.9"], ["vni0#branch = 1e-7"]])
+def test_garbled_or_empty_state_fails(lines):
+    with pytest.raises(spice.SimulationError):
+        model.read_state(state_log(lines))
+
+
+def test_missing_state_fails():
+    with pytest.raises(spice.SimulationError):
+        model.read_state("state begin\nirep = 0.49\n")
+
+
+def test_nodeset_covers_every_node_once():
+    state = {f"n{j}": j / 100 for j in range(35)}
+    lines = model.nodeset_lines(state, per_line=16)
+    assert len(lines) == 3 and all(line.startswith(".nodeset v(") for line in lines)
+    assert sum(line.count("v(") for line in lines) == 35
+    assert "v(n7)=0.07" in " ".join(lines)
+
+
+def test_units_control_prints_the_state_of_one_point():
+    points = [dict(vci=0.3, vnp=0.27, trim=trim) for trim in (7, 8, 9)]
+    text = model.units_control(points, state=1)
+    assert text.count("print all") == 1
+    assert text.index("alter etrim3 gain=0") < text.index("print all") < text.index("alter etrim0 gain=0")
+    assert "print all" not in model.units_control(points)
+
+
+def test_a_note_inside_a_line_is_taken_out():
+    text = log_lines().replace("current 0 ni5", "cur" + "Note: Starting dynamic gmin stepping\n" + "rent 0 ni5")
+    assert model.read_currents(text, 1)[0]["units_i"][5] == pytest.approx(0.2e-6 * 1.05)
+    log = state_log(["irep = 4.9Note: Dynamic gmin stepping completed\n21663e-01"])
+    assert model.read_state(log) == {"irep": pytest.approx(0.4921663)}
+    warned = "current 0 ni20 -2.0E" + "Note: Starting dynamic gmin stepping\n" + \
+        "Warning: singular matrix:  check nodes n.x2.nppap#t and vdd#branch\n\n" + \
+        "Note: Dynamic gmin stepping completed\n" + "-07"
+    text = log_lines(sink=-0.3e-6).replace(f"current 0 ni20 {-0.3e-6 * 1.2:.6e}", warned)
+    assert model.read_currents(text, 1)[0]["units_i"][20] == pytest.approx(0.2e-6)

@@ -60,3 +60,15 @@ def test_impossible_words_fail():
         logic_run.check(dict(good, sel=np.array([0, 1 << 32], dtype=np.uint64)), setting)
     with pytest.raises(ValueError):
         logic_run.run([], 10, "unused")
+
+
+def test_a_count_for_each_setting(tmp_path):
+    settings = [logic_run.Setting(14, logic_ref.fraction_code(0.3)), logic_run.Setting(10, 0)]
+    found = logic_run.run(settings, [40, 25], tmp_path)
+    assert [sequence["ratio"].size for sequence in found] == [40, 25]
+    reference = logic_ref.sequence(logic_ref.Settings(14, logic_ref.fraction_code(0.3), True, True, True), 40)
+    assert np.array_equal(found[0]["sel"], reference["sel"])
+    with pytest.raises(ValueError):
+        logic_run.run(settings, [40], tmp_path)
+    with pytest.raises(ValueError):
+        logic_run.run(settings, [40, 0], tmp_path)

@@ -36,6 +36,23 @@ def test_tones_near_the_carrier_and_skipped_harmonics_are_left_out():
     assert spur.largest_tone(t, phase, FOUT, skip=250e6)[0] == pytest.approx(20 * np.log10(0.0005), abs=0.05)
 
 
+def test_one_spectrum_gives_both_figures():
+    t, phase = phase_of([(0.05, 250e6), (0.001, 7e6)])
+    found = spur.sidebands(t, phase, FOUT)
+    assert spur.loudest(*found) == spur.largest_tone(t, phase, FOUT)
+    assert spur.loudest(*found, skip=250e6)[0] == pytest.approx(20 * np.log10(0.0005), abs=0.05)
+    assert spur.loudest(*found, skip=250e6)[1] == pytest.approx(7e6, abs=2 * RATE / t.size)
+
+
+def test_detrended_removes_a_line_and_keeps_the_rest():
+    t = np.arange(1000) * 1e-9 + 5e-6
+    wave = 1e-3 * np.sin(2 * np.pi * np.arange(1000) / 100)
+    assert np.allclose(spur.detrended(t, 3.0 - 2e6 * t), 0.0, atol=1e-9)
+    assert np.allclose(spur.detrended(t, wave + 3.0 - 2e6 * t), spur.detrended(t, wave), atol=1e-9)
+    line = np.polyval(np.polyfit(t - t[0], wave, 1), t - t[0])
+    assert np.allclose(spur.detrended(t, wave), wave - line, atol=1e-12)
+
+
 def test_garbled_records_fail():
     t, phase = phase_of([(0.01, 5e6)])
     with pytest.raises(ValueError):

@@ -200,3 +200,35 @@ def test_temperature_misses_reject_bad_tables():
         ring_measure.temperature_misses({0: [3e9, 2.5e9, 2e9]}, {0: [2e9, 2.5e9, 3e9]}, [2.5e9])
     with pytest.raises(ValueError):
         ring_measure.temperature_misses(bands(), bands(), [np.nan])
+
+
+def test_picked_bands_are_those_nearest_some_target():
+    middles = {0: 2.5e9, 1: 3.1e9, 2: 3.7e9, 3: 4.3e9}
+    assert ring_measure.picked_bands(middles, [2.6e9, 2.7e9]) == [0]
+    assert ring_measure.picked_bands(middles, [3.5e9, 2.9e9]) == [1, 2]
+    assert ring_measure.picked_bands(dict(reversed(list(middles.items()))), [3.5e9, 2.9e9]) == [1, 2]
+    with pytest.raises(ValueError):
+        ring_measure.picked_bands(middles, [])
+    with pytest.raises(ValueError):
+        ring_measure.picked_bands(middles, [np.nan])
+
+
+def test_temperature_misses_need_window_ends_only_where_picked():
+    # band 1 of the second table has no ends, and both tables pick band 0 for 2.1 and 2.78 GHz
+    second = bands(1.1)
+    second[1] = [None, second[1][1], None]
+    assert ring_measure.temperature_misses(bands(), second, [2.1e9, 2.78e9]) == [(2.1e9, 0, "first")]
+
+    # 3.0 GHz is picked in band 1 at the first temperature, whose ends the second table lacks
+    with pytest.raises(ValueError):
+        ring_measure.temperature_misses(bands(), second, [3.0e9])
+    with pytest.raises(ValueError):
+        ring_measure.temperature_misses(second, bands(), [3.0e9])
+
+
+def test_temperature_misses_reject_a_garbled_end_or_middle():
+    for row in ([np.nan, 3.1e9, 3.6e9], [2.6e9, None, 3.6e9], [2.6e9, 3.1e9, "top"], [3.2e9, 3.1e9, None]):
+        table = bands()
+        table[1] = row
+        with pytest.raises(ValueError):
+            ring_measure.temperature_misses(bands(), table, [2.5e9])

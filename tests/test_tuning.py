@@ -160,3 +160,59 @@ def test_operating_state_fails_without_a_finite_block():
         tuning.operating_state("state 0 tune 1e-5\nstate end\n")
     with pytest.raises(tuning.spice.SimulationError):
         tuning.operating_state("")
+
+
+def test_nodeset_lines_known_answer():
+    lines = tuning.nodeset_lines({"np": 0.27, "xring.vsr": 0.2106640924})
+    assert lines == [".nodeset v(np)=0.27", ".nodeset v(xring.vsr)=0.210664092"]
+    assert tuning.nodeset_lines({}) == []
+
+
+def test_nodeset_lines_reject_a_garbled_state():
+    for state in ({"np": float("nan")}, {"np": "high"}, {"n.xout0.nin#di": 0.01}, {"": 0.3}):
+        with pytest.raises(ValueError):
+            tuning.nodeset_lines(state)
+
+
+def balanced(level=0.49):
+    return {f"ph{k}": level for k in range(8)} | {"xring.vsr": 0.21}
+
+
+def test_phase_spread_known_answer():
+    assert tuning.phase_spread(balanced()) == pytest.approx(0)
+    state = balanced() | {"ph3": 0.53, "ph6": 0.47}
+    assert tuning.phase_spread(state) == pytest.approx(0.06)
+
+
+def test_phase_spread_needs_every_phase():
+    state = balanced()
+    del state["ph7"]
+    with pytest.raises(ValueError):
+        tuning.phase_spread(state)
+    with pytest.raises(ValueError):
+        tuning.phase_spread(balanced() | {"ph2": float("nan")})
+
+
+def test_band_states_solve_each_band_once(monkeypatch):
+    calls = []
+    latched = balanced() | {"ph0": 0.71, "ph4": 0.70, "ph1": 0.47, "ph5": 0.45}
+
+    def solve(name, knobs, temp, seed, restore):
+        calls.append(knobs["band"])
+        assert seed is None and restore is None and knobs["vci"] == pytest.approx(tuning.VCI_MID)
+        if knobs["band"] == 2:
+            raise tuning.spice.SimulationError("no operating point converged")
+        return (latched if knobs["band"] == 3 else balanced(0.4 + knobs["band"] / 100)), 0.0, 1.5
+
+    monkeypatch.setattr(tuning, "last_operating_point", solve)
+    monkeypatch.setattr(tuning, "STATES", {})
+    states, cpu = tuning.band_states(range(5))
+    assert sorted(calls) == [0, 1, 2, 3, 4]
+    assert cpu == pytest.approx(6.0)
+    assert states[2] is None and states[3] is None
+    assert states[1]["ph0"] == pytest.approx(0.41) and states[4]["ph0"] == pytest.approx(0.44)
+
+    # the second call solves only the bands not seen before
+    states, cpu = tuning.band_states(range(6))
+    assert sorted(calls) == [0, 1, 2, 3, 4, 5] and cpu == pytest.approx(1.5)
+    assert states[5]["ph0"] == pytest.approx(0.45)

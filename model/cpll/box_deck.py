@@ -22,11 +22,15 @@ CELLS = ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
 PROBES = "i(vni) i(vnp) i(vdd) v(upb) v(div1) v(x1.div0) v(ref)"
 
 
-def schedule(kstep):
-    """Roles and k of the cycles in benches/box.sp: ratio, settle, unit, k = 0 to 32 by kstep, hold."""
+def schedule(kstep, hold=True):
+    """Roles and k of the cycles in benches/box.sp: ratio, settle, unit, k = 0 to 32 by kstep, hold.
+
+    Without hold the run stops where the hold cycle would start, which leaves the earlier cycles as
+    they were."""
     cycles = [dict(role="ratio", k=-3 * kstep), dict(role="settle", k=-2 * kstep), dict(role="unit", k=-kstep)]
     cycles += [dict(role="box", k=k) for k in range(0, UNITS + 1, kstep)]
-    cycles.append(dict(role="hold", k=UNITS + kstep))
+    if hold:
+        cycles.append(dict(role="hold", k=UNITS + kstep))
     return cycles
 
 
@@ -39,10 +43,10 @@ def cycle_start(n):
     return START + n * PERIODS * TVCO
 
 
-def simulate(name, point, step, kstep, trim, retry=False):
+def simulate(name, point, step, kstep, trim, retry=False, hold=True):
     if UNITS % kstep:
         raise ValueError(f"kstep {kstep} does not divide {UNITS}")
-    cycles = schedule(kstep)
+    cycles = schedule(kstep, hold)
     tstop = cycle_start(len(cycles))
     folder = spice.workdir(f"box_{name}")
     cells = spice.stdcells(CELLS, folder, schematic=True)
@@ -67,7 +71,7 @@ def analyse(cycles, result):
     box = np.flatnonzero(roles == "box")
     ratio = int(np.flatnonzero(roles == "ratio")[0])
     unit_cycle = int(np.flatnonzero(roles == "unit")[0])
-    hold = int(np.flatnonzero(roles == "hold")[0])
+    hold = np.flatnonzero(roles == "hold")
 
     # ref rises after Div1 in the unit cycle, so every sink runs kstep/32 of a period longer than at k = 0
     step = (cycles[box[0]]["k"] - cycles[unit_cycle]["k"]) * TVCO / UNITS
@@ -84,8 +88,9 @@ def analyse(cycles, result):
         up = measure.charge(t, data[vector], up_start + UP_SETTLE, up_start + UP_SETTLE + window) / window
 
         out[pump] = dict(unit=unit, charges=charges[box] / box_charge,
-                         spread=box_measure.spread(charges[box], box_charge),
-                         hold=charges[hold] / box_charge, ratio=up / (UNITS * unit))
+                         spread=box_measure.spread(charges[box], box_charge), ratio=up / (UNITS * unit))
+        if hold.size:
+            out[pump]["hold"] = charges[hold[0]] / box_charge
 
     # up pulse width in the box cycles
     starts, widths = box_measure.low_pulses(t, data["v(upb)"], vdd / 2)
@@ -95,7 +100,7 @@ def analyse(cycles, result):
     out["w"] = float(np.mean(widths[in_box]))
     out["power"] = measure.average_power_mw(t, -data["i(vdd)"], vdd, bounds[box[0]], bounds[box[-1] + 1])
 
-    # exactly one Div0 edge per cycle, hold included
+    # exactly one Div0 edge per cycle, hold included where it is run
     div0 = measure.crossings(t, data["v(x1.div0)"], vdd / 2, "rise")
     out["div0_edges"] = np.histogram(div0, bins=bounds)[0]
     return out
@@ -108,12 +113,12 @@ def spent_s(name):
     return float(found[-1]) if found else 0.0
 
 
-def run_point(name, step, kstep, trim):
+def run_point(name, step, kstep, trim, hold=True):
     """One vci point. A run that stops on a NaN is run once more with a tighter charge tolerance."""
     spent = 0.0
     for retry in (False, True):
         try:
-            cycles, result = simulate(name, POINTS[name], step, kstep, trim, retry)
+            cycles, result = simulate(name, POINTS[name], step, kstep, trim, retry, hold)
             return name, cycles, result, spent + result.cpu_s, retry
         except spice.SimulationError as error:
             spent += spent_s(name)

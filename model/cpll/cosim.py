@@ -7,6 +7,8 @@ from .corners import ROOT
 BUILD = ROOT / "build" / "rtl"
 LIBRARY = BUILD / "cpll_cosim.so"
 CELLS = ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
+# digital inverter between the logic and its dac_bridge, taken out of the logic's own delay
+INVERTER_DELAY = 1e-12
 
 # bit names of each vector, most significant first
 VECTORS = {
@@ -100,22 +102,28 @@ def logic_instance(inputs, nets=None, library=LIBRARY, name="logic", vdd="vdd", 
         f"* {name}: div-domain logic in d_cosim",
         f".model {name}_adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={bridge:g} "
         f"fall_delay={bridge:g})",
-        f".model {name}_dac dac_bridge(out_low={{vdd}} out_high=0 out_undef={{vdd/2}} input_load=1e-15 "
+        f".model {name}_dac dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-15 "
         f"t_rise={edge:g} t_fall={edge:g})",
+        f".model {name}_inv d_inverter(rise_delay={INVERTER_DELAY:g} fall_delay={INVERTER_DELAY:g} "
+        f"input_load=1e-15)",
         f".model {name}_pullup d_pullup(load=1e-15)",
         f".model {name}_pulldown d_pulldown(load=1e-15)",
-        f'.model {name}_cosim d_cosim(simulation="{library}" delay={delay:g})',
+        f'.model {name}_cosim d_cosim(simulation="{library}" delay={delay - INVERTER_DELAY:g})',
         f"a{name}_one {constant[1]} {name}_pullup",
         f"a{name}_zero {constant[0]} {name}_pulldown",
     ]
     if analog:
         lines.append(f"a{name}_adc [{' '.join(analog)}] [{' '.join(digital[n] for n in analog)}] {name}_adc")
     lines.append(f"a{name} [{' '.join(in_nodes)}] [{' '.join(out_nodes)}] {name}_cosim")
-    lines.append(f"a{name}_dac [{' '.join(out_nodes)}] [{' '.join(driven)}] {name}_dac")
 
-    # each output reaches its block through a kit inverter, so the block sees a real edge. the
-    # bridge drives the inverted level, since an inverter costs a third of a buffer's devices
-    # in the closed-loop run
+    # each output reaches its block through a kit inverter, so the block sees a real edge, and an
+    # inverter costs a third of a buffer's devices in the closed-loop run. the bit is inverted in the
+    # digital domain, because dac_bridge ramps only from out_low up to out_high: with the levels swapped
+    # its output stepped in zero time, and the loop deck stopped on those steps
+    inverted = [f"{name}_n_{bit}" for bit in out_order]
+    for node, flipped in zip(out_nodes, inverted):
+        lines.append(f"a{name}_inv_{node.removeprefix(name + '_q_')} {node} {flipped} {name}_inv")
+    lines.append(f"a{name}_dac [{' '.join(inverted)}] [{' '.join(driven)}] {name}_dac")
     for bit, node in zip(out_order, driven):
         lines.append(f"x{name}_{bit} {vss} {vdd} {node} {nets[bit]} INVx1_ASAP7_75t_R")
     return "\n".join(lines) + "\n"

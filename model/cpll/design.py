@@ -17,7 +17,8 @@ LOOP_FRAC = round(0.3 * 2**20)
 LOOP_FIRST_REF = 2e-9
 LOOP_RELEASE = 0.67e-9
 LOOP_TSTOP = 250e-9
-LOOP_STEP = 4e-12
+# at 4 ps and above the loop deck stops on a NaN within 15 to 100 ns (doc/failures.rst)
+LOOP_STEP = 3e-12
 TAIL = 80e-9
 
 # 10 nS from every node: the operating point at ss fails with 1 nS

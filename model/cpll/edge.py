@@ -9,17 +9,22 @@ Between two events the pump currents ii (into Ci) and ip (into the summing node)
 and the ring phase, in VCO cycles, is the closed-form integral of f.
 """
 import math
+import os
 
 import numpy as np
-from numba import njit
 
 from . import measure
+from .corners import ROOT
+
+# compiled loops are cached under build/, away from the sources; a missing cache costs only the compile
+os.environ.setdefault("NUMBA_CACHE_DIR", str(ROOT / "build" / "numba"))
+from numba import njit  # noqa: E402
 
 UNITS = 32
 NO_EVENT = np.inf
 
 
-@njit
+@njit(cache=True)
 def advance(s, v0, x0, phase0, ii, ip, fc, kicco, gm, tau, ci):
     a = ip + gm * v0
     b = gm * ii / ci
@@ -30,7 +35,7 @@ def advance(s, v0, x0, phase0, ii, ip, fc, kicco, gm, tau, ci):
     return v0 + ii * s / ci, x, phase
 
 
-@njit
+@njit(cache=True)
 def disturbance(t, supply_k, supply_amp, supply_omega, temp_k, temp_rate):
     """Phase (cycles) and frequency added by supply ripple and a temperature ramp from t = 0."""
     phase = 0.5 * temp_k * temp_rate * t * t
@@ -41,7 +46,7 @@ def disturbance(t, supply_k, supply_amp, supply_omega, temp_k, temp_rate):
     return phase, freq
 
 
-@njit
+@njit(cache=True)
 def crossing(t, smax, target, v0, x0, phase0, ii, ip, fc, kicco, gm, tau, ci, dist):
     """Time from t at which the total phase reaches target, inside [0, smax]; Newton inside a bracket."""
     low, high = 0.0, smax
@@ -70,7 +75,7 @@ def crossing(t, smax, target, v0, x0, phase0, ii, ip, fc, kicco, gm, tau, ci, di
     return s
 
 
-@njit
+@njit(cache=True)
 def simulate(cycles, samples, fref, fc, kicco, gm, tau, ci,
              up_i, up_p, units_i, units_p, width, delay_a, delay_b, charge_i, charge_p,
              counts, sel, swap, first_ref, phase_start, v_start, x_start,

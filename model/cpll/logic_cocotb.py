@@ -4,44 +4,42 @@ import os
 import numpy as np
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge
 
-HALF_PERIOD_NS = 1
-
-
-async def falling_edge(dut):
-    dut.div1.value = 1
-    await Timer(HALF_PERIOD_NS, unit="ns")
-    dut.div1.value = 0
-    await Timer(HALF_PERIOD_NS, unit="ns")
+PERIOD_NS = 2
 
 
 @cocotb.test()
 async def record(dut):
     requests = json.loads(open(os.environ["CPLL_LOGIC_REQUESTS"]).read())
-    cycles = requests["cycles"]
     found = {}
-    dut.div1.value = 0
+    outputs = (dut.ratio, dut.code, dut.carry, dut.sel, dut.swap)
+
+    # div1 runs from the simulator's own clock, and the outputs are read at its rise, one half period
+    # after the fall that moves every register, so one trigger a cycle is enough
+    dut.rstb.value = 0
+    Clock(dut.div1, PERIOD_NS, unit="ns", impl="gpi").start(start_high=False)
+    rise = RisingEdge(dut.div1)
+    fall = FallingEdge(dut.div1)
     for index, setting in enumerate(requests["settings"]):
+        await rise
         dut.rstb.value = 0
         dut.n_int.value = setting["integer"]
         dut.frac.value = setting["fraction"]
         dut.dsm_en.value = int(setting["dsm"])
         dut.dwa_en.value = int(setting["dwa"])
         dut.swap_en.value = int(setting["swap"])
-        await falling_edge(dut)
-        await falling_edge(dut)
+        await fall
+        await fall
+        await rise
         dut.rstb.value = 1
-        await Timer(HALF_PERIOD_NS, unit="ns")
 
         # outputs as the divider and the box see them at each divider edge, then the update
-        table = np.zeros((5, cycles), dtype=np.int64)
-        for m in range(cycles):
-            table[0, m] = int(dut.ratio.value)
-            table[1, m] = int(dut.code.value)
-            table[2, m] = int(dut.carry.value)
-            table[3, m] = int(dut.sel.value)
-            table[4, m] = int(dut.swap.value)
-            await falling_edge(dut)
+        table = np.zeros((5, setting["cycles"]), dtype=np.int64)
+        for m in range(setting["cycles"]):
+            for row, signal in enumerate(outputs):
+                table[row, m] = int(signal.value)
+            await rise
         found[f"s{index}"] = table
     np.savez(os.environ["CPLL_LOGIC_OUTPUT"], **found)

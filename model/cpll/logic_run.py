@@ -35,16 +35,19 @@ def simulator():
 
 
 def run(settings, cycles, folder):
-    """ratio, code, carry, sel and swap at every divider edge after a reset, one dict per setting."""
+    """ratio, code, carry, sel and swap at every divider edge after a reset, one dict per setting.
+
+    cycles is one count for every setting or a count for each."""
     from cocotb_tools.runner import get_runner
 
-    if cycles < 1 or not settings:
-        raise ValueError("no cycles or no settings")
+    counts = [int(c) for c in cycles] if np.ndim(cycles) else [int(cycles)] * len(settings)
+    if not settings or len(counts) != len(settings) or min(counts) < 1:
+        raise ValueError("no settings, or a count of cycles missing or below one")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     requests = folder / "requests.json"
     output = folder / "sequences.npz"
-    requests.write_text(json.dumps({"cycles": int(cycles), "settings": [asdict(s) for s in settings]}))
+    requests.write_text(json.dumps({"settings": [dict(asdict(s), cycles=c) for s, c in zip(settings, counts)]}))
     output.unlink(missing_ok=True)
 
     name = simulator()
@@ -62,6 +65,8 @@ def run(settings, cycles, folder):
     found = []
     for index in range(len(settings)):
         table = tables[f"s{index}"]
+        if table.shape != (5, counts[index]):
+            raise LogicError(f"setting {index}: a table of {table.shape} from the cocotb run, not (5, {counts[index]})")
         found.append(check(dict(ratio=table[0], code=table[1], carry=table[2], sel=table[3].astype(np.uint64),
                                 swap=table[4]), settings[index]))
     return found

@@ -72,6 +72,23 @@ def tie(edges, period):
     return edges - edges[0] - np.arange(edges.size) * period
 
 
+def tail_drift_ppm(edges, tie, t_end, tail=80e-9):
+    """Slope of the TIE over the last tail seconds before t_end, in ppm (positive for a slow clock)."""
+    edges = _increasing("edges", edges, 2)
+    error = _series("tie", tie, 2)
+    if error.size != edges.size:
+        raise ValueError(f"{edges.size} edges but {error.size} TIE values")
+    t_end, tail = _number("t_end", t_end), _number("tail", tail)
+    if tail <= 0:
+        raise ValueError("tail must be positive")
+    if edges[-1] > t_end:
+        raise ValueError("an edge lies after t_end")
+    in_tail = edges >= t_end - tail
+    if np.count_nonzero(in_tail) < 2:
+        raise ValueError("fewer than two edges in the tail")
+    return float(np.polyfit(edges[in_tail], error[in_tail], 1)[0] * 1e6)
+
+
 def settle_ns(edges, tie, t_end, t_stop, vci_final, vci_window, band_hold_s,
               tol=10e-12, tail=80e-9, drift_ppm=10.0, period=None):
     """Settling time in ns from the start of the run, or 1e6 for a degraded or unproven lock.
@@ -119,8 +136,7 @@ def settle_ns(edges, tie, t_end, t_stop, vci_final, vci_window, band_hold_s,
         return UNLOCKED_NS
     if np.count_nonzero(in_tail) < max(2.0, 0.5 * tail / period):
         return UNLOCKED_NS
-    slope = np.polyfit(edges[in_tail], error[in_tail], 1)[0]
-    if abs(slope) * 1e6 > drift_ppm:
+    if abs(tail_drift_ppm(edges, error, t_end, tail)) > drift_ppm:
         return UNLOCKED_NS
 
     final = error[in_tail].mean()

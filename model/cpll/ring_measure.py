@@ -119,21 +119,36 @@ def nearest_band(middles, target):
     return min(sorted(middles), key=lambda band: abs(middles[band] - target))
 
 
+def picked_bands(middles, targets):
+    """The bands that the search picks by mid-window frequency for any of the targets, in order."""
+    return sorted({nearest_band(middles, target) for target in measure._series("targets", targets)})
+
+
+def _window_row(band, row):
+    try:
+        low, middle, high = row
+    except (TypeError, ValueError):
+        raise ValueError(f"band {band}: three frequencies needed, got {row}") from None
+    middle = measure._number(f"band {band} mid-window", middle)
+    low = None if low is None else measure._number(f"band {band} window bottom", low)
+    high = None if high is None else measure._number(f"band {band} window top", high)
+    if (low is not None and not low < middle) or (high is not None and not middle < high):
+        raise ValueError(f"band {band}: three rising frequencies needed, got {row}")
+    return low, middle, high
+
+
 def temperature_misses(first, second, targets):
     """Targets whose band, picked by mid-window frequency at one temperature, no longer holds the
     target inside the vci window at the other, in either direction.
 
-    first and second map each band to its (f at the window bottom, at mid-window, at the top).
+    first and second map each band to its (f at the window bottom, at mid-window, at the top), where
+    the window ends may be None in a band that the other table never picks.
     Returns (target, band, picked at) for every miss, "first" or "second"."""
     ends = {}
     for name, table in (("first", first), ("second", second)):
         if not table:
             raise ValueError(f"the {name} table is empty")
-        for band, row in table.items():
-            row = measure._series(f"band {band}", row, 3)
-            if row.size != 3 or not row[0] < row[1] < row[2]:
-                raise ValueError(f"band {band}: three rising frequencies needed, got {row}")
-        ends[name] = {band: (float(row[0]), float(row[1]), float(row[2])) for band, row in table.items()}
+        ends[name] = {band: _window_row(band, row) for band, row in table.items()}
     if set(first) != set(second):
         raise ValueError("the two tables hold different bands")
 
@@ -142,6 +157,8 @@ def temperature_misses(first, second, targets):
         for picked, other in (("first", "second"), ("second", "first")):
             band = nearest_band({b: row[1] for b, row in ends[picked].items()}, target)
             low, _, high = ends[other][band]
+            if low is None or high is None:
+                raise ValueError(f"band {band}: the {other} table has no window ends for {target / 1e9:.4g} GHz")
             if not low <= target <= high:
                 misses.append((float(target), band, picked))
     return misses

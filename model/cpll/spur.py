@@ -1,3 +1,5 @@
+import functools
+
 import numpy as np
 from scipy.signal import windows
 
@@ -9,12 +11,10 @@ RECORD_CYCLES = 1 << 14
 SAMPLES = 8
 
 
-def largest_tone(t, phase, fout, exclude=EXCLUDE, skip=None):
-    """(dBc, frequency) of the largest phase-modulation sideband more than exclude from the carrier,
-    leaving out the multiples of skip where it is given (the reference spur and its harmonics).
-
-    phase is the total ring phase in cycles at uniformly spaced times t; a flat-top window keeps the
-    tone amplitudes within a few hundredths of a dB wherever they fall between bins."""
+def sidebands(t, phase, fout):
+    """(frequency, amplitude in radians peak) of the phase modulation of the total ring phase, which is
+    in cycles at uniformly spaced times t. A flat-top window keeps the tone amplitudes within a few
+    hundredths of a dB wherever they fall between bins."""
     t = measure._increasing("t", t, 16)
     phase = measure._series("phase", phase, 16)
     if phase.size != t.size:
@@ -24,12 +24,15 @@ def largest_tone(t, phase, fout, exclude=EXCLUDE, skip=None):
         raise ValueError("the samples are not uniformly spaced")
     fout = measure._number("fout", fout)
 
-    theta = 2 * np.pi * (phase - fout * t)
-    theta = theta - np.polyval(np.polyfit(t - t[0], theta, 1), t - t[0])
-    window = windows.flattop(theta.size, sym=False)
+    theta = detrended(t, 2 * np.pi * (phase - fout * t))
+    window = flattop(theta.size)
     spectrum = np.fft.rfft(theta * window)
-    amplitude = 2 * np.abs(spectrum) / window.sum()
-    freq = np.fft.rfftfreq(theta.size, step.mean())
+    return np.fft.rfftfreq(theta.size, step.mean()), 2 * np.abs(spectrum) / window.sum()
+
+
+def loudest(freq, amplitude, exclude=EXCLUDE, skip=None):
+    """(dBc, frequency) of the largest sideband more than exclude from the carrier, leaving out the
+    multiples of skip where it is given (the reference spur and its harmonics)."""
     keep = freq >= exclude
     if skip is not None:
         skip = measure._number("skip", skip)
@@ -42,6 +45,25 @@ def largest_tone(t, phase, fout, exclude=EXCLUDE, skip=None):
     index = np.flatnonzero(keep)[np.argmax(amplitude[keep])]
     # a sideband pair of a tone of a radians peak sits a / 2 below the carrier on each side
     return float(20 * np.log10(max(amplitude[index], 1e-300) / 2)), float(freq[index])
+
+
+def largest_tone(t, phase, fout, exclude=EXCLUDE, skip=None):
+    """(dBc, frequency) of the largest phase-modulation sideband of a record, as loudest picks it."""
+    return loudest(*sidebands(t, phase, fout), exclude=exclude, skip=skip)
+
+
+def detrended(t, y):
+    """y less its least-squares straight line over t."""
+    x = t - t.mean()
+    y = y - y.mean()
+    return y - x * (np.dot(x, y) / np.dot(x, x))
+
+
+@functools.lru_cache(maxsize=4)
+def flattop(size):
+    window = windows.flattop(size, sym=False)
+    window.flags.writeable = False
+    return window
 
 
 def spur(loop, sequence, settle=SETTLE_CYCLES, record=RECORD_CYCLES, samples=SAMPLES, skip=None):
@@ -65,8 +87,7 @@ def band_rms(t, phase, fout, low=100e3, high=125e6):
     if phase.size != t.size:
         raise ValueError("t and phase differ in length")
     fout = measure._number("fout", fout)
-    tie = -(phase - fout * t) / fout
-    tie = tie - np.polyval(np.polyfit(t - t[0], tie, 1), t - t[0])
+    tie = detrended(t, -(phase - fout * t) / fout)
     spectrum = np.fft.rfft(tie)
     freq = np.fft.rfftfreq(tie.size, np.mean(np.diff(t)))
     inside = (freq >= low) & (freq <= high)

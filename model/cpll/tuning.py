@@ -135,12 +135,15 @@ def operating_points(log):
     return found
 
 
-def run(name, points, probes=FREQUENCY_PROBES, step=STEP, tstop=TSTOP, temp=None, seed=None, restore=None):
+def run(name, points, probes=FREQUENCY_PROBES, step=STEP, tstop=TSTOP, temp=None, seed=None, restore=None,
+        nodeset=None):
     """One ngspice session over the points. A failed operating point is tried once more with a
     starting guess for the ring and a stricter pivot choice, and a single transient point then starts
-    from the last operating point that converged."""
+    from the last operating point that converged.
+
+    nodeset is a {node: volts} state (band_state) that starts every operating point of the session."""
     try:
-        return run_once(name, points, probes, step, tstop, temp, seed, restore)
+        return run_once(name, points, probes, step, tstop, temp, seed, restore, nodeset=nodeset)
     except spice.SimulationError:
         if not operating_point_failed(name):
             raise
@@ -225,8 +228,19 @@ def deck_text(name, points, control_text, temp, seed, extra_lines=()):
     return text, folder
 
 
-def run_once(name, points, probes, step, tstop, temp, seed, restore, retry=False, state=None):
-    extra = []
+def nodeset_lines(state):
+    """.nodeset cards for a {node: volts} state, one a node."""
+    lines = []
+    for node, value in state.items():
+        if not re.fullmatch(r"[\w.]+", str(node)):
+            raise ValueError(f"'{node}' is not a node name")
+        value = measure._number(f"v({node})", value)
+        lines.append(f".nodeset v({node})={value:.9g}")
+    return lines
+
+
+def run_once(name, points, probes, step, tstop, temp, seed, restore, retry=False, state=None, nodeset=None):
+    extra = nodeset_lines(nodeset or {})
     if retry:
         extra.append(".nodeset " + " ".join(f"v(ph{k})={0.65 * VDD:.3f}" for k in range(8))
                      + f" v(xring.vsr)={0.3 * VDD:.3f}")
@@ -244,6 +258,48 @@ def run_once(name, points, probes, step, tstop, temp, seed, restore, retry=False
     if len(shares) != len(points):
         raise spice.SimulationError(f"{name}: {len(shares)} analysis times for {len(points)} points")
     return runs, sum(float(share) for share in shares)
+
+
+# an operating point from the kit's junction guess takes about 800 Newton iterations of gmin stepping
+# (1.5 s at ff), while one that starts from a nearby solution takes four to six, so every band's
+# point at mid-window is solved once and starts the other points of that band, its seeds and its
+# other temperature
+STATES = {}
+# the ring also has latched operating points, with one pair of phases high and vsr near 0.4 V
+BALANCED_SPREAD = 0.01
+
+
+def phase_spread(state):
+    """Highest less lowest of the eight ring phases in a {node: volts} state."""
+    missing = [f"ph{k}" for k in range(8) if f"ph{k}" not in state]
+    if missing:
+        raise ValueError(f"the state has no {', '.join(missing)}")
+    levels = [measure._number(f"ph{k}", state[f"ph{k}"]) for k in range(8)]
+    return max(levels) - min(levels)
+
+
+def band_states(bands=BANDS):
+    """{band: state} at mid-window without mismatch, each solved once in the process, and the CPU
+    that the new ones took. A band whose point does not converge, or converges latched, gets None,
+    and its runs start from the junction guess as before."""
+    missing = [band for band in bands if band not in STATES]
+
+    def solve(band):
+        try:
+            state, _, cpu = last_operating_point(f"state_b{band}", point(band, VCI_MID), None, None, None)
+        except spice.SimulationError as error:
+            print(f"band {band}: no starting state ({error})", file=sys.stderr)
+            return None, 0.0
+        if phase_spread(state) > BALANCED_SPREAD:
+            print(f"band {band}: no starting state (the ring's operating point is latched)", file=sys.stderr)
+            return None, cpu
+        return state, cpu
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(solve, missing))
+    for band, (state, _) in zip(missing, results):
+        STATES[band] = state
+    return {band: STATES[band] for band in bands}, sum(cpu for _, cpu in results)
 
 
 def run_all(jobs):
@@ -407,8 +463,11 @@ def curves(table):
 
 def tuning_table(step=STEP, tag=""):
     """Frequency at the buffered output over the vci window, one session a band."""
-    jobs = [(f"tune{tag}_b{band}", [point(band, vci) for vci in VCI_POINTS], dict(step=step)) for band in BANDS]
-    results, cpu = run_all(jobs)
+    states, cpu = band_states()
+    jobs = [(f"tune{tag}_b{band}", [point(band, vci) for vci in VCI_POINTS], dict(step=step, nodeset=states[band]))
+            for band in BANDS]
+    results, used = run_all(jobs)
+    cpu += used
     table = {}
     for runs in results:
         table[runs[0]["band"]] = [dict(vci=r["vci"], f=output_frequency(r["table"]), isum=r["isum"],

@@ -66,7 +66,7 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 
 The ring, crossing, divider, model and logic figures are from `signoff run signoff/cpll.toml` in the .ci/run of commit fd268bc on a clean clone, and equal those of the standalone runs made while designing (the ring bench at each corner, `benches/ring.py --crossing`, and `signoff sim signoff/cpll.toml model --corner tt,ss,ff` with the trim table 0x87766543). The box figures come from standalone runs of benches/box.py on the final pumps, with the trim of the band that the points lie in. The logic bench's plant reads the ring's tuning at tt from model/cpll/tuning_tt.csv, which `make tuning-table` writes from the final ring.
 
-The ring bench's 30 seeds run at the nominal 4.5 GHz setting, and a seed whose frequency lands more than 2.5% away is tuned again. The tuning curves at tt are in doc/plots/ring_tuning_tt.png (ring bench, schematic).
+The ring bench's 30 seeds run at the nominal 4.5 GHz setting with the tail current restored, and a seed whose frequency lands more than 2.5% away is tuned again. Every operating point of the bench starts from its band's balanced operating point at mid-window, and no seed needed tuning again at tt, ss or ff (worst landing 0.95%, `signoff sim` runs beside other simulations). The tuning curves at tt are in doc/plots/ring_tuning_tt.png (ring bench, schematic).
 
 ![Tuning of the eight bands at tt](doc/plots/ring_tuning_tt.png)
 
