@@ -199,7 +199,9 @@ def run(name, text, folder, outputs=(), tstop=None, progress=None):
         (folder / output).unlink(missing_ok=True)
     start = time.process_time()
     with open(log_path, "w") as log:
-        proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+        # stdout line-buffered, so that ngspice's unbuffered notes on stderr land between lines and
+        # never inside a printed result
+        proc = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, env=dict(os.environ, SPICE_ASCIIRAWFILE="0"))
         while True:
             try:
