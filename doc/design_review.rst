@@ -157,4 +157,4 @@ The first loop's netlists, benches and results were read as at a design review, 
      - high
      - In lock the TIE repeats a 14.6 ps sawtooth every reference cycle, because the proportional path's up and sink charges do not cancel on np.
      - The proportional pump is four integral pumps at the same current density, and each up source is biased by a replica of source and sink held at its own pump node's voltage. What is left comes from the sinks' source nodes between boxes (pending: pump_tail).
-     - Box bench: np keeps 0.015 fC a box at lock where ni keeps none. The loop bench prints tie_pp_ps and ref_spur_dbc from the last 80 ns (32 ps and -16 dBc in 250 ns runs of the loop deck at tt, pending: pump_tail), and the model's spur row takes the measured per-cycle charge on np.
+     - Box bench: np keeps 0.015 fC a box at lock where ni keeps none. The loop bench prints tie_pp_ps and ref_spur_dbc from the last 80 ns (32 ps and -16 dBc in the .ci/run of commit 5a2cacb, pending: pump_tail), and the model's spur row takes the measured per-cycle charge on np.

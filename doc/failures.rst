@@ -367,3 +367,5 @@ Lock at typical with the balanced pumps
 ---------------------------------------
 
 These are the first whole 250 ns runs of the present loop (balanced pumps, trim table 0x87766543, band 2 at trim 5, vci preset 0.2787 V from the ring's tuning, 3 ps step). They ran on copies of the loop deck at tt, one with the logic bridges before their fix, and gave the same figures. Neither settled (settle_ns 1e6), because the TIE still drifted 84 ppm over the last 80 ns against 10. Each run started 297 ps from lock, and the proportional path brought the phase in within about 60 ns. The integral path had taken charge during that time, so the TIE overshot to about -50 ps at 70 ns. It then crept back with a time constant of about 45 ns: 493 ppm from 100 to 150 ns, 164 ppm from 150 to 200 ns and 51 ppm from 200 to 250 ns. vci settled 2.3 mV below the preset (0.2764 V), because the ring runs slow between boxes (pump_tail), so the integral path also had that step to make. At that decay the drift falls under 10 ppm only in a run of about 350 ns. The loop drew 0.95 mW. Within each reference cycle the TIE swung 32 ps peak to peak, and the reference spur of the tail was -16 dBc. Lock in 250 ns needs the slow mode shortened: a higher integral zero (which the 50.9 degrees of margin at ff in the model leaves little room for), a start nearer 100 ps, and a preset at the vci that the loop settles to.
+
+A second run moved the first reference edge 170 ps later (firstref 2.17 ns), so that it started 161 ps from lock. It drifted 81 ppm over the last 80 ns, nearly as much as from 297 ps. vci rose to 0.2790 V in the first boxes and then fell to 0.2764 V over 200 ns, so the slow mode comes from the 2.3 mV between the preset and the vci at which the loop settles, not from the start's phase error.

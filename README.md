@@ -42,7 +42,7 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 | Least band overlap (%) | 71.7 | 67.2 | 72.8 | at least 10 | ring bench, schematic |
 | Phase spacing error at 4.5 GHz, worst of 30 seeds (ps) | 2.10 | 2.05 | 2.38 | at most 3 | ring bench, schematic |
 | Stage delay sigma (ps) | 0.84 | 0.65 | 0.99 | budget 0.6 | ring bench, schematic |
-| Output buffer chain sigma (ps) | 0.39 | 0.42 | 0.41 | budget 0.25 | ring bench, schematic |
+| Output buffer chain sigma (ps) | 0.40 | 0.42 | 0.41 | budget 0.25 | ring bench, schematic |
 | Supply sensitivity at 4.5 GHz (GHz/V) | -0.85 | 1.79 | -2.62 | budget 2 | ring bench, schematic |
 | Ring, buffer and bias power (mW) | 0.36, 0.64, 0.06 | 0.33, 0.59, 0.05 | 0.43, 0.84, 0.09 | budget 1.5, 2.0, 0.1 | ring bench, schematic |
 | Targets that leave the vci window after a move between 0 and 105 °C | 0 | 0 | 0 | 0 (project row) | ring bench, schematic |
@@ -62,36 +62,44 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 | Outputs unknown after reset | 0 | | | 0 | logic bench, Icarus |
 | Box spread on ni and np over k = 0 to 32 (unit boxes) | 0.067, 0.076 | 0.108, 0.099 | 0.168, 0.179 | target 0.01 | box bench, schematic, worst of three vci points |
 | Net charge on np where ni's is zero, lock point (fC a box) | 0.015 | 0.023 | 0.010 | 0.25 | box bench, schematic |
-| Closed-loop settling (ns) | see below | starting point only | starting point only | at most 300 | loop bench, schematic |
+| Closed-loop settling (ns) | not settled: the TIE drifts 83 ppm over the last 80 ns against 10 | starting point only | starting point only | at most 300 | loop bench, schematic |
+| Power in lock (mW) | 0.95 | | | at most 32 | loop bench, schematic |
+| TIE swing within a reference cycle in lock (ps pp), reference spur of the tail (dBc) | 32.4, -16.4 | | | about 4 aimed at | loop bench, schematic |
 
-The ring, crossing, divider, model and logic figures are from `signoff run signoff/cpll.toml` in the .ci/run of commit fd268bc on a clean clone, and equal those of the standalone runs made while designing (the ring bench at each corner, `benches/ring.py --crossing`, and `signoff sim signoff/cpll.toml model --corner tt,ss,ff` with the trim table 0x87766543). The box figures come from standalone runs of benches/box.py on the final pumps, with the trim of the band that the points lie in. The logic bench's plant reads the ring's tuning at tt from model/cpll/tuning_tt.csv, which `make tuning-table` writes from the final ring.
+The ring, crossing, divider, model, logic and loop figures are from `signoff run signoff/cpll.toml` in the .ci/run of commit 5a2cacb on a clean clone. The ring, crossing, divider, model and logic figures equal those of the standalone runs made while designing (the ring bench at each corner, `benches/ring.py --crossing`, and `signoff sim signoff/cpll.toml model --corner tt,ss,ff` with the trim table 0x87766543). The box figures come from standalone runs of benches/box.py on the final pumps, with the trim of the band that the points lie in. The logic bench's plant reads the ring's tuning at tt from model/cpll/tuning_tt.csv, which `make tuning-table` writes from the final ring.
 
 The ring bench's 30 seeds run at the nominal 4.5 GHz setting with the tail current restored, and a seed whose frequency lands more than 2.5% away is tuned again. Every operating point of the bench starts from its band's balanced operating point at mid-window, and no seed needed tuning again at tt, ss or ff (worst landing 0.95%, `signoff sim` runs beside other simulations). The tuning curves at tt are in doc/plots/ring_tuning_tt.png (ring bench, schematic).
 
 ![Tuning of the eight bands at tt](doc/plots/ring_tuning_tt.png)
 
-The loop bench runs the whole transistor deck at tt only. It takes the band and vci of 3.575 GHz from the ring's tuning in the package (band 2, 0.2787 V at tt on the present ring), applies the logic's trim for that band (5), presets vci, releases the reset at 0.67 ns and runs 250 ns at a 4 ps maximum step. In the .ci/runs of commits 078786c and fd268bc the transient stopped on "Timestep too small" at 102.2 ns (a NaN, cause unrecorded), so the loop bench gave no settle_ns, power_mw or agree_pct, and power, lock_typical and model_agreement stand open in signoff/pending. The pumps' own 250 ns run of the same design at tt had stopped at 214 ns. The last whole run, in the .ci/run of commit ebe26fb on the first ring and pumps, drew 0.94 mW against the 32 mW of power and did not settle (settle_ns 1e6), with a TIE swing of 24.7 ps within each reference cycle.
+The loop bench runs the whole transistor deck at tt only. It takes the band and vci of 3.575 GHz from the ring's tuning in the package (band 2, 0.2787 V at tt on the present ring), applies the logic's trim for that band (5), presets vci, releases the reset at 0.67 ns and runs 250 ns at a 3 ps maximum step. In the .ci/run of commit 5a2cacb it drew 0.95 mW against the 32 mW of power, and it did not settle (settle_ns 1e6): the TIE still drifted 83 ppm over the last 80 ns against 10. The run starts 268 ps from lock, and the proportional path brings the phase in within about 60 ns. vci then falls from its preset to 0.2764 V, 2.3 mV lower, because the ring runs slow between boxes (pending: pump_tail), and the integral path makes that step with a time constant near 45 ns. A second run that started 161 ps from lock drifted 81 ppm, so the slow mode comes from the preset's offset and not from the start's phase error (doc/failures.rst, Lock at typical with the balanced pumps). Within each reference cycle the TIE swings 32 ps peak to peak, and the tail's reference spur is -16 dBc. The loop bench prints no agree_pct yet (pending: model_agreement).
+
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
+
+The plot is drawn by benches/loop.py from the loop bench's output in that .ci/run (schematic, transistors with the logic co-simulated).
+
+At a 4 ps step or above the loop deck stops on a NaN. One Newton iterate at a fast edge lands where the device model overflows, and ngspice retries every smaller step from that iterate, because the OSDI devices have no predictor. Seven runs at 4 ps stopped between 14.6 and 102.2 ns, and two at 3 ps reached 250 ns (doc/failures.rst, Loop deck steps and the NaN that ends a run). The logic's bridges now ramp their outputs, which they did not while they drove the inverted level.
 
 Three attempts of the earlier loop design (Ci 1.8, 1.5 and 1.0 pF) are recorded in doc/failures.rst. A two-state model of the loop fitted to them shows why none could settle by the locked definition in 250 ns: with kp = 0.17 and ki = 0.009 a reference cycle, a 150 ps start still drifts 63 ppm over the last 80 ns even from an exact preset, while kp near 0.30 with ki near 0.025 drifts 3 ppm (doc/failures.rst, Loop gain for lock in 250 ns). The present trim table gives kp near 0.34 in band 2 at tt (model), so the proportional gain is now where the plan puts it.
 
 ### Maximum step and run time
 
-Every bench prints its own CPU seconds (BENCH_cpu_s, the sum of ngspice's analysis time over its runs, and for the model and logic benches the Python time as well), and .ci/run prints them as a table that includes the planted faults' runs. The figures below are from the .ci/run of commit fd268bc on a clean clone on this 8-core machine, in which signoff ran the benches side by side, so each figure is higher than the bench run alone (the ring bench took 6.6 to 9.8 CPU minutes a corner alone). That run exited 0 with SIGNOFF OPEN after 40 minutes of wall time, with pytest (383 passed, 3 listed misses) beside signoff.
+Every bench prints its own CPU seconds (BENCH_cpu_s, the sum of ngspice's analysis time over its runs, and for the model and logic benches the Python time as well), and .ci/run prints them as a table that includes the planted faults' runs. The figures below are from the .ci/run of commit 5a2cacb on a clean clone on this 8-core machine, in which signoff ran the benches side by side, so each figure is higher than the bench run alone (the ring bench took 5.0 to 6.2 CPU minutes a corner in `signoff sim` runs beside other simulations). That run exited 0 with SIGNOFF OPEN after 85.5 minutes of wall time, with pytest (414 passed, 3 listed misses) beside signoff, and the loop bench alone took 81 minutes of it.
 
 | Bench | Maximum step at tt, ss and ff | CPU minutes tt | ss | ff |
 |---|---|---|---|---|
-| ring | 4 ps for tuning, 2 ps for the 30 spacing seeds | 12.9 | 14.1 | 15.7 |
-| ring_crossing | 4 ps | no run | 1.6 | 1.3 |
-| divider | 4 ps | 6.0 | 3.7 | 3.6 |
-| model | 4 ps, operating points | 11.1 | 9.7 | 11.3 |
-| loop | 4 ps at tt, stopped at 102.2 ns | 26.0 | | |
-| logic | no corner | 0.4 | | |
-| faults: proportional_mirror (model), logic_comparators_crossed (logic) | as above | 12.3 and 0.5 | 10.6 | 12.3 |
-| all | | 153.3 | | |
+| ring | 4 ps for tuning, 2 ps for the 30 spacing seeds | 10.4 | 12.4 | 12.6 |
+| ring_crossing | 4 ps | no run | 1.5 | 1.6 |
+| divider | 4 ps | 6.9 | 3.9 | 4.4 |
+| model | 4 ps, operating points | 9.2 | 8.3 | 9.7 |
+| loop | 3 ps at tt | 80.7 | | |
+| logic | no corner | 0.5 | | |
+| faults: proportional_mirror (model), logic_comparators_crossed (logic) | as above | 8.0 and 0.6 | 7.3 | 8.7 |
+| all | | 186.7 | | |
 
-A whole 250 ns loop at tt would add about 35 CPU minutes to this, about 190 in all, close to the 200 CPU-minute limit (pending: loop_cpu, model_cpu, ring_cpu). The shell's `times` in .ci/run gave 128.6 minutes, because it undercounts the bench processes that signoff starts (the cause was not investigated), so the bench table is the figure held to the limit.
+The whole run stays under the 200 CPU-minute limit, but the loop at tt is twice the 40 minutes aimed at (pending: loop_cpu), and the model bench is over its 6 (pending: model_cpu). The shell's `times` in .ci/run gave 166.5 minutes, because it undercounts the bench processes that signoff starts, so the bench table is the figure held to the limit. .ci/run holds numpy and its maths library to one thread a process, because idle maths threads spin and count as CPU time.
 
-A 4 ps step saves little in the loop deck: over a whole run it needs about four Newton iterations a time point against three at 2 ps, and device evaluation takes 88% of the time. A 5 ps or 6 ps step stops on "Timestep too small" within 3 ns (doc/failures.rst). The whole transistor loop at ss and ff (`make loop CORNER=ss`, `CORNER=ff`) was not run on this design, because each takes one to two and a half CPU hours.
+The whole transistor loop at ss and ff (`make loop CORNER=ss`, `CORNER=ff`) was not run on this design, because each takes one to two and a half CPU hours.
 
 ## Tools
 
@@ -103,9 +111,9 @@ Both commands install the Python packages and build the logic first.
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make test` | pytest beside `signoff run signoff/cpll.toml` whole | 40 min while the loop run stops at 102 ns; a whole loop run takes it past 60 |
-| `make loop` | the whole transistor loop at tt with the logic co-simulated, N.f = 14.3, DWA and swapping on: prints settle_ns, power_mw, tie_pp_ps, ref_spur_dbc and its CPU time, reports the simulated time reached every two minutes on stderr (under signoff, ngspice's log held no progress lines in the CI run, so nothing is reported there), and writes doc/plots/lock_transient_tt.png | about 60 min |
+| `make test` | pytest beside `signoff run signoff/cpll.toml` whole | 85 min, of which the whole transistor loop takes 81 |
+| `make loop` | the whole transistor loop at tt with the logic co-simulated, N.f = 14.3, DWA and swapping on: prints settle_ns, tail_drift_ppm, power_mw, tie_pp_ps, ref_spur_dbc and its CPU time, reports the simulated time reached every two minutes on stderr (under signoff, ngspice's log held no progress lines in the CI run, so nothing is reported there), and writes doc/plots/lock_transient_tt.png | about 80 min |
 
-`make loop CORNER=ss` (or ff) runs the whole transistor loop at that corner, which takes one to two and a half CPU hours. Other targets run one bench at one corner (`CORNER=ss` picks a corner): `make ring`, `make divider`, `make model` (the blocks' measurements and the loop model, about 14 CPU minutes), `make logic` (the logic bench, under a minute) and `make box` (the box sweep over k at three vci points, outside CI because the model bench measures the box at the lock point). `make tuning-table` writes model/cpll/tuning_tt.csv, the ring's tuning at tt that the logic bench's plant reads (about 4 CPU minutes), `make ring-temperature` runs the ring's temperature case at tt, `make ring-crossings` runs the ring's tuning at both passive-against-transistor crossings, and `make slice` times 20 ns of the closed loop at tt, ss and ff.
+`make loop CORNER=ss` (or ff) runs the whole transistor loop at that corner, which takes one to two and a half CPU hours. Other targets run one bench at one corner (`CORNER=ss` picks a corner): `make ring`, `make divider`, `make model` (the blocks' measurements and the loop model, about 9 CPU minutes), `make logic` (the logic bench, under a minute) and `make box` (the box sweep over k at three vci points, outside CI because the model bench measures the box at the lock point). `make tuning-table` writes model/cpll/tuning_tt.csv, the ring's tuning at tt that the logic bench's plant reads (about 4 CPU minutes), `make ring-temperature` runs the ring's temperature case at tt, `make ring-crossings` runs the ring's tuning at both passive-against-transistor crossings, and `make slice` times 20 ns of the closed loop at tt, ss and ff.
 
 CI (.ci/run) installs the packages, runs `make test`, prints a table of every bench's CPU minutes with their total and the whole run's CPU minutes, and prints signoff/pending.
