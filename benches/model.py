@@ -71,9 +71,8 @@ def units_control(points, state=None):
 
 
 def stdout_only(log):
-    """The log without ngspice's notes and warnings, which come through unbuffered stderr and can land
-    inside a line of the buffered output, as 'cur' + note + 'rent 14 ni0 ...'. A singular-matrix
-    warning ends in a blank line of its own."""
+    """The log without ngspice's notes and warnings, which come through stderr between the printed
+    lines. A singular-matrix warning ends in a blank line of its own."""
     return re.sub(r"(?:Note|Warning): [^\n]*\n\n?", "", log)
 
 

@@ -352,7 +352,7 @@ The model bench (``signoff sim signoff/cpll.toml model --corner tt``) took 663.8
 
 The bench now sets one BLAS thread before numpy loads. The pump points are set by alter without a reset, so the session counts all of its time, and they and the 30 seeds start from a nominal solution through ``.nodeset``. A seed then converges in about 0.1 s instead of 2 to 4 s, and 4 of the 30 still fall back to gmin stepping. A change of trim code moves the trim legs too far for the nodeset, so 16 of the 22 nominal points still step (59 s at tt).
 
-The first run at ff after this change stopped with "point 8: 66 currents in the log, not 67". ngspice writes its notes and warnings to unbuffered stderr and the results to buffered stdout, both into the one log, so a "Note: Starting dynamic gmin stepping" and a singular-matrix warning had landed inside a current's line. The bench now takes the notes and warnings out of the log before it reads the currents and the state.
+The first run at ff after this change stopped with "point 8: 66 currents in the log, not 67". ngspice writes its notes and warnings to unbuffered stderr and the results to buffered stdout, both into the one log, so a "Note: Starting dynamic gmin stepping" and a singular-matrix warning had landed inside a current's line. The bench now takes the notes and warnings out of the log before it reads the currents and the state. That was not enough: in the .ci/run of commit 6827768 the bench stopped at tt with "point 6: 65 currents in the log, not 67", because a note had taken the newline of the line it split with it, so two lines ran together. ngspice now runs under ``stdbuf -oL``, so its stdout is written a whole line at a time and a note on stderr can only fall between lines.
 
 Loop deck steps and the NaN that ends a run
 -------------------------------------------
