@@ -71,3 +71,8 @@ model: setup
 .PHONY: ring-temperature
 ring-temperature: setup
 	CPLL_CORNER=tt $(PYTHON) benches/ring.py --temperature
+
+# the preset voltage at every corner and both temperature ends, and the table that the logic bench's plant reads
+.PHONY: preset
+preset: setup
+	$(PYTHON) -m cpll.preset

@@ -17,7 +17,6 @@ Vdl vdl 0 {vdd}
 Vni ni 0 {vci}
 Vnp np 0 {vnp}
 Nirep irep np 0 0 nmos_lvt nfin=4 m=4 l=42n
-Vpre vpre 0 0.2
 
 * retiming clock and divider output, divout high for four periods
 Vckr cks 0 pulse(0 {vdd} {start-edge/2} {edge} {edge} {tvco/2-edge} {tvco})
@@ -112,8 +111,8 @@ Vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 Vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 
 * blocks, preset off
-x1 ref divout ckr sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 swap hold rstb upb ni np vbi vbp div1 vdd 0 pfd_dac
-x2 upb ni np trim3 trim2 trim1 trim0 0 vpre irep vbi vbp vlow vhigh vdd 0 loop_filter
+x1 ref divout ckr sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 swap hold rstb upb ni np hi hp vbi vbp div1 vdd 0 pfd_dac
+x2 upb ni np hi hp trim3 trim2 trim1 trim0 0 irep vbi vbp vlow vhigh vdd 0 loop_filter
 
 * div1 clocks the logic: a kit buffer stands in for the root of its clock tree, whose load is lumped
 xdiv1 0 vdl div1 div1_out BUFx2_ASAP7_75t_R
@@ -126,7 +125,8 @@ Cvbi vbi 0 {cwire*cfactor}
 Cvbp vbp 0 {cwire*cfactor}
 Cupb upb 0 {cwire*cfactor}
 Cirep irep 0 {cwire*cfactor}
-Cvpre vpre 0 {cwire*cfactor}
+Chi hi 0 {cwire*cfactor}
+Chp hp 0 {cwire*cfactor}
 Cvlow vlow 0 {cwire*cfactor}
 Cvhigh vhigh 0 {cwire*cfactor}
 Cref ref 0 {cwire*cfactor}
@@ -179,7 +179,7 @@ Csel31 sel31 0 {cwire*cfactor}
 * end the run on a nan, and the edge timing is off by a few hundredths of a unit box
 
 * the up sources' drains sit at vdd with no current, and the op finds them only from a hint
-.nodeset v(x2.yp)={vdd} v(x2.yi)={vdd}
+.nodeset v(x2.yp)={vnp} v(x2.yi)={vci}
 * bias nodes near their operating point, so that the first newton steps of the op stay finite
 .nodeset v(irep)={vdd-0.27} v(vbi)=0.23 v(vbp)=0.27
 .nodeset v(x2.gup)={vdd-0.25} v(x2.gui)={vdd-0.25} v(x2.rp)={vnp} v(x2.ri)={vci}

@@ -40,4 +40,7 @@ Cdivout divout 0 {cwire*cfactor}
 xload 0 vdd divout divload INVxp67_ASAP7_75t_R
 Cdivload divload 0 {1f*cfactor}
 
-.options method=trap rshunt=1e9
+* q0 and e0 float while ckd is low, and the operating point takes them at their reset levels
+.ic v(xdut.q0)=0 v(xdut.e0)=0
+
+.options method=trap

@@ -301,9 +301,9 @@ async def lock_case(harness, frequency, name, expect_result=None):
     return name, problems, detail
 
 
-def result_targets(tuning):
-    """For each result r of the binary search, the target between the mid-window frequencies of bands r
-    and r + 1 that is farthest from a count on which the search's decisions could go either way."""
+def result_targets(tuning, preset_vci):
+    """For each result r of the binary search, the target between the preset frequencies of bands r and
+    r + 1 that is farthest from a count on which the search's decisions could go either way."""
     low, high = tuning.edges(0)[0], tuning.edges(plant.BANDS - 1)[1]
     best = {}
     steps = 2000
@@ -315,7 +315,7 @@ def result_targets(tuning):
         margin = [math.inf]
 
         def measure(band, window):
-            x = window * tuning.middle(band) / (integer * FREF)
+            x = window * tuning.frequency(band, preset_vci) / (integer * FREF)
             target = window * (integer + code / (1 << logic_ref.FRACTION_BITS)) / integer
             if window == logic_ref.SHORT_WINDOW:
                 # a count is floor(x) or ceil(x), and the margin is how far both lie on one side of the target
@@ -511,7 +511,7 @@ async def logic_bench(dut):
     plan.append(("below_band0", lambda: lock_case(harness, tuning.edges(0)[0] * 0.95, "below_band0")))
 
     # every result of the binary search
-    targets = result_targets(tuning)
+    targets = result_targets(tuning, harness.plant.preset_vci)
     for result in range(plant.BANDS):
         plan.append((f"result{result}", lambda r=result: result_case(harness, targets, r)))
 

@@ -10,11 +10,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from cpll import corners, cosim, design, logic_ref, measure, spice  # noqa: E402
+from cpll import box_deck, corners, cosim, design, logic_ref, measure, spice  # noqa: E402
 
 BLOCKS = ["ring", "outbuf", "bias", "pfd_dac", "loop_filter", "divider"]
 PROBES = ["v(clk0)", "v(ref)", "v(xpll.ni)", "v(xpll.np)", "v(div1)", "v(xpll.xpfd.div0)",
-          "v(xpll.upb)", "v(band2)", "v(band1)", "v(band0)", "i(vdd)"]
+          "v(xpll.upb)", "v(band2)", "v(band1)", "v(band0)", "i(vdd)", "v(xpll.hi)", "v(xpll.hp)"]
 FIGURES = ("settle_ns", "tail_drift_ppm", "power_mw", "vci_final_v", "div0_per_cycle_min", "div0_per_cycle_max",
            "initial_error_ps", "static_lag_ps", "tie_pp_ps", "ref_spur_dbc")
 
@@ -29,38 +29,73 @@ def logic_include(folder, band):
 
 
 def options():
-    # xtrtol keeps the analog truncation tolerance that the co-simulated bridges would otherwise cut
-    # to 1, and rshunt gives the TSPC flops' dynamic nodes a DC path for the operating point
-    return f"option xtrtol=7 abstol=1e-9 rshunt={design.LOOP_RSHUNT:g}"
+    # xtrtol keeps the analog truncation tolerance that the co-simulated bridges would otherwise cut to 1
+    return "option xtrtol=7 abstol=1e-9"
 
 
-def deck(folder, band, vci, control):
-    stdcells = spice.stdcells(cosim.CELLS, folder, schematic=True)
-    return spice.bench_deck(
-        "loop", BLOCKS, control,
-        params=dict(vci=round(vci, 5), release=design.LOOP_RELEASE, firstref=design.LOOP_FIRST_REF),
-        includes=[stdcells, spice.CIRCUITS / "cpll.sp", logic_include(folder, band)])
+def pump_state(vci, vnp, trim):
+    """Node voltages of pfd_dac and loop_filter held at vci and vnp, from the box deck's operating point.
 
-
-def operating_point(band, vci):
-    """Node voltages of the loop deck's starting point at the current corner."""
-    folder = spice.workdir("loop_op")
-    nodes = ["v(xpll.ni)", "v(xpll.np)", "v(xpll.irep)", "v(xpll.ibr)", "v(xpll.vpre)", "v(ref)", "v(rstb)"]
-    # a transient's first point, so that the vci preset (.ic) holds as it does in the loop run
-    lines = [options(), "tran 1e-12 2e-12"]
-    for index, node in enumerate(nodes):
-        lines += [f"let start{index} = {node}[0]", f"echo op {node} $&start{index}"]
-    control = "\n".join(lines)
-    result = spice.run("loop_op", deck(folder, band, vci, control), folder)
+    The loop deck has no operating point of its own, because the TSPC flops' dynamic nodes have no DC
+    path while the ring sits at its metastable level, so the run starts from this state instead."""
+    folder = spice.workdir("loop_state")
+    cells = spice.stdcells(box_deck.CELLS, folder, schematic=True)
+    knobs = dict(vci=round(vci, 5), vnp=round(vnp, 5), trim=trim, fvco=box_deck.FVCO, periods=box_deck.PERIODS,
+                 kstep=8, start=box_deck.START, shift=box_deck.ratio_shift(8))
+    text = spice.bench_deck("box", ["pfd_dac", "loop_filter"], "op\nprint all", knobs, includes=[cells])
+    result = spice.run("loop_state", text, folder)
     found = {}
     for line in result.log.splitlines():
         words = line.split()
-        if len(words) == 3 and words[0] == "op":
-            found[words[1]] = float(words[2])
-    missing = [node for node in nodes if node not in found]
-    if missing:
-        raise spice.SimulationError(f"loop_op: {missing} not printed")
+        if len(words) == 3 and words[1] == "=" and "#" not in words[0]:
+            name = words[0].lower()
+            if name.startswith("x2."):
+                found[f"xpll.xfilter.{name[3:]}"] = float(words[2])
+            elif name in STATE_NETS:
+                found[f"xpll.{name}"] = float(words[2])
+    missing = [net for net in STATE_NETS if f"xpll.{net}" not in found]
+    if missing or not any(name.startswith("xpll.xfilter.") for name in found):
+        raise spice.SimulationError(f"loop_state: {missing or 'no loop_filter node'} not printed")
     return found, result.cpu_s
+
+
+# nets between the blocks that the box deck holds as the loop does, and the ring's phases in one of its
+# running states
+STATE_NETS = ("hi", "hp", "vbi", "vbp", "irep")
+RING_STATE = dict(ph0=1, ph5=1, ph2=0, ph7=0, ph4=0, ph1=0, ph6=1, ph3=1)
+
+
+def ring_reference(vdd):
+    """The transconductor's reference, whose divider and filter would take 170 ns to charge from 0 V."""
+    text = spice.cells(["ring"])
+    values = {}
+    for name in ("Rr1", "Rr2"):
+        found = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)k\*rfactor\}}", text, re.MULTILINE | re.IGNORECASE)
+        if not found:
+            raise spice.SimulationError(f"ring: no resistor {name} written {{value*rfactor}}")
+        values[name] = float(found.group(1))
+    return vdd * values["Rr2"] / (values["Rr1"] + values["Rr2"])
+
+
+def initial_state(band, vci, vnp):
+    """.ic lines of the loop deck's starting state and the CPU time spent finding it."""
+    state, cpu = pump_state(vci, vnp, logic_ref.logic_trims()[band])
+    state.update({"xpll.ni": vci, "xpll.np": vnp})
+    vdd = corners.current().vdd
+    state["xpll.xring.vref"] = ring_reference(vdd)
+    state.update({f"xpll.{phase}": level * vdd for phase, level in RING_STATE.items()})
+    names = sorted(state)
+    lines = [".ic " + " ".join(f"v({name})={state[name]:.6g}" for name in names[i:i + 8])
+             for i in range(0, len(names), 8)]
+    return "\n".join(lines), state, cpu
+
+
+def deck(folder, band, vci, control, start):
+    stdcells = spice.stdcells(cosim.CELLS, folder, schematic=True)
+    return spice.bench_deck(
+        "loop", BLOCKS, control,
+        params=dict(release=design.LOOP_RELEASE, firstref=design.LOOP_FIRST_REF),
+        includes=[stdcells, spice.CIRCUITS / "cpll.sp", logic_include(folder, band)], extra=start)
 
 
 def spent_s(log):
@@ -72,7 +107,8 @@ def spent_s(log):
 
 
 def control(tstop, step):
-    return "\n".join([options(), f"tran {step:.3e} {tstop:.6e} 0 {step:.3e}", f"wrdata loop.txt {' '.join(PROBES)}"])
+    return "\n".join([options(), f"tran {step:.3e} {tstop:.6e} 0 {step:.3e} uic",
+                      f"wrdata loop.txt {' '.join(PROBES)}"])
 
 
 def phase_lag(ref, div):
@@ -144,14 +180,15 @@ def plot(path, table, result, corner):
     fig.savefig(path, dpi=80)
 
 
-def operating_point_only(corner):
-    """Away from tt the whole loop takes one to two and a half CPU hours, so only its operating point
-    is found here, from which the settling and cycles runs start."""
-    vci = sum(design.vci_window(corner)) / 2
-    found, cpu = operating_point(design.LOOP_OP_BAND, vci)
-    print("op_found = 1")
-    print(f"op_vnp_v = {found['v(xpll.np)']:.4f}")
-    print(f"op_irep_v = {found['v(xpll.irep)']:.4f}")
+def starting_state_only(corner):
+    """Away from tt the whole loop takes one to two and a half CPU hours, so only its starting state is
+    found here, from which the settling and cycles runs start."""
+    from cpll import tuning
+    vci = tuning.VCI_MID
+    _, state, cpu = initial_state(design.LOOP_OP_BAND, vci, design.LOOP_OP_VNP)
+    print("state_found = 1")
+    print(f"state_vhi_v = {state['xpll.hi']:.4f}")
+    print(f"state_irep_v = {state['xpll.irep']:.4f}")
     print(f"loop_cpu_s = {cpu:.1f}")
     print(f"the whole transistor loop runs at {', '.join(design.LOOP_WHOLE_CORNERS)} only; "
           f"make loop CORNER={corner.name} runs it here", file=sys.stderr)
@@ -164,6 +201,7 @@ def main():
     parser.add_argument("--step", type=float, default=design.LOOP_STEP)
     parser.add_argument("--band", type=int)
     parser.add_argument("--vci", type=float)
+    parser.add_argument("--vnp", type=float, default=0.26)
     parser.add_argument("--plot")
     parser.add_argument("--timing-only", action="store_true")
     parser.add_argument("--whole", action="store_true", help="the whole transistor loop at any corner")
@@ -171,19 +209,22 @@ def main():
 
     corner = corners.current()
     if corner.name not in design.LOOP_WHOLE_CORNERS and not args.whole:
-        return operating_point_only(corner)
+        return starting_state_only(corner)
     cpu = 0.0
     if args.band is None or args.vci is None:
         from cpll import tuning
-        band, vci, cpu = tuning.lock_point(design.LOOP_NF * design.FREF)
+        band, vci, vnp, cpu = tuning.lock_state(design.LOOP_NF * design.FREF)
         print(f"tune_cpu_s = {cpu:.1f}")
     else:
-        band, vci = args.band, args.vci
+        band, vci, vnp = args.band, args.vci, args.vnp
     print(f"band = {band}")
     print(f"vci_start_v = {vci:.4f}")
+    print(f"vnp_start_v = {vnp:.4f}")
 
     folder = spice.workdir("loop")
-    text = deck(folder, band, vci, control(args.tstop, args.step))
+    start, _, used = initial_state(band, vci, vnp)
+    cpu += used
+    text = deck(folder, band, vci, control(args.tstop, args.step), start)
     wall = time.time()
     try:
         result = spice.run("loop", text, folder, outputs=["loop.txt"], tstop=args.tstop, progress=120)

@@ -1,5 +1,5 @@
 closed loop on transistors with the div-domain logic co-simulated
-.param vci=0.3 release=0.67n firstref=2n
+.param release=0.67n firstref=2n
 
 * supplies, the logic's apart so that its bridges do not load the pll supply
 vdd vdd 0 {vdd}
@@ -89,6 +89,3 @@ cw_clk4 clk4 0 {cwire*cfactor}
 cw_clk5 clk5 0 {cwire*cfactor}
 cw_clk6 clk6 0 {cwire*cfactor}
 cw_clk7 clk7 0 {cwire*cfactor}
-
-* integral capacitor preset to the locked vci of the band
-.ic v(xpll.ni)={vci}

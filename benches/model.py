@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from cpll import box_deck, box_measure, design, edge, linear, lock, logic_run, measure, params, spice, spur, supply, tuning  # noqa: E402
-from cpll import logic_ref  # noqa: E402
+from cpll import logic_ref, preset  # noqa: E402
 from cpll.logic_ref import fraction_code  # noqa: E402
 
 RATIOS = (10.3, 12.5, 14.3, 16.7, 17.9)
@@ -35,10 +35,22 @@ BOX_KSTEP = 16
 TEMP_STEP = 10.0
 LOCK_CYCLES = 1000
 LOCK_START_ERRORS = (-1.5e-9, -0.5e-9, 0.5e-9, 1.5e-9)
+PRESET_TEMPS = (0.0, 105.0)
 SEQUENCE_MARGIN = 64
 UNITS = 32
 VCI_MID = tuning.VCI_MID
 KIT_CELLS = ["INVx1_ASAP7_75t_R"]
+# a seed's bias has left its range where a pump replica loop's node sits near a rail, or where an
+# up-to-sink ratio is off by more than a factor of four, about 4 sigma of the raw mismatch
+REPLICA_NODES = ("ri", "rp")
+RAIL_MARGIN = 0.05
+RATIO_RANGE = (0.25, 4.0)
+# the within-cycle TIE takes 64 samples a reference cycle over the first 2048 cycles of the record
+FINE_SAMPLES = 64
+FINE_CYCLES = 2048
+CASES = ("on", "dwa_off", "swap_off")
+# a sideband of exp(j theta) is never louder than the whole signal
+TONE_CEILING_DBC = 0.0
 
 
 # blocks
@@ -47,13 +59,15 @@ def netlist_text():
     return spice.cells(["ring", "loop_filter"])
 
 
+SENSED = [f"ni{j}" for j in range(UNITS)] + [f"np{j}" for j in range(UNITS)] + ["upi", "upp", "irep"]
+
+
 def units_control(points, state=None):
-    """An operating point for each (vci, vnp, trim) point, with every sink, both up sources and irep.
-    The node voltages of point state are printed whole.
+    """An operating point for each (vci, vnp, trim) point, with every sink, both up sources, irep and
+    the replica loops' nodes. The node voltages of point state are printed whole.
 
     Points after the first are set by alter without a reset, since a reset restarts the analysis time
     and the one figure at the end would then count the last point alone."""
-    names = [f"ni{j}" for j in range(UNITS)] + [f"np{j}" for j in range(UNITS)] + ["upi", "upp", "irep"]
     lines = []
     for index, knobs in enumerate(points):
         if set(knobs) != {"vci", "vnp", "trim"}:
@@ -64,10 +78,37 @@ def units_control(points, state=None):
         lines.append("op")
         if index == state:
             lines += ["echo state begin", "print all", "echo state end"]
-        for name in names:
+        for name in SENSED:
             lines += [f"let q = i(v{name})", f"echo current {index} {name} $&q"]
+        for node in REPLICA_NODES:
+            lines += [f"let q = v(x2.{node})", f"echo node {index} {node} $&q"]
         lines.append("destroy all")
     return "\n".join(lines)
+
+
+def sweep_control(values):
+    """A dc sweep of the summing-node source over evenly spaced values, which prints at each point what
+    units_control prints, and the number of points it took."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or np.any(np.diff(values) <= 0) or np.ptp(np.diff(values)) > 1e-9:
+        raise ValueError("a sweep needs two or more evenly spaced rising values")
+    step = (values[-1] - values[0]) / (values.size - 1)
+    lines = [f"dc vnp {values[0]:.9g} {values[-1] + step / 4:.9g} {step:.9g}", "let n = length(v(vnps))",
+             "echo sweep points $&n"]
+    for index in range(values.size):
+        lines += [line for name in SENSED for line in (f"let q = i(v{name})[{index}]",
+                                                         f"echo current {index} {name} $&q")]
+        lines += [line for node in REPLICA_NODES for line in (f"let q = v(x2.{node})[{index}]",
+                                                                f"echo node {index} {node} $&q")]
+    return "\n".join(lines)
+
+
+def read_sweep(log, values):
+    """The points of a sweep_control run, which must have taken exactly the values given."""
+    found = re.findall(r"^sweep points (\S+)$", stdout_only(log), re.MULTILINE)
+    if len(found) != 1 or found[0] != str(len(values)):
+        raise spice.SimulationError(f"the sweep printed {found} points, not {len(values)}")
+    return read_currents(log, len(values))
 
 
 def stdout_only(log):
@@ -77,23 +118,32 @@ def stdout_only(log):
 
 
 def read_currents(log, count):
-    """Per point: the unit sinks of both pumps (A, positive), both up sources and irep."""
+    """Per point: the unit sinks of both pumps (A, positive), both up sources, irep and the replica
+    loops' node voltages."""
     found = {}
+    nodes = {}
     for line in stdout_only(log).splitlines():
         words = line.split()
-        if len(words) == 4 and words[0] == "current":
-            found.setdefault(int(words[1]), {})[words[2]] = float(words[3])
+        if len(words) == 4 and words[0] in ("current", "node"):
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise spice.SimulationError(f"unread value in '{line.strip()}'") from None
+            (found if words[0] == "current" else nodes).setdefault(int(words[1]), {})[words[2]] = value
     points = []
     for index in range(count):
         values = found.get(index, {})
         if len(values) != 2 * UNITS + 3:
             raise spice.SimulationError(f"point {index}: {len(values)} currents in the log, not {2 * UNITS + 3}")
+        voltages = nodes.get(index, {})
+        if sorted(voltages) != sorted(REPLICA_NODES) or not all(np.isfinite(v) for v in voltages.values()):
+            raise spice.SimulationError(f"point {index}: the replica nodes in the log are {sorted(voltages)}")
         sinks_i = -np.array([values[f"ni{j}"] for j in range(UNITS)])
         sinks_p = -np.array([values[f"np{j}"] for j in range(UNITS)])
         up_i, up_p, irep = values["upi"], values["upp"], values["irep"]
         if np.any(sinks_i <= 0) or np.any(sinks_p <= 0) or up_i <= 0 or up_p <= 0 or irep <= 0:
             raise spice.SimulationError(f"point {index}: a sink, up source or irep has the wrong sign")
-        points.append(dict(units_i=sinks_i, units_p=sinks_p, up_i=up_i, up_p=up_p, irep=irep))
+        points.append(dict(units_i=sinks_i, units_p=sinks_p, up_i=up_i, up_p=up_p, irep=irep, **voltages))
     return points
 
 
@@ -128,43 +178,71 @@ def nodeset_lines(state, per_line=16):
             for i in range(0, len(nodes), per_line)]
 
 
-def units_session(name, points, seed=None, state=None, start=None):
+def units_session(name, points, seed=None, state=None, start=None, sweep=None):
+    """Every point's currents and node voltages, the CPU seconds and the log. sweep, a list of vnp
+    values, runs one dc sweep from points[0] instead."""
     folder = spice.workdir(name)
     cells = spice.stdcells(KIT_CELLS, folder, schematic=True)
     knobs = dict(points[0], mismatch=int(seed is not None))
-    text = spice.bench_deck("model_units", ["pfd_dac", "loop_filter"], units_control(points, state), knobs,
+    control = units_control(points, state) if sweep is None else sweep_control(sweep)
+    text = spice.bench_deck("model_units", ["pfd_dac", "loop_filter"], control, knobs,
                             includes=[cells], extra="\n".join(nodeset_lines(start) if start else []))
     if seed is not None:
         text = tuning.seeded(text, seed)
     result = spice.run(name, text, folder)
     shares = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", result.log)
-    return read_currents(result.log, len(points)), sum(float(s) for s in shares), result.log
+    found = read_currents(result.log, len(points)) if sweep is None else read_sweep(result.log, sweep)
+    return found, sum(float(s) for s in shares), result.log
 
 
-def pump_currents(box_knobs, vnp_points, vnp_lock, workers=tuning.WORKERS):
-    """Nominal sinks and up sources at the box point, over vnp at trim 8 and over trim at vnp_lock, then
-    every seed at vnp_lock and trim 8."""
-    seed_point = dict(vci=VCI_MID, vnp=vnp_lock, trim=design.TRIM_NOMINAL)
-    nominal = [box_knobs]
-    nominal += [dict(vci=VCI_MID, vnp=float(v), trim=design.TRIM_NOMINAL) for v in vnp_points]
-    nominal += [dict(vci=VCI_MID, vnp=vnp_lock, trim=trim) for trim in range(16)]
+def pump_currents(lock_knobs, vnp_points, workers=tuning.WORKERS):
+    """Nominal sinks and up sources at the lock point (vci, vnp and the logic's trim), over vnp at trim 8
+    and over trim at the lock point, then every seed at the lock point."""
+    seed_point = dict(lock_knobs)
+    trims = [trim for trim in range(16) if trim != seed_point["trim"]]
 
-    # every other operating point starts from the nominal one at the seeds' point, which spares it the
-    # gmin stepping that took about 3 s a point at tt; one that does not converge from there still steps
-    _, cpu, log = units_session("units_start", [seed_point], state=0)
+    # every other operating point starts from the nominal one at the seeds' point, with the trim
+    # nodes set for its own code, which spares it the gmin stepping that took 3 to 7 s a point at tt
+    found, cpu, log = units_session("units_start", [seed_point], state=0)
     start = read_state(log)
-    jobs = [("units_nominal", nominal, None)] + [(f"units_s{seed}", [seed_point], seed) for seed in SEEDS]
+    jobs = [("units_vnp", [dict(vci=VCI_MID, vnp=float(vnp_points[0]), trim=design.TRIM_NOMINAL)],
+             dict(sweep=list(vnp_points), start=trim_state(start, design.TRIM_NOMINAL)))]
+    jobs += [(f"units_t{trim}", [dict(seed_point, trim=trim)], dict(start=trim_state(start, trim))) for trim in trims]
+    jobs += [(f"units_s{seed}", [seed_point], dict(seed=seed, start=start)) for seed in SEEDS]
     with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(lambda job: units_session(*job, start=start), jobs))
+        results = list(pool.map(lambda job: units_session(job[0], job[1], **job[2]), jobs))
     cpu += sum(used for _, used, _ in results)
-    first = results[0][0]
-    return dict(box=first[0], vnp=first[1:1 + len(vnp_points)], trim=first[1 + len(vnp_points):],
-                seeds=[points[0] for points, _, _ in results[1:]], vnp_points=np.asarray(vnp_points)), cpu
+    points = [points[0] for points, _, _ in results[1:]]
+    by_trim = dict(zip(trims, points))
+    by_trim[seed_point["trim"]] = found[0]
+    return dict(box=found[0], vnp=results[0][0], trim=[by_trim[trim] for trim in range(16)],
+                seeds=points[len(trims):], vnp_points=np.asarray(vnp_points), seed_trim=int(seed_point["trim"])), cpu
 
 
-def box_figures(trim):
-    """W, the retimers' skew, the per-code charge and the per-cycle charge on np from one box run."""
-    name, cycles, result, cpu, retried = box_deck.run_point(BOX_POINT, box_deck.STEP, BOX_KSTEP, trim, hold=False)
+def trim_state(state, trim):
+    """An operating point state with the trim nodes set for another code: the logic's bit and its
+    inverse at the deck's inverters, and each leg's node at dp where its switch is on, else at vdd.
+
+    A nodeset that holds an inverter output at the wrong rail sends the operating point into gmin
+    stepping."""
+    nodes = [node for bit in range(4) for node in (f"trim{bit}", f"trim{bit}_in", f"x2.t{bit}")]
+    missing = [node for node in ["vdd", "x2.dp", *nodes] if node not in state]
+    if missing:
+        raise spice.SimulationError(f"the operating point state has no {', '.join(missing)}")
+    state = dict(state)
+    for bit in range(4):
+        on = int(trim) >> bit & 1
+        state[f"trim{bit}"] = state["vdd"] * on
+        state[f"trim{bit}_in"] = state["vdd"] * (1 - on)
+        state[f"x2.t{bit}"] = state["x2.dp"] if on else state["vdd"]
+    return state
+
+
+def box_figures(knobs):
+    """W, the retimers' skew, the per-code charge, the per-cycle charge on np and the charge between
+    boxes from one box run at a (vci, vnp, trim) point."""
+    name, cycles, result, cpu, retried = box_deck.run_point(BOX_POINT, box_deck.STEP, BOX_KSTEP, knobs["trim"],
+                                                            hold=False, point=(knobs["vci"], knobs["vnp"]))
     if cycles is None:
         raise spice.SimulationError(f"box run: {result}")
     out = box_deck.analyse(cycles, result)
@@ -179,7 +257,8 @@ def box_figures(trim):
     locked = float(np.mean(box_measure.locked_charge(out["np"]["charges"], out["ni"]["charges"])))
     return dict(w=out["w"], skew=skew, k=out["k"], unit_i=out["ni"]["unit"], unit_p=out["np"]["unit"],
                 ratio_i=out["ni"]["ratio"], ratio_p=out["np"]["ratio"], charges_i=out["ni"]["charges"],
-                charges_p=out["np"]["charges"], locked_np=locked, retried=retried), cpu
+                charges_p=out["np"]["charges"], locked_np=locked, quiet_i=out["ni"]["quiet"],
+                quiet_p=out["np"]["quiet"], point=dict(knobs), retried=retried), cpu
 
 
 def retimer_skew(t, div0, level, clocks):
@@ -227,8 +306,9 @@ def ring_figures(table):
 class Plant:
     """The measured blocks at this corner, from which a Loop is built for any band, ratio, trim and seed."""
 
-    def __init__(self, table, pumps, boxed, text, trims, supply_slopes, temp_slope):
+    def __init__(self, table, pumps, boxed, text, trims, supply_slopes, temp_slope, presets=None):
         self.table = table
+        self.presets = presets
         self.pumps = pumps
         self.boxed = boxed
         self.trims = trims
@@ -240,16 +320,18 @@ class Plant:
         # the box's effective unit (charge per lag) against the operating point's, per pump
         self.transient_i = boxed["unit_i"] / box_dc["units_i"].mean()
         self.transient_p = boxed["unit_p"] / box_dc["units_p"].mean()
-        nominal = pumps["trim"][design.TRIM_NOMINAL]
-        self.dc_ratio_i = nominal["up_i"] / nominal["units_i"].sum()
-        self.dc_ratio_p = nominal["up_p"] / nominal["units_p"].sum()
-        # np's per-cycle charge where ni nets none, as a difference of up-to-sink ratios
-        self.ratio_step = boxed["locked_np"] * box_deck.TVCO / (UNITS * boxed["w"])
+        self.seed_nominal = pumps["trim"][pumps["seed_trim"]]
+        self.dc_ratio_i = self.seed_nominal["up_i"] / self.seed_nominal["units_i"].sum()
+        self.dc_ratio_p = self.seed_nominal["up_p"] / self.seed_nominal["units_p"].sum()
+
+        # per-code charge in unit boxes beyond what the measured ratios give. ni's mean only sets the
+        # static lag and is left out, and np keeps the rest of its charge at the lag where ni nets none
         k = np.arange(UNITS + 1)
-        self.charge_i = np.interp(k, boxed["k"], boxed["charges_i"] - boxed["charges_i"].mean()) \
-            * boxed["unit_i"] * box_deck.TVCO
-        self.charge_p = np.interp(k, boxed["k"], boxed["charges_p"] - boxed["charges_p"].mean()) \
-            * boxed["unit_p"] * box_deck.TVCO
+        residual_i = boxed["charges_i"] - boxed["charges_i"].mean()
+        residual_p = boxed["charges_p"] - boxed["charges_i"].mean() \
+            - UNITS * (boxed["ratio_p"] - boxed["ratio_i"]) * boxed["w"] / box_deck.TVCO
+        self.charge_i = np.interp(k, boxed["k"], residual_i) * boxed["unit_i"] * box_deck.TVCO
+        self.charge_p = np.interp(k, boxed["k"], residual_p) * boxed["unit_p"] * box_deck.TVCO
 
     def point(self, band, target):
         rows = self.table[band]
@@ -278,25 +360,45 @@ class Plant:
         unit_i = per_isum_i * point.isum * share_i * self.transient_i
         unit_p = per_isum_p * point.isum * share_p * self.transient_p
 
-        # mismatch as each seed's departure from the nominal units and up-to-sink ratios
+        # mismatch as each seed's departure from the nominal units and up-to-sink ratios at the lock point
         if seed is None:
             shape_i = shape_p = np.ones(UNITS)
             offset_i = offset_p = 0.0
         else:
             measured = pumps["seeds"][seed - SEEDS.start]
-            shape_i = measured["units_i"] / nominal["units_i"].mean()
-            shape_p = measured["units_p"] / nominal["units_p"].mean()
+            shape_i = measured["units_i"] / self.seed_nominal["units_i"].mean()
+            shape_p = measured["units_p"] / self.seed_nominal["units_p"].mean()
             offset_i = measured["up_i"] / measured["units_i"].sum() - self.dc_ratio_i
             offset_p = measured["up_p"] / measured["units_p"].sum() - self.dc_ratio_p
         units_i = unit_i * shape_i
         units_p = unit_p * shape_p
         ratio_i = self.boxed["ratio_i"] + offset_i
-        ratio_p = self.boxed["ratio_i"] + self.ratio_step + offset_p
+        ratio_p = self.boxed["ratio_p"] + offset_p
+        if ratio_i <= 0 or ratio_p <= 0:
+            raise ValueError(f"seed {seed}: up-to-sink ratios {ratio_i:.3f} and {ratio_p:.3f} leave no up current")
         return params.Loop(ratio=ratio, kicco=point.kicco, kvco=point.kvco, tau=self.cp / point.gm_diode,
                            ci=self.ci, up_i=ratio_i * units_i.sum(), up_p=ratio_p * units_p.sum(),
                            units_i=units_i, units_p=units_p, width=self.boxed["w"], skew=skew,
                            charge_i=self.charge_i, charge_p=self.charge_p, supply_k=supply_k,
                            temp_k=self.temp_slope, fref=design.FREF)
+
+    def bias_faults(self, seed):
+        """Why a seed's bias operating point has left its range, empty where it has not: a replica loop's
+        node near a rail, or an up-to-sink ratio outside RATIO_RANGE."""
+        measured = self.pumps["seeds"][seed - SEEDS.start]
+        faults = []
+        for node in REPLICA_NODES:
+            volts = measured[node]
+            if volts < RAIL_MARGIN:
+                faults.append(f"{node} at {volts:.3f} V, within {RAIL_MARGIN * 1e3:.0f} mV of vss")
+            elif volts > tuning.VDD - RAIL_MARGIN:
+                faults.append(f"{node} at {volts:.3f} V, within {RAIL_MARGIN * 1e3:.0f} mV of vdd")
+        for pump in ("i", "p"):
+            ratio = measured[f"up_{pump}"] / measured[f"units_{pump}"].sum()
+            if not RATIO_RANGE[0] <= ratio <= RATIO_RANGE[1]:
+                faults.append(f"up-to-sink ratio {ratio:.3f} on n{pump}, outside {RATIO_RANGE[0]:g} to "
+                              f"{RATIO_RANGE[1]:g}")
+        return faults
 
 
 def isum_at(table, vnp):
@@ -320,6 +422,169 @@ def sequences(requests):
     settings, cycles = zip(*requests)
     found = logic_run.run(settings, cycles, spice.workdir("logic"))
     return {setting: dict(ratio=s["ratio"], sel=s["sel"], swap=s["swap"]) for setting, s in zip(settings, found)}
+
+
+def spur_run(loop, sequence, cycles, fine=False, jitter=False):
+    """Figures of one run after the settling cycles: boxes past W, the largest, fractional and reference
+    tones (or why the record is out of lock), and with fine the within-cycle TIE.
+
+    The within-cycle TIE comes from a second, shorter run with more samples, which follows the first
+    one exactly over its length."""
+    result = edge.run(loop, sequence, cycles, samples=spur.SAMPLES)
+    start = spur.SETTLE_CYCLES * spur.SAMPLES
+    try:
+        out = dict(past=edge.boxes_past_width(result, loop.width, after=result["t"][start]))
+    except ValueError as error:
+        return dict(past=0, unlocked=f"{error} after the settling cycles")
+    if fine:
+        short = edge.run(loop, sequence, min(cycles, spur.SETTLE_CYCLES + FINE_CYCLES), samples=FINE_SAMPLES)
+        begin = spur.SETTLE_CYCLES * FINE_SAMPLES
+        out["within"] = spur.within_cycle_pp(short["t"][begin:], edge.tie(short, loop.fout)[begin:],
+                                             1 / loop.fref, short["first_ref"])
+    t, phase = result["t"][start:], result["phase"][start:]
+    if jitter:
+        out["jitter"] = spur.band_rms(t, phase, loop.fout)
+    try:
+        found = spur.sidebands(t, phase, loop.fout)
+    except spur.Unlocked as error:
+        out["unlocked"] = str(error)
+        return out
+    out["tone"] = spur.loudest(*found)
+    out["fractional"] = spur.loudest(*found, skip=loop.fref)
+    out["reference"] = spur.loudest(*found, only=loop.fref)
+    return out
+
+
+def seed_figures(plant, sequence, settings, cycles):
+    """{seed: runs by (fraction, case), and the causes that fail the seed} over the spur fractions,
+    with DWA and swapping on, DWA off and swapping off."""
+    seeds = {seed: dict(runs={}, causes=[f"bias, {fault}" for fault in plant.bias_faults(seed)]) for seed in SEEDS}
+    faults = {seed: dict(loop=[], lock=[], past=[]) for seed in SEEDS}
+    for index, fraction in enumerate(SPUR_FRACTIONS):
+        ratio = params.ratio_of(SPUR_N, fraction_code(fraction))
+        point = plant.search_band(ratio * design.FREF)
+        for case, setting in zip(CASES, settings[3 * index:3 * index + 3]):
+            where = f"fraction {fraction:.7f}" + ("" if case == "on" else f" with {case.replace('_', ' ')}")
+            for seed in SEEDS:
+                try:
+                    loop = plant.loop(point, ratio, seed=seed, skew=SKEW)
+                except ValueError as error:
+                    faults[seed]["loop"].append((where, str(error)))
+                    continue
+                try:
+                    run = spur_run(loop, sequence[setting], cycles, fine=case == "on",
+                                   jitter=case == "on" and fraction == JITTER_FRACTION)
+                except edge.SequenceError:
+                    faults[seed]["lock"].append((where, "the divider ran past its sequence"))
+                    continue
+                seeds[seed]["runs"][fraction, case] = run
+                if "unlocked" in run:
+                    faults[seed]["lock"].append((where, run["unlocked"]))
+                if run["past"]:
+                    faults[seed]["past"].append((run["past"], where))
+
+    runs = len(SPUR_FRACTIONS) * len(CASES)
+    for seed, found in faults.items():
+        causes = seeds[seed]["causes"]
+        for kind, what in (("loop", "no loop"), ("lock", "lost lock")):
+            if found[kind]:
+                where, reason = found[kind][0]
+                causes.append(f"{what} in {len(found[kind])} of {runs} runs, first at {where}, {reason}")
+        if found["past"]:
+            count, where = max(found["past"], key=lambda item: item[0])
+            causes.append(f"{sum(c for c, _ in found['past'])} boxes past W in {len(found['past'])} of {runs} "
+                          f"runs, most ({count}) at {where}")
+    return seeds
+
+
+def seed_worst(record, key, case="on"):
+    """(value..., fraction) of the largest of one figure over a seed's runs of one case, or None."""
+    found = [(*np.atleast_1d(run[key]), fraction) for (fraction, kind), run in record["runs"].items()
+             if kind == case and key in run]
+    return max(found, key=lambda item: item[0]) if found else None
+
+
+def worst_over_seeds(seeds, key, case="on"):
+    """(value..., label) of the largest of one figure over the runs of one case that have it, or None,
+    and the number of runs that lack it."""
+    found = []
+    missing = 0
+    for seed, record in seeds.items():
+        for fraction in SPUR_FRACTIONS:
+            run = record["runs"].get((fraction, case), {})
+            if key in run:
+                found.append((*np.atleast_1d(run[key]), f"fraction {fraction:.7f} seed {seed}"))
+            else:
+                missing += 1
+    return (max(found, key=lambda item: item[0]) if found else None), missing
+
+
+def print_seeds(seeds):
+    """Every seed's figures and causes, then the worst of each as the bench's figures. A failing seed
+    stays in every worst, and sets every tone figure to the ceiling."""
+    for seed, record in seeds.items():
+        fractional = seed_worst(record, "fractional")
+        reference = seed_worst(record, "reference")
+        within = seed_worst(record, "within")
+        past = sum(run["past"] for run in record["runs"].values())
+        parts = [f"fractional {fractional[0]:.2f} dBc at {fractional[1] / 1e6:.4f} MHz (fraction "
+                 f"{fractional[2]:.7f})" if fractional else "no fractional tone",
+                 f"reference {reference[0]:.2f} dBc (fraction {reference[2]:.7f})" if reference
+                 else "no reference tone",
+                 f"within-cycle TIE {within[0] * 1e12:.2f} ps pp" if within else "no within-cycle TIE",
+                 f"{past} boxes past W"]
+        verdict = "fails: " + "; ".join(record["causes"]) if record["causes"] else "passes"
+        print(f"model, edge by edge, seed {seed}: " + ", ".join(parts) + f", {verdict}")
+
+    failing = [seed for seed, record in seeds.items() if record["causes"]]
+    worst = {case: worst_over_seeds(seeds, "tone", case)[0] for case in CASES}
+    apart = {case: worst_over_seeds(seeds, "fractional", case)[0] for case in CASES}
+    reference = worst_over_seeds(seeds, "reference")[0]
+    for case in CASES:
+        for what, found in (("largest tone", worst[case]), ("largest tone off the reference harmonics", apart[case])):
+            if found:
+                dbc, where, label = found
+                print(f"model, edge by edge: {what} with {case.replace('_', ' ')}: {dbc:.2f} dBc at "
+                      f"{where / 1e6:.4f} MHz, {label}")
+
+    def tone(found):
+        return TONE_CEILING_DBC if failing or found is None else found[0]
+
+    def gain(off, on):
+        return 0.0 if failing or off is None or on is None else off[0] - on[0]
+
+    if failing:
+        print(f"model figure, edge by edge: {len(failing)} of {len(SEEDS)} seeds fail (seeds "
+              f"{', '.join(map(str, failing))}), so every tone figure below prints {TONE_CEILING_DBC:.2f} dBc, "
+              "the loudest a sideband can be, and every gain 0.00 dB")
+    print(f"failing_seeds = {len(failing)}")
+    print("model figure, edge by edge: boxes whose Div1 edge came later than the reference edge plus W, "
+          "every seed, fraction and case")
+    print(f"box_overflow_count = {sum(run['past'] for r in seeds.values() for run in r['runs'].values())}")
+    print("model figures, edge by edge: the same with the reference spur and its harmonics left out")
+    print(f"spur_fractional_dbc = {tone(apart['on']):.2f}")
+    print(f"dwa_gain_fractional_db = {gain(apart['dwa_off'], apart['on']):.2f}")
+    print(f"swap_gain_fractional_db = {gain(apart['swap_off'], apart['on']):.2f}")
+    print("model figure, edge by edge: largest tone at the reference frequency or a harmonic, DWA and swapping on")
+    print(f"spur_reference_dbc = {tone(reference):.2f}")
+    print("model figure, edge by edge: largest tone beyond 100 kHz, DWA and swapping on, 30 seeds, 5 ps skew")
+    print(f"spur_dbc = {tone(worst['on']):.2f}")
+    print("model figure, edge by edge: fall of the largest tone when DWA is turned on")
+    print(f"dwa_gain_db = {gain(worst['dwa_off'], worst['on']):.2f}")
+    print("model figure, edge by edge: fall of the largest tone when swapping is turned on")
+    print(f"swap_gain_db = {gain(worst['swap_off'], worst['on']):.2f}")
+
+    # ps figures have no ceiling, so a seed without one prints the unlocked value of the loop bench
+    within, missing = worst_over_seeds(seeds, "within")
+    print(f"model figure, edge by edge: largest peak-to-peak TIE within one reference cycle, {FINE_SAMPLES} "
+          f"samples a cycle over the first {FINE_CYCLES} cycles of the record, DWA and swapping on, every "
+          "fraction and seed")
+    print(f"tie_within_cycle_pp_ps = {measure.UNLOCKED_NS if missing else within[0] * 1e12:.3f}")
+    jitter = [seed_worst(record, "jitter") for record in seeds.values()]
+    print(f"model figure, edge by edge: deterministic TIE, 100 kHz to 125 MHz, N.f = {SPUR_N + JITTER_FRACTION}, "
+          "worst of 30 seeds (quantization, mismatch and skew, no device noise)")
+    print(f"jitter_deterministic_ps = "
+          f"{max(j[0] for j in jitter) * 1e12 if all(jitter) else measure.UNLOCKED_NS:.3f}")
 
 
 def split_ratio(ratio):
@@ -355,21 +620,30 @@ def measure_blocks():
     supply_slopes, temp_slope, used = ring_figures(table)
     cpu += used
 
-    # pumps: box run beside the operating points of nominal and seeded units
+    # pumps: box run beside the operating points of nominal and seeded units, all at this corner's lock
+    # point, the band and vci that the tuning gives for N.f = 14.3 with the trim that the logic applies
     trims = logic_ref.logic_trims()
-    box_trim = trims[tuning.choose_band(tuning.curves(table), box_deck.FVCO)[0]]
-    lock_point = tuning.choose_band(tuning.curves(table), design.LOOP_NF * design.FREF)
-    vnp_lock = float(np.interp(lock_point[1], *zip(*[(r["vci"], r["vnp"]) for r in table[lock_point[0]]])))
+    if abs(box_deck.FVCO - design.LOOP_NF * design.FREF) > 1e3:
+        raise ValueError(f"the box bench runs at {box_deck.FVCO / 1e9:g} GHz, not at the loop's frequency")
+    band, vci_lock = tuning.choose_band(tuning.curves(table), design.LOOP_NF * design.FREF)
+    vnp_lock = float(np.interp(vci_lock, *zip(*[(r["vci"], r["vnp"]) for r in table[band]])))
+    lock_knobs = dict(vci=float(vci_lock), vnp=vnp_lock, trim=trims[band])
     every_vnp = [r["vnp"] for rows in table.values() for r in rows]
     vnp_points = np.linspace(min(every_vnp), max(every_vnp), 5)
-    box_knobs = dict(vci=box_deck.POINTS[BOX_POINT][0], vnp=box_deck.POINTS[BOX_POINT][1], trim=box_trim)
     with ThreadPoolExecutor(1) as pool:
-        boxing = pool.submit(box_figures, box_trim)
-        pumps, used = pump_currents(box_knobs, vnp_points, vnp_lock, workers=tuning.WORKERS - 1)
+        boxing = pool.submit(box_figures, lock_knobs)
+        pumps, used = pump_currents(lock_knobs, vnp_points, workers=tuning.WORKERS - 1)
         cpu += used
         boxed, used = boxing.result()
         cpu += used
-    return Plant(table, pumps, boxed, netlist_text(), trims, supply_slopes, temp_slope), cpu
+    boxed["band"] = band
+
+    # preset: loop_filter's operating point with preset asserted, at this corner's temperature first
+    presets = [preset.measure()]
+    presets += [preset.measure(temp) for temp in PRESET_TEMPS if temp != presets[0]["temp_c"]]
+    cpu += sum(row["cpu_s"] for row in presets)
+    presets = [presets[0]] + [next(row for row in presets if row["temp_c"] == temp) for temp in PRESET_TEMPS]
+    return Plant(table, pumps, boxed, netlist_text(), trims, supply_slopes, temp_slope, presets), cpu
 
 
 def centring_trims(plant, rows):
@@ -453,44 +727,8 @@ def run_model(plant):
     print(f"bw_agreement_pct = {(expected / measured - 1) * 100:.2f}")
 
     # spurs over the fractions and seeds
-    figures = {"on": [], "dwa_off": [], "swap_off": []}
-    fractional = {case: [] for case in figures}
-    jitter = []
-    for index, fraction in enumerate(SPUR_FRACTIONS):
-        code = fraction_code(fraction)
-        ratio = params.ratio_of(SPUR_N, code)
-        point = plant.search_band(ratio * design.FREF)
-        for case, setting in zip(figures, spur_settings[3 * index:3 * index + 3]):
-            for seed in SEEDS:
-                loop = plant.loop(point, ratio, seed=seed, skew=SKEW)
-                result = edge.run(loop, sequence[setting], spur_cycles, samples=spur.SAMPLES)
-                keep = slice(spur.SETTLE_CYCLES * spur.SAMPLES, None)
-                label = f"fraction {fraction:.7f} seed {seed}"
-                found = spur.sidebands(result["t"][keep], result["phase"][keep], loop.fout)
-                figures[case].append((*spur.loudest(*found), label))
-                fractional[case].append((*spur.loudest(*found, skip=design.FREF), label))
-                if case == "on" and fraction == JITTER_FRACTION:
-                    jitter.append(spur.band_rms(result["t"][keep], result["phase"][keep], loop.fout))
-    worst = {case: spur.worst(found) for case, found in figures.items()}
-    apart = {case: spur.worst(found) for case, found in fractional.items()}
-    for case in figures:
-        for what, (dbc, where, label) in (("largest tone", worst[case]), ("largest tone off the reference "
-                                                                           "harmonics", apart[case])):
-            print(f"model, edge by edge: {what} with {case.replace('_', ' ')}: {dbc:.2f} dBc at "
-                  f"{where / 1e6:.4f} MHz, {label}")
-    print("model figures, edge by edge: the same with the reference spur and its harmonics left out")
-    print(f"spur_fractional_dbc = {apart['on'][0]:.2f}")
-    print(f"dwa_gain_fractional_db = {apart['dwa_off'][0] - apart['on'][0]:.2f}")
-    print(f"swap_gain_fractional_db = {apart['swap_off'][0] - apart['on'][0]:.2f}")
-    print("model figure, edge by edge: largest tone beyond 100 kHz, DWA and swapping on, 30 seeds, 5 ps skew")
-    print(f"spur_dbc = {worst['on'][0]:.2f}")
-    print("model figure, edge by edge: fall of the largest tone when DWA is turned on")
-    print(f"dwa_gain_db = {worst['dwa_off'][0] - worst['on'][0]:.2f}")
-    print("model figure, edge by edge: fall of the largest tone when swapping is turned on")
-    print(f"swap_gain_db = {worst['swap_off'][0] - worst['on'][0]:.2f}")
-    print(f"model figure, edge by edge: deterministic TIE, 100 kHz to 125 MHz, N.f = {SPUR_N + JITTER_FRACTION}, "
-          "worst of 30 seeds (quantization, mismatch and skew, no device noise)")
-    print(f"jitter_deterministic_ps = {max(jitter) * 1e12:.3f}")
+    seeds = seed_figures(plant, sequence, spur_settings, spur_cycles)
+    print_seeds(seeds)
 
     # supply ripple
     supplies = []
@@ -505,18 +743,30 @@ def run_model(plant):
     print(f"model figure, edge by edge: 2 mV supply sine, worst of 30 frequencies, at {f / 1e9:g} GHz")
     print(f"supply_pp_ps = {pp * 1e12:.2f}")
 
-    # lock from reset
+    # preset voltage, at this corner's temperature and at both ends
+    for index, row in enumerate(plant.presets):
+        offset = (row["vpre_v"] - row["window_mid_v"]) * 1e3
+        if index == 0 or row is not plant.presets[0]:
+            print(f"model, preset at {row['temp_c']:g} C (loop_filter operating point, transistors): vpre "
+                  f"{row['vpre_v']:.4f} V against the window's middle {row['window_mid_v']:.4f} V "
+                  f"({row['low_v']:.4f} to {row['high_v']:.4f} V), {offset:+.2f} mV")
+        tag = "" if index == 0 else f"_{row['temp_c']:g}c"
+        print(f"vpre{tag}_v = {row['vpre_v']:.4f}")
+        print(f"vpre_mid_offset{tag}_mv = {offset:.2f}")
+
+    # lock from reset, vci starting at the preset voltage
+    vpre = plant.presets[0]["vpre_v"]
     settles = []
     for ratio, setting in zip(RATIOS, short_settings):
         target = ratio * design.FREF
         point = plant.search_band(target)
         loop = plant.loop(point, ratio)
         rows_band = table[point.band]
-        f_mid = np.interp(VCI_MID, [r["vci"] for r in rows_band], [r["f"] for r in rows_band])
+        f_pre = np.interp(vpre, [r["vci"] for r in rows_band], [r["f"] for r in rows_band])
         settle = lock.settle_from_release(loop, sequence[setting], LOCK_CYCLES, LOCK_START_ERRORS,
-                                          (f_mid - target) / point.kvco)
+                                          (f_pre - target) / point.kvco)
         settles.append((settle, ratio, point.band))
-        print(f"model, edge by edge: N.f {ratio} band {point.band}, preset {(f_mid / target - 1) * 100:+.2f}% "
+        print(f"model, edge by edge: N.f {ratio} band {point.band}, preset {(f_pre / target - 1) * 100:+.2f}% "
               f"from the target: settles {settle * 1e9:.1f} ns after release")
     settle, ratio, band = max(settles)
     total = lock.lock_time(settle, design.FREF)
@@ -535,6 +785,9 @@ def print_parameters(plant, table):
     print(f"model parameters at {tuning.CORNER.name} (block simulations of this run):")
     print(f"  Cp {plant.cp * 1e12:.3f} pF, Ci {plant.ci * 1e12:.3f} pF, trim table {plant.trims}")
     boxed = plant.boxed
+    knobs = boxed["point"]
+    print(f"  box and operating points at the lock point of N.f = {design.LOOP_NF}: band {boxed['band']}, "
+          f"vci {knobs['vci']:.4f} V, vnp {knobs['vnp']:.4f} V, trim {knobs['trim']}")
     print(f"  box: W {boxed['w'] * 1e12:.1f} ps, unit ni {boxed['unit_i'] * 1e6:.4f} uA, unit np "
           f"{boxed['unit_p'] * 1e6:.4f} uA, up/sink ni {boxed['ratio_i']:.4f}, np {boxed['ratio_p']:.4f}, "
           f"np charge where ni nets none {boxed['locked_np']:.4f} unit boxes")
@@ -546,6 +799,10 @@ def print_parameters(plant, table):
     for pump in ("i", "p"):
         ratios = [s[f"up_{pump}"] / s[f"units_{pump}"].sum() for s in plant.pumps["seeds"]]
         print(f"  operating-point up-to-sink ratio on n{pump} over 30 seeds: {min(ratios):.3f} to {max(ratios):.3f}")
+    for node in REPLICA_NODES:
+        volts = [s[node] for s in plant.pumps["seeds"]]
+        print(f"  replica node {node} over 30 seeds: {min(volts):.3f} to {max(volts):.3f} V "
+              f"(nominal {plant.seed_nominal[node]:.3f} V)")
     print(f"  transient over operating-point unit: ni {plant.transient_i:.4f}, np {plant.transient_p:.4f}")
     for f, slope in plant.supply_slopes.items():
         print(f"  supply slope at {f / 1e9:g} GHz: {slope / 1e9:.4f} GHz/V")
@@ -553,6 +810,14 @@ def print_parameters(plant, table):
     print(f"w_ps = {boxed['w'] * 1e12:.1f}")
     print(f"skew_ps = {boxed['skew'] * 1e12:.3f}")
     print(f"np_charge_boxes = {boxed['locked_np']:.4f}")
+    print("  charge between boxes, fC a reference cycle, positive into the node, after each box but the last: "
+          f"ni {' '.join(f'{q * 1e15:.5f}' for q in boxed['quiet_i'])}, "
+          f"np {' '.join(f'{q * 1e15:.5f}' for q in boxed['quiet_p'])}")
+    print(f"model figures, box run: charge between two boxes, from {box_deck.QUIET_AFTER * 1e12:.0f} ps after the "
+          f"up pulse to {box_deck.QUIET_BEFORE * 1e12:.0f} ps before the next box, with the current at the end "
+          "counted for the rest of a reference cycle, largest of the windows")
+    print(f"between_box_ni_fc = {box_measure.largest_magnitude(boxed['quiet_i']) * 1e15:.5f}")
+    print(f"between_box_np_fc = {box_measure.largest_magnitude(boxed['quiet_p']) * 1e15:.5f}")
 
 
 if __name__ == "__main__":

@@ -32,7 +32,7 @@ Rvci vci_src vci {100*rfactor}
 Cvci vci 0 {1.8p*cfactor}
 
 * bias and ring
-Xbias en ibr vpre vddb 0 bias
+Xbias en ibr vddb 0 bias
 Xring vci np band2 band1 band0 ibr irep ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddr 0 ring
 
 * proportional pump stand-in that pulls the ring back to frequency under mismatch
@@ -99,7 +99,6 @@ Cw_vci_src vci_src 0 {cwire*cfactor}
 Cw_vci vci 0 {cwire*cfactor}
 Cw_np np 0 {cwire*cfactor}
 Cw_ibr ibr 0 {cwire*cfactor}
-Cw_vpre vpre 0 {cwire*cfactor}
 Cw_irep irep 0 {cwire*cfactor}
 Cw_vbp vbp 0 {cwire*cfactor}
 Cw_xsink xsink 0 {cwire*cfactor}

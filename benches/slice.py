@@ -1,39 +1,105 @@
 #!/usr/bin/env python3
+import argparse
+import importlib.util
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from cpll import design  # noqa: E402
+from cpll import design, spice  # noqa: E402
 
-SLICE = 20e-9
 BAND = 3
+# ngspice adds an aborted transient's iterations and time twice into its transient lines, so the totals
+# are read, which equal them in a uic run
+USAGE = {"cpu_s": "Total analysis time (seconds)", "points": "Accepted timepoints", "rejected": "Rejected timepoints",
+         "iterations": "Total iterations"}
 
 
-def run(corner):
-    env = dict(os.environ, CPLL_CORNER=corner)
-    command = [sys.executable, str(Path(__file__).with_name("loop.py")), "--tstop", f"{SLICE:g}",
-               "--whole", "--band", str(BAND), "--vci", f"{sum(design.vci_window()) / 2:.3f}", "--timing-only"]
-    proc = subprocess.run(command, env=env, capture_output=True, text=True)
-    if proc.returncode != 0:
-        raise RuntimeError(f"slice at {corner} failed:\n{proc.stdout}\n{proc.stderr}")
-    found = dict(re.findall(r"^(\w+) = ([-0-9.eE+]+)$", proc.stdout, re.MULTILINE))
-    return float(found["transient_cpu_s"]), int(float(found["time_steps"]))
+def loop_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", Path(__file__).with_name("loop.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def usage(log):
+    """The transient's time and counts from ngspice's rusage report."""
+    found = {}
+    for key, label in USAGE.items():
+        values = re.findall(rf"^{re.escape(label)}\s*=\s*([0-9.eE+-]+)\s*$", log, re.MULTILINE)
+        if not values:
+            raise spice.SimulationError(f"no '{label}' in the log")
+        found[key] = float(values[-1])
+    if found["points"] < 1:
+        raise spice.SimulationError("no accepted time point in the log")
+    return found
+
+
+def stop_time(log):
+    """Simulated time at which a transient gave up, or the last time that it reported."""
+    found = re.findall(r"Timestep too small; time = ([0-9.eE+-]+)", log) or re.findall(
+        r"Reference value\s*:\s*([0-9.eE+-]+)", log)
+    return float(found[-1]) if found else None
+
+
+def run(loop, corner, length, step):
+    """One slice of the whole loop deck from its starting state.
+
+    A run that stops short still reports its counts up to the stop, with the time reached."""
+    os.environ["CPLL_CORNER"] = corner
+    vci = sum(design.vci_window()) / 2
+    folder = spice.workdir(f"slice_{step * 1e12:g}ps")
+    start, _, state_cpu = loop.initial_state(BAND, vci, design.LOOP_OP_VNP)
+    control = loop.control(length, step) + "\nrusage all"
+    text = loop.deck(folder, BAND, vci, control, start)
+    try:
+        log = spice.run("slice", text, folder, outputs=["loop.txt"], tstop=length).log
+        error = None
+    except spice.SimulationError as failure:
+        log = (folder / "slice.log").read_text(errors="replace")
+        error = failure
+    found = usage(log)
+    found["state_cpu_s"] = state_cpu
+    if error is not None:
+        found["stopped"] = stop_time(log)
+        found["error"] = str(error)
+    return found
 
 
 def main():
-    corners = sys.argv[1:] or ["tt", "ss", "ff"]
-    scale = design.LOOP_TSTOP / SLICE
-    print(f"slice {SLICE * 1e9:.0f} ns, extrapolated linearly to {design.LOOP_TSTOP * 1e9:.0f} ns")
-    for corner in corners:
-        cpu, steps = run(corner)
-        print(f"slice_cpu_s_{corner} = {cpu:.1f}")
-        print(f"slice_steps_{corner} = {steps}")
-        print(f"loop_minutes_{corner} = {cpu * scale / 60:.1f}")
-    return 0
+    parser = argparse.ArgumentParser()
+    parser.add_argument("corners", nargs="*", default=["tt", "ss", "ff"])
+    parser.add_argument("--length", type=float, default=20.0, help="simulated ns")
+    parser.add_argument("--step", type=float, nargs="+", default=[design.LOOP_STEP * 1e12],
+                        help="maximum time steps in ps")
+    args = parser.parse_args()
+
+    loop = loop_bench()
+    length = args.length * 1e-9
+    scale = design.LOOP_TSTOP / length
+    print(f"slice {args.length:g} ns of the whole loop deck in band {BAND} at mid-window, "
+          f"extrapolated linearly to {design.LOOP_TSTOP * 1e9:.0f} ns")
+    failed = []
+    for corner in args.corners:
+        for picoseconds in args.step:
+            name = f"{corner}_{picoseconds:g}ps"
+            found = run(loop, corner, length, picoseconds * 1e-12)
+            print(f"slice_cpu_s_{name} = {found['cpu_s']:.1f}")
+            print(f"slice_points_{name} = {found['points']:.0f}")
+            print(f"slice_rejected_{name} = {found['rejected']:.0f}")
+            print(f"slice_iterations_{name} = {found['iterations']:.0f}")
+            print(f"slice_iterations_per_point_{name} = {found['iterations'] / found['points']:.2f}")
+            print(f"slice_state_cpu_s_{name} = {found['state_cpu_s']:.1f}")
+            if "error" in found:
+                stopped = found["stopped"]
+                print(f"slice_stopped_ns_{name} = {stopped * 1e9 if stopped is not None else float('nan'):.4f}")
+                print(f"slice {name} failed: {found['error']}", file=sys.stderr)
+                failed.append(name)
+                continue
+            print(f"loop_minutes_{name} = {found['cpu_s'] * scale / 60:.1f}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

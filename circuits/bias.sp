@@ -1,5 +1,5 @@
 * beta multiplier with start-up, enable and band bias output
-.subckt bias en ibr vpre vdd vss
+.subckt bias en ibr vdd vss
 
 * core
 Nb1 vbn vbn vss vss nmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)} $ weak inversion mirrors, fins for their offsets
@@ -25,8 +25,6 @@ Nen vbp en vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ holds the mirror off whi
 
 * outputs
 Nout ibr vbn vss vss nmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)} $ matches Nb1, the largest share of ibr's spread
-Npre vpre vbp vdd vdd pmos_lvt nfin=2 m=2 l=42n delvtrand={dvt(4)} $ a quarter of the core current
-Rpre vpre vss {17k*rfactor}
 
 * wire load
 Cvbn vbn vss {cwire*cfactor}

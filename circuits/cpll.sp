@@ -4,7 +4,7 @@
 + sel0 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div1 vlow vhigh vdd vss
 
 * bias and oscillator
-xbias en ibr vpre vdd vss bias
+xbias en ibr vdd vss bias
 xring ni np band2 band1 band0 ibr irep ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
 
 * one output buffer and two taps a phase, so every ring node sees the same load
@@ -37,15 +37,16 @@ xtapr7 ph7 tapr7 vdd vss outbuf
 xdiv ckd ratio4 ratio3 ratio2 ratio1 ratio0 rstb divout vdd vss divider
 xpfd ref divout ckr sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19
 + sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1
-+ sel0 swap hold rstb upb ni np vbi vbp div1 vdd vss pfd_dac
-xfilter upb ni np trim3 trim2 trim1 trim0 preset vpre irep vbi vbp vlow vhigh vdd vss loop_filter
++ sel0 swap hold rstb upb ni np hi hp vbi vbp div1 vdd vss pfd_dac
+xfilter upb ni np hi hp trim3 trim2 trim1 trim0 preset irep vbi vbp vlow vhigh vdd vss loop_filter
 
 * wire load of the top-level nets
 cw_ni ni vss {cwire*cfactor}
 cw_np np vss {cwire*cfactor}
 cw_ibr ibr vss {cwire*cfactor}
 cw_irep irep vss {cwire*cfactor}
-cw_vpre vpre vss {cwire*cfactor}
+cw_hi hi vss {cwire*cfactor}
+cw_hp hp vss {cwire*cfactor}
 cw_vbi vbi vss {cwire*cfactor}
 cw_vbp vbp vss {cwire*cfactor}
 cw_upb upb vss {cwire*cfactor}

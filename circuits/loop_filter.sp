@@ -1,4 +1,4 @@
-.subckt loop_filter upb ni np trim3 trim2 trim1 trim0 preset vpre irep vbi vbp vlow vhigh vdd vss
+.subckt loop_filter upb ni np hi hp trim3 trim2 trim1 trim0 preset irep vbi vbp vlow vhigh vdd vss
 
 * trim: fixed leg and lsb in one-fin legs of the replica mirror, so the middle code sits at gamma 0.58
 * and the codes span 1.9 to 1 in proportional current (gamma 0.84 to 0.44 at tt)
@@ -39,9 +39,9 @@ Cfi vbi vss {2.5p*cfactor}
 * np by a pair that sets the source gate, so the up current equals the sink current at the node's own
 * voltage over the whole vci window. the pair sees np through a 10 ns filter, to keep the box off gup
 NPrsp ryp gup vdd vdd pmos_lvt nfin=2 m=4 l=42n delvtrand={dvt(8)} $ 4 units of npsrp
-NPrwp rp vss ryp vdd pmos_lvt nfin=1 delvtrand={dvt(1)} $ 4 units of npswp
-NNrkp rp vbp rxp vss nmos_lvt nfin=2 m=16 l=42n delvtrand={dvt(32)} $ 4 proportional unit sinks
-NNrsp rxp vdd vss vss nmos_lvt nfin=1 m=16 delvtrand={dvt(16)} $ their switches
+NNrwp rp vdd ryp vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ 4 units of nnswp, on
+NNrkp rxp vbp vss vss nmos_lvt nfin=2 m=16 l=42n delvtrand={dvt(32)} $ 4 proportional unit sinks
+NNrsp rp vdd rxp vss nmos_lvt nfin=1 m=16 delvtrand={dvt(16)} $ their pump switches, on
 Cholp rp vss {0.2p*cfactor}
 Rfilp np snp {100k*rfactor}
 Cfilp snp vss {0.1p*cfactor}
@@ -60,9 +60,9 @@ Cup vupp vss {2p*cfactor}
 * integral up source bias, a quarter of the proportional one at the same current density, with the same
 * replica, and r and c scaled by 4 and 1/4
 NPrsi ryi gui vdd vdd pmos_lvt nfin=2 m=4 l=42n delvtrand={dvt(8)} $ 16 units of npsri
-NPrwi ri vss ryi vdd pmos_lvt nfin=1 delvtrand={dvt(1)} $ 16 units of npswi
-NNrki ri vbi rxi vss nmos_lvt nfin=2 m=16 l=42n delvtrand={dvt(32)} $ 16 integral unit sinks
-NNrsi rxi vdd vss vss nmos_lvt nfin=1 m=16 delvtrand={dvt(16)} $ their switches
+NNrwi ri vdd ryi vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ 16 units of nnswi, on
+NNrki rxi vbi vss vss nmos_lvt nfin=2 m=16 l=42n delvtrand={dvt(32)} $ 16 integral unit sinks
+NNrsi ri vdd rxi vss nmos_lvt nfin=1 m=16 delvtrand={dvt(16)} $ their pump switches, on
 Choli ri vss {0.2p*cfactor}
 Rfili ni sni {100k*rfactor}
 Cfili sni vss {0.1p*cfactor}
@@ -78,17 +78,58 @@ NPui gui gui vdd vdd pmos_lvt nfin=2 m=2 l=42n delvtrand={dvt(4)} $ quarter of t
 Rui gui vupi {20k*rfactor}
 Cui vupi vss {0.5p*cfactor}
 
-* up sources, switch on the drain side so that it does not take the source's gate drive
+* up sources, always on, their drains steered between the pump node and its hold node as the unit
+* sinks are. nmos switches, because both ends sit near 0.25 v where a pmos would have little drive
 * the proportional pump is four integral pumps at the same current density, so the charge that the
-* switches and the source nodes store scales with the pump current in both paths
+* switches and the drain nodes move scales with the pump current in both paths
 NPsrp yp vupp vdd vdd pmos_lvt nfin=2 m=32 l=42n delvtrand={dvt(64)} $ 32 proportional units
-NPswp np upb yp vdd pmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ four integral switches
+NNswp np up yp vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ four integral switches
+NNdwp hp upd yp vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ as nnswp
+NNqwp np upd np vss nmos_lvt nfin=1 m=4 delvtrand={dvt(4)} $ dummy, half of nnswp
 NPsri yi vupi vdd vdd pmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)} $ 32 integral units
-NPswi ni upb yi vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ small drop at 32 units
+NNswi ni up yi vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ small drop at 32 units
+NNdwi hi upd yi vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ as nnswi
+NNqwi ni upd ni vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ dummy, half of nnswi
 
-* integral capacitor and preset
+* steering drivers, one inverter each way, so that both switch gates see the same delay
+NPu1 up upb vdd vdd pmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ drives ten fins of pump switch gate and the next inverter
+NNu1 up upb vss vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)}
+NPu2 upd up vdd vdd pmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ drives the idle switches and the dummies, eleven fins of gate
+NNu2 upd up vss vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)}
+
+* hold nodes: followers of ni and np that take the idle current of the sinks and up sources
+* the idle current is the mismatch of up source and sinks, plus the sinks' current during the box, so
+* the follower only has to hold its node within about 20 mV, since an off switch conducts nothing
+* whatever its drain-source voltage. pmos pair, because ni and np sit low in the supply
+NPhti thi irep vdd vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ eight irep units, four times the integral pump at full box
+NPhai hai ni thi vdd pmos_slvt nfin=2 m=4 delvtrand={dvt(8)} $ slvt keeps the tail in saturation at the top of vci
+NPhbi hi hi thi vdd pmos_slvt nfin=2 m=4 delvtrand={dvt(8)} $ follower input on its own output
+NNhai hai hai vss vss nmos_lvt nfin=2 m=2 l=42n delvtrand={dvt(4)} $ mirror load
+NNhbi hi hai vss vss nmos_lvt nfin=2 m=2 l=42n delvtrand={dvt(4)} $ mirror load, output
+Chi hi vss {1p*cfactor} $ takes the box's sink current, about 4 fC, for 4 mV
+NPhtp thp irep vdd vdd pmos_lvt nfin=2 m=32 delvtrand={dvt(64)} $ four times the integral follower
+NPhap hap np thp vdd pmos_slvt nfin=2 m=16 delvtrand={dvt(32)}
+NPhbp hp hp thp vdd pmos_slvt nfin=2 m=16 delvtrand={dvt(32)}
+NNhap hap hap vss vss nmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)}
+NNhbp hp hap vss vss nmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)}
+Chp hp vss {4p*cfactor} $ four times chi
+
+* integral capacitor
 Ci ni vss {1.7p*cfactor}
-NNpre ni preset vpre vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ vpre sits low, an nmos passes it
+
+* preset: a mid-window tap of a divider on vdd, on only while preset is asserted, through a t switch
+* whose middle node is held from hi while off, so that the switch next to ni stays in deep cut-off
+* 10.2k above 6.4k and the bottom switch give 4 k thevenin and 0.392 vdd, which the op puts 0.2 to 1 mv
+* under the middle of the comparators' window at every corner from 0 to 105 c. the bottom switch is wide,
+* so that its resistance moves the tap by less than 2 mv over the corners
+Rpt vdd vtap {10.2k*rfactor}
+Rpb vtap pb {6.4k*rfactor}
+NNpb pb preset vss vss nmos_lvt nfin=2 m=16 delvtrand={dvt(32)} $ 170 ohm at tt
+NNp1 pm preset vtap vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ 1.1 k each at tt, so ci settles in 10 ns
+NNp2 ni preset pm vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)}
+NNph pm presetb hi vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ holds the middle node while off
+NPpi presetb preset vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
+NNpi presetb preset vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 
 * window thresholds from a divider, 0.15 and 0.40 at 0.7 v
 Rv1 vdd rhi {600k*rfactor}
@@ -130,6 +171,16 @@ Cgui gui vss {cwire*cfactor}
 Cvupi vupi vss {cwire*cfactor}
 Cyp yp vss {4*cwire*cfactor} $ four integral source arrays
 Cyi yi vss {cwire*cfactor}
+Cwup up vss {cwire*cfactor}
+Cupd upd vss {cwire*cfactor}
+Cthi thi vss {cwire*cfactor}
+Chai hai vss {cwire*cfactor}
+Cthp thp vss {cwire*cfactor}
+Chap hap vss {cwire*cfactor}
+Cvtap vtap vss {cwire*cfactor}
+Cpb pb vss {cwire*cfactor}
+Cpm pm vss {cwire*cfactor}
+Cpresetb presetb vss {cwire*cfactor}
 Crhi rhi vss {cwire*cfactor}
 Crlo rlo vss {cwire*cfactor}
 Ctl tl vss {cwire*cfactor}

@@ -1,4 +1,4 @@
-.subckt pfd_dac_unit sel boxb dn1b dn0b ni np vbi vbp vdd vss
+.subckt pfd_dac_unit sel boxb dn1b dn0b ni np hi hp vbi vbp vdd vss
 
 * local copy of sel, so that the div0 start draws from the same source as the div1 start
 Nin selb sel vss vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ minimum, sel changes only between boxes
@@ -9,28 +9,39 @@ Ngb mb vss vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ source of the div1 start
 Nhb mb vss vss vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ off, the same drain load on mb as nha on ma
 
 * start and stop
-Nua pulse boxb ma vdd pmos_lvt nfin=1 delvtrand={dvt(1)} $ one fin, drives only the two switch gates
+Nua pulse boxb ma vdd pmos_lvt nfin=1 delvtrand={dvt(1)} $ one fin, drives the pump switches and the steering inverter
 Nub pulse dn1b mb vdd pmos_lvt nfin=1 delvtrand={dvt(1)} $ as nua
 Nuo pulse dn0b vss vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ one fin, the reset has the whole box to pull down
+Nsa idle pulse vdd vdd pmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ steering inverter, the idle switches and dummies follow the pump switches
+Nsb idle pulse vss vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)}
 
-* sinks, switched in the source so that the switch has full gate drive
-* the proportional sink is four integral sinks at the same current density, so that the charge stored
-* on xp and injected by its switch scales with the pump current as on xi
-Nmi ni vbi xi vss nmos_lvt nfin=2 l=42n delvtrand={dvt(2)} $ one of 32 integral units, 42 nm for less pull from the node voltage
-Nsi xi pulse vss vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ one fin keeps the start charge small, drop well under the sink's headroom
-Nmp np vbp xp vss nmos_lvt nfin=2 m=4 l=42n delvtrand={dvt(8)} $ one of 32 proportional units, four nmi
-Nsp xp pulse vss vss nmos_lvt nfin=1 m=4 delvtrand={dvt(4)} $ four nsi
+* sinks, always on, their drains steered between the pump node and its hold node
+* the hold node follows the pump node, so the drain stays put and no charge moves on ni or np between
+* boxes. an off switch has its gate at vss and both ends near 0.25 v, deep in cut-off
+* the proportional sink is four integral sinks at the same current density, so that the steering charge
+* scales with the pump current as on the integral side
+* a pump switch that turns off puts about half its channel charge on the pump node, and the dummy of half
+* its width on the other phase takes it back, so the box does not leave a doublet on np
+Nmi xi vbi vss vss nmos_lvt nfin=2 l=42n delvtrand={dvt(2)} $ one of 32 integral units, 42 nm for less pull from the drain voltage
+Nci ni pulse xi vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ two fins, so that a one-fin dummy takes back half its channel
+Ndi hi idle xi vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ as nci, so that xi sees the same switch either way
+Nqi ni idle ni vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ dummy, half of nci
+Nmp xp vbp vss vss nmos_lvt nfin=2 m=4 l=42n delvtrand={dvt(8)} $ one of 32 proportional units, four nmi
+Ncp np pulse xp vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ four nci
+Ndp hp idle xp vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ four ndi
+Nqp np idle np vss nmos_lvt nfin=1 m=4 delvtrand={dvt(4)} $ four nqi
 
 * wire load
 Cselb selb vss {cwire*cfactor}
 Cma ma vss {cwire*cfactor}
 Cmb mb vss {cwire*cfactor}
 Cpulse pulse vss {cwire*cfactor}
+Cidle idle vss {cwire*cfactor}
 Cxi xi vss {cwire*cfactor}
 Cxp xp vss {4*cwire*cfactor} $ four integral sinks
 .ends pfd_dac_unit
 
-.subckt pfd_dac ref divout ckr sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 swap hold rstb upb ni np vbi vbp div1 vdd vss
+.subckt pfd_dac ref divout ckr sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 swap hold rstb upb ni np hi hp vbi vbp div1 vdd vss
 
 * retiming flop a
 NPfa1 fa_p1 fa_d vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
@@ -86,14 +97,14 @@ NNxa fa_e swap fa_q vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPxa fa_e swapb fa_q vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 NNya fa_e vss vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPya fa_e vdd vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
-NPza vdd fa_e vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
-NNza vss fa_e vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
+NPza fa_z fa_e vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ an inverter as the flop's input stage, whose drains have a dc path
+NNza fa_z fa_e vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NNxb fb_e swapb fb_q vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPxb fb_e swap fb_q vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 NNyb fb_e vss vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPyb fb_e vdd vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
-NPzb vdd fb_e vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
-NNzb vss fb_e vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
+NPzb fb_z fb_e vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ as npza
+NNzb fb_z fb_e vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 
 * logic clock, with a dummy of its first stage on div0
 NPdo1 dvb dv1 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
@@ -193,38 +204,38 @@ NPub upb up vdd vdd pmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ drives both up swit
 NNub upb up vss vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ drives both up switches, three fins of gate
 
 * unit cells
-xu0 sel0 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu1 sel1 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu2 sel2 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu3 sel3 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu4 sel4 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu5 sel5 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu6 sel6 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu7 sel7 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu8 sel8 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu9 sel9 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu10 sel10 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu11 sel11 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu12 sel12 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu13 sel13 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu14 sel14 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu15 sel15 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu16 sel16 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu17 sel17 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu18 sel18 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu19 sel19 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu20 sel20 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu21 sel21 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu22 sel22 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu23 sel23 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu24 sel24 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu25 sel25 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu26 sel26 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu27 sel27 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu28 sel28 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu29 sel29 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu30 sel30 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
-xu31 sel31 boxb dn1b dn0b ni np vbi vbp vdd vss pfd_dac_unit
+xu0 sel0 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu1 sel1 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu2 sel2 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu3 sel3 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu4 sel4 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu5 sel5 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu6 sel6 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu7 sel7 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu8 sel8 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu9 sel9 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu10 sel10 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu11 sel11 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu12 sel12 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu13 sel13 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu14 sel14 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu15 sel15 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu16 sel16 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu17 sel17 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu18 sel18 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu19 sel19 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu20 sel20 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu21 sel21 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu22 sel22 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu23 sel23 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu24 sel24 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu25 sel25 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu26 sel26 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu27 sel27 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu28 sel28 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu29 sel29 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu30 sel30 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
+xu31 sel31 boxb dn1b dn0b ni np hi hp vbi vbp vdd vss pfd_dac_unit
 
 * wire load
 Cswapb swapb vss {cwire*cfactor}
@@ -246,6 +257,8 @@ Cfa_d fa_d vss {cwire*cfactor}
 Cfb_d fb_d vss {cwire*cfactor}
 Cfa_e fa_e vss {cwire*cfactor}
 Cfb_e fb_e vss {cwire*cfactor}
+Cfa_z fa_z vss {cwire*cfactor}
+Cfb_z fb_z vss {cwire*cfactor}
 Cdiv0 div0 vss {cwire*cfactor}
 Cdv1 dv1 vss {cwire*cfactor}
 Cdvb dvb vss {cwire*cfactor}

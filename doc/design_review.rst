@@ -131,8 +131,8 @@ The first loop's netlists, benches and results were read as at a design review, 
    * - 15
      - medium
      - The loop deck found no operating point at ss, and "started in lock" was not defined for the cycles run.
-     - 10 nS from every node gives the TSPC flops' dynamic nodes a DC path at 105 °C.
-     - tests/test_loop_start.py finds the loop deck's starting point at tt, ss and ff. The loop bench prints it at ss and ff. The cycles run is not built (pending).
+     - The loop deck starts from a defined state: the pump nodes from the box deck's operating point at the start's vci and summing-node voltage, the transconductor's reference from its divider and the ring in one of its running states, with every other node at 0 V.
+     - tests/test_loop_start.py finds the loop deck's starting state at tt, ss and ff. The loop bench prints it at ss and ff. The cycles run is not built (pending).
    * - 16
      - medium
      - Bands 5 to 7 bunch where the ring saturates and band 0 has a Kvco near 8.8 GHz/V.
@@ -158,3 +158,58 @@ The first loop's netlists, benches and results were read as at a design review, 
      - In lock the TIE repeats a 14.6 ps sawtooth every reference cycle, because the proportional path's up and sink charges do not cancel on np.
      - The proportional pump is four integral pumps at the same current density, and each up source is biased by a replica of source and sink held at its own pump node's voltage. What is left comes from the sinks' source nodes between boxes (pending: pump_tail).
      - Box bench: np keeps 0.015 fC a box at lock where ni keeps none. The loop bench prints tie_pp_ps and ref_spur_dbc from the last 80 ns (32 ps and -16 dBc in the .ci/run of commit 5a2cacb, pending: pump_tail), and the model's spur row takes the measured per-cycle charge on np.
+
+Third round, the pumps, the model and the logic as built
+--------------------------------------------------------
+
+After three more landings the design as built was read again, the model's spur and the loop deck were rerun, and the changed architecture went to a fresh reviewer. The model's spur figures were recomputed seed by seed from the model bench's own measurements at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 21
+     - high
+     - The proportional pump's up-to-sink ratio differs from the integral pump's, so np takes Is_p·W·(r_p − r_i) in every box. Under the stated mismatch the ratios spread ln r by 0.3 to 0.4 in weak inversion, and the worst of 30 seeds at tt has a -8.3 dBc reference tone.
+     - Each pump's ratio is calibrated on its own devices at start-up to 0.5%, and the raw spread is cut by design so that the trim covers it.
+     - The calibration and its transistor bench are not built (pending: pump_calibration). The model bench prints each seed's reference tone, largest fractional tone and within-cycle swing, and the worst of each.
+   * - 22
+     - high
+     - The idle unit sinks' source nodes recharged from np after every box, and the deck's rshunt drew charge from the 64 floating source nodes, so the loop at tt swung 32 ps within each reference cycle.
+     - The unit sinks and both up sources are always on and steer their drains between the pump node and a hold node that follows it (hi, hp). No deck carries rshunt or cshunt, and the loop deck starts from a defined state.
+     - The model bench prints the charge drawn from ni and np between two boxes at the lock point (between_box_ni_fc, between_box_np_fc). tests/test_no_aids.py fails on rshunt or cshunt in any deck. The loop bench prints tie_pp_ps and ref_spur_dbc with no rshunt.
+   * - 23
+     - high
+     - W comes from Rw·Cw and falls to about 460 ps at ff, while the box needs W longer than one VCO period plus the static lag. Three of 30 seeds at tt overflow.
+     - W tracks the VCO period at about 1.5 Tvco.
+     - The tracking W is not built (pending: w_tracking). The model bench counts each seed's boxes past W and fails the seed by name.
+   * - 24
+     - high
+     - The model read a 5.2 rad swing by the small-angle formula as +2.9 dBc, its detrending hid a frequency error, and a seed whose pump bias had lost regulation was accepted.
+     - Tones come from the spectrum of exp(jθ), and a seed out of lock, out of the box or out of its bias range fails by name. The np ratio is measured, and the box is measured at the corner's own lock point.
+     - tests/test_model_spur.py: a 2.78 rad tone reads its Bessel value and an off-frequency record fails. Model bench per-seed prints.
+   * - 25
+     - high
+     - The preset was a quarter of the bias current through 17 kΩ, 0.142 to 0.164 V over the corners, at the bottom of the window.
+     - loop_filter presets ni from a tap at 0.393 vdd of a divider with a 4 kΩ Thevenin resistance, switched on only while preset is asserted, through a T switch whose middle node is held from hi.
+     - ``make preset`` (model/cpll/preset.py) prints vpre at tt, ss and ff at 0 and 105 °C, within 1.0 mV of the window's middle. tests/test_preset.py. The logic bench's plant takes the tt figure.
+   * - 26
+     - high
+     - The bandwidth rows were judged on the linear part, which reads 10 to 16% above the edge-by-edge part, and at one trim code the corners spread the bandwidth 1.55:1.
+     - The logic calibrates kp on each die from a counted frequency shift, and the rows come from the part of the model that agrees with the transistors.
+     - Not built (pending: bandwidth_calibration).
+   * - 27
+     - medium
+     - The count window opens about 5 reference cycles after a band change, a ratio written during the search reaches the divider at once, and the reference-domain reset is released unsynchronised.
+     - Ratio and fraction are latched when the sequence starts, the reset release is synchronised, and the documented settle time is the one built.
+     - Not built (pending: logic_sequence).
+   * - 28
+     - medium
+     - The stock flow routes cpll_ctrl cleanly but takes about 32 CPU-minutes, because every flop maps to the kit's one asynchronous set-reset flop.
+     - Reference-domain flops reset synchronously, with the asynchronous reset kept where a clock may be stopped.
+     - Not built (pending: flow).

@@ -369,3 +369,50 @@ Lock at typical with the balanced pumps
 These are the first whole 250 ns runs of the present loop (balanced pumps, trim table 0x87766543, band 2 at trim 5, vci preset 0.2787 V from the ring's tuning, 3 ps step). They ran on copies of the loop deck at tt, one with the logic bridges before their fix, and gave the same figures. Neither settled (settle_ns 1e6), because the TIE still drifted 84 ppm over the last 80 ns against 10. Each run started 297 ps from lock, and the proportional path brought the phase in within about 60 ns. The integral path had taken charge during that time, so the TIE overshot to about -50 ps at 70 ns. It then crept back with a time constant of about 45 ns: 493 ppm from 100 to 150 ns, 164 ppm from 150 to 200 ns and 51 ppm from 200 to 250 ns. vci settled 2.3 mV below the preset (0.2764 V), because the ring runs slow between boxes (pump_tail), so the integral path also had that step to make. At that decay the drift falls under 10 ppm only in a run of about 350 ns. The loop drew 0.95 mW. Within each reference cycle the TIE swung 32 ps peak to peak, and the reference spur of the tail was -16 dBc. Lock in 250 ns needs the slow mode shortened: a higher integral zero (which the 50.9 degrees of margin at ff in the model leaves little room for), a start nearer 100 ps, and a preset at the vci that the loop settles to.
 
 A second run moved the first reference edge 170 ps later (firstref 2.17 ns), so that it started 161 ps from lock. It drifted 81 ppm over the last 80 ns, nearly as much as from 297 ps. vci rose to 0.2790 V in the first boxes and then fell to 0.2764 V over 200 ns, so the slow mode comes from the 2.3 mV between the preset and the vci at which the loop settles, not from the start's phase error.
+
+Pumps that switched their sinks in the source
+---------------------------------------------
+
+The unit sinks were switched in their source, so an idle sink's source node floated and recharged through the sink from the pump node after every box, and the loop deck's rshunt drew a few nA more from the 64 floating nodes. The unit sinks and both up sources are now always on, and nmos switches steer each drain between its pump node and a hold node (hi for ni, hp for np), which a five-transistor follower holds near the pump node. An off switch then has its gate at 0 V and both ends near 0.25 V, deep in cut-off, so its leakage does not depend on how closely the follower tracks. A box run at the lock point at tt (model/cpll/box_deck.py, band 2 at trim 5, kstep 8, hold on, 373 CPU-s) drew 0.000 fC from ni and under 0.003 fC from np between boxes, and the hold cycle left 0.000 unit boxes against -2.9 before.
+
+The same runs show that np nets -1.17 of its unit boxes where ni nets none at trim 5, -0.20 at trim 9 and +0.47 at trim 13, where the proportional unit carries 3.32, 3.96 and 4.61 times the integral unit. The switches of the proportional path are exactly four times those of the integral path, so the charge that they inject scales with the proportional pump only at a current ratio of 4. At trim 5 this is about 0.17 fC a box on np, inside the box. The pump calibration, which trims each pump's up source against its own sinks, takes this offset out with the ratio error.
+
+Starting state of the loop deck without rshunt
+----------------------------------------------
+
+Without rshunt the loop deck found no operating point at tt, ss or ff. Gmin and source stepping failed on singular matrices at the internal nodes of the MOS-capacitor dummies in pfd_dac (drain, source and bulk on one rail), and at ss also inside an output buffer. The dummies are now inverters, like the flop inputs that they stand for, but the operating point still failed, because the TSPC flops' dynamic nodes have no DC path while the ring sits at its metastable level. The deck now starts from a defined state with ``uic``. The pump nodes come from the box deck's operating point at the start's vci and summing-node voltage (which converges, because its edges come from sources), and the ring starts in one of its running states with every other node at 0 V.
+
+The first such start ran the ring at 6 GHz, because every bias node of loop_filter started at 0 V and the up sources ran fully on into the hold nodes for tens of nanoseconds. With the pump state from the box deck the ring still ran at 4.4 GHz, because the transconductor's reference divider (415 kΩ and 285 kΩ with 1 pF) charges in about 170 ns and its pmos pair then steered the whole tail into np. The reference now starts at its divider's voltage. A 10 ns run from that state then ran the ring at 3.59 to 3.65 GHz in its first cycles, with hi and hp within 3 mV of ni and np.
+
+Lock at typical with the steered pumps
+--------------------------------------
+
+The steered pumps count their attempts at lock_typical afresh. Each attempt is the loop bench's whole transistor deck at tt (N.f = 14.3, DWA and swapping on, band 2 at trim 5, vci preset to 0.2787 V from the ring's tuning, 3 ps step, 250 ns) from the defined starting state above.
+
+Attempt 1 (steered pumps without dummy switches, standalone run of benches/loop.py, 4412 CPU-s with the tuning) did not settle. It started 149 ps from lock, the proportional path brought the phase in within about 40 ns, and vci rose 1.9 mV above its preset during acquisition and then crept back to 0.27899 V, 0.3 mV above the preset, with a time constant of 45 to 55 ns. The TIE drifted 23.8 ppm over the last 80 ns against 10, so settle_ns was 1e6, although the mean TIE of each 10 ns window moved by only 1.3 ps from 170 to 250 ns. The loop drew 0.96 mW. The TIE swung 13.4 ps peak to peak within each reference cycle (32 ps with the earlier pumps) and the tail's reference spur was -25.3 dBc. Within a cycle the TIE fell by about 11 ps just after the box and recovered with a time constant near 1 ns, the shape of a charge doublet on np filtered by the summing node's pole. In the box runs np took about +1.6 fC when the selected units' steering switches turned on and gave back about 2 fC when they turned off at the reset, because an nmos switch that turns on draws about half its channel charge from the pump node and returns it when it turns off. At the measured slow mode the drift falls under 10 ppm only in a run of about 300 ns, which costs about 90 CPU minutes against the loop bench's 50.
+
+Attempt 2 added a dummy switch of half the width on each pump node, driven by the opposite phase (Nqi and Nqp in the unit, NNqwi and NNqwp beside the up sources), with the pump and idle switches of the unit at two fins so that a one-fin dummy is exactly half. In a box run at tt (trim 5, kstep 16) the charge that np holds during the box fell from about 1.9 fC to 0.5 to 1.1 fC, but the heavier pulse node (12 fins of gate against 7) stops the sinks later than the up source, and np now nets -0.65 fC a box at the same lag against -0.03 before. A 60 ns run of the loop deck swung 6.7 ps peak to peak within a cycle from 40 to 60 ns, against 12.1 ps in attempt 1 over the same window.
+
+Loop deck step
+--------------
+
+A 6 ns slice of the whole loop deck at tt (band 3, vci at mid-window, from the defined starting state, benches/slice.py) took 113.4 CPU-s at a 3 ps step (2048 points, 3.92 Newton iterations a point) and 87.9 s at 4 ps (4.27 a point). At 5 ps it stopped with "Timestep too small ... cause unrecorded" at 0.69 ns, the step after rstb's release, after about 1430 iterations on the failing step alone. In a 3 ps run at that point the divider's first cell swings in single steps (yq0 from 0.74 to 0.32 V in two steps), and a 5 ps step carries such stack nodes through a whole edge. The kit's BSIM-CMG has no Newton voltage limiting, so an iterate can overflow the model, and the NaN ends the run only after many iterations. Earlier 4 ps runs of the whole loop stopped between 14.6 and 102 ns (above), so a step above 3 ps does not cut the loop's cost over a whole run, and the loop deck stays at 3 ps. The cost is cut by the run's length. ngspice counts a stopped transient twice in its "Transient iterations" and "Transient analysis time" lines, so benches/slice.py reads the totals.
+
+Divider testbench without rshunt
+--------------------------------
+
+With ckd low at t = 0, the pull-up and the clocked pull-down of the divider's first cell are both off, so nothing sets the level of q0 and e0, and the starting point left q0 at 0.43 V, e0 at 0.11 V and q1 at 0.25 V with or without rshunt. A ``.ic`` now holds q0 and e0 at their reset level during the operating point. The testbench gave 0 miscounts at tt, ss and ff in 147.6, 126.9 and 147.4 CPU-s, against 170.7, 132.0 and 153.5 s with rshunt on the same machine.
+
+Preset measurement
+------------------
+
+The transfer-function analysis (``tf v(ni) vdd``) on a deck with the kit's transistor model crashed ngspice 45 after its operating point (exit -11), so the preset's series resistance comes from the operating point's device conductances. ngspice reports ``[ids]`` and ``[gds]`` for one of a device's m instances (NNpb, m = 16, printed 2.6 uA of its 41.7 uA), so the measurement multiplies by ``[m]``, which the run prints beside them.
+
+Model spurs and seeds
+---------------------
+
+The model bench read each tone from the spectrum of the detrended phase as 20 log10(a/2), so a 2.8 rad swing read +2.9 dBc, and a record 1 MHz off frequency read -221 dBc because the detrending removed the frequency error. Tones now come from the spectrum of exp(jθ) against the unmodulated carrier, and a record whose fitted phase drifts more than 5 VCO cycles fails its seed as out of lock. The np up-to-sink ratio had been set to ni's ratio plus np's charge at lock. Both ratios now come from the box run at the corner's own lock point, and np's charge where ni nets nothing is kept as per-code charge.
+
+With the operating points at each corner's lock point, four seeds at tt have a pump replica node within 50 mV of vss (ri at 0.022 V at worst), four put Div1 past the reference edge plus W, and at ff, where W is 453 ps, 15 seeds fail. These seeds used to be averaged into the spur figures and now fail by name. Their cause is the raw ratio spread without the pump calibration and W that does not track the VCO period.
+
+Each operating point of another trim code took 2.5 to 12 s of gmin stepping, because its nodeset held the trim inverters and trim legs at the lock trim's levels. A nodeset with each code's own trim nodes converges directly (15 points in 2.4 s at tt).

@@ -75,7 +75,9 @@ the VCO edge at which the count reaches :math:`C_m`, and Div0 and Div1 are that 
 each through its retiming flop. Flop b is later than flop a by the path skew, and swap = 1 makes flop b
 the Div0 flop. The crossing times are found by Newton's method inside a bracket.
 
-The events of a box are:
+The unit sinks and both up sources are always on. Each steers its drain between its pump node and a
+hold node that follows that node (hi for ni, hp for np), so no charge flows on ni or np between boxes
+and the model holds both pump currents at zero there. The events of a box are:
 
 .. list-table::
    :header-rows: 1
@@ -83,18 +85,21 @@ The events of a box are:
    * - Event
      - Action
    * - Reference edge
-     - the up sources of both pumps start
+     - the up sources of both pumps are steered onto ni and np
    * - Div0 edge
-     - the units selected by sel start (its popcount is k)
+     - the units selected by sel are steered onto the pump nodes (its popcount is k)
    * - Div1 edge
-     - the other 32 - k units start
+     - the other 32 - k units are steered onto the pump nodes
    * - Reset, at the later of the reference edge plus W and Div1
-     - every source and sink stops, and the per-code charge of k is added to both nodes
+     - every source and sink is steered back to its hold node, and the per-code charge of k is added
+       to both nodes
 
 A Div0 edge that comes while a box is still open is dropped with its Div1, as the tri-state PFD drops
-it, which covers acquisition. The divider's count after edge m is the ratio that the logic presents at
-edge m, and box m uses the sel and swap presented at edge m. With that alignment the requantized code
-cancels the lag of the same edge to within two units, which the tests check on the RTL's own sequences.
+it, which covers acquisition. A box whose Div1 edge comes later than its reference edge plus W closes
+at Div1, so its up pulse outgrows W and the box no longer cancels the quantization error. The
+divider's count after edge m is the ratio that the logic presents at edge m, and box m uses the sel and
+swap presented at edge m. With that alignment the requantized code cancels the lag of the same edge to
+within two units, which the tests check on the RTL's own sequences.
 
 The sequences come from the RTL (rtl/delta_sigma.sv, requantizer.sv, dwa_pointer.sv, swap_lfsr.sv under
 div_domain.sv), run under cocotb on Icarus (Verilator where Icarus is missing). Each fraction and
@@ -107,8 +112,8 @@ reference edge, before Div1 in lock, so the ring speeds up before Div1 and a lag
 the loop delay. Both parts agree within 5% on the -3 dB point of a small reference phase modulation for
 loops of about 8 MHz, and near the 20 MHz target the linear part reads about 9% high (a listed miss in
 tests/test_model_edge.py). The model bench prints the difference at N = 14 in the loop's own band as
-bw_agreement_pct, which was 12 to 18% over the corners, and a linear delay near 1 ns instead of 2 ns
-matched the edge-by-edge part within 2% at tt. The rows keep the half-period delay.
+bw_agreement_pct. The rows keep the half-period delay, so the bandwidth rows read high by about that
+much.
 
 Parameters
 ----------
@@ -127,26 +132,34 @@ Parameters
      - the buffered output at supply plus and minus 17.5 mV, at the band and vci of 2.5 and 4.5 GHz
    * - :math:`K_T`
      - the output at the corner temperature and 10 K above it, at the 3.575 GHz point
+   * - lock point
+     - the band whose tuning curve reaches N.f = 14.3 nearest mid-window, the vci there, vnp
+       interpolated from the same table, and the trim that the logic applies to that band
    * - unit sinks of both pumps
-     - operating points of benches/model_units.sp (loop_filter and the 32 pfd_dac unit cells held on), at
-       the nominal trim over five vnp points, over all 16 trim codes, and for 30 fixed seeds of delvtrand.
-       Each is scaled by the box run's charge per unit of lag over the operating point's unit current
-   * - up current
-     - the box run's up-to-sink ratio on ni, plus each seed's change of the operating-point ratio
-   * - per-cycle charge on np
-     - the box run's np charge where ni nets none (cpll.box_measure.locked_charge), carried as a higher
-       up-to-sink ratio on np
+     - operating points of benches/model_units.sp (loop_filter and the 32 pfd_dac unit cells, all
+       steered onto the pump nodes): a dc sweep over five vnp points at trim 8 with vci at mid-window,
+       the 16 trim codes at the lock point, and 30 fixed seeds of delvtrand at the lock point. Each is
+       scaled by the box run's charge per unit of lag over the operating point's unit current
+   * - up currents
+     - the box run's up-to-sink ratio of each pump (:math:`r_i` on ni, :math:`r_p` on np), plus each
+       seed's change of its operating-point ratio
    * - W
-     - the width of the up pulse in the box run
+     - the mean width of the up pulse over the box cycles of the box run
    * - per-code charge
-     - the box run's charge per k (k = 0, 16 and 32) less its mean, interpolated over k
+     - on ni, the box run's charge per k (k = 0, 16 and 32) less its mean. On np, the box run's charge
+       per k less ni's mean and less the :math:`32 (r_p - r_i) W / T_{vco}` unit boxes that the two
+       ratios already give, so that np's charge at the lag where ni nets none stays in it. Both are
+       interpolated over k
    * - path skew
      - the Div0 delay after the retiming clock with swap = 1 less that with swap = 0 in the box run. The
        spur rows use the specification's 5 ps instead, and the measured skew is printed beside them
+   * - preset voltage
+     - the operating point of loop_filter with preset asserted (cpll.preset.measure, transistors) at
+       the corner's temperature, with vnp at 0.259 V and trim 8
 
-The box run is the pump block's box bench (benches/box.py) at its lock point, with k stepped by 16 to
-keep it short. The ratio rows, the fractions, the seeds and the supply frequencies are those of the
-specification's rows.
+The box run is the box bench's deck (benches/box.sp through cpll.box_deck) at the corner's lock point,
+with k stepped by 16 and without the hold cycle to keep it short. The ratio rows, the fractions, the
+seeds and the supply frequencies are those of the specification's rows.
 
 Model bench
 -----------
@@ -165,12 +178,34 @@ Model bench
      - least phase margin over the same points
    * - spur_dbc
      - edge
-     - largest tone more than 100 kHz from the carrier, reference spur included, over the five fractions
-       at N = 14 and 30 seeds, with DWA and swapping on and a 5 ps skew. The record is 16384 reference
-       cycles (15.3 kHz bins, flat-top window) after 600 cycles of settling, sampled 8 times a cycle
+     - largest tone more than 100 kHz from the carrier, reference tones included, over the five
+       fractions at N = 14 and 30 seeds, with DWA and swapping on and a 5 ps skew
+   * - spur_reference_dbc
+     - edge
+     - largest tone within 100 kHz of 250 MHz or one of its harmonics, in the same runs
+   * - spur_fractional_dbc
+     - edge
+     - spur_dbc with the reference tone and its harmonics left out
    * - dwa_gain_db, swap_gain_db
      - edge
      - spur_dbc with DWA (or swapping) turned off less spur_dbc
+   * - dwa_gain_fractional_db, swap_gain_fractional_db
+     - edge
+     - the same gains on spur_fractional_dbc
+   * - failing_seeds
+     - edge
+     - number of seeds that fail (see Failing seeds)
+   * - box_overflow_count
+     - edge
+     - boxes after the settling cycles whose Div1 edge came later than the reference edge plus W, summed
+       over the seeds, the fractions and the three cases (DWA and swapping on, DWA off, swapping off)
+   * - tie_within_cycle_pp_ps
+     - edge
+     - largest peak-to-peak output TIE within one reference cycle, at 64 samples a cycle over the first
+       2048 cycles after settling, with DWA and swapping on, over the fractions and seeds
+   * - jitter_deterministic_ps
+     - edge
+     - rms output TIE from 100 kHz to 125 MHz at N.f = 14.3, detrended, worst seed, with no device noise
    * - supply_pp_ps
      - edge
      - peak-to-peak output TIE of a 2 mV supply sine, less the same run without it, worst of 30
@@ -180,24 +215,84 @@ Model bench
      - bias start (0.05 us), the band search of the architecture's Logic section (272 reference cycles),
        and the settling from release until the output TIE at every reference edge stays within 20 ps of
        its mean over the last 100 cycles, worst over the ratio rows and four phases at release
-   * - jitter_deterministic_ps
-     - edge
-     - rms output TIE from 100 kHz to 125 MHz at N.f = 14.3, worst seed, with no device noise
    * - bw_agreement_pct
      - both
      - the linear -3 dB point over the edge-by-edge one, less one, at N = 14
+   * - w_ps, skew_ps
+     - box run
+     - W and the path skew, as measured for the parameters
+   * - np_charge_boxes
+     - box run
+     - np's mean charge a box at the lag where ni nets none, in np's unit boxes
+       (cpll.box_measure.locked_charge)
+   * - between_box_ni_fc, between_box_np_fc
+     - box run
+     - charge on each pump node between two boxes (positive into the node), from 100 ps after the rise
+       of upb to 20 ps before the next reference or Div0 edge, with the mean current over the window's
+       last VCO period counted for the rest of a 4 ns reference cycle. The largest of the three windows
+       in magnitude is printed with its sign
+   * - vpre_v, vpre_mid_offset_mv
+     - preset
+     - the preset voltage at the corner's temperature, and its distance from the middle of the window
+       comparators' thresholds in the same run
+   * - vpre_0c_v, vpre_mid_offset_0c_mv, vpre_105c_v, vpre_mid_offset_105c_mv
+     - preset
+     - the same at 0 and 105 °C
+   * - model_spice_cpu_s, model_cpu_s
+     - bench
+     - ngspice analysis time of the block simulations, and CPU time of the bench with its child processes
+
+Each spur record is 16384 reference cycles (15.3 kHz bins, flat-top window) after 600 cycles of
+settling, sampled 8 times a cycle. Tones come from the spectrum of :math:`e^{j\theta}`, where
+:math:`\theta` is the ring phase less that of an ideal clock at N.f times 250 MHz, with no detrending.
+Levels are taken against the unmodulated carrier, so a small tone of a radians peak reads a/2, and each
+offset takes the louder of its two sides. A record whose least-squares phase line drifts more than 5
+VCO cycles over its length is out of lock.
 
 The band of the spur, supply and lock runs is the one the band search keeps (the band reaching the
-frequency nearest mid-window). The lock runs start with vci at mid-window, where the preset puts it,
-and the frequency error that the tuning table gives there, through the locked point's :math:`K_{vco}`.
+frequency nearest mid-window). The lock runs start with vci at the preset voltage (vpre_v), with the
+frequency error that the tuning table gives there converted to vci through the locked point's
+:math:`K_{vco}`. The bias start and the band search are counted, not simulated.
+
+Failing seeds
+~~~~~~~~~~~~~
+
+A seed fails when any of its 15 runs (five fractions, three cases) meets one of the causes below. The
+bench prints the figures and causes of each seed on a line of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Condition
+   * - lost lock
+     - a record out of lock, a divider that runs past its logic sequence, or no box that closes after
+       the settling cycles
+   * - boxes past W
+     - a box after the settling cycles whose Div1 edge came later than the reference edge plus W
+   * - bias
+     - ri or rp (the pump replica loops' nodes) within 50 mV of a rail in the seed's operating point, or
+       an up-to-sink ratio outside 0.25 to 4 on either pump
+   * - no loop
+     - an up-to-sink ratio that is zero or negative once the seed's change is added
+
+When any seed fails, every tone figure prints 0.00 dBc, the loudest a sideband can be, and every gain
+prints 0.00 dB. Failing seeds stay in every worst-of, and failing_seeds gives their number. A ps figure
+that a run lacks prints 1000000.
 
 Results
 -------
 
-The figures below are model figures from ``signoff sim signoff/cpll.toml model --corner tt,ss,ff``, run
-on the committed blocks with the logic's trim table 0x87766543 (bands 0 to 7 at 3, 4, 5, 6, 6, 7, 7, 8).
+The figures below come from standalone runs of benches/model.py outside signoff, one at each of tt, ss
+and ff, on the present circuits with the steered pumps and the logic's trim table 0x87766543 (bands 0
+to 7 at 3, 4, 5, 6, 6, 7, 7, 8). The model takes its parameters from the transistor-level block
+simulations of the same runs, and the second table lists those. The model bench has not been run
+through signoff on these circuits.
 
-.. list-table::
+No random jitter figure is given. The jitter row needs ring and pump device noise, which the model does
+not carry, and the bench does not print jitter_ps.
+
+.. list-table:: Model bench, standalone run at tt/ss/ff on the present circuits (model)
    :header-rows: 1
 
    * - Figure
@@ -206,63 +301,203 @@ on the committed blocks with the logic's trim table 0x87766543 (bands 0 to 7 at 
      - ff
      - Limit
    * - bw_min_mhz
-     - 17.25
-     - 15.42
-     - 18.87
+     - 18.098
+     - 15.899
+     - 19.781
      - at least 16
    * - bw_max_mhz
-     - 21.27
-     - 21.39
-     - 23.88
+     - 22.246
+     - 21.472
+     - 25.274
      - at most 24
    * - pm_min_deg
-     - 56.59
-     - 61.50
-     - 50.92
+     - 56.77
+     - 61.45
+     - 51.29
      - at least 50
+   * - jitter_ps
+     - not printed
+     - not printed
+     - not printed
+     - at most 5
    * - spur_dbc
-     - +2.87
-     - -12.53
-     - +8.11
+     - 0.00
+     - -5.14
+     - 0.00
      - at most -35
    * - dwa_gain_db
-     - 0.61
-     - -0.01
-     - 0.65
+     - 0.00
+     - 0.01
+     - 0.00
      - at least 10
    * - swap_gain_db
-     - 0.56
      - 0.00
-     - 0.34
+     - 0.00
+     - 0.00
      - at least 10
    * - supply_pp_ps
-     - 10.25
-     - 23.40
-     - 30.10
+     - 9.79
+     - 23.39
+     - 28.67
      - at most 80
    * - lock_us
-     - 1.370
-     - 1.558
-     - 1.294
+     - 1.3660
+     - 1.5980
+     - 1.3060
      - at most 2
+   * - failing_seeds
+     - 7
+     - 0
+     - 15
+     -
+   * - box_overflow_count
+     - 221207
+     - 0
+     - 758804
+     -
+   * - spur_reference_dbc
+     - 0.00
+     - -5.14
+     - 0.00
+     -
    * - spur_fractional_dbc
-     - +2.87
-     - -39.63
-     - +8.11
+     - 0.00
+     - -39.30
+     - 0.00
+     -
+   * - dwa_gain_fractional_db
+     - 0.00
+     - 22.41
+     - 0.00
+     -
+   * - swap_gain_fractional_db
+     - 0.00
+     - 7.55
+     - 0.00
+     -
+   * - tie_within_cycle_pp_ps
+     - 59.274
+     - 124.063
+     - 72.395
      -
    * - jitter_deterministic_ps
-     - 4.63
-     - 1.86
-     - 8.24
+     - 3.911
+     - 2.264
+     - 8.558
      -
    * - bw_agreement_pct
-     - 14.0
-     - 15.8
-     - 9.7
+     - 14.57
+     - 16.14
+     - 10.01
+     -
+   * - model_cpu_s
+     - 585.6
+     - 490.2
+     - 676.1
+     -
+   * - model_spice_cpu_s
+     - 499.0
+     - 398.3
+     - 595.0
      -
 
-The least bandwidth is band 5 at N.f = 17.9 at ss, which its trim code cannot centre at ss and ff at
-once. The spur figures are set by the pumps' up-to-sink ratios under mismatch: where a seed's integral
-ratio puts the static lag plus one VCO period beyond W, the box no longer cancels the quantization error
-(tt and ff). Elsewhere np's reference spur dominates (ss). With the reference harmonics left out at ss,
-DWA lowers the largest tone by 25.6 dB and swapping by 7.4 dB.
+.. list-table:: Block simulations of the model bench, standalone run at tt/ss/ff on the present circuits (transistors)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lock point (band, vci, vnp, trim)
+     - 2, 0.2775 V, 0.2589 V, 5
+     - 3, 0.2896 V, 0.2467 V, 6
+     - 2, 0.2514 V, 0.2584 V, 5
+   * - w_ps
+     - 618.7
+     - 761.0
+     - 452.6
+   * - skew_ps
+     - 0.060
+     - 0.070
+     - 0.061
+   * - np_charge_boxes
+     - -1.1498
+     - -0.6948
+     - -0.9344
+   * - between_box_ni_fc
+     - -0.00004
+     - -0.00003
+     - -0.00007
+   * - between_box_np_fc
+     - -0.00003
+     - -0.00002
+     - -0.00029
+   * - unit sink sigma over 30 seeds, ni and np
+     - 69.20%, 34.89%
+     - 55.19%, 27.45%
+     - 74.74%, 37.96%
+   * - operating-point up-to-sink ratio over 30 seeds, ni
+     - 0.325 to 1.429
+     - 0.481 to 3.411
+     - 0.277 to 1.449
+   * - operating-point up-to-sink ratio over 30 seeds, np
+     - 0.380 to 1.600
+     - 0.483 to 1.514
+     - 0.346 to 1.607
+   * - vpre_v
+     - 0.2741
+     - 0.2610
+     - 0.2878
+   * - vpre_mid_offset_mv
+     - -0.85
+     - -0.22
+     - -0.90
+   * - vpre_0c_v
+     - 0.2740
+     - 0.2604
+     - 0.2878
+   * - vpre_mid_offset_0c_mv
+     - -1.00
+     - -0.85
+     - -0.90
+   * - vpre_105c_v
+     - 0.2746
+     - 0.2610
+     - 0.2885
+   * - vpre_mid_offset_105c_mv
+     - -0.37
+     - -0.22
+     - -0.24
+
+The phase margin, supply and lock rows are met at the three corners. The least bandwidth at ss and the
+greatest at ff miss their rows, and both lie in band 5 at N.f = 17.9 and trim 7. In the same runs the
+trim that centres band 5 is 9 at ss and 3 at ff, so no one code centres that band at both corners.
+
+The spur, dwa_effect and swap_effect rows are unmet at every corner. At tt and ff, seeds out of the box
+or out of their bias range fail by name (table below), because the pumps' ratios are not yet calibrated
+and W does not yet track the VCO period. The static lag is :math:`W (1 - r_i)`, so a seed with a low
+ratio on ni puts Div1 late enough that the fractional pattern carries it past the reference edge plus
+W. Before the ceiling, the loudest tone was -7.63 dBc at tt (seed 29) and -5.00 dBc at ff (seed 13),
+both 0.32 MHz from the carrier at fraction 0.0013. At ss no seed fails, and spur_dbc is the reference
+tone of seed 30, which neither DWA nor swapping moves. Off the reference harmonics, DWA lowers the
+largest tone at ss by more than the 10 dB of its row, and swapping by less.
+
+.. list-table:: Failing seeds, model bench, standalone run at tt and ff on the present circuits (model)
+   :header-rows: 1
+
+   * - Cause
+     - tt
+     - ff
+   * - boxes past W
+     - 2, 13, 25, 29
+     - 2, 4, 8, 12, 13, 21, 23, 24, 25, 28, 29
+   * - bias (ri or rp within 50 mV of vss)
+     - 11, 12, 15, 29
+     - 7, 10, 11, 12, 15, 29
+   * - lost lock or no loop
+     - none
+     - none
+
+vpre_v is taken at 25 °C at tt, 105 °C at ss and 0 °C at ff, and lies within 1 mV of the window's
+middle at each corner and temperature. The between-box charge stays below 0.0003 fC a reference cycle
+on both pump nodes, and np's charge where ni nets none is carried by np's per-code charge.

@@ -7,10 +7,13 @@ UNIT = 0.15e-6
 UP = 32 * UNIT * 1.02
 WIDTH = 600e-12
 BOWS = {0: 0.0, 16: 0.02, 32: -0.01}
+LEAK = 2e-9
+TREF = 4e-9
 
 
-def box_run(hold, step=1e-12):
-    """A box run's table with known sinks, up current, pulse width and per-k charge."""
+def box_run(hold, step=1e-12, leak=LEAK):
+    """A box run's table with known sinks, up current, pulse width and per-k charge, and a steady leak
+    on ni (twice it, of the other sign, on np) that is all the charge between boxes."""
     cycles = box_deck.schedule(16, hold)
     tstop = box_deck.cycle_start(len(cycles))
     t = np.arange(0, tstop + step / 2, step)
@@ -32,8 +35,8 @@ def box_run(hold, step=1e-12):
         else:
             boxes = 100 + cycle["k"] + BOWS.get(cycle["k"], 0.0)
             width = 0.5e-9
-            current[(t >= up + 0.4e-9) & (t < up + 0.4e-9 + width)] = boxes * UNIT * box_deck.TVCO / width
-    table = {"time": t, "i(vni)": current, "i(vnp)": 2 * current, "i(vdd)": np.full_like(t, -1e-4),
+            current[(t >= up + 0.05e-9) & (t < up + 0.05e-9 + width)] = boxes * UNIT * box_deck.TVCO / width
+    table = {"time": t, "i(vni)": current + leak, "i(vnp)": 2 * (current - leak), "i(vdd)": np.full_like(t, -1e-4),
              "v(upb)": upb, "v(div1)": div0, "v(x1.div0)": div0, "v(ref)": ref}
     return cycles, spice.Result("", 0.0, t.size, {"box.txt": table})
 
@@ -49,6 +52,32 @@ def test_box_figures_with_and_without_the_hold_cycle(hold):
     assert out["ni"]["charges"] - out["ni"]["charges"][0] == pytest.approx([0, 16.02, 31.99], abs=1e-3)
     assert np.all(out["div0_edges"] == 1)
     assert ("hold" in out["ni"]) == hold
+
+
+@pytest.mark.parametrize("hold", [True, False])
+def test_charge_between_boxes_is_counted_over_a_reference_cycle(hold):
+    out = box_deck.analyse(*box_run(hold))
+    # the quiet window runs from the up pulse's end to the next ref edge, less both guards, and its
+    # last current stands for the reference cycle's remainder
+    quiet = TREF - WIDTH - box_deck.QUIET_AFTER - box_deck.QUIET_BEFORE
+    assert out["ni"]["quiet"].size == 3
+    assert out["ni"]["quiet"] == pytest.approx(LEAK * quiet, rel=2e-3)
+    assert out["np"]["quiet"] == pytest.approx(-2 * LEAK * quiet, rel=2e-3)
+
+
+def test_no_charge_between_boxes_reads_zero():
+    out = box_deck.analyse(*box_run(False, leak=0.0))
+    assert np.abs(out["ni"]["quiet"]).max() < 1e-21
+    assert np.abs(out["np"]["quiet"]).max() < 1e-21
+
+
+def test_missing_edge_of_the_next_box_fails():
+    cycles, result = box_run(False)
+    table = result.data["box.txt"]
+    late = table["time"] > box_deck.cycle_start(4)
+    table["v(ref)"][late] = 0.0
+    with pytest.raises(spice.SimulationError):
+        box_deck.analyse(cycles, result)
 
 
 def test_schedule_without_hold_stops_after_the_last_box():

@@ -90,3 +90,48 @@ def test_locked_charge_takes_ni_off_np():
         box_measure.locked_charge([1.0, 2.0], [1.0])
     with pytest.raises(ValueError):
         box_measure.locked_charge([1.0, np.nan], [1.0, 2.0])
+
+
+def test_quiet_charge_of_a_known_current():
+    t = np.arange(0, 12e-9, 1e-12)
+    i = np.where(t < 6e-9, 3e-9, -1e-9)
+    charges = box_measure.quiet_charge(t, i, [1e-9, 7e-9], [3e-9, 10e-9], 2e-9, 200e-12)
+    assert charges == pytest.approx([3e-9 * 4e-9, -1e-9 * 5e-9], rel=1e-3)
+    assert box_measure.quiet_charge(t, i, [1e-9], [3e-9], 0.0, 200e-12) == pytest.approx([3e-9 * 2e-9], rel=1e-3)
+
+
+def test_quiet_charge_counts_the_end_current_for_the_rest():
+    t = np.arange(0, 6e-9, 1e-12)
+    i = np.where(t < 2e-9, 5e-9, 1e-9)
+    charge = box_measure.quiet_charge(t, i, [1e-9], [4e-9], 3e-9, 200e-12)[0]
+    assert charge == pytest.approx(5e-9 * 1e-9 + 1e-9 * 2e-9 + 1e-9 * 3e-9, rel=1e-3)
+
+
+def test_quiet_charge_swapped_or_missing_edges_fail():
+    t = np.arange(0, 6e-9, 1e-12)
+    i = np.full_like(t, 1e-9)
+    with pytest.raises(ValueError, match="swapped"):
+        box_measure.quiet_charge(t, i, [4e-9], [1e-9], 0.0, 200e-12)
+    with pytest.raises(ValueError):
+        box_measure.quiet_charge(t, i, [1e-9, 2e-9], [4e-9], 0.0, 200e-12)
+    with pytest.raises(ValueError):
+        box_measure.quiet_charge(t, i, [], [], 0.0, 200e-12)
+    with pytest.raises(ValueError):
+        box_measure.quiet_charge(t, i, [1e-9], [np.nan], 0.0, 200e-12)
+    with pytest.raises(ValueError):
+        box_measure.quiet_charge(t, i, [1e-9], [4e-9], -1e-9, 200e-12)
+    with pytest.raises(ValueError):
+        box_measure.quiet_charge(t, i, [1e-9], [8e-9], 0.0, 200e-12)
+
+
+@pytest.mark.parametrize("values, expected", [([0.01, -0.03, 0.02], -0.03), ([0.02, -0.03, 0.01][::-1], -0.03),
+                                              ([-0.01, 0.04], 0.04), ([0.04, -0.01], 0.04)])
+def test_largest_magnitude_keeps_its_sign_in_both_orders(values, expected):
+    assert box_measure.largest_magnitude(values) == pytest.approx(expected)
+
+
+def test_largest_magnitude_of_nothing_fails():
+    with pytest.raises(ValueError):
+        box_measure.largest_magnitude([])
+    with pytest.raises(ValueError):
+        box_measure.largest_magnitude([0.01, np.nan])

@@ -36,18 +36,26 @@ def test_window_holds_its_edges_only():
 
 
 def test_result_targets_on_spread_bands_decide_every_result():
-    targets = logic_cases.result_targets(spread([2e9 * 1.15**b for b in range(8)]))
+    targets = logic_cases.result_targets(spread([2e9 * 1.15**b for b in range(8)]), 0.275)
     assert sorted(targets) == list(range(8))
     assert all(margin > 0 for _, margin in targets.values())
     frequencies = [targets[r][0] for r in range(8)]
     assert frequencies == sorted(frequencies)
 
 
+def test_result_targets_follow_the_preset_voltage():
+    # 100 mV lower the spread bands run 8% slower, and so do the targets that the counts decide
+    tuning = spread([2e9 * 1.15**b for b in range(8)])
+    middle, low = logic_cases.result_targets(tuning, 0.275), logic_cases.result_targets(tuning, 0.175)
+    for result in range(1, 7):
+        assert low[result][0] / middle[result][0] == pytest.approx(0.92, abs=0.015)
+
+
 def test_result_targets_between_close_bands_have_no_margin():
     # bands 6 and 7 1% apart, under one count in 32
     middles = [2e9 * 1.15**b for b in range(7)]
     tuning = spread(middles + [middles[-1] * 1.01])
-    targets = logic_cases.result_targets(tuning)
+    targets = logic_cases.result_targets(tuning, 0.275)
     assert 6 not in targets or targets[6][1] <= 0
     assert targets[5][1] > 0
 

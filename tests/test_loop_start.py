@@ -17,18 +17,31 @@ def loop():
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_loop_deck_finds_its_starting_point(loop, corner, monkeypatch):
+def test_loop_deck_finds_its_starting_state(loop, corner, monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
     monkeypatch.setenv("CPLL_CORNER", corner)
     vdd = corners.corners()[corner].vdd
     vci = sum(design.vci_window()) / 2
-    found, _ = loop.operating_point(design.LOOP_OP_BAND, vci)
-    assert found["v(xpll.ni)"] == pytest.approx(vci, abs=1e-3)
-    assert 0.05 < found["v(xpll.np)"] < vdd - 0.05
-    assert 0.05 < found["v(xpll.irep)"] < vdd - 0.05
-    assert found["v(rstb)"] == pytest.approx(vdd, abs=0.01)
-    assert abs(found["v(ref)"]) < 0.01
+    lines, state, _ = loop.initial_state(design.LOOP_OP_BAND, vci, design.LOOP_OP_VNP)
+    assert state["xpll.ni"] == pytest.approx(vci)
+    assert state["xpll.hi"] == pytest.approx(vci, abs=5e-3)
+    assert state["xpll.hp"] == pytest.approx(design.LOOP_OP_VNP, abs=5e-3)
+    for net in ("xpll.irep", "xpll.vbi", "xpll.vbp", "xpll.xfilter.vupi", "xpll.xfilter.vupp"):
+        assert 0.05 < state[net] < vdd - 0.05, net
+    assert state["xpll.xring.vref"] == pytest.approx(vdd * 285 / 700, rel=1e-6)
+    assert f"v(xpll.ni)={vci:.6g}" in lines
+    assert all(line.startswith(".ic ") for line in lines.splitlines())
+
+
+def test_the_ring_reference_needs_its_divider(loop, monkeypatch, tmp_path):
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(".subckt ring vci vss\nRr1 vdd vref {415k*rfactor}\n.ends ring\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(spice.SimulationError):
+        loop.ring_reference(0.7)
+    netlist.write_text(".subckt ring vci vss\nRr1 vdd vref {300k*rfactor}\nRr2 vref vss {100k*rfactor}\n.ends ring\n")
+    assert loop.ring_reference(0.8) == pytest.approx(0.2)
 
 
 def test_a_stopped_run_reports_its_analysis_time(loop, tmp_path):

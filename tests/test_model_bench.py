@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import model  # noqa: E402
-from cpll import logic_ref, spice  # noqa: E402
+from cpll import logic_ref, params, spice  # noqa: E402
 
 
 def test_trim_table_reads_band_zero_from_the_lowest_nibble():
@@ -28,11 +28,12 @@ def test_logic_trims_read_the_logic_top():
     assert all(0 <= trim <= 15 for trim in logic_ref.logic_trims())
 
 
-def log_lines(point=0, sink=-0.2e-6, up=6.4e-6, irep=12e-6, drop=None):
+def log_lines(point=0, sink=-0.2e-6, up=6.4e-6, irep=12e-6, ri="2.800000e-01", drop=None):
     lines = []
     for pump in ("ni", "np"):
         lines += [f"current {point} {pump}{j} {sink * (1 + j / 100):.6e}" for j in range(32)]
     lines += [f"current {point} upi {up:.6e}", f"current {point} upp {up:.6e}", f"current {point} irep {irep:.6e}"]
+    lines += [f"node {point} ri {ri}", f"node {point} rp 2.600000e-01"]
     if drop is not None:
         lines = [line for line in lines if line.split()[2] != drop]
     return "\n".join(lines)
@@ -45,6 +46,7 @@ def test_currents_are_read_per_point_and_unit():
     assert points[1]["units_p"][31] == pytest.approx(0.4e-6 * 1.31)
     assert points[0]["up_p"] == pytest.approx(6.4e-6)
     assert points[1]["irep"] == pytest.approx(12e-6)
+    assert points[1]["ri"] == pytest.approx(0.28) and points[0]["rp"] == pytest.approx(0.26)
 
 
 def test_missing_or_reversed_currents_fail():
@@ -58,14 +60,40 @@ def test_missing_or_reversed_currents_fail():
         model.read_currents(log_lines(up=-6.4e-6), 1)
 
 
+@pytest.mark.parametrize("change", [dict(drop="ri"), dict(drop="rp"), dict(ri="nan"), dict(ri="0.2.8")])
+def test_missing_or_garbled_replica_nodes_fail(change):
+    with pytest.raises(spice.SimulationError):
+        model.read_currents(log_lines(**change), 1)
+
+
 def test_units_control_has_an_operating_point_per_point():
     text = model.units_control([dict(vci=0.3, vnp=0.27, trim=8), dict(vci=0.3, vnp=0.27, trim=9)])
     assert text.count("\nop\n") + text.startswith("op\n") == 2
     assert "alter etrim0 gain=0" in text and "alter etrim3 gain=0" in text
     assert "alter etrim1 gain=1" in text and "reset" not in text
     assert text.count("echo current 1 ") == 67
+    assert "let q = v(x2.ri)" in text and text.count("echo node 1 ") == 2
     with pytest.raises(ValueError):
         model.units_control([dict(vci=0.3, vnp=0.27)])
+
+
+def test_sweep_control_takes_each_value_once():
+    text = model.sweep_control([0.24, 0.25, 0.26, 0.27])
+    assert text.startswith("dc vnp 0.24 0.2725 0.01\n")
+    assert text.count("echo current 3 ") == 67 and "echo current 4 " not in text
+    assert "let q = v(x2.rp)[3]" in text
+    for values in ([0.24], [0.24, 0.26, 0.27], [0.26, 0.25]):
+        with pytest.raises(ValueError):
+            model.sweep_control(values)
+
+
+def test_sweep_is_read_point_by_point_and_its_length_checked():
+    log = "sweep points 2\n" + log_lines(0) + "\n" + log_lines(1, sink=-0.4e-6)
+    points = model.read_sweep(log, [0.25, 0.26])
+    assert points[1]["units_p"][0] == pytest.approx(0.4e-6)
+    for text in (log.replace("sweep points 2", "sweep points 3"), log.replace("sweep points 2\n", "")):
+        with pytest.raises(spice.SimulationError):
+            model.read_sweep(text, [0.25, 0.26])
 
 
 def test_isum_follows_the_diode_rows():
@@ -99,17 +127,26 @@ def test_retimer_skew_with_a_missing_edge_fails():
         model.retimer_skew(t, v, 0.35, clocks + 100e-12)
 
 
-def synthetic_plant():
+TVCO = 1 / 3.575e9
+
+
+def synthetic_plant(seeds=None):
     vci = np.linspace(0.15, 0.40, 5)
     table = {band: [dict(vci=v, f=(2.5 + band + 4 * (v - 0.15)) * 1e9, isum=(20 + 10 * band + 100 * (v - 0.15)) * 1e-6,
                          vnp=0.25 + 0.01 * band + 0.08 * (v - 0.15)) for v in vci] for band in range(2)}
-    unit = dict(units_i=np.full(32, 0.2e-6), units_p=np.full(32, 0.8e-6), up_i=6.4e-6, up_p=25.6e-6, irep=10e-6)
+    unit = dict(units_i=np.full(32, 0.2e-6), units_p=np.full(32, 0.8e-6), up_i=6.4e-6, up_p=25.6e-6, irep=10e-6,
+                ri=0.28, rp=0.26)
     vnp_points = np.linspace(0.25, 0.29, 5)
     trims = [dict(unit, units_p=np.full(32, 0.8e-6 * (0.5 + trim / 16))) for trim in range(16)]
     seed = dict(unit, units_p=np.full(32, 0.8e-6) * np.r_[1.5, np.ones(31)], up_i=6.4e-6 * 1.1)
-    pumps = dict(box=unit, vnp=[unit] * 5, trim=trims, seeds=[seed] * 30, vnp_points=vnp_points)
+    pumps = dict(box=unit, vnp=[unit] * 5, trim=trims, seeds=seeds or [seed] * 30, vnp_points=vnp_points,
+                 seed_trim=8)
+    charges_i = np.array([1.0, 1.1, 1.2])
+    charges_p = np.full(3, 3.0)
     boxed = dict(w=600e-12, skew=0.0, k=np.array([0, 16, 32]), unit_i=0.1e-6, unit_p=0.4e-6, ratio_i=1.0,
-                 ratio_p=1.0, charges_i=np.array([1.0, 1.1, 1.2]), charges_p=np.zeros(3), locked_np=2.0)
+                 ratio_p=1.05, charges_i=charges_i, charges_p=charges_p,
+                 locked_np=float(np.mean(charges_p - charges_i)), quiet_i=np.zeros(2), quiet_p=np.zeros(2),
+                 point=dict(vci=0.28, vnp=0.26, trim=8), band=0)
     text = ".subckt ring np vss\nCp np vss {1p*cfactor}\n.ends\n.subckt loop_filter ni vss\nCi ni vss {2p*cfactor}\n.ends\n"
     return model.Plant(table, pumps, boxed, text, [8, 4] + [8] * 6, {}, 0.0)
 
@@ -122,10 +159,15 @@ def test_plant_builds_loops_from_its_measurements():
     # the box's unit is half the operating point's, and the trim table's 8 is the nominal code
     assert loop.sink_p == pytest.approx(32 * 0.8e-6 / isum * point.isum * 0.5, rel=1e-6)
     assert loop.sink_i == pytest.approx(32 * 0.2e-6 / isum * point.isum * 0.5, rel=1e-6)
+    # both ratios as measured, and np's charge at the lag where ni nets none kept whole
     assert loop.up_i / loop.sink_i == pytest.approx(1.0)
-    assert loop.up_p / loop.sink_p - loop.up_i / loop.sink_i == pytest.approx(2.0 * (1 / 3.575e9) / (32 * 600e-12))
+    assert loop.up_p / loop.sink_p == pytest.approx(1.05)
+    locked = 32 * (loop.up_p / loop.sink_p - loop.up_i / loop.sink_i) * 600e-12 / TVCO \
+        + loop.charge_p.mean() / (0.4e-6 * TVCO) - loop.charge_i.mean() / (0.1e-6 * TVCO)
+    assert locked == pytest.approx(1.9)
     assert loop.charge_i[16] == pytest.approx(0.0)
-    assert loop.charge_i[32] - loop.charge_i[0] == pytest.approx(0.2 * 0.1e-6 / 3.575e9)
+    assert loop.charge_i[32] - loop.charge_i[0] == pytest.approx(0.2 * 0.1e-6 * TVCO)
+    assert np.ptp(loop.charge_p) == pytest.approx(0.0, abs=1e-30)
     assert loop.tau == pytest.approx(1e-12 / point.gm_diode)
 
 
@@ -138,6 +180,30 @@ def test_plant_applies_the_band_trim_and_the_seed():
     seeded = plant.loop(point, 16.0, seed=3)
     assert seeded.units_p[0] / seeded.units_p[1] == pytest.approx(1.5)
     assert seeded.up_i / seeded.sink_i == pytest.approx(1.1)
+    # the seed's np ratio falls with its larger first sink, from the measured np ratio
+    assert seeded.up_p / seeded.sink_p == pytest.approx(1.05 + 32 / 32.5 - 1)
+
+
+def seeded_plant(**changes):
+    unit = dict(units_i=np.full(32, 0.2e-6), units_p=np.full(32, 0.8e-6), up_i=6.4e-6, up_p=25.6e-6, irep=10e-6,
+                ri=0.28, rp=0.26)
+    return synthetic_plant([unit] * 4 + [dict(unit, **changes)] + [unit] * 25)
+
+
+def test_a_seed_in_range_has_no_bias_fault():
+    plant = seeded_plant()
+    assert all(plant.bias_faults(seed) == [] for seed in model.SEEDS)
+
+
+@pytest.mark.parametrize("changes, words", [(dict(ri=0.02), "ri at 0.020 V, within 50 mV of vss"),
+                                            (dict(rp=0.69), "rp at 0.690 V, within 50 mV of vdd"),
+                                            (dict(up_i=6.4e-6 * 0.2), "ratio 0.200 on ni"),
+                                            (dict(up_p=25.6e-6 * 5), "ratio 5.000 on np")])
+def test_a_seed_out_of_its_bias_range_fails_by_name(changes, words):
+    plant = seeded_plant(**changes)
+    assert plant.bias_faults(4) == []
+    faults = plant.bias_faults(5)
+    assert len(faults) == 1 and words in faults[0]
 
 
 def state_log(lines):
@@ -159,6 +225,27 @@ def test_garbled_or_empty_state_fails(lines):
 def test_missing_state_fails():
     with pytest.raises(spice.SimulationError):
         model.read_state("state begin\nirep = 0.49\n")
+
+
+def trim_nodes(trim, dp=0.19, vdd=0.7):
+    state = {"vdd": vdd, "x2.dp": dp, "irep": 0.43}
+    for bit in range(4):
+        on = trim >> bit & 1
+        state.update({f"trim{bit}": vdd * on, f"trim{bit}_in": vdd * (1 - on), f"x2.t{bit}": dp if on else vdd})
+    return state
+
+
+@pytest.mark.parametrize("start, trim", [(5, 6), (6, 5), (0, 15), (15, 0)])
+def test_trim_state_sets_the_trim_nodes_of_another_code(start, trim):
+    assert model.trim_state(trim_nodes(start), trim) == pytest.approx(trim_nodes(trim))
+    assert trim_nodes(start) != trim_nodes(trim)
+
+
+def test_trim_state_without_the_trim_nodes_fails():
+    state = trim_nodes(5)
+    del state["x2.t2"]
+    with pytest.raises(spice.SimulationError):
+        model.trim_state(state, 6)
 
 
 def test_nodeset_covers_every_node_once():
@@ -187,3 +274,130 @@ def test_a_note_inside_a_line_is_taken_out():
         "Note: Dynamic gmin stepping completed\n" + "-07"
     text = log_lines(sink=-0.3e-6).replace(f"current 0 ni20 {-0.3e-6 * 1.2:.6e}", warned)
     assert model.read_currents(text, 1)[0]["units_i"][20] == pytest.approx(0.2e-6)
+
+
+def seed_records(order=1, past=None, unlocked=None):
+    """Spur records of every seed, seed s louder by s hundredths of a dB and wider by s/100 ps."""
+    seeds = {}
+    for seed in list(model.SEEDS)[::order]:
+        runs = {}
+        for fraction in model.SPUR_FRACTIONS:
+            for case in model.CASES:
+                level = -50 - seed / 100 + (3 if case != "on" else 0)
+                runs[fraction, case] = dict(past=0, tone=(level, 1e6), fractional=(level, 1e6),
+                                            reference=(-60.0, 250e6), within=(2 + seed / 100) * 1e-12, jitter=1e-12)
+        seeds[seed] = dict(runs=runs, causes=[])
+    if past:
+        seed, count = past
+        seeds[seed]["runs"][model.SPUR_FRACTIONS[0], "on"]["past"] = count
+        seeds[seed]["causes"].append(f"{count} boxes past W at fraction {model.SPUR_FRACTIONS[0]:.7f}")
+    if unlocked:
+        run = seeds[unlocked]["runs"][model.SPUR_FRACTIONS[1], "on"]
+        for key in ("tone", "fractional", "reference"):
+            del run[key]
+        seeds[unlocked]["causes"].append("lost lock at fraction 0.0627000, the record runs +1000.00 kHz")
+    return seeds
+
+
+def printed(capsys, seeds):
+    model.print_seeds(seeds)
+    text = capsys.readouterr().out
+    figures = [line.split(" = ") for line in text.splitlines() if " = " in line]
+    return text, {name: float(value) for name, value in figures if " " not in name}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_passing_seeds_give_the_worst_of_each_in_both_orders(capsys, order):
+    text, figures = printed(capsys, seed_records(order))
+    assert figures["spur_dbc"] == pytest.approx(-50.01)
+    assert figures["spur_fractional_dbc"] == pytest.approx(-50.01)
+    assert figures["spur_reference_dbc"] == pytest.approx(-60.0)
+    assert figures["dwa_gain_db"] == pytest.approx(3.0)
+    assert figures["tie_within_cycle_pp_ps"] == pytest.approx(2.30)
+    assert figures["failing_seeds"] == 0 and figures["box_overflow_count"] == 0
+    assert text.count(", passes") == 30
+
+
+def test_an_overflowing_seed_fails_by_name_and_sets_the_tones_to_the_ceiling(capsys):
+    text, figures = printed(capsys, seed_records(past=(7, 3)))
+    assert "seed 7: " in text and "fails: 3 boxes past W at fraction 0.0013000" in text
+    assert figures["failing_seeds"] == 1 and figures["box_overflow_count"] == 3
+    assert figures["spur_dbc"] == figures["spur_reference_dbc"] == figures["spur_fractional_dbc"] == 0.0
+    assert figures["dwa_gain_db"] == figures["swap_gain_db"] == 0.0
+    assert figures["tie_within_cycle_pp_ps"] == pytest.approx(2.30)
+
+
+def test_a_seed_out_of_lock_fails_and_is_not_dropped(capsys):
+    text, figures = printed(capsys, seed_records(unlocked=1))
+    assert "seed 1: " in text and "fails: lost lock at fraction 0.0627000" in text
+    # seed 1's other runs are the loudest, so it still sets the measured worst that is printed
+    assert "largest tone with on: -50.01 dBc at 1.0000 MHz, fraction 0.0013000 seed 1" in text
+    assert figures["failing_seeds"] == 1 and figures["spur_dbc"] == 0.0
+
+
+class FakePlant:
+    """Seed 2 has a bias fault, and seed 3 gives no loop."""
+
+    def bias_faults(self, seed):
+        return ["ri at 0.020 V, within 50 mV of vss"] if seed == 2 else []
+
+    def search_band(self, target):
+        return target
+
+    def loop(self, point, ratio, seed=None, skew=0.0):
+        if seed == 3:
+            raise ValueError("seed 3: up-to-sink ratios leave no up current")
+        return seed
+
+
+def test_seed_causes_are_gathered_per_seed(monkeypatch):
+    def fake_run(seed, sequence, cycles, fine=False, jitter=False):
+        if seed == 1 and sequence == "0.0627":
+            raise model.edge.SequenceError("ran out")
+        out = dict(past=5 if seed == 2 and fine else 0, tone=(-60.0, 1e6), fractional=(-60.0, 1e6),
+                   reference=(-70.0, 250e6))
+        if seed == 1 and sequence == "0.3":
+            out = dict(past=0, unlocked="the record runs +100.00 kHz")
+        return out
+
+    monkeypatch.setattr(model, "SEEDS", range(1, 4))
+    monkeypatch.setattr(model, "spur_run", fake_run)
+    settings = [f"{fraction:g}" for fraction in (0.0013, 0.0627, 0.25, 0.3, 0.5) for _ in model.CASES]
+    seeds = model.seed_figures(FakePlant(), {setting: setting for setting in settings}, settings, 100)
+    assert seeds[1]["causes"] == ["lost lock in 6 of 15 runs, first at fraction 0.0627000, the divider ran past "
+                                  "its sequence"]
+    assert seeds[2]["causes"] == ["bias, ri at 0.020 V, within 50 mV of vss",
+                                  "25 boxes past W in 5 of 15 runs, most (5) at fraction 0.0013000"]
+    assert seeds[3]["causes"][0].startswith("no loop in 15 of 15 runs, first at fraction 0.0013000")
+    assert len(seeds[1]["runs"]) == 12 and not seeds[3]["runs"]
+
+
+def edge_loop(ratio, up_scale=1.0):
+    units = np.full(32, 0.6e-6)
+    return params.Loop(ratio=ratio, kicco=0.6 * 3.5e9 / 45e-6, kvco=8.7e9, tau=1e-9, ci=1.8e-12,
+                       up_i=32 * 0.18e-6 * up_scale, up_p=32 * 0.6e-6 * up_scale, units_i=np.full(32, 0.18e-6),
+                       units_p=units, width=600e-12)
+
+
+def fractional_sequence(fraction, cycles):
+    code = logic_ref.fraction_code(fraction)
+    found = logic_ref.sequence(logic_ref.Settings(14, code), cycles)
+    return params.ratio_of(14, code), dict(ratio=found["ratio"], sel=found["sel"], swap=found["swap"])
+
+
+def test_spur_run_of_a_locked_loop_and_an_overflowing_one():
+    ratio, sequence = fractional_sequence(0.3, 3000)
+    cycles = model.spur.SETTLE_CYCLES + 2048
+    locked = model.spur_run(edge_loop(ratio), sequence, cycles, fine=True, jitter=True)
+    assert locked["past"] == 0 and "unlocked" not in locked
+    assert locked["tone"][0] >= max(locked["fractional"][0], locked["reference"][0])
+    assert 0 < locked["within"] < 20e-12 and locked["jitter"] > 0
+    low = model.spur_run(edge_loop(ratio, up_scale=0.3), sequence, cycles)
+    assert low["past"] > 0 and "within" not in low
+
+
+def test_spur_run_off_its_frequency_is_out_of_lock():
+    # the loop divides by 14 while its record is read against 14.3
+    _, sequence = fractional_sequence(0.0, 3000)
+    run = model.spur_run(edge_loop(14.3), sequence, model.spur.SETTLE_CYCLES + 2048)
+    assert "runs -75000.00 kHz" in run["unlocked"] and "tone" not in run

@@ -109,3 +109,34 @@ def test_supply_ripple_beyond_the_loop_passes_at_the_open_loop_size():
     found = supply.tie_pp(loop, edge.constant_sequence(10, 2000), 100e6, settle=2e-6)
     expected = 2 * 1e9 * 2e-3 / (2 * np.pi * 100e6) / 2.5e9
     assert found == pytest.approx(expected, rel=0.05)
+
+
+def test_boxes_past_width_known_records_in_both_orders():
+    width = 600e-12
+    ref = np.array([0.0, 4e-9, 8e-9, 12e-9, np.nan])
+    div1 = ref + np.array([0.1, 1.1, 0.5, 1.2, 0.3]) * width
+    result = dict(box_ref=ref, box_div1=div1)
+    assert edge.boxes_past_width(result, width) == 2
+    assert edge.boxes_past_width(dict(box_ref=ref[::-1], box_div1=div1[::-1]), width) == 2
+    assert edge.boxes_past_width(result, width, after=6e-9) == 1
+    assert edge.boxes_past_width(result, 2 * width) == 0
+
+
+def test_boxes_past_width_garbled_fails():
+    with pytest.raises(ValueError):
+        edge.boxes_past_width(dict(box_ref=np.zeros(3), box_div1=np.zeros(2)), 600e-12)
+    with pytest.raises(ValueError):
+        edge.boxes_past_width(dict(box_ref=np.full(3, np.nan), box_div1=np.zeros(3)), 600e-12)
+    with pytest.raises(ValueError):
+        edge.boxes_past_width(dict(box_ref=np.zeros(3), box_div1=np.zeros(3)), float("nan"))
+
+
+def test_a_low_up_current_overflows_the_box():
+    # a ratio r puts Div1 W (1 - r) behind the reference, and the fraction moves it by up to one VCO period
+    ratio, sequence = fractional(0.3, 3000)
+    matched = loop_at(ratio)
+    low = matched.with_(up_i=matched.up_i * 0.3, up_p=matched.up_p * 0.3)
+    for loop, overflowing in ((matched, False), (low, True)):
+        result = edge.run(loop, sequence, 2000, samples=1)
+        past = edge.boxes_past_width(result, loop.width, after=1000 / FREF)
+        assert (past > 0) == overflowing

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from cpll import design, plant
+from cpll import design, plant, preset
 from cpll.plant import Plant, Tuning
 
 VCI = [0.15, 0.275, 0.40]
@@ -56,11 +56,30 @@ def test_missing_table_fails(tmp_path):
         plant.read_table(tmp_path / "absent.csv")
 
 
-def test_preset_pulls_vci_to_mid_window():
-    loop = Plant(simple())
+def test_preset_pulls_vci_to_the_preset_voltage():
+    loop = Plant(simple(), preset_point=dict(vpre_v=0.26, settle_ns=10.0))
+    assert loop.vci == 0.26
     loop.reset(vci=0.40)
-    loop.settle(plant.PRESET_TAU, band=0, hold=1, preset=1)
-    assert loop.vci == pytest.approx(plant.VCI_MID + (0.40 - plant.VCI_MID) / math.e)
+    loop.settle(10e-9, band=0, hold=1, preset=1)
+    assert loop.vci == pytest.approx(0.26 + 0.14 / math.e)
+    loop.reset(vci=0.15)
+    loop.settle(20e-9, band=0, hold=1, preset=1)
+    assert loop.vci == pytest.approx(0.26 - 0.11 / math.e**2)
+
+
+def test_default_preset_is_the_op_at_tt():
+    loop = Plant(simple())
+    row = preset.typical()
+    assert loop.preset_vci == row["vpre_v"] and loop.vci == row["vpre_v"]
+    assert loop.preset_tau == pytest.approx(row["settle_ns"] * 1e-9)
+    assert abs(loop.preset_vci - plant.VCI_MID) < 0.010
+
+
+@pytest.mark.parametrize("point", [dict(vpre_v=0.45, settle_ns=10.0), dict(vpre_v=0.12, settle_ns=10.0),
+                                   dict(vpre_v=0.27, settle_ns=0.0), dict(vpre_v=0.27)])
+def test_preset_outside_the_window_or_without_a_time_constant_fails(point):
+    with pytest.raises((ValueError, KeyError)):
+        Plant(simple(), preset_point=point)
 
 
 def test_hold_keeps_vci_and_release_settles_toward_the_lock_point():

@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from cpll import box_measure, corners, measure, spice
+from cpll import box_measure, corners, design, measure, spice
 
 UNITS = 32
 FVCO = 3.575e9
@@ -14,6 +14,10 @@ RATIO_LEAD = 300e-12
 UP_SETTLE = 150e-12
 UP_GUARD = 30e-12
 STEP = 4e-12
+QUIET_AFTER = 100e-12
+QUIET_BEFORE = 20e-12
+# the end current is the mean over one VCO period, over which the retiming clock's coupling nets out
+QUIET_TAIL = TVCO
 RETRY_CHGTOL = 3e-18
 # (vci, vnp) in band 2 from the ring's tuning at tt, with lock at N.f = 14.3 as the loop bench runs it
 BAND = 2
@@ -103,6 +107,23 @@ def analyse(cycles, result):
     # exactly one Div0 edge per cycle, hold included where it is run
     div0 = measure.crossings(t, data["v(x1.div0)"], vdd / 2, "rise")
     out["div0_edges"] = np.histogram(div0, bins=bounds)[0]
+
+    # between boxes, from the end of each up pulse to the next box's first edge (ref or Div0), each
+    # end guarded for the switch edges. a reference cycle is longer than the bench's, and the current
+    # at the end of the window is counted for the rest of it, which overstates a current that decays
+    ends, begins = [], []
+    for n in range(len(cycles) - 1):
+        if cycles[n]["role"] not in ("unit", "box") or cycles[n + 1]["role"] != "box":
+            continue
+        rise = (starts + widths)[(starts >= bounds[n]) & (starts < bounds[n + 1])]
+        following = [e[(e > bounds[n + 1]) & (e < bounds[n + 2])] for e in (ref_rise, div0)]
+        if rise.size != 1 or not all(e.size for e in following):
+            raise spice.SimulationError(f"cycle {n}: no up pulse end or no edge of the next box")
+        ends.append(rise[0] + QUIET_AFTER)
+        begins.append(min(e[0] for e in following) - QUIET_BEFORE)
+    extra = 1 / design.FREF - PERIODS * TVCO
+    for pump, vector in (("ni", "i(vni)"), ("np", "i(vnp)")):
+        out[pump]["quiet"] = box_measure.quiet_charge(t, data[vector], ends, begins, extra, QUIET_TAIL)
     return out
 
 
@@ -113,12 +134,14 @@ def spent_s(name):
     return float(found[-1]) if found else 0.0
 
 
-def run_point(name, step, kstep, trim, hold=True):
-    """One vci point. A run that stops on a NaN is run once more with a tighter charge tolerance."""
+def run_point(name, step, kstep, trim, hold=True, point=None):
+    """One (vci, vnp) point, POINTS[name] unless given. A run that stops on a NaN is run once more
+    with a tighter charge tolerance."""
+    point = POINTS[name] if point is None else point
     spent = 0.0
     for retry in (False, True):
         try:
-            cycles, result = simulate(name, POINTS[name], step, kstep, trim, retry, hold)
+            cycles, result = simulate(name, point, step, kstep, trim, retry, hold)
             return name, cycles, result, spent + result.cpu_s, retry
         except spice.SimulationError as error:
             spent += spent_s(name)

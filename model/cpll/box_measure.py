@@ -76,3 +76,32 @@ def worst(figures):
     values = {name: float(_values(name, [value])[0]) for name, value in figures.items()}
     name = max(values, key=values.get)
     return name, values[name]
+
+
+def quiet_charge(t, i, ends, starts, extra, tail):
+    """Charge of i in each quiet window from ends[n] to starts[n], with the mean current over the
+    window's last tail seconds counted for extra seconds more.
+
+    extra is how much longer the loop's quiet stretch is than the bench's, so that the figure is the
+    charge of a whole reference cycle."""
+    ends = _values("ends", ends)
+    starts = _values("starts", starts)
+    if ends.shape != starts.shape:
+        raise ValueError(f"{ends.size} box ends against {starts.size} box starts")
+    extra = measure._number("extra", extra)
+    tail = _positive("tail", tail)
+    if extra < 0:
+        raise ValueError("extra must not be negative")
+    if np.any(starts - ends <= tail):
+        raise ValueError("a quiet window is no longer than its tail, so the edges are swapped or missing")
+    charges = []
+    for end, start in zip(ends, starts):
+        late = measure.charge(t, i, start - tail, start) / tail
+        charges.append(measure.charge(t, i, end, start) + late * extra)
+    return np.array(charges)
+
+
+def largest_magnitude(values):
+    """The value of a series that lies farthest from zero, with its sign."""
+    values = _values("values", values)
+    return float(values[np.argmax(np.abs(values))])

@@ -16,17 +16,18 @@ LOOP_N = 14
 LOOP_FRAC = round(0.3 * 2**20)
 LOOP_FIRST_REF = 2e-9
 LOOP_RELEASE = 0.67e-9
-LOOP_TSTOP = 250e-9
+# the integral path's slow mode is 45 to 55 ns, so a drift under the lock's 10 ppm needs about 300 ns, which costs
+# about 90 CPU minutes; 160 ns keeps the bench near its 50 and still holds 80 ns of tail after the ripple settles
+LOOP_TSTOP = 160e-9
 # at 4 ps and above the loop deck stops on a NaN within 15 to 100 ns (doc/failures.rst)
 LOOP_STEP = 3e-12
 TAIL = 80e-9
 
-# 10 nS from every node: the operating point at ss fails with 1 nS
-LOOP_RSHUNT = 1e8
-
 # corners where the loop bench runs the whole transistor deck; elsewhere it finds the operating point
 LOOP_WHOLE_CORNERS = ("tt",)
 LOOP_OP_BAND = 1
+# summing-node voltage of the starting state where no tuning gives it
+LOOP_OP_VNP = 0.26
 
 
 def vci_window(corner=None):

@@ -265,6 +265,20 @@ def run(loop, sequence, cycles, samples=8, start_error=0.0, ref_amp=0.0, ref_fre
     return dict(t=times, phase=phase, first_ref=first_ref, box_ref=box_ref, box_div1=box_div1, box_units=box_units)
 
 
+def boxes_past_width(result, width, after=0.0):
+    """Boxes from after on whose Div1 edge came later than their reference edge plus W, so that the
+    reset waited for Div1 and the up pulse outgrew W."""
+    width = measure._number("width", width)
+    ref = np.asarray(result["box_ref"], dtype=float)
+    div1 = np.asarray(result["box_div1"], dtype=float)
+    if ref.shape != div1.shape:
+        raise ValueError("the box records differ in length")
+    done = np.isfinite(ref) & np.isfinite(div1) & (ref >= after)
+    if not np.any(done):
+        raise ValueError("no box closed in the span")
+    return int(np.count_nonzero(div1[done] - ref[done] > width))
+
+
 def tie(result, fout):
     """Output time-interval error at the sample times (s), positive where the output is late."""
     return -(result["phase"] - fout * result["t"]) / fout

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import design
+from . import preset as preset_op
 
 TABLE = Path(__file__).resolve().parent / "tuning_tt.csv"
 BANDS = 8
@@ -14,7 +15,6 @@ VCI_MID = (design.VCI_LOW + design.VCI_HIGH) / 2
 RAIL_LOW = design.VCI_LOW - 0.05
 RAIL_HIGH = design.VCI_HIGH + 0.05
 LOOP_TAU = 100e-9
-PRESET_TAU = 4e-9
 # the divider's ratio seen by the loop, averaged over this many divide cycles
 RATIO_CYCLES = 32
 
@@ -84,22 +84,29 @@ def read_table(path=TABLE):
 class Plant:
     """The analog loop as the logic sees it.
 
-    With hold and preset high vci moves to mid-window. With hold low the loop moves vci toward the
-    point where the ring runs at fref times the divider's mean ratio, with one time constant, and
-    stops at the pump's compliance. scale multiplies every frequency (temperature, a frequency jump),
-    and stuck_band, when set, is the band that the ring runs whatever band it is given.
+    With hold and preset high vci moves to the preset voltage with the preset's time constant, both
+    from the op of loop_filter at tt (preset_point, by default the row of cpll.preset's table). With
+    hold low the loop moves vci toward the point where the ring runs at fref times the divider's mean
+    ratio, with one time constant, and stops at the pump's compliance. scale multiplies every frequency
+    (temperature, a frequency jump), and stuck_band, when set, is the band that the ring runs whatever
+    band it is given.
     """
 
-    def __init__(self, tuning, fref=design.FREF, tau=LOOP_TAU):
+    def __init__(self, tuning, fref=design.FREF, tau=LOOP_TAU, preset_point=None):
         self.tuning = tuning
         self.fref = fref
         self.tau = tau
+        point = preset_op.typical() if preset_point is None else preset_point
+        self.preset_vci = point["vpre_v"]
+        self.preset_tau = point["settle_ns"] * 1e-9
+        if not design.VCI_LOW < self.preset_vci < design.VCI_HIGH or not self.preset_tau > 0:
+            raise ValueError(f"preset at {self.preset_vci} V with {self.preset_tau} s")
         self.scale = 1.0
         self.stuck_band = None
         self.reset()
 
-    def reset(self, vci=VCI_MID):
-        self.vci = vci
+    def reset(self, vci=None):
+        self.vci = self.preset_vci if vci is None else vci
         self.phase = 0.0
         self.ratio = None
         self.mean_ratio = None
@@ -119,7 +126,7 @@ class Plant:
     def settle(self, dt, band, hold, preset):
         """Move vci over dt as the pumps and the preset switch move it."""
         if preset:
-            self.vci = VCI_MID + (self.vci - VCI_MID) * math.exp(-dt / PRESET_TAU)
+            self.vci = self.preset_vci + (self.vci - self.preset_vci) * math.exp(-dt / self.preset_tau)
         elif not hold and self.mean_ratio is not None:
             goal = self.settle_point(band)
             self.vci = goal + (self.vci - goal) * math.exp(-dt / self.tau)

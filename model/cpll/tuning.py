@@ -408,24 +408,29 @@ def refine(measured, frequency):
 
 
 def fine_crossing(band, estimate, frequency):
-    """vci in band where the settled output runs at frequency, from runs that bracket it closely."""
+    """(vci, vnp, cpu_s) in band where the settled output runs at frequency, from runs that bracket it
+    closely, with the summing-node voltage of those runs' operating points at that vci."""
     jobs = [(f"lock_b{band}_{i}", [point(band, vci)], dict(tstop=LOCK_TSTOP))
             for i, vci in enumerate((estimate - LOCK_SPAN, estimate + LOCK_SPAN))]
     results, cpu = run_all(jobs)
     measured = {runs[0]["vci"]: output_frequency(runs[0]["table"], settle=LOCK_SETTLE) for runs in results}
+    summing = {runs[0]["vci"]: runs[0]["vnp"] for runs in results}
     for attempt in range(LOCK_RUNS):
         vci, done = refine(measured, frequency)
         if done:
-            return vci, cpu
+            known = sorted(summing)
+            return vci, float(np.interp(vci, known, [summing[v] for v in known])), cpu
         runs, used = run(f"lock_b{band}_{attempt + 2}", [point(band, vci)], tstop=LOCK_TSTOP)
         cpu += used
         measured[vci] = output_frequency(runs[0]["table"], settle=LOCK_SETTLE)
+        summing[vci] = runs[0]["vnp"]
     raise spice.SimulationError(f"band {band}: no bracket of {frequency / 1e9:.4g} GHz in {LOCK_RUNS} more runs")
 
 
-def lock_point(frequency):
-    """(band, vci, cpu_s) at the current corner: the band whose tuning curve reaches frequency
-    nearest mid-window, and the vci at which the buffered output settles at frequency."""
+def lock_state(frequency):
+    """(band, vci, vnp, cpu_s) at the current corner: the band whose tuning curve reaches frequency
+    nearest mid-window, the vci at which the buffered output settles at frequency, and the summing
+    node's voltage there."""
     curves, cpu = rough_curves(frequency)
     ranked = []
     for band, (vci, freq) in curves.items():
@@ -442,10 +447,17 @@ def lock_point(frequency):
 
     fine = {}
     for _, band, estimate in ranked:
-        fine[band], used = fine_crossing(band, estimate, frequency)
+        vci, vnp, used = fine_crossing(band, estimate, frequency)
+        fine[band] = (vci, vnp)
         cpu += used
-    band = min(fine, key=lambda b: abs(fine[b] - VCI_MID))
-    return band, fine[band], cpu
+    band = min(fine, key=lambda b: abs(fine[b][0] - VCI_MID))
+    return band, *fine[band], cpu
+
+
+def lock_point(frequency):
+    """(band, vci, cpu_s) of lock_state."""
+    band, vci, _, cpu = lock_state(frequency)
+    return band, vci, cpu
 
 
 # tuning over the window, shared by the ring and model benches

@@ -12,17 +12,18 @@ This is a pre-layout design on predictive models. Circuits are hand-written SPIC
  (div domain)  │              │    │   │              │       │           │
  ref ──────────┼────────► pfd_dac ─┴───┴─ upb ──► loop_filter ─ vci(ni) ─► ring ── ph[7:0] ──► outbuf ──► clk[7:0]
                │          ▲   ▲  sinks on ni, np ─► (pumps, Ci) ── np (summing node) ─►│
+               │          │   │  hold nodes hi, hp ◄─ (followers of ni, np)             │
                │   divout │   │ ckr                                                    │
                └──► divider   └────────────── taps (outbuf) ◄──────────────────────────┘
                       ▲ ckd                        vlow, vhigh ──► logic
- bias (beta multiplier) feeds the ring's band legs and transconductor tail, and the preset voltage
+ bias (beta multiplier) feeds the ring's band legs and transconductor tail
  pfd_dac returns div1, the logic's clock
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| pfd_dac | circuits/pfd_dac.sp | tri-state PFD whose reset waits for the up state through the delay W, two TSPC retiming flops with swap multiplexers (Div0, Div1), 32 placements of one unit cell (pfd_dac_unit) with two sinks each |
-| loop_filter | circuits/loop_filter.sp | up sources of both pumps, each biased by a replica of source and sink held at its own pump node's voltage, the proportional pump built of four integral pumps, Ci, preset switch, 4-bit proportional trim from 0.48 to 0.92 uA a unit, vci window comparators |
+| pfd_dac | circuits/pfd_dac.sp | tri-state PFD whose reset waits for the up state through the delay W, two TSPC retiming flops with swap multiplexers (Div0, Div1), 32 placements of one unit cell (pfd_dac_unit) with two always-on sinks whose drains are steered between the pump node and its hold node, with a dummy switch of half the width on each pump node |
+| loop_filter | circuits/loop_filter.sp | always-on up sources of both pumps, steered like the sinks and each biased by a replica of source and sink held at its own pump node's voltage, the proportional pump built of four integral pumps, followers that hold hi and hp at ni and np, Ci, the preset from a mid-window tap of a 4 kΩ divider through a T switch, 4-bit proportional trim from 0.48 to 0.92 uA a unit, vci window comparators |
 | ring | circuits/ring.sp | four pseudo-differential stages on a current-summing node, 3-bit band legs, a vci transconductor in four segments switched with the band code, replica output |
 | divider | circuits/divider.sp | TSPC 2/3-cell multi-modulus chain with range extension, ratios 10 to 18 |
 | bias | circuits/bias.sp | beta multiplier whose resistance is half a triode nmos, so that the ring current holds over temperature and follows the resistor by about a quarter, with start-up |
