@@ -79,7 +79,7 @@ Cases raised after the plan
    * - A2
      - The proportional pump stays on during band search and pulls the ring to the count under test.
      - pfd_dac has a hold input that keeps both pumps off while the retimers and div1 run.
-     - Box bench: hold leaves about -2.9 unit boxes at lock, a listed miss (pending: box_flatness). Logic bench: the sequencer holds both pumps through the search.
+     - Box run at the lock point at tt: the hold cycle leaves 0.000 unit boxes with the steered pumps (-2.9 before). Logic bench: the sequencer holds both pumps through the search.
    * - A3
      - The logic cannot see vci at a rail, so no_band and the band step cannot be decided.
      - loop_filter has two window comparators on ni giving vlow and vhigh to the logic.

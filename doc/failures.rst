@@ -391,7 +391,9 @@ The steered pumps count their attempts at lock_typical afresh. Each attempt is t
 
 Attempt 1 (steered pumps without dummy switches, standalone run of benches/loop.py, 4412 CPU-s with the tuning) did not settle. It started 149 ps from lock, the proportional path brought the phase in within about 40 ns, and vci rose 1.9 mV above its preset during acquisition and then crept back to 0.27899 V, 0.3 mV above the preset, with a time constant of 45 to 55 ns. The TIE drifted 23.8 ppm over the last 80 ns against 10, so settle_ns was 1e6, although the mean TIE of each 10 ns window moved by only 1.3 ps from 170 to 250 ns. The loop drew 0.96 mW. The TIE swung 13.4 ps peak to peak within each reference cycle (32 ps with the earlier pumps) and the tail's reference spur was -25.3 dBc. Within a cycle the TIE fell by about 11 ps just after the box and recovered with a time constant near 1 ns, the shape of a charge doublet on np filtered by the summing node's pole. In the box runs np took about +1.6 fC when the selected units' steering switches turned on and gave back about 2 fC when they turned off at the reset, because an nmos switch that turns on draws about half its channel charge from the pump node and returns it when it turns off. At the measured slow mode the drift falls under 10 ppm only in a run of about 300 ns, which costs about 90 CPU minutes against the loop bench's 50.
 
-Attempt 2 added a dummy switch of half the width on each pump node, driven by the opposite phase (Nqi and Nqp in the unit, NNqwi and NNqwp beside the up sources), with the pump and idle switches of the unit at two fins so that a one-fin dummy is exactly half. In a box run at tt (trim 5, kstep 16) the charge that np holds during the box fell from about 1.9 fC to 0.5 to 1.1 fC, but the heavier pulse node (12 fins of gate against 7) stops the sinks later than the up source, and np now nets -0.65 fC a box at the same lag against -0.03 before. A 60 ns run of the loop deck swung 6.7 ps peak to peak within a cycle from 40 to 60 ns, against 12.1 ps in attempt 1 over the same window.
+Attempt 2 added a dummy switch of half the width on each pump node, driven by the opposite phase (Nqi and Nqp in the unit, NNqwi and NNqwp beside the up sources), with the pump and idle switches of the unit at two fins so that a one-fin dummy is exactly half. In a box run at tt (trim 5, kstep 16) the charge that np holds during the box fell from about 1.9 fC to 0.5 to 1.1 fC, but the heavier pulse node (12 fins of gate against 7) stops the sinks later than the up source, and np now nets -0.65 fC a box at the same lag against -0.03 before. A 60 ns run of the loop deck swung 6.7 ps peak to peak within a cycle from 40 to 60 ns, against 12.1 ps in attempt 1 over the same window. The whole 250 ns run (standalone, 4082 CPU-s with the tuning) started 122 ps from lock and did not settle either: the TIE drifted 32.3 ppm over the last 80 ns, vci ended at 0.27911 V, the loop drew 0.97 mW, and the TIE swung 7.9 ps peak to peak within a cycle with a -31.5 dBc reference spur. The loop bench in the .ci/run of commit e77d3eb runs the same deck for 160 ns, which the loop's 50 CPU minutes allow, and gave 128.7 ps at the start, a 175.7 ppm drift, 0.97 mW, 8.15 ps within a cycle and -31.7 dBc. The model bench on these circuits reads np's charge where ni nets none as -2.02, -1.27 and -1.55 of its unit boxes at tt, ss and ff, against -1.15, -0.69 and -0.93 before the dummies, and the least bandwidth at ss rose from 15.90 to 16.07 MHz.
+
+The planted fault proportional_mirror doubles the proportional gain to fail bw_high. With bw_high already failing at ff (26.16 MHz), signoff reported in that .ci/run that the fault can catch nothing, so it stands in signoff/pending until the bandwidth calibration meets the row.
 
 Loop deck step
 --------------

@@ -77,7 +77,9 @@ the Div0 flop. The crossing times are found by Newton's method inside a bracket.
 
 The unit sinks and both up sources are always on. Each steers its drain between its pump node and a
 hold node that follows that node (hi for ni, hp for np), so no charge flows on ni or np between boxes
-and the model holds both pump currents at zero there. The events of a box are:
+and the model holds both pump currents at zero there. Each pump and idle switch has two fins, and a
+dummy of half its width on the pump node, driven by the idle phase, takes back the pump switch's
+channel charge. The events of a box are:
 
 .. list-table::
    :header-rows: 1
@@ -284,15 +286,15 @@ Results
 -------
 
 The figures below come from standalone runs of benches/model.py outside signoff, one at each of tt, ss
-and ff, on the present circuits with the steered pumps and the logic's trim table 0x87766543 (bands 0
-to 7 at 3, 4, 5, 6, 6, 7, 7, 8). The model takes its parameters from the transistor-level block
-simulations of the same runs, and the second table lists those. The model bench has not been run
-through signoff on these circuits.
+and ff, on the present circuits with the steered pumps, their dummy switches and the logic's trim
+table 0x87766543 (bands 0 to 7 at 3, 4, 5, 6, 6, 7, 7, 8). The model takes its parameters from the
+transistor-level block simulations of the same runs, and the second table lists those. The model
+bench has not been run through signoff on these circuits.
 
 No random jitter figure is given. The jitter row needs ring and pump device noise, which the model does
 not carry, and the bench does not print jitter_ps.
 
-.. list-table:: Model bench, standalone run at tt/ss/ff on the present circuits (model)
+.. list-table:: Model bench, standalone run at tt/ss/ff with the pump dummy switches (model)
    :header-rows: 1
 
    * - Figure
@@ -301,19 +303,19 @@ not carry, and the bench does not print jitter_ps.
      - ff
      - Limit
    * - bw_min_mhz
-     - 18.098
-     - 15.899
-     - 19.781
+     - 18.127
+     - 16.069
+     - 20.526
      - at least 16
    * - bw_max_mhz
-     - 22.246
-     - 21.472
-     - 25.274
+     - 22.285
+     - 21.719
+     - 26.160
      - at most 24
    * - pm_min_deg
-     - 56.77
-     - 61.45
-     - 51.29
+     - 56.73
+     - 61.50
+     - 51.45
      - at least 50
    * - jitter_ps
      - not printed
@@ -322,12 +324,12 @@ not carry, and the bench does not print jitter_ps.
      - at most 5
    * - spur_dbc
      - 0.00
-     - -5.14
+     - -8.65
      - 0.00
      - at most -35
    * - dwa_gain_db
      - 0.00
-     - 0.01
+     - 0.04
      - 0.00
      - at least 10
    * - swap_gain_db
@@ -336,9 +338,9 @@ not carry, and the bench does not print jitter_ps.
      - 0.00
      - at least 10
    * - supply_pp_ps
-     - 9.79
-     - 23.39
-     - 28.67
+     - 9.78
+     - 23.19
+     - 28.02
      - at most 80
    * - lock_us
      - 1.3660
@@ -346,62 +348,62 @@ not carry, and the bench does not print jitter_ps.
      - 1.3060
      - at most 2
    * - failing_seeds
-     - 7
+     - 8
      - 0
-     - 15
+     - 18
      -
    * - box_overflow_count
-     - 221207
+     - 310743
      - 0
-     - 758804
+     - 1343003
      -
    * - spur_reference_dbc
      - 0.00
-     - -5.14
+     - -8.65
      - 0.00
      -
    * - spur_fractional_dbc
      - 0.00
-     - -39.30
+     - -41.59
      - 0.00
      -
    * - dwa_gain_fractional_db
      - 0.00
-     - 22.41
+     - 27.08
      - 0.00
      -
    * - swap_gain_fractional_db
      - 0.00
-     - 7.55
+     - 8.97
      - 0.00
      -
    * - tie_within_cycle_pp_ps
-     - 59.274
-     - 124.063
-     - 72.395
+     - 70.831
+     - 71.583
+     - 117.077
      -
    * - jitter_deterministic_ps
-     - 3.911
-     - 2.264
-     - 8.558
+     - 3.445
+     - 2.064
+     - 8.174
      -
    * - bw_agreement_pct
-     - 14.57
-     - 16.14
-     - 10.01
+     - 14.73
+     - 16.29
+     - 11.82
      -
    * - model_cpu_s
-     - 585.6
-     - 490.2
-     - 676.1
+     - 628.3
+     - 537.6
+     - 732.9
      -
    * - model_spice_cpu_s
-     - 499.0
-     - 398.3
-     - 595.0
+     - 540.1
+     - 441.8
+     - 640.9
      -
 
-.. list-table:: Block simulations of the model bench, standalone run at tt/ss/ff on the present circuits (transistors)
+.. list-table:: Block simulations of the model bench, standalone run at tt/ss/ff with the pump dummy switches (transistors)
    :header-rows: 1
 
    * - Figure
@@ -417,33 +419,33 @@ not carry, and the bench does not print jitter_ps.
      - 761.0
      - 452.6
    * - skew_ps
+     - 0.044
+     - 0.083
      - 0.060
-     - 0.070
-     - 0.061
    * - np_charge_boxes
-     - -1.1498
-     - -0.6948
-     - -0.9344
+     - -2.0170
+     - -1.2703
+     - -1.5537
    * - between_box_ni_fc
-     - -0.00004
-     - -0.00003
-     - -0.00007
+     - -0.00009
+     - -0.00013
+     - -0.00014
    * - between_box_np_fc
-     - -0.00003
-     - -0.00002
-     - -0.00029
+     - -0.00049
+     - -0.00031
+     - -0.00070
    * - unit sink sigma over 30 seeds, ni and np
-     - 69.20%, 34.89%
-     - 55.19%, 27.45%
-     - 74.74%, 37.96%
+     - 71.82%, 35.58%
+     - 56.92%, 27.86%
+     - 77.74%, 38.79%
    * - operating-point up-to-sink ratio over 30 seeds, ni
-     - 0.325 to 1.429
-     - 0.481 to 3.411
-     - 0.277 to 1.449
+     - 0.282 to 1.414
+     - 0.394 to 2.179
+     - 0.246 to 1.433
    * - operating-point up-to-sink ratio over 30 seeds, np
-     - 0.380 to 1.600
-     - 0.483 to 1.514
-     - 0.346 to 1.607
+     - 0.362 to 1.619
+     - 0.466 to 1.526
+     - 0.327 to 1.628
    * - vpre_v
      - 0.2741
      - 0.2610
@@ -469,35 +471,39 @@ not carry, and the bench does not print jitter_ps.
      - -0.22
      - -0.24
 
-The phase margin, supply and lock rows are met at the three corners. The least bandwidth at ss and the
-greatest at ff miss their rows, and both lie in band 5 at N.f = 17.9 and trim 7. In the same runs the
-trim that centres band 5 is 9 at ss and 3 at ff, so no one code centres that band at both corners.
+The phase margin, supply and lock rows are met at the three corners, and the least bandwidth is met
+at every corner. The greatest bandwidth misses its row at ff, in band 5 at N.f = 17.9 and trim 7. The
+least bandwidth at ss lies at the same point and clears its row by less than 0.1 MHz. In the same runs
+the trim that centres band 5 is 9 at ss and 2 at ff, so no one code centres that band at both corners.
 
 The spur, dwa_effect and swap_effect rows are unmet at every corner. At tt and ff, seeds out of the box
 or out of their bias range fail by name (table below), because the pumps' ratios are not yet calibrated
 and W does not yet track the VCO period. The static lag is :math:`W (1 - r_i)`, so a seed with a low
 ratio on ni puts Div1 late enough that the fractional pattern carries it past the reference edge plus
-W. Before the ceiling, the loudest tone was -7.63 dBc at tt (seed 29) and -5.00 dBc at ff (seed 13),
-both 0.32 MHz from the carrier at fraction 0.0013. At ss no seed fails, and spur_dbc is the reference
-tone of seed 30, which neither DWA nor swapping moves. Off the reference harmonics, DWA lowers the
-largest tone at ss by more than the 10 dB of its row, and swapping by less.
+W. Before the ceiling, the loudest tone was -4.87 dBc at tt (seed 25, 0.32 MHz from the carrier) and
+-4.83 dBc at ff (seed 29, 0.98 MHz from the carrier), both at fraction 0.0013. At ss no seed fails,
+and spur_dbc is the reference tone of seed 30, which neither DWA nor swapping moves. Off the reference
+harmonics, DWA lowers the largest tone at ss by more than the 10 dB of its row, and swapping by less.
 
-.. list-table:: Failing seeds, model bench, standalone run at tt and ff on the present circuits (model)
+.. list-table:: Failing seeds, model bench, standalone run at tt and ff with the pump dummy switches (model)
    :header-rows: 1
 
    * - Cause
      - tt
      - ff
    * - boxes past W
-     - 2, 13, 25, 29
-     - 2, 4, 8, 12, 13, 21, 23, 24, 25, 28, 29
+     - 8, 12, 13, 25, 28, 29
+     - 2, 3, 7, 8, 9, 10, 12, 13, 14, 17, 24, 25, 27, 28, 29, 30
    * - bias (ri or rp within 50 mV of vss)
      - 11, 12, 15, 29
      - 7, 10, 11, 12, 15, 29
+   * - bias (up-to-sink ratio on ni outside 0.25 to 4)
+     - none
+     - 25
    * - lost lock or no loop
      - none
      - none
 
 vpre_v is taken at 25 °C at tt, 105 °C at ss and 0 °C at ff, and lies within 1 mV of the window's
-middle at each corner and temperature. The between-box charge stays below 0.0003 fC a reference cycle
+middle at each corner and temperature. The between-box charge stays below 0.001 fC a reference cycle
 on both pump nodes, and np's charge where ni nets none is carried by np's per-code charge.
