@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup rtl loop test pytest box divider ring slice signoff clean
+.PHONY: all setup rtl loop test pytest box divider ring slice signoff clean calibration
 
 all: rtl
 
@@ -38,6 +38,10 @@ divider: setup
 
 ring: setup
 	CPLL_CORNER=$(CORNER) $(PYTHON) benches/ring.py
+
+# the pump ratio calibration on transistors, a few mismatched seeds at one corner
+calibration: setup
+	CPLL_CORNER=$(CORNER) $(PYTHON) benches/calibration.py
 
 slice: rtl
 	$(PYTHON) benches/slice.py tt ss ff

@@ -1,5 +1,5 @@
 * box bench
-.param vci=0.314 vnp=0.268 trim=15
+.param vci=0.314 vnp=0.268 trim=15 ptrim_i=512 ptrim_p=513
 .param fvco=3.575e9 periods=8 kstep=8 start=1n shift=510p edge=20p rsource=100
 .param tvco={1/fvco} cycle={periods*tvco} slot={start-1.5*tvco}
 
@@ -13,9 +13,13 @@
 Vdd vdd 0 {vdd}
 Vdl vdl 0 {vdd}
 
-* pump nodes held at their operating voltages, and a copy of the ring's replica on np sets irep
-Vni ni 0 {vci}
-Vnp np 0 {vnp}
+* pump nodes and loop nodes held at their operating voltages, and a copy of the ring's replica on np
+* sets irep. vni and vnp take the pump current. with the pump nodes free, the idle units' dummies on
+* them stop the op's newton iteration even from the solution
+Vni qi 0 {vci}
+Vnp qp 0 {vnp}
+Vli ni 0 {vci}
+Vlp np 0 {vnp}
 Nirep irep np 0 0 nmos_lvt nfin=4 m=4 l=42n
 
 * retiming clock and divider output, divout high for four periods
@@ -110,9 +114,34 @@ Vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
 Vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 Vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 
+* pump trims from their decimal codes, calibration and bandwidth count off
+Vpti9 pti9 0 {vdd*(floor(ptrim_i/512)-2*floor(ptrim_i/1024))}
+Vpti8 pti8 0 {vdd*(floor(ptrim_i/256)-2*floor(ptrim_i/512))}
+Vpti7 pti7 0 {vdd*(floor(ptrim_i/128)-2*floor(ptrim_i/256))}
+Vpti6 pti6 0 {vdd*(floor(ptrim_i/64)-2*floor(ptrim_i/128))}
+Vpti5 pti5 0 {vdd*(floor(ptrim_i/32)-2*floor(ptrim_i/64))}
+Vpti4 pti4 0 {vdd*(floor(ptrim_i/16)-2*floor(ptrim_i/32))}
+Vpti3 pti3 0 {vdd*(floor(ptrim_i/8)-2*floor(ptrim_i/16))}
+Vpti2 pti2 0 {vdd*(floor(ptrim_i/4)-2*floor(ptrim_i/8))}
+Vpti1 pti1 0 {vdd*(floor(ptrim_i/2)-2*floor(ptrim_i/4))}
+Vpti0 pti0 0 {vdd*(floor(ptrim_i/1)-2*floor(ptrim_i/2))}
+Vptp9 ptp9 0 {vdd*(floor(ptrim_p/512)-2*floor(ptrim_p/1024))}
+Vptp8 ptp8 0 {vdd*(floor(ptrim_p/256)-2*floor(ptrim_p/512))}
+Vptp7 ptp7 0 {vdd*(floor(ptrim_p/128)-2*floor(ptrim_p/256))}
+Vptp6 ptp6 0 {vdd*(floor(ptrim_p/64)-2*floor(ptrim_p/128))}
+Vptp5 ptp5 0 {vdd*(floor(ptrim_p/32)-2*floor(ptrim_p/64))}
+Vptp4 ptp4 0 {vdd*(floor(ptrim_p/16)-2*floor(ptrim_p/32))}
+Vptp3 ptp3 0 {vdd*(floor(ptrim_p/8)-2*floor(ptrim_p/16))}
+Vptp2 ptp2 0 {vdd*(floor(ptrim_p/4)-2*floor(ptrim_p/8))}
+Vptp1 ptp1 0 {vdd*(floor(ptrim_p/2)-2*floor(ptrim_p/4))}
+Vptp0 ptp0 0 {vdd*(floor(ptrim_p/1)-2*floor(ptrim_p/2))}
+Vcal cal 0 0
+Vkick kick 0 0
+
 * blocks, preset off
-x1 ref divout ckr sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 swap hold rstb upb ni np hi hp vbi vbp div1 vdd 0 pfd_dac
-x2 upb ni np hi hp trim3 trim2 trim1 trim0 0 irep vbi vbp vlow vhigh vdd 0 loop_filter
+x1 ref divout ckr sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 swap hold cal rstb upb qi qp hi hp vbi vbp div1 vdd 0 pfd_dac
+x2 upb qi qp ni np hi hp trim3 trim2 trim1 trim0 pti9 pti8 pti7 pti6 pti5 pti4 pti3 pti2 pti1 pti0 ptp9 ptp8 ptp7 ptp6 ptp5 ptp4 ptp3 ptp2 ptp1 ptp0 cal kick hold 0 irep vbi vbp vlow vhigh
++ calsigni calsignp vdd 0 loop_filter
 
 * div1 clocks the logic: a kit buffer stands in for the root of its clock tree, whose load is lumped
 xdiv1 0 vdl div1 div1_out BUFx2_ASAP7_75t_R
@@ -121,6 +150,8 @@ Ctree div1_out 0 {2f*cfactor}
 * wire load
 Cni ni 0 {cwire*cfactor}
 Cnp np 0 {cwire*cfactor}
+Cqi qi 0 {cwire*cfactor}
+Cqp qp 0 {cwire*cfactor}
 Cvbi vbi 0 {cwire*cfactor}
 Cvbp vbp 0 {cwire*cfactor}
 Cupb upb 0 {cwire*cfactor}
@@ -140,6 +171,30 @@ Ctrim2 trim2 0 {cwire*cfactor}
 Ctrim1 trim1 0 {cwire*cfactor}
 Ctrim0 trim0 0 {cwire*cfactor}
 Chold hold 0 {cwire*cfactor}
+Ccal cal 0 {cwire*cfactor}
+Ckick kick 0 {cwire*cfactor}
+Ccalsigni calsigni 0 {cwire*cfactor}
+Ccalsignp calsignp 0 {cwire*cfactor}
+Cpti9 pti9 0 {cwire*cfactor}
+Cpti8 pti8 0 {cwire*cfactor}
+Cpti7 pti7 0 {cwire*cfactor}
+Cpti6 pti6 0 {cwire*cfactor}
+Cpti5 pti5 0 {cwire*cfactor}
+Cpti4 pti4 0 {cwire*cfactor}
+Cpti3 pti3 0 {cwire*cfactor}
+Cpti2 pti2 0 {cwire*cfactor}
+Cpti1 pti1 0 {cwire*cfactor}
+Cpti0 pti0 0 {cwire*cfactor}
+Cptp9 ptp9 0 {cwire*cfactor}
+Cptp8 ptp8 0 {cwire*cfactor}
+Cptp7 ptp7 0 {cwire*cfactor}
+Cptp6 ptp6 0 {cwire*cfactor}
+Cptp5 ptp5 0 {cwire*cfactor}
+Cptp4 ptp4 0 {cwire*cfactor}
+Cptp3 ptp3 0 {cwire*cfactor}
+Cptp2 ptp2 0 {cwire*cfactor}
+Cptp1 ptp1 0 {cwire*cfactor}
+Cptp0 ptp0 0 {cwire*cfactor}
 Csel0 sel0 0 {cwire*cfactor}
 Csel1 sel1 0 {cwire*cfactor}
 Csel2 sel2 0 {cwire*cfactor}
@@ -181,5 +236,5 @@ Csel31 sel31 0 {cwire*cfactor}
 * the up sources' drains sit at vdd with no current, and the op finds them only from a hint
 .nodeset v(x2.yp)={vnp} v(x2.yi)={vci}
 * bias nodes near their operating point, so that the first newton steps of the op stay finite
-.nodeset v(irep)={vdd-0.27} v(vbi)=0.23 v(vbp)=0.27
-.nodeset v(x2.gup)={vdd-0.25} v(x2.gui)={vdd-0.25} v(x2.rp)={vnp} v(x2.ri)={vci}
+.nodeset v(irep)={vdd-0.21} v(vbi)=0.34 v(vbp)=0.34
+.nodeset v(x2.gup)={vdd-0.22} v(x2.gui)={vdd-0.22} v(x2.rp)={vnp} v(x2.ri)={vci}

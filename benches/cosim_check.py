@@ -14,13 +14,15 @@ HIGH = 1.2e-9
 FIRST = 2e-9
 GUARD = 0.3e-9
 RESET_CYCLES = 3
+# block configuration passed through: band, trim, preset, hold, cal, kick and the two pump trims, set unlike each
+# other so that a crossed bit shows
+CONFIG = dict(band=5, trim=0b1010, preset=1, hold=0, cal=1, kick=0, pumptrim_i=0x2C5, pumptrim_p=0x13A)
 
 
 def deck_body(settings, cells):
     release = FIRST + RESET_CYCLES * PERIOD - 1e-9
     inputs = {"div1": "div1", "rstb": "rstb", "n_int": settings.integer, "frac": settings.fraction,
-              "dsm_en": int(settings.dsm), "dwa_en": int(settings.dwa), "swap_en": int(settings.swap),
-              "band": 5, "trim": 0b1010, "preset": 1, "hold": 0}
+              "dsm_en": int(settings.dsm), "dwa_en": int(settings.dwa), "swap_en": int(settings.swap), **CONFIG}
     _, out_order = cosim.port_order()
     loads = "\n".join(f"c{net} {net} 0 {{0.5f*cfactor}}" for net in ["div1", "rstb", *out_order])
     # abstol at 1e-9 because the gate leakage of the kit cells kept a source's branch current from
@@ -74,8 +76,10 @@ def sample(table, out_order, threshold):
         level = {bit: table[f"v({bit})"][index] > threshold for bit in out_order}
         words.append({"ratio": word(level, "ratio", 5), "sel": word(level, "sel", 32),
                       "swap": int(level["swap"]),
-                      "config": (word(level, "band", 3), word(level, "trim", 4), int(level["preset"]),
-                                 int(level["hold"]))})
+                      "config": dict(band=word(level, "band", 3), trim=word(level, "trim", 4),
+                                     preset=int(level["preset"]), hold=int(level["hold"]), cal=int(level["cal"]),
+                                     kick=int(level["kick"]), pumptrim_i=word(level, "pumptrim_i", 10),
+                                     pumptrim_p=word(level, "pumptrim_p", 10))})
     reset = []
     for rise in rises:
         after = falls[falls > rise]
@@ -92,7 +96,7 @@ def compare(settings, words, reset):
     mismatches = []
     for m, (word, held) in enumerate(zip(words, reset)):
         expected = (model.ratio, model.sel, model.swap)
-        if (word["ratio"], word["sel"], word["swap"]) != expected or word["config"] != (5, 0b1010, 1, 0):
+        if (word["ratio"], word["sel"], word["swap"]) != expected or word["config"] != CONFIG:
             mismatches.append((m, word, expected))
         if held is None:
             break

@@ -13,19 +13,30 @@ HALF_PS = REF_PS // 2
 DIV_HIGH_PS = 500
 FREF = design.FREF
 
-CONTROL, RATIO, TRIM, STATUS = range(4)
-RUN, DSM, DWA, SWAP, OVERRIDE = 1, 2, 4, 8, 16
+CONTROL, RATIO, TRIM, STATUS, PUMP_TRIM, KP_TARGET, KICK_COUNTS = range(7)
+RUN, DSM, DWA, SWAP, OVERRIDE, PUMP_OVERRIDE, TRIM_OVERRIDE = 1, 2, 4, 8, 16, 256, 512
 ENABLES = RUN | DSM | DWA | SWAP
+# status bits of the calibrations
+PUMPCAL_FAIL_I, PUMPCAL_FAIL_P, BWCAL_FAIL = 1 << 7, 1 << 8, 1 << 9
 # a table unlike the default, so that every band change shows in trim
 TRIM_TABLE = 0x3C5A9E71
 DEFAULT_TRIM = sum(trim << (4 * band) for band, trim in enumerate(logic_ref.logic_trims()))
 
 # targets for the binary search's results stay 1% inside a band's window
 TARGET_MARGIN = 1.01
+# untrimmed pump ratios beyond the trim's reach, below and above it
+RAW_RATIO_LOW = 0.55
+RAW_RATIO_HIGH = 1.8
+# kick gains at which no trim code comes within 12.5% of the default target, from below and above
+KICK_WEAK = 0.10
+KICK_STRONG = 0.40
 # settling and four 64-cycle windows
 EARLIEST_LOCK = 100 + 4 * 64
 START_CYCLES = 1500
 AFTER_CYCLES = 200
+# the ref domain leaves reset on the second rising edge after rstb rises
+RESET_RELEASE_CYCLES = 2
+COUNT_MODULUS = 1 << 9
 
 
 def ratio_of(frequency):
@@ -43,6 +54,39 @@ def window_holds(tuning, band, frequency):
     return low <= frequency <= high
 
 
+def window_settle(fall_times, counted_before, change_time):
+    """Time from an output change to a count window's opening, in reference cycles, as the pair (last
+    edge left out, first edge counted).
+
+    fall_times are the div1 falling edges in order, and counted_before is how many of them the window's
+    snapshot holds, so fall_times[counted_before] is the first that the window counts.
+    """
+    if not 1 <= counted_before < len(fall_times):
+        raise LookupError(f"the window opens after edge {counted_before} of {len(fall_times)}")
+    if change_time is None:
+        raise LookupError("no output change before the window")
+    last, first = fall_times[counted_before - 1], fall_times[counted_before]
+    if not last < first:
+        raise ValueError("the divider edges are not in order")
+    return (last - change_time) / REF_PS, (first - change_time) / REF_PS
+
+
+def count_without_kick(trace, band):
+    """n0 of the bandwidth count: the window without kick where one was counted, otherwise the search's
+    long count of band."""
+    low = [count for kick, count, *_ in trace.kick_windows if not kick]
+    if low:
+        return low[-1]
+    long = [count for counted, window, count, _ in trace.windows
+            if counted == band and window == logic_ref.LONG_WINDOW]
+    return long[-1] if long else None
+
+
+def best_trim(shift, kp_target):
+    """The trim code whose kick shift lies nearest kp_target, from the plant's own gain."""
+    return min(range(logic_ref.TRIM_CODES), key=lambda code: abs(shift(code) - kp_target))
+
+
 @dataclass
 class Trace:
     bands: list = field(default_factory=list)
@@ -54,6 +98,11 @@ class Trace:
     release_cycle: int = None
     moved_after_no_band: bool = False
     windows: list = field(default_factory=list)
+    kick_windows: list = field(default_factory=list)
+    kick_counts: tuple = None
+    settles: list = field(default_factory=list)
+    cal_cycles: list = field(default_factory=list)
+    bandwidth: tuple = None
     div_records: list = field(default_factory=list)
     problems: list = field(default_factory=list)
 
@@ -77,6 +126,16 @@ class Harness:
         self.ramp = None
         self.last = {}
         self.expected_count = None
+        self.kp_target = logic_ref.logic_kp_target()
+        self.run_seen = None
+        self.box_open = None
+        self.fall_times = []
+        self.count_offset = None
+        self.changes = {}
+        self.window_closed = None
+        self.openings = []
+        self.window_busy = {}
+        self.control = ENABLES
 
     async def wait_until(self, time):
         if time > self.now:
@@ -95,6 +154,7 @@ class Harness:
             if following == fall:
                 self.falls.pop(0)
                 self.dut.div1.value = 0
+                self.fall_times.append(self.now)
             if following == edge:
                 self.rising_div1()
             if following == end:
@@ -114,11 +174,23 @@ class Harness:
         dut = self.dut
         now = dict(band=int(dut.band.value), hold=int(dut.hold.value), preset=int(dut.preset.value),
                    trim=int(dut.trim.value), lock=int(dut.lock.value), loss=int(dut.loss_of_lock.value),
-                   no_band=int(dut.no_band.value), searched=int(dut.search_done.value))
+                   no_band=int(dut.no_band.value), searched=int(dut.search_done.value), cal=int(dut.cal.value),
+                   kick=int(dut.kick.value), pumptrim_i=int(dut.pumptrim_i.value),
+                   pumptrim_p=int(dut.pumptrim_p.value), ratio=int(dut.ratio.value))
         trace, last = self.trace, self.last
-        if trace.no_band_cycle is not None and now != last and not trace.moved_after_no_band:
+        # ratio moves on div1 while the div domain runs, so it counts as an output here only under hold
+        steady = {key: value for key, value in now.items() if key != "ratio" or now["hold"]}
+        steady_last = {key: value for key, value in last.items() if key != "ratio" or now["hold"]}
+        if trace.no_band_cycle is not None and steady != steady_last and not trace.moved_after_no_band:
             trace.moved_after_no_band = True
             trace.problems.append(f"cycle {self.cycle}: outputs moved after no_band: {last} to {now}")
+        released = not now["hold"] and last.get("hold")
+        if released and trace.bandwidth is not None and trace.bandwidth[-1] is None:
+            band, code, fail, _ = trace.bandwidth
+            self.trim_table = logic_ref.with_trim(self.trim_table, band, code)
+            trace.bandwidth = (band, code, fail, self.cycle)
+        self.calibration_checks(now)
+        self.window_openings(now)
         if now["trim"] != logic_ref.trim_of(self.trim_table, now["band"]):
             trace.problems.append(f"cycle {self.cycle}: trim {now['trim']} in band {now['band']}")
         if now["hold"] != now["preset"]:
@@ -135,14 +207,78 @@ class Harness:
             trace.no_band_cycle = self.cycle
         if now["searched"] and trace.searched_cycle is None:
             trace.searched_cycle = self.cycle
-        if not now["hold"] and last.get("hold") and trace.release_cycle is None:
+        if released and trace.release_cycle is None:
             trace.release_cycle = self.cycle
         if now["hold"] and int(dut.search.window_done.value):
             count = int(dut.search.count.value)
             long_window = int(dut.search.long_window.value)
             trace.windows.append((now["band"], 64 if long_window else 32, count, self.expected_count))
+        if int(dut.bandwidth.window_done.value):
+            count = int(dut.bandwidth.count.value)
+            trace.kick_windows.append((now["kick"], count, self.expected_count, now["band"], now["trim"]))
+            if now["kick"] and trace.bandwidth is None:
+                low = count_without_kick(trace, now["band"])
+                if low is None:
+                    trace.problems.append(f"cycle {self.cycle}: no count without kick in band {now['band']} "
+                                          f"before the kick window")
+                else:
+                    taken = int(dut.bandwidth.count_low.value)
+                    if taken != low:
+                        trace.problems.append(f"cycle {self.cycle}: the logic took n0 {taken}, the count without "
+                                              f"kick was {low}")
+                    code, fail = logic_ref.bandwidth_trim(count - low, low, now["trim"], self.kp_target)
+                    trace.bandwidth = (now["band"], code, fail, None)
+                    trace.kick_counts = (low, count, now["trim"])
         self.last = now
         return now
+
+    def calibration_checks(self, now):
+        trace = self.trace
+        if now["cal"] and (not now["hold"] or not now["preset"]):
+            trace.problems.append(f"cycle {self.cycle}: cal high without hold and preset")
+        if now["cal"] and int(self.dut.sel.value):
+            trace.problems.append(f"cycle {self.cycle}: sel {int(self.dut.sel.value):#x} while cal is high")
+        if now["kick"] and (not now["hold"] or now["cal"]):
+            trace.problems.append(f"cycle {self.cycle}: kick high with hold {now['hold']} and cal {now['cal']}")
+        trace.cal_cycles.append((now["cal"], now["pumptrim_i"], now["pumptrim_p"]))
+
+    def window_openings(self, now):
+        """Time from the last band, kick or ratio change to the opening of each count window under hold, and
+        whether the change that the window waits for (band for the search, ratio for the count without
+        kick, kick for the one with it) came since the previous window closed."""
+        dut, trace, last = self.dut, self.trace, self.last
+        edge_time = self.now - REF_PS
+        # a falling edge at this instant may not have reached the counter yet, so the offset is kept
+        if not self.fall_times or self.fall_times[-1] != self.now:
+            self.count_offset = (len(self.fall_times) - int(dut.edges.count.value)) % COUNT_MODULUS
+        if now["hold"]:
+            self.changes.update({key: edge_time for key in ("band", "kick", "ratio") if now[key] != last.get(key)})
+        for kind, window in (("search", dut.search.window), ("kick", dut.bandwidth.window)):
+            busy = int(window.busy.value)
+            if busy and not self.window_busy.get(kind) and now["hold"]:
+                driver = "band" if kind == "search" else "kick" if now["kick"] else "ratio"
+                switched = self.changes.get(driver) is not None and \
+                    (self.window_closed is None or self.changes[driver] > self.window_closed)
+                change = max(self.changes.values(), default=None)
+                if self.count_offset is None:
+                    trace.problems.append(f"cycle {self.cycle}: {kind} window opened before any edge was counted")
+                else:
+                    snapshot = int(window.snapshot.value)
+                    behind = (len(self.fall_times) - snapshot - self.count_offset) % COUNT_MODULUS
+                    self.openings.append((kind, len(self.fall_times) - behind, change, switched))
+            if int(window.done.value):
+                self.window_closed = edge_time
+            self.window_busy[kind] = busy
+        waiting = []
+        for kind, counted, change, switched in self.openings:
+            if counted < len(self.fall_times):
+                try:
+                    trace.settles.append((kind, *window_settle(self.fall_times, counted, change), switched))
+                except (LookupError, ValueError) as error:
+                    trace.problems.append(f"cycle {self.cycle}: {kind} window: {error}")
+            else:
+                waiting.append((kind, counted, change, switched))
+        self.openings = waiting
 
     async def period(self):
         dut = self.dut
@@ -155,11 +291,16 @@ class Harness:
             share = min(max((self.cycle - first) / (last - first), 0.0), 1.0)
             self.plant.scale = start + (stop - start) * share
         self.plant.settle(REF_PS * 1e-12, now["band"], now["hold"], now["preset"])
-        frequency = self.plant.frequency(now["band"])
+        frequency = self.plant.frequency(now["band"], now["kick"], now["trim"])
         if self.plant.ratio is not None:
             self.expected_count = frequency / (self.plant.ratio * FREF)
 
         start = self.now
+        # the box opens on the first reference edge after cal rises
+        if not now["cal"]:
+            self.box_open = None
+        elif self.box_open is None:
+            self.box_open = start
         dut.ref_clock.value = 1
         await self.run_until(start + HALF_PS, frequency)
         dut.ref_clock.value = 0
@@ -168,6 +309,9 @@ class Harness:
         vlow, vhigh = self.plant.comparators()
         dut.vlow.value = vlow
         dut.vhigh.value = vhigh
+        integrated = 0.0 if self.box_open is None else (self.now - self.box_open) * 1e-12
+        dut.calsign_i.value = self.plant.calibration_sign("i", now["pumptrim_i"], integrated)
+        dut.calsign_p.value = self.plant.calibration_sign("p", now["pumptrim_p"], integrated)
         if self.writes:
             address, data = self.writes.pop(0)
             dut.reg_write.value = 1
@@ -175,6 +319,10 @@ class Harness:
             dut.reg_write_data.value = data
             if address == TRIM:
                 self.pending_trim = data
+            if address == KP_TARGET:
+                self.kp_target = data / (1 << logic_ref.KP_FRACTION_BITS)
+            if address == CONTROL and data & RUN:
+                self.run_seen = self.cycle + 2
         else:
             dut.reg_write.value = 0
             if self.read_address is not None:
@@ -197,8 +345,8 @@ class Harness:
         return int(self.dut.reg_read_data.value)
 
     async def start(self, frequency, control=ENABLES, trim_table=TRIM_TABLE, scale=1.0, stuck_band=None,
-                    record_div=False):
-        """Reset, program the ratio and trim, then set run."""
+                    record_div=False, kick_gain=plant.KICK_GAIN, raw_ratio=None, writes=()):
+        """Reset, program the ratio, the trim and any further registers, then set run."""
         dut = self.dut
         dut.rstb.value = 0
         self.writes = []
@@ -207,26 +355,120 @@ class Harness:
         self.ramp = None
         self.trim_table = DEFAULT_TRIM
         self.pending_trim = None
+        self.kp_target = logic_ref.logic_kp_target()
+        self.run_seen = None
+        self.box_open = None
+        self.fall_times = []
+        self.count_offset = None
+        self.changes = {}
+        self.window_closed = None
+        self.openings = []
+        self.window_busy = {}
         self.plant.reset()
         self.plant.scale = scale
         self.plant.stuck_band = stuck_band
+        self.plant.kick_gain = kick_gain
+        self.plant.raw_ratio = {"i": plant.RAW_RATIO_I, "p": plant.RAW_RATIO_P, **(raw_ratio or {})}
         self.record_div = record_div
+        self.control = control
         await self.wait_until(self.now + 1)
         await self.cycles(3)
         dut.rstb.value = 1
         self.plant.divider_edge(int(dut.ratio.value))
+        await self.cycles(RESET_RELEASE_CYCLES)
         integer, code = ratio_of(frequency)
         self.writes = [(RATIO, (integer << logic_ref.FRACTION_BITS) | code)]
         if trim_table is not None:
             self.writes.append((TRIM, trim_table))
+        self.writes += list(writes)
         self.writes.append((CONTROL, control))
-        self.start_cycle = self.cycle + 3
+        self.start_cycle = self.cycle + len(self.writes)
         return integer, code
 
 
 def settled(harness):
     trace = harness.trace
     return bool(trace.lock_cycles) or trace.no_band_cycle is not None
+
+
+def cal_runs(levels):
+    """(level, length) of each run of equal levels."""
+    runs = []
+    for level in levels:
+        if runs and runs[-1][0] == level:
+            runs[-1][1] += 1
+        else:
+            runs.append([level, 1])
+    return [tuple(run) for run in runs]
+
+
+def check_pump_calibration(trace, comparator, problems):
+    """The cal pattern and each step's trial code, and the final codes against the reference fed with the
+    plant's comparators. Returns the final codes, or None where the calibration did not run."""
+    levels = [cal for cal, *_ in trace.cal_cycles]
+    runs = cal_runs(levels)
+    highs = [(index, length) for index, (level, length) in enumerate(runs) if level]
+    if not highs:
+        return None
+    step = logic_ref.CAL_ZERO_CYCLES + logic_ref.CAL_MEASURE_CYCLES
+    if len(highs) != logic_ref.PUMP_LEGS or any(length != logic_ref.CAL_MEASURE_CYCLES for _, length in highs):
+        problems.append(f"cal high runs {[length for _, length in highs]}, not {logic_ref.PUMP_LEGS} of "
+                        f"{logic_ref.CAL_MEASURE_CYCLES}")
+        return None
+    gaps = [runs[index - 1][1] for index, _ in highs[1:]]
+    if any(gap != logic_ref.CAL_ZERO_CYCLES for gap in gaps):
+        problems.append(f"cal low for {gaps} cycles between its high runs, not {logic_ref.CAL_ZERO_CYCLES}")
+    first = sum(length for _, length in runs[:highs[0][0]])
+    for leg, offset in zip(reversed(range(logic_ref.PUMP_LEGS)), range(0, step * logic_ref.PUMP_LEGS, step)):
+        start = first - logic_ref.CAL_ZERO_CYCLES + offset
+        codes = {tuple(codes) for _, *codes in trace.cal_cycles[max(start, 0):start + step]}
+        if start < 0 or len(codes) != 1 or not all(code >> leg & 1 for code in next(iter(codes))):
+            problems.append(f"leg {leg}: codes {sorted(codes)} over its step, not one code with the leg set")
+    after = first + step * logic_ref.PUMP_LEGS - logic_ref.CAL_ZERO_CYCLES
+    if after >= len(trace.cal_cycles):
+        problems.append("the case ended before the pump calibration")
+        return None
+    final = tuple(trace.cal_cycles[after][1:])
+    expected = tuple(logic_ref.pump_calibration(lambda code, pump=pump: comparator(pump, code))[0] for pump in "ip")
+    if final != expected:
+        problems.append(f"pump codes {final[0]:#05x} and {final[1]:#05x}, the reference {expected[0]:#05x} and "
+                        f"{expected[1]:#05x}")
+    return final
+
+
+def sequence_problems(harness):
+    """Checks of the start-up sequence that every case shares: the settling before each count under hold,
+    the kick counts against the plant, the pump calibration against its reference and the time to the
+    release against cpll.logic_ref."""
+    trace, problems = harness.trace, []
+    for kind, last, first, switched in trace.settles:
+        if first < logic_ref.SWITCH_CYCLES or (switched and last >= logic_ref.SWITCH_CYCLES + 1):
+            problems.append(f"{kind} window opened between {last:.2f} and {first:.2f} cycles after the last change, "
+                            f"not at {logic_ref.SWITCH_CYCLES}")
+    for kick, count, expected, band, _ in trace.kick_windows:
+        window = logic_ref.LONG_WINDOW
+        if expected is None or abs(count - window * expected) >= 1.0 + 1e-9:
+            problems.append(f"kick {kick} in band {band}: {count} edges in {window} cycles, the plant gave "
+                            f"{window * expected:.2f}")
+    control = harness.control
+    pump_ran = check_pump_calibration(trace, lambda pump, code: harness.plant.calibration_sign(pump, code, math.inf),
+                                      problems) is not None
+    if pump_ran == bool(control & PUMP_OVERRIDE):
+        problems.append(f"pump calibration {'ran' if pump_ran else 'did not run'} with control {control:#x}")
+    # n0 comes from the search, so only the band override counts a window without kick
+    kicks = [kick for kick, *_ in trace.kick_windows]
+    expected = [] if control & TRIM_OVERRIDE else [0, 1] if control & OVERRIDE else [1]
+    if kicks != expected and trace.release_cycle is not None:
+        problems.append(f"kick windows {kicks} with control {control:#x}, not {expected}")
+    if trace.release_cycle is not None and harness.run_seen is not None:
+        measured = trace.release_cycle - 1 - harness.run_seen
+        expected = logic_ref.release_cycles(override=bool(control & OVERRIDE), pump_override=bool(control & PUMP_OVERRIDE),
+                                            trim_override=bool(control & TRIM_OVERRIDE))
+        if measured != expected:
+            problems.append(f"hold released {measured} cycles after run, cpll.logic_ref gives {expected}")
+    elif trace.release_cycle is None:
+        problems.append("hold and preset were never released")
+    return problems
 
 
 def check_search(harness, integer, code, problems):
@@ -289,7 +531,7 @@ async def lock_case(harness, frequency, name, expect_result=None):
     status = await harness.read(STATUS)
     pins = now["band"] | now["lock"] << 3 | now["loss"] << 4 | now["no_band"] << 5 | now["searched"] << 6
     if status != pins:
-        problems.append(f"status register {status:#x}, pins {pins:#x}")
+        problems.append(f"status register {status:#x}, pins {pins:#x} with no calibration flag")
     def since_start(cycle):
         return (cycle - harness.start_cycle) * REF_PS * 1e-6
 
@@ -315,8 +557,8 @@ def result_targets(tuning, preset_vci):
         margin = [math.inf]
 
         def measure(band, window):
-            x = window * tuning.frequency(band, preset_vci) / (integer * FREF)
-            target = window * (integer + code / (1 << logic_ref.FRACTION_BITS)) / integer
+            x = plant.window_count(tuning.frequency(band, preset_vci), window)
+            target = plant.window_count((integer + code / (1 << logic_ref.FRACTION_BITS)) * FREF, window)
             if window == logic_ref.SHORT_WINDOW:
                 # a count is floor(x) or ceil(x), and the margin is how far both lie on one side of the target
                 margin[0] = min(margin[0], max(target - math.ceil(x), math.floor(x) - target + 1e-9))
@@ -346,6 +588,9 @@ async def requantizer_case(harness):
     for m, (rstb, ratio, sel, swap) in enumerate(trace.div_records):
         if not rstb:
             logic.reset()
+        # every count under hold runs the divider at its own ratio while the div domain is in reset
+        if not rstb and ratio == logic_ref.COUNT_RATIO:
+            ratio = logic.ratio
         if (ratio, sel, swap) != (logic.ratio, logic.sel, logic.swap):
             if mismatches < 3:
                 problems.append(f"divider edge {m}: ratio {ratio}, sel {sel:#010x}, swap {swap}, the model "
@@ -355,6 +600,8 @@ async def requantizer_case(harness):
         if rstb:
             logic.update()
     updates = sum(rstb for rstb, *_ in trace.div_records)
+    if not any(not rstb and ratio == logic_ref.COUNT_RATIO for rstb, ratio, *_ in trace.div_records):
+        problems.append(f"the divider never ran at {logic_ref.COUNT_RATIO} for the counts under hold")
     if mismatches:
         problems.append(f"{mismatches} edges differ from the model")
     if full == 0:
@@ -470,7 +717,150 @@ async def override_case(harness, frequency, band):
         problems.append("the search ran under the override")
     if harness.last["band"] != band or not harness.last["lock"]:
         problems.append(f"band {harness.last['band']}, lock {harness.last['lock']}")
-    return "override", problems, f"{frequency / 1e9:.3f} GHz in band {band}, default trim {harness.last['trim']}"
+    return "override", problems, (f"{frequency / 1e9:.3f} GHz in band {band}, trim {harness.last['trim']} after the "
+                                  f"kick count (default {logic_ref.trim_of(DEFAULT_TRIM, band)})")
+
+
+async def pump_case(harness, name, raw_ratio, expect_fail):
+    """The pump calibration against the plant's comparators: each code within one LSB of the weight that
+    balances its pump, or, where the trim cannot bracket the ratio, the code at its end and the flag."""
+    await harness.start(tuning_middle(harness, 3), raw_ratio=raw_ratio)
+    await harness.cycles(START_CYCLES, settled)
+    trace, now = harness.trace, harness.last
+    problems = list(trace.problems)
+    codes = check_pump_calibration(trace, lambda pump, code: harness.plant.calibration_sign(pump, code, math.inf),
+                                   problems)
+    status = await harness.read(STATUS)
+    read = await harness.read(PUMP_TRIM)
+    pins = (now["pumptrim_i"], now["pumptrim_p"])
+    if (read & 0x3FF, read >> 16 & 0x3FF) != pins:
+        problems.append(f"pump trim register {read:#010x}, pins {pins}")
+    flags = (bool(status & PUMPCAL_FAIL_I), bool(status & PUMPCAL_FAIL_P))
+    details = []
+    for index, pump in enumerate("ip"):
+        answer = harness.plant.pump_answer(pump)
+        weight = plant.trim_weight(pins[index])
+        if flags[index] != expect_fail[index]:
+            problems.append(f"pumpcal_fail_{pump} {int(flags[index])}, expected {int(expect_fail[index])}")
+        if expect_fail[index]:
+            end = 0 if answer < 0 else logic_ref.PUMP_FULL
+            if pins[index] != end:
+                problems.append(f"pump {pump}: code {pins[index]:#05x} where the trim ends at {end:#05x}")
+        elif abs(weight - answer) > 1.0:
+            problems.append(f"pump {pump}: weight {weight} LSB, the plant balances at {answer:.2f}")
+        ratio = harness.plant.pump_ratio(pump, pins[index])
+        details.append(f"{pump} raw {harness.plant.raw_ratio[pump]:.3f} code {pins[index]:#05x} ({weight} LSB, "
+                       f"answer {answer:.1f}) ratio {ratio:.4f} flag {int(flags[index])}")
+    if codes is None:
+        problems.append("no pump calibration ran")
+    if not expect_fail[0] and not expect_fail[1] and not now["lock"]:
+        problems.append("no lock")
+    return name, problems, ", ".join(details)
+
+
+async def pump_override_case(harness):
+    """Codes written with the pump override: no calibration runs and the codes stay as written."""
+    codes = (0x155, 0x2AA)
+    await harness.start(tuning_middle(harness, 3), control=ENABLES | PUMP_OVERRIDE,
+                        writes=[(PUMP_TRIM, codes[0] | codes[1] << 16)])
+    await harness.cycles(START_CYCLES, settled)
+    trace, now = harness.trace, harness.last
+    problems = list(trace.problems)
+    if any(cal for cal, *_ in trace.cal_cycles):
+        problems.append("cal rose under the pump override")
+    if (now["pumptrim_i"], now["pumptrim_p"]) != codes:
+        problems.append(f"pump codes {now['pumptrim_i']:#05x} and {now['pumptrim_p']:#05x}, written "
+                        f"{codes[0]:#05x} and {codes[1]:#05x}")
+    if not now["lock"]:
+        problems.append("no lock")
+    return "pump_override", problems, f"codes {now['pumptrim_i']:#05x} and {now['pumptrim_p']:#05x} as written"
+
+
+async def bandwidth_case(harness, name, kick_gain, expect_fail, band=3):
+    """The kick count at band's mid-window frequency: the code within one of the plant's best, or, where the
+    ring does not follow the kick or no code reaches the target, bwcal_fail and trim 8. The code must also
+    be the one that cpll.logic_ref picks from the logic's own counts, and it must replace only that band's
+    entry of the table."""
+    await harness.start(tuning_middle(harness, band), kick_gain=kick_gain)
+    await harness.cycles(START_CYCLES, settled)
+    trace, now = harness.trace, harness.last
+    problems = list(trace.problems)
+    if trace.bandwidth is None or trace.bandwidth[-1] is None:
+        return name, problems + ["no kick count reached the release"], ""
+    kept, code, fail, _ = trace.bandwidth
+    low, high, present = trace.kick_counts
+    status = await harness.read(STATUS)
+    table = await harness.read(TRIM)
+    counts = await harness.read(KICK_COUNTS)
+    if (counts & 0xFFFF, counts >> 16) != (low, high):
+        problems.append(f"kick count register {counts:#010x}, the windows counted {low} and {high}")
+    if table != logic_ref.with_trim(TRIM_TABLE, kept, code):
+        problems.append(f"trim table {table:#010x}, {TRIM_TABLE:#010x} with band {kept} at {code} expected")
+    if bool(status & BWCAL_FAIL) != fail:
+        problems.append(f"bwcal_fail {int(bool(status & BWCAL_FAIL))}, cpll.logic_ref gives {int(fail)}")
+    best = best_trim(harness.plant.kick_shift, harness.kp_target)
+    if fail != expect_fail:
+        problems.append(f"bwcal_fail {int(fail)}, expected {int(expect_fail)}")
+    if expect_fail and code != logic_ref.MIDDLE_TRIM:
+        problems.append(f"trim {code} after a failed count, not {logic_ref.MIDDLE_TRIM}")
+    if not expect_fail and abs(code - best) > 1:
+        problems.append(f"trim {code}, the plant's best is {best}")
+    if not now["lock"]:
+        problems.append("no lock")
+    shift = harness.plant.kick_shift(code)
+    return name, problems, (f"band {kept}, n0 {low}, n1 {high} at trim {present}, d/n0 {(high - low) / low:.4f}, "
+                            f"trim {code} (plant's best {best}, d/n0 {shift:.4f} against {harness.kp_target:.4f}), "
+                            f"bwcal_fail {int(fail)}")
+
+
+async def ratio_write_case(harness, frequency):
+    """A new ratio written during the search: the search and the divider keep the ratio latched at the
+    start, and the register reads the new one."""
+    integer, code = await harness.start(frequency, record_div=True)
+    written = integer + 3
+    await harness.cycles(logic_ref.BIAS_CYCLES + 60)
+    if not harness.last["hold"] or harness.trace.searched_cycle is not None:
+        return "ratio_write", ["the write came outside the search"], ""
+    harness.writes.append((RATIO, written << logic_ref.FRACTION_BITS))
+    await harness.cycles(START_CYCLES, settled)
+    trace = harness.trace
+    problems = list(trace.problems)
+    check_search(harness, integer, code, problems)
+    ratios = {ratio for _, ratio, *_ in trace.div_records}
+    if written in ratios or not ratios <= {integer, integer + 1, logic_ref.COUNT_RATIO}:
+        problems.append(f"divide ratios {sorted(ratios)} with {integer} latched and {written} written")
+    read = await harness.read(RATIO)
+    if read >> logic_ref.FRACTION_BITS != written:
+        problems.append(f"ratio register {read:#x} after {written} was written")
+    if not harness.last["lock"]:
+        problems.append("no lock")
+    return "ratio_write", problems, (f"{frequency / 1e9:.3f} GHz, N {integer} latched, {written} written during the "
+                                     f"search, divide ratios {sorted(ratios)}")
+
+
+async def settle_case(harness, frequency):
+    """The settling before every count under hold, from the band, kick or ratio change that precedes it."""
+    await harness.start(frequency)
+    await harness.cycles(START_CYCLES, settled)
+    trace = harness.trace
+    problems = list(trace.problems)
+    kinds = [kind for kind, *_ in trace.settles]
+    if kinds.count("search") != 5 or kinds.count("kick") != 1:
+        problems.append(f"settling measured before {kinds.count('search')} search and {kinds.count('kick')} kick "
+                        f"windows, not 5 and 1")
+    switched = [(last, first) for _, last, first, change in trace.settles if change]
+    if len(switched) != len(trace.settles):
+        problems.append(f"{len(trace.settles) - len(switched)} windows without a change since the one before, "
+                        f"so the case does not measure every window")
+    if not switched:
+        return "settle_time", problems, ""
+    return "settle_time", problems, (f"{len(switched)} windows, first counted edge {min(f for _, f in switched):.2f} "
+                                     f"to {max(f for _, f in switched):.2f} cycles after the change, last edge left "
+                                     f"out {min(l for l, _ in switched):.2f} to {max(l for l, _ in switched):.2f}")
+
+
+def tuning_middle(harness, band):
+    return harness.tuning.middle(band)
 
 
 async def result_case(harness, targets, result):
@@ -488,7 +878,7 @@ async def logic_bench(dut):
     tuning = plant.read_table(os.environ.get("LOGIC_TABLE", plant.TABLE))
     drift = float(os.environ["LOGIC_DRIFT"])
     harness = Harness(dut, tuning)
-    for name in ("ref_clock", "div1", "vlow", "vhigh", "reg_write"):
+    for name in ("ref_clock", "div1", "vlow", "vhigh", "calsign_i", "calsign_p", "reg_write"):
         getattr(dut, name).value = 0
     dut.reg_address.value = 0
     dut.reg_write_data.value = 0
@@ -528,11 +918,29 @@ async def logic_bench(dut):
     plan.append(("requantizer", lambda: requantizer_case(harness)))
     plan.append(("override", lambda: override_case(harness, tuning.middle(1), 1)))
 
+    # calibrations, the latched ratio and the settling before each count
+    plan.append(("pump_calibration", lambda: pump_case(harness, "pump_calibration", None, (False, False))))
+    plan.append(("pump_calibration_fail", lambda: pump_case(harness, "pump_calibration_fail",
+                                                            dict(i=RAW_RATIO_LOW, p=RAW_RATIO_HIGH), (True, True))))
+    plan.append(("pump_override", lambda: pump_override_case(harness)))
+    for band in (1, 3, 6):
+        name = f"bandwidth_band{band}"
+        plan.append((name, lambda n=name, b=band: bandwidth_case(harness, n, plant.KICK_GAIN, False, b)))
+    plan.append(("bandwidth_no_response", lambda: bandwidth_case(harness, "bandwidth_no_response", 0.0, True)))
+    plan.append(("bandwidth_too_weak", lambda: bandwidth_case(harness, "bandwidth_too_weak", KICK_WEAK, True)))
+    plan.append(("bandwidth_too_strong", lambda: bandwidth_case(harness, "bandwidth_too_strong", KICK_STRONG, True)))
+    plan.append(("ratio_write", lambda: ratio_write_case(harness, 3.575e9)))
+    plan.append(("settle_time", lambda: settle_case(harness, 3.575e9)))
+
     only = os.environ.get("LOGIC_ONLY")
     chosen = set(only.split(",")) if only else None
     if chosen and chosen - {name for name, _ in plan}:
         raise ValueError(f"no case named {sorted(chosen - {name for name, _ in plan})}")
-    cases = [await run() for name, run in plan if chosen is None or name in chosen]
+    cases = []
+    for name, run in plan:
+        if chosen is None or name in chosen:
+            found, problems, detail = await run()
+            cases.append((found, problems + sequence_problems(harness), detail))
 
     with open(os.environ["LOGIC_RESULTS"], "w") as handle:
         json.dump([dict(name=name, problems=problems, detail=detail) for name, problems, detail in cases],

@@ -23,7 +23,10 @@ def logic_include(folder, band):
     path = Path(folder) / "logic.inc"
     path.write_text(cosim.logic_instance(
         dict(div1="div1", rstb="rstb", n_int=design.LOOP_N, frac=design.LOOP_FRAC, dsm_en=1, dwa_en=1,
-             swap_en=1, band=band, trim=logic_ref.logic_trims()[band], preset=0, hold=0),
+             swap_en=1, band=band, trim=logic_ref.logic_trims()[band], preset=0, hold=0, cal=0, kick=0,
+             pumptrim_i=design.LOOP_PUMP_TRIMS[0], pumptrim_p=design.LOOP_PUMP_TRIMS[1], calsign_i="calsigni",
+             calsign_p="calsignp"),
+        nets={f"pumptrim_{pump}{k}": f"pt{pump}{k}" for pump in "ip" for k in range(10)},
         vdd="vdl", vss="0"))
     return path
 
@@ -40,7 +43,8 @@ def pump_state(vci, vnp, trim):
     path while the ring sits at its metastable level, so the run starts from this state instead."""
     folder = spice.workdir("loop_state")
     cells = spice.stdcells(box_deck.CELLS, folder, schematic=True)
-    knobs = dict(vci=round(vci, 5), vnp=round(vnp, 5), trim=trim, fvco=box_deck.FVCO, periods=box_deck.PERIODS,
+    knobs = dict(vci=round(vci, 5), vnp=round(vnp, 5), trim=trim, ptrim_i=design.LOOP_PUMP_TRIMS[0],
+                 ptrim_p=design.LOOP_PUMP_TRIMS[1], fvco=box_deck.FVCO, periods=box_deck.PERIODS,
                  kstep=8, start=box_deck.START, shift=box_deck.ratio_shift(8))
     text = spice.bench_deck("box", ["pfd_dac", "loop_filter"], "op\nprint all", knobs, includes=[cells])
     result = spice.run("loop_state", text, folder)
@@ -80,7 +84,7 @@ def ring_reference(vdd):
 def initial_state(band, vci, vnp):
     """.ic lines of the loop deck's starting state and the CPU time spent finding it."""
     state, cpu = pump_state(vci, vnp, logic_ref.logic_trims()[band])
-    state.update({"xpll.ni": vci, "xpll.np": vnp})
+    state.update({"xpll.ni": vci, "xpll.qi": vci, "xpll.np": vnp, "xpll.qp": vnp})
     vdd = corners.current().vdd
     state["xpll.xring.vref"] = ring_reference(vdd)
     state.update({f"xpll.{phase}": level * vdd for phase, level in RING_STATE.items()})

@@ -17,7 +17,12 @@ xen 0 vdl vdl en BUFx2_ASAP7_75t_R
 xpll ref en rstb hold preset band2 band1 band0 trim3 trim2 trim1 trim0 swap ratio4 ratio3 ratio2
 + ratio1 ratio0 sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18
 + sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
-+ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div1 vlow vhigh vdd 0 cpll
++ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div1 vlow vhigh cal kick pti9 pti8 pti7 pti6 pti5 pti4 pti3 pti2 pti1 pti0
++ ptp9 ptp8 ptp7 ptp6 ptp5 ptp4 ptp3 ptp2 ptp1 ptp0 calsigni calsignp vdd 0 cpll
+
+* calibration comparators' outputs into the logic's bridges
+xcalloadi 0 vdl calsigni calsigni_sync INVx1_ASAP7_75t_R
+xcalloadp 0 vdl calsignp calsignp_sync INVx1_ASAP7_75t_R
 
 * div1 clocks the logic, vlow and vhigh feed its synchronisers
 xdivload 0 vdl div1 div1_tree BUFx2_ASAP7_75t_R
@@ -35,6 +40,32 @@ cw_vlow_sync vlow_sync 0 {cwire*cfactor}
 cw_vhigh vhigh 0 {cwire*cfactor}
 cw_vhigh_sync vhigh_sync 0 {cwire*cfactor}
 cw_hold hold 0 {cwire*cfactor}
+cw_cal cal 0 {cwire*cfactor}
+cw_kick kick 0 {cwire*cfactor}
+cw_calsigni calsigni 0 {cwire*cfactor}
+cw_calsigni_sync calsigni_sync 0 {cwire*cfactor}
+cw_calsignp calsignp 0 {cwire*cfactor}
+cw_calsignp_sync calsignp_sync 0 {cwire*cfactor}
+cw_pti9 pti9 0 {cwire*cfactor}
+cw_pti8 pti8 0 {cwire*cfactor}
+cw_pti7 pti7 0 {cwire*cfactor}
+cw_pti6 pti6 0 {cwire*cfactor}
+cw_pti5 pti5 0 {cwire*cfactor}
+cw_pti4 pti4 0 {cwire*cfactor}
+cw_pti3 pti3 0 {cwire*cfactor}
+cw_pti2 pti2 0 {cwire*cfactor}
+cw_pti1 pti1 0 {cwire*cfactor}
+cw_pti0 pti0 0 {cwire*cfactor}
+cw_ptp9 ptp9 0 {cwire*cfactor}
+cw_ptp8 ptp8 0 {cwire*cfactor}
+cw_ptp7 ptp7 0 {cwire*cfactor}
+cw_ptp6 ptp6 0 {cwire*cfactor}
+cw_ptp5 ptp5 0 {cwire*cfactor}
+cw_ptp4 ptp4 0 {cwire*cfactor}
+cw_ptp3 ptp3 0 {cwire*cfactor}
+cw_ptp2 ptp2 0 {cwire*cfactor}
+cw_ptp1 ptp1 0 {cwire*cfactor}
+cw_ptp0 ptp0 0 {cwire*cfactor}
 cw_preset preset 0 {cwire*cfactor}
 cw_band2 band2 0 {cwire*cfactor}
 cw_band1 band1 0 {cwire*cfactor}

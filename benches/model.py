@@ -14,12 +14,13 @@ for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ[name] = "1"
 
 import numpy as np  # noqa: E402
+from scipy.optimize import brentq  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from cpll import box_deck, box_measure, design, edge, linear, lock, logic_run, measure, params, spice, spur, supply, tuning  # noqa: E402
-from cpll import logic_ref, preset  # noqa: E402
+from cpll import calibration_model, logic_ref, preset  # noqa: E402
 from cpll.logic_ref import fraction_code  # noqa: E402
 
 RATIOS = (10.3, 12.5, 14.3, 16.7, 17.9)
@@ -45,10 +46,17 @@ KIT_CELLS = ["INVx1_ASAP7_75t_R"]
 REPLICA_NODES = ("ri", "rp")
 RAIL_MARGIN = 0.05
 RATIO_RANGE = (0.25, 4.0)
+# the pump trims of every operating point, the decks' own default, and the second code that gives the LSB
+PUMP_CODE = 512
+PUMP_CODE_LOW = 0
+PUMPS = ("i", "p")
 # the within-cycle TIE takes 64 samples a reference cycle over the first 2048 cycles of the record
 FINE_SAMPLES = 64
 FINE_CYCLES = 2048
 CASES = ("on", "dwa_off", "swap_off")
+KICK_ITERATIONS = 500
+KICK_LIMIT = 10.0
+GAIN_RANGE = (0.3, 2.0)
 # a sideband of exp(j theta) is never louder than the whole signal
 TONE_CEILING_DBC = 0.0
 
@@ -178,12 +186,12 @@ def nodeset_lines(state, per_line=16):
             for i in range(0, len(nodes), per_line)]
 
 
-def units_session(name, points, seed=None, state=None, start=None, sweep=None):
+def units_session(name, points, seed=None, state=None, start=None, sweep=None, code=PUMP_CODE):
     """Every point's currents and node voltages, the CPU seconds and the log. sweep, a list of vnp
-    values, runs one dc sweep from points[0] instead."""
+    values, runs one dc sweep from points[0] instead. code is both pumps' trim."""
     folder = spice.workdir(name)
     cells = spice.stdcells(KIT_CELLS, folder, schematic=True)
-    knobs = dict(points[0], mismatch=int(seed is not None))
+    knobs = dict(points[0], mismatch=int(seed is not None), ptrim_i=int(code), ptrim_p=int(code))
     control = units_control(points, state) if sweep is None else sweep_control(sweep)
     text = spice.bench_deck("model_units", ["pfd_dac", "loop_filter"], control, knobs,
                             includes=[cells], extra="\n".join(nodeset_lines(start) if start else []))
@@ -197,7 +205,8 @@ def units_session(name, points, seed=None, state=None, start=None, sweep=None):
 
 def pump_currents(lock_knobs, vnp_points, workers=tuning.WORKERS):
     """Nominal sinks and up sources at the lock point (vci, vnp and the logic's trim), over vnp at trim 8
-    and over trim at the lock point, then every seed at the lock point."""
+    and over trim at the lock point, then every seed at the lock point, all at pump code PUMP_CODE, and
+    the nominal point again at PUMP_CODE_LOW."""
     seed_point = dict(lock_knobs)
     trims = [trim for trim in range(16) if trim != seed_point["trim"]]
 
@@ -209,6 +218,8 @@ def pump_currents(lock_knobs, vnp_points, workers=tuning.WORKERS):
              dict(sweep=list(vnp_points), start=trim_state(start, design.TRIM_NOMINAL)))]
     jobs += [(f"units_t{trim}", [dict(seed_point, trim=trim)], dict(start=trim_state(start, trim))) for trim in trims]
     jobs += [(f"units_s{seed}", [seed_point], dict(seed=seed, start=start)) for seed in SEEDS]
+    jobs.append((f"units_c{PUMP_CODE_LOW}", [seed_point],
+                 dict(start=pump_code_state(start, PUMP_CODE_LOW), code=PUMP_CODE_LOW)))
     with ThreadPoolExecutor(workers) as pool:
         results = list(pool.map(lambda job: units_session(job[0], job[1], **job[2]), jobs))
     cpu += sum(used for _, used, _ in results)
@@ -216,7 +227,23 @@ def pump_currents(lock_knobs, vnp_points, workers=tuning.WORKERS):
     by_trim = dict(zip(trims, points))
     by_trim[seed_point["trim"]] = found[0]
     return dict(box=found[0], vnp=results[0][0], trim=[by_trim[trim] for trim in range(16)],
-                seeds=points[len(trims):], vnp_points=np.asarray(vnp_points), seed_trim=int(seed_point["trim"])), cpu
+                seeds=points[len(trims):len(trims) + len(SEEDS)], vnp_points=np.asarray(vnp_points),
+                seed_trim=int(seed_point["trim"]), codes={PUMP_CODE: found[0], PUMP_CODE_LOW: points[-1]}), cpu
+
+
+def pump_code_state(state, code):
+    """An operating point state with the pump trim legs' nodes set for another code: on a leg that is
+    switched on, the up source's drain node, else vdd."""
+    legs = len(calibration_model.LEGS)
+    nodes = [f"x2.f{pump}{bit}" for pump in PUMPS for bit in range(legs)]
+    missing = [node for node in ["vdd", "x2.yi", "x2.yp", *nodes] if node not in state]
+    if missing:
+        raise spice.SimulationError(f"the operating point state has no {', '.join(missing)}")
+    state = dict(state)
+    for pump in PUMPS:
+        for bit in range(legs):
+            state[f"x2.f{pump}{bit}"] = state[f"x2.y{pump}"] if int(code) >> bit & 1 else state["vdd"]
+    return state
 
 
 def trim_state(state, trim):
@@ -311,7 +338,8 @@ class Plant:
         self.presets = presets
         self.pumps = pumps
         self.boxed = boxed
-        self.trims = trims
+        self.table_trims = list(trims)
+        self.trims = list(trims)
         self.supply_slopes = supply_slopes
         self.temp_slope = temp_slope
         self.cp = params.netlist_capacitor(text, "ring", "Cp", corner_cfactor())
@@ -323,6 +351,17 @@ class Plant:
         self.seed_nominal = pumps["trim"][pumps["seed_trim"]]
         self.dc_ratio_i = self.seed_nominal["up_i"] / self.seed_nominal["units_i"].sum()
         self.dc_ratio_p = self.seed_nominal["up_p"] / self.seed_nominal["units_p"].sum()
+
+        # pump trims: LSB and code-0 factor of each pump from the nominal up current at two codes
+        codes = pumps["codes"]
+        self.pump_trim = {pump: calibration_model.trim_scale(codes[PUMP_CODE][f"up_{pump}"],
+                                                             codes[PUMP_CODE_LOW][f"up_{pump}"],
+                                                             PUMP_CODE, PUMP_CODE_LOW) for pump in PUMPS}
+
+        # W follows the ring's current, from its value at the box point
+        rows = table[boxed["band"]]
+        self.isum_box = float(np.interp(boxed["point"]["vci"], [r["vci"] for r in rows], [r["isum"] for r in rows]))
+        self.widths = {}
 
         # per-code charge in unit boxes beyond what the measured ratios give. ni's mean only sets the
         # static lag and is left out, and np keeps the rest of its charge at the lag where ni nets none
@@ -343,49 +382,76 @@ class Plant:
         band, _ = tuning.choose_band(tuning.curves(self.table), target)
         return self.point(band, target)
 
-    def loop(self, point, ratio, trim=None, seed=None, skew=0.0, supply_k=0.0):
-        trim = self.trims[point.band] if trim is None else trim
+    def calibrate_trims(self, counts):
+        """The logic's trim table after the bandwidth count of each counted band."""
+        self.counts = counts
+        self.trims = [counts[band]["trim"] if band in counts else trim for band, trim in enumerate(self.table_trims)]
+
+    def unit_currents(self, vnp, trim):
+        """Operating-point unit sink of each pump at a summing-node voltage and trim, per unit of isum:
+        over vnp at the nominal trim, then the trim's share at the lock point."""
         pumps = self.pumps
         vnp_points = pumps["vnp_points"]
-        vnp = np.interp(point.vci, *zip(*[(r["vci"], r["vnp"]) for r in self.table[point.band]]))
-
-        # sink per unit of isum over vnp at the nominal trim, then the trim's share at the loop's vnp
-        per_isum_i = np.interp(vnp, vnp_points, [p["units_i"].mean() / isum_at(self.table, p_vnp)
-                                                 for p, p_vnp in zip(pumps["vnp"], vnp_points)])
-        per_isum_p = np.interp(vnp, vnp_points, [p["units_p"].mean() / isum_at(self.table, p_vnp)
-                                                 for p, p_vnp in zip(pumps["vnp"], vnp_points)])
         nominal = pumps["trim"][design.TRIM_NOMINAL]
-        share_i = pumps["trim"][trim]["units_i"].mean() / nominal["units_i"].mean()
-        share_p = pumps["trim"][trim]["units_p"].mean() / nominal["units_p"].mean()
-        unit_i = per_isum_i * point.isum * share_i * self.transient_i
-        unit_p = per_isum_p * point.isum * share_p * self.transient_p
+        found = {}
+        for pump in PUMPS:
+            per_isum = np.interp(vnp, vnp_points, [p[f"units_{pump}"].mean() / isum_at(self.table, p_vnp)
+                                                   for p, p_vnp in zip(pumps["vnp"], vnp_points)])
+            found[pump] = per_isum * pumps["trim"][trim][f"units_{pump}"].mean() / nominal[f"units_{pump}"].mean()
+        return found
 
-        # mismatch as each seed's departure from the nominal units and up-to-sink ratios at the lock point
-        if seed is None:
-            shape_i = shape_p = np.ones(UNITS)
-            offset_i = offset_p = 0.0
-        else:
-            measured = pumps["seeds"][seed - SEEDS.start]
-            shape_i = measured["units_i"] / self.seed_nominal["units_i"].mean()
-            shape_p = measured["units_p"] / self.seed_nominal["units_p"].mean()
-            offset_i = measured["up_i"] / measured["units_i"].sum() - self.dc_ratio_i
-            offset_p = measured["up_p"] / measured["units_p"].sum() - self.dc_ratio_p
+    def measured(self, seed):
+        return self.seed_nominal if seed is None else self.pumps["seeds"][seed - SEEDS.start]
+
+    def calibration(self, seed=None):
+        """Each pump's raw up-to-sink ratio (operating point at PUMP_CODE), the code that the logic's
+        calibration ends on, the ratio in operation at that code, and whether the search bracketed 1.
+
+        The comparators' offsets take opposite signs on ni and np, which widens the two ratios' difference."""
+        measured = self.measured(seed)
+        found = {}
+        for pump, sign in zip(PUMPS, (1, -1)):
+            raw = measured[f"up_{pump}"] / measured[f"units_{pump}"].sum()
+            lsb, factor = self.pump_trim[pump]
+            code, ratio, bracketed = calibration_model.calibrate(raw * factor, lsb, sign * design.COMPARATOR_OFFSET)
+            found[pump] = dict(raw=raw, code=code, ratio=ratio, bracketed=bracketed)
+        return found
+
+    def width(self, point):
+        """W at a band point, from the box run's W scaled by the ring's current."""
+        return self.boxed["w"] * self.isum_box / point.isum
+
+    def loop(self, point, ratio, trim=None, seed=None, skew=0.0, supply_k=0.0):
+        trim = self.trims[point.band] if trim is None else trim
+        vnp = np.interp(point.vci, *zip(*[(r["vci"], r["vnp"]) for r in self.table[point.band]]))
+        per_isum = self.unit_currents(vnp, trim)
+        unit_i = per_isum["i"] * point.isum * self.transient_i
+        unit_p = per_isum["p"] * point.isum * self.transient_p
+
+        # mismatch as each seed's departure from the nominal units, and each pump's calibrated ratio
+        # against the nominal operating point's, applied to the box run's ratio
+        measured = self.measured(seed)
+        shape_i = measured["units_i"] / self.seed_nominal["units_i"].mean()
+        shape_p = measured["units_p"] / self.seed_nominal["units_p"].mean()
+        calibrated = self.calibration(seed)
         units_i = unit_i * shape_i
         units_p = unit_p * shape_p
-        ratio_i = self.boxed["ratio_i"] + offset_i
-        ratio_p = self.boxed["ratio_p"] + offset_p
+        ratio_i = self.boxed["ratio_i"] * calibrated["i"]["ratio"] / self.dc_ratio_i
+        ratio_p = self.boxed["ratio_p"] * calibrated["p"]["ratio"] / self.dc_ratio_p
         if ratio_i <= 0 or ratio_p <= 0:
             raise ValueError(f"seed {seed}: up-to-sink ratios {ratio_i:.3f} and {ratio_p:.3f} leave no up current")
+        width = self.width(point)
+        self.widths[point.band, round(point.f)] = width * point.f
         return params.Loop(ratio=ratio, kicco=point.kicco, kvco=point.kvco, tau=self.cp / point.gm_diode,
                            ci=self.ci, up_i=ratio_i * units_i.sum(), up_p=ratio_p * units_p.sum(),
-                           units_i=units_i, units_p=units_p, width=self.boxed["w"], skew=skew,
+                           units_i=units_i, units_p=units_p, width=width, skew=skew,
                            charge_i=self.charge_i, charge_p=self.charge_p, supply_k=supply_k,
                            temp_k=self.temp_slope, fref=design.FREF)
 
     def bias_faults(self, seed):
         """Why a seed's bias operating point has left its range, empty where it has not: a replica loop's
-        node near a rail, or an up-to-sink ratio outside RATIO_RANGE."""
-        measured = self.pumps["seeds"][seed - SEEDS.start]
+        node near a rail, or a calibrated up-to-sink ratio outside RATIO_RANGE."""
+        measured = self.measured(seed)
         faults = []
         for node in REPLICA_NODES:
             volts = measured[node]
@@ -393,12 +459,38 @@ class Plant:
                 faults.append(f"{node} at {volts:.3f} V, within {RAIL_MARGIN * 1e3:.0f} mV of vss")
             elif volts > tuning.VDD - RAIL_MARGIN:
                 faults.append(f"{node} at {volts:.3f} V, within {RAIL_MARGIN * 1e3:.0f} mV of vdd")
-        for pump in ("i", "p"):
-            ratio = measured[f"up_{pump}"] / measured[f"units_{pump}"].sum()
-            if not RATIO_RANGE[0] <= ratio <= RATIO_RANGE[1]:
-                faults.append(f"up-to-sink ratio {ratio:.3f} on n{pump}, outside {RATIO_RANGE[0]:g} to "
-                              f"{RATIO_RANGE[1]:g}")
+        for pump, found in self.calibration(seed).items():
+            if not RATIO_RANGE[0] <= found["ratio"] <= RATIO_RANGE[1]:
+                faults.append(f"calibrated up-to-sink ratio {found['ratio']:.3f} on n{pump}, outside "
+                              f"{RATIO_RANGE[0]:g} to {RATIO_RANGE[1]:g}")
         return faults
+
+    def calibration_faults(self, seed):
+        """A pump whose raw ratio lies outside the trim's range, so that its search ends at a code limit."""
+        return [f"n{pump} raw ratio {found['raw']:.3f} ends at code {found['code']}"
+                for pump, found in self.calibration(seed).items() if not found["bracketed"]]
+
+    def kick(self, band, vci, trim, seed=None):
+        """(isum without, isum with the kick, up current) of the bandwidth count at vci in band.
+
+        The proportional up source at its calibrated ratio adds its current to the summing node, and the
+        pump bias follows the summing node's replica, so the up current is solved with the isum it makes.
+        Where the up current grows as fast as isum, the summing node runs away and the count fails."""
+        rows = self.table[band]
+        isum0 = float(np.interp(vci, [r["vci"] for r in rows], [r["isum"] for r in rows]))
+        ratio = self.calibration(seed)["p"]["ratio"]
+        diode = sorted((r["isum"], r["vnp"]) for rows in self.table.values() for r in rows)
+        isum = isum0
+        for _ in range(KICK_ITERATIONS):
+            vnp = np.interp(isum, *zip(*diode))
+            following = isum0 + ratio * UNITS * self.unit_currents(vnp, trim)["p"] * isum
+            if following > KICK_LIMIT * isum0:
+                raise ValueError(f"band {band}: the kick's up current at trim {trim} takes isum past {KICK_LIMIT:g} "
+                                 "times its start, so the summing node runs away")
+            if abs(following - isum) < 1e-6 * isum:
+                return isum0, following, following - isum0
+            isum = following
+        raise ValueError(f"band {band}: the kick's isum does not settle in {KICK_ITERATIONS} steps")
 
 
 def isum_at(table, vnp):
@@ -458,7 +550,9 @@ def spur_run(loop, sequence, cycles, fine=False, jitter=False):
 def seed_figures(plant, sequence, settings, cycles):
     """{seed: runs by (fraction, case), and the causes that fail the seed} over the spur fractions,
     with DWA and swapping on, DWA off and swapping off."""
-    seeds = {seed: dict(runs={}, causes=[f"bias, {fault}" for fault in plant.bias_faults(seed)]) for seed in SEEDS}
+    seeds = {seed: dict(runs={}, causes=[f"bias, {fault}" for fault in plant.bias_faults(seed)]
+                        + [f"calibration out of range, {fault}" for fault in plant.calibration_faults(seed)])
+             for seed in SEEDS}
     faults = {seed: dict(loop=[], lock=[], past=[]) for seed in SEEDS}
     for index, fraction in enumerate(SPUR_FRACTIONS):
         ratio = params.ratio_of(SPUR_N, fraction_code(fraction))
@@ -495,6 +589,28 @@ def seed_figures(plant, sequence, settings, cycles):
             causes.append(f"{sum(c for c, _ in found['past'])} boxes past W in {len(found['past'])} of {runs} "
                           f"runs, most ({count}) at {where}")
     return seeds
+
+
+def print_calibrations(plant):
+    """Each seed's raw ratios, the codes that the pump calibration ends on and the ratios in operation."""
+    lines = []
+    for seed in [None, *SEEDS]:
+        found = plant.calibration(seed)
+        parts = [f"n{pump} raw {found[pump]['raw']:.3f} code {found[pump]['code']:4d} calibrated "
+                 f"{found[pump]['ratio']:.4f}" + ("" if found[pump]["bracketed"] else " (out of range)")
+                 for pump in PUMPS]
+        lines.append((found, f"model, pump calibration, {'nominal' if seed is None else f'seed {seed}'}: "
+                             + ", ".join(parts)))
+    for _, line in lines:
+        print(line)
+    for pump in PUMPS:
+        lsb, factor = plant.pump_trim[pump]
+        values = [found[pump]["ratio"] for found, _ in lines[1:]]
+        raws = [found[pump]["raw"] for found, _ in lines[1:]]
+        print(f"model, pump calibration on n{pump}: LSB {lsb * 100:.3f}% of the code-0 up current, code 0 at "
+              f"{factor:.4f} of code {PUMP_CODE} (nominal operating points at both codes), raw ratio {min(raws):.3f} "
+              f"to {max(raws):.3f}, calibrated {min(values):.4f} to {max(values):.4f} over {len(SEEDS)} seeds, "
+              f"comparator offset {design.COMPARATOR_OFFSET * 100:.2f}% (estimate)")
 
 
 def seed_worst(record, key, case="on"):
@@ -592,9 +708,12 @@ def split_ratio(ratio):
     return integer, fraction_code(ratio - integer)
 
 
-def bandwidth_rows(plant):
+def bandwidth_rows(plant, sequence, settings):
+    """Every ratio row in every band that reaches it, at the band's calibrated trim: the edge-by-edge
+    -3 dB point, and the linear part's bandwidth and phase margin as built and with its loop gain scaled
+    to the edge-by-edge bandwidth."""
     rows = []
-    for ratio in RATIOS:
+    for ratio, setting in zip(RATIOS, settings):
         reached = False
         for band in sorted(plant.table):
             point = plant.point(band, ratio * design.FREF)
@@ -602,12 +721,93 @@ def bandwidth_rows(plant):
                 continue
             reached = True
             loop = plant.loop(point, ratio)
+            guess = linear.bandwidth(loop)
+            width = edge.bandwidth(loop, sequence[setting], guess)
+            gain = fitted_gain(loop, width)
             rows.append(dict(ratio=ratio, band=band, trim=plant.trims[band], vci=point.vci, gamma=point.gamma,
-                             bw=linear.bandwidth(loop), pm=linear.phase_margin(loop)["pm"],
-                             kp=linear.gains(loop)[0]))
+                             kp=linear.gains(loop)[0], bw_linear=guess, pm_linear=linear.phase_margin(loop)["pm"],
+                             bw=width, gain=gain, pm=linear.phase_margin(scaled(loop, gain))["pm"]))
         if not reached:
             raise ValueError(f"no band reaches N.f = {ratio}")
     return rows
+
+
+def row_extremes(rows):
+    """The rows of the least and the greatest bandwidth and of the least phase margin."""
+    if not rows:
+        raise ValueError("no bandwidth rows")
+    for row in rows:
+        for key in ("bw", "pm"):
+            measure._number(key, row[key])
+    return min(rows, key=lambda r: r["bw"]), max(rows, key=lambda r: r["bw"]), min(rows, key=lambda r: r["pm"])
+
+
+def scaled(loop, gain):
+    """The loop with both paths' gain times gain, the pole and the delay kept."""
+    return loop.with_(kicco=loop.kicco * gain, kvco=loop.kvco * gain)
+
+
+def fitted_gain(loop, width):
+    """The factor on the linear part's loop gain that puts its -3 dB point at width."""
+    miss = lambda gain: linear.bandwidth(scaled(loop, gain)) / width - 1  # noqa: E731
+    low, high = GAIN_RANGE
+    if miss(low) > 0 or miss(high) < 0:
+        raise ValueError(f"no loop gain within {low} to {high} times the linear part's gives {width / 1e6:.2f} MHz")
+    return float(brentq(miss, low, high, xtol=1e-4))
+
+
+def bandwidth_counts(plant):
+    """Per band: the ring frequency at the preset voltage without and with the kick, on the ring bench with
+    the kick's up current forced into the summing node, the logic's counts and the trim it applies.
+
+    Every band that reaches a ratio row or a supply output is counted, each at the trim of the logic's
+    reset table, as after reset."""
+    vpre = plant.presets[0]["vpre_v"]
+    targets = [ratio * design.FREF for ratio in RATIOS] + list(SUPPLY_OUTPUTS)
+    bands = sorted({band for band in plant.table for f in targets if plant.point(band, f) is not None})
+    kicks = {band: plant.kick(band, vpre, plant.table_trims[band]) for band in bands}
+    states, cpu = tuning.band_states(bands)
+    jobs = [(f"kick_b{band}", [tuning.point(band, vpre), tuning.point(band, vpre, tune=kicks[band][2])],
+             dict(nodeset=states[band])) for band in bands]
+    results, used = tuning.run_all(jobs)
+    counts = {}
+    for band, runs in zip(bands, results):
+        f0, f1 = (tuning.output_frequency(run["table"]) for run in runs)
+        n0, n1 = (calibration_model.edge_count(f) for f in (f0, f1))
+        trim, failed = logic_ref.bandwidth_trim(n1 - n0, n0, plant.table_trims[band], design.KP_TARGET)
+        counts[band] = dict(f0=f0, f1=f1, n0=n0, n1=n1, d=n1 - n0, trim=trim, failed=failed, up=kicks[band][2],
+                            isum0=runs[0]["isum"], isum1=runs[1]["isum"], isum1_model=kicks[band][1])
+    return counts, cpu + used
+
+
+def centring_target(plant, rows, counts, codes=range(1, 1 << logic_ref.KP_BITS)):
+    """(register code, least and greatest bandwidth) of the KP_TARGET that centres this corner's rows on
+    20 MHz, each row's bandwidth at another trim taken as the linear part's scaled by the row's own fitted
+    gain. A target at which any band's count fails is passed over."""
+    cache = {}
+
+    def width(row, trim):
+        key = (row["ratio"], row["band"], trim)
+        if key not in cache:
+            loop = plant.loop(plant.point(row["band"], row["ratio"] * design.FREF), row["ratio"], trim=trim)
+            cache[key] = linear.bandwidth(scaled(loop, row["gain"]))
+        return cache[key]
+
+    best = None
+    for code in codes:
+        target = code / (1 << logic_ref.KP_FRACTION_BITS)
+        found = {band: logic_ref.bandwidth_trim(c["d"], c["n0"], plant.table_trims[band], target)
+                 for band, c in counts.items()}
+        if any(failed for _, failed in found.values()):
+            continue
+        trims = {band: trim for band, (trim, _) in found.items()}
+        widths = [width(row, trims[row["band"]]) for row in rows]
+        miss = abs((min(widths) + max(widths)) / 2 - BW_CENTRE)
+        if best is None or miss < best[0]:
+            best = (miss, code, min(widths), max(widths))
+    if best is None:
+        raise ValueError("every KP_TARGET fails the bandwidth count of some band")
+    return best[1:]
 
 
 def measure_blocks():
@@ -643,24 +843,13 @@ def measure_blocks():
     presets += [preset.measure(temp) for temp in PRESET_TEMPS if temp != presets[0]["temp_c"]]
     cpu += sum(row["cpu_s"] for row in presets)
     presets = [presets[0]] + [next(row for row in presets if row["temp_c"] == temp) for temp in PRESET_TEMPS]
-    return Plant(table, pumps, boxed, netlist_text(), trims, supply_slopes, temp_slope, presets), cpu
+    plant = Plant(table, pumps, boxed, netlist_text(), trims, supply_slopes, temp_slope, presets)
 
-
-def centring_trims(plant, rows):
-    """For each band in use, the trim code whose bandwidths over the band's ratios lie nearest 20 MHz."""
-    found = []
-    for band in sorted({r["band"] for r in rows}):
-        points = [(plant.point(band, r["ratio"] * design.FREF), r["ratio"]) for r in rows if r["band"] == band]
-        best = None
-        for trim in range(16):
-            loops = [plant.loop(point, ratio, trim=trim) for point, ratio in points]
-            widths = [linear.bandwidth(loop) for loop in loops]
-            worst = max(abs(np.log(w / BW_CENTRE)) for w in widths)
-            if best is None or worst < best[0]:
-                best = (worst, trim, (min(widths), max(widths),
-                                      min(linear.phase_margin(loop)["pm"] for loop in loops)))
-        found.append((band, best[1], best[2]))
-    return found
+    # bandwidth count at the preset voltage in every band in use, and the trims that the logic takes from it
+    counts, used = bandwidth_counts(plant)
+    cpu += used
+    plant.calibrate_trims(counts)
+    return plant, cpu
 
 
 def main(args):
@@ -699,23 +888,32 @@ def run_model(plant):
     print(f"logic sequences: {len(sequence)} settings under cocotb "
           f"({logic_run.simulator()}), {logic_end.ru_utime - logic_start.ru_utime:.1f} CPU s")
 
-    # linear part
-    rows = bandwidth_rows(plant)
+    # bandwidth count and the trims that the logic applies
+    print_counts(plant)
+
+    # bandwidth rows, edge by edge at the calibrated trims, and the linear part beside them
+    rows = bandwidth_rows(plant, sequence, short_settings)
     for r in rows:
-        print(f"model, linear: N.f {r['ratio']:5.1f} band {r['band']} trim {r['trim']:2d} vci {r['vci']:.3f} V "
-              f"gamma {r['gamma']:.3f} kp {r['kp']:.3f} bandwidth {r['bw'] / 1e6:6.2f} MHz margin {r['pm']:5.1f} deg")
-    low = min(rows, key=lambda r: r["bw"])
-    high = max(rows, key=lambda r: r["bw"])
-    margin = min(rows, key=lambda r: r["pm"])
-    say("linear part, least -3 dB bandwidth", low)
+        print(f"model, N.f {r['ratio']:5.1f} band {r['band']} trim {r['trim']:2d} vci {r['vci']:.3f} V gamma "
+              f"{r['gamma']:.3f} kp {r['kp']:.3f}: edge by edge {r['bw'] / 1e6:6.2f} MHz, linear {r['bw_linear'] / 1e6:6.2f} "
+              f"MHz and {r['pm_linear']:5.1f} deg, linear at {r['gain']:.3f} of its gain {r['pm']:5.1f} deg "
+              f"(1 / (1 + kp) = {1 / (1 + r['kp']):.3f})")
+    low, high, margin = row_extremes(rows)
+    say("edge by edge, least -3 dB bandwidth", low)
     print(f"bw_min_mhz = {low['bw'] / 1e6:.3f}")
-    say("linear part, greatest -3 dB bandwidth", high)
+    say("edge by edge, greatest -3 dB bandwidth", high)
     print(f"bw_max_mhz = {high['bw'] / 1e6:.3f}")
-    say("linear part, least phase margin", margin)
+    say("linear part with its loop gain scaled to the edge-by-edge bandwidth, least phase margin", margin)
     print(f"pm_min_deg = {margin['pm']:.2f}")
-    for band, trim, spread in centring_trims(plant, rows):
-        print(f"model, linear: band {band} at trim {trim} would give {spread[0] / 1e6:.2f} to {spread[1] / 1e6:.2f} MHz "
-              f"and at least {spread[2]:.1f} deg (the logic applies {plant.trims[band]})")
+    print(f"model, linear part as built: {min(r['bw_linear'] for r in rows) / 1e6:.3f} to "
+          f"{max(r['bw_linear'] for r in rows) / 1e6:.3f} MHz, least margin {min(r['pm_linear'] for r in rows):.2f} deg")
+    code, least, greatest = centring_target(plant, rows, plant.counts)
+    print(f"model, bandwidth count: KP_TARGET {design.KP_TARGET:.4f} ({logic_ref.kp_code(design.KP_TARGET)} in the "
+          f"register), the logic's reset holds {logic_ref.logic_kp_target():.4f}. At this corner {code} "
+          f"({code / (1 << logic_ref.KP_FRACTION_BITS):.4f}) would centre the rows, {least / 1e6:.2f} to "
+          f"{greatest / 1e6:.2f} MHz (linear part at each row's fitted gain)")
+    print(f"kp_target = {design.KP_TARGET:.4f}")
+    print(f"kp_target_centre = {code / (1 << logic_ref.KP_FRACTION_BITS):.4f}")
 
     # both parts on a small reference modulation, integer ratio in the loop's own band
     point = plant.search_band(SPUR_N * design.FREF)
@@ -726,7 +924,8 @@ def run_model(plant):
           f"edge by edge {measured / 1e6:.3f} MHz")
     print(f"bw_agreement_pct = {(expected / measured - 1) * 100:.2f}")
 
-    # spurs over the fractions and seeds
+    # pump calibration of the nominal die and every seed, then the spurs over the fractions and seeds
+    print_calibrations(plant)
     seeds = seed_figures(plant, sequence, spur_settings, spur_cycles)
     print_seeds(seeds)
 
@@ -766,15 +965,36 @@ def run_model(plant):
         settle = lock.settle_from_release(loop, sequence[setting], LOCK_CYCLES, LOCK_START_ERRORS,
                                           (f_pre - target) / point.kvco)
         settles.append((settle, ratio, point.band))
-        print(f"model, edge by edge: N.f {ratio} band {point.band}, preset {(f_pre / target - 1) * 100:+.2f}% "
-              f"from the target: settles {settle * 1e9:.1f} ns after release")
+        print(f"model, edge by edge: N.f {ratio} band {point.band} trim {plant.trims[point.band]}, preset "
+              f"{(f_pre / target - 1) * 100:+.2f}% from the target: settles {settle * 1e9:.1f} ns after release")
     settle, ratio, band = max(settles)
-    total = lock.lock_time(settle, design.FREF)
-    print(f"model figure: bias start {lock.BIAS_START * 1e6:.2f} us, band search {lock.search_cycles()} reference "
-          f"cycles (three steps of 32 counted cycles and the pair's two counts of 64, each after 8 cycles "
-          f"from its band switch, and the switch to the kept band, from the architecture's Logic section), "
-          f"then the edge-by-edge settling to 20 ps, worst at N.f = {ratio}")
+    cycles = logic_ref.release_cycles()
+    total = lock.lock_time(settle, design.FREF, cycles)
+    print(f"model figure: release of hold and preset {cycles} reference cycles after reset (the logic's start-up "
+          f"sequence: bias wait, band search with the pump calibration beside it, bandwidth count), then the "
+          f"edge-by-edge settling to 20 ps at the calibrated trim, worst at N.f = {ratio} in band {band}")
     print(f"lock_us = {min(total * 1e6, 1e6):.4f}")
+
+    # W against the VCO period at the box point and over every loop built above
+    ratios = list(plant.widths.values())
+    print(f"model, W from the box run ({plant.boxed['w'] * 1e12:.1f} ps at {design.LOOP_NF * design.FREF / 1e9:.3f} GHz) "
+          f"times the box point's isum ({plant.isum_box * 1e6:.2f} uA) over each point's, at {len(ratios)} points")
+    print(f"w_over_tvco = {plant.boxed['w'] * design.LOOP_NF * design.FREF:.3f}")
+    print(f"w_over_tvco_min = {min(ratios):.3f}")
+    print(f"w_over_tvco_max = {max(ratios):.3f}")
+
+
+def print_counts(plant):
+    """The bandwidth count of every counted band and the trim that the logic takes from it."""
+    vpre = plant.presets[0]["vpre_v"]
+    for band, c in sorted(plant.counts.items()):
+        print(f"model, bandwidth count in band {band} at vci {vpre:.4f} V, trim {plant.table_trims[band]} (ring bench, "
+              f"kick's up current {c['up'] * 1e6:.2f} uA forced into the summing node): {c['f0'] / 1e9:.4f} and "
+              f"{c['f1'] / 1e9:.4f} GHz, isum {c['isum0'] * 1e6:.2f} and {c['isum1'] * 1e6:.2f} uA (model "
+              f"{c['isum1_model'] * 1e6:.2f}), n0 {c['n0']} n1 {c['n1']} d {c['d']}, d/n0 {c['d'] / c['n0']:.4f}: "
+              f"trim {c['trim']}" + (" (bwcal_fail)" if c["failed"] else ""))
+    print("model figure: bands whose bandwidth count fails and leaves trim 8")
+    print(f"bwcal_failures = {sum(c['failed'] for c in plant.counts.values())}")
 
 
 def say(what, row):
@@ -783,7 +1003,8 @@ def say(what, row):
 
 def print_parameters(plant, table):
     print(f"model parameters at {tuning.CORNER.name} (block simulations of this run):")
-    print(f"  Cp {plant.cp * 1e12:.3f} pF, Ci {plant.ci * 1e12:.3f} pF, trim table {plant.trims}")
+    print(f"  Cp {plant.cp * 1e12:.3f} pF, Ci {plant.ci * 1e12:.3f} pF, trim table {plant.table_trims} after reset, "
+          f"{plant.trims} after the bandwidth count")
     boxed = plant.boxed
     knobs = boxed["point"]
     print(f"  box and operating points at the lock point of N.f = {design.LOOP_NF}: band {boxed['band']}, "

@@ -1,6 +1,6 @@
 model units bench: pump bias, up sources and the 32 unit cells of pfd_dac held on, one pump node each
 
-.param vci=0.314 vnp=0.268 trim=8
+.param vci=0.314 vnp=0.268 trim=8 ptrim_i=512 ptrim_p=513
 .param mismatch=0
 
 Vdd vdd 0 {vdd}
@@ -24,11 +24,34 @@ xtrim2 0 vdd trim2_in trim2 INVx1_ASAP7_75t_R
 Etrim3 trim3_in 0 vdd 0 {1-floor(trim/8)+2*floor(trim/16)}
 xtrim3 0 vdd trim3_in trim3 INVx1_ASAP7_75t_R
 
-* up sources on, their nodes held at the pump voltages
+* pump trims from their decimal codes
+Vpti9 pti9 0 {vdd*(floor(ptrim_i/512)-2*floor(ptrim_i/1024))}
+Vpti8 pti8 0 {vdd*(floor(ptrim_i/256)-2*floor(ptrim_i/512))}
+Vpti7 pti7 0 {vdd*(floor(ptrim_i/128)-2*floor(ptrim_i/256))}
+Vpti6 pti6 0 {vdd*(floor(ptrim_i/64)-2*floor(ptrim_i/128))}
+Vpti5 pti5 0 {vdd*(floor(ptrim_i/32)-2*floor(ptrim_i/64))}
+Vpti4 pti4 0 {vdd*(floor(ptrim_i/16)-2*floor(ptrim_i/32))}
+Vpti3 pti3 0 {vdd*(floor(ptrim_i/8)-2*floor(ptrim_i/16))}
+Vpti2 pti2 0 {vdd*(floor(ptrim_i/4)-2*floor(ptrim_i/8))}
+Vpti1 pti1 0 {vdd*(floor(ptrim_i/2)-2*floor(ptrim_i/4))}
+Vpti0 pti0 0 {vdd*(floor(ptrim_i/1)-2*floor(ptrim_i/2))}
+Vptp9 ptp9 0 {vdd*(floor(ptrim_p/512)-2*floor(ptrim_p/1024))}
+Vptp8 ptp8 0 {vdd*(floor(ptrim_p/256)-2*floor(ptrim_p/512))}
+Vptp7 ptp7 0 {vdd*(floor(ptrim_p/128)-2*floor(ptrim_p/256))}
+Vptp6 ptp6 0 {vdd*(floor(ptrim_p/64)-2*floor(ptrim_p/128))}
+Vptp5 ptp5 0 {vdd*(floor(ptrim_p/32)-2*floor(ptrim_p/64))}
+Vptp4 ptp4 0 {vdd*(floor(ptrim_p/16)-2*floor(ptrim_p/32))}
+Vptp3 ptp3 0 {vdd*(floor(ptrim_p/8)-2*floor(ptrim_p/16))}
+Vptp2 ptp2 0 {vdd*(floor(ptrim_p/4)-2*floor(ptrim_p/8))}
+Vptp1 ptp1 0 {vdd*(floor(ptrim_p/2)-2*floor(ptrim_p/4))}
+Vptp0 ptp0 0 {vdd*(floor(ptrim_p/1)-2*floor(ptrim_p/2))}
+
+* up sources on, their nodes held at the pump voltages, calibration, bandwidth count and hold off
 Vupb upb 0 0
 Vupi nup_i vcis 0
 Vupp nup_p vnps 0
-x2 upb nup_i nup_p hi hp trim3 trim2 trim1 trim0 0 irep vbi vbp vlow vhigh vdd 0 loop_filter
+x2 upb nup_i nup_p vcis vnps hi hp trim3 trim2 trim1 trim0 pti9 pti8 pti7 pti6 pti5 pti4 pti3 pti2 pti1 pti0 ptp9 ptp8 ptp7 ptp6 ptp5 ptp4 ptp3 ptp2 ptp1 ptp0 0 0 0 0 irep vbi vbp
++ vlow vhigh calsigni calsignp vdd 0 loop_filter
 
 * every unit started at div0 and held on: sel high, boxb low, dn1b high, dn0b low
 Vsel sel 0 {vdd}
@@ -156,6 +179,29 @@ Cw_trim0_in trim0_in 0 {cwire*cfactor}
 Cw_trim1_in trim1_in 0 {cwire*cfactor}
 Cw_trim2_in trim2_in 0 {cwire*cfactor}
 Cw_trim3_in trim3_in 0 {cwire*cfactor}
+Cw_calsigni calsigni 0 {cwire*cfactor}
+Cw_calsignp calsignp 0 {cwire*cfactor}
+Cw_pti9 pti9 0 {cwire*cfactor}
+Cw_pti8 pti8 0 {cwire*cfactor}
+Cw_pti7 pti7 0 {cwire*cfactor}
+Cw_pti6 pti6 0 {cwire*cfactor}
+Cw_pti5 pti5 0 {cwire*cfactor}
+Cw_pti4 pti4 0 {cwire*cfactor}
+Cw_pti3 pti3 0 {cwire*cfactor}
+Cw_pti2 pti2 0 {cwire*cfactor}
+Cw_pti1 pti1 0 {cwire*cfactor}
+Cw_pti0 pti0 0 {cwire*cfactor}
+Cw_ptp9 ptp9 0 {cwire*cfactor}
+Cw_ptp8 ptp8 0 {cwire*cfactor}
+Cw_ptp7 ptp7 0 {cwire*cfactor}
+Cw_ptp6 ptp6 0 {cwire*cfactor}
+Cw_ptp5 ptp5 0 {cwire*cfactor}
+Cw_ptp4 ptp4 0 {cwire*cfactor}
+Cw_ptp3 ptp3 0 {cwire*cfactor}
+Cw_ptp2 ptp2 0 {cwire*cfactor}
+Cw_ptp1 ptp1 0 {cwire*cfactor}
+Cw_ptp0 ptp0 0 {cwire*cfactor}
 
 * bias nodes near their operating point, as in the box bench
-.nodeset v(irep)={vdd-0.27} v(vbi)=0.23 v(vbp)=0.27 v(x2.yp)={vnp} v(x2.yi)={vci}
+.nodeset v(irep)={vdd-0.21} v(vbi)=0.34 v(vbp)=0.34 v(x2.yp)={vnp} v(x2.yi)={vci}
+.nodeset v(x2.gup)={vdd-0.22} v(x2.gui)={vdd-0.22} v(x2.rp)={vnp} v(x2.ri)={vci}

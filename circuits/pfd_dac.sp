@@ -22,11 +22,11 @@ Nsb idle pulse vss vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)}
 * scales with the pump current as on the integral side
 * a pump switch that turns off puts about half its channel charge on the pump node, and the dummy of half
 * its width on the other phase takes it back, so the box does not leave a doublet on np
-Nmi xi vbi vss vss nmos_lvt nfin=2 l=42n delvtrand={dvt(2)} $ one of 32 integral units, 42 nm for less pull from the drain voltage
+Nmi xi vbi vss vss nmos_lvt nfin=2 l=2u delvtrand={dvt(2)} $ one of 32 integral units, 2 um so that gm/id is near 17 and the sum of 32 spreads less
 Nci ni pulse xi vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ two fins, so that a one-fin dummy takes back half its channel
 Ndi hi idle xi vss nmos_lvt nfin=2 delvtrand={dvt(2)} $ as nci, so that xi sees the same switch either way
 Nqi ni idle ni vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ dummy, half of nci
-Nmp xp vbp vss vss nmos_lvt nfin=2 m=4 l=42n delvtrand={dvt(8)} $ one of 32 proportional units, four nmi
+Nmp xp vbp vss vss nmos_lvt nfin=2 m=4 l=2u delvtrand={dvt(8)} $ one of 32 proportional units, four nmi
 Ncp np pulse xp vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ four nci
 Ndp hp idle xp vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ four ndi
 Nqp np idle np vss nmos_lvt nfin=1 m=4 delvtrand={dvt(4)} $ four nqi
@@ -41,7 +41,7 @@ Cxi xi vss {cwire*cfactor}
 Cxp xp vss {4*cwire*cfactor} $ four integral sinks
 .ends pfd_dac_unit
 
-.subckt pfd_dac ref divout ckr sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 swap hold rstb upb ni np hi hp vbi vbp div1 vdd vss
+.subckt pfd_dac ref divout ckr sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 swap hold cal rstb upb ni np hi hp vbi vbp div1 vdd vss
 
 * retiming flop a
 NPfa1 fa_p1 fa_d vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
@@ -125,23 +125,36 @@ NPcuk ubu up vdd vdd pmos_rvt nfin=1 delvtrand={dvt(1)} $ weak keeper, holds the
 NPcuq up ubu vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 NNcuq up ubu vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 
+* start-state clocks: ref while cal is high, so that the calibration box opens the up pulse and every
+* sink on one reference edge. div0 and div1 pass the same gates, so their skew is kept
+NPcl calb cal vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
+NNcl calb cal vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
+NNk0a ck0 calb div0 vss nmos_lvt nfin=2 delvtrand={dvt(2)}
+NPk0a ck0 cal div0 vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
+NNk0b ck0 cal ref vss nmos_lvt nfin=2 delvtrand={dvt(2)}
+NPk0b ck0 calb ref vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
+NNk1a ck1 calb dv1 vss nmos_lvt nfin=2 delvtrand={dvt(2)}
+NPk1a ck1 cal dv1 vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
+NNk1b ck1 cal ref vss nmos_lvt nfin=2 delvtrand={dvt(2)}
+NPk1b ck1 calb ref vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
+
 * div0 start state
-NPc01 c0_p1 div0 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
+NPc01 c0_p1 ck0 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 NPc02 c0_x rst c0_p1 vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 NNc01 c0_x rst vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPc03 ub0 c0_x vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
-NNc02 ub0 div0 c0_n2 vss nmos_lvt nfin=2 delvtrand={dvt(2)}
+NNc02 ub0 ck0 c0_n2 vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NNc03 c0_n2 c0_x vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPc0k ub0 q0 vdd vdd pmos_rvt nfin=1 delvtrand={dvt(1)} $ weak keeper, holds the idle state
 NPc0q q0 ub0 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 NNc0q q0 ub0 vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 
 * div1 start state, a copy of the div0 one
-NPc11 c1_p1 dv1 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
+NPc11 c1_p1 ck1 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 NPc12 c1_x rst c1_p1 vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 NNc11 c1_x rst vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPc13 ub1 c1_x vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
-NNc12 ub1 dv1 c1_n2 vss nmos_lvt nfin=2 delvtrand={dvt(2)}
+NNc12 ub1 ck1 c1_n2 vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NNc13 c1_n2 c1_x vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPc1k ub1 q1 vdd vdd pmos_rvt nfin=1 delvtrand={dvt(1)} $ weak keeper, holds the idle state
 NPc1q q1 ub1 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
@@ -173,17 +186,33 @@ NNn0 dn0b q0 vss vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ drives 32 unit pul
 NPn1 dn1e q1 vdd vdd pmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ same load on q1 as on q0
 NNn1 dn1e q1 vss vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ same load on q1 as on q0
 
-* box width w, the up state through an rc delay
-Rw up rw {180k*rfactor}
-Cw rw vss {5f*cfactor}
-NPw1 w1 rw vdd vdd pmos_lvt nfin=1 delvtrand={dvt(1)} $ one fin, small crowbar current on the slow rc edge
-NNw1 w1 rw vss vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ one fin, small crowbar current on the slow rc edge
-NPw2 w2 w1 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
-NNw2 w2 w1 vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
-NPw3 updb w2 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
-NNw3 updb w2 vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
+* box width w, near 1.5 vco periods. three stages starved by copies of the ring's tail on np follow the
+* ring's current, and a long-channel stage adds a share that does not. the ring's frequency rises slower
+* than its current, and the fixed share holds w/tvco within 1.32 to 1.56 from 2.5 to 4.5 ghz at tt, ss and ff
+NPw1 w1 up vdd vdd pmos_lvt nfin=4 m=2 delvtrand={dvt(8)}
+NNw1 w1 up tw1 vss nmos_lvt nfin=4 m=2 delvtrand={dvt(8)}
+NNtw1 tw1 np vss vss nmos_lvt nfin=4 m=4 l=42n delvtrand={dvt(16)} $ as the ring's tail, sixteen fins for its offset
+NPw2 w2 w1 vdd vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)} $ load of the starved node
+NNw2 w2 w1 vss vss nmos_lvt nfin=2 m=8 delvtrand={dvt(16)}
+NPw3 w3 w2 vdd vdd pmos_lvt nfin=4 m=2 delvtrand={dvt(8)}
+NNw3 w3 w2 tw2 vss nmos_lvt nfin=4 m=2 delvtrand={dvt(8)}
+NNtw2 tw2 np vss vss nmos_lvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
+NPw4 w4 w3 vdd vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)}
+NNw4 w4 w3 vss vss nmos_lvt nfin=2 m=8 delvtrand={dvt(16)}
+NPw5 w5 w4 vdd vdd pmos_lvt nfin=4 m=2 delvtrand={dvt(8)}
+NNw5 w5 w4 tw3 vss nmos_lvt nfin=4 m=2 delvtrand={dvt(8)}
+NNtw3 tw3 np vss vss nmos_lvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
+NPw6 w6 w5 vdd vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)}
+NNw6 w6 w5 vss vss nmos_lvt nfin=2 m=8 delvtrand={dvt(16)}
+NPw7 w7 w6 vdd vdd pmos_lvt nfin=4 m=2 delvtrand={dvt(8)}
+NNw7 w7 w6 vss vss nmos_lvt nfin=4 m=2 l=840n delvtrand={dvt(8)} $ long, the fixed share of w
+NPw8 w8 w7 vdd vdd pmos_lvt nfin=2 m=8 delvtrand={dvt(16)}
+NNw8 w8 w7 vss vss nmos_lvt nfin=2 m=8 delvtrand={dvt(16)}
+NPw9 updb w8 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
+NNw9 updb w8 vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 
-* reset after both w and div1, or from rstb and hold
+* reset after both w and div1, or from rstb and hold. while cal is high neither hold nor w resets, so the
+* calibration box stays open until cal falls
 NPe1 e1 updb vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 NPe2 e dn1e e1 vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 NNe1 e updb vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
@@ -193,9 +222,11 @@ NNrb rstbb rstb vss vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ one fin, static inp
 NPr1 r1 rstbb vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 NPr2 r2 hold r1 vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 NPr3 rstn e r2 vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
+NPr4 rstn calb r1 vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 NNr1 rstn rstbb vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
-NNr2 rstn hold vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
-NNr3 rstn e vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
+NNr2 rg hold vss vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ twice, as a stack of two
+NNr3 rg e vss vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ twice, as a stack of two
+NNr4 rstn calb rg vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ twice, as a stack of two
 NPrs rst rstn vdd vdd pmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ drives the six reset gates of the three states
 NNrs rst rstn vss vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)} $ drives the six reset gates of the three states
 
@@ -288,9 +319,17 @@ Cna na vss {cwire*cfactor}
 Cnb nb vss {cwire*cfactor}
 Cdn0b dn0b vss {cwire*cfactor}
 Cdn1e dn1e vss {cwire*cfactor}
-Crw rw vss {cwire*cfactor}
 Cw1 w1 vss {cwire*cfactor}
 Cw2 w2 vss {cwire*cfactor}
+Cw3 w3 vss {cwire*cfactor}
+Cw4 w4 vss {cwire*cfactor}
+Cw5 w5 vss {cwire*cfactor}
+Cw6 w6 vss {cwire*cfactor}
+Cw7 w7 vss {cwire*cfactor}
+Cw8 w8 vss {cwire*cfactor}
+Ctw1 tw1 vss {cwire*cfactor}
+Ctw2 tw2 vss {cwire*cfactor}
+Ctw3 tw3 vss {cwire*cfactor}
 Cupdb updb vss {cwire*cfactor}
 Ce1 e1 vss {cwire*cfactor}
 Ce e vss {cwire*cfactor}
@@ -299,4 +338,8 @@ Cr1 r1 vss {cwire*cfactor}
 Cr2 r2 vss {cwire*cfactor}
 Crstn rstn vss {cwire*cfactor}
 Crst rst vss {cwire*cfactor}
+Ccalb calb vss {cwire*cfactor}
+Cck0 ck0 vss {cwire*cfactor}
+Cck1 ck1 vss {cwire*cfactor}
+Crg rg vss {cwire*cfactor}
 .ends pfd_dac

@@ -177,7 +177,7 @@ After three more landings the design as built was read again, the model's spur a
      - high
      - The proportional pump's up-to-sink ratio differs from the integral pump's, so np takes Is_p·W·(r_p − r_i) in every box. Under the stated mismatch the ratios spread ln r by 0.3 to 0.4 in weak inversion, and the worst of 30 seeds at tt has a -8.3 dBc reference tone.
      - Each pump's ratio is calibrated on its own devices at start-up to 0.5%, and the raw spread is cut by design so that the trim covers it.
-     - The calibration and its transistor bench are not built (pending: pump_calibration). The model bench prints each seed's reference tone, largest fractional tone and within-cycle swing, and the worst of each.
+     - Calibration bench (benches/calibration.py, row calibration_residual): three seeds a corner including the one with the largest raw error, residual 0.34, 0.20 and 0.21% at tt, ss and ff in standalone runs, and the calibration_comparator_crossed fault. The model bench takes each seed's raw ratios and the code that the search finds, and prints each seed's reference tone, largest fractional tone and within-cycle swing (spur still open, pending: spur, box_flatness).
    * - 22
      - high
      - The idle unit sinks' source nodes recharged from np after every box, and the deck's rshunt drew charge from the 64 floating source nodes, so the loop at tt swung 32 ps within each reference cycle.
@@ -187,7 +187,7 @@ After three more landings the design as built was read again, the model's spur a
      - high
      - W comes from Rw·Cw and falls to about 460 ps at ff, while the box needs W longer than one VCO period plus the static lag. Three of 30 seeds at tt overflow.
      - W tracks the VCO period at about 1.5 Tvco.
-     - The tracking W is not built (pending: w_tracking). The model bench counts each seed's boxes past W and fails the seed by name.
+     - W comes from three stages starved by copies of the ring's tail on np and one long-channel stage, 1.32 to 1.56 Tvco from 2.5 to 4.5 GHz at tt, ss and ff in a standalone run of the chain against the ring's tuning. The model bench prints w_over_tvco with its least and greatest over its points and counts each seed's boxes past W (none at tt and ss in standalone runs).
    * - 24
      - high
      - The model read a 5.2 rad swing by the small-angle formula as +2.9 dBc, its detrending hid a frequency error, and a seed whose pump bias had lost regulation was accepted.
@@ -202,12 +202,12 @@ After three more landings the design as built was read again, the model's spur a
      - high
      - The bandwidth rows were judged on the linear part, which reads 10 to 16% above the edge-by-edge part, and at one trim code the corners spread the bandwidth 1.55:1.
      - The logic calibrates kp on each die from a counted frequency shift, and the rows come from the part of the model that agrees with the transistors.
-     - Not built (pending: bandwidth_calibration).
+     - The logic counts the divider edges of a 64-cycle window with the proportional up source held on the summing node (kick) against the kept band's own search count, and picks the trim. Logic bench cases for success, a ring that does not respond and no code reaching the target. The model bench's bandwidth rows come from the edge-by-edge part at the trim that the same rule picks (bw_low open, pending).
    * - 27
      - medium
      - The count window opens about 5 reference cycles after a band change, a ratio written during the search reaches the divider at once, and the reference-domain reset is released unsynchronised.
      - Ratio and fraction are latched when the sequence starts, the reset release is synchronised, and the documented settle time is the one built.
-     - Not built (pending: logic_sequence).
+     - Logic bench cases ratio_write and settle_time, and the reset test over the new registers.
    * - 28
      - medium
      - The stock flow routes cpll_ctrl cleanly but takes about 32 CPU-minutes, because every flop maps to the kit's one asynchronous set-reset flop.

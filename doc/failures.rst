@@ -418,3 +418,13 @@ The model bench read each tone from the spectrum of the detrended phase as 20 lo
 With the operating points at each corner's lock point, four seeds at tt have a pump replica node within 50 mV of vss (ri at 0.022 V at worst), four put Div1 past the reference edge plus W, and at ff, where W is 453 ps, 15 seeds fail. These seeds used to be averaged into the spur figures and now fail by name. Their cause is the raw ratio spread without the pump calibration and W that does not track the VCO period.
 
 Each operating point of another trim code took 2.5 to 12 s of gmin stepping, because its nodeset held the trim inverters and trim legs at the lock trim's levels. A nodeset with each code's own trim nodes converges directly (15 points in 2.4 s at tt).
+
+Fractional spur after the pump calibration
+------------------------------------------
+
+With both pumps calibrated no seed fails at tt or ss, but the model's largest tone is the fractional one at fraction 0.0013 (0.32 MHz), -23.1 dBc at tt and -27.0 dBc at ss in standalone model bench runs. The box run at the lock point gives a charge per code on ni of -1.48, -1.79 and -0.45 unit boxes at k = 0, 16 and 32, against a spread of 0.13 before the unit sinks went to 2 um and W to 1.5 Tvco. A requantization sawtooth that the box does not cancel to within a few percent passes the loop at so small a fraction. A box run at tt with W lengthened to 1.92 Tvco (tails of 12 fins and the fixed stage at 1.12 um) narrowed the spread to 0.93 unit boxes, so the shorter Div1 pulse (0.5 Tvco at k = 32) is part of the cause but not all of it. W stays at 1.5 Tvco and the row stays open.
+
+Model operating points at ff
+----------------------------
+
+The model bench's operating point of the calibrated pumps did not converge at ff at its lock point (vci 0.251 V, vnp 0.258 V), after gmin and source stepping. The replica loops' gate and drain nodes now have the same nodesets as in the box bench, and the point converges at tt, ss and ff.

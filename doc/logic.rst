@@ -1,7 +1,7 @@
 Control logic
 =============
 
-The control logic is ``cpll_ctrl`` (rtl/cpll_ctrl.sv), synthesisable SystemVerilog with one module a file in rtl/. It runs in two clock domains. The ref domain is clocked on the rising edge of the 250 MHz reference and holds the register block, the start-up sequencer, the band search, the lock detector and the trim table. The div domain is clocked on the falling edge of div1, the retimed divider output that pfd_dac returns, and holds the modulator, the requantizer, the DWA pointer and the swap LFSR in ``div_domain``, which ``cpll_ctrl`` instantiates unchanged.
+The control logic is ``cpll_ctrl`` (rtl/cpll_ctrl.sv), synthesisable SystemVerilog with one module a file in rtl/. It runs in two clock domains. The ref domain is clocked on the rising edge of the 250 MHz reference and holds the register block, the start-up sequencer, the band search, the pump and bandwidth calibrations, the lock detector and the trim table. The div domain is clocked on the falling edge of div1, the retimed divider output that pfd_dac returns, and holds the modulator, the requantizer, the DWA pointer and the swap LFSR in ``div_domain``, which ``cpll_ctrl`` instantiates unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -12,16 +12,22 @@ The control logic is ``cpll_ctrl`` (rtl/cpll_ctrl.sv), synthesisable SystemVeril
      - Contents
    * - cpll_ctrl
      - both
-     - Top. Comparator synchronisers, configuration copy for the div domain, trim selection.
+     - Top. Reference-domain reset synchroniser, comparator synchronisers, the configuration latched for one sequence, configuration copy for the div domain, trim selection.
    * - control_registers
      - ref
-     - Register block and status read port.
+     - Register block, status read port, the calibrations' write ports.
    * - startup_sequencer
      - ref
-     - Bias, band search, release, settling, rail steps, no_band.
+     - Bias, band search with the pump calibration beside it, bandwidth count, release, settling, rail steps, no_band.
    * - band_search
      - ref
      - Binary search and the final pair of counts.
+   * - pump_calibration
+     - ref
+     - Successive approximation of both pumps' up-source trims.
+   * - bandwidth_calibration
+     - ref
+     - Kick counts and the choice of the proportional trim.
    * - lock_detector
      - ref
      - 64-cycle windows, lock, loss of lock, rail windows.
@@ -38,13 +44,13 @@ The control logic is ``cpll_ctrl`` (rtl/cpll_ctrl.sv), synthesisable SystemVeril
      - div
      - Gray-coded count of div1 falling edges.
    * - reset_synchronizer
-     - div
-     - Reset that asserts at once and releases on the second falling edge of div1.
+     - both
+     - Reset that asserts at once and releases on the second clock edge, falling for the div domain and rising for the ref domain.
    * - div_domain
      - div
      - delta_sigma, requantizer, dwa_pointer, swap_lfsr.
 
-The Python package holds the references used by the tests. ``cpll.logic_ref`` is a cycle model of the div domain and of the band search's decisions, and ``cpll.plant`` is the behavioural loop that the logic bench closes around the logic.
+The Python package holds the references used by the tests and the model. ``cpll.logic_ref`` is a cycle model of the div domain, of the band search's and both calibrations' decisions and of the start-up sequence's length, and ``cpll.plant`` is the behavioural loop that the logic bench closes around the logic.
 
 Ports
 -----
@@ -64,14 +70,14 @@ Ports
    * - rstb
      - in
      - 1
-     - Asynchronous reset, active low, for both domains.
+     - Reset, active low, for both domains. It asserts asynchronously. The ref domain leaves reset on the second rising edge of ref_clock after rstb rises, and the div domain on the second falling edge of div1.
    * - reg_write
      - in
      - 1
      - Writes reg_write_data to the register at reg_address on the next rising edge of ref_clock.
    * - reg_address
      - in
-     - 2
+     - 3
      - Register address.
    * - reg_write_data
      - in
@@ -85,6 +91,10 @@ Ports
      - in
      - 1
      - Window comparators of loop_filter, vci below and above its window. Asynchronous.
+   * - calsign_i, calsign_p
+     - in
+     - 1
+     - Calibration comparators of loop_filter, 1 where the integral (proportional) pump's up current exceeds its sinks. Asynchronous.
    * - div1
      - in
      - 1
@@ -101,6 +111,14 @@ Ports
      - out
      - 1
      - Closes the preset switch, which pulls vci to mid-window.
+   * - cal
+     - out
+     - 1
+     - Pump calibration measurement. Opens the qi-ni and qp-np switches and, on the next reference edge, the up pulse and all sinks of pfd_dac.
+   * - kick
+     - out
+     - 1
+     - Bandwidth count. Steers the proportional up source onto np continuously.
    * - band
      - out
      - 3
@@ -109,6 +127,10 @@ Ports
      - out
      - 4
      - Proportional pump trim of the current band.
+   * - pumptrim_i, pumptrim_p
+     - out
+     - 10
+     - Up-source trims of the integral and proportional pump, bit k adding F(k) LSB (1, 2, 3, 5, 8, 13, 21, 34, 55, 89).
    * - ratio
      - out
      - 5
@@ -135,13 +157,16 @@ Ports
      - Function
    * - TRIM_DEFAULT
      - 0x87766543
-     - Trim table after reset, band 0 in the lowest nibble. Each code is the one that brings the model's closed-loop bandwidth of that band nearest 20 MHz over tt, ss and ff (model bench, linear part). A ring or pump change sets it again from the model bench's centring codes.
+     - Trim table after reset, band 0 in the lowest nibble. Each code is the one that brings the model's closed-loop bandwidth of that band nearest 20 MHz over tt, ss and ff (model bench, linear part). The bandwidth calibration replaces the entry of the band it counts.
+   * - KP_TARGET_DEFAULT
+     - 44 (0.171875)
+     - KP_TARGET after reset, the wanted d/n0 of the kick count with 8 fraction bits. The value is 0.17 rounded to the register and stands until the model sets it.
    * - BIAS_CYCLES
      - 12
      - Reference cycles for the bias to settle.
    * - SWITCH_CYCLES
      - 8
-     - Reference cycles after each band switch or preset before a count starts.
+     - Reference cycles from a band, ratio or kick change to the opening of the count that follows it, and of the preset's wait after a band step.
    * - SETTLE_CYCLES
      - 100
      - Reference cycles for the loop to settle after hold and preset are released.
@@ -160,7 +185,7 @@ Registers
    * - 0
      - control
      - read, write
-     - Bit 0 run, bit 1 dsm_en, bit 2 dwa_en, bit 3 swap_en, bit 4 override, bits 7 to 5 the override band. After reset 0x0E, so the enables are set and run is clear.
+     - Bit 0 run, bit 1 dsm_en, bit 2 dwa_en, bit 3 swap_en, bit 4 band override, bits 7 to 5 the override band, bit 8 pump override, bit 9 trim override. After reset 0x00E, so the enables are set and run is clear.
    * - 1
      - ratio
      - read, write
@@ -172,9 +197,27 @@ Registers
    * - 3
      - status
      - read
-     - Bits 2 to 0 band, bit 3 lock, bit 4 loss_of_lock, bit 5 no_band, bit 6 search_done.
+     - Bits 2 to 0 band, bit 3 lock, bit 4 loss_of_lock, bit 5 no_band, bit 6 search_done, bit 7 pumpcal_fail_i, bit 8 pumpcal_fail_p, bit 9 bwcal_fail.
+   * - 4
+     - pump trim
+     - read, write
+     - Bits 9 to 0 pumptrim_i, bits 25 to 16 pumptrim_p. After reset 0.
+   * - 5
+     - kp target
+     - read, write
+     - Bits 9 to 0 KP_TARGET, unsigned with 8 fraction bits. After reset KP_TARGET_DEFAULT.
+   * - 6
+     - kick counts
+     - read
+     - Bits 8 to 0 n0, bits 24 to 16 n1, of the last bandwidth count. After reset 0.
+   * - 7
+     - none
+     - read
+     - 0.
 
-Setting run starts the sequence below and clearing it returns the sequencer to its idle state, which clears loss_of_lock, no_band and search_done. The div domain takes the ratio and the three enables only while it is held in reset, so a new ratio takes effect at the next start (run cleared and set again). The band search reads the ratio register directly. With override set, the search is skipped and the override band is used, and no band step is taken at a rail. The trim output always follows the table entry of the current band, so a band change and its trim change on the same reference edge. A write to the trim register takes effect at once.
+Setting run starts the sequence below and clearing it returns the sequencer and both calibrations to their idle state, which clears loss_of_lock, no_band, search_done and the three calibration flags. The sequence takes the ratio, the three enables and bits 4 to 9 of the control register on the edge on which it starts, and uses those copies until run is cleared, so a register written during a sequence takes effect at the next start. The trim output always follows the table entry of the current band, so a band change and its trim change on the same reference edge. A write to the trim register takes effect at once. Where a calibration writes the trim table's entry or the pump codes on the same edge as a register write, the calibration's value is kept.
+
+With the band override set, the search is skipped, the override band is used and no band step is taken at a rail. With the pump override set, the pump calibration is skipped and the pump trim register's codes are applied as written. With the trim override set, the bandwidth count is skipped and the trim table is applied as written.
 
 Start-up sequence
 -----------------
@@ -188,13 +231,16 @@ Start-up sequence
      - Next
    * - idle
      - bias_en 0, hold 1, preset 1, div domain in reset
-     - bias when run is set
+     - bias when run is set, the configuration taken on the same edge
    * - bias
      - bias_en 1
-     - after BIAS_CYCLES, search (or preset with override)
+     - search after BIAS_CYCLES
    * - search
-     - hold 1, preset 1, div domain in reset, band from the search
-     - settle when the search ends, releasing hold, preset and the div domain's reset on the same edge
+     - hold 1, preset 1, div domain in reset, band from the search (or the override band), cal from the pump calibration
+     - bandwidth when the search (or, with the band override, SWITCH_CYCLES of preset) and the pump calibration have both ended
+   * - bandwidth
+     - hold 1, preset 1, div domain in reset at ratio 10, kick from the bandwidth calibration
+     - settle when the count ends, releasing hold, preset and the div domain's reset on the same edge as the trim table's entry is written
    * - preset
      - hold 1, preset 1, the div domain running
      - settle after SWITCH_CYCLES, releasing hold and preset
@@ -208,18 +254,81 @@ Start-up sequence
      - no_band 1, every other output frozen
      - idle when run is cleared
 
-The div domain is held in reset during the search, so the divider runs at the integer part N while the ring's band is counted. A rail window (below) in track steps the band by one toward the rail's side (vhigh up, vlow down) and goes through preset and settle again. The sequencer stops with no_band in band 0 at vlow, in band 7 at vhigh, and at a rail on the side opposite to a step taken since the last lock, because then the target lies between two bands. A lock clears the memory of the last step, so a ring that drifts after lock can be followed band by band.
+The div domain is held in reset during the search and the bandwidth count, and the divider runs at ratio 10 (COUNT_RATIO) from the search's first count to the end of the kick window, whatever N. It returns to N on the edge that releases hold, and the div domain leaves reset on the second falling edge of div1 after it. sel stays 0 while cal is high. A rail window (below) in track steps the band by one toward the rail's side (vhigh up, vlow down) and goes through preset and settle again, with the table's trim for the new band. The sequencer stops with no_band in band 0 at vlow, in band 7 at vhigh, and at a rail on the side opposite to a step taken since the last lock, because then the target lies between two bands. A lock clears the memory of the last step, so a ring that drifts after lock can be followed band by band.
 
-In the logic bench the hold and preset release came 1.14 µs after run was set, and lock 2.58 µs after it, in every case that locked without a band step. The release is 12 cycles of bias and about 274 cycles of search, and the lock flag needs SETTLE_CYCLES and four windows more. These figures are behavioural (see Logic bench).
+.. list-table:: Start-up timing in reference cycles, from the edge on which the sequencer first sees run to the edge that releases hold and preset (cpll.logic_ref.release_cycles)
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Part
+     - Cycles
+     - Made of
+   * - bias
+     - 12
+     - BIAS_CYCLES
+   * - band search, pump calibration beside it
+     - 286
+     - 3 × 44 and 2 × 76 for the counts with their waits, 2 for the start and the end
+   * - bandwidth count
+     - 76
+     - 75 for the kick window with its wait, from the edge that ends the search, 1 for the write of the code
+   * - release
+     - 374 (1.496 µs)
+     - the sum
+   * - with the band override
+     - 245
+     - the pump calibration (82) in place of the search, and a window without kick (75) before the kick window
+   * - with the trim override
+     - 298
+     - no bandwidth count
+
+The sequencer can see run no sooner than the fourth rising edge after rstb rises (two for the reset synchroniser, one to write run, one to read it). The lock flag needs SETTLE_CYCLES and four windows of 65 cycles after the release, 360 cycles (1.44 µs). In the logic bench every case that locked without a band step released hold 374 cycles after the sequencer saw run and raised lock 360 cycles later.
 
 Band search
 -----------
 
-The search counts divider edges over 32 reference cycles in a trial band and compares the count c with the fractional target 32·N.f/N, as the sign of c·N·2^20 - 32·(N·2^20 + f), so no division is needed. A count below the target keeps the trial band's bit. Three trials (bands 4, then 2 or 6, then the odd neighbour) end on r, the highest band whose count is below the target, or 0 when none is. The pair r and r + 1 is then counted over 64 cycles each (6 and 7 when r is 7), and the band whose count lies nearer 64·N.f/N is kept, r on a tie. Each count starts SWITCH_CYCLES after its band is applied. Since vci is preset to within about 1 mV of mid-window, every count measures a band's mid-window frequency.
+The search runs the divider at ratio 10, counts divider edges over 32 reference cycles in a trial band and compares the count c with the fractional target 32·N.f/10, as the sign of c·10·2^20 - 32·(N·2^20 + f), so no division is needed. A count below the target keeps the trial band's bit. Three trials (bands 4, then 2 or 6, then the odd neighbour) end on r, the highest band whose count is below the target, or 0 when none is. The pair r and r + 1 is then counted over 64 cycles each (6 and 7 when r is 7), and the band whose count lies nearer 64·N.f/10 is kept, r on a tie. The kept band's 64-cycle count is kept as the bandwidth calibration's n0. Since vci is preset to within about 1 mV of mid-window, every count measures a band's mid-window frequency.
 
-A 32-cycle count resolves one edge in 32, about 3.1% of f, and is one edge low or high depending on where the window falls. A trial band within about 3% of the target can therefore go either way. The pair of 64-cycle counts resolves 1.6%, and a band picked one step off by the count is corrected by a rail step after settling.
+Each count opens SWITCH_CYCLES after its band reaches the band output. The count reaches the ref domain two cycles late through its synchroniser, so a window's snapshot is taken two cycles after the instant from which it counts edges, and the band reaches its output one cycle after the search decides it. The search's wait after a decision is therefore SWITCH_CYCLES + 2 cycles, and the window opens on the edge 8 cycles after the band output changes.
 
-Divider edges are counted in the div domain by a 9-bit Gray counter on the falling edge of div1 and read in the ref domain through a two-flop synchroniser. One Gray bit changes per edge, so a sample taken during a change is off by at most one edge, and the difference of two samples counts the edges between them. The flow must hold the skew between the Gray bits at the synchroniser under one div1 period (1 ns at the 1 GHz that div1 can reach in the search).
+At ratio 10 a 32-cycle count holds 32 edges at 2.5 GHz and 57.6 at 4.5 GHz, so it resolves 3.1 to 1.7% of f, and it is one edge low or high depending on where the window falls. A trial band within that distance of the target can therefore go either way. The pair of 64-cycle counts resolves 1.6 to 0.9%, and a band picked one step off by the count is corrected by a rail step after settling.
+
+Divider edges are counted in the div domain by a 9-bit Gray counter on the falling edge of div1 and read in the ref domain through a two-flop synchroniser. One Gray bit changes per edge, so a sample taken during a change is off by at most one edge, and the difference of two samples counts the edges between them. The flow must hold the skew between the Gray bits at the synchroniser under one div1 period (1.4 ns at the 700 MHz that div1 reaches at ratio 10 with a 7 GHz ring). The fastest band, about 7 GHz, gives 180 edges in 64 cycles at ratio 10, well inside the counter's 511, and the search's product c·10 needs 13 bits.
+
+Pump calibration
+----------------
+
+The pump calibration sets the up-source trims of both pumps at once by successive approximation, while hold and preset are asserted and beside the band search. Both codes start at 0. For each leg k from 9 down to 0 the leg is set, cal stays low for 2 reference cycles while the comparators auto-zero and the pump nodes return to ni and np, and cal is high for 6 cycles. Each synchronised comparator sign is read on the edge that ends the sixth high cycle, and a sign of 1 (up current above the sinks) clears the leg again. A step takes 8 cycles and the calibration 80, after which cal stays low.
+
+pfd_dac opens the up pulse and all sinks on the first reference edge after cal rises, so the box integrates for three cycles before the first synchroniser flop takes the sign that the decision uses, and for five cycles before cal falls.
+
+.. list-table:: One step of the pump calibration, edges counted from the one that sets leg k
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Edge
+     - Event
+   * - 0
+     - Leg k set on pumptrim_i and pumptrim_p, cal low.
+   * - 2
+     - cal rises.
+   * - 3
+     - The box opens.
+   * - 6
+     - The first synchroniser flop takes calsign_i and calsign_p.
+   * - 8
+     - The decision: leg k cleared where the sign is 1, leg k - 1 set, cal falls.
+
+The Fibonacci weights keep every leg within the sum of the smaller legs plus one LSB, so the search ends within one LSB of the balance even with leg mismatch. A pump whose final code is 0 or 1023 did not bracket a ratio of 1, and its flag (pumpcal_fail_i, pumpcal_fail_p) rises while the code stays as found. ``cpll.logic_ref.pump_calibration`` gives the same code and flag from a comparator function.
+
+Bandwidth calibration
+---------------------
+
+The bandwidth calibration starts on the edge that ends the band search and the pump calibration, with hold and preset still asserted and the divider still at ratio 10. n0 is the kept band's 64-cycle count from the search, taken with kick low at that band's trim. On the same edge kick rises and the band output returns to the kept band where the pair's last count was on the other band. After SWITCH_CYCLES the divider edges are counted over 64 cycles with kick high (n1). The 8 cycles stay when the kept band was counted last, because the kick itself needs them. With the band override no search has counted, so a 64-cycle window with kick low (n0) comes first, SWITCH_CYCLES after the ratio change, and kick rises after it.
+
+The kick adds the proportional up current to the ring's summing node, so d = n1 - n0 over n0 is kp's share of that current, scaled by 30 + 2c at trim c. At the band's present trim c0 the code c from 0 to 15 that minimises the magnitude of d·(30 + 2c) - KP_TARGET·n0·(30 + 2c0) is chosen, the lower code on a tie. KP_TARGET carries its 8 fraction bits as a factor of 256 on both sides, so no division is needed. For d above 0 code c + 1 is nearer than c exactly where d·(31 + 2c) lies below KP_TARGET·n0·(30 + 2c0), so the code is the number of the 15 codes 0 to 14 for which that holds. The 15 comparisons run in parallel on the edge that ends the kick window. The count fails, raises bwcal_fail and leaves the trim at 8 when d is below 4 (a ring that does not follow the kick, or a count that falls) or when the best code's d·(30 + 2c)/(30 + 2c0) lies more than 12.5% from KP_TARGET·n0. The code found, or 8, replaces the table entry of the band in use on the edge that releases hold and preset, so a later band step takes the table's code for the new band. ``cpll.logic_ref.bandwidth_trim(d, n0, c0, kp_target)`` gives the same code and flag for a wanted d/n0 kp_target, rounded as the register holds it.
+
+At ratio 10 a 64-cycle count holds n0 = 64 to 115 edges from 2.5 to 4.5 GHz, and at a d/n0 of 0.17 d is 11 to 20 edges. n0 and n1 are counted in the same band 75 cycles apart, or 151 where the lower band of the pair is kept, so a drift of the ring between them adds to d. Each count is one edge low or high depending on where its window falls, so d is known to one or two edges, 5 to 18% of d, against a code step of 3.3 to 6.7% of the proportional current. The code found can therefore lie one or two codes from the best. In the logic bench's cases it lay within one.
 
 Lock detector
 -------------
@@ -239,6 +348,9 @@ Clock domains and crossings
    * - vlow, vhigh
      - analog to ref
      - Two flops.
+   * - calsign_i, calsign_p
+     - analog to ref
+     - Two flops. The comparators are read only while cal is high.
    * - divider edge count
      - div to ref
      - Gray code and two flops.
@@ -248,11 +360,14 @@ Clock domains and crossings
    * - div-domain reset
      - ref to div
      - Asserted at once by rstb or by the sequencer, released on the second falling edge of div1.
+   * - ref-domain reset
+     - rstb to ref
+     - Asserted at once by rstb, released on the second rising edge of ref_clock.
 
 Reset
 -----
 
-Every register of both domains has an asynchronous reset to a known value, so one assertion of rstb gives known values on every output without a clock edge. After reset the sequencer is idle (bias_en 0, hold 1, preset 1, band 0), the status is clear, the trim output is 3 (band 0 of TRIM_DEFAULT), and the div domain holds ratio 14, sel 0 and swap 0.
+Every register of both domains has an asynchronous reset to a known value, so one assertion of rstb gives known values on every output without a clock edge. After reset the sequencer is idle (bias_en 0, hold 1, preset 1, cal 0, kick 0, band 0), the status is clear, the trim output is 3 (band 0 of TRIM_DEFAULT), both pump trims are 0, and the div domain holds ratio 14, sel 0 and swap 0.
 
 Div domain
 ----------
@@ -357,7 +472,7 @@ Every output is known while rstb is low, given known configuration inputs.
 Co-simulation
 -------------
 
-The wrapper ``cpll_cosim`` carries the div-domain ports and passes the ref-domain configuration (band, trim, preset, hold) straight through to its outputs. The shim that ngspice's ``vlnggen`` script compiles addresses port bits with 32-bit integer shifts, so no port may be wider than 32 bits. The wrapper therefore has two input vectors and two output vectors, and Verilator orders ports by width, not by declaration. The build reads the order from the generated headers into build/rtl/cpll_cosim.ports.json, and the deck helper takes it from there. Within each port the first d_cosim node is the most significant bit.
+The wrapper ``cpll_cosim`` carries the div-domain ports and passes the ref-domain configuration of the blocks (band, trim, preset, hold, cal, kick and both pump trims) straight through to its outputs. It also takes calsign_i and calsign_p, which nothing in the div domain uses, so that a deck wires the comparators to the logic as the chip does. The shim that ngspice's ``vlnggen`` script compiles addresses port bits with 32-bit integer shifts, so no port may be wider than 32 bits. The wrapper therefore has two input vectors and three output vectors, and Verilator groups ports by width, so their order can differ from the declaration. The build reads the order from the generated headers into build/rtl/cpll_cosim.ports.json, and the deck helper takes it from there. Within each port the first d_cosim node is the most significant bit.
 
 .. list-table:: d_cosim inputs, in instance order
    :header-rows: 1
@@ -366,12 +481,12 @@ The wrapper ``cpll_cosim`` carries the div-domain ports and passes the ref-domai
    * - Nodes
      - Port bits
      - Signals
-   * - 0 to 8
-     - config_in[8:0]
-     - band2 band1 band0 trim3 trim2 trim1 trim0 preset hold
-   * - 9 to 38
-     - div_in[29:0]
-     - div1 rstb n_int4 ... n_int0 frac19 ... frac0 dsm_en dwa_en swap_en
+   * - 0 to 31
+     - div_in[31:0]
+     - div1 rstb n_int4 ... n_int0 frac19 ... frac0 dsm_en dwa_en swap_en calsign_i calsign_p
+   * - 32 to 62
+     - config_in[30:0]
+     - band2 band1 band0 trim3 ... trim0 preset hold cal kick pumptrim_i9 ... pumptrim_i0 pumptrim_p9 ... pumptrim_p0
 
 .. list-table:: d_cosim outputs, in instance order
    :header-rows: 1
@@ -380,12 +495,15 @@ The wrapper ``cpll_cosim`` carries the div-domain ports and passes the ref-domai
    * - Nodes
      - Port bits
      - Signals
-   * - 0 to 14
-     - code_out[14:0]
-     - ratio4 ... ratio0 swap band2 band1 band0 trim3 trim2 trim1 trim0 preset hold
-   * - 15 to 46
+   * - 0 to 31
      - sel_out[31:0]
      - sel31 ... sel0
+   * - 32 to 48
+     - code_out[16:0]
+     - ratio4 ... ratio0 swap band2 band1 band0 trim3 ... trim0 preset hold cal kick
+   * - 49 to 68
+     - pumptrim_out[19:0]
+     - pumptrim_i9 ... pumptrim_i0 pumptrim_p9 ... pumptrim_p0
 
 The library is built with::
 
@@ -393,13 +511,18 @@ The library is built with::
 
 which runs ``ngspice vlnggen -- --top-module cpll_cosim rtl/*.sv`` in build/rtl and gives build/rtl/cpll_cosim.so. The script names its output after the first argument ending in ``.v``, so with SystemVerilog sources it writes ``.so`` and ``_obj_dir``, and the build renames the library. The script also exits with status 0 when Verilator or g++ fails, so the build checks for the library itself.
 
-``cpll.cosim.logic_instance(inputs, nets=None, library=..., name="logic", vdd="vdd", vss="vss", delay=50e-12, bridge=10e-12, edge=10e-12)`` returns the deck text of the instance. Inputs given as a net name (div1, rstb and the single-bit controls) reach d_cosim through an adc_bridge with its threshold at vdd/2 and the delay ``bridge``. Integer inputs become constant digital nodes from d_pullup and d_pulldown. The logic's outputs follow its inputs after ``delay``. Each output drives a dac_bridge with rise and fall times ``edge``, whose output feeds a BUFx2_ASAP7_75t_R, whose output is the analog net, by default named after the bit (sel31, ratio4, swap, band2 and so on). For example::
+``cpll.cosim.logic_instance(inputs, nets=None, library=..., name="logic", vdd="vdd", vss="vss", delay=50e-12, bridge=10e-12, edge=10e-12)`` returns the deck text of the instance. Inputs given as a net name (div1, rstb, calsign_i, calsign_p and the single-bit controls) reach d_cosim through an adc_bridge with its threshold at vdd/2 and the delay ``bridge``. Integer inputs become constant digital nodes from d_pullup and d_pulldown. An input that is not given takes its reset value (0 for the pump trims, cal, kick and the comparator signs), except div1, rstb, n_int and frac, which must be given. The logic's outputs follow its inputs after ``delay``. Each output is inverted in the digital domain and drives a dac_bridge with rise and fall times ``edge``, whose output feeds an INVx1_ASAP7_75t_R, whose output is the analog net, by default named after the bit (sel31, ratio4, swap, band2, cal, pumptrim_i9 and so on). For example::
 
     from cpll import cosim, logic_ref, spice
     cells = spice.stdcells(cosim.CELLS, folder, schematic=True)
     body = f".include {cells}\n" + cosim.logic_instance(
         dict(div1="div1", rstb="rstb", n_int=14, frac=logic_ref.fraction_code(0.3),
-             band=5, trim=0b1010, preset=0, hold=0), vdd="vdl", vss="0")
+             band=5, trim=0b1010, preset=0, hold=0, pumptrim_i=512, pumptrim_p=512,
+             calsign_i="calsigni", calsign_p="calsignp"),
+        nets={f"pumptrim_{pump}{k}": f"pt{pump}{k}" for pump in "ip" for k in range(10)},
+        vdd="vdl", vss="0")
+
+The loop deck (benches/loop.py) builds its instance in this way. Its nets for the new pins are cal, kick, pti9 to pti0, ptp9 to ptp0 (outputs) and calsigni, calsignp (inputs), with cal and kick at 0 and both pump trims at 512.
 
 A deck with the instance needs three settings, each found in benches/cosim_check.py:
 
@@ -423,9 +546,11 @@ Note that the Verilator model is two-state and starts with every register at 0. 
 Logic bench
 -----------
 
-benches/logic.py is a command bench (bench logic in signoff/cpll.toml, with no_corners) that prints failures and reset_unknowns. It first runs the reset test tests/rtl/reset_tb.sv in Icarus, in which every register starts at x. The test asserts rstb once with known inputs, checks every output bit and the read port at all four addresses while four reference and div1 cycles run in reset and for 20 cycles after its release, and prints the number of output bits that were x or z at any check (reset_unknowns).
+benches/logic.py is a command bench (bench logic in signoff/cpll.toml, with no_corners) that prints failures and reset_unknowns. It first runs the reset test tests/rtl/reset_tb.sv in Icarus, in which every register starts at x. The test asserts rstb once with known inputs, checks every output bit and the read port at all eight addresses while four reference and div1 cycles run in reset and for 20 cycles after its release, and prints the number of output bits that were x or z at any check (reset_unknowns).
 
-It then drives ``cpll_ctrl`` from cocotb in Icarus (benches/logic_cases.py). One event loop produces the reference, the register writes, the comparators and div1 around the plant ``cpll.plant``. The plant's ring frequency comes from the tuning table by band and vci, linear between the table's points and beyond them. With hold and preset high vci moves to the preset voltage with the time constant of the preset's series resistance and Ci, both taken from the operating point of loop_filter at tt (below). Released, it moves with a 100 ns time constant toward the vci at which the band runs at fref times the divider's mean ratio (the last 32 divide cycles), and it stops at the pump compliance 50 mV outside the window. vlow and vhigh are vci below 0.15 V and above 0.40 V. The divider loads the logic's ratio at each output edge, counts ring periods, and raises div1 for 0.5 ns.
+It then drives ``cpll_ctrl`` from cocotb in Icarus (benches/logic_cases.py). One event loop produces the reference, the register writes, the window and calibration comparators and div1 around the plant ``cpll.plant``. The plant's ring frequency comes from the tuning table by band and vci, linear between the table's points and beyond them. With hold and preset high vci moves to the preset voltage with the time constant of the preset's series resistance and Ci, both taken from the operating point of loop_filter at tt (below). Released, it moves with a 100 ns time constant toward the vci at which the band runs at fref times the divider's mean ratio (the last 32 divide cycles since the release, so the counts at ratio 10 under hold do not enter it), and it stops at the pump compliance 50 mV outside the window. vlow and vhigh are vci below 0.15 V and above 0.40 V. The divider loads the logic's ratio at each output edge, counts ring periods, and raises div1 for 0.5 ns.
+
+With kick high the ring runs faster by γβ·(30 + 2c)/46 at the logic's trim c, with γβ = 0.21 (γ = 0.7, the value that the trim's middle code assumes in cpll.tuning, and β = 0.30 from the loop's budget), since the tuning table carries no ring current. γβ = 0 is a ring that does not follow the kick. Each pump's up-to-sink ratio is its untrimmed ratio (1.0 for the integral pump and 0.8 for the proportional one, apart so that a crossing of the pumps shows) times 0.6 + 0.0045·w, where w is the trim code's weight in LSB, so the trim brackets untrimmed ratios from 0.61 to 1.67. The calibration comparator reads 1 where that ratio exceeds 1, once the box has been open for 1.5 reference cycles, and the opposite sign before, so that a sign read too early shows.
 
 The tuning table model/cpll/tuning_tt.csv is generated by ``python3 -m cpll.tuning_table`` (``make tuning-table``), which runs the ring's tuning (cpll.tuning, buffered output, transistors) at tt for every band at six vci points across the window. Its second line gives the CPU time of the run that made it.
 
@@ -494,7 +619,17 @@ The preset table model/cpll/preset.csv is generated by ``python3 -m cpll.preset`
 
 vpre must lie within 10 mV of the window's middle at every row, and ``python3 -m cpll.preset`` exits with an error where a row does not.
 
-Every case checks, at every reference cycle, that trim equals the table entry of the band and that hold and preset move together. A lock must come no sooner than SETTLE_CYCLES and four windows after the release. A search is checked count by count (each count within one edge of the plant's frequency over the window) and decision by decision (the reference ``cpll.logic_ref.band_search`` fed with the logic's own counts must try the same bands and keep the same one). A case fails on any of these or on its own check below.
+Every case checks, at every reference cycle, that trim equals the table entry of the band (with the entry that ``cpll.logic_ref.bandwidth_trim`` picks from the logic's own kick counts written at the release), that hold and preset move together, that cal is high only under hold and preset and with sel at 0, and that kick is high only under hold and never with cal. A lock must come no sooner than SETTLE_CYCLES and four windows after the release. A search is checked count by count (each count within one edge of the plant's frequency over the window) and decision by decision (the reference ``cpll.logic_ref.band_search`` fed with the logic's own counts must try the same bands and keep the same one). Every case also checks the start-up sequence:
+
+- each kick count lies within one edge of the plant's frequency over the window, and the logic's n0 equals the count without kick (the search's 64-cycle count of the kept band, or with the band override the window without kick),
+- the kick windows are the kick window alone after a search, a window without kick and one with it under the band override, and none under the trim override,
+- cal is high for 6 cycles ten times with 2 low cycles between, each step holds one code with its leg set, and the final codes equal ``cpll.logic_ref.pump_calibration`` fed with the plant's comparators (or no cal at all under the pump override),
+- hold and preset are released exactly ``cpll.logic_ref.release_cycles`` cycles after the sequencer sees run,
+- every count window under hold opens no sooner than SWITCH_CYCLES after the last band, ratio or kick change, and, where the change that it waits for (band for the search, ratio for the count without kick, kick for the one with it) came after the previous window closed, less than SWITCH_CYCLES + 1 after it.
+
+The opening is measured on the plant's divider edges, not on the logic's timing: the bench keeps the time of every div1 falling edge and the offset between its own count of them and the logic's edge counter, and reads the window's snapshot of the count. The edges that the window leaves out and the first edge it counts bracket its opening.
+
+A case fails on any of these or on its own check below.
 
 .. list-table::
    :header-rows: 1
@@ -517,11 +652,27 @@ Every case checks, at every reference cycle, that trim equals the table entry of
    * - rail_high, rail_low
      - At the mid-window frequency of band 3 (3.93 GHz today), after lock the ring moves so that the target lies 3% beyond the band's upper (lower) window edge. loss_of_lock must rise and the logic must lock again one band up (down).
    * - requantizer
-     - Fraction 0.0013 at N = 14. ratio, sel and swap at every divider edge from the start equal the Python model's, and at least one selection of all 32 units occurs.
+     - Fraction 0.0013 at N = 14. ratio, sel and swap at every divider edge from the start equal the Python model's (ratio 10 accepted while the div domain is in reset for the counts under hold, which must occur), and at least one selection of all 32 units occurs.
    * - override
-     - Band 1 from the control register with the default trim table, at band 1's mid-window frequency. No search runs, and the case locks in band 1.
+     - Band 1 from the control register with the default trim table, at band 1's mid-window frequency. No search runs, n0 is counted in a window of its own, and the case locks in band 1 with the trim from the kick count.
+   * - pump_calibration
+     - Untrimmed ratios 1.0 and 0.8 at band 3's mid-window frequency. Each code's weight lies within one LSB of the weight that balances its pump, no flag rises, the pump trim register reads the pins, and the case locks.
+   * - pump_calibration_fail
+     - Untrimmed ratios 0.55 and 1.8, beyond the trim's reach on both sides. The integral code ends at 1023 and the proportional code at 0, and both flags rise.
+   * - pump_override
+     - Codes 0x155 and 0x2AA written with the pump override. cal never rises, the codes stay as written, and the case locks.
+   * - bandwidth_band1, bandwidth_band3, bandwidth_band6
+     - At each band's mid-window frequency the trim lies within one code of the code whose kick shift is nearest KP_TARGET, bwcal_fail stays low, the trim table reads the written table with only that band's entry replaced, the kick count register reads the counts, and the case locks.
+   * - bandwidth_no_response
+     - γβ = 0. bwcal_fail rises and the trim is 8.
+   * - bandwidth_too_weak, bandwidth_too_strong
+     - γβ = 0.10 and 0.40, at which code 15 gives 24% too little and code 0 53% too much. bwcal_fail rises and the trim is 8.
+   * - ratio_write
+     - At 3.575 GHz a ratio of 17 is written 60 cycles into the search. The search checks against the latched N = 14, the divider runs only at 14, 15 and 10, the register reads 17, and the case locks.
+   * - settle_time
+     - At 3.575 GHz, where every count follows a change of its own, all five search windows and the kick window open 8 cycles after the change. The search keeps band 2, the lower of its pair, so the kick window also follows the band's return and n0 is not the last count.
 
-``PYTHONPATH=model python3 benches/logic.py`` ran 55 cases in 25.2 CPU seconds (behavioural plant, with the committed tuning table and the preset table's row at tt). reset_unknowns was 0 and failures was 0. Neighbouring bands of this table lie 5.9% (bands 6 and 7) to 16.4% (bands 0 and 1) apart at mid-window, above the 3.1% that a 32-cycle count resolves, so every result of the binary search had a target at which every short count was decided, with 0.5 to 16.4 edges to spare. Each result case ended on its result and locked.
+``make logic`` (``python3 benches/logic.py``) ran 66 cases in 42.9 CPU seconds (behavioural plant, with the committed tuning table and the preset table's row at tt). reset_unknowns was 0 and failures was 0. Both pump codes ended below the balance by less than one LSB (88 LSB against 88.9, 144 against 144.4, ratios 0.9960 and 0.9984). The kick counts gave d/n0 of 0.200, 0.208 and 0.256 at the table's codes 7, 9 and 12 in bands 1, 3 and 6, and the codes found were 4, 5 and 3 against the plant's best of 4 in each band. Every count window under hold opened between 8.09 and 8.66 cycles (first edge counted) and 7.50 to 7.95 cycles (last edge left out) after its change. Neighbouring bands of this table lie 5.9% (bands 6 and 7) to 16.4% (bands 0 and 1) apart at mid-window, above the 1.7 to 3.1% that a 32-cycle count at ratio 10 resolves, so every result of the binary search had a target at which every short count was decided, with 1.49 to 13.09 edges to spare. Each result case ended on its result and locked.
 
 ``benches/logic.py --only CASE ...`` runs chosen cases, ``--table`` takes another tuning table and ``--drift`` another drift.
 
@@ -535,20 +686,20 @@ Verification
    * - Test
      - Check
    * - tests/test_logic_ref.py
-     - For N of 10, 14 and 17 and the fractions 0.0013, 0.0627, 0.25 + 2^-20, 0.3, 0.5 - 2^-20, 0.5 and 0.99 over 4000 edges, with the one-update pipeline: e(m) spans less than 2/32 and its running sum a band of at most 1/32. A one-cycle delay of k or a sign error breaks the band. 32 units at 0.0013 in 1 to 3% of edges, DWA use of every unit equal within one over the window, thermometer selection with DWA off, the LFSR period, reset values. The band search's reference: the sign and scale of the count error for 32 and 64 cycles, the trial order and the pair, both ends, every result, the tie, and the trim table's nibble order.
+     - For N of 10, 14 and 17 and the fractions 0.0013, 0.0627, 0.25 + 2^-20, 0.3, 0.5 - 2^-20, 0.5 and 0.99 over 4000 edges, with the one-update pipeline: e(m) spans less than 2/32 and its running sum a band of at most 1/32. A one-cycle delay of k or a sign error breaks the band. 32 units at 0.0013 in 1 to 3% of edges, DWA use of every unit equal within one over the window, thermometer selection with DWA off, the LFSR period, reset values. The band search's reference: the sign and scale of the count error for 32 and 64 cycles, the trial order and the pair, both ends, every result, the tie, and the trim table's nibble order and the replacement of one entry. The pump calibration's reference: within one LSB below six balance points, the legs tried from 9 down, the flag at both ends, and a sign read the wrong way round ending far off. The bandwidth calibration's reference: KP_TARGET rounded to 8 fraction bits and read from the logic, known codes for d of 20, 25 and 30, a response twice the target and a target half the response failing, the 12.5% verdict on both sides of its edge at code 15 and at code 0, the tie kept at the lower code, d below 4 or negative, a brute-force scan over d, n0 and c0, and bad inputs. The count error at ratio 10 and at the fastest band's 180 edges. The start-up length of 374 cycles and its variants.
    * - tests/test_rtl.py
-     - Runs of ``cpll_cosim`` through tests/rtl/cosim_tb.sv, compared with the model at every edge (ratio, sel, swap and the pass-through): Icarus (iverilog -g2012) over 3000 edges at each of the seven fractions with a reset in mid-run and over 1500 edges with each enable off, Verilator over 3000 edges at 0.0013, 0.25 + 2^-20 and 0.5 - 2^-20. Reset test in Icarus that fails on any x or z output. Yosys synthesis of every module through read_slang with ``check -assert`` and no latch cell. Verilator lint with -Wall of both tops. The reset test of ``cpll_ctrl`` (0 unknown bits, 2 with the lock flag's reset removed, a failure without its figure or without iverilog), two logic bench cases (stuck_band0 and requantizer) passing, stuck_band0 failing with the planted fault, and a failure with a garbled tuning table.
+     - Runs of ``cpll_cosim`` through tests/rtl/cosim_tb.sv, compared with the model at every edge (ratio, sel, swap and the pass-through): Icarus (iverilog -g2012) over 3000 edges at each of the seven fractions with a reset in mid-run and over 1500 edges with each enable off, Verilator over 3000 edges at 0.0013, 0.25 + 2^-20 and 0.5 - 2^-20. Reset test in Icarus that fails on any x or z output. Yosys synthesis of every module through read_slang with ``check -assert`` and no latch cell. Verilator lint with -Wall of both tops. The reset test of ``cpll_ctrl`` (0 unknown bits, 2 with the lock flag's reset removed, 40 with the pump codes' reset removed, a failure without its figure or without iverilog), five logic bench cases (stuck_band0, requantizer, pump_calibration, bandwidth_no_response, settle_time) passing, stuck_band0 failing with the planted fault, and a failure with a garbled tuning table. Cases on copies of the RTL with one slip each: the first version's wait after a band switch fails settle_time, a search target scaled to N in place of 10 fails result5, n0 taken from the pair's last count fails settle_time, crossed calibration comparators fail pump_calibration, and a bandwidth verdict without the 12.5% reach fails bandwidth_too_weak. ``bandwidth_calibration`` alone in Icarus (tests/rtl/bandwidth_tb.sv), fed an edge position that rises at n0 and n1 edges per 64 cycles, against ``cpll.logic_ref.bandwidth_trim`` for 261 sets of n0, n1, c0 and KP_TARGET, each once with n0 counted and once with n0 given (the position then standing without kick, so a window counted without kick shows), the reach and tie cases among them, with both verdicts occurring. ``band_search`` alone in Icarus (tests/rtl/search_tb.sv), fed an edge position that rises at each band's rate, against ``cpll.logic_ref.band_search`` for 125 rings and targets: every band and count in order, the kept band and its count, both ends, a count equal to the target, and the fastest band's 90 and 180 edges.
    * - tests/test_logic_bench.py
-     - The bench's own checks: the split of a target into N and fraction, the window test at its edges, targets that decide every search result on spread bands and none between two bands 1% apart, targets that move with the preset voltage, and the search check, which passes the reference's search and catches a wrong trial band, a count two edges off, a wrong final band and a missing window.
+     - The bench's own checks: the split of a target into N and fraction, the window test at its edges, targets that decide every search result on spread bands and none between two bands 1% apart, targets that move with the preset voltage, and the search check, which passes the reference's search and catches a wrong trial band, a count two edges off, a wrong final band and a missing window. The window opening on known edge times, one edge early, with the edges out of order, without the edge or the change. The pump calibration check, which passes the reference's sequence and catches crossed pumps, a 5-cycle high run, a 3-cycle gap and a trace cut short. The shared sequence checks, which pass a good start and catch a window 5 cycles after its change, one 9 cycles after its own change, one under 8 cycles after any change, a release one cycle late, a pump calibration under its override, a kick count three edges off, kick windows of the other mode (a window without kick after a search, none under the band override, the kick window without kick) and a sequence never released. n0 from the search's last 64-cycle count of the kept band, not from a short count or another band, and from a window without kick where one was counted.
    * - tests/test_plant.py
-     - The committed table, interpolation and extension of the tuning, the inverse, garbled and missing tables, the preset toward its own voltage from above and below with its time constant, the default preset from the preset table's row at tt, a preset outside the window or without a time constant, hold, settling with its time constant, both rails with their comparators, scale and a stuck band, the divider's count and carry.
+     - The committed table, interpolation and extension of the tuning, the inverse, garbled and missing tables, the preset toward its own voltage from above and below with its time constant, the default preset from the preset table's row at tt, a preset outside the window or without a time constant, hold, with the divide cycles at ratio 10 under hold left out of the loop's mean ratio, settling with its time constant, both rails with their comparators, scale and a stuck band, the divider's count and carry, the count over a window at ratio 10 (179.2 edges in 64 cycles at 7 GHz). The pump trim's weights and factor, the calibration comparator of each pump on either side of its balance and before and after 1.5 cycles of integration, the kick's shift at codes 8 and 0 and with γβ at 0, and a trim code out of range.
    * - tests/test_preset.py
      - One operating point at tt: vpre within 3 mV of 0.393 vdd, the window's middle within 0.5 mV of 11/28 vdd, the thresholds at 0.15 and 0.40 V, the series resistance between 4 and 7 kΩ, and the committed table's tt row within 0.2 mV of the run. A known log gives the tap and the series resistance. A missing, garbled, repeated or non-finite print line, a missing analysis temperature or one other than asked, and a failed run fail. The deck sets an asked temperature after the header. The 10 mV verdict in both orders, the table written and read back, the committed table over every corner and both ends, garbled and missing tables, and the refusal of a pinned corner.
    * - tests/test_tuning_table.py
      - The written table reads back with its first line, the committed table is generated at the window's points, and the generator refuses a corner other than tt.
    * - tests/test_cosim.py
-     - Port order of the built library, the deck text, rejection of bad inputs, and benches/cosim_check.py: the library in ngspice with kit buffers, div1 and rstb from kit buffers, 30 edges at fraction 0.0013 read back and equal to the model, including a selection of all 32 units.
+     - Port order of the built library (63 inputs, 69 outputs), the deck text, the bit order of the integer, pump trim and comparator inputs, rejection of bad inputs, and benches/cosim_check.py: the library in ngspice with kit inverters, div1 and rstb from kit buffers, 30 edges at fraction 0.0013 read back and equal to the model, including a selection of all 32 units, with the block configuration and both pump trims passed through. The same read-back fails against a wrong fraction and with the pump trims crossed.
 
 A missing simulator or synthesis tool fails these tests.
 
-The planted fault signoff/faults/logic_comparators_crossed.patch crosses vlow and vhigh at the synchroniser. The [[fault]] entry aims it at the logic bench's row logic_bench. In a patched copy the logic bench failed 9 cases (the stuck, rail and no_band cases) on an earlier tuning table. That run has not been repeated on the present table.
+The planted fault signoff/faults/logic_comparators_crossed.patch crosses vlow and vhigh at the synchroniser. The [[fault]] entry aims it at the logic bench's row logic_bench. On a patched copy of the RTL the bench's 66 cases ran in 47.4 CPU seconds and 8 failed: band0_low_out, band7_high_out, above_band7, below_band0, stuck_band0, stuck_band7, rail_high and rail_low.

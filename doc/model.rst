@@ -1,11 +1,13 @@
 Loop model
 ==========
 
-The loop model (package ``cpll`` under model/) has a linear part, which gives the bandwidth and phase
-margin rows, and an edge-by-edge part, which gives the spur, supply and lock rows. Both take their
+The loop model (package ``cpll`` under model/) has an edge-by-edge part, which gives the bandwidth,
+spur, supply and lock rows, and a linear part, which gives the phase margin row. Both take their
 parameters from block simulations that the model bench (benches/model.py) runs at the same corner, and
-the edge-by-edge part replays the sequences of the real div-domain logic. No block figure is written
-into the model.
+the edge-by-edge part replays the sequences of the real div-domain logic. Every loop is modelled after
+the start-up calibrations that the logic runs on each die: the pump calibration sets each pump's
+up-to-sink ratio and the bandwidth count sets the proportional trim of each band. No block figure is
+written into the model.
 
 Loop equations
 --------------
@@ -48,10 +50,17 @@ the delay exactly on the frequency axis. The bandwidth is the highest frequency 
 :math:`|H|^2` falls through one half, found on a grid and refined by Brent's method, so the peaking that
 the delay adds is included. The phase margin is taken at the crossover of :math:`|L| = 1`.
 
-bw_min_mhz, bw_max_mhz and pm_min_deg are the least and greatest of these over the ratios 10.3, 12.5,
-14.3, 16.7 and 17.9, in every band whose tuning curve reaches the ratio inside the vci window, at the
-ratio's locked vci and with the trim that the logic applies to that band (the reset value of its trim
-table, TRIM_DEFAULT in rtl/cpll_ctrl.sv).
+The rows cover the ratios 10.3, 12.5, 14.3, 16.7 and 17.9, in every band whose tuning curve reaches the
+ratio inside the vci window, at the ratio's locked vci and with the trim that the bandwidth count gives
+that band.
+
+The linear part reads 12 to 16% above the edge-by-edge part near 20 MHz (see below), so the bandwidth
+rows are taken edge by edge. pm_min_deg is the least phase margin of the linear part with both paths'
+gain scaled by one factor per row, found by Brent's method, that puts its -3 dB point on the
+edge-by-edge one. The scale is the defensible correction because the edge-by-edge loop meets a lag e
+with e/(1 + kp) in the same cycle, which lowers the gain a cycle rather than the delay, and the fitted
+factors (0.86 to 0.90) lie between 1/(1 + kp) and 1. The delay stays at half a period, so the margin
+keeps the sampling delay of the loop.
 
 Edge-by-edge part
 -----------------
@@ -114,8 +123,75 @@ reference edge, before Div1 in lock, so the ring speeds up before Div1 and a lag
 the loop delay. Both parts agree within 5% on the -3 dB point of a small reference phase modulation for
 loops of about 8 MHz, and near the 20 MHz target the linear part reads about 9% high (a listed miss in
 tests/test_model_edge.py). The model bench prints the difference at N = 14 in the loop's own band as
-bw_agreement_pct. The rows keep the half-period delay, so the bandwidth rows read high by about that
-much.
+bw_agreement_pct.
+
+The -3 dB point of a row is found by bisection on the response to a 2 ps sinusoidal reference phase
+modulation, from a quarter to four times the linear part's bandwidth, to 0.2%. The run replays the
+row's own fractional sequence, and the same run without the modulation is subtracted before the tone
+is fitted. Without that, the fractional pattern's tone at 25 MHz (N.f = 17.9) and the box's per-code
+charge moved one row at tt from 21.8 to 27.1 MHz. Each row costs about 0.15 CPU-second.
+
+Calibrations
+------------
+
+Pump calibration
+~~~~~~~~~~~~~~~~
+
+Each pump's up source has ten trim legs of 1, 2, 3, 5, 8, 13, 21, 34, 55 and 89 LSB above its code-0
+current, and loop_filter adds half an LSB outside cal. The up-to-sink ratio at a code c is therefore
+
+.. math::
+
+   r(c) = r_0 \left(1 + \ell\, (w(c) + h)\right),
+
+where :math:`w(c)` is the sum of the legs set, :math:`\ell` the LSB as a share of the code-0 current and
+h = 0 while cal is high (the comparison) and 1/2 in operation. The logic's successive approximation
+(``cpll.logic_ref.pump_calibration``) sets each leg from the top and clears it where the comparator
+reads :math:`r(c) > 1 + \epsilon`, so it ends on the largest code whose ratio lies at or under
+:math:`1 + \epsilon`, and the half leg centres the ratio in operation on 1 to within half an LSB. A
+code of 0 or 1023 means that the trim did not bracket 1.
+
+:math:`\ell` and the code-0 factor come from the nominal operating point at the lock point at codes 512
+and 0, and :math:`r_0` of each seed is its raw ratio at code 512 times that factor. The comparator's
+input-referred offset after auto-zero, :math:`\epsilon`, is an estimate of 0.1% (COMPARATOR_OFFSET in
+cpll.design). It is taken with opposite signs on ni and np, which widens the difference of the two
+ratios that sets the within-cycle swing. Leg mismatch is not modelled. The Fibonacci legs keep the
+search within one LSB while each leg stays under the smaller legs plus one (tests/test_model_calibration.py
+checks 5% leg errors).
+
+In a loop the box run's ratio of each pump (at code 512) is scaled by the seed's calibrated ratio over
+the nominal operating point's raw ratio, so that what the box adds to the operating point (switch
+charge, the box's own timing) stays with every seed.
+
+W
+~
+
+W is a delay whose starved stages take copies of the ring's tail current, so it follows the ring's
+current. The model takes W at the box point from the box run and scales it by the box point's isum over
+each loop's isum. pfd_dac also holds a share of W that does not follow the current, so the scaling
+overstates how far W moves from the box point. The bench prints W/Tvco at the box point and its least
+and greatest over every loop that it builds.
+
+Bandwidth count
+~~~~~~~~~~~~~~~
+
+After the band search the logic counts divider edges at ratio 10 over 64 reference cycles with hold and
+preset asserted, once with kick low (n0) and once with kick high (n1), and applies the code c that
+minimises :math:`|d\,(30 + 2c) - K\,n_0\,(30 + 2c_0)|`, with d = n1 - n0, :math:`c_0` the band's trim
+during the count and K the KP_TARGET register (``cpll.logic_ref.bandwidth_trim``). The model counts the
+same way, rounding each count down. The ring frequencies come from the ring bench at the preset voltage
+in each band, once as it is and once with the kick's current forced into the summing node by the bench's
+tuning source. The kick's current is the proportional up source at the nominal calibrated ratio and at
+:math:`c_0`, the trim of the logic's reset table. The pump bias follows the summing node's replica, so
+the up current grows with the isum that it makes. The model solves for that isum from the up current
+per isum over vnp (the operating-point sweep) and the diode curve of the tuning table, and the kick
+nearly doubles isum (by 1.7 to 2.0 times at tt). The count is therefore far from linear in kp, and K
+is about 0.47, not the small-signal :math:`\gamma\beta`.
+
+K is one number for every corner. KP_TARGET in cpll.design holds the register value that centres the
+edge-by-edge bandwidths of the rows over tt, ss and ff, and the bench prints, for its own corner, the
+value that would centre that corner alone (kp_target_centre). That figure takes each row at other trims
+from the linear part at the row's fitted gain.
 
 Parameters
 ----------
@@ -140,13 +216,20 @@ Parameters
    * - unit sinks of both pumps
      - operating points of benches/model_units.sp (loop_filter and the 32 pfd_dac unit cells, all
        steered onto the pump nodes): a dc sweep over five vnp points at trim 8 with vci at mid-window,
-       the 16 trim codes at the lock point, and 30 fixed seeds of delvtrand at the lock point. Each is
-       scaled by the box run's charge per unit of lag over the operating point's unit current
+       the 16 trim codes at the lock point, and 30 fixed seeds of delvtrand at the lock point, every one
+       at pump code 512. Each is scaled by the box run's charge per unit of lag over the operating
+       point's unit current
    * - up currents
-     - the box run's up-to-sink ratio of each pump (:math:`r_i` on ni, :math:`r_p` on np), plus each
-       seed's change of its operating-point ratio
+     - the box run's up-to-sink ratio of each pump (:math:`r_i` on ni, :math:`r_p` on np) times the
+       seed's calibrated ratio over the nominal operating point's raw ratio
+   * - pump trim LSB and code-0 factor
+     - the nominal operating point at the lock point at pump codes 512 and 0
    * - W
-     - the mean width of the up pulse over the box cycles of the box run
+     - the mean width of the up pulse over the box cycles of the box run, times the box point's isum
+       over the loop's isum
+   * - bandwidth count
+     - the ring bench (cpll.tuning) at the preset voltage in each band that reaches a ratio row or a
+       supply output, without and with the kick's up current on the summing node
    * - per-code charge
      - on ni, the box run's charge per k (k = 0, 16 and 32) less its mean. On np, the box run's charge
        per k less ni's mean and less the :math:`32 (r_p - r_i) W / T_{vco}` unit boxes that the two
@@ -173,11 +256,18 @@ Model bench
      - Part
      - Definition
    * - bw_min_mhz, bw_max_mhz
-     - linear
-     - least and greatest -3 dB bandwidth over the ratio rows and every band reaching each
+     - edge
+     - least and greatest -3 dB bandwidth over the ratio rows and every band reaching each, at the
+       trim of the bandwidth count
    * - pm_min_deg
      - linear
-     - least phase margin over the same points
+     - least phase margin over the same points, each loop's gain scaled to its edge-by-edge bandwidth
+   * - kp_target, kp_target_centre
+     - count
+     - KP_TARGET of cpll.design, and the value that would centre this corner's rows on 20 MHz
+   * - bwcal_failures
+     - count
+     - bands whose bandwidth count raises bwcal_fail and leaves trim 8
    * - spur_dbc
      - edge
      - largest tone more than 100 kHz from the carrier, reference tones included, over the five
@@ -214,15 +304,20 @@ Model bench
        frequencies from 1 to 100 MHz, at 2.5 and 4.5 GHz, after 1 us of settling
    * - lock_us
      - edge
-     - bias start (0.05 us), the band search of the architecture's Logic section (272 reference cycles),
-       and the settling from release until the output TIE at every reference edge stays within 20 ps of
-       its mean over the last 100 cycles, worst over the ratio rows and four phases at release
+     - the reference cycles from reset to the release of hold and preset in the logic's start-up
+       sequence (``cpll.logic_ref.release_cycles``: bias wait, band search with the pump calibration
+       beside it, bandwidth count), and the settling from release at the calibrated trim until the
+       output TIE at every reference edge stays within 20 ps of its mean over the last 100 cycles,
+       worst over the ratio rows and four phases at release
    * - bw_agreement_pct
      - both
      - the linear -3 dB point over the edge-by-edge one, less one, at N = 14
    * - w_ps, skew_ps
      - box run
      - W and the path skew, as measured for the parameters
+   * - w_over_tvco, w_over_tvco_min, w_over_tvco_max
+     - box run
+     - W over the VCO period at the box point, and the least and greatest over every loop of the bench
    * - np_charge_boxes
      - box run
      - np's mean charge a box at the lag where ni nets none, in np's unit boxes
@@ -254,13 +349,14 @@ VCO cycles over its length is out of lock.
 The band of the spur, supply and lock runs is the one the band search keeps (the band reaching the
 frequency nearest mid-window). The lock runs start with vci at the preset voltage (vpre_v), with the
 frequency error that the tuning table gives there converted to vci through the locked point's
-:math:`K_{vco}`. The bias start and the band search are counted, not simulated.
+:math:`K_{vco}`. The start-up sequence is counted, not simulated.
 
 Failing seeds
 ~~~~~~~~~~~~~
 
 A seed fails when any of its 15 runs (five fractions, three cases) meets one of the causes below. The
-bench prints the figures and causes of each seed on a line of their own.
+bench prints each seed's raw ratios, codes and calibrated ratios on one line, and its figures and
+causes on another.
 
 .. list-table::
    :header-rows: 1
@@ -274,9 +370,12 @@ bench prints the figures and causes of each seed on a line of their own.
      - a box after the settling cycles whose Div1 edge came later than the reference edge plus W
    * - bias
      - ri or rp (the pump replica loops' nodes) within 50 mV of a rail in the seed's operating point, or
-       an up-to-sink ratio outside 0.25 to 4 on either pump
+       a calibrated up-to-sink ratio outside 0.25 to 4 on either pump
+   * - calibration out of range
+     - a raw ratio outside the pump trim's range on either pump, so that the search ends at code 0 or
+       1023. The seed's runs still take the code that the search left
    * - no loop
-     - an up-to-sink ratio that is zero or negative once the seed's change is added
+     - an up-to-sink ratio that is zero or negative in the loop
 
 When any seed fails, every tone figure prints 0.00 dBc, the loudest a sideband can be, and every gain
 prints 0.00 dB. Failing seeds stay in every worst-of, and failing_seeds gives their number. A ps figure

@@ -1,6 +1,7 @@
 module band_search #(
   parameter int SWITCH_CYCLES = 8,
-  parameter int WIDTH = 9
+  parameter int WIDTH = 9,
+  parameter int COUNT_RATIO = 10
 ) (
   input  logic             clock,
   input  logic             rstb,
@@ -10,10 +11,15 @@ module band_search #(
   input  logic [19:0]      frac,
   input  logic [WIDTH-1:0] position,
   output logic [2:0]       band,
+  output logic [WIDTH-1:0] kept_count,
+  output logic             busy,
   output logic             done
 );
 
-  localparam int WAIT_BITS = $clog2(SWITCH_CYCLES + 1);
+  // a snapshot holds the edge count of two cycles before, and the band reaches its output through the
+  // sequencer one cycle after the wait is loaded, so each window opens SWITCH_CYCLES after the band changes
+  localparam int SETTLE_WAIT = SWITCH_CYCLES + 2;
+  localparam int WAIT_BITS = $clog2(SETTLE_WAIT + 1);
 
   typedef enum logic [1:0] {IDLE, SWITCH, COUNT} state_t;
 
@@ -23,6 +29,7 @@ module band_search #(
   logic [2:0]             result;
   logic [2:0]             pair;
   logic [35:0]            lower_distance;
+  logic [WIDTH-1:0]       lower_count;
 
   logic                   window_start;
   logic                   window_done;
@@ -38,6 +45,7 @@ module band_search #(
   // steps 0 to 2 are the binary search, 3 and 4 the long counts on the bracketing pair
   assign long_window = step[2] | (step[1] & step[0]);
   assign window_start = state == SWITCH && wait_cycles == '0;
+  assign busy = start || state != IDLE;
 
   /* verilator lint_off PINCONNECTEMPTY */
   window_counter #(.WIDTH(WIDTH)) window (
@@ -46,8 +54,9 @@ module band_search #(
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
-  // count - L * N.f / N, scaled by N * 2^20, so a count below the fractional target is negative
-  assign product = 14'(count) * 14'(n_int);
+  // count - L * N.f / COUNT_RATIO, scaled by COUNT_RATIO * 2^20, so a count below the fractional target is
+  // negative whatever N, because the divider counts at COUNT_RATIO
+  assign product = 14'(count) * 14'(COUNT_RATIO);
   assign target = long_window ? {n_int, frac, 6'b0} : {1'b0, n_int, frac, 5'b0};
   assign error = $signed({2'b0, product, 20'b0}) - $signed({5'b0, target});
   assign distance = error[35] ? 36'(-error) : 36'(error);
@@ -62,6 +71,8 @@ module band_search #(
       result <= '0;
       pair <= '0;
       lower_distance <= '0;
+      lower_count <= '0;
+      kept_count <= '0;
       band <= '0;
       done <= 1'b0;
     end else begin
@@ -73,7 +84,7 @@ module band_search #(
           IDLE:
             if (start) begin
               state <= SWITCH;
-              wait_cycles <= WAIT_BITS'(SWITCH_CYCLES - 1);
+              wait_cycles <= WAIT_BITS'(SETTLE_WAIT);
               step <= '0;
               result <= '0;
               band <= 3'd4;
@@ -88,7 +99,7 @@ module band_search #(
           COUNT:
             if (window_done) begin
               state <= SWITCH;
-              wait_cycles <= WAIT_BITS'(SWITCH_CYCLES - 1);
+              wait_cycles <= WAIT_BITS'(SETTLE_WAIT);
               step <= step + 1'b1;
               case (step)
                 3'd0: begin
@@ -107,11 +118,14 @@ module band_search #(
                 end
                 3'd3: begin
                   lower_distance <= distance;
+                  lower_count <= count;
                   band <= pair + 1'b1;
                 end
+                // the kept band's long count is the bandwidth calibration's n0
                 default: begin
                   state <= IDLE;
                   band <= lower_distance <= distance ? pair : pair + 1'b1;
+                  kept_count <= lower_distance <= distance ? lower_count : count;
                   done <= 1'b1;
                 end
               endcase

@@ -44,11 +44,12 @@ def test_result_targets_on_spread_bands_decide_every_result():
 
 
 def test_result_targets_follow_the_preset_voltage():
-    # 100 mV lower the spread bands run 8% slower, and so do the targets that the counts decide
+    # 100 mV lower the spread bands run 8% slower, and so do the targets that the counts decide, within the
+    # spread of the most decided target inside each gap between bands
     tuning = spread([2e9 * 1.15**b for b in range(8)])
     middle, low = logic_cases.result_targets(tuning, 0.275), logic_cases.result_targets(tuning, 0.175)
     for result in range(1, 7):
-        assert low[result][0] / middle[result][0] == pytest.approx(0.92, abs=0.015)
+        assert low[result][0] / middle[result][0] == pytest.approx(0.92, abs=0.025)
 
 
 def test_result_targets_between_close_bands_have_no_margin():
@@ -66,11 +67,12 @@ def harness_with(windows, bands, searched_cycle=100):
 
 
 def reference_windows(ring, integer, code):
-    """Windows as the bench records them, with the exact per-cycle count in ring's divided frequency."""
+    """Windows as the bench records them, with the exact per-cycle count in ring's frequency at the count
+    ratio."""
     def measure(band, window):
-        return int(window * ring[band] / integer)
+        return int(window * ring[band] / logic_ref.COUNT_RATIO)
     band, _, trials = logic_ref.band_search(measure, integer, code)
-    windows = [(b, w, c, ring[b] / integer) for b, w, c in trials]
+    windows = [(b, w, c, ring[b] / logic_ref.COUNT_RATIO) for b, w, c in trials]
     return band, windows
 
 
@@ -106,3 +108,144 @@ def test_check_search_catches_a_wrong_decision_and_a_bad_count():
     problems = []
     logic_cases.check_search(harness_with(windows[:-1], [(0, band)]), 14, code, problems)
     assert any("fewer windows" in p for p in problems)
+
+
+# start-up sequence checks
+
+REF = logic_cases.REF_PS
+
+
+def test_window_settle_known_answer():
+    change = 1000
+    falls = [change + REF * x for x in (6.1, 7.5, 8.2, 9.0)]
+    assert logic_cases.window_settle(falls, 2, change) == (pytest.approx(7.5), pytest.approx(8.2))
+    # an opening one edge early reads one edge early
+    assert logic_cases.window_settle(falls, 1, change) == (pytest.approx(6.1), pytest.approx(7.5))
+    with pytest.raises(ValueError):
+        logic_cases.window_settle(falls[::-1], 2, change)
+    for counted in (0, 4):
+        with pytest.raises(LookupError):
+            logic_cases.window_settle(falls, counted, change)
+    with pytest.raises(LookupError):
+        logic_cases.window_settle(falls, 2, None)
+
+
+def test_best_trim_is_nearest_the_target():
+    def shift(code):
+        return 0.21 * (30 + 2 * code) / 46
+    assert logic_cases.best_trim(shift, 44 / 256) == 4
+    assert logic_cases.best_trim(shift, 0.5) == 15
+    assert logic_cases.best_trim(shift, 0.01) == 0
+
+
+def test_cal_runs():
+    assert logic_cases.cal_runs([0, 0, 1, 1, 1, 0]) == [(0, 2), (1, 3), (0, 1)]
+    assert logic_cases.cal_runs([]) == []
+
+
+def above_for(answers):
+    def above(pump, code):
+        weight = sum(w for k, w in enumerate((1, 2, 3, 5, 8, 13, 21, 34, 55, 89)) if code >> k & 1)
+        return int(weight > answers[pump])
+    return above
+
+
+def calibration_trace(above, idle=5, after=6, high=6, low=2):
+    """(cal, code_i, code_p) per cycle as the logic runs the successive approximation."""
+    cycles = [(0, 0, 0)] * idle
+    codes = {"i": 0, "p": 0}
+    for leg in range(9, -1, -1):
+        codes = {pump: code | 1 << leg for pump, code in codes.items()}
+        cycles += [(0, codes["i"], codes["p"])] * low + [(1, codes["i"], codes["p"])] * high
+        codes = {pump: code & ~(1 << leg) if above(pump, code) else code for pump, code in codes.items()}
+    return cycles + [(0, codes["i"], codes["p"])] * after, (codes["i"], codes["p"])
+
+
+def test_check_pump_calibration_passes_the_reference():
+    above = above_for({"i": 88.9, "p": 144.4})
+    cycles, final = calibration_trace(above)
+    problems = []
+    assert logic_cases.check_pump_calibration(logic_cases.Trace(cal_cycles=cycles), above, problems) == final
+    assert problems == []
+
+
+def test_check_pump_calibration_catches_swapped_pumps_and_timing():
+    above = above_for({"i": 88.9, "p": 144.4})
+    crossed, _ = calibration_trace(above_for({"i": 144.4, "p": 88.9}))
+    problems = []
+    logic_cases.check_pump_calibration(logic_cases.Trace(cal_cycles=crossed), above, problems)
+    assert any("the reference" in problem for problem in problems)
+
+    for changed in (dict(high=5), dict(low=3)):
+        cycles, _ = calibration_trace(above, **changed)
+        problems = []
+        logic_cases.check_pump_calibration(logic_cases.Trace(cal_cycles=cycles), above, problems)
+        assert problems
+
+    problems = []
+    cycles, _ = calibration_trace(above, after=0)
+    assert logic_cases.check_pump_calibration(logic_cases.Trace(cal_cycles=cycles[:-3]), above, problems) is None
+    assert problems
+
+
+def sequence_harness(settles, control=logic_cases.ENABLES):
+    above = above_for({"i": 88.9, "p": 144.4})
+    cycles, _ = calibration_trace(above)
+    release = logic_ref.release_cycles(override=bool(control & logic_cases.OVERRIDE))
+    kick_windows = [(0, 90, 90 / 64, 3, 9)] if control & logic_cases.OVERRIDE else []
+    trace = logic_cases.Trace(cal_cycles=cycles, settles=settles, release_cycle=release + 11,
+                              kick_windows=kick_windows + [(1, 109, 109.4 / 64, 3, 9)])
+    return SimpleNamespace(trace=trace, control=control, run_seen=10,
+                           plant=SimpleNamespace(calibration_sign=lambda pump, code, _: above(pump, code)))
+
+
+def test_sequence_problems_pass_a_good_start():
+    settles = [("search", 7.4, 8.3, True), ("search", 51.0, 52.0, False), ("kick", 9.35, 10.28, False)]
+    assert logic_cases.sequence_problems(sequence_harness(settles)) == []
+    # the band override counts n0 in a window of its own
+    assert logic_cases.sequence_problems(sequence_harness(settles, logic_cases.ENABLES | logic_cases.OVERRIDE)) == []
+
+
+def test_sequence_problems_catch_the_kick_windows_of_the_other_mode():
+    harness = sequence_harness([])
+    harness.trace.kick_windows.insert(0, (0, 90, 90 / 64, 3, 9))
+    assert any("kick windows [0, 1]" in problem for problem in logic_cases.sequence_problems(harness))
+    harness = sequence_harness([], logic_cases.ENABLES | logic_cases.OVERRIDE)
+    del harness.trace.kick_windows[0]
+    assert any("kick windows [1]" in problem for problem in logic_cases.sequence_problems(harness))
+    harness = sequence_harness([])
+    harness.trace.kick_windows[0] = (0, 109, 109.4 / 64, 3, 9)
+    assert any("kick windows [0]" in problem for problem in logic_cases.sequence_problems(harness))
+
+
+def test_count_without_kick_takes_the_kept_bands_long_count():
+    windows = [(4, 32, 46, None), (2, 32, 41, None), (3, 32, 44, None), (3, 64, 89, None), (4, 64, 93, None)]
+    trace = logic_cases.Trace(windows=windows, kick_windows=[(1, 110, None, 3, 9)])
+    assert logic_cases.count_without_kick(trace, 3) == 89
+    assert logic_cases.count_without_kick(trace, 4) == 93
+    # a short count is no n0, and no count at all gives none
+    assert logic_cases.count_without_kick(trace, 2) is None
+    assert logic_cases.count_without_kick(logic_cases.Trace(), 3) is None
+    # a window without kick wins over the search
+    trace.kick_windows.insert(0, (0, 88, None, 3, 9))
+    assert logic_cases.count_without_kick(trace, 3) == 88
+
+
+@pytest.mark.parametrize("settle", [("search", 4.2, 5.1, True), ("kick", 9.2, 10.1, True), ("kick", 7.0, 7.9, False)])
+def test_sequence_problems_catch_a_window_off_its_settling(settle):
+    problems = logic_cases.sequence_problems(sequence_harness([settle]))
+    assert len(problems) == 1 and "window opened" in problems[0]
+
+
+def test_sequence_problems_catch_the_release_time_and_the_overrides():
+    harness = sequence_harness([])
+    harness.trace.release_cycle += 1
+    assert any("cpll.logic_ref gives" in problem for problem in logic_cases.sequence_problems(harness))
+    harness = sequence_harness([], control=logic_cases.ENABLES | logic_cases.PUMP_OVERRIDE)
+    assert any("pump calibration ran" in problem for problem in logic_cases.sequence_problems(harness))
+    harness = sequence_harness([])
+    harness.trace.kick_windows[0] = (1, 112, 109.4 / 64, 3, 9)
+    assert any("the plant gave" in problem for problem in logic_cases.sequence_problems(harness))
+    harness = sequence_harness([])
+    harness.trace.release_cycle = None
+    assert any("never released" in problem for problem in logic_cases.sequence_problems(harness))

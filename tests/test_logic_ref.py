@@ -156,21 +156,32 @@ def test_fraction_out_of_range(fraction):
 # band search
 
 def counts_of(frequencies, integer, fraction):
-    """measure() for a ring whose divided frequency in each band is frequencies[band] in reference periods."""
+    """measure() for a ring whose frequency in each band is frequencies[band] in reference periods, with the
+    divider at the count ratio."""
     def measure(band, window):
-        return int(window * frequencies[band] / integer)
+        return int(window * frequencies[band] / logic_ref.COUNT_RATIO)
     return measure
 
 
 def test_count_error_sign_and_scale():
-    # 14.3 / 14 * 32 = 32.686, so 32 edges are below the target and 33 are not
+    # the search counts at ratio 10 whatever N: 14.3 / 10 * 32 = 45.76, so 45 edges are below the target
+    # and 46 are not
+    assert logic_ref.COUNT_RATIO == 10
     code = fraction_code(0.3)
-    assert logic_ref.count_error(32, 32, 14, code) < 0
-    assert logic_ref.count_error(33, 32, 14, code) > 0
-    assert logic_ref.count_error(32, 32, 14, 0) == 0
-    # a 64-cycle window doubles the target
-    assert logic_ref.count_error(65, 64, 14, code) < 0 < logic_ref.count_error(66, 64, 14, code)
-    assert logic_ref.count_error(66, 64, 14, code) == 2 * 14 * 2**20 - 64 * code
+    assert logic_ref.count_error(45, 32, 14, code) < 0
+    assert logic_ref.count_error(46, 32, 14, code) > 0
+    assert logic_ref.count_error(32, 32, 10, 0) == 0
+    assert logic_ref.count_error(44, 32, 14, 0) < 0 < logic_ref.count_error(45, 32, 14, 0)
+    # a 64-cycle window doubles the target, 91.52 edges
+    assert logic_ref.count_error(91, 64, 14, code) < 0 < logic_ref.count_error(92, 64, 14, code)
+    assert logic_ref.count_error(92, 64, 14, code) == (920 - 896) * 2**20 - 64 * code
+
+
+def test_count_error_at_the_fastest_band():
+    # about 7 GHz counts 180 edges in 64 cycles at ratio 10, above every target up to N.f = 17.99
+    assert logic_ref.count_error(180, 64, 17, fraction_code(0.99)) > 0
+    assert logic_ref.count_error(115, 64, 17, fraction_code(0.99)) < 0 < logic_ref.count_error(116, 64, 17,
+                                                                                             fraction_code(0.99))
 
 
 def test_band_search_brackets_and_keeps_the_nearer():
@@ -205,10 +216,137 @@ def test_band_search_reaches_every_result():
 
 
 def test_band_search_tie_keeps_the_lower_band():
-    band, result, _ = logic_ref.band_search(lambda b, w: {2: w - 1, 3: w + 1}.get(b, w * 2 if b > 3 else 0), 14, 0)
+    # at N = 10 the target is the window itself
+    band, result, _ = logic_ref.band_search(lambda b, w: {2: w - 1, 3: w + 1}.get(b, w * 2 if b > 3 else 0), 10, 0)
     assert (band, result) == (2, 2)
 
 
 def test_trim_of_takes_band_0_from_the_lowest_nibble():
     table = 0x3C5A9E71
     assert [logic_ref.trim_of(table, b) for b in range(8)] == [1, 7, 0xE, 9, 0xA, 5, 0xC, 3]
+
+
+def test_with_trim_replaces_one_nibble():
+    assert logic_ref.with_trim(0x3C5A9E71, 3, 4) == 0x3C5A4E71
+    assert logic_ref.with_trim(0x3C5A9E71, 0, 8) == 0x3C5A9E78
+    with pytest.raises(ValueError):
+        logic_ref.with_trim(0, 2, 16)
+
+
+# pump calibration
+
+WEIGHTS = (1, 2, 3, 5, 8, 13, 21, 34, 55, 89)
+
+
+def weight(code):
+    return sum(w for k, w in enumerate(WEIGHTS) if code >> k & 1)
+
+
+@pytest.mark.parametrize("answer", [1.0, 17.5, 88.9, 115.5, 144.4, 230.2])
+def test_pump_calibration_ends_within_one_lsb(answer):
+    code, fail = logic_ref.pump_calibration(lambda c: int(weight(c) > answer))
+    assert not fail
+    assert answer - 1 < weight(code) <= answer
+
+
+def test_pump_calibration_tries_legs_from_the_top():
+    tried = []
+
+    def above(code):
+        tried.append(code)
+        return 1
+    code, fail = logic_ref.pump_calibration(above)
+    assert tried == [1 << leg for leg in range(9, -1, -1)]
+    assert code == 0 and fail
+
+
+def test_pump_calibration_flags_both_ends():
+    assert logic_ref.pump_calibration(lambda c: 0) == (1023, True)
+    assert logic_ref.pump_calibration(lambda c: 1) == (0, True)
+    # the sign read the wrong way round ends far from the answer
+    code, _ = logic_ref.pump_calibration(lambda c: int(weight(c) < 88.9))
+    assert abs(weight(code) - 88.9) > 50
+
+
+# bandwidth calibration
+
+def test_kp_code_rounds_to_eight_fraction_bits():
+    assert logic_ref.kp_code(0.17) == 44
+    assert logic_ref.kp_code(0.5) == 128
+    with pytest.raises(ValueError):
+        logic_ref.kp_code(4.0)
+    with pytest.raises(ValueError):
+        logic_ref.kp_code(-0.01)
+
+
+def test_kp_target_default_is_read_from_the_logic():
+    assert logic_ref.logic_kp_target() == pytest.approx(44 / 256)
+    assert logic_ref.reset_kp_target("parameter logic [9:0] KP_TARGET_DEFAULT = 10'd64,") == 0.25
+    with pytest.raises(ValueError):
+        logic_ref.reset_kp_target("parameter logic [9:0] KP_TARGET_DEFAULT = 10'h40,")
+
+
+def test_bandwidth_trim_known_answers():
+    # kp 0.25 with n0 100 at c0 8 wants d (30 + 2c) = 25 * 46, which d 25 meets at code 8 exactly
+    assert logic_ref.bandwidth_trim(25, 100, 8, 0.25) == (8, False)
+    # d 30 wants 30 + 2c = 38.3 and d 20 wants 57.5
+    assert logic_ref.bandwidth_trim(30, 100, 8, 0.25) == (4, False)
+    assert logic_ref.bandwidth_trim(20, 100, 8, 0.25) == (14, False)
+    # twice the response is out of reach, and half the target brings d 25 to code 0 with 30 + 2c = 23 missed
+    assert logic_ref.bandwidth_trim(50, 100, 8, 0.25) == (8, True)
+    assert logic_ref.bandwidth_trim(25, 100, 8, 0.125) == (8, True)
+
+
+def test_bandwidth_trim_scan_against_brute_force():
+    for d in range(4, 60, 3):
+        for n0 in (60, 90, 140):
+            for c0 in (0, 5, 8, 15):
+                target = 44 * n0 * (30 + 2 * c0)
+                errors = [abs(256 * d * (30 + 2 * c) - target) for c in range(16)]
+                best = min(range(16), key=lambda c: (errors[c], c))
+                fail = 8 * errors[best] > target
+                assert logic_ref.bandwidth_trim(d, n0, c0, 0.17) == ((8, True) if fail else (best, False))
+
+
+def test_bandwidth_trim_fails_without_response():
+    assert logic_ref.bandwidth_trim(3, 100, 8, 0.17) == (8, True)
+    assert logic_ref.bandwidth_trim(-5, 100, 8, 0.17) == (8, True)
+    assert logic_ref.bandwidth_trim(4, 20, 8, 0.17)[1] is False
+
+
+def test_bandwidth_trim_reach_in_both_directions():
+    # at c0 8, n0 100 and kp 0.25 the target is d (30 + 2c) = 1150, so code 15 (60 d) stays within 12.5% for
+    # d of 16.8 and more, and code 0 (30 d) for d of 43.1 and less
+    assert logic_ref.bandwidth_trim(17, 100, 8, 0.25) == (15, False)
+    assert logic_ref.bandwidth_trim(16, 100, 8, 0.25) == (8, True)
+    assert logic_ref.bandwidth_trim(43, 100, 8, 0.25) == (0, False)
+    assert logic_ref.bandwidth_trim(44, 100, 8, 0.25) == (8, True)
+
+
+def test_bandwidth_trim_tie_keeps_the_lower_code():
+    # d 20 from c0 3 wants 30 + 2c = 45, as far from code 7 as from code 8
+    assert logic_ref.bandwidth_trim(20, 100, 3, 0.25) == (7, False)
+
+
+def test_bandwidth_trim_rejects_bad_inputs():
+    with pytest.raises(ValueError):
+        logic_ref.bandwidth_trim(10, 100, 16, 0.17)
+    with pytest.raises(ValueError):
+        logic_ref.bandwidth_trim(10, -1, 8, 0.17)
+
+
+# start-up sequence
+
+def test_release_cycles_count_every_step():
+    # bias 12, search 1 + 3 (10 + 1 + 32 + 1) + 2 (10 + 1 + 64 + 1) + 1 = 286, the kick window 9 + 1 + 64 + 1
+    # and the edge that writes the code
+    assert logic_ref.release_cycles() == 12 + 286 + 76 == 374
+    assert logic_ref.release_cycles() / 250e6 == pytest.approx(1.496e-6)
+    # with the band given the pump calibration (1 + 80 + 1) is the longer of the two beside each other, and
+    # n0 is counted in a window of its own
+    assert logic_ref.release_cycles(override=True) == 12 + 82 + 151
+    assert logic_ref.release_cycles(override=True, pump_override=True) == 12 + 8 + 151
+    assert logic_ref.release_cycles(trim_override=True) == 12 + 286
+    assert logic_ref.release_cycles(override=True, trim_override=True) == 12 + 82
+    assert logic_ref.lock_flag_cycles() == 100 + 4 * 65
+    assert logic_ref.RUN_AFTER_RESET_CYCLES == 4

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import model  # noqa: E402
-from cpll import logic_ref, params, spice  # noqa: E402
+from cpll import calibration_model, logic_ref, params, spice  # noqa: E402
 
 
 def test_trim_table_reads_band_zero_from_the_lowest_nibble():
@@ -128,6 +128,9 @@ def test_retimer_skew_with_a_missing_edge_fails():
 
 
 TVCO = 1 / 3.575e9
+# pump trim of the synthetic plant: 0.4% LSB, so that code 512 (89 LSB and the half leg) is 1.358 times code 0
+LSB = 0.004
+AT_CODE = 1 + LSB * 89.5
 
 
 def synthetic_plant(seeds=None):
@@ -139,8 +142,9 @@ def synthetic_plant(seeds=None):
     vnp_points = np.linspace(0.25, 0.29, 5)
     trims = [dict(unit, units_p=np.full(32, 0.8e-6 * (0.5 + trim / 16))) for trim in range(16)]
     seed = dict(unit, units_p=np.full(32, 0.8e-6) * np.r_[1.5, np.ones(31)], up_i=6.4e-6 * 1.1)
+    low = dict(unit, up_i=6.4e-6 * (1 + LSB / 2) / AT_CODE, up_p=25.6e-6 * (1 + LSB / 2) / AT_CODE)
     pumps = dict(box=unit, vnp=[unit] * 5, trim=trims, seeds=seeds or [seed] * 30, vnp_points=vnp_points,
-                 seed_trim=8)
+                 seed_trim=8, codes={512: unit, 0: low})
     charges_i = np.array([1.0, 1.1, 1.2])
     charges_p = np.full(3, 3.0)
     boxed = dict(w=600e-12, skew=0.0, k=np.array([0, 16, 32]), unit_i=0.1e-6, unit_p=0.4e-6, ratio_i=1.0,
@@ -179,9 +183,45 @@ def test_plant_applies_the_band_trim_and_the_seed():
     assert trimmed.sink_p / nominal.sink_p == pytest.approx((0.5 + 4 / 16) / (0.5 + 8 / 16))
     seeded = plant.loop(point, 16.0, seed=3)
     assert seeded.units_p[0] / seeded.units_p[1] == pytest.approx(1.5)
-    assert seeded.up_i / seeded.sink_i == pytest.approx(1.1)
-    # the seed's np ratio falls with its larger first sink, from the measured np ratio
-    assert seeded.up_p / seeded.sink_p == pytest.approx(1.05 + 32 / 32.5 - 1)
+    # a raw ratio of 1.1 on ni ends on 58 LSB (legs 8 and 2), the largest that keeps it under 1.001 with cal high
+    calibrated = plant.calibration(3)
+    assert calibrated["i"]["raw"] == pytest.approx(1.1) and calibrated["i"]["code"] == 256 + 4
+    assert seeded.up_i / seeded.sink_i == pytest.approx(1.1 / AT_CODE * (1 + LSB * 58.5))
+    # np's larger first sink lowers its raw ratio, which its own code takes back, and the box's 1.05 stays
+    raw_p = 32 / 32.5
+    assert calibrated["p"]["raw"] == pytest.approx(raw_p)
+    weight = calibration_model.code_weight(calibrated["p"]["code"])
+    assert raw_p / AT_CODE * (1 + LSB * weight) <= 0.999 < raw_p / AT_CODE * (1 + LSB * (weight + 1))
+    assert seeded.up_p / seeded.sink_p == pytest.approx(1.05 * raw_p / AT_CODE * (1 + LSB * (weight + 0.5)))
+
+
+def test_pump_trim_comes_from_the_two_codes():
+    plant = synthetic_plant()
+    for pump in ("i", "p"):
+        lsb, factor = plant.pump_trim[pump]
+        assert lsb == pytest.approx(LSB) and factor == pytest.approx(1 / AT_CODE)
+    # the nominal raw ratio of 1 ends on code 512, where the half leg centres it
+    calibrated = plant.calibration()
+    assert calibrated["i"]["code"] == calibrated["p"]["code"] == 512
+    assert calibrated["i"]["ratio"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("band, target", [(0, 3.0e9), (1, 4.0e9)])
+def test_w_follows_the_ring_current_from_the_box_point(band, target):
+    plant = synthetic_plant()
+    point = plant.point(band, target)
+    loop = plant.loop(point, target / 250e6)
+    # the box point is band 0 at 0.28 V, 33 uA
+    assert plant.isum_box == pytest.approx(33e-6)
+    assert loop.width == pytest.approx(600e-12 * 33e-6 / point.isum)
+    assert plant.widths[band, round(target)] == pytest.approx(loop.width * target)
+
+
+def test_w_is_shorter_where_the_ring_runs_on_more_current():
+    plant = synthetic_plant()
+    low, high = plant.point(0, 3.0e9), plant.point(1, 4.0e9)
+    assert high.isum > low.isum
+    assert plant.width(high) < plant.width(low)
 
 
 def seeded_plant(**changes):
@@ -196,14 +236,31 @@ def test_a_seed_in_range_has_no_bias_fault():
 
 
 @pytest.mark.parametrize("changes, words", [(dict(ri=0.02), "ri at 0.020 V, within 50 mV of vss"),
-                                            (dict(rp=0.69), "rp at 0.690 V, within 50 mV of vdd"),
-                                            (dict(up_i=6.4e-6 * 0.2), "ratio 0.200 on ni"),
-                                            (dict(up_p=25.6e-6 * 5), "ratio 5.000 on np")])
+                                            (dict(rp=0.69), "rp at 0.690 V, within 50 mV of vdd")])
 def test_a_seed_out_of_its_bias_range_fails_by_name(changes, words):
     plant = seeded_plant(**changes)
     assert plant.bias_faults(4) == []
     faults = plant.bias_faults(5)
     assert len(faults) == 1 and words in faults[0]
+    assert plant.calibration_faults(5) == []
+
+
+@pytest.mark.parametrize("changes, words", [(dict(up_i=6.4e-6 * 0.5), "ni raw ratio 0.500 ends at code 1023"),
+                                            (dict(up_p=25.6e-6 * 2), "np raw ratio 2.000 ends at code 0")])
+def test_a_raw_ratio_outside_the_trim_fails_the_calibration(changes, words):
+    plant = seeded_plant(**changes)
+    assert plant.calibration_faults(4) == []
+    assert plant.calibration_faults(5) == [words]
+    # the calibrated ratio stays inside 0.25 to 4, so the bias range holds
+    assert plant.bias_faults(5) == []
+
+
+def test_a_calibrated_ratio_outside_its_range_is_a_bias_fault():
+    # a raw 0.1 reaches only 0.1 / 1.358 * (1 + 0.004 * 231.5) = 0.142 at the top code
+    plant = seeded_plant(up_i=6.4e-6 * 0.1)
+    assert plant.calibration_faults(5) == ["ni raw ratio 0.100 ends at code 1023"]
+    faults = plant.bias_faults(5)
+    assert len(faults) == 1 and "calibrated up-to-sink ratio 0.142 on ni" in faults[0]
 
 
 def state_log(lines):
@@ -336,10 +393,13 @@ def test_a_seed_out_of_lock_fails_and_is_not_dropped(capsys):
 
 
 class FakePlant:
-    """Seed 2 has a bias fault, and seed 3 gives no loop."""
+    """Seed 2 has a bias fault and an np ratio outside its trim, and seed 3 gives no loop."""
 
     def bias_faults(self, seed):
         return ["ri at 0.020 V, within 50 mV of vss"] if seed == 2 else []
+
+    def calibration_faults(self, seed):
+        return ["np raw ratio 2.500 ends at code 0"] if seed == 2 else []
 
     def search_band(self, target):
         return target
@@ -367,6 +427,7 @@ def test_seed_causes_are_gathered_per_seed(monkeypatch):
     assert seeds[1]["causes"] == ["lost lock in 6 of 15 runs, first at fraction 0.0627000, the divider ran past "
                                   "its sequence"]
     assert seeds[2]["causes"] == ["bias, ri at 0.020 V, within 50 mV of vss",
+                                  "calibration out of range, np raw ratio 2.500 ends at code 0",
                                   "25 boxes past W in 5 of 15 runs, most (5) at fraction 0.0013000"]
     assert seeds[3]["causes"][0].startswith("no loop in 15 of 15 runs, first at fraction 0.0013000")
     assert len(seeds[1]["runs"]) == 12 and not seeds[3]["runs"]
@@ -401,3 +462,131 @@ def test_spur_run_off_its_frequency_is_out_of_lock():
     _, sequence = fractional_sequence(0.0, 3000)
     run = model.spur_run(edge_loop(14.3), sequence, model.spur.SETTLE_CYCLES + 2048)
     assert "runs -75000.00 kHz" in run["unlocked"] and "tone" not in run
+
+
+def diode_plant(unit_p=0.8e-6):
+    """The synthetic plant with one diode curve for every band, vnp = 0.25 V + 1 mV per uA above 20 uA, and
+    flat sink currents over vnp, so that the kick's up current is 32 units whatever isum it makes."""
+    plant = synthetic_plant()
+    for band, rows in plant.table.items():
+        for row in rows:
+            row["vnp"] = 0.25 + (row["isum"] - 20e-6) * 1e3
+    plant.pumps["vnp_points"] = np.linspace(0.25, 0.30, 21)
+    plant.pumps["vnp"] = [dict(plant.pumps["vnp"][0], units_p=np.full(32, unit_p))] * 21
+    return plant
+
+
+def test_kick_adds_the_calibrated_up_current_to_isum():
+    plant = diode_plant()
+    # band 0 at 0.15 V draws 20 uA, and trim 8 of band 0 is the nominal one
+    isum0, isum1, up = plant.kick(0, 0.15, 8)
+    assert isum0 == pytest.approx(20e-6)
+    # the sink per isum is interpolated between vnp points, which puts a few tenths of a percent on a flat unit
+    assert up == pytest.approx(32 * 0.8e-6 * plant.calibration()["p"]["ratio"], rel=0.005)
+    assert isum1 == pytest.approx(isum0 + up, rel=1e-6)
+    # trim 4 scales the proportional units to three quarters of trim 8's
+    assert plant.kick(0, 0.15, 4)[2] == pytest.approx(0.75 * up, rel=0.005)
+
+
+def test_a_kick_that_grows_faster_than_isum_runs_away():
+    plant = diode_plant()
+    isum = [model.isum_at(plant.table, vnp) for vnp in plant.pumps["vnp_points"]]
+    plant.pumps["vnp"] = [dict(p, units_p=np.full(32, 1.5 * i / 32)) for p, i in zip(plant.pumps["vnp"], isum)]
+    with pytest.raises(ValueError, match="runs away"):
+        plant.kick(0, 0.15, 8)
+    # at half of isum the kick doubles it
+    plant.pumps["vnp"] = [dict(p, units_p=np.full(32, 0.5 * i / 32)) for p, i in zip(plant.pumps["vnp"], isum)]
+    isum0, isum1, _ = plant.kick(0, 0.15, 8)
+    assert isum1 == pytest.approx(2 * isum0, rel=1e-3)
+
+
+def test_calibrated_trims_replace_the_counted_bands_only():
+    plant = synthetic_plant()
+    plant.calibrate_trims({1: dict(trim=11)})
+    assert plant.trims == [8, 11] + [8] * 6 and plant.table_trims == [8, 4] + [8] * 6
+
+
+def narrow_loop(**changes):
+    values = dict(ratio=14.0, kicco=0.6 * 3.5e9 / 45e-6, kvco=8.7e9, tau=1e-9, ci=1.8e-12, up_i=32 * 0.18e-6,
+                  up_p=32 * 0.6e-6, units_i=np.full(32, 0.18e-6), units_p=np.full(32, 0.6e-6), width=600e-12)
+    values.update(changes)
+    return params.Loop(**values)
+
+
+@pytest.mark.parametrize("gain", [0.8, 1.25])
+def test_fitted_gain_finds_the_scale_of_a_known_bandwidth(gain):
+    loop = narrow_loop()
+    width = model.linear.bandwidth(model.scaled(loop, gain))
+    assert model.fitted_gain(loop, width) == pytest.approx(gain, abs=2e-3)
+    assert model.scaled(loop, gain).gm == pytest.approx(loop.gm)
+
+
+def test_fitted_gain_out_of_reach_fails():
+    with pytest.raises(ValueError):
+        model.fitted_gain(narrow_loop(), 1e3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_row_extremes_in_both_orders(order):
+    rows = [dict(bw=18e6, pm=60.0, name="a"), dict(bw=22e6, pm=52.0, name="b"), dict(bw=20e6, pm=55.0, name="c")]
+    low, high, margin = model.row_extremes(rows[::order])
+    assert (low["name"], high["name"], margin["name"]) == ("a", "b", "b")
+
+
+@pytest.mark.parametrize("rows", [[], [dict(bw=float("nan"), pm=50.0)], [dict(bw=20e6)]])
+def test_row_extremes_of_missing_rows_fail(rows):
+    with pytest.raises((ValueError, KeyError)):
+        model.row_extremes(rows)
+
+
+def test_counts_print_each_band_and_the_failures(capsys):
+    plant = synthetic_plant()
+    plant.presets = [dict(vpre_v=0.275)]
+    count = dict(f0=3.5e9, f1=5.0e9, n0=89, n1=128, d=39, up=20e-6, isum0=35e-6, isum1=60e-6, isum1_model=59e-6)
+    plant.calibrate_trims({0: dict(count, trim=6, failed=False), 1: dict(count, trim=8, failed=True)})
+    model.print_counts(plant)
+    text = capsys.readouterr().out
+    assert "band 0 at vci 0.2750 V, trim 8" in text and "n0 89 n1 128 d 39, d/n0 0.4382: trim 6\n" in text
+    assert "band 1 at vci 0.2750 V, trim 4" in text and "trim 8 (bwcal_fail)" in text
+    assert "bwcal_failures = 1" in text
+
+
+def test_calibrations_print_every_seed(capsys):
+    model.print_calibrations(seeded_plant(up_i=6.4e-6 * 0.5))
+    text = capsys.readouterr().out
+    assert "nominal: ni raw 1.000 code  512 calibrated 1.0000" in text
+    # 0.5 / 1.358 at code 0 reaches 0.709 at the top code, with the half leg
+    assert "seed 5: ni raw 0.500 code 1023 calibrated 0.7091 (out of range)" in text
+    assert text.count("model, pump calibration, seed") == 30
+    assert "LSB 0.400% of the code-0 up current" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_centring_target_puts_the_rows_middle_nearest_20_mhz(order):
+    plant = synthetic_plant()
+    rows = [dict(ratio=12.0, band=0, gain=1.0), dict(ratio=16.0, band=1, gain=0.9)][::order]
+    counts = {0: dict(d=40, n0=90), 1: dict(d=36, n0=110)}
+    code, least, greatest = model.centring_target(plant, rows, counts)
+
+    def spread(code):
+        trims = {band: logic_ref.bandwidth_trim(c["d"], c["n0"], plant.table_trims[band], code / 256)[0]
+                 for band, c in counts.items()}
+        widths = [model.linear.bandwidth(model.scaled(plant.loop(plant.point(r["band"], r["ratio"] * 250e6),
+                                                                  r["ratio"], trim=trims[r["band"]]), r["gain"]))
+                  for r in rows]
+        return min(widths), max(widths)
+
+    assert (least, greatest) == pytest.approx(spread(code))
+    middle = abs((least + greatest) / 2 - 20e6)
+    for other in range(1, 1024, 7):
+        assert middle <= abs(sum(spread(other)) / 2 - 20e6) + 1.0
+
+
+def test_centring_target_passes_over_targets_that_fail_a_count():
+    plant = synthetic_plant()
+    rows = [dict(ratio=12.0, band=0, gain=1.0)]
+    counts = {0: dict(d=40, n0=90)}
+    code, _, _ = model.centring_target(plant, rows, counts)
+    assert not logic_ref.bandwidth_trim(40, 90, plant.table_trims[0], code / 256)[1]
+    with pytest.raises(ValueError):
+        model.centring_target(plant, rows, {0: dict(d=2, n0=90)})

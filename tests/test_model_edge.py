@@ -61,6 +61,28 @@ def test_edge_and_linear_agree_on_a_narrow_loop():
     assert found == pytest.approx(expected, rel=0.05)
 
 
+def test_edge_bandwidth_does_not_follow_the_modulation_size():
+    loop = loop_at(scale=0.5)
+    sequence = edge.constant_sequence(14, 40000)
+    expected = linear.bandwidth(loop)
+    small, large = (edge.bandwidth(loop, sequence, expected, amplitude=a) for a in (2e-12, 5e-12))
+    assert large == pytest.approx(small, rel=0.01)
+
+
+def test_edge_bandwidth_ignores_the_fractional_pattern():
+    # at 17.9 the pattern's 25 MHz tone lies next to the -3 dB point, and a box that is 1.3 unit boxes off
+    # at k = 32 makes it loud
+    ratio, sequence = fractional(0.9, 3000)
+    sequence = dict(sequence, ratio=sequence["ratio"] + 3)
+    ratio += 3
+    plain = loop_at(ratio)
+    bent = plain.with_(charge_i=np.interp(np.arange(33), [0, 16, 32], [0.0, -0.3, 1.0]) * 0.18e-6 / 3.5e9,
+                       charge_p=np.interp(np.arange(33), [0, 16, 32], [0.0, -0.3, 1.0]) * 0.6e-6 / 3.5e9)
+    expected = linear.bandwidth(plain)
+    found = [edge.bandwidth(loop, sequence, expected) for loop in (plain, bent)]
+    assert found[1] == pytest.approx(found[0], rel=0.01)
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss: near the 20 MHz target the half-period delay puts the linear "
                    "-3 dB point 8.8% above the edge-by-edge one (18.07 against 16.60 MHz)")
 def test_edge_and_linear_agree_at_the_design_bandwidth():

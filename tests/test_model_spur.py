@@ -186,6 +186,8 @@ def test_settle_time_garbled_fails():
         lock.settle_time(np.arange(400), np.zeros(399))
 
 
-def test_lock_budget_counts_the_search_cycles():
-    assert lock.search_cycles() == 3 * (8 + 32) + 2 * (8 + 64) + 8
-    assert lock.lock_time(0.4e-6, 250e6) == pytest.approx(0.05e-6 + 272 * 4e-9 + 0.4e-6)
+def test_lock_time_adds_the_start_up_cycles_to_the_settling():
+    assert lock.lock_time(0.4e-6, 250e6, 467) == pytest.approx(467 * 4e-9 + 0.4e-6)
+    assert lock.lock_time(0.1e-6, 250e6, 100) < lock.lock_time(0.1e-6, 250e6, 200)
+    with pytest.raises(ValueError):
+        lock.lock_time(0.4e-6, 250e6, 0)

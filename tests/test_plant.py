@@ -87,7 +87,14 @@ def test_hold_keeps_vci_and_release_settles_toward_the_lock_point():
     loop.reset(vci=0.15)
     loop.divider_edge(25)
     loop.settle(1e-6, band=1, hold=1, preset=0)
-    assert loop.vci == 0.15
+    # the counts under hold run at ratio 10, which the held loop never sees
+    for _ in range(100):
+        loop.divider_edge(10)
+    loop.settle(1e-6, band=1, hold=1, preset=0)
+    assert loop.vci == 0.15 and loop.mean_ratio is None
+    loop.settle(0.0, band=1, hold=0, preset=0)
+    loop.divider_edge(25)
+    assert loop.mean_ratio == 25
     # 2.5 GHz in band 1 lies at 0.275 V
     loop.settle(loop.tau, band=1, hold=0, preset=0)
     assert loop.vci == pytest.approx(0.275 - 0.125 / math.e)
@@ -133,3 +140,51 @@ def test_divider_counts_the_loaded_ratio():
     assert loop.time_to_edge(2e9) == pytest.approx(5.5e-9)
     with pytest.raises(ValueError):
         loop.divider_edge(0)
+
+
+def test_window_count_at_the_count_ratio():
+    # the fastest band, about 7 GHz, counts 179.2 edges in 64 cycles at ratio 10 and half that in 32
+    assert plant.window_count(7e9, 64) == pytest.approx(179.2)
+    assert plant.window_count(7e9, 32) == pytest.approx(89.6)
+    assert plant.window_count(7e9, 64, ratio=14) == pytest.approx(128.0)
+    for window, ratio in ((64, 0), (0, 10)):
+        with pytest.raises(ValueError):
+            plant.window_count(7e9, window, ratio)
+
+
+def test_pump_trim_weights_and_factor():
+    assert plant.trim_weight(0) == 0 and plant.trim_weight(1023) == 231
+    assert plant.trim_weight(0b1000000001) == 90
+    assert plant.trim_factor(0) == pytest.approx(0.6)
+    assert plant.trim_factor(1023) == pytest.approx(0.6 + 231 * 0.0045)
+    for code in (-1, 1024):
+        with pytest.raises(ValueError):
+            plant.trim_weight(code)
+
+
+def test_calibration_comparator_reads_its_own_pump_once_settled():
+    loop = Plant(simple())
+    loop.raw_ratio = {"i": 1.0, "p": 0.8}
+    settled = 2 / loop.fref
+    # weight 89 brings i to 1.0005 and 88 to 0.996; p balances near 144
+    assert loop.calibration_sign("i", 0b1000000000, settled) == 1
+    assert loop.calibration_sign("i", 0b0101010101, settled) == 0
+    assert loop.calibration_sign("p", 0b1000000000, settled) == 0
+    assert loop.pump_answer("i") == pytest.approx(88.89, abs=0.01)
+    assert loop.pump_answer("p") == pytest.approx(144.44, abs=0.01)
+    # before the box has integrated for 1.5 cycles the reading is the wrong one
+    assert loop.calibration_sign("i", 0b1000000000, 1.4 / loop.fref) == 0
+    assert loop.calibration_sign("i", 0b1000000000, 1.5 / loop.fref) == 1
+
+
+def test_kick_raises_the_frequency_by_its_trim_share():
+    loop = Plant(simple())
+    loop.reset(vci=0.275)
+    assert loop.kick_gain == pytest.approx(0.21)
+    assert loop.frequency(3, kick=1, trim=8) == pytest.approx(4.5e9 * 1.21)
+    assert loop.frequency(3, kick=1, trim=0) == pytest.approx(4.5e9 * (1 + 0.21 * 30 / 46))
+    assert loop.frequency(3, kick=0, trim=0) == pytest.approx(4.5e9)
+    loop.kick_gain = 0.0
+    assert loop.frequency(3, kick=1, trim=15) == pytest.approx(4.5e9)
+    with pytest.raises(ValueError):
+        loop.kick_shift(16)

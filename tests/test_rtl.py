@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from cpll import logic_ref
 from cpll.logic_ref import DivDomain, Settings, fraction_code
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +18,8 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH = ROOT / "tests" / "rtl" / "cosim_tb.sv"
 MODULES = ["delta_sigma", "requantizer", "dwa_pointer", "swap_lfsr", "div_domain", "cpll_cosim",
            "synchronizer", "reset_synchronizer", "edge_counter", "edge_position", "window_counter", "band_search",
-           "lock_detector", "startup_sequencer", "control_registers", "cpll_ctrl"]
+           "pump_calibration", "bandwidth_calibration", "lock_detector", "startup_sequencer", "control_registers",
+           "cpll_ctrl"]
 FAULT = ROOT / "signoff" / "faults" / "logic_comparators_crossed.patch"
 FRACTIONS = [0.0013, 0.0627, 0.25 + 2**-20, 0.3, 0.5 - 2**-20, 0.5, 0.99]
 
@@ -60,7 +62,8 @@ def rows_for(integer, fraction, cycles, dsm=1, dwa=1, swap=1, reset_at=(), seed=
     for m in range(cycles):
         rstb = 0 if m < 3 or m in reset_at else 1
         rows.append([rstb, integer, code, dsm, dwa, swap,
-                     rng.randrange(8), rng.randrange(16), rng.randrange(2), rng.randrange(2)])
+                     rng.randrange(8), rng.randrange(16), rng.randrange(2), rng.randrange(2), rng.randrange(2),
+                     rng.randrange(2), rng.randrange(1024), rng.randrange(1024), rng.randrange(2), rng.randrange(2)])
     return rows
 
 
@@ -88,13 +91,15 @@ def simulate(command, rows, folder):
     _, lines, _, unknowns = summary[-1].split()
     out = []
     for text in response.read_text().splitlines():
-        sel_word, code_word = text.split()
+        sel_word, code_word, pump_word = text.split()
         if any(c in "xXzZ" for c in text):
             out.append(None)
             continue
-        sel, code = int(sel_word, 16), int(code_word, 16)
-        out.append({"ratio": code >> 10, "swap": (code >> 9) & 1, "band": (code >> 6) & 7,
-                    "trim": (code >> 2) & 15, "preset": (code >> 1) & 1, "hold": code & 1, "sel": sel})
+        sel, code, pump = int(sel_word, 16), int(code_word, 16), int(pump_word, 16)
+        out.append({"ratio": code >> 12, "swap": (code >> 11) & 1, "band": (code >> 8) & 7,
+                    "trim": (code >> 4) & 15, "preset": (code >> 3) & 1, "hold": (code >> 2) & 1,
+                    "cal": (code >> 1) & 1, "kick": code & 1, "pumptrim_i": pump >> 10, "pumptrim_p": pump & 0x3FF,
+                    "sel": sel})
     assert int(lines) == len(rows) == len(out)
     return out, int(unknowns)
 
@@ -104,7 +109,8 @@ def compare(rows, got):
     for m, (row, want, have) in enumerate(zip(rows, expected, got)):
         assert have is not None, f"unknown output at edge {m}"
         assert (have["ratio"], have["sel"], have["swap"]) == want, f"edge {m}: {have} against {want}"
-        assert [have["band"], have["trim"], have["preset"], have["hold"]] == row[6:], f"edge {m}"
+        passed = [have[name] for name in ("band", "trim", "preset", "hold", "cal", "kick", "pumptrim_i", "pumptrim_p")]
+        assert passed == row[6:14], f"edge {m}"
 
 
 @pytest.mark.parametrize("fraction", FRACTIONS)
@@ -201,6 +207,15 @@ def test_reset_test_catches_a_register_without_reset(tmp_path):
     assert logic_bench.reset_unknowns(tmp_path / "run", sources) == 2
 
 
+def test_reset_test_catches_pump_codes_without_reset(tmp_path):
+    # 20 output bits and the same 20 bits at the pump trim register's address
+    def edit(name, text):
+        return text.replace("      {pumptrim_p, pumptrim_i} <= '0;\n", "", 1) if name == "control_registers.sv" else text
+    sources = copy_rtl(tmp_path / "rtl", edit)
+    assert "{pumptrim_p, pumptrim_i} <= '0;" not in (tmp_path / "rtl" / "control_registers.sv").read_text()
+    assert logic_bench.reset_unknowns(tmp_path / "run", sources) == 40
+
+
 def test_reset_test_without_its_figure_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_bench, "FIGURE", logic_bench.re.compile(r"^absent = (\d+)$", logic_bench.re.M))
     with pytest.raises(logic_bench.BenchError, match="reset_unknowns"):
@@ -213,14 +228,59 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
         logic_bench.reset_unknowns(tmp_path)
 
 
-SHORT_CASES = ["stuck_band0", "requantizer"]
+SHORT_CASES = ["stuck_band0", "requantizer", "pump_calibration", "bandwidth_no_response", "settle_time"]
 
 
 def test_bench_cases_pass(tmp_path):
     results = logic_bench.cases(tmp_path, only=SHORT_CASES)
-    assert [case["name"] for case in results] == ["stuck_band0", "requantizer"]
-    assert [case["problems"] for case in results] == [[], []]
+    assert [case["name"] for case in results] == SHORT_CASES
+    assert [case["problems"] for case in results] == [[]] * len(SHORT_CASES)
     assert "selections of all 32 units" in results[1]["detail"]
+    assert "bwcal_fail 1" in results[3]["detail"]
+
+
+def planted(tmp_path, name, old, new, cases):
+    """The logic bench's cases on a copy of the RTL with one line of one file changed."""
+    def edit(file, text):
+        if file != name:
+            return text
+        assert text.count(old) == 1, f"{old} is not once in {name}"
+        return text.replace(old, new)
+    sources = copy_rtl(tmp_path / "rtl", edit)
+    return logic_bench.cases(tmp_path / "run", sources=sources, only=cases)
+
+
+def test_bench_catches_an_early_count_window(tmp_path):
+    # the first version's wait, which opened the count five cycles after the band switch
+    results = planted(tmp_path, "band_search.sv", "SETTLE_WAIT = SWITCH_CYCLES + 2;", "SETTLE_WAIT = SWITCH_CYCLES - 1;",
+                      ["settle_time"])
+    assert any("search window opened" in problem for problem in results[0]["problems"])
+
+
+def test_bench_catches_a_search_at_the_integer_ratio(tmp_path):
+    # the divider counts at ratio 10, so a target scaled to N leaves every band above it
+    results = planted(tmp_path, "band_search.sv", "14'(COUNT_RATIO)", "14'(n_int)", ["result5"])
+    assert any("the reference" in problem for problem in results[0]["problems"])
+
+
+def test_bench_catches_n0_from_the_last_count(tmp_path):
+    # at 3.575 GHz the search keeps band 2, the lower of its pair, so the last long count is band 3's
+    results = planted(tmp_path, "band_search.sv", "kept_count <= lower_distance <= distance ? lower_count : count;",
+                      "kept_count <= count;", ["settle_time"])
+    assert any("the logic took n0" in problem for problem in results[0]["problems"])
+
+
+def test_bench_catches_crossed_pump_comparators(tmp_path):
+    results = planted(tmp_path, "cpll_ctrl.sv", ".d({calsign_i, calsign_p})", ".d({calsign_p, calsign_i})",
+                      ["pump_calibration"])
+    assert any("the reference" in problem for problem in results[0]["problems"])
+
+
+def test_bench_catches_a_bandwidth_verdict_without_its_reach(tmp_path):
+    # only a ring that does not follow the kick fails, so the weak ring's best code passes though 24% low
+    results = planted(tmp_path, "bandwidth_calibration.sv", "failed = no_response || error > target >> 3;",
+                      "failed = no_response;", ["bandwidth_too_weak"])
+    assert any("bwcal_fail 0" in problem for problem in results[0]["problems"])
 
 
 def test_bench_catches_crossed_comparators(tmp_path):
@@ -228,7 +288,7 @@ def test_bench_catches_crossed_comparators(tmp_path):
     assert "deliberate test bug" in lines[0].lower()
     sources = copy_rtl(tmp_path / "copy" / "rtl")
     run(["patch", "-p1", "-i", str(FAULT)], tmp_path / "copy", "patch")
-    results = logic_bench.cases(tmp_path / "run", sources=sources, only=SHORT_CASES)
+    results = logic_bench.cases(tmp_path / "run", sources=sources, only=SHORT_CASES[:2])
     assert results[0]["problems"] and not results[1]["problems"]
 
 
@@ -237,3 +297,89 @@ def test_bench_with_a_garbled_table_fails(tmp_path):
     table.write_text("# generated\nband,vci_v,f_hz\n0,0.15,2e9\n")
     with pytest.raises(logic_bench.BenchError, match="no results"):
         logic_bench.cases(tmp_path, table=table, only=SHORT_CASES)
+
+
+BANDWIDTH_BENCH = ROOT / "tests" / "rtl" / "bandwidth_tb.sv"
+
+
+def bandwidth_rows(seed=3, count=250):
+    """(n0, n1, c0, KP_TARGET) for the bandwidth calibration: the reach and tie cases of tests/test_logic_ref.py,
+    a ring that does not follow the kick or slows, and random counts over the range of the ratio-10 count."""
+    rows = [(100, 125, 8, 64), (100, 117, 8, 64), (100, 116, 8, 64), (100, 143, 8, 64), (100, 144, 8, 64),
+            (100, 120, 3, 64), (100, 103, 8, 44), (100, 104, 8, 44), (100, 90, 8, 44), (0, 0, 8, 44),
+            (141, 141 + 80, 15, 1023)]
+    rng = random.Random(seed)
+    for _ in range(count):
+        n0 = rng.randrange(60, 150)
+        rows.append((n0, n0 + rng.randrange(0, 50), rng.randrange(16), rng.randrange(20, 90)))
+    return rows
+
+
+def test_bandwidth_rule_matches_the_reference(tmp_path):
+    run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-o", "bandwidth_tb.vvp", "-s", "bandwidth_tb",
+         str(BANDWIDTH_BENCH), *map(str, RTL)], tmp_path, "iverilog")
+    # every row with n0 counted and with n0 given as the search's count
+    rows = [(*row, given) for row in bandwidth_rows() for given in (0, 1)]
+    stimulus, response = tmp_path / "stimulus.txt", tmp_path / "response.txt"
+    stimulus.write_text("".join(" ".join(map(str, row)) + "\n" for row in rows))
+    out = run([tool("vvp"), "-n", str(tmp_path / "bandwidth_tb.vvp"), f"+stimulus={stimulus}", f"+response={response}"],
+              tmp_path, "simulation")
+    assert f"lines {len(rows)}" in out
+    found = [tuple(int(word) for word in line.split()) for line in response.read_text().splitlines()]
+    assert len(found) == len(rows)
+    fails = 0
+    for (n0, n1, c0, kp, _), (code, fail, low, high) in zip(rows, found):
+        expected = logic_ref.bandwidth_trim(n1 - n0, n0, c0, kp / 256)
+        assert (low, high) == (n0, n1)
+        assert (code, bool(fail)) == expected, f"n0 {n0}, n1 {n1}, c0 {c0}, KP_TARGET {kp}"
+        fails += fail
+    # both verdicts occur among the random rows
+    assert 0 < fails < len(rows)
+
+
+SEARCH_BENCH = ROOT / "tests" / "rtl" / "search_tb.sv"
+
+
+def even_rate(frequency):
+    """Divider edges in 64 reference cycles at the count ratio, even so that a 32-cycle window counts half."""
+    return 2 * round(32 * frequency / (logic_ref.COUNT_RATIO * 250e6))
+
+
+def search_rows(seed=5, count=120):
+    """(N, fraction, rate of each band) for the band search: both ends, a count equal to the target, the
+    fastest band near 7 GHz, and random rings over 2 to 7 GHz with targets N.f from 10 to 17.99."""
+    fastest = even_rate(7e9)
+    rows = [(10, 0, [40, 50, 64, 66, 80, 90, 100, 110]),
+            (17, fraction_code(0.99), [60, 70, 80, 90, 100, 110, 114, fastest]),
+            (17, fraction_code(0.99), [90, 100, 110, 116, 130, 150, 170, fastest]),
+            (10, 0, [70, 80, 90, 100, 120, 140, 160, fastest]),
+            (17, fraction_code(0.99), [30, 40, 50, 60, 70, 80, 90, 100])]
+    rng = random.Random(seed)
+    for _ in range(count):
+        frequencies = sorted(rng.uniform(2e9, 7e9) for _ in range(8))
+        rows.append((rng.randrange(10, 18), rng.randrange(1 << 20), [even_rate(f) for f in frequencies]))
+    return rows
+
+
+def test_band_search_matches_the_reference(tmp_path):
+    run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-o", "search_tb.vvp", "-s", "search_tb",
+         str(SEARCH_BENCH), *map(str, RTL)], tmp_path, "iverilog")
+    rows = search_rows()
+    assert max(max(rates) for _, _, rates in rows) == 180
+    stimulus, response = tmp_path / "stimulus.txt", tmp_path / "response.txt"
+    stimulus.write_text("".join(f"{n} {f} {' '.join(map(str, rates))}\n" for n, f, rates in rows))
+    out = run([tool("vvp"), "-n", str(tmp_path / "search_tb.vvp"), f"+stimulus={stimulus}", f"+response={response}"],
+              tmp_path, "simulation")
+    assert f"lines {len(rows)}" in out
+    found = [[int(word) for word in line.split()] for line in response.read_text().splitlines()]
+    assert len(found) == len(rows)
+    kept_bands = set()
+    for (n, f, rates), (band, kept_count, *windows) in zip(rows, found):
+        expected, _, trials = logic_ref.band_search(lambda b, window: rates[b] * window // 64, n, f)
+        assert windows == [value for b, _, count in trials for value in (b, count)], f"N {n}, fraction {f}, {rates}"
+        assert (band, kept_count) == (expected, rates[expected]), f"N {n}, fraction {f}, {rates}"
+        kept_bands.add(band)
+    # the fastest band counts 180 edges over 64 cycles and 90 over 32, and both ends are reached
+    assert found[1] == [6, 114, 4, 50, 6, 57, 7, 90, 6, 114, 7, 180]
+    assert found[3][:2] == [0, 70] and found[4][:2] == [7, 100]
+    assert len(kept_bands) == 8

@@ -51,7 +51,7 @@ def build(folder):
     inputs = header_ports(objects / "inputs.h")
     outputs = header_ports(objects / "outputs.h")
     if sorted(p[0] for p in inputs) != ["config_in", "div_in"] or \
-            sorted(p[0] for p in outputs) != ["code_out", "sel_out"]:
+            sorted(p[0] for p in outputs) != ["code_out", "pumptrim_out", "sel_out"]:
         raise BuildError(f"unexpected ports {inputs} {outputs} in {objects}")
     if any(msb - lsb >= 32 for _, msb, lsb in inputs + outputs):
         raise BuildError("a port wider than 32 bits does not pass through d_cosim")

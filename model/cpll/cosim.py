@@ -10,17 +10,26 @@ CELLS = ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
 # digital inverter between the logic and its dac_bridge, taken out of the logic's own delay
 INVERTER_DELAY = 1e-12
 
+
+def bits(name, width):
+    return [f"{name}{i}" for i in range(width - 1, -1, -1)]
+
+
 # bit names of each vector, most significant first
+BLOCK_CONFIG = [*bits("band", 3), *bits("trim", 4), "preset", "hold", "cal", "kick"]
+PUMP_TRIMS = [*bits("pumptrim_i", 10), *bits("pumptrim_p", 10)]
 VECTORS = {
-    "div_in": ["div1", "rstb", *[f"n_int{i}" for i in range(4, -1, -1)],
-               *[f"frac{i}" for i in range(19, -1, -1)], "dsm_en", "dwa_en", "swap_en"],
-    "config_in": ["band2", "band1", "band0", "trim3", "trim2", "trim1", "trim0", "preset", "hold"],
-    "sel_out": [f"sel{i}" for i in range(31, -1, -1)],
-    "code_out": [*[f"ratio{i}" for i in range(4, -1, -1)], "swap", "band2", "band1", "band0",
-                 "trim3", "trim2", "trim1", "trim0", "preset", "hold"],
+    "div_in": ["div1", "rstb", *bits("n_int", 5), *bits("frac", 20), "dsm_en", "dwa_en", "swap_en", "calsign_i",
+               "calsign_p"],
+    "config_in": BLOCK_CONFIG + PUMP_TRIMS,
+    "sel_out": bits("sel", 32),
+    "code_out": [*bits("ratio", 5), "swap", *BLOCK_CONFIG],
+    "pumptrim_out": PUMP_TRIMS,
 }
-WIDTHS = {"n_int": 5, "frac": 20, "band": 3, "trim": 4}
-DEFAULTS = {"dsm_en": 1, "dwa_en": 1, "swap_en": 1, "band": 0, "trim": 0, "preset": 0, "hold": 0}
+WIDTHS = {"n_int": 5, "frac": 20, "band": 3, "trim": 4, "pumptrim_i": 10, "pumptrim_p": 10}
+# the pump trims default to their reset value 0, the least up current
+DEFAULTS = {"dsm_en": 1, "dwa_en": 1, "swap_en": 1, "band": 0, "trim": 0, "preset": 0, "hold": 0, "cal": 0, "kick": 0,
+            "pumptrim_i": 0, "pumptrim_p": 0, "calsign_i": 0, "calsign_p": 0}
 REQUIRED = ("div1", "rstb", "n_int", "frac")
 
 
@@ -76,9 +85,10 @@ def logic_instance(inputs, nets=None, library=LIBRARY, name="logic", vdd="vdd", 
                    delay=50e-12, bridge=10e-12, edge=10e-12):
     """The d_cosim instance of the div-domain logic with its bridges and output buffers.
 
-    inputs maps n_int, frac, band and trim to integers, and div1, rstb, dsm_en, dwa_en, swap_en,
-    preset and hold to 0, 1 or an analog net. nets maps output bits (sel31, ratio4, swap, band2 ...)
-    to analog nets, by default nets of the same name. delay is the logic's own output delay, and
+    inputs maps n_int, frac, band, trim, pumptrim_i and pumptrim_p to integers, and div1, rstb, dsm_en,
+    dwa_en, swap_en, preset, hold, cal, kick, calsign_i and calsign_p to 0, 1 or an analog net. nets maps
+    output bits (sel31, ratio4, swap, band2, cal, pumptrim_i9 ...) to analog nets, by default nets of the
+    same name. delay is the logic's own output delay, and
     the transient's step limit must stay below it. bridge is the adc_bridge delay and edge the
     dac_bridge rise and fall. The deck must include spice.stdcells(CELLS, folder, schematic=True).
     """

@@ -10,6 +10,12 @@ VCI_HIGH = 0.40
 
 TRIM_NOMINAL = 8
 
+# input-referred offset of the pump calibration's comparators after auto-zero, as a ratio error (estimate)
+COMPARATOR_OFFSET = 0.001
+
+# bandwidth count target d / n0, in the 8 fraction bits of the logic's KP_TARGET register
+KP_TARGET = 125 / 256
+
 # closed-loop bench
 LOOP_NF = 14.3
 LOOP_N = 14
@@ -32,3 +38,6 @@ LOOP_OP_VNP = 0.26
 
 def vci_window(corner=None):
     return (VCI_LOW, VCI_HIGH)
+
+# pump trim codes that the start-up calibration finds on nominal devices at tt (calibration bench)
+LOOP_PUMP_TRIMS = (512, 513)

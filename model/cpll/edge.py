@@ -294,26 +294,31 @@ def tone(t, y, freq):
 
 
 def ref_response(loop, sequence, freq, amplitude=2e-12, settle=400, periods=6, samples=8):
-    """|H| of a small sinusoidal reference phase modulation at freq: the output TIE's tone over the reference's."""
+    """|H| of a small sinusoidal reference phase modulation at freq: the output TIE's tone over the reference's.
+
+    The same run without the modulation is taken off first, so that the fractional pattern, whose tones
+    can lie near freq, drops out of the fit."""
     tref = 1 / loop.fref
     span = max(periods / freq, 64 * tref)
     cycles = settle + int(np.ceil(span / tref))
     result = run(loop, sequence, cycles, samples=samples, ref_amp=amplitude, ref_freq=freq)
+    quiet = run(loop, sequence, cycles, samples=samples)
     # the modulation runs on the reference's own time axis, which starts at its first edge
     keep = np.arange(cycles * samples) >= settle * samples
     t = result["t"][keep] - result["first_ref"]
-    error = tie(result, loop.fout)[keep]
+    error = (tie(result, loop.fout) - tie(quiet, loop.fout))[keep]
     return abs(tone(t, error, freq)) / amplitude
 
 
-def bandwidth(loop, sequence, guess, tolerance=0.002):
+def bandwidth(loop, sequence, guess, tolerance=0.002, amplitude=2e-12):
     """-3 dB frequency of the reference phase response, searched upward from below the peak."""
     low, high = guess / 4, guess * 4
-    if ref_response(loop, sequence, low) ** 2 < 0.5 or ref_response(loop, sequence, high) ** 2 > 0.5:
+    if ref_response(loop, sequence, low, amplitude) ** 2 < 0.5 or \
+            ref_response(loop, sequence, high, amplitude) ** 2 > 0.5:
         raise ValueError("the -3 dB point is not bracketed within a factor of 4 of the guess")
     while high / low - 1 > tolerance:
         middle = np.sqrt(low * high)
-        if ref_response(loop, sequence, middle) ** 2 >= 0.5:
+        if ref_response(loop, sequence, middle, amplitude) ** 2 >= 0.5:
             low = middle
         else:
             high = middle

@@ -6,19 +6,6 @@ TOLERANCE = 20e-12
 FINAL_CYCLES = 100
 SAMPLES = 8
 
-# band search from the Logic section of the architecture, in reference cycles: three binary steps of
-# 32 counted cycles and the bracketing pair's two counts of 64, each after 8 cycles that follow its
-# band switch, and the switch to the kept band
-SEARCH_STEPS = 3
-SEARCH_COUNT = 32
-PAIR_COUNT = 64
-SWITCH_WAIT = 8
-BIAS_START = 0.05e-6
-
-
-def search_cycles():
-    return SEARCH_STEPS * (SWITCH_WAIT + SEARCH_COUNT) + 2 * (SWITCH_WAIT + PAIR_COUNT) + SWITCH_WAIT
-
 
 def settle_time(times, error, tolerance=TOLERANCE, final=FINAL_CYCLES):
     """Time after which error stays within tolerance of its mean over the last final points, or inf
@@ -51,6 +38,8 @@ def settle_from_release(loop, sequence, cycles, start_errors, v_start):
     return worst
 
 
-def lock_time(settle, fref):
-    """Bias start, band search and settling, in s."""
-    return BIAS_START + search_cycles() / fref + settle
+def lock_time(settle, fref, cycles):
+    """Release of hold and preset after cycles reference cycles from reset, then settling, in s."""
+    if cycles <= 0:
+        raise ValueError("the start-up sequence must take some reference cycles")
+    return cycles / fref + settle

@@ -1,4 +1,5 @@
-"""Cycle model of the div-domain logic, register for register, and the band search's decisions.
+"""Cycle model of the div-domain logic, register for register, the band search's and the calibrations'
+decisions, and the length of the start-up sequence.
 
 One update() is one falling edge of div1. The outputs read before the m-th update are the ones
 that the divider and the charge box use at divider edge m.
@@ -186,20 +187,24 @@ def sequence(settings, cycles):
 SHORT_WINDOW = 32
 LONG_WINDOW = 64
 BAND_BITS = 3
+# divide ratio of every count under hold, the search's and the bandwidth calibration's
+COUNT_RATIO = 10
 
 
 def count_error(count, window, integer, fraction):
-    """count - window * N.f / N, scaled by N * 2^20: negative when the count is below the target."""
-    return count * integer * (1 << FRACTION_BITS) - window * ((integer << FRACTION_BITS) + fraction)
+    """count - window * N.f / COUNT_RATIO, scaled by COUNT_RATIO * 2^20: negative when the count is below
+    the target."""
+    return count * COUNT_RATIO * (1 << FRACTION_BITS) - window * ((integer << FRACTION_BITS) + fraction)
 
 
 def band_search(measure, integer, fraction):
     """The band that the search keeps, the binary search's result r, and the trials as
     (band, window, count).
 
-    measure(band, window) is the divider's edge count over window reference cycles in that band. The
-    binary search keeps a band whose count is below the target, ending on r, the highest such band,
-    then the long counts on r and r + 1 (6 and 7 when r is 7) keep the one nearer the target, r on a tie.
+    measure(band, window) is the divider's edge count over window reference cycles in that band, with
+    the divider at COUNT_RATIO. The binary search keeps a band whose count is below the target, ending on
+    r, the highest such band, then the long counts on r and r + 1 (6 and 7 when r is 7) keep the one
+    nearer the target, r on a tie. The kept band's long count is the bandwidth calibration's n0.
     """
     trials = []
 
@@ -224,6 +229,123 @@ def trim_of(table, band):
     return (table >> (4 * band)) & 0xF
 
 
+def with_trim(table, band, code):
+    """The table with band's entry replaced, as the bandwidth calibration writes it."""
+    if not 0 <= code <= TRIM_CODES - 1:
+        raise ValueError(f"trim code {code}")
+    return (table & ~(0xF << (4 * band))) | (code << (4 * band))
+
+
+# pump calibration
+
+PUMP_LEGS = 10
+PUMP_FULL = (1 << PUMP_LEGS) - 1
+CAL_ZERO_CYCLES = 2
+CAL_MEASURE_CYCLES = 6
+
+
+def pump_calibration(above):
+    """The 10-bit code that the successive approximation ends on, and whether its flag rises.
+
+    above(code) is the synchronised comparator's reading with code applied: 1 when the up current
+    exceeds the sinks. Each leg from 9 down is set and cleared again where the reading is 1. A code of 0
+    or all ones means that the trim did not bracket a ratio of 1.
+    """
+    code = 0
+    for leg in reversed(range(PUMP_LEGS)):
+        code |= 1 << leg
+        if above(code):
+            code &= ~(1 << leg)
+    return code, code in (0, PUMP_FULL)
+
+
+# bandwidth calibration
+
+TRIM_CODES = 16
+MIDDLE_TRIM = 8
+KICK_RATIO = COUNT_RATIO
+KP_FRACTION_BITS = 8
+KP_BITS = 10
+# below this d the ring is taken not to follow the kick
+LEAST_SHIFT = 4
+
+
+def kp_code(kp_target):
+    """The KP_TARGET register value of a wanted d/n0."""
+    code = int(round(kp_target * (1 << KP_FRACTION_BITS)))
+    if not 0 <= code < 1 << KP_BITS:
+        raise ValueError(f"KP_TARGET {kp_target} does not fit {KP_BITS} bits with {KP_FRACTION_BITS} fraction bits")
+    return code
+
+
+def bandwidth_trim(d, n0, c0, kp_target):
+    """The trim code that the logic applies, and whether bwcal_fail rises.
+
+    d = n1 - n0 are the divider edges gained with the kick over 64 cycles, n0 those without, c0 the trim
+    during the count and kp_target the wanted d/n0, taken as the register holds it. The code minimises
+    |d (30 + 2c) - kp_target n0 (30 + 2 c0)|, the lower code on a tie. The trim stays at 8 with the flag
+    where d is below 4 or the best code's predicted d is more than 12.5% from kp_target n0.
+    """
+    if not 0 <= c0 < TRIM_CODES or n0 < 0:
+        raise ValueError(f"trim {c0} or count {n0}")
+    target = kp_code(kp_target) * n0 * (30 + 2 * c0)
+    if d < LEAST_SHIFT:
+        return MIDDLE_TRIM, True
+    errors = [abs((d << KP_FRACTION_BITS) * (30 + 2 * code) - target) for code in range(TRIM_CODES)]
+    best = errors.index(min(errors))
+    if 8 * errors[best] > target:
+        return MIDDLE_TRIM, True
+    return best, False
+
+
+# start-up sequence, in reference cycles
+
+BIAS_CYCLES = 12
+SWITCH_CYCLES = 8
+SETTLE_CYCLES = 100
+# a count reaches the ref domain two cycles late through its synchroniser
+COUNT_LATENCY = 2
+# the earliest edge after rstb rises on which the sequencer sees run: two edges of the reset synchroniser,
+# one that writes run and one that reads it
+RUN_AFTER_RESET_CYCLES = 4
+
+
+def window_cycles(window, wait):
+    """From the edge that loads a count's wait to the edge that sees its result: the wait runs down to 0,
+    the window opens on the next edge, and its result is seen one edge after it closes."""
+    return wait + 1 + window + 1
+
+
+def release_cycles(override=False, pump_override=False, trim_override=False):
+    """Reference cycles from the edge on which the sequencer first sees run to the edge that releases
+    hold and preset.
+
+    The pump calibration runs beside the band search, or beside the preset's wait when the band is
+    given, and the bandwidth count follows both on the edge that ends them. It counts the kick window
+    alone, with n0 from the search, or without a search the window without kick before it. The code
+    is chosen on the edge that ends the last window and written on the one that releases hold.
+    override, pump_override and trim_override are the control register's bits.
+    """
+    # the search's band reaches its output one cycle after the wait is loaded, and a kick, a kept band
+    # or a ratio on the same edge
+    search_wait = SWITCH_CYCLES + COUNT_LATENCY
+    kick_wait = search_wait - 1
+    pump = 0 if pump_override else 1 + PUMP_LEGS * (CAL_ZERO_CYCLES + CAL_MEASURE_CYCLES) + 1
+    if override:
+        search = SWITCH_CYCLES
+    else:
+        search = 1 + BAND_BITS * window_cycles(SHORT_WINDOW, search_wait) + \
+            2 * window_cycles(LONG_WINDOW, search_wait) + 1
+    windows = 2 if override else 1
+    bandwidth = 0 if trim_override else windows * window_cycles(LONG_WINDOW, kick_wait) + 1
+    return BIAS_CYCLES + max(search, pump) + bandwidth
+
+
+def lock_flag_cycles():
+    """Reference cycles from the release to the earliest lock flag: settling and four 64-cycle windows."""
+    return SETTLE_CYCLES + 4 * (LONG_WINDOW + 1)
+
+
 RTL_TOP = Path(__file__).resolve().parents[2] / "rtl" / "cpll_ctrl.sv"
 
 
@@ -239,3 +361,16 @@ def reset_trims(text):
 def logic_trims():
     """The trim table that the logic applies after reset, read from its top."""
     return reset_trims(RTL_TOP.read_text())
+
+
+def reset_kp_target(text):
+    """The wanted d/n0 from the reset value of KP_TARGET in the logic's top."""
+    found = re.search(r"KP_TARGET_DEFAULT\s*=\s*10'd(\d+)\b", text)
+    if not found:
+        raise ValueError("no 10-bit decimal KP_TARGET_DEFAULT in the logic")
+    return int(found.group(1)) / (1 << KP_FRACTION_BITS)
+
+
+def logic_kp_target():
+    """The KP_TARGET that the logic applies after reset, read from its top."""
+    return reset_kp_target(RTL_TOP.read_text())

@@ -7,6 +7,8 @@ import numpy as np
 
 from . import design
 from . import preset as preset_op
+from .logic_ref import COUNT_RATIO
+from .tuning import TRIM_GAMMA
 
 TABLE = Path(__file__).resolve().parent / "tuning_tt.csv"
 BANDS = 8
@@ -17,6 +19,22 @@ RAIL_HIGH = design.VCI_HIGH + 0.05
 LOOP_TAU = 100e-9
 # the divider's ratio seen by the loop, averaged over this many divide cycles
 RATIO_CYCLES = 32
+
+# up-source trims of both pumps: leg weights in LSB, the LSB as a share of the untrimmed up current, and
+# the up current at code 0 against the untrimmed one
+PUMP_LEGS = (1, 2, 3, 5, 8, 13, 21, 34, 55, 89)
+PUMP_LSB = 0.0045
+PUMP_FLOOR = 0.6
+# untrimmed up-to-sink ratios, apart so that a swap of the pumps shows, and both bracketed by the trim
+RAW_RATIO_I = 1.0
+RAW_RATIO_P = 0.8
+# the comparator reads the box's sign once it has integrated for this many reference cycles
+CAL_SETTLE_CYCLES = 1.5
+# proportional current against its value at trim 8 is (30 + 2 code) / 46, and the kick moves the ring by
+# gamma beta times that, with beta 0.30 from the loop's budget
+BETA = 0.30
+KICK_GAIN = TRIM_GAMMA * BETA
+MIDDLE_TRIM = 8
 
 
 class Tuning:
@@ -87,9 +105,14 @@ class Plant:
     With hold and preset high vci moves to the preset voltage with the preset's time constant, both
     from the op of loop_filter at tt (preset_point, by default the row of cpll.preset's table). With
     hold low the loop moves vci toward the point where the ring runs at fref times the divider's mean
-    ratio, with one time constant, and stops at the pump's compliance. scale multiplies every frequency
+    ratio since the release, with one time constant, and stops at the pump's compliance. scale multiplies every frequency
     (temperature, a frequency jump), and stuck_band, when set, is the band that the ring runs whatever
     band it is given.
+
+    With kick high the ring runs faster by kick_gain (gamma beta) times the trim's share of the
+    proportional current at trim 8, and kick_gain 0 is a ring that does not follow the kick. Each pump's
+    calibration comparator reads whether its up current, the untrimmed ratio raw_ratio times the trim's
+    factor, exceeds its sinks.
     """
 
     def __init__(self, tuning, fref=design.FREF, tau=LOOP_TAU, preset_point=None):
@@ -103,6 +126,8 @@ class Plant:
             raise ValueError(f"preset at {self.preset_vci} V with {self.preset_tau} s")
         self.scale = 1.0
         self.stuck_band = None
+        self.kick_gain = KICK_GAIN
+        self.raw_ratio = {"i": RAW_RATIO_I, "p": RAW_RATIO_P}
         self.reset()
 
     def reset(self, vci=None):
@@ -110,10 +135,33 @@ class Plant:
         self.phase = 0.0
         self.ratio = None
         self.mean_ratio = None
+        self.held = False
 
-    def frequency(self, band):
+    def frequency(self, band, kick=0, trim=MIDDLE_TRIM):
         used = band if self.stuck_band is None else self.stuck_band
-        return self.tuning.frequency(used, self.vci) * self.scale
+        f = self.tuning.frequency(used, self.vci) * self.scale
+        return f * (1.0 + self.kick_shift(trim)) if kick else f
+
+    def kick_shift(self, trim):
+        """d/n0 of the kick count at a trim code."""
+        if not 0 <= trim <= 15:
+            raise ValueError(f"trim {trim}")
+        return self.kick_gain * (30 + 2 * trim) / (30 + 2 * MIDDLE_TRIM)
+
+    def pump_ratio(self, pump, code):
+        """Up-to-sink ratio of pump 'i' or 'p' at a 10-bit trim code."""
+        return self.raw_ratio[pump] * trim_factor(code)
+
+    def calibration_sign(self, pump, code, integrated):
+        """The comparator's reading after the box has been open for integrated seconds: 1 when the up
+        current exceeds the sinks. Before CAL_SETTLE_CYCLES it reads the wrong sign, so that a reading
+        taken too early shows."""
+        above = int(self.pump_ratio(pump, code) > 1.0)
+        return above if integrated >= CAL_SETTLE_CYCLES / self.fref else 1 - above
+
+    def pump_answer(self, pump):
+        """The trim weight, in LSB, that balances the pump exactly."""
+        return (1.0 / self.raw_ratio[pump] - PUMP_FLOOR) / PUMP_LSB
 
     def comparators(self):
         return int(self.vci < design.VCI_LOW), int(self.vci > design.VCI_HIGH)
@@ -125,6 +173,11 @@ class Plant:
 
     def settle(self, dt, band, hold, preset):
         """Move vci over dt as the pumps and the preset switch move it."""
+        # the pumps are off under hold, so the loop sees only the divide cycles after the release and not
+        # the counts at COUNT_RATIO
+        self.held = bool(hold)
+        if hold:
+            self.mean_ratio = None
         if preset:
             self.vci = self.preset_vci + (self.vci - self.preset_vci) * math.exp(-dt / self.preset_tau)
         elif not hold and self.mean_ratio is not None:
@@ -148,7 +201,29 @@ class Plant:
         if self.ratio is not None:
             self.phase = max(self.phase - self.ratio, 0.0)
         self.ratio = ratio
+        if self.held:
+            return
         if self.mean_ratio is None:
             self.mean_ratio = float(ratio)
         else:
             self.mean_ratio += (ratio - self.mean_ratio) / RATIO_CYCLES
+
+
+def window_count(frequency, window, ratio=COUNT_RATIO, fref=design.FREF):
+    """Divider edges over window reference cycles at a ring frequency and divide ratio, before the
+    counter's rounding. Every count under hold runs at COUNT_RATIO."""
+    if not 1 <= ratio <= 63 or window <= 0:
+        raise ValueError(f"divide ratio {ratio} over {window} cycles")
+    return window * frequency / (ratio * fref)
+
+
+def trim_weight(code):
+    """Weight in LSB of a 10-bit pump trim code, leg k weighing PUMP_LEGS[k]."""
+    if not 0 <= code < 1 << len(PUMP_LEGS):
+        raise ValueError(f"pump trim code {code}")
+    return sum(weight for k, weight in enumerate(PUMP_LEGS) if code >> k & 1)
+
+
+def trim_factor(code):
+    """Up current at a pump trim code against the untrimmed source."""
+    return PUMP_FLOOR + PUMP_LSB * trim_weight(code)

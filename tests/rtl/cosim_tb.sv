@@ -9,21 +9,25 @@ module cosim_tb;
   logic        dsm_en, dwa_en, swap_en;
   logic [2:0]  band;
   logic [3:0]  trim;
-  logic        preset, hold;
+  logic        preset, hold, cal, kick, calsign_i, calsign_p;
+  logic [9:0]  pumptrim_i, pumptrim_p;
   logic [31:0] sel_out;
-  logic [14:0] code_out;
+  logic [16:0] code_out;
+  logic [19:0] pumptrim_out;
 
   cpll_cosim dut (
-    .div_in({div1, rstb, n_int, frac, dsm_en, dwa_en, swap_en}),
-    .config_in({band, trim, preset, hold}),
+    .div_in({div1, rstb, n_int, frac, dsm_en, dwa_en, swap_en, calsign_i, calsign_p}),
+    .config_in({band, trim, preset, hold, cal, kick, pumptrim_i, pumptrim_p}),
     .sel_out,
-    .code_out
+    .code_out,
+    .pumptrim_out
   );
 
   int stimulus, response, fields, unknowns, lines;
   bit done;
   /* verilator lint_off UNUSEDSIGNAL */
-  int v_rstb, v_n_int, v_frac, v_dsm, v_dwa, v_swap, v_band, v_trim, v_preset, v_hold;
+  int v_rstb, v_n_int, v_frac, v_dsm, v_dwa, v_swap, v_band, v_trim, v_preset, v_hold, v_cal, v_kick, v_pumptrim_i,
+      v_pumptrim_p, v_calsign_i, v_calsign_p;
   /* verilator lint_on UNUSEDSIGNAL */
   string stimulus_path, response_path;
 
@@ -43,9 +47,10 @@ module cosim_tb;
     // release 5.046 of Verilator loses the counts when a loop with delays is left by break, so a flag ends it
     done = 1'b0;
     while (!done) begin
-      fields = $fscanf(stimulus, "%d %d %d %d %d %d %d %d %d %d\n", v_rstb, v_n_int, v_frac, v_dsm,
-                       v_dwa, v_swap, v_band, v_trim, v_preset, v_hold);
-      if (fields != 10) begin
+      fields = $fscanf(stimulus, "%d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d\n", v_rstb, v_n_int, v_frac,
+                       v_dsm, v_dwa, v_swap, v_band, v_trim, v_preset, v_hold, v_cal, v_kick, v_pumptrim_i,
+                       v_pumptrim_p, v_calsign_i, v_calsign_p);
+      if (fields != 16) begin
         done = 1'b1;
       end else begin
         rstb = 1'(v_rstb);
@@ -53,12 +58,14 @@ module cosim_tb;
         frac = 20'(v_frac);
         {dsm_en, dwa_en, swap_en} = {1'(v_dsm), 1'(v_dwa), 1'(v_swap)};
         {band, trim, preset, hold} = {3'(v_band), 4'(v_trim), 1'(v_preset), 1'(v_hold)};
+        {cal, kick, pumptrim_i, pumptrim_p} = {1'(v_cal), 1'(v_kick), 10'(v_pumptrim_i), 10'(v_pumptrim_p)};
+        {calsign_i, calsign_p} = {1'(v_calsign_i), 1'(v_calsign_p)};
 
         #1;
         // Icarus 13 gives $isunknown of a concatenation as 1, so the reduction is used instead
-        if ((^{sel_out, code_out}) === 1'bx)
+        if ((^{sel_out, code_out, pumptrim_out}) === 1'bx)
           unknowns++;
-        $fdisplay(response, "%h %h", sel_out, code_out);
+        $fdisplay(response, "%h %h %h", sel_out, code_out, pumptrim_out);
         lines++;
 
         #1 div1 = 1'b1;

@@ -2,19 +2,22 @@
 
 module reset_tb;
 
-  logic        ref_clock, rstb, div1, vlow, vhigh, reg_write;
-  logic [1:0]  reg_address;
+  logic        ref_clock, rstb, div1, vlow, vhigh, calsign_i, calsign_p, reg_write;
+  logic [2:0]  reg_address;
   logic [31:0] reg_write_data;
   logic [31:0] reg_read_data;
-  logic        bias_en, hold, preset, swap, lock, loss_of_lock, no_band, search_done;
+  logic        bias_en, hold, preset, cal, kick, swap, lock, loss_of_lock, no_band, search_done;
   logic [2:0]  band;
   logic [3:0]  trim;
+  logic [9:0]  pumptrim_i, pumptrim_p;
   logic [4:0]  ratio;
   logic [31:0] sel;
 
   cpll_ctrl dut (.*);
 
-  localparam int BITS = 32 * 4 + 1 + 1 + 1 + 3 + 4 + 5 + 32 + 1 + 1 + 1 + 1 + 1;
+  localparam int ADDRESSES = 8;
+  localparam int READ_BITS = 32 * ADDRESSES;
+  localparam int BITS = READ_BITS + 1 + 1 + 1 + 1 + 1 + 3 + 4 + 10 + 10 + 5 + 32 + 1 + 1 + 1 + 1 + 1;
 
   logic [BITS-1:0] unknown;
   int              checks;
@@ -22,13 +25,13 @@ module reset_tb;
   // every output, with the register read port at each address
   task automatic look;
     logic [BITS-1:0] word;
-    for (int a = 0; a < 4; a++) begin
-      reg_address = 2'(a);
+    for (int a = 0; a < ADDRESSES; a++) begin
+      reg_address = 3'(a);
       #0.1;
       word[32*a +: 32] = reg_read_data;
     end
-    word[BITS-1:128] = {bias_en, hold, preset, band, trim, ratio, sel, swap, lock, loss_of_lock, no_band,
-                        search_done};
+    word[BITS-1:READ_BITS] = {bias_en, hold, preset, cal, kick, band, trim, pumptrim_i, pumptrim_p, ratio, sel, swap,
+                              lock, loss_of_lock, no_band, search_done};
     for (int i = 0; i < BITS; i++)
       if (word[i] === 1'bx || word[i] === 1'bz)
         unknown[i] = 1'b1;
@@ -38,7 +41,7 @@ module reset_tb;
   initial begin
     unknown = '0;
     checks = 0;
-    {ref_clock, div1, vlow, vhigh, reg_write} = '0;
+    {ref_clock, div1, vlow, vhigh, calsign_i, calsign_p, reg_write} = '0;
     reg_write_data = '0;
     reg_address = '0;
     rstb = 1'b1;
