@@ -782,8 +782,9 @@ def bandwidth_counts(plant):
 
 def centring_target(plant, rows, counts, codes=range(1, 1 << logic_ref.KP_BITS)):
     """(register code, least and greatest bandwidth) of the KP_TARGET that centres this corner's rows on
-    20 MHz, each row's bandwidth at another trim taken as the linear part's scaled by the row's own fitted
-    gain. A target at which any band's count fails is passed over."""
+    20 MHz, where the farther of the least and the greatest bandwidth lies nearest it. Each row's bandwidth
+    at another trim is the linear part's scaled by the row's own fitted gain. A target at which any band's
+    count fails is passed over."""
     cache = {}
 
     def width(row, trim):
@@ -802,7 +803,7 @@ def centring_target(plant, rows, counts, codes=range(1, 1 << logic_ref.KP_BITS))
             continue
         trims = {band: trim for band, (trim, _) in found.items()}
         widths = [width(row, trims[row["band"]]) for row in rows]
-        miss = abs((min(widths) + max(widths)) / 2 - BW_CENTRE)
+        miss = max(BW_CENTRE - min(widths), max(widths) - BW_CENTRE)
         if best is None or miss < best[0]:
             best = (miss, code, min(widths), max(widths))
     if best is None:

@@ -54,13 +54,13 @@ The rows cover the ratios 10.3, 12.5, 14.3, 16.7 and 17.9, in every band whose t
 ratio inside the vci window, at the ratio's locked vci and with the trim that the bandwidth count gives
 that band.
 
-The linear part reads 12 to 16% above the edge-by-edge part near 20 MHz (see below), so the bandwidth
+The linear part reads 11 to 20% above the edge-by-edge part near 20 MHz (see below), so the bandwidth
 rows are taken edge by edge. pm_min_deg is the least phase margin of the linear part with both paths'
 gain scaled by one factor per row, found by Brent's method, that puts its -3 dB point on the
 edge-by-edge one. The scale is the defensible correction because the edge-by-edge loop meets a lag e
 with e/(1 + kp) in the same cycle, which lowers the gain a cycle rather than the delay, and the fitted
-factors (0.86 to 0.90) lie between 1/(1 + kp) and 1. The delay stays at half a period, so the margin
-keeps the sampling delay of the loop.
+factors (0.84 to 0.91 over the rows at tt, ss and ff) lie between 1/(1 + kp) and 1. The delay stays at
+half a period, so the margin keeps the sampling delay of the loop.
 
 Edge-by-edge part
 -----------------
@@ -176,7 +176,8 @@ Bandwidth count
 ~~~~~~~~~~~~~~~
 
 After the band search the logic counts divider edges at ratio 10 over 64 reference cycles with hold and
-preset asserted, once with kick low (n0) and once with kick high (n1), and applies the code c that
+preset asserted, once with kick low (n0, the band search's own long count of the kept band) and once
+with kick high (n1), and applies the code c that
 minimises :math:`|d\,(30 + 2c) - K\,n_0\,(30 + 2c_0)|`, with d = n1 - n0, :math:`c_0` the band's trim
 during the count and K the KP_TARGET register (``cpll.logic_ref.bandwidth_trim``). The model counts the
 same way, rounding each count down. The ring frequencies come from the ring bench at the preset voltage
@@ -185,8 +186,11 @@ tuning source. The kick's current is the proportional up source at the nominal c
 :math:`c_0`, the trim of the logic's reset table. The pump bias follows the summing node's replica, so
 the up current grows with the isum that it makes. The model solves for that isum from the up current
 per isum over vnp (the operating-point sweep) and the diode curve of the tuning table, and the kick
-nearly doubles isum (by 1.7 to 2.0 times at tt). The count is therefore far from linear in kp, and K
-is about 0.47, not the small-signal :math:`\gamma\beta`.
+nearly doubles isum (by 1.8 to 2.1 times at tt, within 0.6% of what the ring bench then draws). The
+count is therefore far from linear in kp, and d/n0 is 0.39 to 0.54, not the small-signal
+:math:`\gamma\beta`. The count is taken at the kick's steady state. The pump bias follows the summing
+node through filters of 10 to 15 ns, which the kick's own feedback slows, so part of the step may still
+be settling when the window opens, and the model does not include that.
 
 K is one number for every corner. KP_TARGET in cpll.design holds the register value that centres the
 edge-by-edge bandwidths of the rows over tt, ss and ff, and the bench prints, for its own corner, the
@@ -384,16 +388,14 @@ that a run lacks prints 1000000.
 Results
 -------
 
-The figures below come from standalone runs of benches/model.py outside signoff, one at each of tt, ss
-and ff, on the present circuits with the steered pumps, their dummy switches and the logic's trim
-table 0x87766543 (bands 0 to 7 at 3, 4, 5, 6, 6, 7, 7, 8). The model takes its parameters from the
-transistor-level block simulations of the same runs, and the second table lists those. The model
-bench has not been run through signoff on these circuits.
+The figures below come from runs of the model bench outside signoff on the circuits with the pump
+trims, the calibration box and the tracking W, one at each of tt, ss and ff, with KP_TARGET at 125/256.
+The block simulations are transistor-level. At tt and ss the model part was run a second time on the
+saved block measurements, after the edge-by-edge bandwidth began to subtract the unmodulated run, and
+the table gives that second run's model figures. At ff the run is whole. No random jitter figure is
+given, because the model carries no device noise.
 
-No random jitter figure is given. The jitter row needs ring and pump device noise, which the model does
-not carry, and the bench does not print jitter_ps.
-
-.. list-table:: Model bench, standalone run at tt/ss/ff with the pump dummy switches (model)
+.. list-table:: Model bench at tt/ss/ff with both calibrations (model)
    :header-rows: 1
 
    * - Figure
@@ -402,207 +404,150 @@ not carry, and the bench does not print jitter_ps.
      - ff
      - Limit
    * - bw_min_mhz
-     - 18.127
-     - 16.069
-     - 20.526
+     - 17.256
+     - 17.388
+     - 18.076
      - at least 16
    * - bw_max_mhz
-     - 22.285
-     - 21.719
-     - 26.160
+     - 22.034
+     - 23.196
+     - 22.779
      - at most 24
    * - pm_min_deg
-     - 56.73
-     - 61.50
-     - 51.45
+     - 57.65
+     - 63.19
+     - 48.25
      - at least 50
-   * - jitter_ps
-     - not printed
-     - not printed
-     - not printed
-     - at most 5
    * - spur_dbc
-     - 0.00
-     - -8.65
-     - 0.00
+     - -23.83
+     - -27.20
+     - -23.55
      - at most -35
    * - dwa_gain_db
-     - 0.00
-     - 0.04
-     - 0.00
+     - 6.99
+     - 8.72
+     - 8.78
      - at least 10
    * - swap_gain_db
-     - 0.00
-     - 0.00
-     - 0.00
+     - -0.63
+     - -3.03
+     - -3.03
      - at least 10
    * - supply_pp_ps
-     - 9.78
-     - 23.19
-     - 28.02
+     - 9.00
+     - 21.17
+     - 28.29
      - at most 80
    * - lock_us
-     - 1.3660
-     - 1.5980
-     - 1.3060
+     - 1.7240
+     - 1.9560
+     - 1.6480
      - at most 2
    * - failing_seeds
-     - 8
      - 0
-     - 18
+     - 0
+     - 0
      -
    * - box_overflow_count
-     - 310743
      - 0
-     - 1343003
+     - 0
+     - 0
      -
    * - spur_reference_dbc
-     - 0.00
-     - -8.65
-     - 0.00
-     -
-   * - spur_fractional_dbc
-     - 0.00
-     - -41.59
-     - 0.00
-     -
-   * - dwa_gain_fractional_db
-     - 0.00
-     - 27.08
-     - 0.00
-     -
-   * - swap_gain_fractional_db
-     - 0.00
-     - 8.97
-     - 0.00
+     - -40.95
+     - -47.38
+     - -39.59
      -
    * - tie_within_cycle_pp_ps
-     - 70.831
-     - 71.583
-     - 117.077
+     - 10.714
+     - 7.354
+     - 13.088
      -
-   * - jitter_deterministic_ps
-     - 3.445
-     - 2.064
-     - 8.174
+   * - bwcal_failures
+     - 0
+     - 0
+     - 0
+     -
+   * - kp_target_centre
+     - 0.4922
+     - 0.4883
+     - 0.4688
+     -
+   * - w_over_tvco (least, greatest)
+     - 1.545 (1.363, 1.819)
+     - 1.539 (1.314, 1.878)
+     - 1.562 (1.389, 1.838)
      -
    * - bw_agreement_pct
-     - 14.73
-     - 16.29
-     - 11.82
-     -
-   * - model_cpu_s
-     - 628.3
-     - 537.6
-     - 732.9
+     - 16.61
+     - 19.81
+     - 10.91
      -
    * - model_spice_cpu_s
-     - 540.1
-     - 441.8
-     - 640.9
+     - 1007.8
+     - 542.5
+     - 869.5
+     -
+   * - model_cpu_s
+     - 1099.5
+     - 633.2
+     - 926.6
      -
 
-.. list-table:: Block simulations of the model bench, standalone run at tt/ss/ff with the pump dummy switches (transistors)
+model_cpu_s is that of the whole first run at each corner. The second model part took 90.4 and 92.1
+CPU-seconds at tt and ss, and the box run alone took 535 CPU-seconds at tt.
+
+.. list-table:: Calibrations in the same runs (model, from transistor-level block simulations)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - lock point (band, vci, vnp, trim)
-     - 2, 0.2775 V, 0.2589 V, 5
-     - 3, 0.2896 V, 0.2467 V, 6
-     - 2, 0.2514 V, 0.2584 V, 5
-   * - w_ps
-     - 618.7
-     - 761.0
-     - 452.6
-   * - skew_ps
-     - 0.044
-     - 0.083
-     - 0.060
-   * - np_charge_boxes
-     - -2.0170
-     - -1.2703
-     - -1.5537
-   * - between_box_ni_fc
-     - -0.00009
-     - -0.00013
-     - -0.00014
-   * - between_box_np_fc
-     - -0.00049
-     - -0.00031
-     - -0.00070
-   * - unit sink sigma over 30 seeds, ni and np
-     - 71.82%, 35.58%
-     - 56.92%, 27.86%
-     - 77.74%, 38.79%
-   * - operating-point up-to-sink ratio over 30 seeds, ni
-     - 0.282 to 1.414
-     - 0.394 to 2.179
-     - 0.246 to 1.433
-   * - operating-point up-to-sink ratio over 30 seeds, np
-     - 0.362 to 1.619
-     - 0.466 to 1.526
-     - 0.327 to 1.628
-   * - vpre_v
-     - 0.2741
-     - 0.2610
-     - 0.2878
-   * - vpre_mid_offset_mv
-     - -0.85
-     - -0.22
-     - -0.90
-   * - vpre_0c_v
-     - 0.2740
-     - 0.2604
-     - 0.2878
-   * - vpre_mid_offset_0c_mv
-     - -1.00
-     - -0.85
-     - -0.90
-   * - vpre_105c_v
-     - 0.2746
-     - 0.2610
-     - 0.2885
-   * - vpre_mid_offset_105c_mv
-     - -0.37
-     - -0.22
-     - -0.24
+   * - raw up-to-sink ratio over 30 seeds, ni
+     - 0.806 to 1.152
+     - 0.863 to 1.119
+     - 0.788 to 1.167
+   * - raw up-to-sink ratio over 30 seeds, np
+     - 0.778 to 1.153
+     - 0.824 to 1.116
+     - 0.760 to 1.170
+   * - calibrated ratio, ni
+     - 0.9990 to 1.0028
+     - 0.9995 to 1.0029
+     - 0.9989 to 1.0028
+   * - calibrated ratio, np
+     - 0.9969 to 1.0013
+     - 0.9968 to 1.0008
+     - 0.9971 to 1.0010
+   * - pump trim LSB, ni and np
+     - 0.656%, 0.653%
+     - 0.651%, 0.649%
+     - 0.658%, 0.655%
+   * - d/n0 over bands 0 to 7
+     - 0.451 to 0.500
+     - 0.389 to 0.483
+     - 0.500 to 0.536
+   * - trims after the count, bands 0 to 7
+     - 3 4 5 6 7 7 8 10
+     - 3 5 6 7 9 10 12 14
+     - 2 3 4 4 5 5 6 7
 
-The phase margin, supply and lock rows are met at the three corners, and the least bandwidth is met
-at every corner. The greatest bandwidth misses its row at ff, in band 5 at N.f = 17.9 and trim 7. The
-least bandwidth at ss lies at the same point and clears its row by less than 0.1 MHz. In the same runs
-the trim that centres band 5 is 9 at ss and 2 at ff, so no one code centres that band at both corners.
+Every seed calibrates inside the trim's range at every corner, no box overflows, and the bandwidth rows
+are met at the three corners with one KP_TARGET. Each corner alone would be centred by 0.469 to 0.492,
+and 125/256 keeps the farther extreme nearest 20 MHz over the three (17.26 to 23.20 MHz). The spread
+within a corner comes mostly from the rows of one band at different vci, whose gamma the count at the
+preset voltage does not see.
 
-The spur, dwa_effect and swap_effect rows are unmet at every corner. At tt and ff, seeds out of the box
-or out of their bias range fail by name (table below), because the pumps' ratios are not yet calibrated
-and W does not yet track the VCO period. The static lag is :math:`W (1 - r_i)`, so a seed with a low
-ratio on ni puts Div1 late enough that the fractional pattern carries it past the reference edge plus
-W. Before the ceiling, the loudest tone was -4.87 dBc at tt (seed 25, 0.32 MHz from the carrier) and
--4.83 dBc at ff (seed 29, 0.98 MHz from the carrier), both at fraction 0.0013. At ss no seed fails,
-and spur_dbc is the reference tone of seed 30, which neither DWA nor swapping moves. Off the reference
-harmonics, DWA lowers the largest tone at ss by more than the 10 dB of its row, and swapping by less.
+The phase margin row misses at ff, 48.25 degrees at N.f = 17.9 in band 3 (vci 0.303 V), and the rows
+of bands 2 to 5 at 16.7 and 17.9 lie between 48 and 52 degrees there. The linear part as built gives
+49.16 degrees at the same point.
 
-.. list-table:: Failing seeds, model bench, standalone run at tt and ff with the pump dummy switches (model)
-   :header-rows: 1
-
-   * - Cause
-     - tt
-     - ff
-   * - boxes past W
-     - 8, 12, 13, 25, 28, 29
-     - 2, 3, 7, 8, 9, 10, 12, 13, 14, 17, 24, 25, 27, 28, 29, 30
-   * - bias (ri or rp within 50 mV of vss)
-     - 11, 12, 15, 29
-     - 7, 10, 11, 12, 15, 29
-   * - bias (up-to-sink ratio on ni outside 0.25 to 4)
-     - none
-     - 25
-   * - lost lock or no loop
-     - none
-     - none
-
-vpre_v is taken at 25 °C at tt, 105 °C at ss and 0 °C at ff, and lies within 1 mV of the window's
-middle at each corner and temperature. The between-box charge stays below 0.001 fC a reference cycle
-on both pump nodes, and np's charge where ni nets none is carried by np's per-code charge.
+The spur, dwa_effect and swap_effect rows are unmet at every corner. The loudest tone is at fraction
+0.0013, 0.32 MHz from the carrier, in every seed. The box run's charge per k is not straight (on ni
+-1.35, -2.20 and -0.81 unit boxes at k = 0, 16 and 32 at tt), and at that fraction the requantized code
+sweeps k slowly, so the bend appears as a tone inside the loop's bandwidth. With the same loops and the
+per-code charge set flat, that fraction reads -45.9 dBc on the nominal die and at most -42.5 dBc over
+the 30 seeds at tt, against -28.0 and -23.8 dBc as measured (model part alone, on the tt block
+measurements above). Because neither DWA nor swapping changes the per-code charge, their gains stay
+under 10 dB.

@@ -562,7 +562,7 @@ def test_calibrations_print_every_seed(capsys):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_centring_target_puts_the_rows_middle_nearest_20_mhz(order):
+def test_centring_target_keeps_the_farther_extreme_nearest_20_mhz(order):
     plant = synthetic_plant()
     rows = [dict(ratio=12.0, band=0, gain=1.0), dict(ratio=16.0, band=1, gain=0.9)][::order]
     counts = {0: dict(d=40, n0=90), 1: dict(d=36, n0=110)}
@@ -577,9 +577,12 @@ def test_centring_target_puts_the_rows_middle_nearest_20_mhz(order):
         return min(widths), max(widths)
 
     assert (least, greatest) == pytest.approx(spread(code))
-    middle = abs((least + greatest) / 2 - 20e6)
+
+    def miss(widths):
+        return max(20e6 - widths[0], widths[1] - 20e6)
+
     for other in range(1, 1024, 7):
-        assert middle <= abs(sum(spread(other)) / 2 - 20e6) + 1.0
+        assert miss((least, greatest)) <= miss(spread(other)) + 1.0
 
 
 def test_centring_target_passes_over_targets_that_fail_a_count():

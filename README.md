@@ -72,7 +72,7 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 
 The ring, crossing, divider, model, logic and loop figures are from `signoff run signoff/cpll.toml` in the .ci/run of commit e77d3eb on a clean clone. The model figures equal those of the standalone runs of benches/model.py at each corner made while designing. The preset figures come from `make preset` (model/cpll/preset.py), an operating point of loop_filter on transistors at each corner and both temperature ends, and the model bench prints the same figures at its corner. The model's spur figures read 0.00 dBc where a seed fails by name, and the failing seeds at tt and ff overflow the box or have a pump replica node within 50 mV of vss, because the pumps' ratios are not calibrated and W does not track the VCO period (doc/model.rst). The logic bench's plant reads the ring's tuning at tt from model/cpll/tuning_tt.csv, which `make tuning-table` writes from the final ring, and its preset voltage from model/cpll/preset.csv, which `make preset` writes.
 
-The table above is the .ci/run of commit e77d3eb, before the pumps were calibrated. Since then each pump's up source carries a ten-leg Fibonacci trim that the start-up sequence sets by successive approximation against an auto-zeroed comparator, the unit sinks are 2 um long, W comes from a delay starved like the ring, and the logic sets the proportional trim from a counted frequency shift (doc/logic.rst). Standalone runs of this design give the following. The calibration bench (benches/calibration.py, transistors of pfd_dac and loop_filter, three seeds a corner) leaves a worst residual ratio error of 0.34, 0.20 and 0.21% at tt, ss and ff, from raw ratios spread by 8.6% (ni) and 11.7% (np) in ln r at tt. The W delay stays within 1.32 to 1.56 Tvco from 2.5 to 4.5 GHz at the three corners (the chain alone against the ring's tuning), and the box run at tt reads W at 1.45 Tvco. The model bench at tt, ss and ff fails no seed, and gives bw_min_mhz 15.55, 15.80 and 18.13, bw_max_mhz 20.68, 21.27 and 25.69, pm_min_deg 56.1, 63.0 and 49.1, lock_us 1.71, 1.92 and 1.65, and spur_dbc -23.1, -27.0 and -23.6 dBc, the largest being the fractional tone at fraction 0.0013 that the box's per-code charge leaves (signoff/pending). The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json).
+The table above is the .ci/run of commit e77d3eb, before the pumps were calibrated. Since then each pump's up source carries a ten-leg Fibonacci trim that the start-up sequence sets by successive approximation against an auto-zeroed comparator, the unit sinks are 2 um long, W comes from a delay starved like the ring, and the logic sets the proportional trim from a counted frequency shift (doc/logic.rst). Standalone runs of this design give the following. The calibration bench (benches/calibration.py, transistors of pfd_dac and loop_filter, three seeds a corner) leaves a worst residual ratio error of 0.34, 0.20 and 0.21% at tt, ss and ff (signoff run of commit 9cdbcb2), from raw ratios spread by 8.6% (ni) and 11.7% (np) in ln r at tt. The W delay stays within 1.32 to 1.56 Tvco from 2.5 to 4.5 GHz at the three corners (the chain alone against the ring's tuning), and the box run at tt reads W at 1.45 Tvco. In the signoff run of commit 9cdbcb2 the model bench fails no seed and counts no box past W at tt, ss and ff, and gives bw_min_mhz 17.26, 17.39 and 18.08, bw_max_mhz 22.03, 23.20 and 22.78, pm_min_deg 57.65, 63.19 and 48.25, lock_us 1.72, 1.96 and 1.65, and spur_dbc -23.83, -27.20 and -23.55 dBc, the fractional tone at fraction 0.0013 that the box's bent per-code charge leaves (signoff/pending). The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json).
 
 The ring bench's 30 seeds run at the nominal 4.5 GHz setting with the tail current restored, and a seed whose frequency lands more than 2.5% away is tuned again. Every operating point of the bench starts from its band's balanced operating point at mid-window, and no seed needed tuning again at tt, ss or ff (worst landing 0.95%, `signoff sim` runs beside other simulations). The tuning curves at tt are in doc/plots/ring_tuning_tt.png (ring bench, schematic).
 
