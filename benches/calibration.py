@@ -254,6 +254,7 @@ def main():
         print(f"raw_high_{pump} = {high:.4f}")
         print(f"raw_sigma_ln_{pump} = {sigma:.4f}")
     print(f"calibration_replica_misses = {misses}")
+    print(f"pump_gain_ratio = {calibration.gain_ratio(nominal['raw']):.4f}")
 
     # the seed of largest raw error in each pump, and the next ones, to three seeds at least
     ranked = sorted(screened, key=lambda row: -max(abs(np.log(row["ratios"][0])), abs(np.log(row["ratios"][1]))))
@@ -307,4 +308,7 @@ if __name__ == "__main__":
         sys.exit(main())
     except (spice.SimulationError, calibration.CalibrationError, ValueError, KeyError, OSError) as error:
         print(f"calibration failed: {error}", file=sys.stderr)
+        # a run that stops has still spent its time, and the cpu table counts it
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"calibration_cpu_s = {time.process_time() + children.ru_utime + children.ru_stime:.1f}")
         sys.exit(1)

@@ -28,8 +28,8 @@ TARGET_MARGIN = 1.01
 RAW_RATIO_LOW = 0.55
 RAW_RATIO_HIGH = 1.8
 # kick gains at which no trim code comes within 12.5% of the default target, from below and above
-KICK_WEAK = 0.10
-KICK_STRONG = 0.40
+KICK_WEAK = 0.28
+KICK_STRONG = 1.0
 # settling and four 64-cycle windows
 EARLIEST_LOCK = 100 + 4 * 64
 START_CYCLES = 1500
@@ -117,15 +117,20 @@ class Harness:
         self.now = 0
         self.cycle = 0
         self.falls = []
-        self.writes = []
         self.read_address = None
+        self.record_div = False
+        self.expected_count = None
+        self.control = ENABLES
+        self.clear_case()
+
+    def clear_case(self):
+        """Clears what the previous case left behind."""
+        self.writes = []
+        self.trace = Trace()
+        self.last = {}
+        self.ramp = None
         self.trim_table = DEFAULT_TRIM
         self.pending_trim = None
-        self.trace = Trace()
-        self.record_div = False
-        self.ramp = None
-        self.last = {}
-        self.expected_count = None
         self.kp_target = logic_ref.logic_kp_target()
         self.run_seen = None
         self.box_open = None
@@ -135,7 +140,6 @@ class Harness:
         self.window_closed = None
         self.openings = []
         self.window_busy = {}
-        self.control = ENABLES
 
     async def wait_until(self, time):
         if time > self.now:
@@ -349,21 +353,7 @@ class Harness:
         """Reset, program the ratio, the trim and any further registers, then set run."""
         dut = self.dut
         dut.rstb.value = 0
-        self.writes = []
-        self.trace = Trace()
-        self.last = {}
-        self.ramp = None
-        self.trim_table = DEFAULT_TRIM
-        self.pending_trim = None
-        self.kp_target = logic_ref.logic_kp_target()
-        self.run_seen = None
-        self.box_open = None
-        self.fall_times = []
-        self.count_offset = None
-        self.changes = {}
-        self.window_closed = None
-        self.openings = []
-        self.window_busy = {}
+        self.clear_case()
         self.plant.reset()
         self.plant.scale = scale
         self.plant.stuck_band = stuck_band

@@ -1048,4 +1048,7 @@ if __name__ == "__main__":
         main(parser.parse_args())
     except (spice.SimulationError, ValueError, logic_run.LogicError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
+        # a run that stops has still spent its time, and the cpu table counts it
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"model_cpu_s = {time.process_time() + children.ru_utime + children.ru_stime:.1f}")
         sys.exit(1)

@@ -202,7 +202,7 @@ After three more landings the design as built was read again, the model's spur a
      - high
      - The bandwidth rows were judged on the linear part, which reads 10 to 16% above the edge-by-edge part, and at one trim code the corners spread the bandwidth 1.55:1.
      - The logic calibrates kp on each die from a counted frequency shift, and the rows come from the part of the model that agrees with the transistors.
-     - The logic counts the divider edges of a 64-cycle window with the proportional up source held on the summing node (kick) against the kept band's own search count, and picks the trim. Logic bench cases for success, a ring that does not respond and no code reaching the target. The model bench's bandwidth rows come from the edge-by-edge part at the trim that the same rule picks, 17.26 to 23.20 MHz over tt, ss and ff in the signoff run of commit 9cdbcb2 (phase margin 48.25 degrees at ff, pending).
+     - The logic counts the divider edges of a 64-cycle window with the proportional up source held on the summing node (kick) against the kept band's own search count, and picks the trim. Logic bench cases for success, a ring that does not respond and no code reaching the target. The model bench's bandwidth rows come from the edge-by-edge part at the trim that the same rule picks, 17.26 to 23.20 MHz over tt, ss and ff in the signoff run of commit 9cdbcb2 (phase margin 48.25 degrees at ff, pending). The calibration bench prints the proportional over integral sink current at the middle trim (row pump_gain_ratio, 3.4 to 4.6), which the proportional_mirror fault doubles.
    * - 27
      - medium
      - The count window opens about 5 reference cycles after a band change, a ratio written during the search reaches the divider at once, and the reference-domain reset is released unsynchronised.

@@ -428,3 +428,47 @@ Model operating points at ff
 ----------------------------
 
 The model bench's operating point of the calibrated pumps did not converge at ff at its lock point (vci 0.251 V, vnp 0.258 V), after gmin and source stepping. The replica loops' gate and drain nodes now have the same nodesets as in the box bench, and the point converges at tt, ss and ff.
+
+Operating points of the calibrated pumps
+----------------------------------------
+
+The .ci/run of commit 9cdbcb2 ended with three operating points of pfd_dac and loop_filter that did not converge: the loop bench's starting state at tt (box deck at vci 0.27866 V and vnp 0.25907 V, pump codes 512 and 513), the calibration bench's nominal point at ff with the comparator inputs crossed, and the model bench's first units point at tt with the proportional mirror halved. The loop bench therefore printed no power, settle time or agreement, and signoff counted neither planted fault as caught. Each deck's first Newton iteration meets near-zero pivots at the dummy switches (drain and source on one node), so every operating point of these blocks rests on dynamic gmin stepping, and the kit's BSIM-CMG has no Newton voltage limiting. At ngspice's default gmin factor of 10 that stepping failed or passed by chance: the same loop_state deck converged in 10 CPU-s at vci 0.2787 V and vnp 0.2591 V and failed at 0.27866 V and 0.25907 V, and the crossed comparator leaves the operating-point circuit almost unchanged, because both its inputs sit at the same voltage. After gmin and source stepping ngspice ran its transient operating point, which took up to 300 CPU-s and in one trial ended on a state with the replica loop off (ri at 6 mV), not an operating point.
+
+Every deck now sets ``option gminfactor=1.5`` (model/cpll/spice.py). With it the three failing points converged in 9.0, 5.5 and 4.2 CPU-s, and the calibration bench with the crossed comparator ran whole at ff (residual 60.4%, caught). A pivot tolerance of 1e-18 converged on the calibration point and failed on the units point, and a gmin factor of 3 failed the loop_state point again.
+
+The factor of 1.5 did not end the chance. With the proportional mirror halved, the calibration bench's seed 7 at ff failed its operating point from the nominal state and again from the deck's hints (659 CPU-s for the bench, most of it in ngspice's transient operating point), and the same point converged at factors 2 and 1.5 with KLU and failed at 1.2. Where an operating point fails, model/cpll/spice.py now runs the deck once more with ``option klu``, whose pivoting found every point tried here (3.0 CPU-s for that one). A deck with a noise analysis is not retried, because KLU breaks .noise.
+
+The planted fault proportional_mirror had been judged on bw_high, which reruns the whole model bench at three corners (about 47 CPU minutes in a .ci/run). With the mirror halved the model bench's box run at tt stopped on "timestep too small" after its retry with the tighter charge tolerance, so the fault gave no value there either. The calibration bench now prints the proportional over integral sink current at the middle trim from its nominal operating point (row pump_gain_ratio, 3.4 to 4.6, where the bandwidth count can still trim kp to its target), and the fault is judged on that row. The nominal ratio is 3.83 at tt, ss and ff, and 7.34 at tt with the mirror halved.
+
+Phase margin at ff with the calibrated bandwidth
+------------------------------------------------
+
+With the bandwidth count the model's least phase margin is 57.65, 63.19 and 48.25 degrees at tt, ss and ff (signoff run of commit 9cdbcb2). At every corner the margin falls with the band's locked vci: at ff the rows at N.f = 17.9 read 64.3 degrees in band 6 (vci 0.200 V) and 48.3 degrees in band 3 (vci 0.303 V), because the integral path's gain rises towards the top of a band's window while the count trims only the proportional path, at the preset voltage. The worst row is the same at every Ci below.
+
+A model study took the blocks measured by the model bench at each corner and ran the model again with the integral capacitor Ci scaled, which lowers the integral gain without moving any current (standalone runs on the design of commit 616fc80, 91 to 96 CPU-s a model run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ci factor
+     - pm_min_deg tt, ss, ff
+     - lock_us tt, ss, ff
+     - bw_min_mhz, bw_max_mhz over the corners
+   * - 1.0
+     - 57.65, 63.19, 48.25
+     - 1.724, 1.956, 1.648
+     - 17.26, 23.20
+   * - 1.15
+     - 59.92, 64.16, 51.28
+     - 1.764, 2.020, 1.684
+     - 17.03, 22.98
+   * - 1.3
+     - 61.74, 64.90, 53.82
+     - 1.804, 2.096, 1.708
+     - 16.85, 22.80
+   * - 1.5
+     - 63.64, 65.67, 56.61
+     - 1.844, 2.180, 1.748
+     - 16.67, 22.61
+
+The margin at ff rises by 3 degrees at 1.15, but lock_time at ss then misses its 2 us. The start-up sequence holds the loop for 374 reference cycles (1.496 us), and the settling after the release, worst at N.f = 10.3 in band 0 where the preset lies 7.5% below the target, takes 3.8 to 3.9 times the integral zero's time constant at every factor (460 ns at ss at 1.0, 524 ns at 1.15). Interpolated, only a Ci 9 to 10% larger meets both rows, with no margin on either, so Ci is unchanged. Meeting phase_margin needs the settling time back first: a shorter start-up sequence or a preset nearer the band's target.

@@ -34,6 +34,9 @@ The control logic is ``cpll_ctrl`` (rtl/cpll_ctrl.sv), synthesisable SystemVeril
    * - window_counter
      - ref
      - Divider edges over 32 or 64 reference cycles.
+   * - settle_timer
+     - ref
+     - Wait after a band, ratio or kick change before a count window opens.
    * - edge_position
      - ref
      - Two-flop synchroniser of the Gray edge count and its binary value.
@@ -159,8 +162,8 @@ Ports
      - 0x87766543
      - Trim table after reset, band 0 in the lowest nibble. Each code is the one that brings the model's closed-loop bandwidth of that band nearest 20 MHz over tt, ss and ff (model bench, linear part). The bandwidth calibration replaces the entry of the band it counts.
    * - KP_TARGET_DEFAULT
-     - 44 (0.171875)
-     - KP_TARGET after reset, the wanted d/n0 of the kick count with 8 fraction bits. The value is 0.17 rounded to the register and stands until the model sets it.
+     - 125 (0.48828125)
+     - KP_TARGET after reset, the wanted d/n0 of the kick count with 8 fraction bits. 125/256 keeps the farther extreme of the model's closed-loop bandwidths over tt, ss and ff nearest 20 MHz (model bench, bandwidth count). cpll.design and cpll.logic_ref read the value from this parameter.
    * - BIAS_CYCLES
      - 12
      - Reference cycles for the bias to settle.
@@ -328,7 +331,7 @@ The bandwidth calibration starts on the edge that ends the band search and the p
 
 The kick adds the proportional up current to the ring's summing node, so d = n1 - n0 over n0 is kp's share of that current, scaled by 30 + 2c at trim c. At the band's present trim c0 the code c from 0 to 15 that minimises the magnitude of d·(30 + 2c) - KP_TARGET·n0·(30 + 2c0) is chosen, the lower code on a tie. KP_TARGET carries its 8 fraction bits as a factor of 256 on both sides, so no division is needed. For d above 0 code c + 1 is nearer than c exactly where d·(31 + 2c) lies below KP_TARGET·n0·(30 + 2c0), so the code is the number of the 15 codes 0 to 14 for which that holds. The 15 comparisons run in parallel on the edge that ends the kick window. The count fails, raises bwcal_fail and leaves the trim at 8 when d is below 4 (a ring that does not follow the kick, or a count that falls) or when the best code's d·(30 + 2c)/(30 + 2c0) lies more than 12.5% from KP_TARGET·n0. The code found, or 8, replaces the table entry of the band in use on the edge that releases hold and preset, so a later band step takes the table's code for the new band. ``cpll.logic_ref.bandwidth_trim(d, n0, c0, kp_target)`` gives the same code and flag for a wanted d/n0 kp_target, rounded as the register holds it.
 
-At ratio 10 a 64-cycle count holds n0 = 64 to 115 edges from 2.5 to 4.5 GHz, and at a d/n0 of 0.17 d is 11 to 20 edges. n0 and n1 are counted in the same band 75 cycles apart, or 151 where the lower band of the pair is kept, so a drift of the ring between them adds to d. Each count is one edge low or high depending on where its window falls, so d is known to one or two edges, 5 to 18% of d, against a code step of 3.3 to 6.7% of the proportional current. The code found can therefore lie one or two codes from the best. In the logic bench's cases it lay within one.
+At ratio 10 a 64-cycle count holds n0 = 64 to 115 edges from 2.5 to 4.5 GHz, and at a d/n0 of 0.49 d is 31 to 56 edges. n0 and n1 are counted in the same band 75 cycles apart, or 151 where the lower band of the pair is kept, so a drift of the ring between them adds to d. Each count is one edge low or high depending on where its window falls, so d is known to one or two edges, 2 to 6% of d, against a code step of 3.3 to 6.7% of the proportional current. The code found can therefore lie one or two codes from the best. In the logic bench's bandwidth cases it was the best.
 
 Lock detector
 -------------
@@ -550,7 +553,7 @@ benches/logic.py is a command bench (bench logic in signoff/cpll.toml, with no_c
 
 It then drives ``cpll_ctrl`` from cocotb in Icarus (benches/logic_cases.py). One event loop produces the reference, the register writes, the window and calibration comparators and div1 around the plant ``cpll.plant``. The plant's ring frequency comes from the tuning table by band and vci, linear between the table's points and beyond them. With hold and preset high vci moves to the preset voltage with the time constant of the preset's series resistance and Ci, both taken from the operating point of loop_filter at tt (below). Released, it moves with a 100 ns time constant toward the vci at which the band runs at fref times the divider's mean ratio (the last 32 divide cycles since the release, so the counts at ratio 10 under hold do not enter it), and it stops at the pump compliance 50 mV outside the window. vlow and vhigh are vci below 0.15 V and above 0.40 V. The divider loads the logic's ratio at each output edge, counts ring periods, and raises div1 for 0.5 ns.
 
-With kick high the ring runs faster by γβ·(30 + 2c)/46 at the logic's trim c, with γβ = 0.21 (γ = 0.7, the value that the trim's middle code assumes in cpll.tuning, and β = 0.30 from the loop's budget), since the tuning table carries no ring current. γβ = 0 is a ring that does not follow the kick. Each pump's up-to-sink ratio is its untrimmed ratio (1.0 for the integral pump and 0.8 for the proportional one, apart so that a crossing of the pumps shows) times 0.6 + 0.0045·w, where w is the trim code's weight in LSB, so the trim brackets untrimmed ratios from 0.61 to 1.67. The calibration comparator reads 1 where that ratio exceeds 1, once the box has been open for 1.5 reference cycles, and the opposite sign before, so that a sign read too early shows.
+With kick high the ring runs faster by g·(30 + 2c)/46 at the logic's trim c, since the tuning table carries no ring current. The kick gain g is 0.45, the d/n0 that the model bench counts at tt in band 7, whose reset trim is 8 (Loop model, Bandwidth count). It is about twice the small-signal γβ of 0.21 because the kick nearly doubles the ring's isum. g = 0 is a ring that does not follow the kick. Each pump's up-to-sink ratio is its untrimmed ratio (1.0 for the integral pump and 0.8 for the proportional one, apart so that a crossing of the pumps shows) times 0.6 + 0.0045·w, where w is the trim code's weight in LSB, so the trim brackets untrimmed ratios from 0.61 to 1.67. The calibration comparator reads 1 where that ratio exceeds 1, once the box has been open for 1.5 reference cycles, and the opposite sign before, so that a sign read too early shows.
 
 The tuning table model/cpll/tuning_tt.csv is generated by ``python3 -m cpll.tuning_table`` (``make tuning-table``), which runs the ring's tuning (cpll.tuning, buffered output, transistors) at tt for every band at six vci points across the window. Its second line gives the CPU time of the run that made it.
 
@@ -664,15 +667,15 @@ A case fails on any of these or on its own check below.
    * - bandwidth_band1, bandwidth_band3, bandwidth_band6
      - At each band's mid-window frequency the trim lies within one code of the code whose kick shift is nearest KP_TARGET, bwcal_fail stays low, the trim table reads the written table with only that band's entry replaced, the kick count register reads the counts, and the case locks.
    * - bandwidth_no_response
-     - γβ = 0. bwcal_fail rises and the trim is 8.
+     - g = 0. bwcal_fail rises and the trim is 8.
    * - bandwidth_too_weak, bandwidth_too_strong
-     - γβ = 0.10 and 0.40, at which code 15 gives 24% too little and code 0 53% too much. bwcal_fail rises and the trim is 8.
+     - g = 0.28 and 1.0, at which code 15 gives 25% too little and code 0 34% too much. bwcal_fail rises and the trim is 8.
    * - ratio_write
      - At 3.575 GHz a ratio of 17 is written 60 cycles into the search. The search checks against the latched N = 14, the divider runs only at 14, 15 and 10, the register reads 17, and the case locks.
    * - settle_time
      - At 3.575 GHz, where every count follows a change of its own, all five search windows and the kick window open 8 cycles after the change. The search keeps band 2, the lower of its pair, so the kick window also follows the band's return and n0 is not the last count.
 
-``make logic`` (``python3 benches/logic.py``) ran 66 cases in 42.9 CPU seconds (behavioural plant, with the committed tuning table and the preset table's row at tt). reset_unknowns was 0 and failures was 0. Both pump codes ended below the balance by less than one LSB (88 LSB against 88.9, 144 against 144.4, ratios 0.9960 and 0.9984). The kick counts gave d/n0 of 0.200, 0.208 and 0.256 at the table's codes 7, 9 and 12 in bands 1, 3 and 6, and the codes found were 4, 5 and 3 against the plant's best of 4 in each band. Every count window under hold opened between 8.09 and 8.66 cycles (first edge counted) and 7.50 to 7.95 cycles (last edge left out) after its change. Neighbouring bands of this table lie 5.9% (bands 6 and 7) to 16.4% (bands 0 and 1) apart at mid-window, above the 1.7 to 3.1% that a 32-cycle count at ratio 10 resolves, so every result of the binary search had a target at which every short count was decided, with 1.49 to 13.09 edges to spare. Each result case ended on its result and locked.
+``make logic`` (``python3 benches/logic.py``) ran 66 cases in 40.9 CPU seconds (behavioural plant, with the committed tuning table and the preset table's row at tt). reset_unknowns was 0 and failures was 0. Both pump codes ended below the balance by less than one LSB (88 LSB against 88.9, 144 against 144.4, ratios 0.9960 and 0.9984). The kick counts gave d/n0 of 0.438, 0.465 and 0.536 at the table's codes 7, 9 and 12 in bands 1, 3 and 6, and the code found was 10 in each band, the plant's best. Every count window under hold opened between 8.09 and 8.66 cycles (first edge counted) and 7.50 to 7.95 cycles (last edge left out) after its change. Neighbouring bands of this table lie 5.9% (bands 6 and 7) to 16.4% (bands 0 and 1) apart at mid-window, above the 1.7 to 3.1% that a 32-cycle count at ratio 10 resolves, so every result of the binary search had a target at which every short count was decided, with 1.49 to 13.09 edges to spare. Each result case ended on its result and locked.
 
 ``benches/logic.py --only CASE ...`` runs chosen cases, ``--table`` takes another tuning table and ``--drift`` another drift.
 
@@ -686,13 +689,13 @@ Verification
    * - Test
      - Check
    * - tests/test_logic_ref.py
-     - For N of 10, 14 and 17 and the fractions 0.0013, 0.0627, 0.25 + 2^-20, 0.3, 0.5 - 2^-20, 0.5 and 0.99 over 4000 edges, with the one-update pipeline: e(m) spans less than 2/32 and its running sum a band of at most 1/32. A one-cycle delay of k or a sign error breaks the band. 32 units at 0.0013 in 1 to 3% of edges, DWA use of every unit equal within one over the window, thermometer selection with DWA off, the LFSR period, reset values. The band search's reference: the sign and scale of the count error for 32 and 64 cycles, the trial order and the pair, both ends, every result, the tie, and the trim table's nibble order and the replacement of one entry. The pump calibration's reference: within one LSB below six balance points, the legs tried from 9 down, the flag at both ends, and a sign read the wrong way round ending far off. The bandwidth calibration's reference: KP_TARGET rounded to 8 fraction bits and read from the logic, known codes for d of 20, 25 and 30, a response twice the target and a target half the response failing, the 12.5% verdict on both sides of its edge at code 15 and at code 0, the tie kept at the lower code, d below 4 or negative, a brute-force scan over d, n0 and c0, and bad inputs. The count error at ratio 10 and at the fastest band's 180 edges. The start-up length of 374 cycles and its variants.
+     - For N of 10, 14 and 17 and the fractions 0.0013, 0.0627, 0.25 + 2^-20, 0.3, 0.5 - 2^-20, 0.5 and 0.99 over 4000 edges, with the one-update pipeline: e(m) spans less than 2/32 and its running sum a band of at most 1/32. A one-cycle delay of k or a sign error breaks the band. 32 units at 0.0013 in 1 to 3% of edges, DWA use of every unit equal within one over the window, thermometer selection with DWA off, the LFSR period, reset values. The band search's reference: the sign and scale of the count error for 32 and 64 cycles, the trial order and the pair, both ends, every result, the tie, and the trim table's nibble order and the replacement of one entry. The pump calibration's reference: within one LSB below six balance points, the legs tried from 9 down, the flag at both ends, and a sign read the wrong way round ending far off. The bandwidth calibration's reference: KP_TARGET rounded to 8 fraction bits and read from the logic, with the register block's default and cpll.design equal to it, known codes for d of 20, 25 and 30, a response twice the target and a target half the response failing, the 12.5% verdict on both sides of its edge at code 15 and at code 0, the tie kept at the lower code, d below 4 or negative, a brute-force scan over d, n0 and c0 at 44/256 and 125/256, and bad inputs. The count error at ratio 10 and at the fastest band's 180 edges. The start-up length of 374 cycles and its variants.
    * - tests/test_rtl.py
      - Runs of ``cpll_cosim`` through tests/rtl/cosim_tb.sv, compared with the model at every edge (ratio, sel, swap and the pass-through): Icarus (iverilog -g2012) over 3000 edges at each of the seven fractions with a reset in mid-run and over 1500 edges with each enable off, Verilator over 3000 edges at 0.0013, 0.25 + 2^-20 and 0.5 - 2^-20. Reset test in Icarus that fails on any x or z output. Yosys synthesis of every module through read_slang with ``check -assert`` and no latch cell. Verilator lint with -Wall of both tops. The reset test of ``cpll_ctrl`` (0 unknown bits, 2 with the lock flag's reset removed, 40 with the pump codes' reset removed, a failure without its figure or without iverilog), five logic bench cases (stuck_band0, requantizer, pump_calibration, bandwidth_no_response, settle_time) passing, stuck_band0 failing with the planted fault, and a failure with a garbled tuning table. Cases on copies of the RTL with one slip each: the first version's wait after a band switch fails settle_time, a search target scaled to N in place of 10 fails result5, n0 taken from the pair's last count fails settle_time, crossed calibration comparators fail pump_calibration, and a bandwidth verdict without the 12.5% reach fails bandwidth_too_weak. ``bandwidth_calibration`` alone in Icarus (tests/rtl/bandwidth_tb.sv), fed an edge position that rises at n0 and n1 edges per 64 cycles, against ``cpll.logic_ref.bandwidth_trim`` for 261 sets of n0, n1, c0 and KP_TARGET, each once with n0 counted and once with n0 given (the position then standing without kick, so a window counted without kick shows), the reach and tie cases among them, with both verdicts occurring. ``band_search`` alone in Icarus (tests/rtl/search_tb.sv), fed an edge position that rises at each band's rate, against ``cpll.logic_ref.band_search`` for 125 rings and targets: every band and count in order, the kept band and its count, both ends, a count equal to the target, and the fastest band's 90 and 180 edges.
    * - tests/test_logic_bench.py
-     - The bench's own checks: the split of a target into N and fraction, the window test at its edges, targets that decide every search result on spread bands and none between two bands 1% apart, targets that move with the preset voltage, and the search check, which passes the reference's search and catches a wrong trial band, a count two edges off, a wrong final band and a missing window. The window opening on known edge times, one edge early, with the edges out of order, without the edge or the change. The pump calibration check, which passes the reference's sequence and catches crossed pumps, a 5-cycle high run, a 3-cycle gap and a trace cut short. The shared sequence checks, which pass a good start and catch a window 5 cycles after its change, one 9 cycles after its own change, one under 8 cycles after any change, a release one cycle late, a pump calibration under its override, a kick count three edges off, kick windows of the other mode (a window without kick after a search, none under the band override, the kick window without kick) and a sequence never released. n0 from the search's last 64-cycle count of the kept band, not from a short count or another band, and from a window without kick where one was counted.
+     - The bench's own checks: the split of a target into N and fraction, the window test at its edges, targets that decide every search result on spread bands and none between two bands 1% apart, targets that move with the preset voltage, and the search check, which passes the reference's search and catches a wrong trial band, a count two edges off, a wrong final band and a missing window. The window opening on known edge times, one edge early, with the edges out of order, without the edge or the change. The pump calibration check, which passes the reference's sequence and catches crossed pumps, a 5-cycle high run, a 3-cycle gap and a trace cut short. The shared sequence checks, which pass a good start and catch a window 5 cycles after its change, one 9 cycles after its own change, one under 8 cycles after any change, a release one cycle late, a pump calibration under its override, a kick count three edges off, kick windows of the other mode (a window without kick after a search, none under the band override, the kick window without kick) and a sequence never released. n0 from the search's last 64-cycle count of the kept band, not from a short count or another band, and from a window without kick where one was counted. The plant's kick gain reaches the reset KP_TARGET within 12.5% at a code more than one from 8, and the weak and strong gains miss it by more than 20% at their best code.
    * - tests/test_plant.py
-     - The committed table, interpolation and extension of the tuning, the inverse, garbled and missing tables, the preset toward its own voltage from above and below with its time constant, the default preset from the preset table's row at tt, a preset outside the window or without a time constant, hold, with the divide cycles at ratio 10 under hold left out of the loop's mean ratio, settling with its time constant, both rails with their comparators, scale and a stuck band, the divider's count and carry, the count over a window at ratio 10 (179.2 edges in 64 cycles at 7 GHz). The pump trim's weights and factor, the calibration comparator of each pump on either side of its balance and before and after 1.5 cycles of integration, the kick's shift at codes 8 and 0 and with γβ at 0, and a trim code out of range.
+     - The committed table, interpolation and extension of the tuning, the inverse, garbled and missing tables, the preset toward its own voltage from above and below with its time constant, the default preset from the preset table's row at tt, a preset outside the window or without a time constant, hold, with the divide cycles at ratio 10 under hold left out of the loop's mean ratio, settling with its time constant, both rails with their comparators, scale and a stuck band, the divider's count and carry, the count over a window at ratio 10 (179.2 edges in 64 cycles at 7 GHz). The pump trim's weights and factor, the calibration comparator of each pump on either side of its balance and before and after 1.5 cycles of integration, the kick's shift at codes 8 and 0 and with the kick gain at 0, and a trim code out of range.
    * - tests/test_preset.py
      - One operating point at tt: vpre within 3 mV of 0.393 vdd, the window's middle within 0.5 mV of 11/28 vdd, the thresholds at 0.15 and 0.40 V, the series resistance between 4 and 7 kΩ, and the committed table's tt row within 0.2 mV of the run. A known log gives the tap and the series resistance. A missing, garbled, repeated or non-finite print line, a missing analysis temperature or one other than asked, and a failed run fail. The deck sets an asked temperature after the header. The 10 mV verdict in both orders, the table written and read back, the committed table over every corner and both ends, garbled and missing tables, and the refusal of a pinned corner.
    * - tests/test_tuning_table.py

@@ -192,10 +192,10 @@ count is therefore far from linear in kp, and d/n0 is 0.39 to 0.54, not the smal
 node through filters of 10 to 15 ns, which the kick's own feedback slows, so part of the step may still
 be settling when the window opens, and the model does not include that.
 
-K is one number for every corner. KP_TARGET in cpll.design holds the register value that centres the
-edge-by-edge bandwidths of the rows over tt, ss and ff, and the bench prints, for its own corner, the
-value that would centre that corner alone (kp_target_centre). That figure takes each row at other trims
-from the linear part at the row's fitted gain.
+K is one number for every corner. It is the logic's reset value of KP_TARGET (125/256), which cpll.design
+reads from the logic, and it centres the edge-by-edge bandwidths of the rows over tt, ss and ff. The bench
+prints, for its own corner, the value that would centre that corner alone (kp_target_centre). That figure
+takes each row at other trims from the linear part at the row's fitted gain.
 
 Parameters
 ----------

@@ -17,14 +17,12 @@ module band_search #(
 );
 
   // a snapshot holds the edge count of two cycles before, and the band reaches its output through the
-  // sequencer one cycle after the wait is loaded, so each window opens SWITCH_CYCLES after the band changes
+  // sequencer one cycle after the wait starts, so each window opens SWITCH_CYCLES after the band changes
   localparam int SETTLE_WAIT = SWITCH_CYCLES + 2;
-  localparam int WAIT_BITS = $clog2(SETTLE_WAIT + 1);
 
   typedef enum logic [1:0] {IDLE, SWITCH, COUNT} state_t;
 
   state_t                 state;
-  logic [WAIT_BITS-1:0]   wait_cycles;
   logic [2:0]             step;
   logic [2:0]             result;
   logic [2:0]             pair;
@@ -44,8 +42,9 @@ module band_search #(
 
   // steps 0 to 2 are the binary search, 3 and 4 the long counts on the bracketing pair
   assign long_window = step[2] | (step[1] & step[0]);
-  assign window_start = state == SWITCH && wait_cycles == '0;
   assign busy = start || state != IDLE;
+
+  settle_timer #(.CYCLES(SETTLE_WAIT)) settle (.clock, .rstb, .settling(state == SWITCH), .settled(window_start));
 
   /* verilator lint_off PINCONNECTEMPTY */
   window_counter #(.WIDTH(WIDTH)) window (
@@ -66,7 +65,6 @@ module band_search #(
   always_ff @(posedge clock or negedge rstb)
     if (!rstb) begin
       state <= IDLE;
-      wait_cycles <= '0;
       step <= '0;
       result <= '0;
       pair <= '0;
@@ -84,22 +82,18 @@ module band_search #(
           IDLE:
             if (start) begin
               state <= SWITCH;
-              wait_cycles <= WAIT_BITS'(SETTLE_WAIT);
               step <= '0;
               result <= '0;
               band <= 3'd4;
             end
 
           SWITCH:
-            if (wait_cycles == '0)
+            if (window_start)
               state <= COUNT;
-            else
-              wait_cycles <= wait_cycles - 1'b1;
 
           COUNT:
             if (window_done) begin
               state <= SWITCH;
-              wait_cycles <= WAIT_BITS'(SETTLE_WAIT);
               step <= step + 1'b1;
               case (step)
                 3'd0: begin

@@ -21,10 +21,9 @@ module bandwidth_calibration #(
   output logic [WIDTH-1:0] count_high
 );
 
-  // the wait is loaded on the edge that changes the kick, the ratio or the band, and a snapshot holds the
+  // the wait starts on the edge that changes the kick, the ratio or the band, and a snapshot holds the
   // edge count of two cycles before, so each window opens SWITCH_CYCLES after its change
   localparam int SETTLE_WAIT = SWITCH_CYCLES + 1;
-  localparam int WAIT_BITS = $clog2(SETTLE_WAIT + 1);
   localparam int CODES = 16;
   localparam logic [3:0] MIDDLE = 4'd8;
   // least response, in edges over a window, that is taken as a ring that follows the kick
@@ -33,7 +32,6 @@ module bandwidth_calibration #(
   typedef enum logic [1:0] {IDLE, SETTLE, COUNT, FINISH} state_t;
 
   state_t               state;
-  logic [WAIT_BITS-1:0] wait_cycles;
   logic                 active;
   logic [3:0]           best;
 
@@ -50,10 +48,11 @@ module bandwidth_calibration #(
   logic [27:0]          error;
   logic                 failed;
 
-  assign window_start = state == SETTLE && wait_cycles == '0;
   assign busy = start || (state != IDLE && state != FINISH);
   assign counting = start || active;
   assign write = state == FINISH && !abort;
+
+  settle_timer #(.CYCLES(SETTLE_WAIT)) settle (.clock, .rstb, .settling(state == SETTLE), .settled(window_start));
 
   /* verilator lint_off PINCONNECTEMPTY */
   window_counter #(.WIDTH(WIDTH)) window (
@@ -90,7 +89,6 @@ module bandwidth_calibration #(
   always_ff @(posedge clock or negedge rstb)
     if (!rstb) begin
       state <= IDLE;
-      wait_cycles <= '0;
       active <= 1'b0;
       best <= '0;
       kick <= 1'b0;
@@ -108,7 +106,6 @@ module bandwidth_calibration #(
         IDLE:
           if (start) begin
             state <= SETTLE;
-            wait_cycles <= WAIT_BITS'(SETTLE_WAIT);
             active <= 1'b1;
             kick <= use_search;
             fail <= 1'b0;
@@ -117,16 +114,13 @@ module bandwidth_calibration #(
           end
 
         SETTLE:
-          if (wait_cycles == '0)
+          if (window_start)
             state <= COUNT;
-          else
-            wait_cycles <= wait_cycles - 1'b1;
 
         COUNT:
           if (window_done) begin
             if (!kick) begin
               state <= SETTLE;
-              wait_cycles <= WAIT_BITS'(SETTLE_WAIT);
               count_low <= count;
               kick <= 1'b1;
             end else begin

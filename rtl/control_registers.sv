@@ -1,6 +1,6 @@
 module control_registers #(
   parameter logic [31:0] TRIM_DEFAULT = 32'h8776_6543,
-  parameter logic [9:0]  KP_TARGET_DEFAULT = 10'd44,
+  parameter logic [9:0]  KP_TARGET_DEFAULT = 10'd125,
   parameter logic [4:0]  N_DEFAULT = 5'd14,
   parameter int          WIDTH = 9
 ) (

@@ -1,8 +1,8 @@
 module cpll_ctrl #(
   // band 0 in the lowest nibble, each code centring its band on 20 mhz over tt, ss and ff in the model
   parameter logic [31:0] TRIM_DEFAULT = 32'h8776_6543,
-  // wanted d/n0 of the kick count, 8 fraction bits (0.17)
-  parameter logic [9:0]  KP_TARGET_DEFAULT = 10'd44,
+  // wanted d/n0 of the kick count, 8 fraction bits (0.49)
+  parameter logic [9:0]  KP_TARGET_DEFAULT = 10'd125,
   parameter int          BIAS_CYCLES = 12,
   parameter int          SWITCH_CYCLES = 8,
   parameter int          SETTLE_CYCLES = 100

@@ -132,10 +132,26 @@ def test_window_settle_known_answer():
 
 def test_best_trim_is_nearest_the_target():
     def shift(code):
-        return 0.21 * (30 + 2 * code) / 46
-    assert logic_cases.best_trim(shift, 44 / 256) == 4
-    assert logic_cases.best_trim(shift, 0.5) == 15
+        return 0.45 * (30 + 2 * code) / 46
+    assert logic_cases.best_trim(shift, 125 / 256) == 10
+    assert logic_cases.best_trim(shift, 0.5) == 11
+    assert logic_cases.best_trim(shift, 0.7) == 15
     assert logic_cases.best_trim(shift, 0.01) == 0
+
+
+@pytest.mark.parametrize("gain, reached", [(plant.KICK_GAIN, True), (logic_cases.KICK_WEAK, False),
+                                           (logic_cases.KICK_STRONG, False)])
+def test_kick_gains_against_the_reset_target(gain, reached):
+    # the plant's own gain must reach the target away from trim 8, so that a failed count shows in the trim
+    def shift(code):
+        return gain * (30 + 2 * code) / 46
+    best = logic_cases.best_trim(shift, logic_ref.logic_kp_target())
+    miss = abs(shift(best) / logic_ref.logic_kp_target() - 1)
+    assert (miss < 0.125) == reached
+    if reached:
+        assert abs(best - logic_ref.MIDDLE_TRIM) > 1
+    else:
+        assert miss > 0.2
 
 
 def test_cal_runs():

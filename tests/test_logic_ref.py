@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cpll import logic_ref
+from cpll import design, logic_ref
 from cpll.logic_ref import DivDomain, Settings, fraction_code, sequence
 
 FRACTIONS = [0.0013, 0.0627, 0.25 + 2**-20, 0.3, 0.5 - 2**-20, 0.5, 0.99]
@@ -280,7 +280,11 @@ def test_kp_code_rounds_to_eight_fraction_bits():
 
 
 def test_kp_target_default_is_read_from_the_logic():
-    assert logic_ref.logic_kp_target() == pytest.approx(44 / 256)
+    assert logic_ref.logic_kp_target() == pytest.approx(125 / 256)
+    assert design.KP_TARGET == logic_ref.logic_kp_target()
+    # the register block's own default must not differ from the one that the top passes it
+    registers = (logic_ref.RTL_TOP.parent / "control_registers.sv").read_text()
+    assert logic_ref.reset_kp_target(registers) == logic_ref.logic_kp_target()
     assert logic_ref.reset_kp_target("parameter logic [9:0] KP_TARGET_DEFAULT = 10'd64,") == 0.25
     with pytest.raises(ValueError):
         logic_ref.reset_kp_target("parameter logic [9:0] KP_TARGET_DEFAULT = 10'h40,")
@@ -298,14 +302,15 @@ def test_bandwidth_trim_known_answers():
 
 
 def test_bandwidth_trim_scan_against_brute_force():
-    for d in range(4, 60, 3):
-        for n0 in (60, 90, 140):
-            for c0 in (0, 5, 8, 15):
-                target = 44 * n0 * (30 + 2 * c0)
-                errors = [abs(256 * d * (30 + 2 * c) - target) for c in range(16)]
-                best = min(range(16), key=lambda c: (errors[c], c))
-                fail = 8 * errors[best] > target
-                assert logic_ref.bandwidth_trim(d, n0, c0, 0.17) == ((8, True) if fail else (best, False))
+    for kp in (44, 125):
+        for d in range(4, 100, 3):
+            for n0 in (60, 90, 140):
+                for c0 in (0, 5, 8, 15):
+                    target = kp * n0 * (30 + 2 * c0)
+                    errors = [abs(256 * d * (30 + 2 * c) - target) for c in range(16)]
+                    best = min(range(16), key=lambda c: (errors[c], c))
+                    fail = 8 * errors[best] > target
+                    assert logic_ref.bandwidth_trim(d, n0, c0, kp / 256) == ((8, True) if fail else (best, False))
 
 
 def test_bandwidth_trim_fails_without_response():

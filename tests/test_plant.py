@@ -180,9 +180,9 @@ def test_calibration_comparator_reads_its_own_pump_once_settled():
 def test_kick_raises_the_frequency_by_its_trim_share():
     loop = Plant(simple())
     loop.reset(vci=0.275)
-    assert loop.kick_gain == pytest.approx(0.21)
-    assert loop.frequency(3, kick=1, trim=8) == pytest.approx(4.5e9 * 1.21)
-    assert loop.frequency(3, kick=1, trim=0) == pytest.approx(4.5e9 * (1 + 0.21 * 30 / 46))
+    assert loop.kick_gain == pytest.approx(0.45)
+    assert loop.frequency(3, kick=1, trim=8) == pytest.approx(4.5e9 * 1.45)
+    assert loop.frequency(3, kick=1, trim=0) == pytest.approx(4.5e9 * (1 + 0.45 * 30 / 46))
     assert loop.frequency(3, kick=0, trim=0) == pytest.approx(4.5e9)
     loop.kick_gain = 0.0
     assert loop.frequency(3, kick=1, trim=15) == pytest.approx(4.5e9)

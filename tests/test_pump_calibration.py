@@ -154,6 +154,24 @@ def test_net_current_and_ratio_take_their_terms_with_the_right_signs():
     assert calibration.decision(dict(terms, sinks=4.0), 1) is False
 
 
+def test_gain_ratio_is_proportional_over_integral():
+    point = {"i": dict(up=5.4e-6, sinks=5.0e-6, half=1e-8), "p": dict(up=2.1e-5, sinks=2.0e-5, half=4e-8)}
+    assert calibration.gain_ratio(point) == pytest.approx(4.0)
+    swapped = {"i": point["p"], "p": point["i"]}
+    assert calibration.gain_ratio(swapped) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("point", [
+    {"i": dict(sinks=5e-6)},
+    {"i": dict(sinks=5e-6), "p": dict(up=2e-5)},
+    {"i": dict(sinks=0.0), "p": dict(sinks=2e-5)},
+    {"i": dict(sinks=5e-6), "p": dict(sinks=float("nan"))},
+])
+def test_gain_ratio_of_a_bad_point_fails(point):
+    with pytest.raises(ValueError):
+        calibration.gain_ratio(point)
+
+
 def test_leg_state_puts_each_drain_where_its_switch_leaves_it():
     state = {"x2.yi": 0.3, "x2.yp": 0.28, "x2.fi9": 0.3, "x2.fi0": 0.7}
     out = calibration.leg_state(state, {"i": 1, "p": 512}, 0.7)

@@ -16,10 +16,11 @@ import logic as logic_bench  # noqa: E402
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH = ROOT / "tests" / "rtl" / "cosim_tb.sv"
+INCLUDE = f"-I{BENCH.parent}"
 MODULES = ["delta_sigma", "requantizer", "dwa_pointer", "swap_lfsr", "div_domain", "cpll_cosim",
-           "synchronizer", "reset_synchronizer", "edge_counter", "edge_position", "window_counter", "band_search",
-           "pump_calibration", "bandwidth_calibration", "lock_detector", "startup_sequencer", "control_registers",
-           "cpll_ctrl"]
+           "synchronizer", "reset_synchronizer", "edge_counter", "edge_position", "window_counter", "settle_timer",
+           "band_search", "pump_calibration", "bandwidth_calibration", "lock_detector", "startup_sequencer",
+           "control_registers", "cpll_ctrl"]
 FAULT = ROOT / "signoff" / "faults" / "logic_comparators_crossed.patch"
 FRACTIONS = [0.0013, 0.0627, 0.25 + 2**-20, 0.3, 0.5 - 2**-20, 0.5, 0.99]
 
@@ -41,15 +42,15 @@ def run(command, cwd, what):
 @pytest.fixture(scope="module")
 def icarus(tmp_path_factory):
     folder = tmp_path_factory.mktemp("icarus")
-    run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-o", "cosim_tb.vvp", "-s", "cosim_tb", str(BENCH),
-         *map(str, RTL)], folder, "iverilog")
+    run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", INCLUDE, "-o", "cosim_tb.vvp", "-s", "cosim_tb",
+         str(BENCH), *map(str, RTL)], folder, "iverilog")
     return [tool("vvp"), "-n", str(folder / "cosim_tb.vvp")]
 
 
 @pytest.fixture(scope="module")
 def verilated(tmp_path_factory):
     folder = tmp_path_factory.mktemp("verilator")
-    run([tool("verilator"), "--binary", "--timing", "-j", "2", "-Wall", "-Wno-DECLFILENAME",
+    run([tool("verilator"), "--binary", "--timing", "-j", "2", "-Wall", "-Wno-DECLFILENAME", INCLUDE,
          "--Mdir", "obj", "--top-module", "cosim_tb", "-o", "cosim_tb", str(BENCH), *map(str, RTL)],
         folder, "verilator")
     return [str(folder / "obj" / "cosim_tb")]
@@ -239,48 +240,35 @@ def test_bench_cases_pass(tmp_path):
     assert "bwcal_fail 1" in results[3]["detail"]
 
 
-def planted(tmp_path, name, old, new, cases):
-    """The logic bench's cases on a copy of the RTL with one line of one file changed."""
+# one-line slips in copies of the RTL, each with the case that must catch it
+SLIPS = [
+    # the first version's wait, which opened the count five cycles after the band switch
+    pytest.param("band_search.sv", "SETTLE_WAIT = SWITCH_CYCLES + 2;", "SETTLE_WAIT = SWITCH_CYCLES - 1;",
+                 "settle_time", "search window opened", id="early_count_window"),
+    # the divider counts at ratio 10, so a target scaled to N leaves every band above it
+    pytest.param("band_search.sv", "14'(COUNT_RATIO)", "14'(n_int)", "result5", "the reference",
+                 id="search_at_the_integer_ratio"),
+    # at 3.575 GHz the search keeps band 2, the lower of its pair, so the last long count is band 3's
+    pytest.param("band_search.sv", "kept_count <= lower_distance <= distance ? lower_count : count;",
+                 "kept_count <= count;", "settle_time", "the logic took n0", id="n0_from_the_last_count"),
+    pytest.param("cpll_ctrl.sv", ".d({calsign_i, calsign_p})", ".d({calsign_p, calsign_i})", "pump_calibration",
+                 "the reference", id="crossed_pump_comparators"),
+    # only a ring that does not follow the kick fails, so the weak ring's best code passes though 25% low
+    pytest.param("bandwidth_calibration.sv", "failed = no_response || error > target >> 3;", "failed = no_response;",
+                 "bandwidth_too_weak", "bwcal_fail 0", id="bandwidth_verdict_without_its_reach"),
+]
+
+
+@pytest.mark.parametrize("name, old, new, case, problem", SLIPS)
+def test_bench_catches_a_slip(tmp_path, name, old, new, case, problem):
     def edit(file, text):
         if file != name:
             return text
         assert text.count(old) == 1, f"{old} is not once in {name}"
         return text.replace(old, new)
     sources = copy_rtl(tmp_path / "rtl", edit)
-    return logic_bench.cases(tmp_path / "run", sources=sources, only=cases)
-
-
-def test_bench_catches_an_early_count_window(tmp_path):
-    # the first version's wait, which opened the count five cycles after the band switch
-    results = planted(tmp_path, "band_search.sv", "SETTLE_WAIT = SWITCH_CYCLES + 2;", "SETTLE_WAIT = SWITCH_CYCLES - 1;",
-                      ["settle_time"])
-    assert any("search window opened" in problem for problem in results[0]["problems"])
-
-
-def test_bench_catches_a_search_at_the_integer_ratio(tmp_path):
-    # the divider counts at ratio 10, so a target scaled to N leaves every band above it
-    results = planted(tmp_path, "band_search.sv", "14'(COUNT_RATIO)", "14'(n_int)", ["result5"])
-    assert any("the reference" in problem for problem in results[0]["problems"])
-
-
-def test_bench_catches_n0_from_the_last_count(tmp_path):
-    # at 3.575 GHz the search keeps band 2, the lower of its pair, so the last long count is band 3's
-    results = planted(tmp_path, "band_search.sv", "kept_count <= lower_distance <= distance ? lower_count : count;",
-                      "kept_count <= count;", ["settle_time"])
-    assert any("the logic took n0" in problem for problem in results[0]["problems"])
-
-
-def test_bench_catches_crossed_pump_comparators(tmp_path):
-    results = planted(tmp_path, "cpll_ctrl.sv", ".d({calsign_i, calsign_p})", ".d({calsign_p, calsign_i})",
-                      ["pump_calibration"])
-    assert any("the reference" in problem for problem in results[0]["problems"])
-
-
-def test_bench_catches_a_bandwidth_verdict_without_its_reach(tmp_path):
-    # only a ring that does not follow the kick fails, so the weak ring's best code passes though 24% low
-    results = planted(tmp_path, "bandwidth_calibration.sv", "failed = no_response || error > target >> 3;",
-                      "failed = no_response;", ["bandwidth_too_weak"])
-    assert any("bwcal_fail 0" in problem for problem in results[0]["problems"])
+    results = logic_bench.cases(tmp_path / "run", sources=sources, only=[case])
+    assert any(problem in found for found in results[0]["problems"])
 
 
 def test_bench_catches_crossed_comparators(tmp_path):
@@ -311,12 +299,12 @@ def bandwidth_rows(seed=3, count=250):
     rng = random.Random(seed)
     for _ in range(count):
         n0 = rng.randrange(60, 150)
-        rows.append((n0, n0 + rng.randrange(0, 50), rng.randrange(16), rng.randrange(20, 90)))
+        rows.append((n0, n0 + rng.randrange(0, 90), rng.randrange(16), rng.randrange(20, 160)))
     return rows
 
 
 def test_bandwidth_rule_matches_the_reference(tmp_path):
-    run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-o", "bandwidth_tb.vvp", "-s", "bandwidth_tb",
+    run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", INCLUDE, "-o", "bandwidth_tb.vvp", "-s", "bandwidth_tb",
          str(BANDWIDTH_BENCH), *map(str, RTL)], tmp_path, "iverilog")
     # every row with n0 counted and with n0 given as the search's count
     rows = [(*row, given) for row in bandwidth_rows() for given in (0, 1)]
@@ -362,7 +350,7 @@ def search_rows(seed=5, count=120):
 
 
 def test_band_search_matches_the_reference(tmp_path):
-    run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-o", "search_tb.vvp", "-s", "search_tb",
+    run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", INCLUDE, "-o", "search_tb.vvp", "-s", "search_tb",
          str(SEARCH_BENCH), *map(str, RTL)], tmp_path, "iverilog")
     rows = search_rows()
     assert max(max(rates) for _, _, rates in rows) == 180

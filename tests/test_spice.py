@@ -119,3 +119,55 @@ def test_reached_reads_the_last_progress_value(tmp_path):
     log.write_text("no transient yet\n")
     assert spice.reached(log) is None
     assert spice.reached(tmp_path / "missing.log") is None
+
+
+# operating point retried with KLU
+
+def fake_attempts(monkeypatch, first_log):
+    """_attempt that fails once with first_log in the run's log, then returns a result; the decks it
+    was given are collected."""
+    decks = []
+
+    def attempt(name, text, folder, outputs, tstop, progress):
+        decks.append(text)
+        if len(decks) == 1:
+            (Path(folder) / f"{name}.log").write_text(first_log)
+            raise SimulationError(f"{name}: 'Error' in the log")
+        return spice.Result("ok", 2.0, 0, {})
+
+    monkeypatch.setattr(spice, "_attempt", attempt)
+    return decks
+
+
+OP_FAILURE = "Error: The operating point could not be simulated successfully.\nTotal analysis time (seconds) = 3.5\n"
+
+
+def test_failed_operating_point_runs_again_with_klu(tmp_path, monkeypatch):
+    decks = fake_attempts(monkeypatch, OP_FAILURE)
+    text = spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op")
+    result = spice.run("t", text, tmp_path)
+    assert len(decks) == 2 and spice.KLU_LINE not in decks[0].splitlines()
+    lines = decks[1].splitlines()
+    assert lines.index(spice.KLU_LINE) == lines.index(spice.GMIN_FACTOR_LINE) + 1
+    assert result.cpu_s == pytest.approx(5.5)
+    assert (tmp_path / "t.sparse.log").read_text() == OP_FAILURE
+
+
+@pytest.mark.parametrize("log, control", [
+    ("Error: no such vector v(x)\n", "op"),
+    (OP_FAILURE, "noise v(a) V1 dec 10 1 1k"),
+])
+def test_other_failures_are_not_retried(tmp_path, monkeypatch, log, control):
+    decks = fake_attempts(monkeypatch, log)
+    with pytest.raises(SimulationError):
+        spice.run("t", spice.deck("t", "R1 a 0 1k\nV1 a 0 1", control), tmp_path)
+    assert len(decks) == 1
+
+
+def test_a_deck_already_on_klu_is_not_retried(tmp_path, monkeypatch):
+    decks = fake_attempts(monkeypatch, OP_FAILURE)
+    text = spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op").replace(spice.GMIN_FACTOR_LINE,
+                                                                  f"{spice.GMIN_FACTOR_LINE}\n{spice.KLU_LINE}")
+    with pytest.raises(SimulationError):
+        spice.run("t", text, tmp_path)
+    assert len(decks) == 1

@@ -1,4 +1,5 @@
 """Loop constants shared by the benches and the model."""
+from .logic_ref import logic_kp_target
 
 FREF = 250e6
 EDGE = 20e-12
@@ -13,8 +14,8 @@ TRIM_NOMINAL = 8
 # input-referred offset of the pump calibration's comparators after auto-zero, as a ratio error (estimate)
 COMPARATOR_OFFSET = 0.001
 
-# bandwidth count target d / n0, in the 8 fraction bits of the logic's KP_TARGET register
-KP_TARGET = 125 / 256
+# bandwidth count target d / n0, the reset value of the logic's KP_TARGET register
+KP_TARGET = logic_kp_target()
 
 # closed-loop bench
 LOOP_NF = 14.3

@@ -8,7 +8,6 @@ import numpy as np
 from . import design
 from . import preset as preset_op
 from .logic_ref import COUNT_RATIO
-from .tuning import TRIM_GAMMA
 
 TABLE = Path(__file__).resolve().parent / "tuning_tt.csv"
 BANDS = 8
@@ -31,9 +30,9 @@ RAW_RATIO_P = 0.8
 # the comparator reads the box's sign once it has integrated for this many reference cycles
 CAL_SETTLE_CYCLES = 1.5
 # proportional current against its value at trim 8 is (30 + 2 code) / 46, and the kick moves the ring by
-# gamma beta times that, with beta 0.30 from the loop's budget
-BETA = 0.30
-KICK_GAIN = TRIM_GAMMA * BETA
+# kick_gain times that. The kick nearly doubles isum, so the gain is the d/n0 of 0.451 that the model bench
+# counts at tt in band 7 (reset trim 8), about twice the small-signal gamma beta of 0.21.
+KICK_GAIN = 0.45
 MIDDLE_TRIM = 8
 
 
@@ -109,7 +108,7 @@ class Plant:
     (temperature, a frequency jump), and stuck_band, when set, is the band that the ring runs whatever
     band it is given.
 
-    With kick high the ring runs faster by kick_gain (gamma beta) times the trim's share of the
+    With kick high the ring runs faster by kick_gain times the trim's share of the
     proportional current at trim 8, and kick_gain 0 is a ring that does not follow the kick. Each pump's
     calibration comparator reads whether its up current, the untrimmed ratio raw_ratio times the trim's
     factor, exceeds its sinks.

@@ -147,6 +147,16 @@ def ratio(terms):
     return terms["up"] / terms["sinks"]
 
 
+def gain_ratio(point):
+    """Proportional over integral sink current of one operating point, which sets the loop's zero."""
+    if sorted(point) != sorted(PUMPS):
+        raise CalibrationError(f"the point has pumps {sorted(point)}, not {list(PUMPS)}")
+    sinks = {pump: measure._number(f"sinks of n{pump}", point[pump].get("sinks")) for pump in PUMPS}
+    if min(sinks.values()) <= 0:
+        raise CalibrationError("a sink current that is not positive")
+    return sinks["p"] / sinks["i"]
+
+
 def decision(terms, polarity):
     """The comparator's output: 1 where the pump node would settle beyond its threshold in its own sense."""
     return polarity * measuring(terms) > 0

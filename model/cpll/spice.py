@@ -126,11 +126,22 @@ def workdir(name):
     return folder
 
 
+# the kit's BSIM-CMG has no Newton voltage limiting, and the pump decks' first Newton iteration meets
+# near-zero pivots at the dummy switches, so their operating points rest on dynamic gmin stepping. At
+# its default factor of 10 that stepping failed by chance on points a few tenths of a mV apart (doc/failures.rst,
+# Operating points of the calibrated pumps); a factor of 1.5 steps more gently
+GMIN_FACTOR_LINE = "option gminfactor=1.5"
+# after failed stepping ngspice runs a transient operating point, which took minutes on these decks and
+# once ended on a state with a replica loop off, so a step size of 0 turns it off and a failed point
+# fails at once (and is tried again with KLU, see run)
+OPTRAN_LINE = "optran 1 1 1 0 1n 0"
+
+
 def deck(title, body, control, includes=()):
     lines = [title, header().rstrip(), f".include {CIRCUITS / 'process.inc'}"]
     lines += [f".include {path}" for path in includes]
     lines += [body.rstrip(), ".control", f"pre_osdi {osdi_path()}", "set num_threads=1",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=12", GMIN_FACTOR_LINE, OPTRAN_LINE]
     lines += [control.rstrip(), "rusage time", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -187,11 +198,38 @@ def reached(log_path):
     return float(found[-1]) if found else None
 
 
+# an operating point that gmin and source stepping could not find
+OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
+KLU_LINE = "option klu"
+
+
 def run(name, text, folder, outputs=(), tstop=None, progress=None):
     """Run one ngspice deck; fail on any error, or where a transient stopped short of tstop.
 
-    progress, in seconds, prints the simulated time reached so far to stderr at that interval."""
+    Where the operating point fails, the deck runs once more with the KLU solver, whose pivoting finds
+    the pump decks' points where the sparse solver's gmin stepping fails by chance (doc/failures.rst,
+    Operating points of the calibrated pumps). KLU breaks .noise, so a deck with a noise analysis is not
+    retried. progress, in seconds, prints the simulated time reached so far to stderr at that interval."""
     folder = Path(folder)
+    try:
+        return _attempt(name, text, folder, outputs, tstop, progress)
+    except SimulationError as error:
+        log_path = folder / f"{name}.log"
+        log = log_path.read_text(errors="replace") if log_path.exists() else ""
+        lines = text.splitlines()
+        if (not OP_FAILED.search(log) or GMIN_FACTOR_LINE not in lines or KLU_LINE in lines
+                or re.search(r"^\s*\.?noise\b", text, re.MULTILINE | re.IGNORECASE)):
+            raise
+        spent = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+        log_path.replace(folder / f"{name}.sparse.log")
+        print(f"{name}: {error}; the operating point is tried again with KLU", file=sys.stderr)
+        index = lines.index(GMIN_FACTOR_LINE)
+        retried = "\n".join(lines[:index + 1] + [KLU_LINE] + lines[index + 1:]) + "\n"
+        result = _attempt(name, retried, folder, outputs, tstop, progress)
+        return Result(result.log, result.cpu_s + sum(float(x) for x in spent[-1:]), result.points, result.data)
+
+
+def _attempt(name, text, folder, outputs, tstop, progress):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(text)

@@ -16,12 +16,13 @@ module bandwidth_tb;
     .counting, .kick, .write, .code, .fail, .count_low, .count_high
   );
 
-  int stimulus, response, fields, lines;
+  `include "stimulus_files.svh"
+
+  int fields;
   int low_rate, high_rate, v_present, v_kp, v_search;
   int accumulated = 0;
   bit done;
   logic [3:0] written;
-  string stimulus_path, response_path;
 
   always #2 clock = ~clock;
 
@@ -36,18 +37,12 @@ module bandwidth_tb;
       written <= code;
 
   initial begin
-    if (!$value$plusargs("stimulus=%s", stimulus_path) || !$value$plusargs("response=%s", response_path))
-      $fatal(1, "give +stimulus= and +response=");
-    stimulus = $fopen(stimulus_path, "r");
-    response = $fopen(response_path, "w");
-    if (stimulus == 0 || response == 0)
-      $fatal(1, "cannot open the stimulus or response file");
+    open_files();
     clock = 1'b0;
     rstb = 1'b0;
     start = 1'b0;
     use_search = 1'b0;
     search_count = '0;
-    lines = 0;
     done = 1'b0;
     #5 rstb = 1'b1;
 
@@ -70,15 +65,11 @@ module bandwidth_tb;
         while (busy)
           @(negedge clock);
         @(negedge clock);
-        $fdisplay(response, "%0d %0d %0d %0d", written, fail, count_low, count_high);
-        lines++;
+        write_response($sformatf("%0d %0d %0d %0d", written, fail, count_low, count_high));
       end
     end
 
-    $fclose(stimulus);
-    $fclose(response);
-    $display("lines %0d", lines);
-    $finish;
+    close_files();
   end
 
 endmodule

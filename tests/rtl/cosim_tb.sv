@@ -23,24 +23,19 @@ module cosim_tb;
     .pumptrim_out
   );
 
-  int stimulus, response, fields, unknowns, lines;
+  `include "stimulus_files.svh"
+
+  int fields, unknowns;
   bit done;
   /* verilator lint_off UNUSEDSIGNAL */
   int v_rstb, v_n_int, v_frac, v_dsm, v_dwa, v_swap, v_band, v_trim, v_preset, v_hold, v_cal, v_kick, v_pumptrim_i,
       v_pumptrim_p, v_calsign_i, v_calsign_p;
   /* verilator lint_on UNUSEDSIGNAL */
-  string stimulus_path, response_path;
 
   // one stimulus line is one divider edge: outputs are read while div1 is low, then div1 pulses
   initial begin
-    if (!$value$plusargs("stimulus=%s", stimulus_path) || !$value$plusargs("response=%s", response_path))
-      $fatal(1, "give +stimulus= and +response=");
-    stimulus = $fopen(stimulus_path, "r");
-    response = $fopen(response_path, "w");
-    if (stimulus == 0 || response == 0)
-      $fatal(1, "cannot open the stimulus or response file");
+    open_files();
     unknowns = 0;
-    lines = 0;
     div1 = 1'b0;
     rstb = 1'b0;
 
@@ -65,8 +60,7 @@ module cosim_tb;
         // Icarus 13 gives $isunknown of a concatenation as 1, so the reduction is used instead
         if ((^{sel_out, code_out, pumptrim_out}) === 1'bx)
           unknowns++;
-        $fdisplay(response, "%h %h %h", sel_out, code_out, pumptrim_out);
-        lines++;
+        write_response($sformatf("%h %h %h", sel_out, code_out, pumptrim_out));
 
         #1 div1 = 1'b1;
         #2 div1 = 1'b0;
@@ -74,10 +68,7 @@ module cosim_tb;
       end
     end
 
-    $fclose(stimulus);
-    $fclose(response);
-    $display("lines %0d unknowns %0d", lines, unknowns);
-    $finish;
+    close_files($sformatf(" unknowns %0d", unknowns));
   end
 
 endmodule

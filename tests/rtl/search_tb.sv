@@ -14,12 +14,14 @@ module search_tb;
     .clock, .rstb, .start, .abort(1'b0), .n_int, .frac, .position, .band, .kept_count, .busy, .done
   );
 
-  int stimulus, response, fields, lines;
+  `include "stimulus_files.svh"
+
+  int fields;
   int v_n, v_frac;
   int rates [8];
   int accumulated = 0;
   bit finished;
-  string stimulus_path, response_path, trials;
+  string trials;
 
   always #2 clock = ~clock;
 
@@ -35,12 +37,7 @@ module search_tb;
       trials = $sformatf("%s %0d %0d", trials, band, dut.count);
 
   initial begin
-    if (!$value$plusargs("stimulus=%s", stimulus_path) || !$value$plusargs("response=%s", response_path))
-      $fatal(1, "give +stimulus= and +response=");
-    stimulus = $fopen(stimulus_path, "r");
-    response = $fopen(response_path, "w");
-    if (stimulus == 0 || response == 0)
-      $fatal(1, "cannot open the stimulus or response file");
+    open_files();
     clock = 1'b0;
     rstb = 1'b0;
     start = 1'b0;
@@ -48,7 +45,6 @@ module search_tb;
     frac = '0;
     foreach (rates[b])
       rates[b] = 0;
-    lines = 0;
     finished = 1'b0;
     #5 rstb = 1'b1;
 
@@ -65,15 +61,11 @@ module search_tb;
         @(negedge clock) start = 1'b0;
         while (!done)
           @(negedge clock);
-        $fdisplay(response, "%0d %0d%s", band, kept_count, trials);
-        lines++;
+        write_response($sformatf("%0d %0d%s", band, kept_count, trials));
       end
     end
 
-    $fclose(stimulus);
-    $fclose(response);
-    $display("lines %0d", lines);
-    $finish;
+    close_files();
   end
 
 endmodule
