@@ -42,11 +42,12 @@ def main():
     results = {}
     cpu_s = 0.0
     retries = 0
-    for name, cycles, result, spent, retry in runs:
+    for name, cycles, result, spent, (used, retry) in runs:
         cpu_s += spent
-        retries += retry
-        if retry:
-            print(f"{name}: stopped on a NaN, run again with chgtol={RETRY_CHGTOL}")
+        retries += retry or used != args.step
+        if retry or used != args.step:
+            print(f"{name}: stopped on a NaN, ran through at {used * 1e12:.1f} ps"
+                  + (f" with chgtol={RETRY_CHGTOL}" if retry else ""))
         if cycles is None:
             failed[f"{name}:simulation"] = f"{name}: {result}"
             continue

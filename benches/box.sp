@@ -1,6 +1,6 @@
 * box bench
 .param vci=0.314 vnp=0.268 trim=15 ptrim_i=512 ptrim_p=513
-.param fvco=3.575e9 periods=8 kstep=8 start=1n shift=510p edge=20p rsource=100
+.param fvco=3.575e9 periods=8 kstep=8 start=1n shift=510p edge=20p rsource=100 holdat=1
 .param tvco={1/fvco} cycle={periods*tvco} slot={start-1.5*tvco}
 
 * cycle n starts at start + n*cycle, and divout rises half a vco period later, so that the
@@ -41,7 +41,7 @@ Vrstb rstb_in 0 0
 xrstb 0 vdl rstb_in rstb INVx1_ASAP7_75t_R
 Vswap swap_in 0 pulse({vdd} 0 {slot+cycle} {edge} {edge} {cycle-edge} {2*cycle})
 xswap 0 vdl swap_in swap INVx1_ASAP7_75t_R
-Vhold hold_in 0 pwl(0 {vdd} {slot+(4+32/kstep)*cycle} {vdd} {slot+(4+32/kstep)*cycle+edge} 0)
+Vhold hold_in 0 pwl(0 {vdd} {holdat} {vdd} {holdat+edge} 0)
 xhold 0 vdl hold_in hold INVx1_ASAP7_75t_R
 Vsel0 sel0_in 0 pwl(0 {vdd} {slot+(3+ceil(1/kstep))*cycle} {vdd} {slot+(3+ceil(1/kstep))*cycle+edge} 0)
 xsel0 0 vdl sel0_in sel0 INVx1_ASAP7_75t_R

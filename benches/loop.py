@@ -111,7 +111,10 @@ def spent_s(log):
 
 
 def control(tstop, step):
-    return "\n".join([options(), f"tran {step:.3e} {tstop:.6e} 0 {step:.3e} uic",
+    # no uic: the kit's devices start a uic run with their charges at zero, and the first step kicks every
+    # node by its devices' charge (30 mv on the up sources' gates, which their replica loops take about
+    # 100 ns to restore). the .ic nodes are held through the operating point instead
+    return "\n".join([options(), f"tran {step:.3e} {tstop:.6e} 0 {step:.3e}",
                       f"wrdata loop.txt {' '.join(PROBES)}"])
 
 

@@ -220,8 +220,19 @@ def pump_currents(lock_knobs, vnp_points, workers=tuning.WORKERS):
     jobs += [(f"units_s{seed}", [seed_point], dict(seed=seed, start=start)) for seed in SEEDS]
     jobs.append((f"units_c{PUMP_CODE_LOW}", [seed_point],
                  dict(start=pump_code_state(start, PUMP_CODE_LOW), code=PUMP_CODE_LOW)))
+    def session(job):
+        # a seed's point can fail from the nominal state where the deck's own hints find it
+        name, points, knobs = job
+        try:
+            return units_session(name, points, **knobs)
+        except spice.SimulationError as error:
+            if knobs.get("start") is None or knobs.get("sweep") is not None:
+                raise
+            print(f"{name}: {error}; tried again from the deck's hints", file=sys.stderr)
+            return units_session(name, points, **dict(knobs, start=None))
+
     with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(lambda job: units_session(job[0], job[1], **job[2]), jobs))
+        results = list(pool.map(session, jobs))
     cpu += sum(used for _, used, _ in results)
     points = [points[0] for points, _, _ in results[1:]]
     by_trim = dict(zip(trims, points))
@@ -268,7 +279,7 @@ def trim_state(state, trim):
 def box_figures(knobs):
     """W, the retimers' skew, the per-code charge, the per-cycle charge on np and the charge between
     boxes from one box run at a (vci, vnp, trim) point."""
-    name, cycles, result, cpu, retried = box_deck.run_point(BOX_POINT, box_deck.STEP, BOX_KSTEP, knobs["trim"],
+    name, cycles, result, cpu, (step, retried) = box_deck.run_point(BOX_POINT, box_deck.STEP, BOX_KSTEP, knobs["trim"],
                                                             hold=False, point=(knobs["vci"], knobs["vnp"]))
     if cycles is None:
         raise spice.SimulationError(f"box run: {result}")
@@ -285,7 +296,7 @@ def box_figures(knobs):
     return dict(w=out["w"], skew=skew, k=out["k"], unit_i=out["ni"]["unit"], unit_p=out["np"]["unit"],
                 ratio_i=out["ni"]["ratio"], ratio_p=out["np"]["ratio"], charges_i=out["ni"]["charges"],
                 charges_p=out["np"]["charges"], locked_np=locked, quiet_i=out["ni"]["quiet"],
-                quiet_p=out["np"]["quiet"], point=dict(knobs), retried=retried), cpu
+                quiet_p=out["np"]["quiet"], point=dict(knobs), retried=retried, step=step), cpu
 
 
 def retimer_skew(t, div0, level, clocks):
@@ -1029,6 +1040,9 @@ def print_parameters(plant, table):
     for f, slope in plant.supply_slopes.items():
         print(f"  supply slope at {f / 1e9:g} GHz: {slope / 1e9:.4f} GHz/V")
     print(f"  temperature slope at {design.LOOP_NF * design.FREF / 1e9:.3f} GHz: {plant.temp_slope / 1e6:.3f} MHz/K")
+    print(f"  box run at a {boxed['step'] * 1e12:g} ps maximum step" + (", with the tighter charge tolerance"
+                                                                      if boxed["retried"] else "")
+          + ("" if boxed["step"] == box_deck.STEP else f", after the {box_deck.STEP * 1e12:g} ps runs stopped"))
     print(f"w_ps = {boxed['w'] * 1e12:.1f}")
     print(f"skew_ps = {boxed['skew'] * 1e12:.3f}")
     print(f"np_charge_boxes = {boxed['locked_np']:.4f}")

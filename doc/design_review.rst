@@ -131,7 +131,7 @@ The first loop's netlists, benches and results were read as at a design review, 
    * - 15
      - medium
      - The loop deck found no operating point at ss, and "started in lock" was not defined for the cycles run.
-     - The loop deck starts from a defined state: the pump nodes from the box deck's operating point at the start's vci and summing-node voltage, the transconductor's reference from its divider and the ring in one of its running states, with every other node at 0 V.
+     - The loop deck starts from a defined state: the pump nodes from the box deck's operating point at the start's vci and summing-node voltage, the transconductor's reference from its divider and the ring in one of its running states. These nodes are held through an operating point of the whole deck, which finds every other node (no uic, whose zero device charges kicked the up sources' bias at the first step, doc/failures.rst).
      - tests/test_loop_start.py finds the loop deck's starting state at tt, ss and ff. The loop bench prints it at ss and ff. The cycles run is not built (pending).
    * - 16
      - medium

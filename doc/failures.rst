@@ -382,7 +382,7 @@ Starting state of the loop deck without rshunt
 
 Without rshunt the loop deck found no operating point at tt, ss or ff. Gmin and source stepping failed on singular matrices at the internal nodes of the MOS-capacitor dummies in pfd_dac (drain, source and bulk on one rail), and at ss also inside an output buffer. The dummies are now inverters, like the flop inputs that they stand for, but the operating point still failed, because the TSPC flops' dynamic nodes have no DC path while the ring sits at its metastable level. The deck now starts from a defined state with ``uic``. The pump nodes come from the box deck's operating point at the start's vci and summing-node voltage (which converges, because its edges come from sources), and the ring starts in one of its running states with every other node at 0 V.
 
-The first such start ran the ring at 6 GHz, because every bias node of loop_filter started at 0 V and the up sources ran fully on into the hold nodes for tens of nanoseconds. With the pump state from the box deck the ring still ran at 4.4 GHz, because the transconductor's reference divider (415 kΩ and 285 kΩ with 1 pF) charges in about 170 ns and its pmos pair then steered the whole tail into np. The reference now starts at its divider's voltage. A 10 ns run from that state then ran the ring at 3.59 to 3.65 GHz in its first cycles, with hi and hp within 3 mV of ni and np.
+The first such start ran the ring at 6 GHz, because every bias node of loop_filter started at 0 V and the up sources ran fully on into the hold nodes for tens of nanoseconds. With the pump state from the box deck the ring still ran at 4.4 GHz, because the transconductor's reference divider (415 kΩ and 285 kΩ with 1 pF) charges in about 170 ns and its pmos pair then steered the whole tail into np. The reference now starts at its divider's voltage. A 10 ns run from that state then ran the ring at 3.59 to 3.65 GHz in its first cycles, with hi and hp within 3 mV of ni and np. Since attempt 3 of the lock at typical (below) the state's nodes are held through an operating point instead of uic, which found the rest of the deck by source stepping.
 
 Lock at typical with the steered pumps
 --------------------------------------
@@ -394,6 +394,10 @@ Attempt 1 (steered pumps without dummy switches, standalone run of benches/loop.
 Attempt 2 added a dummy switch of half the width on each pump node, driven by the opposite phase (Nqi and Nqp in the unit, NNqwi and NNqwp beside the up sources), with the pump and idle switches of the unit at two fins so that a one-fin dummy is exactly half. In a box run at tt (trim 5, kstep 16) the charge that np holds during the box fell from about 1.9 fC to 0.5 to 1.1 fC, but the heavier pulse node (12 fins of gate against 7) stops the sinks later than the up source, and np now nets -0.65 fC a box at the same lag against -0.03 before. A 60 ns run of the loop deck swung 6.7 ps peak to peak within a cycle from 40 to 60 ns, against 12.1 ps in attempt 1 over the same window. The whole 250 ns run (standalone, 4082 CPU-s with the tuning) started 122 ps from lock and did not settle either: the TIE drifted 32.3 ppm over the last 80 ns, vci ended at 0.27911 V, the loop drew 0.97 mW, and the TIE swung 7.9 ps peak to peak within a cycle with a -31.5 dBc reference spur. The loop bench in the .ci/run of commit e77d3eb runs the same deck for 160 ns, which the loop's 50 CPU minutes allow, and gave 128.7 ps at the start, a 175.7 ppm drift, 0.97 mW, 8.15 ps within a cycle and -31.7 dBc. The model bench on these circuits reads np's charge where ni nets none as -2.02, -1.27 and -1.55 of its unit boxes at tt, ss and ff, against -1.15, -0.69 and -0.93 before the dummies, and the least bandwidth at ss rose from 15.90 to 16.07 MHz.
 
 The planted fault proportional_mirror doubles the proportional gain to fail bw_high. With bw_high already failing at ff (26.16 MHz), signoff reported in that .ci/run that the fault can catch nothing, so it stands in signoff/pending until the bandwidth calibration meets the row.
+
+Attempt 3 was the loop bench on the calibrated pumps (standalone run of benches/loop.py at tt, band 2 at trim 5, pump codes 512 and 513, vci preset 0.2787 V, 160 ns, 3455 CPU-s with the tuning). It did not settle: settle_ns 1e6, with the TIE drifting -2475 ppm over the last 80 ns, a static lag of 222 ps, vci ending at 0.2800 V, 0.977 mW, 24.5 ps within a cycle and a -42.9 dBc reference spur. The hold nodes did not follow their pump nodes: hi fell from 0.2776 to 0.2266 V over the first 40 ns and came back to 0.2811 V only at 160 ns, and hp from 0.2589 to 0.2215 V. A 20 ns run with more probes showed why. The up sources' gate bias vupi started at 0.513 V against 0.483 V in the state that the deck was given, and the replica loop that sets it (10 pF on its replica node) took it back by only 19 mV in 20 ns. A deck of one large pmos with .ic on its gate and drain showed the cause: under uic the kit's devices start with their charges at zero, and the first step moves every node by the charge of its devices (10 mV on a gate of 0.5 pF). A weak up source draws each box below balance and lets the hold nodes sag, so the loop settled on a ratio error. The loop deck now runs without uic: the .ic nodes are held through an operating point of the whole deck, which converged by source stepping in 150 CPU-s, and the up sources' bias then starts where the state puts it (0.4832 V at 0.12 ps).
+
+Attempt 4 was the same deck held through the operating point instead of uic (standalone run of benches/loop.py at tt, 160 ns, 3249 CPU-s with the tuning and the 150 CPU-s operating point). The hold nodes now followed their pump nodes, and the loop drew 0.975 mW, swung 3.35 ps peak to peak within a reference cycle (8.15 ps in attempt 2 and 24.5 ps in attempt 3) with a -50.5 dBc reference spur of the tail, and ended with vci at 0.27869 V. It did not settle: the TIE drifted 21.4 ppm over the last 80 ns against 10. It also started only 25 ps from lock, under the 100 ps that the row's definition asks for, because the ring now starts where the operating point leaves it. A 15 ns run with the first reference edge 120 ps earlier (1.88 ns) lagged 48 ps more at the first edge that the bench counts, so the bench now sends its first reference edge at 1.75 ns. With the slow mode at 45 to 55 ns a drift under 10 ppm from a start 100 ps from lock needs about 300 ns (about 90 CPU minutes), so the bench runs 130 ns, which keeps the whole .ci/run under its 200 CPU minutes, and lock_typical stays open.
 
 Loop deck step
 --------------
@@ -422,7 +426,9 @@ Each operating point of another trim code took 2.5 to 12 s of gmin stepping, bec
 Fractional spur after the pump calibration
 ------------------------------------------
 
-With both pumps calibrated no seed fails at tt or ss, but the model's largest tone is the fractional one at fraction 0.0013 (0.32 MHz), -23.1 dBc at tt and -27.0 dBc at ss in standalone model bench runs. The box run at the lock point gives a charge per code on ni of -1.48, -1.79 and -0.45 unit boxes at k = 0, 16 and 32, against a spread of 0.13 before the unit sinks went to 2 um and W to 1.5 Tvco. A requantization sawtooth that the box does not cancel to within a few percent passes the loop at so small a fraction. A box run at tt with W lengthened to 1.92 Tvco (tails of 12 fins and the fixed stage at 1.12 um) narrowed the spread to 0.93 unit boxes, so the shorter Div1 pulse (0.5 Tvco at k = 32) is part of the cause but not all of it. W stays at 1.5 Tvco and the row stays open.
+With both pumps calibrated no seed fails at tt or ss, but the model's largest tone is the fractional one at fraction 0.0013 (0.32 MHz), -23.1 dBc at tt and -27.0 dBc at ss in standalone model bench runs. The box run at the lock point gives a charge per code on ni of -1.48, -1.79 and -0.45 unit boxes at k = 0, 16 and 32, against a spread of 0.13 before the unit sinks went to 2 um and W to 1.5 Tvco. A requantization sawtooth that the box does not cancel to within a few percent passes the loop at so small a fraction. A box run at tt with W lengthened to 1.92 Tvco (tails of 12 fins and the fixed stage at 1.12 um) narrowed the spread to 0.93 unit boxes, so the shorter Div1 pulse (0.5 Tvco at k = 32) is part of the cause but not all of it. W stays at 1.5 Tvco.
+
+The bow was in the bench, not in the circuit. Box runs at tt at the lock point (band 2, trim 5, pump codes 512 and 513, kstep 16, standalone) gave -1.455, -1.464 and -0.511 unit boxes on ni at k = 0, 16 and 32 at a 4 ps step (528 CPU-s), and -1.573, -1.620 and -1.600 at 2 ps with hold kept low (702 CPU-s), a spread of 0.047 on ni and 0.058 on np. At kstep 8 and 2 ps the spread was 0.133 on ni and 0.170 on np (1038 CPU-s). Two things had bent it. The box deck raised hold at the update slot 1.5 periods before the hold cycle, inside the last box's window, even in runs that stop before the hold cycle, and the comparators' power-up put +0.056 fC on ni and +0.054 fC on np there, which read as +1.20 ni unit boxes at k = 32. At a 4 ps step the charge of one cycle moved by up to 0.03 fC (0.7 ni unit boxes) between two points 0.1 mV apart, against 0.002 fC at 2 ps. Neither vbi, vbp, the start drivers, W nor the up charge moved with k by more than the 2 ps runs' own scatter. The box deck now raises hold where the hold cycle starts and never in a run without it, and runs at 2 ps. A 1 ps run stopped on "timestep too small" at 5.89 ns, so 2 ps is the finest step that runs through. At ff the model bench's box run then stopped on "timestep too small" in every try at 2 ps (at 2.1 to 2.4 ns, with the operating point from gmin factors of 2, 5 and 1.5 with KLU, and at 8.3 ns with the gear method) and at 4 ps (9.5 ns with trap, 7.3 ns with gear), while the deck of the 9cdbcb2 .ci/run at nearly the same point had gone through at 4 ps and a 3 ps run went through (719 CPU-s). Every stop named the branch of the source on kick or cal, whose gates drive the series switches between the pump and loop nodes, both held by sources in the box deck. The box run therefore takes its operating point at ngspice's default gmin factor of 10, from which it passed the first cycles at ff, and tries 2 ps, 2 ps with the tighter charge tolerance, 3 ps and 4 ps in turn, and the model bench prints the step that went through.
 
 Model operating points at ff
 ----------------------------
@@ -434,9 +440,7 @@ Operating points of the calibrated pumps
 
 The .ci/run of commit 9cdbcb2 ended with three operating points of pfd_dac and loop_filter that did not converge: the loop bench's starting state at tt (box deck at vci 0.27866 V and vnp 0.25907 V, pump codes 512 and 513), the calibration bench's nominal point at ff with the comparator inputs crossed, and the model bench's first units point at tt with the proportional mirror halved. The loop bench therefore printed no power, settle time or agreement, and signoff counted neither planted fault as caught. Each deck's first Newton iteration meets near-zero pivots at the dummy switches (drain and source on one node), so every operating point of these blocks rests on dynamic gmin stepping, and the kit's BSIM-CMG has no Newton voltage limiting. At ngspice's default gmin factor of 10 that stepping failed or passed by chance: the same loop_state deck converged in 10 CPU-s at vci 0.2787 V and vnp 0.2591 V and failed at 0.27866 V and 0.25907 V, and the crossed comparator leaves the operating-point circuit almost unchanged, because both its inputs sit at the same voltage. After gmin and source stepping ngspice ran its transient operating point, which took up to 300 CPU-s and in one trial ended on a state with the replica loop off (ri at 6 mV), not an operating point.
 
-Every deck now sets ``option gminfactor=1.5`` (model/cpll/spice.py). With it the three failing points converged in 9.0, 5.5 and 4.2 CPU-s, and the calibration bench with the crossed comparator ran whole at ff (residual 60.4%, caught). A pivot tolerance of 1e-18 converged on the calibration point and failed on the units point, and a gmin factor of 3 failed the loop_state point again.
-
-The factor of 1.5 did not end the chance. With the proportional mirror halved, the calibration bench's seed 7 at ff failed its operating point from the nominal state and again from the deck's hints (659 CPU-s for the bench, most of it in ngspice's transient operating point), and the same point converged at factors 2 and 1.5 with KLU and failed at 1.2. Where an operating point fails, model/cpll/spice.py now runs the deck once more with ``option klu``, whose pivoting found every point tried here (3.0 CPU-s for that one). A deck with a noise analysis is not retried, because KLU breaks .noise.
+A gentler gmin stepping helped but did not end the chance. At a gmin factor of 1.5 the three failing points converged in 9.0, 5.5 and 4.2 CPU-s and the calibration bench with the crossed comparator ran whole at ff (residual 60.4%, caught), but with the proportional mirror halved the calibration bench's seed 7 at ff failed at 1.5 and at 1.2 and converged at 2 and with KLU at 1.5, and the model bench's first units point at ff (design of this change) failed at 1.5, at 10 and at 3 with KLU, at 10 with KLU and with source stepping alone, and converged at 2 and with KLU at 1.2. A pivot tolerance of 1e-18 converged on one point and failed on another. Of all the settings tried, a factor of 2 with the sparse solver found the most points, so every deck now starts with it. It still failed on the model bench's seed 5 at ff, which then failed at 1.5 with KLU, at 1.2 with KLU and at 3, and converged at 1.5 and at 5 with the sparse solver, and at 2 from the deck's own hints instead of the nominal point's state. Where an operating point fails, model/cpll/spice.py now runs the deck again with a factor of 1.5 and KLU, then 1.5, 5, 1.2 with KLU, 3 and ngspice's default of 10, and counts the failed runs' time (a deck with a noise analysis skips KLU, which breaks .noise), and the model bench tries a seed's point once more from the deck's hints where it fails from the nominal state. ngspice's transient operating point is turned off, because after failed stepping it took up to 300 CPU-s on these decks and in one trial ended on a state with the replica loop off (ri at 6 mV), which is not an operating point. In the .ci/run of commit 9cdbcb2 no deck had reached an operating point through it.
 
 The planted fault proportional_mirror had been judged on bw_high, which reruns the whole model bench at three corners (about 47 CPU minutes in a .ci/run). With the mirror halved the model bench's box run at tt stopped on "timestep too small" after its retry with the tighter charge tolerance, so the fault gave no value there either. The calibration bench now prints the proportional over integral sink current at the middle trim from its nominal operating point (row pump_gain_ratio, 3.4 to 4.6, where the bandwidth count can still trim kp to its target), and the fault is judged on that row. The nominal ratio is 3.83 at tt, ss and ff, and 7.34 at tt with the mirror halved.
 

@@ -247,7 +247,9 @@ Parameters
        the corner's temperature, with vnp at 0.259 V and trim 8
 
 The box run is the box bench's deck (benches/box.sp through cpll.box_deck) at the corner's lock point,
-with k stepped by 16 and without the hold cycle to keep it short. The ratio rows, the fractions, the
+with k stepped by 16 and without the hold cycle to keep it short, with hold low throughout. It runs at a
+2 ps maximum step, where the per-code charge is flat to 0.05 unit boxes at tt, and where a run stops on a
+NaN, again with a tighter charge tolerance, then at 3 ps and at 4 ps (doc/failures.rst). The ratio rows, the fractions, the
 seeds and the supply frequencies are those of the specification's rows.
 
 Model bench
@@ -551,3 +553,40 @@ per-code charge set flat, that fraction reads -45.9 dBc on the nominal die and a
 the 30 seeds at tt, against -28.0 and -23.8 dBc as measured (model part alone, on the tt block
 measurements above). Because neither DWA nor swapping changes the per-code charge, their gains stay
 under 10 dB.
+
+These figures are those of the signoff run of commit 9cdbcb2, whose box run was at 4 ps with hold
+rising inside the last box. Both had bent the per-code charge (doc/failures.rst, Fractional spur after
+the pump calibration). Standalone runs of the model bench on the design with the box at 2 ps give:
+
+.. list-table:: Spur rows after the box fix (model, standalone runs)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - box charge per k on ni, k = 0, 16, 32 (unit boxes)
+     - -1.611, -1.690, -1.626
+     - 1.200, 1.048, 1.031
+     - -2.715, -2.878, -2.626
+   * - spur_dbc
+     - -39.77
+     - -39.04
+     - -35.54
+   * - dwa_gain_db
+     - 21.81
+     - 19.30
+     - 17.66
+   * - swap_gain_db
+     - 7.79
+     - 8.38
+     - 6.43
+   * - pm_min_deg
+     - 57.48
+     - 63.21
+     - 48.99
+
+With the per-code charge flat, the largest tone with DWA and swapping on is at tt a tone at 125 MHz
+near fraction 0.5 (seed 26) and at ss the fractional tone at 0.34 MHz (seed 18). Turning swapping off
+raises the largest tone to the skew's by about 8 dB only, so swap_effect stays under 10 dB.
+

@@ -121,17 +121,17 @@ def test_reached_reads_the_last_progress_value(tmp_path):
     assert spice.reached(tmp_path / "missing.log") is None
 
 
-# operating point retried with KLU
+# operating point retried with other settings
 
-def fake_attempts(monkeypatch, first_log):
-    """_attempt that fails once with first_log in the run's log, then returns a result; the decks it
-    was given are collected."""
+def fake_attempts(monkeypatch, logs):
+    """_attempt that fails with each of logs in turn in the run's log, then returns a result; the decks
+    it was given are collected."""
     decks = []
 
     def attempt(name, text, folder, outputs, tstop, progress):
         decks.append(text)
-        if len(decks) == 1:
-            (Path(folder) / f"{name}.log").write_text(first_log)
+        if len(decks) <= len(logs):
+            (Path(folder) / f"{name}.log").write_text(logs[len(decks) - 1])
             raise SimulationError(f"{name}: 'Error' in the log")
         return spice.Result("ok", 2.0, 0, {})
 
@@ -142,32 +142,53 @@ def fake_attempts(monkeypatch, first_log):
 OP_FAILURE = "Error: The operating point could not be simulated successfully.\nTotal analysis time (seconds) = 3.5\n"
 
 
-def test_failed_operating_point_runs_again_with_klu(tmp_path, monkeypatch):
-    decks = fake_attempts(monkeypatch, OP_FAILURE)
+def settings_in(text):
+    return [line for line in text.splitlines() if line.startswith("option gminfactor") or line == spice.KLU_LINE]
+
+
+def test_failed_operating_point_runs_again_with_the_next_setting(tmp_path, monkeypatch):
+    decks = fake_attempts(monkeypatch, [OP_FAILURE, OP_FAILURE])
     text = spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op")
     result = spice.run("t", text, tmp_path)
-    assert len(decks) == 2 and spice.KLU_LINE not in decks[0].splitlines()
-    lines = decks[1].splitlines()
-    assert lines.index(spice.KLU_LINE) == lines.index(spice.GMIN_FACTOR_LINE) + 1
-    assert result.cpu_s == pytest.approx(5.5)
-    assert (tmp_path / "t.sparse.log").read_text() == OP_FAILURE
+    assert [settings_in(d) for d in decks] == [list(s) for s in spice.OP_SETTINGS[:3]]
+    assert result.cpu_s == pytest.approx(9.0)
+    assert (tmp_path / "t.try1.log").read_text() == OP_FAILURE
 
 
-@pytest.mark.parametrize("log, control", [
-    ("Error: no such vector v(x)\n", "op"),
-    (OP_FAILURE, "noise v(a) V1 dec 10 1 1k"),
-])
-def test_other_failures_are_not_retried(tmp_path, monkeypatch, log, control):
-    decks = fake_attempts(monkeypatch, log)
+def test_every_setting_failing_fails(tmp_path, monkeypatch):
+    decks = fake_attempts(monkeypatch, [OP_FAILURE] * len(spice.OP_SETTINGS))
     with pytest.raises(SimulationError):
-        spice.run("t", spice.deck("t", "R1 a 0 1k\nV1 a 0 1", control), tmp_path)
+        spice.run("t", spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op"), tmp_path)
+    assert len(decks) == len(spice.OP_SETTINGS)
+
+
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    decks = fake_attempts(monkeypatch, ["Error: no such vector v(x)\n"])
+    with pytest.raises(SimulationError):
+        spice.run("t", spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op"), tmp_path)
     assert len(decks) == 1
 
 
-def test_a_deck_already_on_klu_is_not_retried(tmp_path, monkeypatch):
-    decks = fake_attempts(monkeypatch, OP_FAILURE)
-    text = spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op").replace(spice.GMIN_FACTOR_LINE,
-                                                                  f"{spice.GMIN_FACTOR_LINE}\n{spice.KLU_LINE}")
+def test_a_noise_deck_is_never_retried_with_klu(tmp_path, monkeypatch):
+    decks = fake_attempts(monkeypatch, [OP_FAILURE] * len(spice.OP_SETTINGS))
+    with pytest.raises(SimulationError):
+        spice.run("t", spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "noise v(a) V1 dec 10 1 1k"), tmp_path)
+    assert decks and not any(spice.KLU_LINE in d.splitlines() for d in decks)
+    assert len(decks) == 1 + sum(spice.KLU_LINE not in s for s in spice.OP_SETTINGS[1:])
+
+
+def test_a_deck_without_the_settings_is_not_retried(tmp_path, monkeypatch):
+    decks = fake_attempts(monkeypatch, [OP_FAILURE])
+    text = spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op").replace(spice.OPTRAN_LINE + "\n", "")
     with pytest.raises(SimulationError):
         spice.run("t", text, tmp_path)
     assert len(decks) == 1
+
+
+def test_a_deck_can_start_from_another_setting(tmp_path, monkeypatch):
+    decks = fake_attempts(monkeypatch, [OP_FAILURE])
+    text = spice.with_op_setting(spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op"), spice.OP_SETTINGS[-1])
+    spice.run("t", text, tmp_path)
+    assert [settings_in(d) for d in decks] == [list(spice.OP_SETTINGS[-1]), list(spice.OP_SETTINGS[0])]
+    with pytest.raises(ValueError):
+        spice.with_op_setting(text, ("option gminfactor=7",))

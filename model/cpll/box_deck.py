@@ -13,7 +13,13 @@ START = 1e-9
 RATIO_LEAD = 300e-12
 UP_SETTLE = 150e-12
 UP_GUARD = 30e-12
-STEP = 4e-12
+# at 4 ps one cycle's charge moved by up to 0.7 of an integral unit box between points 0.1 mv apart, and
+# the per-code charge bowed by 0.95 unit boxes; at 2 ps it is flat to 0.05 (doc/failures.rst)
+STEP = 2e-12
+# a run stops on a NaN now and then, at any step and by chance (at ff the 2 ps runs stopped at 2.1 ns, a
+# 4 ps run at 9.5 ns and a 3 ps run went through), so the steps after STEP are tried in turn
+FALLBACK_STEPS = (3e-12, 4e-12)
+BOX_OP_SETTING = ("option gminfactor=10",)
 QUIET_AFTER = 100e-12
 QUIET_BEFORE = 20e-12
 # the end current is the mean over one VCO period, over which the retiming clock's coupling nets out
@@ -55,11 +61,16 @@ def simulate(name, point, step, kstep, trim, retry=False, hold=True):
     folder = spice.workdir(f"box_{name}")
     cells = spice.stdcells(CELLS, folder, schematic=True)
     vci, vnp = point
+    # hold rises where the hold cycle starts, so that the comparators' power-up charge stays out of the
+    # last box, and never within a run without the hold cycle
+    hold_at = cycle_start(len(cycles) - 1) if hold else tstop + 1e-9
     params = dict(vci=vci, vnp=vnp, trim=trim, fvco=FVCO, periods=PERIODS, kstep=kstep, start=START,
-                  shift=ratio_shift(kstep))
+                  shift=ratio_shift(kstep), holdat=hold_at)
     control = f"option chgtol={RETRY_CHGTOL}\n" if retry else ""
     control += f"tran 1p {tstop:.9e} 0 {step:.3e}\nwrdata box.txt {PROBES}\n"
     text = spice.bench_deck("box", ["pfd_dac", "loop_filter"], control, params, includes=[cells])
+    # from the other settings' operating points the run at ff stopped on a NaN in its first cycles
+    text = spice.with_op_setting(text, BOX_OP_SETTING)
     return cycles, spice.run("box", text, folder, ["box.txt"], tstop=tstop)
 
 
@@ -136,14 +147,16 @@ def spent_s(name):
 
 def run_point(name, step, kstep, trim, hold=True, point=None):
     """One (vci, vnp) point, POINTS[name] unless given. A run that stops on a NaN is run once more
-    with a tighter charge tolerance."""
+    with a tighter charge tolerance, and where that stops too, at each of FALLBACK_STEPS above step. The
+    last item returned is (step, tighter tolerance) of the run that went through."""
     point = POINTS[name] if point is None else point
+    attempts = [(step, False), (step, True)] + [(fallback, False) for fallback in FALLBACK_STEPS if fallback > step]
     spent = 0.0
-    for retry in (False, True):
+    for index, (used, retry) in enumerate(attempts):
         try:
-            cycles, result = simulate(name, point, step, kstep, trim, retry, hold)
-            return name, cycles, result, spent + result.cpu_s, retry
+            cycles, result = simulate(name, point, used, kstep, trim, retry, hold)
+            return name, cycles, result, spent + result.cpu_s, (used, retry)
         except spice.SimulationError as error:
             spent += spent_s(name)
-            if retry or "timestep too small" not in str(error).lower():
-                return name, None, error, spent, retry
+            if index == len(attempts) - 1 or "timestep too small" not in str(error).lower():
+                return name, None, error, spent, (used, retry)

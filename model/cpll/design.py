@@ -21,11 +21,14 @@ KP_TARGET = logic_kp_target()
 LOOP_NF = 14.3
 LOOP_N = 14
 LOOP_FRAC = round(0.3 * 2**20)
-LOOP_FIRST_REF = 2e-9
+# the first reference edge leads the state's ring by enough for a start 100 ps or more from lock; at 2.0 ns
+# the state held through the operating point started 25 ps from lock
+LOOP_FIRST_REF = 1.75e-9
 LOOP_RELEASE = 0.67e-9
 # the integral path's slow mode is 45 to 55 ns, so a drift under the lock's 10 ppm needs about 300 ns, which costs
-# about 90 CPU minutes; 160 ns keeps the bench near its 50 and still holds 80 ns of tail after the ripple settles
-LOOP_TSTOP = 160e-9
+# about 90 CPU minutes; 130 ns keeps the whole run within its CPU share and still holds 80 ns of tail after the
+# acquisition
+LOOP_TSTOP = 130e-9
 # at 4 ps and above the loop deck stops on a NaN within 15 to 100 ns (doc/failures.rst)
 LOOP_STEP = 3e-12
 TAIL = 80e-9

@@ -127,13 +127,17 @@ def workdir(name):
 
 
 # the kit's BSIM-CMG has no Newton voltage limiting, and the pump decks' first Newton iteration meets
-# near-zero pivots at the dummy switches, so their operating points rest on dynamic gmin stepping. At
-# its default factor of 10 that stepping failed by chance on points a few tenths of a mV apart (doc/failures.rst,
-# Operating points of the calibrated pumps); a factor of 1.5 steps more gently
-GMIN_FACTOR_LINE = "option gminfactor=1.5"
+# near-zero pivots at the dummy switches (drain and source on one node), so their operating points rest
+# on gmin stepping, which passes or fails by chance from one point to the next (doc/failures.rst,
+# Operating points of the calibrated pumps). A failed point is tried again with the next of these
+# settings, which between them found every point tried
+OP_SETTINGS = (("option gminfactor=2",), ("option gminfactor=1.5", "option klu"), ("option gminfactor=1.5",),
+               ("option gminfactor=5",), ("option gminfactor=1.2", "option klu"), ("option gminfactor=3",),
+               ("option gminfactor=10",))
+KLU_LINE = "option klu"
 # after failed stepping ngspice runs a transient operating point, which took minutes on these decks and
 # once ended on a state with a replica loop off, so a step size of 0 turns it off and a failed point
-# fails at once (and is tried again with KLU, see run)
+# fails at once
 OPTRAN_LINE = "optran 1 1 1 0 1n 0"
 
 
@@ -141,7 +145,7 @@ def deck(title, body, control, includes=()):
     lines = [title, header().rstrip(), f".include {CIRCUITS / 'process.inc'}"]
     lines += [f".include {path}" for path in includes]
     lines += [body.rstrip(), ".control", f"pre_osdi {osdi_path()}", "set num_threads=1",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=12", GMIN_FACTOR_LINE, OPTRAN_LINE]
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=12", *OP_SETTINGS[0], OPTRAN_LINE]
     lines += [control.rstrip(), "rusage time", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -200,33 +204,68 @@ def reached(log_path):
 
 # an operating point that gmin and source stepping could not find
 OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
-KLU_LINE = "option klu"
+
+
+def _settings_block(lines):
+    """Index range of the one operating-point settings block: the lines from the first setting up to
+    OPTRAN_LINE, which every deck carries."""
+    ends = [i for i, line in enumerate(lines) if line == OPTRAN_LINE]
+    if len(ends) != 1:
+        return None
+    start = ends[0]
+    while start > 0 and lines[start - 1].startswith("option ") and "numdgt" not in lines[start - 1]:
+        start -= 1
+    return start, ends[0]
+
+
+def with_op_setting(text, setting):
+    """The deck with its operating-point setting replaced by setting, one of OP_SETTINGS."""
+    if setting not in OP_SETTINGS:
+        raise ValueError(f"{setting} is not one of the operating-point settings")
+    lines = text.splitlines()
+    block = _settings_block(lines)
+    if block is None:
+        raise SimulationError("the deck has no operating-point settings")
+    return "\n".join(lines[:block[0]] + list(setting) + lines[block[1]:]) + "\n"
+
+
+def op_variants(text):
+    """(setting, deck) with each other operating-point setting in place of the deck's own, in the order
+    of OP_SETTINGS; none where the deck has no settings block, and no KLU for a deck with a noise
+    analysis, since KLU breaks .noise."""
+    lines = text.splitlines()
+    block = _settings_block(lines)
+    if block is None:
+        return []
+    own = tuple(lines[block[0]:block[1]])
+    noise = re.search(r"^\s*\.?noise\b", text, re.MULTILINE | re.IGNORECASE)
+    return [(setting, with_op_setting(text, setting)) for setting in OP_SETTINGS
+            if setting != own and not (noise and KLU_LINE in setting)]
 
 
 def run(name, text, folder, outputs=(), tstop=None, progress=None):
     """Run one ngspice deck; fail on any error, or where a transient stopped short of tstop.
 
-    Where the operating point fails, the deck runs once more with the KLU solver, whose pivoting finds
-    the pump decks' points where the sparse solver's gmin stepping fails by chance (doc/failures.rst,
-    Operating points of the calibrated pumps). KLU breaks .noise, so a deck with a noise analysis is not
-    retried. progress, in seconds, prints the simulated time reached so far to stderr at that interval."""
+    Where the operating point fails, the deck runs again with each further setting of OP_SETTINGS until
+    one finds it, and the result counts the failed runs' analysis time. progress, in seconds, prints the
+    simulated time reached so far to stderr at that interval."""
     folder = Path(folder)
-    try:
-        return _attempt(name, text, folder, outputs, tstop, progress)
-    except SimulationError as error:
-        log_path = folder / f"{name}.log"
-        log = log_path.read_text(errors="replace") if log_path.exists() else ""
-        lines = text.splitlines()
-        if (not OP_FAILED.search(log) or GMIN_FACTOR_LINE not in lines or KLU_LINE in lines
-                or re.search(r"^\s*\.?noise\b", text, re.MULTILINE | re.IGNORECASE)):
-            raise
-        spent = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
-        log_path.replace(folder / f"{name}.sparse.log")
-        print(f"{name}: {error}; the operating point is tried again with KLU", file=sys.stderr)
-        index = lines.index(GMIN_FACTOR_LINE)
-        retried = "\n".join(lines[:index + 1] + [KLU_LINE] + lines[index + 1:]) + "\n"
-        result = _attempt(name, retried, folder, outputs, tstop, progress)
-        return Result(result.log, result.cpu_s + sum(float(x) for x in spent[-1:]), result.points, result.data)
+    log_path = folder / f"{name}.log"
+    decks = [(None, text), *op_variants(text)]
+    spent = 0.0
+    for attempt, (_, deck_text) in enumerate(decks):
+        try:
+            result = _attempt(name, deck_text, folder, outputs, tstop, progress)
+        except SimulationError as error:
+            log = log_path.read_text(errors="replace") if log_path.exists() else ""
+            if attempt == len(decks) - 1 or not OP_FAILED.search(log):
+                raise
+            spent += sum(float(x) for x in re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)[-1:])
+            log_path.replace(folder / f"{name}.try{attempt + 1}.log")
+            print(f"{name}: {error}; the operating point is tried again with {', '.join(decks[attempt + 1][0])}",
+                  file=sys.stderr)
+            continue
+        return Result(result.log, result.cpu_s + spent, result.points, result.data)
 
 
 def _attempt(name, text, folder, outputs, tstop, progress):
