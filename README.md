@@ -41,7 +41,7 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 | Lowest frequency of band 0 (GHz) | 2.08 | 1.92 | 2.27 | at most 2.5 | ring bench, schematic (A) |
 | Highest frequency of band 7 (GHz) | 6.22 | 5.18 | 6.88 | at least 4.5 | ring bench, schematic (A) |
 | Least band overlap (%) | 71.7 | 67.2 | 72.8 | at least 10 | ring bench, schematic (A) |
-| Phase spacing error at 4.5 GHz, worst of 30 seeds (ps) | 2.71 | 2.29 | 2.95 | at most 3 | ring bench, schematic (A) |
+| Phase spacing error at 4.5 GHz, worst of 30 seeds (ps) | 2.71 | 2.29 | 3.05 (2.95 in run A) | at most 3 | ring bench, schematic, .ci/run of commit a927c3c (signoff/pending) |
 | Targets that leave the vci window after a move between 0 and 105 °C | | 0 | 0 | 0 (project row) | ring bench, schematic (A) |
 | Crossing: f_low, f_high (GHz), overlap (%) | | 2.02, 5.33, 66.7 (R and C -20%) | 2.04, 6.37, 73.5 (R and C +20%) | 2.5, 4.5, 10 (project rows) | ring_crossing bench, schematic (A) |
 | Divider miscounts, pairs 10/11 to 17/18 alternating | 0 | 0 | 0 | 0 | divider bench, schematic (A) |
