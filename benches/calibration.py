@@ -309,6 +309,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, calibration.CalibrationError, ValueError, KeyError, OSError) as error:
         print(f"calibration failed: {error}", file=sys.stderr)
         # a run that stops has still spent its time, and the cpu table counts it
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"calibration_cpu_s = {time.process_time() + children.ru_utime + children.ru_stime:.1f}")
+        print(f"calibration_cpu_s = {spice.process_cpu_s():.1f}")
         sys.exit(1)

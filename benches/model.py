@@ -1063,6 +1063,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, ValueError, logic_run.LogicError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         # a run that stops has still spent its time, and the cpu table counts it
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"model_cpu_s = {time.process_time() + children.ru_utime + children.ru_stime:.1f}")
+        print(f"model_cpu_s = {spice.process_cpu_s():.1f}")
         sys.exit(1)

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -203,7 +204,14 @@ def reached(log_path):
 
 
 # an operating point that gmin and source stepping could not find
-OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
+OP_FAILED = re.compile(r"operating point could not be simulated", re.IGNORECASE)
+ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+
+
+def process_cpu_s():
+    """CPU seconds of this process and the children it has waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
 
 
 def _settings_block(lines):
@@ -260,7 +268,8 @@ def run(name, text, folder, outputs=(), tstop=None, progress=None):
             log = log_path.read_text(errors="replace") if log_path.exists() else ""
             if attempt == len(decks) - 1 or not OP_FAILED.search(log):
                 raise
-            spent += sum(float(x) for x in re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)[-1:])
+            found = ANALYSIS_TIME.findall(log)
+            spent += float(found[-1]) if found else 0.0
             log_path.replace(folder / f"{name}.try{attempt + 1}.log")
             print(f"{name}: {error}; the operating point is tried again with {', '.join(decks[attempt + 1][0])}",
                   file=sys.stderr)
