@@ -80,3 +80,8 @@ ring-temperature: setup
 .PHONY: preset
 preset: setup
 	$(PYTHON) -m cpll.preset
+
+# every row with every wire load doubled (cwire 0.3 fF), outside CI, in a report folder of its own
+.PHONY: wires-double
+wires-double: rtl
+	signoff run signoff/cpll.toml -D wires=double --out build/signoff/cpll-wires-double

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+CIRCUITS = ROOT / "circuits"
 LIMITS = ROOT / "signoff" / "cpll.limits.toml"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
@@ -39,12 +40,25 @@ def pdk_root():
     return Path(root)
 
 
+def wire_settings():
+    return sorted(path.stem.removeprefix("wires_") for path in CIRCUITS.glob("wires_*.inc"))
+
+
+def wires_file(setting=None):
+    """The wire load file of CPLL_WIRES (single unless set), as signoff's [vars] wires picks it."""
+    setting = setting or os.environ.get("CPLL_WIRES") or "single"
+    if setting not in wire_settings():
+        raise KeyError(f"unknown wire setting {setting!r}, not one of {', '.join(wire_settings())}")
+    return CIRCUITS / f"wires_{setting}.inc"
+
+
 def header_text(corner, seed=1):
     """The lines that signoff writes into its header, for runs outside signoff."""
     model = pdk_root() / "asap7" / "models" / "ngspice" / MODELS[corner.process]
     lines = [f"* {corner.name}", f".include {model}", f".option seed={seed}",
              f".temp {corner.temp}", f".param vdd={corner.vdd}"]
     lines += [f".param {key}={value}" for key, value in corner.params.items()]
+    lines.append(f".include {wires_file()}")
     return "\n".join(lines) + "\n"
 
 
