@@ -81,6 +81,16 @@ ring-temperature: setup
 preset: setup
 	$(PYTHON) -m cpll.preset
 
+# each block's shortest bench at slow and cold and at fast and hot on the low supply, outside CI; every
+# bench runs even when one before it fails, and the target fails after them
+CROSSING_CORNERS := ss_cold ff_hot_low
+CROSSING_BENCHES := "ring.py --tuning-only" divider.py calibration.py "model.py --box-only"
+.PHONY: crossings
+crossings: setup
+	status=0; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $$corner"; CPLL_CORNER=$$corner $(PYTHON) benches/$$bench || status=1; \
+	done; done; exit $$status
+
 # every row with every wire load doubled (cwire 0.3 fF), outside CI, in a report folder of its own
 .PHONY: wires-double
 wires-double: rtl

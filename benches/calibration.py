@@ -38,6 +38,10 @@ OPTIONS = "option method=trap chgtol=1e-17"
 def loop_nodes():
     """(vni, vnp): ni at the corner's preset voltage, np at the loop's starting summing-node voltage."""
     corner = corners.current()
+
+    # the preset table holds the signoff corners, so a crossing takes its preset from its own op
+    if corner.name in corners.CROSSINGS:
+        return {"i": preset.measure()["vpre_v"], "p": design.LOOP_OP_VNP}
     rows = [row for row in preset.read_table() if row["corner"] == corner.name and row["temp_c"] == corner.temp]
     if len(rows) != 1:
         raise spice.SimulationError(f"the preset table has {len(rows)} rows at {corner.name}, {corner.temp:g} C")

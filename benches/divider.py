@@ -11,8 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from cpll import corners, divider_measure, measure, spice  # noqa: E402
 
 BASE_GHZ = 4.5
-# highest ring frequency the divider can see at each corner, with margin
-FAST_GHZ = {"tt": 6.2, "ss": 4.5, "ff": 7.5}
+# highest ring frequency the divider can see at each corner, with margin; at the crossings the top of
+# band 7 from the ring's tuning there
+FAST_GHZ = {"tt": 6.2, "ss": 4.5, "ff": 7.5, "ss_cold": 5.7, "ff_hot_low": 6.3}
 # the 4.5 GHz runs pass at 5 ps at every corner, but at ff the 7.5 GHz run stops with a NaN at 4.5 ps
 # on the first falling ckd edge after reset
 STEP = "4p"

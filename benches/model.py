@@ -822,6 +822,42 @@ def centring_target(plant, rows, counts, codes=range(1, 1 << logic_ref.KP_BITS))
     return best[1:]
 
 
+def lock_point(table, trims):
+    """(band, knobs) of the box run: the band and vci that the tuning gives for N.f = 14.3, the summing
+    node there and the trim that the logic applies in that band."""
+    if abs(box_deck.FVCO - design.LOOP_NF * design.FREF) > 1e3:
+        raise ValueError(f"the box bench runs at {box_deck.FVCO / 1e9:g} GHz, not at the loop's frequency")
+    band, vci_lock = tuning.choose_band(tuning.curves(table), design.LOOP_NF * design.FREF)
+    vnp_lock = float(np.interp(vci_lock, *zip(*[(r["vci"], r["vnp"]) for r in table[band]])))
+    return band, dict(vci=float(vci_lock), vnp=vnp_lock, trim=trims[band])
+
+
+def box_only():
+    """The box run alone at this corner's lock point, after the tuning table that finds the point."""
+    start = time.process_time()
+    table, cpu = tuning.tuning_table()
+    band, knobs = lock_point(table, logic_ref.logic_trims())
+    boxed, used = box_figures(knobs)
+    cpu += used
+    print(f"box run at {tuning.CORNER.name}, lock point of N.f = {design.LOOP_NF}: band {band}, vci {knobs['vci']:.4f} V, "
+          f"vnp {knobs['vnp']:.4f} V, trim {knobs['trim']}, {boxed['step'] * 1e12:g} ps maximum step"
+          + (" with the tighter charge tolerance" if boxed["retried"] else ""))
+    print(f"  unit ni {boxed['unit_i'] * 1e6:.4f} uA, unit np {boxed['unit_p'] * 1e6:.4f} uA, "
+          f"up/sink ni {boxed['ratio_i']:.4f}, np {boxed['ratio_p']:.4f}")
+    print("  box charge per k on ni: " + " ".join(f"{q:.4f}" for q in boxed["charges_i"]))
+    print("  box charge per k on np: " + " ".join(f"{q:.4f}" for q in boxed["charges_p"]))
+    print(f"box_band = {band}")
+    print(f"w_ps = {boxed['w'] * 1e12:.1f}")
+    print(f"w_over_tvco = {boxed['w'] * design.LOOP_NF * design.FREF:.3f}")
+    print(f"skew_ps = {boxed['skew'] * 1e12:.3f}")
+    print(f"np_charge_boxes = {boxed['locked_np']:.4f}")
+    print(f"between_box_ni_fc = {box_measure.largest_magnitude(boxed['quiet_i']) * 1e15:.5f}")
+    print(f"between_box_np_fc = {box_measure.largest_magnitude(boxed['quiet_p']) * 1e15:.5f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model_spice_cpu_s = {cpu:.1f}")
+    print(f"model_cpu_s = {time.process_time() - start + children.ru_utime + children.ru_stime:.1f}")
+
+
 def measure_blocks():
     """The plant at this corner and the CPU seconds of its simulations."""
     cpu = 0.0
@@ -835,11 +871,7 @@ def measure_blocks():
     # pumps: box run beside the operating points of nominal and seeded units, all at this corner's lock
     # point, the band and vci that the tuning gives for N.f = 14.3 with the trim that the logic applies
     trims = logic_ref.logic_trims()
-    if abs(box_deck.FVCO - design.LOOP_NF * design.FREF) > 1e3:
-        raise ValueError(f"the box bench runs at {box_deck.FVCO / 1e9:g} GHz, not at the loop's frequency")
-    band, vci_lock = tuning.choose_band(tuning.curves(table), design.LOOP_NF * design.FREF)
-    vnp_lock = float(np.interp(vci_lock, *zip(*[(r["vci"], r["vnp"]) for r in table[band]])))
-    lock_knobs = dict(vci=float(vci_lock), vnp=vnp_lock, trim=trims[band])
+    band, lock_knobs = lock_point(table, trims)
     every_vnp = [r["vnp"] for rows in table.values() for r in rows]
     vnp_points = np.linspace(min(every_vnp), max(every_vnp), 5)
     with ThreadPoolExecutor(1) as pool:
@@ -865,6 +897,9 @@ def measure_blocks():
 
 
 def main(args):
+    if args.box_only:
+        box_only()
+        return
     start = time.process_time()
     plant, cpu = measure_blocks()
     run_model(plant)
@@ -1058,6 +1093,7 @@ def print_parameters(plant, table):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
+    parser.add_argument("--box-only", action="store_true", help="the tuning table and the box run at the lock point")
     try:
         main(parser.parse_args())
     except (spice.SimulationError, ValueError, logic_run.LogicError) as error:

@@ -476,3 +476,10 @@ A model study took the blocks measured by the model bench at each corner and ran
      - 16.67, 22.61
 
 The margin at ff rises by 3 degrees at 1.15, but lock_time at ss then misses its 2 us. The start-up sequence holds the loop for 374 reference cycles (1.496 us), and the settling after the release, worst at N.f = 10.3 in band 0 where the preset lies 7.5% below the target, takes 3.8 to 3.9 times the integral zero's time constant at every factor (460 ns at ss at 1.0, 524 ns at 1.15). Interpolated, only a Ci 9 to 10% larger meets both rows, with no margin on either, so Ci is unchanged. Meeting phase_margin needs the settling time back first: a shorter start-up sequence or a preset nearer the band's target.
+
+Box deck operating point at slow and cold
+-----------------------------------------
+
+At the ss_cold crossing (ss, 0 °C, 0.665 V, R and C at +20%) the model bench's box run found no operating point at the lock point (band 3, vci 0.2739 V, vnp 0.2778 V, trim 6) under any of the seven settings of model/cpll/spice.py, and it spent 430 CPU-s on its tuning table and the seven failed attempts (standalone run of ``benches/model.py --box-only`` on this design). Every attempt reported singular pivots at the internal nodes of dummy switches (drain and source on one node) in loop_filter (x2.nnqsi, x2.nnqsp) and in pfd_dac's unit cells (x1.xu*.nqi) before gmin and source stepping failed. The same deck at 105 °C, which is where the ss corner differs from ss_cold, converged at the first setting in 16 CPU-s, so the cause is the temperature. The likely mechanism is that the off-state leakage which gives those nodes most of their conductance is far smaller at 0 °C, and the stepping loses them. The other decks with these blocks showed the same trend at ss_cold, where the calibration bench's nominal point converged only at the fourth setting (gmin factor 5) and every divider run at the second, while at ff_hot_low every operating point converged at the first.
+
+Nodesets from loop_filter's converged state in the calibration bench did not help (56 CPU-s). The state of that operating point at 105 °C, given as ``.nodeset`` to the same deck at 0 °C, converged in 28 CPU-s with the replica nodes ri and rp at 0.272 V beside ni and np. The fix is therefore a warm start: where every setting fails, the box deck solves its operating point at the hot end of the range and starts the cold one from that state. The box transient from such a start was not run, because it costs about 13 CPU minutes beyond the crossings' budget, so the box run at ss_cold, and with it the model bench there, stays open.

@@ -8,6 +8,13 @@ CIRCUITS = ROOT / "circuits"
 LIMITS = ROOT / "signoff" / "cpll.limits.toml"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
+# crossings of the ranges that the signoff corners leave out, run outside CI: slow and cold, and fast
+# and hot at the low supply, each with the passives at its process's factor
+CROSSINGS = {
+    "ss_cold": dict(process="ss", vdd=0.665, temp=0, params={"rfactor": 1.2, "cfactor": 1.2}),
+    "ff_hot_low": dict(process="ff", vdd=0.665, temp=105, params={"rfactor": 0.8, "cfactor": 0.8}),
+}
+
 
 @dataclass
 class Corner:
@@ -31,6 +38,11 @@ def corners():
         table = tomllib.load(handle)
     return {c["name"]: Corner(c["name"], c["process"], c["vdd"], c["temp"], dict(c.get("params", {})))
             for c in table["corner"]}
+
+
+def crossing_corners():
+    return {name: Corner(name, entry["process"], entry["vdd"], entry["temp"], dict(entry["params"]))
+            for name, entry in CROSSINGS.items()}
 
 
 def pdk_root():
@@ -63,9 +75,12 @@ def header_text(corner, seed=1):
 
 
 def current():
-    """The corner of this run: signoff's environment, else CPLL_CORNER, else tt."""
-    name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CPLL_CORNER", "tt")
+    """The corner of this run: signoff's environment, else CPLL_CORNER (a signoff corner or a crossing), else tt."""
+    name = os.environ.get("SIGNOFF_CORNER")
     table = corners()
+    if not name:
+        name = os.environ.get("CPLL_CORNER", "tt")
+        table.update(crossing_corners())
     if name not in table:
         raise KeyError(f"unknown corner {name!r}")
     return table[name]

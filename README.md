@@ -82,6 +82,34 @@ The plot is drawn by benches/loop.py from a standalone 250 ns run of an earlier 
 
 A 6 ns slice of the loop deck took 113.4 CPU-s at a 3 ps step and 87.9 s at 4 ps, and at 5 ps it stopped on a NaN at 0.69 ns. Earlier 4 ps runs of the whole loop stopped between 14.6 and 102 ns, because the kit's BSIM-CMG has no Newton voltage limiting and an iterate at a fast edge can overflow the model, so the loop stays at 3 ps and its cost is cut by its length (doc/failures.rst, Loop deck step). The same lack of limiting makes the pump decks' operating points pass or fail by chance from one point to the next, so every deck starts with a gentle gmin stepping and a failed point is tried again with other solver settings (doc/failures.rst, Operating points of the calibrated pumps).
 
+### Crossings
+
+The signoff corners pair the slow process with the hot end and the fast process with the cold end. The two other ends that the specification's ranges allow are project corners in model/cpll/corners.py, which CPLL_CORNER picks and signoff never judges:
+
+| Corner | Process | Supply (V) | Temperature (°C) | R and C |
+|---|---|---|---|---|
+| ss_cold | ss | 0.665 | 0 | +20% |
+| ff_hot_low | ff | 0.665 | 105 | -20% |
+
+The passives take the factor of their process because a high R lowers the bias current and with it the top of band 7 at the slow end, while a low R raises the bottom of band 0 at the fast end. The passive-against-transistor crossings (ss hot with R and C at -20%, ff cold with R and C at +20%) are the ring_crossing bench of the signoff run, in the results above.
+
+`make crossings` runs each block's shortest bench at both corners: the ring's tuning over the vci window without the spacing seeds and temperature tables (benches/ring.py --tuning-only), the divider bench, the calibration bench and the model bench's box run at the lock point after its tuning table (benches/model.py --box-only). The divider's fast run is at the top of band 7 of the corner (5.7 and 6.3 GHz). At a crossing the calibration bench takes the preset voltage from its own operating point, because the preset table holds the signoff corners only.
+
+| Block | Corner | Figures | Limit | CPU (s) |
+|---|---|---|---|---|
+| ring | ss_cold | f_low 1.788 GHz, f_high 5.612 GHz, overlap 72.3% | at most 2.5, at least 4.5, at least 10 | 131 |
+| ring | ff_hot_low | f_low 2.354 GHz, f_high 6.235 GHz, overlap 67.8% | as above | 99 |
+| divider | ss_cold | 0 miscounts in 35 cycles at 4.5 and 5.7 GHz | 0 | 195 |
+| divider | ff_hot_low | 0 miscounts in 35 cycles at 4.5 and 6.3 GHz | 0 | 130 |
+| pfd_dac and loop_filter | ss_cold | residual 0.24%, gain ratio 3.84, replicas at a rail 0 | at most 0.5, 3.4 to 4.6, 0 | 425 |
+| pfd_dac and loop_filter | ff_hot_low | residual 0.27%, gain ratio 3.83, replicas at a rail 0 | as above | 150 |
+| box run | ss_cold | no operating point at the lock point (band 3, vci 0.274 V) | runs | 430 |
+| box run | ff_hot_low | W over the VCO period 1.501, retimer skew 0.12 ps, np's charge where ni nets none -1.57 unit boxes, charge per code on ni -0.96, -1.13 and -1.12 unit boxes at k = 0, 16 and 32 (band 1, vci 0.299 V, 2 ps) | about 1.5, reported, spread of 0.01 aimed at | 741 |
+
+Every figure is schematic (transistors), from one standalone run of each bench on the circuits of commit f3dd813 with fixed seeds, and the CPU is the figure that the bench prints. The runs took 38.3 CPU minutes in all, and the operating-point trials on the box deck at ss_cold another 1.7. The box run at ff_hot_low spreads its per-code charge by 0.17 unit boxes, within the 0.08 to 0.25 of the signoff corners (box_flatness in signoff/pending). The whole model bench (15 to 24 CPU minutes a corner) and the ring's temperature case were not run at the crossings.
+
+At ss_cold the operating points of every deck with TSPC flops or pump switches were harder to find. Every divider run failed at the first setting and converged at the second, the calibration bench's nominal point converged only at the fourth (gmin factor 5), and the box deck found none at all, so the model bench cannot run at ss_cold (doc/failures.rst, Box deck operating point at slow and cold).
+
 ### Run time
 
 Every bench prints its own CPU seconds (BENCH_cpu_s, the sum of ngspice's analysis time over its runs, and for the model, calibration and logic benches the Python time and its children as well), and .ci/run prints them as a table that includes the planted faults' runs, with their total, which is held to the 200 CPU-minute limit. Standalone runs of this design took about 17, 15 and 24 CPU minutes for the model bench at tt, ss and ff (the box run at 2 ps is about 11 of them at tt), under 2 for the calibration bench at each corner, and 54 for the loop bench. The planted faults rerun the logic bench once and the calibration bench at three corners. In the .ci/run of commit 9cdbcb2 signoff ran the benches side by side on this 8-core machine, and each bench's CPU time came out 30 to 45% above its standalone figure. .ci/run holds numpy and its maths library to one thread a process, because idle maths threads spin and count as CPU time.
@@ -101,6 +129,8 @@ Both commands install the Python packages and build the logic first.
 | `make test` | pytest beside `signoff run signoff/cpll.toml` whole | about 60 min, of which the whole transistor loop takes about 50 |
 | `make loop` | the whole transistor loop at tt with the logic co-simulated, N.f = 14.3, DWA and swapping on: prints settle_ns, tail_drift_ppm, power_mw, tie_pp_ps, ref_spur_dbc and its CPU time, reports the simulated time reached every two minutes on stderr (under signoff, ngspice's log held no progress lines in the CI run, so nothing is reported there), and writes doc/plots/lock_transient_tt.png | about 45 min for 130 ns |
 
-`make loop CORNER=ss` (or ff) runs the whole transistor loop at that corner, which takes one to two and a half CPU hours. Other targets run one bench at one corner (`CORNER=ss` picks a corner): `make ring`, `make divider`, `make model` (the blocks' measurements and the loop model, 15 to 18 CPU minutes), `make logic` (the logic bench, under a minute) and `make box` (the box sweep over k at three vci points, outside CI because the model bench measures the box at the lock point). `make preset` prints the preset voltage at every corner and both temperature ends and writes model/cpll/preset.csv, which the logic bench's plant reads, `make tuning-table` writes model/cpll/tuning_tt.csv, the ring's tuning at tt that the logic bench's plant reads (about 4 CPU minutes), `make ring-temperature` runs the ring's temperature case at tt, `make ring-crossings` runs the ring's tuning at both passive-against-transistor crossings, and `make slice` times 20 ns of the closed loop at tt, ss and ff (benches/slice.py takes --length and --step).
+`make loop CORNER=ss` (or ff) runs the whole transistor loop at that corner, which takes one to two and a half CPU hours. Other targets run one bench at one corner (`CORNER=ss` picks a corner): `make ring`, `make divider`, `make model` (the blocks' measurements and the loop model, 15 to 18 CPU minutes), `make logic` (the logic bench, under a minute) and `make box` (the box sweep over k at three vci points, outside CI because the model bench measures the box at the lock point). `make preset` prints the preset voltage at every corner and both temperature ends and writes model/cpll/preset.csv, which the logic bench's plant reads, `make tuning-table` writes model/cpll/tuning_tt.csv, the ring's tuning at tt that the logic bench's plant reads (about 4 CPU minutes), `make ring-temperature` runs the ring's temperature case at tt, `make ring-crossings` runs the ring's tuning at both passive-against-transistor crossings, and `make slice` times 20 ns of the closed loop at tt, ss and ff (benches/slice.py takes --length and --step). `make crossings` runs each block's shortest bench at the two crossings of the ranges (Crossings above).
+
+Every local net carries the wire load cwire, 0.15 fF, which circuits/wires_single.inc sets, and circuits/wires_double.inc sets 0.3 fF for the parasitic margin. signoff includes one of them in its header through the entry wires of [vars] in signoff/cpll.toml, and standalone runs include the one that CPLL_WIRES names (single unless set, and any other value fails). `make wires-double` runs `signoff run signoff/cpll.toml -D wires=double`, which judges every row at every corner with every wire load doubled, into build/signoff/cpll-wires-double so that the report of the ordinary run stays. It runs outside CI and has not been run on this design. A `signoff sim` of the divider bench at tt with `-D wires=double` counted 0 miscounts (167.3 CPU-s).
 
 CI (.ci/run) installs the packages, runs `make test`, prints a table of every bench's CPU minutes with their total and the whole run's CPU minutes, and prints signoff/pending.
