@@ -156,10 +156,68 @@ def test_failed_operating_point_runs_again_with_the_next_setting(tmp_path, monke
 
 
 def test_every_setting_failing_fails(tmp_path, monkeypatch):
-    decks = fake_attempts(monkeypatch, [OP_FAILURE] * len(spice.OP_SETTINGS))
+    decks = fake_attempts(monkeypatch, [OP_FAILURE] * (2 * len(spice.OP_SETTINGS) + 1))
     with pytest.raises(SimulationError):
         spice.run("t", spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op"), tmp_path)
+    assert len(decks) == 2 * len(spice.OP_SETTINGS)
+    warm = decks[len(spice.OP_SETTINGS):]
+    assert all(".temp 105" in d and "print all" in d for d in warm)
+    assert [settings_in(d) for d in warm] == [list(s) for s in spice.OP_SETTINGS]
+
+
+def test_a_hot_deck_has_no_warm_start(tmp_path, monkeypatch):
+    decks = fake_attempts(monkeypatch, [OP_FAILURE] * len(spice.OP_SETTINGS))
+    text = spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op").replace(".temp 25", ".temp 105")
+    with pytest.raises(SimulationError):
+        spice.run("t", text, tmp_path)
     assert len(decks) == len(spice.OP_SETTINGS)
+
+
+WARM_LOG = """state begin
+a = 1.000000e+00
+xdut.n1 = 2.500000e-01
+n.xdut.m1#di = 3.0e-01
+v1#branch = -1.0e-03
+b = -5.0e-02
+state end
+Total analysis time (seconds) = 4.0
+"""
+
+
+def test_warm_start_sets_the_hot_state_as_nodesets(tmp_path, monkeypatch):
+    decks = []
+
+    def attempt(name, text, folder, outputs, tstop, progress):
+        decks.append(text)
+        if name.endswith("_warm"):
+            return spice.Result(WARM_LOG, 4.0, 0, {})
+        if len(decks) <= len(spice.OP_SETTINGS):
+            (Path(folder) / f"{name}.log").write_text(OP_FAILURE)
+            raise SimulationError(f"{name}: 'Error' in the log")
+        return spice.Result("ok", 2.0, 0, {})
+
+    monkeypatch.setattr(spice, "_attempt", attempt)
+    text = spice.deck("t", "R1 a 0 1k\nV1 a 0 1\n.ic v(b)=0.1", "tran 1p 1n")
+    result = spice.run("t", text, tmp_path)
+    warm, final = decks[-2], decks[-1]
+    assert ".temp 105" in warm and ".temp 25" not in warm and "\ntran " not in warm
+    assert ".temp 25" in final and "tran 1p 1n" in final
+    nodesets = [line for line in final.splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(a)=1.000000e+00", ".nodeset v(xdut.n1)=2.500000e-01"]
+    assert final.index(".nodeset") < final.index(".control")
+    assert result.cpu_s == pytest.approx(3.5 * len(spice.OP_SETTINGS) + 4.0 + 2.0)
+
+
+def test_warm_state_must_be_printed():
+    with pytest.raises(SimulationError):
+        spice.nodeset_from("Total analysis time (seconds) = 4.0\n", "")
+    with pytest.raises(SimulationError):
+        spice.nodeset_from("state begin\nv1#branch = 1e-3\nstate end\n", "")
+
+
+def test_deck_temperature_is_the_last_temp_line():
+    assert spice.deck_temperature(".temp 0\nR1 a 0 1\n.temp 105\n") == 105
+    assert spice.deck_temperature("R1 a 0 1\n") is None
 
 
 def test_other_failures_are_not_retried(tmp_path, monkeypatch):
@@ -170,11 +228,14 @@ def test_other_failures_are_not_retried(tmp_path, monkeypatch):
 
 
 def test_a_noise_deck_is_never_retried_with_klu(tmp_path, monkeypatch):
-    decks = fake_attempts(monkeypatch, [OP_FAILURE] * len(spice.OP_SETTINGS))
+    decks = fake_attempts(monkeypatch, [OP_FAILURE] * (2 * len(spice.OP_SETTINGS)))
     with pytest.raises(SimulationError):
         spice.run("t", spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "noise v(a) V1 dec 10 1 1k"), tmp_path)
-    assert decks and not any(spice.KLU_LINE in d.splitlines() for d in decks)
-    assert len(decks) == 1 + sum(spice.KLU_LINE not in s for s in spice.OP_SETTINGS[1:])
+    noise = [d for d in decks if "noise v(a)" in d]
+    assert noise and not any(spice.KLU_LINE in d.splitlines() for d in noise)
+    assert len(noise) == 1 + sum(spice.KLU_LINE not in s for s in spice.OP_SETTINGS[1:])
+    # the warm operating point has no noise analysis, so it may take KLU
+    assert len(decks) - len(noise) == len(spice.OP_SETTINGS)
 
 
 def test_a_deck_without_the_settings_is_not_retried(tmp_path, monkeypatch):

@@ -251,30 +251,104 @@ def op_variants(text):
             if setting != own and not (noise and KLU_LINE in setting)]
 
 
-def run(name, text, folder, outputs=(), tstop=None, progress=None):
-    """Run one ngspice deck; fail on any error, or where a transient stopped short of tstop.
+# at 0 C the off-state leakage that ties the dummy switches' inner nodes nearly vanishes and every
+# setting can lose the operating point, while the same deck at the hot end converges at once; so the
+# last attempt starts the deck from its own operating point there (doc/failures.rst, Box deck
+# operating point at slow and cold)
+WARM_TEMP = 105
+TEMP_LINE = re.compile(r"^\.temp\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+STATE_LINE = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.e]+)$", re.MULTILINE | re.IGNORECASE)
 
-    Where the operating point fails, the deck runs again with each further setting of OP_SETTINGS until
-    one finds it, and the result counts the failed runs' analysis time. progress, in seconds, prints the
-    simulated time reached so far to stderr at that interval."""
+
+def deck_temperature(text):
+    """The temperature that the deck's last .temp line sets, or None."""
+    found = TEMP_LINE.findall(text)
+    return float(found[-1]) if found else None
+
+
+def warm_deck(text, temp=WARM_TEMP):
+    """The deck at temp, its analyses replaced by an operating point that prints every node."""
+    lines = TEMP_LINE.sub(f".temp {temp:g}", text).splitlines()
+    block = _settings_block(lines)
+    if block is None or "rusage time" not in lines:
+        raise SimulationError("the deck has no operating-point settings or no closing lines")
+    end = lines.index("rusage time")
+    return "\n".join(lines[:block[1] + 1] + ["op", "echo state begin", "print all", "echo state end"]
+                     + lines[end:]) + "\n"
+
+
+def nodeset_from(log, text):
+    """.nodeset lines for the nodes that a warm deck's log printed, less the deck's own .ic nodes and
+    the devices' internal nodes (which hold a '#')."""
+    try:
+        state = log.split("state begin", 1)[1].split("state end", 1)[0]
+    except IndexError:
+        raise SimulationError("the warm operating point printed no state") from None
+    held = {name.lower() for name in re.findall(r"v\(([^)]+)\)", "\n".join(
+        line for line in text.splitlines() if line.lower().startswith(".ic")))}
+    lines = [f".nodeset v({node})={value}" for node, value in STATE_LINE.findall(state)
+             if node.lower() not in held]
+    if not lines:
+        raise SimulationError("the warm operating point printed no node")
+    return lines
+
+
+def with_nodesets(text, lines):
+    position = text.index("\n.control\n")
+    return text[:position] + "\n" + "\n".join(lines) + text[position:]
+
+
+def _converged(name, text, folder, outputs, tstop, progress, spent=0.0):
+    """The first of the deck and its op_variants whose operating point converges, run whole, and the
+    analysis time of the failed ones; OpFailed where every one fails."""
     folder = Path(folder)
     log_path = folder / f"{name}.log"
     decks = [(None, text), *op_variants(text)]
-    spent = 0.0
     for attempt, (_, deck_text) in enumerate(decks):
         try:
-            result = _attempt(name, deck_text, folder, outputs, tstop, progress)
+            return _attempt(name, deck_text, folder, outputs, tstop, progress), spent
         except SimulationError as error:
             log = log_path.read_text(errors="replace") if log_path.exists() else ""
-            if attempt == len(decks) - 1 or not OP_FAILED.search(log):
+            if not OP_FAILED.search(log):
                 raise
             found = ANALYSIS_TIME.findall(log)
             spent += float(found[-1]) if found else 0.0
             log_path.replace(folder / f"{name}.try{attempt + 1}.log")
+            if attempt == len(decks) - 1:
+                raise OpFailed(str(error), spent) from None
             print(f"{name}: {error}; the operating point is tried again with {', '.join(decks[attempt + 1][0])}",
                   file=sys.stderr)
-            continue
-        return Result(result.log, result.cpu_s + spent, result.points, result.data)
+
+
+class OpFailed(SimulationError):
+    def __init__(self, message, spent):
+        super().__init__(message)
+        self.spent = spent
+
+
+def run(name, text, folder, outputs=(), tstop=None, progress=None):
+    """Run one ngspice deck; fail on any error, or where a transient stopped short of tstop.
+
+    Where the operating point fails, the deck runs again with each further setting of OP_SETTINGS until
+    one finds it. Below WARM_TEMP, where every setting fails, the deck's own operating point is found at
+    WARM_TEMP in the same way and the deck runs again from it as nodesets. The result counts the failed
+    runs' analysis time. progress, in seconds, prints the simulated time reached so far to stderr at
+    that interval."""
+    temp = deck_temperature(text)
+    try:
+        result, spent = _converged(name, text, folder, outputs, tstop, progress)
+    except OpFailed as error:
+        if temp is None or temp >= WARM_TEMP or not op_variants(text):
+            raise
+        print(f"{name}: no setting found the operating point; it is found at {WARM_TEMP} C and set as nodesets",
+              file=sys.stderr)
+        try:
+            warm, spent = _converged(f"{name}_warm", warm_deck(text), folder, (), None, None, error.spent)
+        except OpFailed as warm_error:
+            raise OpFailed(f"{error}, and at {WARM_TEMP} C: {warm_error}", warm_error.spent) from None
+        result, spent = _converged(name, with_nodesets(text, nodeset_from(warm.log, text)), folder, outputs,
+                                   tstop, progress, spent + warm.cpu_s)
+    return Result(result.log, result.cpu_s + spent, result.points, result.data)
 
 
 def _attempt(name, text, folder, outputs, tstop, progress):
