@@ -46,6 +46,11 @@ calibration: setup
 slice: rtl
 	$(PYTHON) benches/slice.py tt ss ff
 
+# the loop at ss or ff with the ring's oscillator core and the divider behavioural, fitted at the corner
+.PHONY: settling
+settling: rtl
+	CPLL_CORNER=$(CORNER) $(PYTHON) benches/settling.py
+
 signoff: rtl
 	signoff run signoff/cpll.toml
 

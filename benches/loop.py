@@ -19,12 +19,12 @@ FIGURES = ("settle_ns", "tail_drift_ppm", "power_mw", "vci_final_v", "div0_per_c
            "initial_error_ps", "static_lag_ps", "tie_pp_ps", "ref_spur_dbc")
 
 
-def logic_include(folder, band):
+def logic_include(folder, band, trims=design.LOOP_PUMP_TRIMS):
     path = Path(folder) / "logic.inc"
     path.write_text(cosim.logic_instance(
         dict(div1="div1", rstb="rstb", n_int=design.LOOP_N, frac=design.LOOP_FRAC, dsm_en=1, dwa_en=1,
              swap_en=1, band=band, trim=logic_ref.logic_trims()[band], preset=0, hold=0, cal=0, kick=0,
-             pumptrim_i=design.LOOP_PUMP_TRIMS[0], pumptrim_p=design.LOOP_PUMP_TRIMS[1], calsign_i="calsigni",
+             pumptrim_i=trims[0], pumptrim_p=trims[1], calsign_i="calsigni",
              calsign_p="calsignp"),
         nets={f"pumptrim_{pump}{k}": f"pt{pump}{k}" for pump in "ip" for k in range(10)},
         vdd="vdl", vss="0"))
@@ -36,15 +36,15 @@ def options():
     return "option xtrtol=7 abstol=1e-9"
 
 
-def pump_state(vci, vnp, trim):
+def pump_state(vci, vnp, trim, trims=design.LOOP_PUMP_TRIMS):
     """Node voltages of pfd_dac and loop_filter held at vci and vnp, from the box deck's operating point.
 
     The loop deck has no operating point of its own, because the TSPC flops' dynamic nodes have no DC
     path while the ring sits at its metastable level, so the run starts from this state instead."""
     folder = spice.workdir("loop_state")
     cells = spice.stdcells(box_deck.CELLS, folder, schematic=True)
-    knobs = dict(vci=round(vci, 5), vnp=round(vnp, 5), trim=trim, ptrim_i=design.LOOP_PUMP_TRIMS[0],
-                 ptrim_p=design.LOOP_PUMP_TRIMS[1], fvco=box_deck.FVCO, periods=box_deck.PERIODS,
+    knobs = dict(vci=round(vci, 5), vnp=round(vnp, 5), trim=trim, ptrim_i=trims[0],
+                 ptrim_p=trims[1], fvco=box_deck.FVCO, periods=box_deck.PERIODS,
                  kstep=8, start=box_deck.START, shift=box_deck.ratio_shift(8))
     text = spice.bench_deck("box", ["pfd_dac", "loop_filter"], "op\nprint all", knobs, includes=[cells])
     result = spice.run("loop_state", text, folder)
@@ -81,13 +81,15 @@ def ring_reference(vdd):
     return vdd * values["Rr2"] / (values["Rr1"] + values["Rr2"])
 
 
-def initial_state(band, vci, vnp):
-    """.ic lines of the loop deck's starting state and the CPU time spent finding it."""
-    state, cpu = pump_state(vci, vnp, logic_ref.logic_trims()[band])
+def initial_state(band, vci, vnp, trims=design.LOOP_PUMP_TRIMS, ring=True):
+    """.ic lines of the loop deck's starting state and the CPU time spent finding it. ring=False leaves out the
+    ring's phases, for a deck whose phases come from a behavioural core."""
+    state, cpu = pump_state(vci, vnp, logic_ref.logic_trims()[band], trims)
     state.update({"xpll.ni": vci, "xpll.qi": vci, "xpll.np": vnp, "xpll.qp": vnp})
     vdd = corners.current().vdd
     state["xpll.xring.vref"] = ring_reference(vdd)
-    state.update({f"xpll.{phase}": level * vdd for phase, level in RING_STATE.items()})
+    if ring:
+        state.update({f"xpll.{phase}": level * vdd for phase, level in RING_STATE.items()})
     names = sorted(state)
     lines = [".ic " + " ".join(f"v({name})={state[name]:.6g}" for name in names[i:i + 8])
              for i in range(0, len(names), 8)]
