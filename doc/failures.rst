@@ -476,3 +476,14 @@ A model study took the blocks measured by the model bench at each corner and ran
      - 16.67, 22.61
 
 The margin at ff rises by 3 degrees at 1.15, but lock_time at ss then misses its 2 us. The start-up sequence holds the loop for 374 reference cycles (1.496 us), and the settling after the release, worst at N.f = 10.3 in band 0 where the preset lies 7.5% below the target, takes 3.8 to 3.9 times the integral zero's time constant at every factor (460 ns at ss at 1.0, 524 ns at 1.15). Interpolated, only a Ci 9 to 10% larger meets both rows, with no margin on either, so Ci is unchanged. Meeting phase_margin needs the settling time back first: a shorter start-up sequence or a preset nearer the band's target.
+
+Settling run at ss and ff
+-------------------------
+
+The settling run replaces the ring's oscillator core and the divider by behavioural stand-ins fitted at the corner, and keeps every other block on transistors (benches/settling.py). The first behavioural divider was a SystemVerilog edge counter built by vlnggen and placed as a second d_cosim instance beside the logic's. ngspice then stopped with a segmentation fault as soon as the second instance was set up, after "Duplicate value 1 in cm_irreversible()". A deck of the counter alone ran, and two copies of it crashed the same way, whether both were Verilator libraries or one ran under Icarus (ivlng). Only one d_cosim instance can therefore be placed in a deck, and the divider is an XSPICE d_state machine instead, whose table model/cpll/settling.py writes into the run folder.
+
+The stand-ins do not make the deck much cheaper. The settling deck keeps 1254 transistors against the whole loop deck's 1406, since the ring's core is 33 devices and the divider 119, while pfd_dac alone has 764. A 1.5 ns slice of the settling deck at ss (from the loop bench's starting state, 3 ps step, standalone) took 521 time points and 1858 Newton iterations, and 22.7 of its 27.1 transient CPU-s went into loading the devices, against 0.6 s in the solver. The kit's BSIM-CMG is evaluated for every device at every iteration, so the run costs about 18 CPU-s a simulated ns at ss, as the whole loop does at tt, and 300 ns take about 90 CPU minutes against the 20 a corner that the plan gives the settling run. KLU shortened the slice's operating point from 30 to 10 CPU-s and left the transient as it was.
+
+Attempt 1 at ss (standalone run of benches/settling.py of this design, band 3 at vci 0.2888 V, pump codes 512 and 517, 300 ns at 3 ps, 5294 CPU-s of which the transient took 5017) did not settle: settle_ns 1e6, with the TIE drifting 82.6 ppm over the last 80 ns against 10. The fits held: the core's law was within 31.7 ppm of the five ring runs and the divider's delay within 2.6 ps of the divider bench's 101.5 ps. The loop started 190 ps from lock, the proportional path brought the phase to 40 ps past its final value within 40 ns, and the TIE then crept back while vci fell from 0.2909 V at 20 ns to 0.2882 V at 300 ns, 0.6 mV under the ring bench's lock point. A fit to the TIE from 60 to 300 ns gives a slow mode of 111 ns and 49 ps at 60 ns, against 45 to 55 ns at tt, and the TIE stays within 10 ps of its final value from 172 ns. With that mode a drift under 10 ppm needs a run of about 520 ns, about 2.5 CPU hours of this deck. The loop's power was 0.685 mW without the ring's core, and its TIE swung 2.49 ps peak to peak within a cycle with a -50.9 dBc reference spur. The start adds to it: the loop's own lock vci lies 0.6 mV under the ring bench's, most likely because np also takes the pumps' idle currents, and that offset is worth about 1000 ppm of frequency, which only the integral path takes back. Meeting the row needs a faster slow mode at ss (the integral zero against the proportional gain), which the phase margin at ff and lock_time at ss also bound (Phase margin at ff with the calibrated bandwidth).
+
+At ff the run stopped with "Timestep too small ... cause unrecorded" in a 16 ns trial at 2.97 ns and in the full run at 14.73 ns, each time just after a Div0 edge, where pfd_dac's start drivers switch the 32 units' gates. The run is now tried again with the box deck's tighter charge tolerance (chgtol 3e-18) and then at 2.5 ps. With the tighter tolerance the ff run passed both points and went on at about 2 ns a wall minute, 2.6 times slower than at ss.
