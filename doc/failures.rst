@@ -483,3 +483,14 @@ Box deck operating point at slow and cold
 At the ss_cold crossing (ss, 0 °C, 0.665 V, R and C at +20%) the model bench's box run found no operating point at the lock point (band 3, vci 0.2739 V, vnp 0.2778 V, trim 6) under any of the seven settings of model/cpll/spice.py, and it spent 430 CPU-s on its tuning table and the seven failed attempts (standalone run of ``benches/model.py --box-only`` on this design). Every attempt reported singular pivots at the internal nodes of dummy switches (drain and source on one node) in loop_filter (x2.nnqsi, x2.nnqsp) and in pfd_dac's unit cells (x1.xu*.nqi) before gmin and source stepping failed. The same deck at 105 °C, which is where the ss corner differs from ss_cold, converged at the first setting in 16 CPU-s, so the cause is the temperature. The likely mechanism is that the off-state leakage which gives those nodes most of their conductance is far smaller at 0 °C, and the stepping loses them. The other decks with these blocks showed the same trend at ss_cold, where the calibration bench's nominal point converged only at the fourth setting (gmin factor 5) and every divider run at the second, while at ff_hot_low every operating point converged at the first.
 
 Nodesets from loop_filter's converged state in the calibration bench did not help (56 CPU-s). The state of that operating point at 105 °C, given as ``.nodeset`` to the same deck at 0 °C, converged in 28 CPU-s with the replica nodes ri and rp at 0.272 V beside ni and np. The fix is therefore a warm start: where every setting fails, the box deck solves its operating point at the hot end of the range and starts the cold one from that state. The box transient from such a start was not run, because it costs about 13 CPU minutes beyond the crossings' budget, so the box run at ss_cold, and with it the model bench there, stays open.
+
+Settling run at ss and ff
+-------------------------
+
+The settling run replaces the ring's oscillator core and the divider by behavioural stand-ins fitted at the corner, and keeps every other block on transistors (benches/settling.py). The first behavioural divider was a SystemVerilog edge counter built by vlnggen and placed as a second d_cosim instance beside the logic's. ngspice then stopped with a segmentation fault as soon as the second instance was set up, after "Duplicate value 1 in cm_irreversible()". A deck of the counter alone ran, and two copies of it crashed the same way, whether both were Verilator libraries or one ran under Icarus (ivlng). Only one d_cosim instance can therefore be placed in a deck, and the divider is an XSPICE d_state machine instead, whose table model/cpll/settling.py writes into the run folder.
+
+The stand-ins do not make the deck much cheaper. The settling deck keeps 1254 transistors against the whole loop deck's 1406, since the ring's core is 33 devices and the divider 119, while pfd_dac alone has 764. A 1.5 ns slice of the settling deck at ss (from the loop bench's starting state, 3 ps step, standalone) took 521 time points and 1858 Newton iterations, and 22.7 of its 27.1 transient CPU-s went into loading the devices, against 0.6 s in the solver. The kit's BSIM-CMG is evaluated for every device at every iteration, so the run costs about 18 CPU-s a simulated ns at ss, as the whole loop does at tt, and 300 ns take about 90 CPU minutes against the 20 a corner that the plan gives the settling run. KLU shortened the slice's operating point from 30 to 10 CPU-s and left the transient as it was.
+
+Attempt 1 at ss (standalone run of benches/settling.py of this design, band 3 at vci 0.2888 V, pump codes 512 and 517, 300 ns at 3 ps, 5294 CPU-s of which the transient took 5017) did not settle: settle_ns 1e6, with the TIE drifting 82.6 ppm over the last 80 ns against 10. The fits held: the core's law was within 31.7 ppm of the five ring runs and the divider's delay within 2.6 ps of the divider bench's 101.5 ps. The loop started 190 ps from lock, the proportional path brought the phase to 40 ps past its final value within 40 ns, and the TIE then crept back while vci fell from 0.2909 V at 20 ns to 0.2882 V at 300 ns, 0.6 mV under the ring bench's lock point. A fit to the TIE from 60 to 300 ns gives a slow mode of 111 ns and 49 ps at 60 ns, against 45 to 55 ns at tt, and the TIE stays within 10 ps of its final value from 172 ns. With that mode a drift under 10 ppm needs a run of about 520 ns, about 2.5 CPU hours of this deck. The loop's power was 0.685 mW without the ring's core, and its TIE swung 2.49 ps peak to peak within a cycle with a -50.9 dBc reference spur. The start adds to it: the loop's own lock vci lies 0.6 mV under the ring bench's, most likely because np also takes the pumps' idle currents, and that offset is worth about 1000 ppm of frequency, which only the integral path takes back. Meeting the row needs a faster slow mode at ss (the integral zero against the proportional gain), which the phase margin at ff and lock_time at ss also bound (Phase margin at ff with the calibrated bandwidth).
+
+At ff the run stopped with "Timestep too small ... cause unrecorded" in a 16 ns trial at 2.97 ns and in the full run at 14.73 ns, each time just after a Div0 edge, where pfd_dac's start drivers switch the 32 units' gates. The run is now tried again with the box deck's tighter charge tolerance (chgtol 3e-18) and then at 2.5 ps. With the tighter tolerance the ff run passed both points and went on at about 2 ns a wall minute, 2.6 times slower than at ss.
