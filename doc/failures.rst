@@ -482,7 +482,7 @@ Box deck operating point at slow and cold
 
 At the ss_cold crossing (ss, 0 °C, 0.665 V, R and C at +20%) the model bench's box run found no operating point at the lock point (band 3, vci 0.2739 V, vnp 0.2778 V, trim 6) under any of the seven settings of model/cpll/spice.py, and it spent 430 CPU-s on its tuning table and the seven failed attempts (standalone run of ``benches/model.py --box-only`` on this design). Every attempt reported singular pivots at the internal nodes of dummy switches (drain and source on one node) in loop_filter (x2.nnqsi, x2.nnqsp) and in pfd_dac's unit cells (x1.xu*.nqi) before gmin and source stepping failed. The same deck at 105 °C, which is where the ss corner differs from ss_cold, converged at the first setting in 16 CPU-s, so the cause is the temperature. The likely mechanism is that the off-state leakage which gives those nodes most of their conductance is far smaller at 0 °C, and the stepping loses them. The other decks with these blocks showed the same trend at ss_cold, where the calibration bench's nominal point converged only at the fourth setting (gmin factor 5) and every divider run at the second, while at ff_hot_low every operating point converged at the first.
 
-Nodesets from loop_filter's converged state in the calibration bench did not help (56 CPU-s). The state of that operating point at 105 °C, given as ``.nodeset`` to the same deck at 0 °C, converged in 28 CPU-s with the replica nodes ri and rp at 0.272 V beside ni and np. The fix is therefore a warm start: where every setting fails, the box deck solves its operating point at the hot end of the range and starts the cold one from that state. The box transient from such a start was not run, because it costs about 13 CPU minutes beyond the crossings' budget, so the box run at ss_cold, and with it the model bench there, stays open.
+Nodesets from loop_filter's converged state in the calibration bench did not help (56 CPU-s). The state of that operating point at 105 °C, given as ``.nodeset`` to the same deck at 0 °C, converged in 28 CPU-s with the replica nodes ri and rp at 0.272 V beside ni and np. The fix is therefore a warm start: where every setting fails, the box deck solves its operating point at the hot end of the range and starts the cold one from that state. model/cpll/spice.py now does that for every deck below 105 °C whose operating point fails under every setting: it finds the deck's own operating point at 105 °C through the same settings and runs the deck again with that state as nodesets. A second box run at ss_cold (commit ccd8316, standalone) did not need it, because its operating point converged at the gmin factor 2 this time. Its transient stopped on a NaN at 2 ps, at 2 ps with the tighter charge tolerance and at 3 ps, and went through at 4 ps (2784 CPU-s in all), so the box at ss_cold is measured at 4 ps (README, Crossings). The same start did not help the whole loop deck at ff (0 °C). That deck's operating point at 105 °C converged only with KLU at a factor of 1.5, and from it as nodesets the deck at 0 °C failed again, so the loop deck at ff needs the logic's state instead (Cycles run).
 
 Settling run at ss and ff
 -------------------------

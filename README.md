@@ -105,12 +105,12 @@ The passives take the factor of their process because a high R lowers the bias c
 | divider | ff_hot_low | 0 miscounts in 35 cycles at 4.5 and 6.3 GHz | 0 | 130 |
 | pfd_dac and loop_filter | ss_cold | residual 0.24%, gain ratio 3.84, replicas at a rail 0 | at most 0.5, 3.4 to 4.6, 0 | 425 |
 | pfd_dac and loop_filter | ff_hot_low | residual 0.27%, gain ratio 3.83, replicas at a rail 0 | as above | 150 |
-| box run | ss_cold | no operating point at the lock point (band 3, vci 0.274 V) | runs | 430 |
+| box run | ss_cold | W over the VCO period 1.562, retimer skew 0.16 ps, np's charge where ni nets none -1.23 unit boxes, charge per code on ni -0.12, -0.18 and -0.35 unit boxes at k = 0, 16 and 32 (band 3, vci 0.274 V, 4 ps after the 2 and 3 ps runs stopped on a NaN) | about 1.5, reported, spread of 0.01 aimed at | 2784 |
 | box run | ff_hot_low | W over the VCO period 1.501, retimer skew 0.12 ps, np's charge where ni nets none -1.57 unit boxes, charge per code on ni -0.96, -1.13 and -1.12 unit boxes at k = 0, 16 and 32 (band 1, vci 0.299 V, 2 ps) | about 1.5, reported, spread of 0.01 aimed at | 741 |
 
 Every figure is schematic (transistors), from one standalone run of each bench on the circuits of commit f3dd813 with fixed seeds, and the CPU is the figure that the bench prints. The runs took 38.3 CPU minutes in all, and the operating-point trials on the box deck at ss_cold another 1.7. The box run at ff_hot_low spreads its per-code charge by 0.17 unit boxes, within the 0.08 to 0.25 of the signoff corners (box_flatness in signoff/pending). The whole model bench (15 to 24 CPU minutes a corner) and the ring's temperature case were not run at the crossings.
 
-At ss_cold the operating points of every deck with TSPC flops or pump switches were harder to find. Every divider run failed at the first setting and converged at the second, the calibration bench's nominal point converged only at the fourth (gmin factor 5), and the box deck found none at all, so the model bench cannot run at ss_cold (doc/failures.rst, Box deck operating point at slow and cold).
+At ss_cold the operating points of every deck with TSPC flops or pump switches were harder to find. Every divider run failed at the first setting and converged at the second, the calibration bench's nominal point converged only at the fourth (gmin factor 5), and in the first box run the box deck found none at all (doc/failures.rst, Box deck operating point at slow and cold). Every deck now finds its operating point at 105 °C and starts from it as nodesets where every setting fails below that temperature. A second box run at ss_cold (standalone `benches/model.py --box-only`, commit ccd8316) found its operating point at the gmin factor 2 without that start, stopped on a NaN at 2 ps, at 2 ps with the tighter charge tolerance and at 3 ps, and went through at 4 ps, which is the row above. Its 2784 CPU-s are mostly the three runs that stopped. The per-code spread at 4 ps (0.23 unit boxes) carries the bow of the 4 ps step (doc/failures.rst, Fractional spur after the pump calibration), so it is not compared with the 2 ps runs.
 
 ### Settling run
 
