@@ -22,6 +22,11 @@ build/rtl/cpll_cosim.so: $(wildcard rtl/*.sv)
 loop: rtl
 	CPLL_CORNER=$(CORNER) $(PYTHON) benches/loop.py --whole --plot doc/plots/lock_transient_$(CORNER).png
 
+# the whole transistor deck from lock through a reference step, ss and ff only
+.PHONY: cycles
+cycles: rtl
+	CPLL_CORNER=$(CORNER) $(PYTHON) benches/cycles.py
+
 # the sign-off run is the long pole, so the tests run beside it
 test: rtl
 	$(MAKE) -j2 --output-sync=recurse pytest signoff

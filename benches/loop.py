@@ -10,123 +10,19 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from cpll import box_deck, corners, cosim, design, logic_ref, measure, spice  # noqa: E402
+from cpll import corners, design, edge, logic_ref, measure, params, phase_step, spice, units  # noqa: E402
+from cpll.loop_deck import BLOCKS, control, deck, initial_state, phase_lag, spent_s  # noqa: E402,F401
+from cpll.loop_deck import pump_state, ring_reference  # noqa: E402,F401
 
-BLOCKS = ["ring", "outbuf", "bias", "pfd_dac", "loop_filter", "divider"]
 PROBES = ["v(clk0)", "v(ref)", "v(xpll.ni)", "v(xpll.np)", "v(div1)", "v(xpll.xpfd.div0)",
-          "v(xpll.upb)", "v(band2)", "v(band1)", "v(band0)", "i(vdd)", "v(xpll.hi)", "v(xpll.hp)"]
+          "v(xpll.upb)", "v(band2)", "v(band1)", "v(band0)", "i(vdd)", "v(xpll.hi)", "v(xpll.hp)",
+          *phase_step.LOGIC_PROBES]
+# the model is compared over the first 30 reference cycles, and its own lock is taken after this many
+AGREE_CYCLES = 30
+MODEL_CYCLES = 300
+MODEL_FINAL = 20
 FIGURES = ("settle_ns", "tail_drift_ppm", "power_mw", "vci_final_v", "div0_per_cycle_min", "div0_per_cycle_max",
            "initial_error_ps", "static_lag_ps", "tie_pp_ps", "ref_spur_dbc")
-
-
-def logic_include(folder, band):
-    path = Path(folder) / "logic.inc"
-    path.write_text(cosim.logic_instance(
-        dict(div1="div1", rstb="rstb", n_int=design.LOOP_N, frac=design.LOOP_FRAC, dsm_en=1, dwa_en=1,
-             swap_en=1, band=band, trim=logic_ref.logic_trims()[band], preset=0, hold=0, cal=0, kick=0,
-             pumptrim_i=design.LOOP_PUMP_TRIMS[0], pumptrim_p=design.LOOP_PUMP_TRIMS[1], calsign_i="calsigni",
-             calsign_p="calsignp"),
-        nets={f"pumptrim_{pump}{k}": f"pt{pump}{k}" for pump in "ip" for k in range(10)},
-        vdd="vdl", vss="0"))
-    return path
-
-
-def options():
-    # xtrtol keeps the analog truncation tolerance that the co-simulated bridges would otherwise cut to 1
-    return "option xtrtol=7 abstol=1e-9"
-
-
-def pump_state(vci, vnp, trim):
-    """Node voltages of pfd_dac and loop_filter held at vci and vnp, from the box deck's operating point.
-
-    The loop deck has no operating point of its own, because the TSPC flops' dynamic nodes have no DC
-    path while the ring sits at its metastable level, so the run starts from this state instead."""
-    folder = spice.workdir("loop_state")
-    cells = spice.stdcells(box_deck.CELLS, folder, schematic=True)
-    knobs = dict(vci=round(vci, 5), vnp=round(vnp, 5), trim=trim, ptrim_i=design.LOOP_PUMP_TRIMS[0],
-                 ptrim_p=design.LOOP_PUMP_TRIMS[1], fvco=box_deck.FVCO, periods=box_deck.PERIODS,
-                 kstep=8, start=box_deck.START, shift=box_deck.ratio_shift(8))
-    text = spice.bench_deck("box", ["pfd_dac", "loop_filter"], "op\nprint all", knobs, includes=[cells])
-    result = spice.run("loop_state", text, folder)
-    found = {}
-    for line in result.log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and "#" not in words[0]:
-            name = words[0].lower()
-            if name.startswith("x2."):
-                found[f"xpll.xfilter.{name[3:]}"] = float(words[2])
-            elif name in STATE_NETS:
-                found[f"xpll.{name}"] = float(words[2])
-    missing = [net for net in STATE_NETS if f"xpll.{net}" not in found]
-    if missing or not any(name.startswith("xpll.xfilter.") for name in found):
-        raise spice.SimulationError(f"loop_state: {missing or 'no loop_filter node'} not printed")
-    return found, result.cpu_s
-
-
-# nets between the blocks that the box deck holds as the loop does, and the ring's phases in one of its
-# running states
-STATE_NETS = ("hi", "hp", "vbi", "vbp", "irep")
-RING_STATE = dict(ph0=1, ph5=1, ph2=0, ph7=0, ph4=0, ph1=0, ph6=1, ph3=1)
-
-
-def ring_reference(vdd):
-    """The transconductor's reference, whose divider and filter would take 170 ns to charge from 0 V."""
-    text = spice.cells(["ring"])
-    values = {}
-    for name in ("Rr1", "Rr2"):
-        found = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)k\*rfactor\}}", text, re.MULTILINE | re.IGNORECASE)
-        if not found:
-            raise spice.SimulationError(f"ring: no resistor {name} written {{value*rfactor}}")
-        values[name] = float(found.group(1))
-    return vdd * values["Rr2"] / (values["Rr1"] + values["Rr2"])
-
-
-def initial_state(band, vci, vnp):
-    """.ic lines of the loop deck's starting state and the CPU time spent finding it."""
-    state, cpu = pump_state(vci, vnp, logic_ref.logic_trims()[band])
-    state.update({"xpll.ni": vci, "xpll.qi": vci, "xpll.np": vnp, "xpll.qp": vnp})
-    vdd = corners.current().vdd
-    state["xpll.xring.vref"] = ring_reference(vdd)
-    state.update({f"xpll.{phase}": level * vdd for phase, level in RING_STATE.items()})
-    names = sorted(state)
-    lines = [".ic " + " ".join(f"v({name})={state[name]:.6g}" for name in names[i:i + 8])
-             for i in range(0, len(names), 8)]
-    return "\n".join(lines), state, cpu
-
-
-def deck(folder, band, vci, control, start):
-    stdcells = spice.stdcells(cosim.CELLS, folder, schematic=True)
-    return spice.bench_deck(
-        "loop", BLOCKS, control,
-        params=dict(release=design.LOOP_RELEASE, firstref=design.LOOP_FIRST_REF),
-        includes=[stdcells, spice.CIRCUITS / "cpll.sp", logic_include(folder, band)], extra=start)
-
-
-def spent_s(log):
-    """Analysis time of a run that stopped, from its log."""
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", Path(log).read_text(errors="replace"))
-    if not found:
-        raise spice.SimulationError(f"{log}: no analysis time")
-    return float(found[-1])
-
-
-def control(tstop, step):
-    # no uic: the kit's devices start a uic run with their charges at zero, and the first step kicks every
-    # node by its devices' charge (30 mv on the up sources' gates, which their replica loops take about
-    # 100 ns to restore). the .ic nodes are held through the operating point instead
-    return "\n".join([options(), f"tran {step:.3e} {tstop:.6e} 0 {step:.3e}",
-                      f"wrdata loop.txt {' '.join(PROBES)}"])
-
-
-def phase_lag(ref, div):
-    """Lag of each divider edge behind the reference edge just before it."""
-    lags = []
-    for edge in ref:
-        later = div[div >= edge - 0.5 / design.FREF]
-        if later.size == 0:
-            break
-        lags.append(later[0] - edge)
-    return np.array(lags)
 
 
 def figures(table, tstop, vdd, window):
@@ -166,6 +62,49 @@ def figures(table, tstop, vdd, window):
                 div0_per_cycle_min=int(counts.min()), div0_per_cycle_max=int(counts.max()),
                 initial_error_ps=(lag[0] - final) * 1e12, static_lag_ps=final * 1e12,
                 tie_pp_ps=tie_pp, ref_spur_dbc=spur, edges=edges, tie=errors)
+
+
+def agreement(table, vdd, tstop, fit, point):
+    """The model against the transistors on the first AGREE_CYCLES boxes after the start, both from the same
+    initial phase error (lag less the started units' share, against its own lock) and logic sequence."""
+    keep = np.concatenate([[True], np.diff(table["time"]) > 0])
+    t = table["time"][keep]
+    ref = measure.crossings(t, table["v(ref)"][keep], vdd / 2, "rise")
+    ref = ref[ref < t[-1] - 0.5 / design.FREF]
+    found = phase_step.transistor_boxes(table, vdd, ref, 1 / design.FREF)
+    tvco = phase_step.clock_period(found)
+    offsets = found["div1"] - found["ref"] - found["units"] * tvco / 32
+    tail = found["ref"] >= tstop - design.TAIL
+    if not np.any(tail):
+        raise ValueError("no box in the tail, so the transistors' lock is unknown")
+    errors = offsets - offsets[tail].mean()
+
+    sequence = logic_ref.sequence(logic_ref.Settings(integer=design.LOOP_N, fraction=design.LOOP_FRAC),
+                                  found["ref"].size + MODEL_CYCLES + 64)
+    offset = phase_step.align(phase_step.keys(found), phase_step.keys(sequence))
+    text = spice.cells(["ring", "loop_filter"])
+    cfactor = corners.current().cfactor
+    loop, pair = phase_step.model_loop(fit["runs"], fit["vci"], point, float(np.median(found["widths"][tail])),
+                                       phase_step.retimer_skew(found["div1"], found["clock"], found["swap"]),
+                                       params.netlist_capacitor(text, "ring", "Cp", cfactor),
+                                       params.netlist_capacitor(text, "loop_filter", "Ci", cfactor),
+                                       design.LOOP_NF, design.FREF)
+    start_error = errors[0] + found["units"][0] / loop.fout / 32
+    model_sequence = {key: sequence[key][offset:] for key in ("ratio", "sel", "swap")}
+    result = edge.run(loop, model_sequence, MODEL_CYCLES, samples=1, start_error=start_error)
+    done = np.isfinite(result["box_ref"]) & np.isfinite(result["box_div1"])
+    model = (result["box_div1"] - result["box_ref"] - result["box_units"] / loop.fout / 32)[done]
+    model = model - model[-MODEL_FINAL:].mean()
+    compared = min(AGREE_CYCLES, errors.size - 1)
+    if not np.array_equal(result["box_units"][:compared + 1], found["units"][:compared + 1]):
+        raise ValueError("the model's boxes started other units than the transistors'")
+    print(f"loop model at {corners.current().name}: " + phase_step.describe(loop, pair, point))
+    print(f"loop model against transistors: logic sequence from divider edge {offset} after reset, initial phase "
+          f"error {errors[0] * 1e12:.2f} ps, {compared} reference cycles compared; e (ps) transistors "
+          + " ".join(f"{x * 1e12:.1f}" for x in errors[:compared + 1]) + ", model "
+          + " ".join(f"{x * 1e12:.1f}" for x in model[:compared + 1]))
+    return dict(agree_pct=phase_step.agree_pct(model, errors, errors[0], 1, compared),
+                agree_start_ps=errors[0] * 1e12, agree_cycles=compared)
 
 
 def plot(path, table, result, corner):
@@ -218,9 +157,11 @@ def main():
     if corner.name not in design.LOOP_WHOLE_CORNERS and not args.whole:
         return starting_state_only(corner)
     cpu = 0.0
+    fit = None
     if args.band is None or args.vci is None:
         from cpll import tuning
-        band, vci, vnp, cpu = tuning.lock_state(design.LOOP_NF * design.FREF)
+        fit = tuning.lock_fit(design.LOOP_NF * design.FREF)
+        band, vci, vnp, cpu = fit["band"], fit["vci"], fit["vnp"], fit["cpu"]
         print(f"tune_cpu_s = {cpu:.1f}")
     else:
         band, vci, vnp = args.band, args.vci, args.vnp
@@ -231,7 +172,7 @@ def main():
     folder = spice.workdir("loop")
     start, _, used = initial_state(band, vci, vnp)
     cpu += used
-    text = deck(folder, band, vci, control(args.tstop, args.step), start)
+    text = deck(folder, band, vci, control(args.tstop, args.step, PROBES), start)
     wall = time.time()
     try:
         result = spice.run("loop", text, folder, outputs=["loop.txt"], tstop=args.tstop, progress=120)
@@ -241,10 +182,10 @@ def main():
         raise
     cpu += result.cpu_s
     print(f"transient_cpu_s = {result.cpu_s:.1f}")
-    print(f"loop_cpu_s = {cpu:.1f}")
     print(f"wall_s = {time.time() - wall:.1f}")
     print(f"time_steps = {result.points}")
     if args.timing_only:
+        print(f"loop_cpu_s = {cpu:.1f}")
         return 0
 
     table = result.data["loop.txt"]
@@ -252,6 +193,22 @@ def main():
     for name in FIGURES:
         value = got[name]
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+    # the model on the same start, with the pumps' operating point at the lock point and the ring's slopes
+    # from the tuning runs
+    model_start = time.process_time()
+    try:
+        if fit is None:
+            raise ValueError("the model comparison needs the ring's tuning runs, which --band and --vci skip")
+        point, used = units.operating_point("loop_units", vci, vnp, logic_ref.logic_trims()[band],
+                                            design.LOOP_PUMP_TRIMS)
+        cpu += used
+        compared = agreement(table, corner.vdd, args.tstop, fit, point)
+    finally:
+        print(f"loop_cpu_s = {cpu + time.process_time() - model_start:.1f}")
+    print(f"agree_start_ps = {compared['agree_start_ps']:.2f}")
+    print(f"agree_cycles = {compared['agree_cycles']}")
+    print(f"agree_pct = {compared['agree_pct']:.2f}")
     if args.plot:
         plot(args.plot, table, got, corner.name)
     summary = {k: v for k, v in got.items() if not isinstance(v, np.ndarray)}

@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from cpll import box_deck, box_measure, design, edge, linear, lock, logic_run, measure, params, spice, spur, supply, tuning  # noqa: E402
 from cpll import calibration_model, logic_ref, preset  # noqa: E402
 from cpll.logic_ref import fraction_code  # noqa: E402
+from cpll.units import REPLICA_NODES, SENSED, read_currents, stdout_only, units_control  # noqa: E402,F401
 
 RATIOS = (10.3, 12.5, 14.3, 16.7, 17.9)
 SPUR_N = 14
@@ -43,7 +44,6 @@ VCI_MID = tuning.VCI_MID
 KIT_CELLS = ["INVx1_ASAP7_75t_R"]
 # a seed's bias has left its range where a pump replica loop's node sits near a rail, or where an
 # up-to-sink ratio is off by more than a factor of four, about 4 sigma of the raw mismatch
-REPLICA_NODES = ("ri", "rp")
 RAIL_MARGIN = 0.05
 RATIO_RANGE = (0.25, 4.0)
 # the pump trims of every operating point, the decks' own default, and the second code that gives the LSB
@@ -65,33 +65,6 @@ TONE_CEILING_DBC = 0.0
 
 def netlist_text():
     return spice.cells(["ring", "loop_filter"])
-
-
-SENSED = [f"ni{j}" for j in range(UNITS)] + [f"np{j}" for j in range(UNITS)] + ["upi", "upp", "irep"]
-
-
-def units_control(points, state=None):
-    """An operating point for each (vci, vnp, trim) point, with every sink, both up sources, irep and
-    the replica loops' nodes. The node voltages of point state are printed whole.
-
-    Points after the first are set by alter without a reset, since a reset restarts the analysis time
-    and the one figure at the end would then count the last point alone."""
-    lines = []
-    for index, knobs in enumerate(points):
-        if set(knobs) != {"vci", "vnp", "trim"}:
-            raise ValueError(f"a units point needs vci, vnp and trim, not {sorted(knobs)}")
-        if index:
-            lines += [f"alter vci dc={knobs['vci']:.9g}", f"alter vnp dc={knobs['vnp']:.9g}"]
-            lines += [f"alter etrim{bit} gain={1 - (int(knobs['trim']) >> bit & 1)}" for bit in range(4)]
-        lines.append("op")
-        if index == state:
-            lines += ["echo state begin", "print all", "echo state end"]
-        for name in SENSED:
-            lines += [f"let q = i(v{name})", f"echo current {index} {name} $&q"]
-        for node in REPLICA_NODES:
-            lines += [f"let q = v(x2.{node})", f"echo node {index} {node} $&q"]
-        lines.append("destroy all")
-    return "\n".join(lines)
 
 
 def sweep_control(values):
@@ -117,42 +90,6 @@ def read_sweep(log, values):
     if len(found) != 1 or found[0] != str(len(values)):
         raise spice.SimulationError(f"the sweep printed {found} points, not {len(values)}")
     return read_currents(log, len(values))
-
-
-def stdout_only(log):
-    """The log without ngspice's notes and warnings, which come through stderr between the printed
-    lines. A singular-matrix warning ends in a blank line of its own."""
-    return re.sub(r"(?:Note|Warning): [^\n]*\n\n?", "", log)
-
-
-def read_currents(log, count):
-    """Per point: the unit sinks of both pumps (A, positive), both up sources, irep and the replica
-    loops' node voltages."""
-    found = {}
-    nodes = {}
-    for line in stdout_only(log).splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0] in ("current", "node"):
-            try:
-                value = float(words[3])
-            except ValueError:
-                raise spice.SimulationError(f"unread value in '{line.strip()}'") from None
-            (found if words[0] == "current" else nodes).setdefault(int(words[1]), {})[words[2]] = value
-    points = []
-    for index in range(count):
-        values = found.get(index, {})
-        if len(values) != 2 * UNITS + 3:
-            raise spice.SimulationError(f"point {index}: {len(values)} currents in the log, not {2 * UNITS + 3}")
-        voltages = nodes.get(index, {})
-        if sorted(voltages) != sorted(REPLICA_NODES) or not all(np.isfinite(v) for v in voltages.values()):
-            raise spice.SimulationError(f"point {index}: the replica nodes in the log are {sorted(voltages)}")
-        sinks_i = -np.array([values[f"ni{j}"] for j in range(UNITS)])
-        sinks_p = -np.array([values[f"np{j}"] for j in range(UNITS)])
-        up_i, up_p, irep = values["upi"], values["upp"], values["irep"]
-        if np.any(sinks_i <= 0) or np.any(sinks_p <= 0) or up_i <= 0 or up_p <= 0 or irep <= 0:
-            raise spice.SimulationError(f"point {index}: a sink, up source or irep has the wrong sign")
-        points.append(dict(units_i=sinks_i, units_p=sinks_p, up_i=up_i, up_p=up_p, irep=irep, **voltages))
-    return points
 
 
 def read_state(log):

@@ -33,6 +33,9 @@ LOOP_TSTOP = 130e-9
 LOOP_STEP = 3e-12
 TAIL = 80e-9
 
+# first reference edge of the cycles run, where Div1 comes near its locked lag after the release
+CYCLES_FIRST_REF = {"ss": 2.17e-9, "ff": 2.0e-9}
+
 # corners where the loop bench runs the whole transistor deck; elsewhere it finds the operating point
 LOOP_WHOLE_CORNERS = ("tt",)
 LOOP_OP_BAND = 1

@@ -79,13 +79,14 @@ def crossing(t, smax, target, v0, x0, phase0, ii, ip, fc, kicco, gm, tau, ci, di
 def simulate(cycles, samples, fref, fc, kicco, gm, tau, ci,
              up_i, up_p, units_i, units_p, width, delay_a, delay_b, charge_i, charge_p,
              counts, sel, swap, first_ref, phase_start, v_start, x_start,
-             ref_amp, ref_freq, dist):
+             ref_amp, ref_freq, dist, ref_step, step_at):
     """Run cycles reference periods; the total phase at samples points a period, the box records
     (reference edge, Div1 edge, units) and the number of divider edges used.
 
     The box of divider edge m uses sel[m] and swap[m], and counts[m] VCO periods lead to edge m + 1.
     Div0 is the VCO edge that ends the count and Div1 the next one, each through its retiming flop
-    (delay_a for flop a, delay_b for flop b; swap = 1 makes flop b the Div0 flop)."""
+    (delay_a for flop a, delay_b for flop b; swap = 1 makes flop b the Div0 flop). Reference edges from
+    number step_at on come ref_step later."""
     tref = 1.0 / fref
     total = cycles * samples
     phase_out = np.empty(total)
@@ -126,6 +127,8 @@ def simulate(cycles, samples, fref, fc, kicco, gm, tau, ci,
 
     ref_index = 0
     next_ref = first_ref + ref_amp * math.sin(2.0 * math.pi * ref_freq * first_ref)
+    if step_at <= 0:
+        next_ref += ref_step
     sample = 0
 
     while sample < total:
@@ -215,6 +218,8 @@ def simulate(cycles, samples, fref, fc, kicco, gm, tau, ci,
             ref_index += 1
             moment = first_ref + ref_index * tref
             next_ref = moment + ref_amp * math.sin(2.0 * math.pi * ref_freq * moment)
+            if ref_index >= step_at:
+                next_ref += ref_step
     return phase_out, box_ref, box_div1, box_units, edge
 
 
@@ -234,11 +239,12 @@ def static_lag(loop):
 
 
 def run(loop, sequence, cycles, samples=8, start_error=0.0, ref_amp=0.0, ref_freq=0.0,
-        supply_amp=0.0, supply_freq=1.0, temp_rate=0.0, v_start=0.0):
+        supply_amp=0.0, supply_freq=1.0, temp_rate=0.0, v_start=0.0, ref_step=0.0, step_at=0):
     """The loop over cycles reference periods from the static lag plus start_error (s).
 
     Returns the sample times, the total ring phase there (cycles), and the box records. v_start is vci's
-    distance from its locked value."""
+    distance from its locked value. Reference edges from number step_at on (the first is 0) come ref_step
+    (s) later."""
     if cycles < 1 or samples < 1:
         raise ValueError("cycles and samples must be positive")
     counts = np.ascontiguousarray(sequence["ratio"], dtype=np.int64)
@@ -258,7 +264,7 @@ def run(loop, sequence, cycles, samples=8, start_error=0.0, ref_amp=0.0, ref_fre
         int(cycles), int(samples), loop.fref, loop.fout, loop.kicco, loop.gm, loop.tau, loop.ci,
         loop.up_i, loop.up_p, loop.units_i, loop.units_p, loop.width, delay_a, delay_b,
         loop.charge_i, loop.charge_p, counts, sel, swap, first_ref, phase_start, v_start,
-        loop.gm * v_start, ref_amp, ref_freq, dist)
+        loop.gm * v_start, ref_amp, ref_freq, dist, float(ref_step), int(step_at))
     if used >= counts.size:
         raise SequenceError(f"the run used all {counts.size} divider cycles of the sequence")
     times = np.arange(cycles * samples) * tref / samples

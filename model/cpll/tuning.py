@@ -36,6 +36,7 @@ LOCK_REACH = 0.05
 LOCK_TIE = 0.02
 
 FREQUENCY_PROBES = "v(out0)"
+LOCK_PROBES = "v(out0) v(np)"
 LOCAL_VECTORS = ("tune", "isum", "tail", "vnp")
 
 # passives against transistors: ss hot with R and C low, ff cold with R and C high
@@ -107,7 +108,8 @@ def control(points, probes, step, tstop, restore=None, pivrel=False, uic=False):
         if tstop is None:
             lines += ["op", f"let isum = {isum}", f"let tail = {tail}", "let vnp = v(np)"]
         else:
-            lines += [f"save {probes} v(np) @n.xring.ndiode[ids] @n.xring.ntail[ids]",
+            saved = probes if "v(np)" in probes.split() else f"{probes} v(np)"
+            lines += [f"save {saved} @n.xring.ndiode[ids] @n.xring.ntail[ids]",
                       f"tran {step:.4g} {tstop:.6g}" + (" uic" if uic else ""), f"wrdata run{index}.txt {probes}",
                       f"let isum = @n.xring.ndiode[ids][0] * {DIODE_M}",
                       f"let tail = @n.xring.ntail[ids][0] * {TAIL_M}", "let vnp = v(np)[0]"]
@@ -407,23 +409,32 @@ def refine(measured, frequency):
     return float(guess), False
 
 
-def fine_crossing(band, estimate, frequency):
+def fine_crossing(band, estimate, frequency, record=None):
     """(vci, vnp, cpu_s) in band where the settled output runs at frequency, from runs that bracket it
-    closely, with the summing-node voltage of those runs' operating points at that vci."""
-    jobs = [(f"lock_b{band}_{i}", [point(band, vci)], dict(tstop=LOCK_TSTOP))
+    closely, with the summing-node voltage of those runs' operating points at that vci. record, a list,
+    takes each run's (vci, f, isum, vnp, and vnp's mean over the settled window)."""
+    jobs = [(f"lock_b{band}_{i}", [point(band, vci)], dict(tstop=LOCK_TSTOP, probes=LOCK_PROBES))
             for i, vci in enumerate((estimate - LOCK_SPAN, estimate + LOCK_SPAN))]
     results, cpu = run_all(jobs)
-    measured = {runs[0]["vci"]: output_frequency(runs[0]["table"], settle=LOCK_SETTLE) for runs in results}
-    summing = {runs[0]["vci"]: runs[0]["vnp"] for runs in results}
+    rows = {}
+
+    def keep(found):
+        table = settled(found["table"], LOCK_SETTLE)
+        rows[found["vci"]] = (found["vci"], output_frequency(found["table"], settle=LOCK_SETTLE), found["isum"],
+                              found["vnp"], float(np.mean(table["v(np)"])))
+
+    for found in results:
+        keep(found[0])
     for attempt in range(LOCK_RUNS):
-        vci, done = refine(measured, frequency)
+        vci, done = refine({v: row[1] for v, row in rows.items()}, frequency)
         if done:
-            known = sorted(summing)
-            return vci, float(np.interp(vci, known, [summing[v] for v in known])), cpu
-        runs, used = run(f"lock_b{band}_{attempt + 2}", [point(band, vci)], tstop=LOCK_TSTOP)
+            known = sorted(rows)
+            if record is not None:
+                record.extend(rows[v] for v in known)
+            return vci, float(np.interp(vci, known, [rows[v][3] for v in known])), cpu
+        found, used = run(f"lock_b{band}_{attempt + 2}", [point(band, vci)], tstop=LOCK_TSTOP, probes=LOCK_PROBES)
         cpu += used
-        measured[vci] = output_frequency(runs[0]["table"], settle=LOCK_SETTLE)
-        summing[vci] = runs[0]["vnp"]
+        keep(found[0])
     raise spice.SimulationError(f"band {band}: no bracket of {frequency / 1e9:.4g} GHz in {LOCK_RUNS} more runs")
 
 
@@ -431,6 +442,13 @@ def lock_state(frequency):
     """(band, vci, vnp, cpu_s) at the current corner: the band whose tuning curve reaches frequency
     nearest mid-window, the vci at which the buffered output settles at frequency, and the summing
     node's voltage there."""
+    found = lock_fit(frequency)
+    return found["band"], found["vci"], found["vnp"], found["cpu"]
+
+
+def lock_fit(frequency):
+    """lock_state as a dict, with the chosen band's fine runs as rows in vci order (fine_crossing's record)
+    and vnp_running, the summing node's mean while the ring runs at the lock point."""
     curves, cpu = rough_curves(frequency)
     ranked = []
     for band, (vci, freq) in curves.items():
@@ -447,11 +465,15 @@ def lock_state(frequency):
 
     fine = {}
     for _, band, estimate in ranked:
-        vci, vnp, used = fine_crossing(band, estimate, frequency)
-        fine[band] = (vci, vnp)
+        record = []
+        vci, vnp, used = fine_crossing(band, estimate, frequency, record)
+        fine[band] = (vci, vnp, record)
         cpu += used
     band = min(fine, key=lambda b: abs(fine[b][0] - VCI_MID))
-    return band, *fine[band], cpu
+    vci, vnp, record = fine[band]
+    record = sorted(record)
+    running = float(np.interp(vci, [row[0] for row in record], [row[4] for row in record]))
+    return dict(band=band, vci=vci, vnp=vnp, vnp_running=running, runs=record, cpu=cpu)
 
 
 def lock_point(frequency):

@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from pathlib import Path
+
+for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[name] = "1"
+
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+from cpll import corners, design, edge, loop_deck, logic_ref, measure, params, phase_step, spice, tuning, units  # noqa: E402
+
+WARMUP = 2
+CYCLES = 10
+# the phase step d = e(0): the reference edges from the step on come 250 ps late, so Div1's lag shrinks and
+# every box still closes on the reference plus W
+STEP = -250e-12
+# Div1 is taken to the end of the last box, a little past its reference edge
+TAIL = 0.6e-9
+MODEL_MARGIN = 40
+PROBES = ["v(clk0)", "v(ref)", "v(div1)", "v(xpll.xpfd.div0)", "v(xpll.upb)", "v(xpll.ni)", "v(xpll.np)",
+          *phase_step.LOGIC_PROBES]
+
+
+def reference_source(firstref, delay, edges):
+    """The loop deck's reference train as a pwl: edges of 20 ps, 1.98 ns high, each edge from number
+    WARMUP on delay later."""
+    points = [(0.0, "0")]
+    for index in range(edges):
+        at = firstref + index / design.FREF + (delay if index >= WARMUP else 0.0)
+        fall = at + 0.5 / design.FREF
+        points += [(at - design.EDGE / 2, "0"), (at + design.EDGE / 2, "{vdd}"),
+                   (fall - design.EDGE / 2, "{vdd}"), (fall + design.EDGE / 2, "0")]
+    return "vrefsrc refsrc 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def model_errors(loop, sequence, start_error, boxes):
+    """e(k) and lag0 of the model from the same start and step."""
+    result = edge.run(loop, sequence, boxes + 2, samples=1, start_error=start_error, ref_step=-STEP,
+                      step_at=WARMUP)
+    lags = result["box_div1"][:boxes] - result["box_ref"][:boxes]
+    found = result["box_units"][:boxes]
+    errors, lag0 = phase_step.phase_errors(lags, found, 1 / loop.fout, WARMUP)
+    return errors, lag0, lags, found
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--tstop", type=float, help="a shorter run, for the start alone")
+    parser.add_argument("--step", type=float, default=design.LOOP_STEP)
+    args = parser.parse_args()
+    corner = corners.current()
+    if corner.name in design.LOOP_WHOLE_CORNERS:
+        print(f"the whole transistor loop runs at {corner.name} (loop bench), so the cycles run is left out here")
+        print("cycles_cpu_s = 0")
+        return 0
+
+    firstref = design.CYCLES_FIRST_REF[corner.name]
+    boxes = WARMUP + CYCLES + 1
+    tstop = args.tstop or firstref + (boxes - 1) / design.FREF - STEP + TAIL
+    try:
+        fit = tuning.lock_fit(design.LOOP_NF * design.FREF)
+        # the summing node starts at its mean in the running ring, since from its operating-point voltage it
+        # settles over about 2 ns and moves the frequency by up to 1% meanwhile
+        band, vci, vnp = fit["band"], fit["vci"], fit["vnp_running"]
+        print(f"band = {band}")
+        print(f"vci_start_v = {vci:.5f}")
+        print(f"vnp_start_v = {vnp:.5f}")
+        print(f"vnp_operating_point_v = {fit['vnp']:.5f}")
+        print(f"tune_cpu_s = {fit['cpu']:.1f}")
+        trim = logic_ref.logic_trims()[band]
+        point, used = units.operating_point("cycles_units", vci, vnp, trim, design.LOOP_PUMP_TRIMS)
+        print(f"units_cpu_s = {used:.1f}")
+        start, _, used = loop_deck.initial_state(band, vci, vnp)
+        print(f"state_cpu_s = {used:.1f}")
+
+        folder = spice.workdir("cycles")
+        text = loop_deck.deck(folder, band, vci, loop_deck.control(tstop, args.step, PROBES, "cycles.txt"), start,
+                              firstref=firstref, reference=reference_source(firstref, -STEP, boxes + 1))
+        result = spice.run("cycles", text, folder, outputs=["cycles.txt"], tstop=tstop, progress=120)
+        print(f"transient_cpu_s = {result.cpu_s:.1f}")
+        table = result.data["cycles.txt"]
+        if args.tstop:
+            return start_only(table, corner.vdd, firstref)
+        return figures(table, corner.vdd, fit, point, boxes)
+    finally:
+        # a run that stops or fails has still spent its time
+        print(f"cycles_cpu_s = {spice.process_cpu_s():.1f}")
+
+
+def start_only(table, vdd, firstref):
+    """Edges of a short run: where Div1 comes against the first reference edges."""
+    keep = np.concatenate([[True], np.diff(table["time"]) > 0])
+    t = table["time"][keep]
+    for name in ("v(ref)", "v(xpll.xpfd.div0)", "v(div1)"):
+        found = measure.crossings(t, table[name][keep], vdd / 2, "rise")
+        print(f"{name} rises (ns): " + " ".join(f"{x * 1e9:.4f}" for x in found))
+    clock = measure.crossings(t, table["v(clk0)"][keep], vdd / 2, "rise")
+    print(f"clk0 period over the run: {np.diff(clock).mean() * 1e12:.3f} ps, first rises (ns): "
+          + " ".join(f"{x * 1e9:.4f}" for x in clock[:12]))
+    div0 = measure.crossings(t, table["v(xpll.xpfd.div0)"][keep], vdd / 2, "rise")
+    if div0.size >= 2:
+        print("divide counts: " + " ".join(str(c) for c in phase_step.divide_counts(div0, clock)))
+    sample = div0 - 20e-12
+    sample = sample[sample > t[0]]
+    if sample.size:
+        sel = phase_step.words(phase_step.levels_at(t, {k: v[keep] for k, v in table.items()}, phase_step.SEL_BITS, sample, vdd))
+        ratio = phase_step.words(phase_step.levels_at(t, {k: v[keep] for k, v in table.items()}, phase_step.RATIO_BITS, sample, vdd))
+        print("ratio at Div0: " + " ".join(map(str, ratio)) + ", units at Div0: "
+              + " ".join(map(str, phase_step.popcount(sel))))
+    print(f"first reference edge at {firstref * 1e9:.4f} ns")
+    return 0
+
+
+def figures(table, vdd, fit, point, boxes):
+    keep = np.concatenate([[True], np.diff(table["time"]) > 0])
+    ref = measure.crossings(table["time"][keep], table["v(ref)"][keep], vdd / 2, "rise")
+    if ref.size < boxes:
+        raise ValueError(f"{ref.size} reference edges in the run, not {boxes}")
+    found = phase_step.transistor_boxes(table, vdd, ref[:boxes], 1 / design.FREF)
+    tvco = phase_step.clock_period(found)
+
+    # the co-simulated logic's outputs against its reference model, which gives the model the same sequence
+    sequence = logic_ref.sequence(logic_ref.Settings(integer=design.LOOP_N, fraction=design.LOOP_FRAC),
+                                  boxes + MODEL_MARGIN)
+    offset = phase_step.align(phase_step.keys(found), phase_step.keys(sequence))
+    used = found["units"]
+    misses = phase_step.miscounts(found["counts"], found["ratio"][:-1])
+    lags = found["div1"] - found["ref"]
+    errors, lag0 = phase_step.phase_errors(lags, used, tvco, WARMUP)
+
+    # the model from the same state: Div1's first lag, the same sequence and the same step
+    width = float(np.median(found["widths"]))
+    skew = phase_step.retimer_skew(found["div1"], found["clock"], found["swap"])
+    text = spice.cells(["ring", "loop_filter"])
+    cfactor = corners.current().cfactor
+    loop, pair = phase_step.model_loop(fit["runs"], fit["vci"], point, width, skew,
+                                       params.netlist_capacitor(text, "ring", "Cp", cfactor),
+                                       params.netlist_capacitor(text, "loop_filter", "Ci", cfactor),
+                                       design.LOOP_NF, design.FREF)
+    # the model's first Div1 edge at the transistors' lag, which holds the units' share
+    static = edge.static_lag(loop)
+    start_error = lags[0] - static
+    model_sequence = {key: sequence[key][offset:] for key in ("ratio", "sel", "swap")}
+    predicted, model_lag0, model_lags, model_units = model_errors(loop, model_sequence, start_error, boxes)
+    if not np.array_equal(model_units, used):
+        raise ValueError("the model's boxes started other units than the transistors'")
+
+    print(f"cycles run: Tvco {tvco * 1e12:.3f} ps (clk0 over the boxes), the logic's sequence from divider edge "
+          f"{offset} after reset (co-simulated sel, ratio and swap at each Div0 edge, equal to the reference model's)")
+    print(f"cycles model at {corners.current().name}: " + phase_step.describe(loop, pair, point))
+    print("cycles boxes: k, reference edge (ns), Div1 lag (ps), units, count, ratio, e (ps), model e (ps)")
+    for index in range(boxes):
+        k = index - WARMUP
+        e = lags[index] - used[index] * tvco / 32 - lag0
+        model_e = model_lags[index] - model_units[index] / loop.fout / 32 - model_lag0
+        count = found["counts"][index] if index < found["counts"].size else "-"
+        print(f"  {k:3d} {found['ref'][index] * 1e9:9.4f} {lags[index] * 1e12:9.2f} {used[index]:3d} {count!s:>3} "
+              f"{found['ratio'][index]:3d} {e * 1e12:9.2f} {model_e * 1e12:9.2f}")
+    print(f"step_ps = {STEP * 1e12:.1f}")
+    print(f"start_error_ps = {(start_error - used[0] * tvco / 32) * 1e12:.2f}")
+    for index in range(WARMUP):
+        print(f"warmup_count_{index} = {found['counts'][index]}")
+        print(f"warmup_ratio_{index} = {found['ratio'][index]}")
+    print(f"miscounts = {misses}")
+    print(f"e0_ps = {errors[0] * 1e12:.2f}")
+    print(f"e0_minus_d_ps = {(errors[0] - STEP) * 1e12:.2f}")
+    print(f"residual_pct = {phase_step.residual_pct(errors, STEP, CYCLES):.2f}")
+    print(f"agree_pct = {phase_step.agree_pct(predicted, errors, STEP, 1, CYCLES):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"cycles bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

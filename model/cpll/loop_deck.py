@@ -1,0 +1,127 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import box_deck, corners, cosim, design, logic_ref, spice
+
+BLOCKS = ["ring", "outbuf", "bias", "pfd_dac", "loop_filter", "divider"]
+
+
+def logic_include(folder, band):
+    path = Path(folder) / "logic.inc"
+    path.write_text(cosim.logic_instance(
+        dict(div1="div1", rstb="rstb", n_int=design.LOOP_N, frac=design.LOOP_FRAC, dsm_en=1, dwa_en=1,
+             swap_en=1, band=band, trim=logic_ref.logic_trims()[band], preset=0, hold=0, cal=0, kick=0,
+             pumptrim_i=design.LOOP_PUMP_TRIMS[0], pumptrim_p=design.LOOP_PUMP_TRIMS[1], calsign_i="calsigni",
+             calsign_p="calsignp"),
+        nets={f"pumptrim_{pump}{k}": f"pt{pump}{k}" for pump in "ip" for k in range(10)},
+        vdd="vdl", vss="0"))
+    return path
+
+
+def options():
+    # xtrtol keeps the analog truncation tolerance that the co-simulated bridges would otherwise cut to 1
+    return "option xtrtol=7 abstol=1e-9"
+
+
+def pump_state(vci, vnp, trim):
+    """Node voltages of pfd_dac and loop_filter held at vci and vnp, from the box deck's operating point.
+
+    The loop deck has no operating point of its own, because the TSPC flops' dynamic nodes have no DC
+    path while the ring sits at its metastable level, so the run starts from this state instead."""
+    folder = spice.workdir("loop_state")
+    cells = spice.stdcells(box_deck.CELLS, folder, schematic=True)
+    knobs = dict(vci=round(vci, 5), vnp=round(vnp, 5), trim=trim, ptrim_i=design.LOOP_PUMP_TRIMS[0],
+                 ptrim_p=design.LOOP_PUMP_TRIMS[1], fvco=box_deck.FVCO, periods=box_deck.PERIODS,
+                 kstep=8, start=box_deck.START, shift=box_deck.ratio_shift(8))
+    text = spice.bench_deck("box", ["pfd_dac", "loop_filter"], "op\nprint all", knobs, includes=[cells])
+    result = spice.run("loop_state", text, folder)
+    found = {}
+    for line in result.log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and "#" not in words[0]:
+            name = words[0].lower()
+            if name.startswith("x2."):
+                found[f"xpll.xfilter.{name[3:]}"] = float(words[2])
+            elif name in STATE_NETS:
+                found[f"xpll.{name}"] = float(words[2])
+    missing = [net for net in STATE_NETS if f"xpll.{net}" not in found]
+    if missing or not any(name.startswith("xpll.xfilter.") for name in found):
+        raise spice.SimulationError(f"loop_state: {missing or 'no loop_filter node'} not printed")
+    return found, result.cpu_s
+
+
+# nets between the blocks that the box deck holds as the loop does, and the ring's phases in one of its
+# running states
+STATE_NETS = ("hi", "hp", "vbi", "vbp", "irep")
+RING_STATE = dict(ph0=1, ph5=1, ph2=0, ph7=0, ph4=0, ph1=0, ph6=1, ph3=1)
+
+
+def ring_reference(vdd):
+    """The transconductor's reference, whose divider and filter would take 170 ns to charge from 0 V."""
+    text = spice.cells(["ring"])
+    values = {}
+    for name in ("Rr1", "Rr2"):
+        found = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)k\*rfactor\}}", text, re.MULTILINE | re.IGNORECASE)
+        if not found:
+            raise spice.SimulationError(f"ring: no resistor {name} written {{value*rfactor}}")
+        values[name] = float(found.group(1))
+    return vdd * values["Rr2"] / (values["Rr1"] + values["Rr2"])
+
+
+def initial_state(band, vci, vnp):
+    """.ic lines of the loop deck's starting state and the CPU time spent finding it."""
+    state, cpu = pump_state(vci, vnp, logic_ref.logic_trims()[band])
+    state.update({"xpll.ni": vci, "xpll.qi": vci, "xpll.np": vnp, "xpll.qp": vnp})
+    vdd = corners.current().vdd
+    state["xpll.xring.vref"] = ring_reference(vdd)
+    state.update({f"xpll.{phase}": level * vdd for phase, level in RING_STATE.items()})
+    names = sorted(state)
+    lines = [".ic " + " ".join(f"v({name})={state[name]:.6g}" for name in names[i:i + 8])
+             for i in range(0, len(names), 8)]
+    return "\n".join(lines), state, cpu
+
+
+def deck(folder, band, vci, control, start, firstref=design.LOOP_FIRST_REF, reference=None):
+    """The loop deck; reference, a source line, takes the place of the deck's reference train."""
+    stdcells = spice.stdcells(cosim.CELLS, folder, schematic=True)
+    text = spice.bench_deck(
+        "loop", BLOCKS, control, params=dict(release=design.LOOP_RELEASE, firstref=firstref),
+        includes=[stdcells, spice.CIRCUITS / "cpll.sp", logic_include(folder, band)], extra=start)
+    if reference is None:
+        return text
+    found = REFERENCE_LINE.findall(text)
+    if len(found) != 1:
+        raise spice.SimulationError(f"the loop deck has {len(found)} reference sources, not one")
+    return REFERENCE_LINE.sub(lambda _: reference, text)
+
+
+REFERENCE_LINE = re.compile(r"^vrefsrc refsrc 0 .*$", re.MULTILINE | re.IGNORECASE)
+
+
+def spent_s(log):
+    """Analysis time of a run that stopped, from its log."""
+    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", Path(log).read_text(errors="replace"))
+    if not found:
+        raise spice.SimulationError(f"{log}: no analysis time")
+    return float(found[-1])
+
+
+def control(tstop, step, probes, output="loop.txt"):
+    # no uic: the kit's devices start a uic run with their charges at zero, and the first step kicks every
+    # node by its devices' charge (30 mv on the up sources' gates, which their replica loops take about
+    # 100 ns to restore). the .ic nodes are held through the operating point instead
+    return "\n".join([options(), f"tran {step:.3e} {tstop:.6e} 0 {step:.3e}",
+                      f"wrdata {output} {' '.join(probes)}"])
+
+
+def phase_lag(ref, div):
+    """Lag of each divider edge behind the reference edge just before it."""
+    lags = []
+    for edge in ref:
+        later = div[div >= edge - 0.5 / design.FREF]
+        if later.size == 0:
+            break
+        lags.append(later[0] - edge)
+    return np.array(lags)

@@ -1,0 +1,124 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cpll import design, logic_ref
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "cycles.py"
+VDD = 0.7
+TREF = 1 / design.FREF
+TVCO = TREF / design.LOOP_NF
+EDGE = 10e-12
+
+
+@pytest.fixture(scope="module")
+def cycles():
+    spec = importlib.util.spec_from_file_location("cycles_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def pulses(t, rises, width):
+    wave = np.zeros_like(t)
+    for rise in rises:
+        wave += np.clip((t - rise) / EDGE + 0.5, 0, 1) - np.clip((t - rise - width) / EDGE + 0.5, 0, 1)
+    return VDD * wave
+
+
+def level(t, times, values):
+    """A logic level that takes values[m] from times[m] on."""
+    index = np.searchsorted(times, t, side="right") - 1
+    return VDD * np.asarray(values)[np.clip(index, 0, None)] * (index >= 0)
+
+
+def open_loop_table(cycles, drop_clock=None, offset=3):
+    """A ring at exactly N.f times the reference that no box corrects, the logic's sequence from divider
+    edge offset, and the reference stepped as the bench steps it: every e(k) from the step on is d."""
+    boxes = cycles.WARMUP + cycles.CYCLES + 1
+    sequence = logic_ref.sequence(logic_ref.Settings(design.LOOP_N, design.LOOP_FRAC), boxes + offset + 8)
+    ratios = sequence["ratio"][offset:]
+    units = sequence["units"][offset:]
+    lag0 = 20e-12
+    first = 2.0e-9
+    # Div1 edge m lags the ideal clock by the modulator's lag, which the units cancel
+    div1 = first + lag0 + np.concatenate([[0], np.cumsum(ratios[:boxes + 3])]) * TVCO
+    ideal = first + np.arange(div1.size) * TREF
+    div1 += units[0] * TVCO / 32 - (div1[0] - ideal[0] - lag0)
+    ref = first + np.arange(boxes + 2) * TREF + np.where(np.arange(boxes + 2) >= cycles.WARMUP, -cycles.STEP, 0.0)
+    div0 = div1 - TVCO
+    clock = div1[0] - 0.4 * TVCO + np.arange(-8, int(60e-9 / TVCO)) * TVCO
+    if drop_clock is not None:
+        clock = np.delete(clock, drop_clock)
+    t = np.arange(0, ref[-1] + 1.5e-9, 1e-12)
+
+    # the logic's outputs change after each Div1 edge, for the next Div0 edge
+    change = np.concatenate([[0.0], div1[:-1] + TVCO / 2])
+    table = {"time": t, "v(ref)": pulses(t, ref, TREF / 2), "v(div1)": pulses(t, div1, TVCO / 2),
+             "v(xpll.xpfd.div0)": pulses(t, div0, TVCO / 2), "v(clk0)": pulses(t, clock, TVCO / 2),
+             "v(xpll.upb)": VDD - pulses(t, ref, 430e-12),
+             "v(swap)": level(t, change, sequence["swap"][offset:offset + change.size])}
+    for bit in range(5):
+        table[f"v(ratio{bit})"] = level(t, change, (ratios[:change.size] >> bit) & 1)
+    for bit in range(32):
+        table[f"v(sel{bit})"] = level(t, change, (sequence["sel"][offset:offset + change.size] >> np.uint64(bit)) & 1)
+    return table, units[:boxes]
+
+
+def fit_and_point():
+    runs = [(0.270, 3.50e9, 20e-6, 0.250, 0.252), (0.282, 3.65e9, 21.2e-6, 0.254, 0.256)]
+    point = dict(up_i=32 * 0.16e-6, up_p=32 * 0.56e-6, units_i=np.full(32, 0.16e-6), units_p=np.full(32, 0.56e-6),
+                 irep=9e-6)
+    return dict(band=2, vci=0.275, vnp=0.252, vnp_running=0.254, runs=runs, cpu=0.0), point
+
+
+def figures_of(output):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+
+
+def test_open_loop_keeps_the_step_and_counts_right(cycles, capsys):
+    table, _ = open_loop_table(cycles)
+    fit, point = fit_and_point()
+    assert cycles.figures(table, VDD, fit, point, cycles.WARMUP + cycles.CYCLES + 1) == 0
+    found = figures_of(capsys.readouterr().out)
+    assert found["miscounts"] == 0
+    assert found["warmup_count_0"] == found["warmup_ratio_0"]
+    assert abs(found["e0_minus_d_ps"]) < TVCO / 32 * 1e12
+    assert found["residual_pct"] == pytest.approx(100, abs=4)
+    assert found["e0_ps"] == pytest.approx(cycles.STEP * 1e12, abs=TVCO / 32 * 1e12)
+    # the model corrects the step, which this ring does not
+    assert found["agree_pct"] > 30
+
+
+def test_a_dropped_clock_edge_is_a_miscount(cycles, capsys):
+    table, _ = open_loop_table(cycles, drop_clock=60)
+    fit, point = fit_and_point()
+    cycles.figures(table, VDD, fit, point, cycles.WARMUP + cycles.CYCLES + 1)
+    assert figures_of(capsys.readouterr().out)["miscounts"] == 1
+
+
+def test_a_run_short_of_its_boxes_fails(cycles):
+    table, _ = open_loop_table(cycles)
+    fit, point = fit_and_point()
+    short = {name: values[table["time"] < 30e-9] for name, values in table.items()}
+    with pytest.raises(ValueError):
+        cycles.figures(short, VDD, fit, point, cycles.WARMUP + cycles.CYCLES + 1)
+
+
+def test_a_missing_logic_output_fails(cycles):
+    table, _ = open_loop_table(cycles)
+    fit, point = fit_and_point()
+    del table["v(sel7)"]
+    with pytest.raises(ValueError):
+        cycles.figures(table, VDD, fit, point, cycles.WARMUP + cycles.CYCLES + 1)
+
+
+def test_the_reference_source_steps_from_the_third_edge(cycles):
+    line = cycles.reference_source(2e-9, 250e-12, 4)
+    assert line.startswith("vrefsrc refsrc 0 pwl(")
+    times = [float(x) for x in re.findall(r"(\S+) (?:0|\{vdd\})", line[line.index("(") + 1:])]
+    rises = times[2::4]
+    assert rises == pytest.approx([2e-9 + 10e-12, 6e-9 + 10e-12, 10.25e-9 + 10e-12, 14.25e-9 + 10e-12])
