@@ -122,3 +122,79 @@ def test_the_reference_source_steps_from_the_third_edge(cycles):
     times = [float(x) for x in re.findall(r"(\S+) (?:0|\{vdd\})", line[line.index("(") + 1:])]
     rises = times[2::4]
     assert rises == pytest.approx([2e-9 + 10e-12, 6e-9 + 10e-12, 10.25e-9 + 10e-12, 14.25e-9 + 10e-12])
+
+
+# the loop bench's comparison, on edges that the model itself makes
+
+LOOP_BENCH = Path(__file__).resolve().parents[1] / "benches" / "loop.py"
+
+
+@pytest.fixture(scope="module")
+def loop_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", LOOP_BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def model_table(start_error, offset=2, cycles=36, flip=False):
+    """A table whose boxes are the model's own, from the bench's fake measurements, started start_error
+    from lock; with flip the phase error after the first box takes the other sign."""
+    from cpll import edge, params, phase_step, spice
+    fit, point = fit_and_point()
+    text = spice.cells(["ring", "loop_filter"])
+    loop, _ = phase_step.model_loop(fit["runs"], fit["vci"], point, 430e-12, 0.0,
+                                    params.netlist_capacitor(text, "ring", "Cp", 1.0),
+                                    params.netlist_capacitor(text, "loop_filter", "Ci", 1.0),
+                                    design.LOOP_NF, design.FREF)
+    sequence = logic_ref.sequence(logic_ref.Settings(design.LOOP_N, design.LOOP_FRAC), cycles + offset + 64)
+    tail = {key: sequence[key][offset:] for key in ("ratio", "sel", "swap")}
+    units0 = int(phase_step.popcount(tail["sel"][:1])[0])
+    result = edge.run(loop, tail, cycles, samples=1, start_error=start_error + units0 / loop.fout / 32)
+    ref = result["box_ref"][:cycles - 2]
+    div1 = result["box_div1"][:cycles - 2]
+    if flip:
+        lock = edge.static_lag(loop) + result["box_units"][:cycles - 2] / loop.fout / 32
+        error = div1 - ref - lock
+        div1[1:] = ref[1:] + lock[1:] - error[1:]
+    div0 = div1 - TVCO
+    # the ring's edges, evenly spaced between Div1 edges, lead clk0 by 0.4 of a period
+    counts = tail["ratio"][:div1.size - 1]
+    clock = np.concatenate([start + np.arange(count) * (stop - start) / count
+                            for start, stop, count in zip(div1[:-1], div1[1:], counts)])
+    clock = np.concatenate([div1[0] - np.arange(8, 0, -1) * TVCO, clock, div1[-1] + np.arange(16) * TVCO])
+    clock -= 0.4 * TVCO
+    t = np.arange(0, ref[-1] + 2.5e-9, 1e-12)
+    change = np.concatenate([[0.0], div1[:-1] + TVCO / 2])
+    table = {"time": t, "v(ref)": pulses(t, ref, TREF / 2), "v(div1)": pulses(t, div1, TVCO / 2),
+             "v(xpll.xpfd.div0)": pulses(t, div0, TVCO / 2), "v(clk0)": pulses(t, clock, TVCO / 2),
+             "v(xpll.upb)": VDD - pulses(t, ref, 430e-12),
+             "v(swap)": level(t, change, tail["swap"][:change.size])}
+    for bit in range(5):
+        table[f"v(ratio{bit})"] = level(t, change, (tail["ratio"][:change.size] >> bit) & 1)
+    for bit in range(32):
+        table[f"v(sel{bit})"] = level(t, change, (tail["sel"][:change.size] >> np.uint64(bit)) & 1)
+    return table, ref[-1] + 2.5e-9
+
+
+def test_the_model_agrees_with_its_own_edges(loop_bench, capsys):
+    table, tstop = model_table(120e-12)
+    fit, point = fit_and_point()
+    found = loop_bench.agreement(table, VDD, tstop, fit, point)
+    assert found["agree_cycles"] == 30
+    assert found["agree_start_ps"] == pytest.approx(120, abs=12)
+    assert found["agree_pct"] < 5
+
+
+def test_a_response_of_the_wrong_sign_disagrees(loop_bench):
+    fit, point = fit_and_point()
+    table, tstop = model_table(120e-12, flip=True)
+    assert loop_bench.agreement(table, VDD, tstop, fit, point)["agree_pct"] > 100
+
+
+def test_the_comparison_needs_the_logic_outputs(loop_bench):
+    fit, point = fit_and_point()
+    table, tstop = model_table(120e-12)
+    del table["v(swap)"]
+    with pytest.raises(ValueError):
+        loop_bench.agreement(table, VDD, tstop, fit, point)
