@@ -21,6 +21,7 @@ STEP = -250e-12
 # Div1 is taken to the end of the last box, a little past its reference edge
 TAIL = 0.6e-9
 MODEL_MARGIN = 40
+OP_ATTEMPTS = 2
 PROBES = ["v(clk0)", "v(ref)", "v(div1)", "v(xpll.xpfd.div0)", "v(xpll.upb)", "v(xpll.ni)", "v(xpll.np)",
           *phase_step.LOGIC_PROBES]
 
@@ -80,7 +81,9 @@ def main():
         folder = spice.workdir("cycles")
         text = loop_deck.deck(folder, band, vci, loop_deck.control(tstop, args.step, PROBES, "cycles.txt"), start,
                               firstref=firstref, reference=reference_source(firstref, -STEP, boxes + 1))
-        result = spice.run("cycles", text, folder, outputs=["cycles.txt"], tstop=tstop, progress=120)
+        # at ff no setting found the whole deck's operating point, and the seven took 26 CPU minutes
+        result = spice.run("cycles", text, folder, outputs=["cycles.txt"], tstop=tstop, progress=120,
+                           attempts=OP_ATTEMPTS)
         print(f"transient_cpu_s = {result.cpu_s:.1f}")
         table = result.data["cycles.txt"]
         if args.tstop:
@@ -142,9 +145,14 @@ def figures(table, vdd, fit, point, boxes):
                                        params.netlist_capacitor(text, "loop_filter", "Ci", cfactor),
                                        design.LOOP_NF, design.FREF)
     # the model's first Div1 edge at the transistors' lag, which holds the units' share
-    static = edge.static_lag(loop)
-    start_error = lags[0] - static
     model_sequence = {key: sequence[key][offset:] for key in ("ratio", "sel", "swap")}
+    static = edge.static_lag(loop)
+
+    def first_lag(start):
+        result = edge.run(loop, model_sequence, 2, samples=1, start_error=start)
+        return result["box_div1"][0] - result["box_ref"][0]
+
+    start_error = phase_step.matched_start(first_lag, lags[0], lags[0] - static)
     predicted, model_lag0, model_lags, model_units = model_errors(loop, model_sequence, start_error, boxes)
     if not np.array_equal(model_units, used):
         raise ValueError("the model's boxes started other units than the transistors'")
@@ -161,7 +169,7 @@ def figures(table, vdd, fit, point, boxes):
         print(f"  {k:3d} {found['ref'][index] * 1e9:9.4f} {lags[index] * 1e12:9.2f} {used[index]:3d} {count!s:>3} "
               f"{found['ratio'][index]:3d} {e * 1e12:9.2f} {model_e * 1e12:9.2f}")
     print(f"step_ps = {STEP * 1e12:.1f}")
-    print(f"start_error_ps = {(start_error - used[0] * tvco / 32) * 1e12:.2f}")
+    print(f"start_error_ps = {(lags[0] - static - used[0] * tvco / 32) * 1e12:.2f}")
     for index in range(WARMUP):
         print(f"warmup_count_{index} = {found['counts'][index]}")
         print(f"warmup_ratio_{index} = {found['ratio'][index]}")

@@ -89,8 +89,16 @@ def agreement(table, vdd, tstop, fit, point):
                                        params.netlist_capacitor(text, "ring", "Cp", cfactor),
                                        params.netlist_capacitor(text, "loop_filter", "Ci", cfactor),
                                        design.LOOP_NF, design.FREF)
-    start_error = errors[0] + found["units"][0] / loop.fout / 32
+    # the model starts as far from its own lock as the transistors from theirs
     model_sequence = {key: sequence[key][offset:] for key in ("ratio", "sel", "swap")}
+    lock = edge.static_lag(loop)
+
+    def first_lag(start):
+        result = edge.run(loop, model_sequence, 2, samples=1, start_error=start)
+        return result["box_div1"][0] - result["box_ref"][0] - lock
+
+    start_error = phase_step.matched_start(first_lag, errors[0] + found["units"][0] / loop.fout / 32,
+                                           errors[0] + found["units"][0] / loop.fout / 32)
     result = edge.run(loop, model_sequence, MODEL_CYCLES, samples=1, start_error=start_error)
     done = np.isfinite(result["box_ref"]) & np.isfinite(result["box_div1"])
     model = (result["box_div1"] - result["box_ref"] - result["box_units"] / loop.fout / 32)[done]

@@ -197,3 +197,11 @@ def test_model_step_response_follows_the_loop_gain():
     slow = model_errors(loop_at(kvco=8.7e9 / 2, kicco=0.6 * 3.5e9 / 45e-6 / 2), STEP)
     fast = model_errors(loop_at(), STEP)
     assert abs(slow[3]) > abs(fast[3]) + 20e-12
+
+
+def test_matched_start_meets_the_first_lag():
+    # a first lag that the start moves by 0.9 of itself and offsets by 18 ps, as the up pulse does
+    start = phase_step.matched_start(lambda s: 0.9 * s - 18e-12, 370e-12, 370e-12)
+    assert 0.9 * start - 18e-12 == pytest.approx(370e-12, abs=0.02e-12)
+    with pytest.raises(ValueError):
+        phase_step.matched_start(lambda s: 5e-12, 370e-12, 370e-12)

@@ -162,6 +162,16 @@ def test_every_setting_failing_fails(tmp_path, monkeypatch):
     assert len(decks) == len(spice.OP_SETTINGS)
 
 
+def test_attempts_cap_the_settings_tried(tmp_path, monkeypatch):
+    decks = fake_attempts(monkeypatch, [OP_FAILURE] * 3)
+    with pytest.raises(SimulationError):
+        spice.run("t", spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op"), tmp_path, attempts=2)
+    assert len(decks) == 2
+    decks = fake_attempts(monkeypatch, [OP_FAILURE])
+    assert spice.run("t", spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op"), tmp_path, attempts=2).cpu_s == \
+        pytest.approx(5.5)
+
+
 def test_other_failures_are_not_retried(tmp_path, monkeypatch):
     decks = fake_attempts(monkeypatch, ["Error: no such vector v(x)\n"])
     with pytest.raises(SimulationError):

@@ -234,3 +234,19 @@ def describe(loop, pair, point):
             f"uA, np {loop.sink_p * 1e6:.3f} uA, irep {point['irep'] * 1e6:.3f} uA; Ci {loop.ci * 1e12:.3f} pF, "
             f"W {loop.width * 1e12:.1f} ps, skew {loop.skew * 1e12:.2f} ps, static lag "
             f"{(loop.width * (1 - loop.up_i / loop.sink_i)) * 1e12:.2f} ps")
+
+
+def matched_start(first_lag, target, guess, iterations=4, tolerance=0.01e-12):
+    """The model's start error at which its first box's Div1 lag, first_lag(start), equals target.
+
+    The up pulse and the retimers move the first Div1 edge after the start is placed, so the start is
+    corrected by the miss a few times."""
+    start = guess
+    for _ in range(iterations):
+        miss = target - first_lag(start)
+        if abs(miss) < tolerance:
+            return start
+        start += miss
+    if abs(target - first_lag(start)) > 1e-12:
+        raise ValueError("the model's first Div1 lag does not follow its start")
+    return start

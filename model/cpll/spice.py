@@ -251,15 +251,15 @@ def op_variants(text):
             if setting != own and not (noise and KLU_LINE in setting)]
 
 
-def run(name, text, folder, outputs=(), tstop=None, progress=None):
+def run(name, text, folder, outputs=(), tstop=None, progress=None, attempts=None):
     """Run one ngspice deck; fail on any error, or where a transient stopped short of tstop.
 
     Where the operating point fails, the deck runs again with each further setting of OP_SETTINGS until
-    one finds it, and the result counts the failed runs' analysis time. progress, in seconds, prints the
-    simulated time reached so far to stderr at that interval."""
+    one finds it, and the result counts the failed runs' analysis time; attempts caps the runs. progress,
+    in seconds, prints the simulated time reached so far to stderr at that interval."""
     folder = Path(folder)
     log_path = folder / f"{name}.log"
-    decks = [(None, text), *op_variants(text)]
+    decks = [(None, text), *op_variants(text)][:attempts]
     spent = 0.0
     for attempt, (_, deck_text) in enumerate(decks):
         try:
