@@ -476,3 +476,10 @@ A model study took the blocks measured by the model bench at each corner and ran
      - 16.67, 22.61
 
 The margin at ff rises by 3 degrees at 1.15, but lock_time at ss then misses its 2 us. The start-up sequence holds the loop for 374 reference cycles (1.496 us), and the settling after the release, worst at N.f = 10.3 in band 0 where the preset lies 7.5% below the target, takes 3.8 to 3.9 times the integral zero's time constant at every factor (460 ns at ss at 1.0, 524 ns at 1.15). Interpolated, only a Ci 9 to 10% larger meets both rows, with no margin on either, so Ci is unchanged. Meeting phase_margin needs the settling time back first: a shorter start-up sequence or a preset nearer the band's target.
+
+Cycles run at ff
+----------------
+
+The cycles bench found no operating point for the whole deck at ff. The state was held as at ss, where the same deck converged at the first setting: the pump nodes from the box deck's operating point at the lock point (band 2, vci 0.2557 V, vnp 0.2586 V), the transconductor's reference and the ring in one of its running states. Gmin and source stepping failed at all seven settings of model/cpll/spice.py, with singular matrices inside loop_filter (npcb, nphb, npg1), in pfd_dac's unit cells and retimers, in the divider (ve0, q3) and at ckr, and the nodes named moved from one setting to the next. The seven runs took 1575 CPU seconds in a 6 ns trial, which therefore gave no edges. A further run that also held every node of pfd_dac from the box deck's operating point at ff failed the same way after 554 CPU seconds. The likely cause is that at ff (0 °C) the dynamic nodes of the TSPC flops and the idle switches, which have no DC path while the ring is held still, leak least of the three corners.
+
+The cycles bench now tries two settings only, so that the failure at ff costs about 6 CPU minutes instead of 26, and rows cycles_count, cycles_correction and model_agreement_corners have no figure at ff. A fix must give those nodes a defined state at ff without a shunt: holding the divider's and the retimers' nodes at a consistent logic state from a converged operating point, or starting from the end of a short run of the deck, are the two candidates, and neither has been tried.
