@@ -22,6 +22,8 @@ STEP = -250e-12
 TAIL = 0.6e-9
 MODEL_MARGIN = 40
 OP_ATTEMPTS = 2
+# the kit's devices turn NaN at a fast edge now and then, by chance: the 3 ps run at ff stopped at 1.85 ns
+FALLBACK_STEPS = (2.5e-12,)
 PROBES = ["v(clk0)", "v(ref)", "v(div1)", "v(xpll.xpfd.div0)", "v(xpll.upb)", "v(xpll.ni)", "v(xpll.np)",
           *phase_step.LOGIC_PROBES]
 
@@ -48,10 +50,36 @@ def model_errors(loop, sequence, start_error, boxes):
     return errors, lag0, lags, found
 
 
+def deck(folder, band, vci, start, firstref, tstop, step):
+    return loop_deck.deck(folder, band, vci, loop_deck.control(tstop, step, PROBES, "cycles.txt"), start,
+                          firstref=firstref, reference=reference_source(firstref, -STEP, WARMUP + CYCLES + 2))
+
+
+def transient(folder, band, vci, start, firstref, tstop, step):
+    """The run at step, and where it stops on a NaN, once more at the next of FALLBACK_STEPS. Without the held
+    logic state at ff no operating-point setting found the whole deck's operating point, and the seven took 26
+    CPU minutes, so two are tried."""
+    steps = [step] + [fallback for fallback in FALLBACK_STEPS if fallback < step]
+    for index, used in enumerate(steps):
+        text = deck(folder, band, vci, start, firstref, tstop, used)
+        try:
+            result = spice.run("cycles", text, folder, outputs=["cycles.txt"], tstop=tstop, progress=120,
+                               attempts=OP_ATTEMPTS)
+        except spice.SimulationError as error:
+            if index == len(steps) - 1 or "timestep too small" not in str(error).lower():
+                raise
+            print(f"cycles: {error}; run again at a {steps[index + 1] * 1e12:g} ps step", file=sys.stderr)
+            continue
+        print(f"cycles_step_ps = {used * 1e12:g}")
+        return result
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tstop", type=float, help="a shorter run, for the start alone")
     parser.add_argument("--step", type=float, default=design.LOOP_STEP)
+    parser.add_argument("--write-logic-state", action="store_true",
+                        help=f"write {LOGIC_STATE.name} from this corner's operating point of the deck")
     args = parser.parse_args()
     corner = corners.current()
     if corner.name in design.LOOP_WHOLE_CORNERS:
@@ -64,8 +92,7 @@ def main():
     tstop = args.tstop or firstref + (boxes - 1) / design.FREF - STEP + TAIL
     try:
         fit = tuning.lock_fit(design.LOOP_NF * design.FREF)
-        # the summing node starts at its mean in the running ring, since from its operating-point voltage it
-        # settles over about 2 ns and moves the frequency by up to 1% meanwhile
+        # the summing node starts at its mean while the ring bench's ring runs at the lock point
         band, vci, vnp = fit["band"], fit["vci"], fit["vnp_running"]
         print(f"band = {band}")
         print(f"vci_start_v = {vci:.5f}")
@@ -75,15 +102,16 @@ def main():
         trim = logic_ref.logic_trims()[band]
         point, used = units.operating_point("cycles_units", vci, vnp, trim, design.LOOP_PUMP_TRIMS)
         print(f"units_cpu_s = {used:.1f}")
-        start, _, used = loop_deck.initial_state(band, vci, vnp)
+        start, state, used = loop_deck.initial_state(band, vci, vnp)
         print(f"state_cpu_s = {used:.1f}")
+        if corner.name in design.CYCLES_HELD_LOGIC:
+            start += "\n" + held_logic(state, corner.vdd)
 
         folder = spice.workdir("cycles")
-        text = loop_deck.deck(folder, band, vci, loop_deck.control(tstop, args.step, PROBES, "cycles.txt"), start,
-                              firstref=firstref, reference=reference_source(firstref, -STEP, boxes + 1))
-        # at ff no setting found the whole deck's operating point, and the seven took 26 CPU minutes
-        result = spice.run("cycles", text, folder, outputs=["cycles.txt"], tstop=tstop, progress=120,
-                           attempts=OP_ATTEMPTS)
+        if args.write_logic_state:
+            text = deck(folder, band, vci, start, firstref, tstop, args.step)
+            return write_logic_state(folder, text, state, corner.vdd)
+        result = transient(folder, band, vci, start, firstref, tstop, args.step)
         print(f"transient_cpu_s = {result.cpu_s:.1f}")
         table = result.data["cycles.txt"]
         if args.tstop:
@@ -92,6 +120,80 @@ def main():
     finally:
         # a run that stops or fails has still spent its time
         print(f"cycles_cpu_s = {spice.process_cpu_s():.1f}")
+
+
+# the held logic state: every node of the deck outside the ring, bias and loop_filter that the starting state
+# leaves free, as a share of vdd
+LOGIC_STATE = corners.ROOT / "model" / "cpll" / "loop_logic_state.csv"
+FREE_BLOCKS = ("xpll.xring.", "xpll.xbias.", "xpll.xfilter.")
+PUMP_NETS = ("ni", "np", "qi", "qp", "hi", "hp", "vbi", "vbp", "irep", "ibr")
+
+
+def logic_nodes(values, state):
+    """The nodes of an operating point that the held logic state takes."""
+    held = {name.lower() for name in state}
+    return {name: value for name, value in values.items()
+            if name not in held and "#" not in name and not name.startswith(FREE_BLOCKS + ("vdd", "vdl"))
+            and name not in PUMP_NETS and name.removeprefix("xpll.") not in PUMP_NETS}
+
+
+def first_point(path):
+    """Node voltages of the first point of an ascii raw file."""
+    names, values, section = [], [], None
+    for line in Path(path).read_text().splitlines():
+        if line.startswith(("Variables:", "Values:")):
+            section = line.split(":")[0]
+            continue
+        words = line.split()
+        if section == "Variables" and len(words) >= 3:
+            names.append(words[1].lower())
+        elif section == "Values" and words:
+            values.append(float(words[-1]))
+            if len(values) == len(names):
+                break
+    if not names or len(values) != len(names):
+        raise ValueError(f"{path}: no whole first point")
+    found = {}
+    for name, value in zip(names, values):
+        if name.startswith("v(") and name.endswith(")"):
+            found[name[2:-1]] = value
+        elif "(" not in name and name != "time":
+            found[name] = value
+    return found
+
+
+def write_logic_state(folder, text, state, vdd):
+    """Run the deck's held operating point and one short step, and write the logic state table."""
+    control = "tran 1e-13 2e-13 0 1e-13\nset filetype=ascii\nwrite state.raw"
+    lines = text.splitlines()
+    begin = next(i for i, line in enumerate(lines) if line.startswith("tran "))
+    text = "\n".join(lines[:begin] + control.splitlines() + lines[begin + 2:]) + "\n"
+    result = spice.run("logic_state", text, folder)
+    print(f"logic_state_cpu_s = {result.cpu_s:.1f}")
+    nodes = logic_nodes(first_point(Path(folder) / "state.raw"), state)
+    rows = [f"{name},{value / vdd:.6f}" for name, value in sorted(nodes.items())]
+    LOGIC_STATE.write_text(f"# generated by benches/cycles.py --write-logic-state at {corners.current().name}: "
+                           "the loop deck's held operating point, node voltage over vdd\nnode,share\n"
+                           + "\n".join(rows) + "\n")
+    print(f"logic_state_nodes = {len(rows)}")
+    return 0
+
+
+def held_logic(state, vdd):
+    """.ic lines of the held logic state at this corner's vdd, for nodes that state leaves free."""
+    lines = LOGIC_STATE.read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("# generated by") or lines[1] != "node,share":
+        raise ValueError(f"{LOGIC_STATE} is not a generated logic state table")
+    values = {}
+    for line in lines[2:]:
+        parts = line.split(",")
+        if len(parts) != 2:
+            raise ValueError(f"{LOGIC_STATE}: unread line '{line}'")
+        values[parts[0]] = measure._number(parts[0], parts[1]) * vdd
+    nodes = logic_nodes(values, state)
+    names = sorted(nodes)
+    return "\n".join(".ic " + " ".join(f"v({name})={nodes[name]:.6g}" for name in names[i:i + 8])
+                     for i in range(0, len(names), 8))
 
 
 def start_only(table, vdd, firstref):

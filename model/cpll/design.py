@@ -34,7 +34,10 @@ LOOP_STEP = 3e-12
 TAIL = 80e-9
 
 # first reference edge of the cycles run, where Div1 comes near its locked lag after the release
-CYCLES_FIRST_REF = {"ss": 2.17e-9, "ff": 2.0e-9}
+CYCLES_FIRST_REF = {"ss": 2.17e-9, "ff": 2.11e-9}
+# corners where the cycles run also holds the logic state through its operating point, since at ff the dynamic
+# nodes that the held ring leaves without a DC path defeat gmin and source stepping (doc/failures.rst)
+CYCLES_HELD_LOGIC = ("ff",)
 
 # corners where the loop bench runs the whole transistor deck; elsewhere it finds the operating point
 LOOP_WHOLE_CORNERS = ("tt",)
