@@ -22,8 +22,9 @@ STEP = -250e-12
 TAIL = 0.6e-9
 MODEL_MARGIN = 40
 OP_ATTEMPTS = 2
-# the kit's devices turn NaN at a fast edge now and then, by chance: the 3 ps run at ff stopped at 1.85 ns
-FALLBACK_STEPS = (2.5e-12,)
+# the kit's devices turn NaN at a fast edge now and then, by chance: at ff the 3 ps run stopped at 1.85 ns and
+# the 2.5 ps run at 42.6 ns
+FALLBACK_STEPS = (2.5e-12, 2e-12)
 PROBES = ["v(clk0)", "v(ref)", "v(div1)", "v(xpll.xpfd.div0)", "v(xpll.upb)", "v(xpll.ni)", "v(xpll.np)",
           *phase_step.LOGIC_PROBES]
 
@@ -77,7 +78,7 @@ def transient(folder, band, vci, start, firstref, tstop, step):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tstop", type=float, help="a shorter run, for the start alone")
-    parser.add_argument("--step", type=float, default=design.LOOP_STEP)
+    parser.add_argument("--step", type=float)
     parser.add_argument("--write-logic-state", action="store_true",
                         help=f"write {LOGIC_STATE.name} from this corner's operating point of the deck")
     args = parser.parse_args()
@@ -88,6 +89,7 @@ def main():
         return 0
 
     firstref = design.CYCLES_FIRST_REF[corner.name]
+    step = args.step or design.CYCLES_STEP.get(corner.name, design.LOOP_STEP)
     boxes = WARMUP + CYCLES + 1
     tstop = args.tstop or firstref + (boxes - 1) / design.FREF - STEP + TAIL
     try:
@@ -109,9 +111,9 @@ def main():
 
         folder = spice.workdir("cycles")
         if args.write_logic_state:
-            text = deck(folder, band, vci, start, firstref, tstop, args.step)
+            text = deck(folder, band, vci, start, firstref, tstop, step)
             return write_logic_state(folder, text, state, corner.vdd)
-        result = transient(folder, band, vci, start, firstref, tstop, args.step)
+        result = transient(folder, band, vci, start, firstref, tstop, step)
         print(f"transient_cpu_s = {result.cpu_s:.1f}")
         table = result.data["cycles.txt"]
         if args.tstop:

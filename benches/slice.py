@@ -52,7 +52,7 @@ def run(loop, corner, length, step):
     vci = sum(design.vci_window()) / 2
     folder = spice.workdir(f"slice_{step * 1e12:g}ps")
     start, _, state_cpu = loop.initial_state(BAND, vci, design.LOOP_OP_VNP)
-    control = loop.control(length, step) + "\nrusage all"
+    control = loop.control(length, step, loop.PROBES) + "\nrusage all"
     text = loop.deck(folder, BAND, vci, control, start)
     try:
         log = spice.run("slice", text, folder, outputs=["loop.txt"], tstop=length).log

@@ -38,6 +38,8 @@ CYCLES_FIRST_REF = {"ss": 2.17e-9, "ff": 2.11e-9}
 # corners where the cycles run also holds the logic state through its operating point, since at ff the dynamic
 # nodes that the held ring leaves without a DC path defeat gmin and source stepping (doc/failures.rst)
 CYCLES_HELD_LOGIC = ("ff",)
+# maximum step of the cycles run where the loop's 3 ps stops on a NaN (doc/failures.rst, Cycles run at ff)
+CYCLES_STEP = {"ff": 2e-12}
 
 # corners where the loop bench runs the whole transistor deck; elsewhere it finds the operating point
 LOOP_WHOLE_CORNERS = ("tt",)
