@@ -480,6 +480,6 @@ The margin at ff rises by 3 degrees at 1.15, but lock_time at ss then misses its
 Cycles run at ff
 ----------------
 
-The cycles bench found no operating point for the whole deck at ff. The state was held as at ss, where the same deck converged at the first setting: the pump nodes from the box deck's operating point at the lock point (band 2, vci 0.2557 V, vnp 0.2586 V), the transconductor's reference and the ring in one of its running states. Gmin and source stepping failed at all seven settings of model/cpll/spice.py, with singular matrices inside loop_filter (npcb, nphb, npg1), in pfd_dac's unit cells and retimers, in the divider (ve0, q3) and at ckr, and the nodes named moved from one setting to the next. The seven runs took 1575 CPU seconds in a 6 ns trial, which therefore gave no edges. A further run that also held every node of pfd_dac from the box deck's operating point at ff failed the same way after 554 CPU seconds. The likely cause is that at ff (0 °C) the dynamic nodes of the TSPC flops and the idle switches, which have no DC path while the ring is held still, leak least of the three corners.
+The cycles bench found no operating point for the whole deck at ff. The state was held as at ss, where the same deck converged at the first setting by source stepping: the pump nodes from the box deck's operating point at the lock point (band 2, vci 0.2557 V, vnp 0.2586 V), the transconductor's reference and the ring in one of its running states. Gmin and source stepping failed at all seven settings of model/cpll/spice.py, with singular matrices inside loop_filter (npcb, nphb, npg1), in pfd_dac's unit cells and retimers, in the divider (ve0, q3) and at ckr, and the nodes named moved from one setting to the next. The seven runs took 1575 CPU seconds in a 6 ns trial. A further run that also held every node of pfd_dac from the box deck's operating point at ff failed the same way after 554 CPU seconds. The likely cause is that at ff (0 °C) the dynamic nodes of the TSPC flops and the idle switches, which have no DC path while the ring is held still, leak least of the three corners.
 
-The cycles bench now tries two settings only, so that the failure at ff costs about 6 CPU minutes instead of 26, and rows cycles_count, cycles_correction and model_agreement_corners have no figure at ff. A fix must give those nodes a defined state at ff without a shunt: holding the divider's and the retimers' nodes at a consistent logic state from a converged operating point, or starting from the end of a short run of the deck, are the two candidates, and neither has been tried.
+At ff the bench now also holds every node that the starting state leaves free outside the ring, bias and loop_filter, 571 in all, at its share of vdd in the deck's operating point at ss. The table is model/cpll/loop_logic_state.csv, written by benches/cycles.py --write-logic-state at ss (157 CPU seconds), and the held nodes are released with the others when the transient starts. With it the operating point at ff converged by gmin stepping at the first setting. The 3 ps run then stopped on a NaN at 1.85 ns (73 CPU seconds), as the loop deck does now and then (Loop deck step), so a run that stops that way runs again at 2.5 ps. The 2.5 ps run stopped on a NaN at 42.6 ns (1095 CPU seconds). At 2 ps the run went through (1469 CPU seconds of transient), with no miscount, a residual of 49.92% against 50 and agreement within 11.81%, so the bench runs at 2 ps at ff. The bench tries two operating-point settings only, so that a failed operating point costs about 6 CPU minutes instead of 26.

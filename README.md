@@ -63,11 +63,11 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 | Closed-loop settling (ns) | not settled in 160 ns: the TIE drifts 21.4 ppm over the last 80 ns against 10 | | | at most 300 | loop bench, schematic (E) |
 | Power in lock (mW) | 0.975 | | | at most 32 | loop bench, schematic (E) |
 | TIE swing within a reference cycle in lock (ps pp), reference spur of the tail (dBc) | 3.35, -50.5 | | | 4 and -35 aimed at | loop bench, schematic (E) |
-| Divide cycles with a wrong count, ten reference cycles from lock | | 0 | not run | 0 | cycles bench, schematic (F) |
-| Phase step left after ten reference cycles, d = -250 ps (%) | | 37.70 | not run | at most 50 | cycles bench, schematic (F) |
-| Model against transistors on the phase step, worst cycle (%) | not run | 4.21 | not run | at most 20 | loop bench at tt, cycles bench at ss and ff, schematic and model (F) |
+| Divide cycles with a wrong count, ten reference cycles from lock | | 0 | 0 | 0 | cycles bench, schematic (F) |
+| Phase step left after ten reference cycles, d = -250 ps (%) | | 37.70 | 49.92 | at most 50 | cycles bench, schematic (F) |
+| Model against transistors on the phase step, worst cycle (%) | not run | 4.21 | 11.81 | at most 20 | loop bench at tt, cycles bench at ss and ff, schematic and model (F) |
 
-Runs: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on this design; (C) standalone runs of benches/model.py at each corner on this design; (D) a standalone run of benches/logic.py on this design; (E) a standalone 160 ns run of benches/loop.py at tt on this design with the first reference edge at 2.0 ns. (F) a standalone run of benches/cycles.py at ss on this design (at ff the run found no operating point, see below). The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
+Runs: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on this design; (C) standalone runs of benches/model.py at each corner on this design; (D) a standalone run of benches/logic.py on this design; (E) a standalone 160 ns run of benches/loop.py at tt on this design with the first reference edge at 2.0 ns. (F) standalone runs of benches/cycles.py at ss and ff on this design, at ff at a 2 ps step. The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
 
 Each pump's up source carries a ten-leg Fibonacci trim that the start-up sequence sets by successive approximation against an auto-zeroed comparator, the unit sinks are 2 um long, W comes from a delay starved like the ring, and the logic sets the proportional trim from a counted frequency shift against KP_TARGET, whose reset value 125/256 is the one the model uses (doc/logic.rst). The calibration bench (transistors of pfd_dac and loop_filter, three seeds a corner including the largest raw error) finds raw ratios spread by 8.6% (ni) and 11.7% (np) in ln r at tt. The model bench measures the box at a 2 ps step, where the per-code charge is flat to 0.05 unit boxes at tt (doc/failures.rst, Fractional spur after the pump calibration). With it the spur and DWA rows are met at tt, ss and ff, at ff by only 0.5 dB on a box run at 3 ps (the 2 ps runs stopped on a NaN there), and bw_high at ff reads 24.00 MHz against its 24. Swapping is worth only 6 to 8 dB, because with swapping on the largest tone is no longer the skew's but at tt a tone at 125 MHz near fraction 0.5 (-39.8 dBc), at ss the fractional tone at 0.34 MHz (-39.0 dBc) and at ff the one at 15.7 MHz (-35.5 dBc), which swapping leaves as they are. The phase margin at ff falls below 50 degrees at the top of a band's vci window, and a larger Ci that would lift it takes lock_time at ss past 2 us (doc/failures.rst, Phase margin at ff with the calibrated bandwidth).
 
@@ -85,17 +85,17 @@ The plot is drawn by benches/loop.py from a standalone 250 ns run of an earlier 
 
 A 6 ns slice of the loop deck took 113.4 CPU-s at a 3 ps step and 87.9 s at 4 ps, and at 5 ps it stopped on a NaN at 0.69 ns. Earlier 4 ps runs of the whole loop stopped between 14.6 and 102 ns, because the kit's BSIM-CMG has no Newton voltage limiting and an iterate at a fast edge can overflow the model, so the loop stays at 3 ps and its cost is cut by its length (doc/failures.rst, Loop deck step). The same lack of limiting makes the pump decks' operating points pass or fail by chance from one point to the next, so every deck starts with a gentle gmin stepping and a failed point is tried again with other solver settings (doc/failures.rst, Operating points of the calibrated pumps).
 
-The cycles bench (benches/cycles.py) stands in for the whole transistor loop at ss and ff. It runs the loop bench's deck from lock for twelve reference cycles. The band, vci and summing-node voltage of 3.575 GHz come from the ring's tuning at the corner (band 3, 0.2888 V and 0.2467 V at ss), and the starting state is the loop bench's, held through an operating point. The first reference edge is placed where the first Div1 edge comes after the release (2.17 ns at ss, model/cpll/design.py), so the first box starts 12 ps from its locked lag. After two warm-up cycles every reference edge comes 250 ps later, so d = e(0) = -250 ps and Div1 never passes the reference plus W. The units of each box are read from the co-simulated logic's sel outputs at its Div0 edge, and the bench checks that sel, ratio and swap equal the logic's reference model from the divider edge that it finds. The model runs edge by edge from the same first Div1 lag with the same sequence and step. Its parameters come from the bench's own runs at the corner: Kvco, Kicco and the summing-node diode's conductance from the two ring runs that bracket the lock point, every sink and up source of both pumps from one operating point there, and W and the retimers' skew from the run's own up pulses and Div1 edges. The bench prints them, and at tt it prints only cycles_cpu_s = 0.
+The cycles bench (benches/cycles.py) stands in for the whole transistor loop at ss and ff. It runs the loop bench's deck from lock for twelve reference cycles. The band, vci and summing-node voltage of 3.575 GHz come from the ring's tuning at the corner (band 3, 0.2888 V and 0.2467 V at ss, band 2, 0.2557 V and 0.2586 V at ff), and the starting state is the loop bench's, held through an operating point. The first reference edge is placed where the first Div1 edge comes after the release (2.17 ns at ss and 2.11 ns at ff, model/cpll/design.py), so the first box starts 12.1 ps (ss) and 3.6 ps (ff) from its locked lag. After two warm-up cycles every reference edge comes 250 ps later, so d = e(0) = -250 ps and Div1 never passes the reference plus W. The units of each box are read from the co-simulated logic's sel outputs at its Div0 edge, and the bench checks that sel, ratio and swap equal the logic's reference model from the divider edge that it finds. The model runs edge by edge from the same first Div1 lag with the same sequence and step. Its parameters come from the bench's own runs at the corner: Kvco, Kicco and the summing-node diode's conductance from the two ring runs that bracket the lock point, every sink and up source of both pumps from one operating point there, and W and the retimers' skew from the run's own up pulses and Div1 edges. The bench prints them, and at tt it prints only cycles_cpu_s = 0.
 
 In run (F) at ss the warm-up counts were 14 and 15, as the logic set them, and no divide cycle miscounted. e(0) was -259.5 ps and e(10) 94.3 ps (residual 37.7%), and the model followed every cycle within 10.5 ps (4.21% of d). e(0) misses d by 9.5 ps, more than the requantization step of 8.8 ps. The first divider edge after the reset lies 0.3 Tvco (84 ps) above the offset of the later ones, because the modulator's first ratio carries no units, so the two warm-up boxes read +42 and -42 ps about lag0. In the model, which repeats those boxes within 2 ps, that first box accounts for 5.3 ps of the miss at e(0) and 57 ps of e(10), and the step alone leaves 26 ps (11%) after ten cycles. The run took 1448 CPU seconds, against the 9 CPU minutes aimed at: 100.5 for the ring's tuning, 17.4 for the operating points of the pumps and the box deck, and 1347 for the transient, of which the held operating point is about 150 (a 6 ns trial took 277).
 
-At ff the whole deck found no operating point from the held state at any of the seven settings of model/cpll/spice.py (1575 CPU seconds in a 6 ns trial), so the cycles bench fails there. It now tries the first two settings only, which caps that failure at about 6 CPU minutes (doc/failures.rst, Cycles run at ff).
+At ff the deck found no operating point from that state at any of the seven settings of model/cpll/spice.py (1575 CPU seconds in a 6 ns trial). There the bench also holds every node that the state leaves free outside the ring, bias and loop_filter at its share of vdd in the deck's operating point at ss (model/cpll/loop_logic_state.csv, written by `benches/cycles.py --write-logic-state` at ss), and it runs at a 2 ps step, because the 3 ps run stopped on a NaN at 1.85 ns and the 2.5 ps run at 42.6 ns (doc/failures.rst, Cycles run at ff). In run (F) at ff the warm-up counts were 14 and 15 and no divide cycle miscounted. e(0) was -239.2 ps and e(10) 124.8 ps, a residual of 49.92% against the limit of 50, and the model followed every cycle within 29.5 ps (11.81% of d). e(0) misses d by 10.8 ps, on the warm-up boxes' ±37 ps as at ss. From k = 2 on the transistors overshoot the model by 13 to 30 ps. The run took 1621 CPU seconds, 1469 of them the transient at 2 ps.
 
 The loop bench also runs the model from its own start for row model_agreement: the same band, vci and logic sequence, with the model's first box as far from its lock as the transistors' first box is from theirs (the mean over the last 80 ns of the lag less the units' share). It prints agree_pct, the largest difference over the first 30 reference cycles as a share of that initial error, with the model's parameters measured as in the cycles bench, which adds the pumps' operating point (2.8 CPU seconds at tt) and about a second of Python. The whole 130 ns run was not repeated for this. A standalone 20 ns run at tt (548 CPU seconds of transient) exercised the comparison on its table, but 20 ns holds no lock to measure the error from, and the bench's own figures need the 80 ns tail, so that run gives no agree_pct.
 
 ### Run time
 
-Every bench prints its own CPU seconds (BENCH_cpu_s, the sum of ngspice's analysis time over its runs, and for the model, calibration and logic benches the Python time and its children as well), and .ci/run prints them as a table that includes the planted faults' runs, with their total, which is held to the 200 CPU-minute limit. Standalone runs of this design took about 17, 15 and 24 CPU minutes for the model bench at tt, ss and ff (the box run at 2 ps is about 11 of them at tt), under 2 for the calibration bench at each corner, 54 for the loop bench and 24 for the cycles bench at ss. The planted faults rerun the logic bench once and the calibration bench at three corners. In the .ci/run of commit 9cdbcb2 signoff ran the benches side by side on this 8-core machine, and each bench's CPU time came out 30 to 45% above its standalone figure. .ci/run holds numpy and its maths library to one thread a process, because idle maths threads spin and count as CPU time.
+Every bench prints its own CPU seconds (BENCH_cpu_s, the sum of ngspice's analysis time over its runs, and for the model, calibration and logic benches the Python time and its children as well), and .ci/run prints them as a table that includes the planted faults' runs, with their total, which is held to the 200 CPU-minute limit. Standalone runs of this design took about 17, 15 and 24 CPU minutes for the model bench at tt, ss and ff (the box run at 2 ps is about 11 of them at tt), under 2 for the calibration bench at each corner, 54 for the loop bench and 24 and 27 for the cycles bench at ss and ff. The planted faults rerun the logic bench once and the calibration bench at three corners. In the .ci/run of commit 9cdbcb2 signoff ran the benches side by side on this 8-core machine, and each bench's CPU time came out 30 to 45% above its standalone figure. .ci/run holds numpy and its maths library to one thread a process, because idle maths threads spin and count as CPU time.
 
 The whole transistor loop at ss and ff (`make loop CORNER=ss`, `CORNER=ff`) was not run on this design, because each takes one to two and a half CPU hours.
 
@@ -111,7 +111,7 @@ Each command installs the Python packages and builds the logic first.
 |---|---|---|
 | `make test` | pytest beside `signoff run signoff/cpll.toml` whole | about 60 min, of which the whole transistor loop takes about 50 |
 | `make loop` | the whole transistor loop at tt with the logic co-simulated, N.f = 14.3, DWA and swapping on: prints settle_ns, tail_drift_ppm, power_mw, tie_pp_ps, ref_spur_dbc and its CPU time, reports the simulated time reached every two minutes on stderr (under signoff, ngspice's log held no progress lines in the CI run, so nothing is reported there), and writes doc/plots/lock_transient_tt.png | about 45 min for 130 ns |
-| `make cycles CORNER=ss` | the whole transistor deck from lock through a 250 ps reference step at ss or ff, against the model from the same start: prints the warm-up counts, miscounts, e0_ps, residual_pct, agree_pct and cycles_cpu_s | about 25 min at ss |
+| `make cycles CORNER=ss` | the whole transistor deck from lock through a 250 ps reference step at ss or ff, against the model from the same start: prints the warm-up counts, miscounts, e0_ps, residual_pct, agree_pct and cycles_cpu_s | about 25 min at ss and 27 at ff |
 
 `make loop CORNER=ss` (or ff) runs the whole transistor loop at that corner, which takes one to two and a half CPU hours. Other targets run one bench at one corner (`CORNER=ss` picks a corner): `make ring`, `make divider`, `make model` (the blocks' measurements and the loop model, 15 to 18 CPU minutes), `make logic` (the logic bench, under a minute) and `make box` (the box sweep over k at three vci points, outside CI because the model bench measures the box at the lock point). `make preset` prints the preset voltage at every corner and both temperature ends and writes model/cpll/preset.csv, which the logic bench's plant reads, `make tuning-table` writes model/cpll/tuning_tt.csv, the ring's tuning at tt that the logic bench's plant reads (about 4 CPU minutes), `make ring-temperature` runs the ring's temperature case at tt, `make ring-crossings` runs the ring's tuning at both passive-against-transistor crossings, and `make slice` times 20 ns of the closed loop at tt, ss and ff (benches/slice.py takes --length and --step).
 
