@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from cpll import box_deck, corners, cosim, design, measure, settling, spice, tuning  # noqa: E402
+from cpll import box_deck, corners, cosim, design, loop_deck, measure, settling, spice, tuning  # noqa: E402
 
 # one simulation at a time, since signoff counts one core for a bench and runs ss and ff side by side
 tuning.WORKERS = 1
@@ -148,7 +148,7 @@ def stand_in_delay(delay):
 def initial_state(band, vci, vnp, trims):
     """The loop bench's starting state without the ring's phases, which the core drives, and with divout low
     as the divider's reset leaves it."""
-    lines, _, _ = loop.initial_state(band, vci, vnp, trims, ring=False)
+    lines, _, _ = loop_deck.initial_state(band, vci, vnp, trims, ring=False)
     return lines + "\n.ic v(xpll.divout)=0"
 
 
@@ -159,7 +159,7 @@ def deck(folder, band, trims, core, divider, control, start):
     (folder / "cpll_settling.sp").write_text(
         settling.settling_top((spice.CIRCUITS / "cpll.sp").read_text(), dict(delay=divider["delay"])))
     includes = [stdcells, STAND_INS / "ring_core.sp", STAND_INS / "divider.sp", folder / "ring_settling.sp",
-                folder / "cpll_settling.sp", loop.logic_include(folder, band, trims)]
+                folder / "cpll_settling.sp", loop_deck.logic_include(folder, band, trims)]
     return spice.bench_deck("settling", BLOCKS, control,
                             params=dict(release=design.LOOP_RELEASE, firstref=FIRST_REF), includes=includes,
                             extra=start)
@@ -168,7 +168,7 @@ def deck(folder, band, trims, core, divider, control, start):
 def control(tstop, step, options=()):
     # held through the operating point, not uic, as the loop bench
     probes = [*loop.PROBES, "v(xpll.ckd)", "v(xpll.divout)"]
-    return "\n".join([loop.options(), *options, f"tran {step:.3e} {tstop:.6e} 0 {step:.3e}",
+    return "\n".join([loop_deck.options(), *options, f"tran {step:.3e} {tstop:.6e} 0 {step:.3e}",
                       f"wrdata settling.txt {' '.join(probes)}"])
 
 

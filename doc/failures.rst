@@ -482,7 +482,7 @@ Box deck operating point at slow and cold
 
 At the ss_cold crossing (ss, 0 °C, 0.665 V, R and C at +20%) the model bench's box run found no operating point at the lock point (band 3, vci 0.2739 V, vnp 0.2778 V, trim 6) under any of the seven settings of model/cpll/spice.py, and it spent 430 CPU-s on its tuning table and the seven failed attempts (standalone run of ``benches/model.py --box-only`` on this design). Every attempt reported singular pivots at the internal nodes of dummy switches (drain and source on one node) in loop_filter (x2.nnqsi, x2.nnqsp) and in pfd_dac's unit cells (x1.xu*.nqi) before gmin and source stepping failed. The same deck at 105 °C, which is where the ss corner differs from ss_cold, converged at the first setting in 16 CPU-s, so the cause is the temperature. The likely mechanism is that the off-state leakage which gives those nodes most of their conductance is far smaller at 0 °C, and the stepping loses them. The other decks with these blocks showed the same trend at ss_cold, where the calibration bench's nominal point converged only at the fourth setting (gmin factor 5) and every divider run at the second, while at ff_hot_low every operating point converged at the first.
 
-Nodesets from loop_filter's converged state in the calibration bench did not help (56 CPU-s). The state of that operating point at 105 °C, given as ``.nodeset`` to the same deck at 0 °C, converged in 28 CPU-s with the replica nodes ri and rp at 0.272 V beside ni and np. The fix is therefore a warm start: where every setting fails, the box deck solves its operating point at the hot end of the range and starts the cold one from that state. model/cpll/spice.py now does that for every deck below 105 °C whose operating point fails under every setting: it finds the deck's own operating point at 105 °C through the same settings and runs the deck again with that state as nodesets. A second box run at ss_cold (commit ccd8316, standalone) did not need it, because its operating point converged at the gmin factor 2 this time. Its transient stopped on a NaN at 2 ps, at 2 ps with the tighter charge tolerance and at 3 ps, and went through at 4 ps (2784 CPU-s in all), so the box at ss_cold is measured at 4 ps (README, Crossings). The same start did not help the whole loop deck at ff (0 °C). That deck's operating point at 105 °C converged only with KLU at a factor of 1.5, and from it as nodesets the deck at 0 °C failed again, so the loop deck at ff needs the logic's state instead (Cycles run).
+Nodesets from loop_filter's converged state in the calibration bench did not help (56 CPU-s). The state of that operating point at 105 °C, given as ``.nodeset`` to the same deck at 0 °C, converged in 28 CPU-s with the replica nodes ri and rp at 0.272 V beside ni and np. The fix is therefore a warm start: where every setting fails, the box deck solves its operating point at the hot end of the range and starts the cold one from that state. model/cpll/spice.py now does that for every deck below 105 °C whose operating point fails under every setting: it finds the deck's own operating point at 105 °C through the same settings and runs the deck again with that state as nodesets. A second box run at ss_cold (commit ccd8316, standalone) did not need it, because its operating point converged at the gmin factor 2 this time. Its transient stopped on a NaN at 2 ps, at 2 ps with the tighter charge tolerance and at 3 ps, and went through at 4 ps (2784 CPU-s in all), so the box at ss_cold is measured at 4 ps (README, Crossings). The same start did not help the whole loop deck at ff (0 °C). That deck's operating point at 105 °C converged only with KLU at a factor of 1.5, and from it as nodesets the deck at 0 °C failed again, so the loop deck at ff needs the logic's state instead (Cycles run at ff).
 
 Settling run at ss and ff
 -------------------------
@@ -494,3 +494,10 @@ The stand-ins do not make the deck much cheaper. The settling deck keeps 1254 tr
 Attempt 1 at ss (standalone run of benches/settling.py of this design, band 3 at vci 0.2888 V, pump codes 512 and 517, 300 ns at 3 ps, 5294 CPU-s of which the transient took 5017) did not settle: settle_ns 1e6, with the TIE drifting 82.6 ppm over the last 80 ns against 10. The fits held: the core's law was within 31.7 ppm of the five ring runs and the divider's delay within 2.6 ps of the divider bench's 101.5 ps. The loop started 190 ps from lock, the proportional path brought the phase to 40 ps past its final value within 40 ns, and the TIE then crept back while vci fell from 0.2909 V at 20 ns to 0.2882 V at 300 ns, 0.6 mV under the ring bench's lock point. A fit to the TIE from 60 to 300 ns gives a slow mode of 111 ns and 49 ps at 60 ns, against 45 to 55 ns at tt, and the TIE stays within 10 ps of its final value from 172 ns. With that mode a drift under 10 ppm needs a run of about 520 ns, about 2.5 CPU hours of this deck. The loop's power was 0.685 mW without the ring's core, and its TIE swung 2.49 ps peak to peak within a cycle with a -50.9 dBc reference spur. The start adds to it: the loop's own lock vci lies 0.6 mV under the ring bench's, most likely because np also takes the pumps' idle currents, and that offset is worth about 1000 ppm of frequency, which only the integral path takes back. Meeting the row needs a faster slow mode at ss (the integral zero against the proportional gain), which the phase margin at ff and lock_time at ss also bound (Phase margin at ff with the calibrated bandwidth).
 
 At ff the run stopped with "Timestep too small ... cause unrecorded" in a 16 ns trial at 2.97 ns and in the full run at 14.73 ns, each time just after a Div0 edge, where pfd_dac's start drivers switch the 32 units' gates. The run is now tried again with the box deck's tighter charge tolerance (chgtol 3e-18) and then at 2.5 ps. With the tighter tolerance the ff run passed both points and went on at about 2 ns a wall minute, 2.6 times slower than at ss.
+
+Cycles run at ff
+----------------
+
+The cycles bench found no operating point for the whole deck at ff. The state was held as at ss, where the same deck converged at the first setting by source stepping: the pump nodes from the box deck's operating point at the lock point (band 2, vci 0.2557 V, vnp 0.2586 V), the transconductor's reference and the ring in one of its running states. Gmin and source stepping failed at all seven settings of model/cpll/spice.py, with singular matrices inside loop_filter (npcb, nphb, npg1), in pfd_dac's unit cells and retimers, in the divider (ve0, q3) and at ckr, and the nodes named moved from one setting to the next. The seven runs took 1575 CPU seconds in a 6 ns trial. A further run that also held every node of pfd_dac from the box deck's operating point at ff failed the same way after 554 CPU seconds. The likely cause is that at ff (0 °C) the dynamic nodes of the TSPC flops and the idle switches, which have no DC path while the ring is held still, leak least of the three corners.
+
+At ff the bench now also holds every node that the starting state leaves free outside the ring, bias and loop_filter, 571 in all, at its share of vdd in the deck's operating point at ss. The table is model/cpll/loop_logic_state.csv, written by benches/cycles.py --write-logic-state at ss (157 CPU seconds), and the held nodes are released with the others when the transient starts. With it the operating point at ff converged by gmin stepping at the first setting. The 3 ps run then stopped on a NaN at 1.85 ns (73 CPU seconds), as the loop deck does now and then (Loop deck step), so a run that stops that way runs again at 2.5 ps. The 2.5 ps run stopped on a NaN at 42.6 ns (1095 CPU seconds). At 2 ps the run went through (1469 CPU seconds of transient), with no miscount, a residual of 49.92% against 50 and agreement within 11.81%, so the bench runs at 2 ps at ff. The bench tries two operating-point settings only, so that a failed operating point costs about 6 CPU minutes instead of 26.

@@ -219,6 +219,15 @@ def test_deck_temperature_is_the_last_temp_line():
     assert spice.deck_temperature(".temp 0\nR1 a 0 1\n.temp 105\n") == 105
     assert spice.deck_temperature("R1 a 0 1\n") is None
 
+def test_attempts_cap_the_settings_tried(tmp_path, monkeypatch):
+    decks = fake_attempts(monkeypatch, [OP_FAILURE] * 3)
+    with pytest.raises(SimulationError):
+        spice.run("t", spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op"), tmp_path, attempts=2)
+    assert len(decks) == 2
+    decks = fake_attempts(monkeypatch, [OP_FAILURE])
+    assert spice.run("t", spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op"), tmp_path, attempts=2).cpu_s == \
+        pytest.approx(5.5)
+
 
 def test_other_failures_are_not_retried(tmp_path, monkeypatch):
     decks = fake_attempts(monkeypatch, ["Error: no such vector v(x)\n"])

@@ -33,6 +33,17 @@ LOOP_TSTOP = 130e-9
 LOOP_STEP = 3e-12
 TAIL = 80e-9
 
+# first reference edge of the cycles run, where Div1 comes near its locked lag after the release
+CYCLES_FIRST_REF = {"ss": 2.17e-9, "ff": 2.11e-9}
+# corners where the cycles run also holds the logic state through its operating point, since at ff the dynamic
+# nodes that the held ring leaves without a DC path defeat gmin and source stepping (doc/failures.rst)
+CYCLES_HELD_LOGIC = ("ff",)
+# maximum step of the cycles run where the loop's 3 ps stops on a NaN (doc/failures.rst, Cycles run at ff)
+CYCLES_STEP = {"ff": 2e-12}
+# at that step the run at ff costs about 27 CPU minutes, which the CI run's 200 cannot hold beside the run at ss,
+# so the bench runs there only with --every-corner (make cycles)
+CYCLES_CI_CORNERS = ("ss",)
+
 # corners where the loop bench runs the whole transistor deck; elsewhere it finds the operating point
 LOOP_WHOLE_CORNERS = ("tt",)
 LOOP_OP_BAND = 1

@@ -298,12 +298,12 @@ def with_nodesets(text, lines):
     return text[:position] + "\n" + "\n".join(lines) + text[position:]
 
 
-def _converged(name, text, folder, outputs, tstop, progress, spent=0.0):
-    """The first of the deck and its op_variants whose operating point converges, run whole, and the
-    analysis time of the failed ones; OpFailed where every one fails."""
+def _converged(name, text, folder, outputs, tstop, progress, spent=0.0, attempts=None):
+    """The first of the deck and its op_variants (attempts of them at most) whose operating point
+    converges, run whole, and the analysis time of the failed ones; OpFailed where every one fails."""
     folder = Path(folder)
     log_path = folder / f"{name}.log"
-    decks = [(None, text), *op_variants(text)]
+    decks = [(None, text), *op_variants(text)][:attempts]
     for attempt, (_, deck_text) in enumerate(decks):
         try:
             return _attempt(name, deck_text, folder, outputs, tstop, progress), spent
@@ -326,19 +326,19 @@ class OpFailed(SimulationError):
         self.spent = spent
 
 
-def run(name, text, folder, outputs=(), tstop=None, progress=None):
+def run(name, text, folder, outputs=(), tstop=None, progress=None, attempts=None):
     """Run one ngspice deck; fail on any error, or where a transient stopped short of tstop.
 
     Where the operating point fails, the deck runs again with each further setting of OP_SETTINGS until
     one finds it. Below WARM_TEMP, where every setting fails, the deck's own operating point is found at
-    WARM_TEMP in the same way and the deck runs again from it as nodesets. The result counts the failed
-    runs' analysis time. progress, in seconds, prints the simulated time reached so far to stderr at
+    WARM_TEMP in the same way and the deck runs again from it as nodesets; attempts caps the runs of the
+    deck's settings and leaves out that start. The result counts the failed runs' analysis time. progress, in seconds, prints the simulated time reached so far to stderr at
     that interval."""
     temp = deck_temperature(text)
     try:
-        result, spent = _converged(name, text, folder, outputs, tstop, progress)
+        result, spent = _converged(name, text, folder, outputs, tstop, progress, attempts=attempts)
     except OpFailed as error:
-        if temp is None or temp >= WARM_TEMP or not op_variants(text):
+        if attempts is not None or temp is None or temp >= WARM_TEMP or not op_variants(text):
             raise
         print(f"{name}: no setting found the operating point; it is found at {WARM_TEMP} C and set as nodesets",
               file=sys.stderr)
