@@ -122,7 +122,7 @@ The first loop's netlists, benches and results were read as at a design review, 
      - high
      - The benches spent about 290 CPU-minutes and every transient was held to 2 ps by a NaN at 5 ps.
      - Wire load on every net, the kit cells' inner nets included, the divider's tq1 pull-down at one fin, the loop deck's XSPICE truncation tolerance kept at 7, a staircase ring bench, a shorter divider bench, and the box bench cut.
-     - .ci/run prints every bench's CPU minutes and the whole run's. The divider bench runs at 4 ps at every corner. The loop deck runs 250 ns at 3 ps at tt, because above that a NaN ends the run (doc/failures.rst, Loop deck steps and the NaN that ends a run), and it is still over its 40 minutes (pending: loop_cpu). The ring bench starts every operating point from its band's balanced state, and the model bench counts the analysis time of every operating point and runs numpy on one thread.
+     - .ci/run prints every bench's CPU minutes and the whole run's. The divider bench runs at 4 ps at every corner. The loop deck runs 250 ns at 3 ps at tt, because above that a NaN ends the run (doc/failures.rst, Loop deck steps and the NaN that ends a run), and it is still over its 40 minutes (pending: loop_cpu). The settling run keeps 1254 of the loop's 1406 transistors and costs about 88 CPU minutes a corner, and the cycles run 24 to 27, so the settling run and the cycles run at ff are make targets outside the CI run (pending: settling_cpu, cycles_cpu, lock_corners, cycles_count). The ring bench starts every operating point from its band's balanced state, and the model bench counts the analysis time of every operating point and runs numpy on one thread.
    * - 14
      - medium
      - A three-step binary band search does not end on the bracketing pair, and the preset voltage sits below the window.
@@ -132,7 +132,7 @@ The first loop's netlists, benches and results were read as at a design review, 
      - medium
      - The loop deck found no operating point at ss, and "started in lock" was not defined for the cycles run.
      - The loop deck starts from a defined state: the pump nodes from the box deck's operating point at the start's vci and summing-node voltage, the transconductor's reference from its divider and the ring in one of its running states. These nodes are held through an operating point of the whole deck, which finds every other node (no uic, whose zero device charges kicked the up sources' bias at the first step, doc/failures.rst).
-     - tests/test_loop_start.py finds the loop deck's starting state at tt, ss and ff. The loop bench prints it at ss and ff. The cycles run is not built (pending).
+     - tests/test_loop_start.py finds the loop deck's starting state at tt, ss and ff. The cycles bench (benches/cycles.py) starts the whole deck from that state with the first reference edge where Div1 comes near its locked lag, checks that the two warm-up counts equal the ratios that the logic set, and prints e0_ps and its distance from d (-9.5 ps at ss and +10.8 ps at ff in standalone runs, against the 1 ps asked, because the first divider edge after the reset carries no units, pending: cycles_start). At ff the whole deck finds its operating point only with the logic's node voltages from the operating point at ss held as well (model/cpll/loop_logic_state.csv, doc/failures.rst, Cycles run at ff). The cycles run at ss is in the CI run and the one at ff is a make target, for the CI run's CPU (pending: cycles_count).
    * - 16
      - medium
      - Bands 5 to 7 bunch where the ring saturates and band 0 has a Kvco near 8.8 GHz/V.
