@@ -11,7 +11,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from cpll import corners, design, edge, loop_deck, logic_ref, measure, params, phase_step, spice, tuning, units  # noqa: E402
+from cpll import corners, design, edge, loop_deck, logic_ref, measure, phase_step, spice, tuning, units  # noqa: E402
 from cpll.loop_deck import LOGIC_STATE, held_logic, logic_nodes  # noqa: E402
 
 WARMUP = 2
@@ -218,12 +218,7 @@ def figures(table, vdd, fit, point, boxes):
     # the model from the same state: Div1's first lag, the same sequence and the same step
     width = float(np.median(found["widths"]))
     skew = phase_step.retimer_skew(found["div1"], found["clock"], found["swap"])
-    text = spice.cells(["ring", "loop_filter"])
-    cfactor = corners.current().cfactor
-    loop, pair = phase_step.model_loop(fit["runs"], fit["vci"], point, width, skew,
-                                       params.netlist_capacitor(text, "ring", "Cp", cfactor),
-                                       params.netlist_capacitor(text, "loop_filter", "Ci", cfactor),
-                                       design.LOOP_NF, design.FREF)
+    loop, pair = phase_step.corner_loop(fit, point, width, skew)
     # the model's first Div1 edge at the transistors' lag, which holds the units' share
     model_sequence = {key: sequence[key][offset:] for key in ("ratio", "sel", "swap")}
     static = edge.static_lag(loop)

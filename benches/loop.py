@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from cpll import corners, design, edge, logic_ref, measure, params, phase_step, spice, units  # noqa: E402
+from cpll import corners, design, edge, logic_ref, measure, phase_step, spice, units  # noqa: E402
 from cpll.loop_deck import control, deck, initial_state, phase_lag, spent_s  # noqa: E402
 from cpll.loop_deck import held_logic, pump_state, ring_reference  # noqa: E402,F401
 
@@ -81,13 +81,8 @@ def agreement(table, vdd, tstop, fit, point):
     sequence = logic_ref.sequence(logic_ref.Settings(integer=design.LOOP_N, fraction=design.LOOP_FRAC),
                                   found["ref"].size + MODEL_CYCLES + 64)
     offset = phase_step.align(phase_step.keys(found), phase_step.keys(sequence))
-    text = spice.cells(["ring", "loop_filter"])
-    cfactor = corners.current().cfactor
-    loop, pair = phase_step.model_loop(fit["runs"], fit["vci"], point, float(np.median(found["widths"][tail])),
-                                       phase_step.retimer_skew(found["div1"], found["clock"], found["swap"]),
-                                       params.netlist_capacitor(text, "ring", "Cp", cfactor),
-                                       params.netlist_capacitor(text, "loop_filter", "Ci", cfactor),
-                                       design.LOOP_NF, design.FREF)
+    loop, pair = phase_step.corner_loop(fit, point, float(np.median(found["widths"][tail])),
+                                        phase_step.retimer_skew(found["div1"], found["clock"], found["swap"]))
     # the model starts as far from its own lock as the transistors from theirs
     model_sequence = {key: sequence[key][offset:] for key in ("ratio", "sel", "swap")}
     lock = edge.static_lag(loop)

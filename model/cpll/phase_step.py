@@ -1,7 +1,7 @@
 """The loop's response to a reference phase step, box by box, from the edges of a run or of the model."""
 import numpy as np
 
-from . import measure, params
+from . import corners, design, measure, params, spice
 
 UNITS = 32
 
@@ -250,3 +250,12 @@ def matched_start(first_lag, target, guess, iterations=4, tolerance=0.01e-12):
     if abs(target - first_lag(start)) > 1e-12:
         raise ValueError("the model's first Div1 lag does not follow its start")
     return start
+
+
+def corner_loop(fit, point, width, skew):
+    """model_loop at this corner's lock point, with Cp and Ci from the netlist at its cfactor."""
+    text = spice.cells(["ring", "loop_filter"])
+    cfactor = corners.current().cfactor
+    return model_loop(fit["runs"], fit["vci"], point, width, skew,
+                      params.netlist_capacitor(text, "ring", "Cp", cfactor),
+                      params.netlist_capacitor(text, "loop_filter", "Ci", cfactor), design.LOOP_NF, design.FREF)
