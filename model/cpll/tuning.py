@@ -216,11 +216,6 @@ def operating_state(log):
     return found
 
 
-# the ring's decks keep ngspice's own gmin stepping: from the gentler setting that the pump decks need, the
-# ring's mismatched seeds started from slightly other points and the ff spacing moved from 2.95 to 3.05 ps
-RING_OP_SETTING = ("option gminfactor=10",)
-
-
 def deck_text(name, points, control_text, temp, seed, extra_lines=()):
     folder = spice.workdir(name)
     cells = spice.stdcells(KIT_CELLS, folder, schematic=True)
@@ -232,7 +227,7 @@ def deck_text(name, points, control_text, temp, seed, extra_lines=()):
                             includes=[cells], extra="\n".join(extra))
     if seed is not None:
         text = seeded(text, seed)
-    return spice.with_op_setting(text, RING_OP_SETTING), folder
+    return text, folder
 
 
 def nodeset_lines(state):

@@ -133,7 +133,23 @@ The loop bench also runs the model from its own start for row model_agreement: t
 
 Every bench prints its own CPU seconds (BENCH_cpu_s, the sum of ngspice's analysis time over its runs, and for the model, calibration and logic benches the Python time and its children as well), and .ci/run prints them as a table that includes the planted faults' runs, with their total, which is held to the 200 CPU-minute limit. Standalone runs of this design took about 17, 15 and 24 CPU minutes for the model bench at tt, ss and ff (the box run at 2 ps is about 11 of them at tt), under 2 for the calibration bench at each corner, 54 for the loop bench and 24 and 27 for the cycles bench at ss and ff. The planted faults rerun the logic bench once and the calibration bench at three corners. In the .ci/run of commit 9cdbcb2 signoff ran the benches side by side on this 8-core machine, and each bench's CPU time came out 30 to 45% above its standalone figure. .ci/run holds numpy and its maths library to one thread a process, because idle maths threads spin and count as CPU time.
 
-The whole transistor loop at ss and ff (`make loop CORNER=ss`, `CORNER=ff`) was not run on this design, because each takes one to two and a half CPU hours.
+### Whole loop at ss and ff
+
+`make loop CORNER=ss` and `CORNER=ff` run the loop bench's whole transistor deck at that corner, 130 ns from the same kind of start as at tt. Each was run once on this design (standalone, commit bf17806 for ss).
+
+| Figure | ss | ff | Limit |
+|---|---|---|---|
+| Band, vci at the start (V) | 3, 0.2888 | 2, 0.2557 | |
+| Start from lock (ps) | 187.3 | FF_START | at least 100 |
+| settle_ns (ns) | 1e6: the TIE drifts 251.1 ppm over the last 80 ns | FF_SETTLE | at most 300 |
+| Power over the last 80 ns (mW) | 0.860 | FF_POWER | at most 32 |
+| TIE swing within a reference cycle (ps pp), reference spur of the tail (dBc) | 2.92, -41.8 | FF_TIE | 4 and -35 aimed at |
+| Div0 edges per reference cycle | 1 to 1 | FF_DIV0 | 1 |
+| CPU (s) | 3304 (3223 of transient at 3 ps) | FF_CPU | |
+
+Neither run settles by the locked definition within 130 ns, as at tt. At ss the TIE of clk0 falls from about 330 ps to near its final value in about 40 ns and then drifts by about 20 ps over the rest of the run on the integral path's slow mode, while vci creeps down by 1.5 mV (doc/plots/lock_transient_ss.png). At ff the deck finds its operating point only with the logic state of the cycles run held as well, and runs at 2 ps, because 3 ps stopped on a NaN there (Cycles run). FF_NOTE
+
+![Lock transient at ss](doc/plots/lock_transient_ss.png)
 
 ## Tools
 
