@@ -61,15 +61,15 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 | Seeds that fail (out of lock, box past W, replica at a rail) | 0 | 0 | 0 | 0 | model bench, model (C) |
 | Logic bench failed cases, outputs unknown after reset | 0 of 66, 0 | | | 0, 0 | logic bench, behavioural plant, no corner (D) |
 | Closed-loop settling (ns) | not settled in 160 ns: the TIE drifts 21.4 ppm over the last 80 ns against 10 | | | at most 300 | loop bench, schematic (E) |
-| Closed-loop settling, settling run (ns) | | not settled in 300 ns: the TIE drifts 82.6 ppm over the last 80 ns against 10, and stays within 10 ps of its final value from 172 ns | not run to its end | at most 300 | settling bench, behavioural oscillator core and divider, other blocks transistors (F) |
-| Settling run's fits: core law (ppm), divider delay (ps) | | 31.7, 2.6 | 32.5, not run to its end | reported | settling bench (F) |
+| Closed-loop settling, settling run (ns) | | not settled in 300 ns: the TIE drifts 82.6 ppm over the last 80 ns against 10, and stays within 10 ps of its final value from 172 ns | stopped at 129 ns of 300 | at most 300 | settling bench, behavioural oscillator core and divider, other blocks transistors (F) |
+| Settling run's fits: core law (ppm), divider delay (ps) | | 31.7, 2.6 | 32.5, not measured (run stopped) | reported | settling bench (F) |
 | Power in lock (mW) | 0.975 | | | at most 32 | loop bench, schematic (E) |
 | TIE swing within a reference cycle in lock (ps pp), reference spur of the tail (dBc) | 3.35, -50.5 | | | 4 and -35 aimed at | loop bench, schematic (E) |
 | Divide cycles with a wrong count, ten reference cycles from lock | | 0 | 0 | 0 | cycles bench, schematic (G) |
 | Phase step left after ten reference cycles, d = -250 ps (%) | | 37.70 | 49.92 | at most 50 | cycles bench, schematic (G) |
 | Model against transistors on the phase step, worst cycle (%) | not run | 4.21 | 11.81 | at most 20 | loop bench at tt, cycles bench at ss and ff, schematic and model (G) |
 
-Runs: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on this design; (C) standalone runs of benches/model.py at each corner on this design; (D) a standalone run of benches/logic.py on this design; (E) a standalone 160 ns run of benches/loop.py at tt on this design with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on this design (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff still running when this was written; (G) standalone runs of benches/cycles.py at ss and ff on this design, at ff at a 2 ps step. The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
+Runs: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on this design; (C) standalone runs of benches/model.py at each corner on this design; (D) a standalone run of benches/logic.py on this design; (E) a standalone 160 ns run of benches/loop.py at tt on this design with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on this design (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff stopped at 129 ns of 300; (G) standalone runs of benches/cycles.py at ss and ff on this design, at ff at a 2 ps step. The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
 
 Each pump's up source carries a ten-leg Fibonacci trim that the start-up sequence sets by successive approximation against an auto-zeroed comparator, the unit sinks are 2 um long, W comes from a delay starved like the ring, and the logic sets the proportional trim from a counted frequency shift against KP_TARGET, whose reset value 125/256 is the one the model uses (doc/logic.rst). The calibration bench (transistors of pfd_dac and loop_filter, three seeds a corner including the largest raw error) finds raw ratios spread by 8.6% (ni) and 11.7% (np) in ln r at tt. The model bench measures the box at a 2 ps step, where the per-code charge is flat to 0.05 unit boxes at tt (doc/failures.rst, Fractional spur after the pump calibration). With it the spur and DWA rows are met at tt, ss and ff, at ff by only 0.5 dB on a box run at 3 ps (the 2 ps runs stopped on a NaN there), and bw_high at ff reads 24.00 MHz against its 24. Swapping is worth only 6 to 8 dB, because with swapping on the largest tone is no longer the skew's but at tt a tone at 125 MHz near fraction 0.5 (-39.8 dBc), at ss the fractional tone at 0.34 MHz (-39.0 dBc) and at ff the one at 15.7 MHz (-35.5 dBc), which swapping leaves as they are. The phase margin at ff falls below 50 degrees at the top of a band's vci window, and a larger Ci that would lift it takes lock_time at ss past 2 us (doc/failures.rst, Phase margin at ff with the calibrated bandwidth).
 
@@ -117,7 +117,7 @@ At ss_cold the operating points of every deck with TSPC flops or pump switches w
 
 ### Settling run
 
-The settling run (benches/settling.py) stands in for the whole loop at ss and ff, where that loop takes one to two and a half CPU hours. pfd_dac, loop_filter, bias, the output buffers and taps and the ring's control devices (the summing node with its diode, replica and Cp, the bias mirror, band legs and switches, and the vci transconductor) are transistors, and the logic is co-simulated as in the loop bench. The ring's oscillator core (main chain, cross-coupled pairs and tail) is a behavioural model (benches/behavioural/ring_core.sp) whose ln f is a quadratic in v(np), fitted inside the bench to five short ring bench runs in the locked band at vci 30 and 60 mV either side of the lock point. Its phases take the ring's levels and edge rate at the lock point, and the tail's gate capacitance stays on np. The bench builds the ring's control part from the ring's own netlist at run time (every element on a phase or on the ring's rail vsr goes to the core), so circuits/ring.sp and the library's cells are unchanged. The divider is an XSPICE state machine (benches/behavioural/divider.sp) that counts ckd edges, holds divout high for 4 + N mod 4 of them as the divider does, and has the transistor divider's clock-to-divout delay at 3.575 GHz from a short divider bench run. The run takes the pump codes that the calibration bench's search finds on nominal devices at the corner (512 and 517 at ss, 512 and 512 at ff), starts as the loop bench does from the locked band's vci (band 3 at 0.2888 V at ss, band 2 at 0.2557 V at ff) with the first reference edge at 2.8 ns, and runs 300 ns at 3 ps. In run (F) at ss the fits held (the core's law within 31.7 ppm of the ring runs, the divider's delay within 2.6 ps of the divider bench's 101.5 ps), the loop started 190 ps from lock and its TIE stayed within 10 ps of its final value from 172 ns, but it did not settle (settle_ns 1e6): the TIE still drifted 82.6 ppm over the last 80 ns, on a slow mode of about 111 ns at ss against 45 to 55 ns at tt (doc/failures.rst, Settling run at ss and ff). The run took 5294 CPU-s (88 CPU minutes), because the deck keeps 1254 of the whole loop's 1406 transistors and its cost is the devices' evaluation at every Newton iteration, so it is far over the 20 CPU minutes a corner that the plan gives it. At ff the run stops on a NaN just after a Div0 edge at the plain 3 ps step, and its retry with a tighter charge tolerance had not ended when this was written, so lock_corners stays open.
+The settling run (benches/settling.py) stands in for the whole loop at ss and ff, where that loop takes one to two and a half CPU hours. pfd_dac, loop_filter, bias, the output buffers and taps and the ring's control devices (the summing node with its diode, replica and Cp, the bias mirror, band legs and switches, and the vci transconductor) are transistors, and the logic is co-simulated as in the loop bench. The ring's oscillator core (main chain, cross-coupled pairs and tail) is a behavioural model (benches/behavioural/ring_core.sp) whose ln f is a quadratic in v(np), fitted inside the bench to five short ring bench runs in the locked band at vci 30 and 60 mV either side of the lock point. Its phases take the ring's levels and edge rate at the lock point, and the tail's gate capacitance stays on np. The bench builds the ring's control part from the ring's own netlist at run time (every element on a phase or on the ring's rail vsr goes to the core), so circuits/ring.sp and the library's cells are unchanged. The divider is an XSPICE state machine (benches/behavioural/divider.sp) that counts ckd edges, holds divout high for 4 + N mod 4 of them as the divider does, and has the transistor divider's clock-to-divout delay at 3.575 GHz from a short divider bench run. The run takes the pump codes that the calibration bench's search finds on nominal devices at the corner (512 and 517 at ss, 512 and 512 at ff), starts as the loop bench does from the locked band's vci (band 3 at 0.2888 V at ss, band 2 at 0.2557 V at ff) with the first reference edge at 2.8 ns, and runs 300 ns at 3 ps. In run (F) at ss the fits held (the core's law within 31.7 ppm of the ring runs, the divider's delay within 2.6 ps of the divider bench's 101.5 ps), the loop started 190 ps from lock and its TIE stayed within 10 ps of its final value from 172 ns, but it did not settle (settle_ns 1e6): the TIE still drifted 82.6 ppm over the last 80 ns, on a slow mode of about 111 ns at ss against 45 to 55 ns at tt (doc/failures.rst, Settling run at ss and ff). The run took 5294 CPU-s (88 CPU minutes), because the deck keeps 1254 of the whole loop's 1406 transistors and its cost is the devices' evaluation at every Newton iteration, so it is far over the 20 CPU minutes a corner that the plan gives it. At ff the run stops on a NaN just after a Div0 edge at the plain 3 ps step, and its retry with a tighter charge tolerance ran 2.6 times slower and was stopped at 129 ns of 300. The settling run is a make target outside the CI run, because at about 88 CPU minutes a corner the CI run could not hold it within its 200 CPU minutes, so lock_corners stays open.
 
 ### Cycles run
 
