@@ -67,9 +67,9 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 | TIE swing within a reference cycle in lock (ps pp), reference spur of the tail (dBc) | 3.35, -50.5 | | | 4 and -35 aimed at | loop bench, schematic (E) |
 | Divide cycles with a wrong count, ten reference cycles from lock | | 0 | 0 | 0 | cycles bench, schematic (G) |
 | Phase step left after ten reference cycles, d = -250 ps (%) | | 37.70 | 49.92 | at most 50 | cycles bench, schematic (G) |
-| Model against transistors on the phase step, worst cycle (%) | not run | 4.21 | 11.81 | at most 20 | loop bench at tt, cycles bench at ss and ff, schematic and model (G) |
+| Model against transistors on the phase step, worst cycle (%) | 8.88 (H) | 4.21 | 11.81 | at most 20 | loop bench at tt, cycles bench at ss and ff, schematic and model (G, H) |
 
-Runs: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on this design; (C) standalone runs of benches/model.py at each corner on this design; (D) a standalone run of benches/logic.py on this design; (E) a standalone 160 ns run of benches/loop.py at tt on this design with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on this design (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff stopped at 129 ns of 300; (G) standalone runs of benches/cycles.py at ss and ff on this design, at ff at a 2 ps step. The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
+Runs: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on this design; (C) standalone runs of benches/model.py at each corner on this design; (D) a standalone run of benches/logic.py on this design; (E) a standalone 160 ns run of benches/loop.py at tt on this design with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on this design (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff stopped at 129 ns of 300; (G) standalone runs of benches/cycles.py at ss and ff on this design, at ff at a 2 ps step; (H) a standalone 130 ns run of benches/loop.py at tt on commit d74dace, whose loop figures (start 152.1 ps from lock, drift 314.6 ppm, 0.975 mW, 5.08 ps within a cycle, -38.7 dBc) repeat those of the .ci/run of commit a927c3c to the last digit. The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
 
 Each pump's up source carries a ten-leg Fibonacci trim that the start-up sequence sets by successive approximation against an auto-zeroed comparator, the unit sinks are 2 um long, W comes from a delay starved like the ring, and the logic sets the proportional trim from a counted frequency shift against KP_TARGET, whose reset value 125/256 is the one the model uses (doc/logic.rst). The calibration bench (transistors of pfd_dac and loop_filter, three seeds a corner including the largest raw error) finds raw ratios spread by 8.6% (ni) and 11.7% (np) in ln r at tt. The model bench measures the box at a 2 ps step, where the per-code charge is flat to 0.05 unit boxes at tt (doc/failures.rst, Fractional spur after the pump calibration). With it the spur and DWA rows are met at tt, ss and ff, at ff by only 0.5 dB on a box run at 3 ps (the 2 ps runs stopped on a NaN there), and bw_high at ff reads 24.00 MHz against its 24. Swapping is worth only 6 to 8 dB, because with swapping on the largest tone is no longer the skew's but at tt a tone at 125 MHz near fraction 0.5 (-39.8 dBc), at ss the fractional tone at 0.34 MHz (-39.0 dBc) and at ff the one at 15.7 MHz (-35.5 dBc), which swapping leaves as they are. The phase margin at ff falls below 50 degrees at the top of a band's vci window, and a larger Ci that would lift it takes lock_time at ss past 2 us (doc/failures.rst, Phase margin at ff with the calibrated bandwidth).
 
@@ -127,29 +127,60 @@ In run (G) at ss the warm-up counts were 14 and 15, as the logic set them, and n
 
 At ff the deck found no operating point from that state at any of the seven settings of model/cpll/spice.py (1575 CPU seconds in a 6 ns trial). There the bench also holds every node that the state leaves free outside the ring, bias and loop_filter at its share of vdd in the deck's operating point at ss (model/cpll/loop_logic_state.csv, written by `benches/cycles.py --write-logic-state` at ss), and it runs at a 2 ps step, because the 3 ps run stopped on a NaN at 1.85 ns and the 2.5 ps run at 42.6 ns (doc/failures.rst, Cycles run at ff). In run (G) at ff the warm-up counts were 14 and 15 and no divide cycle miscounted. e(0) was -239.2 ps and e(10) 124.8 ps, a residual of 49.92% against the limit of 50, and the model followed every cycle within 29.5 ps (11.81% of d). e(0) misses d by 10.8 ps, on the warm-up boxes' ±37 ps as at ss. From k = 2 on the transistors overshoot the model by 13 to 30 ps. The run took 1621 CPU seconds, 1469 of them the transient at 2 ps.
 
-The loop bench also runs the model from its own start for row model_agreement: the same band, vci and logic sequence, with the model's first box as far from its lock as the transistors' first box is from theirs (the mean over the last 80 ns of the lag less the units' share). It prints agree_pct, the largest difference over the first 30 reference cycles as a share of that initial error, with the model's parameters measured as in the cycles bench, which adds the pumps' operating point (2.8 CPU seconds at tt) and about a second of Python. The whole 130 ns run was not repeated for this. A standalone 20 ns run at tt (548 CPU seconds of transient) exercised the comparison on its table, but 20 ns holds no lock to measure the error from, and the bench's own figures need the 80 ns tail, so that run gives no agree_pct.
+The loop bench also runs the model from its own start for row model_agreement: the same band, vci and logic sequence, with the model's first box as far from its lock as the transistors' first box is from theirs (the mean over the last 80 ns of the lag less the units' share). It prints agree_pct, the largest difference over the first 30 reference cycles as a share of that initial error, with the model's parameters measured as in the cycles bench, which adds the pumps' operating point (2.8 CPU seconds at tt) and about a second of Python. In run (H) the transistors started 361.7 ps from their lock by this measure and the model 360.9 ps from its own, and the largest difference over the 30 cycles was 32.1 ps (8.88%), at the seventh cycle. The model runs 20 to 32 ps below the transistors from the second cycle to the twelfth and about 15 ps below them at the thirtieth. The comparison took 2.8 CPU seconds of operating points and about a second of Python beside the run's 2922 CPU seconds.
+
+### Parasitic margin
+
+Every row was judged again with every wire load doubled (cwire 0.3 fF) by `make wires-double` on commit ccd8316, whose ring decks all took ngspice's default gmin factor of 10 (run W). The figures at 0.15 fF are those of the .ci/run of commit a927c3c (run X), whose circuits are the same and whose decks had the settings of this commit. Each cell gives the worst corner's figure, schematic for the blocks and the loop and model for the model bench's rows.
+
+| Row | Limit | 0.15 fF (X) | 0.3 fF (W) |
+|---|---|---|---|
+| f_low (GHz) | at most 2.5 | 2.268 at ff | 2.258 at ff |
+| f_high (GHz) | at least 4.5 | 5.178 at ss | 5.131 at ss |
+| band_overlap (%) | at least 10 | 67.21 at ss | 67.25 at ss |
+| phase_spacing (ps) | at most 3 | 3.051 at ff (listed) | 2.982 at ff |
+| bw_low (MHz) | at least 16 | 17.04 at tt | 16.53 at ss (tt not run) |
+| bw_high (MHz) | at most 24 | 23.999 at ff | 23.67 at ff (tt not run) |
+| phase_margin (deg) | at least 50 | 48.99 at ff (listed) | 48.26 at ff (tt not run) |
+| spur (dBc) | at most -35 | -35.54 at ff | -33.78 at ss, fails (tt not run) |
+| dwa_effect (dB) | at least 10 | 17.66 at ff | 14.23 at ss (tt not run) |
+| swap_effect (dB) | at least 10 | 6.43 at ff (listed) | 5.64 at ss (tt not run) |
+| supply_jitter (ps) | at most 80 | 26.77 at ff | 27.66 at ff (tt not run) |
+| lock_time (us) | at most 2 | 1.952 at ss | 1.980 at ss (tt not run) |
+| lock_typical (ns) | at most 300 | 1e6, drift 314.6 ppm (listed) | 1e6, drift 752.5 ppm |
+| power (mW) | at most 32 | 0.975 | 0.994 |
+| divider_counts | 0 | 0 | 0 |
+| ring_temperature | 0 | 0 | 0 |
+| crossing_f_low, crossing_f_high (GHz), crossing_overlap (%) | 2.5, 4.5, 10 | 2.042, 5.332, 66.65 | 2.028, 5.300, 66.53 |
+| calibration_residual (%) | at most 0.5 | 0.336 at tt | 0.336 at tt |
+| pump_gain_ratio | 3.4 to 4.6 | 3.818 to 3.830 | 3.818 to 3.830 |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | 0, 0 |
+
+The model bench at tt did not finish within its 30 minutes in run W, which ran beside other simulations, so the model's rows at tt have no figure at 0.3 fF. The cycles, settling and flow rows had no bench in that commit. Doubling the wire loads fails one row, the spur at ss (-33.78 dBc against -35, the fractional tone at 0.32 MHz, seed 18), where DWA's gain falls from 19.30 to 14.23 dB and swapping's from 8.38 to 5.64 dB. The box run at ss measured W 461 ps against 430.5, a per-code charge on ni of 3.71, 3.48 and 3.33 unit boxes at k = 0, 16 and 32 against 1.20, 1.05 and 1.03 (a spread of 0.37 against 0.17), and on np 3.39 to 3.03 against 0.40 to 0.29, so with the doubled load the box's charge grows with W and bends more across the codes. Why W grows by 7% there was not looked into. The loop at tt starts farther from lock (316.6 ps against 152.1) and its tail drifts more (752.5 ppm), and it swings 8.75 ps within a cycle with a -32.3 dBc reference spur in its tail against 5.08 ps and -38.7 dBc. The pump calibration works on operating points, which no capacitance moves, so its rows read the same. The ring's spacing at ff reads under 3 ps in run W because that run's ring decks took the default gmin factor (Operating points, doc/failures.rst), not because of the wire load.
 
 ### Run time
 
-Every bench prints its own CPU seconds (BENCH_cpu_s, the sum of ngspice's analysis time over its runs, and for the model, calibration and logic benches the Python time and its children as well), and .ci/run prints them as a table that includes the planted faults' runs, with their total, which is held to the 200 CPU-minute limit. Standalone runs of this design took about 17, 15 and 24 CPU minutes for the model bench at tt, ss and ff (the box run at 2 ps is about 11 of them at tt), under 2 for the calibration bench at each corner, 54 for the loop bench and 24 and 27 for the cycles bench at ss and ff. The planted faults rerun the logic bench once and the calibration bench at three corners. In the .ci/run of commit 9cdbcb2 signoff ran the benches side by side on this 8-core machine, and each bench's CPU time came out 30 to 45% above its standalone figure. .ci/run holds numpy and its maths library to one thread a process, because idle maths threads spin and count as CPU time.
+Every bench prints its own CPU seconds (BENCH_cpu_s, the sum of ngspice's analysis time over its runs, and for the model, calibration and logic benches the Python time and its children as well), and .ci/run prints them as a table that includes the planted faults' runs, with their total, which is held to the 200 CPU-minute limit. Standalone runs of this design took about 17, 15 and 24 CPU minutes for the model bench at tt, ss and ff (the box run at 2 ps is about 11 of them at tt), under 2 for the calibration bench at each corner, 49 for the loop bench at tt, 24 and 27 for the cycles bench at ss and ff and about 88 for the settling run at each of them. The .ci/run of commit a927c3c printed 166.3 CPU minutes for its benches, so the CI run holds the cycles run at ss (about 24) and leaves the cycles run at ff and the settling run to their make targets, whose rows stay in signoff/pending with the figures of their standalone runs. The planted faults rerun the logic bench once and the calibration bench at three corners. In the .ci/run of commit 9cdbcb2 signoff ran the benches side by side on this 8-core machine, and each bench's CPU time came out 30 to 45% above its standalone figure, while in that of commit a927c3c the model and loop benches came out within 3 to 9% of theirs. .ci/run holds numpy and its maths library to one thread a process, because idle maths threads spin and count as CPU time.
 
 ### Whole loop at ss and ff
 
-`make loop CORNER=ss` and `CORNER=ff` run the loop bench's whole transistor deck at that corner, 130 ns from the same kind of start as at tt. Each was run once on this design (standalone, commit bf17806 for ss).
+`make loop CORNER=ss` and `CORNER=ff` run the loop bench's whole transistor deck at that corner, 130 ns from the same kind of start as at tt. Each was run once on this design (standalone, commit bf17806 for ss and 7d06cb0 for ff, whose ring decks took the default gmin factor in the tuning that picks the start).
 
 | Figure | ss | ff | Limit |
 |---|---|---|---|
 | Band, vci at the start (V) | 3, 0.2888 | 2, 0.2557 | |
-| Start from lock (ps) | 187.3 | FF_START | at least 100 |
-| settle_ns (ns) | 1e6: the TIE drifts 251.1 ppm over the last 80 ns | FF_SETTLE | at most 300 |
-| Power over the last 80 ns (mW) | 0.860 | FF_POWER | at most 32 |
-| TIE swing within a reference cycle (ps pp), reference spur of the tail (dBc) | 2.92, -41.8 | FF_TIE | 4 and -35 aimed at |
-| Div0 edges per reference cycle | 1 to 1 | FF_DIV0 | 1 |
-| CPU (s) | 3304 (3223 of transient at 3 ps) | FF_CPU | |
+| Start from lock (ps) | 187.3 | 113.4 | at least 100 |
+| settle_ns (ns) | 1e6: the TIE drifts 251.1 ppm over the last 80 ns | 1e6: the TIE drifts 368.9 ppm over the last 80 ns | at most 300 |
+| Power over the last 80 ns (mW) | 0.860 | 1.364 | at most 32 |
+| TIE swing within a reference cycle (ps pp), reference spur of the tail (dBc) | 2.92, -41.8 | 6.74, -36.9 | 4 and -35 aimed at |
+| Div0 edges per reference cycle | 1 to 1 | 1 to 1 | 1 |
+| CPU (s) | 3304 (3223 of transient at 3 ps) | 3652 (3424 of transient at 2 ps) | |
 
-Neither run settles by the locked definition within 130 ns, as at tt. At ss the TIE of clk0 falls from about 330 ps to near its final value in about 40 ns and then drifts by about 20 ps over the rest of the run on the integral path's slow mode, while vci creeps down by 1.5 mV (doc/plots/lock_transient_ss.png). At ff the deck finds its operating point only with the logic state of the cycles run held as well, and runs at 2 ps, because 3 ps stopped on a NaN there (Cycles run). FF_NOTE
+Neither run settles by the locked definition within 130 ns, as at tt. At ss the TIE of clk0 falls from about 330 ps to near its final value in about 40 ns and then drifts by about 20 ps over the rest of the run on the integral path's slow mode, while vci creeps down by 1.5 mV (doc/plots/lock_transient_ss.png). At ff the deck finds its operating point only with the logic state of the cycles run held as well, and runs at 2 ps, because 3 ps stopped on a NaN there (Cycles run). The loop bench's model comparison read 6.47% at ff (the transistors 326.2 ps from their lock at the start by its measure), against the 20 that model_agreement asks at tt. At ss the run was made before the comparison was added.
 
 ![Lock transient at ss](doc/plots/lock_transient_ss.png)
+
+![Lock transient at ff](doc/plots/lock_transient_ff.png)
 
 ## Tools
 
@@ -165,7 +196,7 @@ Each command installs the Python packages and builds the logic first.
 | `make loop` | the whole transistor loop at tt with the logic co-simulated, N.f = 14.3, DWA and swapping on: prints settle_ns, tail_drift_ppm, power_mw, tie_pp_ps, ref_spur_dbc and its CPU time, reports the simulated time reached every two minutes on stderr (under signoff, ngspice's log held no progress lines in the CI run, so nothing is reported there), and writes doc/plots/lock_transient_tt.png | about 45 min for 130 ns |
 | `make cycles CORNER=ss` | the whole transistor deck from lock through a 250 ps reference step at ss or ff, against the model from the same start: prints the warm-up counts, miscounts, e0_ps, residual_pct, agree_pct and cycles_cpu_s | about 25 min at ss and 27 at ff |
 
-Every local net carries the wire load cwire, 0.15 fF, which circuits/wires_single.inc sets, and circuits/wires_double.inc sets 0.3 fF for the parasitic margin. signoff includes one of them in its header through the entry wires of [vars] in signoff/cpll.toml, and standalone runs include the one that CPLL_WIRES names (single unless set, and any other value fails). `make wires-double` runs `signoff run signoff/cpll.toml -D wires=double`, which judges every row at every corner with every wire load doubled, into build/signoff/cpll-wires-double so that the report of the ordinary run stays. It runs outside CI and has not been run on this design. A `signoff sim` of the divider bench at tt with `-D wires=double` counted 0 miscounts (167.3 CPU-s).
+Every local net carries the wire load cwire, 0.15 fF, which circuits/wires_single.inc sets, and circuits/wires_double.inc sets 0.3 fF for the parasitic margin. signoff includes one of them in its header through the entry wires of [vars] in signoff/cpll.toml, and standalone runs include the one that CPLL_WIRES names (single unless set, and any other value fails). `make wires-double` runs `signoff run signoff/cpll.toml -D wires=double`, which judges every row at every corner with every wire load doubled, into build/signoff/cpll-wires-double so that the report of the ordinary run stays. It runs outside CI, and its results are in Parasitic margin below.
 
 `make loop CORNER=ss` (or ff) runs the whole transistor loop at that corner, which takes one to two and a half CPU hours. Other targets run one bench at one corner (`CORNER=ss` picks a corner): `make ring`, `make divider`, `make model` (the blocks' measurements and the loop model, 15 to 18 CPU minutes), `make logic` (the logic bench, under a minute) and `make box` (the box sweep over k at three vci points, outside CI because the model bench measures the box at the lock point). `make preset` prints the preset voltage at every corner and both temperature ends and writes model/cpll/preset.csv, which the logic bench's plant reads, `make tuning-table` writes model/cpll/tuning_tt.csv, the ring's tuning at tt that the logic bench's plant reads (about 4 CPU minutes), `make ring-temperature` runs the ring's temperature case at tt, `make ring-crossings` runs the ring's tuning at both passive-against-transistor crossings, `make slice` times 20 ns of the closed loop at tt, ss and ff (benches/slice.py takes --length and --step), and `make settling CORNER=ss` (or ff) runs the settling run at that corner, which takes about 90 CPU minutes (benches/settling.py takes --tstop, and --fit reads the fit record that an earlier run at the corner wrote, for trials). `make crossings` runs each block's shortest bench at the two crossings of the ranges (Crossings above).
 
