@@ -501,3 +501,10 @@ Cycles run at ff
 The cycles bench found no operating point for the whole deck at ff. The state was held as at ss, where the same deck converged at the first setting by source stepping: the pump nodes from the box deck's operating point at the lock point (band 2, vci 0.2557 V, vnp 0.2586 V), the transconductor's reference and the ring in one of its running states. Gmin and source stepping failed at all seven settings of model/cpll/spice.py, with singular matrices inside loop_filter (npcb, nphb, npg1), in pfd_dac's unit cells and retimers, in the divider (ve0, q3) and at ckr, and the nodes named moved from one setting to the next. The seven runs took 1575 CPU seconds in a 6 ns trial. A further run that also held every node of pfd_dac from the box deck's operating point at ff failed the same way after 554 CPU seconds. The likely cause is that at ff (0 °C) the dynamic nodes of the TSPC flops and the idle switches, which have no DC path while the ring is held still, leak least of the three corners.
 
 At ff the bench now also holds every node that the starting state leaves free outside the ring, bias and loop_filter, 571 in all, at its share of vdd in the deck's operating point at ss. The table is model/cpll/loop_logic_state.csv, written by benches/cycles.py --write-logic-state at ss (157 CPU seconds), and the held nodes are released with the others when the transient starts. With it the operating point at ff converged by gmin stepping at the first setting. The 3 ps run then stopped on a NaN at 1.85 ns (73 CPU seconds), as the loop deck does now and then (Loop deck step), so a run that stops that way runs again at 2.5 ps. The 2.5 ps run stopped on a NaN at 42.6 ns (1095 CPU seconds). At 2 ps the run went through (1469 CPU seconds of transient), with no miscount, a residual of 49.92% against 50 and agreement within 11.81%, so the bench runs at 2 ps at ff. The bench tries two operating-point settings only, so that a failed operating point costs about 6 CPU minutes instead of 26.
+
+Whole loop at ss and ff, and the spur with every wire load doubled
+--------------------------------------------------------------------
+
+The whole transistor loop at ss and ff (make loop, standalone runs, schematic) did not settle within its 130 ns, as at tt. At ss the TIE drifted 251.1 ppm over the last 80 ns and at ff 368.9 ppm, against 10, from starts 187.3 and 113.4 ps from lock. The cause is the integral path's slow mode, which a run of this length cannot wait out (Settling run at ss and ff). At ff the deck found no operating point from the loop bench's state, so the loop bench holds the logic state of the cycles run there and runs at 2 ps (Cycles run at ff). Longer runs were not made, because each would cost two to three CPU hours.
+
+With every wire load doubled (make wires-double on commit ccd8316, schematic and model) the spur row failed at ss, -33.78 dBc against -35, on the fractional tone at 0.32 MHz of seed 18. The box run at ss measured W 461 ps against 430.5 at 0.15 fF and a per-code charge on ni of 3.71 to 3.33 unit boxes against 1.20 to 1.03, and DWA's gain fell from 19.30 to 14.23 dB. Why W grows by 7% with the load was not looked into, so there is no fix yet (signoff/pending, parasitic_margin). In the same run the model bench at tt did not finish within the 30 minutes that signoff then allowed it, because the run shared the machine with other simulations, so its rows have no tt figure at 0.3 fF. The model bench's time-out is now 60 minutes.

@@ -164,7 +164,7 @@ Every bench prints its own CPU seconds (BENCH_cpu_s, the sum of ngspice's analys
 
 ### Whole loop at ss and ff
 
-`make loop CORNER=ss` and `CORNER=ff` run the loop bench's whole transistor deck at that corner, 130 ns from the same kind of start as at tt. Each was run once on this design (standalone, commit bf17806 for ss and 7d06cb0 for ff, whose ring decks took the default gmin factor in the tuning that picks the start).
+`make loop CORNER=ss` and `CORNER=ff` run the loop bench's whole transistor deck at that corner, 130 ns from the same kind of start as at tt. Each was run once on this design (standalone, commit bf17806 for ss and 7d06cb0 for ff, whose ring decks took the default gmin factor in the tuning that picks the start). Every figure in the table is schematic: transistors with the logic co-simulated.
 
 | Figure | ss | ff | Limit |
 |---|---|---|---|
