@@ -93,11 +93,14 @@ def read_offsets(log, devices):
     return offsets, bias
 
 
-def session(name, nodes, seed, codes, state=None, own=False, shift=None, extra=()):
+def session(name, nodes, seed, codes, state=None, shift=None, extra=()):
     """One op of the calibration deck at the codes {pump: code}, each pump node held at its loop node plus
-    shift[pump], printing the point, its state and any extra lines. With a state the op starts there (all
-    of it where the state is the seed's own, else without the comparators, whose nodes move with their own
-    offsets), and where that op fails it runs once more from the deck's hints."""
+    shift[pump], printing the point, its state and any extra lines. With a state the op starts there, and
+    where that op fails it runs once more from the deck's hints.
+
+    A seed's screen starts from the nominal state with the comparators' nodes too, although they move with
+    the seed's offsets (up to 0.16 V at tt): without them every screen fell back to gmin stepping, 2 to 9 s
+    against 0.2 s."""
     folder = spice.workdir(f"calibration_{name}")
     shift = shift or {pump: 0.0 for pump in PUMPS}
     params = knobs(nodes, **{f"ptrim_{pump}": codes[pump] for pump in PUMPS},
@@ -105,7 +108,7 @@ def session(name, nodes, seed, codes, state=None, own=False, shift=None, extra=(
     control = "\n".join(["op", *calibration.point_lines("op"), *extra, *state_lines()])
     spent = 0.0
     for start in ([state, None] if state else [None]):
-        lines = nodeset_lines(start, everything=own) if start else []
+        lines = nodeset_lines(start) if start else []
         text = with_seed(spice.bench_deck("calibration", BLOCKS, control, params, extra="\n".join(lines)), seed)
         try:
             result = spice.run(name, text, folder)
@@ -145,8 +148,8 @@ def read_state(log):
     return state
 
 
-def nodeset_lines(state, everything=False, per_line=16):
-    nodes = sorted(node for node in state if everything or ".xc" not in node)
+def nodeset_lines(state, per_line=16):
+    nodes = sorted(state)
     return [".nodeset " + " ".join(f"v({node})={state[node]:.9g}" for node in nodes[i:i + per_line])
             for i in range(0, len(nodes), per_line)]
 
@@ -169,7 +172,8 @@ def comparator(row, nodes, instances, vdd):
     cells = spice.stdcells(KIT_CELLS, folder, schematic=True)
     probes = "v(qi) v(qp) v(ni) v(np) v(calsigni) v(calsignp)"
     alters = [f"alter @n.{device}[delvtrand] = {value:.9g}" for device, value in sorted(row["offsets"].items())]
-    control = "\n".join([*alters, OPTIONS, f"tran 10p {TSTOP:.6e} 0 {STEP:.3e}", f"wrdata cmp.txt {probes}"])
+    control = "\n".join([*alters, OPTIONS, f"save {probes}", f"tran 10p {TSTOP:.6e} 0 {STEP:.3e}",
+                         f"wrdata cmp.txt {probes}"])
     params = knobs(nodes, zero=ZERO, settle=SETTLE, ramp=RAMP, swing=SWING, virep=round(row["bias"]["irep"], 6),
                    vcmp=round(row["bias"]["vcmp"], 6))
     text = spice.bench_deck("calibration_comparator", ["loop_filter"], control, params, includes=[cells],
@@ -199,7 +203,7 @@ def calibrate(row, nodes, offsets, vdd):
         nonlocal state, cpu
         bit = min((code & -code).bit_length() for code in codes.values()) - 1
         point, state, _, used = session(f"search_{label}_{bit}", nodes, row["seed"], codes,
-                                        calibration.leg_state(state, codes, vdd), own=True, shift=shift)
+                                        calibration.leg_state(state, codes, vdd), shift=shift)
         cpu += used
         terms[bit] = point
         return {pump: calibration.decision(point[pump], polarity[pump]) for pump in PUMPS}
@@ -212,7 +216,7 @@ def calibrate(row, nodes, offsets, vdd):
         near = {pump: calibration.neighbour(codes[pump], step) for pump in PUMPS}
         near = {pump: codes[pump] if code is None else code for pump, code in near.items()}
         point, state, _, used = session(f"search_{label}_{side}", nodes, row["seed"], near,
-                                        calibration.leg_state(state, near, vdd), own=True)
+                                        calibration.leg_state(state, near, vdd))
         cpu += used
         around[side] = {pump: calibration.ratio(point[pump]) for pump in PUMPS}
     return dict(codes=codes, steps=steps, around=around, cpu_s=cpu)

@@ -91,3 +91,22 @@ def test_missing_up_pulse_fails():
     table["v(upb)"][table["time"] > box_deck.cycle_start(4)] = 0.7
     with pytest.raises(spice.SimulationError):
         box_deck.analyse(cycles, result)
+
+
+@pytest.mark.parametrize("retry", [False, True])
+def test_box_deck_keeps_only_the_probes(tmp_path, monkeypatch, retry):
+    decks = []
+
+    def run(name, text, folder, outputs=(), tstop=None):
+        decks.append(text)
+        raise spice.SimulationError("not run")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(box_deck.spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        box_deck.simulate("lock", box_deck.POINTS["lock"], box_deck.STEP, 16, 5, retry=retry, hold=False)
+    lines = decks[0].splitlines()
+    tran = next(i for i, line in enumerate(lines) if line.startswith("tran "))
+    assert lines[tran - 1] == f"save {box_deck.PROBES}"
+    assert lines[tran + 1] == f"wrdata box.txt {box_deck.PROBES}"
+    assert sum(line.startswith("save ") for line in lines) == 1

@@ -67,7 +67,8 @@ def simulate(name, point, step, kstep, trim, retry=False, hold=True):
     params = dict(vci=vci, vnp=vnp, trim=trim, fvco=FVCO, periods=PERIODS, kstep=kstep, start=START,
                   shift=ratio_shift(kstep), holdat=hold_at)
     control = f"option chgtol={RETRY_CHGTOL}\n" if retry else ""
-    control += f"tran 1p {tstop:.9e} 0 {step:.3e}\nwrdata box.txt {PROBES}\n"
+    # only the probes are kept, which spares about 4% of the run's CPU and leaves its table unchanged
+    control += f"save {PROBES}\ntran 1p {tstop:.9e} 0 {step:.3e}\nwrdata box.txt {PROBES}\n"
     text = spice.bench_deck("box", ["pfd_dac", "loop_filter"], control, params, includes=[cells])
     # from the other settings' operating points the run at ff stopped on a NaN in its first cycles
     text = spice.with_op_setting(text, BOX_OP_SETTING)
