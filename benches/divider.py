@@ -73,7 +73,8 @@ def simulate(folder, ghz, ratios, times, tstop, step):
     vdd = corners.current().vdd
     cells = spice.stdcells(KIT_CELLS, folder, schematic=True)
     ratio_file = stimulus(Path(folder) / "ratios.inc", ratios, times, vdd)
-    control = f"tran 1p {tstop:.6e} 0 {step}\nwrdata divider.txt v(ckd) v(divout) i(vdiv)\n"
+    probes = "v(ckd) v(divout) i(vdiv)"
+    control = f"save {probes}\ntran 1p {tstop:.6e} 0 {step}\nwrdata divider.txt {probes}\n"
     text = spice.bench_deck("divider", ["divider", "outbuf"], control, params={"fclk": ghz * 1e9},
                             includes=[cells, ratio_file])
     result = spice.run("divider", text, folder, ["divider.txt"], tstop=tstop)
@@ -157,7 +158,8 @@ def main():
         change = max(divider_measure.period_change(r["rises"], ref["rises"])
                      for r, ref in zip(results, references))
         print(f"divider_period_change_pct = {change * 100:.4f}")
-    print(f"divider_cpu_s = {sum(r['cpu_s'] for r in results + references):.1f}")
+    print(f"divider_spice_cpu_s = {sum(r['cpu_s'] for r in results + references):.1f}")
+    print(f"divider_cpu_s = {spice.process_cpu_s():.1f}")
     return 0
 
 

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from cpll import corners, design, edge, logic_ref, measure, phase_step, spice, units  # noqa: E402
-from cpll.loop_deck import control, deck, initial_state, phase_lag, spent_s  # noqa: E402
+from cpll.loop_deck import control, deck, initial_state, phase_lag  # noqa: E402
 from cpll.loop_deck import held_logic, pump_state, ring_reference  # noqa: E402,F401
 
 PROBES = ["v(clk0)", "v(ref)", "v(xpll.ni)", "v(xpll.np)", "v(div1)", "v(xpll.xpfd.div0)",
@@ -137,7 +137,8 @@ def starting_state_only(corner):
     print("state_found = 1")
     print(f"state_vhi_v = {state['xpll.hi']:.4f}")
     print(f"state_irep_v = {state['xpll.irep']:.4f}")
-    print(f"loop_cpu_s = {cpu:.1f}")
+    print(f"loop_spice_cpu_s = {cpu:.1f}")
+    print(f"loop_cpu_s = {spice.process_cpu_s():.1f}")
     print(f"the whole transistor loop runs at {', '.join(design.LOOP_WHOLE_CORNERS)} only; "
           f"make loop CORNER={corner.name} runs it here", file=sys.stderr)
     return 0
@@ -184,14 +185,14 @@ def main():
         result = spice.run("loop", text, folder, outputs=["loop.txt"], tstop=args.tstop, progress=120)
     except spice.SimulationError:
         # a run that stops still spent its time, and the CPU table counts it
-        print(f"loop_cpu_s = {cpu + spent_s(folder / 'loop.log'):.1f}")
+        print(f"loop_cpu_s = {spice.process_cpu_s():.1f}")
         raise
     cpu += result.cpu_s
     print(f"transient_cpu_s = {result.cpu_s:.1f}")
     print(f"wall_s = {time.time() - wall:.1f}")
     print(f"time_steps = {result.points}")
     if args.timing_only:
-        print(f"loop_cpu_s = {cpu:.1f}")
+        print(f"loop_cpu_s = {spice.process_cpu_s():.1f}")
         return 0
 
     table = result.data["loop.txt"]
@@ -202,7 +203,6 @@ def main():
 
     # the model on the same start, with the pumps' operating point at the lock point and the ring's slopes
     # from the tuning runs
-    model_start = time.process_time()
     try:
         if fit is None:
             raise ValueError("the model comparison needs the ring's tuning runs, which --band and --vci skip")
@@ -211,7 +211,8 @@ def main():
         cpu += used
         compared = agreement(table, corner.vdd, args.tstop, fit, point)
     finally:
-        print(f"loop_cpu_s = {cpu + time.process_time() - model_start:.1f}")
+        print(f"loop_spice_cpu_s = {cpu:.1f}")
+        print(f"loop_cpu_s = {spice.process_cpu_s():.1f}")
     print(f"agree_start_ps = {compared['agree_start_ps']:.2f}")
     print(f"agree_cycles = {compared['agree_cycles']}")
     print(f"agree_pct = {compared['agree_pct']:.2f}")

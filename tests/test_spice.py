@@ -262,3 +262,22 @@ def test_a_deck_can_start_from_another_setting(tmp_path, monkeypatch):
     assert [settings_in(d) for d in decks] == [list(spice.OP_SETTINGS[-1]), list(spice.OP_SETTINGS[0])]
     with pytest.raises(ValueError):
         spice.with_op_setting(text, ("option gminfactor=7",))
+
+
+# bench CPU time
+
+def test_process_cpu_counts_a_waited_child_that_computes():
+    import subprocess
+    import sys
+    before = spice.process_cpu_s()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\n"
+                    "while time.process_time() < end: pass"], check=True)
+    assert 0.3 < spice.process_cpu_s() - before < 1.5
+
+
+def test_process_cpu_leaves_out_a_child_that_waits():
+    import subprocess
+    import sys
+    before = spice.process_cpu_s()
+    subprocess.run([sys.executable, "-c", "import time; time.sleep(0.6)"], check=True)
+    assert spice.process_cpu_s() - before < 0.3
