@@ -160,7 +160,7 @@ The model bench at tt did not finish within its 30 minutes in run W, which ran b
 
 ### Run time
 
-Every bench prints its own CPU seconds (BENCH_cpu_s, the user and system time of the bench's process and of every process that it waited for, ngspice and the logic simulators included), and .ci/run prints them as a table that includes the planted faults' runs, with their total, which is held to the 200 CPU-minute limit. Standalone runs of this design took about 17, 15 and 24 CPU minutes for the model bench at tt, ss and ff (the box run at 2 ps is about 11 of them at tt), under 2 for the calibration bench at each corner, 49 for the loop bench at tt, 24 and 27 for the cycles bench at ss and ff and about 88 for the settling run at each of them. The .ci/run of commit a927c3c printed 166.3 CPU minutes for its benches, so the CI run holds the cycles run at ss (about 24) and leaves the cycles run at ff and the settling run to their make targets, whose rows stay in signoff/pending with the figures of their standalone runs. The planted faults rerun the logic bench once and the calibration bench at three corners. In the .ci/run of commit 9cdbcb2 signoff ran the benches side by side on this 8-core machine, and each bench's CPU time came out 30 to 45% above its standalone figure, while in that of commit a927c3c the model and loop benches came out within 3 to 9% of theirs. ngspice's "Total analysis time" is wall-clock time (a ring deck sharing one core with another process reported 11.5 s for 5.8 CPU seconds), so the ring, divider and loop benches, which printed its sum before, were counted high wherever the benches outnumbered the cores. Each now prints that sum apart, as BENCH_spice_cpu_s. .ci/run holds numpy and its maths library to one thread a process, because idle maths threads spin and count as CPU time.
+Every bench prints its own CPU seconds (BENCH_cpu_s, the user and system time of the bench's process and of every process that it waited for, ngspice and the logic simulators included), and .ci/run prints them as a table that includes the planted faults' runs, with their total, which is held to the 200 CPU-minute limit. Standalone runs of this design took about 17, 15 and 24 CPU minutes for the model bench at tt, ss and ff (the box run at 2 ps is about 11 of them at tt), under 1 for the calibration bench at each corner (38.6, 23.6 and 25.3 CPU-s at tt, ss and ff, against 85.0, 53.8 and 60.2 for commit cadfc2a run beside them, since its seeds' operating points now start from the whole nominal state and skip gmin stepping), 49 for the loop bench at tt, 24 and 27 for the cycles bench at ss and ff and about 88 for the settling run at each of them. The .ci/run of commit a927c3c printed 166.3 CPU minutes for its benches, so the CI run holds the cycles run at ss (about 24) and leaves the cycles run at ff and the settling run to their make targets, whose rows stay in signoff/pending with the figures of their standalone runs. The planted faults rerun the logic bench once and the calibration bench at three corners. In the .ci/run of commit 9cdbcb2 signoff ran the benches side by side on this 8-core machine, and each bench's CPU time came out 30 to 45% above its standalone figure, while in that of commit a927c3c the model and loop benches came out within 3 to 9% of theirs. ngspice's "Total analysis time" is wall-clock time (a ring deck sharing one core with another process reported 11.5 s for 5.8 CPU seconds), so the ring, divider and loop benches, which printed its sum before, were counted high wherever the benches outnumbered the cores. Each now prints that sum apart, as BENCH_spice_cpu_s. .ci/run holds numpy and its maths library to one thread a process, because idle maths threads spin and count as CPU time.
 
 ### Whole loop at ss and ff
 
