@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from cpll import corners, design, edge, logic_ref, measure, phase_step, spice, units  # noqa: E402
-from cpll.loop_deck import control, deck, initial_state, phase_lag  # noqa: E402
+from cpll.loop_deck import control, deck, initial_state, phase_lag, spent_s  # noqa: E402,F401
 from cpll.loop_deck import held_logic, pump_state, ring_reference  # noqa: E402,F401
 
 PROBES = ["v(clk0)", "v(ref)", "v(xpll.ni)", "v(xpll.np)", "v(div1)", "v(xpll.xpfd.div0)",
