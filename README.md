@@ -4,6 +4,8 @@ cumulative-charge-pll is a fractional-N ring PLL for the clocks of a DRAM interf
 
 This is a pre-layout design on predictive models. Circuits are hand-written SPICE for ngspice 45, the logic is SystemVerilog, co-simulated in ngspice through d_cosim and Verilator, and the measurements are a Python package.
 
+The reference manual for integrating the IP is the [datasheet](doc/datasheet.rst).
+
 ## Block diagram
 
 ```
