@@ -74,7 +74,7 @@ Sign-off runs every row at three corners. Resistors and capacitors scale by rfac
      - 0
      - -20%
 
-The ring's tuning is also judged at the two passive-against-transistor crossings, ss with R and C at -20% and ff with R and C at +20%. The other two ends of the ranges, ss at 0 °C with R and C at +20% and ff at 105 °C with R and C at -20%, both at 0.665 V, were run once by hand for each block's shortest bench and are not part of sign-off.
+The ring's tuning is also judged at the two passive-against-transistor crossings, ss with R and C at -20% and ff with R and C at +20%. The other two ends of the ranges, ss at 0 °C with R and C at +20% and ff at 105 °C with R and C at -20%, both at 0.665 V, were run once for each block's shortest bench (make crossings) and are not part of sign-off.
 
 Analog top cell ports
 ---------------------
