@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from cpll import box_deck, box_measure, design, edge, linear, lock, logic_run, measure, params, spice, spur, supply, tuning  # noqa: E402
-from cpll import calibration_model, logic_ref, preset  # noqa: E402
+from cpll import calibration_model, jitter, logic_ref, preset  # noqa: E402
 from cpll.logic_ref import fraction_code  # noqa: E402
 from cpll.units import REPLICA_NODES, SENSED, read_currents, stdout_only, units_control  # noqa: E402,F401
 
@@ -651,6 +651,58 @@ def print_seeds(seeds):
           f"{max(j[0] for j in jitter) * 1e12 if all(jitter) else measure.UNLOCKED_NS:.3f}")
 
 
+def jitter_estimate(plant, seeds):
+    """The random jitter estimate at the lock point of N.f = 14.3, with the worst seed's deterministic TIE
+    from the edge-by-edge runs (quantization, unit mismatch after DWA, the skew after swapping, the
+    calibration's residual and the reference spur)."""
+    found = {seed: record["runs"].get((JITTER_FRACTION, "on"), {}).get("jitter") for seed, record in seeds.items()}
+    ratio = SPUR_N + JITTER_FRACTION
+    missing = [seed for seed, value in found.items() if value is None]
+    if missing:
+        print(f"model, jitter: no deterministic TIE for seeds {', '.join(map(str, missing))}, which lost lock or "
+              "had no loop, so jitter_ps prints the unlocked value")
+        print(f"jitter_ps = {measure.UNLOCKED_NS:.3f}")
+        return
+    seed = max(found, key=found.get)
+    run = seeds[seed]["runs"][JITTER_FRACTION, "on"]
+    calibrated = plant.calibration(seed)
+    tones = ", ".join(f"{kind} tone {run[kind][0]:.2f} dBc at {run[kind][1] / 1e6:.3f} MHz"
+                      for kind in ("reference", "fractional") if run.get(kind))
+    print(f"model, jitter: worst deterministic TIE at N.f = {ratio} is seed {seed}, {found[seed] * 1e12:.3f} ps rms "
+          f"({tones}; calibrated up-to-sink ratios ni {calibrated['i']['ratio']:.4f}, np {calibrated['p']['ratio']:.4f})")
+
+    point = plant.search_band(ratio * design.FREF)
+    measured, cpu = jitter.measure(plant.boxed["band"], plant.boxed["point"], design.LOOP_NF * design.FREF)
+    jitter.report(plant.loop(point, ratio), measured, plant.width(point), found[seed],
+                  record=ROOT / "build" / f"phase_noise_{tuning.CORNER.name}.json")
+    print(f"jitter_spice_cpu_s = {cpu:.1f}")
+
+
+def jitter_only():
+    """The blocks, then the jitter estimate alone: the seeds' edge-by-edge runs at N.f = 14.3 and the noise."""
+    start = time.process_time()
+    plant, cpu = measure_blocks()
+    code = fraction_code(JITTER_FRACTION)
+    setting = logic_run.Setting(SPUR_N, code)
+    cycles = spur.SETTLE_CYCLES + spur.RECORD_CYCLES
+    sequence = sequences([(setting, cycles + SEQUENCE_MARGIN)])[setting]
+    ratio = params.ratio_of(SPUR_N, code)
+    point = plant.search_band(ratio * design.FREF)
+    seeds = {}
+    for seed in SEEDS:
+        runs = {}
+        try:
+            run = spur_run(plant.loop(point, ratio, seed=seed, skew=SKEW), sequence, cycles, jitter=True)
+            runs[JITTER_FRACTION, "on"] = run
+        except (ValueError, edge.SequenceError) as error:
+            print(f"model, jitter: seed {seed} has no run: {error}")
+        seeds[seed] = dict(runs=runs)
+    jitter_estimate(plant, seeds)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model_spice_cpu_s = {cpu:.1f}")
+    print(f"model_cpu_s = {time.process_time() - start + children.ru_utime + children.ru_stime:.1f}")
+
+
 def split_ratio(ratio):
     integer = int(np.floor(ratio))
     return integer, fraction_code(ratio - integer)
@@ -837,6 +889,9 @@ def main(args):
     if args.box_only:
         box_only()
         return
+    if args.jitter_only:
+        jitter_only()
+        return
     start = time.process_time()
     plant, cpu = measure_blocks()
     run_model(plant)
@@ -912,6 +967,7 @@ def run_model(plant):
     print_calibrations(plant)
     seeds = seed_figures(plant, sequence, spur_settings, spur_cycles)
     print_seeds(seeds)
+    jitter_estimate(plant, seeds)
 
     # supply ripple
     supplies = []
@@ -1031,6 +1087,7 @@ def print_parameters(plant, table):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--box-only", action="store_true", help="the tuning table and the box run at the lock point")
+    parser.add_argument("--jitter-only", action="store_true", help="the blocks, then the jitter estimate alone")
     try:
         main(parser.parse_args())
     except (spice.SimulationError, ValueError, logic_run.LogicError) as error:

@@ -1,0 +1,204 @@
+"""Noise runs for the jitter estimate: the ring's kicks and bias points, the pumps' and the reference
+buffer's .noise. Devices are silent in a transient, so every density comes from .noise and the
+transients give sensitivities only."""
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import measure, spice, tuning
+from .noise import kick_shifts
+
+# kicks: 20 in one transient, each 2.618 ring cycles after the last, so that their phases step by the
+# golden ratio's fraction and spread over the cycle even where the ring runs a few percent off fout,
+# every third one on the tail rail
+KICKS = 20
+PHASE_STEP = 0.6180339887
+TAIL_EVERY = 3
+KICK_CURRENT = 20e-6
+KICK_WIDTH = 10e-12
+KICK_EDGE = 2e-12
+KICK_CHARGE = KICK_CURRENT * (KICK_WIDTH + KICK_EDGE)
+KICK_SPACING = 2
+KICK_SETTLE = 1.0e-9
+# 140 points a cycle at 3.575 GHz
+KICK_STEP = 2e-12
+STAGE_NODE = "ph0"
+TAIL_NODE = "xring.vsr"
+SUMMING_NODE = "np"
+PHASE_NODES = [f"ph{k}" for k in range(8)]
+
+BIAS_POINTS = 8
+NOISE_SWEEP = "dec 4 1e3 1e10"
+# the flicker and white fit stays below the nodes' own poles
+FIT_HIGH = 1e9
+BUFFER_SWEEP = "dec 10 1e5 1e12"
+
+UNITS_INPUT = "Vci vcis 0 {vci}"
+UNITS_INPUT_P = "Vnp vnps 0 {vnp}"
+
+
+def kick_times(period, count=KICKS):
+    """Start of each kick and its node."""
+    times = []
+    nodes = []
+    for k in range(count):
+        times.append(KICK_SETTLE + (KICK_SPACING + PHASE_STEP) * k * period)
+        nodes.append(TAIL_NODE if k % TAIL_EVERY == TAIL_EVERY - 1 else STAGE_NODE)
+    return np.array(times), nodes
+
+
+def kick_source(name, node, times):
+    points = ["0 0"]
+    for t in times:
+        points += [f"{t:.6e} 0", f"{t + KICK_EDGE:.6e} {KICK_CURRENT:.6g}",
+                   f"{t + KICK_EDGE + KICK_WIDTH:.6e} {KICK_CURRENT:.6g}", f"{t + 2 * KICK_EDGE + KICK_WIDTH:.6e} 0"]
+    return f"{name} 0 {node} pwl({' '.join(points)})"
+
+
+def ring_transient(name, knobs, tstop, extra=()):
+    probes = " ".join(f"v({node})" for node in PHASE_NODES)
+    control = "\n".join(["option method=trap", f"tran {KICK_STEP:.4g} {tstop:.6g}", f"wrdata {name}.txt {probes}"])
+    text, folder = tuning.deck_text(name, [knobs], control, None, None, list(extra))
+    result = spice.run(name, text, folder, outputs=[f"{name}.txt"], tstop=tstop)
+    return result.data[f"{name}.txt"], result.cpu_s
+
+
+def rising(table, node):
+    return measure.crossings(table["time"], table[f"v({node})"], tuning.VDD / 2, "rise")
+
+
+def ring_kicks(band, vci, fout):
+    """Per kicked node: (phases, ISF in s/C); the reference run's table; CPU seconds."""
+    knobs = tuning.point(band, vci)
+    period = 1 / fout
+    times, nodes = kick_times(period)
+    tstop = times[-1] + (KICK_SPACING + 1) * period
+    sources = [kick_source(f"Ikick_{node.replace('.', '_')}", node, times[[n == node for n in nodes]])
+               for node in (STAGE_NODE, TAIL_NODE)]
+    jobs = [("isf_reference", ()), ("isf_kicked", sources)]
+    with ThreadPoolExecutor(2) as pool:
+        (reference, cpu_reference), (kicked, cpu_kicked) = pool.map(
+            lambda job: ring_transient(job[0], knobs, tstop, job[1]), jobs)
+    phases, shifts = kick_shifts(rising(reference, STAGE_NODE), rising(kicked, STAGE_NODE), times)
+    found = {}
+    for node in (STAGE_NODE, TAIL_NODE):
+        mine = np.array([n == node for n in nodes])
+        found[node] = (phases[mine], shifts[mine] / KICK_CHARGE)
+    return found, reference, cpu_reference + cpu_kicked
+
+
+def bias_points(table, count=BIAS_POINTS):
+    """(phases, {node: volts} at each) over the reference run's last whole cycle of ph0."""
+    edges = rising(table, STAGE_NODE)
+    if edges.size < 2:
+        raise spice.SimulationError("the reference run has no whole cycle of ph0")
+    start, end = edges[-2], edges[-1]
+    phases = np.arange(count) / count
+    at = start + phases * (end - start)
+    return phases, [{node: float(np.interp(t, table["time"], table[f"v({node})"])) for node in PHASE_NODES}
+                    for t in at]
+
+
+def spectrum_file(name):
+    return f"{name}.txt"
+
+
+def noise_lines(output, source, name, kind="onoise"):
+    """A .noise run and its spectrum written to a file; the spectrum is a density in units a root hertz."""
+    return [f"noise {output} {source} {NOISE_SWEEP if kind != 'buffer' else BUFFER_SWEEP}", "setplot noise1",
+            f"wrdata {spectrum_file(name)} {'inoise' if kind == 'inoise' else 'onoise'}_spectrum", "destroy all"]
+
+
+def read_spectrum(table, name):
+    """(f, density squared) of a written spectrum; a missing, garbled or non-positive one fails."""
+    if table is None:
+        raise spice.SimulationError(f"{name}: no spectrum")
+    keys = [key for key in table if key.endswith("_spectrum")]
+    if "frequency" not in table or len(keys) != 1:
+        raise spice.SimulationError(f"{name}: no frequency and spectrum columns")
+    f = table["frequency"]
+    density = table[keys[0]]
+    if f.size < 2 or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise spice.SimulationError(f"{name}: a garbled spectrum")
+    return f, density ** 2
+
+
+def ring_noise(band, vci, points):
+    """Per bias point: the short-circuit current density of the stage node, and the node-referred current
+    densities of the tail rail and the summing node, each (f, A^2/Hz)."""
+    knobs = tuning.point(band, vci)
+    extra = [f"Vh{k} ph{k} 0 dc {points[0][f'ph{k}']:.6f} ac 1" for k in range(8)]
+    extra += ["Hsense stage 0 Vh0 1", f"Itail 0 {TAIL_NODE} dc 0 ac 1", f"Isum 0 {SUMMING_NODE} dc 0 ac 1"]
+    lines = []
+    outputs = []
+    for index, point in enumerate(points):
+        lines += [f"alter vh{k} dc={point[f'ph{k}']:.6f}" for k in range(8)] + ["op"]
+        names = [f"stage{index}", f"tail{index}", f"sum{index}"]
+        lines += noise_lines("v(stage)", "vh0", names[0])
+        lines += noise_lines(f"v({TAIL_NODE})", "itail", names[1], "inoise")
+        lines += noise_lines(f"v({SUMMING_NODE})", "isum", names[2], "inoise")
+        outputs += [spectrum_file(name) for name in names]
+    text, folder = tuning.deck_text("ring_noise", [knobs], "\n".join(lines), None, None, extra)
+    result = spice.run("ring_noise", text, folder, outputs=outputs)
+    found = []
+    for index in range(len(points)):
+        found.append({kind: read_spectrum(result.data.get(spectrum_file(f"{kind}{index}")), f"{kind}{index}")
+                      for kind in ("stage", "tail", "sum")})
+    return found, result.cpu_s
+
+
+def pump_noise(knobs, codes=(512, 512), nodeset=()):
+    """(f, A^2/Hz) of the current into ni and into np with the up source and all 32 sinks of each pump
+    on, at a (vci, vnp, trim) point."""
+    folder = spice.workdir("pump_noise")
+    cells = spice.stdcells(["INVx1_ASAP7_75t_R"], folder, schematic=True)
+    params = dict(vci=round(float(knobs["vci"]), 6), vnp=round(float(knobs["vnp"]), 6), trim=int(knobs["trim"]),
+                  mismatch=0, ptrim_i=int(codes[0]), ptrim_p=int(codes[1]))
+    lines = ["op"] + noise_lines("v(pumpi)", "vci", "pump_i") + noise_lines("v(pumpp)", "vnp", "pump_p")
+    text = spice.bench_deck("model_units", ["pfd_dac", "loop_filter"], "\n".join(lines), params, includes=[cells],
+                            extra="\n".join(["Hpumpi pumpi 0 Vci 1", "Hpumpp pumpp 0 Vnp 1", *nodeset]))
+    for line in (UNITS_INPUT, UNITS_INPUT_P):
+        if text.count(f"\n{line}\n") != 1:
+            raise spice.SimulationError(f"the units deck has no line '{line}'")
+        text = text.replace(f"\n{line}\n", f"\n{line} ac 1\n")
+    result = spice.run("pump_noise", text, folder, outputs=["pump_i.txt", "pump_p.txt"])
+    return {pump: read_spectrum(result.data.get(f"pump_{pump}.txt"), f"pump_{pump}") for pump in ("i", "p")}, \
+        result.cpu_s
+
+
+def buffer_noise():
+    """(f, V^2/Hz) at the buffer's output held where it crosses half the supply, the slope (V/s) of its
+    rising output edge, and the CPU seconds."""
+    folder = spice.workdir("ref_buffer")
+    cells = spice.stdcells(["BUFx2_ASAP7_75t_R"], folder, schematic=True)
+    half = tuning.VDD / 2
+    lines = ["option method=trap", "tran 0.5p 0.4n", "wrdata edge.txt v(outa)", "destroy all",
+             f"dc vdc 0 {tuning.VDD:.6g} 0.25m", f"meas dc trip when v(outb)={half:.6g}",
+             "echo trip $&trip", "alter vdc dc=$&trip", "op", "let level = v(outb)", "echo level $&level"]
+    lines += noise_lines("v(outb)", "vdc", "buffer", "buffer")
+    text = spice.bench_deck("ref_buffer", [], "\n".join(lines), dict(vin=0.0), includes=[cells],
+                            extra="\n".join(tuning.OVERRIDES))
+    result = spice.run("ref_buffer", text, folder, outputs=["buffer.txt", "edge.txt"])
+    found = dict(slope=edge_slope(result.data["edge.txt"], "v(outa)", half))
+    for key in ("trip", "level"):
+        match = re.findall(rf"^{key} (\S+)$", result.log, re.MULTILINE)
+        if len(match) != 1:
+            raise spice.SimulationError(f"ref_buffer: {len(match)} '{key}' lines in the log")
+        try:
+            found[key] = float(match[0])
+        except ValueError:
+            raise spice.SimulationError(f"ref_buffer: unread {key} '{match[0]}'") from None
+    if not found["slope"] > 0 or abs(found["level"] - half) > 0.02 * tuning.VDD:
+        raise spice.SimulationError(f"ref_buffer: slope {found['slope']:.4g} V/s, output held at {found['level']:.4f} V")
+    return read_spectrum(result.data.get("buffer.txt"), "buffer"), found["slope"], result.cpu_s
+
+
+def edge_slope(table, node, level):
+    """dV/dt of the first rising crossing of level, from the samples on either side of it."""
+    t, v = measure._waveform(table["time"], table[node], node)
+    above = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    if above.size == 0:
+        raise spice.SimulationError(f"{node} never rises through {level:.4g} V")
+    i = above[0]
+    return float((v[i + 1] - v[i]) / (t[i + 1] - t[i]))
