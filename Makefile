@@ -76,6 +76,12 @@ logic: setup
 tuning-table: setup
 	$(PYTHON) -m cpll.tuning_table
 
+# the jitter estimate alone at one corner, after the block measurements, and its phase noise plot
+.PHONY: jitter
+jitter: setup
+	CPLL_CORNER=$(CORNER) $(PYTHON) benches/model.py --jitter-only
+	$(PYTHON) benches/plot_phase_noise.py $(CORNER)
+
 # the loop model with its block measurements at one corner
 .PHONY: model
 model: setup

@@ -593,3 +593,54 @@ def test_centring_target_passes_over_targets_that_fail_a_count():
     assert not logic_ref.bandwidth_trim(40, 90, plant.table_trims[0], code / 256)[1]
     with pytest.raises(ValueError):
         model.centring_target(plant, rows, {0: dict(d=2, n0=90)})
+
+
+class JitterPlant:
+    boxed = dict(band=2, point=dict(vci=0.28, vnp=0.26, trim=5))
+
+    def calibration(self, seed):
+        return {"i": dict(ratio=1.001), "p": dict(ratio=0.998)}
+
+    def search_band(self, target):
+        return target
+
+    def loop(self, point, ratio):
+        return ratio
+
+    def width(self, point):
+        return 420e-12
+
+
+def jitter_seeds(values, drop=None):
+    seeds = {}
+    for seed, value in values:
+        run = dict(jitter=value, reference=(-45.0 - seed, 250e6), fractional=(-50.0, 15e6))
+        if seed == drop:
+            del run["jitter"]
+        seeds[seed] = dict(runs={(model.JITTER_FRACTION, "on"): run})
+    return seeds
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_jitter_takes_the_worst_seed_in_both_orders(monkeypatch, capsys, order):
+    taken = {}
+    monkeypatch.setattr(model.jitter, "measure", lambda band, knobs, fout: ("measured", 12.5))
+
+    def report(loop, measured, width, deterministic, record=None):
+        taken.update(loop=loop, width=width, deterministic=deterministic)
+
+    monkeypatch.setattr(model.jitter, "report", report)
+    values = [(1, 1.2e-12), (2, 2.7e-12), (3, 1.9e-12)][::order]
+    model.jitter_estimate(JitterPlant(), jitter_seeds(values))
+    text = capsys.readouterr().out
+    assert taken["deterministic"] == 2.7e-12 and taken["width"] == 420e-12
+    assert "is seed 2, 2.700 ps rms (reference tone -47.00 dBc at 250.000 MHz" in text
+    assert "jitter_spice_cpu_s = 12.5" in text
+
+
+def test_jitter_of_a_seed_without_a_run_prints_the_unlocked_value(monkeypatch, capsys):
+    monkeypatch.setattr(model.jitter, "measure", lambda *args: pytest.fail("no noise runs without every seed"))
+    model.jitter_estimate(JitterPlant(), jitter_seeds([(1, 1.2e-12), (2, 2.7e-12)], drop=1))
+    text = capsys.readouterr().out
+    assert "no deterministic TIE for seeds 1, which lost lock" in text
+    assert f"jitter_ps = {model.measure.UNLOCKED_NS:.3f}" in text

@@ -1,11 +1,13 @@
 import json
+
 import numpy as np
 
 from . import corners, noise, noise_measure
 
-SOURCES = ("ring stage nodes", "ring tail rail", "ring summing node", "integral pump and units",
+SOURCES = ("ring stage PMOS", "ring stage NMOS", "ring tail device", "ring summing node", "integral pump and units",
            "proportional pump and units", "reference buffer")
-FIGURES = {"ring stage nodes": "jitter_ring_stages_ps", "ring tail rail": "jitter_ring_tail_ps",
+FIGURES = {"ring stage PMOS": "jitter_ring_pmos_ps", "ring stage NMOS": "jitter_ring_nmos_ps",
+           "ring tail device": "jitter_ring_tail_ps",
            "ring summing node": "jitter_ring_summing_ps", "integral pump and units": "jitter_pump_i_ps",
            "proportional pump and units": "jitter_pump_p_ps", "reference buffer": "jitter_reference_ps"}
 
@@ -32,12 +34,14 @@ def report(loop, measured, width, deterministic, record=None):
     f, spectra, details = noise.budget(loop, measured["ring"], measured["pumps"], measured["buffer"], width,
                                        noise_measure.FIT_HIGH)
     figures = {name: noise.rms(f, spectra[name]) for name in SOURCES}
-    for key, name in (("stage", "stage node ph0"), ("tail", "tail rail")):
-        found = details[key]
-        print(f"model, ring impulse sensitivity on the {name} ({len(measured['ring']['isf'][key][0])} kicks of "
-              f"{noise_measure.KICK_CHARGE * 1e15:.3f} fC): rms {found['isf_rms'] * 1e-3:.4f} ps/fC, mean "
-              f"{found['isf_mean'] * 1e-3:.4f} ps/fC; effective white {found['white']:.4e} s^2/s, flicker "
-              f"{found['flicker']:.4e} s^2")
+    for key, (phases, h) in measured["ring"]["isf"].items():
+        print(f"model, ring impulse sensitivity of the {'stage node ph0' if key == 'stage' else 'tail rail'} from "
+              f"{len(phases)} kicks of {noise_measure.KICK_CHARGE * 1e15:.3f} fC: rms {noise.rms_of_cycle(phases, h) * 1e-3:.4f} "
+              f"ps/fC, mean {np.mean(noise.on_cycle(phases, h)) * 1e-3:.4f} ps/fC")
+    for name, found in details.items():
+        if isinstance(found, dict):
+            print(f"model, {name}: effective ISF rms {found['isf_rms'] * 1e-3:.4f} ps/fC, mean {found['isf_mean'] * 1e-3:.4f} "
+                  f"ps/fC, white {found['white']:.4e} /Hz, flicker {found['flicker']:.4e}")
     print(f"model, pumps conduct for {details['duty']:.4f} of the reference cycle (W {width * 1e12:.1f} ps); "
           f"reference buffer {details['reference_sigma'] * 1e15:.1f} fs rms an edge "
           f"(slope {measured['buffer']['slope'] * 1e-9:.1f} V/ns)")

@@ -202,18 +202,26 @@ STAGE_NODES = 8
 
 
 def ring_spectra(f, isf, bias_phases, bias, fit_high):
-    """Free-running S_x of the ring's stage nodes, its tail rail and its summing node.
+    """Free-running S_x of the ring's stage devices and its tail device.
 
-    isf holds (phases, h) of the stage node and of the tail rail, bias a {stage, tail, sum: (f, density)}
-    dict at each of bias_phases. The eight stage nodes are alike and their devices independent."""
+    isf holds (phases, h) of the stage node and of the tail rail, bias a {pmos, nmos, tail: (f, density)}
+    dict of drain current densities at each of bias_phases. A stage PMOS feeds its node from the supply,
+    so it sees h of the node; a stage NMOS takes its charge from the node into the tail rail, so it sees
+    the node's h less the rail's; the tail device sees the rail's. The eight stage nodes are alike and
+    their devices independent."""
+    phases = np.arange(PHASES) / PHASES
+    stage = on_cycle(*isf["stage"])
+    tail = on_cycle(*isf["tail"])
+    classes = {"ring stage PMOS": (stage, "pmos", STAGE_NODES), "ring stage NMOS": (stage - tail, "nmos", STAGE_NODES),
+               "ring tail device": (tail, "tail", 1)}
+    spectra = {}
     found = {}
-    for key, (phases, h) in isf.items():
+    for name, (h, key, count) in classes.items():
         fits = [white_flicker(*fitted(point[key], fit_high)) for point in bias]
         white, flicker = effective(phases, h, bias_phases, [w for w, _ in fits], [k for _, k in fits])
-        found[key] = dict(white=white, flicker=flicker, isf_rms=float(np.sqrt(np.mean(on_cycle(phases, h) ** 2))),
-                          isf_mean=float(np.mean(on_cycle(phases, h))))
-    spectra = {"ring stage nodes": ring_node(f, found["stage"]["white"], found["stage"]["flicker"], STAGE_NODES),
-               "ring tail rail": ring_node(f, found["tail"]["white"], found["tail"]["flicker"])}
+        spectra[name] = ring_node(f, white, flicker, count)
+        found[name] = dict(white=white, flicker=flicker, isf_rms=float(np.sqrt(np.mean(h ** 2))),
+                           isf_mean=float(np.mean(h)))
     return spectra, found
 
 
@@ -263,3 +271,7 @@ def budget(loop, ring, pumps, buffer, width, fit_high, f=None):
     spectra = output_spectra(loop, f, free, [("reference buffer", reference_edges(f, sigma, loop.fref))])
     details.update(duty=duty, reference_sigma=sigma)
     return f, spectra, details
+
+
+def rms_of_cycle(phases, values):
+    return float(np.sqrt(np.mean(on_cycle(phases, values) ** 2)))

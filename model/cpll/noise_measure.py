@@ -9,24 +9,28 @@ import numpy as np
 from . import measure, spice, tuning
 from .noise import kick_shifts
 
-# kicks: 20 in one transient, each 2.618 ring cycles after the last, so that their phases step by the
+# kicks: 20 in one transient, each 2.382 ring cycles after the last, so that their phases step by the
 # golden ratio's fraction and spread over the cycle even where the ring runs a few percent off fout,
 # every third one on the tail rail
 KICKS = 20
-PHASE_STEP = 0.6180339887
+PHASE_STEP = 0.3819660113
 TAIL_EVERY = 3
 KICK_CURRENT = 20e-6
 KICK_WIDTH = 10e-12
 KICK_EDGE = 2e-12
 KICK_CHARGE = KICK_CURRENT * (KICK_WIDTH + KICK_EDGE)
 KICK_SPACING = 2
-KICK_SETTLE = 1.0e-9
+KICK_SETTLE = 0.6e-9
 # 140 points a cycle at 3.575 GHz
 KICK_STEP = 2e-12
 STAGE_NODE = "ph0"
 TAIL_NODE = "xring.vsr"
 SUMMING_NODE = "np"
 PHASE_NODES = [f"ph{k}" for k in range(8)]
+
+# devices whose drains carry the stage node ph0 and the tail rail, whose noise the bias points give
+STAGE_DEVICES = {"pmos": ("nm7p", "nl4p"), "nmos": ("nm7n", "nl4n")}
+TAIL_DEVICES = ("ntail",)
 
 BIAS_POINTS = 8
 NOISE_SWEEP = "dec 4 1e3 1e10"
@@ -57,7 +61,7 @@ def kick_source(name, node, times):
 
 
 def ring_transient(name, knobs, tstop, extra=()):
-    probes = " ".join(f"v({node})" for node in PHASE_NODES)
+    probes = " ".join(f"v({node})" for node in [*PHASE_NODES, TAIL_NODE])
     control = "\n".join(["option method=trap", f"tran {KICK_STEP:.4g} {tstop:.6g}", f"wrdata {name}.txt {probes}"])
     text, folder = tuning.deck_text(name, [knobs], control, None, None, list(extra))
     result = spice.run(name, text, folder, outputs=[f"{name}.txt"], tstop=tstop)
@@ -96,55 +100,71 @@ def bias_points(table, count=BIAS_POINTS):
     start, end = edges[-2], edges[-1]
     phases = np.arange(count) / count
     at = start + phases * (end - start)
-    return phases, [{node: float(np.interp(t, table["time"], table[f"v({node})"])) for node in PHASE_NODES}
-                    for t in at]
+    return phases, [{node: float(np.interp(t, table["time"], table[f"v({node})"]))
+                     for node in [*PHASE_NODES, TAIL_NODE]} for t in at]
 
 
 def spectrum_file(name):
     return f"{name}.txt"
 
 
-def noise_lines(output, source, name, kind="onoise"):
-    """A .noise run and its spectrum written to a file; the spectrum is a density in units a root hertz."""
-    return [f"noise {output} {source} {NOISE_SWEEP if kind != 'buffer' else BUFFER_SWEEP}", "setplot noise1",
-            f"wrdata {spectrum_file(name)} {'inoise' if kind == 'inoise' else 'onoise'}_spectrum", "destroy all"]
+def device_vector(device):
+    return f"onoise_n.xring.{device}"
 
 
-def read_spectrum(table, name):
-    """(f, density squared) of a written spectrum; a missing, garbled or non-positive one fails."""
+def noise_lines(output, source, name, vectors=("onoise_spectrum",), sweep=NOISE_SWEEP):
+    """A .noise run and its vectors written to a file, each a density in units a root hertz. A device's
+    own contribution needs the summary, which the sweep's last argument turns on."""
+    summary = " 1" if any(vector.startswith("onoise_n.") for vector in vectors) else ""
+    return [f"noise {output} {source} {sweep}{summary}", "setplot noise1",
+            f"wrdata {spectrum_file(name)} {' '.join(vectors)}", "destroy all"]
+
+
+def read_spectrum(table, name, vectors=None):
+    """(f, summed squares) of the written vectors, or of its one spectrum where vectors is None; a missing,
+    garbled or non-positive one fails."""
     if table is None:
         raise spice.SimulationError(f"{name}: no spectrum")
-    keys = [key for key in table if key.endswith("_spectrum")]
-    if "frequency" not in table or len(keys) != 1:
+    keys = [key for key in table if key.endswith("_spectrum")] if vectors is None else list(vectors)
+    if "frequency" not in table or not keys or (vectors is None and len(keys) != 1) \
+            or any(key not in table for key in keys):
         raise spice.SimulationError(f"{name}: no frequency and spectrum columns")
     f = table["frequency"]
-    density = table[keys[0]]
+    density = np.array([table[key] for key in keys])
     if f.size < 2 or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(density)) or np.any(density <= 0):
         raise spice.SimulationError(f"{name}: a garbled spectrum")
-    return f, density ** 2
+    return f, np.sum(density ** 2, axis=0)
 
 
 def ring_noise(band, vci, points):
-    """Per bias point: the short-circuit current density of the stage node, and the node-referred current
-    densities of the tail rail and the summing node, each (f, A^2/Hz)."""
+    """Per bias point, each (f, A^2/Hz): the drain current noise of the stage node's PMOS and NMOS devices
+    and of the tail device with ph0 to ph7 and the tail rail held, and the current density referred to
+    the summing node."""
     knobs = tuning.point(band, vci)
     extra = [f"Vh{k} ph{k} 0 dc {points[0][f'ph{k}']:.6f} ac 1" for k in range(8)]
-    extra += ["Hsense stage 0 Vh0 1", f"Itail 0 {TAIL_NODE} dc 0 ac 1", f"Isum 0 {SUMMING_NODE} dc 0 ac 1"]
+    extra += [f"Vhtail {TAIL_NODE} 0 dc {points[0][TAIL_NODE]:.6f} ac 1", "Hstage stage 0 Vh0 1",
+              "Htail tail 0 Vhtail 1", f"Isum 0 {SUMMING_NODE} dc 0 ac 1"]
+    stage_vectors = [device_vector(device) for devices in STAGE_DEVICES.values() for device in devices]
+    tail_vectors = [device_vector(device) for device in TAIL_DEVICES]
     lines = []
     outputs = []
     for index, point in enumerate(points):
-        lines += [f"alter vh{k} dc={point[f'ph{k}']:.6f}" for k in range(8)] + ["op"]
-        names = [f"stage{index}", f"tail{index}", f"sum{index}"]
-        lines += noise_lines("v(stage)", "vh0", names[0])
-        lines += noise_lines(f"v({TAIL_NODE})", "itail", names[1], "inoise")
-        lines += noise_lines(f"v({SUMMING_NODE})", "isum", names[2], "inoise")
-        outputs += [spectrum_file(name) for name in names]
+        lines += [f"alter vh{k} dc={point[f'ph{k}']:.6f}" for k in range(8)]
+        lines += [f"alter vhtail dc={point[TAIL_NODE]:.6f}", "op"]
+        lines += noise_lines("v(stage)", "vh0", f"stage{index}", stage_vectors)
+        lines += noise_lines("v(tail)", "vhtail", f"tail{index}", tail_vectors)
+        lines += noise_lines(f"v({SUMMING_NODE})", "isum", f"sum{index}", ["inoise_spectrum"])
+        outputs += [spectrum_file(f"{kind}{index}") for kind in ("stage", "tail", "sum")]
     text, folder = tuning.deck_text("ring_noise", [knobs], "\n".join(lines), None, None, extra)
     result = spice.run("ring_noise", text, folder, outputs=outputs)
     found = []
     for index in range(len(points)):
-        found.append({kind: read_spectrum(result.data.get(spectrum_file(f"{kind}{index}")), f"{kind}{index}")
-                      for kind in ("stage", "tail", "sum")})
+        data = {kind: result.data.get(spectrum_file(f"{kind}{index}")) for kind in ("stage", "tail", "sum")}
+        point = {kind: read_spectrum(data["stage"], f"stage{index}", [device_vector(d) for d in devices])
+                 for kind, devices in STAGE_DEVICES.items()}
+        point["tail"] = read_spectrum(data["tail"], f"tail{index}", tail_vectors)
+        point["sum"] = read_spectrum(data["sum"], f"sum{index}", ["inoise_spectrum"])
+        found.append(point)
     return found, result.cpu_s
 
 
@@ -176,7 +196,7 @@ def buffer_noise():
     lines = ["option method=trap", "tran 0.5p 0.4n", "wrdata edge.txt v(outa)", "destroy all",
              f"dc vdc 0 {tuning.VDD:.6g} 0.25m", f"meas dc trip when v(outb)={half:.6g}",
              "echo trip $&trip", "alter vdc dc=$&trip", "op", "let level = v(outb)", "echo level $&level"]
-    lines += noise_lines("v(outb)", "vdc", "buffer", "buffer")
+    lines += noise_lines("v(outb)", "vdc", "buffer", sweep=BUFFER_SWEEP)
     text = spice.bench_deck("ref_buffer", [], "\n".join(lines), dict(vin=0.0), includes=[cells],
                             extra="\n".join(tuning.OVERRIDES))
     result = spice.run("ref_buffer", text, folder, outputs=["buffer.txt", "edge.txt"])
