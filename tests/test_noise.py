@@ -190,3 +190,25 @@ def test_missing_noise_output_fails(tmp_path):
         noise_measure.read_spectrum(None, "missing")
     with pytest.raises(OSError):
         spice.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_stage_nmos_sees_the_node_less_the_tail_rail():
+    phases = np.arange(20) / 20
+    f = np.geomspace(1e3, 1e9, 13)
+    isf = {"stage": (phases, np.full(20, 3e12)), "tail": (phases, np.full(20, 2e12))}
+    point = {"pmos": (f, np.full(13, 1e-23)), "nmos": (f, np.full(13, 4e-23)), "tail": (f, 1e-23 + 1e-18 / f)}
+    spectra, found = noise.ring_spectra(np.array([1e6]), isf, np.arange(8) / 8, [point] * 8, 1e9)
+    assert found["ring stage PMOS"]["white"] == pytest.approx(9e24 * 1e-23, rel=1e-6)
+    assert found["ring stage NMOS"]["white"] == pytest.approx(1e24 * 4e-23, rel=1e-6)
+    assert found["ring tail device"]["flicker"] == pytest.approx(4e24 * 1e-18, rel=1e-6)
+    assert spectra["ring stage NMOS"][0] == pytest.approx(8 * 4e1 / (2 * np.pi * 1e6) ** 2, rel=1e-6)
+    assert spectra["ring tail device"][0] == pytest.approx((4e1 + 4e6 / 1e6) / (2 * np.pi * 1e6) ** 2, rel=1e-6)
+
+
+def test_device_columns_are_summed_in_power():
+    table = {"frequency": np.array([1e3, 1e4]), "onoise_n.xring.nm7p": np.array([3e-12, 3e-12]),
+             "onoise_n.xring.nl4p": np.array([4e-12, 4e-12])}
+    f, density = noise_measure.read_spectrum(table, "case", ["onoise_n.xring.nm7p", "onoise_n.xring.nl4p"])
+    assert density == pytest.approx([25e-24, 25e-24])
+    with pytest.raises(spice.SimulationError):
+        noise_measure.read_spectrum(table, "case", ["onoise_n.xring.nm7p", "onoise_n.xring.nm7n"])
