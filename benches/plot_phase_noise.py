@@ -25,9 +25,9 @@ def main(corner="tt"):
                   label=f"random total ({record['random_ps']:.2f} ps)")
     axes.set_xlabel("offset (MHz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_ylim(max(min(record["total"]) - 60, -200), max(record["total"]) + 10)
-    axes.set_title(f"Output phase noise by source at {corner}, {record['fout'] / 1e9:.3f} GHz (estimate, model "
-                   f"with .noise and impulse sensitivity)", fontsize=8)
+    axes.set_ylim(max(min(record["total"]) - 50, -200), max(record["total"]) + 10)
+    axes.set_title(f"Output phase noise by source at {corner}, {record['fout'] / 1e9:.3f} GHz\n(estimate from .noise "
+                   f"and impulse sensitivity, model)", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6, loc="lower left")
     figure.tight_layout()

@@ -15,17 +15,16 @@ FIGURES = {"ring stage PMOS": "jitter_ring_pmos_ps", "ring stage NMOS": "jitter_
 def measure(band, knobs, fout):
     """The ring's kicks and bias-point noise at the lock point, the pumps' noise there and the reference
     buffer's, with their CPU seconds. knobs holds vci, vnp and trim."""
-    isf, reference, cpu = noise_measure.ring_kicks(band, knobs["vci"], fout)
-    pumps, used = noise_measure.pump_noise(knobs)
-    cpu += used
+    cpu = {}
+    isf, reference, cpu["ring transients"] = noise_measure.ring_kicks(band, knobs["vci"], fout)
+    pumps, cpu["pump .noise"] = noise_measure.pump_noise(knobs)
     phases, points = noise_measure.bias_points(reference)
-    bias, used = noise_measure.ring_noise(band, knobs["vci"], points)
-    cpu += used
-    spectrum, slope, used = noise_measure.buffer_noise()
-    cpu += used
+    bias, cpu["ring .noise"] = noise_measure.ring_noise(band, knobs["vci"], points)
+    spectrum, slope, cpu["reference buffer"] = noise_measure.buffer_noise()
+    print("model, jitter estimate's simulations, CPU s: " + ", ".join(f"{name} {used:.1f}" for name, used in cpu.items()))
     ring = dict(isf={"stage": isf[noise_measure.STAGE_NODE], "tail": isf[noise_measure.TAIL_NODE]},
                 bias_phases=phases, bias=bias)
-    return dict(ring=ring, pumps=pumps, buffer=dict(spectrum=spectrum, slope=slope)), cpu
+    return dict(ring=ring, pumps=pumps, buffer=dict(spectrum=spectrum, slope=slope)), sum(cpu.values())
 
 
 def report(loop, measured, width, deterministic, record=None):

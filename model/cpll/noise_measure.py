@@ -33,7 +33,7 @@ STAGE_DEVICES = {"pmos": ("nm7p", "nl4p"), "nmos": ("nm7n", "nl4n")}
 TAIL_DEVICES = ("ntail",)
 
 BIAS_POINTS = 8
-NOISE_SWEEP = "dec 4 1e3 1e10"
+NOISE_SWEEP = "dec 3 1e3 1e10"
 # the flicker and white fit stays below the nodes' own poles
 FIT_HIGH = 1e9
 BUFFER_SWEEP = "dec 10 1e5 1e12"
@@ -150,7 +150,7 @@ def ring_noise(band, vci, points):
     outputs = []
     for index, point in enumerate(points):
         lines += [f"alter vh{k} dc={point[f'ph{k}']:.6f}" for k in range(8)]
-        lines += [f"alter vhtail dc={point[TAIL_NODE]:.6f}", "op"]
+        lines.append(f"alter vhtail dc={point[TAIL_NODE]:.6f}")
         lines += noise_lines("v(stage)", "vh0", f"stage{index}", stage_vectors)
         lines += noise_lines("v(tail)", "vhtail", f"tail{index}", tail_vectors)
         lines += noise_lines(f"v({SUMMING_NODE})", "isum", f"sum{index}", ["inoise_spectrum"])
@@ -175,7 +175,8 @@ def pump_noise(knobs, codes=(512, 512), nodeset=()):
     cells = spice.stdcells(["INVx1_ASAP7_75t_R"], folder, schematic=True)
     params = dict(vci=round(float(knobs["vci"]), 6), vnp=round(float(knobs["vnp"]), 6), trim=int(knobs["trim"]),
                   mismatch=0, ptrim_i=int(codes[0]), ptrim_p=int(codes[1]))
-    lines = ["op"] + noise_lines("v(pumpi)", "vci", "pump_i") + noise_lines("v(pumpp)", "vnp", "pump_p")
+    # every .noise finds its own operating point, so the deck has no op of its own
+    lines = noise_lines("v(pumpi)", "vci", "pump_i") + noise_lines("v(pumpp)", "vnp", "pump_p")
     text = spice.bench_deck("model_units", ["pfd_dac", "loop_filter"], "\n".join(lines), params, includes=[cells],
                             extra="\n".join(["Hpumpi pumpi 0 Vci 1", "Hpumpp pumpp 0 Vnp 1", *nodeset]))
     for line in (UNITS_INPUT, UNITS_INPUT_P):
