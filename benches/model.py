@@ -663,6 +663,8 @@ def jitter_estimate(plant, seeds):
               "had no loop, so jitter_ps prints the unlocked value")
         print(f"jitter_ps = {measure.UNLOCKED_NS:.3f}")
         return
+    print("model, jitter: deterministic TIE by seed (ps rms): " + ", ".join(f"{seed} {value * 1e12:.3f}"
+                                                                         for seed, value in found.items()))
     seed = max(found, key=found.get)
     run = seeds[seed]["runs"][JITTER_FRACTION, "on"]
     calibrated = plant.calibration(seed)

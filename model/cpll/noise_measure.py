@@ -168,24 +168,32 @@ def ring_noise(band, vci, points):
     return found, result.cpu_s
 
 
-def pump_noise(knobs, codes=(512, 512), nodeset=()):
+def pump_noise(knobs, codes=(512, 512)):
     """(f, A^2/Hz) of the current into ni and into np with the up source and all 32 sinks of each pump
-    on, at a (vci, vnp, trim) point."""
+    on, at a (vci, vnp, trim) point.
+
+    Every .noise finds its own operating point, which on this deck rests on gmin stepping, so the point is
+    found once and set as nodesets for the .noise runs."""
     folder = spice.workdir("pump_noise")
     cells = spice.stdcells(["INVx1_ASAP7_75t_R"], folder, schematic=True)
     params = dict(vci=round(float(knobs["vci"]), 6), vnp=round(float(knobs["vnp"]), 6), trim=int(knobs["trim"]),
                   mismatch=0, ptrim_i=int(codes[0]), ptrim_p=int(codes[1]))
-    # every .noise finds its own operating point, so the deck has no op of its own
-    lines = noise_lines("v(pumpi)", "vci", "pump_i") + noise_lines("v(pumpp)", "vnp", "pump_p")
-    text = spice.bench_deck("model_units", ["pfd_dac", "loop_filter"], "\n".join(lines), params, includes=[cells],
-                            extra="\n".join(["Hpumpi pumpi 0 Vci 1", "Hpumpp pumpp 0 Vnp 1", *nodeset]))
-    for line in (UNITS_INPUT, UNITS_INPUT_P):
-        if text.count(f"\n{line}\n") != 1:
-            raise spice.SimulationError(f"the units deck has no line '{line}'")
-        text = text.replace(f"\n{line}\n", f"\n{line} ac 1\n")
+
+    def deck(lines):
+        text = spice.bench_deck("model_units", ["pfd_dac", "loop_filter"], "\n".join(lines), params,
+                                includes=[cells], extra="\n".join(["Hpumpi pumpi 0 Vci 1", "Hpumpp pumpp 0 Vnp 1"]))
+        for line in (UNITS_INPUT, UNITS_INPUT_P):
+            if text.count(f"\n{line}\n") != 1:
+                raise spice.SimulationError(f"the units deck has no line '{line}'")
+            text = text.replace(f"\n{line}\n", f"\n{line} ac 1\n")
+        return text
+
+    start = spice.run("pump_op", deck(["op", "echo state begin", "print all", "echo state end"]), folder)
+    text = deck(noise_lines("v(pumpi)", "vci", "pump_i") + noise_lines("v(pumpp)", "vnp", "pump_p"))
+    text = spice.with_nodesets(text, spice.nodeset_from(start.log, text))
     result = spice.run("pump_noise", text, folder, outputs=["pump_i.txt", "pump_p.txt"])
     return {pump: read_spectrum(result.data.get(f"pump_{pump}.txt"), f"pump_{pump}") for pump in ("i", "p")}, \
-        result.cpu_s
+        start.cpu_s + result.cpu_s
 
 
 def buffer_noise():
