@@ -21,7 +21,8 @@ def measure(band, knobs, fout):
     phases, points = noise_measure.bias_points(reference)
     bias, cpu["ring .noise"] = noise_measure.ring_noise(band, knobs["vci"], points)
     spectrum, slope, cpu["reference buffer"] = noise_measure.buffer_noise()
-    print("model, jitter estimate's simulations, CPU s: " + ", ".join(f"{name} {used:.1f}" for name, used in cpu.items()))
+    print("model, jitter estimate's simulations, CPU s: "
+          + ", ".join(f"{name} {used:.1f}" for name, used in cpu.items()))
     ring = dict(isf={"stage": isf[noise_measure.STAGE_NODE], "tail": isf[noise_measure.TAIL_NODE]},
                 bias_phases=phases, bias=bias)
     return dict(ring=ring, pumps=pumps, buffer=dict(spectrum=spectrum, slope=slope)), sum(cpu.values())
@@ -35,12 +36,12 @@ def report(loop, measured, width, deterministic, record=None):
     figures = {name: noise.rms(f, spectra[name]) for name in SOURCES}
     for key, (phases, h) in measured["ring"]["isf"].items():
         print(f"model, ring impulse sensitivity of the {'stage node ph0' if key == 'stage' else 'tail rail'} from "
-              f"{len(phases)} kicks of {noise_measure.KICK_CHARGE * 1e15:.3f} fC: rms {noise.rms_of_cycle(phases, h) * 1e-3:.4f} "
-              f"ps/fC, mean {np.mean(noise.on_cycle(phases, h)) * 1e-3:.4f} ps/fC")
+              f"{len(phases)} kicks of {noise_measure.KICK_CHARGE * 1e15:.3f} fC: rms "
+              f"{noise.rms_of_cycle(phases, h) * 1e-3:.4f} ps/fC, mean {np.mean(noise.on_cycle(phases, h)) * 1e-3:.4f} ps/fC")
     for name, found in details.items():
         if isinstance(found, dict):
-            print(f"model, {name}: effective ISF rms {found['isf_rms'] * 1e-3:.4f} ps/fC, mean {found['isf_mean'] * 1e-3:.4f} "
-                  f"ps/fC, white {found['white']:.4e} /Hz, flicker {found['flicker']:.4e}")
+            print(f"model, {name}: effective ISF rms {found['isf_rms'] * 1e-3:.4f} ps/fC, mean "
+                  f"{found['isf_mean'] * 1e-3:.4f} ps/fC, white {found['white']:.4e} /Hz, flicker {found['flicker']:.4e}")
     print(f"model, pumps conduct for {details['duty']:.4f} of the reference cycle (W {width * 1e12:.1f} ps); "
           f"reference buffer {details['reference_sigma'] * 1e15:.1f} fs rms an edge "
           f"(slope {measured['buffer']['slope'] * 1e-9:.1f} V/ns)")

@@ -1,6 +1,5 @@
-"""Noise runs for the jitter estimate: the ring's kicks and bias points, the pumps' and the reference
-buffer's .noise. Devices are silent in a transient, so every density comes from .noise and the
-transients give sensitivities only."""
+"""Devices are silent in a transient, so every density here comes from .noise and the transients give
+sensitivities only."""
 import re
 from concurrent.futures import ThreadPoolExecutor
 
@@ -219,7 +218,8 @@ def buffer_noise():
         except ValueError:
             raise spice.SimulationError(f"ref_buffer: unread {key} '{match[0]}'") from None
     if not found["slope"] > 0 or abs(found["level"] - half) > 0.02 * tuning.VDD:
-        raise spice.SimulationError(f"ref_buffer: slope {found['slope']:.4g} V/s, output held at {found['level']:.4f} V")
+        raise spice.SimulationError(f"ref_buffer: slope {found['slope']:.4g} V/s, output held at "
+                                    f"{found['level']:.4f} V")
     return read_spectrum(result.data.get("buffer.txt"), "buffer"), found["slope"], result.cpu_s
 
 
