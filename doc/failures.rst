@@ -508,3 +508,10 @@ Whole loop at ss and ff, and the spur with every wire load doubled
 The whole transistor loop at ss and ff (make loop, standalone runs, schematic) did not settle within its 130 ns, as at tt. At ss the TIE drifted 251.1 ppm over the last 80 ns and at ff 368.9 ppm, against 10, from starts 187.3 and 113.4 ps from lock. The cause is the integral path's slow mode, which a run of this length cannot wait out (Settling run at ss and ff). At ff the deck found no operating point from the loop bench's state, so the loop bench holds the logic state of the cycles run there and runs at 2 ps (Cycles run at ff). Longer runs were not made, because each would cost two to three CPU hours.
 
 With every wire load doubled (make wires-double on commit ccd8316, schematic and model) the spur row failed at ss, -33.78 dBc against -35, on the fractional tone at 0.32 MHz of seed 18. The box run at ss measured W 461 ps against 430.5 at 0.15 fF and a per-code charge on ni of 3.71 to 3.33 unit boxes against 1.20 to 1.03, and DWA's gain fell from 19.30 to 14.23 dB. Why W grows by 7% with the load was not looked into, so there is no fix yet (signoff/pending, parasitic_margin). In the same run the model bench at tt did not finish within the 30 minutes that signoff then allowed it, because the run shared the machine with other simulations, so its rows have no tt figure at 0.3 fF. The model bench's time-out is now 60 minutes.
+
+Random jitter estimate over its limit
+-------------------------------------
+
+The jitter estimate (``benches/model.py --jitter-only`` on commit d4de681, one standalone run a corner, block simulations on transistors, noise on nominal devices) reads 12.04, 11.71 and 11.37 ps rms at tt, ss and ff against the specification's 5 ps and the plan's budget of 2.1 ps, so the jitter row is not met. The summing node's current noise gives 11.18, 11.05 and 10.34 ps of it. Its path to the output is that of the proportional pump at the full gain of Kicco, and the loop's 20 MHz bandwidth leaves the noise between about 3 and 30 MHz at the output. A per-device summary of .noise at the summing node (the ring_noise deck of the tt run at its first bias point, 100 kHz to 100 MHz, run by hand and not part of any bench) puts 73% of the power on the beta multiplier (Nb1 20%, Nb4 16%, Nb3 16%, Nr 11%, Nout 6%, Rb and Nb2 4%), whose output current the ring's mirror Nbias copies into the base and band legs, 9% on the summing-node diode, 8% on Nbias and 4% on the base leg. The pumps add 3.0 and 2.2 ps at tt, because their unit currents are small and their shared bias mirrors' noise is common to all 32 units.
+
+The ring's own stage and tail devices give about 1 ps each, close to the plan's 0.8 ps for the whole ring, and the reference buffer 0.4 to 0.75 ps against 0.3, a figure that errs high (doc/model.rst, Jitter estimate). No change to the design was made or simulated for this. The candidates are a low-pass filter on the bias line into the ring (Nbias's gate, or ibr) with its corner well below the loop's bandwidth, so that the beta multiplier's noise no longer reaches the summing node at the loop's frequencies, and larger pump unit currents with Ci and Cp scaled to keep the loop's gains.

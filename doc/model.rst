@@ -304,6 +304,17 @@ Model bench
    * - jitter_deterministic_ps
      - edge
      - rms output TIE from 100 kHz to 125 MHz at N.f = 14.3, detrended, worst seed, with no device noise
+   * - jitter_ps
+     - estimate
+     - root-sum-square of jitter_random_ps and jitter_deterministic_ps (see Jitter estimate)
+   * - jitter_random_ps, jitter_ring_pmos_ps, jitter_ring_nmos_ps, jitter_ring_tail_ps,
+       jitter_ring_summing_ps, jitter_pump_i_ps, jitter_pump_p_ps, jitter_reference_ps
+     - estimate
+     - rms output TIE from 100 kHz to 125 MHz at N.f = 14.3 of the random sources together and of each,
+       from .noise and impulse sensitivity
+   * - jitter_spice_cpu_s
+     - bench
+     - ngspice analysis time of the jitter estimate's runs
    * - supply_pp_ps
      - edge
      - peak-to-peak output TIE of a 2 mV supply sine, less the same run without it, worst of 30
@@ -387,6 +398,184 @@ When any seed fails, every tone figure prints 0.00 dBc, the loudest a sideband c
 prints 0.00 dB. Failing seeds stay in every worst-of, and failing_seeds gives their number. A ps figure
 that a run lacks prints 1000000.
 
+Jitter estimate
+---------------
+
+jitter_ps is an estimate. Its random part is device noise from .noise at fixed bias points, carried to
+the output by sensitivities that noiseless transients give, and its deterministic part comes from the
+edge-by-edge runs. ngspice's devices are silent in a transient, so no transient gives random jitter. The
+model bench runs it at the lock point of N.f = 14.3 (the band and vci that the tuning table gives for
+3.575 GHz, the trim that the logic applies there), on nominal devices, after the seeds' spur runs.
+``benches/model.py --jitter-only`` (make jitter) measures the blocks and runs the seeds at N.f = 14.3
+alone before it. Every spectrum below is one-sided, in s²/Hz of output time-interval error x, and
+integrated from 100 kHz to 125 MHz (``cpll.noise``).
+
+Ring
+~~~~
+
+The ring bench's deck runs twice at the lock point for about 15 ns at a 2 ps maximum step, once as it
+is and once with 20 charge kicks of 0.24 fC (20 µA for 12 ps). Each kick comes 2.382 ring cycles after
+the last, so that the kicks' phases step by the golden ratio's fraction through the cycle. Two of every
+three go on ph0 and the third on the tail rail (the ring's common source node vsr). A kick's timing
+sensitivity h (s/C) is the lag of the kicked run's ph0 rising edges at the last edge before the next
+kick less the lag before the kick, so the unkicked run takes out the summing node's settling.
+
+Eight bias points are taken over the unkicked run's last cycle. At each, bench sources hold ph0 to ph7
+and the tail rail at their values, and .noise (default solver, a summary per point) gives the drain
+current noise of the two PMOS and the two NMOS devices whose drains are on ph0, sensed in the source that
+holds ph0, that of the tail device, sensed in the source that holds the rail, and the current noise
+referred to the summing node np. Each class's density is fitted as W + K/f below 1 GHz. A stage PMOS
+feeds its node from the supply, so it sees the node's h. A stage NMOS moves its charge from the node onto
+the tail rail, so it sees the node's h less the rail's. The tail device sees the rail's h. With
+:math:`\langle\,\rangle` the mean over a cycle and n = 8 for the stage classes (n = 1 for the tail),
+
+.. math::
+
+   S_x(f) = n \, \frac{\langle h^2 W \rangle + \langle h \sqrt{K} \rangle^2 / f}{(2\pi f)^2}
+
+so white noise enters through the rms of the effective ISF and flicker through its mean. A charge on
+the tail rail is charge that the tail does not take from the stages, so the rail's h is flat at about
+T/Q, with T the period and Q the tail's charge in a cycle (2.39 ps/fC at tt). Much of a charge on a
+stage node ends on the rail, which gives the node's h a positive mean (1.28 ps/fC at tt), so an NMOS,
+which moves charge between the two, sees a mean of about the same size and the opposite sign.
+
+The summing node's current noise moves the frequency by Kicco through the pole of Cp and the diode, as
+the proportional pump does:
+
+.. math::
+
+   S_x = \left(\frac{K_{icco}}{f_{out}}\right)^2 \frac{S_i}{(2\pi f)^2 \, |1 + j 2\pi f \tau|^2}
+
+Pumps and DAC units
+~~~~~~~~~~~~~~~~~~~
+
+The model units deck (pfd_dac's 32 unit cells and loop_filter, every sink and both up sources on, the
+pump nodes held at the lock point's vci and vnp) gives by .noise the current noise into each pump node.
+The up source conducts for W in every reference cycle and in lock the sinks draw the same charge, so
+each pump's density is scaled by W·fref. The proportional pump's noise takes the summing node's path
+above, and the integral pump's charges Ci:
+
+.. math::
+
+   S_x = \left(\frac{K_{vco}}{C_i f_{out}}\right)^2 \frac{S_i}{(2\pi f)^4}
+
+Reference buffer
+~~~~~~~~~~~~~~~~
+
+The kit buffer that a testbench feeds ref through (BUFx2 from a 100 Ω source, loaded by pfd_dac's gates
+and idle switches on ref) is held by its input where its output crosses half the supply, and its output
+noise integrated from 100 kHz to 1 THz over the slope of a 20 ps reference edge at its output gives an
+rms edge jitter σ. Sampled once a reference cycle, it is white at σ²/(fref/2). Holding both stages at
+full gain for the whole noise bandwidth, where a real edge passes through in a few picoseconds, makes
+this figure err high.
+
+Loop and total
+~~~~~~~~~~~~~~
+
+Ring and pump noise reach the output through :math:`|1 - H|^2 = |1/(1 + L)|^2` and the reference's
+through :math:`|H|^2`, with L the linear part's loop at N.f = 14.3 in the lock band at the calibrated
+trim (``cpll.linear``). jitter_random_ps is the root-sum-square of the sources, and jitter_ps that of
+jitter_random_ps and the deterministic part. The deterministic part is jitter_deterministic_ps, the
+worst of the 30 seeds' edge-by-edge runs at fraction 0.3 with DWA and swapping on: quantization after
+the box, unit mismatch after DWA, the 5 ps skew after swapping, the pump calibration's residual and the
+reference spur. The bench prints that seed and its tones. The noise runs themselves use no seed.
+
+Not in the estimate: the divider and the retiming flops, pfd_dac's own stages after ref, the output
+buffers, and the correlation between the noise of devices that share a bias.
+
+The figures below come from ``CPLL_CORNER=<corner> python3 benches/model.py --jitter-only`` (what make
+jitter runs) on commit d4de681, one standalone run at each corner. The block simulations are
+transistor-level, the noise runs are schematic on nominal devices, and every figure is an estimate.
+
+.. list-table:: Jitter estimate by source, 100 kHz to 125 MHz at N.f = 14.3 (ps rms, estimate, model)
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss
+     - ff
+   * - ring stage PMOS (jitter_ring_pmos_ps)
+     - 0.943
+     - 1.002
+     - 0.812
+   * - ring stage NMOS (jitter_ring_nmos_ps)
+     - 0.945
+     - 0.987
+     - 1.069
+   * - ring tail device (jitter_ring_tail_ps)
+     - 1.236
+     - 1.204
+     - 1.103
+   * - ring summing node (jitter_ring_summing_ps)
+     - 11.177
+     - 11.052
+     - 10.336
+   * - integral pump and units (jitter_pump_i_ps)
+     - 3.007
+     - 2.327
+     - 3.187
+   * - proportional pump and units (jitter_pump_p_ps)
+     - 2.180
+     - 1.912
+     - 2.209
+   * - reference buffer (jitter_reference_ps)
+     - 0.507
+     - 0.750
+     - 0.376
+   * - random, root-sum-square (jitter_random_ps)
+     - 11.928
+     - 11.628
+     - 11.182
+   * - deterministic, worst of 30 seeds (jitter_deterministic_ps)
+     - 1.661 (seed 1)
+     - 1.347 (seed 1)
+     - 2.039 (seed 1)
+   * - jitter_ps
+     - 12.043
+     - 11.706
+     - 11.366
+
+.. list-table:: Sensitivities and densities behind the ring's figures (same runs)
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss
+     - ff
+   * - h of ph0, rms and mean (ps/fC), 14 kicks
+     - 1.952, 1.275
+     - 1.996, 1.186
+     - 1.633, 0.967
+   * - h of the tail rail, rms and mean (ps/fC), 6 kicks
+     - 2.392, 2.392
+     - 2.264, 2.263
+     - 2.080, 2.079
+   * - pumps' share of the reference cycle (W fref)
+     - 0.1080
+     - 0.1076
+     - 0.1092
+   * - reference buffer, rms an edge (fs), edge slope (V/ns)
+     - 1002, 153.5
+     - 1546, 100.7
+     - 667, 205.4
+   * - jitter_spice_cpu_s
+     - 65.1
+     - 67.5
+     - 94.6
+
+Seed 1 has the largest deterministic TIE at every corner, with the loudest reference tone of the seeds
+(-44.69 dBc at tt) and a fractional tone of -43.94 dBc at 75 MHz. The summing node's noise is the
+largest source at every corner (doc/failures.rst, Random jitter estimate over its limit), and most of
+its power at the output lies between about 3 and 30 MHz (doc/plots/phase_noise_tt.png).
+
+.. image:: plots/phase_noise_tt.png
+
+The estimate's own simulations take 65 to 95 CPU-seconds a corner (jitter_spice_cpu_s): the two ring
+transients 44 to 54, the pump .noise 3 to 36 (at ff its operating point needs the second setting), the
+ring .noise 9 to 14 and the buffer 1. In the model bench they run after the spur runs, whose seeds at
+fraction 0.3 give the deterministic part, so they are all that the estimate adds to the bench.
+
+
 Results
 -------
 
@@ -394,8 +583,8 @@ The figures below come from runs of the model bench outside signoff on the circu
 trims, the calibration box and the tracking W, one at each of tt, ss and ff, with KP_TARGET at 125/256.
 The block simulations are transistor-level. At tt and ss the model part was run a second time on the
 saved block measurements, after the edge-by-edge bandwidth began to subtract the unmodulated run, and
-the table gives that second run's model figures. At ff the run is whole. No random jitter figure is
-given, because the model carries no device noise.
+the table gives that second run's model figures. At ff the run is whole. Those runs came before the
+jitter estimate, whose figures are in Jitter estimate.
 
 .. list-table:: Model bench at tt/ss/ff with both calibrations (model)
    :header-rows: 1

@@ -34,7 +34,7 @@ This is a pre-layout design on predictive models. Circuits are hand-written SPIC
 
 ## Results
 
-Figures marked schematic come from transistor-level simulation in ngspice, with the logic co-simulated where the loop runs. Figures marked model come from the model bench (benches/model.py), which measures the blocks at the corner and runs the loop model (doc/model.rst). No random jitter figure is given yet. Open rows and parts are listed in signoff/pending.
+Figures marked schematic come from transistor-level simulation in ngspice, with the logic co-simulated where the loop runs. Figures marked model come from the model bench (benches/model.py), which measures the blocks at the corner and runs the loop model (doc/model.rst). Random jitter is an estimate from .noise and impulse sensitivity (doc/model.rst, Jitter estimate). Open rows and parts are listed in signoff/pending.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -54,6 +54,7 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 | Reference tone, DWA and swapping on (dBc) | -43.26 | -48.13 | -41.67 | reported | model bench, model (C) |
 | Fall of the largest spur with DWA, with swapping (dB) | 21.81, 7.79 | 19.30, 8.38 | 17.66, 6.43 | at least 10 each | model bench, model (C) |
 | Supply-induced jitter for 2 mV ripple (ps pp) | 9.12 | 21.29 | 26.77 | at most 80 | model bench, model (C) |
+| Integrated jitter, 100 kHz to 125 MHz at N.f = 14.3, estimate (ps rms) | 12.04 | 11.71 | 11.37 | at most 5 (stretch 4) | model bench --jitter-only, model with .noise and impulse sensitivity, estimate (I) |
 | Lock from reset, both calibrations included (us) | 1.72 | 1.95 | 1.65 | at most 2 | model bench, model (C) |
 | TIE within a reference cycle, worst seed (ps pp) | 10.44 | 7.65 | 13.00 | 4 aimed at | model bench, model (C) |
 | W over the VCO period at the lock point | 1.544 | 1.539 | 1.562 | about 1.5 | model bench, box run on transistors (C) |
@@ -69,9 +70,29 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 | Phase step left after ten reference cycles, d = -250 ps (%) | | 37.70 | 49.92 | at most 50 | cycles bench, schematic (G) |
 | Model against transistors on the phase step, worst cycle (%) | 8.88 (H) | 4.21 | 11.81 | at most 20 | loop bench at tt, cycles bench at ss and ff, schematic and model (G, H) |
 
-Runs: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on this design; (C) standalone runs of benches/model.py at each corner on this design; (D) a standalone run of benches/logic.py on this design; (E) a standalone 160 ns run of benches/loop.py at tt on this design with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on this design (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff stopped at 129 ns of 300; (G) standalone runs of benches/cycles.py at ss and ff on this design, at ff at a 2 ps step; (H) a standalone 130 ns run of benches/loop.py at tt on commit d74dace, whose loop figures (start 152.1 ps from lock, drift 314.6 ppm, 0.975 mW, 5.08 ps within a cycle, -38.7 dBc) repeat those of the .ci/run of commit a927c3c to the last digit. The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
+Runs: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on this design; (C) standalone runs of benches/model.py at each corner on this design; (D) a standalone run of benches/logic.py on this design; (E) a standalone 160 ns run of benches/loop.py at tt on this design with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on this design (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff stopped at 129 ns of 300; (G) standalone runs of benches/cycles.py at ss and ff on this design, at ff at a 2 ps step; (H) a standalone 130 ns run of benches/loop.py at tt on commit d74dace, whose loop figures (start 152.1 ps from lock, drift 314.6 ppm, 0.975 mW, 5.08 ps within a cycle, -38.7 dBc) repeat those of the .ci/run of commit a927c3c to the last digit; (I) standalone runs of `CPLL_CORNER=<corner> python3 benches/model.py --jitter-only` (what `make jitter` runs) at tt, ss and ff on commit d4de681, block simulations on transistors and the noise runs on nominal devices. The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
 
 Each pump's up source carries a ten-leg Fibonacci trim that the start-up sequence sets by successive approximation against an auto-zeroed comparator, the unit sinks are 2 um long, W comes from a delay starved like the ring, and the logic sets the proportional trim from a counted frequency shift against KP_TARGET, whose reset value 125/256 is the one the model uses (doc/logic.rst). The calibration bench (transistors of pfd_dac and loop_filter, three seeds a corner including the largest raw error) finds raw ratios spread by 8.6% (ni) and 11.7% (np) in ln r at tt. The model bench measures the box at a 2 ps step, where the per-code charge is flat to 0.05 unit boxes at tt (doc/failures.rst, Fractional spur after the pump calibration). With it the spur and DWA rows are met at tt, ss and ff, at ff by only 0.5 dB on a box run at 3 ps (the 2 ps runs stopped on a NaN there), and bw_high at ff reads 24.00 MHz against its 24. Swapping is worth only 6 to 8 dB, because with swapping on the largest tone is no longer the skew's but at tt a tone at 125 MHz near fraction 0.5 (-39.8 dBc), at ss the fractional tone at 0.34 MHz (-39.0 dBc) and at ff the one at 15.7 MHz (-35.5 dBc), which swapping leaves as they are. The phase margin at ff falls below 50 degrees at the top of a band's vci window, and a larger Ci that would lift it takes lock_time at ss past 2 us (doc/failures.rst, Phase margin at ff with the calibrated bandwidth).
+
+### Jitter by source
+
+Every figure below is an estimate, the rms output TIE from 100 kHz to 125 MHz at N.f = 14.3, from run (I). The ring's and the pumps' figures come from .noise at the lock point and the ring's impulse sensitivity, carried through the loop's linear part, the reference buffer's from .noise over its edge slope, and the deterministic part from the worst of the model's 30 seeds (doc/model.rst, Jitter estimate).
+
+| Source (ps rms, estimate) | tt | ss | ff | Plan's budget |
+|---|---|---|---|---|
+| Ring stage devices, PMOS and NMOS | 0.94, 0.94 | 1.00, 0.99 | 0.81, 1.07 | 0.8 for the whole ring |
+| Ring tail device | 1.24 | 1.20 | 1.10 | |
+| Ring summing node (bias generator, diode, bias mirror and band legs) | 11.18 | 11.05 | 10.34 | |
+| Integral pump and DAC units | 3.01 | 2.33 | 3.19 | 1.0 for both pumps |
+| Proportional pump and DAC units | 2.18 | 1.91 | 2.21 | |
+| Reference input buffer (kit BUFx2, errs high) | 0.51 | 0.75 | 0.38 | 0.3 |
+| Random, root-sum-square | 11.93 | 11.63 | 11.18 | |
+| Deterministic, worst of 30 seeds (quantization, unit mismatch, 5 ps skew, calibration residual, reference spur) | 1.66 (seed 1) | 1.35 (seed 1) | 2.04 (seed 1) | 1.5, 0.5 and 0.7 |
+| jitter_ps | 12.04 | 11.71 | 11.37 | 2.1 (limit 5, stretch 4) |
+
+The jitter row is not met at any corner. The summing node's noise, most of it from the beta multiplier through the ring's bias mirror, sets the figure (doc/failures.rst, Random jitter estimate over its limit). The estimate's own simulations took 65.1, 67.5 and 94.6 CPU-seconds at tt, ss and ff (jitter_spice_cpu_s). The phase noise by source at tt is in doc/plots/phase_noise_tt.png, drawn by benches/plot_phase_noise.py from run (I).
+
+![Output phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 The ring bench's 30 seeds run at the nominal 4.5 GHz setting with the tail current restored, and a seed whose frequency lands more than 2.5% away is tuned again. Every operating point of the bench starts from its band's balanced operating point at mid-window, and no seed needed tuning again at tt, ss or ff. The tuning curves at tt are in doc/plots/ring_tuning_tt.png (ring bench, schematic).
 
@@ -198,6 +219,6 @@ Each command installs the Python packages and builds the logic first.
 
 Every local net carries the wire load cwire, 0.15 fF, which circuits/wires_single.inc sets, and circuits/wires_double.inc sets 0.3 fF for the parasitic margin. signoff includes one of them in its header through the entry wires of [vars] in signoff/cpll.toml, and standalone runs include the one that CPLL_WIRES names (single unless set, and any other value fails). `make wires-double` runs `signoff run signoff/cpll.toml -D wires=double`, which judges every row at every corner with every wire load doubled, into build/signoff/cpll-wires-double so that the report of the ordinary run stays. It runs outside CI, and its results are in Parasitic margin below.
 
-`make loop CORNER=ss` (or ff) runs the whole transistor loop at that corner, which takes one to two and a half CPU hours. Other targets run one bench at one corner (`CORNER=ss` picks a corner): `make ring`, `make divider`, `make model` (the blocks' measurements and the loop model, 15 to 18 CPU minutes), `make logic` (the logic bench, under a minute) and `make box` (the box sweep over k at three vci points, outside CI because the model bench measures the box at the lock point). `make preset` prints the preset voltage at every corner and both temperature ends and writes model/cpll/preset.csv, which the logic bench's plant reads, `make tuning-table` writes model/cpll/tuning_tt.csv, the ring's tuning at tt that the logic bench's plant reads (about 4 CPU minutes), `make ring-temperature` runs the ring's temperature case at tt, `make ring-crossings` runs the ring's tuning at both passive-against-transistor crossings, `make slice` times 20 ns of the closed loop at tt, ss and ff (benches/slice.py takes --length and --step), and `make settling CORNER=ss` (or ff) runs the settling run at that corner, which takes about 90 CPU minutes (benches/settling.py takes --tstop, and --fit reads the fit record that an earlier run at the corner wrote, for trials). `make crossings` runs each block's shortest bench at the two crossings of the ranges (Crossings above).
+`make loop CORNER=ss` (or ff) runs the whole transistor loop at that corner, which takes one to two and a half CPU hours. Other targets run one bench at one corner (`CORNER=ss` picks a corner): `make ring`, `make divider`, `make model` (the blocks' measurements and the loop model, 15 to 18 CPU minutes), `make jitter` (the blocks' measurements, the 30 seeds at N.f = 14.3 and the jitter estimate, then doc/plots/phase_noise_CORNER.png, 9 to 16 CPU minutes), `make logic` (the logic bench, under a minute) and `make box` (the box sweep over k at three vci points, outside CI because the model bench measures the box at the lock point). `make preset` prints the preset voltage at every corner and both temperature ends and writes model/cpll/preset.csv, which the logic bench's plant reads, `make tuning-table` writes model/cpll/tuning_tt.csv, the ring's tuning at tt that the logic bench's plant reads (about 4 CPU minutes), `make ring-temperature` runs the ring's temperature case at tt, `make ring-crossings` runs the ring's tuning at both passive-against-transistor crossings, `make slice` times 20 ns of the closed loop at tt, ss and ff (benches/slice.py takes --length and --step), and `make settling CORNER=ss` (or ff) runs the settling run at that corner, which takes about 90 CPU minutes (benches/settling.py takes --tstop, and --fit reads the fit record that an earlier run at the corner wrote, for trials). `make crossings` runs each block's shortest bench at the two crossings of the ranges (Crossings above).
 
 CI (.ci/run) installs the packages, runs `make test`, prints a table of every bench's CPU minutes with their total and the whole run's CPU minutes, and prints signoff/pending.
