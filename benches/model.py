@@ -673,10 +673,16 @@ def jitter_estimate(plant, seeds):
     print(f"model, jitter: worst deterministic TIE at N.f = {ratio} is seed {seed}, {found[seed] * 1e12:.3f} ps rms "
           f"({tones}; calibrated up-to-sink ratios ni {calibrated['i']['ratio']:.4f}, np {calibrated['p']['ratio']:.4f})")
 
+    # a noise run that fails fails the jitter row alone, so that the rows after it still print
     point = plant.search_band(ratio * design.FREF)
-    measured, cpu = jitter.measure(plant.boxed["band"], plant.boxed["point"], design.LOOP_NF * design.FREF)
-    jitter.report(plant.loop(point, ratio), measured, plant.width(point), found[seed],
-                  record=ROOT / "build" / f"phase_noise_{tuning.CORNER.name}.json")
+    try:
+        measured, cpu = jitter.measure(plant.boxed["band"], plant.boxed["point"], design.LOOP_NF * design.FREF)
+        jitter.report(plant.loop(point, ratio), measured, plant.width(point), found[seed],
+                      record=ROOT / "build" / f"phase_noise_{tuning.CORNER.name}.json")
+    except (spice.SimulationError, ValueError) as error:
+        print(f"model, jitter estimate failed: {error}")
+        print(f"jitter_ps = {measure.UNLOCKED_NS:.3f}")
+        return
     print(f"jitter_spice_cpu_s = {cpu:.1f}")
 
 

@@ -644,3 +644,14 @@ def test_jitter_of_a_seed_without_a_run_prints_the_unlocked_value(monkeypatch, c
     text = capsys.readouterr().out
     assert "no deterministic TIE for seeds 1, which lost lock" in text
     assert f"jitter_ps = {model.measure.UNLOCKED_NS:.3f}" in text
+
+
+def test_a_failed_noise_run_fails_the_jitter_row_alone(monkeypatch, capsys):
+    def broken(band, knobs, fout):
+        raise spice.SimulationError("pump_noise: no spectrum")
+
+    monkeypatch.setattr(model.jitter, "measure", broken)
+    model.jitter_estimate(JitterPlant(), jitter_seeds([(1, 1.2e-12), (2, 2.7e-12)]))
+    text = capsys.readouterr().out
+    assert "jitter estimate failed: pump_noise: no spectrum" in text
+    assert f"jitter_ps = {model.measure.UNLOCKED_NS:.3f}" in text and "jitter_spice_cpu_s" not in text
