@@ -453,7 +453,7 @@ The model units deck (pfd_dac's 32 unit cells and loop_filter, every sink and bo
 pump nodes held at the lock point's vci and vnp) gives by .noise the current noise into each pump node.
 The up source conducts for W in every reference cycle and in lock the sinks draw the same charge, so
 each pump's density is scaled by W·fref. The proportional pump's noise takes the summing node's path
-above, and the integral pump's charges Ci:
+above, and the integral pump's noise charges Ci:
 
 .. math::
 
