@@ -212,3 +212,14 @@ def test_device_columns_are_summed_in_power():
     assert density == pytest.approx([25e-24, 25e-24])
     with pytest.raises(spice.SimulationError):
         noise_measure.read_spectrum(table, "case", ["onoise_n.xring.nm7p", "onoise_n.xring.nm7n"])
+
+
+def test_each_kick_carries_the_stated_charge_into_its_node():
+    times = np.array([1e-9, 2e-9])
+    line = noise_measure.kick_source("Ikick_ph0", "ph0", times)
+    name, plus, minus, wave = line.split(" ", 3)
+    assert (plus, minus) == ("0", "ph0")
+    values = np.array(wave[len("pwl("):-1].split(), dtype=float).reshape(-1, 2)
+    charge = np.trapezoid(values[:, 1], values[:, 0])
+    assert charge == pytest.approx(2 * noise_measure.KICK_CHARGE, rel=1e-9)
+    assert noise_measure.KICK_CHARGE == pytest.approx(0.24e-15)
