@@ -570,7 +570,9 @@ its power at the output lies between about 3 and 30 MHz (doc/plots/phase_noise_t
 
 .. image:: plots/phase_noise_tt.png
 
-The estimate's own simulations take 65 to 95 CPU-seconds a corner (jitter_spice_cpu_s): the two ring
+A whole model bench run at tt (``CPLL_CORNER=tt python3 benches/model.py``, standalone, commit c03f712)
+printed the same jitter_ps, 12.043, with jitter_spice_cpu_s 66.2 and model_cpu_s 632.3, and its other
+rows as in Results. The estimate's own simulations take 65 to 95 CPU-seconds a corner (jitter_spice_cpu_s): the two ring
 transients 44 to 54, the pump .noise 3 to 36 (at ff its operating point needs the second setting), the
 ring .noise 9 to 14 and the buffer 1. In the model bench they run after the spur runs, whose seeds at
 fraction 0.3 give the deterministic part, so they are all that the estimate adds to the bench.

@@ -90,7 +90,7 @@ Every figure below is an estimate, the rms output TIE from 100 kHz to 125 MHz at
 | Deterministic, worst of 30 seeds (quantization, unit mismatch, 5 ps skew, calibration residual, reference spur) | 1.66 (seed 1) | 1.35 (seed 1) | 2.04 (seed 1) | 1.5, 0.5 and 0.7 |
 | jitter_ps | 12.04 | 11.71 | 11.37 | 2.1 (limit 5, stretch 4) |
 
-The jitter row is not met at any corner. The summing node's noise, most of it from the beta multiplier through the ring's bias mirror, sets the figure (doc/failures.rst, Random jitter estimate over its limit). The estimate's own simulations took 65.1, 67.5 and 94.6 CPU-seconds at tt, ss and ff (jitter_spice_cpu_s). The phase noise by source at tt is in doc/plots/phase_noise_tt.png, drawn by benches/plot_phase_noise.py from run (I).
+The jitter row is not met at any corner. The summing node's noise, most of it from the beta multiplier through the ring's bias mirror, sets the figure (doc/failures.rst, Random jitter estimate over its limit). The estimate's own simulations took 65.1, 67.5 and 94.6 CPU-seconds at tt, ss and ff (jitter_spice_cpu_s). A whole model bench run at tt (standalone, commit c03f712) printed the same jitter_ps, 12.043, with its other rows as in run (C). The phase noise by source at tt is in doc/plots/phase_noise_tt.png, drawn by benches/plot_phase_noise.py from run (I).
 
 ![Output phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
