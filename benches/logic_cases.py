@@ -362,6 +362,11 @@ class Harness:
         self.record_div = record_div
         self.control = control
         await self.wait_until(self.now + 1)
+        # the ref domain resets on a rising edge, so one short pulse under reset stands before the counted cycles
+        dut.ref_clock.value = 1
+        await self.wait_until(self.now + 1)
+        dut.ref_clock.value = 0
+        await self.wait_until(self.now + 1)
         await self.cycles(3)
         dut.rstb.value = 1
         self.plant.divider_edge(int(dut.ratio.value))

@@ -62,7 +62,7 @@ module band_search #(
   assign below = error[35];
   assign kept = below ? band : result;
 
-  always_ff @(posedge clock or negedge rstb)
+  always_ff @(posedge clock)
     if (!rstb) begin
       state <= IDLE;
       step <= '0;

@@ -86,7 +86,7 @@ module bandwidth_calibration #(
   assign failed = no_response || error > target >> 3;
   assign code = failed ? MIDDLE : best;
 
-  always_ff @(posedge clock or negedge rstb)
+  always_ff @(posedge clock)
     if (!rstb) begin
       state <= IDLE;
       active <= 1'b0;

@@ -50,7 +50,7 @@ module control_registers #(
   localparam logic [2:0] KICK_COUNTS = 3'd6;
 
   // a calibration's write lands after the port's, so it wins on the same edge
-  always_ff @(posedge clock or negedge rstb)
+  always_ff @(posedge clock)
     if (!rstb) begin
       {trim_override, pump_override, override_band, override_en, swap_en, dwa_en, dsm_en, run} <= 10'b00_000_0_1110;
       {n_int, frac} <= {N_DEFAULT, 20'b0};

@@ -80,7 +80,7 @@ module cpll_ctrl #(
   );
 
   // configuration of one sequence, taken when it starts
-  always_ff @(posedge ref_clock or negedge ref_rstb)
+  always_ff @(posedge ref_clock)
     if (!ref_rstb) begin
       {n_run, frac_run} <= {5'd14, 20'b0};
       {dsm_run, dwa_run, swap_run} <= 3'b111;
@@ -146,7 +146,7 @@ module cpll_ctrl #(
 
   // configuration is copied only while the div domain is held in reset, so it never changes under div1, and
   // the ratio stays at COUNT_RATIO from the search's first count to the end of the kick window
-  always_ff @(posedge ref_clock or negedge ref_rstb)
+  always_ff @(posedge ref_clock)
     if (!ref_rstb)
       {n_div, frac_div, dsm_div, dwa_div, swap_div} <= {5'd14, 20'b0, 3'b111};
     else if (div_hold)

@@ -36,7 +36,7 @@ module lock_detector #(
   assign near = count >= EXPECTED - 1'b1 && count <= EXPECTED + 1'b1;
   assign far = !near;
 
-  always_ff @(posedge clock or negedge rstb)
+  always_ff @(posedge clock)
     if (!rstb) begin
       agreed <= '0;
       any_rail <= 1'b0;

@@ -42,7 +42,7 @@ module pump_calibration #(
 
   // cal low while the comparators auto-zero, then high while the box integrates; the synchronised sign
   // read in the last high cycle was taken two cycles earlier
-  always_ff @(posedge clock or negedge rstb)
+  always_ff @(posedge clock)
     if (!rstb) begin
       running <= 1'b0;
       leg <= '0;

@@ -14,7 +14,7 @@ module settle_timer #(
   assign settled = settling && remaining == '0;
 
   // reloaded in every cycle outside the settle state, so each entry waits the full CYCLES
-  always_ff @(posedge clock or negedge rstb)
+  always_ff @(posedge clock)
     if (!rstb)
       remaining <= '0;
     else if (!settling)

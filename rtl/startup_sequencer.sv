@@ -50,7 +50,7 @@ module startup_sequencer #(
   // the bandwidth count starts on the edge that ends the search, together with the kept band
   assign bandwidth_start = run && state == SEARCH && found && !trim_override;
 
-  always_ff @(posedge clock or negedge rstb)
+  always_ff @(posedge clock)
     if (!rstb) begin
       state <= IDLE;
       last_step <= NONE;

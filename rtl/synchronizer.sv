@@ -10,7 +10,7 @@ module synchronizer #(
 
   logic [WIDTH-1:0] first;
 
-  always_ff @(posedge clock or negedge rstb)
+  always_ff @(posedge clock)
     if (!rstb) begin
       first <= RESET;
       q <= RESET;

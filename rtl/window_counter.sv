@@ -16,7 +16,7 @@ module window_counter #(
   logic [5:0]       remaining;
 
   // count is valid while done is high, 32 or 64 reference cycles after start
-  always_ff @(posedge clock or negedge rstb)
+  always_ff @(posedge clock)
     if (!rstb) begin
       snapshot <= '0;
       remaining <= '0;

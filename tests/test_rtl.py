@@ -169,7 +169,7 @@ def test_synthesis_without_latches(tmp_path, top):
     script = (f"read_slang --top {top} {' '.join(map(str, RTL))}; synth -top {top}; check -assert; "
               "select -assert-none t:$*latch* t:$_DLATCH* t:$_SR*; stat")
     log = run([tool("yosys"), "-p", script], tmp_path, f"yosys on {top}")
-    cells = [line for line in log.splitlines() if "$_DFF" in line]
+    cells = [line for line in log.splitlines() if "$_DFF" in line or "$_SDFF" in line]
     assert cells, "no flip-flops in the netlist"
 
 

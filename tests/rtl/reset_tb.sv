@@ -20,6 +20,7 @@ module reset_tb;
   localparam int BITS = READ_BITS + 1 + 1 + 1 + 1 + 1 + 3 + 4 + 10 + 10 + 5 + 32 + 1 + 1 + 1 + 1 + 1;
 
   logic [BITS-1:0] unknown;
+  logic [32:0]     div_outputs;
   int              checks;
 
   // every output, with the register read port at each address
@@ -46,7 +47,12 @@ module reset_tb;
     reg_address = '0;
     rstb = 1'b1;
     #5 rstb = 1'b0;
-    #1 look();
+
+    // the div domain resets at once, the ref domain on the first rising edge of ref_clock
+    #1 div_outputs = {sel, swap};
+    for (int i = 0; i < 33; i++)
+      if (div_outputs[i] === 1'bx || div_outputs[i] === 1'bz)
+        unknown[READ_BITS + 4 + i] = 1'b1;
 
     // clocks run while reset is held, then after it is released
     repeat (4) begin
