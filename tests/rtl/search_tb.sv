@@ -25,11 +25,12 @@ module search_tb;
 
   always #2 clock = ~clock;
 
-  // the edge position rises by the band's rate in 64ths of an edge a cycle
-  always_ff @(posedge clock) begin
-    accumulated <= accumulated + rates[band];
-    position <= 9'(accumulated / 64);
-  end
+  // the edge position rises by the band's rate in 64ths of an edge a cycle, from the reset's first edge on
+  always_ff @(posedge clock)
+    if (rstb) begin
+      accumulated <= accumulated + rates[band];
+      position <= 9'(accumulated / 64);
+    end
 
   // band and count of every window, in order
   always @(posedge clock)
