@@ -105,3 +105,11 @@ crossings: setup
 .PHONY: wires-double
 wires-double: rtl
 	signoff run signoff/cpll.toml -D wires=double --out build/signoff/cpll-wires-double
+
+# the control logic through the kit's OpenROAD flow, and a picture of its routed layout from that run
+.PHONY: flow layout-plot
+flow: setup
+	$(PYTHON) benches/flow.py
+
+layout-plot:
+	QT_QPA_PLATFORM=offscreen openroad -no_init -exit flow/layout_plot.tcl

@@ -73,7 +73,7 @@ Ports
    * - rstb
      - in
      - 1
-     - Reset, active low, for both domains. It asserts asynchronously. The ref domain leaves reset on the second rising edge of ref_clock after rstb rises, and the div domain on the second falling edge of div1.
+     - Reset, active low, for both domains. It asserts the div domain's reset at once and the ref domain's on the next rising edge of ref_clock. The ref domain leaves reset on the second rising edge of ref_clock after rstb rises, and the div domain on the second falling edge of div1.
    * - reg_write
      - in
      - 1
@@ -370,7 +370,26 @@ Clock domains and crossings
 Reset
 -----
 
-Every register of both domains has an asynchronous reset to a known value, so one assertion of rstb gives known values on every output without a clock edge. After reset the sequencer is idle (bias_en 0, hold 1, preset 1, cal 0, kick 0, band 0), the status is clear, the trim output is 3 (band 0 of TRIM_DEFAULT), both pump trims are 0, and the div domain holds ratio 14, sel 0 and swap 0.
+rstb asserts the reset of both domains at once through their reset synchronisers and releases it on the second rising edge of ref_clock in the ref domain and on the second falling edge of div1 in the div domain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 18 46
+
+   * - Registers
+     - Reset
+     - Reason
+   * - ref domain (register block, sequencer, search, calibrations, lock detector, synchronisers, settings for the div domain)
+     - synchronous, from the ref-domain reset synchroniser
+     - The reference runs whenever rstb is asserted, and a synchronous reset lets the kit's plain flop serve in place of its one set-reset flop (DFFASRHQNx1), which needs a tie cell for its unused input.
+   * - div domain (modulator, requantizer, DWA pointer, LFSR) and the Gray edge counter
+     - asynchronous
+     - div1 stops while the ring or the divider is off.
+   * - the three reset synchronisers (ref_reset, count_reset, div_reset)
+     - asynchronous
+     - They must assert without a clock.
+
+The ref-domain registers take their reset values on the first rising edge of ref_clock after rstb falls, and until then the ref-domain outputs keep their former values (unknown after power-up). Their state at the release, and every cycle after it, is the one that an asynchronous reset gives, since the synchroniser holds their reset for at least two edges. The logic bench's 66 cases printed the same lines before and after the change to the synchronous reset. The reset test therefore checks sel and swap 1 ns after rstb falls and every output from the first rising edge of ref_clock on. After reset the sequencer is idle (bias_en 0, hold 1, preset 1, cal 0, kick 0, band 0), the status is clear, the trim output is 3 (band 0 of TRIM_DEFAULT), both pump trims are 0, and the div domain holds ratio 14, sel 0 and swap 0.
 
 Div domain
 ----------
