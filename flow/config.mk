@@ -17,11 +17,15 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
-# floorplan
+# floorplan and placement. padding of one or two sites either side of each cell cuts the pin access step of
+# global and of detailed routing from about two minutes each to 20 s
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.50
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export GPL_TIMING_DRIVEN = 0
 
 # repair
 export HOLD_SLACK_MARGIN = 20

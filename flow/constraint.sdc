@@ -37,12 +37,13 @@ set_output_delay {*}$outside -min 0 $status_outputs
 set_output_delay {*}$outside -max 2000 $analog_outputs
 set_output_delay {*}$outside -min 0 $analog_outputs
 
-# ratio, sel and swap settle within three ring periods of div1's fall at the band search's rate (300 ps), ahead
-# of the divider's next rise and the next Div0 edge. the div domain's registers see div1 inverted, so the budget
-# counts from their mean arrival at each corner's own end of the check
+# ratio, sel and swap settle within 600 ps of div1's fall. at N = 10 and 11 divout is low for four ring periods
+# and div1 falls about two of them after divout, so the divider's ratio latch has two ring periods left, 600 ps at
+# 3.3 GHz; sel and swap have one more, up to the next Div0 edge. the div domain's registers see div1 inverted, so
+# the budget counts from their mean arrival at each corner's own end of the check
 set div_late [mean_clock_arrival div1 slow]
 set div_early [mean_clock_arrival div1 fast]
-set_output_delay -clock div1 -clock_fall -max [expr {700 - $div_late}] $div_outputs
+set_output_delay -clock div1 -clock_fall -max [expr {400 - $div_late}] $div_outputs
 set_output_delay -clock div1 -clock_fall -min [expr {-$div_early}] $div_outputs
 
 # the modulator, requantizer, DWA pointer and LFSR leave reset only after the search and the kick count, with the
@@ -73,7 +74,7 @@ set_false_path -hold -from [get_cells sequencer.div_hold*] -to [get_cells div_re
 set_false_path -from [get_cells {frac_div* dsm_div* dwa_div* swap_div*}] -to [get_cells logic_div.*]
 
 # n_div reaches ratio through the modulator's adder and moves only while div_hold is set, at a time that has no
-# relation to div1; the divider takes a ratio while divout is low. the bound holds the change to 1 ns, since
-# the port's 700 ps output delay counts against it
-set_max_delay 1700 -ignore_clock_latency -from [get_cells n_div*] -to [get_ports ratio*]
+# relation to div1; the divider takes a ratio while divout is low. the bound holds the change to about 1 ns,
+# since the port's output delay counts against it
+set_max_delay 1400 -ignore_clock_latency -from [get_cells n_div*] -to [get_ports ratio*]
 set_false_path -hold -from [get_cells n_div*] -to [get_ports ratio*]
