@@ -508,3 +508,24 @@ Whole loop at ss and ff, and the spur with every wire load doubled
 The whole transistor loop at ss and ff (make loop, standalone runs, schematic) did not settle within its 130 ns, as at tt. At ss the TIE drifted 251.1 ppm over the last 80 ns and at ff 368.9 ppm, against 10, from starts 187.3 and 113.4 ps from lock. The cause is the integral path's slow mode, which a run of this length cannot wait out (Settling run at ss and ff). At ff the deck found no operating point from the loop bench's state, so the loop bench holds the logic state of the cycles run there and runs at 2 ps (Cycles run at ff). Longer runs were not made, because each would cost two to three CPU hours.
 
 With every wire load doubled (make wires-double on commit ccd8316, schematic and model) the spur row failed at ss, -33.78 dBc against -35, on the fractional tone at 0.32 MHz of seed 18. The box run at ss measured W 461 ps against 430.5 at 0.15 fF and a per-code charge on ni of 3.71 to 3.33 unit boxes against 1.20 to 1.03, and DWA's gain fell from 19.30 to 14.23 dB. Why W grows by 7% with the load was not looked into, so there is no fix yet (signoff/pending, parasitic_margin). In the same run the model bench at tt did not finish within the 30 minutes that signoff then allowed it, because the run shared the machine with other simulations, so its rows have no tt figure at 0.3 fF. The model bench's time-out is now 60 minutes.
+
+Testbenches after the synchronous reset
+---------------------------------------
+
+With the ref-domain registers reset synchronously, three testbenches read the logic before the first rising edge of ref_clock under reset and saw x. The reset test (tests/rtl/reset_tb.sv) checked every output 1 ns after rstb fell, the logic bench's harness (benches/logic_cases.py) read band, hold and the other outputs at the start of its first counted cycle, and the band search testbench (tests/rtl/search_tb.sv) indexed its rate table with band on the reset's first edge, which made its edge position x for the whole run. The synthesis test also counted only ``$_DFF`` cells, and a synchronous reset maps to ``$_SDFF``. The reset test now checks sel and swap 1 ns after rstb falls and every output from the first rising edge on, the harness gives the logic one 1 ps reference pulse under reset before its counted cycles, the search testbench's edge model starts on the reset's first edge, and the synthesis test counts both kinds. The logic bench printed the same 66 case lines as before the change (0 failures, 0 reset unknowns, standalone runs of both).
+
+Div domain at the band search's div1 rate
+-----------------------------------------
+
+With div1 constrained at 1 GHz, the highest rate it reaches during the band search, the first runs of the flow missed setup in the div domain by 630 ps at the slow corner. The requantizer's 15-bit ripple carry feeds the DWA thermometer and rotation (about 1.5 ns from the modulator's register in the synthesised netlist), and the modulator's 20-bit subtraction takes about 1.2 ns. Yosys's area mapping made it worse. A DWA pointer whose carry adds its unit after the rotation, proved equal to the original with Yosys (equiv_make, equiv_induct), still left the pointer's update 294 ps and the modulator 186 ps short, and the flow's parallel-prefix adders (SYNTH_WRAPPED_OPERATORS) need its hierarchical mode. These registers leave reset only after the search and the kick count, with the ring in the band picked for N.f, so div1 then stays under 500 MHz. The paths inside the div domain therefore have a multicycle of two, with the reason beside it in the SDC, and the RTL is unchanged.
+
+Output budget of ratio
+----------------------
+
+A first budget of 300 ps from div1's fall for ratio, sel and swap (three ring periods at the band search's rate) left ratio 235 ps short after the clock tree, because the modulator's adder drives the port through a long wire from a half adder of the smallest size. The budget is now taken from what the divider needs, two ring periods at N = 10 and 11 (600 ps at 3.3 GHz).
+
+Flow run time
+-------------
+
+The first complete run of the stock flow on this logic (7743 cells without fill and taps, 523 flops, 117 of them the kit's set-reset flop) took 1423 CPU-s on one thread: 135 s in global routing, 125 s of it pin access, and 1094 s in detailed routing, with pin access again (130 s) and four iterations of 357, 367, 164 and about 60 s (1273, 154, 108 and 0 violations). Padding of one or two sites either side of each cell (CELL_PAD_IN_SITES_DETAIL_PLACEMENT, CELL_PAD_IN_SITES_GLOBAL_PLACEMENT) cut each pin access step to about 20 s, and placement without timing drive saved about 20 s more. A lower density (35% utilisation, placement density 0.40) left 1454 violations after the first iteration of detailed routing against 1522 at 40% and 0.50, and each of those first iterations took about 6 CPU minutes, the same as before, so the detailed router's first pass sets the floor of the run.
+

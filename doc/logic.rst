@@ -698,6 +698,72 @@ A case fails on any of these or on its own check below.
 
 ``benches/logic.py --only CASE ...`` runs chosen cases, ``--table`` takes another tuning table and ``--drift`` another drift.
 
+Layout flow
+-----------
+
+``cpll_ctrl`` is taken to a routed layout by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform asap7) through flow/run.sh, with the settings in flow/config.mk and the constraints in flow/constraint.sdc, in a work folder under build/. Yosys reads the RTL through read_slang and maps it at the slow Liberty corner (CORNER = WC). Placement, clock tree, repair and the final timing use the slow and fast corners together (CORNERS = slow fast with the kit's WC and BC Liberty lists). The SDC is in ps and fF. After the clock tree is built the flow marks it as built, reads the SDC again so that the port budgets count from the tree's mean arrival (at_mean_arrival and mean_clock_arrival of the sign-off command's SDC helpers), and only then repairs setup and hold (SKIP_CTS_REPAIR_TIMING = 1, flow/post_cts.tcl). Hold is repaired with a 20 ps margin, and there is no repair after global routing. The flow stops after its final report, and flow/final_slack.tcl adds the worst endpoint of each path group for setup and hold at each corner on the extracted layout. The flow's own LVS step fails as installed and is not run, and no GDS is streamed.
+
+.. list-table:: Clocks and ports
+   :header-rows: 1
+   :widths: 26 28 46
+
+   * - Item
+     - Constraint
+     - Reason
+   * - ref_clock
+     - 4000 ps
+     - The 250 MHz reference.
+   * - div1
+     - 1000 ps, high from 0 to 600 ps
+     - The highest rate, during the band search at ratio 10. divout, and so div1, is high for 4 + N mod 4 of N ring periods, 6 of 10 at ratio 10. The div domain moves on the falling edge.
+   * - derates
+     - 0.95 early, 1.05 late, cells and nets
+     - The 5% of the sign-off rules.
+   * - reg_write, reg_address, reg_write_data
+     - input 0 to 1600 ps from the mean arrival of ref_clock
+     - A register bus clocked by the reference, 40% of its period.
+   * - reg_read_data, lock, loss_of_lock, no_band, search_done
+     - output 0 to 1600 ps
+     - Read by the same bus on the next edge.
+   * - bias_en, hold, preset, cal, kick, band, trim, pumptrim_i, pumptrim_p
+     - output 0 to 2000 ps
+     - cal opens the box on the next reference edge, and the others act over many cycles.
+   * - ratio, sel, swap
+     - settled 600 ps after div1 falls, counted from the div-domain registers' mean arrival
+     - At N = 10 and 11 divout is low for four ring periods and div1 falls about two of them after divout, so the divider's ratio latch has two ring periods left (600 ps at 3.3 GHz). sel and swap have one more, up to the next Div0 edge.
+   * - inputs, outputs
+     - driven by BUFx2, 5 fF
+     - A kit buffer and a route of some tens of µm to pfd_dac, the divider or the loop filter.
+
+.. list-table:: Exceptions
+   :header-rows: 1
+   :widths: 30 24 46
+
+   * - Paths
+     - Exception
+     - Reason
+   * - Gray edge count to the first synchroniser stage
+     - max delay 500 ps without clock latency, no hold check
+     - A sample taken during a change is off by at most one edge while the bits' skew stays under one div1 period.
+   * - vlow, vhigh, calsign_i, calsign_p to their first synchroniser stage
+     - max delay 1000 ps, no hold check
+     - Asynchronous comparator outputs.
+   * - rstb
+     - max delay 1000 ps, no hold check
+     - Asynchronous, and it reaches the registers only through the reset synchronisers.
+   * - div_hold to the div domain's reset synchroniser
+     - max delay 1000 ps, no hold check
+     - It asserts the div domain's reset at once and releases it through the synchroniser.
+   * - settings copied for the div domain (fraction and enables) to the div domain
+     - false path
+     - They change only while div_hold holds the div domain in reset, and its registers read them two falling edges of div1 after the release at the earliest.
+   * - n_div to ratio
+     - max delay 1400 ps with the port's output delay, about 1 ns, no hold check
+     - n_div reaches ratio through the modulator's adder and moves only while div_hold is set, at a time with no relation to div1.
+   * - inside the div domain (modulator, requantizer, DWA pointer, LFSR)
+     - multicycle 2 for setup
+     - These registers leave reset only after the search and the kick count, with the ring in the band picked for N.f, which spans far less than 2:1, so div1 then stays under 500 MHz. Only the edge counter and the reset synchronisers run at 1 GHz. The modulator's 20-bit subtraction and the requantizer's carry into the DWA rotation took about 1.2 and 1.5 ns at the slow corner in the synthesised netlist.
+
 Verification
 ------------
 
