@@ -522,10 +522,9 @@ With div1 constrained at 1 GHz, the highest rate it reaches during the band sear
 Output budget of ratio
 ----------------------
 
-A first budget of 300 ps from div1's fall for ratio, sel and swap (three ring periods at the band search's rate) left ratio 235 ps short after the clock tree, because the modulator's adder drives the port through a long wire from a half adder of the smallest size. The budget is now taken from what the divider needs, two ring periods at N = 10 and 11 (600 ps at 3.3 GHz).
+A first budget of 300 ps from div1's fall for ratio, sel and swap (three ring periods at the band search's rate) left ratio 235 ps short after the clock tree, because the modulator formed ratio as n_int plus its carry, so the carry ran through a chain of half adders of the smallest size and then a long wire to the port. The budget is now taken from what the divider needs, two ring periods at N = 10 and 11 (600 ps at 3.3 GHz), and with it ratio was still 2 ps short after the repair at the clock tree and 6 ps after the repair at global routing, which a setup margin of 20 ps did not change. The modulator now forms n_int + 1 ahead of the carry and lets the carry choose between the two sums. Written as a multiplexer, synthesis folded it back into the adder, so it is an and-or with the sum kept as a wire (proved equal to the former modulator with Yosys, equiv_induct). The carry's path to the port fell from about 340 to 230 ps in the synthesised netlist, and the routed layout has no setup failure on ratio.
 
 Flow run time
 -------------
 
-The first complete run of the stock flow on this logic (7743 cells without fill and taps, 523 flops, 117 of them the kit's set-reset flop) took 1423 CPU-s on one thread: 135 s in global routing, 125 s of it pin access, and 1094 s in detailed routing, with pin access again (130 s) and four iterations of 357, 367, 164 and about 60 s (1273, 154, 108 and 0 violations). Padding of one or two sites either side of each cell (CELL_PAD_IN_SITES_DETAIL_PLACEMENT, CELL_PAD_IN_SITES_GLOBAL_PLACEMENT) cut each pin access step to about 20 s, and placement without timing drive saved about 20 s more. A lower density (35% utilisation, placement density 0.40) left 1454 violations after the first iteration of detailed routing against 1522 at 40% and 0.50, and each of those first iterations took about 6 CPU minutes, the same as before, so the detailed router's first pass sets the floor of the run.
-
+The first complete run of the stock flow on this logic (7743 cells without fill and taps, 523 flops, 117 of them the kit's set-reset flop) took 1423 CPU-s on one thread: 135 s in global routing, 125 s of it pin access, and 1094 s in detailed routing, with pin access again (130 s) and four passes of 357, 367, 164 and about 60 s (1273, 154, 108 and 0 violations). Padding of one or two sites either side of each cell (CELL_PAD_IN_SITES_DETAIL_PLACEMENT, CELL_PAD_IN_SITES_GLOBAL_PLACEMENT) cut each pin access step to about 20 s, and placement without timing drive saved about 20 s more. A lower density (35% utilisation, placement density 0.40) left 1454 violations after the first pass of detailed routing against 1522 at 40% and 0.50, and each of those first passes took about 6 CPU minutes, as before. The flow bench of commit 23b9cff took 1129 CPU-s, 961 of them in detailed routing (six passes of 308, 385, 112, 23, 0 and 81 s, with 1421, 121, 50, 1, 1 and 0 violations), and its planted fault 1179 CPU-s. The two take about 38 CPU minutes against the 16 given to them. The detailed router's first pass sets the floor at this cell count, and it stays open (signoff/pending, flow_cpu).

@@ -570,7 +570,7 @@ Logic bench
 
 benches/logic.py is a command bench (bench logic in signoff/cpll.toml, with no_corners) that prints failures and reset_unknowns. It first runs the reset test tests/rtl/reset_tb.sv in Icarus, in which every register starts at x. The test asserts rstb once with known inputs, checks every output bit and the read port at all eight addresses while four reference and div1 cycles run in reset and for 20 cycles after its release, and prints the number of output bits that were x or z at any check (reset_unknowns).
 
-It then drives ``cpll_ctrl`` from cocotb in Icarus (benches/logic_cases.py). One event loop produces the reference, the register writes, the window and calibration comparators and div1 around the plant ``cpll.plant``. The plant's ring frequency comes from the tuning table by band and vci, linear between the table's points and beyond them. With hold and preset high vci moves to the preset voltage with the time constant of the preset's series resistance and Ci, both taken from the operating point of loop_filter at tt (below). Released, it moves with a 100 ns time constant toward the vci at which the band runs at fref times the divider's mean ratio (the last 32 divide cycles since the release, so the counts at ratio 10 under hold do not enter it), and it stops at the pump compliance 50 mV outside the window. vlow and vhigh are vci below 0.15 V and above 0.40 V. The divider loads the logic's ratio at each output edge, counts ring periods, and raises div1 for 0.5 ns.
+It then drives ``cpll_ctrl`` from cocotb in Icarus (benches/logic_cases.py). One event loop produces the reference, the register writes, the window and calibration comparators and div1 around the plant ``cpll.plant``. The plant's ring frequency comes from the tuning table by band and vci, linear between the table's points and beyond them. With hold and preset high vci moves to the preset voltage with the time constant of the preset's series resistance and Ci, both taken from the operating point of loop_filter at tt (below). Released, it moves with a 100 ns time constant toward the vci at which the band runs at fref times the divider's mean ratio (the last 32 divide cycles since the release, so the counts at ratio 10 under hold do not enter it), and it stops at the pump compliance 50 mV outside the window. vlow and vhigh are vci below 0.15 V and above 0.40 V. The divider loads the logic's ratio at each output edge, counts ring periods, and raises div1 for 0.5 ns. Each case starts with rstb low and one 1 ps pulse of ref_clock, so that the ref domain's synchronous reset acts before the counted cycles.
 
 With kick high the ring runs faster by g·(30 + 2c)/46 at the logic's trim c, since the tuning table carries no ring current. The kick gain g is 0.45, the d/n0 that the model bench counts at tt in band 7, whose reset trim is 8 (Loop model, Bandwidth count). It is about twice the small-signal γβ of 0.21 because the kick nearly doubles the ring's isum. g = 0 is a ring that does not follow the kick. Each pump's up-to-sink ratio is its untrimmed ratio (1.0 for the integral pump and 0.8 for the proportional one, apart so that a crossing of the pumps shows) times 0.6 + 0.0045·w, where w is the trim code's weight in LSB, so the trim brackets untrimmed ratios from 0.61 to 1.67. The calibration comparator reads 1 where that ratio exceeds 1, once the box has been open for 1.5 reference cycles, and the opposite sign before, so that a sign read too early shows.
 
@@ -785,9 +785,13 @@ Verification
      - One operating point at tt: vpre within 3 mV of 0.393 vdd, the window's middle within 0.5 mV of 11/28 vdd, the thresholds at 0.15 and 0.40 V, the series resistance between 4 and 7 kΩ, and the committed table's tt row within 0.2 mV of the run. A known log gives the tap and the series resistance. A missing, garbled, repeated or non-finite print line, a missing analysis temperature or one other than asked, and a failed run fail. The deck sets an asked temperature after the header. The 10 mV verdict in both orders, the table written and read back, the committed table over every corner and both ends, garbled and missing tables, and the refusal of a pinned corner.
    * - tests/test_tuning_table.py
      - The written table reads back with its first line, the committed table is generated at the window's points, and the generator refuses a corner other than tt.
+   * - tests/test_flow_bench.py
+     - The flow bench's readers on texts in tests/cases: the last pass's routing violations, antenna nets and pins added, the worst endpoint of each section, the worst of the four with the hold check at the fast corner worst and, in a second text, the setup check at the slow corner worst, the figures printed in ns, and the cells without fill and taps. A missing or garbled count, a missing, empty or repeated section, a garbled slack, a missing cell table and a missing report file fail.
    * - tests/test_cosim.py
      - Port order of the built library (63 inputs, 69 outputs), the deck text, the bit order of the integer, pump trim and comparator inputs, rejection of bad inputs, and benches/cosim_check.py: the library in ngspice with kit inverters, div1 and rstb from kit buffers, 30 edges at fraction 0.0013 read back and equal to the model, including a selection of all 32 units, with the block configuration and both pump trims passed through. The same read-back fails against a wrong fraction and with the pump trims crossed.
 
 A missing simulator or synthesis tool fails these tests.
 
 The planted fault signoff/faults/logic_comparators_crossed.patch crosses vlow and vhigh at the synchroniser. The [[fault]] entry aims it at the logic bench's row logic_bench. On a patched copy of the RTL the bench's 66 cases ran in 47.4 CPU seconds and 8 failed: band0_low_out, band7_high_out, above_band7, below_band0, stuck_band0, stuck_band7, rail_high and rail_low.
+
+The planted fault signoff/faults/flow_div_outputs_rising.patch drops -clock_fall from the output delays of ratio, sel and swap, so they count from div1's rising edge while the div domain moves on the falling one. The [[fault]] entry aims it at the row flow_slack. A standalone run of the patched flow bench ran to the end and printed slack_ns -0.266 (setup -265.9 ps at the slow corner and -44.8 ps at the fast one, on those outputs) and no violation, in 1179 CPU-s.
