@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# usage: flow/run.sh [work folder], by default build/flow
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(mkdir -p "${1:-$root/build/flow}" && cd "${1:-$root/build/flow}" && pwd)
