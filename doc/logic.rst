@@ -365,7 +365,7 @@ Clock domains and crossings
      - Asserted at once by rstb or by the sequencer, released on the second falling edge of div1.
    * - ref-domain reset
      - rstb to ref
-     - Asserted at once by rstb, released on the second rising edge of ref_clock.
+     - The synchroniser's output follows rstb at once, and the registers take it on the next rising edge of ref_clock. Released on the second rising edge of ref_clock.
 
 Reset
 -----
