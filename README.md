@@ -195,7 +195,7 @@ The control logic (cpll_ctrl) is taken through the kit's stock OpenROAD flow by 
 | Worst hold slack at the slow and fast corners (ps) | 49.5, 23.0 (a register input) | at least 0 |
 | CPU of the flow bench (s) | 1129 | |
 
-The figures come from a standalone run of benches/flow.py on commit 23b9cff (layout, routed and extracted by OpenROAD, one thread). Detailed routing took 961 of its 1111 CPU-s in the flow's steps, with 1421 violations after its first pass (308 s) and none after its sixth, and every other step took under 30 s of CPU. The planted fault flow_div_outputs_rising is caught on flow_slack (doc/logic.rst, Verification), and its run took 1179 CPU-s, so the flow bench and its fault take about 38 CPU minutes together against the 16 given to them (signoff/pending: flow_cpu).
+The figures come from a standalone run of benches/flow.py on commit 23b9cff (layout, routed and extracted by OpenROAD, one thread). Detailed routing took 961 of its 1111 CPU-s in the flow's steps, with 1421 violations after its first pass (308 s) and none after its sixth, and every other step took under 30 s of CPU. `signoff sim signoff/cpll.toml flow --corner tt` on commit a27decb printed the same figures (1130 CPU-s) and met both rows. The planted fault flow_div_outputs_rising is caught on flow_slack (doc/logic.rst, Verification), and its run took 1179 CPU-s, so the flow bench and its fault take about 38 CPU minutes together against the 16 given to them (signoff/pending: flow_cpu).
 
 ![Routed layout of the control logic](doc/plots/logic_layout.png)
 
