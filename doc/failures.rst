@@ -515,3 +515,23 @@ Random jitter estimate over its limit
 The jitter estimate (``benches/model.py --jitter-only`` on commit d4de681, one standalone run a corner, block simulations on transistors, noise on nominal devices) reads 12.04, 11.71 and 11.37 ps rms at tt, ss and ff against the specification's 5 ps and the plan's budget of 2.1 ps, so the jitter row is not met. The summing node's current noise gives 11.18, 11.05 and 10.34 ps of it. Its path to the output is that of the proportional pump at the full gain of Kicco, and the loop's 20 MHz bandwidth leaves the noise between about 3 and 30 MHz at the output. A per-device summary of .noise at the summing node (the ring_noise deck of the tt run at its first bias point, 100 kHz to 100 MHz, run by hand and not part of any bench) puts 73% of the power on the beta multiplier (Nb1 20%, Nb4 16%, Nb3 16%, Nr 11%, Nout 6%, Rb and Nb2 4%), whose output current the ring's mirror Nbias copies into the base and band legs, 9% on the summing-node diode, 8% on Nbias and 4% on the base leg. The pumps add 3.0 and 2.2 ps at tt, because their unit currents are small and their shared bias mirrors' noise is common to all 32 units.
 
 The ring's own stage and tail devices give about 1 ps each, close to the plan's 0.8 ps for the whole ring, and the reference buffer 0.4 to 0.75 ps against 0.3, a figure that errs high (doc/model.rst, Jitter estimate). No change to the design was made or simulated for this. The candidates are a low-pass filter on the bias line into the ring (Nbias's gate, or ibr) with its corner well below the loop's bandwidth, so that the beta multiplier's noise no longer reaches the summing node at the loop's frequencies, and larger pump unit currents with Ci and Cp scaled to keep the loop's gains.
+
+Testbenches after the synchronous reset
+---------------------------------------
+
+With the ref-domain registers reset synchronously, three testbenches read the logic before the first rising edge of ref_clock under reset and saw x. The reset test (tests/rtl/reset_tb.sv) checked every output 1 ns after rstb fell, the logic bench's harness (benches/logic_cases.py) read band, hold and the other outputs at the start of its first counted cycle, and the band search testbench (tests/rtl/search_tb.sv) indexed its rate table with band on the reset's first edge, which made its edge position x for the whole run. The synthesis test also counted only ``$_DFF`` cells, and a synchronous reset maps to ``$_SDFF``. The reset test now checks sel and swap 1 ns after rstb falls and every output from the first rising edge on, the harness gives the logic one 1 ps reference pulse under reset before its counted cycles, the search testbench's edge model starts on the reset's first edge, and the synthesis test counts both kinds. The logic bench printed the same 66 case lines as before the change (0 failures, 0 reset unknowns, standalone runs of both).
+
+Div domain at the band search's div1 rate
+-----------------------------------------
+
+With div1 constrained at 1 GHz, the highest rate it reaches during the band search, the first runs of the flow missed setup in the div domain by 630 ps at the slow corner. The requantizer's 15-bit ripple carry feeds the DWA thermometer and rotation (about 1.5 ns from the modulator's register in the synthesised netlist), and the modulator's 20-bit subtraction takes about 1.2 ns. Yosys's area mapping made it worse. A DWA pointer whose carry adds its unit after the rotation, proved equal to the original with Yosys (equiv_make, equiv_induct), still left the pointer's update 294 ps and the modulator 186 ps short, and the flow's parallel-prefix adders (SYNTH_WRAPPED_OPERATORS) need its hierarchical mode. These registers leave reset only after the search and the kick count, with the ring in the band picked for N.f, so div1 then stays under 500 MHz. The paths inside the div domain therefore have a multicycle of two, with the reason beside it in the SDC, and the RTL is unchanged.
+
+Output budget of ratio
+----------------------
+
+A first budget of 300 ps from div1's fall for ratio, sel and swap (three ring periods at the band search's rate) left ratio 235 ps short after the clock tree, because the modulator formed ratio as n_int plus its carry, so the carry ran through a chain of half adders of the smallest size and then a long wire to the port. The budget is now taken from what the divider needs, two ring periods at N = 10 and 11 (600 ps at 3.3 GHz), and with it ratio was still 2 ps short after the repair at the clock tree and 6 ps after the repair at global routing, which a setup margin of 20 ps did not change. The modulator now forms n_int + 1 ahead of the carry and lets the carry choose between the two sums. Written as a multiplexer, synthesis folded it back into the adder, so it is an and-or with the sum kept as a wire (proved equal to the former modulator with Yosys, equiv_induct). The carry's path to the port fell from about 340 to 230 ps in the synthesised netlist, and the routed layout has no setup failure on ratio.
+
+Flow run time
+-------------
+
+The first complete run of the stock flow on this logic (7743 cells without fill and taps, 523 flops, 117 of them the kit's set-reset flop) took 1423 CPU-s on one thread: 135 s in global routing, 125 s of it pin access, and 1094 s in detailed routing, with pin access again (130 s) and four passes of 357, 367, 164 and about 60 s (1273, 154, 108 and 0 violations). Padding of one or two sites either side of each cell (CELL_PAD_IN_SITES_DETAIL_PLACEMENT, CELL_PAD_IN_SITES_GLOBAL_PLACEMENT) cut each pin access step to about 20 s, and placement without timing drive saved about 20 s more. A lower density (35% utilisation, placement density 0.40) left 1454 violations after the first pass of detailed routing against 1522 at 40% and 0.50, and each of those first passes took about 6 CPU minutes, as before. The flow bench of commit 23b9cff took 1129 CPU-s, 961 of them in detailed routing (six passes of 308, 385, 112, 23, 0 and 81 s, with 1421, 121, 50, 1, 1 and 0 violations), and its planted fault 1179 CPU-s. The two take about 38 CPU minutes against the 16 given to them. The detailed router's first pass sets the floor at this cell count, and it stays open (signoff/pending, flow_cpu).

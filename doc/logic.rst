@@ -73,7 +73,7 @@ Ports
    * - rstb
      - in
      - 1
-     - Reset, active low, for both domains. It asserts asynchronously. The ref domain leaves reset on the second rising edge of ref_clock after rstb rises, and the div domain on the second falling edge of div1.
+     - Reset, active low, for both domains. It asserts the div domain's reset at once and the ref domain's on the next rising edge of ref_clock. The ref domain leaves reset on the second rising edge of ref_clock after rstb rises, and the div domain on the second falling edge of div1.
    * - reg_write
      - in
      - 1
@@ -365,12 +365,31 @@ Clock domains and crossings
      - Asserted at once by rstb or by the sequencer, released on the second falling edge of div1.
    * - ref-domain reset
      - rstb to ref
-     - Asserted at once by rstb, released on the second rising edge of ref_clock.
+     - The synchroniser's output follows rstb at once, and the registers take it on the next rising edge of ref_clock. Released on the second rising edge of ref_clock.
 
 Reset
 -----
 
-Every register of both domains has an asynchronous reset to a known value, so one assertion of rstb gives known values on every output without a clock edge. After reset the sequencer is idle (bias_en 0, hold 1, preset 1, cal 0, kick 0, band 0), the status is clear, the trim output is 3 (band 0 of TRIM_DEFAULT), both pump trims are 0, and the div domain holds ratio 14, sel 0 and swap 0.
+rstb asserts the reset of both domains at once through their reset synchronisers and releases it on the second rising edge of ref_clock in the ref domain and on the second falling edge of div1 in the div domain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 18 46
+
+   * - Registers
+     - Reset
+     - Reason
+   * - ref domain (register block, sequencer, search, calibrations, lock detector, synchronisers, settings for the div domain)
+     - synchronous, from the ref-domain reset synchroniser
+     - The reference runs whenever rstb is asserted, and a synchronous reset lets the kit's plain flop serve in place of its one set-reset flop (DFFASRHQNx1), which needs a tie cell for its unused input.
+   * - div domain (modulator, requantizer, DWA pointer, LFSR) and the Gray edge counter
+     - asynchronous
+     - div1 stops while the ring or the divider is off.
+   * - the three reset synchronisers (ref_reset, count_reset, div_reset)
+     - asynchronous
+     - They must assert without a clock.
+
+The ref-domain registers take their reset values on the first rising edge of ref_clock after rstb falls, and until then the ref-domain outputs keep their former values (unknown after power-up). Their state at the release, and every cycle after it, is the one that an asynchronous reset gives, since the synchroniser holds their reset for at least two edges. The logic bench's 66 cases printed the same lines before and after the change to the synchronous reset. The reset test therefore checks sel and swap 1 ns after rstb falls and every output from the first rising edge of ref_clock on. After reset the sequencer is idle (bias_en 0, hold 1, preset 1, cal 0, kick 0, band 0), the status is clear, the trim output is 3 (band 0 of TRIM_DEFAULT), both pump trims are 0, and the div domain holds ratio 14, sel 0 and swap 0.
 
 Div domain
 ----------
@@ -551,7 +570,7 @@ Logic bench
 
 benches/logic.py is a command bench (bench logic in signoff/cpll.toml, with no_corners) that prints failures and reset_unknowns. It first runs the reset test tests/rtl/reset_tb.sv in Icarus, in which every register starts at x. The test asserts rstb once with known inputs, checks every output bit and the read port at all eight addresses while four reference and div1 cycles run in reset and for 20 cycles after its release, and prints the number of output bits that were x or z at any check (reset_unknowns).
 
-It then drives ``cpll_ctrl`` from cocotb in Icarus (benches/logic_cases.py). One event loop produces the reference, the register writes, the window and calibration comparators and div1 around the plant ``cpll.plant``. The plant's ring frequency comes from the tuning table by band and vci, linear between the table's points and beyond them. With hold and preset high vci moves to the preset voltage with the time constant of the preset's series resistance and Ci, both taken from the operating point of loop_filter at tt (below). Released, it moves with a 100 ns time constant toward the vci at which the band runs at fref times the divider's mean ratio (the last 32 divide cycles since the release, so the counts at ratio 10 under hold do not enter it), and it stops at the pump compliance 50 mV outside the window. vlow and vhigh are vci below 0.15 V and above 0.40 V. The divider loads the logic's ratio at each output edge, counts ring periods, and raises div1 for 0.5 ns.
+It then drives ``cpll_ctrl`` from cocotb in Icarus (benches/logic_cases.py). One event loop produces the reference, the register writes, the window and calibration comparators and div1 around the plant ``cpll.plant``. The plant's ring frequency comes from the tuning table by band and vci, linear between the table's points and beyond them. With hold and preset high vci moves to the preset voltage with the time constant of the preset's series resistance and Ci, both taken from the operating point of loop_filter at tt (below). Released, it moves with a 100 ns time constant toward the vci at which the band runs at fref times the divider's mean ratio (the last 32 divide cycles since the release, so the counts at ratio 10 under hold do not enter it), and it stops at the pump compliance 50 mV outside the window. vlow and vhigh are vci below 0.15 V and above 0.40 V. The divider loads the logic's ratio at each output edge, counts ring periods, and raises div1 for 0.5 ns. Each case starts with rstb low and one 1 ps pulse of ref_clock, so that the ref domain's synchronous reset acts before the counted cycles.
 
 With kick high the ring runs faster by g·(30 + 2c)/46 at the logic's trim c, since the tuning table carries no ring current. The kick gain g is 0.45, the d/n0 that the model bench counts at tt in band 7, whose reset trim is 8 (Loop model, Bandwidth count). It is about twice the small-signal γβ of 0.21 because the kick nearly doubles the ring's isum. g = 0 is a ring that does not follow the kick. Each pump's up-to-sink ratio is its untrimmed ratio (1.0 for the integral pump and 0.8 for the proportional one, apart so that a crossing of the pumps shows) times 0.6 + 0.0045·w, where w is the trim code's weight in LSB, so the trim brackets untrimmed ratios from 0.61 to 1.67. The calibration comparator reads 1 where that ratio exceeds 1, once the box has been open for 1.5 reference cycles, and the opposite sign before, so that a sign read too early shows.
 
@@ -679,6 +698,72 @@ A case fails on any of these or on its own check below.
 
 ``benches/logic.py --only CASE ...`` runs chosen cases, ``--table`` takes another tuning table and ``--drift`` another drift.
 
+Layout flow
+-----------
+
+``cpll_ctrl`` is taken to a routed layout by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform asap7) through flow/run.sh, with the settings in flow/config.mk and the constraints in flow/constraint.sdc, in a work folder under build/. Yosys reads the RTL through read_slang and maps it at the slow Liberty corner (CORNER = WC). Placement, clock tree, repair and the final timing use the slow and fast corners together (CORNERS = slow fast with the kit's WC and BC Liberty lists). The SDC is in ps and fF. After the clock tree is built the flow marks it as built, reads the SDC again so that the port budgets count from the tree's mean arrival (at_mean_arrival and mean_clock_arrival of the sign-off command's SDC helpers), and only then repairs setup and hold (SKIP_CTS_REPAIR_TIMING = 1, flow/post_cts.tcl). Hold is repaired with a 20 ps margin, and there is no repair after global routing. The flow stops after its final report, and flow/final_slack.tcl adds the worst endpoint of each path group for setup and hold at each corner on the extracted layout. The flow's own LVS step fails as installed and is not run, and no GDS is streamed.
+
+.. list-table:: Clocks and ports
+   :header-rows: 1
+   :widths: 26 28 46
+
+   * - Item
+     - Constraint
+     - Reason
+   * - ref_clock
+     - 4000 ps
+     - The 250 MHz reference.
+   * - div1
+     - 1000 ps, high from 0 to 600 ps
+     - The highest rate, during the band search at ratio 10. divout, and so div1, is high for 4 + N mod 4 of N ring periods, 6 of 10 at ratio 10. The div domain moves on the falling edge.
+   * - derates
+     - 0.95 early, 1.05 late, cells and nets
+     - The 5% of the sign-off rules.
+   * - reg_write, reg_address, reg_write_data
+     - input 0 to 1600 ps from the mean arrival of ref_clock
+     - A register bus clocked by the reference, 40% of its period.
+   * - reg_read_data, lock, loss_of_lock, no_band, search_done
+     - output 0 to 1600 ps
+     - Read by the same bus on the next edge.
+   * - bias_en, hold, preset, cal, kick, band, trim, pumptrim_i, pumptrim_p
+     - output 0 to 2000 ps
+     - cal opens the box on the next reference edge, and the others act over many cycles.
+   * - ratio, sel, swap
+     - settled 600 ps after div1 falls, counted from the div-domain registers' mean arrival
+     - At N = 10 and 11 divout is low for four ring periods and div1 falls about two of them after divout, so the divider's ratio latch has two ring periods left (600 ps at 3.3 GHz). sel and swap have one more, up to the next Div0 edge.
+   * - inputs, outputs
+     - driven by BUFx2, 5 fF
+     - A kit buffer and a route of some tens of µm to pfd_dac, the divider or the loop filter.
+
+.. list-table:: Exceptions
+   :header-rows: 1
+   :widths: 30 24 46
+
+   * - Paths
+     - Exception
+     - Reason
+   * - Gray edge count to the first synchroniser stage
+     - max delay 500 ps without clock latency, no hold check
+     - A sample taken during a change is off by at most one edge while the bits' skew stays under one div1 period.
+   * - vlow, vhigh, calsign_i, calsign_p to their first synchroniser stage
+     - max delay 1000 ps, no hold check
+     - Asynchronous comparator outputs.
+   * - rstb
+     - max delay 1000 ps, no hold check
+     - Asynchronous, and it reaches the registers only through the reset synchronisers.
+   * - div_hold to the div domain's reset synchroniser
+     - max delay 1000 ps, no hold check
+     - It asserts the div domain's reset at once and releases it through the synchroniser.
+   * - settings copied for the div domain (fraction and enables) to the div domain
+     - false path
+     - They change only while div_hold holds the div domain in reset, and its registers read them two falling edges of div1 after the release at the earliest.
+   * - n_div to ratio
+     - max delay 1400 ps with the port's output delay, about 1 ns, no hold check
+     - n_div reaches ratio through the modulator's adder and moves only while div_hold is set, at a time with no relation to div1.
+   * - inside the div domain (modulator, requantizer, DWA pointer, LFSR)
+     - multicycle 2 for setup
+     - These registers leave reset only after the search and the kick count, with the ring in the band picked for N.f, which spans far less than 2:1, so div1 then stays under 500 MHz. Only the edge counter and the reset synchronisers run at 1 GHz. The modulator's 20-bit subtraction and the requantizer's carry into the DWA rotation took about 1.2 and 1.5 ns at the slow corner in the synthesised netlist.
+
 Verification
 ------------
 
@@ -700,9 +785,13 @@ Verification
      - One operating point at tt: vpre within 3 mV of 0.393 vdd, the window's middle within 0.5 mV of 11/28 vdd, the thresholds at 0.15 and 0.40 V, the series resistance between 4 and 7 kΩ, and the committed table's tt row within 0.2 mV of the run. A known log gives the tap and the series resistance. A missing, garbled, repeated or non-finite print line, a missing analysis temperature or one other than asked, and a failed run fail. The deck sets an asked temperature after the header. The 10 mV verdict in both orders, the table written and read back, the committed table over every corner and both ends, garbled and missing tables, and the refusal of a pinned corner.
    * - tests/test_tuning_table.py
      - The written table reads back with its first line, the committed table is generated at the window's points, and the generator refuses a corner other than tt.
+   * - tests/test_flow_bench.py
+     - The flow bench's readers on texts in tests/cases: the last pass's routing violations, antenna nets and pins added, the worst endpoint of each section, the worst of the four with the hold check at the fast corner worst and, in a second text, the setup check at the slow corner worst, the figures printed in ns, and the cells without fill and taps. A missing or garbled count, a missing, empty or repeated section, a garbled slack, a missing cell table and a missing report file fail.
    * - tests/test_cosim.py
      - Port order of the built library (63 inputs, 69 outputs), the deck text, the bit order of the integer, pump trim and comparator inputs, rejection of bad inputs, and benches/cosim_check.py: the library in ngspice with kit inverters, div1 and rstb from kit buffers, 30 edges at fraction 0.0013 read back and equal to the model, including a selection of all 32 units, with the block configuration and both pump trims passed through. The same read-back fails against a wrong fraction and with the pump trims crossed.
 
 A missing simulator or synthesis tool fails these tests.
 
 The planted fault signoff/faults/logic_comparators_crossed.patch crosses vlow and vhigh at the synchroniser. The [[fault]] entry aims it at the logic bench's row logic_bench. On a patched copy of the RTL the bench's 66 cases ran in 47.4 CPU seconds and 8 failed: band0_low_out, band7_high_out, above_band7, below_band0, stuck_band0, stuck_band7, rail_high and rail_low.
+
+The planted fault signoff/faults/flow_div_outputs_rising.patch drops -clock_fall from the output delays of ratio, sel and swap, so they count from div1's rising edge while the div domain moves on the falling one. The [[fault]] entry aims it at the row flow_slack. A standalone run of the patched flow bench ran to the end and printed slack_ns -0.266 (setup -265.9 ps at the slow corner and -44.8 ps at the fast one, on those outputs) and no violation, in 1179 CPU-s.
