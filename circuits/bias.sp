@@ -36,3 +36,23 @@ Cgm gm vss {cwire*cfactor}
 Csu su vss {cwire*cfactor}
 Csk sk vss {cwire*cfactor}
 .ends bias
+
+* low-pass from the ring's mirror diode (ibr) to the gates of its legs (ibf), 100 khz, so that the beta
+* multiplier's and the mirror's noise stays out of the loop's 3 to 30 mhz. nbyp shorts rbf while en is
+* low and for about 35 ns after it rises, so that ibf settles with ibr within the sequencer's bias wait.
+* it is placed last in every deck, so that the mismatch draws of the other devices stay as they were
+.subckt bias_filter en ibr ibf vdd vss
+Rbf ibr ibf {800k*rfactor}
+Cbf ibf vdd {2p*cfactor}
+Nbyp ibf byp ibr vdd pmos_slvt nfin=2 m=16 delvtrand={dvt(32)}
+Rdl en endl {500k*rfactor}
+Cdl endl vss {100f*cfactor}
+Nd1n bypb endl vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
+Nd1p bypb endl vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
+Nd2n byp bypb vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
+Nd2p byp bypb vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
+
+* wire load
+Cbyp byp vss {cwire*cfactor}
+Cbypb bypb vss {cwire*cfactor}
+.ends bias_filter
