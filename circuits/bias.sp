@@ -45,7 +45,8 @@ Csk sk vss {cwire*cfactor}
 Rbf ibr ibf {800k*rfactor}
 Cbf ibf vdd {2p*cfactor}
 Nbyp ibf byp ibr vdd pmos_slvt nfin=2 m=16 delvtrand={dvt(32)}
-Rdl en endl {500k*rfactor}
+Nbypd ibf bypb ibf vdd pmos_slvt nfin=2 m=8 delvtrand={dvt(16)} $ dummy, half of nbyp, takes back its channel charge
+Rdl en endl {1meg*rfactor}
 Cdl endl vss {100f*cfactor}
 Nd1n bypb endl vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 Nd1p bypb endl vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
