@@ -1,5 +1,5 @@
 * beta multiplier with start-up, enable and band bias output
-.subckt bias en ibr vdd vss
+.subckt bias en ibr vbn vbf vdd vss
 
 * core
 Nb1 vbn vbn vss vss nmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)} $ weak inversion mirrors, fins for their offsets
@@ -24,7 +24,7 @@ Nse sk en vss vss nmos_lvt nfin=1 delvtrand={dvt(1)}
 Nen vbp en vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ holds the mirror off while en is low
 
 * outputs
-Nout ibr vbn vss vss nmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)} $ matches Nb1, the largest share of ibr's spread
+Nout ibr vbf vss vss nmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)} $ matches Nb1, the largest share of ibr's spread, gate through bias_filter
 
 * wire load
 Cvbn vbn vss {cwire*cfactor}
@@ -37,21 +37,21 @@ Csu su vss {cwire*cfactor}
 Csk sk vss {cwire*cfactor}
 .ends bias
 
-* low-pass from the ring's mirror diode (ibr) to the gates of its legs (ibf), 100 khz, so that the beta
-* multiplier's and the mirror's noise stays out of the loop's 3 to 30 mhz. nbyp shorts rbf while en is
-* low and for about 35 ns after it rises, so that ibf settles with ibr within the sequencer's bias wait.
-* it is placed last in every deck, so that the mismatch draws of the other devices stay as they were
-.subckt bias_filter en ibr ibf vdd vss
-Rbf ibr ibf {800k*rfactor}
-Cbf ibf vdd {2p*cfactor}
-Nbyp ibf byp ibr vdd pmos_slvt nfin=2 m=16 delvtrand={dvt(32)}
-Nbypd ibf bypb ibf vdd pmos_slvt nfin=2 m=8 delvtrand={dvt(16)} $ dummy, half of nbyp, takes back its channel charge
+* low-pass from the core's mirror gate (vbn) to the output device's (vbf), 100 khz, so that the core's noise
+* stays out of the loop's 3 to 30 mhz. nbyp shorts rbf while en is low and for about 70 ns after it rises,
+* so that vbf settles with vbn within the sequencer's bias wait. it is placed last in every deck, so that
+* the mismatch draws of the other devices stay as they were
+.subckt bias_filter en vbn vbf vdd vss
+Rbf vbn vbf {800k*rfactor}
+Cbf vbf vss {2p*cfactor}
+Nbyp vbf byp vbn vss nmos_slvt nfin=2 m=16 delvtrand={dvt(32)}
+Nbypd vbf bypb vbf vss nmos_slvt nfin=2 m=8 delvtrand={dvt(16)} $ dummy, half of nbyp, takes back its channel charge
 Rdl en endl {1meg*rfactor}
 Cdl endl vss {100f*cfactor}
-Nd1n bypb endl vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
-Nd1p bypb endl vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
-Nd2n byp bypb vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
-Nd2p byp bypb vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
+Nd1n byp endl vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
+Nd1p byp endl vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
+Nd2n bypb byp vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
+Nd2p bypb byp vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 
 * wire load
 Cbyp byp vss {cwire*cfactor}

@@ -1,5 +1,5 @@
 * four-stage pseudo-differential current-controlled ring with band legs and vci transconductor
-.subckt ring vci np band2 band1 band0 ibr ibf irep ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+.subckt ring vci np band2 band1 band0 ibr irep ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * main chain ph0 ph5 ph2 ph7 ph4 ph1 ph6 ph3, sources on the shared rail vsr
 Nm0n ph5 ph0 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)} $ lvt keeps the low level under the buffer trip in band 0
@@ -43,12 +43,12 @@ Ntail vsr np vss vss nmos_lvt nfin=4 m=128 l=42n delvtrand={dvt(512)} $ ring cur
 Nrep irep np vss vss nmos_lvt nfin=4 m=4 l=42n delvtrand={dvt(16)} $ replica isum/4
 Cp np vss {1.2p*cfactor}
 
-* bias mirror, base and band legs, 1 : 0.25 : 0.5 : 1 of the base, the legs' gates on ibf through bias_filter
+* bias mirror, base and band legs, 1 : 0.25 : 0.5 : 1 of the base
 Nbias ibr ibr vdd vdd pmos_lvt nfin=2 m=80 l=84n delvtrand={dvt(160)} $ long mirrors so that the legs do not follow vnp
-Nbase np ibf vdd vdd pmos_lvt nfin=2 m=32 l=84n delvtrand={dvt(64)} $ band 0 floor, 0.4 x ibr
-Nleg0 leg0 ibf vdd vdd pmos_lvt nfin=2 m=8 l=84n delvtrand={dvt(16)} $ band step, a quarter of the floor
-Nleg1 leg1 ibf vdd vdd pmos_lvt nfin=2 m=16 l=84n delvtrand={dvt(32)}
-Nleg2 leg2 ibf vdd vdd pmos_lvt nfin=2 m=32 l=84n delvtrand={dvt(64)}
+Nbase np ibr vdd vdd pmos_lvt nfin=2 m=32 l=84n delvtrand={dvt(64)} $ band 0 floor, 0.4 x ibr
+Nleg0 leg0 ibr vdd vdd pmos_lvt nfin=2 m=8 l=84n delvtrand={dvt(16)} $ band step, a quarter of the floor
+Nleg1 leg1 ibr vdd vdd pmos_lvt nfin=2 m=16 l=84n delvtrand={dvt(32)}
+Nleg2 leg2 ibr vdd vdd pmos_lvt nfin=2 m=32 l=84n delvtrand={dvt(64)}
 Nsw0 leg0 band0 np vss nmos_slvt nfin=2 m=4 delvtrand={dvt(8)} $ low drop at the top of vnp
 Nsw1 leg1 band1 np vss nmos_slvt nfin=2 m=8 delvtrand={dvt(16)}
 Nsw2 leg2 band2 np vss nmos_slvt nfin=2 m=16 delvtrand={dvt(32)}
@@ -63,18 +63,18 @@ Ni2p bandb2 band2 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
 
 * vci transconductor, one segment for the floor and one for each band leg
 * every segment has the floor's current density, so the fine span stays the same share of isum in every band
-Ngmt gmt ibf vdd vdd pmos_lvt nfin=2 m=40 l=84n delvtrand={dvt(80)} $ tail 1.25 x the floor, fine span near 1.6 x
+Ngmt gmt ibr vdd vdd pmos_lvt nfin=2 m=40 l=84n delvtrand={dvt(80)} $ tail 1.25 x the floor, fine span near 1.6 x
 Ngma vss vci gmt vdd pmos_slvt nfin=2 m=8 l=84n delvtrand={dvt(16)} $ long pair spreads the steering over the window
 Ngmb np vref gmt vdd pmos_slvt nfin=2 m=8 l=84n delvtrand={dvt(16)}
-Ngt0 gt0 ibf vdd vdd pmos_lvt nfin=2 m=10 l=84n delvtrand={dvt(20)}
+Ngt0 gt0 ibr vdd vdd pmos_lvt nfin=2 m=10 l=84n delvtrand={dvt(20)}
 Nts0 gs0 bandb0 gt0 vdd pmos_slvt nfin=2 delvtrand={dvt(2)}
 Nga0 vss vci gs0 vdd pmos_slvt nfin=2 m=2 l=84n delvtrand={dvt(4)}
 Ngb0 np vref gs0 vdd pmos_slvt nfin=2 m=2 l=84n delvtrand={dvt(4)}
-Ngt1 gt1 ibf vdd vdd pmos_lvt nfin=2 m=20 l=84n delvtrand={dvt(40)}
+Ngt1 gt1 ibr vdd vdd pmos_lvt nfin=2 m=20 l=84n delvtrand={dvt(40)}
 Nts1 gs1 bandb1 gt1 vdd pmos_slvt nfin=2 m=2 delvtrand={dvt(4)}
 Nga1 vss vci gs1 vdd pmos_slvt nfin=2 m=4 l=84n delvtrand={dvt(8)}
 Ngb1 np vref gs1 vdd pmos_slvt nfin=2 m=4 l=84n delvtrand={dvt(8)}
-Ngt2 gt2 ibf vdd vdd pmos_lvt nfin=2 m=40 l=84n delvtrand={dvt(80)}
+Ngt2 gt2 ibr vdd vdd pmos_lvt nfin=2 m=40 l=84n delvtrand={dvt(80)}
 Nts2 gs2 bandb2 gt2 vdd pmos_slvt nfin=2 m=4 delvtrand={dvt(8)}
 Nga2 vss vci gs2 vdd pmos_slvt nfin=2 m=8 l=84n delvtrand={dvt(16)}
 Ngb2 np vref gs2 vdd pmos_slvt nfin=2 m=8 l=84n delvtrand={dvt(16)}

@@ -7,7 +7,7 @@ import numpy as np
 
 from . import measure
 
-RING_PORTS = ("vci", "np", "band2", "band1", "band0", "ibr", "ibf", "irep", "ph0", "ph1", "ph2", "ph3", "ph4", "ph5",
+RING_PORTS = ("vci", "np", "band2", "band1", "band0", "ibr", "irep", "ph0", "ph1", "ph2", "ph3", "ph4", "ph5",
               "ph6", "ph7", "vdd", "vss")
 PHASES = tuple(f"ph{k}" for k in range(8))
 # nets of the ring that only the oscillator core touches

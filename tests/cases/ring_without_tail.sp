@@ -1,5 +1,5 @@
 * four-stage pseudo-differential current-controlled ring with band legs and vci transconductor
-.subckt ring vci np band2 band1 band0 ibr ibf irep ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+.subckt ring vci np band2 band1 band0 ibr irep ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * main chain ph0 ph5 ph2 ph7 ph4 ph1 ph6 ph3, sources on the shared rail vsr
 Nm0n ph5 ph0 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)} $ lvt keeps the low level under the buffer trip in band 0
