@@ -42,10 +42,10 @@ Csk sk vss {cwire*cfactor}
 * so that vbf settles with vbn within the sequencer's bias wait. it is placed last in every deck, so that
 * the mismatch draws of the other devices stay as they were
 .subckt bias_filter en vbn vbf vdd vss
-Rbf vbn vbf {800k*rfactor}
-Cbf vbf vss {2p*cfactor}
-Nbyp vbf byp vbn vss nmos_slvt nfin=2 m=16 delvtrand={dvt(32)}
-Nbypd vbf bypb vbf vss nmos_slvt nfin=2 m=8 delvtrand={dvt(16)} $ dummy, half of nbyp, takes back its channel charge
+Rbf vbn vbf {3.2meg*rfactor}
+Cbf vbf vss {0.5p*cfactor}
+Nbyp vbf byp vbn vss nmos_slvt nfin=2 m=4 delvtrand={dvt(8)}
+Nbypd vbf bypb vbf vss nmos_slvt nfin=2 m=2 delvtrand={dvt(4)} $ dummy, half of nbyp, takes back its channel charge
 Rdl en endl {1meg*rfactor}
 Cdl endl vss {100f*cfactor}
 Nd1n byp endl vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
