@@ -24,7 +24,7 @@ Nse sk en vss vss nmos_lvt nfin=1 delvtrand={dvt(1)}
 Nen vbp en vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ holds the mirror off while en is low
 
 * outputs
-Nout ibr vbf vss vss nmos_lvt nfin=2 m=32 l=42n delvtrand={dvt(64)} $ four times nb1, so that its and nbias's noise is a quarter of the legs' current
+Nout ibr vbf vss vss nmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)} $ matches Nb1, the largest share of ibr's spread, gate through bias_filter
 
 * wire load
 Cvbn vbn vss {cwire*cfactor}

@@ -103,7 +103,7 @@ NNup gup dbp vss vss nmos_lvt nfin=2 m=72 l=42n delvtrand={dvt(144)} $ 60% of np
 NNfp gup vbp vss vss nmos_lvt nfin=2 m=16 l=2u delvtrand={dvt(32)} $ four proportional unit sinks, the rest
 NPup gup gup vdd vdd pmos_lvt nfin=2 m=288 l=625n delvtrand={dvt(576)} $ 0.3 of the up source, the current of nnup at balance
 Rup gup vupp {5k*rfactor}
-Cup vupp vss {20p*cfactor} $ 100 ns, so that the servo's noise stays out of the loop's band
+Cup vupp vss {2p*cfactor}
 
 * integral up source bias, a quarter of the proportional one at the same current density, with a full
 * replica, since its 64 fins of sink set most of the ratio's spread
@@ -125,7 +125,7 @@ NNui gui dbi vss vss nmos_lvt nfin=2 m=72 l=42n delvtrand={dvt(144)} $ 60% of np
 NNfi gui vbi vss vss nmos_lvt nfin=2 m=4 l=2u delvtrand={dvt(8)} $ four integral unit sinks, the rest
 NPui gui gui vdd vdd pmos_lvt nfin=2 m=72 l=625n delvtrand={dvt(144)} $ 0.3 of the up source, the current of nnui at balance
 Rui gui vupi {20k*rfactor}
-Cui vupi vss {5p*cfactor} $ as cup
+Cui vupi vss {0.5p*cfactor}
 
 * up sources, always on, their drains steered between the pump node and its hold node as the unit
 * sinks are. nmos switches, because both ends sit near 0.25 v where a pmos would have little drive

@@ -44,7 +44,7 @@ Nrep irep np vss vss nmos_lvt nfin=4 m=4 l=42n delvtrand={dvt(16)} $ replica isu
 Cp np vss {1.2p*cfactor}
 
 * bias mirror, base and band legs, 1 : 0.25 : 0.5 : 1 of the base
-Nbias ibr ibr vdd vdd pmos_lvt nfin=2 m=320 l=84n delvtrand={dvt(640)} $ long mirrors so that the legs do not follow vnp
+Nbias ibr ibr vdd vdd pmos_lvt nfin=2 m=80 l=84n delvtrand={dvt(160)} $ long mirrors so that the legs do not follow vnp
 Nbase np ibr vdd vdd pmos_lvt nfin=2 m=32 l=84n delvtrand={dvt(64)} $ band 0 floor, 0.4 x ibr
 Nleg0 leg0 ibr vdd vdd pmos_lvt nfin=2 m=8 l=84n delvtrand={dvt(16)} $ band step, a quarter of the floor
 Nleg1 leg1 ibr vdd vdd pmos_lvt nfin=2 m=16 l=84n delvtrand={dvt(32)}
