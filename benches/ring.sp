@@ -32,7 +32,7 @@ Rvci vci_src vci {100*rfactor}
 Cvci vci 0 {1.8p*cfactor}
 
 * bias and ring
-Xbias en ibr vbn vbf vddb 0 bias
+Xbias en ibr vddb 0 bias
 Xring vci np band2 band1 band0 ibr irep ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddr 0 ring
 
 * proportional pump stand-in that pulls the ring back to frequency under mismatch
@@ -78,9 +78,6 @@ Nsink np vbp xsink 0 nmos_lvt nfin=2 m=32 delvtrand={dvt(64)}
 Nsinkswitch xsink 0 0 0 nmos_lvt nfin=1 m=32 delvtrand={dvt(32)}
 Nupswitch np vddl vddl vddl pmos_lvt nfin=2 m=2 delvtrand={dvt(4)}
 
-* bias filter, last so that the other devices keep their mismatch draws
-Xbiasfilter en vbn vbf vddb 0 bias_filter
-
 * wire load
 Cw_vddr vddr 0 {cwire*cfactor}
 Cw_vddo vddo 0 {cwire*cfactor}
@@ -102,7 +99,6 @@ Cw_vci_src vci_src 0 {cwire*cfactor}
 Cw_vci vci 0 {cwire*cfactor}
 Cw_np np 0 {cwire*cfactor}
 Cw_ibr ibr 0 {cwire*cfactor}
-Cw_vbf vbf 0 {cwire*cfactor}
 Cw_irep irep 0 {cwire*cfactor}
 Cw_vbp vbp 0 {cwire*cfactor}
 Cw_xsink xsink 0 {cwire*cfactor}

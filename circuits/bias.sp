@@ -1,5 +1,5 @@
 * beta multiplier with start-up, enable and band bias output
-.subckt bias en ibr vbn vbf vdd vss
+.subckt bias en ibr vdd vss
 
 * core
 Nb1 vbn vbn vss vss nmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)} $ weak inversion mirrors, fins for their offsets
@@ -24,7 +24,7 @@ Nse sk en vss vss nmos_lvt nfin=1 delvtrand={dvt(1)}
 Nen vbp en vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)} $ holds the mirror off while en is low
 
 * outputs
-Nout ibr vbf vss vss nmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)} $ matches Nb1, the largest share of ibr's spread, gate through bias_filter
+Nout ibr vbn vss vss nmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)} $ matches Nb1, the largest share of ibr's spread
 
 * wire load
 Cvbn vbn vss {cwire*cfactor}
@@ -36,24 +36,3 @@ Cgm gm vss {cwire*cfactor}
 Csu su vss {cwire*cfactor}
 Csk sk vss {cwire*cfactor}
 .ends bias
-
-* low-pass from the core's mirror gate (vbn) to the output device's (vbf), 100 khz, so that the core's noise
-* stays out of the loop's 3 to 30 mhz. nbyp shorts rbf while en is low and for about 70 ns after it rises,
-* so that vbf settles with vbn within the sequencer's bias wait. it is placed last in every deck, so that
-* the mismatch draws of the other devices stay as they were
-.subckt bias_filter en vbn vbf vdd vss
-Rbf vbn vbf {3.2meg*rfactor}
-Cbf vbf vss {0.5p*cfactor}
-Nbyp vbf byp vbn vss nmos_slvt nfin=2 m=4 delvtrand={dvt(8)}
-Nbypd vbf bypb vbf vss nmos_slvt nfin=2 m=2 delvtrand={dvt(4)} $ dummy, half of nbyp, takes back its channel charge
-Rdl en endl {1meg*rfactor}
-Cdl endl vss {100f*cfactor}
-Nd1n byp endl vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
-Nd1p byp endl vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
-Nd2n bypb byp vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
-Nd2p bypb byp vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
-
-* wire load
-Cbyp byp vss {cwire*cfactor}
-Cbypb bypb vss {cwire*cfactor}
-.ends bias_filter

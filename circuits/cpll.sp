@@ -5,7 +5,7 @@
 + ptp9 ptp8 ptp7 ptp6 ptp5 ptp4 ptp3 ptp2 ptp1 ptp0 calsigni calsignp vdd vss
 
 * bias and oscillator
-xbias en ibr vbn vbf vdd vss bias
+xbias en ibr vdd vss bias
 xring ni np band2 band1 band0 ibr irep ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring
 
 * one output buffer and two taps a phase, so every ring node sees the same load
@@ -42,7 +42,6 @@ xpfd ref divout ckr sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 
 xfilter upb qi qp ni np hi hp trim3 trim2 trim1 trim0 pti9 pti8 pti7 pti6 pti5 pti4 pti3 pti2 pti1 pti0
 + ptp9 ptp8 ptp7 ptp6 ptp5 ptp4 ptp3 ptp2 ptp1 ptp0 cal kick hold preset irep vbi vbp vlow vhigh
 + calsigni calsignp vdd vss loop_filter
-xbiasfilter en vbn vbf vdd vss bias_filter
 
 * wire load of the top-level nets
 cw_ni ni vss {cwire*cfactor}
@@ -50,7 +49,6 @@ cw_np np vss {cwire*cfactor}
 cw_qi qi vss {cwire*cfactor}
 cw_qp qp vss {cwire*cfactor}
 cw_ibr ibr vss {cwire*cfactor}
-cw_vbf vbf vss {cwire*cfactor}
 cw_irep irep vss {cwire*cfactor}
 cw_hi hi vss {cwire*cfactor}
 cw_hp hp vss {cwire*cfactor}

@@ -129,11 +129,11 @@ def phase_lag(ref, div):
     return np.array(lags)
 
 
-# the held logic state: every node of the deck outside the ring, the bias and its filter and loop_filter that
-# the starting state leaves free, as a share of vdd
+# the held logic state: every node of the deck outside the ring, bias and loop_filter that the starting state
+# leaves free, as a share of vdd
 LOGIC_STATE = Path(__file__).with_name("loop_logic_state.csv")
-FREE_BLOCKS = ("xpll.xring.", "xpll.xbias.", "xpll.xfilter.", "xpll.xbiasfilter.")
-PUMP_NETS = ("ni", "np", "qi", "qp", "hi", "hp", "vbi", "vbp", "irep", "ibr", "vbn", "vbf")
+FREE_BLOCKS = ("xpll.xring.", "xpll.xbias.", "xpll.xfilter.")
+PUMP_NETS = ("ni", "np", "qi", "qp", "hi", "hp", "vbi", "vbp", "irep", "ibr")
 
 
 def logic_nodes(values, state):
