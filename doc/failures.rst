@@ -514,4 +514,12 @@ Random jitter estimate over its limit
 
 The jitter estimate (``benches/model.py --jitter-only`` on commit d4de681, one standalone run a corner, block simulations on transistors, noise on nominal devices) reads 12.04, 11.71 and 11.37 ps rms at tt, ss and ff against the specification's 5 ps and the plan's budget of 2.1 ps, so the jitter row is not met. The summing node's current noise gives 11.18, 11.05 and 10.34 ps of it. Its path to the output is that of the proportional pump at the full gain of Kicco, and the loop's 20 MHz bandwidth leaves the noise between about 3 and 30 MHz at the output. A per-device summary of .noise at the summing node (the ring_noise deck of the tt run at its first bias point, 100 kHz to 100 MHz, run by hand and not part of any bench) puts 73% of the power on the beta multiplier (Nb1 20%, Nb4 16%, Nb3 16%, Nr 11%, Nout 6%, Rb and Nb2 4%), whose output current the ring's mirror Nbias copies into the base and band legs, 9% on the summing-node diode, 8% on Nbias and 4% on the base leg. The pumps add 3.0 and 2.2 ps at tt, because their unit currents are small and their shared bias mirrors' noise is common to all 32 units.
 
-The ring's own stage and tail devices give about 1 ps each, close to the plan's 0.8 ps for the whole ring, and the reference buffer 0.4 to 0.75 ps against 0.3, a figure that errs high (doc/model.rst, Jitter estimate). No change to the design was made or simulated for this. The candidates are a low-pass filter on the bias line into the ring (Nbias's gate, or ibr) with its corner well below the loop's bandwidth, so that the beta multiplier's noise no longer reaches the summing node at the loop's frequencies, and larger pump unit currents with Ci and Cp scaled to keep the loop's gains.
+The ring's own stage and tail devices give about 1 ps each, close to the plan's 0.8 ps for the whole ring, and the reference buffer 0.4 to 0.75 ps against 0.3, a figure that errs high (doc/model.rst, Jitter estimate). The attempts below were each run with the jitter estimate in a standalone run (``CPLL_CORNER=<corner> PYTHONPATH=model python3 benches/model.py --jitter-only``) on their own commit. Their noise at np was first screened by hand with the same per-device summary as above, whose figure is the rms of np's input current noise from 3 to 30 MHz, 48.3 nA for the design.
+
+Attempt 1 placed a low-pass filter of 800 kΩ and 2 pF (100 kHz) between the ring's mirror diode Nbias (ibr) and the gates of the base leg, the band legs and the transconductor's tails (ibf), in a cell bias_filter placed last in every deck so that the other devices keep their mismatch draws (commits 562a625 and 99cc429). A pmos switch with a dummy of half its size shorts the resistor while the bias enable is low and for about 70 ns after it rises, timed by an RC of 100 ns on en and two inverters, so no port was added to the logic. In a 150 ns start-up transient of the ring bench at tt with en rising at 1 ns (run by hand) ibf followed ibr through the switch, np stayed within 0.1 mV of its final value (0.3% of isum) from 40 ns on, and the switch moved ibf by under 0.02 mV when it opened at about 70 ns. The screen at np read 21.2 nA, with the beta multiplier and Nbias under 0.1% of the power. What remains is the summing-node diode (47%), the base leg (20%), band leg 1 (10%), the transconductor (12%) and the filter's resistor (6%), devices in weak inversion whose noise is near the shot noise of the ring's own currents. At ss (commit 99cc429, 501 CPU-s) jitter_ps read 6.065, with the summing node at 4.67 ps, the pumps at 2.32 and 1.91 ps, the random part at 5.91 ps and the deterministic part at 1.35 ps. At tt (both commits, 834 and 634 CPU-s) and ff (99cc429, 780 CPU-s) the bench's box run stopped on 'Timestep too small' at every step that it tries, so no figure was printed. The mirror gates' leakage, about 0.15 nA, drops 0.11 mV across the resistor and lowers the ring's currents by 0.3%. The ring bench's tuning at tt (``benches/ring.py --tuning-only``, commit 99cc429) read f_low_ghz 2.0761, f_high_ghz 6.2179 and overlap_pct 71.92 against 2.0794, 6.2233 and 71.68, and the box run's lock point moved from vci 0.27748 to 0.27824 V.
+
+Attempt 2 moved the filter to the gate of the bias's output device Nout (vbn to vbf, with an nmos switch and dummy), where the leakage of 16 fins of gate leaves an offset of about 5 µV, and left Nbias and Nout outside it (commit 4e1175c at 800 kΩ and 2 pF, and e87ae95 at 3.2 MΩ and 0.5 pF, whose smaller capacitor lets the core start as fast as without the filter). The screen at np read 28.6 nA (e87ae95), of which the diode gave 26%, Nbias 24%, Nout 17%, the base leg 11% and the resistor 7%. The ring's tuning at tt (e87ae95) read 2.0793, 6.2230 and 71.68, and in the start-up transient np stayed within 0.03 mV of its final value (0.1% of isum) from 30 ns on. At ss (e87ae95, 542 CPU-s) jitter_ps read 7.664, with the summing node at 6.62 ps. At tt the box run stopped again (4e1175c and e87ae95, 1458 and 232 CPU-s), at lock points 0.04 mV above the design's.
+
+Attempt 3 added two changes to attempt 2 (commit 936c6e9). Nout and Nbias were made four times larger, so that ibr is four times the current at the same current density and the legs' currents stay as they were. This takes 110 µA more from the ring's supply and leaves the bias's own power as it is. The up sources' gate line filters (Cui and Cup) were raised tenfold to a 100 ns time constant, which in a screen of the pumps' .noise lowered their rms current noise from 3 to 30 MHz by 42%, most of it the replica servo's noise. The screen at np read 23.8 nA, with the diode at 38%, the base leg at 16% and the resistor at 10%. At tt the box run stopped again (959 CPU-s). At ss (441 CPU-s) jitter_ps read 6.211, with the summing node at 5.40 ps and the pumps at 1.48 and 1.19 ps. Attempt 1's summing node with these pumps would give about 5.6 ps at ss by root-sum-square of the figures above, not a run. The slower gate lines were not checked against the calibration bench or the loop's start, where they meet every trim change.
+
+The box run at tt goes through at the design's own lock point by chance. Its deck from a standalone ``benches/model.py --box-only`` run of commit a21befc, which went through at 2 ps, stopped on 'Timestep too small' at 40 fs when only vci was lowered by 0.04 mV to 0.277437 V, and went through at 0.277515 V (both run by hand, ngspice alone), while the bench's own runs at 0.2775146 and 0.2775174 V stopped. Any change of the ring's currents by about 0.01% moves the lock point that far. None of the attempts is kept for this reason, and the design is as it was (commit 8be1b17). The filter of attempt 1 or 2 can come back once the box run goes through near the lock point. Even then jitter_ps stays over 5 ps. With the beta multiplier filtered, the summing node's own weak-inversion devices set a floor of about 4.7 ps at ss, near the shot noise of isum (35 µA at tt), and the pumps add about 3.7 ps. The floor falls only with a larger ring current, which changes the ring's tuning and the loop's gains.
