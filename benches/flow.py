@@ -104,16 +104,35 @@ def logic_cells(usage):
     return usage["Total"] - usage.get("Fill cell", 0) - usage.get("Tap cell", 0)
 
 
+def stage_slacks(slack_report, prefix=""):
+    """Slack figures of one stage's report by check and corner in ps, with the worst in ns."""
+    slacks = corner_slacks(slack_report)
+    found = {f"{prefix}{check}_slack_{corner}_ps": f"{slacks[check, corner]:.2f}"
+             for check in CHECKS for corner in CORNERS}
+    found[f"{prefix}slack_ns"] = f"{worst_slack(slacks) / 1000:.5f}"
+    return found
+
+
+def stopped_figures(cts_report):
+    """The figures of a flow that misses timing after the clock tree and its repair, or None if it goes on.
+
+    Such a flow is not routed, so it has no violations figure and the slack is the clock tree stage's own."""
+    slacks = corner_slacks(cts_report)
+    if worst_slack(slacks) >= 0:
+        return None
+    found = stage_slacks(cts_report, "cts_")
+    found["slack_ns"] = found["cts_slack_ns"]
+    return found
+
+
 def figures(route_log, slack_report, report_log):
     """The bench's printed figures, slacks in ps by corner and the worst in ns."""
     violations = route_violations(route_log)
     antennas = antenna_violations(route_log)
-    slacks = corner_slacks(slack_report)
+    found = stage_slacks(slack_report)
     usage = cell_usage(report_log)
-    found = {f"{check}_slack_{corner}_ps": f"{slacks[check, corner]:.2f}" for check in CHECKS for corner in CORNERS}
     found.update(cells=logic_cells(usage), flops=usage.get("Sequential cell", 0), route_violations=violations,
-                 antenna_violations=antennas, violations=violations + antennas,
-                 slack_ns=f"{worst_slack(slacks) / 1000:.5f}")
+                 antenna_violations=antennas, violations=violations + antennas)
     return found
 
 
@@ -123,24 +142,34 @@ def read(path):
     return path.read_text(errors="replace")
 
 
+def run_stage(work, stage):
+    with open(work / f"flow_{stage}.log", "w") as log:
+        status = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work / "orfs"), stage], stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise FlowError(f"the flow stopped ({status}) in its {stage} stage, see {work}/flow_{stage}.log")
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow")
     work.mkdir(parents=True, exist_ok=True)
     start = time.process_time()
-
-    with open(work / "flow.log", "w") as log:
-        status = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work / "orfs")], stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise FlowError(f"the flow stopped ({status}), see {work}/flow.log")
-
     logs = work / "orfs" / "logs" / DESIGN
     reports = work / "orfs" / "reports" / DESIGN
-    route_log = read(logs / "5_2_route.log")
-    slack_report = read(reports / "6_corner_slack.rpt")
-    report_log = read(logs / "6_report.log")
 
-    for name, value in figures(route_log, slack_report, report_log).items():
+    # a flow that misses timing once the tree is built and repaired is not routed
+    run_stage(work, "cts")
+    cts_report = read(reports / "4_corner_slack.rpt")
+    found = stopped_figures(cts_report)
+    if found is not None:
+        print("the flow stopped after clock tree synthesis on negative slack and was not routed")
+    else:
+        run_stage(work, "route")
+        found = stage_slacks(cts_report, "cts_")
+        found.update(figures(read(logs / "5_2_route.log"), read(reports / "6_corner_slack.rpt"),
+                             read(logs / "6_report.log")))
+
+    for name, value in found.items():
         print(f"{name} = {value}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - start + children.ru_utime + children.ru_stime
