@@ -212,4 +212,4 @@ After three more landings the design as built was read again, the model's spur a
      - medium
      - The stock flow routes cpll_ctrl cleanly but takes about 32 CPU-minutes, because every flop maps to the kit's one asynchronous set-reset flop.
      - Reference-domain flops reset synchronously, with the asynchronous reset kept where a clock may be stopped.
-     - Flow bench (benches/flow.py, rows flow_violations and flow_slack) and the planted fault flow_div_outputs_rising. In a standalone run of commit 23b9cff 117 of the 523 flops keep the set-reset flop, the layout routes with no violation, the worst slack is +23 ps (hold at the fast corner), and the bench takes 1129 CPU-s and its fault 1179, together over the 16 CPU minutes given to them (pending: flow_cpu).
+     - Flow bench (benches/flow.py, rows flow_violations and flow_slack) and the planted fault flow_div_outputs_rising. 117 of the 523 flops keep the set-reset flop. With area mapping and a stronger routing adjustment on M2 and M3, `signoff sim signoff/cpll.toml flow --corner tt` on this design routed with no violation, a worst slack of +17 ps (hold at the fast corner) and 856.6 CPU-s. The fault's flow stops after the clock tree on its negative slack and took 89.9 CPU-s, so the two fit the 16 CPU minutes given to them.

@@ -527,4 +527,57 @@ A first budget of 300 ps from div1's fall for ratio, sel and swap (three ring pe
 Flow run time
 -------------
 
-The first complete run of the stock flow on this logic (7743 cells without fill and taps, 523 flops, 117 of them the kit's set-reset flop) took 1423 CPU-s on one thread: 135 s in global routing, 125 s of it pin access, and 1094 s in detailed routing, with pin access again (130 s) and four passes of 357, 367, 164 and about 60 s (1273, 154, 108 and 0 violations). Padding of one or two sites either side of each cell (CELL_PAD_IN_SITES_DETAIL_PLACEMENT, CELL_PAD_IN_SITES_GLOBAL_PLACEMENT) cut each pin access step to about 20 s, and placement without timing drive saved about 20 s more. A lower density (35% utilisation, placement density 0.40) left 1454 violations after the first pass of detailed routing against 1522 at 40% and 0.50, and each of those first passes took about 6 CPU minutes, as before. The flow bench of commit 23b9cff took 1129 CPU-s, 961 of them in detailed routing (six passes of 308, 385, 112, 23, 0 and 81 s, with 1421, 121, 50, 1, 1 and 0 violations), and its planted fault 1179 CPU-s. The two take about 38 CPU minutes against the 16 given to them. The detailed router's first pass sets the floor at this cell count, and it stays open (signoff/pending, flow_cpu).
+The first complete run of the stock flow on this logic (7743 cells without fill and taps, 523 flops, 117 of them the kit's set-reset flop) took 1423 CPU-s on one thread: 135 s in global routing, 125 s of it pin access, and 1094 s in detailed routing, with pin access again (130 s) and four passes of 357, 367, 164 and about 60 s (1273, 154, 108 and 0 violations). Padding of one or two sites either side of each cell (CELL_PAD_IN_SITES_DETAIL_PLACEMENT, CELL_PAD_IN_SITES_GLOBAL_PLACEMENT) cut each pin access step to about 20 s, and placement without timing drive saved about 20 s more. A lower density (35% utilisation, placement density 0.40) left 1454 violations after the first pass of detailed routing against 1522 at 40% and 0.50, and each of those first passes took about 6 CPU minutes, as before. The flow bench of commit 23b9cff took 1129 CPU-s, 961 of them in detailed routing (six passes of 308, 385, 112, 23, 0 and 81 s, with 1421, 121, 50, 1, 1 and 0 violations), and its planted fault 1179 CPU-s. The two take about 38 CPU minutes against the 16 given to them. The detailed router's first three passes each reroute every net, so their cost follows the cell count and the congestion on M2 and M3.
+
+Three changes were then made. The planted fault's flow stops after the clock tree, since its slack is negative there (Control logic, Layout flow), so it is not routed. Synthesis uses the flow's area script (ABC_AREA = 1), which gave 7272 cells against 7578 (1718 INVx1 against 1393, 341 BUFx2 against 454). The global router holds back 0.7 of M2 and 0.6 of M3 in place of the kit's 0.25 (flow/fastroute.tcl), which lifts wires to M4 and M5. The kit's plain flop with an inverted output in place of DFFHQx4 (DFFHQx4 under dont_use) gave 7451 cells in synthesis, and 7480 with the area script, so it was not kept. The table gives the standalone runs of flow/run.sh on this design (one thread, five runs beside each other, the adjustment on M4 to M7 at 0.25 throughout). Every run ended with no routing or antenna violation and positive slack at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings beyond those of commit 23b9cff
+     - Cells
+     - Violations and CPU-s of the first pass
+     - Detailed routing (CPU-s)
+     - Flow (CPU-s)
+   * - none (commit 23b9cff)
+     - 8114
+     - 1421, 308
+     - 961
+     - 1111
+   * - ABC_AREA = 1
+     - 7827
+     - 1357, 295
+     - 755
+     - 933
+   * - 0.5 on M2 and M3
+     - 8114
+     - 1270, 294
+     - 745
+     - 935
+   * - ABC_AREA = 1, 0.5 on M2 and M3
+     - 7827
+     - 1107, 277
+     - 825
+     - 997
+   * - ABC_AREA = 1, MAX_ROUTING_LAYER = M5
+     - 7827
+     - 1269, 286
+     - 949
+     - 1128
+   * - ABC_AREA = 1, padding 3 and 2 sites
+     - 7830
+     - 1140, 254
+     - 707
+     - 882
+   * - ABC_AREA = 1, 55% utilisation, density 0.65
+     - 7816
+     - 1172, 233
+     - 732
+     - 903
+   * - ABC_AREA = 1, 0.7 on M2 and 0.6 on M3
+     - 7827
+     - 998, 219
+     - 702
+     - 873
+
+The last pass of detailed routing, on a few stubborn tiles, took from 0 to 190 CPU-s (120 s in the last row, 187 s with MAX_ROUTING_LAYER = M5) depending on where the last violations fell, so a small change to the design or the settings can move the total by that much. Padding and the denser floorplan also shortened the first pass, and neither was combined with the adjustment in a sign-off run. With the settings of the last row, `signoff sim signoff/cpll.toml flow --corner tt` met both rows in 856.6 CPU-s (detailed routing 672 s, its stubborn-tiles pass 111 s), and the patched flow stopped after the clock tree in 89.9 CPU-s (standalone run), 946.5 CPU-s together against the 960 given to them. The margin is 13.5 CPU-s, less than the stubborn-tiles pass varies, so the two can exceed their share after a change to the logic.

@@ -701,7 +701,7 @@ A case fails on any of these or on its own check below.
 Layout flow
 -----------
 
-``cpll_ctrl`` is taken to a routed layout by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform asap7) through flow/run.sh, with the settings in flow/config.mk and the constraints in flow/constraint.sdc, in a work folder under build/. Yosys reads the RTL through read_slang and maps it at the slow Liberty corner (CORNER = WC). Placement, clock tree, repair and the final timing use the slow and fast corners together (CORNERS = slow fast with the kit's WC and BC Liberty lists). The SDC is in ps and fF. After the clock tree is built the flow marks it as built, reads the SDC again so that the port budgets count from the tree's mean arrival (at_mean_arrival and mean_clock_arrival of the sign-off command's SDC helpers), and only then repairs setup and hold (SKIP_CTS_REPAIR_TIMING = 1, flow/post_cts.tcl). Hold is repaired with a 20 ps margin, and there is no repair after global routing. The flow stops after its final report, and flow/final_slack.tcl adds the worst endpoint of each path group for setup and hold at each corner on the extracted layout. The flow's own LVS step fails as installed and is not run, and no GDS is streamed.
+``cpll_ctrl`` is taken to a routed layout by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform asap7) through flow/run.sh, with the settings in flow/config.mk and the constraints in flow/constraint.sdc, in a work folder under build/. Yosys reads the RTL through read_slang and maps it at the slow Liberty corner (CORNER = WC) with the flow's area script (ABC_AREA = 1), which gives fewer cells and so a shorter detailed routing. Placement, clock tree, repair and the final timing use the slow and fast corners together (CORNERS = slow fast with the kit's WC and BC Liberty lists). The SDC is in ps and fF. After the clock tree is built the flow marks it as built, reads the SDC again so that the port budgets count from the tree's mean arrival (at_mean_arrival and mean_clock_arrival of the sign-off command's SDC helpers), and only then repairs setup and hold (SKIP_CTS_REPAIR_TIMING = 1, flow/post_cts.tcl). Hold is repaired with a 20 ps margin, and there is no repair after global routing. Global routing holds back 0.7 of M2 and 0.6 of M3 and the kit's 0.25 of M4 to M7 (flow/fastroute.tcl), which cut the detailed router's first-pass violations from 1357 to 998 and its time by about a tenth. After that repair flow/post_cts.tcl writes the worst endpoint of each path group for setup and hold at each corner (flow/corner_slack.tcl), on the placement's estimated wires. The flow bench runs the flow in two stages (flow/run.sh WORK cts, then route). When the worst of those slacks is negative, it stops after the clock tree, as a flow's timing gate would, prints that stage's slacks and a line saying that the layout was not routed, and prints no violations figure. Otherwise the flow is routed and stops after its final report, and flow/final_slack.tcl adds the same report on the extracted layout. The flow's own LVS step fails as installed and is not run, and no GDS is streamed.
 
 .. list-table:: Clocks and ports
    :header-rows: 1
@@ -786,7 +786,7 @@ Verification
    * - tests/test_tuning_table.py
      - The written table reads back with its first line, the committed table is generated at the window's points, and the generator refuses a corner other than tt.
    * - tests/test_flow_bench.py
-     - The flow bench's readers on texts in tests/cases: the last pass's routing violations, antenna nets and pins added, the worst endpoint of each section, the worst of the four with the hold check at the fast corner worst and, in a second text, the setup check at the slow corner worst, the figures printed in ns, and the cells without fill and taps. A missing or garbled count, a missing, empty or repeated section, a garbled slack, a missing cell table and a missing report file fail.
+     - The flow bench's readers on texts in tests/cases: the last pass's routing violations, antenna nets and pins added, the worst endpoint of each section, the worst of the four with the hold check at the fast corner worst and, in a second text, the setup check at the slow corner worst, the figures printed in ns, and the cells without fill and taps. A missing or garbled count, a missing, empty or repeated section, a garbled slack, a missing cell table and a missing report file fail. The gate after the clock tree, with the bench's stages stood in for: a clean report goes on to routing and prints both stages' figures, a setup miss at both corners (-265.9 and -44.8 ps) and a hold miss at the fast corner alone stop the flow with that slack and no violations figure, and a missing or garbled report after the clock tree fails.
    * - tests/test_cosim.py
      - Port order of the built library (63 inputs, 69 outputs), the deck text, the bit order of the integer, pump trim and comparator inputs, rejection of bad inputs, and benches/cosim_check.py: the library in ngspice with kit inverters, div1 and rstb from kit buffers, 30 edges at fraction 0.0013 read back and equal to the model, including a selection of all 32 units, with the block configuration and both pump trims passed through. The same read-back fails against a wrong fraction and with the pump trims crossed.
 
@@ -794,4 +794,4 @@ A missing simulator or synthesis tool fails these tests.
 
 The planted fault signoff/faults/logic_comparators_crossed.patch crosses vlow and vhigh at the synchroniser. The [[fault]] entry aims it at the logic bench's row logic_bench. On a patched copy of the RTL the bench's 66 cases ran in 47.4 CPU seconds and 8 failed: band0_low_out, band7_high_out, above_band7, below_band0, stuck_band0, stuck_band7, rail_high and rail_low.
 
-The planted fault signoff/faults/flow_div_outputs_rising.patch drops -clock_fall from the output delays of ratio, sel and swap, so they count from div1's rising edge while the div domain moves on the falling one. The [[fault]] entry aims it at the row flow_slack. A standalone run of the patched flow bench ran to the end and printed slack_ns -0.266 (setup -265.9 ps at the slow corner and -44.8 ps at the fast one, on those outputs) and no violation, in 1179 CPU-s.
+The planted fault signoff/faults/flow_div_outputs_rising.patch drops -clock_fall from the output delays of ratio, sel and swap, so they count from div1's rising edge while the div domain moves on the falling one. The [[fault]] entry aims it at the row flow_slack. A standalone run of the patched flow bench on this design stopped after the clock tree and printed slack_ns -0.283 (setup -282.8 ps at the slow corner and -67.0 ps at the fast one, both on ratio[4]) and no violations figure, in 89.9 CPU-s. Routed to the end before the gate, on commit 23b9cff, it gave slack_ns -0.266 in 1179 CPU-s.

@@ -17,6 +17,9 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
+# area mapping: about 300 fewer cells, which shortens detailed routing by about a fifth
+export ABC_AREA = 1
+
 # floorplan and placement. padding of one or two sites either side of each cell cuts the pin access step of
 # global and of detailed routing from about two minutes each to 20 s
 export CORE_UTILIZATION = 40
@@ -26,6 +29,9 @@ export PLACE_DENSITY = 0.50
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export GPL_TIMING_DRIVEN = 0
+
+# global routing layers and their adjustment
+export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 
 # repair
 export HOLD_SLACK_MARGIN = 20

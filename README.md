@@ -60,7 +60,7 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 | np's charge where ni nets none (its own unit boxes) | -1.47 | -0.77 | -1.21 | reported | model bench, box run on transistors (C) |
 | Seeds that fail (out of lock, box past W, replica at a rail) | 0 | 0 | 0 | 0 | model bench, model (C) |
 | Logic bench failed cases, outputs unknown after reset | 0 of 66, 0 | | | 0, 0 | logic bench, behavioural plant, no corner (D) |
-| Logic layout: routing and antenna violations, worst setup and hold slack at the kit's slow and fast corners (ns) | 0, 0.023 | | | 0, at least 0 | flow bench, OpenROAD layout, no corner (K) |
+| Logic layout: routing and antenna violations, worst setup and hold slack at the kit's slow and fast corners (ns) | 0, 0.017 | | | 0, at least 0 | flow bench, OpenROAD layout, no corner (K) |
 | Closed-loop settling (ns) | not settled in 160 ns: the TIE drifts 21.4 ppm over the last 80 ns against 10 | | | at most 300 | loop bench, schematic (E) |
 | Closed-loop settling, settling run (ns) | | not settled in 300 ns: the TIE drifts 82.6 ppm over the last 80 ns against 10, and stays within 10 ps of its final value from 172 ns | stopped at 129 ns of 300 | at most 300 | settling bench, behavioural oscillator core and divider, other blocks transistors (F) |
 | Settling run's fits: core law (ppm), divider delay (ps) | | 31.7, 2.6 | 32.5, not measured (run stopped) | reported | settling bench (F) |
@@ -70,7 +70,7 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 | Phase step left after ten reference cycles, d = -250 ps (%) | | 37.70 | 49.92 | at most 50 | cycles bench, schematic (G) |
 | Model against transistors on the phase step, worst cycle (%) | 8.88 (H) | 4.21 | 11.81 | at most 20 | loop bench at tt, cycles bench at ss and ff, schematic and model (G, H) |
 
-Runs: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on this design; (C) standalone runs of benches/model.py at each corner on this design; (D) a standalone run of benches/logic.py on this design; (E) a standalone 160 ns run of benches/loop.py at tt on this design with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on this design (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff stopped at 129 ns of 300; (G) standalone runs of benches/cycles.py at ss and ff on this design, at ff at a 2 ps step; (H) a standalone 130 ns run of benches/loop.py at tt on commit d74dace, whose loop figures (start 152.1 ps from lock, drift 314.6 ppm, 0.975 mW, 5.08 ps within a cycle, -38.7 dBc) repeat those of the .ci/run of commit a927c3c to the last digit; (K) a standalone run of benches/flow.py on commit 23b9cff (Logic layout below). The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
+Runs: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on this design; (C) standalone runs of benches/model.py at each corner on this design; (D) a standalone run of benches/logic.py on this design; (E) a standalone 160 ns run of benches/loop.py at tt on this design with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on this design (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff stopped at 129 ns of 300; (G) standalone runs of benches/cycles.py at ss and ff on this design, at ff at a 2 ps step; (H) a standalone 130 ns run of benches/loop.py at tt on commit d74dace, whose loop figures (start 152.1 ps from lock, drift 314.6 ppm, 0.975 mW, 5.08 ps within a cycle, -38.7 dBc) repeat those of the .ci/run of commit a927c3c to the last digit; (K) `signoff sim signoff/cpll.toml flow --corner tt` on this design (Logic layout below). The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
 
 Each pump's up source carries a ten-leg Fibonacci trim that the start-up sequence sets by successive approximation against an auto-zeroed comparator, the unit sinks are 2 um long, W comes from a delay starved like the ring, and the logic sets the proportional trim from a counted frequency shift against KP_TARGET, whose reset value 125/256 is the one the model uses (doc/logic.rst). The calibration bench (transistors of pfd_dac and loop_filter, three seeds a corner including the largest raw error) finds raw ratios spread by 8.6% (ni) and 11.7% (np) in ln r at tt. The model bench measures the box at a 2 ps step, where the per-code charge is flat to 0.05 unit boxes at tt (doc/failures.rst, Fractional spur after the pump calibration). With it the spur and DWA rows are met at tt, ss and ff, at ff by only 0.5 dB on a box run at 3 ps (the 2 ps runs stopped on a NaN there), and bw_high at ff reads 24.00 MHz against its 24. Swapping is worth only 6 to 8 dB, because with swapping on the largest tone is no longer the skew's but at tt a tone at 125 MHz near fraction 0.5 (-39.8 dBc), at ss the fractional tone at 0.34 MHz (-39.0 dBc) and at ff the one at 15.7 MHz (-35.5 dBc), which swapping leaves as they are. The phase margin at ff falls below 50 degrees at the top of a band's vci window, and a larger Ci that would lift it takes lock_time at ss past 2 us (doc/failures.rst, Phase margin at ff with the calibrated bandwidth).
 
@@ -185,21 +185,22 @@ Neither run settles by the locked definition within 130 ns, as at tt. At ss the 
 
 ### Logic layout
 
-The control logic (cpll_ctrl) is taken through the kit's stock OpenROAD flow by `make flow` (flow/run.sh with flow/config.mk and flow/constraint.sdc, described in doc/logic.rst, Layout flow). benches/flow.py, the flow bench of signoff/cpll.toml, runs the flow on one thread in a work folder under build/ and prints the routing and antenna violations of the routed layout, the worst setup and hold slack at the kit's slow and fast Liberty corners with a 5% derate, and its own CPU seconds with those of every child process. It fails without a figure when a report or a section of one is missing or unreadable. The reference-domain registers reset synchronously, so the kit's plain flop serves them, and 117 of the 523 flops (the div domain, the edge counter and the reset synchronisers) keep the set-reset flop with its tie cell.
+The control logic (cpll_ctrl) is taken through the kit's stock OpenROAD flow by `make flow` (flow/run.sh with flow/config.mk and flow/constraint.sdc, described in doc/logic.rst, Layout flow). benches/flow.py, the flow bench of signoff/cpll.toml, runs the flow on one thread in a work folder under build/ and prints the routing and antenna violations of the routed layout, the worst setup and hold slack at the kit's slow and fast Liberty corners with a 5% derate, and its own CPU seconds with those of every child process. It fails without a figure when a report or a section of one is missing or unreadable. The flow runs in two stages, and when the worst slack after the clock tree and its repair is negative at either corner, the bench stops there without routing, prints that slack as slack_ns with a line saying so, and prints no violations figure. The reference-domain registers reset synchronously, so the kit's plain flop serves them, and 117 of the 523 flops (the div domain, the edge counter and the reset synchronisers) keep the set-reset flop with its tie cell.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Cells without fill and taps, of them flops | 8114, 523 | |
+| Cells without fill and taps, of them flops | 7827, 523 | |
 | Routing and antenna violations | 0 | 0 |
-| Worst setup slack at the slow and fast corners (ps) | 124.5 (div domain, sel), 432.9 | at least 0 |
-| Worst hold slack at the slow and fast corners (ps) | 49.5, 23.0 (a register input) | at least 0 |
-| CPU of the flow bench (s) | 1129 | |
+| Worst setup slack at the slow and fast corners (ps) | 177.9 (div domain, DWA sel), 433.0 | at least 0 |
+| Worst hold slack at the slow and fast corners (ps) | 36.0, 17.5 (a register input) | at least 0 |
+| Worst slack after the clock tree, setup at the slow corner and hold at the fast one (ps) | 129.1, 21.6 | |
+| CPU of the flow bench (s) | 857 | |
 
-The figures come from a standalone run of benches/flow.py on commit 23b9cff (layout, routed and extracted by OpenROAD, one thread). Detailed routing took 961 of its 1111 CPU-s in the flow's steps, with 1421 violations after its first pass (308 s) and none after its sixth, and every other step took under 30 s of CPU. `signoff sim signoff/cpll.toml flow --corner tt` on commit a27decb printed the same figures (1130 CPU-s) and met both rows. The planted fault flow_div_outputs_rising is caught on flow_slack (doc/logic.rst, Verification), and its run took 1179 CPU-s, so the flow bench and its fault take about 38 CPU minutes together against the 16 given to them (signoff/pending: flow_cpu).
+The figures come from `signoff sim signoff/cpll.toml flow --corner tt` on this design (layout, routed and extracted by OpenROAD, one thread), which met both rows. Detailed routing took 672 CPU-s, with 998 violations after its first pass (233 s) and none after its sixth, and every other step took under 30 s of CPU. The planted fault flow_div_outputs_rising is caught on flow_slack (doc/logic.rst, Verification). Its run stops after the clock tree and took 89.9 CPU-s, so the flow bench and its fault take 946 CPU-s together, within the 16 CPU minutes given to them. Synthesis with the area script and a stronger global routing adjustment on M2 and M3 brought the flow from 1129 CPU-s (Design failures, Flow run time).
 
 ![Routed layout of the control logic](doc/plots/logic_layout.png)
 
-The picture is drawn by `make layout-plot` (flow/layout_plot.tcl, OpenROAD's save_image) from the routed layout of that run.
+The picture is drawn by flow/layout_plot.tcl (OpenROAD's save_image) from the routed layout of that run, with FLOW_RESULTS set to its results folder, and `make layout-plot` draws it from the last `make flow` run.
 
 ## Tools
 
