@@ -579,5 +579,10 @@ Three changes were then made. The planted fault's flow stops after the clock tre
      - 998, 219
      - 702
      - 873
+   * - ABC_AREA = 1, 0.7 on M2 and 0.6 on M3, padding 3 and 2 sites
+     - 7830
+     - 870, 223
+     - 547
+     - 718
 
-The last pass of detailed routing, on a few stubborn tiles, took from 0 to 190 CPU-s (120 s in the last row, 187 s with MAX_ROUTING_LAYER = M5) depending on where the last violations fell, so a small change to the design or the settings can move the total by that much. Padding and the denser floorplan also shortened the first pass, and neither was combined with the adjustment in a sign-off run. With the settings of the last row, `signoff sim signoff/cpll.toml flow --corner tt` met both rows in 856.6 CPU-s (detailed routing 672 s, its stubborn-tiles pass 111 s), and the patched flow stopped after the clock tree in 89.9 CPU-s (standalone run), 946.5 CPU-s together against the 960 given to them. The margin is 13.5 CPU-s, less than the stubborn-tiles pass varies, so the two can exceed their share after a change to the logic.
+The last pass of detailed routing, on a few stubborn tiles, took from 0 to 190 CPU-s (120 s in the last row, 187 s with MAX_ROUTING_LAYER = M5) depending on where the last violations fell, so a small change to the design or the settings can move the total by that much. Padding and the denser floorplan also shortened the first pass. Padding of 3 and 2 sites together with the adjustment (last row, worst slack +20.3 ps, hold at the fast corner) ran last and has had no sign-off run, so the flow keeps padding of 2 and 1 sites. With the settings of the row before it, `signoff sim signoff/cpll.toml flow --corner tt` met both rows in 856.6 CPU-s (detailed routing 672 s, its stubborn-tiles pass 111 s), and the patched flow stopped after the clock tree in 89.9 CPU-s (standalone run), 946.5 CPU-s together against the 960 given to them. The margin is 13.5 CPU-s, less than the stubborn-tiles pass varies, so the two can exceed their share after a change to the logic.
