@@ -601,3 +601,8 @@ Three changes were then made. The planted fault's flow stops after the clock tre
      - 718
 
 The last pass of detailed routing, on a few stubborn tiles, took from 0 to 190 CPU-s (120 s in the last row, 187 s with MAX_ROUTING_LAYER = M5) depending on where the last violations fell, so a small change to the design or the settings can move the total by that much. Padding and the denser floorplan also shortened the first pass. Padding of 3 and 2 sites together with the adjustment (last row, worst slack +20.3 ps, hold at the fast corner) ran last and has had no sign-off run, so the flow keeps padding of 2 and 1 sites. With the settings of the row before it, `signoff sim signoff/cpll.toml flow --corner tt` met both rows in 856.6 CPU-s (detailed routing 672 s, its stubborn-tiles pass 111 s), and the patched flow stopped after the clock tree in 89.9 CPU-s (standalone run), 946.5 CPU-s together against the 960 given to them. The margin is 13.5 CPU-s, less than the stubborn-tiles pass varies, so the two can exceed their share after a change to the logic.
+
+Flow under an outer parallel make
+---------------------------------
+
+In the first .ci/run with the flow bench (commit c397fc8) the flow stopped at once in its clock tree stage with "No rule to make target ... 2_1_floorplan.sdc". .ci/run calls ``make -j2 pytest signoff``, so signoff, the flow bench and the flow's own make inherited the outer make's jobserver in MAKEFLAGS, and the stock flow's steps ran out of order. The flow bench's runs under ``signoff sim`` had no outer make, so they did not show it. The same start of flow/run.sh under a ``make -j2`` stopped the same way within 40 s. flow/run.sh now clears MAKEFLAGS, MFLAGS and MAKELEVEL and runs the flow's make with -j1. The layout fault's run failed the same way there, so signoff counted three of four faults caught.

@@ -17,5 +17,8 @@ if [ "$stage" != route ]; then
   rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 fi
 
+# a jobserver inherited from an outer make -j runs the flow's steps out of order, so the flow gets its own
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # the routed layout and its timing report, without the GDS merge
-exec make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" "$target"
+exec make -j1 -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" "$target"
