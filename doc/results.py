@@ -10,6 +10,7 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NOT_RUN = "not run"
 NOT_A_CORNER = "n/a"
+MET = ("met", "met on the schematic")
 
 
 class ReportError(ValueError):
@@ -152,7 +153,8 @@ def results(report, config, root=ROOT):
                 figures[corner] = values.get((row["name"], corner), NOT_RUN)
         missing = [corner for corner in corners if figures[corner] == NOT_RUN]
 
-        reasons = [] if entry["status"] == "met" else [entry["status"]]
+        # signoff says "met on the schematic" for a row judged before layout, and "met" where no layout applies
+        reasons = [] if entry["status"] in MET else [entry["status"]]
         if missing:
             reasons.append(f"not run at {', '.join(missing)}")
         verdict = "open (" + "; ".join(reasons) + ")" if reasons else "met"

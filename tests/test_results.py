@@ -28,7 +28,7 @@ def test_known_report():
     found = {row["name"]: ([row["figures"][c] for c in corners], row["limit"], row["verdict"]) for row in rows}
     assert found == {
         "f_low": (["2.0794", "1.9213", "2.2679"], "at most 2.5 GHz", "met"),
-        "phase_margin": (["57.48", "63.21", "48.99"], "at least 50 deg", "open (pending)"),
+        "phase_margin": (["57.48", "63.21", "48.99"], "at least 50 deg", "open (missed on the schematic)"),
         "bw_low": (["17.04", "17.27", "not run"], "at least 16 MHz", "open (not run at ff)"),
         "spur_stretch": (["-39.77", "-39.04", "-35.54"], "at most -40 dBc", "stretch, open (not met)"),
         "power": (["0.975", "n/a", "n/a"], "at most 32 mW", "met"),
