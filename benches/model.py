@@ -54,6 +54,7 @@ PUMPS = ("i", "p")
 FINE_SAMPLES = 64
 FINE_CYCLES = 2048
 CASES = ("on", "dwa_off", "swap_off")
+SWAP_CASES = ("on", "swap_off")
 KICK_ITERATIONS = 500
 KICK_LIMIT = 10.0
 GAIN_RANGE = (0.3, 2.0)
@@ -495,6 +496,27 @@ def spur_run(loop, sequence, cycles, fine=False, jitter=False):
     return out
 
 
+def case_runs(plant, fraction, sequence, cycles, seeds=None, fine=False, jitter=False):
+    """{seed: run} of one fraction and setting with the 5 ps skew, over SEEDS unless seeds is given, where a
+    seed without a run holds the fault instead, ("loop" or "lock", reason). Seed None is the nominal die,
+    without unit mismatch."""
+    seeds = SEEDS if seeds is None else seeds
+    ratio = params.ratio_of(SPUR_N, fraction_code(fraction))
+    point = plant.search_band(ratio * design.FREF)
+    found = {}
+    for seed in seeds:
+        try:
+            loop = plant.loop(point, ratio, seed=seed, skew=SKEW)
+        except ValueError as error:
+            found[seed] = ("loop", str(error))
+            continue
+        try:
+            found[seed] = spur_run(loop, sequence, cycles, fine=fine, jitter=jitter)
+        except edge.SequenceError:
+            found[seed] = ("lock", "the divider ran past its sequence")
+    return found
+
+
 def seed_figures(plant, sequence, settings, cycles):
     """{seed: runs by (fraction, case), and the causes that fail the seed} over the spur fractions,
     with DWA and swapping on, DWA off and swapping off."""
@@ -503,21 +525,13 @@ def seed_figures(plant, sequence, settings, cycles):
              for seed in SEEDS}
     faults = {seed: dict(loop=[], lock=[], past=[]) for seed in SEEDS}
     for index, fraction in enumerate(SPUR_FRACTIONS):
-        ratio = params.ratio_of(SPUR_N, fraction_code(fraction))
-        point = plant.search_band(ratio * design.FREF)
         for case, setting in zip(CASES, settings[3 * index:3 * index + 3]):
             where = f"fraction {fraction:.7f}" + ("" if case == "on" else f" with {case.replace('_', ' ')}")
-            for seed in SEEDS:
-                try:
-                    loop = plant.loop(point, ratio, seed=seed, skew=SKEW)
-                except ValueError as error:
-                    faults[seed]["loop"].append((where, str(error)))
-                    continue
-                try:
-                    run = spur_run(loop, sequence[setting], cycles, fine=case == "on",
-                                   jitter=case == "on" and fraction == JITTER_FRACTION)
-                except edge.SequenceError:
-                    faults[seed]["lock"].append((where, "the divider ran past its sequence"))
+            found = case_runs(plant, fraction, sequence[setting], cycles, fine=case == "on",
+                              jitter=case == "on" and fraction == JITTER_FRACTION)
+            for seed, run in found.items():
+                if isinstance(run, tuple):
+                    faults[seed][run[0]].append((where, run[1]))
                     continue
                 seeds[seed]["runs"][fraction, case] = run
                 if "unlocked" in run:
@@ -537,6 +551,92 @@ def seed_figures(plant, sequence, settings, cycles):
             causes.append(f"{sum(c for c, _ in found['past'])} boxes past W in {len(found['past'])} of {runs} "
                           f"runs, most ({count}) at {where}")
     return seeds
+
+
+def skew_figures(plant, sequence, settings, cycles):
+    """Runs by (fraction, case) of the nominal die, whose only impairment is the 5 ps skew, with swapping
+    on and off and DWA on, and the faults of the runs that lack a tone or overflowed the box."""
+    runs, faults = {}, []
+    for index, fraction in enumerate(SPUR_FRACTIONS):
+        for case, setting in zip(CASES, settings[3 * index:3 * index + 3]):
+            if case not in SWAP_CASES:
+                continue
+            run = case_runs(plant, fraction, sequence[setting], cycles, seeds=[None])[None]
+            where = f"fraction {fraction:.7f} with {case.replace('_', ' ')}"
+            if isinstance(run, tuple):
+                faults.append(f"no run at {where}, {run[1]}")
+                continue
+            runs[fraction, case] = run
+            if "unlocked" in run:
+                faults.append(f"lost lock at {where}, {run['unlocked']}")
+            if run["past"]:
+                faults.append(f"{run['past']} boxes past W at {where}")
+    return runs, faults
+
+
+def largest_tone(runs, case):
+    """(dBc, offset, fraction) of the largest tone over the spur fractions of one case. A fraction without a
+    tone is an error, since the largest tone is then unknown."""
+    found = []
+    for fraction in SPUR_FRACTIONS:
+        run = runs.get((fraction, case))
+        if run is None or "tone" not in run:
+            raise ValueError(f"no tone with {case.replace('_', ' ')} at fraction {fraction:.7f}")
+        level, offset = run["tone"]
+        found.append((measure._number("tone", level), offset, fraction))
+    return max(found, key=lambda item: item[0])
+
+
+def swap_gain(runs):
+    """(gain, largest tone with swapping off, with it on): the fall of the largest tone in dB."""
+    off, on = largest_tone(runs, "swap_off"), largest_tone(runs, "on")
+    return off[0] - on[0], off, on
+
+
+def worst_swap_seed(seeds):
+    """(seed, gain, off, on) of the seed whose own swap gain is least, the lower seed on a tie."""
+    gains = [(*swap_gain(record["runs"]), seed) for seed, record in seeds.items()]
+    if not gains:
+        raise ValueError("no seed to judge")
+    gain, off, on, seed = min(gains, key=lambda item: (item[0], item[3]))
+    return seed, gain, off, on
+
+
+def tone_text(found):
+    level, offset, fraction = found
+    return f"{level:.2f} dBc at {offset / 1e6:.4f} MHz (fraction {fraction:.7f})"
+
+
+def print_swap(skew, seeds):
+    """swap_gain_db from the nominal die with the skew alone, and swap_gain_mismatch_db, the same with the
+    bench's unit mismatch added, judged seed by seed."""
+    runs, faults = skew
+    print("model figure, edge by edge: fall of the largest tone when swapping is turned on, 5 ps skew alone "
+          "(nominal units and pump calibration), DWA on")
+    if faults:
+        print("model, swap with the skew alone fails: " + "; ".join(faults) + ", so swap_gain_db prints 0.00 dB")
+        print("swap_gain_db = 0.00")
+    else:
+        gain, off, on = swap_gain(runs)
+        for fraction in SPUR_FRACTIONS:
+            print(f"model, edge by edge, skew alone at fraction {fraction:.7f}: swapping off "
+                  f"{tone_text((*runs[fraction, 'swap_off']['tone'], fraction))}, on "
+                  f"{tone_text((*runs[fraction, 'on']['tone'], fraction))}")
+        print(f"model, skew alone: largest tone with swapping off {tone_text(off)}, on {tone_text(on)}")
+        print(f"swap_gain_db = {gain:.2f}")
+
+    print("model figure, edge by edge: the same with the bench's unit mismatch added, each seed's own fall, "
+          "least of 30 seeds")
+    failing = [seed for seed, record in seeds.items() if record["causes"]]
+    if failing:
+        print(f"model, swap with unit mismatch: {len(failing)} seeds fail, so swap_gain_mismatch_db prints 0.00 dB")
+        print("swap_gain_mismatch_db = 0.00")
+        return
+    seed, gain, off, on = worst_swap_seed(seeds)
+    print(f"model, swap with unit mismatch: worst seed {seed}, largest tone with swapping off {tone_text(off)}, "
+          f"on {tone_text(on)}")
+    print(f"swap_gain_worst_seed = {seed}")
+    print(f"swap_gain_mismatch_db = {gain:.2f}")
 
 
 def print_calibrations(plant):
@@ -635,8 +735,8 @@ def print_seeds(seeds):
     print(f"spur_dbc = {tone(worst['on']):.2f}")
     print("model figure, edge by edge: fall of the largest tone when DWA is turned on")
     print(f"dwa_gain_db = {gain(worst['dwa_off'], worst['on']):.2f}")
-    print("model figure, edge by edge: fall of the largest tone when swapping is turned on")
-    print(f"swap_gain_db = {gain(worst['swap_off'], worst['on']):.2f}")
+    print(f"model, edge by edge: fall of the largest tone over every seed when swapping is turned on, unit "
+          f"mismatch and skew together: {gain(worst['swap_off'], worst['on']):.2f} dB")
 
     # ps figures have no ceiling, so a seed without one prints the unlocked value of the loop bench
     within, missing = worst_over_seeds(seeds, "within")
@@ -694,17 +794,11 @@ def jitter_only():
     setting = logic_run.Setting(SPUR_N, code)
     cycles = spur.SETTLE_CYCLES + spur.RECORD_CYCLES
     sequence = sequences([(setting, cycles + SEQUENCE_MARGIN)])[setting]
-    ratio = params.ratio_of(SPUR_N, code)
-    point = plant.search_band(ratio * design.FREF)
     seeds = {}
-    for seed in SEEDS:
-        runs = {}
-        try:
-            run = spur_run(plant.loop(point, ratio, seed=seed, skew=SKEW), sequence, cycles, jitter=True)
-            runs[JITTER_FRACTION, "on"] = run
-        except (ValueError, edge.SequenceError) as error:
-            print(f"model, jitter: seed {seed} has no run: {error}")
-        seeds[seed] = dict(runs=runs)
+    for seed, run in case_runs(plant, JITTER_FRACTION, sequence, cycles, jitter=True).items():
+        if isinstance(run, tuple):
+            print(f"model, jitter: seed {seed} has no run: {run[1]}")
+        seeds[seed] = dict(runs={} if isinstance(run, tuple) else {(JITTER_FRACTION, "on"): run})
     jitter_estimate(plant, seeds)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model_spice_cpu_s = {cpu:.1f}")
@@ -975,6 +1069,7 @@ def run_model(plant):
     print_calibrations(plant)
     seeds = seed_figures(plant, sequence, spur_settings, spur_cycles)
     print_seeds(seeds)
+    print_swap(skew_figures(plant, sequence, spur_settings, spur_cycles), seeds)
     jitter_estimate(plant, seeds)
 
     # supply ripple

@@ -380,7 +380,7 @@ def test_an_overflowing_seed_fails_by_name_and_sets_the_tones_to_the_ceiling(cap
     assert "seed 7: " in text and "fails: 3 boxes past W at fraction 0.0013000" in text
     assert figures["failing_seeds"] == 1 and figures["box_overflow_count"] == 3
     assert figures["spur_dbc"] == figures["spur_reference_dbc"] == figures["spur_fractional_dbc"] == 0.0
-    assert figures["dwa_gain_db"] == figures["swap_gain_db"] == 0.0
+    assert figures["dwa_gain_db"] == 0.0
     assert figures["tie_within_cycle_pp_ps"] == pytest.approx(2.30)
 
 
@@ -390,6 +390,80 @@ def test_a_seed_out_of_lock_fails_and_is_not_dropped(capsys):
     # seed 1's other runs are the loudest, so it still sets the measured worst that is printed
     assert "largest tone with on: -50.01 dBc at 1.0000 MHz, fraction 0.0013000 seed 1" in text
     assert figures["failing_seeds"] == 1 and figures["spur_dbc"] == 0.0
+
+
+def skew_runs(off=-30.0, on=-45.0, loudest=0.0627):
+    """The nominal die's runs, every fraction 5 dB below its loudest one, which is loudest."""
+    runs = {}
+    for fraction in model.SPUR_FRACTIONS:
+        drop = 0.0 if fraction == loudest else 5.0
+        runs[fraction, "swap_off"] = dict(past=0, tone=(off - drop, 1e6 * (1 + fraction)))
+        runs[fraction, "on"] = dict(past=0, tone=(on - drop, 125e6))
+    return runs
+
+
+def printed_swap(capsys, skew, seeds):
+    model.print_swap(skew, seeds)
+    text = capsys.readouterr().out
+    figures = [line.split(" = ") for line in text.splitlines() if " = " in line]
+    return text, {name: float(value) for name, value in figures if " " not in name}
+
+
+def test_swap_gain_is_the_fall_of_the_largest_tone():
+    gain, off, on = model.swap_gain(skew_runs())
+    assert gain == pytest.approx(15.0)
+    assert off == (-30.0, pytest.approx(1.0627e6), 0.0627) and on == (-45.0, 125e6, 0.0627)
+    # swapping that raises the largest tone reads as a negative gain, not its size
+    assert model.swap_gain(skew_runs(off=-45.0, on=-30.0))[0] == pytest.approx(-15.0)
+
+
+def test_swap_gain_takes_the_largest_tone_of_each_case_apart():
+    runs = skew_runs()
+    runs[0.3, "on"]["tone"] = (-40.0, 15.7e6)
+    gain, off, on = model.swap_gain(runs)
+    assert gain == pytest.approx(10.0) and on[2] == 0.3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_swap_seed_in_both_orders(order):
+    seeds = {}
+    for seed in list(model.SEEDS)[::order]:
+        seeds[seed] = dict(runs=skew_runs(off=-30.0 - (2.0 if seed == 26 else 0.0), on=-45.0 + seed / 100),
+                           causes=[])
+    seed, gain, off, on = model.worst_swap_seed(seeds)
+    assert seed == 26 and gain == pytest.approx(15.0 - 2.0 - 0.26)
+
+
+@pytest.mark.parametrize("case", ["on", "swap_off"])
+def test_a_missing_or_toneless_run_fails_the_swap_gain(case):
+    runs = skew_runs()
+    del runs[0.3, case]
+    with pytest.raises(ValueError, match="fraction 0.3000000"):
+        model.swap_gain(runs)
+    runs = skew_runs()
+    runs[0.25 + 2**-20, case] = dict(past=0, unlocked="the record runs +10.00 kHz")
+    with pytest.raises(ValueError):
+        model.swap_gain(runs)
+    runs = skew_runs()
+    runs[0.0013, case]["tone"] = ("nan", 1e6)
+    with pytest.raises(ValueError):
+        model.swap_gain(runs)
+
+
+def test_print_swap_gives_both_figures_and_the_worst_seed(capsys):
+    seeds = {seed: dict(runs=skew_runs(on=-45.0 + (3.0 if seed == 7 else 0.0)), causes=[]) for seed in model.SEEDS}
+    text, figures = printed_swap(capsys, (skew_runs(off=-28.0), []), seeds)
+    assert figures["swap_gain_db"] == pytest.approx(17.0)
+    assert figures["swap_gain_mismatch_db"] == pytest.approx(12.0)
+    assert figures["swap_gain_worst_seed"] == 7
+    assert "worst seed 7, largest tone with swapping off -30.00 dBc at 1.0627 MHz (fraction 0.0627000)" in text
+
+
+def test_print_swap_fails_on_a_faulty_nominal_run_or_a_failing_seed(capsys):
+    seeds = {seed: dict(runs=skew_runs(), causes=["lost lock"] if seed == 3 else []) for seed in model.SEEDS}
+    text, figures = printed_swap(capsys, (skew_runs(), ["lost lock at fraction 0.3000000 with on"]), seeds)
+    assert figures["swap_gain_db"] == 0.0 and figures["swap_gain_mismatch_db"] == 0.0
+    assert "lost lock at fraction 0.3000000" in text
 
 
 class FakePlant:
