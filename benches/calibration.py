@@ -121,7 +121,7 @@ def session(name, nodes, seed, codes, state=None, shift=None, extra=()):
         points = calibration.read_points(result.log)
         if "op" not in points:
             raise spice.SimulationError(f"{name}: no point in the log")
-        return points["op"], read_state(result.log), result.log, result.cpu_s + spent
+        return points["op"], read_state(result.log), result.log, result.analysis_s + spent
 
 
 def spent_s(log):
@@ -182,7 +182,7 @@ def comparator(row, nodes, instances, vdd):
     data = result.data["cmp.txt"]
     start = ZERO + SETTLE
     segments = [(start, start + RAMP, 1), (start + RAMP, start + 3 * RAMP, -1), (start + 3 * RAMP, TSTOP, 1)]
-    out = dict(cpu_s=result.cpu_s)
+    out = dict(cpu_s=result.analysis_s)
     for pump in PUMPS:
         vin = data[f"v(q{pump})"] - data[f"v(n{pump})"]
         out[pump] = calibration.comparator(data["time"], vin, data[f"v(calsign{pump})"], vdd / 2, segments)
@@ -305,7 +305,7 @@ def main():
     print(f"calibration_residual_pct = {abs(worst):.4f}")
     print(f"calibration_residual_signed_pct = {worst:+.4f}")
     print(f"calibration_seeds = {len(chosen)}")
-    print(f"calibration_spice_cpu_s = {cpu:.1f}")
+    print(f"calibration_spice_analysis_s = {cpu:.1f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"calibration_cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
     return 0

@@ -111,7 +111,7 @@ def run(name, ghz, ratios, step):
     vdd = corners.current().vdd
     power = measure.average_power_mw(data["time"], -data["i(vdiv)"], vdd, rises[0], rises[-1])
     return dict(name=name, ghz=ghz, step=step, check=check, rises=rises, high=high, delay=delay,
-                power=power, cpu_s=first.cpu_s + result.cpu_s)
+                power=power, cpu_s=first.analysis_s + result.analysis_s)
 
 
 def report(results):
@@ -158,7 +158,7 @@ def main():
         change = max(divider_measure.period_change(r["rises"], ref["rises"])
                      for r, ref in zip(results, references))
         print(f"divider_period_change_pct = {change * 100:.4f}")
-    print(f"divider_spice_cpu_s = {sum(r['cpu_s'] for r in results + references):.1f}")
+    print(f"divider_spice_analysis_s = {sum(r['cpu_s'] for r in results + references):.1f}")
     print(f"divider_cpu_s = {spice.process_cpu_s():.1f}")
     return 0
 

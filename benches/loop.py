@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from cpll import corners, design, edge, logic_ref, measure, phase_step, spice, units  # noqa: E402
-from cpll.loop_deck import control, deck, initial_state, phase_lag, spent_s  # noqa: E402,F401
+from cpll.loop_deck import control, deck, initial_state, phase_lag  # noqa: E402,F401
 from cpll.loop_deck import held_logic, pump_state, ring_reference  # noqa: E402,F401
 
 PROBES = ["v(clk0)", "v(ref)", "v(xpll.ni)", "v(xpll.np)", "v(div1)", "v(xpll.xpfd.div0)",
@@ -57,10 +57,16 @@ def figures(table, tstop, vdd, window):
     tail_ref = ref[ref >= tstop - design.TAIL]
     tie_pp = measure.within_cycle_pp_ps(edges[in_tail], errors[in_tail], tail_ref)
     spur = measure.tone_dbc(edges[in_tail], errors[in_tail], design.FREF, 1 / period)
-    return dict(settle_ns=settle, tail_drift_ppm=drift, power_mw=power, vci_final_v=vci_final,
-                div0_per_cycle_min=int(counts.min()), div0_per_cycle_max=int(counts.max()),
+    return dict(settle_ns=settle_from_start(settle, lag[0] - final), tail_drift_ppm=drift, power_mw=power,
+                vci_final_v=vci_final, div0_per_cycle_min=int(counts.min()), div0_per_cycle_max=int(counts.max()),
                 initial_error_ps=(lag[0] - final) * 1e12, static_lag_ps=final * 1e12,
                 tie_pp_ps=tie_pp, ref_spur_dbc=spur, edges=edges, tie=errors)
+
+
+def settle_from_start(settle, start):
+    """settle_ns, or the unlocked value where the run started nearer its lock than the definition's start."""
+    start = measure._number("start", start)
+    return settle if abs(start) >= design.LOOP_START_MIN else measure.UNLOCKED_NS
 
 
 def agreement(table, vdd, tstop, fit, point):
@@ -137,7 +143,7 @@ def starting_state_only(corner):
     print("state_found = 1")
     print(f"state_vhi_v = {state['xpll.hi']:.4f}")
     print(f"state_irep_v = {state['xpll.irep']:.4f}")
-    print(f"loop_spice_cpu_s = {cpu:.1f}")
+    print(f"loop_spice_analysis_s = {cpu:.1f}")
     print(f"loop_cpu_s = {spice.process_cpu_s():.1f}")
     print(f"the whole transistor loop runs at {', '.join(design.LOOP_WHOLE_CORNERS)} only; "
           f"make loop CORNER={corner.name} runs it here", file=sys.stderr)
@@ -146,7 +152,6 @@ def starting_state_only(corner):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--tstop", type=float, default=design.LOOP_TSTOP)
     parser.add_argument("--step", type=float)
     parser.add_argument("--band", type=int)
     parser.add_argument("--vci", type=float)
@@ -155,6 +160,7 @@ def main():
     parser.add_argument("--timing-only", action="store_true")
     parser.add_argument("--whole", action="store_true", help="the whole transistor loop at any corner")
     args = parser.parse_args()
+    args.tstop = design.loop_tstop()
 
     corner = corners.current()
     if corner.name not in design.LOOP_WHOLE_CORNERS and not args.whole:
@@ -165,12 +171,13 @@ def main():
         from cpll import tuning
         fit = tuning.lock_fit(design.LOOP_NF * design.FREF)
         band, vci, vnp, cpu = fit["band"], fit["vci"], fit["vnp"], fit["cpu"]
-        print(f"tune_cpu_s = {cpu:.1f}")
+        print(f"tune_analysis_s = {cpu:.1f}")
     else:
         band, vci, vnp = args.band, args.vci, args.vnp
     print(f"band = {band}")
     print(f"vci_start_v = {vci:.4f}")
     print(f"vnp_start_v = {vnp:.4f}")
+    print(f"tstop_ns = {args.tstop * 1e9:g}")
 
     folder = spice.workdir("loop")
     start, state, used = initial_state(band, vci, vnp)
@@ -187,8 +194,8 @@ def main():
         # a run that stops still spent its time, and the CPU table counts it
         print(f"loop_cpu_s = {spice.process_cpu_s():.1f}")
         raise
-    cpu += result.cpu_s
-    print(f"transient_cpu_s = {result.cpu_s:.1f}")
+    cpu += result.analysis_s
+    print(f"transient_analysis_s = {result.analysis_s:.1f}")
     print(f"wall_s = {time.time() - wall:.1f}")
     print(f"time_steps = {result.points}")
     if args.timing_only:
@@ -197,6 +204,9 @@ def main():
 
     table = result.data["loop.txt"]
     got = figures(table, args.tstop, corner.vdd, design.vci_window(corner))
+    if abs(got["initial_error_ps"]) < design.LOOP_START_MIN * 1e12:
+        print(f"the run started {got['initial_error_ps']:.1f} ps from its lock, nearer than the lock definition's "
+              f"{design.LOOP_START_MIN * 1e12:.0f} ps, so settle_ns prints {measure.UNLOCKED_NS:g}")
     for name in FIGURES:
         value = got[name]
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
@@ -211,7 +221,7 @@ def main():
         cpu += used
         compared = agreement(table, corner.vdd, args.tstop, fit, point)
     finally:
-        print(f"loop_spice_cpu_s = {cpu:.1f}")
+        print(f"loop_spice_analysis_s = {cpu:.1f}")
         print(f"loop_cpu_s = {spice.process_cpu_s():.1f}")
     print(f"agree_start_ps = {compared['agree_start_ps']:.2f}")
     print(f"agree_cycles = {compared['agree_cycles']}")
@@ -219,7 +229,7 @@ def main():
     if args.plot:
         plot(args.plot, table, got, corner.name)
     summary = {k: v for k, v in got.items() if not isinstance(v, np.ndarray)}
-    (folder / "loop.json").write_text(json.dumps(dict(summary, band=band, vci_start=vci, cpu_s=cpu,
+    (folder / "loop.json").write_text(json.dumps(dict(summary, band=band, vci_start=vci, analysis_s=cpu,
                                                       steps=result.points), indent=1))
     return 0
 

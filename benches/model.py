@@ -783,7 +783,7 @@ def jitter_estimate(plant, seeds):
         print(f"model, jitter estimate failed: {error}")
         print(f"jitter_ps = {measure.UNLOCKED_NS:.3f}")
         return
-    print(f"jitter_spice_cpu_s = {cpu:.1f}")
+    print(f"jitter_spice_analysis_s = {cpu:.1f}")
 
 
 def jitter_only():
@@ -801,7 +801,7 @@ def jitter_only():
         seeds[seed] = dict(runs={} if isinstance(run, tuple) else {(JITTER_FRACTION, "on"): run})
     jitter_estimate(plant, seeds)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"model_spice_cpu_s = {cpu:.1f}")
+    print(f"model_spice_analysis_s = {cpu:.1f}")
     print(f"model_cpu_s = {time.process_time() - start + children.ru_utime + children.ru_stime:.1f}")
 
 
@@ -945,7 +945,7 @@ def box_only():
     print(f"between_box_ni_fc = {box_measure.largest_magnitude(boxed['quiet_i']) * 1e15:.5f}")
     print(f"between_box_np_fc = {box_measure.largest_magnitude(boxed['quiet_p']) * 1e15:.5f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"model_spice_cpu_s = {cpu:.1f}")
+    print(f"model_spice_analysis_s = {cpu:.1f}")
     print(f"model_cpu_s = {time.process_time() - start + children.ru_utime + children.ru_stime:.1f}")
 
 
@@ -976,7 +976,7 @@ def measure_blocks():
     # preset: loop_filter's operating point with preset asserted, at this corner's temperature first
     presets = [preset.measure()]
     presets += [preset.measure(temp) for temp in PRESET_TEMPS if temp != presets[0]["temp_c"]]
-    cpu += sum(row["cpu_s"] for row in presets)
+    cpu += sum(row["analysis_s"] for row in presets)
     presets = [presets[0]] + [next(row for row in presets if row["temp_c"] == temp) for temp in PRESET_TEMPS]
     plant = Plant(table, pumps, boxed, netlist_text(), trims, supply_slopes, temp_slope, presets)
 
@@ -999,7 +999,7 @@ def main(args):
     run_model(plant)
     own = time.process_time() - start
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"model_spice_cpu_s = {cpu:.1f}")
+    print(f"model_spice_analysis_s = {cpu:.1f}")
     print(f"model_cpu_s = {own + children.ru_utime + children.ru_stime:.1f}")
 
 

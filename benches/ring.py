@@ -256,7 +256,7 @@ def crossing():
     print(f"f_low_ghz = {min(fmin) / 1e9:.4f}")
     print(f"f_high_ghz = {max(fmax) / 1e9:.4f}")
     print(f"overlap_pct = {measure.overlap_pct(fmin, fmax):.2f}")
-    print(f"ring_crossing_spice_cpu_s = {cpu:.1f}")
+    print(f"ring_crossing_spice_analysis_s = {cpu:.1f}")
     print(f"ring_crossing_cpu_s = {spice.process_cpu_s():.1f}")
 
 
@@ -272,7 +272,7 @@ def main(args):
     if args.step_check:
         step_check(table)
     if args.tuning_only:
-        print(f"ring_spice_cpu_s = {cpu:.1f}")
+        print(f"ring_spice_analysis_s = {cpu:.1f}")
         print(f"ring_cpu_s = {spice.process_cpu_s():.1f}")
         return
 
@@ -316,7 +316,7 @@ def main(args):
     print(f"spacing_offset_pct = {ring_measure.worst_abs([fig['offset'] for fig in figures]) * 100:.2f}")
     print(f"spacing_retuned_seeds = {sum(fig['retunes'] > 0 for fig in figures)}")
 
-    print(f"ring_spice_cpu_s = {cpu:.1f}")
+    print(f"ring_spice_analysis_s = {cpu:.1f}")
     print(f"ring_cpu_s = {spice.process_cpu_s():.1f}")
 
 

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import importlib.util
 import json
 import sys
 import time
@@ -10,13 +9,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from cpll import box_deck, corners, cosim, design, loop_deck, measure, settling, spice, tuning  # noqa: E402
+from cpll import benches, box_deck, corners, cosim, design, loop_deck, measure, settling, spice, tuning  # noqa: E402
 
 # one simulation at a time, since signoff counts one core for a bench and runs ss and ff side by side
 tuning.WORKERS = 1
 
-BENCHES = Path(__file__).resolve().parent
-STAND_INS = BENCHES / "behavioural"
+STAND_INS = Path(__file__).resolve().parent / "behavioural"
 BLOCKS = ["outbuf", "bias", "pfd_dac", "loop_filter"]
 F_LOCK = design.LOOP_NF * design.FREF
 # fit points around the lock point, in vci
@@ -37,27 +35,7 @@ FIRST_REF = 2.8e-9
 ATTEMPTS = ((STEP, ()), (STEP, (f"option chgtol={box_deck.RETRY_CHGTOL}",)), (2.5e-12, ()))
 
 
-def bench(name):
-    """Another bench's script as a module, for its runs and helpers."""
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-loop = bench("loop")
-
-
-def pump_codes(vdd):
-    """The codes that the start-up calibration finds on nominal devices at this corner: the calibration
-    bench's search against its comparators, without its mismatch seeds."""
-    calibration = bench("calibration")
-    nodes = calibration.loop_nodes()
-    instances, devices = calibration.comparators()
-    nominal = calibration.screen(None, nodes, None, devices)
-    offsets = calibration.comparator(nominal, nodes, instances, vdd)
-    found = calibration.calibrate(nominal, nodes, offsets, vdd)
-    return found["codes"]["i"], found["codes"]["p"]
+loop = benches.load("loop")
 
 
 def ring_fit(band, vci):
@@ -106,7 +84,7 @@ def divider_fit():
     """The transistor divider's delay from its clock to divout at the lock frequency (divider bench), and the
     state machine's clock delay that gives the stand-in the same, with the stand-in's high time checked
     against it."""
-    divider = bench("divider")
+    divider = benches.load("divider")
     found = divider.run("settling_fit", F_LOCK / 1e9, DIVIDER_RATIOS, divider.STEP)
     if found["check"]["miscounts"] or found["check"]["edge_errors"]:
         raise spice.SimulationError("the transistor divider miscounts in the fit run")
@@ -199,7 +177,8 @@ def stand_in_error(table, vdd, divider):
 def fit_stand_ins(corner):
     """Lock point, pump codes and both stand-ins' fits at this corner, as a record that --fit reads back."""
     band, vci, vnp, _ = tuning.lock_state(F_LOCK)
-    trims = pump_codes(corner.vdd)
+    trims, cpu = loop_deck.corner_pump_codes()
+    print(f"pump_codes_analysis_s = {cpu:.1f}")
     core, fit, rows = ring_fit(band, vci)
     for row in rows:
         print(f"ring fit point: vci {row['vci']:.4f} V, v(np) {row['vnp']:.5f} V, {row['f'] / 1e9:.5f} GHz, "
@@ -246,7 +225,7 @@ def main():
     start = initial_state(band, vci, vnp, trims)
     wall = time.time()
     result = simulate(folder, band, trims, core, divider, start, args.tstop, args.step)
-    print(f"transient_cpu_s = {result.cpu_s:.1f}")
+    print(f"transient_analysis_s = {result.analysis_s:.1f}")
     print(f"wall_s = {time.time() - wall:.1f}")
     print(f"time_steps = {result.points}")
 

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import importlib.util
 import os
 import re
 import sys
@@ -8,20 +7,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from cpll import design, spice  # noqa: E402
+from cpll import benches, design, spice  # noqa: E402
 
 BAND = 3
 # ngspice adds an aborted transient's iterations and time twice into its transient lines, so the totals
 # are read, which equal them in a uic run
-USAGE = {"cpu_s": "Total analysis time (seconds)", "points": "Accepted timepoints", "rejected": "Rejected timepoints",
+USAGE = {"analysis_s": "Total analysis time (seconds)", "points": "Accepted timepoints", "rejected": "Rejected timepoints",
          "iterations": "Total iterations"}
-
-
-def loop_bench():
-    spec = importlib.util.spec_from_file_location("loop_bench", Path(__file__).with_name("loop.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def usage(log):
@@ -51,7 +43,7 @@ def run(loop, corner, length, step):
     os.environ["CPLL_CORNER"] = corner
     vci = sum(design.vci_window()) / 2
     folder = spice.workdir(f"slice_{step * 1e12:g}ps")
-    start, _, state_cpu = loop.initial_state(BAND, vci, design.LOOP_OP_VNP)
+    start, _, state_analysis = loop.initial_state(BAND, vci, design.LOOP_OP_VNP)
     control = loop.control(length, step, loop.PROBES) + "\nrusage all"
     text = loop.deck(folder, BAND, vci, control, start)
     try:
@@ -61,7 +53,7 @@ def run(loop, corner, length, step):
         log = (folder / "slice.log").read_text(errors="replace")
         error = failure
     found = usage(log)
-    found["state_cpu_s"] = state_cpu
+    found["state_analysis_s"] = state_analysis
     if error is not None:
         found["stopped"] = stop_time(log)
         found["error"] = str(error)
@@ -76,7 +68,7 @@ def main():
                         help="maximum time steps in ps")
     args = parser.parse_args()
 
-    loop = loop_bench()
+    loop = benches.load("loop")
     length = args.length * 1e-9
     scale = design.LOOP_TSTOP / length
     print(f"slice {args.length:g} ns of the whole loop deck in band {BAND} at mid-window, "
@@ -86,19 +78,19 @@ def main():
         for picoseconds in args.step:
             name = f"{corner}_{picoseconds:g}ps"
             found = run(loop, corner, length, picoseconds * 1e-12)
-            print(f"slice_cpu_s_{name} = {found['cpu_s']:.1f}")
+            print(f"slice_analysis_s_{name} = {found['analysis_s']:.1f}")
             print(f"slice_points_{name} = {found['points']:.0f}")
             print(f"slice_rejected_{name} = {found['rejected']:.0f}")
             print(f"slice_iterations_{name} = {found['iterations']:.0f}")
             print(f"slice_iterations_per_point_{name} = {found['iterations'] / found['points']:.2f}")
-            print(f"slice_state_cpu_s_{name} = {found['state_cpu_s']:.1f}")
+            print(f"slice_state_analysis_s_{name} = {found['state_analysis_s']:.1f}")
             if "error" in found:
                 stopped = found["stopped"]
                 print(f"slice_stopped_ns_{name} = {stopped * 1e9 if stopped is not None else float('nan'):.4f}")
                 print(f"slice {name} failed: {found['error']}", file=sys.stderr)
                 failed.append(name)
                 continue
-            print(f"loop_minutes_{name} = {found['cpu_s'] * scale / 60:.1f}")
+            print(f"loop_minutes_{name} = {found['analysis_s'] * scale / 60:.1f}")
     return 1 if failed else 0
 
 

@@ -1,4 +1,3 @@
-import importlib.util
 import re
 from pathlib import Path
 
@@ -7,7 +6,6 @@ import pytest
 
 from cpll import design, logic_ref, loop_deck
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "cycles.py"
 VDD = 0.7
 TREF = 1 / design.FREF
 TVCO = TREF / design.LOOP_NF
@@ -15,11 +13,8 @@ EDGE = 10e-12
 
 
 @pytest.fixture(scope="module")
-def cycles():
-    spec = importlib.util.spec_from_file_location("cycles_bench", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def cycles(load_bench):
+    return load_bench("cycles")
 
 
 def pulses(t, rises, width):
@@ -126,15 +121,9 @@ def test_the_reference_source_steps_from_the_third_edge(cycles):
 
 # the loop bench's comparison, on edges that the model itself makes
 
-LOOP_BENCH = Path(__file__).resolve().parents[1] / "benches" / "loop.py"
-
-
 @pytest.fixture(scope="module")
-def loop_bench():
-    spec = importlib.util.spec_from_file_location("loop_bench", LOOP_BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def loop_bench(load_bench):
+    return load_bench("loop")
 
 
 def model_table(start_error, offset=2, cycles=36, flip=False):

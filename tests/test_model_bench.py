@@ -709,7 +709,7 @@ def test_jitter_takes_the_worst_seed_in_both_orders(monkeypatch, capsys, order):
     text = capsys.readouterr().out
     assert taken["deterministic"] == 2.7e-12 and taken["width"] == 420e-12
     assert "is seed 2, 2.700 ps rms (reference tone -47.00 dBc at 250.000 MHz" in text
-    assert "jitter_spice_cpu_s = 12.5" in text
+    assert "jitter_spice_analysis_s = 12.5" in text
 
 
 def test_jitter_of_a_seed_without_a_run_prints_the_unlocked_value(monkeypatch, capsys):
@@ -728,4 +728,4 @@ def test_a_failed_noise_run_fails_the_jitter_row_alone(monkeypatch, capsys):
     model.jitter_estimate(JitterPlant(), jitter_seeds([(1, 1.2e-12), (2, 2.7e-12)]))
     text = capsys.readouterr().out
     assert "jitter estimate failed: pump_noise: no spectrum" in text
-    assert f"jitter_ps = {model.measure.UNLOCKED_NS:.3f}" in text and "jitter_spice_cpu_s" not in text
+    assert f"jitter_ps = {model.measure.UNLOCKED_NS:.3f}" in text and "jitter_spice_analysis_s" not in text

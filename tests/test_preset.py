@@ -68,7 +68,7 @@ def fake_run(case):
 def test_measure_reads_its_run(monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run("preset_op.log"))
     found = preset.measure()
-    assert found["corner"] == "tt" and found["cpu_s"] == 0.3
+    assert found["corner"] == "tt" and found["analysis_s"] == 0.3
     assert found["vpre_v"] == pytest.approx(0.27415, abs=1e-6)
     with pytest.raises(SimulationError, match="not 105"):
         preset.measure(105)
@@ -157,4 +157,4 @@ def test_op_at_tt_gives_the_divider_tap():
     assert 4e3 < found["series_ohm"] < 7e3
     # the committed table must come from the circuit as it stands
     assert found["vpre_v"] == pytest.approx(preset.typical()["vpre_v"], abs=2e-4)
-    assert found["cpu_s"] > 0
+    assert found["analysis_s"] > 0

@@ -151,7 +151,7 @@ def test_failed_operating_point_runs_again_with_the_next_setting(tmp_path, monke
     text = spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op")
     result = spice.run("t", text, tmp_path)
     assert [settings_in(d) for d in decks] == [list(s) for s in spice.OP_SETTINGS[:3]]
-    assert result.cpu_s == pytest.approx(9.0)
+    assert result.analysis_s == pytest.approx(9.0)
     assert (tmp_path / "t.try1.log").read_text() == OP_FAILURE
 
 
@@ -205,7 +205,7 @@ def test_warm_start_sets_the_hot_state_as_nodesets(tmp_path, monkeypatch):
     nodesets = [line for line in final.splitlines() if line.startswith(".nodeset")]
     assert nodesets == [".nodeset v(a)=1.000000e+00", ".nodeset v(xdut.n1)=2.500000e-01"]
     assert final.index(".nodeset") < final.index(".control")
-    assert result.cpu_s == pytest.approx(3.5 * len(spice.OP_SETTINGS) + 4.0 + 2.0)
+    assert result.analysis_s == pytest.approx(3.5 * len(spice.OP_SETTINGS) + 4.0 + 2.0)
 
 
 def test_warm_state_must_be_printed():
@@ -225,7 +225,7 @@ def test_attempts_cap_the_settings_tried(tmp_path, monkeypatch):
         spice.run("t", spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op"), tmp_path, attempts=2)
     assert len(decks) == 2
     decks = fake_attempts(monkeypatch, [OP_FAILURE])
-    assert spice.run("t", spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op"), tmp_path, attempts=2).cpu_s == \
+    assert spice.run("t", spice.deck("t", "R1 a 0 1k\nV1 a 0 1", "op"), tmp_path, attempts=2).analysis_s == \
         pytest.approx(5.5)
 
 

@@ -1,5 +1,3 @@
-import re
-
 import numpy as np
 
 from cpll import box_measure, corners, design, measure, spice
@@ -93,7 +91,7 @@ def analyse(cycles, result):
     step = (cycles[box[0]]["k"] - cycles[unit_cycle]["k"]) * TVCO / UNITS
     ref_rise = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
     up_start = ref_rise[(ref_rise > bounds[ratio]) & (ref_rise < bounds[ratio + 1])][0]
-    out = {"cpu_s": result.cpu_s, "k": np.array([cycles[n]["k"] for n in box])}
+    out = {"analysis_s": result.analysis_s, "k": np.array([cycles[n]["k"] for n in box])}
     for pump, vector in (("ni", "i(vni)"), ("np", "i(vnp)")):
         charges = box_measure.cycle_charges(t, data[vector], bounds)
         unit = box_measure.unit_current(charges[box[0]], charges[unit_cycle], step, UNITS)
@@ -139,13 +137,6 @@ def analyse(cycles, result):
     return out
 
 
-def spent_s(name):
-    """Analysis time of a run that stopped, from its log."""
-    log = spice.workdir(f"box_{name}") / "box.log"
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", log.read_text(errors="replace")) if log.exists() else []
-    return float(found[-1]) if found else 0.0
-
-
 def run_point(name, step, kstep, trim, hold=True, point=None):
     """One (vci, vnp) point, POINTS[name] unless given. A run that stops on a NaN is run once more
     with a tighter charge tolerance, and where that stops too, at each of FALLBACK_STEPS above step. The
@@ -156,8 +147,10 @@ def run_point(name, step, kstep, trim, hold=True, point=None):
     for index, (used, retry) in enumerate(attempts):
         try:
             cycles, result = simulate(name, point, used, kstep, trim, retry, hold)
-            return name, cycles, result, spent + result.cpu_s, (used, retry)
+            return name, cycles, result, spent + result.analysis_s, (used, retry)
         except spice.SimulationError as error:
-            spent += spent_s(name)
+            # a run that ngspice left without its log or its time adds none
+            log = spice.workdir(f"box_{name}") / "box.log"
+            spent += spice.analysis_s(log, 0.0) if log.exists() else 0.0
             if index == len(attempts) - 1 or "timestep too small" not in str(error).lower():
                 return name, None, error, spent, (used, retry)

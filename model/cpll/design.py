@@ -1,4 +1,7 @@
 """Loop constants shared by the benches and the model."""
+import math
+import os
+
 from .logic_ref import logic_kp_target
 
 FREF = 250e6
@@ -25,10 +28,13 @@ LOOP_FRAC = round(0.3 * 2**20)
 # the state held through the operating point started 25 ps from lock
 LOOP_FIRST_REF = 1.75e-9
 LOOP_RELEASE = 0.67e-9
-# the integral path's slow mode is 45 to 55 ns, so a drift under the lock's 10 ppm needs about 300 ns, which costs
-# about 90 CPU minutes; 130 ns keeps the whole run within its CPU share and still holds 80 ns of tail after the
-# acquisition
-LOOP_TSTOP = 130e-9
+# with the integral path's slow mode at 35 ns or less, a start 100 ps from lock drifts under the lock's 10 ppm
+# within about 200 to 250 ns, about 45 CPU minutes of the loop's 80. CPLL_LOOP_NS sets another length in
+# simulated ns for a standalone run
+LOOP_TSTOP = 230e-9
+LOOP_TSTOP_VARIABLE = "CPLL_LOOP_NS"
+# the lock definition starts the loop at least this far from lock
+LOOP_START_MIN = 100e-12
 # at 4 ps and above the loop deck stops on a NaN within 15 to 100 ns (doc/failures.rst)
 LOOP_STEP = 3e-12
 TAIL = 80e-9
@@ -53,6 +59,20 @@ LOOP_OP_VNP = 0.26
 
 def vci_window(corner=None):
     return (VCI_LOW, VCI_HIGH)
+
+
+def loop_tstop(environ=os.environ):
+    """Length of the loop run: LOOP_TSTOP, or the simulated ns that LOOP_TSTOP_VARIABLE holds."""
+    text = environ.get(LOOP_TSTOP_VARIABLE)
+    if text is None:
+        return LOOP_TSTOP
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{LOOP_TSTOP_VARIABLE} is '{text}', not a length in ns") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{LOOP_TSTOP_VARIABLE} is '{text}', not a positive length in ns")
+    return value * 1e-9
 
 # pump trim codes that the start-up calibration finds on nominal devices at tt (calibration bench)
 LOOP_PUMP_TRIMS = (512, 513)

@@ -1,9 +1,10 @@
+import functools
 import re
 from pathlib import Path
 
 import numpy as np
 
-from . import box_deck, corners, cosim, design, logic_ref, measure, spice
+from . import benches, box_deck, corners, cosim, design, logic_ref, measure, spice
 
 BLOCKS = ["ring", "outbuf", "bias", "pfd_dac", "loop_filter", "divider"]
 
@@ -49,7 +50,7 @@ def pump_state(vci, vnp, trim, trims=design.LOOP_PUMP_TRIMS):
     missing = [net for net in STATE_NETS if f"xpll.{net}" not in found]
     if missing or not any(name.startswith("xpll.xfilter.") for name in found):
         raise spice.SimulationError(f"loop_state: {missing or 'no loop_filter node'} not printed")
-    return found, result.cpu_s
+    return found, result.analysis_s
 
 
 # nets between the blocks that the box deck holds as the loop does, and the ring's phases in one of its
@@ -85,12 +86,14 @@ def initial_state(band, vci, vnp, trims=design.LOOP_PUMP_TRIMS, ring=True):
     return "\n".join(lines), state, cpu
 
 
-def deck(folder, band, vci, control, start, firstref=design.LOOP_FIRST_REF, reference=None):
-    """The loop deck; reference, a source line, takes the place of the deck's reference train."""
+def deck(folder, band, vci, control, start, firstref=design.LOOP_FIRST_REF, reference=None,
+         trims=design.LOOP_PUMP_TRIMS):
+    """The loop deck; reference, a source line, takes the place of the deck's reference train, and trims
+    are the pump codes that the logic applies."""
     stdcells = spice.stdcells(cosim.CELLS, folder, schematic=True)
     text = spice.bench_deck(
         "loop", BLOCKS, control, params=dict(release=design.LOOP_RELEASE, firstref=firstref),
-        includes=[stdcells, spice.CIRCUITS / "cpll.sp", logic_include(folder, band)], extra=start)
+        includes=[stdcells, spice.CIRCUITS / "cpll.sp", logic_include(folder, band, trims)], extra=start)
     if reference is None:
         return text
     found = REFERENCE_LINE.findall(text)
@@ -102,12 +105,24 @@ def deck(folder, band, vci, control, start, firstref=design.LOOP_FIRST_REF, refe
 REFERENCE_LINE = re.compile(r"^vrefsrc refsrc 0 .*$", re.MULTILINE | re.IGNORECASE)
 
 
-def spent_s(log):
-    """Analysis time of a run that stopped, from its log."""
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", Path(log).read_text(errors="replace"))
-    if not found:
-        raise spice.SimulationError(f"{log}: no analysis time")
-    return float(found[-1])
+def corner_pump_codes():
+    """(integral, proportional) pump codes that the start-up calibration finds on nominal devices at this
+    corner, from the calibration bench's search against its comparators without its mismatch seeds, and
+    ngspice's analysis time of its simulations. The search runs once a process and corner."""
+    return _pump_codes(corners.current().name)
+
+
+@functools.cache
+def _pump_codes(corner):
+    calibration = benches.load("calibration")
+    vdd = corners.current().vdd
+    nodes = calibration.loop_nodes()
+    instances, devices = calibration.comparators()
+    nominal = calibration.screen(None, nodes, None, devices)
+    offsets = calibration.comparator(nominal, nodes, instances, vdd)
+    found = calibration.calibrate(nominal, nodes, offsets, vdd)
+    spent = nominal["cpu_s"] + offsets["cpu_s"] + found["cpu_s"]
+    return (int(found["codes"]["i"]), int(found["codes"]["p"])), spent
 
 
 def control(tstop, step, probes, output="loop.txt"):

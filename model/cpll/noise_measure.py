@@ -64,7 +64,7 @@ def ring_transient(name, knobs, tstop, extra=()):
     control = "\n".join(["option method=trap", f"tran {KICK_STEP:.4g} {tstop:.6g}", f"wrdata {name}.txt {probes}"])
     text, folder = tuning.deck_text(name, [knobs], control, None, None, list(extra))
     result = spice.run(name, text, folder, outputs=[f"{name}.txt"], tstop=tstop)
-    return result.data[f"{name}.txt"], result.cpu_s
+    return result.data[f"{name}.txt"], result.analysis_s
 
 
 def rising(table, node):
@@ -164,7 +164,7 @@ def ring_noise(band, vci, points):
         point["tail"] = read_spectrum(data["tail"], f"tail{index}", tail_vectors)
         point["sum"] = read_spectrum(data["sum"], f"sum{index}", ["inoise_spectrum"])
         found.append(point)
-    return found, result.cpu_s
+    return found, result.analysis_s
 
 
 def pump_noise(knobs, codes=(512, 512)):
@@ -192,7 +192,7 @@ def pump_noise(knobs, codes=(512, 512)):
     text = spice.with_nodesets(text, spice.nodeset_from(start.log, text))
     result = spice.run("pump_noise", text, folder, outputs=["pump_i.txt", "pump_p.txt"])
     return {pump: read_spectrum(result.data.get(f"pump_{pump}.txt"), f"pump_{pump}") for pump in ("i", "p")}, \
-        start.cpu_s + result.cpu_s
+        start.analysis_s + result.analysis_s
 
 
 def buffer_noise():
@@ -220,7 +220,7 @@ def buffer_noise():
     if not found["slope"] > 0 or abs(found["level"] - half) > 0.02 * tuning.VDD:
         raise spice.SimulationError(f"ref_buffer: slope {found['slope']:.4g} V/s, output held at "
                                     f"{found['level']:.4f} V")
-    return read_spectrum(result.data.get("buffer.txt"), "buffer"), found["slope"], result.cpu_s
+    return read_spectrum(result.data.get("buffer.txt"), "buffer"), found["slope"], result.analysis_s
 
 
 def edge_slope(table, node, level):

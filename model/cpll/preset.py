@@ -80,7 +80,7 @@ def measure(temp=None):
     goal = corner.temp if temp is None else float(temp)
     folder = spice.workdir(f"preset_{corner.name}_{goal:g}")
     result = spice.run("preset", deck_text(temp), folder)
-    return dict(corner=corner.name, **analyse(result.log, goal), cpu_s=result.cpu_s)
+    return dict(corner=corner.name, **analyse(result.log, goal), analysis_s=result.analysis_s)
 
 
 def offset_mv(row):
@@ -154,16 +154,16 @@ def main():
     os.environ.setdefault("SIGNOFF_DIR", args.folder)
     rows = sweep()
     print(f"{'corner':6} {'temp_c':>6} {'vpre_v':>8} {'window_mid_v':>12} {'offset_mv':>9} "
-          f"{'series_kohm':>11} {'settle_ns':>9} {'cpu_s':>6}")
+          f"{'series_kohm':>11} {'settle_ns':>9} {'analysis_s':>10}")
     for row in rows:
         print(f"{row['corner']:6} {row['temp_c']:6g} {row['vpre_v']:8.4f} {row['window_mid_v']:12.4f} "
-              f"{offset_mv(row):9.2f} {row['series_ohm'] / 1e3:11.2f} {row['settle_ns']:9.1f} {row['cpu_s']:6.2f}")
+              f"{offset_mv(row):9.2f} {row['series_ohm'] / 1e3:11.2f} {row['settle_ns']:9.1f} {row['analysis_s']:10.2f}")
     write(rows, args.out)
     missed = misses(rows)
     print(f"points = {len(rows)}")
     print(f"misses = {len(missed)}")
     print(f"worst_offset_mv = {max(abs(offset_mv(row)) for row in rows):.2f}")
-    print(f"preset_cpu_s = {sum(row['cpu_s'] for row in rows):.2f}")
+    print(f"preset_analysis_s = {sum(row['analysis_s'] for row in rows):.2f}")
     print(f"{args.out}: {len(rows)} rows")
     return 1 if missed else 0
 

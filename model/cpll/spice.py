@@ -24,10 +24,11 @@ class SimulationError(RuntimeError):
     pass
 
 
+# analysis_s is ngspice's Total analysis time, which is wall-clock time and not the CPU time of the run
 @dataclass
 class Result:
     log: str
-    cpu_s: float
+    analysis_s: float
     points: int
     data: dict
 
@@ -208,6 +209,18 @@ OP_FAILED = re.compile(r"operating point could not be simulated", re.IGNORECASE)
 ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 
 
+def analysis_s(log, default=None):
+    """The last Total analysis time of an ngspice log, given as text or as a path. Where the log has none,
+    default, or an error where default is None."""
+    text = log.read_text(errors="replace") if isinstance(log, Path) else str(log)
+    found = ANALYSIS_TIME.findall(text)
+    if found:
+        return float(found[-1])
+    if default is None:
+        raise SimulationError(f"{log if isinstance(log, Path) else 'the log'}: no analysis time")
+    return default
+
+
 def process_cpu_s():
     """CPU seconds of this process and the children it has waited for."""
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -311,8 +324,7 @@ def _converged(name, text, folder, outputs, tstop, progress, spent=0.0, attempts
             log = log_path.read_text(errors="replace") if log_path.exists() else ""
             if not OP_FAILED.search(log):
                 raise
-            found = ANALYSIS_TIME.findall(log)
-            spent += float(found[-1]) if found else 0.0
+            spent += analysis_s(log, 0.0)
             log_path.replace(folder / f"{name}.try{attempt + 1}.log")
             if attempt == len(decks) - 1:
                 raise OpFailed(str(error), spent) from None
@@ -347,8 +359,8 @@ def run(name, text, folder, outputs=(), tstop=None, progress=None, attempts=None
         except OpFailed as warm_error:
             raise OpFailed(f"{error}, and at {WARM_TEMP} C: {warm_error}", warm_error.spent) from None
         result, spent = _converged(name, with_nodesets(text, nodeset_from(warm.log, text)), folder, outputs,
-                                   tstop, progress, spent + warm.cpu_s)
-    return Result(result.log, result.cpu_s + spent, result.points, result.data)
+                                   tstop, progress, spent + warm.analysis_s)
+    return Result(result.log, result.analysis_s + spent, result.points, result.data)
 
 
 def _attempt(name, text, folder, outputs, tstop, progress):
@@ -357,7 +369,7 @@ def _attempt(name, text, folder, outputs, tstop, progress):
     deck_path.write_text(text)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    start = time.process_time()
+    start = time.time()
     with open(log_path, "w") as log:
         # stdout line-buffered, so that ngspice's unbuffered notes on stderr land between lines and
         # never inside a printed result
@@ -389,7 +401,5 @@ def _attempt(name, text, folder, outputs, tstop, progress):
             last = table["time"][-1] if "time" in table else None
             if last is None or last < tstop * (1 - 1e-6):
                 raise SimulationError(f"{name}: {output} ends at {last} s, short of {tstop} s")
-    cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
-    cpu_s = float(cpu[-1]) if cpu else time.process_time() - start
     points = max((len(next(iter(t.values()))) for t in data.values()), default=0)
-    return Result(log, cpu_s, points, data)
+    return Result(log, analysis_s(log, time.time() - start), points, data)

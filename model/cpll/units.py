@@ -80,4 +80,4 @@ def operating_point(name, vci, vnp, trim, codes, cells=("INVx1_ASAP7_75t_R",)):
     control = units_control([dict(vci=knobs["vci"], vnp=knobs["vnp"], trim=knobs["trim"])])
     text = spice.bench_deck("model_units", ["pfd_dac", "loop_filter"], control, knobs, includes=[kit])
     result = spice.run(name, text, folder)
-    return read_currents(result.log, 1)[0], result.cpu_s
+    return read_currents(result.log, 1)[0], result.analysis_s
