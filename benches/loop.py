@@ -63,6 +63,12 @@ def figures(table, tstop, vdd, window):
                 tie_pp_ps=tie_pp, ref_spur_dbc=spur, edges=edges, tie=errors)
 
 
+def say_near_start(got):
+    if abs(got["initial_error_ps"]) < design.LOOP_START_MIN * 1e12:
+        print(f"the run started {got['initial_error_ps']:.1f} ps from its lock, nearer than the lock definition's "
+              f"{design.LOOP_START_MIN * 1e12:.0f} ps, so settle_ns prints {measure.UNLOCKED_NS:g}")
+
+
 def settle_from_start(settle, start):
     """settle_ns, or the unlocked value where the run started nearer its lock than the definition's start."""
     start = measure._number("start", start)
@@ -204,9 +210,7 @@ def main():
 
     table = result.data["loop.txt"]
     got = figures(table, args.tstop, corner.vdd, design.vci_window(corner))
-    if abs(got["initial_error_ps"]) < design.LOOP_START_MIN * 1e12:
-        print(f"the run started {got['initial_error_ps']:.1f} ps from its lock, nearer than the lock definition's "
-              f"{design.LOOP_START_MIN * 1e12:.0f} ps, so settle_ns prints {measure.UNLOCKED_NS:g}")
+    say_near_start(got)
     for name in FIGURES:
         value = got[name]
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

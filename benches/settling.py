@@ -232,6 +232,7 @@ def main():
     table = result.data["settling.txt"]
     print(f"divider_fit_error_ps = {stand_in_error(table, corner.vdd, divider) * 1e12:.2f}")
     got = loop.figures(table, args.tstop, corner.vdd, design.vci_window(corner))
+    loop.say_near_start(got)
     for name in ("settle_ns", "tail_drift_ppm", "vci_final_v", "initial_error_ps", "static_lag_ps",
                  "div0_per_cycle_min", "div0_per_cycle_max", "tie_pp_ps"):
         value = got[name]
