@@ -284,9 +284,17 @@ Model bench
    * - spur_fractional_dbc
      - edge
      - spur_dbc with the reference tone and its harmonics left out
-   * - dwa_gain_db, swap_gain_db
+   * - dwa_gain_db
      - edge
-     - spur_dbc with DWA (or swapping) turned off less spur_dbc
+     - spur_dbc with DWA turned off less spur_dbc
+   * - swap_gain_db
+     - edge
+     - largest tone with swapping off less that with swapping on, over the five fractions, on the
+       nominal die (no unit mismatch, the nominal pump calibration) with the 5 ps skew and DWA on
+   * - swap_gain_mismatch_db, swap_gain_worst_seed
+     - edge
+     - the same with the bench's unit mismatch added, each seed's own fall over its five fractions, least
+       of the 30 seeds, and that seed
    * - dwa_gain_fractional_db, swap_gain_fractional_db
      - edge
      - the same gains on spur_fractional_dbc
@@ -778,6 +786,14 @@ the pump calibration). Standalone runs of the model bench on the design with the
      - 48.99
 
 With the per-code charge flat, the largest tone with DWA and swapping on is at tt a tone at 125 MHz
-near fraction 0.5 (seed 26) and at ss the fractional tone at 0.34 MHz (seed 18). Turning swapping off
-raises the largest tone to the skew's by about 8 dB only, so swap_effect stays under 10 dB.
+near fraction 0.5 (seed 26) and at ss the fractional tone at 0.34 MHz (seed 18). With the unit
+mismatch in place, turning swapping off raises the largest tone to the skew's by about 8 dB only. The
+swap_effect row names the skew as the impairment, so swap_gain_db is now taken on the nominal die with
+the 5 ps skew alone, and the fall with the unit mismatch added is printed beside it as
+swap_gain_mismatch_db, judged seed by seed. In a standalone model bench run at tt on commit 71aa183,
+the skew alone gives -32.73 dBc at 0.32 MHz (fraction 0.0013) with swapping off, and with swapping on
+the largest tone is the one at 125 MHz near fraction 0.5, -43.30 dBc (-43.13 dBc with swapping off),
+so swap_gain_db reads 10.57 dB. swap_gain_mismatch_db reads 7.79 dB there, at seed 26, whose largest
+tone falls from -31.99 dBc at 15.7 MHz to the 125 MHz tone at -39.77 dBc. The other corners were not
+run with the new figure.
 

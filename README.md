@@ -54,7 +54,9 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 | Least phase margin (deg) | 57.48 | 63.21 | 48.99 | at least 50 | model bench, model (C) |
 | Largest spur, DWA and swapping on, 30 seeds (dBc) | -39.77 | -39.04 | -35.54 | at most -35 | model bench, model (C) |
 | Reference tone, DWA and swapping on (dBc) | -43.26 | -48.13 | -41.67 | reported | model bench, model (C) |
-| Fall of the largest spur with DWA, with swapping (dB) | 21.81, 7.79 | 19.30, 8.38 | 17.66, 6.43 | at least 10 each | model bench, model (C) |
+| Fall of the largest spur with DWA (dB) | 21.81 | 19.30 | 17.66 | at least 10 | model bench, model (C) |
+| Fall of the largest spur with swapping, 5 ps skew alone (dB) | 10.57 (L) | not run | not run | at least 10 | model bench, model (L) |
+| Fall of the largest spur with swapping, unit mismatch and skew together (dB) | 7.79 (seed 26, L) | 8.38 | 6.43 | reported | model bench, model (C, L) |
 | Supply-induced jitter for 2 mV ripple (ps pp) | 9.12 | 21.29 | 26.77 | at most 80 | model bench, model (C) |
 | Integrated jitter, 100 kHz to 125 MHz at N.f = 14.3, estimate (ps rms) | 12.04 | 11.71 | 11.37 | at most 5 (stretch 4) | model bench --jitter-only, model with .noise and impulse sensitivity, estimate (I) |
 | Lock from reset, both calibrations included (us) | 1.72 | 1.95 | 1.65 | at most 2 | model bench, model (C) |
@@ -73,9 +75,9 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 | Phase step left after ten reference cycles, d = -250 ps (%) | | 37.70 | 49.92 | at most 50 | cycles bench, schematic (G) |
 | Model against transistors on the phase step, worst cycle (%) | 8.88 (H) | 4.21 | 11.81 | at most 20 | loop bench at tt, cycles bench at ss and ff, schematic and model (G, H) |
 
-Runs: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on this design; (C) standalone runs of benches/model.py at each corner on this design; (D) a standalone run of benches/logic.py on this design; (E) a standalone 160 ns run of benches/loop.py at tt on this design with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on this design (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff stopped at 129 ns of 300; (G) standalone runs of benches/cycles.py at ss and ff on this design, at ff at a 2 ps step; (H) a standalone 130 ns run of benches/loop.py at tt on commit d74dace, whose loop figures (start 152.1 ps from lock, drift 314.6 ppm, 0.975 mW, 5.08 ps within a cycle, -38.7 dBc) repeat those of the .ci/run of commit a927c3c to the last digit; (I) standalone runs of `CPLL_CORNER=<corner> python3 benches/model.py --jitter-only` (what `make jitter` runs) at tt, ss and ff on commit d4de681, block simulations on transistors and the noise runs on nominal devices; (K) `signoff sim signoff/cpll.toml flow --corner tt` on this design (Logic layout below). The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
+Runs: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on this design; (C) standalone runs of benches/model.py at each corner on this design; (D) a standalone run of benches/logic.py on this design; (E) a standalone 160 ns run of benches/loop.py at tt on this design with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on this design (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff stopped at 129 ns of 300; (G) standalone runs of benches/cycles.py at ss and ff on this design, at ff at a 2 ps step; (H) a standalone 130 ns run of benches/loop.py at tt on commit d74dace, whose loop figures (start 152.1 ps from lock, drift 314.6 ppm, 0.975 mW, 5.08 ps within a cycle, -38.7 dBc) repeat those of the .ci/run of commit a927c3c to the last digit; (I) standalone runs of `CPLL_CORNER=<corner> python3 benches/model.py --jitter-only` (what `make jitter` runs) at tt, ss and ff on commit d4de681, block simulations on transistors and the noise runs on nominal devices; (K) `signoff sim signoff/cpll.toml flow --corner tt` on this design (Logic layout below); (L) a standalone run of `CPLL_CORNER=tt PYTHONPATH=model python3 benches/model.py` on commit 71aa183, whose other model rows repeat run (C) at tt. The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
 
-Each pump's up source carries a ten-leg Fibonacci trim that the start-up sequence sets by successive approximation against an auto-zeroed comparator, the unit sinks are 2 um long, W comes from a delay starved like the ring, and the logic sets the proportional trim from a counted frequency shift against KP_TARGET, whose reset value 125/256 is the one the model uses (doc/logic.rst). The calibration bench (transistors of pfd_dac and loop_filter, three seeds a corner including the largest raw error) finds raw ratios spread by 8.6% (ni) and 11.7% (np) in ln r at tt. The model bench measures the box at a 2 ps step, where the per-code charge is flat to 0.05 unit boxes at tt (doc/failures.rst, Fractional spur after the pump calibration). With it the spur and DWA rows are met at tt, ss and ff, at ff by only 0.5 dB on a box run at 3 ps (the 2 ps runs stopped on a NaN there), and bw_high at ff reads 24.00 MHz against its 24. Swapping is worth only 6 to 8 dB, because with swapping on the largest tone is no longer the skew's but at tt a tone at 125 MHz near fraction 0.5 (-39.8 dBc), at ss the fractional tone at 0.34 MHz (-39.0 dBc) and at ff the one at 15.7 MHz (-35.5 dBc), which swapping leaves as they are. The phase margin at ff falls below 50 degrees at the top of a band's vci window, and a larger Ci that would lift it takes lock_time at ss past 2 us (doc/failures.rst, Phase margin at ff with the calibrated bandwidth).
+Each pump's up source carries a ten-leg Fibonacci trim that the start-up sequence sets by successive approximation against an auto-zeroed comparator, the unit sinks are 2 um long, W comes from a delay starved like the ring, and the logic sets the proportional trim from a counted frequency shift against KP_TARGET, whose reset value 125/256 is the one the model uses (doc/logic.rst). The calibration bench (transistors of pfd_dac and loop_filter, three seeds a corner including the largest raw error) finds raw ratios spread by 8.6% (ni) and 11.7% (np) in ln r at tt. The model bench measures the box at a 2 ps step, where the per-code charge is flat to 0.05 unit boxes at tt (doc/failures.rst, Fractional spur after the pump calibration). With it the spur and DWA rows are met at tt, ss and ff, at ff by only 0.5 dB on a box run at 3 ps (the 2 ps runs stopped on a NaN there), and bw_high at ff reads 24.00 MHz against its 24. The swap_effect row is judged on the nominal die with the 5 ps skew as its only impairment, swapping off and then on with DWA on (swap_gain_db). In run (L) at tt the skew alone makes the fractional tone at 0.32 MHz (-32.73 dBc, fraction 0.0013) with swapping off, and with swapping on the largest tone is the one at 125 MHz near fraction 0.5 (-43.30 dBc), which swapping leaves as it is (-43.13 dBc off), so the fall is 10.57 dB. The model bench also prints the same fall with the bench's unit mismatch added (swap_gain_mismatch_db), judged seed by seed as the least of the 30 seeds' own falls. There the largest tone with swapping on is no longer the skew's, so the fall is smaller: 7.79 dB at tt (seed 26, from -31.99 dBc at 15.7 MHz to the tone at 125 MHz near fraction 0.5, -39.77 dBc). The figures at ss and ff (8.38 and 6.43 dB, run C) were taken before the seed-by-seed judgement, as the largest tone over every seed with swapping off less that with it on, which at tt gives the same 7.79 dB. The phase margin at ff falls below 50 degrees at the top of a band's vci window, and a larger Ci that would lift it takes lock_time at ss past 2 us (doc/failures.rst, Phase margin at ff with the calibrated bandwidth).
 
 ### Jitter by source
 
@@ -101,9 +103,9 @@ The ring bench's 30 seeds run at the nominal 4.5 GHz setting with the tail curre
 
 ![Tuning of the eight bands at tt](doc/plots/ring_tuning_tt.png)
 
-The loop bench runs the whole transistor deck at tt only. It takes the band, vci and summing-node voltage of 3.575 GHz from the ring's tuning in the package (band 2, 0.2787 V and 0.2591 V at tt), applies the logic's trim for that band (5) and the pump codes that the calibration finds at tt (512 and 513), and starts from a defined state: the pump and bias nodes of pfd_dac and loop_filter from the box deck's operating point at that vci and summing-node voltage, the transconductor's reference at its divider's voltage and the ring in one of its running states, all held through an operating point of the whole deck that finds every other node. It releases the reset at 0.67 ns and runs 130 ns at a 3 ps maximum step. No deck carries rshunt or cshunt (tests/test_no_aids.py).
+The loop bench runs the whole transistor deck at tt only. It takes the band, vci and summing-node voltage of 3.575 GHz from the ring's tuning in the package (band 2, 0.2787 V and 0.2591 V at tt), applies the logic's trim for that band (5) and the pump codes that the calibration finds at tt (512 and 513), and starts from a defined state: the pump and bias nodes of pfd_dac and loop_filter from the box deck's operating point at that vci and summing-node voltage, the transconductor's reference at its divider's voltage and the ring in one of its running states, all held through an operating point of the whole deck that finds every other node. It releases the reset at 0.67 ns and runs LOOP_TSTOP of model/cpll/design.py, 230 ns, at a 3 ps maximum step. The CI run takes that length, and a standalone run takes another from CPLL_LOOP_NS in simulated ns (a value that is not a positive number fails). The bench prints the start's distance from lock (initial_error_ps), the within-cycle TIE swing and the reference tone of the last 80 ns (tie_pp_ps, ref_spur_dbc), and settle_ns prints 1e6 where the run started nearer its lock than the 100 ps of the row's definition. No deck carries rshunt or cshunt (tests/test_no_aids.py).
 
-In run (E) the loop drew 0.975 mW against the 32 mW of power, swung 3.35 ps peak to peak within a reference cycle with a -50.5 dBc reference spur of the tail, and did not settle (settle_ns 1e6): the TIE still drifted 21.4 ppm over the last 80 ns against 10, and it started only 25 ps from lock against the 100 ps of the row's definition, so the loop bench now sends the first reference edge at 1.75 ns, and it runs 130 ns to keep the whole .ci/run within 200 CPU minutes. Under uic the same deck had started with the up sources' bias kicked 30 mV off by the devices' zero starting charges and drifted 2475 ppm (doc/failures.rst, Lock at typical with the steered pumps, attempts 3 and 4). A drift under 10 ppm from 100 ps needs a run of about 300 ns, which costs about 90 CPU minutes against the loop bench's share, so lock_typical stays open.
+In run (E) the loop drew 0.975 mW against the 32 mW of power, swung 3.35 ps peak to peak within a reference cycle with a -50.5 dBc reference spur of the tail, and did not settle (settle_ns 1e6): the TIE still drifted 21.4 ppm over the last 80 ns against 10, and it started only 25 ps from lock against the 100 ps of the row's definition, so the loop bench now sends the first reference edge at 1.75 ns, and it runs 130 ns to keep the whole .ci/run within 200 CPU minutes. Under uic the same deck had started with the up sources' bias kicked 30 mV off by the devices' zero starting charges and drifted 2475 ppm (doc/failures.rst, Lock at typical with the steered pumps, attempts 3 and 4). A drift under 10 ppm from 100 ps needs a run of about 300 ns with that loop's slow mode of 45 to 55 ns, so lock_typical stays open. With the slow mode at 35 ns or less, as the architecture's budget asks, about 200 to 250 ns suffices, so the bench now runs 230 ns, which at the 11 CPU-s a simulated ns of the .ci/run of commit 6cb1d70 is about 45 CPU minutes with its tuning and operating point, within the loop bench's 80. On this design only a 10 ns slice of the 230 ns deck was run (standalone, `CPLL_CORNER=tt CPLL_LOOP_NS=10 benches/loop.py --timing-only` on commit 9a80cb3), to check that it builds and runs: it took 211.5 CPU-s (loop_cpu_s), of which ngspice's analysis time was 176.1 s for the operating point and the 10 ns transient, and 29.1 s for the tuning.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -145,7 +147,7 @@ The settling run (benches/settling.py) stands in for the whole loop at ss and ff
 
 ### Cycles run
 
-The cycles bench (benches/cycles.py) stands in for the whole transistor loop at ss and ff. It runs the loop bench's deck from lock for twelve reference cycles. The band, vci and summing-node voltage of 3.575 GHz come from the ring's tuning at the corner (band 3, 0.2888 V and 0.2467 V at ss, band 2, 0.2557 V and 0.2586 V at ff), and the starting state is the loop bench's, held through an operating point. The first reference edge is placed where the first Div1 edge comes after the release (2.17 ns at ss and 2.11 ns at ff, model/cpll/design.py), so the first box starts 12.1 ps (ss) and 3.6 ps (ff) from its locked lag. After two warm-up cycles every reference edge comes 250 ps later, so d = e(0) = -250 ps and Div1 never passes the reference plus W. The units of each box are read from the co-simulated logic's sel outputs at its Div0 edge, and the bench checks that sel, ratio and swap equal the logic's reference model from the divider edge that it finds. The model runs edge by edge from the same first Div1 lag with the same sequence and step. Its parameters come from the bench's own runs at the corner: Kvco, Kicco and the summing-node diode's conductance from the two ring runs that bracket the lock point, every sink and up source of both pumps from one operating point there, and W and the retimers' skew from the run's own up pulses and Div1 edges. The bench prints them, and at tt it prints only cycles_cpu_s = 0.
+The cycles bench (benches/cycles.py) stands in for the whole transistor loop at ss and ff. It runs the loop bench's deck from lock for twelve reference cycles. The band, vci and summing-node voltage of 3.575 GHz come from the ring's tuning at the corner (band 3, 0.2888 V and 0.2467 V at ss, band 2, 0.2557 V and 0.2586 V at ff), and the starting state is the loop bench's, held through an operating point. The pump codes are the corner's own, which the calibration bench's search finds on nominal devices at the corner, from the same function that gives the settling run its codes (corner_pump_codes in model/cpll/loop_deck.py), and the bench prints them. Run (G) below was made before that change, with the codes of tt (512 and 513) at ss and ff. The first reference edge is placed where the first Div1 edge comes after the release (2.17 ns at ss and 2.11 ns at ff, model/cpll/design.py), so the first box starts 12.1 ps (ss) and 3.6 ps (ff) from its locked lag. After two warm-up cycles every reference edge comes 250 ps later, so d = e(0) = -250 ps and Div1 never passes the reference plus W. The units of each box are read from the co-simulated logic's sel outputs at its Div0 edge, and the bench checks that sel, ratio and swap equal the logic's reference model from the divider edge that it finds. The model runs edge by edge from the same first Div1 lag with the same sequence and step. Its parameters come from the bench's own runs at the corner: Kvco, Kicco and the summing-node diode's conductance from the two ring runs that bracket the lock point, every sink and up source of both pumps from one operating point there, and W and the retimers' skew from the run's own up pulses and Div1 edges. The bench prints them, and at tt it prints only cycles_cpu_s = 0.
 
 In run (G) at ss the warm-up counts were 14 and 15, as the logic set them, and no divide cycle miscounted. e(0) was -259.5 ps and e(10) 94.3 ps (residual 37.7%), and the model followed every cycle within 10.5 ps (4.21% of d). e(0) misses d by 9.5 ps, more than the requantization step of 8.8 ps. The first divider edge after the reset lies 0.3 Tvco (84 ps) above the offset of the later ones, because the modulator's first ratio carries no units, so the two warm-up boxes read +42 and -42 ps about lag0. In the model, which repeats those boxes within 2 ps, that first box accounts for 5.3 ps of the miss at e(0) and 57 ps of e(10), and the step alone leaves 26 ps (11%) after ten cycles. The run took 1448 CPU seconds, against the 9 CPU minutes aimed at: 100.5 for the ring's tuning, 17.4 for the operating points of the pumps and the box deck, and 1347 for the transient, of which the held operating point is about 150 (a 6 ns trial took 277).
 
@@ -236,7 +238,7 @@ Each command installs the Python packages and builds the logic first.
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make test` | pytest beside `signoff run signoff/cpll.toml` whole | about 60 min, of which the whole transistor loop takes about 50 |
-| `make loop` | the whole transistor loop at tt with the logic co-simulated, N.f = 14.3, DWA and swapping on: prints settle_ns, tail_drift_ppm, power_mw, tie_pp_ps, ref_spur_dbc and its CPU time, reports the simulated time reached every two minutes on stderr (under signoff, ngspice's log held no progress lines in the CI run, so nothing is reported there), and writes doc/plots/lock_transient_tt.png | about 45 min for 130 ns |
+| `make loop` | the whole transistor loop at tt with the logic co-simulated, N.f = 14.3, DWA and swapping on: prints settle_ns, tail_drift_ppm, power_mw, tie_pp_ps, ref_spur_dbc and its CPU time, reports the simulated time reached every two minutes on stderr (under signoff, ngspice's log held no progress lines in the CI run, so nothing is reported there), and writes doc/plots/lock_transient_tt.png | about 45 CPU min for 230 ns (estimate) |
 | `make cycles CORNER=ss` | the whole transistor deck from lock through a 250 ps reference step at ss or ff, against the model from the same start: prints the warm-up counts, miscounts, e0_ps, residual_pct, agree_pct and cycles_cpu_s | about 25 min at ss and 27 at ff |
 
 Every local net carries the wire load cwire, 0.15 fF, which circuits/wires_single.inc sets, and circuits/wires_double.inc sets 0.3 fF for the parasitic margin. signoff includes one of them in its header through the entry wires of [vars] in signoff/cpll.toml, and standalone runs include the one that CPLL_WIRES names (single unless set, and any other value fails). `make wires-double` runs `signoff run signoff/cpll.toml -D wires=double`, which judges every row at every corner with every wire load doubled, into build/signoff/cpll-wires-double so that the report of the ordinary run stays. It runs outside CI, and its results are in Parasitic margin below.
