@@ -729,3 +729,20 @@ def test_a_failed_noise_run_fails_the_jitter_row_alone(monkeypatch, capsys):
     text = capsys.readouterr().out
     assert "jitter estimate failed: pump_noise: no spectrum" in text
     assert f"jitter_ps = {model.measure.UNLOCKED_NS:.3f}" in text and "jitter_spice_analysis_s" not in text
+
+
+def test_skew_figures_run_the_nominal_die_with_swapping_on_and_off(monkeypatch):
+    calls = []
+
+    def fake_run(seed, sequence, cycles, fine=False, jitter=False):
+        calls.append((seed, sequence))
+        if sequence == "0.3 swap_off":
+            return dict(past=2, tone=(-40.0, 75e6))
+        return dict(past=0, tone=(-45.0, 1e6))
+
+    monkeypatch.setattr(model, "spur_run", fake_run)
+    settings = [f"{fraction:g} {case}" for fraction in (0.0013, 0.0627, 0.25, 0.3, 0.5) for case in model.CASES]
+    runs, faults = model.skew_figures(FakePlant(), {setting: setting for setting in settings}, settings, 100)
+    assert sorted(runs) == sorted((f, c) for f in model.SPUR_FRACTIONS for c in model.SWAP_CASES)
+    assert all(seed is None for seed, _ in calls) and not any("dwa_off" in sequence for _, sequence in calls)
+    assert faults == ["2 boxes past W at fraction 0.3000000 with swap off"]
