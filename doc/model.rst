@@ -320,9 +320,10 @@ Model bench
      - estimate
      - rms output TIE from 100 kHz to 125 MHz at N.f = 14.3 of the random sources together and of each,
        from .noise and impulse sensitivity
-   * - jitter_spice_cpu_s
+   * - jitter_spice_analysis_s
      - bench
-     - ngspice analysis time of the jitter estimate's runs
+     - ngspice's analysis time of the jitter estimate's runs, which is wall-clock time (printed as
+       jitter_spice_cpu_s before commit ad2f24f)
    * - supply_pp_ps
      - edge
      - peak-to-peak output TIE of a 2 mV supply sine, less the same run without it, worst of 30
@@ -360,9 +361,10 @@ Model bench
    * - vpre_0c_v, vpre_mid_offset_0c_mv, vpre_105c_v, vpre_mid_offset_105c_mv
      - preset
      - the same at 0 and 105 °C
-   * - model_spice_cpu_s, model_cpu_s
+   * - model_spice_analysis_s, model_cpu_s
      - bench
-     - ngspice analysis time of the block simulations, and CPU time of the bench with its child processes
+     - ngspice's analysis time of the block simulations, which is wall-clock time (printed as
+       model_spice_cpu_s before commit ad2f24f), and CPU time of the bench with its child processes
 
 Each spur record is 16384 reference cycles (15.3 kHz bins, flat-top window) after 600 cycles of
 settling, sampled 8 times a cycle. Tones come from the spectrum of :math:`e^{j\theta}`, where

@@ -143,7 +143,7 @@ At ss_cold the operating points of every deck with TSPC flops or pump switches w
 
 ### Settling run
 
-The settling run (benches/settling.py) stands in for the whole loop at ss and ff, where that loop takes one to two and a half CPU hours. pfd_dac, loop_filter, bias, the output buffers and taps and the ring's control devices (the summing node with its diode, replica and Cp, the bias mirror, band legs and switches, and the vci transconductor) are transistors, and the logic is co-simulated as in the loop bench. The ring's oscillator core (main chain, cross-coupled pairs and tail) is a behavioural model (benches/behavioural/ring_core.sp) whose ln f is a quadratic in v(np), fitted inside the bench to five short ring bench runs in the locked band at vci 30 and 60 mV either side of the lock point. Its phases take the ring's levels and edge rate at the lock point, and the tail's gate capacitance stays on np. The bench builds the ring's control part from the ring's own netlist at run time (every element on a phase or on the ring's rail vsr goes to the core), so circuits/ring.sp and the library's cells are unchanged. The divider is an XSPICE state machine (benches/behavioural/divider.sp) that counts ckd edges, holds divout high for 4 + N mod 4 of them as the divider does, and has the transistor divider's clock-to-divout delay at 3.575 GHz from a short divider bench run. The run takes the pump codes that the calibration bench's search finds on nominal devices at the corner (512 and 517 at ss, 512 and 512 at ff), starts as the loop bench does from the locked band's vci (band 3 at 0.2888 V at ss, band 2 at 0.2557 V at ff) with the first reference edge at 2.8 ns, and runs 300 ns at 3 ps. In run (F) at ss the fits held (the core's law within 31.7 ppm of the ring runs, the divider's delay within 2.6 ps of the divider bench's 101.5 ps), the loop started 190 ps from lock and its TIE stayed within 10 ps of its final value from 172 ns, but it did not settle (settle_ns 1e6): the TIE still drifted 82.6 ppm over the last 80 ns, on a slow mode of about 111 ns at ss against 45 to 55 ns at tt (doc/failures.rst, Settling run at ss and ff). The run took 5294 CPU-s (88 CPU minutes), because the deck keeps 1254 of the whole loop's 1406 transistors and its cost is the devices' evaluation at every Newton iteration, so it is far over the 20 CPU minutes a corner that the plan gives it. At ff the run stops on a NaN just after a Div0 edge at the plain 3 ps step, and its retry with a tighter charge tolerance ran 2.6 times slower and was stopped at 129 ns of 300. The settling run is a make target outside the CI run, because at about 88 CPU minutes a corner the CI run could not hold it within its 200 CPU minutes, so lock_corners stays open.
+The settling run (benches/settling.py) stands in for the whole loop at ss and ff, where that loop takes one to two and a half CPU hours. pfd_dac, loop_filter, bias, the output buffers and taps and the ring's control devices (the summing node with its diode, replica and Cp, the bias mirror, band legs and switches, and the vci transconductor) are transistors, and the logic is co-simulated as in the loop bench. The ring's oscillator core (main chain, cross-coupled pairs and tail) is a behavioural model (benches/behavioural/ring_core.sp) whose ln f is a quadratic in v(np), fitted inside the bench to five short ring bench runs in the locked band at vci 30 and 60 mV either side of the lock point. Its phases take the ring's levels and edge rate at the lock point, and the tail's gate capacitance stays on np. The bench builds the ring's control part from the ring's own netlist at run time (every element on a phase or on the ring's rail vsr goes to the core), so circuits/ring.sp and the library's cells are unchanged. The divider is an XSPICE state machine (benches/behavioural/divider.sp) that counts ckd edges, holds divout high for 4 + N mod 4 of them as the divider does, and has the transistor divider's clock-to-divout delay at 3.575 GHz from a short divider bench run. The run takes the pump codes that the calibration bench's search finds on nominal devices at the corner (512 and 517 at ss, 512 and 512 at ff), from the function that gives the cycles run its codes, starts as the loop bench does from the locked band's vci (band 3 at 0.2888 V at ss, band 2 at 0.2557 V at ff) with the first reference edge at 2.8 ns, and runs 300 ns at 3 ps. In run (F) at ss the fits held (the core's law within 31.7 ppm of the ring runs, the divider's delay within 2.6 ps of the divider bench's 101.5 ps), the loop started 190 ps from lock and its TIE stayed within 10 ps of its final value from 172 ns, but it did not settle (settle_ns 1e6): the TIE still drifted 82.6 ppm over the last 80 ns, on a slow mode of about 111 ns at ss against 45 to 55 ns at tt (doc/failures.rst, Settling run at ss and ff). The run took 5294 CPU-s (88 CPU minutes), because the deck keeps 1254 of the whole loop's 1406 transistors and its cost is the devices' evaluation at every Newton iteration, so it is far over the 20 CPU minutes a corner that the plan gives it. At ff the run stops on a NaN just after a Div0 edge at the plain 3 ps step, and its retry with a tighter charge tolerance ran 2.6 times slower and was stopped at 129 ns of 300. The settling run is a make target outside the CI run, because at about 88 CPU minutes a corner the CI run could not hold it within its 200 CPU minutes, so lock_corners stays open.
 
 ### Cycles run
 
@@ -186,7 +186,7 @@ The model bench at tt did not finish within its 30 minutes in run W, which ran b
 
 ### Run time
 
-Every bench prints its own CPU seconds (BENCH_cpu_s, the user and system time of the bench's process and of every process that it waited for, ngspice and the logic simulators included), and .ci/run prints them as a table that includes the planted faults' runs, with their total, which is held to the 200 CPU-minute limit. Standalone runs of this design took about 17, 15 and 24 CPU minutes for the model bench at tt, ss and ff (the box run at 2 ps is about 11 of them at tt), under 1 for the calibration bench at each corner (38.6, 23.6 and 25.3 CPU-s at tt, ss and ff, against 85.0, 53.8 and 60.2 for commit cadfc2a run beside them, since its seeds' operating points now start from the whole nominal state and skip gmin stepping), 49 for the loop bench at tt, 24 and 27 for the cycles bench at ss and ff and about 88 for the settling run at each of them. The .ci/run of commit a927c3c printed 166.3 CPU minutes for its benches, so the CI run holds the cycles run at ss (about 24) and leaves the cycles run at ff and the settling run to their make targets, whose rows stay in signoff/pending with the figures of their standalone runs. The planted faults rerun the logic bench once and the calibration bench at three corners. In the .ci/run of commit 9cdbcb2 signoff ran the benches side by side on this 8-core machine, and each bench's CPU time came out 30 to 45% above its standalone figure, while in that of commit a927c3c the model and loop benches came out within 3 to 9% of theirs. ngspice's "Total analysis time" is wall-clock time (a ring deck sharing one core with another process reported 11.5 s for 5.8 CPU seconds), so the ring, divider and loop benches, which printed its sum before, were counted high wherever the benches outnumbered the cores. Each now prints that sum apart, as BENCH_spice_cpu_s. .ci/run holds numpy and its maths library to one thread a process, because idle maths threads spin and count as CPU time.
+Every bench prints its own CPU seconds (BENCH_cpu_s, the user and system time of the bench's process and of every process that it waited for, ngspice and the logic simulators included), and .ci/run prints them as a table that includes the planted faults' runs, with their total, which is held to the 200 CPU-minute limit. Standalone runs of this design took about 17, 15 and 24 CPU minutes for the model bench at tt, ss and ff (the box run at 2 ps is about 11 of them at tt), under 1 for the calibration bench at each corner (38.6, 23.6 and 25.3 CPU-s at tt, ss and ff, against 85.0, 53.8 and 60.2 for commit cadfc2a run beside them, since its seeds' operating points now start from the whole nominal state and skip gmin stepping), 49 for the loop bench at tt, 24 and 27 for the cycles bench at ss and ff and about 88 for the settling run at each of them. The .ci/run of commit a927c3c printed 166.3 CPU minutes for its benches, so the CI run holds the cycles run at ss (about 24) and leaves the cycles run at ff and the settling run to their make targets, whose rows stay in signoff/pending with the figures of their standalone runs. The planted faults rerun the logic bench once and the calibration bench at three corners. In the .ci/run of commit 9cdbcb2 signoff ran the benches side by side on this 8-core machine, and each bench's CPU time came out 30 to 45% above its standalone figure, while in that of commit a927c3c the model and loop benches came out within 3 to 9% of theirs. ngspice's "Total analysis time" is wall-clock time (a ring deck sharing one core with another process reported 11.5 s for 5.8 CPU seconds), so the ring, divider and loop benches, which printed its sum before, were counted high wherever the benches outnumbered the cores. Each now prints that sum apart, as BENCH_spice_analysis_s (BENCH_spice_cpu_s before commit ad2f24f), and the other figures that come from it are named analysis_s too (transient_analysis_s, for example). .ci/run holds numpy and its maths library to one thread a process, because idle maths threads spin and count as CPU time.
 
 ### Whole loop at ss and ff
 
