@@ -143,11 +143,11 @@ At ss_cold the operating points of every deck with TSPC flops or pump switches w
 
 ### Settling run
 
-The settling run (benches/settling.py) stands in for the whole loop at ss and ff, where that loop takes one to two and a half CPU hours. pfd_dac, loop_filter, bias, the output buffers and taps and the ring's control devices (the summing node with its diode, replica and Cp, the bias mirror, band legs and switches, and the vci transconductor) are transistors, and the logic is co-simulated as in the loop bench. The ring's oscillator core (main chain, cross-coupled pairs and tail) is a behavioural model (benches/behavioural/ring_core.sp) whose ln f is a quadratic in v(np), fitted inside the bench to five short ring bench runs in the locked band at vci 30 and 60 mV either side of the lock point. Its phases take the ring's levels and edge rate at the lock point, and the tail's gate capacitance stays on np. The bench builds the ring's control part from the ring's own netlist at run time (every element on a phase or on the ring's rail vsr goes to the core), so circuits/ring.sp and the library's cells are unchanged. The divider is an XSPICE state machine (benches/behavioural/divider.sp) that counts ckd edges, holds divout high for 4 + N mod 4 of them as the divider does, and has the transistor divider's clock-to-divout delay at 3.575 GHz from a short divider bench run. The run takes the pump codes that the calibration bench's search finds on nominal devices at the corner (512 and 517 at ss, 512 and 512 at ff), from the function that gives the cycles run its codes, starts as the loop bench does from the locked band's vci (band 3 at 0.2888 V at ss, band 2 at 0.2557 V at ff) with the first reference edge at 2.8 ns, and runs 300 ns at 3 ps. In run (F) at ss the fits held (the core's law within 31.7 ppm of the ring runs, the divider's delay within 2.6 ps of the divider bench's 101.5 ps), the loop started 190 ps from lock and its TIE stayed within 10 ps of its final value from 172 ns, but it did not settle (settle_ns 1e6): the TIE still drifted 82.6 ppm over the last 80 ns, on a slow mode of about 111 ns at ss against 45 to 55 ns at tt (doc/failures.rst, Settling run at ss and ff). The run took 5294 CPU-s (88 CPU minutes), because the deck keeps 1254 of the whole loop's 1406 transistors and its cost is the devices' evaluation at every Newton iteration, so it is far over the 20 CPU minutes a corner that the plan gives it. At ff the run stops on a NaN just after a Div0 edge at the plain 3 ps step, and its retry with a tighter charge tolerance ran 2.6 times slower and was stopped at 129 ns of 300. The settling run is a make target outside the CI run, because at about 88 CPU minutes a corner the CI run could not hold it within its 200 CPU minutes, so lock_corners stays open.
+The settling run (benches/settling.py) stands in for the whole loop at ss and ff, where that loop takes one to two and a half CPU hours. pfd_dac, loop_filter, bias, the output buffers and taps and the ring's control devices (the summing node with its diode, replica and Cp, the bias mirror, band legs and switches, and the vci transconductor) are transistors, and the logic is co-simulated as in the loop bench. The ring's oscillator core (main chain, cross-coupled pairs and tail) is a behavioural model (benches/behavioural/ring_core.sp) whose ln f is a quadratic in v(np), fitted inside the bench to five short ring bench runs in the locked band at vci 30 and 60 mV either side of the lock point. Its phases take the ring's levels and edge rate at the lock point, and the tail's gate capacitance stays on np. The bench builds the ring's control part from the ring's own netlist at run time (every element on a phase or on the ring's rail vsr goes to the core), so circuits/ring.sp and the library's cells are unchanged. The divider is an XSPICE state machine (benches/behavioural/divider.sp) that counts ckd edges, holds divout high for 4 + N mod 4 of them as the divider does, and has the transistor divider's clock-to-divout delay at 3.575 GHz from a short divider bench run. The run takes the pump codes that the calibration bench's search finds on nominal devices at the corner (512 and 517 at ss, 512 and 512 at ff), from the function that gives the cycles run its codes (a 4 ns slice at ss on commit 08b3e3b found 512 and 517 again, with the fits as in run (F), and took 180.4 CPU-s, ending on the short run's missing tail as expected), starts as the loop bench does from the locked band's vci (band 3 at 0.2888 V at ss, band 2 at 0.2557 V at ff) with the first reference edge at 2.8 ns, and runs 300 ns at 3 ps. In run (F) at ss the fits held (the core's law within 31.7 ppm of the ring runs, the divider's delay within 2.6 ps of the divider bench's 101.5 ps), the loop started 190 ps from lock and its TIE stayed within 10 ps of its final value from 172 ns, but it did not settle (settle_ns 1e6): the TIE still drifted 82.6 ppm over the last 80 ns, on a slow mode of about 111 ns at ss against 45 to 55 ns at tt (doc/failures.rst, Settling run at ss and ff). The run took 5294 CPU-s (88 CPU minutes), because the deck keeps 1254 of the whole loop's 1406 transistors and its cost is the devices' evaluation at every Newton iteration, so it is far over the 20 CPU minutes a corner that the plan gives it. At ff the run stops on a NaN just after a Div0 edge at the plain 3 ps step, and its retry with a tighter charge tolerance ran 2.6 times slower and was stopped at 129 ns of 300. The settling run is a make target outside the CI run, because at about 88 CPU minutes a corner the CI run could not hold it within its 200 CPU minutes, so lock_corners stays open.
 
 ### Cycles run
 
-The cycles bench (benches/cycles.py) stands in for the whole transistor loop at ss and ff. It runs the loop bench's deck from lock for twelve reference cycles. The band, vci and summing-node voltage of 3.575 GHz come from the ring's tuning at the corner (band 3, 0.2888 V and 0.2467 V at ss, band 2, 0.2557 V and 0.2586 V at ff), and the starting state is the loop bench's, held through an operating point. The pump codes are the corner's own, which the calibration bench's search finds on nominal devices at the corner, from the same function that gives the settling run its codes (corner_pump_codes in model/cpll/loop_deck.py), and the bench prints them. Run (G) below was made before that change, with the codes of tt (512 and 513) at ss and ff. The first reference edge is placed where the first Div1 edge comes after the release (2.17 ns at ss and 2.11 ns at ff, model/cpll/design.py), so the first box starts 12.1 ps (ss) and 3.6 ps (ff) from its locked lag. After two warm-up cycles every reference edge comes 250 ps later, so d = e(0) = -250 ps and Div1 never passes the reference plus W. The units of each box are read from the co-simulated logic's sel outputs at its Div0 edge, and the bench checks that sel, ratio and swap equal the logic's reference model from the divider edge that it finds. The model runs edge by edge from the same first Div1 lag with the same sequence and step. Its parameters come from the bench's own runs at the corner: Kvco, Kicco and the summing-node diode's conductance from the two ring runs that bracket the lock point, every sink and up source of both pumps from one operating point there, and W and the retimers' skew from the run's own up pulses and Div1 edges. The bench prints them, and at tt it prints only cycles_cpu_s = 0.
+The cycles bench (benches/cycles.py) stands in for the whole transistor loop at ss and ff. It runs the loop bench's deck from lock for twelve reference cycles. The band, vci and summing-node voltage of 3.575 GHz come from the ring's tuning at the corner (band 3, 0.2888 V and 0.2467 V at ss, band 2, 0.2557 V and 0.2586 V at ff), and the starting state is the loop bench's, held through an operating point. The pump codes are the corner's own, which the calibration bench's search finds on nominal devices at the corner, from the same function that gives the settling run its codes (corner_pump_codes in model/cpll/loop_deck.py), and the bench prints them. Run (G) below was made before that change, with the codes of tt (512 and 513) at ss and ff. With the corner's codes only a 4 ns slice was run at ss (`CPLL_CORNER=ss benches/cycles.py --tstop 4e-9`, commit 9a80cb3, 196.5 CPU-s): the search found 512 and 517 in 4.8 s of ngspice's analysis time, and the first Div1 edge came at 2.1573 ns against the first reference edge at 2.17 ns. The first reference edge is placed where the first Div1 edge comes after the release (2.17 ns at ss and 2.11 ns at ff, model/cpll/design.py), so the first box starts 12.1 ps (ss) and 3.6 ps (ff) from its locked lag. After two warm-up cycles every reference edge comes 250 ps later, so d = e(0) = -250 ps and Div1 never passes the reference plus W. The units of each box are read from the co-simulated logic's sel outputs at its Div0 edge, and the bench checks that sel, ratio and swap equal the logic's reference model from the divider edge that it finds. The model runs edge by edge from the same first Div1 lag with the same sequence and step. Its parameters come from the bench's own runs at the corner: Kvco, Kicco and the summing-node diode's conductance from the two ring runs that bracket the lock point, every sink and up source of both pumps from one operating point there, and W and the retimers' skew from the run's own up pulses and Div1 edges. The bench prints them, and at tt it prints only cycles_cpu_s = 0.
 
 In run (G) at ss the warm-up counts were 14 and 15, as the logic set them, and no divide cycle miscounted. e(0) was -259.5 ps and e(10) 94.3 ps (residual 37.7%), and the model followed every cycle within 10.5 ps (4.21% of d). e(0) misses d by 9.5 ps, more than the requantization step of 8.8 ps. The first divider edge after the reset lies 0.3 Tvco (84 ps) above the offset of the later ones, because the modulator's first ratio carries no units, so the two warm-up boxes read +42 and -42 ps about lag0. In the model, which repeats those boxes within 2 ps, that first box accounts for 5.3 ps of the miss at e(0) and 57 ps of e(10), and the step alone leaves 26 ps (11%) after ten cycles. The run took 1448 CPU seconds, against the 9 CPU minutes aimed at: 100.5 for the ring's tuning, 17.4 for the operating points of the pumps and the box deck, and 1347 for the transient, of which the held operating point is about 150 (a 6 ns trial took 277).
 
