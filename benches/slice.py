@@ -12,8 +12,8 @@ from cpll import benches, design, spice  # noqa: E402
 BAND = 3
 # ngspice adds an aborted transient's iterations and time twice into its transient lines, so the totals
 # are read, which equal them in a uic run
-USAGE = {"analysis_s": "Total analysis time (seconds)", "points": "Accepted timepoints", "rejected": "Rejected timepoints",
-         "iterations": "Total iterations"}
+USAGE = {"analysis_s": "Total analysis time (seconds)", "points": "Accepted timepoints",
+         "rejected": "Rejected timepoints", "iterations": "Total iterations"}
 
 
 def usage(log):

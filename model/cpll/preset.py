@@ -157,7 +157,8 @@ def main():
           f"{'series_kohm':>11} {'settle_ns':>9} {'analysis_s':>10}")
     for row in rows:
         print(f"{row['corner']:6} {row['temp_c']:6g} {row['vpre_v']:8.4f} {row['window_mid_v']:12.4f} "
-              f"{offset_mv(row):9.2f} {row['series_ohm'] / 1e3:11.2f} {row['settle_ns']:9.1f} {row['analysis_s']:10.2f}")
+              f"{offset_mv(row):9.2f} {row['series_ohm'] / 1e3:11.2f} {row['settle_ns']:9.1f} "
+              f"{row['analysis_s']:10.2f}")
     write(rows, args.out)
     missed = misses(rows)
     print(f"points = {len(rows)}")

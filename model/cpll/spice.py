@@ -344,8 +344,8 @@ def run(name, text, folder, outputs=(), tstop=None, progress=None, attempts=None
     Where the operating point fails, the deck runs again with each further setting of OP_SETTINGS until
     one finds it. Below WARM_TEMP, where every setting fails, the deck's own operating point is found at
     WARM_TEMP in the same way and the deck runs again from it as nodesets; attempts caps the runs of the
-    deck's settings and leaves out that start. The result counts the failed runs' analysis time. progress, in seconds, prints the simulated time reached so far to stderr at
-    that interval."""
+    deck's settings and leaves out that start. The result counts the failed runs' analysis time. progress,
+    in seconds, prints the simulated time reached so far to stderr at that interval."""
     temp = deck_temperature(text)
     try:
         result, spent = _converged(name, text, folder, outputs, tstop, progress, attempts=attempts)
