@@ -141,7 +141,7 @@ Vkick kick 0 0
 * blocks, preset off
 x1 ref divout ckr sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 swap hold cal rstb upb qi qp hi hp vbi vbp div1 vdd 0 pfd_dac
 x2 upb qi qp ni np hi hp trim3 trim2 trim1 trim0 pti9 pti8 pti7 pti6 pti5 pti4 pti3 pti2 pti1 pti0 ptp9 ptp8 ptp7 ptp6 ptp5 ptp4 ptp3 ptp2 ptp1 ptp0 cal kick hold 0 irep vbi vbp vlow vhigh
-+ calsigni calsignp vdd 0 loop_filter
++ calsigni calsignp 0 0 0 0 0 vdd 0 loop_filter
 
 * div1 clocks the logic: a kit buffer stands in for the root of its clock tree, whose load is lumped
 xdiv1 0 vdl div1 div1_out BUFx2_ASAP7_75t_R

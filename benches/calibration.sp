@@ -47,7 +47,7 @@ Vptp0 ptp0 0 {vdd*(floor(ptrim_p/1)-2*floor(ptrim_p/2))}
 * loop_filter first, so that a seed gives its devices the same offsets as in the comparator bench
 x2 upb qiu qpu ni np hi hp trim3 trim2 trim1 trim0 pti9 pti8 pti7 pti6 pti5 pti4 pti3 pti2 pti1 pti0
 + ptp9 ptp8 ptp7 ptp6 ptp5 ptp4 ptp3 ptp2 ptp1 ptp0 cal kick hold 0 irep vbi vbp vlow vhigh
-+ calsigni calsignp vdd 0 loop_filter
++ calsigni calsignp 0 0 0 0 0 vdd 0 loop_filter
 Vui qiu qi 0
 Vup qpu qp 0
 

@@ -37,6 +37,7 @@ AFTER_CYCLES = 200
 # the ref domain leaves reset on the second rising edge after rstb rises
 RESET_RELEASE_CYCLES = 2
 COUNT_MODULUS = 1 << 9
+RESET_N = 14
 
 
 def ratio_of(frequency):
@@ -103,6 +104,10 @@ class Trace:
     settles: list = field(default_factory=list)
     cal_cycles: list = field(default_factory=list)
     bandwidth: tuple = None
+    counts: list = field(default_factory=list)
+    releases: list = field(default_factory=list)
+    steps: list = field(default_factory=list)
+    taps: list = field(default_factory=list)
     div_records: list = field(default_factory=list)
     problems: list = field(default_factory=list)
 
@@ -140,6 +145,8 @@ class Harness:
         self.window_closed = None
         self.openings = []
         self.window_busy = {}
+        self.ratio_code = None
+        self.pending_count = None
 
     async def wait_until(self, time):
         if time > self.now:
@@ -176,8 +183,9 @@ class Harness:
     def observe(self):
         """Outputs as the previous reference edge left them."""
         dut = self.dut
+        lines = int(dut.preset_tap.value)
         now = dict(band=int(dut.band.value), hold=int(dut.hold.value), preset=int(dut.preset.value),
-                   trim=int(dut.trim.value), lock=int(dut.lock.value), loss=int(dut.loss_of_lock.value),
+                   tap_lines=lines, tap=lines.bit_length() - 1 if lines else None, trim=int(dut.trim.value), lock=int(dut.lock.value), loss=int(dut.loss_of_lock.value),
                    no_band=int(dut.no_band.value), searched=int(dut.search_done.value), cal=int(dut.cal.value),
                    kick=int(dut.kick.value), pumptrim_i=int(dut.pumptrim_i.value),
                    pumptrim_p=int(dut.pumptrim_p.value), ratio=int(dut.ratio.value))
@@ -189,10 +197,7 @@ class Harness:
             trace.moved_after_no_band = True
             trace.problems.append(f"cycle {self.cycle}: outputs moved after no_band: {last} to {now}")
         released = not now["hold"] and last.get("hold")
-        if released and trace.bandwidth is not None and trace.bandwidth[-1] is None:
-            band, code, fail, _ = trace.bandwidth
-            self.trim_table = logic_ref.with_trim(self.trim_table, band, code)
-            trace.bandwidth = (band, code, fail, self.cycle)
+        self.tap_checks(now, released)
         self.calibration_checks(now)
         self.window_openings(now)
         if now["trim"] != logic_ref.trim_of(self.trim_table, now["band"]):
@@ -213,14 +218,19 @@ class Harness:
             trace.searched_cycle = self.cycle
         if released and trace.release_cycle is None:
             trace.release_cycle = self.cycle
+        if released:
+            trace.releases.append(self.cycle)
+        if now["hold"] and not last.get("hold", 1) and trace.releases:
+            trace.steps.append(self.cycle)
         if now["hold"] and int(dut.search.window_done.value):
             count = int(dut.search.count.value)
             long_window = int(dut.search.long_window.value)
-            trace.windows.append((now["band"], 64 if long_window else 32, count, self.expected_count))
+            trace.windows.append((now["band"], logic_ref.LONG_WINDOW if long_window else logic_ref.SHORT_WINDOW, count,
+                                  self.expected_count))
         if int(dut.bandwidth.window_done.value):
             count = int(dut.bandwidth.count.value)
             trace.kick_windows.append((now["kick"], count, self.expected_count, now["band"], now["trim"]))
-            if now["kick"] and trace.bandwidth is None:
+            if now["kick"]:
                 low = count_without_kick(trace, now["band"])
                 if low is None:
                     trace.problems.append(f"cycle {self.cycle}: no count without kick in band {now['band']} "
@@ -231,10 +241,41 @@ class Harness:
                         trace.problems.append(f"cycle {self.cycle}: the logic took n0 {taken}, the count without "
                                               f"kick was {low}")
                     code, fail = logic_ref.bandwidth_trim(count - low, low, now["trim"], self.kp_target)
-                    trace.bandwidth = (now["band"], code, fail, None)
-                    trace.kick_counts = (low, count, now["trim"])
+                    self.pending_count = (now["band"], code, fail)
+                    trace.counts.append((now["band"], code, fail, low, count, now["trim"]))
+                    if trace.bandwidth is None:
+                        trace.bandwidth = (now["band"], code, fail, None)
+                        trace.kick_counts = (low, count, now["trim"])
+        # the code found reaches the table on the edge after the one that ends the kick window
+        if int(dut.bandwidth.write.value) and self.pending_count is not None:
+            band, code, fail = self.pending_count
+            self.trim_table = logic_ref.with_trim(self.trim_table, band, code)
+            self.pending_count = None
+            if trace.bandwidth is not None and trace.bandwidth[-1] is None:
+                trace.bandwidth = (band, code, fail, self.cycle)
         self.last = now
         return now
+
+    def tap_checks(self, now, released):
+        """One tap line under preset and none without it, the middle tap during every count, and at each
+        release the tap that cpll.logic_ref picks from the count without kick of the band in use."""
+        trace, lines = self.trace, now["tap_lines"]
+        if now["preset"] != (lines != 0) or lines & (lines - 1):
+            trace.problems.append(f"cycle {self.cycle}: tap lines {lines:#07b} with preset {now['preset']}")
+        counting = int(self.dut.search.window.busy.value) or int(self.dut.bandwidth.window.busy.value)
+        if counting and now["tap"] != logic_ref.MIDDLE_TAP:
+            trace.problems.append(f"cycle {self.cycle}: a count at tap {now['tap']}")
+        if released and self.ratio_code is not None:
+            tap = self.last.get("tap")
+            low = count_without_kick(trace, self.last["band"])
+            override = self.control & OVERRIDE and not trace.kick_windows
+            expected = logic_ref.MIDDLE_TAP if low is None or override or (trace.steps and self.control &
+                                                                           TRIM_OVERRIDE) \
+                else logic_ref.preset_tap(low, *self.ratio_code)
+            trace.taps.append((self.cycle, tap, low))
+            if tap != expected:
+                trace.problems.append(f"cycle {self.cycle}: released from tap {tap}, the count {low} gives "
+                                      f"{expected}")
 
     def calibration_checks(self, now):
         trace = self.trace
@@ -294,7 +335,8 @@ class Harness:
             first, last, start, stop = self.ramp
             share = min(max((self.cycle - first) / (last - first), 0.0), 1.0)
             self.plant.scale = start + (stop - start) * share
-        self.plant.settle(REF_PS * 1e-12, now["band"], now["hold"], now["preset"])
+        tap = logic_ref.MIDDLE_TAP if now["tap"] is None else now["tap"]
+        self.plant.settle(REF_PS * 1e-12, now["band"], now["hold"], now["preset"], tap)
         frequency = self.plant.frequency(now["band"], now["kick"], now["trim"])
         if self.plant.ratio is not None:
             self.expected_count = frequency / (self.plant.ratio * FREF)
@@ -372,6 +414,7 @@ class Harness:
         self.plant.divider_edge(int(dut.ratio.value))
         await self.cycles(RESET_RELEASE_CYCLES)
         integer, code = ratio_of(frequency)
+        self.ratio_code = (integer, code)
         self.writes = [(RATIO, (integer << logic_ref.FRACTION_BITS) | code)]
         if trim_table is not None:
             self.writes.append((TRIM, trim_table))
@@ -450,11 +493,17 @@ def sequence_problems(harness):
                                       problems) is not None
     if pump_ran == bool(control & PUMP_OVERRIDE):
         problems.append(f"pump calibration {'ran' if pump_ran else 'did not run'} with control {control:#x}")
-    # n0 comes from the search, so only the band override counts a window without kick
+    # n0 comes from the search, so only the band override counts a window without kick, and every band step
+    # in track counts both windows in the new band
     kicks = [kick for kick, *_ in trace.kick_windows]
-    expected = [] if control & TRIM_OVERRIDE else [0, 1] if control & OVERRIDE else [1]
-    if kicks != expected and trace.release_cycle is not None:
+    expected = [] if control & TRIM_OVERRIDE else ([0, 1] if control & OVERRIDE else [1]) + [0, 1] * len(trace.steps)
+    if kicks != expected and trace.release_cycle is not None and len(trace.releases) > len(trace.steps):
         problems.append(f"kick windows {kicks} with control {control:#x}, not {expected}")
+    for step, release in zip(trace.steps, [r for r in trace.releases if r > trace.steps[0]] if trace.steps else []):
+        expected = logic_ref.step_cycles(trim_override=bool(control & TRIM_OVERRIDE))
+        if release - step != expected:
+            problems.append(f"hold released {release - step} cycles after the band step, cpll.logic_ref gives "
+                            f"{expected}")
     if trace.release_cycle is not None and harness.run_seen is not None:
         measured = trace.release_cycle - 1 - harness.run_seen
         expected = logic_ref.release_cycles(override=bool(control & OVERRIDE), pump_override=bool(control & PUMP_OVERRIDE),
@@ -583,8 +632,9 @@ async def requantizer_case(harness):
     for m, (rstb, ratio, sel, swap) in enumerate(trace.div_records):
         if not rstb:
             logic.reset()
-        # every count under hold runs the divider at its own ratio while the div domain is in reset
-        if not rstb and ratio == logic_ref.COUNT_RATIO:
+        # every count under hold runs the divider at its own ratio while the div domain is in reset, and
+        # before the sequence starts the div domain holds the register block's reset ratio, 14 and 0
+        if not rstb and ratio in (logic_ref.COUNT_RATIO, RESET_N):
             ratio = logic.ratio
         if (ratio, sel, swap) != (logic.ratio, logic.sel, logic.swap):
             if mismatches < 3:
@@ -685,6 +735,84 @@ async def rail_case(harness, frequency, side):
         problems.append(f"band {harness.last['band']}, lock {harness.last['lock']}, no_band "
                         f"{harness.last['no_band']}, expected lock in band {expected}")
     return name, problems, f"{frequency / 1e9:.3f} GHz locked in band {band}, ring x{harness.plant.scale:.3f}"
+
+
+async def band_step_case(harness, frequency):
+    """A band step in track: the new band is counted again, its table entry takes the code that cpll.logic_ref
+    picks from those counts in place of the one written, and the preset returns to the tap that its own count
+    picks before the release."""
+    band = next(b for b in range(plant.BANDS) if harness.tuning.middle(b) >= frequency)
+    written = logic_ref.with_trim(TRIM_TABLE, band + 1, 3)
+    await harness.start(frequency, trim_table=written)
+    await harness.cycles(START_CYCLES, settled)
+    if not harness.trace.lock_cycles:
+        return "band_step", list(harness.trace.problems) + ["no lock before the step"], ""
+    band = harness.last["band"]
+    high = harness.tuning.edges(band)[1]
+    harness.plant.scale = frequency / (high * 1.03)
+    await harness.cycles(1500, lambda h: h.last["band"] != band and h.last["lock"])
+    await harness.cycles(AFTER_CYCLES)
+    trace = harness.trace
+    problems = list(trace.problems)
+    if len(trace.counts) != 2 or trace.counts[-1][0] != band + 1:
+        return "band_step", problems + [f"bandwidth counts in bands {[c[0] for c in trace.counts]}, not {band} "
+                                        f"and then {band + 1}"], ""
+    stepped, code, fail, low, count, present = trace.counts[-1]
+    table = await harness.read(TRIM)
+    if logic_ref.trim_of(table, stepped) != code or fail:
+        problems.append(f"band {stepped}: table entry {logic_ref.trim_of(table, stepped)}, bwcal_fail {int(fail)}, "
+                        f"the step's counts give {code}")
+    if code == logic_ref.trim_of(written, stepped):
+        problems.append(f"the step's code {code} equals the written entry, so the case does not show the count")
+    if harness.last["band"] != stepped or not harness.last["lock"]:
+        problems.append(f"band {harness.last['band']}, lock {harness.last['lock']} after the step")
+    taps = [tap for _, tap, _ in trace.taps]
+    return "band_step", problems, (f"{frequency / 1e9:.3f} GHz, band {band} to {stepped}: n0 {low}, n1 {count} at the "
+                                   f"written trim {present}, code {code}, preset taps {taps} at the releases, "
+                                   f"step to release {trace.releases[-1] - trace.steps[0]} cycles")
+
+
+def first_box_errors(records, integer, code):
+    """e(m) of each divider edge from the first after each release of the div domain's reset, in VCO periods:
+    the lag behind the ideal edges, taken as 0 at that first edge, less the units of its box over 32."""
+    runs, run = [], None
+    for rstb, ratio, sel, _ in records:
+        if not rstb:
+            run = None
+            continue
+        if run is None:
+            run = dict(lag=0.0, errors=[])
+            runs.append(run)
+        run["errors"].append(run["lag"] - bin(sel).count("1") / logic_ref.UNITS)
+        run["lag"] += ratio - integer - code / (1 << logic_ref.FRACTION_BITS)
+    return [r["errors"] for r in runs]
+
+
+async def first_box_case(harness, frequency):
+    """The first box after each release of the div domain's reset, at start-up and after a band step, must
+    carry the units of its own lag, as every later box does: e(m) within one unit either side of 0."""
+    integer, code = await harness.start(frequency, record_div=True)
+    await harness.cycles(START_CYCLES, settled)
+    if not harness.trace.lock_cycles:
+        return "first_box", list(harness.trace.problems) + ["no lock"], ""
+    band = harness.last["band"]
+    harness.plant.scale = frequency / (harness.tuning.edges(band)[1] * 1.03)
+    await harness.cycles(1500, lambda h: h.last["band"] != band and h.last["lock"])
+    problems = list(harness.trace.problems)
+    runs = first_box_errors(harness.trace.div_records, integer, code)
+    if len(runs) != 2:
+        problems.append(f"{len(runs)} releases of the div domain, not 2")
+    worst = 0.0
+    for index, errors in enumerate(runs):
+        if len(errors) < 64:
+            problems.append(f"release {index}: only {len(errors)} edges recorded")
+            continue
+        bad = [m for m, e in enumerate(errors[:64]) if abs(e) >= 1 / logic_ref.UNITS]
+        if bad:
+            problems.append(f"release {index}: e(m) beyond one unit at edges {bad[:5]}, e(0) {errors[0]:.4f}")
+        worst = max(worst, abs(errors[0]))
+    return "first_box", problems, (f"{frequency / 1e9:.4f} GHz, N {integer}, {len(runs)} releases, largest |e(0)| "
+                                   f"{worst * logic_ref.UNITS:.3f} units")
 
 
 async def stuck_case(harness, frequency, stuck, expected):
@@ -911,6 +1039,8 @@ async def logic_bench(dut):
     plan.append(("rail_high", lambda: rail_case(harness, tuning.middle(3), "high")))
     plan.append(("rail_low", lambda: rail_case(harness, tuning.middle(3), "low")))
     plan.append(("requantizer", lambda: requantizer_case(harness)))
+    plan.append(("band_step", lambda: band_step_case(harness, tuning.middle(3))))
+    plan.append(("first_box", lambda: first_box_case(harness, (14 + 0.3) * FREF)))
     plan.append(("override", lambda: override_case(harness, tuning.middle(1), 1)))
 
     # calibrations, the latched ratio and the settling before each count

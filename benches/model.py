@@ -900,6 +900,9 @@ def main(args):
     if args.jitter_only:
         jitter_only()
         return
+    if args.lock_only:
+        lock_only()
+        return
     start = time.process_time()
     plant, cpu = measure_blocks()
     run_model(plant)
@@ -1001,27 +1004,7 @@ def run_model(plant):
         print(f"vpre{tag}_v = {row['vpre_v']:.4f}")
         print(f"vpre_mid_offset{tag}_mv = {offset:.2f}")
 
-    # lock from reset, vci starting at the preset voltage
-    vpre = plant.presets[0]["vpre_v"]
-    settles = []
-    for ratio, setting in zip(RATIOS, short_settings):
-        target = ratio * design.FREF
-        point = plant.search_band(target)
-        loop = plant.loop(point, ratio)
-        rows_band = table[point.band]
-        f_pre = np.interp(vpre, [r["vci"] for r in rows_band], [r["f"] for r in rows_band])
-        settle = lock.settle_from_release(loop, sequence[setting], LOCK_CYCLES, LOCK_START_ERRORS,
-                                          (f_pre - target) / point.kvco)
-        settles.append((settle, ratio, point.band))
-        print(f"model, edge by edge: N.f {ratio} band {point.band} trim {plant.trims[point.band]}, preset "
-              f"{(f_pre / target - 1) * 100:+.2f}% from the target: settles {settle * 1e9:.1f} ns after release")
-    settle, ratio, band = max(settles)
-    cycles = logic_ref.release_cycles()
-    total = lock.lock_time(settle, design.FREF, cycles)
-    print(f"model figure: release of hold and preset {cycles} reference cycles after reset (the logic's start-up "
-          f"sequence: bias wait, band search with the pump calibration beside it, bandwidth count), then the "
-          f"edge-by-edge settling to 20 ps at the calibrated trim, worst at N.f = {ratio} in band {band}")
-    print(f"lock_us = {min(total * 1e6, 1e6):.4f}")
+    lock_figures(plant, sequence, short_settings)
 
     # W against the VCO period at the box point and over every loop built above
     ratios = list(plant.widths.values())
@@ -1030,6 +1013,55 @@ def run_model(plant):
     print(f"w_over_tvco = {plant.boxed['w'] * design.LOOP_NF * design.FREF:.3f}")
     print(f"w_over_tvco_min = {min(ratios):.3f}")
     print(f"w_over_tvco_max = {max(ratios):.3f}")
+
+
+def preset_start(plant, point, ratio):
+    """The preset tap that the logic picks from the band's 64-cycle count at the middle tap, the ring's
+    frequency at that tap, and vci's distance from its locked value there."""
+    rows = plant.table[point.band]
+    vci, freq = [r["vci"] for r in rows], [r["f"] for r in rows]
+    row = plant.presets[0]
+    integer, fraction = split_ratio(ratio)
+    count = int(np.floor(np.interp(row["vpre_v"], vci, freq) * logic_ref.LONG_WINDOW
+                         / (logic_ref.COUNT_RATIO * design.FREF)))
+    tap = logic_ref.preset_tap(count, integer, fraction)
+    f_pre = float(np.interp(preset.tap_voltage(row, tap), vci, freq))
+    return tap, f_pre, (f_pre - ratio * design.FREF) / point.kvco
+
+
+def lock_figures(plant, sequence, settings):
+    """Lock from reset: the logic's start-up sequence, then the edge-by-edge settling from the preset tap that
+    the logic picks, worst over the ratios and start errors."""
+    settles = []
+    for ratio, setting in zip(RATIOS, settings):
+        target = ratio * design.FREF
+        point = plant.search_band(target)
+        loop = plant.loop(point, ratio)
+        tap, f_pre, v_start = preset_start(plant, point, ratio)
+        settle = lock.settle_from_release(loop, sequence[setting], LOCK_CYCLES, LOCK_START_ERRORS, v_start)
+        settles.append((settle, ratio, point.band))
+        print(f"model, edge by edge: N.f {ratio} band {point.band} trim {plant.trims[point.band]}, preset tap {tap} "
+              f"{(f_pre / target - 1) * 100:+.2f}% from the target: settles {settle * 1e9:.1f} ns after release")
+    settle, ratio, band = max(settles)
+    cycles = logic_ref.release_cycles()
+    total = lock.lock_time(settle, design.FREF, cycles)
+    print(f"model figure: release of hold and preset {cycles} reference cycles after reset (the logic's start-up "
+          f"sequence: bias wait, band search with the pump calibration beside it, bandwidth count, the preset "
+          f"tap's wait), then the edge-by-edge settling to 20 ps at the calibrated trim, worst at N.f = {ratio} "
+          f"in band {band}")
+    print(f"lock_us = {min(total * 1e6, 1e6):.4f}")
+    return total
+
+
+def lock_only():
+    """The blocks, then lock from reset alone."""
+    start = time.process_time()
+    plant, cpu = measure_blocks()
+    settings = [logic_run.Setting(*split_ratio(ratio)) for ratio in RATIOS]
+    lock_figures(plant, sequences([(setting, 2 * LOCK_CYCLES) for setting in settings]), settings)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model_spice_cpu_s = {cpu:.1f}")
+    print(f"model_cpu_s = {time.process_time() - start + children.ru_utime + children.ru_stime:.1f}")
 
 
 def print_counts(plant):
@@ -1096,6 +1128,7 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--box-only", action="store_true", help="the tuning table and the box run at the lock point")
     parser.add_argument("--jitter-only", action="store_true", help="the blocks, then the jitter estimate alone")
+    parser.add_argument("--lock-only", action="store_true", help="the blocks, then lock from reset alone")
     try:
         main(parser.parse_args())
     except (spice.SimulationError, ValueError, logic_run.LogicError) as error:

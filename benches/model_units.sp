@@ -51,7 +51,7 @@ Vupb upb 0 0
 Vupi nup_i vcis 0
 Vupp nup_p vnps 0
 x2 upb nup_i nup_p vcis vnps hi hp trim3 trim2 trim1 trim0 pti9 pti8 pti7 pti6 pti5 pti4 pti3 pti2 pti1 pti0 ptp9 ptp8 ptp7 ptp6 ptp5 ptp4 ptp3 ptp2 ptp1 ptp0 0 0 0 0 irep vbi vbp
-+ vlow vhigh calsigni calsignp vdd 0 loop_filter
++ vlow vhigh calsigni calsignp 0 0 0 0 0 vdd 0 loop_filter
 
 * every unit started at div0 and held on: sel high, boxb low, dn1b high, dn0b low
 Vsel sel 0 {vdd}

@@ -44,7 +44,7 @@ Vptp0 ptp0 0 {vdd*(floor(ptrim_p/1)-2*floor(ptrim_p/2))}
 
 * ni carries only what the loop puts on it inside loop_filter
 x2 upb qi qp ni np hi hp trim3 trim2 trim1 trim0 pti9 pti8 pti7 pti6 pti5 pti4 pti3 pti2 pti1 pti0 ptp9 ptp8 ptp7 ptp6 ptp5 ptp4 ptp3 ptp2 ptp1 ptp0 cal kick hold preset irep vbi vbp
-+ vlow vhigh calsigni calsignp vdd 0 loop_filter
++ vlow vhigh calsigni calsignp 0 0 preset 0 0 vdd 0 loop_filter
 
 * wire load
 Cni ni 0 {cwire*cfactor}

@@ -18,7 +18,7 @@ xpll ref en rstb hold preset band2 band1 band0 trim3 trim2 trim1 trim0 swap rati
 + ratio1 ratio0 sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18
 + sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div1 vlow vhigh cal kick pti9 pti8 pti7 pti6 pti5 pti4 pti3 pti2 pti1 pti0
-+ ptp9 ptp8 ptp7 ptp6 ptp5 ptp4 ptp3 ptp2 ptp1 ptp0 calsigni calsignp vdd 0 cpll_settling
++ ptp9 ptp8 ptp7 ptp6 ptp5 ptp4 ptp3 ptp2 ptp1 ptp0 calsigni calsignp 0 0 preset 0 0 vdd 0 cpll_settling
 
 * calibration comparators' outputs into the logic's bridges
 xcalloadi 0 vdl calsigni calsigni_sync INVx1_ASAP7_75t_R

@@ -2,7 +2,7 @@
 + ratio2 ratio1 ratio0 sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19
 + sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1
 + sel0 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div1 vlow vhigh cal kick pti9 pti8 pti7 pti6 pti5 pti4 pti3 pti2 pti1 pti0
-+ ptp9 ptp8 ptp7 ptp6 ptp5 ptp4 ptp3 ptp2 ptp1 ptp0 calsigni calsignp vdd vss
++ ptp9 ptp8 ptp7 ptp6 ptp5 ptp4 ptp3 ptp2 ptp1 ptp0 calsigni calsignp ptap4 ptap3 ptap2 ptap1 ptap0 vdd vss
 
 * bias and oscillator
 xbias en ibr vdd vss bias
@@ -41,7 +41,7 @@ xpfd ref divout ckr sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 
 + sel0 swap hold cal rstb upb qi qp hi hp vbi vbp div1 vdd vss pfd_dac
 xfilter upb qi qp ni np hi hp trim3 trim2 trim1 trim0 pti9 pti8 pti7 pti6 pti5 pti4 pti3 pti2 pti1 pti0
 + ptp9 ptp8 ptp7 ptp6 ptp5 ptp4 ptp3 ptp2 ptp1 ptp0 cal kick hold preset irep vbi vbp vlow vhigh
-+ calsigni calsignp vdd vss loop_filter
++ calsigni calsignp ptap4 ptap3 ptap2 ptap1 ptap0 vdd vss loop_filter
 
 * wire load of the top-level nets
 cw_ni ni vss {cwire*cfactor}

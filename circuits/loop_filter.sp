@@ -40,7 +40,7 @@ Con on vss {cwire*cfactor}
 
 .subckt loop_filter upb qi qp ni np hi hp trim3 trim2 trim1 trim0 pti9 pti8 pti7 pti6 pti5 pti4 pti3
 + pti2 pti1 pti0 ptp9 ptp8 ptp7 ptp6 ptp5 ptp4 ptp3 ptp2 ptp1 ptp0 cal kick hold preset irep vbi vbp vlow vhigh
-+ calsigni calsignp vdd vss
++ calsigni calsignp ptap4 ptap3 ptap2 ptap1 ptap0 vdd vss
 
 * trim: fixed leg and lsb in one-fin legs of the replica mirror, so the middle code sits at gamma 0.58
 * and the codes span 1.9 to 1 in proportional current (gamma 0.84 to 0.44 at tt)
@@ -250,15 +250,25 @@ Chp hp vss {4p*cfactor} $ four times chi
 * integral capacitor
 Ci ni vss {1.7p*cfactor}
 
-* preset: a mid-window tap of a divider on vdd, on only while preset is asserted, through a t switch
-* whose middle node is held from hi while off, so that the switch next to ni stays in deep cut-off
-* 10.2k above 6.4k and the bottom switch give 4 k thevenin and 0.392 vdd, which the op puts 0.2 to 1 mv
-* under the middle of the comparators' window at every corner from 0 to 105 c. the bottom switch is wide,
-* so that its resistance moves the tap by less than 2 mv over the corners
-Rpt vdd vtap {10.2k*rfactor}
-Rpb vtap pb {6.4k*rfactor}
+* preset: five taps of a divider on vdd, on only while preset is asserted, one of them through a t switch
+* whose middle node is held from hi while off, so that the switch next to ni stays in deep cut-off. the
+* logic raises one tap line, and only under preset. 9.194k above the string and 5.394k below it with the
+* bottom switch put the middle tap at 0.392 vdd with 4 k thevenin, which the op puts 0.2 to 1 mv under the
+* middle of the comparators' window at every corner from 0 to 105 c. the taps lie 0.03 vdd apart, about
+* 1/24 of f at mid-window at tt. the bottom switch is wide, so that its resistance moves the taps by less
+* than 2 mv over the corners
+Rpt vdd vtap4 {9.194k*rfactor}
+Rps3 vtap4 vtap3 {503*rfactor}
+Rps2 vtap3 vtap2 {503*rfactor}
+Rps1 vtap2 vtap1 {503*rfactor}
+Rps0 vtap1 vtap0 {503*rfactor}
+Rpb vtap0 pb {5.394k*rfactor}
 NNpb pb preset vss vss nmos_lvt nfin=2 m=16 delvtrand={dvt(32)} $ 170 ohm at tt
-NNp1 pm preset vtap vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ 1.1 k each at tt, so ci settles in 10 ns
+NNq4 pm ptap4 vtap4 vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)} $ 1.1 k each at tt, so ci settles in 10 ns
+NNq3 pm ptap3 vtap3 vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)}
+NNq2 pm ptap2 vtap2 vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)}
+NNq1 pm ptap1 vtap1 vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)}
+NNq0 pm ptap0 vtap0 vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)}
 NNp2 ni preset pm vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)}
 NNph pm presetb hi vss nmos_lvt nfin=1 delvtrand={dvt(1)} $ holds the middle node while off
 NPpi presetb preset vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
@@ -310,7 +320,11 @@ Cthi thi vss {cwire*cfactor}
 Chai hai vss {cwire*cfactor}
 Cthp thp vss {cwire*cfactor}
 Chap hap vss {cwire*cfactor}
-Cvtap vtap vss {cwire*cfactor}
+Cvtap4 vtap4 vss {cwire*cfactor}
+Cvtap3 vtap3 vss {cwire*cfactor}
+Cvtap2 vtap2 vss {cwire*cfactor}
+Cvtap1 vtap1 vss {cwire*cfactor}
+Cvtap0 vtap0 vss {cwire*cfactor}
 Cpb pb vss {cwire*cfactor}
 Cpm pm vss {cwire*cfactor}
 Cpresetb presetb vss {cwire*cfactor}

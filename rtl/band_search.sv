@@ -40,7 +40,7 @@ module band_search #(
   logic                   below;
   logic [2:0]             kept;
 
-  // steps 0 to 2 are the binary search, 3 and 4 the long counts on the bracketing pair
+  // steps 0 to 2 are the binary search on 24-cycle counts, 3 and 4 the 64-cycle counts on the bracketing pair
   assign long_window = step[2] | (step[1] & step[0]);
   assign busy = start || state != IDLE;
 
@@ -56,7 +56,7 @@ module band_search #(
   // count - L * N.f / COUNT_RATIO, scaled by COUNT_RATIO * 2^20, so a count below the fractional target is
   // negative whatever N, because the divider counts at COUNT_RATIO
   assign product = 14'(count) * 14'(COUNT_RATIO);
-  assign target = long_window ? {n_int, frac, 6'b0} : {1'b0, n_int, frac, 5'b0};
+  assign target = long_window ? {n_int, frac, 6'b0} : 31'({n_int, frac, 4'b0}) + 31'({n_int, frac, 3'b0});
   assign error = $signed({2'b0, product, 20'b0}) - $signed({5'b0, target});
   assign distance = error[35] ? 36'(-error) : 36'(error);
   assign below = error[35];

@@ -5,7 +5,8 @@ module cpll_ctrl #(
   parameter logic [9:0]  KP_TARGET_DEFAULT = 10'd125,
   parameter int          BIAS_CYCLES = 12,
   parameter int          SWITCH_CYCLES = 8,
-  parameter int          SETTLE_CYCLES = 100
+  parameter int          SETTLE_CYCLES = 100,
+  parameter int          PRESET_CYCLES = 16
 ) (
   input  logic        ref_clock,
   input  logic        rstb,
@@ -21,6 +22,7 @@ module cpll_ctrl #(
   output logic        bias_en,
   output logic        hold,
   output logic        preset,
+  output logic [4:0]  preset_tap,
   output logic        cal,
   output logic        kick,
   output logic [2:0]  band,
@@ -63,6 +65,9 @@ module cpll_ctrl #(
   logic [3:0]        trim_code;
   logic [WIDTH-1:0]  count_low, count_high;
   logic              track, detected, loss, rail_low, rail_high;
+  logic              stepping;
+  logic [2:0]        tap, tap_choice;
+  logic [WIDTH-1:0]  tap_count;
   logic              div_hold;
   logic              count_rstb, div_rstb;
   logic [4:0]        n_div;
@@ -121,7 +126,7 @@ module cpll_ctrl #(
   );
 
   bandwidth_calibration #(.SWITCH_CYCLES(SWITCH_CYCLES), .WIDTH(WIDTH)) bandwidth (
-    .clock(ref_clock), .rstb(ref_rstb), .start(bandwidth_start), .abort(~run), .use_search(!override_run),
+    .clock(ref_clock), .rstb(ref_rstb), .start(bandwidth_start), .abort(~run), .use_search(!override_run && !stepping),
     .search_count, .position, .kp_target, .present(trim), .busy(bandwidth_busy), .counting, .kick, .write(trim_write), .code(trim_code),
     .fail(bwcal_fail), .count_low, .count_high
   );
@@ -131,27 +136,38 @@ module cpll_ctrl #(
     .lock(detected), .loss, .rail_low, .rail_high
   );
 
+  // preset tap from the band's 64-cycle count without kick, the search's where no bandwidth count follows
+  assign tap_count = trim_override_run ? search_count : count_low;
+
+  preset_tap #(.WIDTH(WIDTH), .COUNT_RATIO(COUNT_RATIO)) tap_select (
+    .count(tap_count), .n_int(n_run), .frac(frac_run), .tap(tap_choice)
+  );
+
   startup_sequencer #(
-    .BIAS_CYCLES(BIAS_CYCLES), .SWITCH_CYCLES(SWITCH_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)
+    .BIAS_CYCLES(BIAS_CYCLES), .SWITCH_CYCLES(SWITCH_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES),
+    .PRESET_CYCLES(PRESET_CYCLES)
   ) sequencer (
     .clock(ref_clock), .rstb(ref_rstb), .run, .override_en(override_run), .override_band(override_band_run),
     .pump_override(pump_override_run), .trim_override(trim_override_run), .search_band,
     .search_done(search_finished), .pump_busy, .bandwidth_busy, .lock(detected), .loss, .rail_low, .rail_high,
-    .latch, .bias_en, .hold, .preset, .div_hold, .search_start, .pump_start, .bandwidth_start, .track, .band,
-    .searched(search_done), .no_band, .loss_of_lock
+    .tap_choice, .latch, .bias_en, .hold, .preset, .div_hold, .search_start, .pump_start, .bandwidth_start,
+    .stepping, .track, .band, .tap, .searched(search_done), .no_band, .loss_of_lock
   );
 
   assign lock = detected;
   assign trim = trim_table[4*band +: 4];
+  // one tap switch at a time, and none without preset
+  assign preset_tap = preset ? 5'(1) << tap : 5'd0;
 
   // configuration is copied only while the div domain is held in reset, so it never changes under div1, and
-  // the ratio stays at COUNT_RATIO from the search's first count to the end of the kick window
+  // the ratio stays at COUNT_RATIO from the search's first count to the end of the kick window. the fraction
+  // is cleared for the counts, because the held modulator adds its first carry to the ratio
   always_ff @(posedge ref_clock)
     if (!ref_rstb)
       {n_div, frac_div, dsm_div, dwa_div, swap_div} <= {5'd14, 20'b0, 3'b111};
     else if (div_hold)
       {n_div, frac_div, dsm_div, dwa_div, swap_div} <=
-        {search_busy || counting ? 5'(COUNT_RATIO) : n_run, frac_run, dsm_run, dwa_run, swap_run};
+        {search_busy || counting ? {5'(COUNT_RATIO), 20'b0} : {n_run, frac_run}, dsm_run, dwa_run, swap_run};
 
   reset_synchronizer div_reset (.clock(div1), .arstb(rstb & ~div_hold), .rstb(div_rstb));
 

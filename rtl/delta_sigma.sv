@@ -9,8 +9,21 @@ module delta_sigma (
 );
 
   logic        carry;
+  logic        started;
+  logic [19:0] held_lag;
+  logic        held_carry;
+  logic [19:0] start_lag;
+  logic        start_carry;
   logic [20:0] difference;
   (* keep *) logic [4:0] following;
+
+  // until the first update the modulator stands as if it had just stepped from a lag of 0, so the first box
+  // after the reset, which carries no units, has the lag of 0 that it acts on. fraction and enable are static
+  // while the reset is asserted, so the start values need no timing of their own
+  assign start_lag = enable ? 20'(-fraction) : 20'd0;
+  assign start_carry = |start_lag;
+  assign lag = started ? held_lag : start_lag;
+  assign carry = started ? held_carry : start_carry;
 
   // the accumulator counts down, so it holds the lag of the divider edge behind the ideal one
   assign difference = {1'b0, lag} - {1'b0, fraction};
@@ -21,13 +34,18 @@ module delta_sigma (
 
   always_ff @(negedge clock or negedge rstb)
     if (!rstb) begin
-      lag <= '0;
-      carry <= 1'b0;
-    end else if (enable) begin
-      lag <= difference[19:0];
-      carry <= difference[20];
+      started <= 1'b0;
+      held_lag <= '0;
+      held_carry <= 1'b0;
     end else begin
-      carry <= 1'b0;
+      started <= 1'b1;
+      if (enable) begin
+        held_lag <= difference[19:0];
+        held_carry <= difference[20];
+      end else begin
+        held_lag <= lag;
+        held_carry <= 1'b0;
+      end
     end
 
 endmodule

@@ -1,7 +1,8 @@
 module startup_sequencer #(
   parameter int BIAS_CYCLES = 12,
   parameter int SWITCH_CYCLES = 8,
-  parameter int SETTLE_CYCLES = 100
+  parameter int SETTLE_CYCLES = 100,
+  parameter int PRESET_CYCLES = 16
 ) (
   input  logic        clock,
   input  logic        rstb,
@@ -18,6 +19,7 @@ module startup_sequencer #(
   input  logic        loss,
   input  logic        rail_low,
   input  logic        rail_high,
+  input  logic [2:0]  tap_choice,
   output logic        latch,
   output logic        bias_en,
   output logic        hold,
@@ -26,16 +28,19 @@ module startup_sequencer #(
   output logic        search_start,
   output logic        pump_start,
   output logic        bandwidth_start,
+  output logic        stepping,
   output logic        track,
   output logic [2:0]  band,
+  output logic [2:0]  tap,
   output logic        searched,
   output logic        no_band,
   output logic        loss_of_lock
 );
 
-  localparam int TIMER_BITS = $clog2(SETTLE_CYCLES + BIAS_CYCLES + SWITCH_CYCLES + 1);
+  localparam int TIMER_BITS = $clog2(SETTLE_CYCLES + BIAS_CYCLES + SWITCH_CYCLES + PRESET_CYCLES + 1);
+  localparam logic [2:0] MIDDLE = 3'd2;
 
-  typedef enum logic [2:0] {IDLE, BIAS, SEARCH, BANDWIDTH, PRESET, SETTLE, TRACK, STOPPED} state_t;
+  typedef enum logic [3:0] {IDLE, BIAS, SEARCH, BANDWIDTH, PRESET, SETTLE, TRACK, STEP, STOPPED} state_t;
   typedef enum logic [1:0] {NONE, UP, DOWN} step_t;
 
   state_t                state;
@@ -47,8 +52,11 @@ module startup_sequencer #(
   assign latch = state == IDLE && run;
   assign track = state == TRACK;
   assign found = (searched || search_done) && timer == '0 && !pump_busy;
-  // the bandwidth count starts on the edge that ends the search, together with the kept band
-  assign bandwidth_start = run && state == SEARCH && found && !trim_override;
+  assign stepping = state == STEP;
+  // the bandwidth count starts on the edge that ends the search, together with the kept band, and after a
+  // band step in track once the preset has pulled vci back from the rail
+  assign bandwidth_start = run && !trim_override &&
+                           ((state == SEARCH && found) || (state == STEP && timer == '0));
 
   always_ff @(posedge clock)
     if (!rstb) begin
@@ -62,6 +70,7 @@ module startup_sequencer #(
       search_start <= 1'b0;
       pump_start <= 1'b0;
       band <= '0;
+      tap <= MIDDLE;
       searched <= 1'b0;
       no_band <= 1'b0;
       loss_of_lock <= 1'b0;
@@ -80,6 +89,7 @@ module startup_sequencer #(
         hold <= 1'b1;
         preset <= 1'b1;
         div_hold <= 1'b1;
+        tap <= MIDDLE;
         searched <= 1'b0;
         no_band <= 1'b0;
         loss_of_lock <= 1'b0;
@@ -116,27 +126,36 @@ module startup_sequencer #(
               timer <= timer - 1'b1;
             if (found) begin
               if (trim_override) begin
-                state <= SETTLE;
-                timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
-                hold <= 1'b0;
-                preset <= 1'b0;
-                div_hold <= 1'b0;
+                // without a bandwidth count the search's long count of the kept band picks the tap
+                state <= PRESET;
+                timer <= TIMER_BITS'(PRESET_CYCLES - 1);
+                if (!override_en)
+                  tap <= tap_choice;
               end else begin
                 state <= BANDWIDTH;
               end
             end
           end
 
-          // hold, preset and the div domain's reset are released together
+          // every count is taken at the middle tap, and the tap for the band's own count follows the last
           BANDWIDTH:
             if (!bandwidth_busy) begin
-              state <= SETTLE;
-              timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
-              hold <= 1'b0;
-              preset <= 1'b0;
-              div_hold <= 1'b0;
+              state <= PRESET;
+              timer <= TIMER_BITS'(PRESET_CYCLES - 1);
+              tap <= tap_choice;
             end
 
+          STEP:
+            if (timer != '0) begin
+              timer <= timer - 1'b1;
+            end else if (trim_override) begin
+              state <= PRESET;
+              timer <= TIMER_BITS'(PRESET_CYCLES - 1);
+            end else begin
+              state <= BANDWIDTH;
+            end
+
+          // hold, preset and the div domain's reset are released together
           PRESET:
             if (timer != '0) begin
               timer <= timer - 1'b1;
@@ -162,10 +181,13 @@ module startup_sequencer #(
                 state <= STOPPED;
                 no_band <= 1'b1;
               end else begin
-                state <= PRESET;
-                timer <= TIMER_BITS'(SWITCH_CYCLES - 1);
+                // the new band is counted again from the middle tap, for its trim and its own tap
+                state <= STEP;
+                timer <= TIMER_BITS'(PRESET_CYCLES - 1);
                 hold <= 1'b1;
                 preset <= 1'b1;
+                div_hold <= 1'b1;
+                tap <= MIDDLE;
                 if (rail_high) begin
                   band <= band + 1'b1;
                   last_step <= UP;

@@ -15,7 +15,7 @@ module window_counter #(
   logic [WIDTH-1:0] snapshot;
   logic [5:0]       remaining;
 
-  // count is valid while done is high, 32 or 64 reference cycles after start
+  // count is valid while done is high, 24 or 64 reference cycles after start
   always_ff @(posedge clock)
     if (!rstb) begin
       snapshot <= '0;
@@ -29,7 +29,7 @@ module window_counter #(
         busy <= 1'b0;
       end else if (start) begin
         snapshot <= position;
-        remaining <= long_window ? 6'd63 : 6'd31;
+        remaining <= long_window ? 6'd63 : 6'd23;
         busy <= 1'b1;
       end else if (busy) begin
         if (remaining == '0) begin

@@ -47,7 +47,7 @@ def misaligned(outputs):
 def test_box_cancels_lag(integer, fraction):
     code = fraction_code(fraction)
     outputs = sequence(Settings(integer, code), CYCLES)
-    error = box_error(integer, code, outputs)[1:]
+    error = box_error(integer, code, outputs)
 
     assert set(np.unique(outputs["ratio"])) <= {integer, integer + 1}
     assert abs(np.mean(outputs["ratio"]) - integer - fraction) < 2 / CYCLES
@@ -143,8 +143,26 @@ def test_integer_mode_and_reset():
     for _ in range(37):
         logic.update()
     logic.reset()
-    assert (logic.ratio, logic.sel, logic.swap, logic.dwa.pointer) == (14, 0, 0, 0)
-    assert logic.modulator.lag == 0 and logic.lfsr.state == logic_ref.LFSR_SEED
+    # the modulator stands one step past a lag of 0, so the first cycle is N + 1 and the next box's lag 1 - f
+    assert (logic.ratio, logic.sel, logic.swap, logic.dwa.pointer) == (15, 0, 0, 0)
+    assert logic.modulator.lag == (1 << 20) - fraction_code(0.3) and logic.lfsr.state == logic_ref.LFSR_SEED
+    # an integer ratio starts at N with a lag of 0
+    logic = DivDomain(Settings(14, 0))
+    logic.reset()
+    assert (logic.ratio, logic.modulator.lag) == (14, 0)
+
+
+@pytest.mark.parametrize("fraction", [0.0013, 0.3, 0.99])
+def test_first_box_carries_its_units(fraction):
+    # the first box after the reset carries no units, so its edge must have no lag: e(0) = 0, and e(1)
+    # within one unit, where the first reset took e(0) to f
+    code = fraction_code(fraction)
+    error = box_error(14, code, sequence(Settings(14, code), 8))
+    assert error[0] == 0
+    assert abs(error[1]) < UNIT
+    old = dict(sequence(Settings(14, code), 8))
+    old["ratio"] = np.concatenate([[14], old["ratio"][1:]])
+    assert abs(box_error(14, code, old)[1]) >= UNIT or code < UNIT
 
 
 @pytest.mark.parametrize("fraction", [-0.1, 1.0, 1.5])
@@ -188,7 +206,7 @@ def test_band_search_brackets_and_keeps_the_nearer():
     # divided frequency per band, in reference periods, at N = 14: target 14.3
     ring = [10.0, 11.5, 13.0, 14.0, 14.6, 16.0, 17.5, 19.0]
     band, result, trials = logic_ref.band_search(counts_of(ring, 14, fraction_code(0.3)), 14, fraction_code(0.3))
-    assert [(b, w) for b, w, _ in trials] == [(4, 32), (2, 32), (3, 32), (3, 64), (4, 64)]
+    assert [(b, w) for b, w, _ in trials] == [(4, 24), (2, 24), (3, 24), (3, 64), (4, 64)]
     assert result == 3
     assert band == 4
     # with band 4 farther than band 3, band 3 is kept
@@ -210,7 +228,8 @@ def test_band_search_at_both_ends():
 
 def test_band_search_reaches_every_result():
     for target in range(8):
-        ring = [13.0 + 0.5 * (b - target) - 0.25 for b in range(8)]
+        # bands 7.7% apart, each 3.8% from the target, beyond the 3.2% that a 24-cycle count resolves here
+        ring = [13.0 + 1.0 * (b - target) - 0.5 for b in range(8)]
         _, result, _ = logic_ref.band_search(counts_of(ring, 13, 0), 13, 0)
         assert result == target
 
@@ -343,15 +362,28 @@ def test_bandwidth_trim_rejects_bad_inputs():
 # start-up sequence
 
 def test_release_cycles_count_every_step():
-    # bias 12, search 1 + 3 (10 + 1 + 32 + 1) + 2 (10 + 1 + 64 + 1) + 1 = 286, the kick window 9 + 1 + 64 + 1
-    # and the edge that writes the code
-    assert logic_ref.release_cycles() == 12 + 286 + 76 == 374
-    assert logic_ref.release_cycles() / 250e6 == pytest.approx(1.496e-6)
+    # bias 12, search 1 + 3 (10 + 1 + 24 + 1) + 2 (10 + 1 + 64 + 1) + 1 = 262, the kick window 9 + 1 + 64 + 1
+    # and the edge that writes the code and sets the tap, then the tap's wait of 16
+    assert logic_ref.release_cycles() == 12 + 262 + 76 + 16 == 366
+    assert logic_ref.release_cycles() / 250e6 == pytest.approx(1.464e-6)
     # with the band given the pump calibration (1 + 80 + 1) is the longer of the two beside each other, and
     # n0 is counted in a window of its own
-    assert logic_ref.release_cycles(override=True) == 12 + 82 + 151
-    assert logic_ref.release_cycles(override=True, pump_override=True) == 12 + 8 + 151
-    assert logic_ref.release_cycles(trim_override=True) == 12 + 286
-    assert logic_ref.release_cycles(override=True, trim_override=True) == 12 + 82
+    assert logic_ref.release_cycles(override=True) == 12 + 82 + 151 + 16
+    assert logic_ref.release_cycles(override=True, pump_override=True) == 12 + 8 + 151 + 16
+    assert logic_ref.release_cycles(trim_override=True) == 12 + 262 + 16
+    assert logic_ref.release_cycles(override=True, trim_override=True) == 12 + 82 + 16
+    # a band step in track: the preset's wait, n0 and n1 in windows of their own, the tap's wait
+    assert logic_ref.step_cycles() == 16 + 151 + 16
+    assert logic_ref.step_cycles(trim_override=True) == 32
+
+
+def test_preset_tap_from_the_count():
+    # at N.f = 14.3 the 64-cycle target is 91.52 edges: 1/48 of it is 1.91 edges and 3/48 is 5.72
+    code = fraction_code(0.3)
+    taps = {count: logic_ref.preset_tap(count, 14, code) for count in range(84, 100)}
+    assert taps[90] == taps[91] == taps[92] == taps[93] == 2
+    assert taps[94] == taps[97] == 1 and taps[98] == 0
+    assert taps[89] == taps[86] == 3 and taps[85] == 4
+    assert logic_ref.preset_tap(0, 14, code) == 4 and logic_ref.preset_tap(511, 14, code) == 0
     assert logic_ref.lock_flag_cycles() == 100 + 4 * 65
     assert logic_ref.RUN_AFTER_RESET_CYCLES == 4

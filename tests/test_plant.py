@@ -57,7 +57,7 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_preset_pulls_vci_to_the_preset_voltage():
-    loop = Plant(simple(), preset_point=dict(vpre_v=0.26, settle_ns=10.0))
+    loop = Plant(simple(), preset_point=dict(vpre_v=0.26, settle_ns=10.0, tap_step_v=0.014))
     assert loop.vci == 0.26
     loop.reset(vci=0.40)
     loop.settle(10e-9, band=0, hold=1, preset=1)
@@ -65,6 +65,15 @@ def test_preset_pulls_vci_to_the_preset_voltage():
     loop.reset(vci=0.15)
     loop.settle(20e-9, band=0, hold=1, preset=1)
     assert loop.vci == pytest.approx(0.26 - 0.11 / math.e**2)
+
+
+@pytest.mark.parametrize("tap, goal", [(0, 0.232), (1, 0.246), (3, 0.274), (4, 0.288)])
+def test_preset_tap_moves_the_preset_voltage(tap, goal):
+    loop = Plant(simple(), preset_point=dict(vpre_v=0.26, settle_ns=10.0, tap_step_v=0.014))
+    loop.settle(10e-9, band=0, hold=1, preset=1, tap=tap)
+    assert loop.vci == pytest.approx(goal + (0.26 - goal) / math.e)
+    with pytest.raises(ValueError):
+        loop.settle(10e-9, band=0, hold=1, preset=1, tap=5)
 
 
 def test_default_preset_is_the_op_at_tt():
@@ -75,8 +84,10 @@ def test_default_preset_is_the_op_at_tt():
     assert abs(loop.preset_vci - plant.VCI_MID) < 0.010
 
 
-@pytest.mark.parametrize("point", [dict(vpre_v=0.45, settle_ns=10.0), dict(vpre_v=0.12, settle_ns=10.0),
-                                   dict(vpre_v=0.27, settle_ns=0.0), dict(vpre_v=0.27)])
+@pytest.mark.parametrize("point", [dict(vpre_v=0.45, settle_ns=10.0, tap_step_v=0.014),
+                                   dict(vpre_v=0.12, settle_ns=10.0, tap_step_v=0.014),
+                                   dict(vpre_v=0.27, settle_ns=0.0, tap_step_v=0.014), dict(vpre_v=0.27),
+                                   dict(vpre_v=0.27, settle_ns=10.0), dict(vpre_v=0.27, settle_ns=10.0, tap_step_v=0.0)])
 def test_preset_outside_the_window_or_without_a_time_constant_fails(point):
     with pytest.raises((ValueError, KeyError)):
         Plant(simple(), preset_point=point)

@@ -27,14 +27,17 @@ def fraction_code(fraction):
 
 
 class DeltaSigma:
-    """First-order modulator whose accumulator is the divider's lag in VCO periods."""
+    """First-order modulator whose accumulator is the divider's lag in VCO periods.
 
-    def __init__(self):
-        self.reset()
+    After a reset it stands as if it had just stepped from a lag of 0, so that the first box, which carries
+    no units, is the one whose lag is 0."""
 
-    def reset(self):
-        self.lag = 0
-        self.carry = 0
+    def __init__(self, fraction=0, enable=True):
+        self.reset(fraction, enable)
+
+    def reset(self, fraction=0, enable=True):
+        self.lag = (-fraction) % (1 << FRACTION_BITS) if enable else 0
+        self.carry = int(self.lag != 0)
 
     def ratio(self, integer):
         return integer + self.carry
@@ -138,7 +141,7 @@ class DivDomain:
         self.units = 0
 
     def reset(self):
-        self.modulator.reset()
+        self.modulator.reset(self.settings.fraction, self.settings.dsm)
         self.requantizer.reset()
         self.dwa.reset()
         self.lfsr.reset()
@@ -184,7 +187,7 @@ def sequence(settings, cycles):
 
 # ref domain
 
-SHORT_WINDOW = 32
+SHORT_WINDOW = 24
 LONG_WINDOW = 64
 BAND_BITS = 3
 # divide ratio of every count under hold, the search's and the bandwidth calibration's
@@ -222,6 +225,22 @@ def band_search(measure, integer, fraction):
     lower, upper = (abs(count_error(counted(band, LONG_WINDOW), LONG_WINDOW, integer, fraction))
                     for band in (pair, pair + 1))
     return (pair if lower <= upper else pair + 1), result, trials
+
+
+# preset taps, about 1/24 of f apart at tt, with the middle one at the window's middle
+TAPS = 5
+MIDDLE_TAP = 2
+
+
+def preset_tap(count, integer, fraction):
+    """The preset tap that a band's 64-cycle count at the middle tap picks: one tap away from the middle
+    where the count lies more than 1/48 of the target off, two where it lies more than 3/48 off, and
+    lower where the ring counts fast."""
+    error = count_error(count, LONG_WINDOW, integer, fraction)
+    word = (integer << FRACTION_BITS) + fraction
+    # the error is the count's distance scaled by COUNT_RATIO 2^20, and 64 N.f / 48 of it is 4/3 of word
+    steps = int(3 * abs(error) > 4 * word) + int(abs(error) > 4 * word)
+    return MIDDLE_TAP - steps if error > 0 else MIDDLE_TAP + steps
 
 
 def trim_of(table, band):
@@ -303,6 +322,8 @@ def bandwidth_trim(d, n0, c0, kp_target):
 BIAS_CYCLES = 12
 SWITCH_CYCLES = 8
 SETTLE_CYCLES = 100
+# the chosen tap's wait before the release, and the preset's wait after a band step
+PRESET_CYCLES = 16
 # a count reaches the ref domain two cycles late through its synchroniser
 COUNT_LATENCY = 2
 # the earliest edge after rstb rises on which the sequencer sees run: two edges of the reset synchroniser,
@@ -323,8 +344,9 @@ def release_cycles(override=False, pump_override=False, trim_override=False):
     The pump calibration runs beside the band search, or beside the preset's wait when the band is
     given, and the bandwidth count follows both on the edge that ends them. It counts the kick window
     alone, with n0 from the search, or without a search the window without kick before it. The code
-    is chosen on the edge that ends the last window and written on the one that releases hold.
-    override, pump_override and trim_override are the control register's bits.
+    is chosen on the edge that ends the last window and written on the next, which also sets the preset
+    tap, and hold and preset are released PRESET_CYCLES after that. override, pump_override and
+    trim_override are the control register's bits.
     """
     # the search's band reaches its output one cycle after the wait is loaded, and a kick, a kept band
     # or a ratio on the same edge
@@ -338,7 +360,15 @@ def release_cycles(override=False, pump_override=False, trim_override=False):
             2 * window_cycles(LONG_WINDOW, search_wait) + 1
     windows = 2 if override else 1
     bandwidth = 0 if trim_override else windows * window_cycles(LONG_WINDOW, kick_wait) + 1
-    return BIAS_CYCLES + max(search, pump) + bandwidth
+    return BIAS_CYCLES + max(search, pump) + bandwidth + PRESET_CYCLES
+
+
+def step_cycles(trim_override=False):
+    """Reference cycles from the edge that steps the band in track to the edge that releases hold and
+    preset again: the preset's wait, a bandwidth count with its own window without kick, the tap's wait."""
+    kick_wait = SWITCH_CYCLES + COUNT_LATENCY - 1
+    bandwidth = 0 if trim_override else 2 * window_cycles(LONG_WINDOW, kick_wait) + 1
+    return PRESET_CYCLES + bandwidth + PRESET_CYCLES
 
 
 def lock_flag_cycles():

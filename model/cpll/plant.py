@@ -7,7 +7,7 @@ import numpy as np
 
 from . import design
 from . import preset as preset_op
-from .logic_ref import COUNT_RATIO
+from .logic_ref import COUNT_RATIO, MIDDLE_TAP
 
 TABLE = Path(__file__).resolve().parent / "tuning_tt.csv"
 BANDS = 8
@@ -101,7 +101,7 @@ def read_table(path=TABLE):
 class Plant:
     """The analog loop as the logic sees it.
 
-    With hold and preset high vci moves to the preset voltage with the preset's time constant, both
+    With hold and preset high vci moves to the preset tap's voltage with the preset's time constant, both
     from the op of loop_filter at tt (preset_point, by default the row of cpll.preset's table). With
     hold low the loop moves vci toward the point where the ring runs at fref times the divider's mean
     ratio since the release, with one time constant, and stops at the pump's compliance. scale multiplies every frequency
@@ -121,8 +121,11 @@ class Plant:
         point = preset_op.typical() if preset_point is None else preset_point
         self.preset_vci = point["vpre_v"]
         self.preset_tau = point["settle_ns"] * 1e-9
+        self.preset_point = point
         if not design.VCI_LOW < self.preset_vci < design.VCI_HIGH or not self.preset_tau > 0:
             raise ValueError(f"preset at {self.preset_vci} V with {self.preset_tau} s")
+        if not 0 < point.get("tap_step_v", 0.0) < 0.05:
+            raise ValueError(f"preset taps {point.get('tap_step_v')} V apart")
         self.scale = 1.0
         self.stuck_band = None
         self.kick_gain = KICK_GAIN
@@ -170,15 +173,16 @@ class Plant:
         vci = self.tuning.vci_for(used, self.fref * self.mean_ratio / self.scale)
         return min(max(vci, RAIL_LOW), RAIL_HIGH)
 
-    def settle(self, dt, band, hold, preset):
-        """Move vci over dt as the pumps and the preset switch move it."""
+    def settle(self, dt, band, hold, preset, tap=MIDDLE_TAP):
+        """Move vci over dt as the pumps and the preset switch, at one of its taps, move it."""
         # the pumps are off under hold, so the loop sees only the divide cycles after the release and not
         # the counts at COUNT_RATIO
         self.held = bool(hold)
         if hold:
             self.mean_ratio = None
         if preset:
-            self.vci = self.preset_vci + (self.vci - self.preset_vci) * math.exp(-dt / self.preset_tau)
+            goal = preset_op.tap_voltage(self.preset_point, tap)
+            self.vci = goal + (self.vci - goal) * math.exp(-dt / self.preset_tau)
         elif not hold and self.mean_ratio is not None:
             goal = self.settle_point(band)
             self.vci = goal + (self.vci - goal) * math.exp(-dt / self.tau)

@@ -9,6 +9,7 @@ module reset_tb;
   logic        bias_en, hold, preset, cal, kick, swap, lock, loss_of_lock, no_band, search_done;
   logic [2:0]  band;
   logic [3:0]  trim;
+  logic [4:0]  preset_tap;
   logic [9:0]  pumptrim_i, pumptrim_p;
   logic [4:0]  ratio;
   logic [31:0] sel;
@@ -17,7 +18,7 @@ module reset_tb;
 
   localparam int ADDRESSES = 8;
   localparam int READ_BITS = 32 * ADDRESSES;
-  localparam int BITS = READ_BITS + 1 + 1 + 1 + 1 + 1 + 3 + 4 + 10 + 10 + 5 + 32 + 1 + 1 + 1 + 1 + 1;
+  localparam int BITS = READ_BITS + 1 + 1 + 1 + 5 + 1 + 1 + 3 + 4 + 10 + 10 + 5 + 32 + 1 + 1 + 1 + 1 + 1;
 
   logic [BITS-1:0] unknown;
   logic [32:0]     div_outputs;
@@ -31,7 +32,7 @@ module reset_tb;
       #0.1;
       word[32*a +: 32] = reg_read_data;
     end
-    word[BITS-1:READ_BITS] = {bias_en, hold, preset, cal, kick, band, trim, pumptrim_i, pumptrim_p, ratio, sel, swap,
+    word[BITS-1:READ_BITS] = {bias_en, hold, preset, preset_tap, cal, kick, band, trim, pumptrim_i, pumptrim_p, ratio, sel, swap,
                               lock, loss_of_lock, no_band, search_done};
     for (int i = 0; i < BITS; i++)
       if (word[i] === 1'bx || word[i] === 1'bz)
