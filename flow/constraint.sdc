@@ -22,7 +22,7 @@ set_load 5 [all_outputs]
 # port groups
 set register_inputs [get_ports {reg_write reg_address* reg_write_data*}]
 set comparator_inputs [get_ports {vlow vhigh calsign_i calsign_p}]
-set analog_outputs [get_ports {bias_en hold preset cal kick band* trim* pumptrim_i* pumptrim_p*}]
+set analog_outputs [get_ports {bias_en hold preset preset_tap* cal kick band* trim* pumptrim_i* pumptrim_p*}]
 set status_outputs [get_ports {reg_read_data* lock loss_of_lock no_band search_done}]
 set div_outputs [get_ports {ratio* sel* swap}]
 
@@ -73,8 +73,9 @@ set_false_path -hold -from [get_cells sequencer.div_hold*] -to [get_cells div_re
 # registers read them two falling edges of div1 after the release at the earliest
 set_false_path -from [get_cells {frac_div* dsm_div* dwa_div* swap_div*}] -to [get_cells logic_div.*]
 
-# n_div reaches ratio through the modulator's adder and moves only while div_hold is set, at a time that has no
-# relation to div1; the divider takes a ratio while divout is low. the bound holds the change to about 1 ns,
-# since the port's output delay counts against it
-set_max_delay 1400 -ignore_clock_latency -from [get_cells n_div*] -to [get_ports ratio*]
-set_false_path -hold -from [get_cells n_div*] -to [get_ports ratio*]
+# n_div reaches ratio through the modulator's adder, and frac_div and dsm_div through the held modulator's first
+# carry, and they move only while div_hold is set, at a time that has no relation to div1; the divider takes a
+# ratio while divout is low. the bound holds the change to about 1 ns, since the port's output delay counts
+# against it
+set_max_delay 1400 -ignore_clock_latency -from [get_cells {n_div* frac_div* dsm_div*}] -to [get_ports ratio*]
+set_false_path -hold -from [get_cells {n_div* frac_div* dsm_div*}] -to [get_ports ratio*]
