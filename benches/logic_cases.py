@@ -497,7 +497,9 @@ def sequence_problems(harness):
     # in track counts both windows in the new band
     kicks = [kick for kick, *_ in trace.kick_windows]
     expected = [] if control & TRIM_OVERRIDE else ([0, 1] if control & OVERRIDE else [1]) + [0, 1] * len(trace.steps)
-    if kicks != expected and trace.release_cycle is not None and len(trace.releases) > len(trace.steps):
+    # a case that ends inside a step has not counted its windows yet
+    inside_step = bool(trace.steps) and (not trace.releases or trace.releases[-1] < trace.steps[-1])
+    if kicks != expected and trace.release_cycle is not None and not inside_step:
         problems.append(f"kick windows {kicks} with control {control:#x}, not {expected}")
     for step, release in zip(trace.steps, [r for r in trace.releases if r > trace.steps[0]] if trace.steps else []):
         expected = logic_ref.step_cycles(trim_override=bool(control & TRIM_OVERRIDE))

@@ -114,7 +114,7 @@ The ports of ``cpll`` are listed in instance order. Buses are separate pins, mos
      - in
      - 1
      - ref
-     - Pulls vci to the middle of its window from a tap of a 4 kΩ divider across vdd.
+     - Pulls vci to the tap of a 4 kΩ divider across vdd that ptap4 to ptap0 select, and holds the divider on.
    * - band2 to band0
      - in
      - 3
@@ -180,6 +180,11 @@ The ports of ``cpll`` are listed in instance order. Buses are separate pins, mos
      - 1
      - async
      - Calibration comparators, high where the integral (proportional) pump's up current exceeds its sinks. Valid while cal is high.
+   * - ptap4 to ptap0
+     - in
+     - 5
+     - ref
+     - Preset tap, one line high and only while preset is. ptap2 is the window's middle (0.392 vdd), and the taps lie 0.03 vdd apart, ptap4 highest.
    * - vdd, vss
      - supply
      - 1
@@ -255,6 +260,11 @@ Control logic ports
      - 1
      - ref
      - To the pins of the same names.
+   * - preset_tap
+     - out
+     - 5
+     - ref
+     - To ptap4 to ptap0. One-hot under preset, 0 otherwise.
    * - band
      - out
      - 3
@@ -309,7 +319,10 @@ Control logic ports
      - Reference cycles for the bias to start.
    * - SWITCH_CYCLES
      - 8
-     - Reference cycles from a band, ratio or kick change to the count that follows it, and the preset's wait after a band step.
+     - Reference cycles from a band, ratio or kick change to the count that follows it.
+   * - PRESET_CYCLES
+     - 16
+     - Reference cycles that the preset holds the chosen tap before the release, and that it pulls vci back from a rail after a band step before the new band is counted.
    * - SETTLE_CYCLES
      - 100
      - Reference cycles for the loop to settle after hold and preset are released.
@@ -489,17 +502,19 @@ The sequencer sees run no sooner than the fourth rising edge of ref_clock after 
 
 1. Bias. bias_en rises and the bias starts for BIAS_CYCLES (12).
 
-2. Band search. With hold and preset asserted vci sits at mid-window, and the divider runs at ratio 10 whatever N. The search counts divider edges over 32 cycles in a trial band and compares the count with the target 32·N.f/10. Three trials (band 4, then 2 or 6, then the odd neighbour) give r, the highest band that counts below the target. Bands r and r + 1 are then counted over 64 cycles each, and the one whose count lies nearer 64·N.f/10 is kept (r on a tie), which is the band with the most vci reserve. Each count opens SWITCH_CYCLES (8) after its band is applied.
+2. Band search. With hold and preset asserted vci sits at the middle tap, and the divider runs at ratio 10 whatever N. The search counts divider edges over 24 cycles in a trial band and compares the count with the target 24·N.f/10. Three trials (band 4, then 2 or 6, then the odd neighbour) give r, the highest band that counts below the target. Bands r and r + 1 are then counted over 64 cycles each, and the one whose count lies nearer 64·N.f/10 is kept (r on a tie), which is the band with the most vci reserve. Each count opens SWITCH_CYCLES (8) after its band is applied.
 
 3. Pump-ratio calibration, beside the search. Both pumps' up-source trims are set at once by successive approximation, leg 9 first. For each leg, cal stays low for 2 cycles while the comparators auto-zero and is high for 6, and the leg is cleared where the comparator reads an up current above the sinks. The 10 steps take 80 cycles. The loop filter adds half an LSB outside cal, so the up-to-sink ratio in operation lies within half an LSB of 1. A final code of 0 or 1023 raises pumpcal_fail_i or pumpcal_fail_p and keeps the code.
 
 4. Bandwidth count. On the edge that ends the search and the pump calibration, kick steers the proportional up current onto the summing node, and after SWITCH_CYCLES the edges are counted over 64 cycles (n1). With n0 the kept band's 64-cycle count from the search, d = n1 - n0, and c0 the band's present trim, the code c from 0 to 15 that minimises the magnitude of d·(30 + 2c) - KP_TARGET·n0·(30 + 2c0) is chosen, the lower code on a tie. When d is below 4, or the best code's d·(30 + 2c)/(30 + 2c0) lies more than 12.5% from KP_TARGET·n0, bwcal_fail rises and the trim is 8. The code replaces the band's entry in the trim table. Under the band override no search has counted, so a 64-cycle window with kick low gives n0 before the kick window.
 
-5. Release. hold, preset and the div domain's reset are released on the edge that writes the trim, 374 cycles (1.496 µs) after the sequencer sees run. The ratio returns to N, and the div domain leaves reset on the second falling edge of div1.
+5. Preset tap. On the edge that writes the trim, the preset moves from the middle tap to the one that the kept band's 64-cycle count picks: one tap down where the count lies more than 1/48 of its target above it, two taps down beyond 3/48, and up alike where it lies below, so that vci starts near the voltage at which the band reaches N.f. The ratio returns to N while the div domain stays in reset.
 
-6. Settling. The loop settles for SETTLE_CYCLES (100).
+6. Release. hold, preset and the div domain's reset are released PRESET_CYCLES (16) after the tap is set, 366 cycles (1.464 µs) after the sequencer sees run. The div domain leaves reset on the second falling edge of div1, and its modulator starts one step past a lag of 0, so the first divide cycle is N + 1 for a fraction other than 0 and the first box, which carries no units, has no lag to cancel.
 
-7. Lock detection. The detector counts divider edges over 64-cycle windows with one cycle between them. A window agrees when it counts 64 edges, one more or one fewer, while neither comparator was set. lock rises after four agreeing windows in a row, 360 cycles (1.44 µs) after the release when every window agrees, which is 734 cycles (2.94 µs) after the sequencer sees run. The phase settles well before the flag, so the lock time of the results (phase error within 20 ps of its final value, from reset) is the shorter figure.
+7. Settling. The loop settles for SETTLE_CYCLES (100).
+
+8. Lock detection. The detector counts divider edges over 64-cycle windows with one cycle between them. A window agrees when it counts 64 edges, one more or one fewer, while neither comparator was set. lock rises after four agreeing windows in a row, 360 cycles (1.44 µs) after the release when every window agrees, which is 726 cycles (2.90 µs) after the sequencer sees run. The phase settles well before the flag, so the lock time of the results (phase error within 20 ps of its final value, from reset) is the shorter figure.
 
 .. list-table:: Start-up timing, from the edge on which the sequencer sees run to the release
    :header-rows: 1
@@ -509,17 +524,21 @@ The sequencer sees run no sooner than the fourth rising edge of ref_clock after 
    * - Bias
      - 12
    * - Band search, pump calibration beside it
-     - 286
+     - 262
    * - Bandwidth count
      - 76
+   * - Preset tap
+     - 16
    * - Release
-     - 374
+     - 366
    * - Release with the band override
-     - 245
+     - 261
    * - Release with the trim override
-     - 298
+     - 290
+   * - Band step in track, from the step to the release
+     - 183
 
-Once locked, lock falls and loss_of_lock rises after one window whose count differs from 64 by two or more, or one in which a comparator stayed set for the whole window. loss_of_lock stays set until run is cleared, and lock can return after four more agreeing windows. In track, a comparator that stays set for a whole window (a rail window) steps the band by one toward its side (vhigh up, vlow down), whether lock had been declared or not. hold and preset are asserted for SWITCH_CYCLES, the table's trim of the new band is applied and the loop settles again. The sequencer stops and raises no_band in band 0 at vlow, in band 7 at vhigh, or at a rail opposite to a step taken since the last lock, because the target then lies between two bands. In the stopped state every output is frozen until run is cleared. No band step is taken under the band override.
+Once locked, lock falls and loss_of_lock rises after one window whose count differs from 64 by two or more, or one in which a comparator stayed set for the whole window. loss_of_lock stays set until run is cleared, and lock can return after four more agreeing windows. In track, a comparator that stays set for a whole window (a rail window) steps the band by one toward its side (vhigh up, vlow down), whether lock had been declared or not. hold, preset and the div domain's reset are asserted with the middle tap, and after PRESET_CYCLES the new band is counted at ratio 10 over 64 cycles without kick (n0) and 64 with it, which sets its trim as in step 4 and picks its tap as in step 5. The release follows PRESET_CYCLES later, 183 cycles after the step, and the loop settles again. Under the trim override no count is taken and the table's trim and the middle tap are used. The sequencer stops and raises no_band in band 0 at vlow, in band 7 at vhigh, or at a rail opposite to a step taken since the last lock, because the target then lies between two bands. In the stopped state every output is frozen until run is cleared. No band step is taken under the band override.
 
 Results
 -------

@@ -606,3 +606,8 @@ Flow under an outer parallel make
 ---------------------------------
 
 In the first .ci/run with the flow bench (commit c397fc8) the flow stopped at once in its clock tree stage with "No rule to make target ... 2_1_floorplan.sdc". .ci/run calls ``make -j2 pytest signoff``, so signoff, the flow bench and the flow's own make inherited the outer make's jobserver in MAKEFLAGS, and the stock flow's steps ran out of order. The flow bench's runs under ``signoff sim`` had no outer make, so they did not show it. The same start of flow/run.sh under a ``make -j2`` stopped the same way within 40 s. flow/run.sh now clears MAKEFLAGS, MFLAGS and MAKELEVEL and runs the flow's make with -j1. The layout fault's run failed the same way there, so signoff counted three of four faults caught.
+
+Lock time at ss with one preset tap
+-----------------------------------
+
+The model bench's lock_us was 1.72, 1.95 and 1.65 µs at tt, ss and ff against the 2 µs limit and the 1.8 µs aimed at. The start-up held the loop for 374 reference cycles, and the preset's one mid-window tap left band 0 at N.f = 10.3 running 7.46% slow at ss, which took 456 ns to settle. The search's trial counts were cut from 32 to 24 cycles, the preset divider got five taps that the kept band's 64-cycle count chooses from, and the release came 366 cycles after run. With taps 0.02 vdd apart (14 mV, about 1/32 of f at tt, one tap beyond 1/64 of the target and two beyond 3/64) the top tap moved that case only 4.6% at ss, where the ring's gain at mid-window is lower, and lock_us was 1.84 µs there (model, the model bench's lock part on its block measurements at ss, with the taps 14 mV apart in a version that was not committed). With taps 0.03 vdd apart and the thresholds at 1/48 and 3/48 the case starts 0.62% slow and settles in 296 ns, and lock_us is 1.76 µs at ss (``benches/model.py --lock-only``, commit 64a6ec8).

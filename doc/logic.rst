@@ -18,7 +18,10 @@ The control logic is ``cpll_ctrl`` (rtl/cpll_ctrl.sv), synthesisable SystemVeril
      - Register block, status read port, the calibrations' write ports.
    * - startup_sequencer
      - ref
-     - Bias, band search with the pump calibration beside it, bandwidth count, release, settling, rail steps, no_band.
+     - Bias, band search with the pump calibration beside it, bandwidth count, preset tap, release, settling, rail steps with their own count, no_band.
+   * - preset_tap
+     - ref
+     - Preset tap from a band's 64-cycle count against the target.
    * - band_search
      - ref
      - Binary search and the final pair of counts.
@@ -113,7 +116,11 @@ Ports
    * - preset
      - out
      - 1
-     - Closes the preset switch, which pulls vci to mid-window.
+     - Closes the preset switch and turns the preset divider on.
+   * - preset_tap
+     - out
+     - 5
+     - The preset divider's tap, one-hot while preset is high and 0 otherwise. Bit 2 is the window's middle.
    * - cal
      - out
      - 1
@@ -169,7 +176,10 @@ Ports
      - Reference cycles for the bias to settle.
    * - SWITCH_CYCLES
      - 8
-     - Reference cycles from a band, ratio or kick change to the opening of the count that follows it, and of the preset's wait after a band step.
+     - Reference cycles from a band, ratio or kick change to the opening of the count that follows it.
+   * - PRESET_CYCLES
+     - 16
+     - Reference cycles that the preset holds the chosen tap before the release, and that it pulls vci from a rail after a band step before the new band is counted.
    * - SETTLE_CYCLES
      - 100
      - Reference cycles for the loop to settle after hold and preset are released.
@@ -233,7 +243,7 @@ Start-up sequence
      - Outputs
      - Next
    * - idle
-     - bias_en 0, hold 1, preset 1, div domain in reset
+     - bias_en 0, hold 1, preset 1 at the middle tap, div domain in reset
      - bias when run is set, the configuration taken on the same edge
    * - bias
      - bias_en 1
@@ -243,21 +253,24 @@ Start-up sequence
      - bandwidth when the search (or, with the band override, SWITCH_CYCLES of preset) and the pump calibration have both ended
    * - bandwidth
      - hold 1, preset 1, div domain in reset at ratio 10, kick from the bandwidth calibration
-     - settle when the count ends, releasing hold, preset and the div domain's reset on the same edge as the trim table's entry is written
+     - preset when the count ends, on the edge that writes the trim table's entry and sets the tap that the count picks (with the trim override, straight from search with the search's count)
    * - preset
-     - hold 1, preset 1, the div domain running
-     - settle after SWITCH_CYCLES, releasing hold and preset
+     - hold 1, preset 1 at the chosen tap, div domain in reset at ratio N
+     - settle after PRESET_CYCLES, releasing hold, preset and the div domain's reset together
+   * - step
+     - hold 1, preset 1 at the middle tap, div domain in reset
+     - bandwidth after PRESET_CYCLES, with a count of its own without kick (with the trim override, preset at the middle tap)
    * - settle
      - hold 0, preset 0
      - track after SETTLE_CYCLES
    * - track
      - hold 0, preset 0, lock detector on
-     - preset with the band stepped at a rail, or stopped
+     - step with the band stepped at a rail, or stopped
    * - stopped
      - no_band 1, every other output frozen
      - idle when run is cleared
 
-The div domain is held in reset during the search and the bandwidth count, and the divider runs at ratio 10 (COUNT_RATIO) from the search's first count to the end of the kick window, whatever N. It returns to N on the edge that releases hold, and the div domain leaves reset on the second falling edge of div1 after it. sel stays 0 while cal is high. A rail window (below) in track steps the band by one toward the rail's side (vhigh up, vlow down) and goes through preset and settle again, with the table's trim for the new band. The sequencer stops with no_band in band 0 at vlow, in band 7 at vhigh, and at a rail on the side opposite to a step taken since the last lock, because then the target lies between two bands. A lock clears the memory of the last step, so a ring that drifts after lock can be followed band by band.
+The div domain is held in reset from the start until the release, and the divider runs at ratio 10 (COUNT_RATIO) from the search's first count to the end of the kick window, whatever N. The fraction copied for the div domain is 0 while it counts, because the held modulator adds its first carry to the ratio (Div domain, Timing). The ratio returns to N on the edge after the kick window, and the div domain leaves reset on the second falling edge of div1 after the release. sel stays 0 while cal is high. Every count is taken at the middle tap, and the preset moves to the chosen tap only after the last count. A rail window (below) in track steps the band by one toward the rail's side (vhigh up, vlow down), asserts hold, preset at the middle tap and the div domain's reset, and after PRESET_CYCLES counts the new band as the band override does (a window without kick, then the kick window), so the new band's table entry is rewritten from its own count before it is used. The tap that this count picks is held for PRESET_CYCLES, and the loop settles again. The sequencer stops with no_band in band 0 at vlow, in band 7 at vhigh, and at a rail on the side opposite to a step taken since the last lock, because then the target lies between two bands. A lock clears the memory of the last step, so a ring that drifts after lock can be followed band by band.
 
 .. list-table:: Start-up timing in reference cycles, from the edge on which the sequencer first sees run to the edge that releases hold and preset (cpll.logic_ref.release_cycles)
    :header-rows: 1
@@ -270,33 +283,68 @@ The div domain is held in reset during the search and the bandwidth count, and t
      - 12
      - BIAS_CYCLES
    * - band search, pump calibration beside it
-     - 286
-     - 3 × 44 and 2 × 76 for the counts with their waits, 2 for the start and the end
+     - 262
+     - 3 × 36 and 2 × 76 for the counts with their waits, 2 for the start and the end
    * - bandwidth count
      - 76
-     - 75 for the kick window with its wait, from the edge that ends the search, 1 for the write of the code
+     - 75 for the kick window with its wait, from the edge that ends the search, 1 for the write of the code and the tap
+   * - preset tap
+     - 16
+     - PRESET_CYCLES
    * - release
-     - 374 (1.496 µs)
+     - 366 (1.464 µs)
      - the sum
    * - with the band override
-     - 245
+     - 261
      - the pump calibration (82) in place of the search, and a window without kick (75) before the kick window
    * - with the trim override
-     - 298
-     - no bandwidth count
+     - 290
+     - no bandwidth count, the tap from the search's count
+   * - band step in track, from the step
+     - 183
+     - PRESET_CYCLES, both windows (151), PRESET_CYCLES (cpll.logic_ref.step_cycles)
 
-The sequencer can see run no sooner than the fourth rising edge after rstb rises (two for the reset synchroniser, one to write run, one to read it). The lock flag needs SETTLE_CYCLES and four windows of 65 cycles after the release, 360 cycles (1.44 µs). In the logic bench every case that locked without a band step released hold 374 cycles after the sequencer saw run and raised lock 360 cycles later.
+The sequencer can see run no sooner than the fourth rising edge after rstb rises (two for the reset synchroniser, one to write run, one to read it). The lock flag needs SETTLE_CYCLES and four windows of 65 cycles after the release, 360 cycles (1.44 µs). In the logic bench every case that locked without a band step released hold 366 cycles after the sequencer saw run and raised lock 360 cycles later, and each band step released hold 183 cycles after the step.
+
+Each count is no longer than its resolution needs:
+
+.. list-table:: Counts and the resolution each must reach, at ratio 10 with the tt tuning table
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Count
+     - Cycles
+     - Resolution needed
+   * - binary search trial
+     - 24
+     - A trial decides wrongly only where the target lies within the count's error of the trial band's mid-window frequency, and that band then stays in the final pair, so the error must stay under half the spacing of neighbouring bands. One edge in 24·N.f/10 is 4.2% at N.f = 10, where bands 0 and 1 lie 16.4% apart, and 2.3% at N.f = 18, where bands 6 and 7 lie 5.9% apart (half of it 2.95%). 20 cycles would leave 2.8% there.
+   * - pair of the search
+     - 64
+     - The kept band's count is n0 of the bandwidth count and must match the kick window.
+   * - kick window
+     - 64
+     - d = n1 - n0 is 31 to 56 edges and known to one or two, against a trim step of 3.3 to 6.7% of the proportional current.
+   * - preset tap
+     - none
+     - The kept band's 64-cycle count resolves 0.9 to 1.6% of f, against taps about 4% apart.
 
 Band search
 -----------
 
-The search runs the divider at ratio 10, counts divider edges over 32 reference cycles in a trial band and compares the count c with the fractional target 32·N.f/10, as the sign of c·10·2^20 - 32·(N·2^20 + f), so no division is needed. A count below the target keeps the trial band's bit. Three trials (bands 4, then 2 or 6, then the odd neighbour) end on r, the highest band whose count is below the target, or 0 when none is. The pair r and r + 1 is then counted over 64 cycles each (6 and 7 when r is 7), and the band whose count lies nearer 64·N.f/10 is kept, r on a tie. The kept band's 64-cycle count is kept as the bandwidth calibration's n0. Since vci is preset to within about 1 mV of mid-window, every count measures a band's mid-window frequency.
+The search runs the divider at ratio 10, counts divider edges over 24 reference cycles in a trial band and compares the count c with the fractional target 24·N.f/10, as the sign of c·10·2^20 - 24·(N·2^20 + f), so no division is needed. A count below the target keeps the trial band's bit. Three trials (bands 4, then 2 or 6, then the odd neighbour) end on r, the highest band whose count is below the target, or 0 when none is. The pair r and r + 1 is then counted over 64 cycles each (6 and 7 when r is 7), and the band whose count lies nearer 64·N.f/10 is kept, r on a tie. The kept band's 64-cycle count is kept as the bandwidth calibration's n0 and picks the preset tap. Since vci is preset to within about 1 mV of mid-window, every count measures a band's mid-window frequency.
 
 Each count opens SWITCH_CYCLES after its band reaches the band output. The count reaches the ref domain two cycles late through its synchroniser, so a window's snapshot is taken two cycles after the instant from which it counts edges, and the band reaches its output one cycle after the search decides it. The search's wait after a decision is therefore SWITCH_CYCLES + 2 cycles, and the window opens on the edge 8 cycles after the band output changes.
 
-At ratio 10 a 32-cycle count holds 32 edges at 2.5 GHz and 57.6 at 4.5 GHz, so it resolves 3.1 to 1.7% of f, and it is one edge low or high depending on where the window falls. A trial band within that distance of the target can therefore go either way. The pair of 64-cycle counts resolves 1.6 to 0.9%, and a band picked one step off by the count is corrected by a rail step after settling.
+At ratio 10 a 24-cycle count holds 24 edges at 2.5 GHz and 43.2 at 4.5 GHz, so it resolves 4.2 to 2.3% of f, and it is one edge low or high depending on where the window falls. A trial band within that distance of the target can therefore go either way, and it then stays in the pair. The pair of 64-cycle counts resolves 1.6 to 0.9%, and a band picked one step off by the count is corrected by a rail step after settling.
 
 Divider edges are counted in the div domain by a 9-bit Gray counter on the falling edge of div1 and read in the ref domain through a two-flop synchroniser. One Gray bit changes per edge, so a sample taken during a change is off by at most one edge, and the difference of two samples counts the edges between them. The flow must hold the skew between the Gray bits at the synchroniser under one div1 period (1.4 ns at the 700 MHz that div1 reaches at ratio 10 with a 7 GHz ring). The fastest band, about 7 GHz, gives 180 edges in 64 cycles at ratio 10, well inside the counter's 511, and the search's product c·10 needs 13 bits.
+
+Preset tap
+----------
+
+The preset divider has five taps 0.03 vdd apart (about 21 mV, 1/24 of f at mid-window at tt), with tap 2 at the window's middle, 0.392 vdd. Every count is taken at tap 2. On the edge after the kick window, which writes the trim, ``preset_tap`` compares the band's 64-cycle count without kick (n0) with 64·N.f/10 in the search's scaled form, e = c·10·2^20 - 64·(N·2^20 + f). One tap is taken toward the target where |e| exceeds 4/3 of N·2^20 + f (the count more than 1/48 of the target off), and two where |e| exceeds four times it (3/48), down where the ring counts fast and up where it counts slow. The preset holds that tap for PRESET_CYCLES, which is 3.9 time constants of the preset's series resistance and Ci at ss (16.4 ns), and then hold and preset are released together. With the trim override the search's count of the kept band picks the tap, and with the band and trim overrides both set the tap stays at 2. ``cpll.logic_ref.preset_tap(count, N, f)`` gives the same tap.
+
+In the model at ss (``benches/model.py --lock-only``, commit 64a6ec8) band 0 at N.f = 10.3 runs 7.46% slow at the middle tap, which cost 456 ns of settling. Tap 4 starts it 0.62% slow, and it settles in 296 ns.
 
 Pump calibration
 ----------------
@@ -329,9 +377,9 @@ Bandwidth calibration
 
 The bandwidth calibration starts on the edge that ends the band search and the pump calibration, with hold and preset still asserted and the divider still at ratio 10. n0 is the kept band's 64-cycle count from the search, taken with kick low at that band's trim. On the same edge kick rises and the band output returns to the kept band where the pair's last count was on the other band. After SWITCH_CYCLES the divider edges are counted over 64 cycles with kick high (n1). The 8 cycles stay when the kept band was counted last, because the kick itself needs them. With the band override no search has counted, so a 64-cycle window with kick low (n0) comes first, SWITCH_CYCLES after the ratio change, and kick rises after it.
 
-The kick adds the proportional up current to the ring's summing node, so d = n1 - n0 over n0 is kp's share of that current, scaled by 30 + 2c at trim c. At the band's present trim c0 the code c from 0 to 15 that minimises the magnitude of d·(30 + 2c) - KP_TARGET·n0·(30 + 2c0) is chosen, the lower code on a tie. KP_TARGET carries its 8 fraction bits as a factor of 256 on both sides, so no division is needed. For d above 0 code c + 1 is nearer than c exactly where d·(31 + 2c) lies below KP_TARGET·n0·(30 + 2c0), so the code is the number of the 15 codes 0 to 14 for which that holds. The 15 comparisons run in parallel on the edge that ends the kick window. The count fails, raises bwcal_fail and leaves the trim at 8 when d is below 4 (a ring that does not follow the kick, or a count that falls) or when the best code's d·(30 + 2c)/(30 + 2c0) lies more than 12.5% from KP_TARGET·n0. The code found, or 8, replaces the table entry of the band in use on the edge that releases hold and preset, so a later band step takes the table's code for the new band. ``cpll.logic_ref.bandwidth_trim(d, n0, c0, kp_target)`` gives the same code and flag for a wanted d/n0 kp_target, rounded as the register holds it.
+The kick adds the proportional up current to the ring's summing node, so d = n1 - n0 over n0 is kp's share of that current, scaled by 30 + 2c at trim c. At the band's present trim c0 the code c from 0 to 15 that minimises the magnitude of d·(30 + 2c) - KP_TARGET·n0·(30 + 2c0) is chosen, the lower code on a tie. KP_TARGET carries its 8 fraction bits as a factor of 256 on both sides, so no division is needed. For d above 0 code c + 1 is nearer than c exactly where d·(31 + 2c) lies below KP_TARGET·n0·(30 + 2c0), so the code is the number of the 15 codes 0 to 14 for which that holds. The 15 comparisons run in parallel on the edge that ends the kick window. The count fails, raises bwcal_fail and leaves the trim at 8 when d is below 4 (a ring that does not follow the kick, or a count that falls) or when the best code's d·(30 + 2c)/(30 + 2c0) lies more than 12.5% from KP_TARGET·n0. The code found, or 8, replaces the table entry of the band in use on the edge after the kick window, the edge that also sets the preset tap. A band step in track counts the new band again in the same way, with its own window without kick, so the new band never runs on a table entry that no count has checked. ``cpll.logic_ref.bandwidth_trim(d, n0, c0, kp_target)`` gives the same code and flag for a wanted d/n0 kp_target, rounded as the register holds it.
 
-At ratio 10 a 64-cycle count holds n0 = 64 to 115 edges from 2.5 to 4.5 GHz, and at a d/n0 of 0.49 d is 31 to 56 edges. n0 and n1 are counted in the same band 75 cycles apart, or 151 where the lower band of the pair is kept, so a drift of the ring between them adds to d. Each count is one edge low or high depending on where its window falls, so d is known to one or two edges, 2 to 6% of d, against a code step of 3.3 to 6.7% of the proportional current. The code found can therefore lie one or two codes from the best. In the logic bench's bandwidth cases it was the best.
+At ratio 10 a 64-cycle count holds n0 = 64 to 115 edges from 2.5 to 4.5 GHz, and at a d/n0 of 0.49 d is 31 to 56 edges. n0 and n1 are counted in the same band 75 cycles apart, or 151 where the lower band of the pair is kept, so a drift of the ring between them adds to d. Both are counted at the middle tap, before the preset moves to its own. Each count is one edge low or high depending on where its window falls, so d is known to one or two edges, 2 to 6% of d, against a code step of 3.3 to 6.7% of the proportional current. The code found can therefore lie one or two codes from the best. In the logic bench's bandwidth cases it was the best.
 
 Lock detector
 -------------
@@ -455,7 +503,7 @@ Timing
 
 The divider latches ratio at its output edge n and counts it until edge n + 1. The falling edge of div1 that follows edge n is update n. Update n puts out the ratio of the cycle that starts at edge n + 1 and the sel and swap of the box at edge n + 1, so every output has one divide cycle to settle before it is used.
 
-The lag L of divider edge m behind the ideal edge, in VCO periods, obeys L(m+1) = L(m) + ratio(m) - N.f. The modulator's 20-bit accumulator holds L itself. At each update it subtracts f, and the borrow of that subtraction is the carry that makes the next ratio N + 1, so L stays in [0, 1). The requantizer and the modulator read the same accumulator value at the same clock edge, so the code applied in a box is the requantized lag of the divide cycle that ends at that box's Div0 edge. After reset L is taken as 0 at the first update, which puts a constant offset of f into the lag. The loop absorbs it as static phase.
+The lag L of divider edge m behind the ideal edge, in VCO periods, obeys L(m+1) = L(m) + ratio(m) - N.f. The modulator's 20-bit accumulator holds L itself. At each update it subtracts f, and the borrow of that subtraction is the carry that makes the next ratio N + 1, so L stays in [0, 1). The requantizer and the modulator read the same accumulator value at the same clock edge, so the code applied in a box is the requantized lag of the divide cycle that ends at that box's Div0 edge. The first divider edge after the reset's release carries the reset's outputs, no units, so its lag must be 0. Until its first update the modulator therefore stands as if it had just stepped from a lag of 0: it reads out a lag of 1 - f and a carry for any fraction other than 0 (0 and no carry with dsm_en low or f = 0), so the first divide cycle is N + 1 and the second box cancels a lag of 1 - f. A flag that the reset clears selects these start values, which are fixed while the reset is asserted because n_int, frac and dsm_en are, and the first update loads the registers. With the first reset's accumulator at 0 the first box sat f VCO periods (84 ps at N.f = 14.3 at ss) off the later ones. ``cpll.logic_ref.DeltaSigma`` takes the same start values as its reset state.
 
 Requantizer and unit selection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -481,7 +529,7 @@ Reset
    * - Register
      - Value while rstb is low
    * - lag, carry
-     - 0, so ratio = n_int
+     - 1 - f and 1 for f other than 0 with dsm_en high, otherwise 0 and 0, so ratio = n_int + 1 or n_int
    * - residue
      - 0
    * - pointer, sel
@@ -494,7 +542,7 @@ Every output is known while rstb is low, given known configuration inputs.
 Co-simulation
 -------------
 
-The wrapper ``cpll_cosim`` carries the div-domain ports and passes the ref-domain configuration of the blocks (band, trim, preset, hold, cal, kick and both pump trims) straight through to its outputs. It also takes calsign_i and calsign_p, which nothing in the div domain uses, so that a deck wires the comparators to the logic as the chip does. The shim that ngspice's ``vlnggen`` script compiles addresses port bits with 32-bit integer shifts, so no port may be wider than 32 bits. The wrapper therefore has two input vectors and three output vectors, and Verilator groups ports by width, so their order can differ from the declaration. The build reads the order from the generated headers into build/rtl/cpll_cosim.ports.json, and the deck helper takes it from there. Within each port the first d_cosim node is the most significant bit.
+The wrapper ``cpll_cosim`` carries the div-domain ports and passes the ref-domain configuration of the blocks (band, trim, preset, hold, cal, kick and both pump trims) straight through to its outputs. It does not carry preset_tap. The co-simulated decks run with preset low, where every tap line is low, so they tie ptap2 to the preset net and the other four tap lines to ground, which gives the same pins without five more kit inverters in the transistor loop. It also takes calsign_i and calsign_p, which nothing in the div domain uses, so that a deck wires the comparators to the logic as the chip does. The shim that ngspice's ``vlnggen`` script compiles addresses port bits with 32-bit integer shifts, so no port may be wider than 32 bits. The wrapper therefore has two input vectors and three output vectors, and Verilator groups ports by width, so their order can differ from the declaration. The build reads the order from the generated headers into build/rtl/cpll_cosim.ports.json, and the deck helper takes it from there. Within each port the first d_cosim node is the most significant bit.
 
 .. list-table:: d_cosim inputs, in instance order
    :header-rows: 1
@@ -570,13 +618,13 @@ Logic bench
 
 benches/logic.py is a command bench (bench logic in signoff/cpll.toml, with no_corners) that prints failures and reset_unknowns. It first runs the reset test tests/rtl/reset_tb.sv in Icarus, in which every register starts at x. The test asserts rstb once with known inputs, checks every output bit and the read port at all eight addresses while four reference and div1 cycles run in reset and for 20 cycles after its release, and prints the number of output bits that were x or z at any check (reset_unknowns).
 
-It then drives ``cpll_ctrl`` from cocotb in Icarus (benches/logic_cases.py). One event loop produces the reference, the register writes, the window and calibration comparators and div1 around the plant ``cpll.plant``. The plant's ring frequency comes from the tuning table by band and vci, linear between the table's points and beyond them. With hold and preset high vci moves to the preset voltage with the time constant of the preset's series resistance and Ci, both taken from the operating point of loop_filter at tt (below). Released, it moves with a 100 ns time constant toward the vci at which the band runs at fref times the divider's mean ratio (the last 32 divide cycles since the release, so the counts at ratio 10 under hold do not enter it), and it stops at the pump compliance 50 mV outside the window. vlow and vhigh are vci below 0.15 V and above 0.40 V. The divider loads the logic's ratio at each output edge, counts ring periods, and raises div1 for 0.5 ns. Each case starts with rstb low and one 1 ps pulse of ref_clock, so that the ref domain's synchronous reset acts before the counted cycles.
+It then drives ``cpll_ctrl`` from cocotb in Icarus (benches/logic_cases.py). One event loop produces the reference, the register writes, the window and calibration comparators and div1 around the plant ``cpll.plant``. The plant's ring frequency comes from the tuning table by band and vci, linear between the table's points and beyond them. With hold and preset high vci moves to the voltage of the logic's preset tap (vpre plus the tap's distance from the middle tap times the tap step) with the time constant of the preset's series resistance and Ci, all taken from the operating point of loop_filter at tt (below). Released, it moves with a 100 ns time constant toward the vci at which the band runs at fref times the divider's mean ratio (the last 32 divide cycles since the release, so the counts at ratio 10 under hold do not enter it), and it stops at the pump compliance 50 mV outside the window. vlow and vhigh are vci below 0.15 V and above 0.40 V. The divider loads the logic's ratio at each output edge, counts ring periods, and raises div1 for 0.5 ns. Each case starts with rstb low and one 1 ps pulse of ref_clock, so that the ref domain's synchronous reset acts before the counted cycles.
 
 With kick high the ring runs faster by g·(30 + 2c)/46 at the logic's trim c, since the tuning table carries no ring current. The kick gain g is 0.45, the d/n0 that the model bench counts at tt in band 7, whose reset trim is 8 (Loop model, Bandwidth count). It is about twice the small-signal γβ of 0.21 because the kick nearly doubles the ring's isum. g = 0 is a ring that does not follow the kick. Each pump's up-to-sink ratio is its untrimmed ratio (1.0 for the integral pump and 0.8 for the proportional one, apart so that a crossing of the pumps shows) times 0.6 + 0.0045·w, where w is the trim code's weight in LSB, so the trim brackets untrimmed ratios from 0.61 to 1.67. The calibration comparator reads 1 where that ratio exceeds 1, once the box has been open for 1.5 reference cycles, and the opposite sign before, so that a sign read too early shows.
 
 The tuning table model/cpll/tuning_tt.csv is generated by ``python3 -m cpll.tuning_table`` (``make tuning-table``), which runs the ring's tuning (cpll.tuning, buffered output, transistors) at tt for every band at six vci points across the window. Its second line gives the CPU time of the run that made it.
 
-The preset table model/cpll/preset.csv is generated by ``python3 -m cpll.preset`` (``make preset``). It runs the operating point of loop_filter alone (``cpll.preset.measure``, transistors) with preset asserted, up idle, the middle trim code and irep from a copy of the ring's replica, at tt, ss and ff, each at its own temperature and at 0 and 105 °C. Each row gives vpre (v(ni)), the window's middle as the mean of the two comparator thresholds from the same run, and the series resistance from the divider's tap through the preset switch to ni. The plant takes the row at tt and 25 °C.
+The preset table model/cpll/preset.csv is generated by ``python3 -m cpll.preset`` (``make preset``). It runs the operating point of loop_filter alone (``cpll.preset.measure``, transistors) with preset asserted, up idle, the middle trim code and irep from a copy of the ring's replica, at tt, ss and ff, each at its own temperature and at 0 and 105 °C. The deck selects the middle tap. Each row gives vpre (v(ni)), the window's middle as the mean of the two comparator thresholds from the same run, the series resistance from the divider's middle tap through the preset switch to ni, and the tap step as half the voltage between taps 1 and 3. The plant takes the row at tt and 25 °C. With the taps the string's resistors changed and the middle tap's divide ratio did not, and the regenerated table repeats vpre, the window and the series resistance of the single-tap divider to the last digit, with tap steps of 21.0 mV at tt, 19.9 to 20.0 mV at ss and 22.0 to 22.1 mV at ff (4.7 CPU seconds for the seven runs).
 
 .. list-table:: Preset, operating point of loop_filter (transistors), python3 -m cpll.preset, 3.1 CPU seconds for the seven runs
    :header-rows: 1
@@ -641,12 +689,13 @@ The preset table model/cpll/preset.csv is generated by ``python3 -m cpll.preset`
 
 vpre must lie within 10 mV of the window's middle at every row, and ``python3 -m cpll.preset`` exits with an error where a row does not.
 
-Every case checks, at every reference cycle, that trim equals the table entry of the band (with the entry that ``cpll.logic_ref.bandwidth_trim`` picks from the logic's own kick counts written at the release), that hold and preset move together, that cal is high only under hold and preset and with sel at 0, and that kick is high only under hold and never with cal. A lock must come no sooner than SETTLE_CYCLES and four windows after the release. A search is checked count by count (each count within one edge of the plant's frequency over the window) and decision by decision (the reference ``cpll.logic_ref.band_search`` fed with the logic's own counts must try the same bands and keep the same one). Every case also checks the start-up sequence:
+Every case checks, at every reference cycle, that trim equals the table entry of the band (with the entry that ``cpll.logic_ref.bandwidth_trim`` picks from the logic's own kick counts written on the edge after each kick window), that hold and preset move together, that exactly one preset tap line is high under preset and none without it, that every count is taken at the middle tap, that cal is high only under hold and preset and with sel at 0, and that kick is high only under hold and never with cal. A lock must come no sooner than SETTLE_CYCLES and four windows after the release. A search is checked count by count (each count within one edge of the plant's frequency over the window) and decision by decision (the reference ``cpll.logic_ref.band_search`` fed with the logic's own counts must try the same bands and keep the same one). Every case also checks the start-up sequence:
 
 - each kick count lies within one edge of the plant's frequency over the window, and the logic's n0 equals the count without kick (the search's 64-cycle count of the kept band, or with the band override the window without kick),
-- the kick windows are the kick window alone after a search, a window without kick and one with it under the band override, and none under the trim override,
+- the kick windows are the kick window alone after a search, a window without kick and one with it under the band override and after each band step, and none under the trim override,
+- at every release the preset holds the tap that ``cpll.logic_ref.preset_tap`` picks from the band's count without kick (the middle tap where no count was taken),
 - cal is high for 6 cycles ten times with 2 low cycles between, each step holds one code with its leg set, and the final codes equal ``cpll.logic_ref.pump_calibration`` fed with the plant's comparators (or no cal at all under the pump override),
-- hold and preset are released exactly ``cpll.logic_ref.release_cycles`` cycles after the sequencer sees run,
+- hold and preset are released exactly ``cpll.logic_ref.release_cycles`` cycles after the sequencer sees run, and ``cpll.logic_ref.step_cycles`` after each band step,
 - every count window under hold opens no sooner than SWITCH_CYCLES after the last band, ratio or kick change, and, where the change that it waits for (band for the search, ratio for the count without kick, kick for the one with it) came after the previous window closed, less than SWITCH_CYCLES + 1 after it.
 
 The opening is measured on the plant's divider edges, not on the logic's timing: the bench keeps the time of every div1 falling edge and the offset between its own count of them and the logic's edge counter, and reads the window's snapshot of the count. The edges that the window leaves out and the first edge it counts bracket its opening.
@@ -674,7 +723,11 @@ A case fails on any of these or on its own check below.
    * - rail_high, rail_low
      - At the mid-window frequency of band 3 (3.93 GHz today), after lock the ring moves so that the target lies 3% beyond the band's upper (lower) window edge. loss_of_lock must rise and the logic must lock again one band up (down).
    * - requantizer
-     - Fraction 0.0013 at N = 14. ratio, sel and swap at every divider edge from the start equal the Python model's (ratio 10 accepted while the div domain is in reset for the counts under hold, which must occur), and at least one selection of all 32 units occurs.
+     - Fraction 0.0013 at N = 14. ratio, sel and swap at every divider edge from the start equal the Python model's (while the div domain is in reset, ratio 10 for the counts under hold, which must occur, and the register block's reset ratio 14 before the sequence starts), and at least one selection of all 32 units occurs.
+   * - band_step
+     - At band 3's mid-window frequency, with band 4's table entry written as 3, the ring moves after lock so that the target lies 3% above band 3's window. The band steps to 4, which is counted again, its table entry must take the code that ``cpll.logic_ref.bandwidth_trim`` picks from those counts and differ from the 3 written, and the case must lock in band 4.
+   * - first_box
+     - N.f = 14.3, with a band step after lock as in band_step, so the div domain leaves reset twice. From the first divider edge after each release, e(m) = L(m) - u(m)/32, with L the lag that the recorded ratios give and 0 at that first edge and u the units selected, must stay within one unit (1/32 of a VCO period) either side of 0 over 64 edges, the first box included.
    * - override
      - Band 1 from the control register with the default trim table, at band 1's mid-window frequency. No search runs, n0 is counted in a window of its own, and the case locks in band 1 with the trim from the kick count.
    * - pump_calibration
@@ -725,7 +778,7 @@ Layout flow
    * - reg_read_data, lock, loss_of_lock, no_band, search_done
      - output 0 to 1600 ps
      - Read by the same bus on the next edge.
-   * - bias_en, hold, preset, cal, kick, band, trim, pumptrim_i, pumptrim_p
+   * - bias_en, hold, preset, preset_tap, cal, kick, band, trim, pumptrim_i, pumptrim_p
      - output 0 to 2000 ps
      - cal opens the box on the next reference edge, and the others act over many cycles.
    * - ratio, sel, swap
@@ -757,9 +810,9 @@ Layout flow
    * - settings copied for the div domain (fraction and enables) to the div domain
      - false path
      - They change only while div_hold holds the div domain in reset, and its registers read them two falling edges of div1 after the release at the earliest.
-   * - n_div to ratio
+   * - n_div, frac_div and dsm_div to ratio
      - max delay 1400 ps with the port's output delay, about 1 ns, no hold check
-     - n_div reaches ratio through the modulator's adder and moves only while div_hold is set, at a time with no relation to div1.
+     - n_div reaches ratio through the modulator's adder, and frac_div and dsm_div through the held modulator's first carry. They move only while div_hold is set, at a time with no relation to div1.
    * - inside the div domain (modulator, requantizer, DWA pointer, LFSR)
      - multicycle 2 for setup
      - These registers leave reset only after the search and the kick count, with the ring in the band picked for N.f, which spans far less than 2:1, so div1 then stays under 500 MHz. Only the edge counter and the reset synchronisers run at 1 GHz. The modulator's 20-bit subtraction and the requantizer's carry into the DWA rotation took about 1.2 and 1.5 ns at the slow corner in the synthesised netlist.
@@ -774,15 +827,15 @@ Verification
    * - Test
      - Check
    * - tests/test_logic_ref.py
-     - For N of 10, 14 and 17 and the fractions 0.0013, 0.0627, 0.25 + 2^-20, 0.3, 0.5 - 2^-20, 0.5 and 0.99 over 4000 edges, with the one-update pipeline: e(m) spans less than 2/32 and its running sum a band of at most 1/32. A one-cycle delay of k or a sign error breaks the band. 32 units at 0.0013 in 1 to 3% of edges, DWA use of every unit equal within one over the window, thermometer selection with DWA off, the LFSR period, reset values. The band search's reference: the sign and scale of the count error for 32 and 64 cycles, the trial order and the pair, both ends, every result, the tie, and the trim table's nibble order and the replacement of one entry. The pump calibration's reference: within one LSB below six balance points, the legs tried from 9 down, the flag at both ends, and a sign read the wrong way round ending far off. The bandwidth calibration's reference: KP_TARGET rounded to 8 fraction bits and read from the logic, with the register block's default and cpll.design equal to it, known codes for d of 20, 25 and 30, a response twice the target and a target half the response failing, the 12.5% verdict on both sides of its edge at code 15 and at code 0, the tie kept at the lower code, d below 4 or negative, a brute-force scan over d, n0 and c0 at 44/256 and 125/256, and bad inputs. The count error at ratio 10 and at the fastest band's 180 edges. The start-up length of 374 cycles and its variants.
+     - For N of 10, 14 and 17 and the fractions 0.0013, 0.0627, 0.25 + 2^-20, 0.3, 0.5 - 2^-20, 0.5 and 0.99 over 4000 edges, with the one-update pipeline: e(m) spans less than 2/32 and its running sum a band of at most 1/32. A one-cycle delay of k or a sign error breaks the band. 32 units at 0.0013 in 1 to 3% of edges, DWA use of every unit equal within one over the window, thermometer selection with DWA off, the LFSR period, reset values. The band search's reference: the sign and scale of the count error for 32 and 64 cycles, the trial order and the pair, both ends, every result, the tie, and the trim table's nibble order and the replacement of one entry. The pump calibration's reference: within one LSB below six balance points, the legs tried from 9 down, the flag at both ends, and a sign read the wrong way round ending far off. The bandwidth calibration's reference: KP_TARGET rounded to 8 fraction bits and read from the logic, with the register block's default and cpll.design equal to it, known codes for d of 20, 25 and 30, a response twice the target and a target half the response failing, the 12.5% verdict on both sides of its edge at code 15 and at code 0, the tie kept at the lower code, d below 4 or negative, a brute-force scan over d, n0 and c0 at 44/256 and 125/256, and bad inputs. The count error at ratio 10 and at the fastest band's 180 edges. The first box after the reset with no lag at three fractions, and the old reset's lag of f at the second box. The preset tap on both sides of each threshold at N.f = 14.3 and at both ends. The start-up length of 366 cycles, its variants and the 183 cycles of a band step.
    * - tests/test_rtl.py
-     - Runs of ``cpll_cosim`` through tests/rtl/cosim_tb.sv, compared with the model at every edge (ratio, sel, swap and the pass-through): Icarus (iverilog -g2012) over 3000 edges at each of the seven fractions with a reset in mid-run and over 1500 edges with each enable off, Verilator over 3000 edges at 0.0013, 0.25 + 2^-20 and 0.5 - 2^-20. Reset test in Icarus that fails on any x or z output. Yosys synthesis of every module through read_slang with ``check -assert`` and no latch cell. Verilator lint with -Wall of both tops. The reset test of ``cpll_ctrl`` (0 unknown bits, 2 with the lock flag's reset removed, 40 with the pump codes' reset removed, a failure without its figure or without iverilog), five logic bench cases (stuck_band0, requantizer, pump_calibration, bandwidth_no_response, settle_time) passing, stuck_band0 failing with the planted fault, and a failure with a garbled tuning table. Cases on copies of the RTL with one slip each: the first version's wait after a band switch fails settle_time, a search target scaled to N in place of 10 fails result5, n0 taken from the pair's last count fails settle_time, crossed calibration comparators fail pump_calibration, and a bandwidth verdict without the 12.5% reach fails bandwidth_too_weak. ``bandwidth_calibration`` alone in Icarus (tests/rtl/bandwidth_tb.sv), fed an edge position that rises at n0 and n1 edges per 64 cycles, against ``cpll.logic_ref.bandwidth_trim`` for 261 sets of n0, n1, c0 and KP_TARGET, each once with n0 counted and once with n0 given (the position then standing without kick, so a window counted without kick shows), the reach and tie cases among them, with both verdicts occurring. ``band_search`` alone in Icarus (tests/rtl/search_tb.sv), fed an edge position that rises at each band's rate, against ``cpll.logic_ref.band_search`` for 125 rings and targets: every band and count in order, the kept band and its count, both ends, a count equal to the target, and the fastest band's 90 and 180 edges.
+     - Runs of ``cpll_cosim`` through tests/rtl/cosim_tb.sv, compared with the model at every edge (ratio, sel, swap and the pass-through): Icarus (iverilog -g2012) over 3000 edges at each of the seven fractions with a reset in mid-run and over 1500 edges with each enable off, Verilator over 3000 edges at 0.0013, 0.25 + 2^-20 and 0.5 - 2^-20. Reset test in Icarus that fails on any x or z output. Yosys synthesis of every module through read_slang with ``check -assert`` and no latch cell. Verilator lint with -Wall of both tops. The reset test of ``cpll_ctrl`` (0 unknown bits, 2 with the lock flag's reset removed, 40 with the pump codes' reset removed, a failure without its figure or without iverilog), five logic bench cases (stuck_band0, requantizer, pump_calibration, bandwidth_no_response, settle_time) passing, stuck_band0 failing with the planted fault, and a failure with a garbled tuning table. Cases on copies of the RTL with one slip each: the first version's wait after a band switch fails settle_time, a search target scaled to N in place of 10 fails result5, n0 taken from the pair's last count fails settle_time, crossed calibration comparators fail pump_calibration, a bandwidth verdict without the 12.5% reach fails bandwidth_too_weak, the first reset's modulator (start lag 0) fails first_box, a preset left at the middle tap after the count fails band_step on its tap, and a band step without a count fails band_step. ``bandwidth_calibration`` alone in Icarus (tests/rtl/bandwidth_tb.sv), fed an edge position that rises at n0 and n1 edges per 64 cycles, against ``cpll.logic_ref.bandwidth_trim`` for 261 sets of n0, n1, c0 and KP_TARGET, each once with n0 counted and once with n0 given (the position then standing without kick, so a window counted without kick shows), the reach and tie cases among them, with both verdicts occurring. ``band_search`` alone in Icarus (tests/rtl/search_tb.sv), fed an edge position that rises at each band's rate, against ``cpll.logic_ref.band_search`` for 125 rings and targets: every band and count in order, the kept band and its count, both ends, a count equal to the target, and the fastest band's 66 and 176 edges (rates in multiples of 8 edges in 64 cycles, so that a 24-cycle window counts exactly 3/8 of them).
    * - tests/test_logic_bench.py
-     - The bench's own checks: the split of a target into N and fraction, the window test at its edges, targets that decide every search result on spread bands and none between two bands 1% apart, targets that move with the preset voltage, and the search check, which passes the reference's search and catches a wrong trial band, a count two edges off, a wrong final band and a missing window. The window opening on known edge times, one edge early, with the edges out of order, without the edge or the change. The pump calibration check, which passes the reference's sequence and catches crossed pumps, a 5-cycle high run, a 3-cycle gap and a trace cut short. The shared sequence checks, which pass a good start and catch a window 5 cycles after its change, one 9 cycles after its own change, one under 8 cycles after any change, a release one cycle late, a pump calibration under its override, a kick count three edges off, kick windows of the other mode (a window without kick after a search, none under the band override, the kick window without kick) and a sequence never released. n0 from the search's last 64-cycle count of the kept band, not from a short count or another band, and from a window without kick where one was counted. The plant's kick gain reaches the reset KP_TARGET within 12.5% at a code more than one from 8, and the weak and strong gains miss it by more than 20% at their best code.
+     - The bench's own checks: the split of a target into N and fraction, the window test at its edges, targets that decide every search result on spread bands and none between two bands 1% apart, targets that move with the preset voltage, and the search check, which passes the reference's search and catches a wrong trial band, a count two edges off, a wrong final band and a missing window. The window opening on known edge times, one edge early, with the edges out of order, without the edge or the change. The pump calibration check, which passes the reference's sequence and catches crossed pumps, a 5-cycle high run, a 3-cycle gap and a trace cut short. The shared sequence checks, which pass a good start and catch a window 5 cycles after its change, one 9 cycles after its own change, one under 8 cycles after any change, a release one cycle late, a pump calibration under its override, a kick count three edges off, kick windows of the other mode (a window without kick after a search, none under the band override, the kick window without kick) and a sequence never released. A band step with its two windows and its release passes, and a release one cycle late and a missing window without kick after it are caught. n0 from the search's last 64-cycle count of the kept band, not from a short count or another band, and from a window without kick where one was counted. The plant's kick gain reaches the reset KP_TARGET within 12.5% at a code more than one from 8, and the weak and strong gains miss it by more than 20% at their best code.
    * - tests/test_plant.py
-     - The committed table, interpolation and extension of the tuning, the inverse, garbled and missing tables, the preset toward its own voltage from above and below with its time constant, the default preset from the preset table's row at tt, a preset outside the window or without a time constant, hold, with the divide cycles at ratio 10 under hold left out of the loop's mean ratio, settling with its time constant, both rails with their comparators, scale and a stuck band, the divider's count and carry, the count over a window at ratio 10 (179.2 edges in 64 cycles at 7 GHz). The pump trim's weights and factor, the calibration comparator of each pump on either side of its balance and before and after 1.5 cycles of integration, the kick's shift at codes 8 and 0 and with the kick gain at 0, and a trim code out of range.
+     - The committed table, interpolation and extension of the tuning, the inverse, garbled and missing tables, the preset toward its own voltage from above and below with its time constant, toward each other tap and a tap out of range failing, the default preset from the preset table's row at tt, a preset outside the window or without a time constant, hold, with the divide cycles at ratio 10 under hold left out of the loop's mean ratio, settling with its time constant, both rails with their comparators, scale and a stuck band, the divider's count and carry, the count over a window at ratio 10 (179.2 edges in 64 cycles at 7 GHz). The pump trim's weights and factor, the calibration comparator of each pump on either side of its balance and before and after 1.5 cycles of integration, the kick's shift at codes 8 and 0 and with the kick gain at 0, and a trim code out of range.
    * - tests/test_preset.py
-     - One operating point at tt: vpre within 3 mV of 0.393 vdd, the window's middle within 0.5 mV of 11/28 vdd, the thresholds at 0.15 and 0.40 V, the series resistance between 4 and 7 kΩ, and the committed table's tt row within 0.2 mV of the run. A known log gives the tap and the series resistance. A missing, garbled, repeated or non-finite print line, a missing analysis temperature or one other than asked, and a failed run fail. The deck sets an asked temperature after the header. The 10 mV verdict in both orders, the table written and read back, the committed table over every corner and both ends, garbled and missing tables, and the refusal of a pinned corner.
+     - One operating point at tt: vpre within 3 mV of 0.393 vdd, the window's middle within 0.5 mV of 11/28 vdd, the thresholds at 0.15 and 0.40 V, the series resistance between 4 and 7 kΩ, and the committed table's tt row within 0.2 mV of the run. A known log gives the tap, the series resistance and the tap step. A missing, garbled, repeated or non-finite print line, a missing analysis temperature or one other than asked, and a failed run fail. The deck sets an asked temperature after the header. The 10 mV verdict in both orders, the table written and read back, the committed table over every corner and both ends, garbled and missing tables, and the refusal of a pinned corner.
    * - tests/test_tuning_table.py
      - The written table reads back with its first line, the committed table is generated at the window's points, and the generator refuses a corner other than tt.
    * - tests/test_flow_bench.py

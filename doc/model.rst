@@ -323,9 +323,10 @@ Model bench
      - edge
      - the reference cycles from reset to the release of hold and preset in the logic's start-up
        sequence (``cpll.logic_ref.release_cycles``: bias wait, band search with the pump calibration
-       beside it, bandwidth count), and the settling from release at the calibrated trim until the
-       output TIE at every reference edge stays within 20 ps of its mean over the last 100 cycles,
-       worst over the ratio rows and four phases at release
+       beside it, bandwidth count, the preset tap's wait), and the settling from release at the
+       calibrated trim and the preset tap that the logic picks until the output TIE at every reference
+       edge stays within 20 ps of its mean over the last 100 cycles, worst over the ratio rows and four
+       phases at release
    * - bw_agreement_pct
      - both
      - the linear -3 dB point over the edge-by-edge one, less one, at N = 14
@@ -364,9 +365,14 @@ offset takes the louder of its two sides. A record whose least-squares phase lin
 VCO cycles over its length is out of lock.
 
 The band of the spur, supply and lock runs is the one the band search keeps (the band reaching the
-frequency nearest mid-window). The lock runs start with vci at the preset voltage (vpre_v), with the
-frequency error that the tuning table gives there converted to vci through the locked point's
-:math:`K_{vco}`. The start-up sequence is counted, not simulated.
+frequency nearest mid-window). The lock runs start with vci at the preset tap that the logic picks
+(``cpll.logic_ref.preset_tap``) from the band's 64-cycle count at the middle tap, which is the tuning
+table's frequency at vpre_v over 64 reference cycles at ratio 10, rounded down. The tap's voltage is
+vpre_v plus its distance from the middle tap times tap_step_v, both from the operating point of
+loop_filter at the corner, and the frequency error that the tuning table gives there is converted to vci
+through the locked point's :math:`K_{vco}`. The start-up sequence is counted, not simulated, and vci is
+taken as settled on the tap when hold and preset are released. ``benches/model.py --lock-only`` measures
+the blocks and runs this part alone, through the same function as the whole bench.
 
 Failing seeds
 ~~~~~~~~~~~~~

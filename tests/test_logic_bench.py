@@ -234,6 +234,21 @@ def test_sequence_problems_catch_the_kick_windows_of_the_other_mode():
     assert any("kick windows [0]" in problem for problem in logic_cases.sequence_problems(harness))
 
 
+def test_sequence_problems_count_a_band_step():
+    # one step in track: a window without kick and one with it in the new band, released step_cycles later
+    harness = sequence_harness([])
+    trace = harness.trace
+    trace.releases = [trace.release_cycle, 2000 + logic_ref.step_cycles()]
+    trace.steps = [2000]
+    trace.kick_windows += [(0, 100, 100 / 64, 4, 10), (1, 140, 140 / 64, 4, 10)]
+    assert logic_cases.sequence_problems(harness) == []
+    trace.releases[-1] += 1
+    assert any("after the band step" in problem for problem in logic_cases.sequence_problems(harness))
+    trace.releases[-1] -= 1
+    del trace.kick_windows[-2]
+    assert any("kick windows [1, 1]" in problem for problem in logic_cases.sequence_problems(harness))
+
+
 def test_count_without_kick_takes_the_kept_bands_long_count():
     windows = [(4, 32, 46, None), (2, 32, 41, None), (3, 32, 44, None), (3, 64, 89, None), (4, 64, 93, None)]
     trace = logic_cases.Trace(windows=windows, kick_windows=[(1, 110, None, 3, 9)])

@@ -19,7 +19,7 @@ def typical(monkeypatch, tmp_path):
 
 def row(corner, offset_mv):
     return dict(corner=corner, temp_c=25.0, vpre_v=0.275 + offset_mv / 1e3, window_mid_v=0.275, low_v=0.15,
-                high_v=0.40, series_ohm=6000.0, settle_ns=10.0)
+                high_v=0.40, series_ohm=6000.0, settle_ns=10.0, tap_step_v=0.021)
 
 
 # log reading
@@ -29,9 +29,15 @@ def test_known_log_gives_the_tap_and_the_series_resistance():
     assert found["vpre_v"] == pytest.approx(0.27415, abs=1e-6)
     assert found["window_mid_v"] == pytest.approx(0.275, abs=1e-6)
     assert (found["low_v"], found["high_v"]) == (pytest.approx(0.15, abs=1e-6), pytest.approx(0.40, abs=1e-6))
-    # 10.2k against 6.4k and 167 ohm, then two switches of 1088 ohm
+    # 9.194k and two 503 ohm steps against 5.394k, two steps and 167 ohm, then two switches of 1088 ohm
     assert found["series_ohm"] == pytest.approx(6172, abs=3)
     assert found["settle_ns"] == pytest.approx(10.49, abs=0.01)
+    # the taps on either side of the middle one, 0.03 vdd from it
+    assert found["tap_step_v"] == pytest.approx(0.021, abs=1e-5)
+    assert preset.tap_voltage(found, 0) == pytest.approx(0.27415 - 0.042, abs=1e-4)
+    assert preset.tap_voltage(found, 4) == pytest.approx(0.27415 + 0.042, abs=1e-4)
+    with pytest.raises(ValueError):
+        preset.tap_voltage(found, 5)
     assert found["temp_c"] == 25
 
 

@@ -255,7 +255,16 @@ SLIPS = [
                  "the reference", id="crossed_pump_comparators"),
     # only a ring that does not follow the kick fails, so the weak ring's best code passes though 25% low
     pytest.param("bandwidth_calibration.sv", "failed = no_response || error > target >> 3;", "failed = no_response;",
-                 "bandwidth_too_weak", "bwcal_fail 0", id="bandwidth_verdict_without_its_reach"),
+                 "bandwidth_too_weak", "bwcal_fail 0", id="bandwidth_verdict_without_its_reach"),    # the first reset's modulator, whose first box carried no units though its edge lagged by f
+    pytest.param("delta_sigma.sv", "assign start_lag = enable ? 20'(-fraction) : 20'd0;", "assign start_lag = 20'd0;",
+                 "first_box", "beyond one unit", id="first_box_without_its_lag"),
+    # the preset left at the middle tap, which the step's count does not pick
+    pytest.param("startup_sequencer.sv", "timer <= TIMER_BITS'(PRESET_CYCLES - 1);\n              tap <= tap_choice;",
+                 "timer <= TIMER_BITS'(PRESET_CYCLES - 1);", "band_step", "released from tap",
+                 id="preset_tap_not_taken"),
+    # a band step that keeps the table's trim without a count
+    pytest.param("startup_sequencer.sv", "((state == SEARCH && found) || (state == STEP && timer == '0))",
+                 "(state == SEARCH && found)", "band_step", "bandwidth counts in bands", id="step_without_a_count"),
 ]
 
 
@@ -329,19 +338,20 @@ SEARCH_BENCH = ROOT / "tests" / "rtl" / "search_tb.sv"
 
 
 def even_rate(frequency):
-    """Divider edges in 64 reference cycles at the count ratio, even so that a 32-cycle window counts half."""
-    return 2 * round(32 * frequency / (logic_ref.COUNT_RATIO * 250e6))
+    """Divider edges in 64 reference cycles at the count ratio, a multiple of 8 so that a 24-cycle window
+    counts exactly 3/8 of it."""
+    return 8 * round(8 * frequency / (logic_ref.COUNT_RATIO * 250e6))
 
 
 def search_rows(seed=5, count=120):
     """(N, fraction, rate of each band) for the band search: both ends, a count equal to the target, the
     fastest band near 7 GHz, and random rings over 2 to 7 GHz with targets N.f from 10 to 17.99."""
     fastest = even_rate(7e9)
-    rows = [(10, 0, [40, 50, 64, 66, 80, 90, 100, 110]),
-            (17, fraction_code(0.99), [60, 70, 80, 90, 100, 110, 114, fastest]),
-            (17, fraction_code(0.99), [90, 100, 110, 116, 130, 150, 170, fastest]),
-            (10, 0, [70, 80, 90, 100, 120, 140, 160, fastest]),
-            (17, fraction_code(0.99), [30, 40, 50, 60, 70, 80, 90, 100])]
+    rows = [(10, 0, [40, 48, 64, 72, 80, 88, 104, 112]),
+            (17, fraction_code(0.99), [64, 72, 80, 88, 96, 104, 112, fastest]),
+            (17, fraction_code(0.99), [88, 96, 112, 120, 136, 152, 168, fastest]),
+            (10, 0, [72, 80, 88, 104, 120, 136, 160, fastest]),
+            (17, fraction_code(0.99), [32, 40, 48, 64, 72, 80, 88, 104])]
     rng = random.Random(seed)
     for _ in range(count):
         frequencies = sorted(rng.uniform(2e9, 7e9) for _ in range(8))
@@ -353,7 +363,7 @@ def test_band_search_matches_the_reference(tmp_path):
     run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", INCLUDE, "-o", "search_tb.vvp", "-s", "search_tb",
          str(SEARCH_BENCH), *map(str, RTL)], tmp_path, "iverilog")
     rows = search_rows()
-    assert max(max(rates) for _, _, rates in rows) == 180
+    assert max(max(rates) for _, _, rates in rows) == 176
     stimulus, response = tmp_path / "stimulus.txt", tmp_path / "response.txt"
     stimulus.write_text("".join(f"{n} {f} {' '.join(map(str, rates))}\n" for n, f, rates in rows))
     out = run([tool("vvp"), "-n", str(tmp_path / "search_tb.vvp"), f"+stimulus={stimulus}", f"+response={response}"],
@@ -367,7 +377,7 @@ def test_band_search_matches_the_reference(tmp_path):
         assert windows == [value for b, _, count in trials for value in (b, count)], f"N {n}, fraction {f}, {rates}"
         assert (band, kept_count) == (expected, rates[expected]), f"N {n}, fraction {f}, {rates}"
         kept_bands.add(band)
-    # the fastest band counts 180 edges over 64 cycles and 90 over 32, and both ends are reached
-    assert found[1] == [6, 114, 4, 50, 6, 57, 7, 90, 6, 114, 7, 180]
-    assert found[3][:2] == [0, 70] and found[4][:2] == [7, 100]
+    # the fastest band counts 176 edges over 64 cycles and 66 over 24, and both ends are reached
+    assert found[1] == [6, 112, 4, 36, 6, 42, 7, 66, 6, 112, 7, 176]
+    assert found[3][:2] == [0, 72] and found[4][:2] == [7, 104]
     assert len(kept_bands) == 8
