@@ -141,8 +141,9 @@ def test_icarus_reset_leaves_no_unknown(icarus, tmp_path):
     rows = rows_for(14, 0.3, 60, reset_at=range(20, 24))
     got, unknowns = simulate(icarus, rows, tmp_path)
     assert unknowns == 0 and None not in got
+    # in reset the modulator stands one step past a lag of 0, so the first divide cycle is N + 1 at f = 0.3
     for m in (0, 1, 2, 20, 23):
-        assert (got[m]["ratio"], got[m]["sel"], got[m]["swap"]) == (14, 0, 0)
+        assert (got[m]["ratio"], got[m]["sel"], got[m]["swap"]) == (15, 0, 0)
     compare(rows, got)
 
 
