@@ -12,17 +12,18 @@ module div_domain (
 );
 
   logic [19:0] lag;
+  logic [19:0] start_lag;
   logic [4:0]  code;
   logic        carry;
 
   // every register moves on the falling edge of div1, when the box has closed
   delta_sigma modulator (
     .clock(div1), .rstb, .enable(dsm_en), .integer_part(n_int), .fraction(frac),
-    .lag, .ratio
+    .lag, .start_lag, .ratio
   );
 
   requantizer requantizer (
-    .clock(div1), .rstb, .lag, .code, .carry
+    .clock(div1), .rstb, .lag, .start_lag, .code, .carry
   );
 
   dwa_pointer dwa (
