@@ -747,7 +747,7 @@ A case fails on any of these or on its own check below.
    * - settle_time
      - At 3.575 GHz, where every count follows a change of its own, all five search windows and the kick window open 8 cycles after the change. The search keeps band 2, the lower of its pair, so the kick window also follows the band's return and n0 is not the last count.
 
-``make logic`` (``python3 benches/logic.py``) ran 66 cases in 40.9 CPU seconds (behavioural plant, with the committed tuning table and the preset table's row at tt). reset_unknowns was 0 and failures was 0. Both pump codes ended below the balance by less than one LSB (88 LSB against 88.9, 144 against 144.4, ratios 0.9960 and 0.9984). The kick counts gave d/n0 of 0.438, 0.465 and 0.536 at the table's codes 7, 9 and 12 in bands 1, 3 and 6, and the code found was 10 in each band, the plant's best. Every count window under hold opened between 8.09 and 8.66 cycles (first edge counted) and 7.50 to 7.95 cycles (last edge left out) after its change. Neighbouring bands of this table lie 5.9% (bands 6 and 7) to 16.4% (bands 0 and 1) apart at mid-window, above the 1.7 to 3.1% that a 32-cycle count at ratio 10 resolves, so every result of the binary search had a target at which every short count was decided, with 1.49 to 13.09 edges to spare. Each result case ended on its result and locked.
+``make logic`` (``python3 benches/logic.py``, commit e852630) ran 68 cases in 19.6 CPU seconds (behavioural plant, with the committed tuning table and the preset table's row at tt), where the design before the shorter start-up ran its 66 in 17.1 on the same machine. reset_unknowns was 0 and failures was 0. Both pump codes ended below the balance by less than one LSB (88 LSB against 88.9, 144 against 144.4, ratios 0.9960 and 0.9984). The kick counts gave d/n0 of 0.438, 0.455 and 0.532 at the table's codes 7, 9 and 12 in bands 1, 3 and 6, and the code found was 10, 11 and 10, within one of the plant's best, 10 in each band. Every count window under hold opened between 8.03 and 8.65 cycles (first edge counted) and 7.40 to 7.95 cycles (last edge left out) after its change. Neighbouring bands of this table lie 5.9% (bands 6 and 7) to 16.4% (bands 0 and 1) apart at mid-window, above the 2.3 to 4.2% that a 24-cycle count at ratio 10 resolves, so every result of the binary search had a target at which every short count was decided, with 0.49 to 9.82 edges to spare. Each result case ended on its result and locked. In band_step the step from band 3 to 4 counted n0 87 and n1 119 at the written trim 3, wrote code 9 and released from tap 4, 183 cycles after the step, and in first_box e(0) was 0 after both releases.
 
 ``benches/logic.py --only CASE ...`` runs chosen cases, ``--table`` takes another tuning table and ``--drift`` another drift.
 
