@@ -845,6 +845,6 @@ Verification
 
 A missing simulator or synthesis tool fails these tests.
 
-The planted fault signoff/faults/logic_comparators_crossed.patch crosses vlow and vhigh at the synchroniser. The [[fault]] entry aims it at the logic bench's row logic_bench. On a patched copy of the RTL the bench's 66 cases ran in 47.4 CPU seconds and 8 failed: band0_low_out, band7_high_out, above_band7, below_band0, stuck_band0, stuck_band7, rail_high and rail_low.
+The planted fault signoff/faults/logic_comparators_crossed.patch crosses vlow and vhigh at the synchroniser. The [[fault]] entry aims it at the logic bench's row logic_bench. On a patched copy of the RTL of commit e852630 the bench's 68 cases ran in 22.5 CPU seconds and 10 failed: band0_low_out, band7_high_out, above_band7, below_band0, stuck_band0, stuck_band7, rail_high, rail_low, band_step and first_box (the last two step the band at a rail, as rail_high does).
 
 The planted fault signoff/faults/flow_div_outputs_rising.patch drops -clock_fall from the output delays of ratio, sel and swap, so they count from div1's rising edge while the div domain moves on the falling one. The [[fault]] entry aims it at the row flow_slack. A standalone run of the patched flow bench on this design stopped after the clock tree and printed slack_ns -0.283 (setup -282.8 ps at the slow corner and -67.0 ps at the fast one, both on ratio[4]) and no violations figure, in 89.9 CPU-s. Routed to the end before the gate, on commit 23b9cff, it gave slack_ns -0.266 in 1179 CPU-s.
