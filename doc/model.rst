@@ -696,6 +696,53 @@ jitter estimate, whose figures are in Jitter estimate.
 model_cpu_s is that of the whole first run at each corner. The second model part took 90.4 and 92.1
 CPU-seconds at tt and ss, and the box run alone took 535 CPU-seconds at tt.
 
+With the shorter start-up (24-cycle search counts, the preset tap from the kept band's count, release
+366 reference cycles after run) lock_us is 1.644, 1.760 and 1.600 µs at tt, ss and ff, against 1.724,
+1.956 and 1.648 in the table above (``CPLL_CORNER=<corner> python3 benches/model.py --lock-only``, model,
+standalone runs at ss and tt on commit 64a6ec8 and at ff on commit e852630, whose div-domain sequences are
+the same). The worst row is N.f = 10.3 in band 0 at each corner:
+
+.. list-table:: Lock from reset by ratio row, settling after the release (ns), preset tap in brackets (model)
+   :header-rows: 1
+
+   * - N.f
+     - tt
+     - ss
+     - ff
+   * - 10.3
+     - 180 (1)
+     - 296 (4)
+     - 136 (0)
+   * - 12.5
+     - 164 (2)
+     - 240 (2)
+     - 108 (0)
+   * - 14.3
+     - 144 (2)
+     - 240 (3)
+     - 96 (0)
+   * - 16.7
+     - 132 (2)
+     - 228 (3)
+     - 88 (1)
+   * - 17.9
+     - 112 (1)
+     - 180 (2)
+     - 84 (1)
+   * - lock_us
+     - 1.644
+     - 1.760
+     - 1.600
+   * - model_cpu_s of the run
+     - 773.3
+     - 314.6
+     - 1336.2
+
+At ff the middle tap lies far from every row (the ring's gain is highest there), so the preset takes the
+lowest or next-to-lowest tap, and band 0 at N.f = 10.3 still starts 3.30% fast from tap 0. At ss the
+same row starts 0.62% slow from tap 4, where the middle tap left it 7.46% slow. The ff run's box run
+stopped on a NaN at a 2 ps step and went through at 3 ps, which is most of its CPU.
+
 .. list-table:: Calibrations in the same runs (model, from transistor-level block simulations)
    :header-rows: 1
 
