@@ -503,7 +503,7 @@ Timing
 
 The divider latches ratio at its output edge n and counts it until edge n + 1. The falling edge of div1 that follows edge n is update n. Update n puts out the ratio of the cycle that starts at edge n + 1 and the sel and swap of the box at edge n + 1, so every output has one divide cycle to settle before it is used.
 
-The lag L of divider edge m behind the ideal edge, in VCO periods, obeys L(m+1) = L(m) + ratio(m) - N.f. The modulator's 20-bit accumulator holds L itself. At each update it subtracts f, and the borrow of that subtraction is the carry that makes the next ratio N + 1, so L stays in [0, 1). The requantizer and the modulator read the same accumulator value at the same clock edge, so the code applied in a box is the requantized lag of the divide cycle that ends at that box's Div0 edge. The first divider edge after the reset's release carries the reset's outputs, no units, so its lag must be 0. Until its first update the modulator therefore stands as if it had just stepped from a lag of 0: it reads out a lag of 1 - f and a carry for any fraction other than 0 (0 and no carry with dsm_en low or f = 0), so the first divide cycle is N + 1 and the second box cancels a lag of 1 - f. A flag that the reset clears selects these start values, which are fixed while the reset is asserted because n_int, frac and dsm_en are, and the first update loads the registers. With the first reset's accumulator at 0 the first box sat f VCO periods (84 ps at N.f = 14.3 at ss) off the later ones. ``cpll.logic_ref.DeltaSigma`` takes the same start values as its reset state.
+The lag L of divider edge m behind the ideal edge, in VCO periods, obeys L(m+1) = L(m) + ratio(m) - N.f. The modulator's 20-bit accumulator holds L itself. At each update it subtracts f, and the borrow of that subtraction is the carry that makes the next ratio N + 1, so L stays in [0, 1). The requantizer and the modulator read the same accumulator value at the same clock edge, so the code applied in a box is the requantized lag of the divide cycle that ends at that box's Div0 edge. The first divider edge after the reset's release carries the reset's outputs, no units, so its lag must be 0. Until its first update the modulator therefore stands as if it had just stepped from a lag of 0: it reads out a lag of 1 - f and a carry for any fraction other than 0 (0 and no carry with dsm_en low or f = 0), so the first divide cycle is N + 1 and the second box cancels a lag of 1 - f. A flag that the reset clears selects these start values, which are fixed while the reset is asserted because n_int, frac and dsm_en are, and the first update loads the registers. With the first reset's accumulator at 0 the first box sat f VCO periods (84 ps at N.f = 14.3 at ss) off the later ones. In a standalone cycles run at ss (benches/cycles.py, commit e17e39f, whole transistor deck) the two warm-up boxes now lie -1.50 and +1.50 ps about their mean, where they lay at +42 and -42 ps, and e(0) is 2.24 ps from the step d. ``cpll.logic_ref.DeltaSigma`` takes the same start values as its reset state.
 
 Requantizer and unit selection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
