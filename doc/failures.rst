@@ -611,3 +611,8 @@ Lock time at ss with one preset tap
 -----------------------------------
 
 The model bench's lock_us was 1.72, 1.95 and 1.65 µs at tt, ss and ff against the 2 µs limit and the 1.8 µs aimed at. The start-up held the loop for 374 reference cycles, and the preset's one mid-window tap left band 0 at N.f = 10.3 running 7.46% slow at ss, which took 456 ns to settle. The search's trial counts were cut from 32 to 24 cycles, the preset divider got five taps that the kept band's 64-cycle count chooses from, and the release came 366 cycles after run. With taps 0.02 vdd apart (14 mV, about 1/32 of f at tt, one tap beyond 1/64 of the target and two beyond 3/64) the top tap moved that case only 4.6% at ss, where the ring's gain at mid-window is lower, and lock_us was 1.84 µs there (model, the model bench's lock part on its block measurements at ss, with the taps 14 mV apart in a version that was not committed). With taps 0.03 vdd apart and the thresholds at 1/48 and 3/48 the case starts 0.62% slow and settles in 296 ns, and lock_us is 1.76 µs at ss (``benches/model.py --lock-only``, commit 64a6ec8).
+
+First box after the div domain's reset
+--------------------------------------
+
+In the cycles runs e(0) missed the step d by 9.5 ps at ss and 10.8 ps at ff, with the two warm-up boxes at +42 and -42 ps about their mean. The modulator's accumulator and carry reset to 0, so the first divider edge after the release ran a cycle of N and carried no units while its lag, counted back from the later edges, was f VCO periods (84 ps at N.f = 14.3 at ss). The modulator now stands until its first update as if it had just stepped from a lag of 0 (lag 1 - f and a carry for a fraction other than 0), so the first cycle is N + 1 and the first box has no lag to cancel. The first version selected the start lag in front of the requantizer and cut the flow's setup slack after the clock tree from 129.1 to 5.7 ps (DWA sel, slow corner, commit 069b90f), so the requantizer takes the start lag by a flag of its own, which gave 58.8 ps after the tree and 113.8 ps routed (commit e852630). A cycles run at ss then put the warm-up boxes at -1.50 and +1.50 ps and e(0) 2.24 ps from d (benches/cycles.py, commit e17e39f).
