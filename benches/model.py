@@ -734,7 +734,8 @@ def bandwidth_rows(plant, sequence, settings):
             gain = fitted_gain(loop, width)
             rows.append(dict(ratio=ratio, band=band, trim=plant.trims[band], vci=point.vci, gamma=point.gamma,
                              kp=linear.gains(loop)[0], bw_linear=guess, pm_linear=linear.phase_margin(loop)["pm"],
-                             bw=width, gain=gain, pm=linear.phase_margin(scaled(loop, gain))["pm"]))
+                             bw=width, gain=gain, pm=linear.phase_margin(scaled(loop, gain))["pm"],
+                             slow=linear.slow_mode(scaled(loop, gain))))
         if not reached:
             raise ValueError(f"no band reaches N.f = {ratio}")
     return rows
@@ -944,7 +945,7 @@ def run_model(plant):
         print(f"model, N.f {r['ratio']:5.1f} band {r['band']} trim {r['trim']:2d} vci {r['vci']:.3f} V gamma "
               f"{r['gamma']:.3f} kp {r['kp']:.3f}: edge by edge {r['bw'] / 1e6:6.2f} MHz, linear {r['bw_linear'] / 1e6:6.2f} "
               f"MHz and {r['pm_linear']:5.1f} deg, linear at {r['gain']:.3f} of its gain {r['pm']:5.1f} deg "
-              f"(1 / (1 + kp) = {1 / (1 + r['kp']):.3f})")
+              f"and slow mode {r['slow'] * 1e9:5.1f} ns (1 / (1 + kp) = {1 / (1 + r['kp']):.3f})")
     low, high, margin = row_extremes(rows)
     say("edge by edge, least -3 dB bandwidth", low)
     print(f"bw_min_mhz = {low['bw'] / 1e6:.3f}")
@@ -952,6 +953,10 @@ def run_model(plant):
     print(f"bw_max_mhz = {high['bw'] / 1e6:.3f}")
     say("linear part with its loop gain scaled to the edge-by-edge bandwidth, least phase margin", margin)
     print(f"pm_min_deg = {margin['pm']:.2f}")
+    slowest = linear.worst_slow_mode(rows)
+    say("linear part with its loop gain scaled to the edge-by-edge bandwidth, loop delay included, slowest "
+        "closed-loop mode", slowest)
+    print(f"slow_mode_ns = {slowest['slow'] * 1e9:.2f}")
     print(f"model, linear part as built: {min(r['bw_linear'] for r in rows) / 1e6:.3f} to "
           f"{max(r['bw_linear'] for r in rows) / 1e6:.3f} MHz, least margin {min(r['pm_linear'] for r in rows):.2f} deg")
     code, least, greatest = centring_target(plant, rows, plant.counts)

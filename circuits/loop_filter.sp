@@ -62,20 +62,14 @@ NPt2 t2 irep vdd vdd pmos_lvt nfin=1 m={4*lsb} delvtrand={dvt(4*lsb)}
 NNs2 t2 trim2 dp vss nmos_lvt nfin=2 m=2 delvtrand={dvt(4)}
 NPt3 t3 irep vdd vdd pmos_lvt nfin=1 m={8*lsb} delvtrand={dvt(8*lsb)}
 NNs3 t3 trim3 dp vss nmos_lvt nfin=2 m=4 delvtrand={dvt(8)}
-NNdp dp dp vss vss nmos_lvt nfin=2 m=64 l=2u delvtrand={dvt(128)} $ 16 proportional unit sinks of 8 fins, see nndi
+NNdp dp dp vss vss nmos_lvt nfin=2 m=64 l=2u delvtrand={dvt(128)} $ 16 proportional unit sinks of 8 fins
 
-* integral sink bias, 6 units into 16 integral unit sinks, a quarter of the proportional middle. the 2 um
-* sinks lift di and dp by 0.1 v, where the 21 nm irep mirror gives 20% less, so 16 take what 20 did
-* 0.188 ua a unit on Ci below gave ki = 0.009 a cycle in band 0 of the first ring. the model bench takes
-* ki from the measured transconductor of each band, and its least margin over every band and ratio is
-* 56.6, 61.5 and 50.9 degrees at tt, ss and ff. 2.8 pF gave fz = fc / 5 and a 65 ns slow mode
-NPi di irep vdd vdd pmos_lvt nfin=2 m=6 delvtrand={dvt(12)} $ fixed ratio to isum
-NNdi di di vss vss nmos_lvt nfin=2 m=16 l=2u delvtrand={dvt(32)} $ 16 integral unit sinks
-
+* integral sink bias, taken from the proportional one, so that the trim scales both pumps alike and ki/kp
+* holds at every code. the integral unit sink is a quarter of the proportional one at the same density
 * low-pass filters, so that pump pulses do not move the bias within a cycle
 Rfp dp vbp {1.5k*rfactor}
 Cfp vbp vss {10p*cfactor}
-Rfi di vbi {6k*rfactor}
+Rfi dp vbi {6k*rfactor}
 Cfi vbi vss {2.5p*cfactor}
 
 * up source bias: a replica of the up source at its middle code and of the sinks, both switched on, is
@@ -297,7 +291,6 @@ Ct0 t0 vss {cwire*cfactor}
 Ct1 t1 vss {cwire*cfactor}
 Ct2 t2 vss {cwire*cfactor}
 Ct3 t3 vss {cwire*cfactor}
-Cdi di vss {cwire*cfactor}
 Cgup gup vss {cwire*cfactor}
 Cvupp vupp vss {cwire*cfactor}
 Cgui gui vss {cwire*cfactor}

@@ -76,6 +76,60 @@ def bandwidth(loop):
     return float(brentq(crossing, grid[last], grid[last + 1], xtol=1e-3))
 
 
+PADE_ORDER = 8
+
+
+def slowest_mode(numerator, denominator, delay):
+    """Time constant in s of the slowest closed-loop mode of L(s) = numerator / denominator * exp(-s delay),
+    polynomials in s highest power first, with the delay as a Pade approximant. An unstable loop has none."""
+    numerator = np.trim_zeros(np.atleast_1d(np.asarray(numerator, dtype=float)), "f")
+    denominator = np.trim_zeros(np.atleast_1d(np.asarray(denominator, dtype=float)), "f")
+    if numerator.size == 0 or denominator.size == 0:
+        raise ValueError("an empty numerator or denominator")
+    if not (np.all(np.isfinite(numerator)) and np.all(np.isfinite(denominator)) and np.isfinite(delay)):
+        raise ValueError("the loop's coefficients and delay must be finite")
+    if delay < 0:
+        raise ValueError("the delay must not be negative")
+    if numerator.size >= denominator.size:
+        raise ValueError("the loop gain must fall at high frequency")
+
+    # in the time unit of the delay, so that the coefficients stay near one
+    unit = delay if delay > 0 else 1.0
+    numerator = numerator * unit ** -np.arange(numerator.size - 1, -1, -1)
+    denominator = denominator * unit ** -np.arange(denominator.size - 1, -1, -1)
+    if delay > 0:
+        import control
+
+        pade_num, pade_den = control.pade(1.0, PADE_ORDER)
+    else:
+        pade_num, pade_den = [1.0], [1.0]
+    characteristic = np.polyadd(np.polymul(denominator, pade_den), np.polymul(numerator, pade_num))
+    poles = np.roots(characteristic / characteristic[0]) / unit
+    slowest = float(np.max(poles.real))
+    if slowest >= 0:
+        raise ValueError(f"the closed loop is unstable (a pole at {slowest:.3g} 1/s)")
+    return -1 / slowest
+
+
+def slow_mode(loop):
+    """Time constant of the slowest closed-loop mode of a measured loop, loop delay included."""
+    n = loop.ratio
+    numerator = [loop.kicco * loop.sink_p * loop.ci, loop.kvco * loop.sink_i]
+    denominator = [n * loop.ci * loop.tau, n * loop.ci, 0, 0]
+    return slowest_mode(numerator, denominator, loop.delay)
+
+
+def worst_slow_mode(rows):
+    """The row whose slowest closed-loop mode is the longest."""
+    if not rows:
+        raise ValueError("no rows")
+    for row in rows:
+        value = row["slow"]
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"slow mode {value!r} is not a positive time")
+    return max(rows, key=lambda row: row["slow"])
+
+
 def phase_margin(loop):
     kp, ki, fp = gains(loop)
     return margins(kp, ki, loop.delay, fp, loop.fref)
