@@ -53,6 +53,7 @@ PUMPS = ("i", "p")
 # the within-cycle TIE takes 64 samples a reference cycle over the first 2048 cycles of the record
 FINE_SAMPLES = 64
 FINE_CYCLES = 2048
+LOOP_RIPPLE_CYCLES = 1024
 CASES = ("on", "dwa_off", "swap_off")
 KICK_ITERATIONS = 500
 KICK_LIMIT = 10.0
@@ -213,10 +214,10 @@ def trim_state(state, trim):
     return state
 
 
-def box_figures(knobs):
+def box_figures(knobs, name=BOX_POINT):
     """W, the retimers' skew, the per-code charge, the per-cycle charge on np and the charge between
     boxes from one box run at a (vci, vnp, trim) point."""
-    name, cycles, result, cpu, (step, retried) = box_deck.run_point(BOX_POINT, box_deck.STEP, BOX_KSTEP, knobs["trim"],
+    name, cycles, result, cpu, (step, retried) = box_deck.run_point(name, box_deck.STEP, BOX_KSTEP, knobs["trim"],
                                                             hold=False, point=(knobs["vci"], knobs["vnp"]))
     if cycles is None:
         raise spice.SimulationError(f"box run: {result}")
@@ -651,6 +652,27 @@ def print_seeds(seeds):
           f"{max(j[0] for j in jitter) * 1e12 if all(jitter) else measure.UNLOCKED_NS:.3f}")
 
 
+def loop_ripple(loop, sequence, cycles=LOOP_RIPPLE_CYCLES):
+    """Within-cycle TIE (s, peak to peak) of one loop, over the cycles after spur.SETTLE_CYCLES."""
+    run = edge.run(loop, sequence, spur.SETTLE_CYCLES + cycles, samples=FINE_SAMPLES)
+    begin = spur.SETTLE_CYCLES * FINE_SAMPLES
+    return spur.within_cycle_pp(run["t"][begin:], edge.tie(run, loop.fout)[begin:], 1 / loop.fref, run["first_ref"])
+
+
+def print_loop_ripple(plant, sequence):
+    """The within-cycle TIE where the loop bench takes it (nominal die, no skew, N.f = 14.3), with np's
+    box charge as the box run measured it and without it."""
+    point = plant.search_band(design.LOOP_NF * design.FREF)
+    loop = plant.loop(point, design.LOOP_NF)
+    found = sequence[logic_run.Setting(*split_ratio(design.LOOP_NF))]
+    measured = loop_ripple(loop, found)
+    bare = loop_ripple(loop.with_(charge_p=np.zeros(UNITS + 1)), found)
+    print(f"model, edge by edge: within-cycle TIE at N.f = {design.LOOP_NF} in band {point.band}, nominal die without "
+          f"skew, {LOOP_RIPPLE_CYCLES} cycles: {measured * 1e12:.2f} ps pp with np's box charge, {bare * 1e12:.2f} ps "
+          "pp without it")
+    print(f"tie_within_cycle_nominal_pp_ps = {measured * 1e12:.3f}")
+
+
 def jitter_estimate(plant, seeds):
     """The random jitter estimate at the lock point of N.f = 14.3, with the worst seed's deterministic TIE
     from the edge-by-edge runs (quantization, unit mismatch after DWA, the skew after swapping, the
@@ -733,7 +755,7 @@ def bandwidth_rows(plant, sequence, settings):
             width = edge.bandwidth(loop, sequence[setting], guess)
             gain = fitted_gain(loop, width)
             rows.append(dict(ratio=ratio, band=band, trim=plant.trims[band], vci=point.vci, gamma=point.gamma,
-                             kp=linear.gains(loop)[0], bw_linear=guess, pm_linear=linear.phase_margin(loop)["pm"],
+                             kp=linear.gains(loop)[0], ki=linear.gains(loop)[1], bw_linear=guess, pm_linear=linear.phase_margin(loop)["pm"],
                              bw=width, gain=gain, pm=linear.phase_margin(scaled(loop, gain))["pm"],
                              slow=linear.slow_mode(scaled(loop, gain))))
         if not reached:
@@ -830,11 +852,19 @@ def lock_point(table, trims):
     return band, dict(vci=float(vci_lock), vnp=vnp_lock, trim=trims[band])
 
 
-def box_only():
+def box_only(trims=()):
     """The box run alone at this corner's lock point, after the tuning table that finds the point."""
     start = time.process_time()
     table, cpu = tuning.tuning_table()
     band, knobs = lock_point(table, logic_ref.logic_trims())
+    if trims:
+        print(f"box runs at {tuning.CORNER.name}, lock point of N.f = {design.LOOP_NF}: band {band}, vci {knobs['vci']:.4f} V, "
+              f"vnp {knobs['vnp']:.4f} V, trims {', '.join(map(str, trims))}")
+        cpu += box_trims(knobs, trims)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"model_spice_cpu_s = {cpu:.1f}")
+        print(f"model_cpu_s = {time.process_time() - start + children.ru_utime + children.ru_stime:.1f}")
+        return
     boxed, used = box_figures(knobs)
     cpu += used
     print(f"box run at {tuning.CORNER.name}, lock point of N.f = {design.LOOP_NF}: band {band}, vci {knobs['vci']:.4f} V, "
@@ -854,6 +884,28 @@ def box_only():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model_spice_cpu_s = {cpu:.1f}")
     print(f"model_cpu_s = {time.process_time() - start + children.ru_utime + children.ru_stime:.1f}")
+
+
+def box_trims(knobs, trims):
+    """np's net charge per box where ni nets none, at the lock point with each proportional trim code."""
+    def run(trim):
+        try:
+            return box_figures(dict(knobs, trim=trim), name=f"lock_t{trim}")
+        except (spice.SimulationError, ValueError) as error:
+            return error, 0.0
+
+    found = [run(trim) for trim in trims]
+    cpu = 0.0
+    for trim, (boxed, used) in zip(trims, found):
+        cpu += used
+        if isinstance(boxed, Exception):
+            print(f"box run at trim {trim}: {boxed}")
+            print(f"np_charge_boxes_t{trim} = {measure.UNLOCKED_NS:.4f}")
+            continue
+        print(f"box run at trim {trim}, {boxed['step'] * 1e12:g} ps maximum step: unit np {boxed['unit_p'] * 1e6:.4f} uA, "
+              f"up/sink ni {boxed['ratio_i']:.4f}, np {boxed['ratio_p']:.4f}, {used:.1f} CPU s")
+        print(f"np_charge_boxes_t{trim} = {boxed['locked_np']:.4f}")
+    return cpu
 
 
 def measure_blocks():
@@ -896,7 +948,7 @@ def measure_blocks():
 
 def main(args):
     if args.box_only:
-        box_only()
+        box_only(args.box_trims)
         return
     if args.jitter_only:
         jitter_only()
@@ -943,7 +995,7 @@ def run_model(plant):
     rows = bandwidth_rows(plant, sequence, short_settings)
     for r in rows:
         print(f"model, N.f {r['ratio']:5.1f} band {r['band']} trim {r['trim']:2d} vci {r['vci']:.3f} V gamma "
-              f"{r['gamma']:.3f} kp {r['kp']:.3f}: edge by edge {r['bw'] / 1e6:6.2f} MHz, linear {r['bw_linear'] / 1e6:6.2f} "
+              f"{r['gamma']:.3f} kp {r['kp']:.3f} ki {r['ki']:.4f}: edge by edge {r['bw'] / 1e6:6.2f} MHz, linear {r['bw_linear'] / 1e6:6.2f} "
               f"MHz and {r['pm_linear']:5.1f} deg, linear at {r['gain']:.3f} of its gain {r['pm']:5.1f} deg "
               f"and slow mode {r['slow'] * 1e9:5.1f} ns (1 / (1 + kp) = {1 / (1 + r['kp']):.3f})")
     low, high, margin = row_extremes(rows)
@@ -980,6 +1032,7 @@ def run_model(plant):
     print_calibrations(plant)
     seeds = seed_figures(plant, sequence, spur_settings, spur_cycles)
     print_seeds(seeds)
+    print_loop_ripple(plant, sequence)
     jitter_estimate(plant, seeds)
 
     # supply ripple
@@ -1100,6 +1153,8 @@ def print_parameters(plant, table):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--box-only", action="store_true", help="the tuning table and the box run at the lock point")
+    parser.add_argument("--box-trims", type=int, nargs="*", default=(),
+                        help="with --box-only, box runs at these proportional trim codes instead")
     parser.add_argument("--jitter-only", action="store_true", help="the blocks, then the jitter estimate alone")
     try:
         main(parser.parse_args())

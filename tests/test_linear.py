@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from cpll import linear
 
@@ -76,3 +77,60 @@ def test_loop_with_a_bad_part_fails():
         measured_loop(ci=-1e-12)
     with pytest.raises(ValueError):
         measured_loop(units_i=np.full(32, np.nan))
+
+
+# slowest closed-loop mode
+
+def test_second_order_loop_has_its_slow_root():
+    # L = K (s + wz) / s^2 closes on s^2 + K s + K wz, whose slow root is K (1 - sqrt(1 - 4 wz / K)) / 2
+    gain, zero = 5e8, 1e8
+    root = gain * (1 - np.sqrt(1 - 4 * zero / gain)) / 2
+    assert linear.slowest_mode([gain, gain * zero], [1, 0, 0], 0.0) == pytest.approx(1 / root, rel=1e-9)
+    assert linear.slowest_mode([gain, gain * zero], [1, 0, 0], 0.0) == pytest.approx(1 / 1.382e8, rel=1e-3)
+
+
+def test_first_order_loop_with_delay_has_its_exact_root():
+    # s + K exp(-s td) = 0 has the real root -a with a = K exp(a td)
+    gain, delay = 1e8, 2e-9
+    exact = brentq(lambda a: a - gain * np.exp(a * delay), 0, 2 * gain)
+    got = linear.slowest_mode([gain], [1, 0], delay)
+    assert got == pytest.approx(1 / exact, rel=1e-6)
+    assert got < 1 / gain
+
+
+def test_measured_loop_slow_mode_follows_its_zero():
+    # far pole and no delay: kp fref (s + wz) / s^2 with wz = ki fref / kp. As measured the roots are a
+    # complex pair at -K / 2, and with Ci four times larger they are real
+    loop = measured_loop(tau=1e-15, delay=0.0)
+    kp, ki, _ = linear.gains(loop)
+    gain, zero = kp * FREF, ki * FREF / kp
+    assert 4 * zero > gain
+    assert linear.slow_mode(loop) == pytest.approx(2 / gain, rel=1e-6)
+    zero /= 4
+    root = gain * (1 - np.sqrt(1 - 4 * zero / gain)) / 2
+    assert linear.slow_mode(measured_loop(tau=1e-15, delay=0.0, ci=7.2e-12)) == pytest.approx(1 / root, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_slow_mode_in_both_orders(order):
+    rows = [dict(band=1, slow=30e-9), dict(band=2, slow=52e-9), dict(band=3, slow=41e-9)]
+    assert linear.worst_slow_mode(rows[::order])["band"] == 2
+
+
+@pytest.mark.parametrize("rows", [[], [dict(slow=np.nan)], [dict(slow=-1e-9)], [dict(band=1)]])
+def test_worst_slow_mode_of_missing_or_garbled_rows_fails(rows):
+    with pytest.raises((ValueError, KeyError)):
+        linear.worst_slow_mode(rows)
+
+
+@pytest.mark.parametrize("numerator, denominator, delay", [
+    ([np.nan, 1.0], [1, 0, 0], 0.0),
+    ([], [1, 0, 0], 0.0),
+    ([1.0, 0.0, 0.0], [1, 0, 0], 0.0),
+    ([1.0], [1, 0], -1e-9),
+    ([4e9], [1, 0], 2e-9),
+    ([-1.0], [1, 0], 0.0),
+])
+def test_garbled_or_unstable_loop_has_no_slow_mode(numerator, denominator, delay):
+    with pytest.raises(ValueError):
+        linear.slowest_mode(numerator, denominator, delay)
