@@ -655,3 +655,33 @@ def test_a_failed_noise_run_fails_the_jitter_row_alone(monkeypatch, capsys):
     text = capsys.readouterr().out
     assert "jitter estimate failed: pump_noise: no spectrum" in text
     assert f"jitter_ps = {model.measure.UNLOCKED_NS:.3f}" in text and "jitter_spice_cpu_s" not in text
+
+
+# within-cycle TIE of one loop
+
+def ripple_loop(charge):
+    from test_model_edge import loop_at
+
+    return loop_at(charge_p=np.full(33, charge * 0.6e-6 / 3.5e9))
+
+
+def test_loop_ripple_follows_np_box_charge_in_both_signs():
+    from cpll import edge
+
+    sequence = edge.constant_sequence(14, 1200)
+    bare = model.loop_ripple(ripple_loop(0.0), sequence, cycles=256)
+    one = model.loop_ripple(ripple_loop(1.0), sequence, cycles=256)
+    assert bare < 1e-15
+    assert model.loop_ripple(ripple_loop(-1.0), sequence, cycles=256) == pytest.approx(one, rel=1e-3)
+    assert model.loop_ripple(ripple_loop(2.0), sequence, cycles=256) == pytest.approx(2 * one, rel=1e-3)
+    # a unit box on np steps the phase by kicco Q / fout, which the summing node's pole and the
+    # loop's response spread over the cycle
+    jump = ripple_loop(1.0).kicco * 0.6e-6 / 3.5e9 / 3.5e9
+    assert 0.3 * jump < one < 0.6 * jump
+
+
+def test_loop_ripple_on_a_short_sequence_fails():
+    from cpll import edge
+
+    with pytest.raises(edge.SequenceError):
+        model.loop_ripple(ripple_loop(1.0), edge.constant_sequence(14, 300), cycles=256)
