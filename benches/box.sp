@@ -13,13 +13,13 @@
 Vdd vdd 0 {vdd}
 Vdl vdl 0 {vdd}
 
-* pump nodes and loop nodes held at their operating voltages, and a copy of the ring's replica on np
-* sets irep. vni and vnp take the pump current. with the pump nodes free, the idle units' dummies on
-* them stop the op's newton iteration even from the solution
+* pump nodes held at their operating voltages, and a copy of the ring's replica on np sets irep. vni and
+* vnp take the pump current. with the pump nodes free, the idle units' dummies on them stop the op's
+* newton iteration even from the solution. the loop nodes follow the pump nodes through their closed
+* series switches, since a second source on ni and np, across a switch with no voltage on it, stopped
+* the transient on a nan at ff at every step
 Vni qi 0 {vci}
 Vnp qp 0 {vnp}
-Vli ni 0 {vci}
-Vlp np 0 {vnp}
 Nirep irep np 0 0 nmos_lvt nfin=4 m=4 l=42n
 
 * retiming clock and divider output, divout high for four periods
@@ -235,6 +235,7 @@ Csel31 sel31 0 {cwire*cfactor}
 
 * the up sources' drains sit at vdd with no current, and the op finds them only from a hint
 .nodeset v(x2.yp)={vnp} v(x2.yi)={vci}
+.nodeset v(ni)={vci} v(np)={vnp}
 * bias nodes near their operating point, so that the first newton steps of the op stay finite
 .nodeset v(irep)={vdd-0.21} v(vbi)=0.34 v(vbp)=0.34
 .nodeset v(x2.gup)={vdd-0.22} v(x2.gui)={vdd-0.22} v(x2.rp)={vnp} v(x2.ri)={vci}
