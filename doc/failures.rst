@@ -606,3 +606,15 @@ Flow under an outer parallel make
 ---------------------------------
 
 In the first .ci/run with the flow bench (commit c397fc8) the flow stopped at once in its clock tree stage with "No rule to make target ... 2_1_floorplan.sdc". .ci/run calls ``make -j2 pytest signoff``, so signoff, the flow bench and the flow's own make inherited the outer make's jobserver in MAKEFLAGS, and the stock flow's steps ran out of order. The flow bench's runs under ``signoff sim`` had no outer make, so they did not show it. The same start of flow/run.sh under a ``make -j2`` stopped the same way within 40 s. flow/run.sh now clears MAKEFLAGS, MFLAGS and MAKELEVEL and runs the flow's make with -j1. The layout fault's run failed the same way there, so signoff counted three of four faults caught.
+
+Integral gain against the proportional trim
+-------------------------------------------
+
+The logic trims kp on each die with the proportional sink bias (the trim legs into NNdp in loop_filter), while the integral sinks had a bias of their own (six irep units into NNdi). ki/kp therefore followed the trim code, which spans 15 to 30 units against the fixed six, as well as Ci and the transconductor's gain. The integral sinks now take their gate from dp through their own filter (Rfi and Cfi), at the proportional sinks' current density, so every trim code scales both pumps alike and an integral unit stays a quarter of a proportional one. The calibration bench at tt (commit 5927285) reads the proportional over integral sink current at the middle trim as 3.99, against 3.83 when the two diodes differed in density at code 8. The planted fault proportional_mirror, which had halved NNdp, would now scale both pumps and leave that ratio as it is, so it doubles the proportional unit sink in pfd_dac_unit instead.
+
+The model bench now prints the time constant of the slowest closed-loop mode (slow_mode_ns) beside pm_min_deg, from the linear part with its gain fitted to the edge-by-edge bandwidth and the loop delay as an eighth-order Pade approximant. With the trim applied to both pumps it read 120.5 ns at tt (commit 5927285) and 82.4 ns at ff (commit 65cfa87), with pm_min_deg 58.25 and 52.68. The slow rows are those locked near either end of the vci window, where the transconductor's gain is lowest (in the ring's tuning table at tt, Kvco/f is near 1.5 per volt at 0.18 V and 1.0 at 0.38 V against 2.4 at 0.25 V), so at ff ki/kp spans 0.041 (N.f = 12.5 in band 2, vci 0.182 V) to 0.155 (N.f = 17.9 in band 5, vci 0.235 V). A row near the middle of the window is underdamped, with a slow mode of 21 to 25 ns, while a row at an end is overdamped, with its slow mode near 1/wz. A model study on the rows of the run at ff took each row's kp and ki as printed, fitted the summing node's pole to its margin (which then gave every row's printed slow mode within 0.4 ns) and scaled ki as Ci would scale it. Ci 10%, 20%, 40% and 50% smaller gave a least margin of 50.5, 47.9, 41.3 and 37.0 degrees and a slowest mode of 72.6, 62.6, 41.8 and 30.1 ns, so no Ci alone meets both aims while ki/kp spreads that far. Ci stays at 1.7 pF. The transconductor is unchanged. Flattening it (a degenerated pair, or two pairs on two references) moves the ring's tuning, the reference divider that the loop bench's starting state reads and every figure that follows from them, and no such circuit has been run.
+
+Box run stops at ff
+-------------------
+
+After the integral bias change the model bench's box run at ff stopped on "Timestep too small" at 2 ps, at 2 ps with the tighter charge tolerance, at 3 ps and at 4 ps (commit 9f0c81d, at 2.55 ns in the last), with singular matrix warnings on the internal nodes of nnsi and nnqsi, the series switch between qi and ni and its dummy. At tt the run at the lock point had needed the tighter charge tolerance. The box deck held both the pump nodes and the loop nodes with voltage sources, so each closed series switch sat between two sources with no voltage across it. With the loop nodes left to follow the pump nodes through those switches, and nodesets at vci and vnp, the same deck went through at 2 ps at the first try at ff (346 s of ngspice alone) and at tt (219 s), and the model bench at ff took 463 CPU-s against 925 in the .ci/run of commit 6cb1d70.

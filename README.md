@@ -47,20 +47,23 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 | Targets that leave the vci window after a move between 0 and 105 °C | | 0 | 0 | 0 (project row) | ring bench, schematic (A) |
 | Crossing: f_low, f_high (GHz), overlap (%) | | 2.02, 5.33, 66.7 (R and C -20%) | 2.04, 6.37, 73.5 (R and C +20%) | 2.5, 4.5, 10 (project rows) | ring_crossing bench, schematic (A) |
 | Divider miscounts, pairs 10/11 to 17/18 alternating | 0 | 0 | 0 | 0 | divider bench, schematic (A) |
-| Residual up-to-sink ratio error after the pump calibration, worst of 3 seeds (%) | 0.34 | 0.20 | 0.21 | at most 0.5 (project row) | calibration bench, transistors (B) |
-| Proportional over integral sink current at the middle trim | 3.83 | 3.83 | 3.82 | 3.4 to 4.6 (project row) | calibration bench, transistors (B) |
-| Least closed-loop bandwidth after trim (MHz) | 17.04 | 17.27 | 19.11 | at least 16 | model bench, model (C) |
-| Greatest closed-loop bandwidth after trim (MHz) | 21.75 | 23.07 | 24.00 | at most 24 | model bench, model (C) |
-| Least phase margin (deg) | 57.48 | 63.21 | 48.99 | at least 50 | model bench, model (C) |
-| Largest spur, DWA and swapping on, 30 seeds (dBc) | -39.77 | -39.04 | -35.54 | at most -35 | model bench, model (C) |
-| Reference tone, DWA and swapping on (dBc) | -43.26 | -48.13 | -41.67 | reported | model bench, model (C) |
-| Fall of the largest spur with DWA, with swapping (dB) | 21.81, 7.79 | 19.30, 8.38 | 17.66, 6.43 | at least 10 each | model bench, model (C) |
-| Supply-induced jitter for 2 mV ripple (ps pp) | 9.12 | 21.29 | 26.77 | at most 80 | model bench, model (C) |
+| Residual up-to-sink ratio error after the pump calibration, worst of 3 seeds (%) | 0.16 | 0.24 | 0.17 | at most 0.5 (project row) | calibration bench, transistors (B) |
+| Proportional over integral sink current at the middle trim | 3.99 | 4.00 | 3.98 | 3.4 to 4.6 (project row) | calibration bench, transistors (B) |
+| Least closed-loop bandwidth after trim (MHz) | 16.62 | 17.14 | 16.86 | at least 16 | model bench, model (C) |
+| Greatest closed-loop bandwidth after trim (MHz) | 21.87 | 23.30 | 21.53 | at most 24 | model bench, model (C) |
+| Least phase margin (deg) | 58.13 | 61.55 | 52.68 | at least 50 | model bench, model (C) |
+| Slowest closed-loop mode, worst row (ns) | 119.6 | 140.4 | 82.4 | 35 aimed at | model bench, model (C) |
+| Largest spur, DWA and swapping on, 30 seeds (dBc) | -39.56 | -39.95 | -35.40 | at most -35 | model bench, model (C) |
+| Reference tone, DWA and swapping on (dBc) | -42.29 | -45.13 | -37.83 | reported | model bench, model (C) |
+| Fall of the largest spur with DWA, with swapping (dB) | 22.45, 8.04 | 20.64, 8.92 | 18.73, 4.51 | at least 10 each | model bench, model (C) |
+| Supply-induced jitter for 2 mV ripple (ps pp) | 9.11 | 21.11 | 28.57 | at most 80 | model bench, model (C) |
 | Integrated jitter, 100 kHz to 125 MHz at N.f = 14.3, estimate (ps rms) | 12.04 | 11.71 | 11.37 | at most 5 (stretch 4) | model bench --jitter-only, model with .noise and impulse sensitivity, estimate (I) |
-| Lock from reset, both calibrations included (us) | 1.72 | 1.95 | 1.65 | at most 2 | model bench, model (C) |
-| TIE within a reference cycle, worst seed (ps pp) | 10.44 | 7.65 | 13.00 | 4 aimed at | model bench, model (C) |
+| Lock from reset, both calibrations included (us) | 1.79 | 2.10 | 1.73 | at most 2 | model bench, model (C) |
+| TIE within a reference cycle, worst seed (ps pp) | 12.68 | 9.03 | 15.62 | 4 aimed at | model bench, model (C) |
+| TIE within a reference cycle, nominal die without skew at N.f = 14.3 (ps pp) | 5.32 | 4.12 | 6.98 | 4 aimed at | model bench, model (C) |
 | W over the VCO period at the lock point | 1.544 | 1.539 | 1.562 | about 1.5 | model bench, box run on transistors (C) |
-| np's charge where ni nets none (its own unit boxes) | -1.47 | -0.77 | -1.21 | reported | model bench, box run on transistors (C) |
+| np's charge where ni nets none (its own unit boxes) | -0.084 | 0.101 | 0.073 | 0.2 aimed at | model bench, box run on transistors (C) |
+| np's charge where ni nets none at trim codes 0, 8 and 15 (its own unit boxes) | -0.009, -0.082, -0.171 | | | 0.2 aimed at | box runs on transistors (L) |
 | Seeds that fail (out of lock, box past W, replica at a rail) | 0 | 0 | 0 | 0 | model bench, model (C) |
 | Logic bench failed cases, outputs unknown after reset | 0 of 66, 0 | | | 0, 0 | logic bench, behavioural plant, no corner (D) |
 | Logic layout: routing and antenna violations, worst setup and hold slack at the kit's slow and fast corners (ns) | 0, 0.017 | | | 0, at least 0 | flow bench, OpenROAD layout, no corner (K) |
@@ -73,9 +76,9 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 | Phase step left after ten reference cycles, d = -250 ps (%) | | 37.70 | 49.92 | at most 50 | cycles bench, schematic (G) |
 | Model against transistors on the phase step, worst cycle (%) | 8.88 (H) | 4.21 | 11.81 | at most 20 | loop bench at tt, cycles bench at ss and ff, schematic and model (G, H) |
 
-Runs: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on this design; (C) standalone runs of benches/model.py at each corner on this design; (D) a standalone run of benches/logic.py on this design; (E) a standalone 160 ns run of benches/loop.py at tt on this design with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on this design (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff stopped at 129 ns of 300; (G) standalone runs of benches/cycles.py at ss and ff on this design, at ff at a 2 ps step; (H) a standalone 130 ns run of benches/loop.py at tt on commit d74dace, whose loop figures (start 152.1 ps from lock, drift 314.6 ppm, 0.975 mW, 5.08 ps within a cycle, -38.7 dBc) repeat those of the .ci/run of commit a927c3c to the last digit; (I) standalone runs of `CPLL_CORNER=<corner> python3 benches/model.py --jitter-only` (what `make jitter` runs) at tt, ss and ff on commit d4de681, block simulations on transistors and the noise runs on nominal devices; (K) `signoff sim signoff/cpll.toml flow --corner tt` on this design (Logic layout below). The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
+Runs: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on commit 65cfa87; (C) standalone runs of benches/model.py at each corner on commit 65cfa87; (D) a standalone run of benches/logic.py on this design; (E) a standalone 160 ns run of benches/loop.py at tt on this design with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on this design (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff stopped at 129 ns of 300; (G) standalone runs of benches/cycles.py at ss and ff on this design, at ff at a 2 ps step; (H) a standalone 130 ns run of benches/loop.py at tt on commit d74dace, whose loop figures (start 152.1 ps from lock, drift 314.6 ppm, 0.975 mW, 5.08 ps within a cycle, -38.7 dBc) repeat those of the .ci/run of commit a927c3c to the last digit; (I) standalone runs of `CPLL_CORNER=<corner> python3 benches/model.py --jitter-only` (what `make jitter` runs) at tt, ss and ff on commit d4de681, block simulations on transistors and the noise runs on nominal devices; (K) `signoff sim signoff/cpll.toml flow --corner tt` on this design (Logic layout below); (L) a standalone run of `CPLL_CORNER=tt python3 benches/model.py --box-only --box-trims 0 8 15` on commit 65cfa87. The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
 
-Each pump's up source carries a ten-leg Fibonacci trim that the start-up sequence sets by successive approximation against an auto-zeroed comparator, the unit sinks are 2 um long, W comes from a delay starved like the ring, and the logic sets the proportional trim from a counted frequency shift against KP_TARGET, whose reset value 125/256 is the one the model uses (doc/logic.rst). The calibration bench (transistors of pfd_dac and loop_filter, three seeds a corner including the largest raw error) finds raw ratios spread by 8.6% (ni) and 11.7% (np) in ln r at tt. The model bench measures the box at a 2 ps step, where the per-code charge is flat to 0.05 unit boxes at tt (doc/failures.rst, Fractional spur after the pump calibration). With it the spur and DWA rows are met at tt, ss and ff, at ff by only 0.5 dB on a box run at 3 ps (the 2 ps runs stopped on a NaN there), and bw_high at ff reads 24.00 MHz against its 24. Swapping is worth only 6 to 8 dB, because with swapping on the largest tone is no longer the skew's but at tt a tone at 125 MHz near fraction 0.5 (-39.8 dBc), at ss the fractional tone at 0.34 MHz (-39.0 dBc) and at ff the one at 15.7 MHz (-35.5 dBc), which swapping leaves as they are. The phase margin at ff falls below 50 degrees at the top of a band's vci window, and a larger Ci that would lift it takes lock_time at ss past 2 us (doc/failures.rst, Phase margin at ff with the calibrated bandwidth).
+Each pump's up source carries a ten-leg Fibonacci trim that the start-up sequence sets by successive approximation against an auto-zeroed comparator, the unit sinks are 2 um long, W comes from a delay starved like the ring, and the logic sets the trim from a counted frequency shift against KP_TARGET, whose reset value 125/256 is the one the model uses (doc/logic.rst). The trim sets the proportional sinks' bias, and the integral sinks take their gate from the same node, so every code scales both pumps alike and ki/kp holds. The calibration bench (transistors of pfd_dac and loop_filter, three seeds a corner including the largest raw error) finds raw ratios spread by 11.4% (ni) and 10.0% (np) in ln r at tt. The model bench measures the box at a 2 ps step (doc/failures.rst, Fractional spur after the pump calibration, and Box run stops at ff). The spur and DWA rows are met at tt, ss and ff, at ff by only 0.4 dB. Swapping is worth only 4.5 to 8.9 dB, because with swapping on the largest tone is no longer the skew's but at tt a tone at 125 MHz near fraction 0.5 (-39.6 dBc), at ss the one at 15.7 MHz (-40.0 dBc) and at ff the fractional tone at 0.32 MHz (-35.4 dBc), which swapping leaves as they are. The least phase margin is 52.7 degrees at ff, while the slowest closed-loop mode stays at 82 to 140 ns and lock_time at ss reads 2.10 us against 2, because the transconductor's gain falls towards both ends of the vci window, where ki/kp is a third of its value in the middle (doc/failures.rst, Integral gain against the proportional trim).
 
 ### Jitter by source
 
