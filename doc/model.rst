@@ -62,6 +62,12 @@ with e/(1 + kp) in the same cycle, which lowers the gain a cycle rather than the
 factors (0.84 to 0.91 over the rows at tt, ss and ff) lie between 1/(1 + kp) and 1. The delay stays at
 half a period, so the margin keeps the sampling delay of the loop.
 
+slow_mode_ns is the time constant of the slowest closed-loop mode of the same scaled loops, the root
+of 1 + L(s) nearest the imaginary axis, with the delay as an eighth-order Pade approximant in units of
+the delay. A row whose integral zero lies well under the crossover has a real slow root near 1/wz,
+while a row near critical damping has a complex pair whose time constant is about twice the inverse of
+the proportional gain's crossover, so the figure moves fast with ki/kp near that point.
+
 Edge-by-edge part
 -----------------
 
@@ -268,6 +274,10 @@ Model bench
    * - pm_min_deg
      - linear
      - least phase margin over the same points, each loop's gain scaled to its edge-by-edge bandwidth
+   * - slow_mode_ns
+     - linear
+     - greatest time constant of the slowest closed-loop mode over the same scaled loops, loop delay
+       included
    * - kp_target, kp_target_centre
      - count
      - KP_TARGET of cpll.design, and the value that would centre this corner's rows on 20 MHz
@@ -301,6 +311,10 @@ Model bench
      - edge
      - largest peak-to-peak output TIE within one reference cycle, at 64 samples a cycle over the first
        2048 cycles after settling, with DWA and swapping on, over the fractions and seeds
+   * - tie_within_cycle_nominal_pp_ps
+     - edge
+     - the same over 1024 cycles after settling for the nominal die without skew at N.f = 14.3, where the
+       loop bench takes its swing, also printed with np's box charge left out
    * - jitter_deterministic_ps
      - edge
      - rms output TIE from 100 kHz to 125 MHz at N.f = 14.3, detrended, worst seed, with no device noise
