@@ -622,4 +622,4 @@ After the integral bias change the model bench's box run at ff stopped on "Times
 np's box charge against the trim code
 -------------------------------------
 
-With the integral sinks biased from the proportional sinks' node, the proportional pump stays four integral pumps at the same current density at every trim code, switches included, so the switches' stored charge scales with the current on both pumps together. np's charge where ni nets none, at the box bench's pump codes 512 and 513, read -0.084, 0.101 and 0.073 unit boxes at tt, ss and ff (model bench, commit 65cfa87) against -1.47, -0.77 and -1.21 before, and at trim codes 0, 8 and 15 -0.009, -0.082 and -0.171 at tt, 0.272, 0.045 and -0.259 at ss, and 0.065, 0.053 and -0.008 at ff (``benches/model.py --box-only --box-trims 0 8 15``, commits 65cfa87 and 26783bb), against -1.17, -0.20 and +0.47 at codes 5, 9 and 13 at tt before. In the loop each pump's up current is calibrated on its own DC ratio, which moves np's charge by 32 times the difference of the two raw ratios times W over the VCO period. At ss np's raw ratio lies 1.2% under ni's (calibration bench, 0.9888 against 1.0008), so with both ratios at one np nets 0.73 unit boxes at the logic's trim and 0.46 to 1.06 over the codes, while tt and ff stay within 0.28. A calibration on the net charge of a whole box would remove it, and was not built. In the model the nominal die's within-cycle TIE at N.f = 14.3 moves by under 0.1 ps when np's box charge is left out (tie_within_cycle_nominal_pp_ps, 5.32, 4.12 and 6.98 ps at tt, ss and ff), so the model's swing is the box's own up pulse and sinks, and the worst seed's 12.7 ps at tt against the transistor loop's 3.9 ps comes from the 30 mismatch seeds, the 5 ps skew and the 2048 cycles over which it is taken, against the nominal loop's 20 cycles.
+With the integral sinks biased from the proportional sinks' node, the proportional pump stays four integral pumps at the same current density at every trim code, switches included, so the switches' stored charge scales with the current on both pumps together. np's charge where ni nets none, at the box bench's pump codes 512 and 513, read -0.084, 0.101 and 0.073 unit boxes at tt, ss and ff (model bench, commit 65cfa87) against -1.47, -0.77 and -1.21 before, and at trim codes 0, 8 and 15 -0.009, -0.082 and -0.171 at tt, 0.272, 0.045 and -0.259 at ss, and 0.065, 0.053 and -0.008 at ff (``benches/model.py --box-only --box-trims 0 8 15``, commits 65cfa87 and 26783bb), against -1.17, -0.20 and +0.47 at codes 5, 9 and 13 at tt before. In the loop each pump's up current is calibrated on its own DC ratio, which moves np's charge by 32 times the difference of the two raw ratios times W over the VCO period. At ss np's raw ratio lies 1.2% under ni's (calibration bench, 0.9888 against 1.0008), so with both ratios at one np nets 0.73 unit boxes at the logic's trim and 0.46 to 1.06 over the codes, while tt and ff stay within 0.28. A calibration on the net charge of a whole box would remove it, and was not built. In the model the nominal die's within-cycle TIE at N.f = 14.3 moves by under 0.1 ps when np's box charge is left out (tie_within_cycle_nominal_pp_ps, 5.32, 4.12 and 6.98 ps at tt, ss and ff), so the model's swing is the box's own up pulse and sinks. The worst seed's figure (12.7 ps at tt) is taken over 30 mismatch seeds with a 5 ps skew and 2048 cycles, while the transistor loop's 3.9 ps (350 ns run at tt before the integral bias change) comes from one nominal die over its last 20 cycles, so the nominal figure of 5.32 ps is the one to set beside it. The loop bench has not been run on this design.
