@@ -616,3 +616,20 @@ First box after the div domain's reset
 --------------------------------------
 
 In the cycles runs e(0) missed the step d by 9.5 ps at ss and 10.8 ps at ff, with the two warm-up boxes at +42 and -42 ps about their mean. The modulator's accumulator and carry reset to 0, so the first divider edge after the release ran a cycle of N and carried no units while its lag, counted back from the later edges, was f VCO periods (84 ps at N.f = 14.3 at ss). The modulator now stands until its first update as if it had just stepped from a lag of 0 (lag 1 - f and a carry for a fraction other than 0), so the first cycle is N + 1 and the first box has no lag to cancel. The first version selected the start lag in front of the requantizer and cut the flow's setup slack after the clock tree from 129.1 to 5.7 ps (DWA sel, slow corner, commit 069b90f), so the requantizer takes the start lag by a flag of its own, which gave 58.8 ps after the tree and 113.8 ps routed (commit e852630). A cycles run at ss then put the warm-up boxes at -1.50 and +1.50 ps and e(0) 2.24 ps from d (benches/cycles.py, commit e17e39f).
+
+Integral gain against the proportional trim
+-------------------------------------------
+
+The logic trims kp on each die with the proportional sink bias (the trim legs into NNdp in loop_filter), while the integral sinks had a bias of their own (six irep units into NNdi). ki/kp therefore followed the trim code, which spans 15 to 30 units against the fixed six, as well as Ci and the transconductor's gain. The integral sinks now take their gate from dp through their own filter (Rfi and Cfi), at the proportional sinks' current density, so every trim code scales both pumps alike and an integral unit stays a quarter of a proportional one. The calibration bench at tt (commit 5927285) reads the proportional over integral sink current at the middle trim as 3.99, against 3.83 when the two diodes differed in density at code 8. The planted fault proportional_mirror, which had halved NNdp, would now scale both pumps and leave that ratio as it is, so it doubles the proportional unit sink in pfd_dac_unit instead.
+
+The model bench now prints the time constant of the slowest closed-loop mode (slow_mode_ns) beside pm_min_deg, from the linear part with its gain fitted to the edge-by-edge bandwidth and the loop delay as an eighth-order Pade approximant. With the trim applied to both pumps it read 119.6, 140.4 and 82.4 ns at tt, ss and ff (commit 65cfa87), with pm_min_deg 58.13, 61.55 and 52.68, and lock_us rose at ss from 1.95 to 2.10 us against 2, since band 0 at N.f = 10.3 takes trim 3 there and its integral current fell to 18/24 of the fixed bias it had, which lengthened its settling from a preset 7.5% off from 456 to 600 ns. A Ci about 17% smaller would bring it back under 2 us if the settling scales with 1/ki (an estimate, not run), and takes the least margin at ff under 50 degrees in the study below. The slow rows are those locked near either end of the vci window, where the transconductor's gain is lowest (in the ring's tuning table at tt, Kvco/f is near 1.5 per volt at 0.18 V and 1.0 at 0.38 V against 2.4 at 0.25 V), so at ff ki/kp spans 0.041 (N.f = 12.5 in band 2, vci 0.182 V) to 0.155 (N.f = 17.9 in band 5, vci 0.235 V). A row near the middle of the window is underdamped, with a slow mode of 21 to 25 ns, while a row at an end is overdamped, with its slow mode near 1/wz. A model study on the rows of the run at ff took each row's kp and ki as printed, fitted the summing node's pole to its margin (which then gave every row's printed slow mode within 0.4 ns) and scaled ki as Ci would scale it. Ci 10%, 20%, 40% and 50% smaller gave a least margin of 50.5, 47.9, 41.3 and 37.0 degrees and a slowest mode of 72.6, 62.6, 41.8 and 30.1 ns, so no Ci alone meets both aims while ki/kp spreads that far. Ci stays at 1.7 pF. The transconductor is unchanged. Flattening it (a degenerated pair, or two pairs on two references) moves the ring's tuning, the reference divider that the loop bench's starting state reads and every figure that follows from them, and no such circuit has been run.
+
+Box run stops at ff
+-------------------
+
+After the integral bias change the model bench's box run at ff stopped on "Timestep too small" at 2 ps, at 2 ps with the tighter charge tolerance, at 3 ps and at 4 ps (commit 9f0c81d, at 2.55 ns in the last), with singular matrix warnings on the internal nodes of nnsi and nnqsi, the series switch between qi and ni and its dummy. At tt the run at the lock point had needed the tighter charge tolerance. The box deck held both the pump nodes and the loop nodes with voltage sources, so each closed series switch sat between two sources with no voltage across it. With the loop nodes left to follow the pump nodes through those switches, and nodesets at vci and vnp, the same deck went through at 2 ps at the first try at ff (346 s of ngspice alone) and at tt (219 s), and the model bench at ff took 463 CPU-s against 925 in the .ci/run of commit 6cb1d70.
+
+np's box charge against the trim code
+-------------------------------------
+
+With the integral sinks biased from the proportional sinks' node, the proportional pump stays four integral pumps at the same current density at every trim code, switches included, so the switches' stored charge scales with the current on both pumps together. np's charge where ni nets none, at the box bench's pump codes 512 and 513, read -0.084, 0.101 and 0.073 unit boxes at tt, ss and ff (model bench, commit 65cfa87) against -1.47, -0.77 and -1.21 before, and at trim codes 0, 8 and 15 -0.009, -0.082 and -0.171 at tt, 0.272, 0.045 and -0.259 at ss, and 0.065, 0.053 and -0.008 at ff (``benches/model.py --box-only --box-trims 0 8 15``, commits 65cfa87 and 26783bb), against -1.17, -0.20 and +0.47 at codes 5, 9 and 13 at tt before. In the loop each pump's up current is calibrated on its own DC ratio, which moves np's charge by 32 times the difference of the two raw ratios times W over the VCO period. At ss np's raw ratio lies 1.2% under ni's (calibration bench, 0.9888 against 1.0008), so with both ratios at one np nets 0.73 unit boxes at the logic's trim and 0.46 to 1.06 over the codes, while tt and ff stay within 0.28. A calibration on the net charge of a whole box would remove it, and was not built. In the model the nominal die's within-cycle TIE at N.f = 14.3 moves by under 0.1 ps when np's box charge is left out (tie_within_cycle_nominal_pp_ps, 5.32, 4.12 and 6.98 ps at tt, ss and ff), so the model's swing is the box's own up pulse and sinks. The worst seed's figure (12.7 ps at tt) is taken over 30 mismatch seeds with a 5 ps skew and 2048 cycles, while the transistor loop's 3.9 ps (350 ns run at tt before the integral bias change) comes from one nominal die over its last 20 cycles, so the nominal figure of 5.32 ps is the one to set beside it. The loop bench has not been run on this design.

@@ -746,3 +746,33 @@ def test_skew_figures_run_the_nominal_die_with_swapping_on_and_off(monkeypatch):
     assert sorted(runs) == sorted((f, c) for f in model.SPUR_FRACTIONS for c in model.SWAP_CASES)
     assert all(seed is None for seed, _ in calls) and not any("dwa_off" in sequence for _, sequence in calls)
     assert faults == ["2 boxes past W at fraction 0.3000000 with swap off"]
+
+
+# within-cycle TIE of one loop
+
+def ripple_loop(charge):
+    from test_model_edge import loop_at
+
+    return loop_at(charge_p=np.full(33, charge * 0.6e-6 / 3.5e9))
+
+
+def test_loop_ripple_follows_np_box_charge_in_both_signs():
+    from cpll import edge
+
+    sequence = edge.constant_sequence(14, 1200)
+    bare = model.loop_ripple(ripple_loop(0.0), sequence, cycles=256)
+    one = model.loop_ripple(ripple_loop(1.0), sequence, cycles=256)
+    assert bare < 1e-15
+    assert model.loop_ripple(ripple_loop(-1.0), sequence, cycles=256) == pytest.approx(one, rel=1e-3)
+    assert model.loop_ripple(ripple_loop(2.0), sequence, cycles=256) == pytest.approx(2 * one, rel=1e-3)
+    # a unit box on np steps the phase by kicco Q / fout, which the summing node's pole and the
+    # loop's response spread over the cycle
+    jump = ripple_loop(1.0).kicco * 0.6e-6 / 3.5e9 / 3.5e9
+    assert 0.3 * jump < one < 0.6 * jump
+
+
+def test_loop_ripple_on_a_short_sequence_fails():
+    from cpll import edge
+
+    with pytest.raises(edge.SequenceError):
+        model.loop_ripple(ripple_loop(1.0), edge.constant_sequence(14, 300), cycles=256)
