@@ -119,3 +119,9 @@ flow: setup
 
 layout-plot:
 	QT_QPA_PLATFORM=offscreen openroad -no_init -exit flow/layout_plot.tcl
+
+# box width against the ring's period at the lowest, a middle and the highest frequency; WIRES=double for the margin
+WIRES ?= single
+.PHONY: box-width
+box-width: setup
+	CPLL_WIRES=$(WIRES) CPLL_CORNER=$(CORNER) $(PYTHON) benches/box_width.py

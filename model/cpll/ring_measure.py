@@ -162,3 +162,16 @@ def temperature_misses(first, second, targets):
             if not low <= target <= high:
                 misses.append((float(target), band, picked))
     return misses
+
+
+def width_periods(up_rises, width_falls, ring_rises):
+    """(W in s, W in ring periods): from the first rise of up to the first fall of the box width
+    chain's output after it, against the mean period of the ring's rising edges."""
+    starts = measure._increasing("up_rises", up_rises, 1)
+    ends = measure._increasing("width_falls", width_falls, 1)
+    ring = measure._increasing("ring_rises", ring_rises, 2)
+    later = ends[ends > starts[0]]
+    if later.size == 0:
+        raise ValueError("the width chain's output does not fall after up rises")
+    width = float(later[0] - starts[0])
+    return width, width * measure.frequency(ring)

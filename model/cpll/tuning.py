@@ -138,26 +138,28 @@ def operating_points(log):
 
 
 def run(name, points, probes=FREQUENCY_PROBES, step=STEP, tstop=TSTOP, temp=None, seed=None, restore=None,
-        nodeset=None):
+        nodeset=None, extra=()):
     """One ngspice session over the points. A failed operating point is tried once more with a
     starting guess for the ring and a stricter pivot choice, and a single transient point then starts
     from the last operating point that converged.
 
-    nodeset is a {node: volts} state (band_state) that starts every operating point of the session."""
+    nodeset is a {node: volts} state (band_state) that starts every operating point of the session, and
+    extra holds deck lines added after the bench's own."""
     try:
-        return run_once(name, points, probes, step, tstop, temp, seed, restore, nodeset=nodeset)
+        return run_once(name, points, probes, step, tstop, temp, seed, restore, nodeset=nodeset, extra=extra)
     except spice.SimulationError:
         if not operating_point_failed(name):
             raise
     print(f"{name}: operating point failed, tried again with a starting guess", file=sys.stderr)
     try:
-        return run_once(name, points, probes, step, tstop, temp, seed, restore, retry=True)
+        return run_once(name, points, probes, step, tstop, temp, seed, restore, retry=True, extra=extra)
     except spice.SimulationError:
         if len(points) != 1 or tstop is None or not operating_point_failed(name):
             raise
     print(f"{name}: operating point failed again, the transient starts from the last one found", file=sys.stderr)
     state, tune, cpu = last_operating_point(name, points[0], temp, seed, restore)
-    runs, used = run_once(name, [dict(points[0], tune=tune)], probes, step, tstop, temp, seed, None, state=state)
+    runs, used = run_once(name, [dict(points[0], tune=tune)], probes, step, tstop, temp, seed, None, state=state,
+                          extra=extra)
     return runs, cpu + used
 
 
@@ -241,8 +243,9 @@ def nodeset_lines(state):
     return lines
 
 
-def run_once(name, points, probes, step, tstop, temp, seed, restore, retry=False, state=None, nodeset=None):
-    extra = nodeset_lines(nodeset or {})
+def run_once(name, points, probes, step, tstop, temp, seed, restore, retry=False, state=None, nodeset=None,
+             extra=()):
+    extra = [*extra, *nodeset_lines(nodeset or {})]
     if retry:
         extra.append(".nodeset " + " ".join(f"v(ph{k})={0.65 * VDD:.3f}" for k in range(8))
                      + f" v(xring.vsr)={0.3 * VDD:.3f}")
