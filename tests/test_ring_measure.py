@@ -232,3 +232,38 @@ def test_temperature_misses_reject_a_garbled_end_or_middle():
         table[1] = row
         with pytest.raises(ValueError):
             ring_measure.temperature_misses(bands(), table, [2.5e9])
+
+
+def ring_edges(period=PERIOD, cycles=6):
+    return np.arange(cycles) * period
+
+
+def test_width_periods_known_answer():
+    width, ratio = ring_measure.width_periods([1e-9], [0.5e-9, 1e-9 + 300e-12, 2e-9], ring_edges())
+    assert width == pytest.approx(300e-12)
+    assert ratio == pytest.approx(1.5)
+
+
+def test_width_periods_follow_the_ring_period():
+    _, slow = ring_measure.width_periods([1e-9], [1.3e-9], ring_edges(2 * PERIOD))
+    _, fast = ring_measure.width_periods([1e-9], [1.3e-9], ring_edges(PERIOD))
+    assert fast == pytest.approx(2 * slow)
+
+
+def test_width_periods_take_the_first_fall_after_up():
+    # a fall of the output before up rises is the end of an earlier box
+    _, ratio = ring_measure.width_periods([1e-9, 3e-9], [0.9e-9, 1.2e-9, 3.1e-9], ring_edges())
+    assert ratio == pytest.approx(1.0)
+
+
+def test_width_periods_fail_without_a_fall_after_up():
+    with pytest.raises(ValueError):
+        ring_measure.width_periods([1e-9], [0.5e-9], ring_edges())
+
+
+def test_width_periods_reject_missing_or_garbled_edges():
+    for up, down, ring in (([], [1.2e-9], ring_edges()), ([1e-9], [], ring_edges()), ([1e-9], [1.2e-9], [0.0]),
+                           ([1e-9], [1.2e-9, np.nan], ring_edges()), (["up"], [1.2e-9], ring_edges()),
+                           ([1e-9], [1.3e-9, 1.2e-9], ring_edges())):
+        with pytest.raises(ValueError):
+            ring_measure.width_periods(up, down, ring)
