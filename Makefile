@@ -120,7 +120,7 @@ flow: setup
 layout-plot:
 	QT_QPA_PLATFORM=offscreen openroad -no_init -exit flow/layout_plot.tcl
 
-# box width against the ring's period at the lowest, a middle and the highest frequency; WIRES=double for the margin
+# the ten-copy box width chain (circuits/box_width.sp, not placed in pfd_dac) against the ring's period; WIRES=double for the margin
 WIRES ?= single
 .PHONY: box-width
 box-width: setup

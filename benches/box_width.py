@@ -20,7 +20,7 @@ POINTS = {"lowest": (BANDS[0], design.VCI_LOW), "middle": (BANDS[len(BANDS) // 2
 
 
 def width_lines():
-    return [f".include {spice.CIRCUITS / 'pfd_dac.sp'}",
+    return [f".include {spice.CIRCUITS / 'box_width.sp'}",
             "Xwidth up updb np vddl 0 box_width",
             f"Vup up 0 pwl(0 0 {UP_RISE:.6g} 0 {UP_RISE + UP_EDGE:.6g} {VDD:.6g})",
             "Cw_up up 0 {cwire*cfactor}",

@@ -440,7 +440,7 @@ Operating points of the calibrated pumps
 
 The .ci/run of commit 9cdbcb2 ended with three operating points of pfd_dac and loop_filter that did not converge: the loop bench's starting state at tt (box deck at vci 0.27866 V and vnp 0.25907 V, pump codes 512 and 513), the calibration bench's nominal point at ff with the comparator inputs crossed, and the model bench's first units point at tt with the proportional mirror halved. The loop bench therefore printed no power, settle time or agreement, and signoff counted neither planted fault as caught. Each deck's first Newton iteration meets near-zero pivots at the dummy switches (drain and source on one node), so every operating point of these blocks rests on dynamic gmin stepping, and the kit's BSIM-CMG has no Newton voltage limiting. At ngspice's default gmin factor of 10 that stepping failed or passed by chance: the same loop_state deck converged in 10 CPU-s at vci 0.2787 V and vnp 0.2591 V and failed at 0.27866 V and 0.25907 V, and the crossed comparator leaves the operating-point circuit almost unchanged, because both its inputs sit at the same voltage. After gmin and source stepping ngspice ran its transient operating point, which took up to 300 CPU-s and in one trial ended on a state with the replica loop off (ri at 6 mV), not an operating point.
 
-A gentler gmin stepping helped but did not end the chance. At a gmin factor of 1.5 the three failing points converged in 9.0, 5.5 and 4.2 CPU-s and the calibration bench with the crossed comparator ran whole at ff (residual 60.4%, caught), but with the proportional mirror halved the calibration bench's seed 7 at ff failed at 1.5 and at 1.2 and converged at 2 and with KLU at 1.5, and the model bench's first units point at ff (design of this change) failed at 1.5, at 10 and at 3 with KLU, at 10 with KLU and with source stepping alone, and converged at 2 and with KLU at 1.2. A pivot tolerance of 1e-18 converged on one point and failed on another. Of all the settings tried, a factor of 2 with the sparse solver found the most points, so every deck now starts with it. It still failed on the model bench's seed 5 at ff, which then failed at 1.5 with KLU, at 1.2 with KLU and at 3, and converged at 1.5 and at 5 with the sparse solver, and at 2 from the deck's own hints instead of the nominal point's state. Where an operating point fails, model/cpll/spice.py now runs the deck again with a factor of 1.5 and KLU, then 1.5, 5, 1.2 with KLU, 3 and ngspice's default of 10, and counts the failed runs' time (a deck with a noise analysis skips KLU, which breaks .noise), and the model bench tries a seed's point once more from the deck's hints where it fails from the nominal state. ngspice's transient operating point is turned off, because after failed stepping it took up to 300 CPU-s on these decks and in one trial ended on a state with the replica loop off (ri at 6 mV), which is not an operating point. In the .ci/run of commit 9cdbcb2 no deck had reached an operating point through it. The gentler first setting moved the ring bench too, whose decks had converged at the default: in the .ci/run of commit a927c3c the ring's worst phase spacing error at ff read 3.051 ps against 3 (2.949 in the .ci/run of commit 9cdbcb2, ring unchanged), and a standalone ring bench run at ff with the ring's decks back at a factor of 10 read 2.949 again. The row is listed until the ring's decks take that setting and the model bench, whose ring runs go through the same decks, is run again with it. With every ring deck at the factor of 10 (commit bf17806) a standalone ring bench run at ff read 2.949 ps again, but the model bench's ring runs then put its lock point at tt 0.04 uV lower (vci 0.277476592 V against 0.277476631 V), where the box run stopped on a NaN at 2 ps, at 2 ps with the tighter charge tolerance and at 3 ps, and the 4 ps run's bowed per-code charge (-1.35, -2.20 and -2.01 unit boxes at k = 0, 16 and 32) took spur_dbc at tt to -26.35 dBc and dwa_gain_db to 7.97 (standalone model bench run). With only the 30 mismatched seeds at the factor of 10 the spacing at ff read 3.051 ps again (standalone ring bench run). Every ring deck therefore stays at the pump decks' setting and phase_spacing stays listed: its worst seed at ff, like the box run, moves with the operating point's numerical path by more than its margin.
+A gentler gmin stepping helped but did not end the chance. At a gmin factor of 1.5 the three failing points converged in 9.0, 5.5 and 4.2 CPU-s and the calibration bench with the crossed comparator ran whole at ff (residual 60.4%, caught), but with the proportional mirror halved the calibration bench's seed 7 at ff failed at 1.5 and at 1.2 and converged at 2 and with KLU at 1.5, and the model bench's first units point at ff (design of this change) failed at 1.5, at 10 and at 3 with KLU, at 10 with KLU and with source stepping alone, and converged at 2 and with KLU at 1.2. A pivot tolerance of 1e-18 converged on one point and failed on another. Of all the settings tried, a factor of 2 with the sparse solver found the most points, so every deck now starts with it. It still failed on the model bench's seed 5 at ff, which then failed at 1.5 with KLU, at 1.2 with KLU and at 3, and converged at 1.5 and at 5 with the sparse solver, and at 2 from the deck's own hints instead of the nominal point's state. Where an operating point fails, model/cpll/spice.py now runs the deck again with a factor of 1.5 and KLU, then 1.5, 5, 1.2 with KLU, 3 and ngspice's default of 10, and counts the failed runs' time (a deck with a noise analysis skips KLU, which breaks .noise), and the model bench tries a seed's point once more from the deck's hints where it fails from the nominal state. ngspice's transient operating point is turned off, because after failed stepping it took up to 300 CPU-s on these decks and in one trial ended on a state with the replica loop off (ri at 6 mV), which is not an operating point. In the .ci/run of commit 9cdbcb2 no deck had reached an operating point through it. The gentler first setting moved the ring bench too, whose decks had converged at the default: in the .ci/run of commit a927c3c the ring's worst phase spacing error at ff read 3.051 ps against 3 (2.949 in the .ci/run of commit 9cdbcb2, ring unchanged), and a standalone ring bench run at ff with the ring's decks back at a factor of 10 read 2.949 again. The row is listed until the ring's decks take that setting and the model bench, whose ring runs go through the same decks, is run again with it. With every ring deck at the factor of 10 (commit bf17806) a standalone ring bench run at ff read 2.949 ps again, but the model bench's ring runs then put its lock point at tt 0.04 uV lower (vci 0.277476592 V against 0.277476631 V), where the box run stopped on a NaN at 2 ps, at 2 ps with the tighter charge tolerance and at 3 ps, and the 4 ps run's bowed per-code charge (-1.35, -2.20 and -2.01 unit boxes at k = 0, 16 and 32) took spur_dbc at tt to -26.35 dBc and dwa_gain_db to 7.97 (standalone model bench run). With only the 30 mismatched seeds at the factor of 10 the spacing at ff read 3.051 ps again (standalone ring bench run). Every ring deck therefore stays at the pump decks' setting and phase_spacing was listed: its worst seed at ff, like the box run, moves with the operating point's numerical path by more than its margin. With the ring's core and tail and the phase buffers' first stage at twice their width (commit 3d889d3) the worst seed reads 1.880, 1.585 and 2.123 ps at tt, ss and ff at the pump decks' setting (standalone ring bench runs), so a move of 0.1 ps with the numerical path no longer decides the row.
 
 The planted fault proportional_mirror had been judged on bw_high, which reruns the whole model bench at three corners (about 47 CPU minutes in a .ci/run). With the mirror halved the model bench's box run at tt stopped on "timestep too small" after its retry with the tighter charge tolerance, so the fault gave no value there either. The calibration bench now prints the proportional over integral sink current at the middle trim from its nominal operating point (row pump_gain_ratio, 3.4 to 4.6, where the bandwidth count can still trim kp to its target), and the fault is judged on that row. The nominal ratio is 3.83 at tt, ss and ff, and 7.34 at tt with the mirror halved.
 
@@ -606,3 +606,12 @@ Flow under an outer parallel make
 ---------------------------------
 
 In the first .ci/run with the flow bench (commit c397fc8) the flow stopped at once in its clock tree stage with "No rule to make target ... 2_1_floorplan.sdc". .ci/run calls ``make -j2 pytest signoff``, so signoff, the flow bench and the flow's own make inherited the outer make's jobserver in MAKEFLAGS, and the stock flow's steps ran out of order. The flow bench's runs under ``signoff sim`` had no outer make, so they did not show it. The same start of flow/run.sh under a ``make -j2`` stopped the same way within 40 s. flow/run.sh now clears MAKEFLAGS, MFLAGS and MAKELEVEL and runs the flow's make with -j1. The layout fault's run failed the same way there, so signoff counted three of four faults caught.
+
+Box width with every wire load doubled
+--------------------------------------
+
+W came from three inverters starved by copies of the ring's tail, three unstarved inverters between them and one 840 nm stage. Their nodes have 8 to 16 fins, where a wire load of 0.15 fF is a large share of the load, so with every wire load doubled W grew 7.1% at ss while the ring's period grew 0.9%, and the spur at ss failed (Whole loop at ss and ff, and the spur with every wire load doubled). W now comes from ten differential copies of the ring's stage at a sixteenth of its size (box_width in circuits/pfd_dac.sp). Each copy has the ring's cross-coupled pair, a load for the ring's three phase buffers, a sixteenth of a phase's wire load and its own tail from np with twice a ring stage's share of the ring's tail, because in the ring each falling edge draws on the whole tail through the shared rail vsr. benches/box_width.py (`make box-width`, WIRES=double for the margin) runs the ring bench's deck with the chain added and prints W over the ring's period at band 0 at the bottom of the vci window, band 4 at mid-window and band 7 at the top.
+
+Two builds were tried first. Copies on one shared source rail with a quarter of the ring's tail did not follow the current at all, because the rail sits at 0 V between boxes and takes up the charge of the falling nodes: W was 281, 266 and 216 ps at tt from 2.1 to 6.2 GHz (0.59 to 1.34 periods). Copies at a quarter of the ring's size with their own tails of 48 or 64 fins stopped on "timestep too small" in the width deck at tt, and they would have put 1280 fins of gate on np, where the old chain had 48 (the sixteenth puts 320 there). The width deck still stops on "timestep too small" at band 7 at tt with the doubled wire load at the tuning table's 4 ps step, so it runs at 2 ps.
+
+The chain alone now moves by 0.4 to 0.6% with the doubled wire load, but the box run's W still grows by 4.4% at ss (441.5 to 461.0 ps), because the reset path after the chain (updb, e, rstn, rst, the up state's reset and upb) has nodes of 2 to 4 fins, each with a whole wire load, and it is about 65 ps of the box. The spur at ss with the doubled load is therefore unchanged at -33.78 dBc against -35 (model bench, `signoff sim signoff/cpll.toml model --corner ss -D wires=double` on commit 798550b). With the doubled load the box run at ff stopped on "timestep too small" at every step that it tries, the last at 4 ps at 1.25 ns. This is open (signoff/pending, parasitic_margin).
