@@ -1,7 +1,9 @@
-* box width w: ten differential copies of the ring's stage at a sixteenth of its size, each with the ring's
+* box width chain for pfd_dac: ten differential copies of the ring's stage at a sixteenth of its size, each with the ring's
 * cross-coupled pair, a load for the ring's three phase buffers and a sixteenth of the ring's phase wire, so
 * that an edge crosses each copy in about a ring stage delay. each copy has its own tail from np at twice a
-* ring stage's share of the ring's tail, because in the ring every falling edge draws on the whole tail
+* ring stage's share of the ring's tail, because in the ring every falling edge draws on the whole tail.
+* it is not placed in pfd_dac yet, because the model bench's box run at ff stops with it (Design failures,
+* Box width with every wire load doubled)
 .subckt box_width up updb np vdd vss
 
 * complement of up for the first stage

@@ -276,7 +276,7 @@ In the ring bench at ff (standalone, CPLL_CORNER=ff) seed 8 found no operating p
 Supply sensitivity at ff
 ------------------------
 
-The ring bench gives supply_ghz_per_v = -0.85 at tt, 1.80 at ss and -2.62 at ff. The pair reference follows vdd, which takes about 4 GHz/V off at 4.5 GHz, against the bias current's rise with vdd (about 1.9 per volt) and the ring's own slowing with a larger swing at ff. A weaker share of vdd in the reference would lift ff and push ss over 2 GHz/V, so the spread between the corners has to come down first. This is open.
+The ring bench gives supply_ghz_per_v = -0.85 at tt, 1.80 at ss and -2.62 at ff. The pair reference follows vdd, which takes about 4 GHz/V off at 4.5 GHz, against the bias current's rise with vdd (about 1.9 per volt) and the ring's own slowing with a larger swing at ff. A weaker share of vdd in the reference would lift ff and push ss over 2 GHz/V, so the spread between the corners has to come down first. This is open. With the ring's core, tail and phase buffers' first stage twice as wide (commit 3d889d3) the bench reads -0.903, 1.838 and -2.746 GHz/V at tt, ss and ff (standalone runs).
 
 Box bench away from the loop's operating point
 ----------------------------------------------
@@ -507,7 +507,7 @@ Whole loop at ss and ff, and the spur with every wire load doubled
 
 The whole transistor loop at ss and ff (make loop, standalone runs, schematic) did not settle within its 130 ns, as at tt. At ss the TIE drifted 251.1 ppm over the last 80 ns and at ff 368.9 ppm, against 10, from starts 187.3 and 113.4 ps from lock. The cause is the integral path's slow mode, which a run of this length cannot wait out (Settling run at ss and ff). At ff the deck found no operating point from the loop bench's state, so the loop bench holds the logic state of the cycles run there and runs at 2 ps (Cycles run at ff). Longer runs were not made, because each would cost two to three CPU hours.
 
-With every wire load doubled (make wires-double on commit ccd8316, schematic and model) the spur row failed at ss, -33.78 dBc against -35, on the fractional tone at 0.32 MHz of seed 18. The box run at ss measured W 461 ps against 430.5 at 0.15 fF and a per-code charge on ni of 3.71 to 3.33 unit boxes against 1.20 to 1.03, and DWA's gain fell from 19.30 to 14.23 dB. Why W grows by 7% with the load was not looked into, so there is no fix yet (signoff/pending, parasitic_margin). In the same run the model bench at tt did not finish within the 30 minutes that signoff then allowed it, because the run shared the machine with other simulations, so its rows have no tt figure at 0.3 fF. The model bench's time-out is now 60 minutes.
+With every wire load doubled (make wires-double on commit ccd8316, schematic and model) the spur row failed at ss, -33.78 dBc against -35, on the fractional tone at 0.32 MHz of seed 18. The box run at ss measured W 461 ps against 430.5 at 0.15 fF and a per-code charge on ni of 3.71 to 3.33 unit boxes against 1.20 to 1.03, and DWA's gain fell from 19.30 to 14.23 dB. W grows with the load on the small nodes of its chain and of the reset path (Box width with every wire load doubled), so there is no fix yet (signoff/pending, parasitic_margin). In the same run the model bench at tt did not finish within the 30 minutes that signoff then allowed it, because the run shared the machine with other simulations, so its rows have no tt figure at 0.3 fF. The model bench's time-out is now 60 minutes.
 
 Random jitter estimate over its limit
 -------------------------------------
@@ -610,8 +610,8 @@ In the first .ci/run with the flow bench (commit c397fc8) the flow stopped at on
 Box width with every wire load doubled
 --------------------------------------
 
-W came from three inverters starved by copies of the ring's tail, three unstarved inverters between them and one 840 nm stage. Their nodes have 8 to 16 fins, where a wire load of 0.15 fF is a large share of the load, so with every wire load doubled W grew 7.1% at ss while the ring's period grew 0.9%, and the spur at ss failed (Whole loop at ss and ff, and the spur with every wire load doubled). W now comes from ten differential copies of the ring's stage at a sixteenth of its size (box_width in circuits/pfd_dac.sp). Each copy has the ring's cross-coupled pair, a load for the ring's three phase buffers, a sixteenth of a phase's wire load and its own tail from np with twice a ring stage's share of the ring's tail, because in the ring each falling edge draws on the whole tail through the shared rail vsr. benches/box_width.py (`make box-width`, WIRES=double for the margin) runs the ring bench's deck with the chain added and prints W over the ring's period at band 0 at the bottom of the vci window, band 4 at mid-window and band 7 at the top.
+W comes from three inverters starved by copies of the ring's tail, three unstarved inverters between them and one 840 nm stage. Their nodes have 8 to 16 fins, where a wire load of 0.15 fF is a large share of the load, so with every wire load doubled W grew 7.1% at ss while the ring's period grew 0.9%, and the spur at ss failed (Whole loop at ss and ff, and the spur with every wire load doubled). A chain of ten differential copies of the ring's stage at a sixteenth of its size was built in its place (circuits/box_width.sp). Each copy has the ring's cross-coupled pair, a load for the ring's three phase buffers, a sixteenth of a phase's wire load and its own tail from np with twice a ring stage's share of the ring's tail, because in the ring each falling edge draws on the whole tail through the shared rail vsr. benches/box_width.py (`make box-width`, WIRES=double for the margin) runs the ring bench's deck with the chain added and prints W over the ring's period at band 0 at the bottom of the vci window, band 4 at mid-window and band 7 at the top. The chain alone moves by 0.4 to 0.6% with the doubled wire load, where the starved chain's devices in the same deck moved by 2.7 to 4.4% at tt (README, Parasitic margin).
 
-Two builds were tried first. Copies on one shared source rail with a quarter of the ring's tail did not follow the current at all, because the rail sits at 0 V between boxes and takes up the charge of the falling nodes: W was 281, 266 and 216 ps at tt from 2.1 to 6.2 GHz (0.59 to 1.34 periods). Copies at a quarter of the ring's size with their own tails of 48 or 64 fins stopped on "timestep too small" in the width deck at tt, and they would have put 1280 fins of gate on np, where the old chain had 48 (the sixteenth puts 320 there). The width deck still stops on "timestep too small" at band 7 at tt with the doubled wire load at the tuning table's 4 ps step, so it runs at 2 ps.
+The chain is not placed in pfd_dac. With it (commit 798550b) the model bench's box run at ff stopped on "timestep too small" at every step that it tries, at 0.15 fF (the last run at 4 ps at 2.41 ns) and at 0.3 fF, while the same run with the starved chain and the same ring went through at 2 ps (standalone benches/model.py --box-only at ff). With the ten copies the box run's W still grew by 4.4% at ss with the doubled load (441.5 to 461.0 ps) and the spur there stayed at -33.78 dBc, because the reset path after the chain (updb, e, rstn, rst, the up state's reset and upb) has nodes of 2 to 4 fins, each with a whole wire load, and makes about 65 ps of the box. The chain can go in once the box run at ff is robust, and the spur needs the reset path's share of W to follow the ring as well. This is open (signoff/pending, parasitic_margin).
 
-The chain alone now moves by 0.4 to 0.6% with the doubled wire load, but the box run's W still grows by 4.4% at ss (441.5 to 461.0 ps), because the reset path after the chain (updb, e, rstn, rst, the up state's reset and upb) has nodes of 2 to 4 fins, each with a whole wire load, and it is about 65 ps of the box. The spur at ss with the doubled load is therefore unchanged at -33.78 dBc against -35 (model bench, `signoff sim signoff/cpll.toml model --corner ss -D wires=double` on commit 798550b). With the doubled load the box run at ff stopped on "timestep too small" at every step that it tries, the last at 4 ps at 1.25 ns. This is open (signoff/pending, parasitic_margin).
+Two builds of the copies were tried before. Copies on one shared source rail with a quarter of the ring's tail did not follow the current, because the rail sits at 0 V between boxes and takes up the charge of the falling nodes: W was 281, 266 and 216 ps at tt from 2.1 to 6.2 GHz (0.59 to 1.34 periods). Copies at a quarter of the ring's size with their own tails of 48 or 64 fins stopped on "timestep too small" in the width deck at tt, and they would have put 1280 fins of gate on np, where the starved chain has 48 (the sixteenth puts 320 there). The width deck stops on "timestep too small" at band 7 at tt with the doubled wire load at the tuning table's 4 ps step, so it runs at 2 ps.
