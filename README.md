@@ -188,12 +188,13 @@ W over the VCO period and the spur were measured again with every wire load doub
 |---|---|---|---|
 | W/Tvco, box run, ten copies in pfd_dac, 0.15 fF and 0.3 fF (commit 798550b) | not run, 1.661 | 1.578, 1.648 | box run stopped at both |
 | Spur (dBc), ten copies in pfd_dac, 0.15 fF and 0.3 fF (commit 798550b), limit -35 | not run, -35.48 | -39.30, -33.78 (fails) | box run stopped at both |
-| W/Tvco, box run, starved chain and the wider ring, 0.15 fF (design of commit a324e09, benches/model.py --box-only) | | | 1.566 |
+| W/Tvco, box run, starved chain and the wider ring, 0.15 fF and 0.3 fF (design of commit a324e09) | | not run, 1.657 | 1.566 (benches/model.py --box-only), not run |
+| Spur (dBc), starved chain and the wider ring, 0.3 fF (design of commit a324e09), limit -35 | not run | -33.77 (fails) | not run |
 | W/Tvco of the ten copies alone at 2.1, 4.3 and 6.2 GHz, 0.15 fF (box_width bench, commit 798550b) | 1.500, 1.415, 1.396 | 1.356, 1.346, 1.361 | 1.561, 1.452, 1.408 |
 | The same at 0.3 fF | 1.506, 1.422, 1.405 | 1.363, 1.355, 1.373 | 1.566, 1.458, 1.415 |
 | W/Tvco of the starved chain's devices alone in the same deck, 0.15 fF and 0.3 fF (4 ps step) | 1.531, 1.377, 1.352 and 1.573, 1.424, 1.411 | | |
 
-The ten copies alone move by 0.4 to 0.6% with the doubled load, the starved chain's devices by 2.7 to 4.4%, but the box run's W with the ten copies still grew by 4.4% at ss, because the reset path after the chain carries a whole wire load on each of its small nodes and makes about 65 ps of the box. The spur at ss with the doubled load is the same -33.78 dBc as with the starved chain. The starved chain with the wider ring at 0.3 fF was not run.
+The ten copies alone move by 0.3 to 0.9% with the doubled load, the starved chain's devices by 2.7 to 4.4%, but the box run's W with the ten copies still grew by 4.4% at ss, because the reset path after the chain carries a whole wire load on each of its small nodes and makes about 65 ps of the box. The spur at ss with the doubled load is the same with either chain, -33.78 dBc with the ten copies and -33.77 dBc with the starved chain (W 463.6 ps, DWA's gain 14.20 dB, 387.9 CPU-s). The design as built was not run at 0.3 fF at tt and ff for lack of time.
 
 ### Run time
 
