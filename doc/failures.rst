@@ -612,6 +612,6 @@ Box width with every wire load doubled
 
 W comes from three inverters starved by copies of the ring's tail, three unstarved inverters between them and one 840 nm stage. Their nodes have 8 to 16 fins, where a wire load of 0.15 fF is a large share of the load, so with every wire load doubled W grew 7.1% at ss while the ring's period grew 0.9%, and the spur at ss failed (Whole loop at ss and ff, and the spur with every wire load doubled). A chain of ten differential copies of the ring's stage at a sixteenth of its size was built in its place (circuits/box_width.sp). Each copy has the ring's cross-coupled pair, a load for the ring's three phase buffers, a sixteenth of a phase's wire load and its own tail from np with twice a ring stage's share of the ring's tail, because in the ring each falling edge draws on the whole tail through the shared rail vsr. benches/box_width.py (`make box-width`, WIRES=double for the margin) runs the ring bench's deck with the chain added and prints W over the ring's period at band 0 at the bottom of the vci window, band 4 at mid-window and band 7 at the top. The chain alone moves by 0.3 to 0.9% with the doubled wire load, where the starved chain's devices in the same deck moved by 2.7 to 4.4% at tt (README, Parasitic margin).
 
-The chain is not placed in pfd_dac. With it (commit 798550b) the model bench's box run at ff stopped on "timestep too small" at every step that it tries, at 0.15 fF (the last run at 4 ps at 2.41 ns) and at 0.3 fF, while the same run with the starved chain and the same ring went through at 2 ps (standalone benches/model.py --box-only at ff). With the ten copies the box run's W still grew by 4.4% at ss with the doubled load (441.5 to 461.0 ps) and the spur there stayed at -33.78 dBc, because the reset path after the chain (updb, e, rstn, rst, the up state's reset and upb) has nodes of 2 to 4 fins, each with a whole wire load, and makes about 65 ps of the box. The chain can go in once the box run at ff is robust, and the spur needs the reset path's share of W to follow the ring as well. This is open (signoff/pending, parasitic_margin).
+The chain is not placed in pfd_dac. With it (commit 798550b) the model bench's box run at ff stopped on "timestep too small" at every step that it tries, at 0.15 fF (the last run at 4 ps at 2.41 ns) and at 0.3 fF, while the same run with the starved chain and the same ring went through at 2 ps (standalone benches/model.py --box-only at ff). With the ten copies the box run's W still grew by 4.4% at ss with the doubled load (441.5 to 461.0 ps) and the spur there stayed at -33.78 dBc, because the reset path after the chain (updb, e, rstn, rst, the up state's reset and upb) has nodes of 2 to 4 fins, each with a whole wire load, and makes about 65 ps of the box. With the starved chain and the wider ring the spur at ss with the doubled load reads -33.77 dBc (W 463.6 ps, commit a324e09). The chain can go in once the box run at ff is robust, and the spur needs the reset path's share of W to follow the ring as well. This is open (signoff/pending, parasitic_margin).
 
 Two builds of the copies were tried before. Copies on one shared source rail with a quarter of the ring's tail did not follow the current, because the rail sits at 0 V between boxes and takes up the charge of the falling nodes: W was 281, 266 and 216 ps at tt from 2.1 to 6.2 GHz (0.59 to 1.34 periods). Copies at a quarter of the ring's size with their own tails of 48 or 64 fins stopped on "timestep too small" in the width deck at tt, and they would have put 1280 fins of gate on np, where the starved chain has 48 (the sixteenth puts 320 there). The width deck stops on "timestep too small" at band 7 at tt with the doubled wire load at the tuning table's 4 ps step, so it runs at 2 ps.
