@@ -276,7 +276,7 @@ In the ring bench at ff (standalone, CPLL_CORNER=ff) seed 8 found no operating p
 Supply sensitivity at ff
 ------------------------
 
-The ring bench gives supply_ghz_per_v = -0.85 at tt, 1.80 at ss and -2.62 at ff. The pair reference follows vdd, which takes about 4 GHz/V off at 4.5 GHz, against the bias current's rise with vdd (about 1.9 per volt) and the ring's own slowing with a larger swing at ff. A weaker share of vdd in the reference would lift ff and push ss over 2 GHz/V, so the spread between the corners has to come down first. This is open.
+The ring bench gives supply_ghz_per_v = -0.85 at tt, 1.80 at ss and -2.62 at ff. The pair reference follows vdd, which takes about 4 GHz/V off at 4.5 GHz, against the bias current's rise with vdd (about 1.9 per volt) and the ring's own slowing with a larger swing at ff. A weaker share of vdd in the reference would lift ff and push ss over 2 GHz/V, so the spread between the corners has to come down first. This is open. With the ring's core, tail and phase buffers' first stage twice as wide (commit 3d889d3) the bench reads -0.903, 1.838 and -2.746 GHz/V at tt, ss and ff (standalone runs).
 
 Box bench away from the loop's operating point
 ----------------------------------------------
@@ -440,7 +440,7 @@ Operating points of the calibrated pumps
 
 The .ci/run of commit 9cdbcb2 ended with three operating points of pfd_dac and loop_filter that did not converge: the loop bench's starting state at tt (box deck at vci 0.27866 V and vnp 0.25907 V, pump codes 512 and 513), the calibration bench's nominal point at ff with the comparator inputs crossed, and the model bench's first units point at tt with the proportional mirror halved. The loop bench therefore printed no power, settle time or agreement, and signoff counted neither planted fault as caught. Each deck's first Newton iteration meets near-zero pivots at the dummy switches (drain and source on one node), so every operating point of these blocks rests on dynamic gmin stepping, and the kit's BSIM-CMG has no Newton voltage limiting. At ngspice's default gmin factor of 10 that stepping failed or passed by chance: the same loop_state deck converged in 10 CPU-s at vci 0.2787 V and vnp 0.2591 V and failed at 0.27866 V and 0.25907 V, and the crossed comparator leaves the operating-point circuit almost unchanged, because both its inputs sit at the same voltage. After gmin and source stepping ngspice ran its transient operating point, which took up to 300 CPU-s and in one trial ended on a state with the replica loop off (ri at 6 mV), not an operating point.
 
-A gentler gmin stepping helped but did not end the chance. At a gmin factor of 1.5 the three failing points converged in 9.0, 5.5 and 4.2 CPU-s and the calibration bench with the crossed comparator ran whole at ff (residual 60.4%, caught), but with the proportional mirror halved the calibration bench's seed 7 at ff failed at 1.5 and at 1.2 and converged at 2 and with KLU at 1.5, and the model bench's first units point at ff (design of this change) failed at 1.5, at 10 and at 3 with KLU, at 10 with KLU and with source stepping alone, and converged at 2 and with KLU at 1.2. A pivot tolerance of 1e-18 converged on one point and failed on another. Of all the settings tried, a factor of 2 with the sparse solver found the most points, so every deck now starts with it. It still failed on the model bench's seed 5 at ff, which then failed at 1.5 with KLU, at 1.2 with KLU and at 3, and converged at 1.5 and at 5 with the sparse solver, and at 2 from the deck's own hints instead of the nominal point's state. Where an operating point fails, model/cpll/spice.py now runs the deck again with a factor of 1.5 and KLU, then 1.5, 5, 1.2 with KLU, 3 and ngspice's default of 10, and counts the failed runs' time (a deck with a noise analysis skips KLU, which breaks .noise), and the model bench tries a seed's point once more from the deck's hints where it fails from the nominal state. ngspice's transient operating point is turned off, because after failed stepping it took up to 300 CPU-s on these decks and in one trial ended on a state with the replica loop off (ri at 6 mV), which is not an operating point. In the .ci/run of commit 9cdbcb2 no deck had reached an operating point through it. The gentler first setting moved the ring bench too, whose decks had converged at the default: in the .ci/run of commit a927c3c the ring's worst phase spacing error at ff read 3.051 ps against 3 (2.949 in the .ci/run of commit 9cdbcb2, ring unchanged), and a standalone ring bench run at ff with the ring's decks back at a factor of 10 read 2.949 again. The row is listed until the ring's decks take that setting and the model bench, whose ring runs go through the same decks, is run again with it. With every ring deck at the factor of 10 (commit bf17806) a standalone ring bench run at ff read 2.949 ps again, but the model bench's ring runs then put its lock point at tt 0.04 uV lower (vci 0.277476592 V against 0.277476631 V), where the box run stopped on a NaN at 2 ps, at 2 ps with the tighter charge tolerance and at 3 ps, and the 4 ps run's bowed per-code charge (-1.35, -2.20 and -2.01 unit boxes at k = 0, 16 and 32) took spur_dbc at tt to -26.35 dBc and dwa_gain_db to 7.97 (standalone model bench run). With only the 30 mismatched seeds at the factor of 10 the spacing at ff read 3.051 ps again (standalone ring bench run). Every ring deck therefore stays at the pump decks' setting and phase_spacing stays listed: its worst seed at ff, like the box run, moves with the operating point's numerical path by more than its margin.
+A gentler gmin stepping helped but did not end the chance. At a gmin factor of 1.5 the three failing points converged in 9.0, 5.5 and 4.2 CPU-s and the calibration bench with the crossed comparator ran whole at ff (residual 60.4%, caught), but with the proportional mirror halved the calibration bench's seed 7 at ff failed at 1.5 and at 1.2 and converged at 2 and with KLU at 1.5, and the model bench's first units point at ff (design of this change) failed at 1.5, at 10 and at 3 with KLU, at 10 with KLU and with source stepping alone, and converged at 2 and with KLU at 1.2. A pivot tolerance of 1e-18 converged on one point and failed on another. Of all the settings tried, a factor of 2 with the sparse solver found the most points, so every deck now starts with it. It still failed on the model bench's seed 5 at ff, which then failed at 1.5 with KLU, at 1.2 with KLU and at 3, and converged at 1.5 and at 5 with the sparse solver, and at 2 from the deck's own hints instead of the nominal point's state. Where an operating point fails, model/cpll/spice.py now runs the deck again with a factor of 1.5 and KLU, then 1.5, 5, 1.2 with KLU, 3 and ngspice's default of 10, and counts the failed runs' time (a deck with a noise analysis skips KLU, which breaks .noise), and the model bench tries a seed's point once more from the deck's hints where it fails from the nominal state. ngspice's transient operating point is turned off, because after failed stepping it took up to 300 CPU-s on these decks and in one trial ended on a state with the replica loop off (ri at 6 mV), which is not an operating point. In the .ci/run of commit 9cdbcb2 no deck had reached an operating point through it. The gentler first setting moved the ring bench too, whose decks had converged at the default: in the .ci/run of commit a927c3c the ring's worst phase spacing error at ff read 3.051 ps against 3 (2.949 in the .ci/run of commit 9cdbcb2, ring unchanged), and a standalone ring bench run at ff with the ring's decks back at a factor of 10 read 2.949 again. The row is listed until the ring's decks take that setting and the model bench, whose ring runs go through the same decks, is run again with it. With every ring deck at the factor of 10 (commit bf17806) a standalone ring bench run at ff read 2.949 ps again, but the model bench's ring runs then put its lock point at tt 0.04 uV lower (vci 0.277476592 V against 0.277476631 V), where the box run stopped on a NaN at 2 ps, at 2 ps with the tighter charge tolerance and at 3 ps, and the 4 ps run's bowed per-code charge (-1.35, -2.20 and -2.01 unit boxes at k = 0, 16 and 32) took spur_dbc at tt to -26.35 dBc and dwa_gain_db to 7.97 (standalone model bench run). With only the 30 mismatched seeds at the factor of 10 the spacing at ff read 3.051 ps again (standalone ring bench run). Every ring deck therefore stays at the pump decks' setting and phase_spacing was listed: its worst seed at ff, like the box run, moves with the operating point's numerical path by more than its margin. With the ring's core and tail and the phase buffers' first stage at twice their width (commit 3d889d3) the worst seed reads 1.880, 1.585 and 2.123 ps at tt, ss and ff at the pump decks' setting (standalone ring bench runs), so a move of 0.1 ps with the numerical path no longer decides the row.
 
 The planted fault proportional_mirror had been judged on bw_high, which reruns the whole model bench at three corners (about 47 CPU minutes in a .ci/run). With the mirror halved the model bench's box run at tt stopped on "timestep too small" after its retry with the tighter charge tolerance, so the fault gave no value there either. The calibration bench now prints the proportional over integral sink current at the middle trim from its nominal operating point (row pump_gain_ratio, 3.4 to 4.6, where the bandwidth count can still trim kp to its target), and the fault is judged on that row. The nominal ratio is 3.83 at tt, ss and ff, and 7.34 at tt with the mirror halved.
 
@@ -507,7 +507,7 @@ Whole loop at ss and ff, and the spur with every wire load doubled
 
 The whole transistor loop at ss and ff (make loop, standalone runs, schematic) did not settle within its 130 ns, as at tt. At ss the TIE drifted 251.1 ppm over the last 80 ns and at ff 368.9 ppm, against 10, from starts 187.3 and 113.4 ps from lock. The cause is the integral path's slow mode, which a run of this length cannot wait out (Settling run at ss and ff). At ff the deck found no operating point from the loop bench's state, so the loop bench holds the logic state of the cycles run there and runs at 2 ps (Cycles run at ff). Longer runs were not made, because each would cost two to three CPU hours.
 
-With every wire load doubled (make wires-double on commit ccd8316, schematic and model) the spur row failed at ss, -33.78 dBc against -35, on the fractional tone at 0.32 MHz of seed 18. The box run at ss measured W 461 ps against 430.5 at 0.15 fF and a per-code charge on ni of 3.71 to 3.33 unit boxes against 1.20 to 1.03, and DWA's gain fell from 19.30 to 14.23 dB. Why W grows by 7% with the load was not looked into, so there is no fix yet (signoff/pending, parasitic_margin). In the same run the model bench at tt did not finish within the 30 minutes that signoff then allowed it, because the run shared the machine with other simulations, so its rows have no tt figure at 0.3 fF. The model bench's time-out is now 60 minutes.
+With every wire load doubled (make wires-double on commit ccd8316, schematic and model) the spur row failed at ss, -33.78 dBc against -35, on the fractional tone at 0.32 MHz of seed 18. The box run at ss measured W 461 ps against 430.5 at 0.15 fF and a per-code charge on ni of 3.71 to 3.33 unit boxes against 1.20 to 1.03, and DWA's gain fell from 19.30 to 14.23 dB. W grows with the load on the small nodes of its chain and of the reset path (Box width with every wire load doubled), so there is no fix yet (signoff/pending, parasitic_margin). In the same run the model bench at tt did not finish within the 30 minutes that signoff then allowed it, because the run shared the machine with other simulations, so its rows have no tt figure at 0.3 fF. The model bench's time-out is now 60 minutes.
 
 Random jitter estimate over its limit
 -------------------------------------
@@ -633,3 +633,12 @@ np's box charge against the trim code
 -------------------------------------
 
 With the integral sinks biased from the proportional sinks' node, the proportional pump stays four integral pumps at the same current density at every trim code, switches included, so the switches' stored charge scales with the current on both pumps together. np's charge where ni nets none, at the box bench's pump codes 512 and 513, read -0.084, 0.101 and 0.073 unit boxes at tt, ss and ff (model bench, commit 65cfa87) against -1.47, -0.77 and -1.21 before, and at trim codes 0, 8 and 15 -0.009, -0.082 and -0.171 at tt, 0.272, 0.045 and -0.259 at ss, and 0.065, 0.053 and -0.008 at ff (``benches/model.py --box-only --box-trims 0 8 15``, commits 65cfa87 and 26783bb), against -1.17, -0.20 and +0.47 at codes 5, 9 and 13 at tt before. In the loop each pump's up current is calibrated on its own DC ratio, which moves np's charge by 32 times the difference of the two raw ratios times W over the VCO period. At ss np's raw ratio lies 1.2% under ni's (calibration bench, 0.9888 against 1.0008), so with both ratios at one np nets 0.73 unit boxes at the logic's trim and 0.46 to 1.06 over the codes, while tt and ff stay within 0.28. A calibration on the net charge of a whole box would remove it, and was not built. In the model the nominal die's within-cycle TIE at N.f = 14.3 moves by under 0.1 ps when np's box charge is left out (tie_within_cycle_nominal_pp_ps, 5.32, 4.12 and 6.98 ps at tt, ss and ff), so the model's swing is the box's own up pulse and sinks. The worst seed's figure (12.7 ps at tt) is taken over 30 mismatch seeds with a 5 ps skew and 2048 cycles, while the transistor loop's 3.9 ps (350 ns run at tt before the integral bias change) comes from one nominal die over its last 20 cycles, so the nominal figure of 5.32 ps is the one to set beside it. The loop bench has not been run on this design.
+
+Box width with every wire load doubled
+--------------------------------------
+
+W comes from three inverters starved by copies of the ring's tail, three unstarved inverters between them and one 840 nm stage. Their nodes have 8 to 16 fins, where a wire load of 0.15 fF is a large share of the load, so with every wire load doubled W grew 7.1% at ss while the ring's period grew 0.9%, and the spur at ss failed (Whole loop at ss and ff, and the spur with every wire load doubled). A chain of ten differential copies of the ring's stage at a sixteenth of its size was built in its place (circuits/box_width.sp). Each copy has the ring's cross-coupled pair, a load for the ring's three phase buffers, a sixteenth of a phase's wire load and its own tail from np with twice a ring stage's share of the ring's tail, because in the ring each falling edge draws on the whole tail through the shared rail vsr. benches/box_width.py (`make box-width`, WIRES=double for the margin) runs the ring bench's deck with the chain added and prints W over the ring's period at band 0 at the bottom of the vci window, band 4 at mid-window and band 7 at the top. The chain alone moves by 0.3 to 0.9% with the doubled wire load, where the starved chain's devices in the same deck moved by 2.7 to 4.4% at tt (README, Parasitic margin).
+
+The chain is not placed in pfd_dac. With it (commit 798550b) the model bench's box run at ff stopped on "timestep too small" at every step that it tries, at 0.15 fF (the last run at 4 ps at 2.41 ns) and at 0.3 fF, while the same run with the starved chain and the same ring went through at 2 ps (standalone benches/model.py --box-only at ff). With the ten copies the box run's W still grew by 4.4% at ss with the doubled load (441.5 to 461.0 ps) and the spur there stayed at -33.78 dBc, because the reset path after the chain (updb, e, rstn, rst, the up state's reset and upb) has nodes of 2 to 4 fins, each with a whole wire load, and makes about 65 ps of the box. With the starved chain and the wider ring the spur at ss with the doubled load reads -33.77 dBc (W 463.6 ps, commit a324e09). The chain can go in once the box run at ff is robust, and the spur needs the reset path's share of W to follow the ring as well. This is open (signoff/pending, parasitic_margin).
+
+Two builds of the copies were tried before. Copies on one shared source rail with a quarter of the ring's tail did not follow the current, because the rail sits at 0 V between boxes and takes up the charge of the falling nodes: W was 281, 266 and 216 ps at tt from 2.1 to 6.2 GHz (0.59 to 1.34 periods). Copies at a quarter of the ring's size with their own tails of 48 or 64 fins stopped on "timestep too small" in the width deck at tt, and they would have put 1280 fins of gate on np, where the starved chain has 48 (the sixteenth puts 320 there). The width deck stops on "timestep too small" at band 7 at tt with the doubled wire load at the tuning table's 4 ps step, so it runs at 2 ps.
