@@ -119,3 +119,9 @@ flow: setup
 
 layout-plot:
 	QT_QPA_PLATFORM=offscreen openroad -no_init -exit flow/layout_plot.tcl
+
+# the ten-copy box width chain (circuits/box_width.sp, not placed in pfd_dac) against the ring's period; WIRES=double for the margin
+WIRES ?= single
+.PHONY: box-width
+box-width: setup
+	CPLL_WIRES=$(WIRES) CPLL_CORNER=$(CORNER) $(PYTHON) benches/box_width.py
