@@ -43,62 +43,40 @@ Ntail vsr np vss vss nmos_lvt nfin=4 m=256 l=42n delvtrand={dvt(1024)} $ ring cu
 Nrep irep np vss vss nmos_lvt nfin=4 m=4 l=42n delvtrand={dvt(16)} $ replica isum/4
 Cp np vss {1.2p*cfactor}
 
-* bias mirror, base and band legs, 1 : 0.25 : 0.5 : 1 of the base
+* bias mirror, base and band legs of 16, 10, 20 and 40 units of ibr / 80
 Nbias ibr ibr vdd vdd pmos_lvt nfin=2 m=80 l=84n delvtrand={dvt(160)} $ long mirrors so that the legs do not follow vnp
-Nbase np ibr vdd vdd pmos_lvt nfin=2 m=32 l=84n delvtrand={dvt(64)} $ band 0 floor, 0.4 x ibr
-Nleg0 leg0 ibr vdd vdd pmos_lvt nfin=2 m=8 l=84n delvtrand={dvt(16)} $ band step, a quarter of the floor
-Nleg1 leg1 ibr vdd vdd pmos_lvt nfin=2 m=16 l=84n delvtrand={dvt(32)}
-Nleg2 leg2 ibr vdd vdd pmos_lvt nfin=2 m=32 l=84n delvtrand={dvt(64)}
+Nbase np ibr vdd vdd pmos_lvt nfin=2 m=16 l=84n delvtrand={dvt(32)} $ band 0 floor with the pair's share at the bottom of the window
+Nleg0 leg0 ibr vdd vdd pmos_lvt nfin=2 m=10 l=84n delvtrand={dvt(20)} $ band step
+Nleg1 leg1 ibr vdd vdd pmos_lvt nfin=2 m=20 l=84n delvtrand={dvt(40)}
+Nleg2 leg2 ibr vdd vdd pmos_lvt nfin=2 m=40 l=84n delvtrand={dvt(80)}
 Nsw0 leg0 band0 np vss nmos_slvt nfin=2 m=4 delvtrand={dvt(8)} $ low drop at the top of vnp
 Nsw1 leg1 band1 np vss nmos_slvt nfin=2 m=8 delvtrand={dvt(16)}
 Nsw2 leg2 band2 np vss nmos_slvt nfin=2 m=16 delvtrand={dvt(32)}
 
-* band code inverted for the transconductor switches
-Ni0n bandb0 band0 vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
-Ni0p bandb0 band0 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
-Ni1n bandb1 band1 vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
-Ni1p bandb1 band1 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
-Ni2n bandb2 band2 vss vss nmos_lvt nfin=2 delvtrand={dvt(2)}
-Ni2p bandb2 band2 vdd vdd pmos_lvt nfin=2 delvtrand={dvt(2)}
-
-* vci transconductor, one segment for the floor and one for each band leg
-* every segment has the floor's current density, so the fine span stays the same share of isum in every band
-Ngmt gmt ibr vdd vdd pmos_lvt nfin=2 m=40 l=84n delvtrand={dvt(80)} $ tail 1.25 x the floor, fine span near 1.6 x
-Ngma vss vci gmt vdd pmos_slvt nfin=2 m=8 l=84n delvtrand={dvt(16)} $ long pair spreads the steering over the window
-Ngmb np vref gmt vdd pmos_slvt nfin=2 m=8 l=84n delvtrand={dvt(16)}
-Ngt0 gt0 ibr vdd vdd pmos_lvt nfin=2 m=10 l=84n delvtrand={dvt(20)}
-Nts0 gs0 bandb0 gt0 vdd pmos_slvt nfin=2 delvtrand={dvt(2)}
-Nga0 vss vci gs0 vdd pmos_slvt nfin=2 m=2 l=84n delvtrand={dvt(4)}
-Ngb0 np vref gs0 vdd pmos_slvt nfin=2 m=2 l=84n delvtrand={dvt(4)}
-Ngt1 gt1 ibr vdd vdd pmos_lvt nfin=2 m=20 l=84n delvtrand={dvt(40)}
-Nts1 gs1 bandb1 gt1 vdd pmos_slvt nfin=2 m=2 delvtrand={dvt(4)}
-Nga1 vss vci gs1 vdd pmos_slvt nfin=2 m=4 l=84n delvtrand={dvt(8)}
-Ngb1 np vref gs1 vdd pmos_slvt nfin=2 m=4 l=84n delvtrand={dvt(8)}
-Ngt2 gt2 ibr vdd vdd pmos_lvt nfin=2 m=40 l=84n delvtrand={dvt(80)}
-Nts2 gs2 bandb2 gt2 vdd pmos_slvt nfin=2 m=4 delvtrand={dvt(8)}
-Nga2 vss vci gs2 vdd pmos_slvt nfin=2 m=8 l=84n delvtrand={dvt(16)}
-Ngb2 np vref gs2 vdd pmos_slvt nfin=2 m=8 l=84n delvtrand={dvt(16)}
+* vci transconductor, one pair on a split tail with a resistor between its sources
+* the tail does not follow the band, so ki/kp is the same in every band, and the resistor spreads the
+* steering evenly over the vci window instead of bunching it near vref. the other drain sits on a
+* diode like the summing node's, so the pair balances near vref
+Ngta gsa ibr vdd vdd pmos_lvt nfin=2 m=50 l=84n delvtrand={dvt(100)}
+Ngtb gsb ibr vdd vdd pmos_lvt nfin=2 m=50 l=84n delvtrand={dvt(100)}
+Rgm gsa gsb {3k*rfactor}
+Ngma gd vci gsa vdd pmos_slvt nfin=2 m=8 l=84n delvtrand={dvt(16)}
+Ngmb np vref gsb vdd pmos_slvt nfin=2 m=8 l=84n delvtrand={dvt(16)}
+Ngmd gd gd vss vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
 
 * pair reference at the same share of vdd as the window comparators' thresholds
 * a diode and resistor reference fell 28 mV from 0 to 105 C, which moved band 0 by 10%
-Rr1 vdd vref {415k*rfactor}
-Rr2 vref vss {285k*rfactor}
-Cref vref vss {1p*cfactor} $ filters the divider's noise above 1 MHz
+Rr1 vdd vref {104k*rfactor}
+Rr2 vref vss {71k*rfactor}
+Cref vref vss {1p*cfactor} $ filters the divider's noise above 4 MHz, 42 ns to settle
 
 * wire load
 Cvsr vsr vss {cwire*cfactor}
 Cleg0 leg0 vss {cwire*cfactor}
 Cleg1 leg1 vss {cwire*cfactor}
 Cleg2 leg2 vss {cwire*cfactor}
-Cbandb0 bandb0 vss {cwire*cfactor}
-Cbandb1 bandb1 vss {cwire*cfactor}
-Cbandb2 bandb2 vss {cwire*cfactor}
-Cgmt gmt vss {cwire*cfactor}
-Cgt0 gt0 vss {cwire*cfactor}
-Cgt1 gt1 vss {cwire*cfactor}
-Cgt2 gt2 vss {cwire*cfactor}
-Cgs0 gs0 vss {cwire*cfactor}
-Cgs1 gs1 vss {cwire*cfactor}
-Cgs2 gs2 vss {cwire*cfactor}
+Cgsa gsa vss {cwire*cfactor}
+Cgsb gsb vss {cwire*cfactor}
+Cgd gd vss {cwire*cfactor}
 Cvref vref vss {cwire*cfactor}
 .ends ring

@@ -26,7 +26,7 @@ The reference manual for integrating the IP is the [datasheet](doc/datasheet.rst
 |---|---|---|
 | pfd_dac | circuits/pfd_dac.sp | tri-state PFD whose reset waits for the up state through the delay W, two TSPC retiming flops with swap multiplexers (Div0, Div1), 32 placements of one unit cell (pfd_dac_unit) with two always-on sinks whose drains are steered between the pump node and its hold node, with a dummy switch of half the width on each pump node |
 | loop_filter | circuits/loop_filter.sp | always-on up sources of both pumps, steered like the sinks and each biased by a replica of source and sink held at its own pump node's voltage, the proportional pump built of four integral pumps, followers that hold hi and hp at ni and np, Ci, the preset from a mid-window tap of a 4 kΩ divider through a T switch, 4-bit proportional trim from 0.48 to 0.92 uA a unit, a 10-leg Fibonacci trim of each up source with series switches between each pump node (qi, qp) and its loop node and two auto-zeroed calibration comparators, vci window comparators |
-| ring | circuits/ring.sp | four pseudo-differential stages on a current-summing node, 3-bit band legs, a vci transconductor in four segments switched with the band code, replica output |
+| ring | circuits/ring.sp | four pseudo-differential stages on a current-summing node, 3-bit band legs, a vci transconductor of one pair on a split tail with a 3 kΩ resistor between its sources, whose gain is the same in every band, replica output |
 | divider | circuits/divider.sp | TSPC 2/3-cell multi-modulus chain with range extension, ratios 10 to 18 |
 | bias | circuits/bias.sp | beta multiplier whose resistance is half a triode nmos, so that the ring current holds over temperature and follows the resistor by about a quarter, with start-up |
 | outbuf | circuits/outbuf.sp | inverter chain for one phase with its load, also used for the divider and retiming taps |
