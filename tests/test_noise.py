@@ -54,6 +54,22 @@ def test_kick_shifts_fail_on_unpaired_or_crowded_edges():
         noise.kick_shifts(reference, reference, np.array([kicks[0], kicks[0] + 0.5 * PERIOD]))
 
 
+def test_kick_shifts_drop_an_edge_that_one_run_takes_past_the_end():
+    kicks, _ = noise_measure.kick_times(PERIOD, 3)
+    truth = np.full(3, 0.5e-12)
+    reference = noise_measure.rising(oscillation(kicks, np.zeros(3)), "ph0")
+    kicked = noise_measure.rising(oscillation(kicks, truth), "ph0")
+    tstop = reference[-1] + 0.2e-12
+    with pytest.raises(ValueError):
+        noise.kick_shifts(reference, kicked[:-1], kicks)
+    shifts = noise.kick_shifts(reference, kicked[:-1], kicks, tstop)[1]
+    assert shifts == pytest.approx(truth, abs=2e-15)
+    with pytest.raises(ValueError):
+        noise.kick_shifts(reference, kicked[:-2], kicks, tstop)
+    with pytest.raises(ValueError):
+        noise.kick_shifts(reference, kicked, kicks, "garbled")
+
+
 def test_kicks_spread_over_the_cycle_and_leave_two_edges_each():
     times, nodes = noise_measure.kick_times(PERIOD)
     assert noise_measure.KICKS >= 20

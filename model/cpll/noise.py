@@ -36,16 +36,23 @@ PHASES = 256
 
 # impulse sensitivity
 
-def kick_shifts(reference, kicked, kicks):
+def kick_shifts(reference, kicked, kicks, end=None):
     """Edge delay that each kick leaves, read against the unkicked run.
 
     reference and kicked are the rising edge times of one node in the two runs, kicks the start times of
     the kicks, rising. A kick's shift is the kicked run's lag at the last edge before the next kick less
-    its lag at the last edge before this one. Returns (phase of each kick in the cycle, from 0 to 1, shift
-    in s)."""
+    its lag at the last edge before this one. end is the runs' stop time, if given. Returns (phase of each
+    kick in the cycle, from 0 to 1, shift in s)."""
     reference = measure._increasing("reference edges", reference, 4)
     kicked = measure._increasing("kicked edges", kicked, 4)
     kicks = measure._increasing("kicks", kicks, 1)
+
+    # an edge just before the stop time can fall past it in the other run, so both runs drop the edges
+    # of their last half period
+    if end is not None:
+        cut = measure._number("end", end) - float(np.median(np.diff(reference))) / 2
+        reference = measure._increasing("reference edges", reference[reference < cut], 4)
+        kicked = measure._increasing("kicked edges", kicked[kicked < cut], 4)
     if kicked.size != reference.size:
         raise ValueError(f"the kicked run has {kicked.size} edges and the reference {reference.size}")
     lag = kicked - reference

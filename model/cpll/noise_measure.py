@@ -83,7 +83,7 @@ def ring_kicks(band, vci, fout):
     with ThreadPoolExecutor(2) as pool:
         (reference, cpu_reference), (kicked, cpu_kicked) = pool.map(
             lambda job: ring_transient(job[0], knobs, tstop, job[1]), jobs)
-    phases, shifts = kick_shifts(rising(reference, STAGE_NODE), rising(kicked, STAGE_NODE), times)
+    phases, shifts = kick_shifts(rising(reference, STAGE_NODE), rising(kicked, STAGE_NODE), times, tstop)
     found = {}
     for node in (STAGE_NODE, TAIL_NODE):
         mine = np.array([n == node for n in nodes])
