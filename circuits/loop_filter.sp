@@ -242,7 +242,7 @@ NNhbp hp hap vss vss nmos_lvt nfin=2 m=8 l=42n delvtrand={dvt(16)}
 Chp hp vss {4p*cfactor} $ four times chi
 
 * integral capacitor
-Ci ni vss {0.85p*cfactor}
+Ci ni vss {1.1p*cfactor}
 
 * preset: five taps of a divider on vdd, on only while preset is asserted, one of them through a t switch
 * whose middle node is held from hi while off, so that the switch next to ni stays in deep cut-off. the

@@ -41,6 +41,12 @@ phase over N is
 
 and the closed loop is :math:`H = L/(1 + L)`. In the form of ``cpll.linear.margins``,
 :math:`k_p = K_{icco} I_{s,p} / (N f_{ref})` and :math:`k_i = K_{vco} I_{s,i} / (N C_i f_{ref}^2)`.
+Their ratio is :math:`k_i / k_p = g_m I_{s,i} / (I_{s,p} C_i f_{ref}) = g_m / (4 C_i f_{ref})`, because an
+integral unit sink is a quarter of a proportional one at every trim code. The transconductor is one
+degenerated pair on a tail that does not follow the band code, so :math:`g_m`, and with it
+:math:`k_i / k_p`, is the same in every band and changes by about 30% over the vci window. It does follow
+the ring's bias current from corner to corner (Design failures, Transconductor gain against the band and
+the window).
 
 Linear part
 -----------
