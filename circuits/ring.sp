@@ -66,8 +66,8 @@ Ngmd gd gd vss vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
 
 * pair reference at the same share of vdd as the window comparators' thresholds
 * a diode and resistor reference fell 28 mV from 0 to 105 C, which moved band 0 by 10%
-Rr1 vdd vref {104k*rfactor}
-Rr2 vref vss {71k*rfactor}
+Rr1 vdd vref {103.75k*rfactor}
+Rr2 vref vss {71.25k*rfactor}
 Cref vref vss {1p*cfactor} $ filters the divider's noise above 4 MHz, 42 ns to settle
 
 * wire load

@@ -60,7 +60,7 @@ RING_STATE = dict(ph0=1, ph5=1, ph2=0, ph7=0, ph4=0, ph1=0, ph6=1, ph3=1)
 
 
 def ring_reference(vdd):
-    """The transconductor's reference, whose divider and filter would take 170 ns to charge from 0 V."""
+    """The transconductor's reference, whose divider and filter would take 42 ns to charge from 0 V."""
     text = spice.cells(["ring"])
     values = {}
     for name in ("Rr1", "Rr2"):
