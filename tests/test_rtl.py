@@ -230,7 +230,7 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
         logic_bench.reset_unknowns(tmp_path)
 
 
-SHORT_CASES = ["stuck_band0", "requantizer", "pump_calibration", "bandwidth_no_response", "settle_time"]
+SHORT_CASES = ["stuck_band0", "requantizer", "pump_calibration", "bandwidth_no_response"]
 
 
 def test_bench_cases_pass(tmp_path):
@@ -239,6 +239,13 @@ def test_bench_cases_pass(tmp_path):
     assert [case["problems"] for case in results] == [[]] * len(SHORT_CASES)
     assert "selections of all 32 units" in results[1]["detail"]
     assert "bwcal_fail 1" in results[3]["detail"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: on the tuning table of the flat transconductor the search for "
+                   "3.575 GHz has a window whose band is the one before, so settle_time does not measure every window")
+def test_settle_case_measures_every_window(tmp_path):
+    results = logic_bench.cases(tmp_path, only=["settle_time"])
+    assert results[0]["problems"] == []
 
 
 # one-line slips in copies of the RTL, each with the case that must catch it

@@ -81,7 +81,7 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 
 Runs: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on commit 65cfa87; (C) standalone runs of benches/model.py at each corner on commit 65cfa87; (D) a standalone run of benches/logic.py on this design; (E) a standalone 160 ns run of benches/loop.py at tt on this design with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on this design (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff stopped at 129 ns of 300; (G) standalone runs of benches/cycles.py at ss and ff on this design, at ff at a 2 ps step; (H) a standalone 130 ns run of benches/loop.py at tt on commit d74dace, whose loop figures (start 152.1 ps from lock, drift 314.6 ppm, 0.975 mW, 5.08 ps within a cycle, -38.7 dBc) repeat those of the .ci/run of commit a927c3c to the last digit; (I) standalone runs of `CPLL_CORNER=<corner> python3 benches/model.py --jitter-only` (what `make jitter` runs) at tt, ss and ff on commit d4de681, block simulations on transistors and the noise runs on nominal devices; (K) `signoff sim signoff/cpll.toml flow --corner tt` on this design (Logic layout below); (L) standalone runs of `CPLL_CORNER=<corner> python3 benches/model.py --box-only --box-trims 0 8 15` on commit 65cfa87 (tt) and 26783bb (ss and ff, the same circuits); (M) a standalone run of `CPLL_CORNER=tt PYTHONPATH=model python3 benches/model.py` on commit 71aa183, before the integral bias change. The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
 
-Each pump's up source carries a ten-leg Fibonacci trim that the start-up sequence sets by successive approximation against an auto-zeroed comparator, the unit sinks are 2 um long, W comes from a delay starved like the ring, and the logic sets the trim from a counted frequency shift against KP_TARGET, whose reset value 125/256 is the one the model uses (doc/logic.rst). The trim sets the proportional sinks' bias, and the integral sinks take their gate from the same node, so every code scales both pumps alike and ki/kp holds. The calibration bench (transistors of pfd_dac and loop_filter, three seeds a corner including the largest raw error) finds raw ratios spread by 11.4% (ni) and 10.0% (np) in ln r at tt. The model bench measures the box at a 2 ps step (doc/failures.rst, Fractional spur after the pump calibration, and Box run stops at ff). The spur and DWA rows are met at tt, ss and ff, at ff by only 0.4 dB. The swap_effect row is judged on the nominal die with the 5 ps skew as its only impairment, swapping off and then on with DWA on (swap_gain_db), 10.57 dB at tt in run (M). With the bench's unit mismatch added (swap_gain_mismatch_db, judged seed by seed) swapping is worth only 4.5 to 8.9 dB, because with swapping on the largest tone is no longer the skew's but at tt a tone at 125 MHz near fraction 0.5 (-39.6 dBc), at ss the one at 15.7 MHz (-40.0 dBc) and at ff the fractional tone at 0.32 MHz (-35.4 dBc), which swapping leaves as they are. The least phase margin is 52.7 degrees at ff, while the slowest closed-loop mode stays at 82 to 140 ns and lock_time at ss reads 2.10 us against 2, because the transconductor's gain falls towards both ends of the vci window, where ki/kp is a third of its value in the middle (doc/failures.rst, Integral gain against the proportional trim).
+Each pump's up source carries a ten-leg Fibonacci trim that the start-up sequence sets by successive approximation against an auto-zeroed comparator, the unit sinks are 2 um long, W comes from a delay starved like the ring, and the logic sets the trim from a counted frequency shift against KP_TARGET, whose reset value 125/256 is the one the model uses (doc/logic.rst). The trim sets the proportional sinks' bias, and the integral sinks take their gate from the same node, so every code scales both pumps alike and ki/kp holds. The calibration bench (transistors of pfd_dac and loop_filter, three seeds a corner including the largest raw error) finds raw ratios spread by 11.4% (ni) and 10.0% (np) in ln r at tt. The model bench measures the box at a 2 ps step (doc/failures.rst, Fractional spur after the pump calibration, and Box run stops at ff). The spur and DWA rows were met at tt, ss and ff before the transconductor change, at ff by only 0.4 dB. The swap_effect row is judged on the nominal die with the 5 ps skew as its only impairment, swapping off and then on with DWA on (swap_gain_db), 10.57 dB at tt in run (M). With the bench's unit mismatch added (swap_gain_mismatch_db, judged seed by seed) swapping is worth only 4.5 to 8.9 dB, because with swapping on the largest tone is no longer the skew's but at tt a tone at 125 MHz near fraction 0.5 (-39.6 dBc), at ss the one at 15.7 MHz (-40.0 dBc) and at ff the fractional tone at 0.32 MHz (-35.4 dBc), which swapping leaves as they are. With the transconductor's gain the same in every band and Ci at 1.1 pF, the least phase margin is 58.11, 61.32 and 51.93 degrees at tt, ss and ff, the slowest closed-loop mode 39.95, 100.44 and 24.67 ns and lock_time 1.644, 1.728 and 1.564 us (model, standalone model bench runs of commit 4cbf15f). The gain follows the ring's bias current from corner to corner, so ki/kp at ss is about half of that at ff and no Ci meets both the margin at ff and a 35 ns slow mode at ss. In those runs the spur at ff reads -32.58 dBc against -35 (doc/failures.rst, Transconductor gain against the band and the window).
 
 ### Jitter by source
 
