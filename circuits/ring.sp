@@ -2,44 +2,44 @@
 .subckt ring vci np band2 band1 band0 ibr irep ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * main chain ph0 ph5 ph2 ph7 ph4 ph1 ph6 ph3, sources on the shared rail vsr
-Nm0n ph5 ph0 vsr vss nmos_lvt nfin=4 m=16 l=42n delvtrand={dvt(64)} $ lvt keeps the low level under the buffer trip in band 0
-Nm0p ph5 ph0 vdd vdd pmos_slvt nfin=4 m=16 l=42n delvtrand={dvt(64)} $ twice minimum length for flicker, fins for delay matching
-Nm1n ph2 ph5 vsr vss nmos_lvt nfin=4 m=16 l=42n delvtrand={dvt(64)}
-Nm1p ph2 ph5 vdd vdd pmos_slvt nfin=4 m=16 l=42n delvtrand={dvt(64)}
-Nm2n ph7 ph2 vsr vss nmos_lvt nfin=4 m=16 l=42n delvtrand={dvt(64)}
-Nm2p ph7 ph2 vdd vdd pmos_slvt nfin=4 m=16 l=42n delvtrand={dvt(64)}
-Nm3n ph4 ph7 vsr vss nmos_lvt nfin=4 m=16 l=42n delvtrand={dvt(64)}
-Nm3p ph4 ph7 vdd vdd pmos_slvt nfin=4 m=16 l=42n delvtrand={dvt(64)}
-Nm4n ph1 ph4 vsr vss nmos_lvt nfin=4 m=16 l=42n delvtrand={dvt(64)}
-Nm4p ph1 ph4 vdd vdd pmos_slvt nfin=4 m=16 l=42n delvtrand={dvt(64)}
-Nm5n ph6 ph1 vsr vss nmos_lvt nfin=4 m=16 l=42n delvtrand={dvt(64)}
-Nm5p ph6 ph1 vdd vdd pmos_slvt nfin=4 m=16 l=42n delvtrand={dvt(64)}
-Nm6n ph3 ph6 vsr vss nmos_lvt nfin=4 m=16 l=42n delvtrand={dvt(64)}
-Nm6p ph3 ph6 vdd vdd pmos_slvt nfin=4 m=16 l=42n delvtrand={dvt(64)}
-Nm7n ph0 ph3 vsr vss nmos_lvt nfin=4 m=16 l=42n delvtrand={dvt(64)}
-Nm7p ph0 ph3 vdd vdd pmos_slvt nfin=4 m=16 l=42n delvtrand={dvt(64)}
+Nm0n ph5 ph0 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)} $ lvt keeps the low level under the buffer trip in band 0
+Nm0p ph5 ph0 vdd vdd pmos_slvt nfin=4 m=8 l=42n delvtrand={dvt(32)} $ twice minimum length for flicker, fins for delay matching
+Nm1n ph2 ph5 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
+Nm1p ph2 ph5 vdd vdd pmos_slvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
+Nm2n ph7 ph2 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
+Nm2p ph7 ph2 vdd vdd pmos_slvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
+Nm3n ph4 ph7 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
+Nm3p ph4 ph7 vdd vdd pmos_slvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
+Nm4n ph1 ph4 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
+Nm4p ph1 ph4 vdd vdd pmos_slvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
+Nm5n ph6 ph1 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
+Nm5p ph6 ph1 vdd vdd pmos_slvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
+Nm6n ph3 ph6 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
+Nm6p ph3 ph6 vdd vdd pmos_slvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
+Nm7n ph0 ph3 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
+Nm7p ph0 ph3 vdd vdd pmos_slvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
 
 * cross-coupled pairs hold each phase opposite its complement
-Nl0n ph4 ph0 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)} $ half the main drive
-Nl0p ph4 ph0 vdd vdd pmos_slvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
-Nl4n ph0 ph4 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
-Nl4p ph0 ph4 vdd vdd pmos_slvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
-Nl1n ph5 ph1 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
-Nl1p ph5 ph1 vdd vdd pmos_slvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
-Nl5n ph1 ph5 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
-Nl5p ph1 ph5 vdd vdd pmos_slvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
-Nl2n ph6 ph2 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
-Nl2p ph6 ph2 vdd vdd pmos_slvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
-Nl6n ph2 ph6 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
-Nl6p ph2 ph6 vdd vdd pmos_slvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
-Nl3n ph3 ph7 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
-Nl3p ph3 ph7 vdd vdd pmos_slvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
-Nl7n ph7 ph3 vsr vss nmos_lvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
-Nl7p ph7 ph3 vdd vdd pmos_slvt nfin=4 m=8 l=42n delvtrand={dvt(32)}
+Nl0n ph4 ph0 vsr vss nmos_lvt nfin=4 m=4 l=42n delvtrand={dvt(16)} $ half the main drive
+Nl0p ph4 ph0 vdd vdd pmos_slvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
+Nl4n ph0 ph4 vsr vss nmos_lvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
+Nl4p ph0 ph4 vdd vdd pmos_slvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
+Nl1n ph5 ph1 vsr vss nmos_lvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
+Nl1p ph5 ph1 vdd vdd pmos_slvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
+Nl5n ph1 ph5 vsr vss nmos_lvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
+Nl5p ph1 ph5 vdd vdd pmos_slvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
+Nl2n ph6 ph2 vsr vss nmos_lvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
+Nl2p ph6 ph2 vdd vdd pmos_slvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
+Nl6n ph2 ph6 vsr vss nmos_lvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
+Nl6p ph2 ph6 vdd vdd pmos_slvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
+Nl3n ph3 ph7 vsr vss nmos_lvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
+Nl3p ph3 ph7 vdd vdd pmos_slvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
+Nl7n ph7 ph3 vsr vss nmos_lvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
+Nl7p ph7 ph3 vdd vdd pmos_slvt nfin=4 m=4 l=42n delvtrand={dvt(16)}
 
 * summing node, ring tail and replica
 Ndiode np np vss vss nmos_lvt nfin=4 m=16 l=42n delvtrand={dvt(64)} $ keeps vnp low for the pump sources
-Ntail vsr np vss vss nmos_lvt nfin=4 m=256 l=42n delvtrand={dvt(1024)} $ ring current 16 x isum
+Ntail vsr np vss vss nmos_lvt nfin=4 m=128 l=42n delvtrand={dvt(512)} $ ring current 8 x isum
 Nrep irep np vss vss nmos_lvt nfin=4 m=4 l=42n delvtrand={dvt(16)} $ replica isum/4
 Cp np vss {1.2p*cfactor}
 

@@ -276,7 +276,7 @@ In the ring bench at ff (standalone, CPLL_CORNER=ff) seed 8 found no operating p
 Supply sensitivity at ff
 ------------------------
 
-The ring bench gives supply_ghz_per_v = -0.85 at tt, 1.80 at ss and -2.62 at ff. The pair reference follows vdd, which takes about 4 GHz/V off at 4.5 GHz, against the bias current's rise with vdd (about 1.9 per volt) and the ring's own slowing with a larger swing at ff. A weaker share of vdd in the reference would lift ff and push ss over 2 GHz/V, so the spread between the corners has to come down first. This is open. With the ring's core, tail and phase buffers' first stage twice as wide (commit 3d889d3) the bench reads -0.903, 1.838 and -2.746 GHz/V at tt, ss and ff (standalone runs).
+The ring bench gives supply_ghz_per_v = -0.85 at tt, 1.80 at ss and -2.62 at ff. The pair reference follows vdd, which takes about 4 GHz/V off at 4.5 GHz, against the bias current's rise with vdd (about 1.9 per volt) and the ring's own slowing with a larger swing at ff. A weaker share of vdd in the reference would lift ff and push ss over 2 GHz/V, so the spread between the corners has to come down first. This is open. With the ring's core, tail and phase buffers' first stage twice as wide (commit 3d889d3) the bench reads -0.903, 1.838 and -2.746 GHz/V at tt, ss and ff (standalone runs). That ring is not part of the design (Wider ring against the box run at ss).
 
 Box bench away from the loop's operating point
 ----------------------------------------------
@@ -642,3 +642,8 @@ W comes from three inverters starved by copies of the ring's tail, three unstarv
 The chain is not placed in pfd_dac. With it (commit 798550b) the model bench's box run at ff stopped on "timestep too small" at every step that it tries, at 0.15 fF (the last run at 4 ps at 2.41 ns) and at 0.3 fF, while the same run with the starved chain and the same ring went through at 2 ps (standalone benches/model.py --box-only at ff). With the ten copies the box run's W still grew by 4.4% at ss with the doubled load (441.5 to 461.0 ps) and the spur there stayed at -33.78 dBc, because the reset path after the chain (updb, e, rstn, rst, the up state's reset and upb) has nodes of 2 to 4 fins, each with a whole wire load, and makes about 65 ps of the box. With the starved chain and the wider ring the spur at ss with the doubled load reads -33.77 dBc (W 463.6 ps, commit a324e09). The chain can go in once the box run at ff is robust, and the spur needs the reset path's share of W to follow the ring as well. This is open (signoff/pending, parasitic_margin).
 
 Two builds of the copies were tried before. Copies on one shared source rail with a quarter of the ring's tail did not follow the current, because the rail sits at 0 V between boxes and takes up the charge of the falling nodes: W was 281, 266 and 216 ps at tt from 2.1 to 6.2 GHz (0.59 to 1.34 periods). Copies at a quarter of the ring's size with their own tails of 48 or 64 fins stopped on "timestep too small" in the width deck at tt, and they would have put 1280 fins of gate on np, where the starved chain has 48 (the sixteenth puts 320 there). The width deck stops on "timestep too small" at band 7 at tt with the doubled wire load at the tuning table's 4 ps step, so it runs at 2 ps.
+
+Wider ring against the box run at ss
+------------------------------------
+
+The ring's core (main chain and cross-coupled pairs), its tail and the phase buffers' first stage were made twice as wide for the phase spacing (commit 3d889d3), with the summing node's diode, the replica and the mirrors as they were, so vnp and irep stayed put (0.2586 V at tt before and after). The ring bench read spacing_error_ps 1.880, 1.585 and 2.123 ps at tt, ss and ff against the limit of 3 and the 2.5 aimed at, with f_low, f_high, overlap, ring_temperature and the crossings still met, for about 0.42 mW more in the ring and buffers at tt (standalone runs of commit a324e09). With the pumps' integral bias taken from the proportional trim and the shorter start-up merged beside it (commit a44a124), the model bench at ss stopped in its box run on "timestep too small" at 5.94 ns at every step that it tries (standalone run, 404.1 CPU-s). Run by hand, the same deck stopped at 3.71 ns at 1.5 and 2.5 ps and at 3.71 and 8.17 ns with Gear integration at 2 and 3 ps, each time while a retiming flop's internal nodes in pfd_dac switched (fa_p1, fb_p1 and their neighbours, 0.1 to 0.17 V). The same bench with only the ring and the buffers taken back went through at 2 ps. The box bench has no ring, so the wider ring moves only its lock point (vci and vnp at ss from the ring's tuning), and the stop is an edge coincidence of the kind that made the box run at tt pass only by chance (Random jitter estimate over its limit). The wider ring is therefore not kept, and the phase spacing row stays open with the figures above as its best. It can come back once the box run goes through at every lock point.

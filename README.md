@@ -188,7 +188,7 @@ Every row was judged again with every wire load doubled (cwire 0.3 fF) by `make 
 
 The model bench at tt did not finish within its 30 minutes in run W, which ran beside other simulations, so the model's rows at tt have no figure at 0.3 fF. The cycles, settling and flow rows had no bench in that commit. Doubling the wire loads fails one row, the spur at ss (-33.78 dBc against -35, the fractional tone at 0.32 MHz, seed 18), where DWA's gain falls from 19.30 to 14.23 dB and swapping's from 8.38 to 5.64 dB. The box run at ss measured W 461 ps against 430.5, a per-code charge on ni of 3.71, 3.48 and 3.33 unit boxes at k = 0, 16 and 32 against 1.20, 1.05 and 1.03 (a spread of 0.37 against 0.17), and on np 3.39 to 3.03 against 0.40 to 0.29, so with the doubled load the box's charge grows with W and bends more across the codes. W grows by 7% there because the starved chain and the reset path after it have small nodes, each with a whole wire load (Design failures, Box width with every wire load doubled). The loop at tt starts farther from lock (316.6 ps against 152.1) and its tail drifts more (752.5 ppm), and it swings 8.75 ps within a cycle with a -32.3 dBc reference spur in its tail against 5.08 ps and -38.7 dBc. The pump calibration works on operating points, which no capacitance moves, so its rows read the same. The ring's spacing at ff reads under 3 ps in run W because that run's ring decks took the default gmin factor (Operating points, doc/failures.rst), not because of the wire load.
 
-W over the VCO period and the spur were measured again with every wire load doubled after the ring's core, tail and phase buffers' first stage were made twice as wide (commit 3d889d3). W in pfd_dac is still the starved chain. The ten-copy chain of circuits/box_width.sp (Design failures, Box width with every wire load doubled) was run in pfd_dac on commit 798550b, and alone with benches/box_width.py. The model bench's W is the box run's up pulse at the lock point of N.f = 14.3 (3.575 GHz), which includes the reset path, and the spur is the model's largest tone with DWA and swapping on (`signoff sim signoff/cpll.toml model --corner CORNER -D wires=double`).
+W over the VCO period and the spur were measured again with every wire load doubled after the ring's core, tail and phase buffers' first stage were made twice as wide (commit 3d889d3). That ring is not part of the design, because with it the model bench's box run at ss stops (Design failures, Wider ring against the box run at ss). W in pfd_dac is still the starved chain. The ten-copy chain of circuits/box_width.sp (Design failures, Box width with every wire load doubled) was run in pfd_dac on commit 798550b, and alone with benches/box_width.py. The model bench's W is the box run's up pulse at the lock point of N.f = 14.3 (3.575 GHz), which includes the reset path, and the spur is the model's largest tone with DWA and swapping on (`signoff sim signoff/cpll.toml model --corner CORNER -D wires=double`).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
