@@ -213,3 +213,44 @@ After three more landings the design as built was read again, the model's spur a
      - The stock flow routes cpll_ctrl cleanly but takes about 32 CPU-minutes, because every flop maps to the kit's one asynchronous set-reset flop.
      - Reference-domain flops reset synchronously, with the asynchronous reset kept where a clock may be stopped.
      - Flow bench (benches/flow.py, rows flow_violations and flow_slack) and the planted fault flow_div_outputs_rising. 117 of the 523 flops keep the set-reset flop. With area mapping and a stronger routing adjustment on M2 and M3, `signoff sim signoff/cpll.toml flow --corner tt` on this design routed with no violation, a worst slack of +17 ps (hold at the fast corner) and 856.6 CPU-s. The fault's flow stops after the clock tree on its negative slack and took 89.9 CPU-s, so the two fit the 16 CPU minutes given to them.
+
+Fourth round, the loop at every corner
+--------------------------------------
+
+The design as built was run whole from a clean clone and read again with the specification and the plan, and the model's discrete loop was run again. The fixes below are the ones built since. Where a fix is not built or a figure is still open, the row says so and the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 29
+     - high
+     - The proportional pump's net charge per box was -1.47, -0.77 and -1.21 unit boxes at tt, ss and ff where the integral pump's is zero, and it moved with the trim code (-1.17 at 5, +0.47 at 13), because the switches' charge does not scale when kp is trimmed by bias current.
+     - The integral sinks take their bias from the proportional sinks' trimmed bias, so every trim code scales both pumps and their switch charge together. The box bench holds the pump nodes and lets the loop nodes follow through their closed switches, so its run goes through at 2 ps at every corner. kp is still trimmed by bias current, not by switched units, and the calibration still works on the DC ratio (signoff/pending, box_flatness and pump_ripple).
+     - Model bench: np_charge_boxes at the logic's trim, -0.054, 0.107 and 0.098 unit boxes at tt, ss and ff (standalone runs of the merged pumps, logic and bench changes), and ``benches/model.py --box-only --box-trims 0 8 15``, -0.009 to -0.171 at tt, 0.272 to -0.259 at ss and 0.065 to -0.008 at ff (standalone, pumps alone). tie_within_cycle_nominal_pp_ps is the model's figure beside the loop bench's tie_pp_ps. The model's worst-seed within-cycle TIE (12 to 16 ps) comes from the box's own up pulse and sinks, not from np's charge, which changes it by less than 0.1 ps.
+   * - 30
+     - high
+     - ki was never trimmed, so ki/kp followed the trim code, Ci and the transconductor's gain, and the slowest closed-loop mode was 45 to 140 ns.
+     - The integral current follows the same trim as the proportional one. The transconductor's gain still grows with the band and falls towards both ends of the vci window, so the slow mode stays over the 35 ns aimed at. A flat transconductor (one degenerated pair whose tail does not follow the band) with Ci at 0.85 and 1.1 pF was built and run, and not kept, because it broke the spur and ring_temperature rows at ff and a logic bench case (doc/failures.rst, Transconductor gain against the band and the window).
+     - Model bench: pm_min_deg and slow_mode_ns at every corner over every band and ratio of the bandwidth rows (tests/test_linear.py for the slow mode's measure). pm_min_deg 58.24, 52.93 at tt and ff (standalone, merged design), slow_mode_ns 120.03 and 83.23 there. The loop bench at tt and the settling runs at ss and ff (README, Results).
+   * - 31
+     - medium
+     - Start-up held the loop for 374 reference cycles, the preset was one fixed tap, a band step in track kept its trim, and the first box after the div domain's reset carried no units.
+     - Search trials of 24 cycles, the shortest that keeps one count under half the spacing of neighbouring bands. Five preset taps 0.03 vdd apart, one of them picked from the kept band's count. A new count after a band step in track, which rewrites the band's trim and picks its tap. The modulator starts one step past a lag of zero, so the first box has no lag. 366 cycles from reset to release.
+     - Model bench lock_us (``benches/model.py --lock-only`` prints it alone), logic bench cases band_step and first_box, tests/test_logic_ref.py and tests/test_rtl.py. The cycles run at ss puts its warm-up boxes at -1.50 and +1.50 ps about lag0, where they were at +42 and -42 ps (signoff/pending, cycles_start).
+   * - 32
+     - medium
+     - W came from three starved inverters and one fixed long stage, which grew 7.1% with the wire loads doubled while the ring's period grew 0.9%, and the spur reached -33.8 dBc at ss.
+     - A chain of ten copies of the ring's stage at a sixteenth of its size, each with its own tail from np, was built as its own cell (circuits/box_width.sp). It moves by 0.3 to 0.9% with the doubled load, but it is not placed in pfd_dac, because the box run at ff stops with it and the reset path after the chain still makes W grow by 4.4% at ss. This is open (signoff/pending, parasitic_margin).
+     - ``make box-width`` (benches/box_width.py) with tests/test_ring_measure.py, and the parasitic margin table (README, Parasitic margin).
+   * - 33
+     - medium
+     - The phase spacing error was 3.05 ps at ff against 3 ps.
+     - The ring's core, tail and the buffers' first stage at twice their width read 1.880, 1.585 and 2.123 ps at tt, ss and ff, but that ring is not kept, because with it the model bench's box run at ss stops at its lock point (doc/failures.rst, Wider ring against the box run at ss). This is open (signoff/pending, phase_spacing).
+     - Ring bench spacing_error_ps at every corner in the CI run.
+

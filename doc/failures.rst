@@ -647,3 +647,48 @@ Wider ring against the box run at ss
 ------------------------------------
 
 The ring's core (main chain and cross-coupled pairs), its tail and the phase buffers' first stage were made twice as wide for the phase spacing (commit 3d889d3), with the summing node's diode, the replica and the mirrors as they were, so vnp and irep stayed put (0.2586 V at tt before and after). The ring bench read spacing_error_ps 1.880, 1.585 and 2.123 ps at tt, ss and ff against the limit of 3 and the 2.5 aimed at, with f_low, f_high, overlap, ring_temperature and the crossings still met, for about 0.42 mW more in the ring and buffers at tt (standalone runs of commit a324e09). With the pumps' integral bias taken from the proportional trim and the shorter start-up merged beside it (commit a44a124), the model bench at ss stopped in its box run on "timestep too small" at 5.94 ns at every step that it tries (standalone run, 404.1 CPU-s). Run by hand, the same deck stopped at 3.71 ns at 1.5 and 2.5 ps and at 3.71 and 8.17 ns with Gear integration at 2 and 3 ps, each time while a retiming flop's internal nodes in pfd_dac switched (fa_p1, fb_p1 and their neighbours, 0.1 to 0.17 V). The same bench with only the ring and the buffers taken back went through at 2 ps. The box bench has no ring, so the wider ring moves only its lock point (vci and vnp at ss from the ring's tuning), and the stop is an edge coincidence of the kind that made the box run at tt pass only by chance (Random jitter estimate over its limit). The wider ring is therefore not kept, and the phase spacing row stays open with the figures above as its best. It can come back once the box run goes through at every lock point.
+
+Transconductor gain against the band and the window
+---------------------------------------------------
+
+The vci transconductor had one pair for the floor and one switched in with each band leg, every pair at the floor's current density, so its gain grew with the band as the floor plus the legs (1 + 0.25 b). Each pair's steering was also bunched near vref, so its gain over the vci window was bell-shaped. Because an integral unit sink is a quarter of a proportional one at every trim code, ki/kp equals gm over 4 Ci fref, and it followed both. With Ci at 1.7 pF the model bench read ki/kp 0.076, 0.098 and 0.108 in bands 3, 5 and 6 near 0.23 V at tt, a third of the middle's value in the rows locked near either end of the window, and a slowest closed-loop mode of 119.6, 140.4 and 82.4 ns at tt, ss and ff (commit 65cfa87). A tuning study on commit 23d5f9a (cpll.tuning, 11 vci points in bands 0, 3 and 7 at tt, 40 CPU-s) read the summing-node current's slope against vci as 28 to 85 to 41 uA/V in band 0, 49 to 147 to 71 in band 3 and 76 to 230 to 111 in band 7.
+
+The transconductor was rebuilt as one pair whose tail is split in two halves of 25 units of ibr / 80 each, with a 3 kΩ resistor between the two sources and the other drain on a diode like the summing node's. The tail does not follow the band, so the gain is the same in every band, and the resistor spreads the steering over the window. The pair at the bottom of the window still carries about 9 uA into np, so the floor was cut from 32 to 16 units and each band leg was raised from a quarter of the old floor to 10 units a step, to keep f_low and f_high. The reference divider was cut to a quarter of its resistance (104 kΩ and 71 kΩ, 1 pF), which takes its settling from 170 to 42 ns at the same share of vdd and lowers its noise density by four.
+
+Every attempt below is from the same tuning study at the corner (bands 0 and 7), on uncommitted variants of commit 23d5f9a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transconductor
+     - Slope against vci (uA/V)
+     - Band 0 low, band 7 high (GHz)
+     - Result
+   * - split tail 2 x 15 units, 5 kΩ, other drain to vss, floor 32
+     - 53 to 70, tt
+     - 2.42, 5.16 at tt
+     - flat, but the pair balanced near 0.33 V and f_low is too high
+   * - split tail 2 x 20 units, 3 kΩ, other drain on a diode
+     - 67 to 88, tt
+     - 2.60, 5.45 at tt
+     - balanced near vref, f_low too high
+   * - as above with 5 kΩ
+     - 57 to 75, tt
+     - 2.72, 5.39 at tt
+     - flatter, less span
+   * - split tail 2 x 25 units, 3 kΩ, floor 24
+     - 68 to 96, tt; 42 to 61, ss; 107 to 137, ff
+     - 2.54, 5.49 at tt; 2.41, 4.60 at ss; 2.64, 6.08 at ff
+     - f_low over 2.5 GHz at tt and ff
+   * - as above, floor 16 and legs of 10 units a step (built)
+     - 68 to 96, tt; 42 to 61, ss; 107 to 138, ff
+     - 2.20, 5.61 at tt; 2.15, 4.71 at ss; 2.26, 6.21 at ff
+     - range met at every corner
+   * - split tail 2 x 25 units, 8 kΩ, floor of 1 unit
+     - 43 to 63, tt; 28 to 44, ss; 68 to 86, ff
+     - 1.90, 5.12 at tt; 1.80, 4.33 at ss
+     - f_high under 4.5 GHz at ss
+
+Heavier degeneration does not narrow the spread between corners, because the pair's own gm follows its tail, and the tail follows ibr, which is 17% lower at ss and 27% higher at ff (band 7's current at the bottom of the window), while the pair's gm for a given current moves the same way. The gain at ss and ff is about 0.66 and 1.44 times that at tt, while the logic's trim holds kp at every corner, so ki/kp spreads by 2.2 from ss to ff and no Ci meets both the margin at ff and the slow mode at ss.
+
+With Ci at 0.85 pF the model bench (standalone, Ci as in commit d4180f4) read pm_min_deg 54.10 and slow_mode_ns 23.86 at tt, ki 0.0275 to 0.0385 against kp 0.314 to 0.363, lock_us 1.592 (515.2 CPU-s), and at ff pm_min_deg 46.45 under the 50 of the phase_margin row, slow_mode_ns 25.87 and spur_dbc -34.37 (438.0 CPU-s). In that run at tt the jitter estimate stopped, because the kicked run's last edge, about 5 ps later than the reference run's, fell past the stop time, so the two runs now drop the edges of their last half period (tests/test_noise.py). Ci was then set to 1.1 pF. The model bench on commit 4cbf15f (standalone, each bench's simulations one at a time) reads pm_min_deg 58.11, 61.32 and 51.93 and slow_mode_ns 39.95, 100.44 and 24.67 at tt, ss and ff, with lock_us 1.644, 1.728 and 1.564, so the margin's row is met at every corner, 0.07 degrees under the 52 aimed at at ff, and the slow mode is over the 35 ns aimed at at tt and ss. At ff spur_dbc reads -32.58 dBc against -35, the fractional tone at 15.67 MHz near fraction 0.0627 (seed 30), with DWA's gain 16.83 dB, where the run with Ci at 0.85 pF read -34.37. The ring bench on the same commit meets f_low, f_high and band_overlap at every corner, but at ff two targets picked in band 0 at 0 C (2.5 and 2.6 GHz) leave the window at the other end of the temperature range (temperature_misses 2), whose cause was not run down. On the new tuning table the logic bench's settle_time case at 3.575 GHz had one search window whose band was the one before, so it no longer measured every window. The flat transconductor broke two rows that the design meets (the spur and ring_temperature at ff) and a logic bench case, so it is not kept, and the design keeps the band-switched transconductor with Ci at 1.7 pF, whose slow mode is 120, 140 and 83 ns at tt, ss and ff. The jitter estimate's fix for the kicked run's last edge is kept (tests/test_noise.py).
