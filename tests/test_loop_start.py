@@ -56,7 +56,7 @@ def test_a_stopped_run_without_its_time_fails(tmp_path):
 
 
 def test_the_run_length_comes_from_its_setting_or_the_environment():
-    assert design.loop_tstop({}) == design.LOOP_TSTOP == pytest.approx(300e-9)
+    assert design.loop_tstop({}) == design.LOOP_TSTOP == pytest.approx(250e-9)
     assert design.loop_tstop({design.LOOP_TSTOP_VARIABLE: "10"}) == pytest.approx(10e-9)
     assert design.loop_tstop({design.LOOP_TSTOP_VARIABLE: "250.5"}) == pytest.approx(250.5e-9)
 

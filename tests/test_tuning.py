@@ -216,3 +216,27 @@ def test_band_states_solve_each_band_once(monkeypatch):
     states, cpu = tuning.band_states(range(6))
     assert sorted(calls) == [0, 1, 2, 3, 4, 5] and cpu == pytest.approx(1.5)
     assert states[5]["ph0"] == pytest.approx(0.45)
+
+
+def test_a_transient_that_stops_on_its_step_runs_again_at_the_fine_step(monkeypatch):
+    steps = []
+
+    def fake_run_once(name, points, probes, step, *args, **kwargs):
+        steps.append(step)
+        if step > tuning.FINE_STEP:
+            raise tuning.spice.SimulationError(f"{name}: 'Timestep too small' in {name}.log")
+        return ["run"], 1.0
+
+    monkeypatch.setattr(tuning, "run_once", fake_run_once)
+    assert tuning.run("kick_b7", [dict(band=7, vci=0.29)]) == (["run"], 1.0)
+    assert steps == [tuning.STEP, tuning.FINE_STEP]
+
+
+def test_a_transient_that_stops_at_the_fine_step_fails(monkeypatch):
+    def fake_run_once(name, points, probes, step, *args, **kwargs):
+        raise tuning.spice.SimulationError(f"{name}: 'Timestep too small' in {name}.log")
+
+    monkeypatch.setattr(tuning, "run_once", fake_run_once)
+    monkeypatch.setattr(tuning, "operating_point_failed", lambda name: False)
+    with pytest.raises(tuning.spice.SimulationError):
+        tuning.run("kick_b7", [dict(band=7, vci=0.29)])

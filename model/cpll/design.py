@@ -31,7 +31,7 @@ LOOP_RELEASE = 0.67e-9
 # with the integral path's slow mode at 35 ns or less, a start 100 ps from lock drifts under the lock's 10 ppm
 # within about 200 to 250 ns, about 45 CPU minutes of the loop's 80. CPLL_LOOP_NS sets another length in
 # simulated ns for a standalone run
-LOOP_TSTOP = 300e-9
+LOOP_TSTOP = 250e-9
 LOOP_TSTOP_VARIABLE = "CPLL_LOOP_NS"
 # the lock definition starts the loop at least this far from lock
 LOOP_START_MIN = 100e-12

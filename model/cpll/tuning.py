@@ -18,6 +18,8 @@ CREEP_STEPS = 4
 WORKERS = 2
 
 STEP = 4e-12
+# a transient that stops on 'timestep too small' at STEP runs again at this step (band 7's kick at ff)
+FINE_STEP = 2e-12
 # two periods of the slowest point, band 0 at 2 GHz, after the settling time
 TSTOP = 1.5e-9
 SETTLE = 0.5e-9
@@ -147,7 +149,10 @@ def run(name, points, probes=FREQUENCY_PROBES, step=STEP, tstop=TSTOP, temp=None
     extra holds deck lines added after the bench's own."""
     try:
         return run_once(name, points, probes, step, tstop, temp, seed, restore, nodeset=nodeset, extra=extra)
-    except spice.SimulationError:
+    except spice.SimulationError as error:
+        if "timestep too small" in str(error).lower() and step > FINE_STEP:
+            print(f"{name}: transient stopped at {step * 1e12:g} ps, run again at {FINE_STEP * 1e12:g} ps", file=sys.stderr)
+            return run(name, points, probes, FINE_STEP, tstop, temp, seed, restore, nodeset, extra)
         if not operating_point_failed(name):
             raise
     print(f"{name}: operating point failed, tried again with a starting guess", file=sys.stderr)
