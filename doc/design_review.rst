@@ -232,12 +232,12 @@ The design as built was run whole from a clean clone and read again with the spe
      - high
      - The proportional pump's net charge per box was -1.47, -0.77 and -1.21 unit boxes at tt, ss and ff where the integral pump's is zero, and it moved with the trim code (-1.17 at 5, +0.47 at 13), because the switches' charge does not scale when kp is trimmed by bias current.
      - The integral sinks take their bias from the proportional sinks' trimmed bias, so every trim code scales both pumps and their switch charge together. The box bench holds the pump nodes and lets the loop nodes follow through their closed switches, so its run goes through at 2 ps at every corner. kp is still trimmed by bias current, not by switched units, and the calibration still works on the DC ratio (signoff/pending, box_flatness and pump_ripple).
-     - Model bench: np_charge_boxes at the logic's trim, -0.054, 0.107 and 0.098 unit boxes at tt, ss and ff (standalone runs of the merged pumps, logic and bench changes), and ``benches/model.py --box-only --box-trims 0 8 15``, -0.009 to -0.171 at tt, 0.272 to -0.259 at ss and 0.065 to -0.008 at ff (standalone, pumps alone). tie_within_cycle_nominal_pp_ps is the model's figure beside the loop bench's tie_pp_ps. The model's worst-seed within-cycle TIE (12 to 16 ps) comes from the box's own up pulse and sinks, not from np's charge, which changes it by less than 0.1 ps.
+     - Model bench: np_charge_boxes at the logic's trim, -0.084, 0.107 and 0.074 unit boxes at tt, ss and ff (.ci/run of commit 5b6f14c), and ``benches/model.py --box-only --box-trims 0 8 15``, -0.009 to -0.171 at tt, 0.272 to -0.259 at ss and 0.065 to -0.008 at ff (standalone, pumps alone). tie_within_cycle_nominal_pp_ps is the model's figure beside the loop bench's tie_pp_ps. The model's worst-seed within-cycle TIE (12 to 16 ps) comes from the box's own up pulse and sinks, not from np's charge, which changes it by less than 0.1 ps.
    * - 30
      - high
      - ki was never trimmed, so ki/kp followed the trim code, Ci and the transconductor's gain, and the slowest closed-loop mode was 45 to 140 ns.
      - The integral current follows the same trim as the proportional one. The transconductor's gain still grows with the band and falls towards both ends of the vci window, so the slow mode stays over the 35 ns aimed at. A flat transconductor (one degenerated pair whose tail does not follow the band) with Ci at 0.85 and 1.1 pF was built and run, and not kept, because it broke the spur and ring_temperature rows at ff and a logic bench case (doc/failures.rst, Transconductor gain against the band and the window).
-     - Model bench: pm_min_deg and slow_mode_ns at every corner over every band and ratio of the bandwidth rows (tests/test_linear.py for the slow mode's measure). pm_min_deg 58.24, 52.93 at tt and ff (standalone, merged design), slow_mode_ns 120.03 and 83.23 there. The loop bench at tt and the settling runs at ss and ff (README, Results).
+     - Model bench: pm_min_deg and slow_mode_ns at every corner over every band and ratio of the bandwidth rows (tests/test_linear.py for the slow mode's measure). pm_min_deg 58.14, 61.55 and 52.90 and slow_mode_ns 119.6, 140.4 and 82.8 at tt, ss and ff (.ci/run of commit 5b6f14c). The loop bench at tt (not settled in 250 ns, 85.5 ppm drift, same run) and the settling runs at ss and ff (README, Results).
    * - 31
      - medium
      - Start-up held the loop for 374 reference cycles, the preset was one fixed tap, a band step in track kept its trim, and the first box after the div domain's reset carried no units.

@@ -40,66 +40,67 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest frequency of band 0 (GHz) | 2.08 | 1.92 | 2.27 | at most 2.5 | ring bench, schematic (A) |
-| Highest frequency of band 7 (GHz) | 6.22 | 5.18 | 6.88 | at least 4.5 | ring bench, schematic (A) |
-| Least band overlap (%) | 71.7 | 67.2 | 72.8 | at least 10 | ring bench, schematic (A) |
-| Phase spacing error at 4.5 GHz, worst of 30 seeds (ps) | 2.71 | 2.29 | 3.05 (2.95 in run A) | at most 3 | ring bench, schematic, .ci/run of commit a927c3c (signoff/pending) |
-| Targets that leave the vci window after a move between 0 and 105 °C | | 0 | 0 | 0 (project row) | ring bench, schematic (A) |
-| Crossing: f_low, f_high (GHz), overlap (%) | | 2.02, 5.33, 66.7 (R and C -20%) | 2.04, 6.37, 73.5 (R and C +20%) | 2.5, 4.5, 10 (project rows) | ring_crossing bench, schematic (A) |
-| Divider miscounts, pairs 10/11 to 17/18 alternating | 0 | 0 | 0 | 0 | divider bench, schematic (A) |
-| Residual up-to-sink ratio error after the pump calibration, worst of 3 seeds (%) | 0.16 | 0.24 | 0.17 | at most 0.5 (project row) | calibration bench, transistors (B) |
-| Proportional over integral sink current at the middle trim | 3.99 | 4.00 | 3.98 | 3.4 to 4.6 (project row) | calibration bench, transistors (B) |
-| Least closed-loop bandwidth after trim (MHz) | 16.62 | 17.14 | 16.86 | at least 16 | model bench, model (C) |
-| Greatest closed-loop bandwidth after trim (MHz) | 21.87 | 23.30 | 21.53 | at most 24 | model bench, model (C) |
-| Least phase margin (deg) | 58.13 | 61.55 | 52.68 | at least 50 | model bench, model (C) |
-| Slowest closed-loop mode, worst row (ns) | 119.6 | 140.4 | 82.4 | 35 aimed at | model bench, model (C) |
-| Largest spur, DWA and swapping on, 30 seeds (dBc) | -39.56 | -39.95 | -35.40 | at most -35 | model bench, model (C) |
-| Reference tone, DWA and swapping on (dBc) | -42.29 | -45.13 | -37.83 | reported | model bench, model (C) |
-| Fall of the largest spur with DWA (dB) | 22.45 | 20.64 | 18.73 | at least 10 | model bench, model (C) |
-| Fall of the largest spur with swapping, 5 ps skew alone (dB) | 10.57 (M) | not run | not run | at least 10 | model bench, model (M) |
-| Fall of the largest spur with swapping, unit mismatch and skew together (dB) | 8.04 | 8.92 | 4.51 | reported | model bench, model (C) |
-| Supply-induced jitter for 2 mV ripple (ps pp) | 9.11 | 21.11 | 28.57 | at most 80 | model bench, model (C) |
-| Integrated jitter, 100 kHz to 125 MHz at N.f = 14.3, estimate (ps rms) | 12.04 | 11.71 | 11.37 | at most 5 (stretch 4) | model bench --jitter-only, model with .noise and impulse sensitivity, estimate (I) |
-| Lock from reset, both calibrations included (us) | 1.79 | 2.10 | 1.73 | at most 2 | model bench, model (C) |
-| TIE within a reference cycle, worst seed (ps pp) | 12.68 | 9.03 | 15.62 | 4 aimed at | model bench, model (C) |
-| TIE within a reference cycle, nominal die without skew at N.f = 14.3 (ps pp) | 5.32 | 4.12 | 6.98 | 4 aimed at | model bench, model (C) |
-| W over the VCO period at the lock point | 1.544 | 1.539 | 1.562 | about 1.5 | model bench, box run on transistors (C) |
-| np's charge where ni nets none (its own unit boxes) | -0.084 | 0.101 | 0.073 | 0.2 aimed at | model bench, box run on transistors (C) |
+| Lowest frequency of band 0 (GHz) | 2.08 | 1.92 | 2.27 | at most 2.5 | ring bench, schematic (R) |
+| Highest frequency of band 7 (GHz) | 6.22 | 5.18 | 6.88 | at least 4.5 | ring bench, schematic (R) |
+| Least band overlap (%) | 71.7 | 67.2 | 72.8 | at least 10 | ring bench, schematic (R) |
+| Phase spacing error at 4.5 GHz, worst of 30 seeds (ps) | 2.71 | 2.29 | 3.05 | at most 3 | ring bench, schematic (R) (signoff/pending) |
+| Targets that leave the vci window after a move between 0 and 105 °C |  | 0 | 0 | 0 (project row) | ring bench, schematic (R) |
+| Crossing: f_low, f_high (GHz), overlap (%) |  | 2.02, 5.33, 66.7 (R and C -20%) | 2.04, 6.37, 73.5 (R and C +20%) | 2.5, 4.5, 10 (project rows) | ring_crossing bench, schematic (R) |
+| Divider miscounts, pairs 10/11 to 17/18 alternating | 0 | 0 | 0 | 0 | divider bench, schematic (R) |
+| Residual up-to-sink ratio error after the pump calibration, worst of 3 seeds (%) | 0.34 | 0.22 | 0.30 | at most 0.5 (project row) | calibration bench, transistors (R) |
+| Proportional over integral sink current at the middle trim | 3.99 | 4.00 | 3.98 | 3.4 to 4.6 (project row) | calibration bench, transistors (R) |
+| Least closed-loop bandwidth after trim (MHz) | 16.64 | 17.14 | 17.34 | at least 16 | model bench, model (R) |
+| Greatest closed-loop bandwidth after trim (MHz) | 21.86 | 23.30 | 22.08 | at most 24 | model bench, model (R) |
+| Least phase margin (deg) | 58.14 | 61.55 | 52.90 | at least 50 | model bench, model (R) |
+| Slowest closed-loop mode, worst row (ns) | 119.6 | 140.4 | 82.8 | 35 aimed at | model bench, model (R) (signoff/pending, integral_gain) |
+| Largest spur, DWA and swapping on, 30 seeds (dBc) | -40.24 | -39.99 | -36.54 | at most -35 | model bench, model (R) |
+| Reference tone, DWA and swapping on (dBc) | -42.73 | -45.29 | -41.01 | reported | model bench, model (R) |
+| Fall of the largest spur with DWA (dB) | 22.53 | 20.25 | 19.81 | at least 10 | model bench, model (R) |
+| Fall of the largest spur with swapping, 5 ps skew alone (dB) | 10.35 | 9.78 | 4.08 | at least 10 | model bench, model (R) (signoff/pending) |
+| Fall of the largest spur with swapping, unit mismatch and skew together, worst seed (dB) | 8.49 (seed 26) | 8.40 (seed 30) | -0.51 (seed 27) | reported | model bench, model (R) |
+| Supply-induced jitter for 2 mV ripple (ps pp) | 9.11 | 21.11 | 27.84 | at most 80 | model bench, model (R) |
+| Integrated jitter, 100 kHz to 125 MHz at N.f = 14.3, estimate (ps rms) | 12.03 | 11.69 | 11.61 | at most 5 (stretch 4) | model bench, model with .noise and impulse sensitivity, estimate (R) (signoff/pending) |
+| Lock from reset, both calibrations included (us) | 1.684 | 1.824 | 1.652 | at most 2 (1.8 aimed at) | model bench, model (R) |
+| TIE within a reference cycle, worst seed (ps pp) | 11.95 | 8.90 | 13.86 | 4 aimed at | model bench, model (R) |
+| TIE within a reference cycle, nominal die without skew at N.f = 14.3 (ps pp) | 5.32 | 4.12 | 6.69 | 4 aimed at | model bench, model (R) |
+| W over the VCO period at the lock point | 1.544 | 1.539 | 1.562 | about 1.5 | model bench, box run on transistors (R) |
+| np's charge where ni nets none (its own unit boxes) | -0.084 | 0.107 | 0.074 | 0.2 aimed at | model bench, box run on transistors (R) |
 | np's charge where ni nets none at trim codes 0, 8 and 15 (its own unit boxes) | -0.009, -0.082, -0.171 | 0.272, 0.045, -0.259 | 0.065, 0.053, -0.008 | 0.2 aimed at | box runs on transistors (L) |
 | The same at the logic's trim with both up-to-sink ratios calibrated to one (its own unit boxes) | -0.06 | 0.73 | -0.19 | 0.2 aimed at | from the box run's charges and ratios (C) |
-| Seeds that fail (out of lock, box past W, replica at a rail) | 0 | 0 | 0 | 0 | model bench, model (C) |
-| Logic bench failed cases, outputs unknown after reset | 0 of 66, 0 | | | 0, 0 | logic bench, behavioural plant, no corner (D) |
-| Logic layout: routing and antenna violations, worst setup and hold slack at the kit's slow and fast corners (ns) | 0, 0.017 | | | 0, at least 0 | flow bench, OpenROAD layout, no corner (K) |
-| Closed-loop settling (ns) | not settled in 160 ns: the TIE drifts 21.4 ppm over the last 80 ns against 10 | | | at most 300 | loop bench, schematic (E) |
-| Closed-loop settling, settling run (ns) | | not settled in 300 ns: the TIE drifts 82.6 ppm over the last 80 ns against 10, and stays within 10 ps of its final value from 172 ns | stopped at 129 ns of 300 | at most 300 | settling bench, behavioural oscillator core and divider, other blocks transistors (F) |
-| Settling run's fits: core law (ppm), divider delay (ps) | | 31.7, 2.6 | 32.5, not measured (run stopped) | reported | settling bench (F) |
-| Power in lock (mW) | 0.975 | | | at most 32 | loop bench, schematic (E) |
-| TIE swing within a reference cycle in lock (ps pp), reference spur of the tail (dBc) | 3.35, -50.5 | | | 4 and -35 aimed at | loop bench, schematic (E) |
-| Divide cycles with a wrong count, ten reference cycles from lock | | 0 | 0 | 0 | cycles bench, schematic (G) |
-| Phase step left after ten reference cycles, d = -250 ps (%) | | 37.70 | 49.92 | at most 50 | cycles bench, schematic (G) |
-| Model against transistors on the phase step, worst cycle (%) | 8.88 (H) | 4.21 | 11.81 | at most 20 | loop bench at tt, cycles bench at ss and ff, schematic and model (G, H) |
+| Seeds that fail (out of lock, box past W, replica at a rail) | 0 | 0 | 0 | 0 | model bench, model (R) |
+| Logic bench failed cases, outputs unknown after reset | 0 of 68, 0 |  |  | 0, 0 | logic bench, behavioural plant, no corner (R) |
+| Logic layout: routing and antenna violations, worst setup and hold slack at the kit's slow and fast corners (ns) | 0, 0.018 |  |  | 0, at least 0 | flow bench, OpenROAD layout, no corner (R) |
+| Closed-loop settling (ns) | not settled in 250 ns: the TIE drifts 85.5 ppm over the last 80 ns against 10, from a start 106.7 ps from lock | | | at most 300 | loop bench, schematic (R) (signoff/pending) |
+| Closed-loop settling, settling run (ns) | | not settled in 300 ns: the TIE drifts 104.8 ppm over the last 80 ns against 10, from a start 168.5 ps from lock | stopped before its end (no figure) | at most 300 | settling bench, behavioural oscillator core and divider, other blocks transistors (S) (signoff/pending) |
+| Settling run's fits: core law (ppm), divider delay (ps) | | 31.7, 2.62 | | reported | settling bench (S) |
+| Power in lock (mW) | 0.971 | | | at most 32 | loop bench, schematic (R) |
+| TIE swing within a reference cycle in lock (ps pp), reference spur of the tail (dBc) | 3.41, -51.36 | 2.58 (settling run, S) | | 4 and -35 aimed at | loop bench, schematic (R) |
+| Divide cycles with a wrong count, ten reference cycles from lock | | 0 | 0 (T) | 0 | cycles bench, schematic (R, T) |
+| Phase step left after ten reference cycles, d = -250 ps (%) | | 16.33 | 31.51 (T) | at most 50 | cycles bench, schematic (R, T) |
+| e(0) against d (ps) | | -1.18 | 12.79 (T) | 1 aimed at | cycles bench, schematic (R, T) (signoff/pending, cycles_start) |
+| Model against transistors on the phase step, worst cycle (%) | 3.75 | 4.61 | 14.74 (T) | at most 20 | loop bench at tt, cycles bench at ss and ff, schematic and model (R, T) |
 
-Runs: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on commit 65cfa87; (C) standalone runs of benches/model.py at each corner on commit 65cfa87; (D) a standalone run of benches/logic.py on this design; (E) a standalone 160 ns run of benches/loop.py at tt on this design with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on this design (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff stopped at 129 ns of 300; (G) standalone runs of benches/cycles.py at ss and ff on this design, at ff at a 2 ps step; (H) a standalone 130 ns run of benches/loop.py at tt on commit d74dace, whose loop figures (start 152.1 ps from lock, drift 314.6 ppm, 0.975 mW, 5.08 ps within a cycle, -38.7 dBc) repeat those of the .ci/run of commit a927c3c to the last digit; (I) standalone runs of `CPLL_CORNER=<corner> python3 benches/model.py --jitter-only` (what `make jitter` runs) at tt, ss and ff on commit d4de681, block simulations on transistors and the noise runs on nominal devices; (K) `signoff sim signoff/cpll.toml flow --corner tt` on this design (Logic layout below); (L) standalone runs of `CPLL_CORNER=<corner> python3 benches/model.py --box-only --box-trims 0 8 15` on commit 65cfa87 (tt) and 26783bb (ss and ff, the same circuits); (M) a standalone run of `CPLL_CORNER=tt PYTHONPATH=model python3 benches/model.py` on commit 71aa183, before the integral bias change. The figures of the .ci/run of this commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
+Runs: (R) .ci/run of commit 5b6f14c on a clean clone with an empty HOME (`signoff run signoff/cpll.toml` whole: SIGNOFF OPEN, 23 of 31 rows met, every failure in signoff/pending, faults 4 of 4, 110.5 bench CPU minutes); (S) a standalone run of benches/settling.py at ss on commit a8e81c1, whose circuits and logic are those of commit 5b6f14c (300 ns at 3 ps, first reference edge at 2.8 ns), and one at ff on the same commit that was stopped before its end; (T) a standalone run of `benches/cycles.py --every-corner` at ff on commit a8e81c1, at a 2 ps step. Runs named in the sections below and in the rows marked with them: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on commit 65cfa87; (C) standalone runs of benches/model.py at each corner on commit 65cfa87; (D) a standalone run of benches/logic.py on the design before the fourth design review's repairs; (E) a standalone 160 ns run of benches/loop.py at tt on the design before the fourth design review's repairs with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on the design before the fourth design review's repairs (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff stopped at 129 ns of 300; (G) standalone runs of benches/cycles.py at ss and ff on the design before the fourth design review's repairs, at ff at a 2 ps step; (H) a standalone 130 ns run of benches/loop.py at tt on commit d74dace, whose loop figures (start 152.1 ps from lock, drift 314.6 ppm, 0.975 mW, 5.08 ps within a cycle, -38.7 dBc) repeat those of the .ci/run of commit a927c3c to the last digit; (I) standalone runs of `CPLL_CORNER=<corner> python3 benches/model.py --jitter-only` (what `make jitter` runs) at tt, ss and ff on commit d4de681, block simulations on transistors and the noise runs on nominal devices; (K) `signoff sim signoff/cpll.toml flow --corner tt` on the design before the fourth design review's repairs (Logic layout below); (L) standalone runs of `CPLL_CORNER=<corner> python3 benches/model.py --box-only --box-trims 0 8 15` on commit 65cfa87 (tt) and 26783bb (ss and ff, the same circuits); (M) a standalone run of `CPLL_CORNER=tt PYTHONPATH=model python3 benches/model.py` on commit 71aa183, before the integral bias change. The figures of the .ci/run of each commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
 
-Each pump's up source carries a ten-leg Fibonacci trim that the start-up sequence sets by successive approximation against an auto-zeroed comparator, the unit sinks are 2 um long, W comes from a delay starved like the ring, and the logic sets the trim from a counted frequency shift against KP_TARGET, whose reset value 125/256 is the one the model uses (doc/logic.rst). The trim sets the proportional sinks' bias, and the integral sinks take their gate from the same node, so every code scales both pumps alike and ki/kp holds. The calibration bench (transistors of pfd_dac and loop_filter, three seeds a corner including the largest raw error) finds raw ratios spread by 11.4% (ni) and 10.0% (np) in ln r at tt. The model bench measures the box at a 2 ps step (doc/failures.rst, Fractional spur after the pump calibration, and Box run stops at ff). The spur and DWA rows are met at tt, ss and ff, at ff by only 0.4 dB. The swap_effect row is judged on the nominal die with the 5 ps skew as its only impairment, swapping off and then on with DWA on (swap_gain_db), 10.57 dB at tt in run (M). With the bench's unit mismatch added (swap_gain_mismatch_db, judged seed by seed) swapping is worth only 4.5 to 8.9 dB, because with swapping on the largest tone is no longer the skew's but at tt a tone at 125 MHz near fraction 0.5 (-39.6 dBc), at ss the one at 15.7 MHz (-40.0 dBc) and at ff the fractional tone at 0.32 MHz (-35.4 dBc), which swapping leaves as they are. The least phase margin is 52.7 degrees at ff, while the slowest closed-loop mode stays at 82 to 140 ns and lock_time at ss reads 2.10 us against 2, because the transconductor's gain falls towards both ends of the vci window, where ki/kp is a third of its value in the middle (doc/failures.rst, Integral gain against the proportional trim).
+Each pump's up source carries a ten-leg Fibonacci trim that the start-up sequence sets by successive approximation against an auto-zeroed comparator, the unit sinks are 2 um long, W comes from a delay starved like the ring, and the logic sets the trim from a counted frequency shift against KP_TARGET, whose reset value 125/256 is the one the model uses (doc/logic.rst). The trim sets the proportional sinks' bias, and the integral sinks take their gate from the same node, so every code scales both pumps alike and ki/kp holds against the code. The calibration bench (transistors of pfd_dac and loop_filter, three seeds a corner including the largest raw error) finds raw ratios spread by 13.8% (ni) and 9.7% (np) in ln r at tt. The model bench measures the box at a 2 ps step (doc/failures.rst, Fractional spur after the pump calibration, and Box run stops at ff), and np's charge where ni nets none is within 0.11 unit boxes at every corner. The swap_effect row is judged on the nominal die with the 5 ps skew as its only impairment, swapping off and then on with DWA on (swap_gain_db). It is met at tt and missed at ss and ff, where with swapping on the largest tone is one that swapping leaves as it is. The same fall with the bench's unit mismatch added is printed beside it (swap_gain_mismatch_db, the least of the 30 seeds' own falls). The least phase margin is 52.9 degrees at ff, while the slowest closed-loop mode stays at 83 to 140 ns, because the transconductor's gain grows with the band and falls towards both ends of the vci window, where ki/kp is a third of its value in the middle (doc/failures.rst, Integral gain against the proportional trim, and Transconductor gain against the band and the window).
 
 ### Jitter by source
 
-Every figure below is an estimate, the rms output TIE from 100 kHz to 125 MHz at N.f = 14.3, from run (I). The ring's and the pumps' figures come from .noise at the lock point and the ring's impulse sensitivity, carried through the loop's linear part, the reference buffer's from .noise over its edge slope, and the deterministic part from the worst of the model's 30 seeds (doc/model.rst, Jitter estimate).
+Every figure below is an estimate, the rms output TIE from 100 kHz to 125 MHz at N.f = 14.3, from the .ci/run of commit 5b6f14c (run R). The ring's and the pumps' figures come from .noise at the lock point and the ring's impulse sensitivity, carried through the loop's linear part, the reference buffer's from .noise over its edge slope, and the deterministic part from the worst of the model's 30 seeds (doc/model.rst, Jitter estimate).
 
 | Source (ps rms, estimate) | tt | ss | ff | Plan's budget |
 |---|---|---|---|---|
-| Ring stage devices, PMOS and NMOS | 0.94, 0.94 | 1.00, 0.99 | 0.81, 1.07 | 0.8 for the whole ring |
-| Ring tail device | 1.24 | 1.20 | 1.10 | |
-| Ring summing node (bias generator, diode, bias mirror and band legs) | 11.18 | 11.05 | 10.34 | |
-| Integral pump and DAC units | 3.01 | 2.33 | 3.19 | 1.0 for both pumps |
-| Proportional pump and DAC units | 2.18 | 1.91 | 2.21 | |
-| Reference input buffer (kit BUFx2, errs high) | 0.51 | 0.75 | 0.38 | 0.3 |
-| Random, root-sum-square | 11.93 | 11.63 | 11.18 | |
-| Deterministic, worst of 30 seeds (quantization, unit mismatch, 5 ps skew, calibration residual, reference spur) | 1.66 (seed 1) | 1.35 (seed 1) | 2.04 (seed 1) | 1.5, 0.5 and 0.7 |
-| jitter_ps | 12.04 | 11.71 | 11.37 | 2.1 (limit 5, stretch 4) |
+| Ring stage devices, PMOS and NMOS | 0.94, 0.94 | 1.00, 0.98 | 0.82, 1.08 | 0.8 for the whole ring |
+| Ring tail device | 1.23 | 1.20 | 1.11 | |
+| Ring summing node (bias generator, diode, bias mirror and band legs) | 11.12 | 11.03 | 10.46 | |
+| Integral pump and DAC units | 3.06 | 2.30 | 3.50 | 1.0 for both pumps |
+| Proportional pump and DAC units | 2.21 | 1.92 | 2.32 | |
+| Reference input buffer (kit BUFx2, errs high) | 0.50 | 0.75 | 0.36 | 0.3 |
+| Random, root-sum-square | 11.89 | 11.60 | 11.42 | |
+| Deterministic, worst of 30 seeds (quantization, unit mismatch, 5 ps skew, calibration residual, reference spur) | 1.79 | 1.43 | 2.10 | 1.5, 0.5 and 0.7 |
+| jitter_ps | 12.03 | 11.69 | 11.61 | 2.1 (limit 5, stretch 4) |
 
-The jitter row is not met at any corner. The summing node's noise, most of it from the beta multiplier through the ring's bias mirror, sets the figure (doc/failures.rst, Random jitter estimate over its limit). The estimate's own simulations took 65.1, 67.5 and 94.6 CPU-seconds at tt, ss and ff (jitter_spice_cpu_s). A whole model bench run at tt (standalone, commit c03f712) printed the same jitter_ps, 12.043, with its other rows as in run (C). The phase noise by source at tt is in doc/plots/phase_noise_tt.png, drawn by benches/plot_phase_noise.py from run (I).
+The jitter row is not met at any corner. The summing node's noise, most of it from the beta multiplier through the ring's bias mirror, sets the figure (doc/failures.rst, Random jitter estimate over its limit). In run (I), on commit d4de681 before the fourth design review's repairs, the estimate's own simulations took 65.1, 67.5 and 94.6 CPU-seconds at tt, ss and ff. A whole model bench run at tt (standalone, commit c03f712) printed the same jitter_ps, 12.043, with its other rows as in run (C). The phase noise by source at tt is in doc/plots/phase_noise_tt.png, drawn by benches/plot_phase_noise.py from run (I).
 
 ![Output phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -110,6 +111,8 @@ The ring bench's 30 seeds run at the nominal 4.5 GHz setting with the tail curre
 The loop bench runs the whole transistor deck at tt only. It takes the band, vci and summing-node voltage of 3.575 GHz from the ring's tuning in the package (band 2, 0.2787 V and 0.2591 V at tt), applies the logic's trim for that band (5) and the pump codes that the calibration finds at tt (512 and 513), and starts from a defined state: the pump and bias nodes of pfd_dac and loop_filter from the box deck's operating point at that vci and summing-node voltage, the transconductor's reference at its divider's voltage and the ring in one of its running states, all held through an operating point of the whole deck that finds every other node. It releases the reset at 0.67 ns and runs LOOP_TSTOP of model/cpll/design.py, 230 ns, at a 3 ps maximum step. The CI run takes that length, and a standalone run takes another from CPLL_LOOP_NS in simulated ns (a value that is not a positive number fails). The bench prints the start's distance from lock (initial_error_ps), the within-cycle TIE swing and the reference tone of the last 80 ns (tie_pp_ps, ref_spur_dbc), and settle_ns prints 1e6 where the run started nearer its lock than the 100 ps of the row's definition. No deck carries rshunt or cshunt (tests/test_no_aids.py).
 
 In run (E) the loop drew 0.975 mW against the 32 mW of power, swung 3.35 ps peak to peak within a reference cycle with a -50.5 dBc reference spur of the tail, and did not settle (settle_ns 1e6): the TIE still drifted 21.4 ppm over the last 80 ns against 10, and it started only 25 ps from lock against the 100 ps of the row's definition, so the loop bench now sends the first reference edge at 1.75 ns, and it runs 130 ns to keep the whole .ci/run within 200 CPU minutes. Under uic the same deck had started with the up sources' bias kicked 30 mV off by the devices' zero starting charges and drifted 2475 ppm (doc/failures.rst, Lock at typical with the steered pumps, attempts 3 and 4). A drift under 10 ppm from 100 ps needs a run of about 300 ns with that loop's slow mode of 45 to 55 ns, so lock_typical stays open. With the slow mode at 35 ns or less, as the architecture's budget asks, about 200 to 250 ns suffices, so the bench now runs 230 ns, which at the 11 CPU-s a simulated ns of the .ci/run of commit 6cb1d70 is about 45 CPU minutes with its tuning and operating point, within the loop bench's 80. On this design only a 10 ns slice of the 230 ns deck was run (standalone, `CPLL_CORNER=tt CPLL_LOOP_NS=10 benches/loop.py --timing-only` on commit 9a80cb3), to check that it builds and runs: it took 211.5 CPU-s (loop_cpu_s), of which ngspice's analysis time was 176.1 s for the operating point and the 10 ns transient, and 29.1 s for the tuning.
+
+In run (R), with the integral current following the trim and the shorter start-up, the bench ran 250 ns from a start 106.7 ps from lock. It drew 0.971 mW, swung 3.41 ps within a reference cycle with the tail's reference tone at -51.36 dBc, and followed the model within 3.75% over the first 30 cycles, but it did not settle (settle_ns 1e6): the TIE drifted 85.5 ppm over the last 80 ns against 10, on the integral path's slow mode (signoff/pending, lock_typical and integral_gain). The bench took 44.1 CPU minutes. The plot below is of an earlier deck.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -147,7 +150,7 @@ At ss_cold the operating points of every deck with TSPC flops or pump switches w
 
 ### Settling run
 
-The settling run (benches/settling.py) stands in for the whole loop at ss and ff, where that loop takes one to two and a half CPU hours. pfd_dac, loop_filter, bias, the output buffers and taps and the ring's control devices (the summing node with its diode, replica and Cp, the bias mirror, band legs and switches, and the vci transconductor) are transistors, and the logic is co-simulated as in the loop bench. The ring's oscillator core (main chain, cross-coupled pairs and tail) is a behavioural model (benches/behavioural/ring_core.sp) whose ln f is a quadratic in v(np), fitted inside the bench to five short ring bench runs in the locked band at vci 30 and 60 mV either side of the lock point. Its phases take the ring's levels and edge rate at the lock point, and the tail's gate capacitance stays on np. The bench builds the ring's control part from the ring's own netlist at run time (every element on a phase or on the ring's rail vsr goes to the core), so circuits/ring.sp and the library's cells are unchanged. The divider is an XSPICE state machine (benches/behavioural/divider.sp) that counts ckd edges, holds divout high for 4 + N mod 4 of them as the divider does, and has the transistor divider's clock-to-divout delay at 3.575 GHz from a short divider bench run. The run takes the pump codes that the calibration bench's search finds on nominal devices at the corner (512 and 517 at ss, 512 and 512 at ff), from the function that gives the cycles run its codes (a 4 ns slice at ss on commit 08b3e3b found 512 and 517 again, with the fits as in run (F), and took 180.4 CPU-s, ending on the short run's missing tail as expected), starts as the loop bench does from the locked band's vci (band 3 at 0.2888 V at ss, band 2 at 0.2557 V at ff) with the first reference edge at 2.8 ns, and runs 300 ns at 3 ps. In run (F) at ss the fits held (the core's law within 31.7 ppm of the ring runs, the divider's delay within 2.6 ps of the divider bench's 101.5 ps), the loop started 190 ps from lock and its TIE stayed within 10 ps of its final value from 172 ns, but it did not settle (settle_ns 1e6): the TIE still drifted 82.6 ppm over the last 80 ns, on a slow mode of about 111 ns at ss against 45 to 55 ns at tt (doc/failures.rst, Settling run at ss and ff). The run took 5294 CPU-s (88 CPU minutes), because the deck keeps 1254 of the whole loop's 1406 transistors and its cost is the devices' evaluation at every Newton iteration, so it is far over the 20 CPU minutes a corner that the plan gives it. At ff the run stops on a NaN just after a Div0 edge at the plain 3 ps step, and its retry with a tighter charge tolerance ran 2.6 times slower and was stopped at 129 ns of 300. The settling run is a make target outside the CI run, because at about 88 CPU minutes a corner the CI run could not hold it within its 200 CPU minutes, so lock_corners stays open.
+The settling run (benches/settling.py) stands in for the whole loop at ss and ff, where that loop takes one to two and a half CPU hours. pfd_dac, loop_filter, bias, the output buffers and taps and the ring's control devices (the summing node with its diode, replica and Cp, the bias mirror, band legs and switches, and the vci transconductor) are transistors, and the logic is co-simulated as in the loop bench. The ring's oscillator core (main chain, cross-coupled pairs and tail) is a behavioural model (benches/behavioural/ring_core.sp) whose ln f is a quadratic in v(np), fitted inside the bench to five short ring bench runs in the locked band at vci 30 and 60 mV either side of the lock point. Its phases take the ring's levels and edge rate at the lock point, and the tail's gate capacitance stays on np. The bench builds the ring's control part from the ring's own netlist at run time (every element on a phase or on the ring's rail vsr goes to the core), so circuits/ring.sp and the library's cells are unchanged. The divider is an XSPICE state machine (benches/behavioural/divider.sp) that counts ckd edges, holds divout high for 4 + N mod 4 of them as the divider does, and has the transistor divider's clock-to-divout delay at 3.575 GHz from a short divider bench run. The run takes the pump codes that the calibration bench's search finds on nominal devices at the corner (512 and 517 at ss, 512 and 512 at ff), from the function that gives the cycles run its codes (a 4 ns slice at ss on commit 08b3e3b found 512 and 517 again, with the fits as in run (F), and took 180.4 CPU-s, ending on the short run's missing tail as expected), starts as the loop bench does from the locked band's vci (band 3 at 0.2888 V at ss, band 2 at 0.2557 V at ff) with the first reference edge at 2.8 ns, and runs 300 ns at 3 ps. In run (F) at ss the fits held (the core's law within 31.7 ppm of the ring runs, the divider's delay within 2.6 ps of the divider bench's 101.5 ps), the loop started 190 ps from lock and its TIE stayed within 10 ps of its final value from 172 ns, but it did not settle (settle_ns 1e6): the TIE still drifted 82.6 ppm over the last 80 ns, on a slow mode of about 111 ns at ss against 45 to 55 ns at tt (doc/failures.rst, Settling run at ss and ff). The run took 5294 CPU-s (88 CPU minutes), because the deck keeps 1254 of the whole loop's 1406 transistors and its cost is the devices' evaluation at every Newton iteration, so it is far over the 20 CPU minutes a corner that the plan gives it. At ff the run stops on a NaN just after a Div0 edge at the plain 3 ps step, and its retry with a tighter charge tolerance ran 2.6 times slower and was stopped at 129 ns of 300. With the repairs of the fourth design review, a standalone run at ss (`CPLL_CORNER=ss benches/settling.py`, what `make settling CORNER=ss` runs, on commit a8e81c1, whose circuits and logic are those of commit 5b6f14c) took the codes 512 and 517, fitted the core within 31.7 ppm and the divider's delay within 2.62 ps, started 168.5 ps from lock and swung 2.58 ps within a cycle, but did not settle (settle_ns 1e6): the TIE drifted 104.8 ppm over the last 80 ns, on the slow mode of the rows at ss (slow_mode_ns 140.4, row integral_gain). It took 2632.4 CPU-s. The run at ff on the same commit was stopped when this session's time ran out, at 200.1 ns of 300, so it gives no figure. The settling run is a make target outside the CI run, because at about 88 CPU minutes a corner the CI run could not hold it within its 200 CPU minutes, so lock_corners stays open.
 
 ### Cycles run
 
@@ -156,6 +159,8 @@ The cycles bench (benches/cycles.py) stands in for the whole transistor loop at 
 In run (G) at ss the warm-up counts were 14 and 15, as the logic set them, and no divide cycle miscounted. e(0) was -259.5 ps and e(10) 94.3 ps (residual 37.7%), and the model followed every cycle within 10.5 ps (4.21% of d). e(0) misses d by 9.5 ps, more than the requantization step of 8.8 ps. The first divider edge after the reset lies 0.3 Tvco (84 ps) above the offset of the later ones, because the modulator's first ratio carries no units, so the two warm-up boxes read +42 and -42 ps about lag0. In the model, which repeats those boxes within 2 ps, that first box accounts for 5.3 ps of the miss at e(0) and 57 ps of e(10), and the step alone leaves 26 ps (11%) after ten cycles. The run took 1448 CPU seconds, against the 9 CPU minutes aimed at: 100.5 for the ring's tuning, 17.4 for the operating points of the pumps and the box deck, and 1347 for the transient, of which the held operating point is about 150 (a 6 ns trial took 277).
 
 At ff the deck found no operating point from that state at any of the seven settings of model/cpll/spice.py (1575 CPU seconds in a 6 ns trial). There the bench also holds every node that the state leaves free outside the ring, bias and loop_filter at its share of vdd in the deck's operating point at ss (model/cpll/loop_logic_state.csv, written by `benches/cycles.py --write-logic-state` at ss), and it runs at a 2 ps step, because the 3 ps run stopped on a NaN at 1.85 ns and the 2.5 ps run at 42.6 ns (doc/failures.rst, Cycles run at ff). In run (G) at ff the warm-up counts were 14 and 15 and no divide cycle miscounted. e(0) was -239.2 ps and e(10) 124.8 ps, a residual of 49.92% against the limit of 50, and the model followed every cycle within 29.5 ps (11.81% of d). e(0) misses d by 10.8 ps, on the warm-up boxes' ±37 ps as at ss. From k = 2 on the transistors overshoot the model by 13 to 30 ps. The run took 1621 CPU seconds, 1469 of them the transient at 2 ps.
+
+With the corner's own codes and the repairs of the fourth design review (the integral current following the trim, the shorter start-up with the modulator's new reset), a standalone run at ff (`CPLL_CORNER=ff benches/cycles.py --every-corner`, what `make cycles CORNER=ff` runs, on commit a8e81c1, whose circuits and logic are those of commit 5b6f14c) met the three rows at ff: the codes were 512 and 512, the warm-up counts 15 and 14 as the logic set them, no divide cycle miscounted, e(0) was -237.21 ps (12.79 ps from d) and e(10) 78.77 ps, a residual of 31.51% against the limit of 50, and the model followed every cycle within 36.8 ps (14.74% of d), the transistors above the model in every cycle, most of all in the last three. The warm-up boxes now read -7.35 and +7.35 ps about lag0, where the first reset left them at +37 and -37 ps, so e(0)'s miss is no longer the first box's (signoff/pending, cycles_start). The run took 837.3 CPU seconds, 764.6 of them ngspice's analysis of the transient at 2 ps, beside other simulations. It stays outside the CI run (signoff/pending, cycles_count).
 
 The loop bench also runs the model from its own start for row model_agreement: the same band, vci and logic sequence, with the model's first box as far from its lock as the transistors' first box is from theirs (the mean over the last 80 ns of the lag less the units' share). It prints agree_pct, the largest difference over the first 30 reference cycles as a share of that initial error, with the model's parameters measured as in the cycles bench, which adds the pumps' operating point (2.8 CPU seconds at tt) and about a second of Python. In run (H) the transistors started 361.7 ps from their lock by this measure and the model 360.9 ps from its own, and the largest difference over the 30 cycles was 32.1 ps (8.88%), at the seventh cycle. The model runs 20 to 32 ps below the transistors from the second cycle to the twelfth and about 15 ps below them at the thirtieth. The comparison took 2.8 CPU seconds of operating points and about a second of Python beside the run's 2922 CPU seconds.
 
