@@ -622,7 +622,7 @@ Integral gain against the proportional trim
 
 The logic trims kp on each die with the proportional sink bias (the trim legs into NNdp in loop_filter), while the integral sinks had a bias of their own (six irep units into NNdi). ki/kp therefore followed the trim code, which spans 15 to 30 units against the fixed six, as well as Ci and the transconductor's gain. The integral sinks now take their gate from dp through their own filter (Rfi and Cfi), at the proportional sinks' current density, so every trim code scales both pumps alike and an integral unit stays a quarter of a proportional one. The calibration bench at tt (commit 5927285) reads the proportional over integral sink current at the middle trim as 3.99, against 3.83 when the two diodes differed in density at code 8. The planted fault proportional_mirror, which had halved NNdp, would now scale both pumps and leave that ratio as it is, so it doubles the proportional unit sink in pfd_dac_unit instead.
 
-The model bench now prints the time constant of the slowest closed-loop mode (slow_mode_ns) beside pm_min_deg, from the linear part with its gain fitted to the edge-by-edge bandwidth and the loop delay as an eighth-order Pade approximant. With the trim applied to both pumps it read 119.6, 140.4 and 82.4 ns at tt, ss and ff (commit 65cfa87), with pm_min_deg 58.13, 61.55 and 52.68, and lock_us rose at ss from 1.95 to 2.10 us against 2, since band 0 at N.f = 10.3 takes trim 3 there and its integral current fell to 18/24 of the fixed bias it had, which lengthened its settling from a preset 7.5% off from 456 to 600 ns. A Ci about 17% smaller would bring it back under 2 us if the settling scales with 1/ki (an estimate, not run), and takes the least margin at ff under 50 degrees in the study below. The slow rows are those locked near either end of the vci window, where the transconductor's gain is lowest (in the ring's tuning table at tt, Kvco/f is near 1.5 per volt at 0.18 V and 1.0 at 0.38 V against 2.4 at 0.25 V), so at ff ki/kp spans 0.041 (N.f = 12.5 in band 2, vci 0.182 V) to 0.155 (N.f = 17.9 in band 5, vci 0.235 V). A row near the middle of the window is underdamped, with a slow mode of 21 to 25 ns, while a row at an end is overdamped, with its slow mode near 1/wz. A model study on the rows of the run at ff took each row's kp and ki as printed, fitted the summing node's pole to its margin (which then gave every row's printed slow mode within 0.4 ns) and scaled ki as Ci would scale it. Ci 10%, 20%, 40% and 50% smaller gave a least margin of 50.5, 47.9, 41.3 and 37.0 degrees and a slowest mode of 72.6, 62.6, 41.8 and 30.1 ns, so no Ci alone meets both aims while ki/kp spreads that far. Ci stays at 1.7 pF. The transconductor is unchanged. Flattening it (a degenerated pair, or two pairs on two references) moves the ring's tuning, the reference divider that the loop bench's starting state reads and every figure that follows from them, and no such circuit has been run.
+The model bench now prints the time constant of the slowest closed-loop mode (slow_mode_ns) beside pm_min_deg, from the linear part with its gain fitted to the edge-by-edge bandwidth and the loop delay as an eighth-order Pade approximant. With the trim applied to both pumps it read 119.6, 140.4 and 82.4 ns at tt, ss and ff (commit 65cfa87), with pm_min_deg 58.13, 61.55 and 52.68, and lock_us rose at ss from 1.95 to 2.10 us against 2, since band 0 at N.f = 10.3 takes trim 3 there and its integral current fell to 18/24 of the fixed bias it had, which lengthened its settling from a preset 7.5% off from 456 to 600 ns. A Ci about 17% smaller would bring it back under 2 us if the settling scales with 1/ki (an estimate, not run), and takes the least margin at ff under 50 degrees in the study below. The slow rows are those locked near either end of the vci window, where the transconductor's gain is lowest (in the ring's tuning table at tt, Kvco/f is near 1.5 per volt at 0.18 V and 1.0 at 0.38 V against 2.4 at 0.25 V), so at ff ki/kp spans 0.041 (N.f = 12.5 in band 2, vci 0.182 V) to 0.155 (N.f = 17.9 in band 5, vci 0.235 V). A row near the middle of the window is underdamped, with a slow mode of 21 to 25 ns, while a row at an end is overdamped, with its slow mode near 1/wz. A model study on the rows of the run at ff took each row's kp and ki as printed, fitted the summing node's pole to its margin (which then gave every row's printed slow mode within 0.4 ns) and scaled ki as Ci would scale it. Ci 10%, 20%, 40% and 50% smaller gave a least margin of 50.5, 47.9, 41.3 and 37.0 degrees and a slowest mode of 72.6, 62.6, 41.8 and 30.1 ns, so no Ci alone meets both aims while ki/kp spreads that far. Ci stays at 1.7 pF. The transconductor is unchanged. Flattening it (a degenerated pair, or two pairs on two references) moves the ring's tuning, the reference divider that the loop bench's starting state reads and every figure that follows from them, and no such circuit has been run. With the shorter start-up (366 reference cycles and the preset tap picked from the count) merged beside it, lock_us reads 1.684, 1.824 and 1.652 us at tt, ss and ff in the .ci/run of commit 5b6f14c, so the row is met, 0.024 us short of the 0.2 us spare aimed at at ss (signoff/pending, lock_margin).
 
 Box run stops at ff
 -------------------
