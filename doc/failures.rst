@@ -692,3 +692,8 @@ Every attempt below is from the same tuning study at the corner (bands 0 and 7),
 Heavier degeneration does not narrow the spread between corners, because the pair's own gm follows its tail, and the tail follows ibr, which is 17% lower at ss and 27% higher at ff (band 7's current at the bottom of the window), while the pair's gm for a given current moves the same way. The gain at ss and ff is about 0.66 and 1.44 times that at tt, while the logic's trim holds kp at every corner, so ki/kp spreads by 2.2 from ss to ff and no Ci meets both the margin at ff and the slow mode at ss.
 
 With Ci at 0.85 pF the model bench (standalone, Ci as in commit d4180f4) read pm_min_deg 54.10 and slow_mode_ns 23.86 at tt, ki 0.0275 to 0.0385 against kp 0.314 to 0.363, lock_us 1.592 (515.2 CPU-s), and at ff pm_min_deg 46.45 under the 50 of the phase_margin row, slow_mode_ns 25.87 and spur_dbc -34.37 (438.0 CPU-s). In that run at tt the jitter estimate stopped, because the kicked run's last edge, about 5 ps later than the reference run's, fell past the stop time, so the two runs now drop the edges of their last half period (tests/test_noise.py). Ci was then set to 1.1 pF. The model bench on commit 4cbf15f (standalone, each bench's simulations one at a time) reads pm_min_deg 58.11, 61.32 and 51.93 and slow_mode_ns 39.95, 100.44 and 24.67 at tt, ss and ff, with lock_us 1.644, 1.728 and 1.564, so the margin's row is met at every corner, 0.07 degrees under the 52 aimed at at ff, and the slow mode is over the 35 ns aimed at at tt and ss. At ff spur_dbc reads -32.58 dBc against -35, the fractional tone at 15.67 MHz near fraction 0.0627 (seed 30), with DWA's gain 16.83 dB, where the run with Ci at 0.85 pF read -34.37. The ring bench on the same commit meets f_low, f_high and band_overlap at every corner, but at ff two targets picked in band 0 at 0 C (2.5 and 2.6 GHz) leave the window at the other end of the temperature range (temperature_misses 2), whose cause was not run down. On the new tuning table the logic bench's settle_time case at 3.575 GHz had one search window whose band was the one before, so it no longer measured every window. The flat transconductor broke two rows that the design meets (the spur and ring_temperature at ff) and a logic bench case, so it is not kept, and the design keeps the band-switched transconductor with Ci at 1.7 pF, whose slow mode is 120, 140 and 83 ns at tt, ss and ff. The jitter estimate's fix for the kicked run's last edge is kept (tests/test_noise.py).
+
+Kick run of band 7 at ff
+------------------------
+
+In the first .ci/run of this design (commit a8e81c1) the model bench at ff stopped in the bandwidth count's kick run of band 7 (the ring's tuning deck with the kick's up current on the summing node), on "Timestep too small" at 1.36 ns of the kicked point at the tuning's 4 ps step. The same deck went through at 2 ps, run by hand (2.7 and 3.7 s of analysis). The ring's tuning now runs a transient that stops on its step once more at 2 ps (model/cpll/tuning.py, FINE_STEP, with tests in tests/test_tuning.py), and a run that stops at 2 ps still fails. In the .ci/run of commit 5b6f14c the kick run of band 7 at ff took that second run and the model bench at ff met its rows.
