@@ -26,7 +26,7 @@ from cpll.units import REPLICA_NODES, SENSED, read_currents, stdout_only, units_
 
 RATIOS = (10.3, 12.5, 14.3, 16.7, 17.9)
 SPUR_N = 14
-SPUR_FRACTIONS = (0.0013, 0.0627, 0.25 + 2**-20, 0.3, 0.5 - 2**-20)
+SPUR_FRACTIONS = (0.0013, 0.0627, 0.25, 0.25 + 2**-20, 0.3, 0.5 - 2**-20, 0.5)
 JITTER_FRACTION = 0.3
 SEEDS = range(1, 31)
 SKEW = 5e-12

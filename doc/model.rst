@@ -286,8 +286,9 @@ Model bench
      - bands whose bandwidth count raises bwcal_fail and leaves trim 8
    * - spur_dbc
      - edge
-     - largest tone more than 100 kHz from the carrier, reference tones included, over the five
-       fractions at N = 14 and 30 seeds, with DWA and swapping on and a 5 ps skew
+     - largest tone more than 100 kHz from the carrier, reference tones included, over the seven
+       fractions 0.0013, 0.0627, 0.25, 0.25 + 2^-20, 0.3, 0.5 - 2^-20 and 0.5 at N = 14 and 30 seeds,
+       with DWA and swapping on and a 5 ps skew
    * - spur_reference_dbc
      - edge
      - largest tone within 100 kHz of 250 MHz or one of its harmonics, in the same runs
@@ -299,11 +300,11 @@ Model bench
      - spur_dbc with DWA turned off less spur_dbc
    * - swap_gain_db
      - edge
-     - largest tone with swapping off less that with swapping on, over the five fractions, on the
+     - largest tone with swapping off less that with swapping on, over the seven fractions, on the
        nominal die (no unit mismatch, the nominal pump calibration) with the 5 ps skew and DWA on
    * - swap_gain_mismatch_db, swap_gain_worst_seed
      - edge
-     - the same with the bench's unit mismatch added, each seed's own fall over its five fractions, least
+     - the same with the bench's unit mismatch added, each seed's own fall over its seven fractions, least
        of the 30 seeds, and that seed
    * - dwa_gain_fractional_db, swap_gain_fractional_db
      - edge
@@ -401,7 +402,7 @@ the blocks and runs this part alone, through the same function as the whole benc
 Failing seeds
 ~~~~~~~~~~~~~
 
-A seed fails when any of its 15 runs (five fractions, three cases) meets one of the causes below. The
+A seed fails when any of its 21 runs (seven fractions, three cases) meets one of the causes below. The
 bench prints each seed's raw ratios, codes and calibrated ratios on one line, and its figures and
 causes on another.
 

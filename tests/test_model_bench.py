@@ -496,15 +496,16 @@ def test_seed_causes_are_gathered_per_seed(monkeypatch):
 
     monkeypatch.setattr(model, "SEEDS", range(1, 4))
     monkeypatch.setattr(model, "spur_run", fake_run)
-    settings = [f"{fraction:g}" for fraction in (0.0013, 0.0627, 0.25, 0.3, 0.5) for _ in model.CASES]
+    settings = [f"{fraction:g}" for fraction in model.SPUR_FRACTIONS for _ in model.CASES]
+    assert len(set(settings)) == len(model.SPUR_FRACTIONS)
     seeds = model.seed_figures(FakePlant(), {setting: setting for setting in settings}, settings, 100)
-    assert seeds[1]["causes"] == ["lost lock in 6 of 15 runs, first at fraction 0.0627000, the divider ran past "
+    assert seeds[1]["causes"] == ["lost lock in 6 of 21 runs, first at fraction 0.0627000, the divider ran past "
                                   "its sequence"]
     assert seeds[2]["causes"] == ["bias, ri at 0.020 V, within 50 mV of vss",
                                   "calibration out of range, np raw ratio 2.500 ends at code 0",
-                                  "25 boxes past W in 5 of 15 runs, most (5) at fraction 0.0013000"]
-    assert seeds[3]["causes"][0].startswith("no loop in 15 of 15 runs, first at fraction 0.0013000")
-    assert len(seeds[1]["runs"]) == 12 and not seeds[3]["runs"]
+                                  "35 boxes past W in 7 of 21 runs, most (5) at fraction 0.0013000"]
+    assert seeds[3]["causes"][0].startswith("no loop in 21 of 21 runs, first at fraction 0.0013000")
+    assert len(seeds[1]["runs"]) == 18 and not seeds[3]["runs"]
 
 
 def edge_loop(ratio, up_scale=1.0):
@@ -741,7 +742,7 @@ def test_skew_figures_run_the_nominal_die_with_swapping_on_and_off(monkeypatch):
         return dict(past=0, tone=(-45.0, 1e6))
 
     monkeypatch.setattr(model, "spur_run", fake_run)
-    settings = [f"{fraction:g} {case}" for fraction in (0.0013, 0.0627, 0.25, 0.3, 0.5) for case in model.CASES]
+    settings = [f"{fraction:g} {case}" for fraction in model.SPUR_FRACTIONS for case in model.CASES]
     runs, faults = model.skew_figures(FakePlant(), {setting: setting for setting in settings}, settings, 100)
     assert sorted(runs) == sorted((f, c) for f in model.SPUR_FRACTIONS for c in model.SWAP_CASES)
     assert all(seed is None for seed, _ in calls) and not any("dwa_off" in sequence for _, sequence in calls)
