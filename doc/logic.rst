@@ -478,7 +478,7 @@ Ports
    * - dwa_en
      - in
      - 1
-     - Rotation on. When low the units are chosen from unit 0 upward and the pointer holds.
+     - Rotation on. When low the units are chosen from unit 0 upward, and the pointer and its LFSR hold.
    * - swap_en
      - in
      - 1
@@ -510,7 +510,7 @@ Requantizer and unit selection
 
 With x = 32 L, the code is floor(x), the top 5 bits of the accumulator. The lower 15 bits are added into the requantizer's own 15-bit residue accumulator, whose carry is added to the code, so k = code + carry runs from 0 to 32. All 32 units are selected when the code is 31 and the carry is set, which happens in about 1.6% of cycles at fraction 0.0013.
 
-The k units from the pointer upward, modulo 32, get sel = 1, and the pointer then advances by k. A box with k = 32 selects every unit and leaves the pointer where it was. With dwa_en low, sel[i] = 1 for i < k.
+The k units from the pointer upward, modulo 32, get sel = 1, and the pointer then advances by k. A box with k = 32 selects every unit and leaves the pointer where it was. The pointer also keeps base, the unit where its present turn began. When the pointer comes back to base, the units selected since then are whole turns of the array, each unit used the same number of times, so their mismatch charge sums to zero and the next turn may begin at any unit without breaking the first-order shaping. It then begins at the unit that the low five bits of a second LFSR give (15 bits, x^15 + x^14 + 1, seed 0x2D2D, shifted at every update while dwa_en is high), and base moves with it. At a fraction whose code repeats every few boxes, such as 1/2 or 1/4, a plain rotation would come back to the same groups of units every four or eight boxes, and the mismatch between those groups would be a tone at a quarter or an eighth of the reference; the random start of each turn spreads that charge into shaped noise. With dwa_en low, sel[i] = 1 for i < k, and the pointer and its LFSR hold.
 
 The k units at Div0 make the sinks act as if the divider edge came k Tvco/32 earlier. The residual e(m) = L(m) - k(m)/32 is the first difference of the residue accumulator divided by 32, so it stays within 1/32 either side of its mean, and its running sum, which the loop filter integrates, stays in a band 1/32 wide.
 

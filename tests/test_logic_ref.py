@@ -115,6 +115,68 @@ def test_dwa_uses_units_equally():
         assert int(word) == (1 << int(units)) - 1
 
 
+def test_dwa_restarts_after_whole_turns():
+    dwa = logic_ref.DwaPointer()
+    dwa.update(16)
+    assert (dwa.sel, dwa.pointer, dwa.base) == (0x0000FFFF, 16, 0)
+    # the second half closes the turn, and the next one begins where the LFSR's second state points:
+    # 0x2D2D, 0x5A5B, 0x34B7, whose low five bits are 23
+    dwa.update(16)
+    assert (dwa.sel, dwa.state, dwa.pointer, dwa.base) == (0xFFFF0000, 0x34B7, 23, 23)
+    dwa.update(4)
+    assert (dwa.sel, dwa.pointer, dwa.base) == (0xF << 23, 27, 23)
+    # 28 units wrap past unit 31 back to base and start a new turn
+    dwa.update(28)
+    assert dwa.sel == (0xFFFFFFFF & ~(0xF << 23)) and dwa.pointer == dwa.base == logic_ref.DwaPointer.next_state(
+        logic_ref.DwaPointer.next_state(0x34B7)) % 32
+    # with dwa_en low the selection is a thermometer and nothing moves
+    held = (dwa.pointer, dwa.base, dwa.state)
+    dwa.update(5, enable=False)
+    assert dwa.sel == 0x1F and (dwa.pointer, dwa.base, dwa.state) == held
+
+
+def test_dwa_lfsr_period():
+    seed = logic_ref.DWA_LFSR_SEED
+    state = logic_ref.DwaPointer.next_state(seed)
+    period = 1
+    while state != seed:
+        state = logic_ref.DwaPointer.next_state(state)
+        period += 1
+        assert period < 1 << 15
+    assert period == (1 << 15) - 1
+
+
+@pytest.mark.parametrize("fraction", [0.5, 0.25, 0.5 - 2**-20, 0.3])
+def test_dwa_uses_units_alike_at_every_edge(fraction):
+    words = sequence(Settings(14, fraction_code(fraction)), 4000)["sel"].astype(np.uint64)
+    bits = (words[:, None] >> np.arange(32, dtype=np.uint64)) & np.uint64(1)
+    use = np.cumsum(bits.astype(np.int64), axis=0)
+    assert np.all(use.max(axis=1) - use.min(axis=1) <= 1)
+
+
+@pytest.mark.parametrize("fraction", [0.5, 0.25])
+def test_no_mismatch_tone_at_simple_fractions(fraction):
+    """The unit mismatch charge of each box, for one fixed set of unit errors, has no line at a quarter or an
+    eighth of the box rate, where a rotation that comes back to the same groups of units puts one."""
+    outputs = sequence(Settings(14, fraction_code(fraction)), 4097)
+    words = outputs["sel"][1:].astype(np.uint64)
+    errors = np.random.default_rng(3).normal(0, 0.3, 32)
+    errors -= errors.mean()
+    bits = ((words[:, None] >> np.arange(32, dtype=np.uint64)) & np.uint64(1)).astype(float)
+    charge = bits @ errors
+    boxes = np.arange(charge.size)
+    for rate in (0.25, 0.125):
+        line = abs(np.mean(charge * np.exp(-2j * np.pi * rate * boxes)))
+        assert line < 0.1 * charge.std()
+    # the same charge of a plain rotation has the line, so the measure above can see it
+    plain, pointer = [], 0
+    for units in outputs["units"][:4096]:
+        plain.append(sum(errors[(pointer + i) % 32] for i in range(units)))
+        pointer = (pointer + units) % 32
+    plain = np.array(plain)
+    assert max(abs(np.mean(plain * np.exp(-2j * np.pi * rate * boxes))) for rate in (0.25, 0.125)) > 0.3 * plain.std()
+
+
 def test_lfsr_period():
     seed = logic_ref.LFSR_SEED
     state = logic_ref.SwapLfsr.next_state(seed)

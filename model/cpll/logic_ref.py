@@ -16,6 +16,9 @@ UNITS = 32
 LFSR_BITS = 20
 LFSR_TAPS = (19, 16)
 LFSR_SEED = 0x5A5A5
+DWA_LFSR_BITS = 15
+DWA_LFSR_TAPS = (14, 13)
+DWA_LFSR_SEED = 0x2D2D
 
 
 def fraction_code(fraction):
@@ -72,13 +75,17 @@ class Requantizer:
 
 
 class DwaPointer:
-    """Selects units from the pointer upward, modulo 32, and advances by their number."""
+    """Selects units from the pointer upward, modulo 32, and advances by their number. When the pointer
+    comes back to the unit where the present turn began, the units since then are whole turns, each used
+    alike, and the next turn begins at the unit that the low five bits of its own LFSR give."""
 
     def __init__(self):
         self.reset()
 
     def reset(self):
         self.pointer = 0
+        self.base = 0
+        self.state = DWA_LFSR_SEED
         self.sel = 0
 
     @staticmethod
@@ -87,14 +94,24 @@ class DwaPointer:
         word = (mask << start) | (mask >> (UNITS - start))
         return word & ((1 << UNITS) - 1)
 
+    @staticmethod
+    def next_state(state):
+        feedback = ((state >> DWA_LFSR_TAPS[0]) ^ (state >> DWA_LFSR_TAPS[1])) & 1
+        return ((state << 1) | feedback) & ((1 << DWA_LFSR_BITS) - 1)
+
     def update(self, units, enable=True):
         if not 0 <= units <= UNITS:
             raise ValueError(f"{units} units")
-        if enable:
-            self.sel = self.pattern(units, self.pointer)
-            self.pointer = (self.pointer + units) % UNITS
-        else:
+        if not enable:
             self.sel = self.pattern(units, 0)
+            return
+        self.sel = self.pattern(units, self.pointer)
+        self.state = self.next_state(self.state)
+        following = (self.pointer + units) % UNITS
+        if following == self.base:
+            self.pointer = self.base = self.state % UNITS
+        else:
+            self.pointer = following
 
 
 class SwapLfsr:
