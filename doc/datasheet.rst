@@ -1,7 +1,7 @@
 cumulative-charge-pll datasheet
 ===============================
 
-cumulative-charge-pll is a fractional-N ring PLL that clocks a DRAM interface PHY. It multiplies a 250 MHz reference by N.f = 10.0 to 18.0 and gives 2.5 to 4.5 GHz in eight phases, on ASAP7 FinFETs at 0.7 V ±5% from 0 to 105 °C. The loop is 20 MHz wide so that it suppresses ring and supply noise. At that width the divider's quantization error would pass, so a mismatch-compensated PFD/DAC cancels it at its source. A first-order delta-sigma modulator dithers the divide ratio between N and N + 1, its residue is requantized to a 5-bit code and a carry, and that many of 32 unit sinks start at Div0, one VCO period ahead of the others at Div1, inside a charge box that closes on the reference. Each unit drives both the integral and the proportional pump, so the cancellation holds in both paths. Data-weighted averaging (DWA) rotates the units, and an LFSR swaps the two retiming flops every cycle, so unit and path mismatch become noise instead of spurs.
+cumulative-charge-pll is a fractional-N ring PLL that clocks a DRAM interface PHY. It multiplies a 250 MHz reference by N.f = 10.0 to 18.0 and gives 2.5 to 4.5 GHz in eight phases, on ASAP7 FinFETs at 0.7 V ±5% from 0 to 105 °C. The loop is 20 MHz wide so that it suppresses ring and supply noise. At that width the divider's quantization error would pass, so a mismatch-compensated PFD/DAC cancels it at its source. A first-order delta-sigma modulator dithers the divide ratio between N and N + 1, its residue is requantized to a 5-bit code and a carry, and that many of 32 unit sinks start at Div0, one VCO period ahead of the others at Div1, inside a charge box that closes on the reference. Each unit drives both the integral and the proportional pump, so the cancellation holds in both paths. Data-weighted averaging (DWA) rotates the units and begins each whole turn of the array at a unit that an LFSR picks, so no ratio, the exact 1/2 and 1/4 among them, holds the units on a short repeating pattern, and a second LFSR swaps the two retiming flops every cycle, so unit and path mismatch become noise instead of spurs.
 
 The IP is a pre-layout design on the kit's predictive models. The analog blocks are hand-written SPICE for ngspice 45, and the control logic is SystemVerilog. Resistors and capacitors are ideal elements scaled over the corners, every local net carries a 0.15 fF wire load, and mismatch is a threshold offset per device.
 

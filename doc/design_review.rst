@@ -253,4 +253,8 @@ The design as built was run whole from a clean clone and read again with the spe
      - The phase spacing error was 3.05 ps at ff against 3 ps.
      - The ring's core, tail and the buffers' first stage at twice their width read 1.880, 1.585 and 2.123 ps at tt, ss and ff, but that ring is not kept, because with it the model bench's box run at ss stops at its lock point (doc/failures.rst, Wider ring against the box run at ss). This is open (signoff/pending, phase_spacing).
      - Ring bench spacing_error_ps at every corner in the CI run.
-
+   * - 34
+     - medium
+     - At the exact fractions 1/2 and 1/4 DWA reused the same unit groups every four or eight boxes: -30.96 dBc at ff.
+     - Each turn of the array starts at a random unit.
+     - Model bench spur_dbc; tests/test_logic_ref.py.

@@ -697,3 +697,10 @@ Kick run of band 7 at ff
 ------------------------
 
 In the first .ci/run of this design (commit a8e81c1) the model bench at ff stopped in the bandwidth count's kick run of band 7 (the ring's tuning deck with the kick's up current on the summing node), on "Timestep too small" at 1.36 ns of the kicked point at the tuning's 4 ps step. The same deck went through at 2 ps, run by hand (2.7 and 3.7 s of analysis). The ring's tuning now runs a transient that stops on its step once more at 2 ps (model/cpll/tuning.py, FINE_STEP, with tests in tests/test_tuning.py), and a run that stops at 2 ps still fails. In the .ci/run of commit 5b6f14c the kick run of band 7 at ff took that second run and the model bench at ff met its rows.
+
+DWA at the exact fractions 1/2 and 1/4
+--------------------------------------
+
+With the spur row's fractions widened to the exact 0.25 and 0.5 (N = 14, DWA and swapping on, 30 seeds, 5 ps skew), the model bench's plant of commit f53f83e read the largest tone at -32.76 and -33.79 dBc at tt and -30.96 and -32.59 dBc at ff, at 62.5 MHz, against -35 (ss -36.13 and -36.86), while 0.5 - 2^-20 read -40.24 dBc at tt. At an exact 1/2 or 1/4 the first-order modulator's lag repeats every two or four boxes (codes 16 and 0 at 1/2), so the plain rotation came back to the same groups of units every four or eight boxes, and the mismatch between those groups was a fixed charge pattern, a tone at fref/4 that DWA's first-order shaping does not move and swapping does not touch. The spur row's fractions had been chosen one step of 2^-20 away from the simple ones, where the pattern drifts, so the bench never ran the case.
+
+Fix: the DWA pointer keeps the unit where its present turn began, and when it comes back to it (the units since then are whole turns, each used alike, so their mismatch sums to zero) the next turn begins at the unit that a 15-bit LFSR gives (rtl/dwa_pointer.sv). The charge of every box and the first-order shaping are unchanged. The same plant then reads -39.90, -43.74 and -36.18 dBc at 0.5 and -40.58, -42.73 and -38.69 dBc at 0.25 at tt, ss and ff; at ff the largest tone is now the 125 MHz tone at 0.5 that 0.5 - 2^-20 also shows (-36.55 dBc), which comes with the code's alternation, not with the units' order (standalone runs of the bench's functions with the logic's cycle model, whose sequences the RTL tests match edge by edge).

@@ -827,9 +827,9 @@ Verification
    * - Test
      - Check
    * - tests/test_logic_ref.py
-     - For N of 10, 14 and 17 and the fractions 0.0013, 0.0627, 0.25 + 2^-20, 0.3, 0.5 - 2^-20, 0.5 and 0.99 over 4000 edges, with the one-update pipeline: e(m) spans less than 2/32 and its running sum a band of at most 1/32. A one-cycle delay of k or a sign error breaks the band. 32 units at 0.0013 in 1 to 3% of edges, DWA use of every unit equal within one over the window, thermometer selection with DWA off, the LFSR period, reset values. The band search's reference: the sign and scale of the count error for 32 and 64 cycles, the trial order and the pair, both ends, every result, the tie, and the trim table's nibble order and the replacement of one entry. The pump calibration's reference: within one LSB below six balance points, the legs tried from 9 down, the flag at both ends, and a sign read the wrong way round ending far off. The bandwidth calibration's reference: KP_TARGET rounded to 8 fraction bits and read from the logic, with the register block's default and cpll.design equal to it, known codes for d of 20, 25 and 30, a response twice the target and a target half the response failing, the 12.5% verdict on both sides of its edge at code 15 and at code 0, the tie kept at the lower code, d below 4 or negative, a brute-force scan over d, n0 and c0 at 44/256 and 125/256, and bad inputs. The count error at ratio 10 and at the fastest band's 180 edges. The first box after the reset with no lag at three fractions, and the old reset's lag of f at the second box. The preset tap on both sides of each threshold at N.f = 14.3 and at both ends. The start-up length of 366 cycles, its variants and the 183 cycles of a band step.
+     - For N of 10, 14 and 17 and the fractions 0.0013, 0.0627, 0.25, 0.25 + 2^-20, 0.3, 0.5 - 2^-20, 0.5 and 0.99 over 4000 edges, with the one-update pipeline: e(m) spans less than 2/32 and its running sum a band of at most 1/32. A one-cycle delay of k or a sign error breaks the band. 32 units at 0.0013 in 1 to 3% of edges, DWA use of every unit equal within one over the window and at every edge at 0.5, 0.25, 0.5 - 2^-20 and 0.3, the restart of a turn at the DWA LFSR's unit (a known answer), no line at a quarter or an eighth of the box rate in one fixed set of unit errors' charge at 0.5 and 0.25 (which a plain rotation shows), thermometer selection with DWA off, both LFSRs' periods, reset values. The band search's reference: the sign and scale of the count error for 32 and 64 cycles, the trial order and the pair, both ends, every result, the tie, and the trim table's nibble order and the replacement of one entry. The pump calibration's reference: within one LSB below six balance points, the legs tried from 9 down, the flag at both ends, and a sign read the wrong way round ending far off. The bandwidth calibration's reference: KP_TARGET rounded to 8 fraction bits and read from the logic, with the register block's default and cpll.design equal to it, known codes for d of 20, 25 and 30, a response twice the target and a target half the response failing, the 12.5% verdict on both sides of its edge at code 15 and at code 0, the tie kept at the lower code, d below 4 or negative, a brute-force scan over d, n0 and c0 at 44/256 and 125/256, and bad inputs. The count error at ratio 10 and at the fastest band's 180 edges. The first box after the reset with no lag at three fractions, and the old reset's lag of f at the second box. The preset tap on both sides of each threshold at N.f = 14.3 and at both ends. The start-up length of 366 cycles, its variants and the 183 cycles of a band step.
    * - tests/test_rtl.py
-     - Runs of ``cpll_cosim`` through tests/rtl/cosim_tb.sv, compared with the model at every edge (ratio, sel, swap and the pass-through): Icarus (iverilog -g2012) over 3000 edges at each of the seven fractions with a reset in mid-run and over 1500 edges with each enable off, Verilator over 3000 edges at 0.0013, 0.25 + 2^-20 and 0.5 - 2^-20. Reset test in Icarus that fails on any x or z output. Yosys synthesis of every module through read_slang with ``check -assert`` and no latch cell. Verilator lint with -Wall of both tops. The reset test of ``cpll_ctrl`` (0 unknown bits, 2 with the lock flag's reset removed, 40 with the pump codes' reset removed, a failure without its figure or without iverilog), five logic bench cases (stuck_band0, requantizer, pump_calibration, bandwidth_no_response, settle_time) passing, stuck_band0 failing with the planted fault, and a failure with a garbled tuning table. Cases on copies of the RTL with one slip each: the first version's wait after a band switch fails settle_time, a search target scaled to N in place of 10 fails result5, n0 taken from the pair's last count fails settle_time, crossed calibration comparators fail pump_calibration, a bandwidth verdict without the 12.5% reach fails bandwidth_too_weak, the first reset's modulator (start lag 0) fails first_box, a preset left at the middle tap after the count fails band_step on its tap, and a band step without a count fails band_step. ``bandwidth_calibration`` alone in Icarus (tests/rtl/bandwidth_tb.sv), fed an edge position that rises at n0 and n1 edges per 64 cycles, against ``cpll.logic_ref.bandwidth_trim`` for 261 sets of n0, n1, c0 and KP_TARGET, each once with n0 counted and once with n0 given (the position then standing without kick, so a window counted without kick shows), the reach and tie cases among them, with both verdicts occurring. ``band_search`` alone in Icarus (tests/rtl/search_tb.sv), fed an edge position that rises at each band's rate, against ``cpll.logic_ref.band_search`` for 125 rings and targets: every band and count in order, the kept band and its count, both ends, a count equal to the target, and the fastest band's 66 and 176 edges (rates in multiples of 8 edges in 64 cycles, so that a 24-cycle window counts exactly 3/8 of them).
+     - Runs of ``cpll_cosim`` through tests/rtl/cosim_tb.sv, compared with the model at every edge (ratio, sel, swap and the pass-through): Icarus (iverilog -g2012) over 3000 edges at each of the eight fractions with a reset in mid-run and over 1500 edges with each enable off, Verilator over 3000 edges at 0.0013, 0.25 + 2^-20 and 0.5 - 2^-20. Reset test in Icarus that fails on any x or z output. Yosys synthesis of every module through read_slang with ``check -assert`` and no latch cell. Verilator lint with -Wall of both tops. The reset test of ``cpll_ctrl`` (0 unknown bits, 2 with the lock flag's reset removed, 40 with the pump codes' reset removed, a failure without its figure or without iverilog), five logic bench cases (stuck_band0, requantizer, pump_calibration, bandwidth_no_response, settle_time) passing, stuck_band0 failing with the planted fault, and a failure with a garbled tuning table. Cases on copies of the RTL with one slip each: the first version's wait after a band switch fails settle_time, a search target scaled to N in place of 10 fails result5, n0 taken from the pair's last count fails settle_time, crossed calibration comparators fail pump_calibration, a bandwidth verdict without the 12.5% reach fails bandwidth_too_weak, the first reset's modulator (start lag 0) fails first_box, a preset left at the middle tap after the count fails band_step on its tap, and a band step without a count fails band_step. ``bandwidth_calibration`` alone in Icarus (tests/rtl/bandwidth_tb.sv), fed an edge position that rises at n0 and n1 edges per 64 cycles, against ``cpll.logic_ref.bandwidth_trim`` for 261 sets of n0, n1, c0 and KP_TARGET, each once with n0 counted and once with n0 given (the position then standing without kick, so a window counted without kick shows), the reach and tie cases among them, with both verdicts occurring. ``band_search`` alone in Icarus (tests/rtl/search_tb.sv), fed an edge position that rises at each band's rate, against ``cpll.logic_ref.band_search`` for 125 rings and targets: every band and count in order, the kept band and its count, both ends, a count equal to the target, and the fastest band's 66 and 176 edges (rates in multiples of 8 edges in 64 cycles, so that a 24-cycle window counts exactly 3/8 of them).
    * - tests/test_logic_bench.py
      - The bench's own checks: the split of a target into N and fraction, the window test at its edges, targets that decide every search result on spread bands and none between two bands 1% apart, targets that move with the preset voltage, and the search check, which passes the reference's search and catches a wrong trial band, a count two edges off, a wrong final band and a missing window. The window opening on known edge times, one edge early, with the edges out of order, without the edge or the change. The pump calibration check, which passes the reference's sequence and catches crossed pumps, a 5-cycle high run, a 3-cycle gap and a trace cut short. The shared sequence checks, which pass a good start and catch a window 5 cycles after its change, one 9 cycles after its own change, one under 8 cycles after any change, a release one cycle late, a pump calibration under its override, a kick count three edges off, kick windows of the other mode (a window without kick after a search, none under the band override, the kick window without kick) and a sequence never released. A band step with its two windows and its release passes, and a release one cycle late and a missing window without kick after it are caught. n0 from the search's last 64-cycle count of the kept band, not from a short count or another band, and from a window without kick where one was counted. The plant's kick gain reaches the reset KP_TARGET within 12.5% at a code more than one from 8, and the weak and strong gains miss it by more than 20% at their best code.
    * - tests/test_plant.py

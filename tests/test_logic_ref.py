@@ -4,7 +4,7 @@ import pytest
 from cpll import design, logic_ref
 from cpll.logic_ref import DivDomain, Settings, fraction_code, sequence
 
-FRACTIONS = [0.0013, 0.0627, 0.25 + 2**-20, 0.3, 0.5 - 2**-20, 0.5, 0.99]
+FRACTIONS = [0.0013, 0.0627, 0.25, 0.25 + 2**-20, 0.3, 0.5 - 2**-20, 0.5, 0.99]
 CYCLES = 4000
 UNIT = 1 << 15
 

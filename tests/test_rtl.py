@@ -22,7 +22,7 @@ MODULES = ["delta_sigma", "requantizer", "dwa_pointer", "swap_lfsr", "div_domain
            "band_search", "pump_calibration", "bandwidth_calibration", "lock_detector", "startup_sequencer",
            "control_registers", "cpll_ctrl"]
 FAULT = ROOT / "signoff" / "faults" / "logic_comparators_crossed.patch"
-FRACTIONS = [0.0013, 0.0627, 0.25 + 2**-20, 0.3, 0.5 - 2**-20, 0.5, 0.99]
+FRACTIONS = [0.0013, 0.0627, 0.25, 0.25 + 2**-20, 0.3, 0.5 - 2**-20, 0.5, 0.99]
 
 
 def tool(name):
