@@ -135,17 +135,6 @@ def test_dwa_restarts_after_whole_turns():
     assert dwa.sel == 0x1F and (dwa.pointer, dwa.base, dwa.state) == held
 
 
-def test_dwa_lfsr_period():
-    seed = logic_ref.DWA_LFSR_SEED
-    state = logic_ref.DwaPointer.next_state(seed)
-    period = 1
-    while state != seed:
-        state = logic_ref.DwaPointer.next_state(state)
-        period += 1
-        assert period < 1 << 15
-    assert period == (1 << 15) - 1
-
-
 @pytest.mark.parametrize("fraction", [0.5, 0.25, 0.5 - 2**-20, 0.3])
 def test_dwa_uses_units_alike_at_every_edge(fraction):
     words = sequence(Settings(14, fraction_code(fraction)), 4000)["sel"].astype(np.uint64)
@@ -177,15 +166,16 @@ def test_no_mismatch_tone_at_simple_fractions(fraction):
     assert max(abs(np.mean(plain * np.exp(-2j * np.pi * rate * boxes))) for rate in (0.25, 0.125)) > 0.3 * plain.std()
 
 
-def test_lfsr_period():
-    seed = logic_ref.LFSR_SEED
-    state = logic_ref.SwapLfsr.next_state(seed)
+@pytest.mark.parametrize("lfsr, seed, bits", [(logic_ref.SwapLfsr, logic_ref.LFSR_SEED, logic_ref.LFSR_BITS),
+                                             (logic_ref.DwaPointer, logic_ref.DWA_LFSR_SEED, logic_ref.DWA_LFSR_BITS)])
+def test_lfsr_period(lfsr, seed, bits):
+    state = lfsr.next_state(seed)
     period = 1
     while state != seed:
-        state = logic_ref.SwapLfsr.next_state(state)
+        state = lfsr.next_state(state)
         period += 1
-        assert period < 1 << 20
-    assert period == (1 << 20) - 1
+        assert period < 1 << bits
+    assert period == (1 << bits) - 1
 
 
 def test_swap_balance_and_off():

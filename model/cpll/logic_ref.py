@@ -29,6 +29,12 @@ def fraction_code(fraction):
     return code
 
 
+def lfsr_step(state, bits, taps):
+    """One shift of a Fibonacci LFSR: the state moves up a bit and takes the two taps' exclusive or."""
+    feedback = ((state >> taps[0]) ^ (state >> taps[1])) & 1
+    return ((state << 1) | feedback) & ((1 << bits) - 1)
+
+
 class DeltaSigma:
     """First-order modulator whose accumulator is the divider's lag in VCO periods.
 
@@ -96,8 +102,7 @@ class DwaPointer:
 
     @staticmethod
     def next_state(state):
-        feedback = ((state >> DWA_LFSR_TAPS[0]) ^ (state >> DWA_LFSR_TAPS[1])) & 1
-        return ((state << 1) | feedback) & ((1 << DWA_LFSR_BITS) - 1)
+        return lfsr_step(state, DWA_LFSR_BITS, DWA_LFSR_TAPS)
 
     def update(self, units, enable=True):
         if not 0 <= units <= UNITS:
@@ -126,8 +131,7 @@ class SwapLfsr:
 
     @staticmethod
     def next_state(state):
-        feedback = ((state >> LFSR_TAPS[0]) ^ (state >> LFSR_TAPS[1])) & 1
-        return ((state << 1) | feedback) & ((1 << LFSR_BITS) - 1)
+        return lfsr_step(state, LFSR_BITS, LFSR_TAPS)
 
     def update(self, enable=True):
         if enable:
