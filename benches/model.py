@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from cpll import box_deck, box_measure, design, edge, linear, lock, logic_run, measure, params, spice, spur, supply, tuning  # noqa: E402
-from cpll import calibration_model, jitter, logic_ref, preset  # noqa: E402
+from cpll import calibration_model, count_deck, jitter, logic_ref, preset  # noqa: E402
 from cpll.logic_ref import fraction_code  # noqa: E402
 from cpll.units import REPLICA_NODES, SENSED, read_currents, stdout_only, units_control  # noqa: E402,F401
 
@@ -58,6 +58,7 @@ CASES = ("on", "dwa_off", "swap_off")
 SWAP_CASES = ("on", "swap_off")
 KICK_ITERATIONS = 500
 KICK_LIMIT = 10.0
+DIODE_FIT = 4
 GAIN_RANGE = (0.3, 2.0)
 # a sideband of exp(j theta) is never louder than the whole signal
 TONE_CEILING_DBC = 0.0
@@ -429,10 +430,9 @@ class Plant:
         rows = self.table[band]
         isum0 = float(np.interp(vci, [r["vci"] for r in rows], [r["isum"] for r in rows]))
         ratio = self.calibration(seed)["p"]["ratio"]
-        diode = sorted((r["isum"], r["vnp"]) for rows in self.table.values() for r in rows)
         isum = isum0
         for _ in range(KICK_ITERATIONS):
-            vnp = np.interp(isum, *zip(*diode))
+            vnp = self.diode_vnp(isum)
             following = isum0 + ratio * UNITS * self.unit_currents(vnp, trim)["p"] * isum
             if following > KICK_LIMIT * isum0:
                 raise ValueError(f"band {band}: the kick's up current at trim {trim} takes isum past {KICK_LIMIT:g} "
@@ -441,6 +441,18 @@ class Plant:
                 return isum0, following, following - isum0
             isum = following
         raise ValueError(f"band {band}: the kick's isum does not settle in {KICK_ITERATIONS} steps")
+
+
+    def diode_vnp(self, isum):
+        """vnp of the summing node's diode at isum, from every row of the tuning table, and beyond its
+        largest isum on the logarithm of isum through its last DIODE_FIT rows (the kick takes isum past the
+        table in the upper bands)."""
+        rows = np.array(sorted((r["isum"], r["vnp"]) for rows in self.table.values() for r in rows))
+        currents, volts = rows[:, 0], rows[:, 1]
+        if isum <= currents[-1]:
+            return float(np.interp(isum, currents, volts))
+        slope = (volts[-1] - volts[-DIODE_FIT]) / np.log(currents[-1] / currents[-DIODE_FIT])
+        return float(volts[-1] + slope * np.log(isum / currents[-1]))
 
 
 def isum_at(table, vnp):
@@ -882,27 +894,46 @@ def fitted_gain(loop, width):
 
 
 def bandwidth_counts(plant):
-    """Per band: the ring frequency at the preset voltage without and with the kick, on the ring bench with
-    the kick's up current forced into the summing node, the logic's counts and the trim it applies.
+    """Per band: the bandwidth count on the whole top cell (cpll.count_deck), once with kick low and once
+    with kick high, the logic's counts and the trim that it takes from them, with the model's kick beside it.
 
     Every band that reaches a ratio row or a supply output is counted, each at the trim of the logic's
-    reset table, as after reset."""
+    reset table, as after reset. Each run starts from the summing-node voltage that the model's kick gives,
+    on the diode of the tuning table."""
     vpre = plant.presets[0]["vpre_v"]
     targets = [ratio * design.FREF for ratio in RATIOS] + list(SUPPLY_OUTPUTS)
     bands = sorted({band for band in plant.table for f in targets if plant.point(band, f) is not None})
     kicks = {band: plant.kick(band, vpre, plant.table_trims[band]) for band in bands}
-    states, cpu = tuning.band_states(bands)
-    jobs = [(f"kick_b{band}", [tuning.point(band, vpre), tuning.point(band, vpre, tune=kicks[band][2])],
-             dict(nodeset=states[band])) for band in bands]
-    results, used = tuning.run_all(jobs)
+    points = [(band, plant.table_trims[band], vpre, plant.diode_vnp(kicks[band][0]), plant.diode_vnp(kicks[band][1]))
+              for band in bands]
+    found, used = count_deck.count_all(points)
     counts = {}
-    for band, runs in zip(bands, results):
-        f0, f1 = (tuning.output_frequency(run["table"]) for run in runs)
-        n0, n1 = (calibration_model.edge_count(f) for f in (f0, f1))
-        trim, failed = logic_ref.bandwidth_trim(n1 - n0, n0, plant.table_trims[band], design.KP_TARGET)
-        counts[band] = dict(f0=f0, f1=f1, n0=n0, n1=n1, d=n1 - n0, trim=trim, failed=failed, up=kicks[band][2],
-                            isum0=runs[0]["isum"], isum1=runs[1]["isum"], isum1_model=kicks[band][1])
-    return counts, cpu + used
+    for band in bands:
+        top = found[band]
+        counts[band] = dict(f0=top["low"]["f"], f1=top["high"]["f"], n0=top["n0"], n1=top["n1"], d=top["d"],
+                            trim=top["trim"], failed=top["failed"], up=kicks[band][2], isum0=top["low"]["isum"],
+                            isum1=top["high"]["isum"], isum1_model=kicks[band][1], top=top)
+    return counts, used
+
+
+def code_errors(plant, rows):
+    """{band: (code that the count wrote, code that centres the band's rows)} over the bands of the
+    bandwidth rows. The centring code puts the farther of the band's rows from 20 MHz nearest it, each row
+    at another trim taken from the linear part at the row's fitted gain."""
+    found = {}
+    for band in sorted({row["band"] for row in rows}):
+        own = [row for row in rows if row["band"] == band]
+
+        def miss(code):
+            widths = []
+            for row in own:
+                loop = plant.loop(plant.point(band, row["ratio"] * design.FREF), row["ratio"], trim=code)
+                widths.append(linear.bandwidth(scaled(loop, row["gain"])))
+            return max(abs(w - BW_CENTRE) for w in widths)
+
+        best = min(range(logic_ref.TRIM_CODES), key=miss)
+        found[band] = (plant.trims[band], best)
+    return found
 
 
 def centring_target(plant, rows, counts, codes=range(1, 1 << logic_ref.KP_BITS)):
@@ -1108,6 +1139,13 @@ def run_model(plant):
     print(f"slow_mode_ns = {slowest['slow'] * 1e9:.2f}")
     print(f"model, linear part as built: {min(r['bw_linear'] for r in rows) / 1e6:.3f} to "
           f"{max(r['bw_linear'] for r in rows) / 1e6:.3f} MHz, least margin {min(r['pm_linear'] for r in rows):.2f} deg")
+    errors = code_errors(plant, rows)
+    for band, (written, best) in errors.items():
+        print(f"model, band {band}: the whole top's count wrote trim {written}, and trim {best} puts the band's "
+              f"rows nearest 20 MHz (linear part at each row's fitted gain)")
+    worst = max(errors, key=lambda band: abs(errors[band][0] - errors[band][1]))
+    print(f"model figure, largest distance of the written trim from the centring one: band {worst}")
+    print(f"count_code_error = {abs(errors[worst][0] - errors[worst][1])}")
     code, least, greatest = centring_target(plant, rows, plant.counts)
     print(f"model, bandwidth count: KP_TARGET {design.KP_TARGET:.4f} ({logic_ref.kp_code(design.KP_TARGET)} in the "
           f"register), the logic's reset holds {logic_ref.logic_kp_target():.4f}. At this corner {code} "
@@ -1221,11 +1259,20 @@ def print_counts(plant):
     """The bandwidth count of every counted band and the trim that the logic takes from it."""
     vpre = plant.presets[0]["vpre_v"]
     for band, c in sorted(plant.counts.items()):
-        print(f"model, bandwidth count in band {band} at vci {vpre:.4f} V, trim {plant.table_trims[band]} (ring bench, "
-              f"kick's up current {c['up'] * 1e6:.2f} uA forced into the summing node): {c['f0'] / 1e9:.4f} and "
-              f"{c['f1'] / 1e9:.4f} GHz, isum {c['isum0'] * 1e6:.2f} and {c['isum1'] * 1e6:.2f} uA (model "
-              f"{c['isum1_model'] * 1e6:.2f}), n0 {c['n0']} n1 {c['n1']} d {c['d']}, d/n0 {c['d'] / c['n0']:.4f}: "
-              f"trim {c['trim']}" + (" (bwcal_fail)" if c["failed"] else ""))
+        top = c["top"]
+        print(f"transistors, bandwidth count on the whole top in band {band} at the middle tap (vci "
+              f"{top['low']['vci']:.4f} V, model {vpre:.4f}), trim {plant.table_trims[band]}, pump codes "
+              f"{count_deck.PUMP_CODES[0]}: {c['f0'] / 1e9:.4f} and {c['f1'] / 1e9:.4f} GHz, isum "
+              f"{c['isum0'] * 1e6:.2f} and {c['isum1'] * 1e6:.2f} uA (model's kick {c['isum1_model'] * 1e6:.2f}, "
+              f"up current {c['up'] * 1e6:.2f} uA), vnp {top['low']['vnp']:.4f} and {top['high']['vnp']:.4f} V, "
+              f"frequency moved {top['low']['drift'] * 100:+.3f}% and {top['high']['drift'] * 100:+.3f}% within "
+              f"the windows, kick-high run started again {top['reruns']} times, divider ratios in the kick window "
+              f"{top['high']['ratios'] or 'none seen'}; n0 {c['n0']} n1 {c['n1']} d {c['d']}, d/n0 "
+              f"{c['d'] / c['n0']:.4f}: trim {c['trim']}" + (" (bwcal_fail)" if c["failed"] else ""))
+        wrong = [r for r in top["low"]["ratios"] + top["high"]["ratios"] if r != logic_ref.KICK_RATIO]
+        if wrong:
+            raise ValueError(f"band {band}: the divider divided by {wrong} during the count, not "
+                             f"{logic_ref.KICK_RATIO}")
     print("model figure: bands whose bandwidth count fails and leaves trim 8")
     print(f"bwcal_failures = {sum(c['failed'] for c in plant.counts.values())}")
 

@@ -185,18 +185,26 @@ After the band search the logic counts divider edges at ratio 10 over 64 referen
 preset asserted, once with kick low (n0, the band search's own long count of the kept band) and once
 with kick high (n1), and applies the code c that
 minimises :math:`|d\,(30 + 2c) - K\,n_0\,(30 + 2c_0)|`, with d = n1 - n0, :math:`c_0` the band's trim
-during the count and K the KP_TARGET register (``cpll.logic_ref.bandwidth_trim``). The model counts the
-same way, rounding each count down. The ring frequencies come from the ring bench at the preset voltage
-in each band, once as it is and once with the kick's current forced into the summing node by the bench's
-tuning source. The kick's current is the proportional up source at the nominal calibrated ratio and at
-:math:`c_0`, the trim of the logic's reset table. The pump bias follows the summing node's replica, so
-the up current grows with the isum that it makes. The model solves for that isum from the up current
-per isum over vnp (the operating-point sweep) and the diode curve of the tuning table, and the kick
-nearly doubles isum (by 1.8 to 2.1 times at tt, within 0.6% of what the ring bench then draws). The
-count is therefore far from linear in kp, and d/n0 is 0.39 to 0.54, not the small-signal
-:math:`\gamma\beta`. The count is taken at the kick's steady state. The pump bias follows the summing
-node through filters of 10 to 15 ns, which the kick's own feedback slows, so part of the step may still
-be settling when the window opens, and the model does not include that.
+during the count and K the KP_TARGET register (``cpll.logic_ref.bandwidth_trim``). The bench makes the
+count on the whole top cell on transistors (benches/count.sp, ``cpll.count_deck``) in every band that
+reaches a ratio row or a supply output, at the trim of the logic's reset table and both pump codes at 512.
+Hold, preset at the middle tap, ratio 10 and the reference run as during the count, and kick is held low
+in one run and high in another. Each run starts from the pumps' operating point at the summing-node
+voltage that the model's kick gives, settles for 1.5 ns and takes the ring's frequency over the next 2 ns,
+and each count is that frequency over 64 reference cycles, rounded down as the counter does. A kick-high
+run whose np ends more than 2 mV from where it started runs once more from there. The bench prints how
+far the frequency moved within each window and the divider's ratio where a window holds two div1 edges.
+The trims from these counts are the ones that the bandwidth rows, the lock time and every later figure
+use.
+
+The model's own kick is printed beside each count. The proportional up source at the nominal calibrated
+ratio adds its current to the summing node, the pump bias follows the summing node's replica, and the
+model solves for the isum that results, on the tuning table's diode, extended beyond its largest current on
+the logarithm of isum. The kick nearly doubles isum, so the count is far from linear in kp, and d/n0 is
+0.4 to 0.55, not the small-signal :math:`\gamma\beta`.
+
+The row count_code_error compares, band by band, the trim that the count writes with the code that puts
+the band's rows nearest 20 MHz, each row at another trim taken from the linear part at its fitted gain.
 
 K is one number for every corner. It is the logic's reset value of KP_TARGET (125/256), which cpll.design
 reads from the logic, and it centres the edge-by-edge bandwidths of the rows over tt, ss and ff. The bench

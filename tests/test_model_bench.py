@@ -575,6 +575,33 @@ def test_a_kick_that_grows_faster_than_isum_runs_away():
     assert isum1 == pytest.approx(2 * isum0, rel=1e-3)
 
 
+def test_diode_vnp_interpolates_every_band_inside_the_table():
+    plant = synthetic_plant()
+    # band 1's row at 30 uA and 0.26 V lies between band 0's rows at 26.25 and 32.5 uA
+    assert plant.diode_vnp(28.125e-6) == pytest.approx(0.2575)
+    assert plant.diode_vnp(50e-6) == pytest.approx(0.276)
+    rows = sorted((r["isum"], r["vnp"]) for rows in plant.table.values() for r in rows)
+    for isum in np.linspace(20e-6, 55e-6, 29):
+        assert plant.diode_vnp(isum) == pytest.approx(np.interp(isum, *zip(*rows)), abs=1e-12)
+
+
+def test_diode_vnp_beyond_the_table_follows_the_log_of_its_last_rows():
+    plant = synthetic_plant()
+    # the last four rows run from 42.5 uA at 0.27 V to 55 uA at 0.28 V
+    assert plant.diode_vnp(110e-6) == pytest.approx(0.28 + 0.01 * np.log(2) / np.log(55 / 42.5))
+    for row in (r for rows in plant.table.values() for r in rows):
+        row["vnp"] = 0.1 + 0.03 * np.log(row["isum"] / 1e-6)
+    for isum in (55e-6, 56e-6, 80e-6, 200e-6, 1e-3):
+        assert plant.diode_vnp(isum) == pytest.approx(0.1 + 0.03 * np.log(isum / 1e-6), abs=1e-12)
+
+
+def test_diode_vnp_rises_beyond_the_table():
+    plant = synthetic_plant()
+    volts = [plant.diode_vnp(isum) for isum in np.linspace(50e-6, 500e-6, 40)]
+    assert np.all(np.diff(volts) > 0)
+    assert volts[-1] > 0.28
+
+
 def test_calibrated_trims_replace_the_counted_bands_only():
     plant = synthetic_plant()
     plant.calibrate_trims({1: dict(trim=11)})
@@ -614,16 +641,90 @@ def test_row_extremes_of_missing_rows_fail(rows):
         model.row_extremes(rows)
 
 
-def test_counts_print_each_band_and_the_failures(capsys):
+def top_count(low_ratios=(10,), high_ratios=(10, 10), reruns=0):
+    """A whole-top count's windows as count_deck.count gives them."""
+    low = dict(f=3.5e9, drift=0.0012, isum=35e-6, vnp=0.2712, vnp_end=0.2713, vnp_start=0.2710, vci=0.2731,
+               ratios=list(low_ratios))
+    high = dict(f=5.0e9, drift=-0.0034, isum=60e-6, vnp=0.2934, vnp_end=0.2936, vnp_start=0.2925, vci=0.2733,
+                ratios=list(high_ratios))
+    return dict(low=low, high=high, reruns=reruns)
+
+
+def counted_plant(tops):
     plant = synthetic_plant()
     plant.presets = [dict(vpre_v=0.275)]
     count = dict(f0=3.5e9, f1=5.0e9, n0=89, n1=128, d=39, up=20e-6, isum0=35e-6, isum1=60e-6, isum1_model=59e-6)
-    plant.calibrate_trims({0: dict(count, trim=6, failed=False), 1: dict(count, trim=8, failed=True)})
-    model.print_counts(plant)
+    plant.calibrate_trims({0: dict(count, trim=6, failed=False, top=tops[0]),
+                           1: dict(count, trim=8, failed=True, top=tops[1])})
+    return plant
+
+
+def test_counts_print_each_band_and_the_failures(capsys):
+    model.print_counts(counted_plant([top_count(), top_count(high_ratios=(), reruns=1)]))
     text = capsys.readouterr().out
-    assert "band 0 at vci 0.2750 V, trim 8" in text and "n0 89 n1 128 d 39, d/n0 0.4382: trim 6\n" in text
-    assert "band 1 at vci 0.2750 V, trim 4" in text and "trim 8 (bwcal_fail)" in text
+    assert ("whole top in band 0 at the middle tap (vci 0.2731 V, model 0.2750), trim 8, pump codes 512: 3.5000 and "
+            "5.0000 GHz, isum 35.00 and 60.00 uA (model's kick 59.00, up current 20.00 uA), vnp 0.2712 and "
+            "0.2934 V, frequency moved +0.120% and -0.340% within the windows, kick-high run started again 0 times, "
+            "divider ratios in the kick window [10, 10]; n0 89 n1 128 d 39, d/n0 0.4382: trim 6\n") in text
+    assert "whole top in band 1 at the middle tap (vci 0.2731 V, model 0.2750), trim 4," in text
+    assert "started again 1 times, divider ratios in the kick window none seen;" in text
+    assert "trim 8 (bwcal_fail)" in text
     assert "bwcal_failures = 1" in text
+
+
+@pytest.mark.parametrize("window", ["low", "high"])
+@pytest.mark.parametrize("ratio", [9, 11])
+def test_a_count_off_the_kick_ratio_fails_by_band(capsys, window, ratio):
+    wrong = top_count(**{f"{window}_ratios": (10, ratio)})
+    with pytest.raises(ValueError, match=rf"band 1: .*\[{ratio}\]"):
+        model.print_counts(counted_plant([top_count(), wrong]))
+    assert "whole top in band 0" in capsys.readouterr().out
+
+
+def test_bandwidth_counts_run_the_whole_top_from_the_model_kick(monkeypatch):
+    plant = synthetic_plant()
+    plant.presets = [dict(vpre_v=0.275)]
+    steps = np.linspace(0.15, 0.40, 5)
+    # band 2 reaches no target, and band 3 only the 2.5 GHz supply output
+    plant.table[2] = [dict(vci=v, f=(6.0 + 4 * (v - 0.15)) * 1e9, isum=(70 + 100 * (v - 0.15)) * 1e-6,
+                           vnp=0.30 + 0.08 * (v - 0.15)) for v in steps]
+    plant.table[3] = [dict(vci=v, f=(2.45 + 0.4 * (v - 0.15)) * 1e9, isum=(15 + 40 * (v - 0.15)) * 1e-6,
+                           vnp=0.24 + 0.04 * (v - 0.15)) for v in steps]
+    plant.table_trims = [8, 4, 8, 11, 8, 8, 8, 8]
+    kicks = {0: (30e-6, 50e-6, 20e-6), 1: (40e-6, 62e-6, 22e-6), 3: (25e-6, 41e-6, 16e-6)}
+    asked = []
+
+    def kick(band, vci, trim, seed=None):
+        asked.append((band, vci, trim))
+        return kicks[band]
+
+    def count_all(points):
+        asked.append(points)
+        found = {}
+        for band, trim, vpre, vnp_low, vnp_high in points:
+            found[band] = dict(band=band, c0=trim, low=dict(f=(3 + band) * 1e9, isum=(30 + band) * 1e-6),
+                               high=dict(f=(4 + band) * 1e9, isum=(50 + band) * 1e-6), reruns=band % 2,
+                               n0=100 + band, n1=140 + 2 * band, d=40 + band, trim=band + 2, failed=band == 3)
+        return found, 123.0
+
+    monkeypatch.setattr(plant, "kick", kick)
+    monkeypatch.setattr(model.count_deck, "count_all", count_all)
+    counts, used = model.bandwidth_counts(plant)
+    assert used == 123.0 and sorted(counts) == [0, 1, 3]
+    assert asked[:3] == [(0, 0.275, 8), (1, 0.275, 4), (3, 0.275, 11)]
+    points = asked[3]
+    assert [point[:3] for point in points] == [(0, 8, 0.275), (1, 4, 0.275), (3, 11, 0.275)]
+    for band, _, _, vnp_low, vnp_high in points:
+        assert vnp_low == pytest.approx(plant.diode_vnp(kicks[band][0]))
+        assert vnp_high == pytest.approx(plant.diode_vnp(kicks[band][1]))
+        assert vnp_low < vnp_high
+    for band, count in counts.items():
+        assert (count["n0"], count["n1"], count["d"]) == (100 + band, 140 + 2 * band, 40 + band)
+        assert count["trim"] == band + 2 and count["failed"] == (band == 3)
+        assert (count["f0"], count["f1"]) == ((3 + band) * 1e9, (4 + band) * 1e9)
+        assert (count["isum0"], count["isum1"]) == ((30 + band) * 1e-6, (50 + band) * 1e-6)
+        assert (count["up"], count["isum1_model"]) == (kicks[band][2], kicks[band][1])
+        assert count["top"]["band"] == band
 
 
 def test_calibrations_print_every_seed(capsys):
@@ -658,6 +759,24 @@ def test_centring_target_keeps_the_farther_extreme_nearest_20_mhz(order):
 
     for other in range(1, 1024, 7):
         assert miss((least, greatest)) <= miss(spread(other)) + 1.0
+
+
+def row_width(plant, row, trim):
+    loop = plant.loop(plant.point(row["band"], row["ratio"] * 250e6), row["ratio"], trim=trim)
+    return model.linear.bandwidth(model.scaled(loop, row["gain"]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_code_errors_keep_the_farther_row_nearest_20_mhz(order):
+    plant = synthetic_plant()
+    plant.calibrate_trims({0: dict(trim=6)})
+    rows = [dict(ratio=10.5, band=0, gain=1.5), dict(ratio=16.0, band=1, gain=1.8),
+            dict(ratio=13.5, band=0, gain=1.2)][::order]
+    # band 0's rows alone would take trims 9 and 15, and the least sum of both misses is at trim 10. at 13
+    # they give 25.1 and 13.6 MHz, and band 1's row stays below 20 MHz at every trim
+    nearest = [min(range(16), key=lambda trim: abs(row_width(plant, row, trim) - 20e6)) for row in rows]
+    assert nearest == [9, 15, 15][::order]
+    assert model.code_errors(plant, rows) == {0: (6, 13), 1: (4, 15)}
 
 
 def test_centring_target_passes_over_targets_that_fail_a_count():
