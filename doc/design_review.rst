@@ -258,3 +258,8 @@ The design as built was run whole from a clean clone and read again with the spe
      - At the exact fractions 1/2 and 1/4 DWA reused the same unit groups every four or eight boxes: -30.96 dBc at ff.
      - Each turn of the array starts at a random unit.
      - Model bench spur_dbc; tests/test_logic_ref.py.
+   * - 35
+     - high
+     - The model's count forced a modelled kick, while the chip's count wrote trim 13 in band 5 at tt.
+     - Count on the whole top, and slvt trim-leg switches. Upper bands still over-trim (pending).
+     - Model bench count_code_error and tests/test_count_deck.py.

@@ -704,3 +704,12 @@ DWA at the exact fractions 1/2 and 1/4
 With the spur row's fractions widened to the exact 0.25 and 0.5 (N = 14, DWA and swapping on, 30 seeds, 5 ps skew), the model bench's plant of commit f53f83e read the largest tone at -32.76 and -33.79 dBc at tt and -30.96 and -32.59 dBc at ff, at 62.5 MHz, against -35 (ss -36.13 and -36.86), while 0.5 - 2^-20 read -40.24 dBc at tt. At an exact 1/2 or 1/4 the first-order modulator's lag repeats every two or four boxes (codes 16 and 0 at 1/2), so the plain rotation came back to the same groups of units every four or eight boxes, and the mismatch between those groups was a fixed charge pattern, a tone at fref/4 that DWA's first-order shaping does not move and swapping does not touch. The spur row's fractions had been chosen one step of 2^-20 away from the simple ones, where the pattern drifts, so the bench never ran the case.
 
 Fix: the DWA pointer keeps the unit where its present turn began, and when it comes back to it (the units since then are whole turns, each used alike, so their mismatch sums to zero) the next turn begins at the unit that a 15-bit LFSR gives (rtl/dwa_pointer.sv). The charge of every box and the first-order shaping are unchanged. The same plant then reads -39.90, -43.74 and -36.18 dBc at 0.5 and -40.58, -42.73 and -38.69 dBc at 0.25 at tt, ss and ff; at ff the largest tone is now the 125 MHz tone at 0.5 that 0.5 - 2^-20 also shows (-36.55 dBc), which comes with the code's alternation, not with the units' order (standalone runs of the bench's functions with the logic's cycle model, whose sequences the RTL tests match edge by edge).
+
+Bandwidth count on the whole top cell
+-------------------------------------
+
+The model bench took each band's trim from a count on the ring's tuning deck, with the kick's up current forced into the summing node as the model gives it: the calibrated ratio times the sinks at the kick's vnp, on a diode curve that stopped at the tuning table's largest isum. The chip counts on the whole top. Run there (benches/count.sp, cpll.count_deck, commit 5cbddeb), the count at tt in band 5 read d/n0 0.385 and wrote trim 13, where the ring-bench count read 0.487 and wrote 7. The units deck at tt (nominal devices, trim 8) showed the first cause: above vnp 0.28 V the proportional up current fell under the sinks, 6.6% at 0.29 V and 18% at 0.30 V, because trim leg 9 (89 LSB, the leg that code 512 turns on) passed onto yp through one lvt switch of two fins whose source sits on yp, and fp9 rose to 0.63 V. The up source's replica has no such switch, so its loop did not see the loss.
+
+Fix: the proportional legs' switches are slvt with two fins for every 22 LSB of leg or less (commit a40ec34). The up current then stays within 1.3% of the sinks up to 0.30 V at tt. In standalone model bench runs on those circuits with the whole top's trims, band 5 at tt writes trim 8, and ff meets both bandwidth rows (16.895 to 22.479 MHz), but bw_max_mhz reads 24.649 at tt and 26.207 at ss.
+
+The upper bands still over-trim. The kick nearly doubles isum, and in the upper bands the ring's frequency then rises far less than its small-signal gain at the rows' lock points: at ss in band 7 f rose 31% for 77% more isum, d/n0 read 0.307 and the count failed, and band 6 wrote trim 15 where 10 centres its rows. Two more attempts were run and are not kept. With the up source's steering switches and its replica switch slvt and the replica pair's tail mirror four times wider, the kick-high run of band 7 at ss read 6.00 GHz against 5.87, d/n0 still 0.34. A smaller kick, the count at trim 0 emulated on the whole top at ss, raised the response per unit of current by 14% in band 7, but the rule then calls for code 17 in band 7 and 12 in band 6 against the centring 10. A count whose kick stays small against isum needs either a longer window or a finer count than 64 cycles at ratio 10 gives, since d would fall to about 10, so bw_high and count_code_error stay open.
