@@ -201,7 +201,7 @@ The model's own kick is printed beside each count. The proportional up source at
 ratio adds its current to the summing node, the pump bias follows the summing node's replica, and the
 model solves for the isum that results, on the tuning table's diode, extended beyond its largest current on
 the logarithm of isum. The kick nearly doubles isum, so the count is far from linear in kp, and d/n0 is
-0.4 to 0.55, not the small-signal :math:`\gamma\beta`.
+0.31 to 0.54 on the whole top over the corners, not the small-signal :math:`\gamma\beta`.
 
 The row count_code_error compares, band by band, the trim that the count writes with the code that puts
 the band's rows nearest 20 MHz, each row at another trim taken from the linear part at its fitted gain.
