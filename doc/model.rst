@@ -246,8 +246,8 @@ Parameters
      - the mean width of the up pulse over the box cycles of the box run, times the box point's isum
        over the loop's isum
    * - bandwidth count
-     - the ring bench (cpll.tuning) at the preset voltage in each band that reaches a ratio row or a
-       supply output, without and with the kick's up current on the summing node
+     - the whole top cell on transistors (cpll.count_deck) at the middle tap in each band that reaches
+       a ratio row or a supply output, with kick low and with kick high
    * - per-code charge
      - on ni, the box run's charge per k (k = 0, 16 and 32) less its mean. On np, the box run's charge
        per k less ni's mean and less the :math:`32 (r_p - r_i) W / T_{vco}` unit boxes that the two
@@ -292,6 +292,10 @@ Model bench
    * - bwcal_failures
      - count
      - bands whose bandwidth count raises bwcal_fail and leaves trim 8
+   * - count_code_error
+     - count
+     - largest distance in trim codes, over the bands of the bandwidth rows, of the trim that the
+       count writes from the code that puts the band's rows nearest 20 MHz
    * - spur_dbc
      - edge
      - largest tone more than 100 kHz from the carrier, reference tones included, over the seven
