@@ -1,5 +1,5 @@
 * box bench
-.param vci=0.314 vnp=0.268 trim=15 ptrim_i=512 ptrim_p=512
+.param vci=0.314 vnp=0.268 trim=15 ptrim_i=512 ptrim_p=513
 .param fvco=3.575e9 periods=8 kstep=8 start=1n shift=510p edge=20p rsource=100 holdat=1
 .param tvco={1/fvco} cycle={periods*tvco} slot={start-1.5*tvco}
 

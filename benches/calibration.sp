@@ -1,5 +1,5 @@
 calibration bench
-.param vni=0.2742 vnp=0.26 dqi=0 dqp=0 trim=8 ptrim_i=512 ptrim_p=512
+.param vni=0.2742 vnp=0.26 dqi=0 dqp=0 trim=8 ptrim_i=512 ptrim_p=513
 .param mismatch=0
 
 Vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 model units bench: pump bias, up sources and the 32 unit cells of pfd_dac held on, one pump node each
 
-.param vci=0.314 vnp=0.268 trim=8 ptrim_i=512 ptrim_p=512
+.param vci=0.314 vnp=0.268 trim=8 ptrim_i=512 ptrim_p=513
 .param mismatch=0
 
 Vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * preset bench
-.param vnp=0.259 trim=8 ptrim_i=512 ptrim_p=512
+.param vnp=0.259 trim=8 ptrim_i=512 ptrim_p=513
 
 Vdd vdd 0 {vdd}
 

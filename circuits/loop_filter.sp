@@ -161,31 +161,28 @@ NPfi9 fi9 vupi vdd vdd pmos_lvt nfin=2 m=89 l=625n delvtrand={dvt(178)}
 NNfi9 fi9 pti9 yi vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPhfi hfi vupi vdd vdd pmos_lvt nfin=2 m=4 l=5u delvtrand={dvt(8)} $ half lsb
 NNhfi hfi calb yi vss nmos_lvt nfin=2 delvtrand={dvt(2)}
-* the proportional legs' switches have their sources on yp, which the bandwidth count's kick takes up
-* to 0.31 v at tt and 0.30 v at ss, so they are slvt with two fins for every 22 lsb of leg or less, and
-* the leg's current stays a fixed share of the up current there
 NPfp0 fp0 vupp vdd vdd pmos_lvt nfin=2 m=32 l=5u delvtrand={dvt(64)}
-NNfp0 fp0 ptp0 yp vss nmos_slvt nfin=2 delvtrand={dvt(2)}
+NNfp0 fp0 ptp0 yp vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPfp1 fp1 vupp vdd vdd pmos_lvt nfin=2 m=64 l=5u delvtrand={dvt(128)}
-NNfp1 fp1 ptp1 yp vss nmos_slvt nfin=2 delvtrand={dvt(2)}
+NNfp1 fp1 ptp1 yp vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPfp2 fp2 vupp vdd vdd pmos_lvt nfin=2 m=96 l=5u delvtrand={dvt(192)}
-NNfp2 fp2 ptp2 yp vss nmos_slvt nfin=2 delvtrand={dvt(2)}
+NNfp2 fp2 ptp2 yp vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPfp3 fp3 vupp vdd vdd pmos_lvt nfin=2 m=160 l=5u delvtrand={dvt(320)}
-NNfp3 fp3 ptp3 yp vss nmos_slvt nfin=2 delvtrand={dvt(2)}
+NNfp3 fp3 ptp3 yp vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPfp4 fp4 vupp vdd vdd pmos_lvt nfin=2 m=32 l=625n delvtrand={dvt(64)}
-NNfp4 fp4 ptp4 yp vss nmos_slvt nfin=2 delvtrand={dvt(2)}
+NNfp4 fp4 ptp4 yp vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPfp5 fp5 vupp vdd vdd pmos_lvt nfin=2 m=52 l=625n delvtrand={dvt(104)}
-NNfp5 fp5 ptp5 yp vss nmos_slvt nfin=2 delvtrand={dvt(2)}
+NNfp5 fp5 ptp5 yp vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPfp6 fp6 vupp vdd vdd pmos_lvt nfin=2 m=84 l=625n delvtrand={dvt(168)}
-NNfp6 fp6 ptp6 yp vss nmos_slvt nfin=2 delvtrand={dvt(2)}
+NNfp6 fp6 ptp6 yp vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPfp7 fp7 vupp vdd vdd pmos_lvt nfin=2 m=136 l=625n delvtrand={dvt(272)}
-NNfp7 fp7 ptp7 yp vss nmos_slvt nfin=2 m=2 delvtrand={dvt(4)}
+NNfp7 fp7 ptp7 yp vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPfp8 fp8 vupp vdd vdd pmos_lvt nfin=2 m=220 l=625n delvtrand={dvt(440)}
-NNfp8 fp8 ptp8 yp vss nmos_slvt nfin=2 m=3 delvtrand={dvt(6)}
+NNfp8 fp8 ptp8 yp vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPfp9 fp9 vupp vdd vdd pmos_lvt nfin=2 m=356 l=625n delvtrand={dvt(712)}
-NNfp9 fp9 ptp9 yp vss nmos_slvt nfin=2 m=4 delvtrand={dvt(8)}
+NNfp9 fp9 ptp9 yp vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 NPhfp hfp vupp vdd vdd pmos_lvt nfin=2 m=16 l=5u delvtrand={dvt(32)} $ half lsb
-NNhfp hfp calb yp vss nmos_slvt nfin=2 delvtrand={dvt(2)}
+NNhfp hfp calb yp vss nmos_lvt nfin=2 delvtrand={dvt(2)}
 
 * steering drivers, one gate each way, so that both switch gates see the same delay. kick holds both
 * up sources on their pump nodes

@@ -75,4 +75,4 @@ def loop_tstop(environ=os.environ):
     return value * 1e-9
 
 # pump trim codes that the start-up calibration finds on nominal devices at tt (calibration bench)
-LOOP_PUMP_TRIMS = (512, 512)
+LOOP_PUMP_TRIMS = (512, 513)

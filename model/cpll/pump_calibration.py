@@ -10,7 +10,7 @@ from . import measure
 LEGS = (1, 2, 3, 5, 8, 13, 21, 34, 55, 89)
 SPAN = sum(LEGS)
 # codes that the calibration finds on nominal devices at tt, the decks' defaults
-NOMINAL = {"i": 512, "p": 512}
+NOMINAL = {"i": 512, "p": 513}
 PUMPS = ("i", "p")
 
 

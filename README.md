@@ -108,7 +108,7 @@ The ring bench's 30 seeds run at the nominal 4.5 GHz setting with the tail curre
 
 ![Tuning of the eight bands at tt](doc/plots/ring_tuning_tt.png)
 
-The loop bench runs the whole transistor deck at tt only. It takes the band, vci and summing-node voltage of 3.575 GHz from the ring's tuning in the package (band 2, 0.2787 V and 0.2591 V at tt), applies the logic's trim for that band (5) and the pump codes that the calibration finds at tt (512 for both), and starts from a defined state: the pump and bias nodes of pfd_dac and loop_filter from the box deck's operating point at that vci and summing-node voltage, the transconductor's reference at its divider's voltage and the ring in one of its running states, all held through an operating point of the whole deck that finds every other node. It releases the reset at 0.67 ns and runs LOOP_TSTOP of model/cpll/design.py, 230 ns, at a 3 ps maximum step. The CI run takes that length, and a standalone run takes another from CPLL_LOOP_NS in simulated ns (a value that is not a positive number fails). The bench prints the start's distance from lock (initial_error_ps), the within-cycle TIE swing and the reference tone of the last 80 ns (tie_pp_ps, ref_spur_dbc), and settle_ns prints 1e6 where the run started nearer its lock than the 100 ps of the row's definition. No deck carries rshunt or cshunt (tests/test_no_aids.py).
+The loop bench runs the whole transistor deck at tt only. It takes the band, vci and summing-node voltage of 3.575 GHz from the ring's tuning in the package (band 2, 0.2787 V and 0.2591 V at tt), applies the logic's trim for that band (5) and the pump codes that the calibration finds at tt (512 and 513), and starts from a defined state: the pump and bias nodes of pfd_dac and loop_filter from the box deck's operating point at that vci and summing-node voltage, the transconductor's reference at its divider's voltage and the ring in one of its running states, all held through an operating point of the whole deck that finds every other node. It releases the reset at 0.67 ns and runs LOOP_TSTOP of model/cpll/design.py, 230 ns, at a 3 ps maximum step. The CI run takes that length, and a standalone run takes another from CPLL_LOOP_NS in simulated ns (a value that is not a positive number fails). The bench prints the start's distance from lock (initial_error_ps), the within-cycle TIE swing and the reference tone of the last 80 ns (tie_pp_ps, ref_spur_dbc), and settle_ns prints 1e6 where the run started nearer its lock than the 100 ps of the row's definition. No deck carries rshunt or cshunt (tests/test_no_aids.py).
 
 In run (E) the loop drew 0.975 mW against the 32 mW of power, swung 3.35 ps peak to peak within a reference cycle with a -50.5 dBc reference spur of the tail, and did not settle (settle_ns 1e6): the TIE still drifted 21.4 ppm over the last 80 ns against 10, and it started only 25 ps from lock against the 100 ps of the row's definition, so the loop bench now sends the first reference edge at 1.75 ns, and it runs 130 ns to keep the whole .ci/run within 200 CPU minutes. Under uic the same deck had started with the up sources' bias kicked 30 mV off by the devices' zero starting charges and drifted 2475 ppm (doc/failures.rst, Lock at typical with the steered pumps, attempts 3 and 4). A drift under 10 ppm from 100 ps needs a run of about 300 ns with that loop's slow mode of 45 to 55 ns, so lock_typical stays open. With the slow mode at 35 ns or less, as the architecture's budget asks, about 200 to 250 ns suffices, so the bench now runs 230 ns, which at the 11 CPU-s a simulated ns of the .ci/run of commit 6cb1d70 is about 45 CPU minutes with its tuning and operating point, within the loop bench's 80. On this design only a 10 ns slice of the 230 ns deck was run (standalone, `CPLL_CORNER=tt CPLL_LOOP_NS=10 benches/loop.py --timing-only` on commit 9a80cb3), to check that it builds and runs: it took 211.5 CPU-s (loop_cpu_s), of which ngspice's analysis time was 176.1 s for the operating point and the 10 ns transient, and 29.1 s for the tuning.
 
