@@ -261,5 +261,5 @@ The design as built was run whole from a clean clone and read again with the spe
    * - 35
      - high
      - The model's count forced a modelled kick, while the chip's count wrote trim 13 in band 5 at tt.
-     - Count on the whole top, and slvt trim-leg switches. Upper bands still over-trim (pending).
+     - The count runs on the whole top. Three mends tried, none kept. Open (pending, bw_high).
      - Model bench count_code_error and tests/test_count_deck.py.

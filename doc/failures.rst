@@ -710,6 +710,6 @@ Bandwidth count on the whole top cell
 
 The model bench took each band's trim from a count on the ring's tuning deck, with the kick's up current forced into the summing node as the model gives it: the calibrated ratio times the sinks at the kick's vnp, on a diode curve that stopped at the tuning table's largest isum. The chip counts on the whole top. Run there (benches/count.sp, cpll.count_deck, commit 5cbddeb), the count at tt in band 5 read d/n0 0.385 and wrote trim 13, where the ring-bench count read 0.487 and wrote 7. The units deck at tt (nominal devices, trim 8) showed the first cause: above vnp 0.28 V the proportional up current fell under the sinks, 6.6% at 0.29 V and 18% at 0.30 V, because trim leg 9 (89 LSB, the leg that code 512 turns on) passed onto yp through one lvt switch of two fins whose source sits on yp, and fp9 rose to 0.63 V. The up source's replica has no such switch, so its loop did not see the loss.
 
-Fix: the proportional legs' switches are slvt with two fins for every 22 LSB of leg or less (commit a40ec34). The up current then stays within 1.3% of the sinks up to 0.30 V at tt. In standalone model bench runs on those circuits with the whole top's trims, band 5 at tt writes trim 8, and ff meets both bandwidth rows (16.895 to 22.479 MHz), but bw_max_mhz reads 24.649 at tt and 26.207 at ss.
+The proportional legs' switches were made slvt with two fins for every 22 LSB of leg or less (commit a40ec34). The up current then stayed within 1.3% of the sinks up to 0.30 V at tt, band 5 at tt wrote trim 8, and ff met both bandwidth rows, but bw_max_mhz read 24.640 at tt and 26.172 at ss (.ci/run of commit ce0e978, stopped in the loop bench once these figures were in). The same run read the cycles run at ss with a residual of 18.04% against 16.33 and an agreement of 5.47% against 4.61, and swap_gain_db at ff 2.94 against 3.81. Why those figures moved was not run down (the wider switches add capacitance on yp, which the up pulse steers every box). Those rows' figures are worse by over a tenth, so the change was taken back (commit 5b7e428).
 
-The upper bands still over-trim. The kick nearly doubles isum, and in the upper bands the ring's frequency then rises far less than its small-signal gain at the rows' lock points: at ss in band 7 f rose 31% for 77% more isum, d/n0 read 0.307 and the count failed, and band 6 wrote trim 15 where 10 centres its rows. Two more attempts were run and are not kept. With the up source's steering switches and its replica switch slvt and the replica pair's tail mirror four times wider, the kick-high run of band 7 at ss read 6.00 GHz against 5.87, d/n0 still 0.34. A smaller kick, the count at trim 0 emulated on the whole top at ss, raised the response per unit of current by 14% in band 7, but the rule then calls for code 17 in band 7 and 12 in band 6 against the centring 10. A count whose kick stays small against isum needs either a longer window or a finer count than 64 cycles at ratio 10 gives, since d would fall to about 10, so bw_high and count_code_error stay open.
+With or without those switches the upper bands over-trim. The kick nearly doubles isum, and in the upper bands the ring's frequency then rises far less than its small-signal gain at the rows' lock points: at ss in band 7 on the circuits of commit a40ec34 f rose 31% for 77% more isum, d/n0 read 0.307 and the count failed, and band 6 wrote trim 15 where 10 centres its rows. Two more attempts were run on the circuits of commit a40ec34, and neither is kept. With the up source's steering switches and its replica switch slvt and the replica pair's tail mirror four times wider, the kick-high run of band 7 at ss read 6.00 GHz against 5.87, d/n0 still 0.34. A smaller kick, the count at trim 0 emulated on the whole top at ss, raised the response per unit of current by 14% in band 7, but the rule then calls for code 17 in band 7 and 12 in band 6 against the centring 10. A count whose kick stays small against isum needs either a longer window or a finer count than 64 cycles at ratio 10 gives, since d would fall to about 10, so bw_high and count_code_error stay open.
