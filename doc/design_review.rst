@@ -260,6 +260,6 @@ The design as built was run whole from a clean clone and read again with the spe
      - Model bench spur_dbc; tests/test_logic_ref.py.
    * - 35
      - high
-     - The model's count forced a modelled kick, while the chip's count wrote trim 13 in band 5 at tt.
+     - The model's count forced a modelled kick, while the chip's count wrote trim 12 in band 5 at tt.
      - The count runs on the whole top. Three mends tried, none kept. Open (pending, bw_high).
      - Model bench count_code_error and tests/test_count_deck.py.

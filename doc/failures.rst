@@ -708,7 +708,7 @@ Fix: the DWA pointer keeps the unit where its present turn began, and when it co
 Bandwidth count on the whole top cell
 -------------------------------------
 
-The model bench took each band's trim from a count on the ring's tuning deck, with the kick's up current forced into the summing node as the model gives it: the calibrated ratio times the sinks at the kick's vnp, on a diode curve that stopped at the tuning table's largest isum. The chip counts on the whole top. Run there (benches/count.sp, cpll.count_deck, commit 5cbddeb), the count at tt in band 5 read d/n0 0.385 and wrote trim 13, where the ring-bench count read 0.487 and wrote 7. The units deck at tt (nominal devices, trim 8) showed the first cause: above vnp 0.28 V the proportional up current fell under the sinks, 6.6% at 0.29 V and 18% at 0.30 V, because trim leg 9 (89 LSB, the leg that code 512 turns on) passed onto yp through one lvt switch of two fins whose source sits on yp, and fp9 rose to 0.63 V. The up source's replica has no such switch, so its loop did not see the loss.
+The model bench took each band's trim from a count on the ring's tuning deck, with the kick's up current forced into the summing node as the model gives it: the calibrated ratio times the sinks at the kick's vnp, on a diode curve that stopped at the tuning table's largest isum. The chip counts on the whole top. Run there (benches/count.sp, cpll.count_deck), the count at tt in band 5 read d/n0 0.393 and wrote trim 12 in the .ci/run of commit 2c7a148, where the ring-bench count read 0.487 and wrote 7, and in that run bw_max_mhz read 27.617, 26.941 and 24.899 at tt, ss and ff against 24, and count_code_error 7, 4 and 5. The units deck at tt (nominal devices, trim 8) showed the first cause: above vnp 0.28 V the proportional up current fell under the sinks, 6.6% at 0.29 V and 18% at 0.30 V, because trim leg 9 (89 LSB, the leg that code 512 turns on) passed onto yp through one lvt switch of two fins whose source sits on yp, and fp9 rose to 0.63 V. The up source's replica has no such switch, so its loop did not see the loss.
 
 The proportional legs' switches were made slvt with two fins for every 22 LSB of leg or less (commit a40ec34). The up current then stayed within 1.3% of the sinks up to 0.30 V at tt, band 5 at tt wrote trim 8, and ff met both bandwidth rows, but bw_max_mhz read 24.640 at tt and 26.172 at ss (.ci/run of commit ce0e978, stopped in the loop bench once these figures were in). The same run read the cycles run at ss with a residual of 18.04% against 16.33 and an agreement of 5.47% against 4.61, and swap_gain_db at ff 2.94 against 3.81. Why those figures moved was not run down (the wider switches add capacitance on yp, which the up pulse steers every box). Those rows' figures are worse by over a tenth, so the change was taken back (commit 5b7e428).
 
