@@ -498,13 +498,13 @@ The sequence takes the ratio, the three enables and bits 4 to 9 of the control r
 Start-up sequence
 -----------------
 
-The sequencer sees run no sooner than the fourth rising edge of ref_clock after rstb rises. Until then, and whenever run is clear, bias_en is low, hold and preset are asserted and the div domain is held in reset. All counts below are reference cycles of 4 ns.
+Set run no sooner than 1.2 µs after vdd has settled in its range. The ring's vref is a 415 kΩ and 285 kΩ divider of vdd with 1 pF, whose time constant is 0.17 µs at tt and 0.24 µs at ss (the passives at the corner's factor), and 1.2 µs is five of them at ss. While vref settles the ring runs off its settled frequency, so a search made then can keep a band that reaches the ratio only at a rail, and the lock time grows by a band step. The lock times of the results assume a settled vref. The sequencer sees run no sooner than the fourth rising edge of ref_clock after rstb rises. Until then, and whenever run is clear, bias_en is low, hold and preset are asserted and the div domain is held in reset. All counts below are reference cycles of 4 ns.
 
 1. Bias. bias_en rises and the bias starts for BIAS_CYCLES (12).
 
 2. Band search. With hold and preset asserted vci sits at the middle tap, and the divider runs at ratio 10 whatever N. The search counts divider edges over 24 cycles in a trial band and compares the count with the target 24·N.f/10. Three trials (band 4, then 2 or 6, then the odd neighbour) give r, the highest band that counts below the target. Bands r and r + 1 are then counted over 64 cycles each, and the one whose count lies nearer 64·N.f/10 is kept (r on a tie), which is the band with the most vci reserve. Each count opens SWITCH_CYCLES (8) after its band is applied.
 
-3. Pump-ratio calibration, beside the search. Both pumps' up-source trims are set at once by successive approximation, leg 9 first. For each leg, cal stays low for 2 cycles while the comparators auto-zero and is high for 6, and the leg is cleared where the comparator reads an up current above the sinks. The 10 steps take 80 cycles. The loop filter adds half an LSB outside cal, so the up-to-sink ratio in operation lies within half an LSB of 1. A final code of 0 or 1023 raises pumpcal_fail_i or pumpcal_fail_p and keeps the code.
+3. Pump-ratio calibration, beside the search. Both pumps' up-source trims are set at once by successive approximation, leg 9 first. For each leg, cal stays low for 2 cycles while the comparators auto-zero and is high for 6, and the leg is cleared where the comparator reads an up current above the sinks. The 10 steps take 80 cycles. The calibration runs with vci at the middle tap, and the loop filter adds half an LSB outside cal, so at the middle tap each up-to-sink ratio lies within half an LSB of 1. Away from it the ratios follow vci, and near the top of the comparators' window at ss the integral up source leaves its compliance. A final code of 0 or 1023 raises pumpcal_fail_i or pumpcal_fail_p and keeps the code.
 
 4. Bandwidth count. On the edge that ends the search and the pump calibration, kick steers the proportional up current onto the summing node, and after SWITCH_CYCLES the edges are counted over 64 cycles (n1). With n0 the kept band's 64-cycle count from the search, d = n1 - n0, and c0 the band's present trim, the code c from 0 to 15 that minimises the magnitude of d·(30 + 2c) - KP_TARGET·n0·(30 + 2c0) is chosen, the lower code on a tie. When d is below 4, or the best code's d·(30 + 2c)/(30 + 2c0) lies more than 12.5% from KP_TARGET·n0, bwcal_fail rises and the trim is 8. The code replaces the band's entry in the trim table. Under the band override no search has counted, so a 64-cycle window with kick low gives n0 before the kick window.
 

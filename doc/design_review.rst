@@ -263,3 +263,8 @@ The design as built was run whole from a clean clone and read again with the spe
      - The model's count forced a modelled kick, while the chip's count wrote trim 12 in band 5 at tt.
      - The count runs on the whole top. Three mends tried, none kept. Open (pending, bw_high).
      - Model bench count_code_error and tests/test_count_deck.py.
+   * - 36
+     - low
+     - The datasheet held the up-to-sink ratio within half an LSB off the middle tap, and gave no wait from vdd to run.
+     - The ratio is stated at the middle tap; run waits 1.2 µs after vdd.
+     - Datasheet, Start-up sequence.

@@ -158,7 +158,8 @@ reads :math:`r(c) > 1 + \epsilon`, so it ends on the largest code whose ratio li
 code of 0 or 1023 means that the trim did not bracket 1.
 
 :math:`\ell` and the code-0 factor come from the nominal operating point at the lock point at codes 512
-and 0, and :math:`r_0` of each seed is its raw ratio at code 512 times that factor. The comparator's
+and 0, and :math:`r_0` of each seed is its raw ratio at code 512 times that factor. The chip's calibration runs with vci at the middle
+tap; the model takes the ratio at the lock point instead. The comparator's
 input-referred offset after auto-zero, :math:`\epsilon`, is an estimate of 0.1% (COMPARATOR_OFFSET in
 cpll.design). It is taken with opposite signs on ni and np, which widens the difference of the two
 ratios that sets the within-cycle swing. Leg mismatch is not modelled. The Fibonacci legs keep the

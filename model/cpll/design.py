@@ -8,7 +8,8 @@ FREF = 250e6
 EDGE = 20e-12
 SOURCE_OHMS = 100
 
-# vci window held by the pumps' compliance at every corner
+# vci window of the window comparators; the band search keeps vci near the middle tap, and near the top
+# of the window at ss the integral up source leaves its compliance
 VCI_LOW = 0.15
 VCI_HIGH = 0.40
 
