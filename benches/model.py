@@ -898,8 +898,8 @@ def bandwidth_counts(plant):
     with kick high, the logic's counts and the trim that it takes from them, with the model's kick beside it.
 
     Every band that reaches a ratio row or a supply output is counted, each at the trim of the logic's
-    reset table, as after reset. Each run starts from the summing-node voltage that the model's kick gives,
-    on the diode of the tuning table."""
+    reset table, as after reset. The summing-node voltage that the model's kick gives, on the diode of the
+    tuning table, seeds each run's operating point."""
     vpre = plant.presets[0]["vpre_v"]
     targets = [ratio * design.FREF for ratio in RATIOS] + list(SUPPLY_OUTPUTS)
     bands = sorted({band for band in plant.table for f in targets if plant.point(band, f) is not None})
@@ -1266,7 +1266,7 @@ def print_counts(plant):
               f"{c['isum0'] * 1e6:.2f} and {c['isum1'] * 1e6:.2f} uA (model's kick {c['isum1_model'] * 1e6:.2f}, "
               f"up current {c['up'] * 1e6:.2f} uA), vnp {top['low']['vnp']:.4f} and {top['high']['vnp']:.4f} V, "
               f"frequency moved {top['low']['drift'] * 100:+.3f}% and {top['high']['drift'] * 100:+.3f}% within "
-              f"the windows, kick-high run started again {top['reruns']} times, divider ratios in the kick window "
+              f"the windows, {top['reruns']} runs made again with np held, divider ratios in the kick window "
               f"{top['high']['ratios'] or 'none seen'}; n0 {c['n0']} n1 {c['n1']} d {c['d']}, d/n0 "
               f"{c['d'] / c['n0']:.4f}: trim {c['trim']}" + (" (bwcal_fail)" if c["failed"] else ""))
         wrong = [r for r in top["low"]["ratios"] + top["high"]["ratios"] if r != logic_ref.KICK_RATIO]

@@ -190,11 +190,16 @@ during the count and K the KP_TARGET register (``cpll.logic_ref.bandwidth_trim``
 count on the whole top cell on transistors (benches/count.sp, ``cpll.count_deck``) in every band that
 reaches a ratio row or a supply output, at the trim of the logic's reset table and both pump codes at 512.
 Hold, preset at the middle tap, ratio 10 and the reference run as during the count, and kick is held low
-in one run and high in another. Each run starts from the pumps' operating point at the summing-node
-voltage that the model's kick gives, settles for 1.5 ns and takes the ring's frequency over the next 2 ns,
-and each count is that frequency over 64 reference cycles, rounded down as the counter does. A kick-high
-run whose np ends more than 2 mV from where it started runs once more from there. The bench prints how
-far the frequency moved within each window and the divider's ratio where a window holds two div1 edges.
+in one run and high in another. Each run's operating point holds the ring's phases, the logic's state
+and ni at the preset, and leaves the loop filter's nodes, the pump bias and the summing node np free, from
+nodesets at the pumps' operating point at the np that the model's kick gives. np so starts where the up
+current and the diode balance. The run lets the ring start for 0.5 ns and takes its frequency over the
+next 1.5 ns, and each count is that frequency over 64 reference cycles, rounded down as the counter does.
+Where that operating point is not found, or np moves more than 2 mV within the run, the run is made
+again with np held (at the guess, or where the free run ended), settling for 1.5 ns before its window,
+since the pump bias follows np through filters of 10 to 15 ns. The bench prints how far the frequency
+moved within each window, the number of runs made again, and the divider's ratio where a window holds
+two div1 edges.
 The trims from these counts are the ones that the bandwidth rows, the lock time and every later figure
 use.
 

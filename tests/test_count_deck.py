@@ -8,6 +8,8 @@ from cpll import calibration_model, count_deck, logic_ref, loop_deck, spice
 VDD = 0.7
 STEP = 1e-12
 RAMP = 10e-12
+# the module's own settling times, before the fixture below moves the free start's
+SETTLES = (count_deck.SETTLE, count_deck.HELD_SETTLE)
 
 
 def wave(t, rises, high, vdd=VDD):
@@ -188,56 +190,116 @@ def test_control_runs_the_window_and_writes_every_probe():
     assert "tran 2.000e-12 " in count_deck.control(step=2e-12)
 
 
-# reruns of the kick-high window
+# free starts and runs made again with np held
 
-def fake_runs(monkeypatch, high_ends):
-    """run() replaced by canned windows: kick low at 4.5978 GHz, kick high at 6.3352 GHz and then
-    6.30 GHz on a rerun, np ending at each of high_ends in turn."""
+def fake_runs(monkeypatch, ends, fail_free=()):
+    """run() replaced by canned windows: kick low at 4.5978 GHz, kick high at 6.3352 GHz from a free start
+    and 6.30 GHz from a held one. A free run's np starts at 0.29 V and ends at the next of ends; a free
+    start of a kick level in fail_free has no operating point."""
     calls = []
-    ends = iter(high_ends)
+    ends = iter(ends)
 
-    def run(band, trim, kick, vci, vnp):
-        calls.append((band, trim, kick, vci, vnp))
+    def run(band, trim, kick, vci, vnp, free=True):
+        calls.append((kick, vnp, free))
+        if free and kick in fail_free:
+            raise spice.OpFailed("no operating point", 7.0)
         if kick == 0:
-            # a drifting low window is never run again
-            return dict(f=4.5978e9, vnp_end=vnp + 0.01, vnp_start=vnp), 40.0
-        f = 6.3352e9 if sum(call[2] for call in calls) == 1 else 6.30e9
-        return dict(f=f, vnp_end=next(ends), vnp_start=vnp), 50.0
+            return dict(f=4.5978e9, vnp_start=0.27, vnp_end=0.2705, free=free), 40.0
+        if not free:
+            return dict(f=6.30e9, vnp_start=vnp, vnp_end=vnp + 0.01, free=free), 60.0
+        return dict(f=6.3352e9, vnp_start=0.29, vnp_end=next(ends), free=free), 50.0
 
     monkeypatch.setattr(count_deck, "run", run)
     return calls
 
 
 @pytest.mark.parametrize("offset", [3e-3, -3e-3])
-def test_a_kick_window_that_moved_np_runs_again_from_its_end(monkeypatch, offset):
-    calls = fake_runs(monkeypatch, [0.29 + offset, 0.29 + offset / 10])
-    found, used = count_deck.count(5, 7, 0.3, 0.27, 0.29)
-    assert calls == [(5, 7, 0, 0.3, 0.27), (5, 7, 1, 0.3, 0.29), (5, 7, 1, 0.3, 0.29 + offset)]
-    assert found["reruns"] == 1 and used == pytest.approx(140.0)
-    # the rerun's window is the one counted: 64 * 6.30 / 2.5 = 161.28
+def test_a_free_run_whose_np_moved_is_made_again_held_from_its_end(monkeypatch, offset):
+    calls = fake_runs(monkeypatch, [0.29 + offset])
+    found, used = count_deck.count(5, 7, 0.3, 0.26, 0.28)
+    assert calls == [(0, 0.26, True), (1, 0.28, True), (1, 0.29 + offset, False)]
+    assert found["reruns"] == 1 and used == pytest.approx(150.0)
+    # the held run's window is the one counted: 64 * 6.30 / 2.5 = 161.28
     assert found["high"]["f"] == 6.30e9 and (found["n0"], found["n1"], found["d"]) == (117, 161, 44)
     assert found["band"] == 5 and found["c0"] == 7
 
 
 @pytest.mark.parametrize("offset", [1e-3, -1e-3])
-def test_a_kick_window_that_kept_np_runs_once(monkeypatch, offset):
+def test_a_free_run_whose_np_kept_its_start_runs_once(monkeypatch, offset):
     calls = fake_runs(monkeypatch, [0.29 + offset])
-    found, used = count_deck.count(5, 7, 0.3, 0.27, 0.29)
-    assert calls == [(5, 7, 0, 0.3, 0.27), (5, 7, 1, 0.3, 0.29)]
+    found, used = count_deck.count(5, 7, 0.3, 0.26, 0.28)
+    assert calls == [(0, 0.26, True), (1, 0.28, True)]
     assert found["reruns"] == 0 and used == pytest.approx(90.0)
     assert (found["n0"], found["n1"], found["d"]) == (117, 162, 45)
     assert found["trim"] == count_deck.counted(found["low"], found["high"], 7)["trim"]
 
 
+@pytest.mark.parametrize("kick", [0, 1])
+def test_a_free_start_without_an_operating_point_is_made_again_held_at_the_guess(monkeypatch, kick):
+    calls = fake_runs(monkeypatch, [0.29], fail_free=(kick,))
+    found, used = count_deck.count(5, 7, 0.3, 0.26, 0.28)
+    guess = (0.26, 0.28)[kick]
+    assert (kick, guess, True) in calls and (kick, guess, False) in calls
+    assert found["reruns"] == 1 and [found["low"], found["high"]][kick]["free"] is False
+    assert [found["low"], found["high"]][1 - kick]["free"] is True
+    # the failed start's analysis time is counted: 7 s beside the two windows' own
+    assert used == pytest.approx((40.0 + 50.0, 60.0 + 40.0)[kick] + 7.0)
+
+
+def test_a_held_run_that_fails_its_operating_point_fails_the_count(monkeypatch):
+    def run(band, trim, kick, vci, vnp, free=True):
+        raise spice.OpFailed("no operating point", 7.0)
+
+    monkeypatch.setattr(count_deck, "run", run)
+    with pytest.raises(spice.OpFailed):
+        count_deck.count(5, 7, 0.3, 0.26, 0.28)
+
+
 def test_count_all_keys_each_count_by_band(monkeypatch):
-    def run(band, trim, kick, vci, vnp):
-        return dict(f=(4.0e9 + 0.1e9 * band) * (1.4 if kick else 1.0), vnp_end=vnp), 10.0
+    def run(band, trim, kick, vci, vnp, free=True):
+        return dict(f=(4.0e9 + 0.1e9 * band) * (1.4 if kick else 1.0), vnp_start=vnp, vnp_end=vnp, free=free), 10.0
 
     monkeypatch.setattr(count_deck, "run", run)
     found, used = count_deck.count_all([(3, 6, 0.3, 0.26, 0.28), (6, 7, 0.3, 0.27, 0.29)])
     assert sorted(found) == [3, 6] and used == pytest.approx(40.0)
     assert found[3]["c0"] == 6 and found[3]["n0"] == calibration_model.edge_count(4.3e9)
     assert found[6]["c0"] == 7 and found[6]["n0"] == calibration_model.edge_count(4.6e9)
+
+
+# the starting state's held and free nodes
+
+STATE = {"xpll.np": 0.29, "xpll.qp": 0.291, "xpll.ni": 0.3, "xpll.qi": 0.3, "xpll.vbp": 0.4, "xpll.irep": 0.2,
+         "xpll.xfilter.kickb": 0.7, "xpll.ph0": 0.7, "xpll.xring.vref": 0.285}
+
+
+def lines_of(text, kind):
+    return [name for line in text.splitlines() if line.startswith(kind + " ")
+            for name in re.findall(r"v\(([^)]+)\)=", line)]
+
+
+def test_a_free_start_leaves_the_pump_nodes_to_nodesets():
+    text = count_deck.start_lines(STATE, free=True)
+    assert sorted(lines_of(text, ".nodeset")) == ["xpll.irep", "xpll.np", "xpll.qp", "xpll.vbp", "xpll.xfilter.kickb"]
+    assert sorted(lines_of(text, ".ic")) == ["xpll.ni", "xpll.ph0", "xpll.qi", "xpll.xring.vref"]
+    assert "v(xpll.np)=0.29 " in text + " " and "v(xpll.qp)=0.291" in text
+
+
+def test_a_held_start_holds_every_node():
+    text = count_deck.start_lines(STATE, free=False)
+    assert sorted(lines_of(text, ".ic")) == sorted(STATE) and not lines_of(text, ".nodeset")
+
+
+def test_start_lines_keep_eight_nodes_a_line():
+    state = {f"xpll.xfilter.n{k}": 0.1 for k in range(17)}
+    lines = count_deck.start_lines(state, free=True).splitlines()
+    assert [len(re.findall("=", line)) for line in lines] == [8, 8, 1]
+
+
+def test_a_held_start_settles_longer_than_a_free_one():
+    assert SETTLES[1] > SETTLES[0]
+    tran = [line.split() for line in count_deck.control(settle=count_deck.HELD_SETTLE).splitlines()
+            if line.startswith("tran")]
+    assert float(tran[0][2]) == pytest.approx(count_deck.HELD_SETTLE + count_deck.WINDOW)
 
 
 # held logic inside the top cell

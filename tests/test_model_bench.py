@@ -664,10 +664,10 @@ def test_counts_print_each_band_and_the_failures(capsys):
     text = capsys.readouterr().out
     assert ("whole top in band 0 at the middle tap (vci 0.2731 V, model 0.2750), trim 8, pump codes 512: 3.5000 and "
             "5.0000 GHz, isum 35.00 and 60.00 uA (model's kick 59.00, up current 20.00 uA), vnp 0.2712 and "
-            "0.2934 V, frequency moved +0.120% and -0.340% within the windows, kick-high run started again 0 times, "
+            "0.2934 V, frequency moved +0.120% and -0.340% within the windows, 0 runs made again with np held, "
             "divider ratios in the kick window [10, 10]; n0 89 n1 128 d 39, d/n0 0.4382: trim 6\n") in text
     assert "whole top in band 1 at the middle tap (vci 0.2731 V, model 0.2750), trim 4," in text
-    assert "started again 1 times, divider ratios in the kick window none seen;" in text
+    assert "1 runs made again with np held, divider ratios in the kick window none seen;" in text
     assert "trim 8 (bwcal_fail)" in text
     assert "bwcal_failures = 1" in text
 

@@ -1,9 +1,13 @@
 """The bandwidth count on the whole top cell, on transistors.
 
-The logic counts over 64 reference cycles. Each run here starts from the pumps' operating point at the
-preset voltage and a summing-node voltage and counts over a few ns, so it stands for the window's steady
-state. The pump bias follows the summing node through filters of 10 to 15 ns, so a kick-high run whose
-np ends more than VNP_TOLERANCE from its start runs once more from where it ended."""
+The logic counts over 64 reference cycles. Each run here stands for the window's steady state: its
+operating point holds the ring's phases, the logic's state and the preset's ni, and leaves the loop
+filter's nodes, the pump bias nets and the summing node np to the solver, from nodesets at the pumps'
+operating point at a guessed np. np then starts where the kick's up current and the diode balance, and
+the run needs only the ring's start before its window. Where that operating point cannot be found, or np
+moves more than VNP_TOLERANCE within the run, the run is made again with np held at its start (at the
+guess, or where the free run ended) through a longer settling, since the pump bias follows np through
+filters of 10 to 15 ns."""
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -12,10 +16,13 @@ from . import calibration_model, corners, design, logic_ref, loop_deck, measure,
 
 # both pump codes: leg 9 alone, the middle of the calibration's range
 PUMP_CODES = (512, 512)
-# the ring's start and np's settling, then the window. at 4 ps every run at ff stopped on its step, and at
-# 3 ps a run costs about 9 CPU-s a simulated ns
-SETTLE = 1.5e-9
-WINDOW = 2e-9
+# the ring's start from its held phases, then the window. at 4 ps every run at ff stopped on its step, and
+# at 3 ps a run costs about 9 CPU-s a simulated ns. a free start settles in SETTLE (band 5 at tt: the
+# frequency 0.03% from that of a 1.5 ns start, np within 0.1 mV of its operating point), and a held
+# start, whose np and pump bias move, in HELD_SETTLE
+SETTLE = 0.5e-9
+HELD_SETTLE = 1.5e-9
+WINDOW = 1.5e-9
 STEP = 3e-12
 WORKERS = 2
 VNP_TOLERANCE = 2e-3
@@ -35,27 +42,42 @@ def knobs(band, trim, kick):
     return found
 
 
-def control(step=STEP):
+def control(step=STEP, settle=None):
+    """The run's control lines; settle is the time before the window, SETTLE unless given."""
+    settle = SETTLE if settle is None else settle
     # KLU takes half the CPU time of the default solver on this deck (1.5 ns at tt: 46 against 88 s)
     return "\n".join([loop_deck.options(), "option klu", f"save {' '.join(PROBES)} {DIODE}",
-                      f"tran {step:.3e} {SETTLE + WINDOW:.6e} 0 {step:.3e}",
+                      f"tran {step:.3e} {settle + WINDOW:.6e} 0 {step:.3e}",
                       f"wrdata count.txt {' '.join(PROBES)} {DIODE}"])
 
 
-def deck(band, trim, kick, vci, vnp, step=STEP):
+def freed(node):
+    """Whether a node of the starting state is left to the free operating point: the loop filter's own
+    nodes, the pump bias nets and the proportional pump's nodes."""
+    return node.startswith("xpll.xfilter.") or node in {f"xpll.{net}" for net in (*loop_deck.STATE_NETS, "np", "qp")}
+
+
+def start_lines(state, free):
+    """.ic lines of the state's held nodes and .nodeset lines of those that a free start leaves free."""
+    kinds = {".ic": sorted(n for n in state if not (free and freed(n))),
+             ".nodeset": sorted(n for n in state if free and freed(n))}
+    return "\n".join(f"{kind} " + " ".join(f"v({n})={state[n]:.6g}" for n in names[i:i + 8])
+                     for kind, names in kinds.items() for i in range(0, len(names), 8))
+
+
+def deck(band, trim, kick, vci, vnp, step=STEP, free=True):
     """The count deck of one band at trim with kick held, started from the pumps' operating point at vci and
-    vnp, and the analysis seconds of that operating point."""
+    vnp (nodesets where free, else np held there), and the analysis seconds of that operating point."""
     if trim != logic_ref.logic_trims()[band]:
         raise ValueError(f"band {band}: the count runs at the trim table's entry, not {trim}")
     # each run takes its own folder for the operating point, since the bands run side by side
-    start, state, used = loop_deck.initial_state(band, vci, vnp, trims=PUMP_CODES,
-                                                 name=f"count_b{band}_k{kick}_state")
+    _, state, used = loop_deck.initial_state(band, vci, vnp, trims=PUMP_CODES, name=f"count_b{band}_k{kick}_state")
     # the TSPC flops' dynamic nodes have no DC path, and without the loop deck's held logic state the
     # operating point failed at every setting in 3 of 16 runs at tt and ss, so it is held at every corner,
     # inside the top cell only, since the count deck drives the logic's outputs from sources
-    start += "\n" + loop_deck.held_logic(state, corners.current().vdd, prefix="xpll.")
-    text = spice.bench_deck("count", loop_deck.BLOCKS, control(step), params=knobs(band, trim, kick),
-                            includes=[spice.CIRCUITS / "cpll.sp"], extra=start)
+    start = start_lines(state, free) + "\n" + loop_deck.held_logic(state, corners.current().vdd, prefix="xpll.")
+    text = spice.bench_deck("count", loop_deck.BLOCKS, control(step, SETTLE if free else HELD_SETTLE),
+                            params=knobs(band, trim, kick), includes=[spice.CIRCUITS / "cpll.sp"], extra=start)
     return text, used
 
 
@@ -94,37 +116,48 @@ def counted(low, high, c0, kp_target=design.KP_TARGET):
     return dict(n0=n0, n1=n1, d=n1 - n0, trim=trim, failed=failed)
 
 
-def run(band, trim, kick, vci, vnp):
-    """One run's window and the analysis seconds spent."""
+def run(band, trim, kick, vci, vnp, free=True):
+    """One run's window, with np at its start and whether the start was free, and the analysis seconds spent."""
     name = f"count_b{band}_k{kick}"
     folder = spice.workdir(name)
-    text, used = deck(band, trim, kick, vci, vnp)
+    settle = SETTLE if free else HELD_SETTLE
+    text, used = deck(band, trim, kick, vci, vnp, free=free)
     try:
-        result = spice.run(name, text, folder, outputs=["count.txt"], tstop=SETTLE + WINDOW)
+        result = spice.run(name, text, folder, outputs=["count.txt"], tstop=settle + WINDOW)
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        text, more = deck(band, trim, kick, vci, vnp, step=STEP / 2)
+        text, more = deck(band, trim, kick, vci, vnp, step=STEP / 2, free=free)
         used += more
-        result = spice.run(name, text, folder, outputs=["count.txt"], tstop=SETTLE + WINDOW)
-    found = window(spice.read_wrdata(folder / "count.txt"), corners.current().vdd)
-    found["vnp_start"] = vnp
+        result = spice.run(name, text, folder, outputs=["count.txt"], tstop=settle + WINDOW)
+    table = spice.read_wrdata(folder / "count.txt")
+    found = window(table, corners.current().vdd, settle)
+    found.update(vnp_start=float(table["v(xpll.np)"][0]), free=free)
     return found, used + result.analysis_s
+
+
+def steady(band, trim, kick, vci, vnp):
+    """The window of one kick level from a free start at the guess vnp, made again with np held where that
+    start has no operating point (from vnp) or np moved more than VNP_TOLERANCE (from where it ended); the
+    analysis seconds spent and the number of held runs."""
+    try:
+        found, used = run(band, trim, kick, vci, vnp)
+    except spice.OpFailed as error:
+        found, used = run(band, trim, kick, vci, vnp, free=False)
+        return found, used + error.spent, 1
+    if abs(found["vnp_end"] - found["vnp_start"]) <= VNP_TOLERANCE:
+        return found, used, 0
+    again, more = run(band, trim, kick, vci, found["vnp_end"], free=False)
+    return again, used + more, 1
 
 
 def count(band, trim, vci, vnp_low, vnp_high):
     """The whole top's count of one band at trim (the logic's table entry), with the preset at vci, and the
-    analysis seconds spent. vnp_low and vnp_high are the summing node's starting voltages with kick low and
-    high; a kick-high run whose np ends more than VNP_TOLERANCE from its start runs again from its end."""
-    low, used = run(band, trim, 0, vci, vnp_low)
-    high, more = run(band, trim, 1, vci, vnp_high)
-    used += more
-    reruns = 0
-    if abs(high["vnp_end"] - vnp_high) > VNP_TOLERANCE:
-        high, more = run(band, trim, 1, vci, high["vnp_end"])
-        used += more
-        reruns = 1
-    return dict(band=band, c0=trim, low=low, high=high, reruns=reruns, **counted(low, high, trim)), used
+    analysis seconds spent. vnp_low and vnp_high guess the summing node's voltage with kick low and high."""
+    low, used, held_low = steady(band, trim, 0, vci, vnp_low)
+    high, more, held_high = steady(band, trim, 1, vci, vnp_high)
+    return dict(band=band, c0=trim, low=low, high=high, reruns=held_low + held_high,
+                **counted(low, high, trim)), used + more
 
 
 def count_all(points, workers=WORKERS):
