@@ -713,3 +713,10 @@ The model bench took each band's trim from a count on the ring's tuning deck, wi
 The proportional legs' switches were made slvt with two fins for every 22 LSB of leg or less (commit a40ec34). The up current then stayed within 1.3% of the sinks up to 0.30 V at tt, band 5 at tt wrote trim 8, and ff met both bandwidth rows, but bw_max_mhz read 24.640 at tt and 26.172 at ss (.ci/run of commit ce0e978, stopped in the loop bench once these figures were in). The same run read the cycles run at ss with a residual of 18.04% against 16.33 and an agreement of 5.47% against 4.61, and swap_gain_db at ff 2.94 against 3.81. Why those figures moved was not run down (the wider switches add capacitance on yp, which the up pulse steers every box). Those rows' figures are worse by over a tenth, so the change was taken back (commit 5b7e428).
 
 With or without those switches the upper bands over-trim. The kick nearly doubles isum, and in the upper bands the ring's frequency then rises far less than its small-signal gain at the rows' lock points: at ss in band 7 on the circuits of commit a40ec34 f rose 31% for 77% more isum, d/n0 read 0.307 and the count failed, and band 6 wrote trim 15 where 10 centres its rows. Two more attempts were run on the circuits of commit a40ec34, and neither is kept. With the up source's steering switches and its replica switch slvt and the replica pair's tail mirror four times wider, the kick-high run of band 7 at ss read 6.00 GHz against 5.87, d/n0 still 0.34. A smaller kick, the count at trim 0 emulated on the whole top at ss, raised the response per unit of current by 14% in band 7, but the rule then calls for code 17 in band 7 and 12 in band 6 against the centring 10. A count whose kick stays small against isum needs either a longer window or a finer count than 64 cycles at ratio 10 gives, since d would fall to about 10, so bw_high and count_code_error stay open.
+
+Bandwidth count over the CI run's CPU
+-------------------------------------
+
+The .ci/run of commit 2c7a148 printed 224.2 bench CPU minutes against the 200 that the CI run is held to, where that of commit 3b35a0a printed 110.6. The bandwidth count on the whole top cell started each run from the pumps' operating point with np held at the summing-node voltage that the model's kick gives. In the upper bands that kick overshoots the whole top's (band 5 at tt: isum 102.94 uA in the model against 89.73 on the whole top), so the kick-high runs settled for 1.5 ns, read 2 ns and were made again in 4, 5 and 3 bands at tt, ss and ff, and the model bench took 38.8, 34.8 and 36.7 CPU minutes there.
+
+Fix: each run's operating point holds the ring's phases, the logic's state and ni, and leaves the loop filter's nodes, the pump bias nets and np to nodesets at the guess, so np starts where the kick's up current and the diode balance and the run needs only the ring's start (0.5 ns) before a 1.5 ns window. A run whose operating point fails, or whose np moves more than 2 mV, is made again with np held as before. In standalone runs of band 5 at tt with kick high (vci 0.275 V) np stayed within 0.1 mV of its operating point, and the frequency read 6.3750 GHz with 1.5 ns of settling and a 2 ns window against 6.3772 with 0.5 and 1.5 ns. A standalone model bench run at tt (commit ce9c212) made no run again and took 964.4 CPU-s. Band 5 there wrote trim 13 (d/n0 0.381), where the held start of the 2c7a148 run had written 12 (0.393).
