@@ -899,13 +899,16 @@ def bandwidth_counts(plant):
 
     Every band that reaches a ratio row or a supply output is counted, each at the trim of the logic's
     reset table, as after reset. The summing-node voltage that the model's kick gives, on the diode of the
-    tuning table, seeds each run's operating point."""
+    tuning table, seeds each run's operating point, and the table's frequency at the middle tap sets the
+    windows' length."""
     vpre = plant.presets[0]["vpre_v"]
     targets = [ratio * design.FREF for ratio in RATIOS] + list(SUPPLY_OUTPUTS)
     bands = sorted({band for band in plant.table for f in targets if plant.point(band, f) is not None})
     kicks = {band: plant.kick(band, vpre, plant.table_trims[band]) for band in bands}
-    points = [(band, plant.table_trims[band], vpre, plant.diode_vnp(kicks[band][0]), plant.diode_vnp(kicks[band][1]))
-              for band in bands]
+    ring = {band: float(np.interp(vpre, [r["vci"] for r in plant.table[band]], [r["f"] for r in plant.table[band]]))
+            for band in bands}
+    points = [(band, plant.table_trims[band], vpre, plant.diode_vnp(kicks[band][0]), plant.diode_vnp(kicks[band][1]),
+               ring[band]) for band in bands]
     found, used = count_deck.count_all(points)
     counts = {}
     for band in bands:

@@ -194,7 +194,8 @@ in one run and high in another. Each run's operating point holds the ring's phas
 and ni at the preset, and leaves the loop filter's nodes, the pump bias and the summing node np free, from
 nodesets at the pumps' operating point at the np that the model's kick gives. np so starts where the up
 current and the diode balance. The run lets the ring start for 0.5 ns and takes its frequency over the
-next 1.5 ns, and each count is that frequency over 64 reference cycles, rounded down as the counter does.
+next six periods of the tuning table's frequency at the middle tap, and each count is that frequency over
+64 reference cycles, rounded down as the counter does.
 Where that operating point is not found, or np moves more than 2 mV within the run, the run is made
 again with np held (at the guess, or where the free run ended), settling for 1.5 ns before its window,
 since the pump bias follows np through filters of 10 to 15 ns. The bench prints how far the frequency

@@ -8,6 +8,7 @@ from cpll import calibration_model, count_deck, logic_ref, loop_deck, spice
 VDD = 0.7
 STEP = 1e-12
 RAMP = 10e-12
+LENGTH = 2.5e-9
 # the module's own settling times, before the fixture below moves the free start's
 SETTLES = (count_deck.SETTLE, count_deck.HELD_SETTLE)
 
@@ -26,7 +27,6 @@ def wave(t, rises, high, vdd=VDD):
 def window_of_the_cases(monkeypatch):
     # the cases below are timed for a window from 2 to 4.5 ns
     monkeypatch.setattr(count_deck, "SETTLE", 2e-9)
-    monkeypatch.setattr(count_deck, "WINDOW", 2.5e-9)
 
 
 def clock_rises(f, first, stop):
@@ -34,7 +34,7 @@ def clock_rises(f, first, stop):
 
 
 def table(clk_rises, clk_high, div_rises=(), stop=None):
-    stop = count_deck.SETTLE + count_deck.WINDOW if stop is None else stop
+    stop = count_deck.SETTLE + LENGTH if stop is None else stop
     t = np.arange(0, stop + STEP / 2, STEP)
     start = count_deck.SETTLE
     return {"time": t, "v(clk0)": wave(t, clk_rises, clk_high), "v(div1)": wave(t, div_rises, 100e-12),
@@ -173,21 +173,21 @@ def test_deck_off_the_trim_table_fails():
     band = 2
     wrong = (logic_ref.logic_trims()[band] + 1) % logic_ref.TRIM_CODES
     with pytest.raises(ValueError, match=f"band {band}"):
-        count_deck.deck(band, wrong, 0, 0.3, 0.27)
+        count_deck.deck(band, wrong, 0, 0.3, 0.27, LENGTH)
 
 
 def test_control_runs_the_window_and_writes_every_probe():
-    lines = count_deck.control().splitlines()
+    lines = count_deck.control(LENGTH).splitlines()
     assert "option klu" in lines
     tran = [line.split() for line in lines if line.startswith("tran ")]
     assert len(tran) == 1
-    assert float(tran[0][2]) == pytest.approx(count_deck.SETTLE + count_deck.WINDOW)
+    assert float(tran[0][2]) == pytest.approx(count_deck.SETTLE + LENGTH)
     assert float(tran[0][1]) == pytest.approx(count_deck.STEP)
     wrdata = [line.split() for line in lines if line.startswith("wrdata ")]
     assert len(wrdata) == 1 and wrdata[0][1] == "count.txt"
     assert wrdata[0][2:] == [*count_deck.PROBES, count_deck.DIODE]
     assert "v(clk0)" in count_deck.PROBES and "v(div1)" in count_deck.PROBES
-    assert "tran 2.000e-12 " in count_deck.control(step=2e-12)
+    assert "tran 2.000e-12 " in count_deck.control(LENGTH, step=2e-12)
 
 
 # free starts and runs made again with np held
@@ -199,7 +199,8 @@ def fake_runs(monkeypatch, ends, fail_free=()):
     calls = []
     ends = iter(ends)
 
-    def run(band, trim, kick, vci, vnp, free=True):
+    def run(band, trim, kick, vci, vnp, length, free=True):
+        assert length == pytest.approx(count_deck.WINDOW_PERIODS / 4.0e9)
         calls.append((kick, vnp, free))
         if free and kick in fail_free:
             raise spice.OpFailed("no operating point", 7.0)
@@ -216,7 +217,7 @@ def fake_runs(monkeypatch, ends, fail_free=()):
 @pytest.mark.parametrize("offset", [3e-3, -3e-3])
 def test_a_free_run_whose_np_moved_is_made_again_held_from_its_end(monkeypatch, offset):
     calls = fake_runs(monkeypatch, [0.29 + offset])
-    found, used = count_deck.count(5, 7, 0.3, 0.26, 0.28)
+    found, used = count_deck.count(5, 7, 0.3, 0.26, 0.28, 4.0e9)
     assert calls == [(0, 0.26, True), (1, 0.28, True), (1, 0.29 + offset, False)]
     assert found["reruns"] == 1 and used == pytest.approx(150.0)
     # the held run's window is the one counted: 64 * 6.30 / 2.5 = 161.28
@@ -227,7 +228,7 @@ def test_a_free_run_whose_np_moved_is_made_again_held_from_its_end(monkeypatch, 
 @pytest.mark.parametrize("offset", [1e-3, -1e-3])
 def test_a_free_run_whose_np_kept_its_start_runs_once(monkeypatch, offset):
     calls = fake_runs(monkeypatch, [0.29 + offset])
-    found, used = count_deck.count(5, 7, 0.3, 0.26, 0.28)
+    found, used = count_deck.count(5, 7, 0.3, 0.26, 0.28, 4.0e9)
     assert calls == [(0, 0.26, True), (1, 0.28, True)]
     assert found["reruns"] == 0 and used == pytest.approx(90.0)
     assert (found["n0"], found["n1"], found["d"]) == (117, 162, 45)
@@ -237,7 +238,7 @@ def test_a_free_run_whose_np_kept_its_start_runs_once(monkeypatch, offset):
 @pytest.mark.parametrize("kick", [0, 1])
 def test_a_free_start_without_an_operating_point_is_made_again_held_at_the_guess(monkeypatch, kick):
     calls = fake_runs(monkeypatch, [0.29], fail_free=(kick,))
-    found, used = count_deck.count(5, 7, 0.3, 0.26, 0.28)
+    found, used = count_deck.count(5, 7, 0.3, 0.26, 0.28, 4.0e9)
     guess = (0.26, 0.28)[kick]
     assert (kick, guess, True) in calls and (kick, guess, False) in calls
     assert found["reruns"] == 1 and [found["low"], found["high"]][kick]["free"] is False
@@ -247,20 +248,21 @@ def test_a_free_start_without_an_operating_point_is_made_again_held_at_the_guess
 
 
 def test_a_held_run_that_fails_its_operating_point_fails_the_count(monkeypatch):
-    def run(band, trim, kick, vci, vnp, free=True):
+    def run(band, trim, kick, vci, vnp, length, free=True):
         raise spice.OpFailed("no operating point", 7.0)
 
     monkeypatch.setattr(count_deck, "run", run)
     with pytest.raises(spice.OpFailed):
-        count_deck.count(5, 7, 0.3, 0.26, 0.28)
+        count_deck.count(5, 7, 0.3, 0.26, 0.28, 4.0e9)
 
 
 def test_count_all_keys_each_count_by_band(monkeypatch):
-    def run(band, trim, kick, vci, vnp, free=True):
+    def run(band, trim, kick, vci, vnp, length, free=True):
+        assert length == pytest.approx(count_deck.WINDOW_PERIODS / (1e9 * band))
         return dict(f=(4.0e9 + 0.1e9 * band) * (1.4 if kick else 1.0), vnp_start=vnp, vnp_end=vnp, free=free), 10.0
 
     monkeypatch.setattr(count_deck, "run", run)
-    found, used = count_deck.count_all([(3, 6, 0.3, 0.26, 0.28), (6, 7, 0.3, 0.27, 0.29)])
+    found, used = count_deck.count_all([(3, 6, 0.3, 0.26, 0.28, 3e9), (6, 7, 0.3, 0.27, 0.29, 6e9)])
     assert sorted(found) == [3, 6] and used == pytest.approx(40.0)
     assert found[3]["c0"] == 6 and found[3]["n0"] == calibration_model.edge_count(4.3e9)
     assert found[6]["c0"] == 7 and found[6]["n0"] == calibration_model.edge_count(4.6e9)
@@ -297,9 +299,23 @@ def test_start_lines_keep_eight_nodes_a_line():
 
 def test_a_held_start_settles_longer_than_a_free_one():
     assert SETTLES[1] > SETTLES[0]
-    tran = [line.split() for line in count_deck.control(settle=count_deck.HELD_SETTLE).splitlines()
+    tran = [line.split() for line in count_deck.control(LENGTH, settle=count_deck.HELD_SETTLE).splitlines()
             if line.startswith("tran")]
-    assert float(tran[0][2]) == pytest.approx(count_deck.HELD_SETTLE + count_deck.WINDOW)
+    assert float(tran[0][2]) == pytest.approx(count_deck.HELD_SETTLE + LENGTH)
+
+
+@pytest.mark.parametrize("f", [2.0e9, 6.0e9])
+def test_the_window_holds_its_periods_at_any_frequency(f):
+    assert count_deck.window_length(f) * f == pytest.approx(count_deck.WINDOW_PERIODS)
+    assert count_deck.window_length(f / 2) == pytest.approx(2 * count_deck.window_length(f))
+    # at least four rising edges are needed to read the frequency
+    assert count_deck.WINDOW_PERIODS >= 5
+
+
+@pytest.mark.parametrize("f", [0.0, -1e9, float("nan")])
+def test_no_window_for_a_ring_without_a_frequency(f):
+    with pytest.raises(ValueError):
+        count_deck.window_length(f)
 
 
 # held logic inside the top cell

@@ -701,7 +701,7 @@ def test_bandwidth_counts_run_the_whole_top_from_the_model_kick(monkeypatch):
     def count_all(points):
         asked.append(points)
         found = {}
-        for band, trim, vpre, vnp_low, vnp_high in points:
+        for band, trim, vpre, vnp_low, vnp_high, f_guess in points:
             found[band] = dict(band=band, c0=trim, low=dict(f=(3 + band) * 1e9, isum=(30 + band) * 1e-6),
                                high=dict(f=(4 + band) * 1e9, isum=(50 + band) * 1e-6), reruns=band % 2,
                                n0=100 + band, n1=140 + 2 * band, d=40 + band, trim=band + 2, failed=band == 3)
@@ -714,7 +714,9 @@ def test_bandwidth_counts_run_the_whole_top_from_the_model_kick(monkeypatch):
     assert asked[:3] == [(0, 0.275, 8), (1, 0.275, 4), (3, 0.275, 11)]
     points = asked[3]
     assert [point[:3] for point in points] == [(0, 8, 0.275), (1, 4, 0.275), (3, 11, 0.275)]
-    for band, _, _, vnp_low, vnp_high in points:
+    for band, _, _, vnp_low, vnp_high, f_guess in points:
+        rows = plant.table[band]
+        assert f_guess == pytest.approx(np.interp(0.275, [r["vci"] for r in rows], [r["f"] for r in rows]))
         assert vnp_low == pytest.approx(plant.diode_vnp(kicks[band][0]))
         assert vnp_high == pytest.approx(plant.diode_vnp(kicks[band][1]))
         assert vnp_low < vnp_high

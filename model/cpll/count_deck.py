@@ -22,7 +22,10 @@ PUMP_CODES = (512, 512)
 # start, whose np and pump bias move, in HELD_SETTLE
 SETTLE = 0.5e-9
 HELD_SETTLE = 1.5e-9
-WINDOW = 1.5e-9
+# the window lasts WINDOW_PERIODS periods of the ring's kick-low frequency as the tuning table gives it,
+# so that the slowest band holds as many edges as the fastest (a 1.5 ns window held 3 rising edges of
+# band 0 at ss)
+WINDOW_PERIODS = 6
 STEP = 3e-12
 WORKERS = 2
 VNP_TOLERANCE = 2e-3
@@ -42,12 +45,20 @@ def knobs(band, trim, kick):
     return found
 
 
-def control(step=STEP, settle=None):
-    """The run's control lines; settle is the time before the window, SETTLE unless given."""
+def window_length(f_guess):
+    """The window's length for a ring whose kick-low frequency is about f_guess."""
+    if not f_guess > 0:
+        raise ValueError(f"no window for a ring frequency of {f_guess}")
+    return WINDOW_PERIODS / f_guess
+
+
+def control(length, step=STEP, settle=None):
+    """The run's control lines for a window of length seconds; settle is the time before the window,
+    SETTLE unless given."""
     settle = SETTLE if settle is None else settle
     # KLU takes half the CPU time of the default solver on this deck (1.5 ns at tt: 46 against 88 s)
     return "\n".join([loop_deck.options(), "option klu", f"save {' '.join(PROBES)} {DIODE}",
-                      f"tran {step:.3e} {settle + WINDOW:.6e} 0 {step:.3e}",
+                      f"tran {step:.3e} {settle + length:.6e} 0 {step:.3e}",
                       f"wrdata count.txt {' '.join(PROBES)} {DIODE}"])
 
 
@@ -65,9 +76,10 @@ def start_lines(state, free):
                      for kind, names in kinds.items() for i in range(0, len(names), 8))
 
 
-def deck(band, trim, kick, vci, vnp, step=STEP, free=True):
-    """The count deck of one band at trim with kick held, started from the pumps' operating point at vci and
-    vnp (nodesets where free, else np held there), and the analysis seconds of that operating point."""
+def deck(band, trim, kick, vci, vnp, length, step=STEP, free=True):
+    """The count deck of one band at trim with kick held and a window of length seconds, started from the
+    pumps' operating point at vci and vnp (nodesets where free, else np held there), and the analysis
+    seconds of that operating point."""
     if trim != logic_ref.logic_trims()[band]:
         raise ValueError(f"band {band}: the count runs at the trim table's entry, not {trim}")
     # each run takes its own folder for the operating point, since the bands run side by side
@@ -76,7 +88,7 @@ def deck(band, trim, kick, vci, vnp, step=STEP, free=True):
     # operating point failed at every setting in 3 of 16 runs at tt and ss, so it is held at every corner,
     # inside the top cell only, since the count deck drives the logic's outputs from sources
     start = start_lines(state, free) + "\n" + loop_deck.held_logic(state, corners.current().vdd, prefix="xpll.")
-    text = spice.bench_deck("count", loop_deck.BLOCKS, control(step, SETTLE if free else HELD_SETTLE),
+    text = spice.bench_deck("count", loop_deck.BLOCKS, control(length, step, SETTLE if free else HELD_SETTLE),
                             params=knobs(band, trim, kick), includes=[spice.CIRCUITS / "cpll.sp"], extra=start)
     return text, used
 
@@ -116,52 +128,55 @@ def counted(low, high, c0, kp_target=design.KP_TARGET):
     return dict(n0=n0, n1=n1, d=n1 - n0, trim=trim, failed=failed)
 
 
-def run(band, trim, kick, vci, vnp, free=True):
-    """One run's window, with np at its start and whether the start was free, and the analysis seconds spent."""
+def run(band, trim, kick, vci, vnp, length, free=True):
+    """One run's window of length seconds, with np at its start and whether the start was free, and the
+    analysis seconds spent."""
     name = f"count_b{band}_k{kick}"
     folder = spice.workdir(name)
     settle = SETTLE if free else HELD_SETTLE
-    text, used = deck(band, trim, kick, vci, vnp, free=free)
+    text, used = deck(band, trim, kick, vci, vnp, length, free=free)
     try:
-        result = spice.run(name, text, folder, outputs=["count.txt"], tstop=settle + WINDOW)
+        result = spice.run(name, text, folder, outputs=["count.txt"], tstop=settle + length)
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        text, more = deck(band, trim, kick, vci, vnp, step=STEP / 2, free=free)
+        text, more = deck(band, trim, kick, vci, vnp, length, step=STEP / 2, free=free)
         used += more
-        result = spice.run(name, text, folder, outputs=["count.txt"], tstop=settle + WINDOW)
+        result = spice.run(name, text, folder, outputs=["count.txt"], tstop=settle + length)
     table = spice.read_wrdata(folder / "count.txt")
     found = window(table, corners.current().vdd, settle)
     found.update(vnp_start=float(table["v(xpll.np)"][0]), free=free)
     return found, used + result.analysis_s
 
 
-def steady(band, trim, kick, vci, vnp):
+def steady(band, trim, kick, vci, vnp, length):
     """The window of one kick level from a free start at the guess vnp, made again with np held where that
     start has no operating point (from vnp) or np moved more than VNP_TOLERANCE (from where it ended); the
     analysis seconds spent and the number of held runs."""
     try:
-        found, used = run(band, trim, kick, vci, vnp)
+        found, used = run(band, trim, kick, vci, vnp, length)
     except spice.OpFailed as error:
-        found, used = run(band, trim, kick, vci, vnp, free=False)
+        found, used = run(band, trim, kick, vci, vnp, length, free=False)
         return found, used + error.spent, 1
     if abs(found["vnp_end"] - found["vnp_start"]) <= VNP_TOLERANCE:
         return found, used, 0
-    again, more = run(band, trim, kick, vci, found["vnp_end"], free=False)
+    again, more = run(band, trim, kick, vci, found["vnp_end"], length, free=False)
     return again, used + more, 1
 
 
-def count(band, trim, vci, vnp_low, vnp_high):
+def count(band, trim, vci, vnp_low, vnp_high, f_guess):
     """The whole top's count of one band at trim (the logic's table entry), with the preset at vci, and the
-    analysis seconds spent. vnp_low and vnp_high guess the summing node's voltage with kick low and high."""
-    low, used, held_low = steady(band, trim, 0, vci, vnp_low)
-    high, more, held_high = steady(band, trim, 1, vci, vnp_high)
+    analysis seconds spent. vnp_low and vnp_high guess the summing node's voltage with kick low and high,
+    and f_guess the ring's kick-low frequency, which sets the windows' length."""
+    length = window_length(f_guess)
+    low, used, held_low = steady(band, trim, 0, vci, vnp_low, length)
+    high, more, held_high = steady(band, trim, 1, vci, vnp_high, length)
     return dict(band=band, c0=trim, low=low, high=high, reruns=held_low + held_high,
                 **counted(low, high, trim)), used + more
 
 
 def count_all(points, workers=WORKERS):
-    """{band: count} over the (band, trim, vci, vnp_low, vnp_high) points, and the analysis seconds."""
+    """{band: count} over the (band, trim, vci, vnp_low, vnp_high, f_guess) points, and the analysis seconds."""
     with ThreadPoolExecutor(workers) as pool:
         results = list(pool.map(lambda p: count(*p), points))
     return {found["band"]: found for found, _ in results}, sum(used for _, used in results)
