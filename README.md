@@ -50,20 +50,20 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 | Residual up-to-sink ratio error after the pump calibration, worst of 3 seeds (%) | 0.34 | 0.22 | 0.30 | at most 0.5 (project row) | calibration bench, transistors (R) |
 | Proportional over integral sink current at the middle trim | 3.99 | 4.00 | 3.98 | 3.4 to 4.6 (project row) | calibration bench, transistors (R) |
 | Least closed-loop bandwidth after trim (MHz) | 16.64 | 17.14 | 17.34 | at least 16 | model bench, model (R) |
-| Greatest closed-loop bandwidth after trim (MHz) | 27.62 | 26.94 | 24.90 | at most 24 | model bench, model (R) (signoff/pending) |
+| Greatest closed-loop bandwidth after trim (MHz) | 27.62 | 26.94 | 25.91 | at most 24 | model bench, model (R) (signoff/pending) |
 | Bandwidth count, trim codes from the code that centres its band's rows | 7 | 4 | 5 | at most 1 (project row) | model bench, whole top cell on transistors and model (R) (signoff/pending) |
-| Least phase margin (deg) | 58.28 | 62.07 | 52.99 | at least 50 | model bench, model (R) |
-| Slowest closed-loop mode, worst row (ns) | 119.6 | 140.8 | 82.1 | 35 aimed at | model bench, model (R) (signoff/pending, integral_gain) |
-| Largest spur, DWA and swapping on, 30 seeds (dBc) | -39.90 | -39.50 | -36.66 | at most -35 | model bench, model (R) |
-| Reference tone, DWA and swapping on (dBc) | -42.73 | -44.60 | -41.13 | reported | model bench, model (R) |
-| Fall of the largest spur with DWA (dB) | 22.18 | 19.74 | 19.92 | at least 10 | model bench, model (R) |
-| Fall of the largest spur with swapping, 5 ps skew alone (dB) | 10.00 | 9.15 | 4.08 | at least 10 | model bench, model (R) (signoff/pending) |
+| Least phase margin (deg) | 58.28 | 62.07 | 53.34 | at least 50 | model bench, model (R) |
+| Slowest closed-loop mode, worst row (ns) | 119.6 | 140.8 | 82.8 | 35 aimed at | model bench, model (R) (signoff/pending, integral_gain) |
+| Largest spur, DWA and swapping on, 30 seeds (dBc) | -39.90 | -39.50 | -36.18 | at most -35 | model bench, model (R) |
+| Reference tone, DWA and swapping on (dBc) | -42.73 | -44.60 | -41.01 | reported | model bench, model (R) |
+| Fall of the largest spur with DWA (dB) | 22.18 | 19.74 | 19.45 | at least 10 | model bench, model (R) |
+| Fall of the largest spur with swapping, 5 ps skew alone (dB) | 10.00 | 9.15 | 3.81 | at least 10 | model bench, model (R) (signoff/pending) |
 | Fall of the largest spur with swapping, unit mismatch and skew together, worst seed (dB) | 8.22 (seed 26) | 8.12 (seed 12) | -0.54 (seed 27) | reported | model bench, model (R) |
-| Supply-induced jitter for 2 mV ripple (ps pp) | 7.53 | 20.84 | 26.57 | at most 80 | model bench, model (R) |
-| Integrated jitter, 100 kHz to 125 MHz at N.f = 14.3, estimate (ps rms) | 12.03 | 11.13 | 11.88 | at most 5 (stretch 4) | model bench, model with .noise and impulse sensitivity, estimate (R) (signoff/pending) |
+| Supply-induced jitter for 2 mV ripple (ps pp) | 7.28 | 20.84 | 26.57 | at most 80 | model bench, model (R) |
+| Integrated jitter, 100 kHz to 125 MHz at N.f = 14.3, estimate (ps rms) | 12.03 | 11.13 | 11.62 | at most 5 (stretch 4) | model bench, model with .noise and impulse sensitivity, estimate (R) (signoff/pending) |
 | Lock from reset, both calibrations included (us) | 1.684 | 1.824 | 1.652 | at most 2 (1.8 aimed at) | model bench, model (R) |
 | TIE within a reference cycle, worst seed (ps pp) | 11.93 | 10.22 | 13.81 | 4 aimed at | model bench, model (R) |
-| TIE within a reference cycle, nominal die without skew at N.f = 14.3 (ps pp) | 5.32 | 4.68 | 6.34 | 4 aimed at | model bench, model (R) |
+| TIE within a reference cycle, nominal die without skew at N.f = 14.3 (ps pp) | 5.32 | 4.68 | 6.69 | 4 aimed at | model bench, model (R) |
 | W over the VCO period at the lock point | 1.544 | 1.539 | 1.562 | about 1.5 | model bench, box run on transistors (R) |
 | np's charge where ni nets none (its own unit boxes) | -0.084 | 0.107 | 0.074 | 0.2 aimed at | model bench, box run on transistors (R) |
 | np's charge where ni nets none at trim codes 0, 8 and 15 (its own unit boxes) | -0.009, -0.082, -0.171 | 0.272, 0.045, -0.259 | 0.065, 0.053, -0.008 | 0.2 aimed at | box runs on transistors (L) |
@@ -81,25 +81,25 @@ Figures marked schematic come from transistor-level simulation in ngspice, with 
 | e(0) against d (ps) | | -1.18 | 12.79 (T) | 1 aimed at | cycles bench, schematic (R, T) (signoff/pending, cycles_start) |
 | Model against transistors on the phase step, worst cycle (%) | 3.75 | 4.61 | 14.74 (T) | at most 20 | loop bench at tt, cycles bench at ss and ff, schematic and model (R, T) |
 
-Runs: (R) .ci/run of commit 2c7a148 on a clean clone with an empty HOME (`signoff run signoff/cpll.toml` whole: SIGNOFF OPEN, 22 of 32 rows met, every failure in signoff/pending, faults 4 of 4, 224.2 bench CPU minutes, over the CI run's 200 (signoff/pending, ci_cpu)); its ring, divider, calibration, loop, cycles, logic and flow figures equal those of the .ci/run of commit 3b35a0a to the digit, since the circuits and logic are the same; (S) a standalone run of benches/settling.py at ss on commit a8e81c1, whose circuits and logic are those of commit 5b6f14c (the design of run R but for the DWA pointer's start of each turn, which the loop and cycles benches of run R read to the same figures as those of commit 5b6f14c) (300 ns at 3 ps, first reference edge at 2.8 ns), and one at ff on the same commit that was stopped before its end; (T) a standalone run of `benches/cycles.py --every-corner` at ff on commit a8e81c1, at a 2 ps step. Runs named in the sections below and in the rows marked with them: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on commit 65cfa87; (C) standalone runs of benches/model.py at each corner on commit 65cfa87; (D) a standalone run of benches/logic.py on the design before the fourth design review's repairs; (E) a standalone 160 ns run of benches/loop.py at tt on the design before the fourth design review's repairs with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on the design before the fourth design review's repairs (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff stopped at 129 ns of 300; (G) standalone runs of benches/cycles.py at ss and ff on the design before the fourth design review's repairs, at ff at a 2 ps step; (H) a standalone 130 ns run of benches/loop.py at tt on commit d74dace, whose loop figures (start 152.1 ps from lock, drift 314.6 ppm, 0.975 mW, 5.08 ps within a cycle, -38.7 dBc) repeat those of the .ci/run of commit a927c3c to the last digit; (I) standalone runs of `CPLL_CORNER=<corner> python3 benches/model.py --jitter-only` (what `make jitter` runs) at tt, ss and ff on commit d4de681, block simulations on transistors and the noise runs on nominal devices; (K) `signoff sim signoff/cpll.toml flow --corner tt` on the design before the fourth design review's repairs (Logic layout below); (L) standalone runs of `CPLL_CORNER=<corner> python3 benches/model.py --box-only --box-trims 0 8 15` on commit 65cfa87 (tt) and 26783bb (ss and ff, the same circuits); (M) a standalone run of `CPLL_CORNER=tt PYTHONPATH=model python3 benches/model.py` on commit 71aa183, before the integral bias change. The figures of the .ci/run of each commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
+Runs: (R) .ci/run of commit f260b1b on a clean clone with an empty HOME (`signoff run signoff/cpll.toml` whole: SIGNOFF OPEN, 22 of 32 rows met, every failure in signoff/pending, faults 4 of 4, 141.9 bench CPU minutes); its ring, divider, calibration, loop, cycles, logic and flow figures equal those of the .ci/run of commit 3b35a0a to the digit, since the circuits and logic are the same; (S) a standalone run of benches/settling.py at ss on commit a8e81c1, whose circuits and logic are those of commit 5b6f14c (the design of run R but for the DWA pointer's start of each turn, which the loop and cycles benches of run R read to the same figures as those of commit 5b6f14c) (300 ns at 3 ps, first reference edge at 2.8 ns), and one at ff on the same commit that was stopped before its end; (T) a standalone run of `benches/cycles.py --every-corner` at ff on commit a8e81c1, at a 2 ps step. Runs named in the sections below and in the rows marked with them: (A) `signoff run signoff/cpll.toml` in the .ci/run of commit 9cdbcb2 on a clean clone (the ring and divider have not changed since, and a standalone ring bench run at tt of this design repeats its figures); (B) standalone runs of benches/calibration.py at each corner on commit 65cfa87; (C) standalone runs of benches/model.py at each corner on commit 65cfa87; (D) a standalone run of benches/logic.py on the design before the fourth design review's repairs; (E) a standalone 160 ns run of benches/loop.py at tt on the design before the fourth design review's repairs with the first reference edge at 2.0 ns; (F) standalone runs of benches/settling.py at ss and ff on the design before the fourth design review's repairs (300 ns at 3 ps, first reference edge at 2.8 ns), the one at ff stopped at 129 ns of 300; (G) standalone runs of benches/cycles.py at ss and ff on the design before the fourth design review's repairs, at ff at a 2 ps step; (H) a standalone 130 ns run of benches/loop.py at tt on commit d74dace, whose loop figures (start 152.1 ps from lock, drift 314.6 ppm, 0.975 mW, 5.08 ps within a cycle, -38.7 dBc) repeat those of the .ci/run of commit a927c3c to the last digit; (I) standalone runs of `CPLL_CORNER=<corner> python3 benches/model.py --jitter-only` (what `make jitter` runs) at tt, ss and ff on commit d4de681, block simulations on transistors and the noise runs on nominal devices; (K) `signoff sim signoff/cpll.toml flow --corner tt` on the design before the fourth design review's repairs (Logic layout below); (L) standalone runs of `CPLL_CORNER=<corner> python3 benches/model.py --box-only --box-trims 0 8 15` on commit 65cfa87 (tt) and 26783bb (ss and ff, the same circuits); (M) a standalone run of `CPLL_CORNER=tt PYTHONPATH=model python3 benches/model.py` on commit 71aa183, before the integral bias change. The figures of the .ci/run of each commit are in its report (build/signoff/cpll/report.json), and the CPU table that .ci/run prints.
 
 Each pump's up source carries a ten-leg Fibonacci trim that the start-up sequence sets by successive approximation against an auto-zeroed comparator, the unit sinks are 2 um long, W comes from a delay starved like the ring, and the logic sets the trim from a counted frequency shift against KP_TARGET, whose reset value 125/256 is the one the model uses (doc/logic.rst). The trim sets the proportional sinks' bias, and the integral sinks take their gate from the same node, so every code scales both pumps alike and ki/kp holds against the code. The calibration bench (transistors of pfd_dac and loop_filter, three seeds a corner including the largest raw error) finds raw ratios spread by 13.8% (ni) and 9.7% (np) in ln r at tt. The model bench measures the box at a 2 ps step (doc/failures.rst, Fractional spur after the pump calibration, and Box run stops at ff), and np's charge where ni nets none is within 0.11 unit boxes at every corner. The swap_effect row is judged on the nominal die with the 5 ps skew as its only impairment, swapping off and then on with DWA on (swap_gain_db). It is met at tt and missed at ss and ff, where with swapping on the largest tone is one that swapping leaves as it is. The same fall with the bench's unit mismatch added is printed beside it (swap_gain_mismatch_db, the least of the 30 seeds' own falls). The least phase margin is 52.9 degrees at ff, while the slowest closed-loop mode stays at 83 to 140 ns, because the transconductor's gain grows with the band and falls towards both ends of the vci window, where ki/kp is a third of its value in the middle (doc/failures.rst, Integral gain against the proportional trim, and Transconductor gain against the band and the window).
 
 ### Jitter by source
 
-Every figure below is an estimate, the rms output TIE from 100 kHz to 125 MHz at N.f = 14.3, from the .ci/run of commit 2c7a148 (run R). The ring's and the pumps' figures come from .noise at the lock point and the ring's impulse sensitivity, carried through the loop's linear part, the reference buffer's from .noise over its edge slope, and the deterministic part from the worst of the model's 30 seeds (doc/model.rst, Jitter estimate).
+Every figure below is an estimate, the rms output TIE from 100 kHz to 125 MHz at N.f = 14.3, from the .ci/run of commit f260b1b (run R). The ring's and the pumps' figures come from .noise at the lock point and the ring's impulse sensitivity, carried through the loop's linear part, the reference buffer's from .noise over its edge slope, and the deterministic part from the worst of the model's 30 seeds (doc/model.rst, Jitter estimate).
 
 | Source (ps rms, estimate) | tt | ss | ff | Plan's budget |
 |---|---|---|---|---|
-| Ring stage devices, PMOS and NMOS | 0.94, 0.94 | 0.96, 0.94 | 0.84, 1.10 | 0.8 for the whole ring |
-| Ring tail device | 1.23 | 1.15 | 1.14 | |
-| Ring summing node (bias generator, diode, bias mirror and band legs) | 11.12 | 10.50 | 10.69 | |
-| Integral pump and DAC units | 3.06 | 2.03 | 3.69 | 1.0 for both pumps |
-| Proportional pump and DAC units | 2.21 | 1.76 | 2.41 | |
-| Reference input buffer (kit BUFx2, errs high) | 0.50 | 0.80 | 0.35 | 0.3 |
-| Random, root-sum-square | 11.89 | 11.01 | 11.71 | |
-| Deterministic, worst of 30 seeds (quantization, unit mismatch, 5 ps skew, calibration residual, reference spur) | 1.82 | 1.62 | 2.05 | 1.5, 0.5 and 0.7 |
-| jitter_ps | 12.03 | 11.69 | 11.62 | 2.1 (limit 5, stretch 4) |
+| Ring stage devices, PMOS and NMOS | 0.94, 0.94 | 0.96, 0.94 | 0.82, 1.08 | 0.8 for the whole ring |
+| Ring tail device | 1.23 | 1.15 | 1.11 | |
+| Ring summing node (bias generator, diode, bias mirror and band legs) | 11.12 | 10.50 | 10.46 | |
+| Integral pump and DAC units | 3.06 | 2.03 | 3.50 | 1.0 for both pumps |
+| Proportional pump and DAC units | 2.21 | 1.76 | 2.32 | |
+| Reference input buffer (kit BUFx2, errs high) | 0.50 | 0.80 | 0.36 | 0.3 |
+| Random, root-sum-square | 11.89 | 11.01 | 11.42 | |
+| Deterministic, worst of 30 seeds (quantization, unit mismatch, 5 ps skew, calibration residual, reference spur) | 1.82 | 1.62 | 2.14 | 1.5, 0.5 and 0.7 |
+| jitter_ps | 12.03 | 11.13 | 11.62 | 2.1 (limit 5, stretch 4) |
 
 The jitter row is not met at any corner. The summing node's noise, most of it from the beta multiplier through the ring's bias mirror, sets the figure (doc/failures.rst, Random jitter estimate over its limit). In run (I), on commit d4de681 before the fourth design review's repairs, the estimate's own simulations took 65.1, 67.5 and 94.6 CPU-seconds at tt, ss and ff. A whole model bench run at tt (standalone, commit c03f712) printed the same jitter_ps, 12.043, with its other rows as in run (C). The phase noise by source at tt is in doc/plots/phase_noise_tt.png, drawn by benches/plot_phase_noise.py from run (I).
 
@@ -210,7 +210,7 @@ The ten copies alone move by 0.3 to 0.9% with the doubled load, the starved chai
 
 ### Run time
 
-Every bench prints its own CPU seconds (BENCH_cpu_s, the user and system time of the bench's process and of every process that it waited for, ngspice and the logic simulators included), and .ci/run prints them as a table that includes the planted faults' runs, with their total, which is held to the 200 CPU-minute limit. Standalone runs of this design took about 17, 15 and 24 CPU minutes for the model bench at tt, ss and ff (the box run at 2 ps is about 11 of them at tt), under 1 for the calibration bench at each corner (38.6, 23.6 and 25.3 CPU-s at tt, ss and ff, against 85.0, 53.8 and 60.2 for commit cadfc2a run beside them, since its seeds' operating points now start from the whole nominal state and skip gmin stepping), 49 for the loop bench at tt, 24 and 27 for the cycles bench at ss and ff and about 88 for the settling run at each of them. The .ci/run of commit a927c3c printed 166.3 CPU minutes for its benches, so the CI run holds the cycles run at ss (about 24) and leaves the cycles run at ff and the settling run to their make targets, whose rows stay in signoff/pending with the figures of their standalone runs. The planted faults rerun the logic bench once and the calibration bench at three corners. In the .ci/run of commit 9cdbcb2 signoff ran the benches side by side on this 8-core machine, and each bench's CPU time came out 30 to 45% above its standalone figure, while in that of commit a927c3c the model and loop benches came out within 3 to 9% of theirs. ngspice's "Total analysis time" is wall-clock time (a ring deck sharing one core with another process reported 11.5 s for 5.8 CPU seconds), so the ring, divider and loop benches, which printed its sum before, were counted high wherever the benches outnumbered the cores. Each now prints that sum apart, as BENCH_spice_analysis_s (BENCH_spice_cpu_s before commit ad2f24f), and the other figures that come from it are named analysis_s too (transient_analysis_s, for example). .ci/run holds numpy and its maths library to one thread a process, because idle maths threads spin and count as CPU time.
+Every bench prints its own CPU seconds (BENCH_cpu_s, the user and system time of the bench's process and of every process that it waited for, ngspice and the logic simulators included), and .ci/run prints them as a table that includes the planted faults' runs, with their total, which is held to the 200 CPU-minute limit. Standalone runs of this design took about 17, 15 and 24 CPU minutes for the model bench at tt, ss and ff (the box run at 2 ps is about 11 of them at tt), under 1 for the calibration bench at each corner (38.6, 23.6 and 25.3 CPU-s at tt, ss and ff, against 85.0, 53.8 and 60.2 for commit cadfc2a run beside them, since its seeds' operating points now start from the whole nominal state and skip gmin stepping), 49 for the loop bench at tt, 24 and 27 for the cycles bench at ss and ff and about 88 for the settling run at each of them. The .ci/run of commit f260b1b printed 141.9 CPU minutes for its benches, of which the model bench took 15.1, 18.7 and 18.6 at tt, ss and ff with the bandwidth count on the whole top cell, and the loop bench 47.5. The .ci/run of commit a927c3c printed 166.3 CPU minutes for its benches, so the CI run holds the cycles run at ss (about 24) and leaves the cycles run at ff and the settling run to their make targets, whose rows stay in signoff/pending with the figures of their standalone runs. The planted faults rerun the logic bench once and the calibration bench at three corners. In the .ci/run of commit 9cdbcb2 signoff ran the benches side by side on this 8-core machine, and each bench's CPU time came out 30 to 45% above its standalone figure, while in that of commit a927c3c the model and loop benches came out within 3 to 9% of theirs. ngspice's "Total analysis time" is wall-clock time (a ring deck sharing one core with another process reported 11.5 s for 5.8 CPU seconds), so the ring, divider and loop benches, which printed its sum before, were counted high wherever the benches outnumbered the cores. Each now prints that sum apart, as BENCH_spice_analysis_s (BENCH_spice_cpu_s before commit ad2f24f), and the other figures that come from it are named analysis_s too (transient_analysis_s, for example). .ci/run holds numpy and its maths library to one thread a process, because idle maths threads spin and count as CPU time.
 
 ### Whole loop at ss and ff
 
