@@ -498,7 +498,7 @@ The sequence takes the ratio, the three enables and bits 4 to 9 of the control r
 Start-up sequence
 -----------------
 
-Set run no sooner than 1.2 µs after vdd has settled in its range. The ring's vref is a 415 kΩ and 285 kΩ divider of vdd with 1 pF, whose time constant is 0.17 µs at tt and 0.24 µs at ss (the passives at the corner's factor), and 1.2 µs is five of them at ss. While vref settles the ring runs off its settled frequency, so a search made then can keep a band that reaches the ratio only at a rail, and the lock time grows by a band step. The lock times of the results assume a settled vref. The sequencer sees run no sooner than the fourth rising edge of ref_clock after rstb rises. Until then, and whenever run is clear, bias_en is low, hold and preset are asserted and the div domain is held in reset. All counts below are reference cycles of 4 ns.
+Set run no sooner than 1.2 µs after vdd has settled in its range. The ring's vref is a 415 kΩ and 285 kΩ divider of vdd with 1 pF, whose time constant is 0.17 µs at tt and 0.24 µs at ss (computed from the component values at the corner's passive factor, not simulated), and 1.2 µs is five of them at ss. While vref settles the ring runs off its settled frequency, so a search made then can keep a band that reaches the ratio only at a rail, and the lock time grows by a band step. The lock times of the results assume a settled vref. The sequencer sees run no sooner than the fourth rising edge of ref_clock after rstb rises. Until then, and whenever run is clear, bias_en is low, hold and preset are asserted and the div domain is held in reset. All counts below are reference cycles of 4 ns.
 
 1. Bias. bias_en rises and the bias starts for BIAS_CYCLES (12).
 

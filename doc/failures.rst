@@ -719,4 +719,4 @@ Bandwidth count over the CI run's CPU
 
 The .ci/run of commit 2c7a148 printed 224.2 bench CPU minutes against the 200 that the CI run is held to, where that of commit 3b35a0a printed 110.6. The bandwidth count on the whole top cell started each run from the pumps' operating point with np held at the summing-node voltage that the model's kick gives. In the upper bands that kick overshoots the whole top's (band 5 at tt: isum 102.94 uA in the model against 89.73 on the whole top), so the kick-high runs settled for 1.5 ns, read 2 ns and were made again in 4, 5 and 3 bands at tt, ss and ff, and the model bench took 38.8, 34.8 and 36.7 CPU minutes there.
 
-Fix: each run's operating point holds the ring's phases, the logic's state and ni, and leaves the loop filter's nodes, the pump bias nets and np to nodesets at the guess, so np starts where the kick's up current and the diode balance and the run needs only the ring's start (0.5 ns) before its window. The window was first 1.5 ns, which in the first .ci/run with the free start (commit 0bcc635, stopped there) held only 3 rising edges of band 0 at ss and stopped the model bench, so it now lasts six periods of the tuning table's frequency at the middle tap. A run whose operating point fails, or whose np moves more than 2 mV, is made again with np held as before. In standalone runs of band 5 at tt with kick high (vci 0.275 V) np stayed within 0.1 mV of its operating point, and the frequency read 6.3750 GHz with 1.5 ns of settling and a 2 ns window against 6.3772 with 0.5 and 1.5 ns. A standalone model bench run at tt (commit ce9c212) made no run again and took 964.4 CPU-s. Band 5 there wrote trim 13 (d/n0 0.381), where the held start of the 2c7a148 run had written 12 (0.393). In the .ci/run of commit f260b1b no run was made again at any corner, the model bench took 15.1, 18.7 and 18.6 CPU minutes at tt, ss and ff, and the benches 141.9. The circuits are unchanged, but the steadier count moved trims: ss wrote the codes of the 2c7a148 run, tt wrote 13 in band 5, and ff wrote one code more in bands 2, 3, 5 and 7 (2, 3, 4, 5, 6, 9, 11 and 15), so at ff bw_max_mhz read 25.915 against 24.899, swap_gain_db 3.81 against 4.08 and spur_dbc -36.18 against -36.66, and jitter_ps 11.615 against 11.885.
+Fix: each run's operating point holds the ring's phases, the logic's state and ni, and leaves the loop filter's nodes, the pump bias nets and np to nodesets at the guess, so np starts where the kick's up current and the diode balance and the run needs only the ring's start (0.5 ns) before its window. The window was first 1.5 ns, which in the first .ci/run with the free start (commit 0bcc635, stopped there) held only 3 rising edges of band 0 at ss and stopped the model bench, so it now lasts six periods of the tuning table's frequency at the middle tap. A run whose operating point fails, or whose np moves more than 2 mV, is made again with np held as before. In standalone runs of the count deck (whole top cell on transistors) of band 5 at tt with kick high (vci 0.275 V) np stayed within 0.1 mV of its operating point, and the frequency read 6.3750 GHz with 1.5 ns of settling and a 2 ns window against 6.3772 with 0.5 and 1.5 ns. A standalone model bench run at tt (commit ce9c212, the count on transistors) made no run again and took 964.4 CPU-s. Band 5 there wrote trim 13 (d/n0 0.381), where the held start of the 2c7a148 run had written 12 (0.393). In the .ci/run of commit f260b1b no run was made again at any corner, the model bench took 15.1, 18.7 and 18.6 CPU minutes at tt, ss and ff, and the benches 141.9. The circuits are unchanged, but the steadier count moved trims: ss wrote the codes of the 2c7a148 run, tt wrote 13 in band 5, and ff wrote one code more in bands 2, 3, 5 and 7 (2, 3, 4, 5, 6, 9, 11 and 15), so at ff bw_max_mhz read 25.915 against 24.899, swap_gain_db 3.81 against 4.08 and spur_dbc -36.18 against -36.66, and jitter_ps 11.615 against 11.885.
